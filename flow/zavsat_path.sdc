@@ -1,0 +1,5 @@
+create_clock -name clk -period 10.0 [get_ports clk]
+set_clock_transition 0.05 [get_clocks clk]
+set_input_transition 0.05 [get_ports {d b rst_n}]
+set_load 0.005 [all_outputs]
+set_case_analysis 1 [get_ports rst_n]

@@ -1,0 +1,221 @@
+"""Direct transistor-level characterisation (the calculator's anchors, and the cells
+characterised directly at a use corner): deck values, jobs and their measures.
+
+Stimuli are linear 0-100 % ramps whose 20-80 % time (the library's slew thresholds,
+slew_derate_from_library = 1) equals the table's input slew."""
+from __future__ import annotations
+
+from dataclasses import dataclass
+
+import numpy as np
+
+from .cells import CellInfo, sensitizing, timing_sense
+from .config import Config
+from .kit import Kit
+from .libheader import Header, LibertyError
+from .runner import render_deck, run_many
+
+
+@dataclass(frozen=True)
+class Point:
+    vdd_v: float
+    temperature_c: float
+
+
+# Stimulus times are shifted off the simulator's step grid: ngspice 45 stops with
+# "timestep too small" when a breakpoint or the stop time lands on a multiple of a
+# fixed maximum step.
+GRID_OFFSET_NS = 0.000373
+
+
+def _t(x: float) -> str:
+    return f"{x + GRID_OFFSET_NS:.7g}"
+
+
+def ramp_ns(header: Header, slew_ns: float) -> float:
+    lo, hi = header.slew_fracs
+    if header.slew_derate != 1.0:
+        raise LibertyError("only slew_derate_from_library = 1 is supported")
+    return slew_ns / (hi - lo)
+
+
+def instance_line(kit: Kit, cell: str, nodes: dict[str, str]) -> str:
+    pins = kit.cell_pins(cell)
+    conn = []
+    for p in pins:
+        if p in ("VDD", "VSS"):
+            conn.append(p)
+        elif p in nodes:
+            conn.append(nodes[p])
+        else:
+            conn.append(f"nc_{p.lower()}")   # an unloaded output
+    return f"X1 {' '.join(conn)} {cell}"
+
+
+def _common(cfg: Config, header: Header, cell: str, p: Point, slew_ns: float) -> dict:
+    lo, hi = header.slew_fracs
+    return {"cell": cell, "vdd_v": p.vdd_v, "temp_c": p.temperature_c, "model_lib": cfg.model_lib,
+            "process": cfg.process, "slew_ns": slew_ns, "ramp_ns": f"{ramp_ns(header, slew_ns):.6g}",
+            "step_ps": cfg.max_step_ps, "v_in": f"{header.delay_frac * p.vdd_v:.6g}",
+            "v_out": f"{header.delay_frac * p.vdd_v:.6g}", "v_slew_lo": f"{lo * p.vdd_v:.6g}",
+            "v_slew_hi": f"{hi * p.vdd_v:.6g}"}
+
+
+def flop_deck(cfg: Config, kit: Kit, header: Header, info: CellInfo, out: str, p: Point,
+              slew_ns: float, load_pf: float) -> str:
+    per = cfg.period_ns
+    v = _common(cfg, header, info.name, p, slew_ns)
+    edge = 0.2 * per                       # data and reset ramps
+    v.update({
+        "period_ns": _t(per), "half_ns": f"{per / 2:.6g}", "load_pf": load_pf, "out": out,
+        "d_rise_ns": _t(0.4 * per), "d_rise_end_ns": _t(0.4 * per + edge / 4),
+        "d_fall_ns": _t(1.4 * per), "d_fall_end_ns": _t(1.4 * per + edge / 4),
+        "rst_ns": _t(0.1 * per), "rst_end_ns": _t(0.1 * per + edge / 4),
+        "stop_ns": _t(2.6 * per),
+        "instance": instance_line(kit, info.name, {info.clock: "ck", info.data: "d", info.clear: "rb",
+                                                   out: out}),
+    })
+    return render_deck("seq_ckq.sp", v)
+
+
+def comb_deck(cfg: Config, kit: Kit, header: Header, info: CellInfo, pin: str, out: str, p: Point,
+              slew_ns: float, load_pf: float) -> str:
+    per = cfg.period_ns / 2
+    fn = info.outputs[out]
+    side = sensitizing(fn, info.inputs, pin)
+    sense = timing_sense(fn, info.inputs, pin)
+    if sense == "non_unate":
+        raise ValueError(f"{info.name} {pin}->{out}: non_unate combinational arcs are not supported")
+    rise_first = sense == "positive_unate"
+    v = _common(cfg, header, info.name, p, slew_ns)
+    v.update({
+        "pin": pin, "out": out, "period_ns": _t(per), "stop_ns": _t(3 * per), "load_pf": load_pf,
+        "out_edge_a": "RISE" if rise_first else "FALL", "out_edge_b": "FALL" if rise_first else "RISE",
+        "side_sources": "\n".join(f"VS_{s} s_{s.lower()} 0 dc {p.vdd_v if val else 0}" for s, val in side.items()),
+        "instance": instance_line(kit, info.name, {pin: "in", out: out,
+                                                   **{s: f"s_{s.lower()}" for s in side}}),
+    })
+    return render_deck("comb_arc.sp", v)
+
+
+def pin_cap_deck(cfg: Config, kit: Kit, header: Header, info: CellInfo, pin: str, p: Point,
+                 slew_ns: float) -> str:
+    per = cfg.period_ns / 2
+    others = [q for q in info.inputs if q != pin]
+    # flops: reset released (high), clock low, data low; combinational: others high
+    side = {q: 1 for q in others}
+    if info.kind == "flop":
+        side = {q: (1 if q == info.clear else 0) for q in others}
+    v = _common(cfg, header, info.name, p, slew_ns)
+    for k in ("v_in", "v_out", "v_slew_lo", "v_slew_hi", "slew_ns"):
+        v.pop(k)
+    v.update({
+        "pin": pin, "period_ns": _t(per), "stop_ns": _t(3 * per),
+        "t0_ns": 0.5 * per, "t1_ns": 1.5 * per, "t2_ns": 1.5 * per + ramp_ns(header, slew_ns) + 0.01,
+        "t3_ns": 2.9 * per,
+        "side_sources": "\n".join(f"VS_{s} s_{s.lower()} 0 dc {p.vdd_v if val else 0}" for s, val in side.items()),
+        "instance": instance_line(kit, info.name, {pin: "in", **{s: f"s_{s.lower()}" for s in side}}),
+    })
+    return render_deck("pin_cap.sp", v)
+
+
+# ------------------------------------------------------------------ tables
+
+@dataclass
+class ArcTable:
+    """One timing arc on the slew x load grid; values in ns, at one (VDD, T)."""
+    cell: str
+    related_pin: str
+    pin: str
+    timing_type: str          # "rising_edge" or "combinational"
+    timing_sense: str
+    slews_ns: tuple[float, ...]
+    loads_pf: tuple[float, ...]
+    cell_rise: np.ndarray
+    cell_fall: np.ndarray
+    rise_transition: np.ndarray
+    fall_transition: np.ndarray
+
+    KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+
+    def table(self, kind: str) -> np.ndarray:
+        return getattr(self, kind)
+
+
+@dataclass
+class CellData:
+    """What the Liberty writer needs of one cell at one corner."""
+    info: CellInfo
+    arcs: list[ArcTable]
+    pin_cap_pf: dict[str, float]
+
+
+def _grid(cfg):
+    return [(i, j, s, c) for i, s in enumerate(cfg.input_slew_ns) for j, c in enumerate(cfg.load_pf)]
+
+
+def flop_jobs(cfg, kit, header, info, points: list[Point], out="Q"):
+    jobs = []
+    for p in points:
+        for i, j, s, c in _grid(cfg):
+            deck = flop_deck(cfg, kit, header, info, out, p, s, c)
+            jobs.append(((p, i, j), (deck, kit, {"measures": ["ckq_rise", "ckq_fall", "q_rise_tran",
+                                                              "q_fall_tran"],
+                                                 "name": f"{info.name}-{p.vdd_v:g}V{p.temperature_c:g}C-{i}{j}"})))
+    return jobs
+
+
+def run_flop_tables(cfg: Config, kit: Kit, header: Header, info: CellInfo,
+                    points: list[Point]) -> dict[Point, ArcTable]:
+    """Direct CK->Q tables of a flop at each point (the anchors and held-out runs)."""
+    jobs = flop_jobs(cfg, kit, header, info, points)
+    res = run_many([j for _, j in jobs])
+    n, m = len(cfg.input_slew_ns), len(cfg.load_pf)
+    out: dict[Point, ArcTable] = {}
+    for p in points:
+        out[p] = ArcTable(info.name, info.clock, "Q", "rising_edge", "non_unate",
+                          cfg.input_slew_ns, cfg.load_pf,
+                          *(np.zeros((n, m)) for _ in range(4)))
+    for ((p, i, j), _), r in zip(jobs, res):
+        t = out[p]
+        t.cell_rise[i, j] = r.measures["ckq_rise"] * 1e9
+        t.cell_fall[i, j] = r.measures["ckq_fall"] * 1e9
+        t.rise_transition[i, j] = r.measures["q_rise_tran"] * 1e9
+        t.fall_transition[i, j] = r.measures["q_fall_tran"] * 1e9
+    return out
+
+
+def run_pin_caps(cfg, kit, header, info: CellInfo, p: Point, pins=None) -> dict[str, float]:
+    pins = list(pins or info.inputs)
+    slew = cfg.input_slew_ns[0]
+    res = run_many([(pin_cap_deck(cfg, kit, header, info, pin, p, slew), kit,
+                     {"measures": ["q_rise", "q_fall"], "name": f"cap-{info.name}-{pin}"}) for pin in pins])
+    return {pin: float((abs(r.measures["q_rise"]) + abs(r.measures["q_fall"])) / 2 / p.vdd_v * 1e12)
+            for pin, r in zip(pins, res)}
+
+
+def run_comb_cell(cfg: Config, kit: Kit, header: Header, info: CellInfo, p: Point) -> CellData:
+    """A combinational cell characterised directly at one corner."""
+    jobs, keys = [], []
+    for out, fn in info.outputs.items():
+        for pin in info.inputs:
+            for i, j, s, c in _grid(cfg):
+                keys.append((out, pin, i, j))
+                jobs.append((comb_deck(cfg, kit, header, info, pin, out, p, s, c), kit,
+                             {"measures": ["d_in_rise", "d_in_fall", "t_out_rise", "t_out_fall"],
+                              "name": f"{info.name}-{pin}{out}-{i}{j}"}))
+    res = run_many(jobs)
+    n, m = len(cfg.input_slew_ns), len(cfg.load_pf)
+    arcs: dict[tuple[str, str], ArcTable] = {}
+    for (out, pin, i, j), r in zip(keys, res):
+        sense = timing_sense(info.outputs[out], info.inputs, pin)
+        t = arcs.get((out, pin))
+        if t is None:
+            t = arcs[(out, pin)] = ArcTable(info.name, pin, out, "combinational", sense, cfg.input_slew_ns,
+                                            cfg.load_pf, *(np.zeros((n, m)) for _ in range(4)))
+        rise_in, fall_in = r.measures["d_in_rise"] * 1e9, r.measures["d_in_fall"] * 1e9
+        # positive unate: input rise -> output rise; negative: input rise -> output fall
+        t.cell_rise[i, j], t.cell_fall[i, j] = (rise_in, fall_in) if sense == "positive_unate" else (fall_in, rise_in)
+        t.rise_transition[i, j] = r.measures["t_out_rise"] * 1e9
+        t.fall_transition[i, j] = r.measures["t_out_fall"] * 1e9
+    return CellData(info, list(arcs.values()), run_pin_caps(cfg, kit, header, info, p))

@@ -1,0 +1,185 @@
+"""Typed configuration: corners, cells, grids and limits.
+
+The embedded default is ``zavsat/data/zavsat.toml``; its spec sections must equal
+``shared/spec/zavsat.toml`` (tests/test_spec.py).
+"""
+from __future__ import annotations
+
+import tomllib
+from dataclasses import dataclass, field
+from importlib import resources
+from pathlib import Path
+
+
+class ConfigError(ValueError):
+    """A configuration value or a request against it is invalid."""
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd_v: float
+    temperature_c: float
+    rc: str = "typical"
+    extrapolated: bool = False
+
+
+@dataclass(frozen=True)
+class Limits:
+    idsat_50nm_a: float
+    idsat_50nm_tol_a: float
+    square_law_10um_rel: float
+    vt_extract_v: float
+    vt_extract_tol_v: float
+    swing_v_per_dec: float
+    swing_tol_v_per_dec: float
+    gm_over_id_rel: float
+    heldout_worst_rel: float
+    heldout_worst_abs_ns: float
+    path_worst_rel: float
+    dcalc_vs_calculator_rel: float
+    inversion_supply_v: float
+    shipped_median_rel_plain: float
+    shipped_median_rel_extracted: float
+    shipped_plain_upper_ratio: float
+    ci_minutes_max: float
+
+
+@dataclass(frozen=True)
+class Sdc:
+    clock_port: str
+    clock_period_ns: float
+    clock_input_transition_ns: float
+    input_transition_ns: float
+    output_load_pf: float
+    reset_case_analysis: int
+
+
+@dataclass(frozen=True)
+class DeviceSweep:
+    w_um: float
+    l_um: float
+    temperatures_c: tuple[float, ...]
+    vgs_step_v: float
+    vgs_max_v: float
+    vds_sat_v: float
+    vds_ss_spec_v: float
+    fit_vov_min_v: float
+    spec_temperature_c: float
+
+
+@dataclass(frozen=True)
+class Config:
+    raw: dict
+    kit_name: str
+    model_lib: str
+    process: str
+    shipped_liberty: str
+    model_temperature_range_c: tuple[float, float]
+    supply_range_v: tuple[float, float]
+    temperature_hard_range_c: tuple[float, float]
+    nmos: str
+    pmos: str
+    vt_vds_v: float
+    sequential_cells: tuple[str, ...]
+    path_gate: str
+    use_corners: dict[str, Corner]
+    limits: Limits
+    sdc: Sdc
+    derates: dict
+    rc: dict
+    spine_corner: str
+    spine_flop: str
+    direct_cells: tuple[str, ...]
+    input_slew_ns: tuple[float, ...]
+    load_pf: tuple[float, ...]
+    device_sweep: DeviceSweep
+    anchor_corners: tuple[tuple[float, float], ...]
+    heldout_corners: tuple[tuple[float, float], ...]
+    period_ns: float
+    max_step_ps: float
+    shipped_corner: Corner = field(default=None)  # type: ignore[assignment]
+
+    def corner(self, name: str) -> Corner:
+        try:
+            return self.use_corners[name]
+        except KeyError:
+            raise ConfigError(
+                f"unknown use corner {name!r}; known: {', '.join(sorted(self.use_corners))}") from None
+
+    def check_operating_point(self, vdd_v: float, temperature_c: float) -> bool:
+        """Raise on a supply or temperature out of range; return True when the
+        temperature lies outside the models' range (an extrapolation to flag)."""
+        lo, hi = self.supply_range_v
+        if not lo <= vdd_v <= hi:
+            raise ConfigError(f"supply {vdd_v} V is outside the accepted range {lo}..{hi} V")
+        tlo, thi = self.temperature_hard_range_c
+        if not tlo <= temperature_c <= thi:
+            raise ConfigError(
+                f"temperature {temperature_c} C is outside the accepted range {tlo}..{thi} C")
+        mlo, mhi = self.model_temperature_range_c
+        return not mlo <= temperature_c <= mhi
+
+
+def _pairs(rows) -> tuple[tuple[float, float], ...]:
+    return tuple((float(a), float(b)) for a, b in rows)
+
+
+def load_config(path: Path | None = None) -> Config:
+    if path is None:
+        text = resources.files("zavsat").joinpath("data/zavsat.toml").read_text()
+    else:
+        text = Path(path).read_text()
+    raw = tomllib.loads(text)
+    try:
+        kit, dev, cells, spine = raw["kit"], raw["devices"], raw["cells"], raw["spine"]
+        corners = {
+            name: Corner(name, c["process"], float(c["vdd"]), float(c["temperature"]),
+                         c.get("rc", "typical"), bool(c.get("extrapolated", False)))
+            for name, c in raw["use_corners"].items()
+        }
+        ds = raw["device_sweep"]
+        sh = raw["shipped"]
+        cfg = Config(
+            raw=raw,
+            kit_name=kit["name"], model_lib=kit["model_lib"], process=kit["process"],
+            shipped_liberty=kit["shipped_liberty"],
+            model_temperature_range_c=tuple(kit["model_temperature_range_c"]),
+            supply_range_v=tuple(kit["supply_range_v"]),
+            temperature_hard_range_c=tuple(spine["temperature_hard_range_c"]),
+            nmos=dev["nmos"], pmos=dev["pmos"], vt_vds_v=float(dev["vt_vds_v"]),
+            sequential_cells=tuple(cells["sequential"]), path_gate=cells["path_gate"],
+            use_corners=corners,
+            limits=Limits(**{k: float(v) for k, v in raw["limits"].items()}),
+            sdc=Sdc(**raw["sdc"]),
+            derates=dict(raw["derates"]),
+            rc=dict(raw["rc"]),
+            spine_corner=spine["use_corner"], spine_flop=spine["flop"],
+            direct_cells=tuple(spine["direct_cells"]),
+            input_slew_ns=tuple(float(x) for x in raw["grid"]["input_slew_ns"]),
+            load_pf=tuple(float(x) for x in raw["grid"]["load_pf"]),
+            device_sweep=DeviceSweep(
+                w_um=float(ds["w_um"]), l_um=float(ds["l_um"]),
+                temperatures_c=tuple(float(t) for t in ds["temperatures_c"]),
+                vgs_step_v=float(ds["vgs_step_v"]), vgs_max_v=float(ds["vgs_max_v"]),
+                vds_sat_v=float(ds["vds_sat_v"]), vds_ss_spec_v=float(ds["vds_ss_spec_v"]),
+                fit_vov_min_v=float(ds["fit_vov_min_v"]),
+                spec_temperature_c=float(ds["spec_temperature_c"])),
+            anchor_corners=_pairs(raw["anchors"]["corners"]),
+            heldout_corners=_pairs(raw["anchors"]["heldout"]),
+            period_ns=float(raw["transient"]["period_ns"]),
+            max_step_ps=float(raw["transient"]["max_step_ps"]),
+            shipped_corner=Corner("shipped_typ", sh["process"], float(sh["vdd"]),
+                                  float(sh["temperature"])),
+        )
+    except KeyError as exc:
+        raise ConfigError(f"configuration lacks the key {exc}") from None
+    if cfg.spine_corner not in cfg.use_corners:
+        raise ConfigError(f"spine.use_corner {cfg.spine_corner!r} is not a use corner")
+    for v, t in cfg.anchor_corners + cfg.heldout_corners:
+        cfg.check_operating_point(v, t)
+    overlap = set(cfg.anchor_corners) & set(cfg.heldout_corners)
+    if overlap:
+        raise ConfigError(f"held-out corners {sorted(overlap)} are also anchors")
+    return cfg

@@ -1,0 +1,276 @@
+"""Deck rendering, ngspice runs and the result cache.
+
+One run folder per job, one thread per ngspice run. A result is cached under the
+hash of the rendered deck and of every file it includes (the kit's .spiceinit, its
+OSDI models, cornerMOSlv.lib and everything that includes, the cell netlist), so one
+corner can never replay another and a changed kit invalidates the cache.
+"""
+from __future__ import annotations
+
+import hashlib
+import json
+import os
+import re
+import shutil
+import string
+import subprocess
+import tempfile
+from concurrent.futures import ProcessPoolExecutor
+from dataclasses import dataclass, field
+from importlib import resources
+from pathlib import Path
+
+from .kit import Kit
+
+CACHE_VERSION = 1
+
+
+class SimulationError(RuntimeError):
+    """An ngspice run failed, or a measure it should print is missing."""
+
+
+class CacheError(RuntimeError):
+    """A cache entry is damaged."""
+
+
+class _StrictTemplate(string.Template):
+    delimiter = "$$"
+
+
+def template_text(name: str) -> str:
+    return resources.files("zavsat").joinpath(f"decks/{name}").read_text()
+
+
+def render(template: str, values: dict) -> str:
+    """Strict substitution: every placeholder must be given, and every value used."""
+    t = _StrictTemplate(template)
+    names = {m.group("named") or m.group("braced") for m in t.pattern.finditer(template)
+             if m.group("named") or m.group("braced")}
+    missing = names - set(values)
+    if missing:
+        raise KeyError(f"deck placeholders without a value: {sorted(missing)}")
+    unused = set(values) - names
+    if unused:
+        raise KeyError(f"values given for no placeholder: {sorted(unused)}")
+    return t.substitute({k: (f"{v:.9g}" if isinstance(v, float) else str(v)) for k, v in values.items()})
+
+
+def render_deck(template_name: str, values: dict) -> str:
+    return render(template_text(template_name), values)
+
+
+# ".include FILE", ".inc FILE" and ".lib FILE SECTION" (a ".lib SECTION" alone opens a section)
+_INC = re.compile(r"^[ \t]*\.(?:include|inc|lib(?=[ \t]+\S+[ \t]+\S))[ \t]+['\"]?([^\s'\"]+)", re.I | re.M)
+
+
+def included_files(deck: str, kit: Kit, extra_dirs: tuple[Path, ...] = ()) -> list[Path]:
+    """Every file the deck includes, transitively, resolved like ngspice's sourcepath."""
+    search = tuple(extra_dirs) + kit.source_path
+    seen: dict[Path, None] = {}
+
+    def resolve(name: str, here: Path | None) -> Path:
+        p = Path(name)
+        if p.is_absolute() and p.is_file():
+            return p
+        for d in ((here,) if here else ()) + search:
+            if d is not None and (d / name).is_file():
+                return (d / name).resolve()
+        raise SimulationError(f"deck includes {name!r}, which is not found in {[str(d) for d in search]}")
+
+    def walk(text: str, here: Path | None) -> None:
+        for m in _INC.finditer(text):
+            p = resolve(m.group(1), here)
+            if p not in seen:
+                seen[p] = None
+                walk(p.read_text(errors="replace"), p.parent)
+
+    walk(deck, None)
+    return list(seen)
+
+
+def _sha(data: bytes) -> str:
+    return hashlib.sha256(data).hexdigest()
+
+
+def deck_key(deck: str, kit: Kit, extra_files: dict[str, str] | None = None) -> str:
+    h = hashlib.sha256()
+    h.update(f"zavsat-cache-v{CACHE_VERSION}\n".encode())
+    h.update(deck.encode())
+    for name, text in sorted((extra_files or {}).items()):
+        h.update(f"\n--extra {name}\n".encode() + text.encode())
+        deck = deck + "\n" + text
+    files = [kit.spiceinit] + sorted(kit.osdi_dir.glob("*.osdi")) + included_files(deck, kit)
+    for p in files:
+        h.update(f"\n--file {p.name}\n".encode())
+        h.update(p.read_bytes())
+    return h.hexdigest()
+
+
+def cache_root() -> Path:
+    env = os.environ.get("ZAVSAT_CACHE")
+    if env:
+        return Path(env)
+    base = os.environ.get("XDG_CACHE_HOME") or os.path.join(os.path.expanduser("~"), ".cache")
+    return Path(base) / "zavsat" / "ngspice"
+
+
+@dataclass
+class RunResult:
+    key: str
+    folder: Path
+    measures: dict[str, float]
+    outputs: dict[str, Path] = field(default_factory=dict)
+    cached: bool = False
+
+    def data(self, name: str):
+        import numpy as np
+        return np.loadtxt(self.outputs[name], ndmin=2, skiprows=1)  # wr_vecnames header
+
+
+_MEAS = re.compile(r"^\s*([a-z_][a-z0-9_().]*)\s*=\s*([-+0-9.eE]+)(?:\s|$)", re.I | re.M)
+
+
+def parse_measures(log: str, names: list[str]) -> dict[str, float]:
+    """The named measures from an ngspice log; a missing or failed one raises."""
+    found = {m.group(1).lower(): float(m.group(2)) for m in _MEAS.finditer(log)}
+    out, missing = {}, []
+    for n in names:
+        if n.lower() in found:
+            out[n] = found[n.lower()]
+        else:
+            missing.append(n)
+    if missing:
+        raise SimulationError(f"measure(s) {missing} missing from the ngspice log")
+    return out
+
+
+def log_tail(text: str, n: int = 25) -> str:
+    return "\n".join(text.splitlines()[-n:])
+
+
+_FATAL = re.compile(r"(^\s*Error[: ]|fatal|doAnalyses: TRAN:  Timestep too small|"
+                    r"simulation\(s\) aborted|no such vector|Could not find|not found|"
+                    r"singular matrix|measure .* failed)", re.I | re.M)
+
+
+def _run_ngspice(deck: str, folder: Path, kit: Kit) -> str:
+    (folder / "deck.sp").write_text(deck)
+    shutil.copy(kit.spiceinit, folder / ".spiceinit")
+    proc = subprocess.run(["ngspice", "-b", "deck.sp", "-o", "ngspice.log"], cwd=folder,
+                          env=kit.env(), capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    log = (folder / "ngspice.log").read_text(errors="replace") if (folder / "ngspice.log").exists() else ""
+    log += proc.stdout + proc.stderr
+    if proc.returncode != 0:
+        raise SimulationError(f"ngspice exited {proc.returncode} in {folder}:\n{log_tail(log)}")
+    bad = [m.group(0) for m in _FATAL.finditer(log)]
+    if bad:
+        raise SimulationError(f"ngspice reported {bad[0]!r} in {folder}:\n{log_tail(log)}")
+    return log
+
+
+def run_deck(deck: str, kit: Kit, *, measures: list[str] = (), outputs: list[str] = (),
+             name: str = "run", extra_files: dict[str, str] | None = None,
+             cache: Path | None = None) -> RunResult:
+    """Run one rendered deck (single-threaded) in a folder of its own, or replay it.
+
+    ``outputs`` are file names the deck writes (wrdata); ``measures`` are ngspice
+    measure names that must appear in its log. ``extra_files`` are written beside the
+    deck and hashed with it.
+    """
+    if "set num_threads=1" not in deck:
+        raise SimulationError(f"deck {name} does not say 'set num_threads=1'")
+    key = deck_key(deck, kit, extra_files)
+    root = cache or cache_root()
+    entry = root / key[:2] / key
+    manifest = entry / "manifest.json"
+    if manifest.exists():
+        return _load_entry(entry, key, name)
+    root.mkdir(parents=True, exist_ok=True)
+    (root / key[:2]).mkdir(exist_ok=True)
+    work = Path(tempfile.mkdtemp(prefix=f"{name}-", dir=root / key[:2]))
+    try:
+        for fname, text in (extra_files or {}).items():
+            (work / fname).write_text(text)
+        log = _run_ngspice(deck, work, kit)
+        meas = parse_measures(log, list(measures))
+        files = {}
+        for o in outputs:
+            p = work / o
+            if not p.is_file() or p.stat().st_size == 0:
+                raise SimulationError(f"ngspice wrote no {o} in {work}:\n{log_tail(log)}")
+            files[o] = _sha(p.read_bytes())
+        (work / "measures.json").write_text(json.dumps(meas, indent=1))
+        (work / "manifest.json").write_text(json.dumps(
+            {"name": name, "key": key, "measures": meas, "outputs": files}, indent=1))
+        try:
+            os.rename(work, entry)
+        except OSError:  # another worker finished the same deck first
+            shutil.rmtree(work, ignore_errors=True)
+        return _load_entry(entry, key, name, cached=False)
+    except BaseException:
+        failed = root / "failed" / f"{name}-{key[:12]}"
+        shutil.rmtree(failed, ignore_errors=True)
+        failed.parent.mkdir(parents=True, exist_ok=True)
+        if work.exists():
+            os.rename(work, failed)
+        raise
+
+
+def _load_entry(entry: Path, key: str, name: str, cached: bool = True) -> RunResult:
+    try:
+        man = json.loads((entry / "manifest.json").read_text())
+        if man["key"] != key:
+            raise ValueError("its key does not match its folder")
+        outs = {}
+        for o, digest in man["outputs"].items():
+            p = entry / o
+            if _sha(p.read_bytes()) != digest:
+                raise ValueError(f"output {o} does not match its checksum")
+            outs[o] = p
+        meas = {k: float(v) for k, v in man["measures"].items()}
+    except (OSError, ValueError, KeyError, TypeError) as exc:
+        raise CacheError(f"cache entry {entry} (run {name}) is damaged: {exc}; "
+                         f"remove that folder to recompute it") from None
+    return RunResult(key, entry, meas, outs, cached)
+
+
+def _job(args):
+    deck, kit, kw = args
+    return run_deck(deck, kit, **kw)
+
+
+def workers() -> int:
+    n = os.environ.get("ZAVSAT_JOBS")
+    return max(1, int(n)) if n else max(1, os.cpu_count() or 1)
+
+
+def run_many(jobs: list[tuple[str, Kit, dict]]) -> list[RunResult]:
+    """Run decks in a process pool sized from the machine's cores; order is kept.
+
+    Every job runs to its end before the first failure is raised, so nothing already
+    computed is lost."""
+    if not jobs:
+        return []
+    n = min(workers(), len(jobs))
+    if n == 1:
+        results = []
+        for j in jobs:
+            try:
+                results.append(_job(j))
+            except Exception as exc:  # collected, raised after the others
+                results.append(exc)
+    else:
+        with ProcessPoolExecutor(max_workers=n) as pool:
+            futs = [pool.submit(_job, j) for j in jobs]
+            results = []
+            for f in futs:
+                try:
+                    results.append(f.result())
+                except Exception as exc:
+                    results.append(exc)
+    errors = [r for r in results if isinstance(r, Exception)]
+    if errors:
+        if len(errors) > 1:
+            raise SimulationError(f"{len(errors)} of {len(jobs)} runs failed; first:\n{errors[0]}") from errors[0]
+        raise errors[0]
+    return results
