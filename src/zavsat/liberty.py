@@ -1,0 +1,260 @@
+"""Liberty: the writer of one file per use corner, and a small reader of Liberty
+groups (our own files, and the shipped tables as the reference of the shipped-corner
+comparison)."""
+from __future__ import annotations
+
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from .arcs import ArcTable, CellData
+from .config import Corner
+from .kit import Kit, KitError
+from .libheader import Header
+
+# Planted faults the writer can inject (tests only): name -> cell it applies to.
+KNOWN_FAULTS = ("swap_rise_fall", "time_unit_x1000", "wrong_sense")
+
+
+def cell_area_um2(kit: Kit, cell: str) -> float:
+    lef = kit.stdcell_dir / "lef" / "sg13g2_stdcell.lef"
+    m = re.search(rf"^MACRO {re.escape(cell)}\s*$.*?^\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)", lef.read_text(),
+                  re.M | re.S)
+    if not m:
+        raise KitError(f"cell {cell} has no SIZE in {lef}")
+    return round(float(m.group(1)) * float(m.group(2)), 4)
+
+
+def _fmt(x: float) -> str:
+    return f"{x:.6g}"
+
+
+def _row(vals) -> str:
+    return ", ".join(_fmt(v) for v in vals)
+
+
+def _table(kind: str, template: str, t: ArcTable, values: np.ndarray, ind: str) -> list[str]:
+    rows = ", \\\n".join(f'{ind}    "{_row(r)}"' for r in values)
+    return [f"{ind}{kind} ({template}) {{",
+            f'{ind}  index_1 ("{_row(t.slews_ns)}");',
+            f'{ind}  index_2 ("{_row(t.loads_pf)}");',
+            f"{ind}  values ( \\", rows + " \\", f"{ind}  );", f"{ind}}}"]
+
+
+@dataclass
+class LibraryContent:
+    name: str
+    corner: Corner
+    cells: list[CellData]
+    extrapolated: bool = False
+    comments: list[str] = field(default_factory=list)
+
+
+def write_liberty(path: Path, lib: LibraryContent, header: Header, kit: Kit,
+                  faults: dict[str, str] | None = None) -> Path:
+    """One Liberty file. ``faults`` maps a planted-fault name to the cell it hits
+    (tests only); an unknown fault is an error."""
+    faults = dict(faults or {})
+    for f in faults:
+        if f not in KNOWN_FAULTS:
+            raise ValueError(f"unknown planted fault {f!r}; known: {KNOWN_FAULTS}")
+    c = lib.corner
+    grids = {(a.slews_ns, a.loads_pf) for cd in lib.cells for a in cd.arcs}
+    templates = {g: f"zavsat_delay_{i}" for i, g in enumerate(sorted(grids))}
+    h = header.attrs
+    out = [f"library ({lib.name}) {{",
+           f'  comment : "Zavsat {c.name}: {c.process}, {c.vdd_v} V, {c.temperature_c} C; every table '
+           f'from the project\'s own ngspice runs";']
+    if lib.extrapolated:
+        out.append('  comment : "EXTRAPOLATED: the temperature lies outside the models\' range";')
+    for line in lib.comments:
+        out.append(f'  comment : "{line}";')
+    out += ["  delay_model : table_lookup;"]
+    # units, thresholds and derate exactly as the shipped header writes them
+    for a in ("time_unit", "voltage_unit", "current_unit", "pulling_resistance_unit", "leakage_power_unit"):
+        val = h[a]
+        if a == "time_unit" and "time_unit_x1000" in faults:
+            val = '"1ps"'
+        out.append(f"  {a} : {val};")
+    out.append(f"  capacitive_load_unit {h['capacitive_load_unit']};")
+    for a in ("input_threshold_pct_rise", "input_threshold_pct_fall", "output_threshold_pct_rise",
+              "output_threshold_pct_fall", "slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall",
+              "slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall", "slew_derate_from_library"):
+        out.append(f"  {a} : {h[a]};")
+    out += [f"  nom_process : 1;", f"  nom_temperature : {_fmt(c.temperature_c)};",
+            f"  nom_voltage : {_fmt(c.vdd_v)};",
+            f"  voltage_map (VDD, {_fmt(c.vdd_v)});", "  voltage_map (VSS, 0);",
+            f"  operating_conditions ({c.name}) {{", "    process : 1;",
+            f"    temperature : {_fmt(c.temperature_c)};", f"    voltage : {_fmt(c.vdd_v)};", "  }",
+            f"  default_operating_conditions : {c.name};"]
+    for (slews, loads), name in sorted(templates.items(), key=lambda kv: kv[1]):
+        out += [f"  lu_table_template ({name}) {{", "    variable_1 : input_net_transition;",
+                "    variable_2 : total_output_net_capacitance;",
+                f'    index_1 ("{_row(slews)}");', f'    index_2 ("{_row(loads)}");', "  }"]
+    for cd in lib.cells:
+        out += _cell(cd, kit, templates, faults)
+    out.append("}")
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(out) + "\n")
+    return path
+
+
+def _cell(cd: CellData, kit: Kit, templates, faults) -> list[str]:
+    info = cd.info
+    out = [f"  cell ({info.name}) {{", f"    area : {_fmt(cell_area_um2(kit, info.name))};",
+           "    pg_pin (VDD) {", "      voltage_name : VDD;", "      pg_type : primary_power;", "    }",
+           "    pg_pin (VSS) {", "      voltage_name : VSS;", "      pg_type : primary_ground;", "    }"]
+    if info.kind == "flop":
+        ff = info.ff
+        out += [f"    ff ({', '.join(ff['state'])}) {{", f'      next_state : "{ff["next_state"]}";',
+                f'      clocked_on : "{ff["clocked_on"]}";']
+        if "clear" in ff:
+            out.append(f'      clear : "{ff["clear"]}";')
+        out.append("    }")
+    for pin in info.inputs:
+        out += [f"    pin ({pin}) {{", "      direction : input;", "      related_power_pin : VDD;",
+                "      related_ground_pin : VSS;"]
+        if pin == info.clock:
+            out.append("      clock : true;")
+        out += [f"      capacitance : {_fmt(cd.pin_cap_pf[pin])};", "    }"]
+    for pin, fn in info.outputs.items():
+        out += [f"    pin ({pin}) {{", "      direction : output;", f'      function : "{fn}";',
+                "      related_power_pin : VDD;", "      related_ground_pin : VSS;"]
+        for a in cd.arcs:
+            if a.pin != pin:
+                continue
+            tabs = {k: a.table(k) for k in ArcTable.KINDS}
+            sense = a.timing_sense
+            if faults.get("swap_rise_fall") == info.name:
+                tabs = {"cell_rise": tabs["cell_fall"], "cell_fall": tabs["cell_rise"],
+                        "rise_transition": tabs["fall_transition"], "fall_transition": tabs["rise_transition"]}
+            if faults.get("wrong_sense") == info.name:
+                sense = {"negative_unate": "positive_unate", "positive_unate": "negative_unate",
+                         "non_unate": "positive_unate"}[sense]
+            out += ["      timing () {", f'        related_pin : "{a.related_pin}";']
+            if a.timing_type != "combinational":
+                out.append(f"        timing_type : {a.timing_type};")
+            out.append(f"        timing_sense : {sense};")
+            tpl = templates[(a.slews_ns, a.loads_pf)]
+            for k in ArcTable.KINDS:
+                out += _table(k, tpl, a, tabs[k], "        ")
+            out.append("      }")
+        out.append("    }")
+    out.append("  }")
+    return out
+
+
+# ------------------------------------------------------------------ reader
+
+@dataclass
+class Group:
+    kind: str
+    name: str
+    attrs: dict[str, str] = field(default_factory=dict)
+    complex: dict[str, list[str]] = field(default_factory=dict)
+    groups: list["Group"] = field(default_factory=list)
+
+    def find(self, kind: str, name: str | None = None) -> list["Group"]:
+        return [g for g in self.groups if g.kind == kind and (name is None or g.name == name)]
+
+    def one(self, kind: str, name: str | None = None) -> "Group":
+        g = self.find(kind, name)
+        if len(g) != 1:
+            raise KeyError(f"{self.kind} {self.name}: {len(g)} groups {kind} {name or ''}")
+        return g[0]
+
+
+_LTOK = re.compile(r'\s*(?:(/\*.*?\*/)|("(?:[^"\\]|\\.)*")|([{}();:,])|(\\\n)|([^\s{}();:,"]+))', re.S)
+
+
+def parse_liberty(text: str) -> Group:
+    toks = []
+    for m in _LTOK.finditer(text):
+        if m.group(1) or m.group(4):
+            continue
+        t = m.group(2) or m.group(3) or m.group(5)
+        if t:
+            toks.append(t)
+    pos = 0
+
+    def group_body(g: Group):
+        nonlocal pos
+        while pos < len(toks):
+            t = toks[pos]
+            if t == "}":
+                pos += 1
+                return
+            name = t
+            pos += 1
+            if toks[pos] == ":":
+                pos += 1
+                vals = []
+                while toks[pos] != ";":
+                    vals.append(toks[pos])
+                    pos += 1
+                pos += 1
+                g.attrs[name] = " ".join(vals).strip('"')
+            elif toks[pos] == "(":
+                pos += 1
+                args = []
+                while toks[pos] != ")":
+                    if toks[pos] != ",":
+                        args.append(toks[pos].strip('"'))
+                    pos += 1
+                pos += 1
+                if pos < len(toks) and toks[pos] == "{":
+                    pos += 1
+                    sub = Group(name, ",".join(args))
+                    group_body(sub)
+                    g.groups.append(sub)
+                else:
+                    if pos < len(toks) and toks[pos] == ";":
+                        pos += 1
+                    g.complex.setdefault(name, []).extend(args)
+            else:
+                raise ValueError(f"Liberty parse error near {toks[pos - 1:pos + 3]}")
+
+    root = Group("root", "")
+    group_body(root)
+    return root.one("library")
+
+
+def read_liberty(path: Path) -> Group:
+    return parse_liberty(Path(path).read_text())
+
+
+def table_values(g: Group) -> tuple[np.ndarray, np.ndarray, np.ndarray]:
+    """index_1, index_2 and values of a table group."""
+    i1 = np.array([float(x) for x in g.complex["index_1"][0].split(",")])
+    i2 = np.array([float(x) for x in g.complex["index_2"][0].split(",")])
+    rows = [[float(x) for x in r.split(",")] for r in g.complex["values"]]
+    return i1, i2, np.array(rows)
+
+
+def arc_group(lib: Group, cell: str, pin: str, related: str) -> Group:
+    p = lib.one("cell", cell).one("pin", pin)
+    for t in p.find("timing"):
+        if t.attrs.get("related_pin") == related and t.attrs.get("timing_type", "combinational") in (
+                "rising_edge", "combinational", "falling_edge"):
+            return t
+    raise KeyError(f"{cell}: no timing arc {related}->{pin}")
+
+
+def lookup(lib: Group, cell: str, pin: str, related: str, kind: str, slew_ns: float, load_pf: float) -> float:
+    """A table entry at (slew, load), exactly on the grid."""
+    i1, i2, v = table_values(arc_group(lib, cell, pin, related).one(kind))
+    i = int(np.argmin(np.abs(i1 - slew_ns)))
+    j = int(np.argmin(np.abs(i2 - load_pf)))
+    if not (np.isclose(i1[i], slew_ns, rtol=1e-6) and np.isclose(i2[j], load_pf, rtol=1e-6)):
+        raise KeyError(f"{cell} {related}->{pin} {kind}: ({slew_ns}, {load_pf}) is not a table point")
+    return float(v[i, j])
+
+
+def time_scale_ns(lib: Group) -> float:
+    """ns per Liberty time unit of this file."""
+    u = lib.attrs["time_unit"].strip('"')
+    m = re.match(r"([0-9.]+)\s*([munpf]?)s$", u)
+    return float(m.group(1)) * {"": 1e9, "m": 1e6, "u": 1e3, "n": 1.0, "p": 1e-3, "f": 1e-6}[m.group(2)]

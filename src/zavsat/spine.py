@@ -1,0 +1,119 @@
+"""The spine: device sweep -> fits -> anchors -> calculator -> Liberty at one use corner,
+with the held-out check. Each stage's products land in one output folder."""
+from __future__ import annotations
+
+import json
+from dataclasses import asdict, dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from . import arcs, calculator, check, extract, gates, playback
+from .arcs import ArcTable, CellData, Point
+from .cells import cell_info
+from .config import Config, Corner
+from .kit import Kit
+from .libheader import Header, read_header
+from .liberty import LibraryContent, write_liberty
+
+
+@dataclass
+class SpineResult:
+    corner: Corner
+    extrapolated: bool
+    out_dir: Path
+    liberty: Path
+    header: Header
+    points: list
+    models: dict
+    spec_rows: list
+    calc: calculator.ArcCalculator
+    predicted: ArcTable
+    cells: list[CellData]
+    heldout: dict = field(default_factory=dict)       # Point -> (predicted, checked) ArcTables
+    heldout_gate: gates.Gate | None = None
+    playback: list = field(default_factory=list)
+
+
+def liberty_name(corner: Corner) -> str:
+    return f"zavsat_{corner.name}"
+
+
+def heldout_points(cfg: Config, corner: Corner) -> list[Point]:
+    pts = [Point(corner.vdd_v, corner.temperature_c)]
+    pts += [Point(v, t) for v, t in cfg.heldout_corners if (v, t) != (corner.vdd_v, corner.temperature_c)]
+    anchors = {(p[0], p[1]) for p in cfg.anchor_corners}
+    for p in pts:
+        if (p.vdd_v, p.temperature_c) in anchors:
+            raise ValueError(f"held-out point {p} is an anchor: the fit has seen it")
+    return pts
+
+
+def heldout_gate(cfg: Config, pairs: dict) -> gates.Gate:
+    pred = np.concatenate([np.ravel(pr.table(k)) for pr, ck in pairs.values() for k in ArcTable.KINDS])
+    ref = np.concatenate([np.ravel(ck.table(k)) for pr, ck in pairs.values() for k in ArcTable.KINDS])
+    return gates.worst_error(pred, ref, cfg.limits.heldout_worst_rel, cfg.limits.heldout_worst_abs_ns,
+                             "heldout CK->Q (calculator vs independent direct runs)")
+
+
+def run_spine(cfg: Config, kit: Kit, out_dir: Path, corner_name: str | None = None,
+              kit_spec: Path | None = None, faults: dict | None = None) -> SpineResult:
+    corner = cfg.corner(corner_name or cfg.spine_corner)
+    extrapolated = cfg.check_operating_point(corner.vdd_v, corner.temperature_c)
+    if corner.process != cfg.process:
+        raise ValueError(f"corner {corner.name} asks for process {corner.process}; this release has {cfg.process}")
+    out_dir = Path(out_dir)
+    out_dir.mkdir(parents=True, exist_ok=True)
+    kit_spec = kit_spec or extract.default_kit_spec_dir()
+    header = read_header(kit.liberty(cfg.shipped_liberty))
+
+    # stage 3: devices
+    points, models, _ = extract.extract_devices(cfg, kit, kit_spec)
+    extract.save_models(out_dir / "devices.json", points, models)
+    spec_rows = extract.compare_with_spec(points, kit_spec, cfg.device_sweep.spec_temperature_c)
+
+    # stage 4: anchors, calculator, prediction at the use corner
+    info = cell_info(cfg.spine_flop)
+    anchor_pts = [Point(v, t) for v, t in cfg.anchor_corners]
+    anchors = arcs.run_flop_tables(cfg, kit, header, info, anchor_pts)
+    calc = calculator.fit(anchors, models)
+    predicted = calc.predict(corner.vdd_v, corner.temperature_c)
+    use = Point(corner.vdd_v, corner.temperature_c)
+    flop = CellData(info, [predicted], arcs.run_pin_caps(cfg, kit, header, info, use))
+
+    # stage 5: every other cell of the path, directly at the use corner
+    comb = [arcs.run_comb_cell(cfg, kit, header, cell_info(c), use) for c in cfg.direct_cells]
+    content = LibraryContent(liberty_name(corner), corner, [flop] + comb, extrapolated,
+                             [f"{cfg.spine_flop} CK->Q: scaling calculator from device fits, "
+                              f"anchors at {len(anchor_pts)} (VDD, T) points",
+                              "other cells: direct transient runs at this corner"])
+    lib = write_liberty(out_dir / f"{liberty_name(corner)}.lib", content, header, kit, faults)
+
+    # held-out direct runs by the independent deck and measurement
+    hp = heldout_points(cfg, corner)
+    checked = check.check_flop(cfg, kit, header, info, hp)
+    pairs = {p: (calc.predict(p.vdd_v, p.temperature_c), checked[p]) for p in hp}
+    res = SpineResult(corner, extrapolated, out_dir, lib, header, points, models, spec_rows, calc, predicted,
+                      [flop] + comb, pairs, heldout_gate(cfg, pairs), playback.playback(cfg, kit, models))
+    write_summary(res)
+    return res
+
+
+def write_summary(res: SpineResult) -> Path:
+    """Machine-readable figures of the run (summary.json beside the Liberty file)."""
+    d = {
+        "corner": asdict(res.corner), "extrapolated": res.extrapolated, "liberty": res.liberty.name,
+        "devices": [asdict(p) for p in res.points],
+        "models": {k: asdict(m) for k, m in res.models.items()},
+        "kit_spec": [{**asdict(r), "inside": r.inside, "deviation": r.deviation} for r in res.spec_rows],
+        "anchor_residual_rel": res.calc.anchor_residual_rel,
+        "heldout_gate": asdict(res.heldout_gate),
+        "heldout": {f"{p.vdd_v}V_{p.temperature_c}C": {k: {"predicted": pr.table(k).tolist(),
+                                                           "direct": ck.table(k).tolist()}
+                                                       for k in ArcTable.KINDS}
+                    for p, (pr, ck) in res.heldout.items()},
+        "playback": [asdict(p) for p in res.playback],
+    }
+    path = res.out_dir / "summary.json"
+    path.write_text(json.dumps(d, indent=1))
+    return path
