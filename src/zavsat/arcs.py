@@ -101,6 +101,7 @@ def comb_deck(cfg: Config, kit: Kit, header: Header, info: CellInfo, pin: str, o
 def pin_cap_deck(cfg: Config, kit: Kit, header: Header, info: CellInfo, pin: str, p: Point,
                  slew_ns: float) -> str:
     per = cfg.period_ns / 2
+    r = ramp_ns(header, slew_ns)
     others = [q for q in info.inputs if q != pin]
     # flops: reset released (high), clock low, data low; combinational: others high
     side = {q: 1 for q in others}
@@ -111,8 +112,10 @@ def pin_cap_deck(cfg: Config, kit: Kit, header: Header, info: CellInfo, pin: str
         v.pop(k)
     v.update({
         "pin": pin, "period_ns": _t(per), "stop_ns": _t(3 * per),
-        "t0_ns": 0.5 * per, "t1_ns": 1.5 * per, "t2_ns": 1.5 * per + ramp_ns(header, slew_ns) + 0.01,
-        "t3_ns": 2.9 * per,
+        # charge delivered from the start of each ramp until the input crosses the
+        # delay threshold: the load a driver sees up to its own delay threshold
+        "t0_ns": _t(per), "t1_ns": _t(per + header.delay_frac * r),
+        "t2_ns": _t(2 * per + r), "t3_ns": _t(2 * per + r + header.delay_frac * r),
         "side_sources": "\n".join(f"VS_{s} s_{s.lower()} 0 dc {p.vdd_v if val else 0}" for s, val in side.items()),
         "instance": instance_line(kit, info.name, {pin: "in", **{s: f"s_{s.lower()}" for s in side}}),
     })
@@ -190,7 +193,8 @@ def run_pin_caps(cfg, kit, header, info: CellInfo, p: Point, pins=None) -> dict[
     slew = cfg.input_slew_ns[0]
     res = run_many([(pin_cap_deck(cfg, kit, header, info, pin, p, slew), kit,
                      {"measures": ["q_rise", "q_fall"], "name": f"cap-{info.name}-{pin}"}) for pin in pins])
-    return {pin: float((abs(r.measures["q_rise"]) + abs(r.measures["q_fall"])) / 2 / p.vdd_v * 1e12)
+    dv = header.delay_frac * p.vdd_v
+    return {pin: float((abs(r.measures["q_rise"]) + abs(r.measures["q_fall"])) / 2 / dv * 1e12)
             for pin, r in zip(pins, res)}
 
 

@@ -100,6 +100,7 @@ class Config:
     period_ns: float
     max_step_ps: float
     shipped_corner: Corner = field(default=None)  # type: ignore[assignment]
+    pin_cap_rel: float = 0.2
 
     def corner(self, name: str) -> Corner:
         try:
@@ -172,6 +173,7 @@ def load_config(path: Path | None = None) -> Config:
             max_step_ps=float(raw["transient"]["max_step_ps"]),
             shipped_corner=Corner("shipped_typ", sh["process"], float(sh["vdd"]),
                                   float(sh["temperature"])),
+            pin_cap_rel=float(raw["entry_checks"]["pin_cap_rel"]),
         )
     except KeyError as exc:
         raise ConfigError(f"configuration lacks the key {exc}") from None

@@ -1,4 +1,5 @@
 * Zavsat pin capacitance: $$cell pin $$pin by the charge its source delivers
+* from the start of each ramp to the delay threshold
 * $$vdd_v V, $$temp_c C, ramps of $$ramp_ns ns
 .lib $$model_lib $$process
 .include sg13g2_stdcell.spice

@@ -1,0 +1,71 @@
+"""Stage 10: every Liberty entry type written (delays, transitions, pin capacitances,
+timing_sense, function) against independent simulations (check.py), read back from
+the written file with its own units."""
+from __future__ import annotations
+
+import numpy as np
+
+from . import check, gates
+from .arcs import ArcTable, Point
+from .cells import cell_info
+from .config import Config, Corner
+from .kit import Kit
+from .libheader import read_header
+from .liberty import arc_group, read_liberty, table_values, time_scale_ns
+
+_CAP_SCALE_PF = {"ff": 1e-3, "pf": 1.0, "nf": 1e3}
+
+
+def _cap_scale_pf(lib) -> float:
+    v, unit = lib.complex["capacitive_load_unit"]
+    return float(v) * _CAP_SCALE_PF[unit.lower()]
+
+
+def check_entries(cfg: Config, kit: Kit, liberty, corner: Corner) -> list[gates.Gate]:
+    """One gate per entry type per arc or pin; every cell of the file is checked."""
+    lib = read_liberty(liberty)
+    header = read_header(kit.liberty(cfg.shipped_liberty))
+    p = Point(corner.vdd_v, corner.temperature_c)
+    ts, cs = time_scale_ns(lib), _cap_scale_pf(lib)
+    lim = cfg.limits
+    out: list[gates.Gate] = []
+    for cg in lib.find("cell"):
+        info = cell_info(cg.name)
+        if info.kind == "flop":
+            refs = {(info.clock, pin): check.check_flop(cfg, kit, header, info, [p], pin)[p]
+                    for pin in info.timed_outputs}
+        else:
+            refs = {(t.related_pin, t.pin): t for t in check.check_comb(cfg, kit, header, info, p)}
+            truth = check.check_function(cfg, kit, info, p)
+        for pin, fn in info.outputs.items():
+            written_fn = cg.one("pin", pin).attrs.get("function")
+            if info.kind == "flop":
+                # the flop's function names its state; the state's next_state is checked by the
+                # CK->Q runs, which capture a 1 and then a 0 (their Q must rise, then fall)
+                ff = cg.one("ff")
+                ok = written_fn == fn and ff.attrs.get("next_state") == info.ff["next_state"]
+                out.append(gates.Gate(f"{cg.name} {pin} function", float(ok), 1.0, ok,
+                                      f"(written {written_fn!r}, next_state {ff.attrs.get('next_state')!r})"))
+            else:
+                ok = written_fn is not None and check.function_matches(written_fn, info.inputs, truth[pin])
+                out.append(gates.Gate(f"{cg.name} {pin} function", float(ok), 1.0, ok,
+                                      f"(written {written_fn!r} against the simulated truth table)"))
+        for (rel, pin), ref in refs.items():
+            t = arc_group(lib, cg.name, pin, rel)
+            sense = t.attrs.get("timing_sense")
+            ok = sense == ref.timing_sense
+            out.append(gates.Gate(f"{cg.name} {rel}->{pin} timing_sense", float(ok), 1.0, ok,
+                                  f"(written {sense}, simulated {ref.timing_sense})"))
+            for kind in ArcTable.KINDS:
+                i1, i2, vals = table_values(t.one(kind))
+                if not (np.allclose(i1 * ts, ref.slews_ns, rtol=1e-6) and np.allclose(i2 * cs, ref.loads_pf, rtol=1e-6)):
+                    out.append(gates.Gate(f"{cg.name} {rel}->{pin} {kind} index", 0.0, 1.0, False,
+                                          f"(written {i1 * ts}, {i2 * cs}; checked {ref.slews_ns}, {ref.loads_pf})"))
+                    continue
+                out.append(gates.worst_error(vals * ts, ref.table(kind), lim.heldout_worst_rel,
+                                             lim.heldout_worst_abs_ns, f"{cg.name} {rel}->{pin} {kind}"))
+        caps = check.check_pin_caps(cfg, kit, info, p)
+        for pin, c_ref in caps.items():
+            c = float(cg.one("pin", pin).attrs["capacitance"]) * cs
+            out.append(gates.worst_rel([c], [c_ref], cfg.pin_cap_rel, f"{cg.name} {pin} capacitance"))
+    return out
