@@ -66,6 +66,8 @@ def parse_function(text: str):
 
     def take():
         nonlocal i
+        if i >= len(toks):
+            raise ValueError(f"function {text!r} ends early")
         i += 1
         return toks[i - 1]
 

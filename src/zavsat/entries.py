@@ -61,7 +61,6 @@ def check_entries(cfg: Config, kit: Kit, liberty, corner: Corner) -> list[gates.
                 if not (np.allclose(i1 * ts, ref.slews_ns, rtol=1e-6) and np.allclose(i2 * cs, ref.loads_pf, rtol=1e-6)):
                     out.append(gates.Gate(f"{cg.name} {rel}->{pin} {kind} index", 0.0, 1.0, False,
                                           f"(written {i1 * ts}, {i2 * cs}; checked {ref.slews_ns}, {ref.loads_pf})"))
-                    continue
                 out.append(gates.worst_error(vals * ts, ref.table(kind), lim.heldout_worst_rel,
                                              lim.heldout_worst_abs_ns, f"{cg.name} {rel}->{pin} {kind}"))
         caps = check.check_pin_caps(cfg, kit, info, p)

@@ -15,12 +15,13 @@ foreach mm {max min} {
       puts "ZAVSAT arrival_none $mm $rf"
       continue
     }
-    set pe [lindex $pes 0]
+    # read the path object before report_checks, which frees it
+    set data_arrival_s [[lindex $pes 0] data_arrival_time]
     sta::redirect_string_begin
     report_checks -path_delay $mm -from $from_pin -${rf}_to $to_pin \
       -format full_clock_expanded -fields {slew capacitance} -digits $digits
     set text [sta::redirect_string_end]
-    puts "ZAVSAT arrival_begin $mm $rf data_arrival_s=[$pe data_arrival_time]"
+    puts "ZAVSAT arrival_begin $mm $rf data_arrival_s=$data_arrival_s"
     puts [string trimright $text]
     puts "ZAVSAT arrival_end"
   }

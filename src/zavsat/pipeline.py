@@ -1,0 +1,86 @@
+"""The main job: the spine at one use corner and every check of it, with one report."""
+from __future__ import annotations
+
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import entries, gates, shipped, spine, yosys
+from .config import Config
+from .kit import Kit
+from .report import spine_report, write_report
+
+ROOT = Path(__file__).resolve().parents[2]
+PATH_CASE = ROOT / "tests" / "cases" / "path"
+
+
+@dataclass
+class RunAll:
+    spine: spine.SpineResult
+    gates: list[gates.Gate]
+    report_text: str
+    report: Path
+    facts: dict = field(default_factory=dict)
+
+    @property
+    def ok(self) -> bool:
+        return all(self.gates)
+
+
+def run_all(cfg: Config, kit: Kit, out_dir: Path, corner_name: str | None = None,
+            kit_spec: Path | None = None) -> RunAll:
+    from . import path as pathmod
+    from . import sta
+
+    out_dir = Path(out_dir)
+    res = spine.run_spine(cfg, kit, out_dir, corner_name, kit_spec)
+    corner = res.corner
+    all_gates: list[gates.Gate] = [res.heldout_gate]
+    lines: list[str] = []
+
+    # stage 10: every entry type against independent simulations
+    ent = entries.check_entries(cfg, kit, res.liberty, corner)
+    all_gates += ent
+
+    # stage 6: readers
+    sta.read_liberty_check(res.liberty, out_dir / "sta_read")
+    lines.append(f"- PASS OpenSTA reads {res.liberty.name} with no error or warning")
+    ym = yosys.map_design(res.liberty, out_dir / "yosys")
+    ok = ym.cells.get(cfg.spine_flop, 0) >= 1
+    all_gates.append(gates.Gate(f"Yosys maps the check design onto {res.liberty.name} alone", float(ok), 1.0, ok,
+                                f"(cells {ym.cells})"))
+
+    # stages 6 and 8: the routed path with our Liberty and its SPEF
+    v, spef, sdc = PATH_CASE / "zavsat_path.v", PATH_CASE / "zavsat_path.spef", PATH_CASE / "zavsat_path.sdc"
+    sta.read_check([res.liberty], v, "zavsat_path", spef=spef, sdc=sdc, workdir=out_dir / "sta_path_read")
+    dc = sta.path_dcalc([res.liberty], v, "zavsat_path", spef, sdc, out_dir / "sta_dcalc")
+    calcs = {c.info.name: c for c in res.cells}
+    from .calculator import bilinear
+    preds, refs = [], []
+    for arc in dc:
+        cd = calcs[arc.cell]
+        t = next(a for a in cd.arcs if a.pin == arc.to_pin and a.related_pin == arc.from_pin)
+        kind = "cell_rise" if arc.edge == "rise" else "cell_fall"
+        preds.append(arc.delay_ns)
+        refs.append(bilinear(t.slews_ns, t.loads_pf, t.table(kind), arc.slew_in_ns, arc.load_pf))
+    all_gates.append(gates.worst_rel(preds, refs, cfg.limits.dcalc_vs_calculator_rel,
+                                     f"OpenSTA report_dcalc vs the calculator, {len(dc)} arcs on the path"))
+    pr = pathmod.run_path(cfg, kit, [res.liberty], corner, out_dir / "path")
+    all_gates.append(gates.worst_rel([p.spice_ns for p in pr], [p.sta_ns for p in pr], cfg.limits.path_worst_rel,
+                                     "path ff1/CLK -> ff2/D: ngspice of write_path_spice vs OpenSTA"))
+    for p in pr:
+        lines.append(f"- path {p.edge}: OpenSTA {p.sta_ns:.4f} ns, ngspice {p.spice_ns:.4f} ns, "
+                     f"error {100 * p.rel_err:+.2f} %")
+    sdf = sta.write_sdf([res.liberty], v, "zavsat_path", spef, sdc, out_dir / "zavsat_path.sdf", out_dir / "sta_sdf")
+    sta.read_sdf_check([res.liberty], v, "zavsat_path", spef, sdc, sdf, out_dir / "sta_sdf_read")
+    lines.append(f"- PASS OpenSTA reads back {res.liberty.name}, zavsat_path.spef and {sdf.name} with no error or warning")
+
+    # stage 9: the shipped-corner bound
+    sc = shipped.compare_shipped(cfg, kit)
+    all_gates += [sc.median_gate, sc.upper_gate]
+
+    bad = [g for g in ent if not g]
+    lines.insert(0, f"- Liberty entries against independent simulations: {len(ent) - len(bad)} of {len(ent)} pass")
+    text = spine_report(res, [g for g in all_gates if g is not res.heldout_gate and g not in ent] + bad,
+                        ["", "## Readers, path and shipped corner", ""] + lines)
+    rep = write_report(out_dir / f"report_{corner.name}.md", text)
+    return RunAll(res, all_gates, text, rep, {"dcalc": dc, "path": pr, "shipped": sc, "yosys": ym})

@@ -1,0 +1,68 @@
+"""Bad input gets a clear error naming what was wrong."""
+import pytest
+
+from zavsat.cells import cell_info, parse_function, sensitizing, timing_sense
+from zavsat.config import ConfigError
+from zavsat.kit import KitError, resolve_kit
+
+
+def test_nokit():
+    with pytest.raises(KitError, match="unknown kit 'nokit'"):
+        resolve_kit("nokit")
+
+
+def test_kit_root_missing(tmp_path):
+    with pytest.raises(KitError, match="incomplete"):
+        resolve_kit("ihp-sg13g2", pdk_root=tmp_path)
+
+
+def test_unknown_cell():
+    kit = resolve_kit()
+    with pytest.raises(KitError, match="unknown cell 'sg13g2_nocell'"):
+        kit.cell_subckt("sg13g2_nocell")
+    with pytest.raises(KitError, match="unknown cell"):
+        cell_info("sg13g2_nocell")
+
+
+def test_unknown_corner(cfg):
+    with pytest.raises(ConfigError, match="unknown use corner 'nocorner'"):
+        cfg.corner("nocorner")
+
+
+@pytest.mark.parametrize("vdd", [0.59, 1.66])
+def test_supply_out_of_range(cfg, vdd):
+    with pytest.raises(ConfigError, match="supply"):
+        cfg.check_operating_point(vdd, 25.0)
+
+
+@pytest.mark.parametrize("t", [-56.0, 176.0])
+def test_temperature_out_of_range(cfg, t):
+    with pytest.raises(ConfigError, match="temperature"):
+        cfg.check_operating_point(1.2, t)
+
+
+def test_extrapolation_flag(cfg):
+    assert cfg.check_operating_point(1.08, 150.0) is True
+    assert cfg.check_operating_point(1.08, 125.0) is False
+    assert cfg.check_operating_point(0.9, -40.0) is False
+    assert cfg.check_operating_point(0.9, -40.5) is True
+
+
+def test_functions_and_senses():
+    f = parse_function("!(A&B)")
+    assert [f({"A": a, "B": b}) for a in (0, 1) for b in (0, 1)] == [1, 1, 1, 0]
+    assert parse_function("A B + C'")({"A": 1, "B": 1, "C": 1}) == 1
+    assert timing_sense("!(A&B)", ("A", "B"), "A") == "negative_unate"
+    assert timing_sense("A", ("A",), "A") == "positive_unate"
+    assert timing_sense("A^B", ("A", "B"), "A") == "non_unate"
+    assert sensitizing("!(A&B)", ("A", "B"), "B") == {"A": 1}
+    with pytest.raises(ValueError):
+        parse_function("A & (B")
+
+
+def test_grid_from_shipped_index(cfg):
+    from zavsat.liberty import arc_group, read_liberty, table_values
+    lib = read_liberty(resolve_kit().liberty(cfg.shipped_liberty))
+    i1, i2, _ = table_values(arc_group(lib, cfg.spine_flop, "Q", "CLK").one("cell_rise"))
+    assert set(cfg.input_slew_ns) <= set(i1.tolist())
+    assert set(cfg.load_pf) <= set(i2.tolist())

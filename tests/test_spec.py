@@ -1,0 +1,76 @@
+"""Our SDC, derates, limits and corner-RC pairs against shared/spec/zavsat.toml."""
+import os
+import re
+import tomllib
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def spec_path() -> Path:
+    p = Path(os.environ.get("ZAVSAT_SHARED", ROOT.parent / "shared")) / "spec" / "zavsat.toml"
+    if not p.is_file():
+        raise FileNotFoundError(f"the spec {p} is missing: set ZAVSAT_SHARED to the shared folder")
+    return p
+
+
+@pytest.fixture(scope="module")
+def spec():
+    return tomllib.loads(spec_path().read_text())
+
+
+@pytest.mark.parametrize("section", ["kit", "devices", "cells", "use_corners", "rc", "sdc", "derates", "limits"])
+def test_config_sections_equal_spec(cfg, spec, section):
+    assert cfg.raw[section] == spec[section]
+
+
+def test_limits_typed(cfg, spec):
+    for k, v in spec["limits"].items():
+        assert getattr(cfg.limits, k) == pytest.approx(float(v), rel=0, abs=0)
+
+
+def test_corner_rc_pairs(cfg, spec):
+    pairs = {n: (c.rc, c.vdd_v, c.temperature_c, c.process, c.extrapolated) for n, c in cfg.use_corners.items()}
+    want = {n: (c["rc"], c["vdd"], c["temperature"], c["process"], c["extrapolated"])
+            for n, c in spec["use_corners"].items()}
+    assert pairs == want
+    for n, c in cfg.use_corners.items():
+        assert c.rc in spec["rc"], f"{n}: rc {c.rc} has no rules in the spec"
+        assert c.extrapolated == cfg.check_operating_point(c.vdd_v, c.temperature_c)
+
+
+def test_rc_rules_exist_in_the_flow_platform(spec):
+    flow = Path(os.environ["FLOW_HOME"]) / "platforms" / spec["kit"]["name"]
+    for name, rc in spec["rc"].items():
+        assert (flow / rc["rules"]).is_file(), f"rc {name}: {rc['rules']} not in {flow}"
+
+
+def _sdc_values(text: str) -> dict:
+    v = {}
+    m = re.search(r"create_clock\s+.*-period\s+([0-9.]+)\s+\[get_ports\s+\{?(\w+)\}?\]", text)
+    v["clock_period_ns"], v["clock_port"] = float(m.group(1)), m.group(2)
+    v["clock_input_transition_ns"] = float(re.search(r"set_clock_transition\s+([0-9.]+)", text).group(1))
+    v["input_transition_ns"] = float(re.search(r"set_input_transition\s+([0-9.]+)", text).group(1))
+    v["output_load_pf"] = float(re.search(r"set_load\s+([0-9.]+)", text).group(1))
+    v["reset_case_analysis"] = int(re.search(r"set_case_analysis\s+([01])\s", text).group(1))
+    return v
+
+
+@pytest.mark.parametrize("sdc", ["tests/cases/path/zavsat_path.sdc", "flow/zavsat_path.sdc"])
+def test_sdc_equals_spec(spec, sdc):
+    assert _sdc_values((ROOT / sdc).read_text()) == spec["sdc"]
+
+
+def test_generated_sdc_equals_spec(cfg, spec, tmp_path):
+    from zavsat.sdc import write_sdc
+    assert _sdc_values(write_sdc(cfg, tmp_path / "x.sdc", reset_port="rst_n").read_text()) == spec["sdc"]
+
+
+def test_derates_used_by_sta(cfg, spec):
+    from zavsat.sdc import derate_commands
+    cmds = derate_commands(cfg)
+    assert f"set_timing_derate -early {spec['derates']['timing_derate_early']}" in cmds
+    assert f"set_timing_derate -late {spec['derates']['timing_derate_late']}" in cmds
+    assert spec["derates"]["slew_derate_from_library"] == "shipped"

@@ -1,0 +1,155 @@
+"""The spine end to end at sensor_0p90V_m40C, from ngspice on the fixed sample (the
+device sweeps, the anchors, the direct cells and the independent checks)."""
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from zavsat import entries, shipped, spine, yosys
+from zavsat.arcs import ArcTable
+from zavsat.kit import resolve_kit
+from zavsat.libheader import read_header
+from zavsat.liberty import LibraryContent, read_liberty, write_liberty
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+@pytest.fixture(scope="session")
+def kit():
+    return resolve_kit()
+
+
+@pytest.fixture(scope="session")
+def run(cfg, kit, tmp_path_factory):
+    return spine.run_spine(cfg, kit, tmp_path_factory.mktemp("spine"))
+
+
+@pytest.fixture(scope="session")
+def entry_gates(cfg, kit, run):
+    return entries.check_entries(cfg, kit, run.liberty, run.corner)
+
+
+def test_devices_inside_kit_spec(run):
+    rows = {r.name: r for r in run.spec_rows}
+    assert set(rows) == {"VTN10x013", "IDSN013", "SSN013", "IOFFN013", "DIBLN013",
+                         "VTP10x013", "IDSP013", "SSP013", "IOFFP013", "DIBLP013"}
+    outside = [r for r in rows.values() if not r.inside]
+    assert not outside, outside
+
+
+def test_threshold_temperature_coefficient(run):
+    # VT falls as temperature rises, by a fraction of a mV/K, for both devices
+    for m in run.models.values():
+        assert -2e-3 < m.dvt_dt_v_per_k < -2e-4
+        assert m.mu_exp > 0   # mobility falls with temperature
+
+
+def test_playback_of_the_fitted_model(run):
+    for pb in run.playback:
+        print(f"playback {pb.device} {pb.temperature_c} C: worst {pb.worst_rel_above_vt:.4f}")
+        assert pb.worst_rel_above_vt < 0.10
+
+
+def test_heldout_within_limit(run):
+    print(run.heldout_gate.line())
+    assert run.heldout_gate
+
+
+def test_heldout_includes_use_corner_and_is_unseen(cfg, run):
+    pts = list(run.heldout)
+    assert (pts[0].vdd_v, pts[0].temperature_c) == (run.corner.vdd_v, run.corner.temperature_c)
+    assert not {(p.vdd_v, p.temperature_c) for p in pts} & set(cfg.anchor_corners)
+
+
+def test_liberty_header_matches_shipped(cfg, kit, run):
+    ours = read_header(run.liberty).attrs
+    shipped_h = read_header(kit.liberty(cfg.shipped_liberty)).attrs
+    for a in ("time_unit", "voltage_unit", "current_unit", "capacitive_load_unit", "pulling_resistance_unit",
+              "input_threshold_pct_rise", "input_threshold_pct_fall", "output_threshold_pct_rise",
+              "output_threshold_pct_fall", "slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall",
+              "slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall", "slew_derate_from_library"):
+        assert ours[a] == shipped_h[a], a
+
+
+def test_liberty_groups(cfg, run):
+    lib = read_liberty(run.liberty)
+    oc = lib.one("operating_conditions", run.corner.name)
+    assert float(oc.attrs["voltage"]) == run.corner.vdd_v
+    assert float(oc.attrs["temperature"]) == run.corner.temperature_c
+    assert lib.complex["voltage_map"] == ["VDD", str(run.corner.vdd_v), "VSS", "0"]
+    ff = lib.one("cell", cfg.spine_flop)
+    assert ff.one("ff").attrs == {"next_state": "D", "clocked_on": "CLK", "clear": "!RESET_B"}
+    assert {g.name for g in ff.find("pg_pin")} == {"VDD", "VSS"}
+    t = ff.one("pin", "Q").one("timing")
+    assert t.attrs["related_pin"] == "CLK" and t.attrs["timing_type"] == "rising_edge"
+    assert t.attrs["timing_sense"] == "non_unate"
+    assert {g.name for g in lib.find("cell")} == {cfg.spine_flop, *cfg.direct_cells}
+
+
+def test_every_entry_against_independent_simulation(entry_gates):
+    for g in entry_gates:
+        print(g.line())
+    assert all(entry_gates), [g.line() for g in entry_gates if not g]
+    kinds = {g.name.split()[-1] for g in entry_gates}
+    assert {"cell_rise", "cell_fall", "rise_transition", "fall_transition", "capacitance",
+            "timing_sense", "function"} <= kinds
+
+
+def _fault_lib(cfg, kit, run, tmp_path, fault):
+    content = LibraryContent(spine.liberty_name(run.corner), run.corner, run.cells)
+    return write_liberty(tmp_path / "fault.lib", content, run.header, kit, {fault: cfg.spine_flop})
+
+
+@pytest.mark.parametrize("fault, fails", [
+    ("swap_rise_fall", {"cell_rise", "cell_fall", "rise_transition", "fall_transition"}),
+    ("time_unit_x1000", {"cell_rise", "cell_fall", "rise_transition", "fall_transition"}),
+    ("wrong_sense", {"timing_sense"}),
+])
+def test_planted_fault_fails_on_its_arc_by_value(cfg, kit, run, tmp_path, fault, fails):
+    lib = _fault_lib(cfg, kit, run, tmp_path, fault)
+    gs = entries.check_entries(cfg, kit, lib, run.corner)     # no simulator error: the runs are the same
+    failed = {g.name for g in gs if not g}
+    flop_arc = f"{cfg.spine_flop} CLK->Q"
+    for kind in fails:
+        assert f"{flop_arc} {kind}" in failed, (fault, kind)
+    # only that cell's arc fails (for a unit fault, every table of the file does)
+    others = {n for n in failed if not n.startswith(flop_arc)}
+    if fault != "time_unit_x1000":
+        assert not others, others
+
+
+def test_swap_differs_by_more_than_tolerance(cfg, run):
+    # the planted swap is caught only where rise and fall differ by more than the tolerance
+    t = run.predicted
+    rel = np.abs(t.cell_rise - t.cell_fall) / t.cell_fall
+    assert rel.min() > cfg.limits.heldout_worst_rel
+
+
+def test_yosys_maps_onto_the_written_library(cfg, run, tmp_path):
+    r = yosys.map_design(run.liberty, tmp_path)
+    print(r.cells)
+    assert r.cells.get(cfg.spine_flop) == 1
+    assert sum(r.cells.values()) > 1
+
+
+def test_shipped_corner_bound(cfg, kit):
+    sc = shipped.compare_shipped(cfg, kit)
+    print(sc.median_gate.line())
+    print(sc.upper_gate.line())
+    assert sc.median_gate and sc.upper_gate
+
+
+def test_sample_is_reproduced(run):
+    sample = ROOT / "samples" / run.liberty.name
+    assert sample.is_file(), "no committed Liberty sample: run `zavsat run` and `zavsat bless`"
+    ours, ref = read_liberty(run.liberty), read_liberty(sample)
+    for cell in ref.find("cell"):
+        mine = ours.one("cell", cell.name)
+        for pin in cell.find("pin"):
+            assert mine.one("pin", pin.name).attrs == pin.attrs
+            for t, u in zip(pin.find("timing"), mine.one("pin", pin.name).find("timing")):
+                assert t.attrs == u.attrs
+                for kind in ArcTable.KINDS:
+                    a = np.array([[float(x) for x in r.split(",")] for r in t.one(kind).complex["values"]])
+                    b = np.array([[float(x) for x in r.split(",")] for r in u.one(kind).complex["values"]])
+                    np.testing.assert_allclose(b, a, rtol=1e-4)
