@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from zavsat import entries, shipped, spine, yosys
+from zavsat import entries, pipeline, shipped, spine, sta, yosys
 from zavsat.arcs import ArcTable
 from zavsat.kit import resolve_kit
 from zavsat.libheader import read_header
@@ -20,13 +20,57 @@ def kit():
 
 
 @pytest.fixture(scope="session")
-def run(cfg, kit, tmp_path_factory):
-    return spine.run_spine(cfg, kit, tmp_path_factory.mktemp("spine"))
+def full(cfg, kit, tmp_path_factory):
+    """The main job, run afresh (CI gives it an empty simulation cache)."""
+    return pipeline.run_all(cfg, kit, tmp_path_factory.mktemp("run"))
+
+
+@pytest.fixture(scope="session")
+def run(full):
+    return full.spine
 
 
 @pytest.fixture(scope="session")
 def entry_gates(cfg, kit, run):
     return entries.check_entries(cfg, kit, run.liberty, run.corner)
+
+
+def _gate(full, prefix):
+    g = [x for x in full.gates if x.name.startswith(prefix)]
+    assert len(g) == 1, (prefix, [x.name for x in full.gates])
+    print(g[0].line())
+    return g[0]
+
+
+def test_report_dcalc_agrees_with_calculator(full):
+    assert len(full.facts["dcalc"]) >= 6     # clock buffers, ff1 CK->Q, u_nand, both edges
+    assert _gate(full, "OpenSTA report_dcalc vs the calculator")
+
+
+def test_path_spice_agrees_with_opensta(full):
+    assert {p.edge for p in full.facts["path"]} == {"rise", "fall"}
+    assert _gate(full, "path ff1/CLK -> ff2/D")
+
+
+def test_opensta_reads_sdf_spef_and_liberty(cfg, kit, full, tmp_path):
+    case = pipeline.PATH_CASE
+    sdf = full.spine.out_dir / "zavsat_path.sdf"
+    assert sdf.is_file()
+    sta.read_sdf_check([full.spine.liberty], case / "zavsat_path.v", "zavsat_path", case / "zavsat_path.spef",
+                       case / "zavsat_path.sdc", sdf, tmp_path)
+
+
+def test_opensta_rejects_a_warning(kit, tmp_path):
+    bad = tmp_path / "bad.lib"
+    bad.write_text("library (bad) {\n  time_unit : \"1ns\";\n  no_such_attribute : 3;\n}\n")
+    with pytest.raises(sta.StaError):
+        sta.read_liberty_check(bad, tmp_path / "w")
+
+
+def test_all_gates_of_the_main_job(full):
+    for g in full.gates:
+        print(g.line())
+    assert full.ok
 
 
 def test_devices_inside_kit_spec(run):

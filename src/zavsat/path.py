@@ -18,7 +18,7 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from .config import Corner
+from .config import Config, Corner
 from .kit import Kit
 from .runner import SimulationError, run_many
 from . import sta
@@ -295,3 +295,18 @@ def compare_path(liberties, verilog, top, spef, sdc, corner: Corner, kit: Kit, w
                                   f"(run folder {run.folder})")
         out.append(PathResult(edge, sta_ns[edge], spice, (spice - sta_ns[edge]) / sta_ns[edge]))
     return out
+
+
+CASE_DIR = Path(__file__).resolve().parents[2] / "tests" / "cases" / "path"
+
+
+def run_path(cfg: Config, kit: Kit, liberties, corner: Corner, workdir: Path, *,
+             case_dir: Path | None = None, top: str = "zavsat_path",
+             propagated_clock: bool = True, cache: Path | None = None) -> list[PathResult]:
+    """compare_path on the routed fixture (zavsat_path.v/.spef/.sdc in case_dir) with
+    the configuration's model library and step limit. The caller applies the gate
+    (gates.worst_rel against cfg.limits.path_worst_rel)."""
+    d = Path(case_dir) if case_dir is not None else CASE_DIR
+    return compare_path(liberties, d / f"{top}.v", top, d / f"{top}.spef", d / f"{top}.sdc", corner,
+                        kit, workdir, model_lib=cfg.model_lib, max_step_ps=cfg.max_step_ps,
+                        propagated_clock=propagated_clock, cache=cache)

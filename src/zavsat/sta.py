@@ -161,8 +161,8 @@ class DcalcArc:
     when it prints one)."""
     cell: str
     instance: str
-    from_pin: str
-    to_pin: str
+    from_pin: str        # the cell's pin name (e.g. "A"); the instance pin is instance/from_pin
+    to_pin: str          # the cell's output pin name (e.g. "X")
     edge: str            # rise or fall of the output (to_pin)
     slew_in_ns: float
     load_pf: float
@@ -220,7 +220,8 @@ def _parse_edge_block(lines: list[str], where: str) -> dict:
 
 
 def parse_dcalc_report(text: str, instance: str, cell: str, from_pin: str, to_pin: str) -> list[DcalcArc]:
-    """The edges of one report_dcalc text (one timing arc set, both edges)."""
+    """The edges of one report_dcalc text (one timing arc set, both edges).
+    from_pin and to_pin may be instance pins (inst/A); the arcs keep the cell's pin names."""
     arcs: list[DcalcArc] = []
     head, block = None, []
 
@@ -229,7 +230,8 @@ def parse_dcalc_report(text: str, instance: str, cell: str, from_pin: str, to_pi
             return
         where = f"{from_pin} {head[1]} -> {to_pin} {head[3]}"
         d = _parse_edge_block(block, where)
-        arcs.append(DcalcArc(cell, instance, from_pin, to_pin, _EDGE[head[3]], from_edge=_EDGE[head[1]], **d))
+        arcs.append(DcalcArc(cell, instance, from_pin.rsplit("/", 1)[-1], to_pin.rsplit("/", 1)[-1],
+                             _EDGE[head[3]], from_edge=_EDGE[head[1]], **d))
 
     for line in text.splitlines():
         m = _ARC_HEAD.match(line.strip())
@@ -393,6 +395,9 @@ def write_sdf(liberties, verilog, top, spef, sdc, sdf_out: Path, workdir: Path, 
     return sdf_out
 
 
-def read_sdf_check(liberties, verilog, top, sdf, workdir: Path, sdc=None) -> str:
-    """Read an SDF back in a fresh session (no SPEF); any warning raises."""
-    return read_check(liberties, verilog, top, None, sdc, sdf, workdir=workdir)
+def read_sdf_check(liberties, verilog, top, spef, sdc, sdf, workdir: Path) -> str:
+    """Read an SDF back in a fresh session (with the SPEF and SDC when given, None
+    to leave one out); any warning raises."""
+    if sdf is None:
+        raise StaError("read_sdf_check needs an SDF file")
+    return read_check(liberties, verilog, top, spef, sdc, sdf, workdir=workdir)

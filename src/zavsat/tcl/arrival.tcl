@@ -10,7 +10,7 @@ zavsat_read_design
 
 foreach mm {max min} {
   foreach rf {rise fall} {
-    set pes [find_timing_paths -path_delay $mm -from $from_pin -${rf}_to $to_pin]
+    set pes [find_timing_paths -path_delay $mm -unconstrained -from $from_pin -${rf}_to $to_pin]
     if {[llength $pes] == 0} {
       puts "ZAVSAT arrival_none $mm $rf"
       continue
@@ -18,7 +18,7 @@ foreach mm {max min} {
     # read the path object before report_checks, which frees it
     set data_arrival_s [[lindex $pes 0] data_arrival_time]
     sta::redirect_string_begin
-    report_checks -path_delay $mm -from $from_pin -${rf}_to $to_pin \
+    report_checks -path_delay $mm -unconstrained -from $from_pin -${rf}_to $to_pin \
       -format full_clock_expanded -fields {slew capacitance} -digits $digits
     set text [sta::redirect_string_end]
     puts "ZAVSAT arrival_begin $mm $rf data_arrival_s=$data_arrival_s"

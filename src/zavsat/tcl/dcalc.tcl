@@ -10,7 +10,7 @@ zavsat_read_design
 
 set seqs {}
 foreach rf {rise fall} {
-  foreach pe [find_timing_paths -path_delay max -from $from_pin -${rf}_to $to_pin] {
+  foreach pe [find_timing_paths -path_delay max -unconstrained -from $from_pin -${rf}_to $to_pin] {
     lappend seqs [zavsat_path_pins [$pe path]]
     set tcp [$pe target_clk_path]
     if {$tcp ne "NULL" && $tcp ne ""} {
