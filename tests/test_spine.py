@@ -62,8 +62,11 @@ def test_opensta_reads_sdf_spef_and_liberty(cfg, kit, full, tmp_path):
 
 def test_opensta_rejects_a_warning(kit, tmp_path):
     bad = tmp_path / "bad.lib"
-    bad.write_text("library (bad) {\n  time_unit : \"1ns\";\n  no_such_attribute : 3;\n}\n")
-    with pytest.raises(sta.StaError):
+    bad.write_text('library (bad) {\n  time_unit : "1ns";\n  capacitive_load_unit (1,pf);\n  cell (x) {\n'
+                   '    pin (A) { direction : input; capacitance : 0.001; }\n'
+                   '    pin (Y) { direction : output; function : "!A"; timing () { related_pin : "C"; } }\n'
+                   '  }\n}\n')
+    with pytest.raises(sta.StaError, match="Warning"):    # "timing group from output port"
         sta.read_liberty_check(bad, tmp_path / "w")
 
 
