@@ -68,9 +68,14 @@ def test_generated_sdc_equals_spec(cfg, spec, tmp_path):
     assert _sdc_values(write_sdc(cfg, tmp_path / "x.sdc", reset_port="rst_n").read_text()) == spec["sdc"]
 
 
-def test_derates_used_by_sta(cfg, spec):
-    from zavsat.sdc import derate_commands
-    cmds = derate_commands(cfg)
-    assert f"set_timing_derate -early {spec['derates']['timing_derate_early']}" in cmds
-    assert f"set_timing_derate -late {spec['derates']['timing_derate_late']}" in cmds
+def test_derates_used_by_sta(cfg, spec, tmp_path):
+    from zavsat import sta
+    lib = tmp_path / "x.lib"
+    lib.write_text('library (x) {\n  time_unit : "1ns";\n}\n')
+    v = sta.design_vars([lib])
+    assert v["timing_derate_early"] == spec["derates"]["timing_derate_early"]
+    assert v["timing_derate_late"] == spec["derates"]["timing_derate_late"]
+    tcl = (ROOT / "src" / "zavsat" / "tcl" / "common.tcl").read_text()
+    assert "set_timing_derate -early $early" in tcl and "set_timing_derate -late $late" in tcl
+    # slew_derate_from_library "shipped": our Liberty files copy it from the shipped header
     assert spec["derates"]["slew_derate_from_library"] == "shipped"

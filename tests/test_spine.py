@@ -6,10 +6,9 @@ import numpy as np
 import pytest
 
 from zavsat import entries, pipeline, shipped, spine, sta, yosys
-from zavsat.arcs import ArcTable
 from zavsat.kit import resolve_kit
 from zavsat.libheader import read_header
-from zavsat.liberty import LibraryContent, read_liberty, write_liberty
+from zavsat.liberty import LibraryContent, compare_files, read_liberty, write_liberty
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -189,14 +188,11 @@ def test_shipped_corner_bound(cfg, kit):
 def test_sample_is_reproduced(run):
     sample = ROOT / "samples" / run.liberty.name
     assert sample.is_file(), "no committed Liberty sample: run `zavsat run` and `zavsat bless`"
-    ours, ref = read_liberty(run.liberty), read_liberty(sample)
-    for cell in ref.find("cell"):
-        mine = ours.one("cell", cell.name)
-        for pin in cell.find("pin"):
-            assert mine.one("pin", pin.name).attrs == pin.attrs
-            for t, u in zip(pin.find("timing"), mine.one("pin", pin.name).find("timing")):
-                assert t.attrs == u.attrs
-                for kind in ArcTable.KINDS:
-                    a = np.array([[float(x) for x in r.split(",")] for r in t.one(kind).complex["values"]])
-                    b = np.array([[float(x) for x in r.split(",")] for r in u.one(kind).complex["values"]])
-                    np.testing.assert_allclose(b, a, rtol=1e-4)
+    assert compare_files(sample, run.liberty) == []
+
+
+def test_sample_comparison_sees_a_changed_value(run, tmp_path):
+    text = run.liberty.read_text()
+    changed = tmp_path / "changed.lib"
+    changed.write_text(text.replace("timing_sense : non_unate", "timing_sense : positive_unate", 1))
+    assert compare_files(run.liberty, changed)

@@ -3,8 +3,6 @@ on tests/cases/path with a Liberty of the same cells), the completion of a writt
 path deck, and one real `sta` read of the fixture."""
 from __future__ import annotations
 
-import os
-import shutil
 from pathlib import Path
 
 import pytest
@@ -324,30 +322,21 @@ def test_complete_deck_refuses_a_liberty_of_another_supply():
 
 # ------------------------------------------------------------------ real sta
 
-def _shipped_liberty() -> Path | None:
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        return None
-    p = Path(root) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "lib" / "sg13g2_stdcell_typ_1p20V_25C.lib"
-    return p if p.is_file() else None
+def _shipped_liberty() -> Path:
+    from zavsat.kit import resolve_kit
+    return resolve_kit().liberty("sg13g2_stdcell_typ_1p20V_25C.lib")
 
 
-needs_sta = pytest.mark.skipif(shutil.which("sta") is None or _shipped_liberty() is None,
-                               reason="needs OpenSTA on PATH and the kit under $PDK_ROOT")
-
-
-@needs_sta
 def test_real_sta_reads_the_fixture_without_warning(tmp_path):
     out = sta.read_check([_shipped_liberty()], CASE / "zavsat_path.v", "zavsat_path",
                          CASE / "zavsat_path.spef", CASE / "zavsat_path.sdc", workdir=tmp_path)
     steps = [line.split()[2] for line in out.splitlines() if line.startswith("ZAVSAT step ")]
-    assert steps == ["liberty", "verilog", "link", "spef", "sdc", "analysis"]
+    assert steps == ["liberty", "verilog", "link", "spef", "sdc", "derate", "analysis"]
     assert "ZAVSAT read_ok" in out
     assert sta.problems(out) == []
     assert (tmp_path / "vars.tcl").read_text().count("set ") >= 7
 
 
-@needs_sta
 def test_real_sta_warning_raises(tmp_path):
     bad = tmp_path / "bad.sdc"
     bad.write_text((CASE / "zavsat_path.sdc").read_text() + "set_load 0.01 [get_ports no_such_port]\n")

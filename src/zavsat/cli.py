@@ -2,13 +2,13 @@
 from __future__ import annotations
 
 import argparse
-import filecmp
 import shutil
 import sys
 from pathlib import Path
 
 from .config import ConfigError, load_config
 from .kit import KitError, resolve_kit
+from .liberty import compare_files
 
 ROOT = Path(__file__).resolve().parents[2]
 SAMPLES = ROOT / "samples"
@@ -28,8 +28,10 @@ def cmd_run(a) -> int:
     print(res.report_text)
     sample = SAMPLES / res.spine.liberty.name
     if sample.is_file():
-        same = filecmp.cmp(sample, res.spine.liberty, shallow=False)
-        print(f"committed sample {sample.relative_to(ROOT)}: {'REPRODUCED' if same else 'DIFFERS'}")
+        diffs = compare_files(sample, res.spine.liberty)
+        print(f"committed sample {sample.relative_to(ROOT)}: {'REPRODUCED' if not diffs else 'DIFFERS'}")
+        for d in diffs[:20]:
+            print(f"  {d}")
     else:
         print(f"no committed sample {sample.name}; `zavsat bless` commits this run's file")
     print(f"all gates: {'PASS' if res.ok else 'FAIL'}")

@@ -83,7 +83,7 @@ def write_liberty(path: Path, lib: LibraryContent, header: Header, kit: Kit,
               "output_threshold_pct_fall", "slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall",
               "slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall", "slew_derate_from_library"):
         out.append(f"  {a} : {h[a]};")
-    out += [f"  nom_process : 1;", f"  nom_temperature : {_fmt(c.temperature_c)};",
+    out += ["  nom_process : 1;", f"  nom_temperature : {_fmt(c.temperature_c)};",
             f"  nom_voltage : {_fmt(c.vdd_v)};",
             f"  voltage_map (VDD, {_fmt(c.vdd_v)});", "  voltage_map (VSS, 0);",
             f"  operating_conditions ({c.name}) {{", "    process : 1;",
@@ -258,3 +258,43 @@ def time_scale_ns(lib: Group) -> float:
     u = lib.attrs["time_unit"].strip('"')
     m = re.match(r"([0-9.]+)\s*([munpf]?)s$", u)
     return float(m.group(1)) * {"": 1e9, "m": 1e6, "u": 1e3, "n": 1.0, "p": 1e-3, "f": 1e-6}[m.group(2)]
+
+
+def compare_files(sample: Path, written: Path, rtol: float = 1e-4) -> list[str]:
+    """Differences between two Liberty files of ours: attributes exactly, table values
+    and pin capacitances within rtol (the last printed digit may differ between hosts)."""
+    a, b = read_liberty(sample), read_liberty(written)
+    diffs: list[str] = []
+
+    def walk(x: Group, y: Group, where: str):
+        for k in set(x.attrs) | set(y.attrs):
+            u, v = x.attrs.get(k), y.attrs.get(k)
+            if u == v:
+                continue
+            try:
+                if np.isclose(float(u), float(v), rtol=rtol, atol=0):
+                    continue
+            except (TypeError, ValueError):
+                pass
+            diffs.append(f"{where} {k}: {u!r} != {v!r}")
+        for k in set(x.complex) | set(y.complex):
+            u, v = x.complex.get(k), y.complex.get(k)
+            try:
+                nu = np.array([[float(t) for t in s.split(",")] for s in u])
+                nv = np.array([[float(t) for t in s.split(",")] for s in v])
+                if nu.shape == nv.shape and np.allclose(nu, nv, rtol=rtol, atol=0):
+                    continue
+            except (TypeError, ValueError, AttributeError):
+                if u == v:
+                    continue
+            diffs.append(f"{where} {k}: {u} != {v}")
+        xs = [(g.kind, g.name) for g in x.groups]
+        ys = [(g.kind, g.name) for g in y.groups]
+        if xs != ys:
+            diffs.append(f"{where}: groups {xs} != {ys}")
+            return
+        for gx, gy in zip(x.groups, y.groups):
+            walk(gx, gy, f"{where}/{gx.kind}({gx.name})")
+
+    walk(a, b, f"library({a.name})")
+    return diffs

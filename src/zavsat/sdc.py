@@ -20,9 +20,3 @@ def write_sdc(cfg: Config, path: Path, reset_port: str = "rst_n") -> Path:
     path = Path(path)
     path.write_text(sdc_text(cfg, reset_port))
     return path
-
-
-def derate_commands(cfg: Config) -> str:
-    d = cfg.derates
-    return (f"set_timing_derate -early {d['timing_derate_early']}\n"
-            f"set_timing_derate -late {d['timing_derate_late']}\n")

@@ -121,9 +121,13 @@ def design_vars(liberties: Sequence[Path] | Path, verilog=None, top=None, spef=N
     if verilog is not None and not top:
         raise StaError("a Verilog netlist needs its top module name")
     res = lambda f: "" if f is None else str(Path(f).resolve())  # noqa: E731
+    from .config import load_config
+    d = load_config().derates    # the spec's timing derates, applied after the SDC
     return {"liberties": [res(f) for f in libs], "verilog": res(verilog), "top": top or "",
             "spef": res(spef), "sdc": res(sdc), "sdf": res(sdf),
-            "propagated_clock": bool(propagated_clock), "digits": DIGITS}
+            "propagated_clock": bool(propagated_clock), "digits": DIGITS,
+            "timing_derate_early": float(d["timing_derate_early"]),
+            "timing_derate_late": float(d["timing_derate_late"])}
 
 
 def _expect(output: str, marker: str, script: str) -> None:

@@ -33,6 +33,13 @@ proc zavsat_read_design {} {
     puts "ZAVSAT step sdc $sdc"
     read_sdc $sdc
   }
+  set early [zavsat_value timing_derate_early]
+  set late [zavsat_value timing_derate_late]
+  if {$early ne "" && $late ne ""} {
+    puts "ZAVSAT step derate early=$early late=$late"
+    set_timing_derate -early $early
+    set_timing_derate -late $late
+  }
   if {[zavsat_value propagated_clock] == 1} {
     puts "ZAVSAT step propagated_clock"
     set_propagated_clock [all_clocks]
