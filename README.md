@@ -82,3 +82,18 @@ Limits are in `src/zavsat/data/zavsat.toml`, whose spec sections equal
   (`bash flow/run_flow.sh`; report in `reports/flow.md`).
 - `tests/cases/`: inputs this project writes (the path fixture); `tests/fixtures/`:
   files taken from elsewhere, with their source.
+
+## Analysis choices and limits of this release
+
+- The routed path is timed with propagated clocks (`set_propagated_clock [all_clocks]`
+  after the spec's SDC): the fixture is post-CTS, and the deck that write_path_spice
+  writes simulates the real clock buffers, so both sides see the same clock slew at
+  ff1/CLK. The spec's timing derates (1.0, 1.0) are applied in every OpenSTA session.
+- The flop has no setup and hold arcs yet (next release), so ff2/D is not a
+  constrained endpoint: the path ff1/CLK -> ff2/D is found with `-unconstrained`.
+- Pin capacitance is the charge an ideal ramp delivers from its start to the delay
+  threshold, divided by that voltage: the load a driver sees up to its own delay
+  threshold. The independent check charges the pin through a resistor.
+- Device parameters are effective values of the simple velocity-saturated model:
+  the calculator's model is fitted on IH (VGS, VDS = VGS/2), where a cell's drive is;
+  VT, mu and vsat are linear or power-law in temperature between -40 and 27 C.
