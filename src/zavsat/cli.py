@@ -75,6 +75,15 @@ def cmd_devices(a) -> int:
     return 0
 
 
+def cmd_bench(a) -> int:
+    from .bench import bench_spine
+    cfg = load_config(a.config)
+    kit = resolve_kit(a.kit or cfg.kit_name)
+    for k, v in bench_spine(cfg, kit).items():
+        print(f"BENCH {k} {v:.4g}")
+    return 0
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="zavsat", description=__doc__)
     sub = ap.add_subparsers(dest="cmd", required=True)
@@ -91,6 +100,9 @@ def main(argv=None) -> int:
     _common(d)
     d.add_argument("--kit-spec", type=Path, default=None)
     d.set_defaults(fn=cmd_devices)
+    be = sub.add_parser("bench", help="benchmark the spine: ngspice runs, CPU seconds, cache replay ratio")
+    _common(be)
+    be.set_defaults(fn=cmd_bench)
     a = ap.parse_args(argv)
     try:
         return a.fn(a)

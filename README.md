@@ -30,7 +30,8 @@ of OpenSTA, Yosys and the path deck. It says whether the Liberty file reproduces
 committed sample in `samples/`. Golden files change only through
 `scripts/zavsat bless`, which copies the Liberty file to `samples/` and the report to
 `reports/`. `scripts/zavsat devices` prints the device extraction against the kit
-spec.
+spec; `scripts/zavsat bench` prints the spine's ngspice run count, CPU seconds and the
+cache's replay ratio.
 
 Simulations are cached under `$ZAVSAT_CACHE` (default `~/.cache/zavsat/ngspice`),
 keyed by the rendered deck and every file it includes (the kit's `.spiceinit`, its
