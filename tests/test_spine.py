@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from zavsat import entries, pipeline, shipped, spine, sta, yosys
+from zavsat import entries, pipeline, spine, sta, yosys
 from zavsat.kit import resolve_kit
 from zavsat.libheader import read_header
 from zavsat.liberty import LibraryContent, compare_files, read_liberty, write_liberty
@@ -30,8 +30,8 @@ def run(full):
 
 
 @pytest.fixture(scope="session")
-def entry_gates(cfg, kit, run):
-    return entries.check_entries(cfg, kit, run.liberty, run.corner)
+def entry_gates(full):
+    return full.facts["entries"]
 
 
 def _gate(full, prefix):
@@ -178,8 +178,8 @@ def test_yosys_maps_onto_the_written_library(cfg, run, tmp_path):
     assert sum(r.cells.values()) > 1
 
 
-def test_shipped_corner_bound(cfg, kit):
-    sc = shipped.compare_shipped(cfg, kit)
+def test_shipped_corner_bound(full):
+    sc = full.facts["shipped"]
     print(sc.median_gate.line())
     print(sc.upper_gate.line())
     assert sc.median_gate and sc.upper_gate

@@ -83,4 +83,5 @@ def run_all(cfg: Config, kit: Kit, out_dir: Path, corner_name: str | None = None
     text = spine_report(res, [g for g in all_gates if g is not res.heldout_gate and g not in ent] + bad,
                         ["", "## Readers, path and shipped corner", ""] + lines)
     rep = write_report(out_dir / f"report_{corner.name}.md", text)
-    return RunAll(res, all_gates, text, rep, {"dcalc": dc, "path": pr, "shipped": sc, "yosys": ym})
+    return RunAll(res, all_gates, text, rep, {"dcalc": dc, "path": pr, "shipped": sc, "yosys": ym,
+                                               "entries": ent})
