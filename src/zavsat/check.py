@@ -7,7 +7,7 @@ import numpy as np
 
 from . import measure
 from .arcs import GRID_OFFSET_NS, ArcTable, Point, instance_line, ramp_ns
-from .cells import CellInfo, parse_function, sensitizing, timing_sense
+from .cells import CellInfo, parse_function, sensitizing
 from .config import Config
 from .kit import Kit
 from .libheader import Header
@@ -172,6 +172,3 @@ def function_matches(function: str, inputs: tuple[str, ...], table: dict[tuple, 
     f = parse_function(function)
     return all(f(dict(zip(inputs, vals))) == y for vals, y in table.items())
 
-
-def sense_of(function: str, inputs, pin) -> str:
-    return timing_sense(function, tuple(inputs), pin)

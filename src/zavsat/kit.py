@@ -1,6 +1,7 @@
 """The process kit on this machine, resolved from $PDK_ROOT. Nothing is copied from it."""
 from __future__ import annotations
 
+import functools
 import os
 from dataclasses import dataclass
 from pathlib import Path
@@ -63,7 +64,7 @@ class Kit:
 
     def cell_subckt(self, cell: str) -> str:
         """The cell's subcircuit text from the kit netlist (error when unknown)."""
-        text = self.cell_netlist.read_text()
+        text = _netlist_text(self.cell_netlist)
         start = text.find(f".subckt {cell} ")
         if start < 0:
             raise KitError(f"kit {self.name}: unknown cell {cell!r} (not in {self.cell_netlist.name})")
@@ -72,6 +73,12 @@ class Kit:
 
     def cell_pins(self, cell: str) -> list[str]:
         return self.cell_subckt(cell).splitlines()[0].split()[2:]
+
+
+@functools.lru_cache(maxsize=4)
+def _netlist_text(path: Path) -> str:
+    """The kit's cell netlist, read once per process (every deck asks for pin orders)."""
+    return path.read_text()
 
 
 def resolve_kit(name: str = "ihp-sg13g2", pdk_root: str | os.PathLike | None = None) -> Kit:
