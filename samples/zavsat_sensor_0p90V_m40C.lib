@@ -82,32 +82,32 @@ library (zavsat_sensor_0p90V_m40C) {
           index_1 ("0.0186, 0.0966");
           index_2 ("0.001, 0.0234");
           values ( \
-            "0.400632, 0.526216", \
-            "0.440848, 0.566433" \
+            "0.398523, 0.523536", \
+            "0.438693, 0.563706" \
           );
         }
         cell_fall (zavsat_delay_0) {
           index_1 ("0.0186, 0.0966");
           index_2 ("0.001, 0.0234");
           values ( \
-            "0.36869, 0.485778", \
-            "0.40883, 0.525918" \
+            "0.366659, 0.483134", \
+            "0.406754, 0.52323" \
           );
         }
         rise_transition (zavsat_delay_0) {
           index_1 ("0.0186, 0.0966");
           index_2 ("0.001, 0.0234");
           values ( \
-            "0.0335842, 0.191142", \
-            "0.0335872, 0.191142" \
+            "0.033749, 0.191994", \
+            "0.0337522, 0.191994" \
           );
         }
         fall_transition (zavsat_delay_0) {
           index_1 ("0.0186, 0.0966");
           index_2 ("0.001, 0.0234");
           values ( \
-            "0.0305007, 0.170171", \
-            "0.0304978, 0.170171" \
+            "0.0303487, 0.169261", \
+            "0.0303457, 0.169261" \
           );
         }
       }

@@ -1,8 +1,26 @@
 import pytest
 
+from zavsat import pipeline
 from zavsat.config import load_config
+from zavsat.kit import resolve_kit
 
 
 @pytest.fixture(scope="session")
 def cfg():
     return load_config()
+
+
+@pytest.fixture(scope="session")
+def kit():
+    return resolve_kit()
+
+
+@pytest.fixture(scope="session")
+def full(cfg, kit, tmp_path_factory):
+    """The main job, run afresh (CI gives it an empty simulation cache)."""
+    return pipeline.run_all(cfg, kit, tmp_path_factory.mktemp("run"))
+
+
+@pytest.fixture(scope="session")
+def run(full):
+    return full.spine

@@ -4,7 +4,7 @@ import math
 import numpy as np
 import pytest
 
-from zavsat import device
+from zavsat.devices import physics as device
 from zavsat.gates import within_abs, within_rel
 
 

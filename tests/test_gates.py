@@ -3,7 +3,7 @@ import numpy as np
 import pytest
 
 from zavsat import gates
-from zavsat.device import idsat_vsat
+from zavsat.devices.physics import idsat_vsat
 
 EPS = 1e-6
 

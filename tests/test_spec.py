@@ -21,7 +21,8 @@ def spec():
     return tomllib.loads(spec_path().read_text())
 
 
-@pytest.mark.parametrize("section", ["kit", "devices", "cells", "use_corners", "rc", "sdc", "derates", "limits"])
+@pytest.mark.parametrize("section", ["kit", "devices", "cells", "use_corners", "heldout", "inversion", "rc", "sdc",
+                                     "derates", "limits"])
 def test_config_sections_equal_spec(cfg, spec, section):
     assert cfg.raw[section] == spec[section]
 

@@ -6,27 +6,10 @@ import numpy as np
 import pytest
 
 from zavsat import entries, pipeline, spine, sta, yosys
-from zavsat.kit import resolve_kit
 from zavsat.libheader import read_header
 from zavsat.liberty import LibraryContent, compare_files, read_liberty, write_liberty
 
 ROOT = Path(__file__).resolve().parents[1]
-
-
-@pytest.fixture(scope="session")
-def kit():
-    return resolve_kit()
-
-
-@pytest.fixture(scope="session")
-def full(cfg, kit, tmp_path_factory):
-    """The main job, run afresh (CI gives it an empty simulation cache)."""
-    return pipeline.run_all(cfg, kit, tmp_path_factory.mktemp("run"))
-
-
-@pytest.fixture(scope="session")
-def run(full):
-    return full.spine
 
 
 @pytest.fixture(scope="session")
@@ -73,27 +56,6 @@ def test_all_gates_of_the_main_job(full):
     for g in full.gates:
         print(g.line())
     assert full.ok
-
-
-def test_devices_inside_kit_spec(run):
-    rows = {r.name: r for r in run.spec_rows}
-    assert set(rows) == {"VTN10x013", "IDSN013", "SSN013", "IOFFN013", "DIBLN013",
-                         "VTP10x013", "IDSP013", "SSP013", "IOFFP013", "DIBLP013"}
-    outside = [r for r in rows.values() if not r.inside]
-    assert not outside, outside
-
-
-def test_threshold_temperature_coefficient(run):
-    # VT falls as temperature rises, by a fraction of a mV/K, for both devices
-    for m in run.models.values():
-        assert -2e-3 < m.dvt_dt_v_per_k < -2e-4
-        assert m.mu_exp > 0   # mobility falls with temperature
-
-
-def test_playback_of_the_fitted_model(run):
-    for pb in run.playback:
-        print(f"playback {pb.device} {pb.temperature_c} C: worst {pb.worst_rel_above_vt:.4f}")
-        assert pb.worst_rel_above_vt < 0.10
 
 
 def test_heldout_within_limit(run):

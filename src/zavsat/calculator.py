@@ -19,14 +19,14 @@ import numpy as np
 from scipy.optimize import lsq_linear
 
 from .arcs import ArcTable, Point
-from .extract import DeviceModel
+from .devices.model import DeviceModel
 
 TAU_SCALE = 1e-3   # V/(A/um) -> a unit that keeps the coefficients near 1
 
 
 def features(models: dict[str, DeviceModel], vdd_v: float, temperature_c: float) -> np.ndarray:
-    tn = vdd_v / models["n"].ieff(vdd_v, temperature_c) * TAU_SCALE
-    tp = vdd_v / models["p"].ieff(vdd_v, temperature_c) * TAU_SCALE
+    tn = vdd_v / float(models["n"].ieff(vdd_v, temperature_c)) * TAU_SCALE
+    tp = vdd_v / float(models["p"].ieff(vdd_v, temperature_c)) * TAU_SCALE
     return np.array([1.0, tn, tp])
 
 

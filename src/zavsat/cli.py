@@ -7,6 +7,7 @@ import sys
 from pathlib import Path
 
 from .config import ConfigError, load_config
+from .devices.spec import SpecError
 from .kit import KitError, resolve_kit
 from .liberty import compare_files
 
@@ -49,30 +50,41 @@ def cmd_bless(a) -> int:
     for lib in libs:
         shutil.copy(lib, SAMPLES / lib.name)
         print(f"blessed {lib.name} -> samples/")
-    for rep in sorted(out.glob("report_*.md")):
+    for rep in sorted(out.glob("report_*.md")) + sorted(out.glob("devices_*.png")):
         shutil.copy(rep, REPORTS / rep.name)
         print(f"blessed {rep.name} -> reports/")
     return 0
 
 
 def cmd_devices(a) -> int:
-    from . import extract
+    """The whole device grid: extraction, coefficients, kit spec, playback, surfaces."""
+    import resource
+
+    from . import devices
+    from .devices import report as devreport
+    from .runner import STATS
     cfg = load_config(a.config)
     kit = resolve_kit(a.kit or cfg.kit_name)
-    spec = a.kit_spec or extract.default_kit_spec_dir()
-    points, models, _ = extract.extract_devices(cfg, kit, spec)
-    for p in points:
-        print(f"{p.device} {p.temperature_c:g}C VT={p.vt_v:.4f} V SS={1e3 * p.ss_v_per_dec:.1f} mV/dec "
-              f"gm/ID max={p.gm_over_id_max:.1f} /V IDSAT={1e6 * p.idsat_a_per_um:.1f} uA/um "
-              f"fit: VT={p.fit_vt_v:.4f} mu={p.fit_mu_cm2:.0f} vsat={p.fit_vsat_cm_s:.3g} rms={p.fit_rms_rel:.3f}")
-    for r in extract.compare_with_spec(points, spec, cfg.device_sweep.spec_temperature_c):
-        dev = "" if r.deviation is None else f" ({100 * r.deviation:+.1f} % from target)"
-        print(f"SPEC {r.name} {r.measured:.4g} {r.unit} in [{r.lo}, {r.hi}] target {r.target}{dev}: "
-              f"{'inside' if r.inside else 'OUTSIDE'}")
-    for k, m in models.items():
-        print(f"MODEL {m.device} dVT/dT={1e3 * m.dvt_dt_v_per_k:+.3f} mV/K mu_exp={m.mu_exp:.2f} "
-              f"dvsat/dT={m.dvsat_dt_cm_s_per_k:+.3g} cm/s/K")
-    return 0
+    out = Path(a.out)
+    ds = devices.extract_devices(cfg, kit, a.kit_spec)
+    text = "\n".join(devreport.point_table(ds) + devreport.tables(cfg, ds, full=True))
+    pngs = devreport.plots(cfg, ds, out)
+    text += "\n" + "\n".join(f"![{p.stem}]({p.name})" for p in pngs) + "\n"
+    (out / "devices.md").write_text(text)
+    devices.save(out / "devices.json", ds)
+    if ds.surfaces:
+        devices.surface.save_surfaces(out / "surfaces.npz", ds.surfaces)
+    print(text)
+    if a.csv:
+        print(f"wrote {devices.write_csv(Path(a.csv), cfg, ds.points)}")
+    r = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"ngspice runs: {STATS['runs']} ({STATS['cached']} replayed from the cache), "
+          f"child CPU {r.ru_utime + r.ru_stime:.1f} s")
+    bad = [x for x in ds.spec_rows if not x.inside]
+    for x in bad:
+        print(f"FAIL {x.gate().line()}")
+    print(f"kit spec: {len(ds.spec_rows) - len(bad)} of {len(ds.spec_rows)} rows inside their range")
+    return 0 if not bad else 1
 
 
 def cmd_bench(a) -> int:
@@ -96,9 +108,12 @@ def main(argv=None) -> int:
     b = sub.add_parser("bless", help="copy a run's Liberty file and report into samples/ and reports/")
     b.add_argument("--out", default="build/zavsat")
     b.set_defaults(fn=cmd_bless)
-    d = sub.add_parser("devices", help="device extraction and the kit-spec comparison")
+    d = sub.add_parser("devices", help="device extraction over the whole grid, temperature coefficients, "
+                                       "kit spec, playback and the cells' Id(VGS, VDS) surfaces")
     _common(d)
-    d.add_argument("--kit-spec", type=Path, default=None)
+    d.add_argument("--kit-spec", type=Path, default=None, help="folder of the kit's process-spec CSV tables")
+    d.add_argument("--csv", default=None, help="write one row per (device, W, L, T) to this CSV file")
+    d.add_argument("--out", default="build/zavsat/devices", help="folder for the report, plots, JSON and surfaces")
     d.set_defaults(fn=cmd_devices)
     be = sub.add_parser("bench", help="benchmark the spine: ngspice runs, CPU seconds, cache replay ratio")
     _common(be)
@@ -106,7 +121,7 @@ def main(argv=None) -> int:
     a = ap.parse_args(argv)
     try:
         return a.fn(a)
-    except (ConfigError, KitError) as exc:
+    except (ConfigError, KitError, SpecError) as exc:
         print(f"zavsat: {exc}", file=sys.stderr)
         return 2
 

@@ -57,16 +57,50 @@ class Sdc:
 
 
 @dataclass(frozen=True)
-class DeviceSweep:
-    w_um: float
-    l_um: float
+class DeviceGrid:
+    """The spec's extraction grid (devices.*): every W x L at every temperature."""
+    widths_um: tuple[float, ...]
+    lengths_um: tuple[float, ...]
     temperatures_c: tuple[float, ...]
+    supplies_v: tuple[float, ...]
+    spec_geometries_um: tuple[tuple[float, float], ...]
+
+
+@dataclass(frozen=True)
+class DeviceSweep:
+    """The project's own sweep settings."""
     vgs_step_v: float
     vgs_max_v: float
-    vds_sat_v: float
     vds_ss_spec_v: float
+    vds_sat_spec_v: float
     fit_vov_min_v: float
     spec_temperature_c: float
+    surface_max_v: float
+    surface_step_v: float
+    leff_lengths_um: tuple[float, ...]
+    spec_vgs_max_v: float
+    bv_vds_max_v: float
+    bv_vds_step_v: float
+    reference_w_um: float
+    reference_l_um: float
+    playback_holdout_w_um: float
+    playback_holdout_l_um: float
+    playback_holdout_t_c: float
+
+
+@dataclass(frozen=True)
+class Heldout:
+    vdd_v: tuple[float, ...]
+    temperature_c: tuple[float, ...]
+    max_anchor_points: int
+
+
+@dataclass(frozen=True)
+class Inversion:
+    pair_c: tuple[float, float]
+    local_c: tuple[float, ...]
+    local_step_c: float
+    supply_tolerance_v: float
 
 
 @dataclass(frozen=True)
@@ -94,13 +128,17 @@ class Config:
     direct_cells: tuple[str, ...]
     input_slew_ns: tuple[float, ...]
     load_pf: tuple[float, ...]
+    device_grid: DeviceGrid
     device_sweep: DeviceSweep
+    heldout: Heldout
+    inversion: Inversion
     anchor_corners: tuple[tuple[float, float], ...]
     heldout_corners: tuple[tuple[float, float], ...]
     period_ns: float
     max_step_ps: float
     shipped_corner: Corner = field(default=None)  # type: ignore[assignment]
     pin_cap_rel: float = 0.2
+    playback_ieff_in_sample_rel: float = 0.05
 
     def corner(self, name: str) -> Corner:
         try:
@@ -121,6 +159,10 @@ class Config:
                 f"temperature {temperature_c} C is outside the accepted range {tlo}..{thi} C")
         mlo, mhi = self.model_temperature_range_c
         return not mlo <= temperature_c <= mhi
+
+
+def _floats(xs) -> tuple[float, ...]:
+    return tuple(float(x) for x in xs)
 
 
 def _pairs(rows) -> tuple[tuple[float, float], ...]:
@@ -160,13 +202,17 @@ def load_config(path: Path | None = None) -> Config:
             direct_cells=tuple(spine["direct_cells"]),
             input_slew_ns=tuple(float(x) for x in raw["grid"]["input_slew_ns"]),
             load_pf=tuple(float(x) for x in raw["grid"]["load_pf"]),
-            device_sweep=DeviceSweep(
-                w_um=float(ds["w_um"]), l_um=float(ds["l_um"]),
-                temperatures_c=tuple(float(t) for t in ds["temperatures_c"]),
-                vgs_step_v=float(ds["vgs_step_v"]), vgs_max_v=float(ds["vgs_max_v"]),
-                vds_sat_v=float(ds["vds_sat_v"]), vds_ss_spec_v=float(ds["vds_ss_spec_v"]),
-                fit_vov_min_v=float(ds["fit_vov_min_v"]),
-                spec_temperature_c=float(ds["spec_temperature_c"])),
+            device_grid=DeviceGrid(
+                widths_um=_floats(dev["widths_um"]), lengths_um=_floats(dev["lengths_um"]),
+                temperatures_c=_floats(dev["temperatures_c"]), supplies_v=_floats(dev["supplies_v"]),
+                spec_geometries_um=_pairs(dev["spec_geometries_um"])),
+            device_sweep=DeviceSweep(**{
+                k: (_floats(v) if isinstance(v, list) else float(v)) for k, v in ds.items()}),
+            heldout=Heldout(_floats(raw["heldout"]["vdd_v"]), _floats(raw["heldout"]["temperature_c"]),
+                            int(raw["heldout"]["max_anchor_points"])),
+            inversion=Inversion(tuple(_floats(raw["inversion"]["pair_c"])), _floats(raw["inversion"]["local_c"]),
+                                float(raw["inversion"]["local_step_c"]),
+                                float(raw["inversion"]["supply_tolerance_v"])),
             anchor_corners=_pairs(raw["anchors"]["corners"]),
             heldout_corners=_pairs(raw["anchors"]["heldout"]),
             period_ns=float(raw["transient"]["period_ns"]),
@@ -174,9 +220,12 @@ def load_config(path: Path | None = None) -> Config:
             shipped_corner=Corner("shipped_typ", sh["process"], float(sh["vdd"]),
                                   float(sh["temperature"])),
             pin_cap_rel=float(raw["entry_checks"]["pin_cap_rel"]),
+            playback_ieff_in_sample_rel=float(raw["entry_checks"]["playback_ieff_in_sample_rel"]),
         )
     except KeyError as exc:
         raise ConfigError(f"configuration lacks the key {exc}") from None
+    except TypeError as exc:
+        raise ConfigError(f"configuration has a wrong or unknown key: {exc}") from None
     if cfg.spine_corner not in cfg.use_corners:
         raise ConfigError(f"spine.use_corner {cfg.spine_corner!r} is not a use corner")
     for v, t in cfg.anchor_corners + cfg.heldout_corners:

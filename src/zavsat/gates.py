@@ -69,3 +69,12 @@ def upper_ratio(value, bound, ratio: float, name: str) -> Gate:
     value, bound = np.asarray(value, float).ravel(), np.asarray(bound, float).ravel()
     q = float(np.max(value / bound))
     return Gate(name, q, ratio, bool(q <= ratio))
+
+
+def inside_range(value: float, lo: float | None, hi: float | None, name: str) -> Gate:
+    """value inside lo..hi (either side may be open). The measured figure is the value;
+    the limit printed is the side it is nearest to."""
+    v = float(value)
+    ok = bool(np.isfinite(v)) and (lo is None or v >= lo) and (hi is None or v <= hi)
+    near = lo if hi is None or (lo is not None and abs(v - lo) <= abs(v - hi)) else hi
+    return Gate(name, v, float("nan") if near is None else float(near), ok)

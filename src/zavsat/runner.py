@@ -23,6 +23,7 @@ from pathlib import Path
 from .kit import Kit
 
 CACHE_VERSION = 1
+STATS = {"runs": 0, "cached": 0}     # runs asked of run_many in this process, and how many replayed
 
 
 class SimulationError(RuntimeError):
@@ -268,6 +269,8 @@ def run_many(jobs: list[tuple[str, Kit, dict]]) -> list[RunResult]:
                     results.append(f.result())
                 except Exception as exc:
                     results.append(exc)
+    STATS["runs"] += len(results)
+    STATS["cached"] += sum(1 for r in results if isinstance(r, RunResult) and r.cached)
     errors = [r for r in results if isinstance(r, Exception)]
     if errors:
         if len(errors) > 1:

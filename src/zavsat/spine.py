@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import arcs, calculator, check, extract, gates, playback
+from . import arcs, calculator, check, devices, gates
 from .arcs import ArcTable, CellData, Point
 from .cells import cell_info
 from .config import Config, Corner
@@ -24,15 +24,21 @@ class SpineResult:
     out_dir: Path
     liberty: Path
     header: Header
-    points: list
-    models: dict
-    spec_rows: list
+    devices: devices.DeviceSet
     calc: calculator.ArcCalculator
     predicted: ArcTable
     cells: list[CellData]
     heldout: dict = field(default_factory=dict)       # Point -> (predicted, checked) ArcTables
     heldout_gate: gates.Gate | None = None
-    playback: list = field(default_factory=list)
+    cfg: Config | None = None
+
+    @property
+    def models(self) -> dict:
+        return self.devices.models
+
+    @property
+    def spec_rows(self) -> list:
+        return self.devices.spec_rows
 
 
 def liberty_name(corner: Corner) -> str:
@@ -64,13 +70,12 @@ def run_spine(cfg: Config, kit: Kit, out_dir: Path, corner_name: str | None = No
         raise ValueError(f"corner {corner.name} asks for process {corner.process}; this release has {cfg.process}")
     out_dir = Path(out_dir)
     out_dir.mkdir(parents=True, exist_ok=True)
-    kit_spec = kit_spec or extract.default_kit_spec_dir()
     header = read_header(kit.liberty(cfg.shipped_liberty))
 
-    # stage 3: devices
-    points, models, _ = extract.extract_devices(cfg, kit, kit_spec)
-    extract.save_models(out_dir / "devices.json", points, models)
-    spec_rows = extract.compare_with_spec(points, kit_spec, cfg.device_sweep.spec_temperature_c)
+    # stage 1: devices
+    dev = devices.extract_devices(cfg, kit, kit_spec)
+    devices.save(out_dir / "devices.json", dev)
+    models = dev.models
 
     # stage 4: anchors, calculator, prediction at the use corner
     info = cell_info(cfg.spine_flop)
@@ -93,8 +98,8 @@ def run_spine(cfg: Config, kit: Kit, out_dir: Path, corner_name: str | None = No
     hp = heldout_points(cfg, corner)
     checked = check.check_flop(cfg, kit, header, info, hp)
     pairs = {p: (calc.predict(p.vdd_v, p.temperature_c), checked[p]) for p in hp}
-    res = SpineResult(corner, extrapolated, out_dir, lib, header, points, models, spec_rows, calc, predicted,
-                      [flop] + comb, pairs, heldout_gate(cfg, pairs), playback.playback(cfg, kit, models))
+    res = SpineResult(corner, extrapolated, out_dir, lib, header, dev, calc, predicted,
+                      [flop] + comb, pairs, heldout_gate(cfg, pairs), cfg)
     write_summary(res)
     return res
 
@@ -103,16 +108,13 @@ def write_summary(res: SpineResult) -> Path:
     """Machine-readable figures of the run (summary.json beside the Liberty file)."""
     d = {
         "corner": asdict(res.corner), "extrapolated": res.extrapolated, "liberty": res.liberty.name,
-        "devices": [asdict(p) for p in res.points],
-        "models": {k: asdict(m) for k, m in res.models.items()},
-        "kit_spec": [{**asdict(r), "inside": r.inside, "deviation": r.deviation} for r in res.spec_rows],
+        "devices": "devices.json",
         "anchor_residual_rel": res.calc.anchor_residual_rel,
         "heldout_gate": asdict(res.heldout_gate),
         "heldout": {f"{p.vdd_v}V_{p.temperature_c}C": {k: {"predicted": pr.table(k).tolist(),
                                                            "direct": ck.table(k).tolist()}
                                                        for k in ArcTable.KINDS}
                     for p, (pr, ck) in res.heldout.items()},
-        "playback": [asdict(p) for p in res.playback],
     }
     path = res.out_dir / "summary.json"
     path.write_text(json.dumps(d, indent=1))

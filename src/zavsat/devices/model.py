@@ -1,0 +1,141 @@
+"""The device model the calculator draws on: the drive model's parameters continuous in
+temperature (their fitted coefficients) and in geometry (bilinear in 1/W and 1/L
+between the fitted W x L, as geometry bins are in compact models)."""
+from __future__ import annotations
+
+from dataclasses import dataclass
+
+import numpy as np
+
+from . import physics, tempco
+from .extraction import DevicePoint
+
+DRIVE = ("vt_v", "mu_cm2", "vsat_cm_s", "theta_per_v", "eta", "n")
+LOG_INTERP = ("mu_cm2", "vsat_cm_s")
+
+
+class GeometryError(ValueError):
+    """A W x L outside the fitted geometries."""
+
+
+@dataclass
+class DeviceModel:
+    device: str
+    polarity: str
+    cox_f_per_cm2: float
+    widths_um: tuple[float, ...]
+    lengths_um: tuple[float, ...]
+    fits: dict[tuple[float, float], physics.JointFit]     # per fitted W x L
+    fit_temperatures_c: tuple[float, ...]
+    reference_w_um: float
+    reference_l_um: float
+
+    def _at(self, w_um: float, l_um: float, temperature_c: float) -> dict[str, float]:
+        if not (min(self.widths_um) - 1e-9 <= w_um <= max(self.widths_um) + 1e-9
+                and min(self.lengths_um) - 1e-9 <= l_um <= max(self.lengths_um) + 1e-9):
+            raise GeometryError(f"{self.device}: W x L = {w_um:g} x {l_um:g} um lies outside the fitted "
+                                f"{min(self.widths_um):g}..{max(self.widths_um):g} x "
+                                f"{min(self.lengths_um):g}..{max(self.lengths_um):g} um")
+        iw, fw = _bracket(self.widths_um, w_um)
+        il, fl = _bracket(self.lengths_um, l_um)
+        corners = {}
+        for a in (0, 1):
+            for b in (0, 1):
+                g = (self.widths_um[min(iw + a, len(self.widths_um) - 1)],
+                     self.lengths_um[min(il + b, len(self.lengths_um) - 1)])
+                p = self.fits[g].model.params(temperature_c)
+                corners[a, b] = {n: (np.log(getattr(p, n)) if n in LOG_INTERP else getattr(p, n)) for n in DRIVE}
+        out = {}
+        for name in DRIVE:
+            v = ((1 - fw) * (1 - fl) * corners[0, 0][name] + fw * (1 - fl) * corners[1, 0][name]
+                 + (1 - fw) * fl * corners[0, 1][name] + fw * fl * corners[1, 1][name])
+            out[name] = float(np.exp(v) if name in LOG_INTERP else v)
+        return out
+
+    def params(self, temperature_c: float, w_um: float | None = None, l_um: float | None = None
+               ) -> physics.DriveParams:
+        w = self.reference_w_um if w_um is None else w_um
+        l = self.reference_l_um if l_um is None else l_um
+        v = self._at(w, l, temperature_c)
+        return physics.DriveParams(v["vt_v"], v["mu_cm2"], v["vsat_cm_s"], v["theta_per_v"], v["eta"], v["n"],
+                                   temperature_c)
+
+    def current(self, vgs_v, vds_v, temperature_c: float, w_um: float | None = None,
+                l_um: float | None = None):
+        """|ID| (A) of a W x L device."""
+        w = self.reference_w_um if w_um is None else w_um
+        l = self.reference_l_um if l_um is None else l_um
+        return physics.drive_current(vgs_v, vds_v, w, l, self.cox_f_per_cm2, self.params(temperature_c, w, l))
+
+    def ieff(self, vdd_v, temperature_c: float, w_um: float | None = None, l_um: float | None = None):
+        """Effective drive current per um of width (A/um), (IH + IL)/2."""
+        w = self.reference_w_um if w_um is None else w_um
+        l = self.reference_l_um if l_um is None else l_um
+        return physics.drive_ieff(vdd_v, w, l, self.cox_f_per_cm2, self.params(temperature_c, w, l)) / w
+
+    def coefficients(self, w_um: float | None = None, l_um: float | None = None) -> dict[str, float]:
+        """The joint fit's temperature coefficients at a fitted geometry."""
+        g = (self.reference_w_um if w_um is None else w_um, self.reference_l_um if l_um is None else l_um)
+        if g not in self.fits:
+            raise GeometryError(f"{self.device}: {g[0]:g} x {g[1]:g} um is not a fitted geometry")
+        f = self.fits[g]
+        return {**f.model.coef, "n": f.model.n_ref, "dn_dt_per_k": f.model.dn_dt_per_k}
+
+
+def _bracket(xs: tuple[float, ...], x: float) -> tuple[int, float]:
+    """Index of the lower neighbour and the fraction between neighbours, linear in 1/x."""
+    xs = list(xs)
+    if len(xs) == 1:
+        return 0, 0.0
+    k = int(np.clip(np.searchsorted(xs, x) - 1, 0, len(xs) - 2))
+    a, b = 1.0 / xs[k], 1.0 / xs[k + 1]
+    return k, float((1.0 / x - a) / (b - a))
+
+
+def build_model(points: list[DevicePoint], fit_range_c: tuple[float, float], reference_um: tuple[float, float],
+                exclude_w_um: tuple[float, ...] = (), exclude_l_um: tuple[float, ...] = (),
+                exclude_t_c: tuple[float, ...] = ()) -> DeviceModel:
+    """The model of one device from its points: at each fitted W x L a joint fit over
+    every temperature of the fit range, started from the per-temperature fits'
+    coefficients. The excluded widths, lengths and temperatures are left out (the
+    playback holds them out)."""
+    devs = {(p.device, p.polarity) for p in points}
+    if len(devs) != 1:
+        raise ValueError(f"build_model takes one device, got {sorted(devs)}")
+    use = [p for p in points if p.w_um not in exclude_w_um and p.l_um not in exclude_l_um
+           and fit_range_c[0] <= p.temperature_c <= fit_range_c[1] and p.temperature_c not in exclude_t_c]
+    if not use:
+        raise ValueError("build_model: no points left to fit")
+    widths = tuple(sorted({p.w_um for p in use}))
+    lengths = tuple(sorted({p.l_um for p in use}))
+    fits = {}
+    for w in widths:
+        for l in lengths:
+            pts = sorted((p for p in use if p.w_um == w and p.l_um == l), key=lambda p: p.temperature_c)
+            if not pts:
+                raise ValueError(f"{use[0].device}: no points at {w:g} x {l:g} um: the geometry grid has a hole")
+            co = {name: tempco.coefficient(pts, name, *_spec(name), fit_range_c) for name in INIT}
+            init = {"vt_v": co["fit_vt_v"].value_ref, "dvt_dt_v_per_k": co["fit_vt_v"].coefficient,
+                    "mu_cm2": co["mu_cm2_per_vs"].value_ref, "mu_exp": co["mu_cm2_per_vs"].coefficient,
+                    "vsat_cm_s": co["vsat_cm_per_s"].value_ref,
+                    "dvsat_dt_cm_s_per_k": co["vsat_cm_per_s"].coefficient,
+                    "theta_per_v": co["theta_per_v"].value_ref, "dtheta_dt_per_v_k": co["theta_per_v"].coefficient,
+                    "eta": co["eta"].value_ref, "deta_dt_per_k": co["eta"].coefficient}
+            data = [(p.temperature_c, p.supplies_v, np.array(p.ih_a_per_um) * w, np.array(p.il_a_per_um) * w)
+                    for p in pts]
+            try:
+                fits[(w, l)] = physics.fit_drive_joint(data, w, l, pts[0].cox_f_per_cm2, co["n"].value_ref,
+                                                       co["n"].coefficient, init)
+            except (ValueError, RuntimeError) as exc:
+                raise ValueError(f"{pts[0].device} {w:g} x {l:g} um: {exc}") from None
+    p0 = use[0]
+    temps = tuple(sorted({p.temperature_c for p in use}))
+    return DeviceModel(p0.device, p0.polarity, p0.cox_f_per_cm2, widths, lengths, fits, temps, *reference_um)
+
+
+INIT = ("fit_vt_v", "mu_cm2_per_vs", "vsat_cm_per_s", "theta_per_v", "eta", "n")
+
+
+def _spec(name):
+    form, unit, get = tempco.PARAMETERS[name]
+    return form, unit, get

@@ -42,19 +42,40 @@ cores (`ZAVSAT_JOBS` overrides).
 
 ## Pipeline
 
-1. **Devices** (`extract.py`, deck `device_iv.sp`): sg13_lv_nmos and sg13_lv_pmos at
-   W x L = 10 x 0.13 um, one ngspice session per device and temperature (-40 and 27 C):
-   Id-Vg at |VDS| = 0.05, 0.1 and 1.2 V, and at VDS = VGS/2. Threshold at maximum gm
-   (tangent to zero current minus VDS/2), steepest subthreshold swing and gm/ID by
-   central differences, IDSAT per um, IOFF and DIBL; compared with the kit's process
-   spec (`tests/fixtures/kit_spec`, copied from `shared/kit_spec`). The velocity-saturated
-   model I = W Cox vsat Vov^2/(Vov + Ec L), Ec = 2 vsat/mu, Cox from the kit's oxide
-   thickness, is fitted with lmfit on IH(VGS) at VDS = VGS/2, where a cell's drive is;
-   VT is linear in T, mu ~ T^-m, vsat linear in T. The model is played back in
-   ngspice as a behavioural source against the transistor (`playback.py`).
+1. **Devices** (`devices/`, decks `device_sweep.sp`, `device_spec.sp`, `device_playback.sp`,
+   `device_surface.sp`): sg13_lv_nmos and sg13_lv_pmos at every W x L of the spec's
+   `devices.widths_um` x `devices.lengths_um`, at every `devices.temperatures_c` (-40 to 150 C;
+   150 C lies outside the models' -40..125 C and is flagged), one ngspice session per device,
+   geometry and temperature holding all its sweeps: Id-Vg at |VDS| = 0.05, 0.1 V and each
+   supply of `devices.supplies_v`, and Na et al.'s IH (VGS = VDD, VDS = VDD/2) and IL
+   (VGS = VDD/2, VDS = VDD) over the supply.
+   - Extraction per point (`devices/extraction.py`): VT at maximum gm (tangent to zero
+     current minus VDS/2), the steepest swing and gm/ID by central differences, IDSAT, IOFF,
+     DIBL, Ieff = (IH + IL)/2 at each supply, and the drive model's fit with lmfit.
+   - The drive model (`devices/physics.py`): I = W Cox vsat Vov^2/(Vov + Ec L), Ec = 2 vsat/mu_eff,
+     with mu_eff = mu/(1 + theta Vov), the threshold lowered by DIBL (VT - eta VDS) and a smooth
+     overdrive Vov = 2 n phi_t ln(1 + exp((VGS - VT + eta VDS)/(2 n phi_t))), n from the measured
+     swing. Well above threshold this is the documents' model; near it, it falls with the
+     measured swing, which the low supplies need (IL at 0.35 V is below threshold).
+   - Temperature coefficients of every parameter (`devices/tempco.py`), least squares over
+     every temperature in -40..125 C with their rms and worst residuals; the 150 C values are
+     predicted from them and the error printed. The model used downstream (`devices/model.py`)
+     is a joint fit over every temperature per W x L (VT, vsat, theta, eta linear in T; mu a
+     power of T), bilinear in 1/W and 1/L between the fitted geometries.
+   - Kit spec (`devices/spec.py`): every row of `nmos_params.csv`/`pmos_params.csv` whose
+     geometry is in the grid, each at its own measurement condition, gated inside min..max.
+   - Playback (`devices/playback.py`): the model as behavioural sources beside the transistor
+     in ngspice, fitted without W = 0.74 um, L = 0.26 um and 85 C and played back there.
+   - Id(VGS, VDS) surfaces (`devices/surface.py`), 0..1.70 V in 10 mV on both axes, of every
+     transistor size the six cells use with the netlist's own ng/ad/as/pd/ps, at every
+     temperature (`surfaces.npz`, read by `Surface.current` and `Surface.ieff`).
+   - `scripts/zavsat devices [--csv FILE]` runs the whole grid (332 ngspice runs, about
+     90 CPU s) and prints the tables; it writes `devices.md`, `devices.json`, `surfaces.npz`
+     and four small PNGs. CI runs the whole grid too: it is small enough that no subset is needed.
 2. **Calculator** (`calculator.py`): each CK->Q table entry is
    `c0 + cn V/Ieff_n(V,T) + cp V/Ieff_p(V,T)` with Ieff = (IH + IL)/2 (Na et al.) from
-   the fitted models, the coefficients fitted to direct transient anchors at six
+   the fitted models (at the reference device 10 x 0.13 um in this release), the coefficients
+   fitted to direct transient anchors at six
    (VDD, T) points (`seq_ckq.sp`, ngspice measures). Held out from the fit, the use
    corner and 1.1 V / 0 C are run by an independent deck (`seq_ckq_check.sp`: PWL
    stimuli, waveforms written out, measured in numpy by `measure.py`).
@@ -95,6 +116,12 @@ Limits are in `src/zavsat/data/zavsat.toml`, whose spec sections equal
 - Pin capacitance is the charge an ideal ramp delivers from its start to the delay
   threshold, divided by that voltage: the load a driver sees up to its own delay
   threshold. The independent check charges the pin through a resistor.
-- Device parameters are effective values of the simple velocity-saturated model:
-  the calculator's model is fitted on IH (VGS, VDS = VGS/2), where a cell's drive is;
-  VT, mu and vsat are linear or power-law in temperature between -40 and 27 C.
+- Device parameters are effective values of the drive model, fitted on Na et al.'s IH
+  and IL at the nine supplies, each residual relative to Ieff at its supply (the effective
+  current is what a cell's delay follows). Where the channel is long the fit cannot tell
+  vsat from mu (Ec L >> Vov), so vsat is held to 2e6..3e7 cm/s; the pMOS fit finds its drive
+  limited by mobility degradation (theta) and puts vsat at that bound.
+- LEFF (A.g1) is extracted from L = 0.13 and 0.18 um, the lengths the method names, in
+  sessions beyond the grid at 27 C; WEFF (A.h1) from W = 0.15 and 10 um; BVDSS (A.f1) from a
+  drain sweep to 6 V. The spec's two-point swing and DIBL are taken at fixed currents that the
+  off-current of a hot narrow device can exceed; there they are not defined (nan in the CSV).

@@ -1,60 +1,181 @@
 # Zavsat spine at sensor_0p90V_m40C (mos_tt, 0.9 V, -40.0 C)
 
-## Devices (W x L = 10 x 0.13 um), against the kit spec at 27 C
+## Devices
 
-| parameter | measured | unit | spec min | target | max | deviation from target | inside |
-|---|---|---|---|---|---|---|---|
-| VTN10x013 | 0.4997 | V | 0.43 | 0.5 | 0.55 | -0.1 % | yes |
-| IDSN013 | 479.1 | uA/um | 380.0 | 480.0 | 600.0 | -0.2 % | yes |
-| SSN013 | 83.35 | mV/dec | 76.0 | 82.0 | 88.0 | +1.6 % | yes |
-| IOFFN013 | -10.2 | log10(A/um) | None | -10.0 | -9.0 | -2.0 % | yes |
-| DIBLN013 | 48.23 | mV/V | 20.0 | 50.0 | 80.0 | -3.5 % | yes |
-| VTP10x013 | -0.4607 | V | -0.53 | -0.47 | -0.41 | +2.0 % | yes |
-| IDSP013 | -203.1 | uA/um | -270.0 | -215.0 | -170.0 | +5.5 % | yes |
-| SSP013 | -86.01 | mV/dec | -87.0 | -81.0 | -75.0 | -6.2 % | yes |
-| IOFFP013 | -10.46 | log10(A/um) | None | -10.3 | -9.3 | -1.5 % | yes |
-| DIBLP013 | 39.22 | mV/V | 25.0 | 50.0 | 75.0 | -21.6 % | yes |
+240 points: sg13_lv_nmos and sg13_lv_pmos at W = 0.15, 0.42, 0.74, 1.12, 10 um x L = 0.13, 0.26, 1, 10 um, at -40, 0, 27, 85, 125, 150 C (outside -40..125 C: extrapolated, flagged).
 
-| device | T (C) | VT max-gm (V) | SS (mV/dec) | gm/ID max (1/V) | IDSAT (uA/um) | fit VT (V) | fit mu (cm2/Vs) | fit vsat (cm/s) | fit rms |
+### Kit spec (27 C, each at its own measurement condition)
+
+| parameter | W x L (um) | measured | unit | min | target | max | deviation | inside | note |
 |---|---|---|---|---|---|---|---|---|---|
-| sg13_lv_nmos | -40 | 0.5463 | 60.2 | 37.5 | 506 | 0.4984 | 284 | 1.34e+07 | 2.0 % |
-| sg13_lv_nmos | 27 | 0.4997 | 83.4 | 28.0 | 479 | 0.4529 | 244 | 1.12e+07 | 2.0 % |
-| sg13_lv_pmos | -40 | 0.5010 | 61.9 | 36.4 | 216 | 0.4677 | 82 | 6.23e+06 | 1.3 % |
-| sg13_lv_pmos | 27 | 0.4607 | 86.0 | 27.1 | 203 | 0.4233 | 67 | 5.85e+06 | 1.5 % |
+| VTN10x013 | 10 x 0.13 | 0.4997 | V | 0.43 | 0.5 | 0.55 | -0.1 % | yes |  |
+| VTN10x10 | 10 x 10 | 0.2009 | V | 0.16 | 0.2 | 0.24 | +0.5 % | yes |  |
+| VTN015x013 | 0.15 x 0.13 | 0.5301 | V | 0.4 | 0.54 | 0.68 | -1.8 % | yes |  |
+| IDSN013 | 10 x 0.13 | 479.1 | µA/µm | 380 | 480 | 600 | -0.2 % | yes |  |
+| IOFFN013 | 10 x 0.13 | -10.2 | LOG10 (A/µm) |  | -10 | -9 | -2.0 % | yes |  |
+| DIBLN013 | 10 x 0.13 | 48.23 | mV/V | 20 | 50 | 80 | -3.5 % | yes |  |
+| SSN013 | 10 x 0.13 | 83.35 | mV/dec | 76 | 82 | 88 | +1.6 % | yes |  |
+| BVDSSN013 | 10 x 0.13 | 3.015 | V | 2 | 2.7 |  | +11.7 % | yes |  |
+| LEFFN013 | 10 x 0.13 | 0.1681 | µm | 0.1 | 0.14 | 0.19 | +20.1 % | yes | lengths 0.13, 0.18 um (A.g1 names 0.13 and 0.18) |
+| WEFFN015 | 0.15 x 0.13 | 0.2191 | µm | 0.09 | 0.15 | 0.22 | +46.1 % | yes | widths 0.15 and 10 um (A.h1) |
+| VTP10x013 | 10 x 0.13 | -0.4608 | V | -0.53 | -0.47 | -0.41 | +2.0 % | yes |  |
+| VTP10x10 | 10 x 10 | -0.3539 | V | -0.41 | -0.36 | -0.31 | +1.7 % | yes |  |
+| VTP015x013 | 0.15 x 0.13 | -0.4744 | V | -0.58 | -0.48 | -0.38 | +1.2 % | yes |  |
+| IDSP013 | 10 x 0.13 | -203.1 | µA/µm | -270 | -215 | -170 | +5.5 % | yes |  |
+| IOFFP013 | 10 x 0.13 | -10.46 | LOG10 (A/µm) |  | -10.3 | -9.3 | -1.5 % | yes |  |
+| DIBLP013 | 10 x 0.13 | 39.22 | mV/V | 25 | 50 | 75 | -21.6 % | yes |  |
+| SSP013 | 10 x 0.13 | -86.01 | mV/dec | -87 | -81 | -75 | -6.2 % | yes |  |
+| BVDSSP013 | 10 x 0.13 | -3.075 | V |  | -2.9 | -2.2 | -6.0 % | yes |  |
+| LEFFP013 | 10 x 0.13 | 0.09822 | µm | 0.07 | 0.1 | 0.13 | -1.8 % | yes | lengths 0.13, 0.18 um (A.g1 names 0.13 and 0.18) |
+| WEFFP015 | 0.15 x 0.13 | 0.264 | µm | 0.17 | 0.24 | 0.31 | +10.0 % | yes | widths 0.15 and 10 um (A.h1) |
 
-Temperature coefficients (fit on IH at VDS = VGS/2, the calculator's model):
+### Temperature coefficients (least squares over -40, 0, 27, 85, 125 C; 150 C predicted)
 
-- sg13_lv_nmos: dVT/dT = -0.680 mV/K, mu ~ T^-0.59, dvsat/dT = -3.26e+04 cm/s/K
-- sg13_lv_pmos: dVT/dT = -0.662 mV/K, mu ~ T^-0.82, dvsat/dT = -5.77e+03 cm/s/K
+Reference 27 C. Linear: per K; mu: the exponent m of mu ~ T^-m. Residual: rms and worst of the fit over its temperatures. 150 C: the coefficient's prediction against the 150 C sweep.
 
-Model playback in ngspice (behavioural source against the transistor, Vov >= 0.2 V):
+| device | W x L (um) | parameter | at 27 C | coefficient | rel. (%/K) | rms residual | worst residual | 150 C error |
+|---|---|---|---|---|---|---|---|---|
+| sg13_lv_nmos | 10 x 0.13 | vt_v | 0.4994 | -0.0007039 V/K | -0.141 | 0.000336 | 0.00045 (0.1 %) | +0.4 % |
+| sg13_lv_nmos | 10 x 0.13 | ss_mv_per_dec | 81.89 | 0.2812 mV/dec/K | +0.343 | 1.91 | 2.82 (4.7 %) | +1.0 % |
+| sg13_lv_nmos | 10 x 0.13 | idsat_ua_per_um | 476.9 | -0.4698 uA/um/K | -0.099 | 1.94 | 2.83 (0.6 %) | +0.4 % |
+| sg13_lv_nmos | 10 x 0.13 | mu_cm2_per_vs | 275.2 | 0.6151 exponent of T | -0.205 | 18 | 25 (8.4 %) | +15.1 % |
+| sg13_lv_nmos | 10 x 0.13 | vsat_cm_per_s | 1.238e+07 | -2.942e+04 cm/s/K | -0.238 | 6.77e+05 | 9.44e+05 (6.8 %) | -13.4 % |
+| sg13_lv_nmos | 10 x 0.13 | ec_v_per_um | 8.841 | -0.003399 V/um/K | -0.038 | 0.906 | 1.25 (13.3 %) | -19.4 % |
+| sg13_lv_nmos | 10 x 0.13 | ieff_ua_per_um_0p70 | 30.09 | 0.07492 uA/um/K | +0.249 | 0.249 | 0.334 (1.4 %) | +1.5 % |
+| sg13_lv_nmos | 10 x 0.13 | ieff_ua_per_um_0p80 | 56.31 | 0.06925 uA/um/K | +0.123 | 0.656 | 0.899 (1.8 %) | +2.1 % |
+| sg13_lv_nmos | 10 x 0.13 | ieff_ua_per_um_0p90 | 90.91 | 0.03854 uA/um/K | +0.042 | 0.99 | 1.38 (1.6 %) | +2.0 % |
+| sg13_lv_nmos | 10 x 0.13 | ieff_ua_per_um_1p00 | 132.5 | -0.01375 uA/um/K | -0.010 | 1.15 | 1.62 (1.2 %) | +1.5 % |
+| sg13_lv_nmos | 10 x 0.13 | ieff_ua_per_um_1p08 | 170 | -0.06659 uA/um/K | -0.039 | 1.16 | 1.65 (1.0 %) | +1.1 % |
+| sg13_lv_nmos | 10 x 0.13 | ieff_ua_per_um_1p20 | 231.8 | -0.1588 uA/um/K | -0.069 | 1.04 | 1.5 (0.6 %) | +0.6 % |
+| sg13_lv_nmos | 10 x 0.13 | ieff_ua_per_um_1p32 | 299.2 | -0.2627 uA/um/K | -0.088 | 0.848 | 1.24 (0.4 %) | +0.2 % |
+| sg13_lv_nmos | 10 x 0.13 | ieff_ua_per_um_1p50 | 408.7 | -0.4358 uA/um/K | -0.107 | 0.529 | 0.747 (0.2 %) | -0.1 % |
+| sg13_lv_nmos | 10 x 0.13 | ieff_ua_per_um_1p65 | 505.9 | -0.5937 uA/um/K | -0.117 | 0.379 | 0.587 (0.1 %) | -0.4 % |
+| sg13_lv_pmos | 10 x 0.13 | vt_v | 0.4578 | -0.0006956 V/K | -0.152 | 0.00256 | 0.00328 (0.7 %) | +2.0 % |
+| sg13_lv_pmos | 10 x 0.13 | ss_mv_per_dec | 83.03 | 0.3094 mV/dec/K | +0.373 | 1.63 | 2.93 (3.4 %) | +0.9 % |
+| sg13_lv_pmos | 10 x 0.13 | idsat_ua_per_um | 205.3 | -0.1302 uA/um/K | -0.063 | 1.85 | 2.48 (1.1 %) | -2.2 % |
+| sg13_lv_pmos | 10 x 0.13 | mu_cm2_per_vs | 76.57 | 0.4913 exponent of T | -0.164 | 0.359 | 0.64 (0.8 %) | +0.5 % |
+| sg13_lv_pmos | 10 x 0.13 | vsat_cm_per_s | 8.256e+06 | -1.189e+04 cm/s/K | -0.144 | 2.4e+05 | 4.73e+05 (6.1 %) | -9.9 % |
+| sg13_lv_pmos | 10 x 0.13 | ec_v_per_um | 21.3 | 0.002622 V/um/K | +0.012 | 0.594 | 1.14 (5.7 %) | -7.7 % |
+| sg13_lv_pmos | 10 x 0.13 | ieff_ua_per_um_0p70 | 12.46 | 0.03314 uA/um/K | +0.266 | 0.255 | 0.322 (3.0 %) | -4.4 % |
+| sg13_lv_pmos | 10 x 0.13 | ieff_ua_per_um_0p80 | 22.61 | 0.03354 uA/um/K | +0.148 | 0.355 | 0.46 (2.2 %) | -3.5 % |
+| sg13_lv_pmos | 10 x 0.13 | ieff_ua_per_um_0p90 | 35.91 | 0.02805 uA/um/K | +0.078 | 0.459 | 0.602 (1.7 %) | -2.9 % |
+| sg13_lv_pmos | 10 x 0.13 | ieff_ua_per_um_1p00 | 52.14 | 0.01591 uA/um/K | +0.031 | 0.583 | 0.769 (1.5 %) | -2.7 % |
+| sg13_lv_pmos | 10 x 0.13 | ieff_ua_per_um_1p08 | 67.08 | 0.001762 uA/um/K | +0.003 | 0.706 | 0.935 (1.4 %) | -2.6 % |
+| sg13_lv_pmos | 10 x 0.13 | ieff_ua_per_um_1p20 | 92.35 | -0.02588 uA/um/K | -0.028 | 0.923 | 1.23 (1.3 %) | -2.5 % |
+| sg13_lv_pmos | 10 x 0.13 | ieff_ua_per_um_1p32 | 120.7 | -0.06032 uA/um/K | -0.050 | 1.17 | 1.56 (1.2 %) | -2.4 % |
+| sg13_lv_pmos | 10 x 0.13 | ieff_ua_per_um_1p50 | 168.3 | -0.1228 uA/um/K | -0.073 | 1.58 | 2.11 (1.2 %) | -2.4 % |
+| sg13_lv_pmos | 10 x 0.13 | ieff_ua_per_um_1p65 | 212.1 | -0.1835 uA/um/K | -0.087 | 1.95 | 2.61 (1.2 %) | -2.4 % |
 
-- sg13_lv_nmos at -40 C: worst 3.3 %, at the sweep top 3.3 %
-- sg13_lv_nmos at 27 C: worst 3.2 %, at the sweep top 3.2 %
-- sg13_lv_pmos at -40 C: worst 2.2 %, at the sweep top 2.0 %
-- sg13_lv_pmos at 27 C: worst 2.5 %, at the sweep top 2.2 %
+Worst residual of each coefficient over every W x L (relative to the value):
+
+- sg13_lv_nmos ec_v_per_um: worst residual 401.86 % at 10 x 10 um
+- sg13_lv_pmos ec_v_per_um: worst residual 264.20 % at 0.15 x 10 um
+- sg13_lv_nmos idsat_ua_per_um: worst residual 5.80 % at 10 x 10 um
+- sg13_lv_pmos idsat_ua_per_um: worst residual 4.32 % at 0.15 x 10 um
+- sg13_lv_nmos ieff_ua_per_um_0p70: worst residual 4.17 % at 10 x 10 um
+- sg13_lv_pmos ieff_ua_per_um_0p70: worst residual 3.69 % at 0.15 x 10 um
+- sg13_lv_nmos ieff_ua_per_um_0p80: worst residual 5.09 % at 10 x 10 um
+- sg13_lv_pmos ieff_ua_per_um_0p80: worst residual 3.76 % at 0.15 x 10 um
+- sg13_lv_nmos ieff_ua_per_um_0p90: worst residual 5.71 % at 10 x 10 um
+- sg13_lv_pmos ieff_ua_per_um_0p90: worst residual 3.81 % at 0.15 x 10 um
+- sg13_lv_nmos ieff_ua_per_um_1p00: worst residual 6.08 % at 10 x 10 um
+- sg13_lv_pmos ieff_ua_per_um_1p00: worst residual 3.97 % at 0.15 x 10 um
+- sg13_lv_nmos ieff_ua_per_um_1p08: worst residual 6.24 % at 10 x 10 um
+- sg13_lv_pmos ieff_ua_per_um_1p08: worst residual 4.06 % at 0.15 x 10 um
+- sg13_lv_nmos ieff_ua_per_um_1p20: worst residual 6.33 % at 10 x 10 um
+- sg13_lv_pmos ieff_ua_per_um_1p20: worst residual 4.16 % at 0.15 x 10 um
+- sg13_lv_nmos ieff_ua_per_um_1p32: worst residual 6.29 % at 10 x 10 um
+- sg13_lv_pmos ieff_ua_per_um_1p32: worst residual 4.20 % at 0.15 x 10 um
+- sg13_lv_nmos ieff_ua_per_um_1p50: worst residual 6.09 % at 10 x 10 um
+- sg13_lv_pmos ieff_ua_per_um_1p50: worst residual 4.21 % at 0.15 x 10 um
+- sg13_lv_nmos ieff_ua_per_um_1p65: worst residual 5.85 % at 10 x 10 um
+- sg13_lv_pmos ieff_ua_per_um_1p65: worst residual 4.17 % at 0.15 x 10 um
+- sg13_lv_nmos mu_cm2_per_vs: worst residual 8.42 % at 10 x 0.13 um
+- sg13_lv_pmos mu_cm2_per_vs: worst residual 1.28 % at 1.12 x 10 um
+- sg13_lv_nmos ss_mv_per_dec: worst residual 5.95 % at 0.74 x 1 um
+- sg13_lv_pmos ss_mv_per_dec: worst residual 5.71 % at 1.12 x 10 um
+- sg13_lv_nmos vsat_cm_per_s: worst residual 133.95 % at 1.12 x 10 um
+- sg13_lv_pmos vsat_cm_per_s: worst residual 117.97 % at 10 x 10 um
+- sg13_lv_nmos vt_v: worst residual 1.30 % at 0.15 x 10 um
+- sg13_lv_pmos vt_v: worst residual 1.22 % at 1.12 x 10 um
+
+### The drive model (joint fit over temperature, per W x L), at the reference device
+
+- sg13_lv_nmos 10 x 0.13 um: VT = 0.4904 V -0.459 mV/K, mu = 278.3 cm2/Vs (T/300K)^-0.40, vsat = 9.76e+06 cm/s -2.91e+04 cm/s/K, theta = 0.003 1/V, eta = 0.053, n = 1.372; Ieff rms 2.04 %, worst 2.88 %
+- sg13_lv_pmos 10 x 0.13 um: VT = 0.4635 V -0.599 mV/K, mu = 76.2 cm2/Vs (T/300K)^-0.65, vsat = 3e+07 cm/s -3.04e+04 cm/s/K, theta = 0.577 1/V, eta = 0.071, n = 1.388; Ieff rms 1.05 %, worst 2.33 %
+- worst Ieff residual of the joint fits over every W x L and fitted temperature: sg13_lv_nmos 3.94 %, sg13_lv_pmos 2.49 %
+
+### Playback in ngspice (behavioural sources beside the transistor)
+
+| device | W x L (um) | T (C) | held out of the fit | worst Id | worst Ieff | worst IH | worst IL |
+|---|---|---|---|---|---|---|---|
+| sg13_lv_nmos | 0.74 x 0.13 | 27 | width 0.74 um | 10.5 % | 4.4 % | 4.4 % | 54.6 % |
+| sg13_lv_nmos | 10 x 0.26 | 27 | length 0.26 um | 19.0 % | 10.3 % | 11.0 % | 37.1 % |
+| sg13_lv_nmos | 10 x 0.13 | 85 | temperature 85 C | 10.4 % | 2.7 % | 2.5 % | 37.4 % |
+| sg13_lv_nmos | 0.74 x 0.26 | 85 | width 0.74 um, length 0.26 um, temperature 85 C | 17.4 % | 7.3 % | 7.5 % | 25.8 % |
+| sg13_lv_nmos | 10 x 0.13 | -40 | none | 9.5 % | 2.9 % | 3.5 % | 81.3 % |
+| sg13_lv_nmos | 10 x 0.13 | 0 | none | 8.3 % | 2.6 % | 2.4 % | 65.6 % |
+| sg13_lv_nmos | 10 x 0.13 | 27 | none | 8.5 % | 2.7 % | 2.6 % | 55.4 % |
+| sg13_lv_nmos | 10 x 0.13 | 85 | none | 10.2 % | 2.1 % | 1.8 % | 37.8 % |
+| sg13_lv_nmos | 10 x 0.13 | 125 | none | 11.1 % | 0.6 % | 1.5 % | 29.2 % |
+| sg13_lv_nmos | 10 x 0.13 | 150 | temperature 150 C (extrapolated) | 10.9 % | 2.1 % | 3.2 % | 25.1 % |
+| sg13_lv_pmos | 0.74 x 0.13 | 27 | width 0.74 um | 14.8 % | 1.5 % | 1.6 % | 4.4 % |
+| sg13_lv_pmos | 10 x 0.26 | 27 | length 0.26 um | 34.1 % | 13.8 % | 13.9 % | 24.8 % |
+| sg13_lv_pmos | 10 x 0.13 | 85 | temperature 85 C | 14.6 % | 1.0 % | 0.8 % | 9.7 % |
+| sg13_lv_pmos | 0.74 x 0.26 | 85 | width 0.74 um, length 0.26 um, temperature 85 C | 31.4 % | 10.8 % | 10.7 % | 19.9 % |
+| sg13_lv_pmos | 10 x 0.13 | -40 | none | 14.8 % | 2.3 % | 2.3 % | 29.0 % |
+| sg13_lv_pmos | 10 x 0.13 | 0 | none | 14.9 % | 1.4 % | 1.5 % | 5.8 % |
+| sg13_lv_pmos | 10 x 0.13 | 27 | none | 14.9 % | 1.6 % | 1.6 % | 7.1 % |
+| sg13_lv_pmos | 10 x 0.13 | 85 | none | 14.7 % | 0.8 % | 0.7 % | 8.1 % |
+| sg13_lv_pmos | 10 x 0.13 | 125 | none | 14.6 % | 1.3 % | 1.5 % | 4.7 % |
+| sg13_lv_pmos | 10 x 0.13 | 150 | temperature 150 C (extrapolated) | 14.6 % | 2.8 % | 2.9 % | 6.0 % |
+- sg13_lv_nmos, held-out points: worst Id 19.0 %, worst Ieff 10.3 %
+- sg13_lv_pmos, held-out points: worst Id 34.1 %, worst Ieff 13.8 %
+
+Id(VGS, VDS) surfaces: 11 transistor sizes of the cells x 6 temperatures (sg13_lv_nmos_w0.42_l0.13_ng1, sg13_lv_nmos_w0.55_l0.13_ng1, sg13_lv_nmos_w0.64_l0.13_ng1, sg13_lv_nmos_w0.74_l0.13_ng1, sg13_lv_nmos_w1.48_l0.13_ng2, sg13_lv_pmos_w0.42_l0.13_ng1, sg13_lv_pmos_w0.64_l0.13_ng1, sg13_lv_pmos_w0.84_l0.13_ng1, sg13_lv_pmos_w1.12_l0.13_ng1, sg13_lv_pmos_w1_l0.13_ng1, sg13_lv_pmos_w2.24_l0.13_ng2).
+
 
 ## Calculator (sg13g2_dfrbp_1 CK->Q)
 
-Anchors: 0.8 V/-40 C, 1.0 V/-40 C, 1.2 V/-40 C, 0.8 V/27 C, 1.0 V/27 C, 1.2 V/27 C; worst anchor residual 6.1 %.
+Anchors: 0.8 V/-40 C, 1.0 V/-40 C, 1.2 V/-40 C, 0.8 V/27 C, 1.0 V/27 C, 1.2 V/27 C; worst anchor residual 4.5 %.
 
 | held-out point | kind | calculator (ns) | independent direct run (ns) | worst rel. error |
 |---|---|---|---|---|
-| 0.9 V, -40 C | cell_rise | 0.4006 0.5262 0.4408 0.5664 | 0.4043 0.5286 0.4471 0.5714 | 1.40 % |
-| 0.9 V, -40 C | cell_fall | 0.3687 0.4858 0.4088 0.5259 | 0.3699 0.4862 0.4125 0.5287 | 0.88 % |
-| 0.9 V, -40 C | rise_transition | 0.0336 0.1911 0.0336 0.1911 | 0.0328 0.1888 0.0329 0.1888 | 2.25 % |
-| 0.9 V, -40 C | fall_transition | 0.0305 0.1702 0.0305 0.1702 | 0.0300 0.1685 0.0300 0.1685 | 1.61 % |
-| 1.1 V, 0 C | cell_rise | 0.2230 0.2996 0.2596 0.3362 | 0.2210 0.2974 0.2580 0.3345 | 0.92 % |
-| 1.1 V, 0 C | cell_fall | 0.1981 0.2635 0.2348 0.3002 | 0.1954 0.2598 0.2325 0.2969 | 1.42 % |
-| 1.1 V, 0 C | rise_transition | 0.0210 0.1180 0.0210 0.1180 | 0.0209 0.1179 0.0209 0.1179 | 0.46 % |
-| 1.1 V, 0 C | fall_transition | 0.0176 0.0934 0.0175 0.0934 | 0.0173 0.0919 0.0173 0.0919 | 1.69 % |
+| 0.9 V, -40 C | cell_rise | 0.3985 0.5235 0.4387 0.5637 | 0.4043 0.5286 0.4471 0.5714 | 1.88 % |
+| 0.9 V, -40 C | cell_fall | 0.3667 0.4831 0.4068 0.5232 | 0.3699 0.4862 0.4125 0.5287 | 1.38 % |
+| 0.9 V, -40 C | rise_transition | 0.0337 0.1920 0.0338 0.1920 | 0.0328 0.1888 0.0329 0.1888 | 2.75 % |
+| 0.9 V, -40 C | fall_transition | 0.0303 0.1693 0.0303 0.1693 | 0.0300 0.1685 0.0300 0.1685 | 1.10 % |
+| 1.1 V, 0 C | cell_rise | 0.2219 0.2981 0.2585 0.3347 | 0.2210 0.2974 0.2580 0.3345 | 0.43 % |
+| 1.1 V, 0 C | cell_fall | 0.1971 0.2622 0.2337 0.2988 | 0.1954 0.2598 0.2325 0.2969 | 0.91 % |
+| 1.1 V, 0 C | rise_transition | 0.0210 0.1179 0.0210 0.1179 | 0.0209 0.1179 0.0209 0.1179 | 0.33 % |
+| 1.1 V, 0 C | fall_transition | 0.0175 0.0929 0.0175 0.0929 | 0.0173 0.0919 0.0173 0.0919 | 1.17 % |
 
 ## Gates
 
-- PASS heldout CK->Q (calculator vs independent direct runs): measured 0.369109, limit 1 (error/allowance; worst relative error 0.0225, worst absolute 0.006269 ns; allowance max(0.05, 0.002 ns))
+- PASS heldout CK->Q (calculator vs independent direct runs): measured 0.451507, limit 1 (error/allowance; worst relative error 0.0275, worst absolute 0.008424 ns; allowance max(0.05, 0.002 ns))
+- PASS kit spec VTN10x013 (A.a1, 10 x 0.13 um) in 0.43..0.55 V: measured 0.499746, limit 0.55
+- PASS kit spec VTN10x10 (A.a1, 10 x 10 um) in 0.16..0.24 V: measured 0.200949, limit 0.24
+- PASS kit spec VTN015x013 (A.a1, 0.15 x 0.13 um) in 0.4..0.68 V: measured 0.530141, limit 0.4
+- PASS kit spec IDSN013 (A.b1, 10 x 0.13 um) in 380..600 µA/µm: measured 479.144, limit 380
+- PASS kit spec IOFFN013 (A.c1, 10 x 0.13 um) in -inf..-9 LOG10 (A/µm): measured -10.2018, limit -9
+- PASS kit spec DIBLN013 (A.d1, 10 x 0.13 um) in 20..80 mV/V: measured 48.2264, limit 20
+- PASS kit spec SSN013 (A.e, 10 x 0.13 um) in 76..88 mV/dec: measured 83.3482, limit 88
+- PASS kit spec BVDSSN013 (A.f1, 10 x 0.13 um) in 2..inf V: measured 3.01534, limit 2
+- PASS kit spec LEFFN013 (A.g1, 10 x 0.13 um) in 0.1..0.19 µm: measured 0.168095, limit 0.19
+- PASS kit spec WEFFN015 (A.h1, 0.15 x 0.13 um) in 0.09..0.22 µm: measured 0.219148, limit 0.22
+- PASS kit spec VTP10x013 (A.a1, 10 x 0.13 um) in -0.53..-0.41 V: measured -0.460756, limit -0.41
+- PASS kit spec VTP10x10 (A.a1, 10 x 10 um) in -0.41..-0.31 V: measured -0.353932, limit -0.31
+- PASS kit spec VTP015x013 (A.a1, 0.15 x 0.13 um) in -0.58..-0.38 V: measured -0.474387, limit -0.38
+- PASS kit spec IDSP013 (A.b1, 10 x 0.13 um) in -270..-170 µA/µm: measured -203.077, limit -170
+- PASS kit spec IOFFP013 (A.c1, 10 x 0.13 um) in -inf..-9.3 LOG10 (A/µm): measured -10.4562, limit -9.3
+- PASS kit spec DIBLP013 (A.d1, 10 x 0.13 um) in 25..75 mV/V: measured 39.224, limit 25
+- PASS kit spec SSP013 (A.e, 10 x 0.13 um) in -87..-75 mV/dec: measured -86.0109, limit -87
+- PASS kit spec BVDSSP013 (A.f1, 10 x 0.13 um) in -inf..-2.2 V: measured -3.07498, limit -2.2
+- PASS kit spec LEFFP013 (A.g1, 10 x 0.13 um) in 0.07..0.13 µm: measured 0.0982201, limit 0.07
+- PASS kit spec WEFFP015 (A.h1, 0.15 x 0.13 um) in 0.17..0.31 µm: measured 0.264038, limit 0.31
 - PASS Yosys maps the check design onto zavsat_sensor_0p90V_m40C.lib alone: measured 1, limit 1 (cells {'sg13g2_inv_1': 2, 'sg13g2_nand2_1': 3, 'sg13g2_dfrbp_1': 1})
-- PASS OpenSTA report_dcalc vs the calculator, 8 arcs on the path: measured 4.55087e-05, limit 0.01
-- PASS path ff1/CLK -> ff2/D: ngspice of write_path_spice vs OpenSTA: measured 0.0525578, limit 0.1
+- PASS OpenSTA report_dcalc vs the calculator, 8 arcs on the path: measured 4.95731e-05, limit 0.01
+- PASS path ff1/CLK -> ff2/D: ngspice of write_path_spice vs OpenSTA: measured 0.0578353, limit 0.1
 - PASS shipped-corner median |error| of sg13g2_dfrbp_1 CK->Q (plain netlist): measured 0.0476512, limit 0.25
 - PASS plain-netlist bound: max ours/shipped of sg13g2_dfrbp_1 CK->Q: measured 0.993026, limit 1.02
 
@@ -62,6 +183,13 @@ Anchors: 0.8 V/-40 C, 1.0 V/-40 C, 1.2 V/-40 C, 0.8 V/27 C, 1.0 V/27 C, 1.2 V/27
 
 - Liberty entries against independent simulations: 37 of 37 pass
 - PASS OpenSTA reads zavsat_sensor_0p90V_m40C.lib with no error or warning
-- path rise: OpenSTA 0.4394 ns, ngspice 0.4625 ns, error +5.26 %
-- path fall: OpenSTA 0.5013 ns, ngspice 0.5273 ns, error +5.19 %
+- path rise: OpenSTA 0.4372 ns, ngspice 0.4625 ns, error +5.78 %
+- path fall: OpenSTA 0.4993 ns, ngspice 0.5273 ns, error +5.62 %
 - PASS OpenSTA reads back zavsat_sensor_0p90V_m40C.lib, zavsat_path.spef and zavsat_path.sdf with no error or warning
+
+## Device plots
+
+![devices_nmos_vs_t](devices_nmos_vs_t.png)
+![devices_pmos_vs_t](devices_pmos_vs_t.png)
+![devices_ieff_vs_vdd](devices_ieff_vs_vdd.png)
+![devices_playback](devices_playback.png)
