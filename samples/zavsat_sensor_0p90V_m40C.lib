@@ -1,6 +1,6 @@
 library (zavsat_sensor_0p90V_m40C) {
   comment : "Zavsat sensor_0p90V_m40C: mos_tt, 0.9 V, -40.0 C; every table from the project's own ngspice runs";
-  comment : "sg13g2_dfrbp_1 CK->Q: scaling calculator from device fits, anchors at 6 (VDD, T) points";
+  comment : "sg13g2_dfrbp_1 CK->Q: scaling calculator from device fits, anchors at 9 (VDD, T) points";
   comment : "other cells: direct transient runs at this corner";
   delay_model : table_lookup;
   time_unit : "1ns";
@@ -55,19 +55,19 @@ library (zavsat_sensor_0p90V_m40C) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       clock : true;
-      capacitance : 0.00241383;
+      capacitance : 0.00241058;
     }
     pin (D) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.0010917;
+      capacitance : 0.00109071;
     }
     pin (RESET_B) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00334681;
+      capacitance : 0.00334261;
     }
     pin (Q) {
       direction : output;
@@ -82,32 +82,32 @@ library (zavsat_sensor_0p90V_m40C) {
           index_1 ("0.0186, 0.0966");
           index_2 ("0.001, 0.0234");
           values ( \
-            "0.398523, 0.523536", \
-            "0.438693, 0.563706" \
+            "0.402928, 0.528336", \
+            "0.451384, 0.576396" \
           );
         }
         cell_fall (zavsat_delay_0) {
           index_1 ("0.0186, 0.0966");
           index_2 ("0.001, 0.0234");
           values ( \
-            "0.366659, 0.483134", \
-            "0.406754, 0.52323" \
+            "0.369703, 0.486634", \
+            "0.419096, 0.535999" \
           );
         }
         rise_transition (zavsat_delay_0) {
           index_1 ("0.0186, 0.0966");
           index_2 ("0.001, 0.0234");
           values ( \
-            "0.033749, 0.191994", \
-            "0.0337522, 0.191994" \
+            "0.0336294, 0.191728", \
+            "0.0336361, 0.191726" \
           );
         }
         fall_transition (zavsat_delay_0) {
           index_1 ("0.0186, 0.0966");
           index_2 ("0.001, 0.0234");
           values ( \
-            "0.0303487, 0.169261", \
-            "0.0303457, 0.169261" \
+            "0.0300923, 0.168719", \
+            "0.0301204, 0.168727" \
           );
         }
       }
@@ -133,13 +133,13 @@ library (zavsat_sensor_0p90V_m40C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00216451;
+      capacitance : 0.00216176;
     }
     pin (B) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00233497;
+      capacitance : 0.00233146;
     }
     pin (Y) {
       direction : output;
@@ -153,32 +153,32 @@ library (zavsat_sensor_0p90V_m40C) {
           index_1 ("0.0186, 0.0966");
           index_2 ("0.001, 0.0234");
           values ( \
-            "0.0377141, 0.156935", \
-            "0.0778578, 0.198355" \
+            "0.037697, 0.156909", \
+            "0.0778516, 0.198351" \
           );
         }
         cell_fall (zavsat_delay_0) {
           index_1 ("0.0186, 0.0966");
           index_2 ("0.001, 0.0234");
           values ( \
-            "0.0631084, 0.284145", \
-            "0.0983834, 0.321812" \
+            "0.0630918, 0.284123", \
+            "0.0983812, 0.321806" \
           );
         }
         rise_transition (zavsat_delay_0) {
           index_1 ("0.0186, 0.0966");
           index_2 ("0.001, 0.0234");
           values ( \
-            "0.025851, 0.189796", \
-            "0.0314433, 0.189795" \
+            "0.0258618, 0.189801", \
+            "0.0314836, 0.189803" \
           );
         }
         fall_transition (zavsat_delay_0) {
           index_1 ("0.0186, 0.0966");
           index_2 ("0.001, 0.0234");
           values ( \
-            "0.0449106, 0.327406", \
-            "0.0454347, 0.327406" \
+            "0.044926, 0.327411", \
+            "0.0454564, 0.32741" \
           );
         }
       }
@@ -189,32 +189,32 @@ library (zavsat_sensor_0p90V_m40C) {
           index_1 ("0.0186, 0.0966");
           index_2 ("0.001, 0.0234");
           values ( \
-            "0.0436938, 0.163575", \
-            "0.0843726, 0.205009" \
+            "0.0436713, 0.163542", \
+            "0.0843727, 0.204998" \
           );
         }
         cell_fall (zavsat_delay_0) {
           index_1 ("0.0186, 0.0966");
           index_2 ("0.001, 0.0234");
           values ( \
-            "0.0738201, 0.293601", \
-            "0.114826, 0.336394" \
+            "0.0737922, 0.293565", \
+            "0.114833, 0.336395" \
           );
         }
         rise_transition (zavsat_delay_0) {
           index_1 ("0.0186, 0.0966");
           index_2 ("0.001, 0.0234");
           values ( \
-            "0.0311357, 0.195462", \
-            "0.0337934, 0.195462" \
+            "0.0311534, 0.195462", \
+            "0.0338342, 0.195463" \
           );
         }
         fall_transition (zavsat_delay_0) {
           index_1 ("0.0186, 0.0966");
           index_2 ("0.001, 0.0234");
           values ( \
-            "0.0449136, 0.327406", \
-            "0.0449165, 0.327406" \
+            "0.0449303, 0.327409", \
+            "0.0449324, 0.327409" \
           );
         }
       }
@@ -234,7 +234,7 @@ library (zavsat_sensor_0p90V_m40C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00214435;
+      capacitance : 0.00214175;
     }
     pin (Y) {
       direction : output;
@@ -248,32 +248,32 @@ library (zavsat_sensor_0p90V_m40C) {
           index_1 ("0.0186, 0.0966");
           index_2 ("0.001, 0.0234");
           values ( \
-            "0.0324534, 0.151996", \
-            "0.0717366, 0.193237" \
+            "0.0324286, 0.151969", \
+            "0.0717287, 0.19323" \
           );
         }
         cell_fall (zavsat_delay_0) {
           index_1 ("0.0186, 0.0966");
           index_2 ("0.001, 0.0234");
           values ( \
-            "0.0317671, 0.140851", \
-            "0.0734356, 0.184489" \
+            "0.0317448, 0.140817", \
+            "0.0734229, 0.184484" \
           );
         }
         rise_transition (zavsat_delay_0) {
           index_1 ("0.0186, 0.0966");
           index_2 ("0.001, 0.0234");
           values ( \
-            "0.0195634, 0.183504", \
-            "0.0275936, 0.183504" \
+            "0.0195934, 0.183509", \
+            "0.0276408, 0.183508" \
           );
         }
         fall_transition (zavsat_delay_0) {
           index_1 ("0.0186, 0.0966");
           index_2 ("0.001, 0.0234");
           values ( \
-            "0.0169956, 0.160544", \
-            "0.0236859, 0.160544" \
+            "0.0170261, 0.160552", \
+            "0.0237265, 0.16055" \
           );
         }
       }
@@ -293,7 +293,7 @@ library (zavsat_sensor_0p90V_m40C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00297802;
+      capacitance : 0.00297389;
     }
     pin (X) {
       direction : output;
@@ -307,32 +307,32 @@ library (zavsat_sensor_0p90V_m40C) {
           index_1 ("0.0186, 0.0966");
           index_2 ("0.001, 0.0234");
           values ( \
-            "0.125854, 0.168672", \
-            "0.168183, 0.210852" \
+            "0.125818, 0.168633", \
+            "0.168176, 0.210846" \
           );
         }
         cell_fall (zavsat_delay_0) {
           index_1 ("0.0186, 0.0966");
           index_2 ("0.001, 0.0234");
           values ( \
-            "0.106, 0.145299", \
-            "0.147283, 0.186323" \
+            "0.105973, 0.145272", \
+            "0.14728, 0.18632" \
           );
         }
         rise_transition (zavsat_delay_0) {
           index_1 ("0.0186, 0.0966");
           index_2 ("0.001, 0.0234");
           values ( \
-            "0.032669, 0.0696123", \
-            "0.0326667, 0.0696477" \
+            "0.0326765, 0.0696219", \
+            "0.0326877, 0.0696502" \
           );
         }
         fall_transition (zavsat_delay_0) {
           index_1 ("0.0186, 0.0966");
           index_2 ("0.001, 0.0234");
           values ( \
-            "0.0273392, 0.0624567", \
-            "0.0273466, 0.0625073" \
+            "0.0273544, 0.0624663", \
+            "0.0273566, 0.0625167" \
           );
         }
       }

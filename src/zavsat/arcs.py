@@ -26,6 +26,9 @@ class Point:
 # "timestep too small" when a breakpoint or the stop time lands on a multiple of a
 # fixed maximum step.
 GRID_OFFSET_NS = 0.000373
+# and a stop time a few steps past a round time: a stop just past one (0.373 ps past 6 ns
+# at a 2 ps step) stops ngspice 45 with "timestep too small" on the last step
+STOP_PAD_NS = 0.0417
 
 
 def _t(x: float) -> str:
@@ -89,7 +92,7 @@ def comb_deck(cfg: Config, kit: Kit, header: Header, info: CellInfo, pin: str, o
     rise_first = sense == "positive_unate"
     v = _common(cfg, header, info.name, p, slew_ns)
     v.update({
-        "pin": pin, "out": out, "period_ns": _t(per), "stop_ns": _t(3 * per), "load_pf": load_pf,
+        "pin": pin, "out": out, "period_ns": _t(per), "stop_ns": _t(3 * per + STOP_PAD_NS), "load_pf": load_pf,
         "out_edge_a": "RISE" if rise_first else "FALL", "out_edge_b": "FALL" if rise_first else "RISE",
         "side_sources": "\n".join(f"VS_{s} s_{s.lower()} 0 dc {p.vdd_v if val else 0}" for s, val in side.items()),
         "instance": instance_line(kit, info.name, {pin: "in", out: out,
@@ -111,7 +114,7 @@ def pin_cap_deck(cfg: Config, kit: Kit, header: Header, info: CellInfo, pin: str
     for k in ("v_in", "v_out", "v_slew_lo", "v_slew_hi", "slew_ns"):
         v.pop(k)
     v.update({
-        "pin": pin, "period_ns": _t(per), "stop_ns": _t(3 * per),
+        "pin": pin, "period_ns": _t(per), "stop_ns": _t(3 * per + STOP_PAD_NS),
         # charge delivered from the start of each ramp until the input crosses the
         # delay threshold: the load a driver sees up to its own delay threshold
         "t0_ns": _t(per), "t1_ns": _t(per + header.delay_frac * r),

@@ -33,3 +33,42 @@ def bench_spine(cfg: Config, kit: Kit) -> dict:
         figures["replay_over_fresh_wall"] = figures["replay_wall_s"] / figures["fresh_wall_s"]
         figures["cpu_s_per_run"] = figures["fresh_cpu_s"] / max(1, figures["ngspice_runs"])
     return figures
+
+
+def bench_steps(cfg: Config, kit: Kit, old_step_ps: float = 1.0) -> dict:
+    """ngspice runs and CPU seconds of the anchors and the held-out grid (the anchor deck
+    and the independent deck) at the old and the configured maximum step, each in a fresh
+    cache, and their ratio."""
+    import dataclasses
+    import os
+
+    from . import arcs, check, heldout
+    from .arcs import Point
+    from .cells import cell_info
+    from .libheader import read_header
+    from .runner import STATS
+    header = read_header(kit.liberty(cfg.shipped_liberty))
+    info = cell_info(cfg.spine_flop)
+    anchors = [Point(v, t) for v, t in cfg.anchor_corners]
+    grid = heldout.grid_points(cfg)
+    figures = {}
+    saved = os.environ.get("ZAVSAT_CACHE")
+    try:
+        for label, step in (("old", old_step_ps), ("new", cfg.max_step_ps)):
+            c = dataclasses.replace(cfg, max_step_ps=step)
+            with tempfile.TemporaryDirectory() as cache:
+                os.environ["ZAVSAT_CACHE"] = cache
+                r0, c0, w0 = STATS["runs"], _cpu_children(), time.perf_counter()
+                arcs.run_flop_tables(c, kit, header, info, anchors)
+                check.check_flop(c, kit, header, info, grid)
+                figures[f"{label}_step_ps"] = step
+                figures[f"{label}_ngspice_runs"] = STATS["runs"] - r0
+                figures[f"{label}_cpu_s"] = _cpu_children() - c0
+                figures[f"{label}_wall_s"] = time.perf_counter() - w0
+    finally:
+        if saved is None:
+            os.environ.pop("ZAVSAT_CACHE", None)
+        else:
+            os.environ["ZAVSAT_CACHE"] = saved
+    figures["new_over_old_cpu"] = figures["new_cpu_s"] / figures["old_cpu_s"]
+    return figures

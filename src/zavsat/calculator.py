@@ -1,46 +1,92 @@
 """The scaling calculator: an arc's delay and transition at any (VDD, T) from the
-effective drive currents of the fitted device models (stage 3), anchored on a few
-direct transient runs.
+effective drive currents of the cell's own output transistors (stage 1), anchored on a
+few direct transient runs.
 
-Each table entry (slew i, load j) of each kind is modelled as
+Each table entry (slew i, load j) of each kind is modelled in the alpha-power form
 
-    d(V, T) = c0 + cn * V / Ieff_n(V, T) + cp * V / Ieff_p(V, T)
+    ln d(V, T) = a + b ln(V / Ieff_n(V, T)) + c ln(V / Ieff_p(V, T)) + e VT_n(T)/V + f VT_p(T)/V
 
-the CV/I delay of the pull-down and pull-up stages along the arc (Ieff = (IH + IL)/2,
-Na et al., from the velocity-saturated fit with its temperature coefficients), plus a
-constant for the part of the delay that does not scale with drive (the input ramp).
-The coefficients come from a bounded least-squares fit to the anchors (cn, cp >= 0).
-"""
+- Ieff_n, Ieff_p: Na et al.'s (IH + IL)/2 of the output stage's pull-down and pull-up,
+  taken by a stated rule from the netlist: the nMOS and the pMOS whose drain is the arc's
+  output pin. They come from those transistors' own Id(VGS, VDS) surfaces, carried in
+  temperature by the fitted VT(T), mu(T) and vsat(T) (devices/currents.py).
+- b, c >= 0: the weights of the pull-down and pull-up drive (a CV/I delay has b + c near 1);
+- e, f: the threshold terms, the first-order terms of the alpha-power law
+  V/(V - VT)^alpha in VT/V: the share of the input ramp and the overdrive seen while
+  switching, which make the temperature dependence change sign with the supply.
+- a: the scale (exp(a) > 0: no negative constant delay can arise).
+
+The five constants per entry are fitted to the anchors by bounded least squares in ln d.
+A fit whose anchors the physical coefficients cannot meet within the held-out limit is
+refused with an error."""
 from __future__ import annotations
 
+import json
 from dataclasses import dataclass
+from pathlib import Path
 
 import numpy as np
 from scipy.optimize import lsq_linear
 
 from .arcs import ArcTable, Point
-from .devices.model import DeviceModel
+from .devices.currents import CellCurrents
+from .devices.surface import TransistorSize
 
-TAU_SCALE = 1e-3   # V/(A/um) -> a unit that keeps the coefficients near 1
+TERMS = ("scale", "drive_n", "drive_p", "threshold_n", "threshold_p")
 
 
-def features(models: dict[str, DeviceModel], vdd_v: float, temperature_c: float) -> np.ndarray:
-    tn = vdd_v / float(models["n"].ieff(vdd_v, temperature_c)) * TAU_SCALE
-    tp = vdd_v / float(models["p"].ieff(vdd_v, temperature_c)) * TAU_SCALE
-    return np.array([1.0, tn, tp])
+class CalculatorError(ValueError):
+    """A fit needs unphysical coefficients, or too few anchors."""
+
+
+@dataclass(frozen=True)
+class Drive:
+    """The output stage of an arc: its pull-down and pull-up transistor sizes."""
+    n: TransistorSize
+    p: TransistorSize
+
+
+def output_drive(kit, cell: str, pin: str, currents: CellCurrents) -> Drive:
+    """The rule: the nMOS and the pMOS whose drain (or source) is the output pin."""
+    from .devices.surface import _INST, _KV, _num
+    found = {}
+    for line in kit.cell_subckt(cell).splitlines()[1:]:
+        parts = line.split()
+        m = _INST.match(line.strip())
+        if not m or pin not in (parts[1], parts[3]):
+            continue
+        kv = {k.lower(): v for k, v in _KV.findall(m.group(2))}
+        pol = "n" if m.group(1).endswith("nmos") else "p"
+        size = currents.size(m.group(1), round(_num(kv["w"]) * 1e6, 6), round(_num(kv["l"]) * 1e6, 6),
+                             int(float(kv.get("ng", "1"))))
+        if pol in found and found[pol] != size:
+            raise CalculatorError(f"{cell}/{pin}: two different {pol}MOS sizes drive the output")
+        found[pol] = size
+    if set(found) != {"n", "p"}:
+        raise CalculatorError(f"{cell}/{pin}: no complementary output stage found in the netlist")
+    return Drive(found["n"], found["p"])
+
+
+def features(currents: CellCurrents, drive: Drive, vdd_v: float, temperature_c: float) -> np.ndarray:
+    i_n = float(currents.ieff(drive.n, vdd_v, temperature_c))
+    i_p = float(currents.ieff(drive.p, vdd_v, temperature_c))
+    return np.array([1.0, np.log(vdd_v / i_n), np.log(vdd_v / i_p),
+                     currents.threshold(drive.n, temperature_c) / vdd_v,
+                     currents.threshold(drive.p, temperature_c) / vdd_v])
 
 
 @dataclass
 class ArcCalculator:
     template: ArcTable                 # names, grid and senses of the arc
-    models: dict[str, DeviceModel]
-    coef: dict[str, np.ndarray]        # kind -> (n, m, 3)
+    currents: CellCurrents
+    drive: Drive
+    coef: dict[str, np.ndarray]        # kind -> (n, m, 5)
     anchors: tuple[Point, ...]
     anchor_residual_rel: float         # worst relative residual over the anchors
 
     def predict(self, vdd_v: float, temperature_c: float) -> ArcTable:
-        x = features(self.models, vdd_v, temperature_c)
-        vals = {k: self.coef[k] @ x for k in ArcTable.KINDS}
+        x = features(self.currents, self.drive, vdd_v, temperature_c)
+        vals = {k: np.exp(self.coef[k] @ x) for k in ArcTable.KINDS}
         t = self.template
         return ArcTable(t.cell, t.related_pin, t.pin, t.timing_type, t.timing_sense, t.slews_ns,
                         t.loads_pf, **vals)
@@ -51,34 +97,45 @@ class ArcCalculator:
         return bilinear(self.template.slews_ns, self.template.loads_pf,
                         self.predict(vdd_v, temperature_c).table(kind), slew_ns, load_pf)
 
-    def terms(self, kind: str, vdd_v: float, temperature_c: float) -> dict[str, np.ndarray]:
-        """The table split into its constant, nMOS-drive and pMOS-drive parts (ns)."""
-        x = features(self.models, vdd_v, temperature_c)
+    def log_terms(self, kind: str, vdd_v: float, temperature_c: float) -> dict[str, np.ndarray]:
+        """ln of the table split into its terms (they add up to ln d)."""
+        x = features(self.currents, self.drive, vdd_v, temperature_c)
         c = self.coef[kind]
-        return {"constant": c[..., 0] * x[0], "nmos": c[..., 1] * x[1], "pmos": c[..., 2] * x[2]}
+        return {name: c[..., k] * x[k] for k, name in enumerate(TERMS)}
 
 
-def fit(anchors: dict[Point, ArcTable], models: dict[str, DeviceModel]) -> ArcCalculator:
+def fit(anchors: dict[Point, ArcTable], currents: CellCurrents, drive: Drive, max_residual_rel: float,
+        max_anchors: int) -> ArcCalculator:
     pts = list(anchors)
-    if len(pts) < 3:
-        raise ValueError(f"the calculator needs at least three anchors, got {len(pts)}")
-    a = np.array([features(models, p.vdd_v, p.temperature_c) for p in pts])
+    if len(pts) < len(TERMS) + 1:
+        raise CalculatorError(f"the calculator needs at least {len(TERMS) + 1} anchors, got {len(pts)}")
+    if len(pts) > max_anchors:
+        raise CalculatorError(f"{len(pts)} anchors: at most {max_anchors} (VDD, T) anchors per arc")
+    a = np.array([features(currents, drive, p.vdd_v, p.temperature_c) for p in pts])
     template = anchors[pts[0]]
     n, m = template.cell_rise.shape
+    lb = np.array([-np.inf, 0.0, 0.0, -np.inf, -np.inf])
     coef, worst = {}, 0.0
     for kind in ArcTable.KINDS:
-        c = np.zeros((n, m, 3))
+        c = np.zeros((n, m, len(TERMS)))
         for i in range(n):
             for j in range(m):
                 y = np.array([anchors[p].table(kind)[i, j] for p in pts])
-                r = lsq_linear(a, y, bounds=([-np.inf, 0.0, 0.0], [np.inf, np.inf, np.inf]),
-                               method="bvls", max_iter=1000)
+                if np.any(y <= 0):
+                    raise CalculatorError(f"{template.cell} {kind}[{i},{j}]: a non-positive anchor value")
+                r = lsq_linear(a, np.log(y), bounds=(lb, np.inf), method="bvls")
                 if not r.success:
-                    raise RuntimeError(f"calculator fit of {template.cell} {kind}[{i},{j}] failed: {r.message}")
+                    raise CalculatorError(f"calculator fit of {template.cell} {kind}[{i},{j}] failed: {r.message}")
+                res = float(np.max(np.abs(np.exp(a @ r.x) / y - 1.0)))
+                if res > max_residual_rel:
+                    raise CalculatorError(
+                        f"{template.cell} {template.related_pin}->{template.pin} {kind}[{i},{j}]: with non-negative "
+                        f"drive weights the fit misses an anchor by {100 * res:.1f} % (limit "
+                        f"{100 * max_residual_rel:g} %): refused")
                 c[i, j] = r.x
-                worst = max(worst, float(np.max(np.abs(a @ r.x - y) / np.abs(y))))
+                worst = max(worst, res)
         coef[kind] = c
-    return ArcCalculator(template, models, coef, tuple(pts), worst)
+    return ArcCalculator(template, currents, drive, coef, tuple(pts), worst)
 
 
 def bilinear(xs, ys, table, x, y) -> float:
@@ -90,3 +147,49 @@ def bilinear(xs, ys, table, x, y) -> float:
     fy = (y - ys[j]) / (ys[j + 1] - ys[j])
     return float((1 - fx) * (1 - fy) * table[i, j] + fx * (1 - fy) * table[i + 1, j]
                  + (1 - fx) * fy * table[i, j + 1] + fx * fy * table[i + 1, j + 1])
+
+
+# ----------------------------------------------------------------- saved models
+
+def save(path: Path, calc: ArcCalculator) -> Path:
+    """Everything predict needs, so that it runs no ngspice: coefficients, the output
+    stage's Ieff tables and the device models."""
+    from . import devices
+    t = calc.template
+    tabs = {}
+    for name, size in (("n", calc.drive.n), ("p", calc.drive.p)):
+        tab = calc.currents.tables[size]
+        tabs[name] = {"size": size.__dict__, "vdd_v": tab.vdd_v.tolist(),
+                      "ieff_a": {f"{k:g}": v.tolist() for k, v in tab.ieff_a.items()}}
+    d = {"template": {"cell": t.cell, "related_pin": t.related_pin, "pin": t.pin, "timing_type": t.timing_type,
+                      "timing_sense": t.timing_sense, "slews_ns": list(t.slews_ns), "loads_pf": list(t.loads_pf)},
+         "drive": tabs, "models": {k: devices._model_dict(m) for k, m in calc.currents.models.items()},
+         "coef": {k: v.tolist() for k, v in calc.coef.items()},
+         "anchors": [[p.vdd_v, p.temperature_c] for p in calc.anchors],
+         "anchor_residual_rel": calc.anchor_residual_rel}
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(d))
+    return path
+
+
+def load(path: Path) -> ArcCalculator:
+    from . import devices
+    from .devices.currents import IeffTable
+    try:
+        d = json.loads(Path(path).read_text())
+        sizes, tables = {}, {}
+        for name, tab in d["drive"].items():
+            z = TransistorSize(**tab["size"])
+            sizes[name] = z
+            tables[z] = IeffTable(z, np.array(tab["vdd_v"]), {float(k): np.array(v) for k, v in tab["ieff_a"].items()})
+        models = {k: devices._model_from(m) for k, m in d["models"].items()}
+        t = d["template"]
+        n, m = len(t["slews_ns"]), len(t["loads_pf"])
+        template = ArcTable(t["cell"], t["related_pin"], t["pin"], t["timing_type"], t["timing_sense"],
+                            tuple(t["slews_ns"]), tuple(t["loads_pf"]), *(np.zeros((n, m)) for _ in range(4)))
+        return ArcCalculator(template, CellCurrents(tables, models), Drive(sizes["n"], sizes["p"]),
+                             {k: np.array(v) for k, v in d["coef"].items()},
+                             tuple(Point(*p) for p in d["anchors"]), float(d["anchor_residual_rel"]))
+    except (OSError, ValueError, KeyError, TypeError) as exc:
+        raise CalculatorError(f"saved calculator {path} is damaged or unreadable: {exc}") from None

@@ -6,7 +6,7 @@ from __future__ import annotations
 import numpy as np
 
 from . import measure
-from .arcs import GRID_OFFSET_NS, ArcTable, Point, instance_line, ramp_ns
+from .arcs import GRID_OFFSET_NS, STOP_PAD_NS, ArcTable, Point, instance_line, ramp_ns
 from .cells import CellInfo, parse_function, sensitizing
 from .config import Config
 from .kit import Kit
@@ -87,7 +87,7 @@ def check_comb(cfg: Config, kit: Kit, header: Header, info: CellInfo, p: Point) 
                     v = _base(cfg, header, info, p, c)
                     v.update({"pin": pin, "out": out, "ramp_ns": f"{r:.6g}",
                               **_times(t_r=per, t_re=per + r, t_f=2 * per, t_fe=2 * per + r,
-                                       stop_ns=3 * per),
+                                       stop_ns=3 * per + STOP_PAD_NS),
                               "side_sources": "\n".join(f"Vside_{s_} side_{s_.lower()} 0 dc "
                                                         f"{'{supply}' if val else 0}" for s_, val in side.items()),
                               "instance": instance_line(kit, info.name, {pin: "stim", out: out,
@@ -131,7 +131,7 @@ def check_pin_caps(cfg: Config, kit: Kit, info: CellInfo, p: Point, r_ohm: float
             {q: (1 if q == info.clear else 0) for q in others}
         v = _base(cfg, None, info, p)
         v.pop("step_ps")
-        v.update({"pin": pin, "r_ohm": r_ohm, **_times(t_step=0.1, t_step_e=0.101, stop_ns=1.5),
+        v.update({"pin": pin, "r_ohm": r_ohm, **_times(t_step=0.1, t_step_e=0.101, stop_ns=1.5 + STOP_PAD_NS),
                   "side_sources": "\n".join(f"Vside_{s} side_{s.lower()} 0 dc {'{supply}' if val else 0}"
                                             for s, val in side.items()),
                   "instance": instance_line(kit, info.name, {pin: "pinnode",

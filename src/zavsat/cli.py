@@ -7,6 +7,7 @@ import sys
 from pathlib import Path
 
 from .config import ConfigError, load_config
+from .calculator import CalculatorError
 from .devices.spec import SpecError
 from .kit import KitError, resolve_kit
 from .liberty import compare_files
@@ -50,7 +51,8 @@ def cmd_bless(a) -> int:
     for lib in libs:
         shutil.copy(lib, SAMPLES / lib.name)
         print(f"blessed {lib.name} -> samples/")
-    for rep in sorted(out.glob("report_*.md")) + sorted(out.glob("devices_*.png")):
+    for rep in sorted(out.glob("report_*.md")) + sorted(out.glob("devices_*.png")) + \
+            sorted(out.glob("heldout_*.png")) + sorted(out.glob("heldout_*.csv")):
         shutil.copy(rep, REPORTS / rep.name)
         print(f"blessed {rep.name} -> reports/")
     return 0
@@ -87,11 +89,73 @@ def cmd_devices(a) -> int:
     return 0 if not bad else 1
 
 
+def _calculator(cfg, kit, cell: str, model_dir: Path):
+    """The saved calculator of a cell, or rebuilt (from the simulation cache) when missing."""
+    from . import calculator, spine
+    from .cells import cell_info
+    cell_info(cell)                     # an unknown cell is an error before anything is built
+    path = Path(model_dir) / f"calculator_{cell}.json"
+    if path.is_file():
+        calc = calculator.load(path)
+        if calc.template.cell != cell:
+            raise calculator.CalculatorError(f"{path} holds {calc.template.cell}, not {cell}")
+        return calc
+    print(f"zavsat: no saved calculator at {path}; building it (the simulation cache replays known runs)",
+          file=sys.stderr)
+    return spine.build_calculator(cfg, kit, cell, model_dir)
+
+
+def cmd_predict(a) -> int:
+    """The calculator's tables at any accepted (VDD, T)."""
+    import json
+    cfg = load_config(a.config)
+    extrapolated = cfg.check_operating_point(a.vdd, a.temp)
+    kit = resolve_kit(a.kit or cfg.kit_name)
+    calc = _calculator(cfg, kit, a.cell, Path(a.model_dir))
+    t = calc.predict(a.vdd, a.temp)
+    arc = {"pin": t.pin, "related_pin": t.related_pin, "timing_type": t.timing_type,
+           "timing_sense": t.timing_sense, "index_1": list(t.slews_ns), "index_2": list(t.loads_pf),
+           **{k: [[round(float(x), 6) for x in row] for row in t.table(k)] for k in t.KINDS}}
+    d = {"cell": a.cell, "vdd_v": a.vdd, "temperature_c": a.temp, "extrapolated": extrapolated, "arcs": [arc]}
+    if a.json:
+        print(json.dumps(d, indent=1))
+        return 0
+    print(f"{a.cell} at {a.vdd:g} V, {a.temp:g} C{' (EXTRAPOLATED: outside the models temperature range)' if extrapolated else ''}")
+    print(f"{t.related_pin} -> {t.pin}: {t.timing_type}, {t.timing_sense}; index_1 slews (ns) {list(t.slews_ns)}, "
+          f"index_2 loads (pF) {list(t.loads_pf)}")
+    for k in t.KINDS:
+        print(f"  {k} (ns): " + " | ".join(" ".join(f"{x:.5f}" for x in row) for row in t.table(k)))
+    return 0
+
+
+def cmd_liberty(a) -> int:
+    """A Liberty file at any accepted (VDD, T): an ad-hoc corner named from V and T."""
+    from .arcs import CellData, Point
+    from .cells import cell_info
+    from .libheader import read_header
+    from .liberty import LibraryContent, write_liberty
+    from . import arcs, spine
+    cfg = load_config(a.config)
+    corner = spine.adhoc_corner(cfg, a.vdd, a.temp)
+    kit = resolve_kit(a.kit or cfg.kit_name)
+    header = read_header(kit.liberty(cfg.shipped_liberty))
+    calc = _calculator(cfg, kit, cfg.spine_flop, Path(a.model_dir))
+    info = cell_info(cfg.spine_flop)
+    flop = CellData(info, [calc.predict(a.vdd, a.temp)],
+                    arcs.run_pin_caps(cfg, kit, header, info, Point(a.vdd, a.temp)))
+    content = LibraryContent(f"zavsat_{corner.name}", corner, [flop], corner.extrapolated,
+                             [f"{cfg.spine_flop} CK->Q: scaling calculator from device fits, ad-hoc corner"])
+    path = write_liberty(Path(a.out), content, header, kit)
+    print(f"wrote {path} ({corner.name}{', EXTRAPOLATED' if corner.extrapolated else ''})")
+    return 0
+
+
 def cmd_bench(a) -> int:
-    from .bench import bench_spine
+    from .bench import bench_spine, bench_steps
     cfg = load_config(a.config)
     kit = resolve_kit(a.kit or cfg.kit_name)
-    for k, v in bench_spine(cfg, kit).items():
+    figures = bench_steps(cfg, kit, a.old_step_ps) if a.steps else bench_spine(cfg, kit)
+    for k, v in figures.items():
         print(f"BENCH {k} {v:.4g}")
     return 0
 
@@ -115,13 +179,31 @@ def main(argv=None) -> int:
     d.add_argument("--csv", default=None, help="write one row per (device, W, L, T) to this CSV file")
     d.add_argument("--out", default="build/zavsat/devices", help="folder for the report, plots, JSON and surfaces")
     d.set_defaults(fn=cmd_devices)
+    pr = sub.add_parser("predict", help="the calculator's tables at any accepted (VDD, T); no ngspice once built")
+    _common(pr)
+    pr.add_argument("--cell", required=True, help="the cell (this release: sg13g2_dfrbp_1)")
+    pr.add_argument("--vdd", type=float, required=True, help="supply (V), inside kit.supply_range_v")
+    pr.add_argument("--temp", type=float, required=True, help="temperature (C); outside -40..125 C is flagged")
+    pr.add_argument("--json", action="store_true", help="print JSON instead of text")
+    pr.add_argument("--model-dir", default="build/zavsat", help="where the saved calculator is (default build/zavsat)")
+    pr.set_defaults(fn=cmd_predict)
+    lb = sub.add_parser("liberty", help="write a Liberty file at any accepted (VDD, T), an ad-hoc corner")
+    _common(lb)
+    lb.add_argument("--vdd", type=float, required=True, help="supply (V)")
+    lb.add_argument("--temp", type=float, required=True, help="temperature (C)")
+    lb.add_argument("--out", required=True, help="the Liberty file to write")
+    lb.add_argument("--model-dir", default="build/zavsat", help="where the saved calculator is (default build/zavsat)")
+    lb.set_defaults(fn=cmd_liberty)
     be = sub.add_parser("bench", help="benchmark the spine: ngspice runs, CPU seconds, cache replay ratio")
     _common(be)
+    be.add_argument("--steps", action="store_true",
+                    help="the anchors and the held-out grid at the old and the configured transient step")
+    be.add_argument("--old-step-ps", type=float, default=1.0, help="the old maximum step (default 1 ps)")
     be.set_defaults(fn=cmd_bench)
     a = ap.parse_args(argv)
     try:
         return a.fn(a)
-    except (ConfigError, KitError, SpecError) as exc:
+    except (ConfigError, KitError, SpecError, CalculatorError) as exc:
         print(f"zavsat: {exc}", file=sys.stderr)
         return 2
 

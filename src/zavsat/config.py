@@ -136,6 +136,9 @@ class Config:
     heldout_corners: tuple[tuple[float, float], ...]
     period_ns: float
     max_step_ps: float
+    convergence_points: tuple[tuple[float, float], ...]
+    convergence_refine: int
+    convergence_delay_rel: float
     shipped_corner: Corner = field(default=None)  # type: ignore[assignment]
     pin_cap_rel: float = 0.2
     playback_ieff_in_sample_rel: float = 0.05
@@ -217,6 +220,9 @@ def load_config(path: Path | None = None) -> Config:
             heldout_corners=_pairs(raw["anchors"]["heldout"]),
             period_ns=float(raw["transient"]["period_ns"]),
             max_step_ps=float(raw["transient"]["max_step_ps"]),
+            convergence_points=_pairs(raw["transient"]["convergence_points"]),
+            convergence_refine=int(raw["transient"]["convergence_refine"]),
+            convergence_delay_rel=float(raw["transient"]["convergence_delay_rel"]),
             shipped_corner=Corner("shipped_typ", sh["process"], float(sh["vdd"]),
                                   float(sh["temperature"])),
             pin_cap_rel=float(raw["entry_checks"]["pin_cap_rel"]),
@@ -230,6 +236,13 @@ def load_config(path: Path | None = None) -> Config:
         raise ConfigError(f"spine.use_corner {cfg.spine_corner!r} is not a use corner")
     for v, t in cfg.anchor_corners + cfg.heldout_corners:
         cfg.check_operating_point(v, t)
+    grid = {(v, t) for v in cfg.heldout.vdd_v for t in cfg.heldout.temperature_c}
+    on_grid = sorted(set(cfg.anchor_corners) & grid)
+    if on_grid:
+        raise ConfigError(f"anchors {on_grid} lie on the held-out grid ([heldout]): the fit may not see them")
+    if len(cfg.anchor_corners) > cfg.heldout.max_anchor_points:
+        raise ConfigError(f"{len(cfg.anchor_corners)} anchors: heldout.max_anchor_points allows "
+                          f"{cfg.heldout.max_anchor_points}")
     overlap = set(cfg.anchor_corners) & set(cfg.heldout_corners)
     if overlap:
         raise ConfigError(f"held-out corners {sorted(overlap)} are also anchors")

@@ -37,7 +37,7 @@ def run_all(cfg: Config, kit: Kit, out_dir: Path, corner_name: str | None = None
     res = spine.run_spine(cfg, kit, out_dir, corner_name, kit_spec)
     pngs = devreport.plots(cfg, res.devices, out_dir)
     corner = res.corner
-    all_gates: list[gates.Gate] = [res.heldout_gate] + [r.gate() for r in res.spec_rows]
+    all_gates: list[gates.Gate] = [res.heldout_gate] + res.heldout_gates + [r.gate() for r in res.spec_rows]
     lines: list[str] = []
 
     # stage 10: every entry type against independent simulations
@@ -83,7 +83,8 @@ def run_all(cfg: Config, kit: Kit, out_dir: Path, corner_name: str | None = None
 
     bad = [g for g in ent if not g]
     lines.insert(0, f"- Liberty entries against independent simulations: {len(ent) - len(bad)} of {len(ent)} pass")
-    text = spine_report(res, [g for g in all_gates if g is not res.heldout_gate and g not in ent] + bad,
+    text = spine_report(res, [g for g in all_gates if g is not res.heldout_gate and g not in res.heldout_gates
+                              and g not in ent] + bad,
                         ["", "## Readers, path and shipped corner", ""] + lines
                         + ["", "## Device plots", ""] + [f"![{p.stem}]({p.name})" for p in pngs])
     rep = write_report(out_dir / f"report_{corner.name}.md", text)

@@ -16,15 +16,16 @@ def spine_report(res, extra_gates=(), extra_lines=()) -> str:
     lines += ["", f"## Calculator ({res.predicted.cell} CK->Q)", "",
               f"Anchors: {', '.join(f'{p.vdd_v} V/{p.temperature_c:g} C' for p in res.calc.anchors)}; "
               f"worst anchor residual {100 * res.calc.anchor_residual_rel:.1f} %.", "",
-              "| held-out point | kind | calculator (ns) | independent direct run (ns) | worst rel. error |",
-              "|---|---|---|---|---|"]
-    for p, (pr, ck) in res.heldout.items():
-        for k in ArcTable.KINDS:
-            rel = abs(pr.table(k) - ck.table(k)) / ck.table(k)
-            lines.append(f"| {p.vdd_v} V, {p.temperature_c:g} C | {k} | "
-                         f"{' '.join(f'{x:.4f}' for x in pr.table(k).ravel())} | "
-                         f"{' '.join(f'{x:.4f}' for x in ck.table(k).ravel())} | {100 * rel.max():.2f} % |")
-    lines += ["", "## Gates", "", "- " + res.heldout_gate.line()]
+              f"Held out: the spec's grid, {len(res.heldout)} (VDD, T) points, every table point of every kind, "
+              "against the independent deck (its own stimulus and measurement). Worst and RMS relative error "
+              "per arc class and temperature (150 C: extrapolated):", "",
+              "| class | T (C) | points | worst | RMS | worst at |", "|---|---|---|---|---|---|"]
+    from .heldout import summary
+    for r in summary(res.cfg, res.heldout):
+        lines.append(f"| {r['class']} | {r['temperature_c']}{' (extrapolated)' if r['extrapolated'] == 1 else ''} | "
+                     f"{r['points']} | {100 * r['worst_rel']:+.2f} % | {100 * r['rms_rel']:.2f} % | {r['worst_at']} |")
+    lines += ["", "![heldout_histograms](heldout_histograms.png)", ""]
+    lines += ["", "## Gates", "", "- " + res.heldout_gate.line()] + ["- " + g.line() for g in res.heldout_gates]
     lines += ["- " + g.line() for g in extra_gates]
     lines += list(extra_lines)
     return "\n".join(lines) + "\n"

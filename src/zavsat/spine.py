@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import arcs, calculator, check, devices, gates
+from . import arcs, calculator, check, devices, gates, heldout
 from .arcs import ArcTable, CellData, Point
 from .cells import cell_info
 from .config import Config, Corner
@@ -31,6 +31,7 @@ class SpineResult:
     heldout: dict = field(default_factory=dict)       # Point -> (predicted, checked) ArcTables
     heldout_gate: gates.Gate | None = None
     cfg: Config | None = None
+    heldout_gates: list = field(default_factory=list)    # one per arc class
 
     @property
     def models(self) -> dict:
@@ -46,8 +47,11 @@ def liberty_name(corner: Corner) -> str:
 
 
 def heldout_points(cfg: Config, corner: Corner) -> list[Point]:
+    """The use corner, then the spec's held-out grid, then the configuration's extra points."""
     pts = [Point(corner.vdd_v, corner.temperature_c)]
-    pts += [Point(v, t) for v, t in cfg.heldout_corners if (v, t) != (corner.vdd_v, corner.temperature_c)]
+    for p in heldout.grid_points(cfg) + [Point(v, t) for v, t in cfg.heldout_corners]:
+        if p not in pts:
+            pts.append(p)
     anchors = {(p[0], p[1]) for p in cfg.anchor_corners}
     for p in pts:
         if (p.vdd_v, p.temperature_c) in anchors:
@@ -60,6 +64,32 @@ def heldout_gate(cfg: Config, pairs: dict) -> gates.Gate:
     ref = np.concatenate([np.ravel(ck.table(k)) for pr, ck in pairs.values() for k in ArcTable.KINDS])
     return gates.worst_error(pred, ref, cfg.limits.heldout_worst_rel, cfg.limits.heldout_worst_abs_ns,
                              "heldout CK->Q (calculator vs independent direct runs)")
+
+
+def build_calculator(cfg: Config, kit: Kit, cell: str, out_dir: Path, kit_spec: Path | None = None
+                     ) -> calculator.ArcCalculator:
+    """The calculator of one cell from the device fits and its anchors (replayed from the
+    simulation cache where they were run before), saved beside the other outputs."""
+    if cell != cfg.spine_flop:
+        cell_info(cell)                 # an unknown cell is an error of its own
+        raise ValueError(f"no calculator for {cell} in this release: only {cfg.spine_flop} is characterised")
+    header = read_header(kit.liberty(cfg.shipped_liberty))
+    dev = devices.extract_devices(cfg, kit, kit_spec, with_playback=False)
+    info = cell_info(cell)
+    anchors = arcs.run_flop_tables(cfg, kit, header, info, [Point(v, t) for v, t in cfg.anchor_corners])
+    currents = devices.currents.CellCurrents.from_surfaces(dev.surfaces, dev.models)
+    calc = calculator.fit(anchors, currents, calculator.output_drive(kit, cell, "Q", currents),
+                          cfg.limits.heldout_worst_rel, cfg.heldout.max_anchor_points)
+    calculator.save(Path(out_dir) / f"calculator_{cell}.json", calc)
+    return calc
+
+
+def adhoc_corner(cfg: Config, vdd_v: float, temperature_c: float) -> Corner:
+    """A corner named from its supply and temperature, e.g. adhoc_1p00V_m10C."""
+    extrapolated = cfg.check_operating_point(vdd_v, temperature_c)
+    t = f"{temperature_c:g}".replace("-", "m").replace(".", "p")
+    return Corner(f"adhoc_{vdd_v:.2f}V_{t}C".replace(".", "p"), cfg.process, vdd_v, temperature_c,
+                  "typical", extrapolated)
 
 
 def run_spine(cfg: Config, kit: Kit, out_dir: Path, corner_name: str | None = None,
@@ -81,7 +111,10 @@ def run_spine(cfg: Config, kit: Kit, out_dir: Path, corner_name: str | None = No
     info = cell_info(cfg.spine_flop)
     anchor_pts = [Point(v, t) for v, t in cfg.anchor_corners]
     anchors = arcs.run_flop_tables(cfg, kit, header, info, anchor_pts)
-    calc = calculator.fit(anchors, models)
+    currents = devices.currents.CellCurrents.from_surfaces(dev.surfaces, models)
+    drive = calculator.output_drive(kit, info.name, "Q", currents)
+    calc = calculator.fit(anchors, currents, drive, cfg.limits.heldout_worst_rel, cfg.heldout.max_anchor_points)
+    calculator.save(out_dir / f"calculator_{info.name}.json", calc)
     predicted = calc.predict(corner.vdd_v, corner.temperature_c)
     use = Point(corner.vdd_v, corner.temperature_c)
     flop = CellData(info, [predicted], arcs.run_pin_caps(cfg, kit, header, info, use))
@@ -99,7 +132,11 @@ def run_spine(cfg: Config, kit: Kit, out_dir: Path, corner_name: str | None = No
     checked = check.check_flop(cfg, kit, header, info, hp)
     pairs = {p: (calc.predict(p.vdd_v, p.temperature_c), checked[p]) for p in hp}
     res = SpineResult(corner, extrapolated, out_dir, lib, header, dev, calc, predicted,
-                      [flop] + comb, pairs, heldout_gate(cfg, pairs), cfg)
+                      [flop] + comb, pairs, heldout_gate(cfg, pairs), cfg,
+                      heldout.class_gates(cfg, pairs, f"{info.name} CK->Q"))
+    heldout.write_csv(out_dir / "heldout_summary.csv", heldout.summary(cfg, pairs))
+    heldout.histograms(out_dir / "heldout_histograms.png", pairs,
+                       f"{info.name} CK->Q, calculator vs independent direct runs, {len(pairs)} (VDD, T) points")
     write_summary(res)
     return res
 

@@ -11,7 +11,7 @@ from pathlib import Path
 
 from ..config import Config
 from ..kit import Kit
-from . import extraction, model, physics, playback, spec, surface, sweep, tempco
+from . import currents, extraction, model, physics, playback, spec, surface, sweep, tempco
 from .extraction import DevicePoint
 from .model import DeviceModel
 

@@ -1,0 +1,128 @@
+"""The calculator: its fit as a plain function (a stand-in for the device currents),
+and on the fixed sample the held-out gate on the spec's whole grid, predict and liberty."""
+import json
+
+import numpy as np
+import pytest
+
+from zavsat import calculator, cli, heldout, sta
+from zavsat.arcs import ArcTable, Point
+from zavsat.runner import STATS
+
+
+class _Currents:
+    """ieff and threshold of two stand-in transistors (the fit reads nothing else)."""
+    def ieff(self, size, vdd_v, t):
+        vt = self.threshold(size, t)
+        k = 1e-4 if size == "n" else 5e-5
+        return k * (vdd_v - vt) ** 1.3 * ((t + 273.15) / 300.0) ** -1.2
+
+    def threshold(self, size, t):
+        return (0.45 if size == "n" else 0.42) - 0.7e-3 * (t - 27.0)
+
+
+DRIVE = calculator.Drive("n", "p")
+ANCHORS = [Point(v, t) for v in (0.75, 1.14, 1.58) for t in (-40.0, 55.0, 150.0)]
+
+
+def _table(coef, v, t):
+    x = calculator.features(_Currents(), DRIVE, v, t)
+    val = np.full((1, 1), np.exp(coef @ x))
+    return ArcTable("nokit_ff", "CLK", "Q", "rising_edge", "non_unate", (0.02,), (0.001,), val, val * 0.9,
+                    val * 0.3, val * 0.25)
+
+
+def test_fit_recovers_physical_coefficients():
+    true = np.array([-4.0, 0.4, 0.6, 0.3, 0.5])
+    calc = calculator.fit({p: _table(true, p.vdd_v, p.temperature_c) for p in ANCHORS}, _Currents(), DRIVE, 0.05, 9)
+    assert calc.anchor_residual_rel < 1e-6
+    got = calc.predict(1.0, 110.0).cell_rise[0, 0]
+    assert got == pytest.approx(_table(true, 1.0, 110.0).cell_rise[0, 0], rel=1e-6)
+    terms = calc.log_terms("cell_rise", 1.0, 110.0)
+    assert sum(v[0, 0] for v in terms.values()) == pytest.approx(np.log(got))
+
+
+def test_fit_refuses_what_needs_a_negative_drive_weight():
+    unphysical = np.array([-4.0, -2.0, 0.6, 0.3, 0.5])     # delay falling as the nMOS weakens
+    with pytest.raises(calculator.CalculatorError, match="refused"):
+        calculator.fit({p: _table(unphysical, p.vdd_v, p.temperature_c) for p in ANCHORS}, _Currents(), DRIVE,
+                       0.05, 9)
+
+
+def test_fit_refuses_too_many_anchors():
+    pts = ANCHORS + [Point(0.9, 10.0)]
+    with pytest.raises(calculator.CalculatorError, match="at most 9"):
+        calculator.fit({p: _table(np.zeros(5), p.vdd_v, p.temperature_c) for p in pts}, _Currents(), DRIVE, 0.05, 9)
+
+
+# ------------------------------------------------------------------ on the fixed sample
+
+def test_anchors_are_few_and_off_the_heldout_grid(cfg, run):
+    grid = {(p.vdd_v, p.temperature_c) for p in heldout.grid_points(cfg)}
+    anchors = {(p.vdd_v, p.temperature_c) for p in run.calc.anchors}
+    assert len(anchors) <= cfg.heldout.max_anchor_points
+    assert not anchors & grid
+    assert grid <= {(p.vdd_v, p.temperature_c) for p in run.heldout}
+
+
+def test_heldout_gate_per_arc_class_on_the_whole_grid(cfg, run):
+    assert {g.name.split()[3] for g in run.heldout_gates} == set(ArcTable.KINDS)
+    for g in run.heldout_gates:
+        print(g.line())
+    assert all(run.heldout_gates)
+
+
+def test_heldout_summary_and_histograms(cfg, run):
+    rows = heldout.summary(cfg, run.heldout)
+    for r in rows:
+        print(f"{r['class']} T={r['temperature_c']}: worst {100 * r['worst_rel']:+.2f} %, "
+              f"RMS {100 * r['rms_rel']:.2f} % at {r['worst_at']}")
+    hot = [r for r in rows if r["temperature_c"] == "150"]
+    assert hot and all(r["extrapolated"] == 1 for r in hot)
+    assert (run.out_dir / "heldout_summary.csv").is_file()
+    assert (run.out_dir / "heldout_histograms.png").stat().st_size > 1000
+
+
+def test_both_edges_draw_on_both_devices(run):
+    # a rising Q is pulled up by the pMOS: its weight must not vanish there
+    c = run.calc.coef
+    assert np.all(c["cell_rise"][..., 2] > 0) and np.all(c["cell_fall"][..., 1] > 0)
+
+
+def test_predict_runs_no_ngspice_and_prints_json(cfg, run, capsys):
+    before = STATS["runs"]
+    assert cli.main(["predict", "--cell", cfg.spine_flop, "--vdd", "1.08", "--temp", "150", "--json",
+                     "--model-dir", str(run.out_dir)]) == 0
+    assert STATS["runs"] == before
+    d = json.loads(capsys.readouterr().out)
+    assert d["extrapolated"] is True and d["cell"] == cfg.spine_flop
+    arc = d["arcs"][0]
+    assert (arc["pin"], arc["related_pin"], arc["timing_type"]) == ("Q", "CLK", "rising_edge")
+    want = run.calc.predict(1.08, 150.0)
+    assert np.allclose(arc["cell_rise"], want.cell_rise, rtol=1e-5)
+    assert arc["index_1"] == list(want.slews_ns) and arc["index_2"] == list(want.loads_pf)
+
+
+@pytest.mark.parametrize("args, says", [
+    (["--vdd", "1.9", "--temp", "25"], "outside the accepted range"),
+    (["--vdd", "1.0", "--temp", "300"], "outside the accepted range"),
+])
+def test_predict_refuses_out_of_range(cfg, run, capsys, args, says):
+    assert cli.main(["predict", "--cell", cfg.spine_flop, *args, "--model-dir", str(run.out_dir)]) == 2
+    err = capsys.readouterr().err
+    assert says in err and len(err.strip().splitlines()) == 1
+
+
+def test_predict_names_a_damaged_model(cfg, tmp_path, capsys):
+    (tmp_path / f"calculator_{cfg.spine_flop}.json").write_text("{ not json")
+    assert cli.main(["predict", "--cell", cfg.spine_flop, "--vdd", "1.0", "--temp", "25",
+                     "--model-dir", str(tmp_path)]) == 2
+    assert "damaged" in capsys.readouterr().err
+
+
+def test_liberty_at_an_adhoc_point_reads_in_opensta(cfg, run, tmp_path, capsys):
+    out = tmp_path / "adhoc.lib"
+    assert cli.main(["liberty", "--vdd", "1.0", "--temp", "-10", "--out", str(out),
+                     "--model-dir", str(run.out_dir)]) == 0
+    assert "adhoc_1p00V_m10C" in out.read_text()
+    sta.read_liberty_check(out, tmp_path / "sta")

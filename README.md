@@ -72,13 +72,36 @@ cores (`ZAVSAT_JOBS` overrides).
    - `scripts/zavsat devices [--csv FILE]` runs the whole grid (332 ngspice runs, about
      90 CPU s) and prints the tables; it writes `devices.md`, `devices.json`, `surfaces.npz`
      and four small PNGs. CI runs the whole grid too: it is small enough that no subset is needed.
-2. **Calculator** (`calculator.py`): each CK->Q table entry is
-   `c0 + cn V/Ieff_n(V,T) + cp V/Ieff_p(V,T)` with Ieff = (IH + IL)/2 (Na et al.) from
-   the fitted models (at the reference device 10 x 0.13 um in this release), the coefficients
-   fitted to direct transient anchors at six
-   (VDD, T) points (`seq_ckq.sp`, ngspice measures). Held out from the fit, the use
-   corner and 1.1 V / 0 C are run by an independent deck (`seq_ckq_check.sp`: PWL
-   stimuli, waveforms written out, measured in numpy by `measure.py`).
+2. **Calculator** (`calculator.py`): each CK->Q table entry (slew, load; cell_rise,
+   cell_fall, rise_transition, fall_transition) is, in the alpha-power form,
+   `ln d = a + b ln(V/Ieff_n) + c ln(V/Ieff_p) + e VT_n(T)/V + f VT_p(T)/V`.
+   - Ieff_n and Ieff_p are Na et al.'s (IH + IL)/2 of the arc's output stage, taken from the
+     netlist by a stated rule (the nMOS and pMOS whose drain is the output pin; for
+     dfrbp_1/Q: 0.74 um nMOS, 1.12 um pMOS), read from those transistors' own Id(VGS, VDS)
+     surfaces and carried between and beyond the sweep temperatures by the fitted VT(T),
+     mu(T) and vsat(T) (`devices/currents.py`). VT_n, VT_p are the fitted thresholds.
+   - b, c >= 0 are the drive weights; e, f the threshold terms (the share of the input ramp
+     and the overdrive seen while switching); exp(a) is the scale, never negative. A fit
+     whose anchors the physical coefficients cannot meet within 5 % is refused with an error.
+   - Anchors: the nine (VDD, T) points of `[anchors]` (0.75, 1.14, 1.58 V x -40, 55, 150 C),
+     none on the held-out grid (`heldout.max_anchor_points` = 9; the configuration is refused
+     otherwise).
+   - Held out: the spec's whole grid `[heldout]` (9 supplies x 6 temperatures, 150 C flagged),
+     every table point of every kind, run by the independent deck (`seq_ckq_check.sp`: PWL
+     stimuli, waveforms written out, measured in numpy by `measure.py`). One gate per arc
+     class; `heldout_summary.csv` (worst and RMS per class and temperature) and
+     `heldout_histograms.png` beside the Liberty file. CI runs every (VDD, T) of the grid on
+     the whole 2x2 sample table of this release (slews 0.0186, 0.0966 ns x loads 0.001,
+     0.0234 pF), 216 runs.
+   - `scripts/zavsat predict --cell sg13g2_dfrbp_1 --vdd V --temp T [--json]` prints the
+     calculator's tables at any accepted point with the extrapolation flag, from the model
+     saved as `build/zavsat/calculator_<cell>.json` (no ngspice; rebuilt through the
+     simulation cache when missing). `scripts/zavsat liberty --vdd V --temp T --out FILE`
+     writes the flop's Liberty file at an ad-hoc corner named from V and T.
+   - Transients run at a 2 ps maximum step, chosen by a convergence test on a fixed sample
+     (0.70 V/150 C and 1.65 V/-40 C, every table point): its delays agree with a 0.5 ps run
+     within 0.1 % (`tests/test_transient.py`). `scripts/zavsat bench --steps` prints the runs
+     and CPU seconds of the anchors and the held-out grid at 1 ps and at 2 ps, and their ratio.
 3. **Liberty** (`liberty.py`): operating_conditions, voltage_map, pg_pin, the ff group,
    functions, related_pin, timing_type, timing_sense, thresholds, derate and units as
    the shipped header writes them. The path's other cells (sg13g2_nand2_1, the

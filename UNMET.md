@@ -7,15 +7,11 @@ with the test that shows the figure met. No release while it has a row.
 
 | figure | limit | measured | command that prints it |
 |---|---|---|---|
-| held-out CK->Q of sg13g2_dfrbp_1 at automotive_1p08V_125C (calculator vs independent direct run) | worst error <= max(5 %, 2 ps) | worst 11.7 % (2.17 x the allowance) | `scripts/zavsat run --corner automotive_1p08V_125C` |
-| held-out CK->Q of sg13g2_dfrbp_1 at automotive_1p08V_150C (extrapolated corner) | worst error <= max(5 %, 2 ps) | worst 15.0 % (2.99 x the allowance) | `scripts/zavsat run --corner automotive_1p08V_150C` |
-| held-out CK->Q over the spec's grid (heldout.vdd_v x heldout.temperature_c, every table point, both edges) | worst error <= max(5 %, 2 ps) | not built: two points of the grid are checked (0.9 V/-40 C, 1.1 V/0 C) | - |
-| error histograms per arc class against held-out direct runs | reported | not built | - |
 | temperature-inversion supply per arc, calculator vs a direct sweep | within 30 mV | not built | - |
 | planted fault: the threshold temperature coefficient with its sign flipped, caught on its arc by value | fails by value | not built | - |
 | planted fault: Ec L with L in um treated as nm, caught on its arc by value | fails by value | not built | - |
 | planted fault: the slave output inverter's length doubled, caught on its arc by value | fails by value | not built | - |
 | the five other cells: sg13g2_dfrbp_2, sg13g2_sdfbbp_1, sg13g2_dlhq_1, sg13g2_dllrq_1, sg13g2_slgcp_1 | characterised and checked | not built | - |
-| Liberty file, report_dcalc and write_path_spice path at each written use corner | path within 10 %, dcalc within 1 % | built for sensor_0p90V_m40C only | `scripts/zavsat run` |
+| Liberty file, report_dcalc and write_path_spice path at each written use corner, in one run and in CI | path within 10 %, dcalc within 1 % | the main job and CI write sensor_0p90V_m40C only; each automotive corner passes run on its own | `scripts/zavsat run --corner automotive_1p08V_125C` (and _150C) |
 | shipped corners other than typical 1.2 V/25 C (typ 1.5 V, slow 1.08/1.35 V, fast 1.32/1.65 V) | median within 25 % (plain), no point above 1.02 x shipped | not built | - |
 | extracted (layout) netlists against the shipped tables | median within 10 % | not built | - |

@@ -137,22 +137,51 @@ Id(VGS, VDS) surfaces: 11 transistor sizes of the cells x 6 temperatures (sg13_l
 
 ## Calculator (sg13g2_dfrbp_1 CK->Q)
 
-Anchors: 0.8 V/-40 C, 1.0 V/-40 C, 1.2 V/-40 C, 0.8 V/27 C, 1.0 V/27 C, 1.2 V/27 C; worst anchor residual 4.5 %.
+Anchors: 0.75 V/-40 C, 1.14 V/-40 C, 1.58 V/-40 C, 0.75 V/55 C, 1.14 V/55 C, 1.58 V/55 C, 0.75 V/150 C, 1.14 V/150 C, 1.58 V/150 C; worst anchor residual 1.8 %.
 
-| held-out point | kind | calculator (ns) | independent direct run (ns) | worst rel. error |
-|---|---|---|---|---|
-| 0.9 V, -40 C | cell_rise | 0.3985 0.5235 0.4387 0.5637 | 0.4043 0.5286 0.4471 0.5714 | 1.88 % |
-| 0.9 V, -40 C | cell_fall | 0.3667 0.4831 0.4068 0.5232 | 0.3699 0.4862 0.4125 0.5287 | 1.38 % |
-| 0.9 V, -40 C | rise_transition | 0.0337 0.1920 0.0338 0.1920 | 0.0328 0.1888 0.0329 0.1888 | 2.75 % |
-| 0.9 V, -40 C | fall_transition | 0.0303 0.1693 0.0303 0.1693 | 0.0300 0.1685 0.0300 0.1685 | 1.10 % |
-| 1.1 V, 0 C | cell_rise | 0.2219 0.2981 0.2585 0.3347 | 0.2210 0.2974 0.2580 0.3345 | 0.43 % |
-| 1.1 V, 0 C | cell_fall | 0.1971 0.2622 0.2337 0.2988 | 0.1954 0.2598 0.2325 0.2969 | 0.91 % |
-| 1.1 V, 0 C | rise_transition | 0.0210 0.1179 0.0210 0.1179 | 0.0209 0.1179 0.0209 0.1179 | 0.33 % |
-| 1.1 V, 0 C | fall_transition | 0.0175 0.0929 0.0175 0.0929 | 0.0173 0.0919 0.0173 0.0919 | 1.17 % |
+Held out: the spec's grid, 55 (VDD, T) points, every table point of every kind, against the independent deck (its own stimulus and measurement). Worst and RMS relative error per arc class and temperature (150 C: extrapolated):
+
+| class | T (C) | points | worst | RMS | worst at |
+|---|---|---|---|---|---|
+| cell_rise | all | 220 | +2.40 % | 0.66 % | 1.65 V 25 C #2 |
+| cell_rise | -40 | 36 | -1.80 % | 0.73 % | 0.7 V -40 C #2 |
+| cell_rise | 0 | 40 | +2.14 % | 0.66 % | 1.65 V 0 C #2 |
+| cell_rise | 25 | 36 | +2.40 % | 0.74 % | 1.65 V 25 C #2 |
+| cell_rise | 85 | 36 | +1.95 % | 0.65 % | 1.65 V 85 C #2 |
+| cell_rise | 125 | 36 | +0.98 % | 0.50 % | 1.65 V 125 C #2 |
+| cell_rise | 150 (extrapolated) | 36 | -1.45 % | 0.64 % | 1.2 V 150 C #2 |
+| cell_fall | all | 220 | -2.75 % | 0.59 % | 0.7 V -40 C #2 |
+| cell_fall | -40 | 36 | -2.75 % | 0.87 % | 0.7 V -40 C #2 |
+| cell_fall | 0 | 40 | +1.68 % | 0.65 % | 1.65 V 0 C #2 |
+| cell_fall | 25 | 36 | +1.83 % | 0.61 % | 1.65 V 25 C #2 |
+| cell_fall | 85 | 36 | +1.48 % | 0.44 % | 1.65 V 85 C #2 |
+| cell_fall | 125 | 36 | -0.95 % | 0.37 % | 1.2 V 125 C #2 |
+| cell_fall | 150 (extrapolated) | 36 | -1.21 % | 0.43 % | 1.2 V 150 C #2 |
+| rise_transition | all | 220 | +2.36 % | 0.86 % | 1 V -40 C #0 |
+| rise_transition | -40 | 36 | +2.36 % | 1.40 % | 1 V -40 C #0 |
+| rise_transition | 0 | 40 | -2.11 % | 0.87 % | 0.7 V 0 C #2 |
+| rise_transition | 25 | 36 | -1.78 % | 0.81 % | 0.7 V 25 C #2 |
+| rise_transition | 85 | 36 | -1.36 % | 0.55 % | 0.7 V 85 C #1 |
+| rise_transition | 125 | 36 | +0.99 % | 0.53 % | 1.08 V 125 C #1 |
+| rise_transition | 150 (extrapolated) | 36 | +1.31 % | 0.68 % | 1.08 V 150 C #3 |
+| fall_transition | all | 220 | -1.92 % | 0.77 % | 0.7 V 150 C #3 |
+| fall_transition | -40 | 36 | -1.53 % | 0.54 % | 1.65 V -40 C #1 |
+| fall_transition | 0 | 40 | -1.55 % | 0.64 % | 1.65 V 0 C #1 |
+| fall_transition | 25 | 36 | -1.50 % | 0.73 % | 1.65 V 25 C #1 |
+| fall_transition | 85 | 36 | +1.51 % | 0.84 % | 1.08 V 85 C #3 |
+| fall_transition | 125 | 36 | +1.57 % | 0.88 % | 1.08 V 125 C #3 |
+| fall_transition | 150 (extrapolated) | 36 | -1.92 % | 0.94 % | 0.7 V 150 C #3 |
+
+![heldout_histograms](heldout_histograms.png)
+
 
 ## Gates
 
-- PASS heldout CK->Q (calculator vs independent direct runs): measured 0.451507, limit 1 (error/allowance; worst relative error 0.0275, worst absolute 0.008424 ns; allowance max(0.05, 0.002 ns))
+- PASS heldout CK->Q (calculator vs independent direct runs): measured 0.549257, limit 1 (error/allowance; worst relative error 0.0275, worst absolute 0.0331 ns; allowance max(0.05, 0.002 ns))
+- PASS heldout sg13g2_dfrbp_1 CK->Q cell_rise over 55 (VDD, T) points: measured 0.479466, limit 1 (error/allowance; worst relative error 0.0240, worst absolute 0.02196 ns; allowance max(0.05, 0.002 ns)) worst at 1.65 V, 25 C, table point 2
+- PASS heldout sg13g2_dfrbp_1 CK->Q cell_fall over 55 (VDD, T) points: measured 0.549257, limit 1 (error/allowance; worst relative error 0.0275, worst absolute 0.0331 ns; allowance max(0.05, 0.002 ns)) worst at 0.7 V, -40 C, table point 2
+- PASS heldout sg13g2_dfrbp_1 CK->Q rise_transition over 55 (VDD, T) points: measured 0.444971, limit 1 (error/allowance; worst relative error 0.0236, worst absolute 0.007083 ns; allowance max(0.05, 0.002 ns)) worst at 0.7 V, -40 C, table point 0
+- PASS heldout sg13g2_dfrbp_1 CK->Q fall_transition over 55 (VDD, T) points: measured 0.384194, limit 1 (error/allowance; worst relative error 0.0192, worst absolute 0.005973 ns; allowance max(0.05, 0.002 ns)) worst at 0.7 V, 150 C, table point 3
 - PASS kit spec VTN10x013 (A.a1, 10 x 0.13 um) in 0.43..0.55 V: measured 0.499746, limit 0.55
 - PASS kit spec VTN10x10 (A.a1, 10 x 10 um) in 0.16..0.24 V: measured 0.200949, limit 0.24
 - PASS kit spec VTN015x013 (A.a1, 0.15 x 0.13 um) in 0.4..0.68 V: measured 0.530141, limit 0.4
@@ -174,17 +203,17 @@ Anchors: 0.8 V/-40 C, 1.0 V/-40 C, 1.2 V/-40 C, 0.8 V/27 C, 1.0 V/27 C, 1.2 V/27
 - PASS kit spec LEFFP013 (A.g1, 10 x 0.13 um) in 0.07..0.13 µm: measured 0.0982201, limit 0.07
 - PASS kit spec WEFFP015 (A.h1, 0.15 x 0.13 um) in 0.17..0.31 µm: measured 0.264038, limit 0.31
 - PASS Yosys maps the check design onto zavsat_sensor_0p90V_m40C.lib alone: measured 1, limit 1 (cells {'sg13g2_inv_1': 2, 'sg13g2_nand2_1': 3, 'sg13g2_dfrbp_1': 1})
-- PASS OpenSTA report_dcalc vs the calculator, 8 arcs on the path: measured 4.95731e-05, limit 0.01
-- PASS path ff1/CLK -> ff2/D: ngspice of write_path_spice vs OpenSTA: measured 0.0578353, limit 0.1
-- PASS shipped-corner median |error| of sg13g2_dfrbp_1 CK->Q (plain netlist): measured 0.0476512, limit 0.25
-- PASS plain-netlist bound: max ours/shipped of sg13g2_dfrbp_1 CK->Q: measured 0.993026, limit 1.02
+- PASS OpenSTA report_dcalc vs the calculator, 8 arcs on the path: measured 4.74738e-05, limit 0.01
+- PASS path ff1/CLK -> ff2/D: ngspice of write_path_spice vs OpenSTA: measured 0.0457851, limit 0.1
+- PASS shipped-corner median |error| of sg13g2_dfrbp_1 CK->Q (plain netlist): measured 0.0476486, limit 0.25
+- PASS plain-netlist bound: max ours/shipped of sg13g2_dfrbp_1 CK->Q: measured 0.992998, limit 1.02
 
 ## Readers, path and shipped corner
 
 - Liberty entries against independent simulations: 37 of 37 pass
 - PASS OpenSTA reads zavsat_sensor_0p90V_m40C.lib with no error or warning
-- path rise: OpenSTA 0.4372 ns, ngspice 0.4625 ns, error +5.78 %
-- path fall: OpenSTA 0.4993 ns, ngspice 0.5273 ns, error +5.62 %
+- path rise: OpenSTA 0.4422 ns, ngspice 0.4625 ns, error +4.58 %
+- path fall: OpenSTA 0.5055 ns, ngspice 0.5273 ns, error +4.32 %
 - PASS OpenSTA reads back zavsat_sensor_0p90V_m40C.lib, zavsat_path.spef and zavsat_path.sdf with no error or warning
 
 ## Device plots
