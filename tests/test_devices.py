@@ -3,7 +3,6 @@ extraction, temperature coefficients with residuals, kit spec, playback and surf
 import csv
 import math
 
-import numpy as np
 import pytest
 
 from zavsat import cli, devices

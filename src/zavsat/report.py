@@ -3,8 +3,6 @@ from __future__ import annotations
 
 from pathlib import Path
 
-from .arcs import ArcTable
-
 
 def spine_report(res, extra_gates=(), extra_lines=()) -> str:
     c = res.corner

@@ -15,6 +15,9 @@ from . import currents, extraction, model, physics, playback, spec, surface, swe
 from .extraction import DevicePoint
 from .model import DeviceModel
 
+__all__ = ["DeviceSet", "DeviceModel", "DevicePoint", "currents", "extract_devices", "extraction", "load_models",
+           "model", "physics", "playback", "save", "spec", "surface", "sweep", "tempco", "write_csv"]
+
 
 @dataclass
 class DeviceSet:

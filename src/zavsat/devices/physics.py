@@ -197,6 +197,18 @@ def drive_ieff(vdd, w_um, l_um, cox, p: DriveParams):
     return 0.5 * (drive_current(vdd, vdd / 2, w_um, l_um, cox, p) + drive_current(vdd / 2, vdd, w_um, l_um, cox, p))
 
 
+def _least_squares(resid, params, max_nfev: int, what: str):
+    """lmfit's least squares, its count-limited evaluations checked. lmfit warns where a
+    covariance is singular; the standard errors are then nan, which the callers keep."""
+    import lmfit
+    with warnings.catch_warnings():
+        warnings.simplefilter("ignore", RuntimeWarning)
+        r = lmfit.minimize(resid, params, method="least_squares", max_nfev=max_nfev)
+    if not r.success:
+        raise RuntimeError(f"{what} did not converge: {r.message}")
+    return r
+
+
 @dataclass(frozen=True)
 class DriveFit:
     params: DriveParams
@@ -231,11 +243,7 @@ def fit_drive(vdd, ih, il, w_um, l_um, cox, n, temperature_c, vt_guess, mu_guess
     pv.add("vsat", value=0.8, min=VSAT_BOUNDS_CM_S[0] / 1e7, max=VSAT_BOUNDS_CM_S[1] / 1e7)
     pv.add("theta", value=0.3, min=0.0, max=5.0)
     pv.add("eta", value=0.05, min=0.0, max=0.3)
-    with warnings.catch_warnings():   # lmfit warns where a covariance is singular: stderr is then nan
-        warnings.simplefilter("ignore", RuntimeWarning)
-        r = lmfit.minimize(resid, pv, method="least_squares", max_nfev=5000)
-    if not r.success:
-        raise RuntimeError(f"fit_drive did not converge: {r.message}")
+    r = _least_squares(resid, pv, 5000, "fit_drive")
     p = params_of(r.params)
     res = resid(r.params)
     worst = float(np.max(np.abs(drive_ieff(vdd, w_um, l_um, cox, p) / ie - 1.0)))
@@ -321,11 +329,7 @@ def fit_drive_joint(data, w_um, l_um, cox, n_ref, dn_dt_per_k, init: dict) -> Jo
         lo, hi = bounds[k]
         s = SCALE[k]
         pv.add(k, value=float(np.clip(init[k], lo, hi)) / s, min=lo / s, max=hi / s)
-    with warnings.catch_warnings():
-        warnings.simplefilter("ignore", RuntimeWarning)
-        r = lmfit.minimize(resid, pv, method="least_squares", max_nfev=20000)
-    if not r.success:
-        raise RuntimeError(f"fit_drive_joint did not converge: {r.message}")
+    r = _least_squares(resid, pv, 20000, "fit_drive_joint")
     m = model_of(r.params)
     res = resid(r.params)
     worst = max(float(np.max(np.abs(drive_ieff(v, w_um, l_um, cox, m.params(t)) / (0.5 * (ih + il)) - 1.0)))

@@ -74,7 +74,7 @@ def tables(cfg: Config, ds: DeviceSet, full: bool = False) -> list[str]:
                  f"{c['theta_per_v']:.3f} 1/V, eta = {c['eta']:.3f}, n = {c['n']:.3f}; Ieff rms "
                  f"{100 * f.rms_rel:.2f} %, worst {100 * f.worst_ieff_rel:.2f} %")
     worst = {pol: max(f.worst_ieff_rel for f in m.fits.values()) for pol, m in ds.models.items()}
-    L.append(f"- worst Ieff residual of the joint fits over every W x L and fitted temperature: "
+    L.append("- worst Ieff residual of the joint fits over every W x L and fitted temperature: "
              + ", ".join(f"{ds.models[k].device} {100 * v:.2f} %" for k, v in worst.items()))
     L += ["", "### Playback in ngspice (behavioural sources beside the transistor)", "",
           "| device | W x L (um) | T (C) | held out of the fit | worst Id | worst Ieff | worst IH | worst IL |",

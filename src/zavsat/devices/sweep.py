@@ -3,7 +3,7 @@ its Id-Vg curves (|VDS| = the threshold bias, the spec's swing bias and every su
 and Na et al.'s IH and IL over the supply. Results are cached by deck (runner.py)."""
 from __future__ import annotations
 
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 
 import numpy as np
 
