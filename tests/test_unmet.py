@@ -22,3 +22,15 @@ def test_not_built(module):
                                   "sg13g2_slgcp_1"])
 def test_other_cells(cell):
     cell_info(cell)
+
+
+@pytest.mark.xfail(strict=True, reason="UNMET.md: the independent reference still shares code with the anchors")
+def test_independent_reference_shares_no_code_with_the_anchors():
+    import ast
+    import inspect
+
+    from zavsat import check
+    tree = ast.parse(inspect.getsource(check))
+    shared = [a.name for n in ast.walk(tree) if isinstance(n, ast.ImportFrom) and n.module == "arcs"
+              for a in n.names if a.name not in ("ArcTable", "Point")]
+    assert not shared, shared

@@ -22,6 +22,13 @@ def _common(p):
     p.add_argument("--config", type=Path, default=None, help="a configuration TOML (default: the embedded one)")
 
 
+def _point(p):
+    """The (VDD, T) of predict and liberty, and where the saved calculator is."""
+    p.add_argument("--vdd", type=float, required=True, help="supply (V), inside kit.supply_range_v")
+    p.add_argument("--temp", type=float, required=True, help="temperature (C); outside -40..125 C is flagged")
+    p.add_argument("--model-dir", default="build/zavsat", help="where the saved calculator is (default build/zavsat)")
+
+
 def cmd_run(a) -> int:
     from .pipeline import run_all
     cfg = load_config(a.config)
@@ -182,17 +189,13 @@ def main(argv=None) -> int:
     pr = sub.add_parser("predict", help="the calculator's tables at any accepted (VDD, T); no ngspice once built")
     _common(pr)
     pr.add_argument("--cell", required=True, help="the cell (this release: sg13g2_dfrbp_1)")
-    pr.add_argument("--vdd", type=float, required=True, help="supply (V), inside kit.supply_range_v")
-    pr.add_argument("--temp", type=float, required=True, help="temperature (C); outside -40..125 C is flagged")
+    _point(pr)
     pr.add_argument("--json", action="store_true", help="print JSON instead of text")
-    pr.add_argument("--model-dir", default="build/zavsat", help="where the saved calculator is (default build/zavsat)")
     pr.set_defaults(fn=cmd_predict)
     lb = sub.add_parser("liberty", help="write a Liberty file at any accepted (VDD, T), an ad-hoc corner")
     _common(lb)
-    lb.add_argument("--vdd", type=float, required=True, help="supply (V)")
-    lb.add_argument("--temp", type=float, required=True, help="temperature (C)")
+    _point(lb)
     lb.add_argument("--out", required=True, help="the Liberty file to write")
-    lb.add_argument("--model-dir", default="build/zavsat", help="where the saved calculator is (default build/zavsat)")
     lb.set_defaults(fn=cmd_liberty)
     be = sub.add_parser("bench", help="benchmark the spine: ngspice runs, CPU seconds, cache replay ratio")
     _common(be)

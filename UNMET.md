@@ -15,3 +15,4 @@ with the test that shows the figure met. No release while it has a row.
 | Liberty file, report_dcalc and write_path_spice path at each written use corner, in one run and in CI | path within 10 %, dcalc within 1 % | the main job and CI write sensor_0p90V_m40C only; each automotive corner passes run on its own | `scripts/zavsat run --corner automotive_1p08V_125C` (and _150C) |
 | shipped corners other than typical 1.2 V/25 C (typ 1.5 V, slow 1.08/1.35 V, fast 1.32/1.65 V) | median within 25 % (plain), no point above 1.02 x shipped | not built | - |
 | extracted (layout) netlists against the shipped tables | median within 10 % | not built | - |
+| the independent reference shares no code with what it checks (issue 8): check.py still imports the instance line, ramp and grid offset from arcs.py | no shared code beyond the runner and the kit's netlist | shared: `instance_line`, `ramp_ns`, `GRID_OFFSET_NS`, `STOP_PAD_NS` | `grep -n "from .arcs" src/zavsat/check.py` |
