@@ -126,3 +126,10 @@ def test_liberty_at_an_adhoc_point_reads_in_opensta(cfg, run, tmp_path, capsys):
                      "--model-dir", str(run.out_dir)]) == 0
     assert "adhoc_1p00V_m10C" in out.read_text()
     sta.read_liberty_check(out, tmp_path / "sta")
+
+
+def test_liberty_at_an_extrapolated_point_is_flagged(cfg, run, tmp_path, capsys):
+    out = tmp_path / "hot.lib"
+    assert cli.main(["liberty", "--vdd", "1.08", "--temp", "150", "--out", str(out),
+                     "--model-dir", str(run.out_dir)]) == 0
+    assert "EXTRAPOLATED" in capsys.readouterr().out and "EXTRAPOLATED" in out.read_text()

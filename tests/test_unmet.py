@@ -8,13 +8,18 @@ from zavsat.kit import KitError
 
 @pytest.mark.xfail(strict=True, raises=ImportError, reason="UNMET.md: not built")
 @pytest.mark.parametrize("module", [
-    "zavsat.inversion",     # the temperature-inversion supply per arc
-    "zavsat.faults",        # the device-model planted faults (VT tempco sign, Ec L unit, slave length)
     "zavsat.corners",       # every written use corner with its path, and the other shipped corners
     "zavsat.layout",        # layout-extracted netlists
 ])
 def test_not_built(module):
     __import__(module)
+
+
+@pytest.mark.xfail(strict=True, raises=AttributeError, reason="UNMET.md: planted faults not built")
+@pytest.mark.parametrize("fault", ["ec_l_um_as_nm", "slave_inverter_length"])
+def test_planted_faults_not_built(fault):
+    from zavsat import faults
+    getattr(faults, fault)
 
 
 @pytest.mark.xfail(strict=True, raises=KitError, reason="UNMET.md: the five other cells are not built")

@@ -103,6 +103,52 @@ class ArcCalculator:
         c = self.coef[kind]
         return {name: c[..., k] * x[k] for k, name in enumerate(TERMS)}
 
+    def temperature_terms(self, kind: str, vdd_v: float, temperature_c: float, step_k: float = 0.5
+                          ) -> dict[str, np.ndarray]:
+        """d ln(delay)/dT (1/K) of each table entry, split into the threshold term (through
+        dVT/dT), the mobility term (through d ln mu/dT) and the remainder (saturation
+        velocity, mobility degradation, swing, DIBL, and what the measured currents hold
+        beyond the drive model); the three add up to the total."""
+        c = self.coef[kind]
+        total = np.zeros(c.shape[:2])
+        thr = np.zeros(c.shape[:2])
+        mob = np.zeros(c.shape[:2])
+        for k, size in ((1, self.drive.n), (2, self.drive.p)):
+            ln_i = [np.log(float(self.currents.ieff(size, vdd_v, temperature_c + s * step_k))) for s in (-1, 1)]
+            dln_i = (ln_i[1] - ln_i[0]) / (2 * step_k)
+            d_thr, d_mob = drive_sensitivities(self.currents, size, vdd_v, temperature_c, step_k)
+            total += -c[..., k] * dln_i          # the feature is ln(V / Ieff)
+            thr += -c[..., k] * d_thr
+            mob += -c[..., k] * d_mob
+            vt = [self.currents.threshold(size, temperature_c + s * step_k) for s in (-1, 1)]
+            dvt = (vt[1] - vt[0]) / (2 * step_k)
+            total += c[..., k + 2] * dvt / vdd_v
+            thr += c[..., k + 2] * dvt / vdd_v
+        return {"threshold": thr, "mobility": mob, "remainder": total - thr - mob, "total": total}
+
+
+def drive_sensitivities(currents: CellCurrents, size: TransistorSize, vdd_v: float, temperature_c: float,
+                        step_k: float = 0.5) -> tuple[float, float]:
+    """The parts of d ln Ieff/dT (1/K) that the drive model carries through VT(T) and
+    through mu(T): (d ln Ieff/d VT) dVT/dT and (d ln Ieff/d ln mu) d ln mu/dT, at the
+    transistor's own geometry."""
+    from dataclasses import replace
+
+    from .devices import physics
+    m = currents.model(size)
+    w, l = currents.model_width(size), size.l_um
+    lo, p, hi = (m.params(temperature_c + s, w, l) for s in (-step_k, 0.0, step_k))
+    dvt = (hi.vt_v - lo.vt_v) / (2 * step_k)
+    dlnmu = (np.log(hi.mu_cm2) - np.log(lo.mu_cm2)) / (2 * step_k)
+
+    def ln_i(q):
+        return float(np.log(physics.drive_ieff(vdd_v, w, l, m.cox_f_per_cm2, q)))
+
+    h = 1e-4
+    s_vt = (ln_i(replace(p, vt_v=p.vt_v + h)) - ln_i(replace(p, vt_v=p.vt_v - h))) / (2 * h)
+    s_mu = (ln_i(replace(p, mu_cm2=p.mu_cm2 * np.exp(h))) - ln_i(replace(p, mu_cm2=p.mu_cm2 * np.exp(-h)))) / (2 * h)
+    return s_vt * dvt, s_mu * dlnmu
+
 
 def fit(anchors: dict[Point, ArcTable], currents: CellCurrents, drive: Drive, max_residual_rel: float,
         max_anchors: int) -> ArcCalculator:

@@ -49,29 +49,37 @@ def _tables(cfg, info, related, out, ttype, sense):
                     *(np.zeros((n, m)) for _ in range(4)))
 
 
-def check_flop(cfg: Config, kit: Kit, header: Header, info: CellInfo, points: list[Point],
-               out: str = "Q") -> dict[Point, ArcTable]:
-    keys, jobs = [], []
-    for p in points:
-        for i, s in enumerate(cfg.input_slew_ns):
-            for j, c in enumerate(cfg.load_pf):
-                keys.append((p, i, j))
-                jobs.append((flop_check_deck(cfg, kit, header, info, out, p, s, c), kit,
-                             {"outputs": ["waves.dat"], "name": f"chk-{info.name}-{p.vdd_v:g}V{p.temperature_c:g}C-{i}{j}"}))
+def flop_runs(cfg: Config, kit: Kit, header: Header, info: CellInfo,
+              requests: list[tuple[Point, float, float]], out: str = "Q") -> list[dict[str, float]]:
+    """CK->Q of the flop at each (point, slew_ns, load_pf): the four kinds (ns) of one run,
+    rise (first clock edge, D = 1) and fall (second clock edge, D = 0)."""
+    jobs = [(flop_check_deck(cfg, kit, header, info, out, p, s, c), kit,
+             {"outputs": ["waves.dat"], "name": f"chk-{info.name}-{p.vdd_v:g}V{p.temperature_c:g}C-{s:g}ns{c:g}pF"})
+            for p, s, c in requests]
     res = run_many(jobs)
     lo, hi = header.slew_fracs
-    tabs = {p: _tables(cfg, info, info.clock, out, "rising_edge", "non_unate") for p in points}
-    for (p, i, j), r in zip(keys, res):
+    found = []
+    for (p, _, _), r in zip(requests, res):
         w = r.data("waves.dat")
         t, ck, q = w[:, 0], w[:, 1], w[:, 2]
         lv = header.delay_frac * p.vdd_v
-        tb = tabs[p]
-        tb.cell_rise[i, j] = measure.delay(t, ck, q, lv, lv, "rise", "rise", 1) * 1e9
-        tb.cell_fall[i, j] = measure.delay(t, ck, q, lv, lv, "rise", "fall", 2) * 1e9
         t1 = measure.nth_crossing(t, ck, lv, "rise", 1)
         t2 = measure.nth_crossing(t, ck, lv, "rise", 2)
-        tb.rise_transition[i, j] = measure.transition(t, q, lo * p.vdd_v, hi * p.vdd_v, "rise", t1) * 1e9
-        tb.fall_transition[i, j] = measure.transition(t, q, lo * p.vdd_v, hi * p.vdd_v, "fall", t2) * 1e9
+        found.append({"cell_rise": measure.delay(t, ck, q, lv, lv, "rise", "rise", 1) * 1e9,
+                      "cell_fall": measure.delay(t, ck, q, lv, lv, "rise", "fall", 2) * 1e9,
+                      "rise_transition": measure.transition(t, q, lo * p.vdd_v, hi * p.vdd_v, "rise", t1) * 1e9,
+                      "fall_transition": measure.transition(t, q, lo * p.vdd_v, hi * p.vdd_v, "fall", t2) * 1e9})
+    return found
+
+
+def check_flop(cfg: Config, kit: Kit, header: Header, info: CellInfo, points: list[Point],
+               out: str = "Q") -> dict[Point, ArcTable]:
+    keys = [(p, i, j) for p in points for i in range(len(cfg.input_slew_ns)) for j in range(len(cfg.load_pf))]
+    runs = flop_runs(cfg, kit, header, info, [(p, cfg.input_slew_ns[i], cfg.load_pf[j]) for p, i, j in keys], out)
+    tabs = {p: _tables(cfg, info, info.clock, out, "rising_edge", "non_unate") for p in points}
+    for (p, i, j), m in zip(keys, runs):
+        for kind, value in m.items():
+            tabs[p].table(kind)[i, j] = value
     return tabs
 
 

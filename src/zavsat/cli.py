@@ -43,7 +43,9 @@ def cmd_run(a) -> int:
             print(f"  {d}")
     else:
         print(f"no committed sample {sample.name}; `zavsat bless` commits this run's file")
-    print(f"all gates: {'PASS' if res.ok else 'FAIL'}")
+    failed = [g.name for g in res.gates if not g]
+    print(f"all gates: {'PASS' if res.ok else 'FAIL'}" + (f" ({len(failed)} failing: {'; '.join(failed)})"
+                                                          if failed else ""))
     return 0 if res.ok else 1
 
 
@@ -59,7 +61,8 @@ def cmd_bless(a) -> int:
         shutil.copy(lib, SAMPLES / lib.name)
         print(f"blessed {lib.name} -> samples/")
     for rep in sorted(out.glob("report_*.md")) + sorted(out.glob("devices_*.png")) + \
-            sorted(out.glob("heldout_*.png")) + sorted(out.glob("heldout_*.csv")):
+            sorted(out.glob("heldout_*.png")) + sorted(out.glob("heldout_*.csv")) + \
+            sorted(out.glob("inversion_*.png")):
         shutil.copy(rep, REPORTS / rep.name)
         print(f"blessed {rep.name} -> reports/")
     return 0
@@ -157,6 +160,30 @@ def cmd_liberty(a) -> int:
     return 0
 
 
+def cmd_inversion(a) -> int:
+    """The temperature-inversion supplies of a cell's arcs, calculator against a direct sweep."""
+    import json
+
+    from . import inversion
+    from .cells import cell_info
+    from .libheader import read_header
+    cfg = load_config(a.config)
+    kit = resolve_kit(a.kit or cfg.kit_name)
+    calc = _calculator(cfg, kit, a.cell, Path(a.model_dir))
+    header = read_header(kit.liberty(cfg.shipped_liberty))
+    subset = None if a.entries == "all" else cfg.inversion_ci_entries
+    inv = inversion.study(cfg, calc, inversion.check_simulator(cfg, kit, header, cell_info(a.cell)), subset)
+    out = Path(a.out)
+    inversion.write_json(out / f"inversion_{a.cell}.json", inv)
+    png = inversion.plot_locus(out / f"inversion_locus_{a.cell}.png", cfg, inv)
+    if a.json:
+        print(json.dumps(inv.to_json(), indent=1))
+    else:
+        print("\n".join(inversion.table_lines(inv)))
+        print(f"wrote {png}")
+    return 0 if all(inv.gates) else 1
+
+
 def cmd_bench(a) -> int:
     from .bench import bench_spine, bench_steps
     cfg = load_config(a.config)
@@ -197,6 +224,17 @@ def main(argv=None) -> int:
     _point(lb)
     lb.add_argument("--out", required=True, help="the Liberty file to write")
     lb.set_defaults(fn=cmd_liberty)
+    iv = sub.add_parser("inversion", help="the supply where each arc's d(delay)/dT changes sign: V_cross and the "
+                                          "locus V_inv(T), calculator against a direct sweep, with the threshold, "
+                                          "mobility and remainder terms")
+    _common(iv)
+    iv.add_argument("--cell", required=True, help="the cell (this release: sg13g2_dfrbp_1)")
+    iv.add_argument("--entries", choices=("all", "ci"), default="all",
+                    help="table entries swept directly: all (default) or CI's fixed subset (inversion_sweep.ci_entries)")
+    iv.add_argument("--model-dir", default="build/zavsat", help="where the saved calculator is (default build/zavsat)")
+    iv.add_argument("--out", default="build/zavsat", help="folder for the JSON and the locus plot")
+    iv.add_argument("--json", action="store_true", help="print JSON instead of text")
+    iv.set_defaults(fn=cmd_inversion)
     be = sub.add_parser("bench", help="benchmark the spine: ngspice runs, CPU seconds, cache replay ratio")
     _common(be)
     be.add_argument("--steps", action="store_true",

@@ -141,6 +141,7 @@ class Config:
     convergence_delay_rel: float
     shipped_corner: Corner = field(default=None)  # type: ignore[assignment]
     pin_cap_rel: float = 0.2
+    inversion_ci_entries: tuple[tuple[int, int], ...] = ()
     playback_ieff_in_sample_rel: float = 0.05
 
     def corner(self, name: str) -> Corner:
@@ -227,6 +228,7 @@ def load_config(path: Path | None = None) -> Config:
                                   float(sh["temperature"])),
             pin_cap_rel=float(raw["entry_checks"]["pin_cap_rel"]),
             playback_ieff_in_sample_rel=float(raw["entry_checks"]["playback_ieff_in_sample_rel"]),
+            inversion_ci_entries=tuple((int(i), int(j)) for i, j in raw["inversion_sweep"]["ci_entries"]),
         )
     except KeyError as exc:
         raise ConfigError(f"configuration lacks the key {exc}") from None
@@ -243,6 +245,10 @@ def load_config(path: Path | None = None) -> Config:
     if len(cfg.anchor_corners) > cfg.heldout.max_anchor_points:
         raise ConfigError(f"{len(cfg.anchor_corners)} anchors: heldout.max_anchor_points allows "
                           f"{cfg.heldout.max_anchor_points}")
+    n, m = len(cfg.input_slew_ns), len(cfg.load_pf)
+    for i, j in cfg.inversion_ci_entries:
+        if not (0 <= i < n and 0 <= j < m):
+            raise ConfigError(f"inversion_sweep.ci_entries: ({i}, {j}) lies outside the {n} x {m} table ([grid])")
     overlap = set(cfg.anchor_corners) & set(cfg.heldout_corners)
     if overlap:
         raise ConfigError(f"held-out corners {sorted(overlap)} are also anchors")

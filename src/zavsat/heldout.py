@@ -92,9 +92,5 @@ def histograms(path: Path, pairs: dict, title: str) -> Path:
         ax.set_xlabel("calculator vs direct (%)", fontsize=8)
         ax.tick_params(labelsize=7)
     fig.suptitle(title, fontsize=9)
-    fig.tight_layout()
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    fig.savefig(path)
-    plt.close(fig)
-    return path
+    from .report import save_figure
+    return save_figure(fig, path)

@@ -4,7 +4,7 @@ from __future__ import annotations
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import entries, gates, shipped, spine, yosys
+from . import entries, gates, inversion, shipped, spine, yosys
 from .config import Config
 from .kit import Kit
 from .report import spine_report, write_report
@@ -27,7 +27,9 @@ class RunAll:
 
 
 def run_all(cfg: Config, kit: Kit, out_dir: Path, corner_name: str | None = None,
-            kit_spec: Path | None = None) -> RunAll:
+            kit_spec: Path | None = None, inversion_entries=None) -> RunAll:
+    """inversion_entries: the (slew index, load index) entries of the direct inversion
+    sweep; None sweeps every entry (the main job), CI passes cfg.inversion_ci_entries."""
     from . import path as pathmod
     from . import sta
 
@@ -39,6 +41,16 @@ def run_all(cfg: Config, kit: Kit, out_dir: Path, corner_name: str | None = None
     corner = res.corner
     all_gates: list[gates.Gate] = [res.heldout_gate] + res.heldout_gates + [r.gate() for r in res.spec_rows]
     lines: list[str] = []
+
+    # stage 7: temperature inversion, the calculator against a direct sweep
+    from .cells import cell_info
+    inv = inversion.study(cfg, res.calc, inversion.check_simulator(cfg, kit, res.header, cell_info(cfg.spine_flop)),
+                          inversion_entries)
+    inversion.write_json(out_dir / "inversion.json", inv)
+    inversion.plot_locus(out_dir / "inversion_locus.png", cfg, inv)
+    all_gates += inv.gates
+    inv_lines = ["", "## Temperature inversion", ""] + inversion.table_lines(inv) + \
+        ["", "![inversion_locus](inversion_locus.png)"]
 
     # stage 10: every entry type against independent simulations
     ent = entries.check_entries(cfg, kit, res.liberty, corner)
@@ -84,9 +96,9 @@ def run_all(cfg: Config, kit: Kit, out_dir: Path, corner_name: str | None = None
     bad = [g for g in ent if not g]
     lines.insert(0, f"- Liberty entries against independent simulations: {len(ent) - len(bad)} of {len(ent)} pass")
     text = spine_report(res, [g for g in all_gates if g is not res.heldout_gate and g not in res.heldout_gates
-                              and g not in ent] + bad,
-                        ["", "## Readers, path and shipped corner", ""] + lines
+                              and g not in ent and g not in inv.gates] + bad,
+                        inv_lines + ["", "## Readers, path and shipped corner", ""] + lines
                         + ["", "## Device plots", ""] + [f"![{p.stem}]({p.name})" for p in pngs])
     rep = write_report(out_dir / f"report_{corner.name}.md", text)
     return RunAll(res, all_gates, text, rep, {"dcalc": dc, "path": pr, "shipped": sc, "yosys": ym,
-                                               "entries": ent})
+                                               "entries": ent, "inversion": inv})

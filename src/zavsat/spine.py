@@ -32,6 +32,7 @@ class SpineResult:
     heldout_gate: gates.Gate | None = None
     cfg: Config | None = None
     heldout_gates: list = field(default_factory=list)    # one per arc class
+    anchors: dict = field(default_factory=dict)          # Point -> the anchors' ArcTable
 
     @property
     def models(self) -> dict:
@@ -133,10 +134,13 @@ def run_spine(cfg: Config, kit: Kit, out_dir: Path, corner_name: str | None = No
     pairs = {p: (calc.predict(p.vdd_v, p.temperature_c), checked[p]) for p in hp}
     res = SpineResult(corner, extrapolated, out_dir, lib, header, dev, calc, predicted,
                       [flop] + comb, pairs, heldout_gate(cfg, pairs), cfg,
-                      heldout.class_gates(cfg, pairs, f"{info.name} CK->Q"))
+                      heldout.class_gates(cfg, pairs, f"{info.name} CK->Q"), anchors)
     heldout.write_csv(out_dir / "heldout_summary.csv", heldout.summary(cfg, pairs))
+    lo, hi = cfg.model_temperature_range_c
+    flagged = sorted({p.temperature_c for p in pairs if not lo <= p.temperature_c <= hi})
     heldout.histograms(out_dir / "heldout_histograms.png", pairs,
-                       f"{info.name} CK->Q, calculator vs independent direct runs, {len(pairs)} (VDD, T) points")
+                       f"{info.name} CK->Q, calculator vs independent direct runs, {len(pairs)} (VDD, T) points"
+                       + (f"; EXTRAPOLATED: {', '.join(f'{t:g}' for t in flagged)} C" if flagged else ""))
     write_summary(res)
     return res
 

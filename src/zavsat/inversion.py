@@ -1,0 +1,372 @@
+"""Temperature inversion per arc, edge and table point (mission item 3).
+
+Two supplies per entry, each from the calculator and from a direct sweep:
+- V_cross: where delay(T1) = delay(T2), (T1, T2) = inversion.pair_c;
+- the locus V_inv(T): where d(delay)/dT = 0 at each T of inversion.local_c, taken as the
+  sign change of the central difference delay(T + step) - delay(T - step).
+Each is the lowest supply of the accepted range where the sign changes; "none in the
+range" is an answer too, and both sides must give it.
+
+The direct sweep runs the independent deck (check.py) on the spec's held-out supplies at
+each temperature it needs, then bisects the first bracket on VDD to
+inversion.supply_tolerance_v (all brackets of a round run in parallel).
+
+At each supply the calculator splits d ln(delay)/dT into the threshold term (through
+dVT/dT), the mobility term (through d ln mu/dT) and the remainder, each averaged over the
+temperatures that define the supply (T1..T2 for V_cross, T +- step for V_inv(T)): their
+sum is the mean slope, zero at the supply."""
+from __future__ import annotations
+
+import json
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import brentq
+
+from . import gates
+from .arcs import Point
+from .calculator import ArcCalculator
+from .config import Config
+
+EDGES = {"rise": "cell_rise", "fall": "cell_fall"}
+SCAN_STEP_V = 0.005                 # the calculator's scan before its root is refined
+
+
+@dataclass(frozen=True)
+class Entry:
+    edge: str                       # "rise" or "fall" (of the output)
+    i: int                          # input slew index
+    j: int                          # load index
+
+    @property
+    def kind(self) -> str:
+        return EDGES[self.edge]
+
+
+@dataclass(frozen=True)
+class Target:
+    """A sign change of delay(t_a) - delay(t_b) in the supply."""
+    name: str                       # "cross" or "local"
+    t_a: float
+    t_b: float
+    temperature_c: float | None = None    # the locus temperature (local)
+
+    @property
+    def label(self) -> str:
+        return "V_cross" if self.name == "cross" else f"V_inv({self.temperature_c:g} C)"
+
+
+def targets(cfg: Config) -> list[Target]:
+    inv = cfg.inversion
+    t1, t2 = inv.pair_c
+    return [Target("cross", t1, t2)] + [Target("local", t + inv.local_step_c, t - inv.local_step_c, t)
+                                        for t in inv.local_c]
+
+
+def temperatures(cfg: Config) -> list[float]:
+    """Every temperature the sweeps run at."""
+    return sorted({t for g in targets(cfg) for t in (g.t_a, g.t_b)})
+
+
+def all_entries(calc: ArcCalculator, subset=None) -> list[Entry]:
+    n, m = calc.template.cell_rise.shape
+    ij = [(i, j) for i in range(n) for j in range(m)] if subset is None else [tuple(x) for x in subset]
+    for i, j in ij:
+        if not (0 <= i < n and 0 <= j < m):
+            raise ValueError(f"inversion entry ({i}, {j}) is outside the {n} x {m} table")
+    return [Entry(e, i, j) for i, j in ij for e in EDGES]
+
+
+def extrapolated_temperatures(cfg: Config) -> list[float]:
+    lo, hi = cfg.model_temperature_range_c
+    return [t for t in temperatures(cfg) if not lo <= t <= hi]
+
+
+# ----------------------------------------------------------------- the calculator's side
+
+def _ln_delay(calc: ArcCalculator, entry: Entry, vdd_v: float, temperature_c: float) -> float:
+    return float(np.log(calc.predict(vdd_v, temperature_c).table(entry.kind)[entry.i, entry.j]))
+
+
+def calc_supply(calc: ArcCalculator, entry: Entry, target: Target, lo_v: float, hi_v: float) -> float | None:
+    """The calculator's lowest supply in lo_v..hi_v where delay(t_a) - delay(t_b) changes sign."""
+    def g(v):
+        return _ln_delay(calc, entry, v, target.t_a) - _ln_delay(calc, entry, v, target.t_b)
+
+    vs = np.linspace(lo_v, hi_v, int(round((hi_v - lo_v) / SCAN_STEP_V)) + 1)
+    gs = np.array([g(v) for v in vs])
+    return first_root(vs, gs, g)
+
+
+def first_root(vs: np.ndarray, gs: np.ndarray, g=None, xtol: float = 1e-6) -> float | None:
+    """The lowest root of g sampled at vs: a zero sample, or refined (brentq on g, or linear
+    between the samples without g) in the first interval where the sign changes."""
+    for k in range(len(vs)):
+        if gs[k] == 0.0:
+            return float(vs[k])
+        if k + 1 < len(vs) and np.sign(gs[k]) != np.sign(gs[k + 1]) and gs[k + 1] != 0.0:
+            if g is None:
+                return float(vs[k] + (vs[k + 1] - vs[k]) * gs[k] / (gs[k] - gs[k + 1]))
+            return float(brentq(g, vs[k], vs[k + 1], xtol=xtol))
+    return None
+
+
+def terms_at(calc: ArcCalculator, entry: Entry, vdd_v: float, target: Target, step_k: float = 1.0
+             ) -> dict[str, float]:
+    """The threshold, mobility and remainder terms of d ln(delay)/dT (%/K) at vdd_v, each
+    averaged over the target's own temperatures (t_b..t_a: the pair for V_cross, T +- step
+    for V_inv(T)), so that their sum is the mean slope whose sign change defines the supply."""
+    t_lo, t_hi = sorted((target.t_a, target.t_b))
+    ts = np.linspace(t_lo, t_hi, int(round((t_hi - t_lo) / step_k)) + 1)
+    acc = {k: [] for k in ("threshold", "mobility")}
+    for t in ts:
+        tt = calc.temperature_terms(entry.kind, vdd_v, float(t))
+        for k in acc:
+            acc[k].append(float(tt[k][entry.i, entry.j]))
+    mean = {k: float(np.trapezoid(v, ts) / (t_hi - t_lo)) for k, v in acc.items()}
+    total = (_ln_delay(calc, entry, vdd_v, t_hi) - _ln_delay(calc, entry, vdd_v, t_lo)) / (t_hi - t_lo)
+    out = {"threshold": mean["threshold"], "mobility": mean["mobility"],
+           "remainder": total - mean["threshold"] - mean["mobility"], "total": total}
+    return {k: 100.0 * v for k, v in out.items()}
+
+
+# ----------------------------------------------------------------- the direct sweep
+
+@dataclass
+class _Bisection:
+    entry: Entry
+    target: Target
+    lo_v: float
+    hi_v: float
+    g_lo: float
+    g_hi: float
+
+
+@dataclass
+class DirectSweep:
+    supplies: dict = field(default_factory=dict)     # (Entry, Target) -> V or None
+    runs: int = 0                                    # distinct (V, T, slew, load) simulated
+    rounds: int = 0
+
+
+def direct_sweep(cfg: Config, simulate, entries: list[Entry], tgts: list[Target]) -> DirectSweep:
+    """simulate(list of (Point, i, j)) -> list of {kind: delay_ns}: the independent deck.
+
+    Scan on the held-out supplies, then bisect the first bracket of every (entry, target)
+    to inversion.supply_tolerance_v, one parallel round of runs per halving."""
+    tol = cfg.inversion.supply_tolerance_v
+    grid = sorted(cfg.heldout.vdd_v)
+    memo: dict[tuple[float, float, int, int], dict] = {}
+    out = DirectSweep()
+
+    def need(reqs):
+        todo = sorted({r for r in reqs if r not in memo})
+        if todo:
+            found = simulate([(Point(v, t), i, j) for v, t, i, j in todo])
+            memo.update(zip(todo, found))
+            out.runs += len(todo)
+
+    def g(entry, target, v):
+        a = memo[(v, target.t_a, entry.i, entry.j)][entry.kind]
+        b = memo[(v, target.t_b, entry.i, entry.j)][entry.kind]
+        return float(np.log(a) - np.log(b))
+
+    ijs = sorted({(e.i, e.j) for e in entries})
+    temps = sorted({t for tg in tgts for t in (tg.t_a, tg.t_b)})
+    need([(v, t, i, j) for v in grid for t in temps for i, j in ijs])
+    active = []
+    for e in entries:
+        for tg in tgts:
+            gs = [g(e, tg, v) for v in grid]
+            k = next((k for k in range(len(grid)) if gs[k] == 0.0 or
+                      (k + 1 < len(grid) and np.sign(gs[k]) != np.sign(gs[k + 1]))), None)
+            if k is None:
+                out.supplies[(e, tg)] = None
+            elif gs[k] == 0.0:
+                out.supplies[(e, tg)] = grid[k]
+            else:
+                active.append(_Bisection(e, tg, grid[k], grid[k + 1], gs[k], gs[k + 1]))
+    while active:
+        out.rounds += 1
+        mids = {id(b): round((b.lo_v + b.hi_v) / 2, 6) for b in active}
+        need([(mids[id(b)], t, b.entry.i, b.entry.j) for b in active for t in (b.target.t_a, b.target.t_b)])
+        still = []
+        for b in active:
+            v = mids[id(b)]
+            gm = g(b.entry, b.target, v)
+            if gm == 0.0:
+                out.supplies[(b.entry, b.target)] = v
+                continue
+            if np.sign(gm) == np.sign(b.g_lo):
+                b.lo_v, b.g_lo = v, gm
+            else:
+                b.hi_v, b.g_hi = v, gm
+            if b.hi_v - b.lo_v <= tol:
+                out.supplies[(b.entry, b.target)] = float(
+                    b.lo_v + (b.hi_v - b.lo_v) * b.g_lo / (b.g_lo - b.g_hi))
+            else:
+                still.append(b)
+        active = still
+    return out
+
+
+def check_simulator(cfg: Config, kit, header, info):
+    """The independent deck as simulate() of direct_sweep."""
+    from . import check
+
+    def simulate(reqs):
+        return check.flop_runs(cfg, kit, header, info,
+                               [(p, cfg.input_slew_ns[i], cfg.load_pf[j]) for p, i, j in reqs])
+    return simulate
+
+
+# ----------------------------------------------------------------- the whole study
+
+@dataclass
+class Row:
+    entry: Entry
+    target: Target
+    slew_ns: float
+    load_pf: float
+    calc_v: float | None
+    direct_v: float | None
+    terms: dict[str, float] | None          # %/K at the calculator's supply
+
+    @property
+    def error_v(self) -> float:
+        if self.calc_v is None and self.direct_v is None:
+            return 0.0
+        if self.calc_v is None or self.direct_v is None:
+            return float("inf")
+        return abs(self.calc_v - self.direct_v)
+
+
+@dataclass
+class Inversion:
+    cell: str
+    pin: str
+    related_pin: str
+    rows: list[Row]
+    gates: list[gates.Gate]            # V_cross, then the locus V_inv(T)
+    runs: int
+    extrapolated_c: list[float]
+
+    def to_json(self) -> dict:
+        arcs = {}
+        for r in self.rows:
+            key = (r.entry.edge, r.entry.i, r.entry.j)
+            a = arcs.setdefault(key, {"pin": self.pin, "related_pin": self.related_pin, "edge": r.entry.edge,
+                                      "slew_ns": r.slew_ns, "load_pf": r.load_pf, "v_cross_v": None,
+                                      "v_cross_direct_v": None, "v_inv_v": {}, "v_inv_direct_v": {},
+                                      "terms_pct_per_k": None, "v_inv_terms_pct_per_k": {}})
+            if r.target.name == "cross":
+                a["v_cross_v"], a["v_cross_direct_v"] = r.calc_v, r.direct_v
+                a["terms_pct_per_k"] = r.terms
+            else:
+                t = f"{r.target.temperature_c:g}"
+                a["v_inv_v"][t], a["v_inv_direct_v"][t] = r.calc_v, r.direct_v
+                a["v_inv_terms_pct_per_k"][t] = r.terms
+        return {"cell": self.cell, "extrapolated_temperatures_c": self.extrapolated_c,
+                "gates": [{"name": g.name, "measured_v": g.measured, "limit_v": g.limit, "ok": g.ok}
+                          for g in self.gates], "arcs": list(arcs.values())}
+
+
+def inversion_gate(cfg: Config, rows: list[Row], label: str) -> gates.Gate:
+    """Worst |calculator - direct| over the rows; "none" on one side only is an infinite
+    error."""
+    if not rows:
+        raise ValueError("inversion gate: no entries")
+    worst = max(rows, key=lambda r: r.error_v)
+    lim = cfg.limits.inversion_supply_v
+    return gates.Gate(f"inversion {label}, calculator vs direct sweep, {len(rows)} entries",
+                      worst.error_v, lim, worst.error_v <= lim,
+                      f"(V; worst {worst.target.label} {worst.entry.edge} slew {worst.slew_ns:g} ns load "
+                      f"{worst.load_pf:g} pF: calculator {_v(worst.calc_v)}, direct {_v(worst.direct_v)})")
+
+
+def _v(x) -> str:
+    return "none" if x is None else f"{x:.4f} V"
+
+
+def study(cfg: Config, calc: ArcCalculator, simulate, subset=None) -> Inversion:
+    """The calculator's supplies and terms for every entry, and the direct sweep's."""
+    t = calc.template
+    entries = all_entries(calc, subset)
+    tgts = targets(cfg)
+    lo_v, hi_v = cfg.supply_range_v
+    ds = direct_sweep(cfg, simulate, entries, tgts)
+    rows = []
+    for e in entries:
+        for tg in tgts:
+            v = calc_supply(calc, e, tg, lo_v, hi_v)
+            rows.append(Row(e, tg, t.slews_ns[e.i], t.loads_pf[e.j], v, ds.supplies[(e, tg)],
+                            None if v is None else terms_at(calc, e, v, tg)))
+    arc = f"{t.cell} {t.related_pin}->{t.pin}"
+    gs = [inversion_gate(cfg, [r for r in rows if r.target.name == "cross"], f"V_cross {arc}"),
+          inversion_gate(cfg, [r for r in rows if r.target.name == "local"], f"locus V_inv(T) {arc}")]
+    return Inversion(t.cell, t.pin, t.related_pin, rows, gs, ds.runs, extrapolated_temperatures(cfg))
+
+
+def table_lines(inv: Inversion) -> list[str]:
+    lines = [f"Temperature inversion of {inv.cell} {inv.related_pin}->{inv.pin} (rising_edge): the supply "
+             "where the delay's temperature dependence changes sign, calculator against a direct sweep, with "
+             "the calculator's terms of d ln(delay)/dT (%/K): threshold, mobility, remainder, total "
+             "(each averaged over the temperatures that define its supply: -40..125 C for V_cross, T +- 10 C "
+             "for V_inv(T); their total is zero at the supply)."]
+    if inv.extrapolated_c:
+        lines.append(f"EXTRAPOLATED: {', '.join(f'{t:g} C' for t in inv.extrapolated_c)} lie outside the models' "
+                     "temperature range.")
+    lines += ["", "| edge | slew (ns) | load (pF) | supply | calculator | direct | error (mV) | threshold | "
+                  "mobility | remainder | total |", "|---|---|---|---|---|---|---|---|---|---|---|"]
+    for r in inv.rows:
+        tm = r.terms or {}
+        err = "-" if r.error_v == 0.0 and r.calc_v is None else (
+            "inf" if not np.isfinite(r.error_v) else f"{1000 * (r.calc_v - r.direct_v):+.1f}")
+        lines.append(f"| {r.entry.edge} | {r.slew_ns:g} | {r.load_pf:g} | {r.target.label} | {_v(r.calc_v)} | "
+                     f"{_v(r.direct_v)} | {err} | " + " | ".join(
+                         f"{tm[k]:+.4f}" if k in tm else "-" for k in ("threshold", "mobility", "remainder", "total"))
+                     + " |")
+    lines += [""] + ["- " + g.line() for g in inv.gates] + [f"- direct sweep: {inv.runs} ngspice runs of the independent deck"]
+    return lines
+
+
+def plot_locus(path: Path, cfg: Config, inv: Inversion) -> Path:
+    """V_inv(T) of each entry, the calculator's line against the direct points, with V_cross."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    keys = sorted({(r.entry.i, r.entry.j) for r in inv.rows})
+    fig, axs = plt.subplots(1, 2, figsize=(9, 3.2), dpi=80, sharey=True)
+    for ax, edge in zip(axs, EDGES):
+        for n, (i, j) in enumerate(keys):
+            rows = [r for r in inv.rows if r.entry.edge == edge and (r.entry.i, r.entry.j) == (i, j)]
+            loc = [r for r in rows if r.target.name == "local"]
+            ts = [r.target.temperature_c for r in loc]
+            col = f"C{n}"
+            lab = f"slew {rows[0].slew_ns:g} ns, load {rows[0].load_pf:g} pF"
+            ax.plot(ts, [np.nan if r.calc_v is None else r.calc_v for r in loc], "-", color=col, label=lab)
+            ax.plot(ts, [np.nan if r.direct_v is None else r.direct_v for r in loc], "o", color=col, mfc="none")
+            cr = next(r for r in rows if r.target.name == "cross")
+            tm = np.mean(cfg.inversion.pair_c)
+            if cr.calc_v is not None:
+                ax.plot([tm], [cr.calc_v], "x", color=col)
+            if cr.direct_v is not None:
+                ax.plot([tm], [cr.direct_v], "s", color=col, mfc="none")
+        ax.set_title(f"CK->Q {edge}", fontsize=8)
+        ax.set_xlabel("T (C)", fontsize=8)
+        ax.tick_params(labelsize=7)
+    axs[0].set_ylabel("supply (V)", fontsize=8)
+    axs[0].legend(fontsize=6)
+    fig.suptitle(f"{inv.cell}: V_inv(T) line calculator, o direct; V_cross at mid-pair: x calculator, "
+                 "square direct", fontsize=8)
+    from .report import save_figure
+    return save_figure(fig, path)
+
+
+def write_json(path: Path, inv: Inversion) -> Path:
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(inv.to_json(), indent=1))
+    return path

@@ -1,0 +1,162 @@
+"""Temperature inversion: the root finding and the bisection as plain functions on a
+stand-in delay, the gate just past its limit, and on the fixed sample the calculator
+against the direct sweep, the decomposition, the JSON and the planted VT-tempco fault."""
+import json
+from dataclasses import replace
+
+import numpy as np
+import pytest
+
+from zavsat import cli, faults, heldout, inversion
+from zavsat.devices.currents import CellCurrents
+from zavsat.inversion import Entry, Row, Target
+
+
+def _delay(v, t, v0=1.15, k=2e-3):
+    """A stand-in CK->Q delay (ns) whose temperature slope changes sign at v0 + 1e-4 (T - 25)."""
+    return 0.1 / (v - 0.3) * np.exp(-k * (v - v0 - 1e-4 * (t - 25.0)) * (t - 25.0))
+
+
+def _simulate(calls):
+    def simulate(reqs):
+        calls.append(len(reqs))
+        return [{"cell_rise": _delay(p.vdd_v, p.temperature_c), "cell_fall": 1.3 * _delay(p.vdd_v, p.temperature_c)}
+                for p, i, j in reqs]
+    return simulate
+
+
+def test_first_root_is_the_lowest_sign_change():
+    vs = np.linspace(0.7, 1.65, 20)
+    assert inversion.first_root(vs, (vs - 1.0) * (vs - 1.4)) == pytest.approx(1.0, abs=1e-9)
+    assert inversion.first_root(vs, vs + 1.0) is None
+    assert inversion.first_root(vs, vs - vs[3]) == vs[3]
+
+
+def test_bisection_reaches_the_tolerance(cfg):
+    entries = [Entry("rise", 0, 0), Entry("fall", 0, 0)]
+    tgts = inversion.targets(cfg)
+    calls = []
+    ds = inversion.direct_sweep(cfg, _simulate(calls), entries, tgts)
+    g = lambda v, tg: np.log(_delay(v, tg.t_a)) - np.log(_delay(v, tg.t_b))      # noqa: E731
+    for e in entries:
+        for tg in tgts:
+            exact = float(__import__("scipy.optimize", fromlist=["brentq"]).brentq(g, 0.7, 1.65, args=(tg,)))
+            assert ds.supplies[(e, tg)] == pytest.approx(exact, abs=cfg.inversion.supply_tolerance_v)
+    # a scan on the spec's supplies, then one round per halving, never a run twice
+    assert calls[0] == len(cfg.heldout.vdd_v) * len(inversion.temperatures(cfg))
+    assert ds.runs == sum(calls)
+    assert ds.rounds <= int(np.ceil(np.log2(0.15 / cfg.inversion.supply_tolerance_v)))
+
+
+def test_no_sign_change_is_an_answer(cfg):
+    def simulate(reqs):
+        return [{"cell_rise": 1.0 + 0.01 * p.temperature_c + 10, "cell_fall": 1.0} for p, i, j in reqs]
+    ds = inversion.direct_sweep(cfg, simulate, [Entry("rise", 0, 0)], inversion.targets(cfg))
+    assert set(ds.supplies.values()) == {None}
+
+
+def _row(calc_v, direct_v):
+    return Row(Entry("rise", 0, 0), Target("cross", -40.0, 125.0), 0.02, 0.001, calc_v, direct_v, None)
+
+
+def test_gate_just_past_its_limit_on_each_side(cfg):
+    lim, eps = cfg.limits.inversion_supply_v, 1e-6
+    for sign in (1, -1):
+        assert inversion.inversion_gate(cfg, [_row(1.1 + sign * (lim - eps), 1.1)], "x")
+        assert not inversion.inversion_gate(cfg, [_row(1.1 + sign * (lim + eps), 1.1)], "x")
+    assert inversion.inversion_gate(cfg, [_row(None, None)], "x")
+    assert not inversion.inversion_gate(cfg, [_row(None, 1.1)], "x")
+    assert not inversion.inversion_gate(cfg, [_row(1.1, None)], "x")
+
+
+def test_temperatures_outside_the_models_range_are_flagged(cfg):
+    inv = replace(cfg.inversion, local_c=(25.0, 120.0))
+    assert inversion.extrapolated_temperatures(replace(cfg, inversion=inv)) == [130.0]
+    assert inversion.extrapolated_temperatures(cfg) == []
+
+
+# ------------------------------------------------------------------ on the fixed sample
+
+@pytest.fixture(scope="module")
+def inv(full):
+    return full.facts["inversion"]
+
+
+def test_v_cross_agrees_with_the_direct_sweep(cfg, inv):
+    cross = inv.gates[0]
+    assert cross.name.startswith("inversion V_cross")
+    rows = [r for r in inv.rows if r.target.name == "cross"]
+    assert {(r.entry.i, r.entry.j) for r in rows} == set(cfg.inversion_ci_entries)
+    assert {r.entry.edge for r in rows} == {"rise", "fall"}
+    assert all(r.direct_v is not None and 0.7 <= r.direct_v <= 1.65 for r in rows)
+    assert cross, cross.line()
+
+
+@pytest.mark.xfail(strict=True, reason="UNMET.md: the locus V_inv(T) is off the direct sweep by more than 30 mV")
+def test_locus_agrees_with_the_direct_sweep(inv):
+    assert inv.gates[1], inv.gates[1].line()
+
+
+def test_terms_add_up_to_the_slope(cfg, run, inv):
+    for r in inv.rows:
+        t = r.terms
+        assert t["threshold"] + t["mobility"] + t["remainder"] == pytest.approx(t["total"], abs=1e-9)
+        # the threshold's fall speeds the cell up as it warms, the mobility's fall slows it down
+        assert t["threshold"] < 0 < t["mobility"]
+        assert abs(t["total"]) < 1e-5        # the mean slope vanishes at the supply
+    # the local total is the calculator's own slope, by its own finite difference
+    e = Entry("rise", 0, 0)
+    tt = run.calc.temperature_terms("cell_rise", 1.0, 60.0)
+    ln = [np.log(run.calc.predict(1.0, 60.0 + s).cell_rise[0, 0]) for s in (-0.5, 0.5)]
+    assert tt["total"][e.i, e.j] == pytest.approx(ln[1] - ln[0], rel=1e-3)
+
+
+def test_report_and_plot(full, inv):
+    text = full.report_text
+    assert "## Temperature inversion" in text and "V_cross" in text and "![inversion_locus]" in text
+    assert (full.spine.out_dir / "inversion_locus.png").stat().st_size > 1000
+    d = json.loads((full.spine.out_dir / "inversion.json").read_text())
+    assert d["cell"] == inv.cell
+
+
+def test_inversion_command_prints_the_json(cfg, run, tmp_path, capsys):
+    rc = cli.main(["inversion", "--cell", cfg.spine_flop, "--entries", "ci", "--json",
+                   "--model-dir", str(run.out_dir), "--out", str(tmp_path)])
+    d = json.loads(capsys.readouterr().out)
+    assert rc == (0 if all(g["ok"] for g in d["gates"]) else 1)
+    assert d["cell"] == cfg.spine_flop and d["extrapolated_temperatures_c"] == []
+    for arc in d["arcs"]:
+        assert (arc["pin"], arc["related_pin"]) == ("Q", "CLK") and arc["edge"] in ("rise", "fall")
+        assert set(arc["v_inv_v"]) == {f"{t:g}" for t in cfg.inversion.local_c}
+        assert set(arc["terms_pct_per_k"]) == {"threshold", "mobility", "remainder", "total"}
+        assert isinstance(arc["v_cross_v"], float) and arc["slew_ns"] in cfg.input_slew_ns
+
+
+def test_inversion_refuses_an_unknown_cell(capsys):
+    assert cli.main(["inversion", "--cell", "nokit_dff"]) == 2
+    assert "nokit_dff" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("polarities", [("n",), ("p",), ("n", "p")])
+def test_flipped_vt_tempco_moves_v_cross_past_the_limit(cfg, run, inv, polarities):
+    """The planted fault: the saved calculator's threshold temperature coefficient with its
+    sign flipped. V_cross moves by more than the limit on its arc, and the gate against
+    the direct sweep fails there by value."""
+    bad = replace(run.calc, currents=CellCurrents(run.calc.currents.tables,
+                                                  faults.flip_vt_tempco(run.calc.currents.models, polarities)))
+    lo, hi = cfg.supply_range_v
+    rows = []
+    for r in (r for r in inv.rows if r.target.name == "cross"):
+        v = inversion.calc_supply(bad, r.entry, r.target, lo, hi)
+        assert v is None or abs(v - r.calc_v) > cfg.limits.inversion_supply_v, (r.entry, v, r.calc_v)
+        rows.append(replace(r, calc_v=v))
+    g = inversion.inversion_gate(cfg, rows, "V_cross with the fault")
+    assert not g and g.measured > cfg.limits.inversion_supply_v
+    # and the held-out gate sees it on the same arc
+    pairs = {p: (bad.predict(p.vdd_v, p.temperature_c), ck) for p, (_, ck) in run.heldout.items()}
+    assert not all(heldout.class_gates(cfg, pairs, "fault"))
+
+
+def test_heldout_rows_outside_the_models_range_are_flagged(cfg, run):
+    rows = heldout.summary(cfg, run.heldout)
+    assert {r["temperature_c"] for r in rows if r["extrapolated"] == 1} == {"150"}

@@ -23,7 +23,8 @@ with OpenROAD-flow-scripts in `$FLOW_HOME` and KLayout on the machine, and the k
 `$PDK_ROOT/ihp-sg13g2`; `.ci/run` stops with a clear error when one is missing.
 Every package named by the mission is served by PyPI; none was replaced.
 
-`scripts/zavsat run` writes into `build/zavsat/`: the Liberty file
+`scripts/zavsat run` exits 1 while a gate it measures fails, and UNMET.md lists each such figure
+(today the inversion locus). It writes into `build/zavsat/`: the Liberty file
 `zavsat_sensor_0p90V_m40C.lib`, `devices.json` (the extraction and the fitted
 models), `summary.json`, the report `report_sensor_0p90V_m40C.md` and the run folders
 of OpenSTA, Yosys and the path deck. It says whether the Liberty file reproduces the
@@ -102,12 +103,38 @@ cores (`ZAVSAT_JOBS` overrides).
      (0.70 V/150 C and 1.65 V/-40 C, every table point): its delays agree with a 0.5 ps run
      within 0.1 % (`tests/test_transient.py`). `scripts/zavsat bench --steps` prints the runs
      and CPU seconds of the anchors and the held-out grid at 1 ps and at 2 ps, and their ratio.
-3. **Liberty** (`liberty.py`): operating_conditions, voltage_map, pg_pin, the ff group,
+3. **Temperature inversion** (`inversion.py`): for each arc, edge and table entry, the
+   supply where the delay's temperature dependence changes sign, the lowest in the accepted
+   0.70..1.65 V ("none" is an answer, and both sides must give it):
+   - V_cross, where delay(-40 C) = delay(125 C) (`inversion.pair_c`), and the locus V_inv(T)
+     at 0, 25 and 85 C (`inversion.local_c`), where the central difference
+     delay(T + 10 C) - delay(T - 10 C) changes sign.
+   - The calculator's supplies: a 5 mV scan of its prediction, refined by Brent's method.
+   - The direct sweep: the independent deck (`seq_ckq_check.sp`) on the spec's held-out supplies
+     at every temperature it needs, then bisection of the first bracket to 2 mV
+     (`inversion.supply_tolerance_v`), one parallel round of runs per halving. Gate: each
+     supply within 30 mV of the direct one (`limits.inversion_supply_v`), one gate for V_cross
+     and one for the locus.
+   - The terms: d ln(delay)/dT (%/K) from the calculator, split into the threshold term
+     (through dVT/dT of the output stage's transistors, in their drive currents and in the
+     threshold terms), the mobility term (through d ln mu/dT in the drive currents) and the
+     remainder (saturation velocity, mobility degradation, swing, DIBL, and what the measured
+     currents hold beyond the drive model); they add up to the total. Each is averaged over
+     the temperatures that define its supply (-40..125 C for V_cross, T +- 10 C for V_inv(T)),
+     so their total, the mean slope, is zero there: the table shows how the threshold and
+     mobility terms cancel and what the remainder adds.
+   - `scripts/zavsat inversion --cell sg13g2_dfrbp_1 [--json] [--entries all|ci]` prints all
+     of it and writes `inversion_<cell>.json` and the locus plot; `zavsat run` adds the same
+     section and `inversion_locus.png` to its report. The main job sweeps every entry
+     directly; CI sweeps the fixed entry (slew 0.0966 ns, load 0.001 pF) of
+     `inversion_sweep.ci_entries`, both edges. A temperature outside -40..125 C is flagged
+     in every output (here, in `predict`, `liberty`, the held-out grid's 150 C rows).
+4. **Liberty** (`liberty.py`): operating_conditions, voltage_map, pg_pin, the ff group,
    functions, related_pin, timing_type, timing_sense, thresholds, derate and units as
    the shipped header writes them. The path's other cells (sg13g2_nand2_1, the
    sg13g2_buf_4 clock buffers CTS inserted, and sg13g2_inv_1 for abc) are characterised
    directly at the use corner into the same file.
-4. **Checks**: every entry type against independent simulations (`entries.py`);
+5. **Checks**: every entry type against independent simulations (`entries.py`);
    OpenSTA reads every file with no warning, report_dcalc against the calculator, the
    routed path (`tests/cases/path`, made by `flow/run_flow.sh`) through
    write_path_spice and ngspice, SDF written and read back (`sta.py`, `path.py`,

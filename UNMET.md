@@ -7,8 +7,8 @@ with the test that shows the figure met. No release while it has a row.
 
 | figure | limit | measured | command that prints it |
 |---|---|---|---|
-| temperature-inversion supply per arc, calculator vs a direct sweep | within 30 mV | not built | - |
-| planted fault: the threshold temperature coefficient with its sign flipped, caught on its arc by value | fails by value | not built | - |
+| temperature inversion: the locus V_inv(T) (d(delay)/dT = 0 at 0, 25, 85 C) per arc, edge and entry, calculator vs a direct sweep | within 30 mV | worst 97 mV: sg13g2_dfrbp_1 CLK->Q rise, slew 0.0966 ns, load 0.001 pF, 0 C (calculator 1.197 V, direct 1.294 V); 7 of 24 locus entries over. V_cross meets it (8 entries, worst 26 mV) | `scripts/zavsat inversion --cell sg13g2_dfrbp_1` |
+| planted fault: the threshold temperature coefficient with its sign flipped, caught on its arc by value | fails by value | caught when it corrupts the saved calculator (V_cross moves 86 to 243 mV; tests/test_inversion.py). Planted in the device fit before the calculator is fitted, the refit absorbs it: V_cross moves under 1 mV, and no gate sees it yet | `pytest tests/test_inversion.py -k flipped` |
 | planted fault: Ec L with L in um treated as nm, caught on its arc by value | fails by value | not built | - |
 | planted fault: the slave output inverter's length doubled, caught on its arc by value | fails by value | not built | - |
 | the five other cells: sg13g2_dfrbp_2, sg13g2_sdfbbp_1, sg13g2_dlhq_1, sg13g2_dllrq_1, sg13g2_slgcp_1 | characterised and checked | not built | - |

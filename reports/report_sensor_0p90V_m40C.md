@@ -208,6 +208,51 @@ Held out: the spec's grid, 55 (VDD, T) points, every table point of every kind, 
 - PASS shipped-corner median |error| of sg13g2_dfrbp_1 CK->Q (plain netlist): measured 0.0476486, limit 0.25
 - PASS plain-netlist bound: max ours/shipped of sg13g2_dfrbp_1 CK->Q: measured 0.992998, limit 1.02
 
+## Temperature inversion
+
+Temperature inversion of sg13g2_dfrbp_1 CLK->Q (rising_edge): the supply where the delay's temperature dependence changes sign, calculator against a direct sweep, with the calculator's terms of d ln(delay)/dT (%/K): threshold, mobility, remainder, total (each averaged over the temperatures that define its supply: -40..125 C for V_cross, T +- 10 C for V_inv(T); their total is zero at the supply).
+
+| edge | slew (ns) | load (pF) | supply | calculator | direct | error (mV) | threshold | mobility | remainder | total |
+|---|---|---|---|---|---|---|---|---|---|---|
+| rise | 0.0186 | 0.001 | V_cross | 1.1922 V | 1.2029 V | -10.7 | -0.1647 | +0.1258 | +0.0390 | +0.0000 |
+| rise | 0.0186 | 0.001 | V_inv(0 C) | 1.1425 V | 1.1856 V | -43.1 | -0.1797 | +0.1428 | +0.0369 | -0.0000 |
+| rise | 0.0186 | 0.001 | V_inv(25 C) | 1.1759 V | 1.1942 V | -18.3 | -0.1700 | +0.1304 | +0.0396 | +0.0000 |
+| rise | 0.0186 | 0.001 | V_inv(85 C) | 1.2366 V | 1.2182 V | +18.4 | -0.1522 | +0.1078 | +0.0443 | +0.0000 |
+| fall | 0.0186 | 0.001 | V_cross | 1.1323 V | 1.1341 V | -1.7 | -0.1559 | +0.0791 | +0.0768 | +0.0000 |
+| fall | 0.0186 | 0.001 | V_inv(0 C) | 1.1307 V | 1.1560 V | -25.2 | -0.1606 | +0.0898 | +0.0708 | +0.0000 |
+| fall | 0.0186 | 0.001 | V_inv(25 C) | 1.1286 V | 1.1286 V | -0.1 | -0.1586 | +0.0821 | +0.0766 | -0.0000 |
+| fall | 0.0186 | 0.001 | V_inv(85 C) | 1.1097 V | 1.1025 V | +7.2 | -0.1560 | +0.0678 | +0.0882 | -0.0000 |
+| rise | 0.0186 | 0.0234 | V_cross | 1.1337 V | 1.1387 V | -5.0 | -0.1646 | +0.1320 | +0.0326 | -0.0000 |
+| rise | 0.0186 | 0.0234 | V_inv(0 C) | 1.0904 V | 1.1083 V | -17.9 | -0.1794 | +0.1498 | +0.0296 | +0.0000 |
+| rise | 0.0186 | 0.0234 | V_inv(25 C) | 1.1187 V | 1.1262 V | -7.4 | -0.1701 | +0.1368 | +0.0333 | -0.0000 |
+| rise | 0.0186 | 0.0234 | V_inv(85 C) | 1.1744 V | 1.1704 V | +4.0 | -0.1517 | +0.1132 | +0.0386 | -0.0000 |
+| fall | 0.0186 | 0.0234 | V_cross | 1.0872 V | 1.0891 V | -1.9 | -0.1449 | +0.0597 | +0.0852 | +0.0000 |
+| fall | 0.0186 | 0.0234 | V_inv(0 C) | 1.1045 V | 1.1210 V | -16.5 | -0.1459 | +0.0679 | +0.0781 | -0.0000 |
+| fall | 0.0186 | 0.0234 | V_inv(25 C) | 1.0875 V | 1.0877 V | -0.1 | -0.1469 | +0.0621 | +0.0849 | -0.0000 |
+| fall | 0.0186 | 0.0234 | V_inv(85 C) | 1.0451 V | 1.0465 V | -1.4 | -0.1493 | +0.0512 | +0.0980 | +0.0000 |
+| rise | 0.0966 | 0.001 | V_cross | 1.2691 V | 1.2952 V | -26.2 | -0.1485 | +0.1196 | +0.0288 | -0.0000 |
+| rise | 0.0966 | 0.001 | V_inv(0 C) | 1.1968 V | 1.2938 V | -97.0 | -0.1651 | +0.1358 | +0.0293 | +0.0000 |
+| rise | 0.0966 | 0.001 | V_inv(25 C) | 1.2470 V | 1.2911 V | -44.1 | -0.1538 | +0.1240 | +0.0297 | +0.0000 |
+| rise | 0.0966 | 0.001 | V_inv(85 C) | 1.3416 V | 1.2942 V | +47.4 | -0.1341 | +0.1025 | +0.0315 | +0.0000 |
+| fall | 0.0966 | 0.001 | V_cross | 1.2024 V | 1.2092 V | -6.7 | -0.1429 | +0.0777 | +0.0652 | +0.0000 |
+| fall | 0.0966 | 0.001 | V_inv(0 C) | 1.1822 V | 1.2444 V | -62.3 | -0.1500 | +0.0883 | +0.0617 | +0.0000 |
+| fall | 0.0966 | 0.001 | V_inv(25 C) | 1.1952 V | 1.2054 V | -10.2 | -0.1457 | +0.0806 | +0.0651 | +0.0000 |
+| fall | 0.0966 | 0.001 | V_inv(85 C) | 1.1967 V | 1.1684 V | +28.2 | -0.1401 | +0.0665 | +0.0736 | +0.0000 |
+| rise | 0.0966 | 0.0234 | V_cross | 1.1844 V | 1.1938 V | -9.4 | -0.1532 | +0.1274 | +0.0258 | -0.0000 |
+| rise | 0.0966 | 0.0234 | V_inv(0 C) | 1.1248 V | 1.1607 V | -35.9 | -0.1695 | +0.1445 | +0.0249 | -0.0000 |
+| rise | 0.0966 | 0.0234 | V_inv(25 C) | 1.1652 V | 1.1807 V | -15.5 | -0.1587 | +0.1320 | +0.0267 | +0.0000 |
+| rise | 0.0966 | 0.0234 | V_inv(85 C) | 1.2458 V | 1.2232 V | +22.5 | -0.1385 | +0.1092 | +0.0293 | +0.0000 |
+| fall | 0.0966 | 0.0234 | V_cross | 1.1329 V | 1.1305 V | +2.4 | -0.1375 | +0.0604 | +0.0771 | -0.0000 |
+| fall | 0.0966 | 0.0234 | V_inv(0 C) | 1.1388 V | 1.1692 V | -30.3 | -0.1403 | +0.0686 | +0.0717 | -0.0000 |
+| fall | 0.0966 | 0.0234 | V_inv(25 C) | 1.1313 V | 1.1295 V | +1.8 | -0.1395 | +0.0627 | +0.0769 | +0.0000 |
+| fall | 0.0966 | 0.0234 | V_inv(85 C) | 1.0989 V | 1.0831 V | +15.8 | -0.1397 | +0.0517 | +0.0879 | -0.0000 |
+
+- PASS inversion V_cross sg13g2_dfrbp_1 CLK->Q, calculator vs direct sweep, 8 entries: measured 0.0261512, limit 0.03 (V; worst V_cross rise slew 0.0966 ns load 0.001 pF: calculator 1.2691 V, direct 1.2952 V)
+- FAIL inversion locus V_inv(T) sg13g2_dfrbp_1 CLK->Q, calculator vs direct sweep, 24 entries: measured 0.0969798, limit 0.03 (V; worst V_inv(0 C) rise slew 0.0966 ns load 0.001 pF: calculator 1.1968 V, direct 1.2938 V)
+- direct sweep: 636 ngspice runs of the independent deck
+
+![inversion_locus](inversion_locus.png)
+
 ## Readers, path and shipped corner
 
 - Liberty entries against independent simulations: 37 of 37 pass
