@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from zavsat import calculator, cli, heldout, sta
-from zavsat.arcs import ArcTable, Point
+from zavsat.tables import ArcTable, Point
 from zavsat.runner import STATS
 
 

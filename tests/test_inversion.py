@@ -7,8 +7,7 @@ from dataclasses import replace
 import numpy as np
 import pytest
 
-from zavsat import cli, faults, heldout, inversion
-from zavsat.devices.currents import CellCurrents
+from zavsat import cli, heldout, inversion
 from zavsat.inversion import Entry, Row, Target
 
 
@@ -135,26 +134,6 @@ def test_inversion_command_prints_the_json(cfg, run, tmp_path, capsys):
 def test_inversion_refuses_an_unknown_cell(capsys):
     assert cli.main(["inversion", "--cell", "nokit_dff"]) == 2
     assert "nokit_dff" in capsys.readouterr().err
-
-
-@pytest.mark.parametrize("polarities", [("n",), ("p",), ("n", "p")])
-def test_flipped_vt_tempco_moves_v_cross_past_the_limit(cfg, run, inv, polarities):
-    """The planted fault: the saved calculator's threshold temperature coefficient with its
-    sign flipped. V_cross moves by more than the limit on its arc, and the gate against
-    the direct sweep fails there by value."""
-    bad = replace(run.calc, currents=CellCurrents(run.calc.currents.tables,
-                                                  faults.flip_vt_tempco(run.calc.currents.models, polarities)))
-    lo, hi = cfg.supply_range_v
-    rows = []
-    for r in (r for r in inv.rows if r.target.name == "cross"):
-        v = inversion.calc_supply(bad, r.entry, r.target, lo, hi)
-        assert v is None or abs(v - r.calc_v) > cfg.limits.inversion_supply_v, (r.entry, v, r.calc_v)
-        rows.append(replace(r, calc_v=v))
-    g = inversion.inversion_gate(cfg, rows, "V_cross with the fault")
-    assert not g and g.measured > cfg.limits.inversion_supply_v
-    # and the held-out gate sees it on the same arc
-    pairs = {p: (bad.predict(p.vdd_v, p.temperature_c), ck) for p, (_, ck) in run.heldout.items()}
-    assert not all(heldout.class_gates(cfg, pairs, "fault"))
 
 
 def test_heldout_rows_outside_the_models_range_are_flagged(cfg, run):

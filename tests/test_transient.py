@@ -6,7 +6,7 @@ import dataclasses
 import numpy as np
 
 from zavsat import arcs
-from zavsat.arcs import Point
+from zavsat.tables import Point
 from zavsat.cells import cell_info
 from zavsat.libheader import read_header
 

@@ -15,27 +15,8 @@ def test_not_built(module):
     __import__(module)
 
 
-@pytest.mark.xfail(strict=True, raises=AttributeError, reason="UNMET.md: planted faults not built")
-@pytest.mark.parametrize("fault", ["ec_l_um_as_nm", "slave_inverter_length"])
-def test_planted_faults_not_built(fault):
-    from zavsat import faults
-    getattr(faults, fault)
-
-
 @pytest.mark.xfail(strict=True, raises=KitError, reason="UNMET.md: the five other cells are not built")
 @pytest.mark.parametrize("cell", ["sg13g2_dfrbp_2", "sg13g2_sdfbbp_1", "sg13g2_dlhq_1", "sg13g2_dllrq_1",
                                   "sg13g2_slgcp_1"])
 def test_other_cells(cell):
     cell_info(cell)
-
-
-@pytest.mark.xfail(strict=True, reason="UNMET.md: the independent reference still shares code with the anchors")
-def test_independent_reference_shares_no_code_with_the_anchors():
-    import ast
-    import inspect
-
-    from zavsat import check
-    tree = ast.parse(inspect.getsource(check))
-    shared = [a.name for n in ast.walk(tree) if isinstance(n, ast.ImportFrom) and n.module == "arcs"
-              for a in n.names if a.name not in ("ArcTable", "Point")]
-    assert not shared, shared

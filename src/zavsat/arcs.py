@@ -14,12 +14,7 @@ from .config import Config
 from .kit import Kit
 from .libheader import Header, LibertyError
 from .runner import render_deck, run_many
-
-
-@dataclass(frozen=True)
-class Point:
-    vdd_v: float
-    temperature_c: float
+from .tables import ArcTable, Point
 
 
 # Stimulus times are shifted off the simulator's step grid: ngspice 45 stops with
@@ -126,27 +121,6 @@ def pin_cap_deck(cfg: Config, kit: Kit, header: Header, info: CellInfo, pin: str
 
 
 # ------------------------------------------------------------------ tables
-
-@dataclass
-class ArcTable:
-    """One timing arc on the slew x load grid; values in ns, at one (VDD, T)."""
-    cell: str
-    related_pin: str
-    pin: str
-    timing_type: str          # "rising_edge" or "combinational"
-    timing_sense: str
-    slews_ns: tuple[float, ...]
-    loads_pf: tuple[float, ...]
-    cell_rise: np.ndarray
-    cell_fall: np.ndarray
-    rise_transition: np.ndarray
-    fall_transition: np.ndarray
-
-    KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
-
-    def table(self, kind: str) -> np.ndarray:
-        return getattr(self, kind)
-
 
 @dataclass
 class CellData:

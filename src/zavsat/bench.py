@@ -42,8 +42,8 @@ def bench_steps(cfg: Config, kit: Kit, old_step_ps: float = 1.0) -> dict:
     import dataclasses
     import os
 
-    from . import arcs, check, heldout
-    from .arcs import Point
+    from . import arcs, heldout, reference
+    from .tables import Point
     from .cells import cell_info
     from .libheader import read_header
     from .runner import STATS
@@ -60,7 +60,7 @@ def bench_steps(cfg: Config, kit: Kit, old_step_ps: float = 1.0) -> dict:
                 os.environ["ZAVSAT_CACHE"] = cache
                 r0, c0, w0 = STATS["runs"], _cpu_children(), time.perf_counter()
                 arcs.run_flop_tables(c, kit, header, info, anchors)
-                check.check_flop(c, kit, header, info, grid)
+                reference.check_flop(c, kit, header, info, grid)
                 figures[f"{label}_step_ps"] = step
                 figures[f"{label}_ngspice_runs"] = STATS["runs"] - r0
                 figures[f"{label}_cpu_s"] = _cpu_children() - c0

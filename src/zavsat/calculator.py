@@ -28,7 +28,7 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import lsq_linear
 
-from .arcs import ArcTable, Point
+from .tables import ArcTable, Point
 from .devices.currents import CellCurrents
 from .devices.surface import TransistorSize
 

@@ -140,7 +140,8 @@ def cmd_predict(a) -> int:
 
 def cmd_liberty(a) -> int:
     """A Liberty file at any accepted (VDD, T): an ad-hoc corner named from V and T."""
-    from .arcs import CellData, Point
+    from .arcs import CellData
+    from .tables import Point
     from .cells import cell_info
     from .libheader import read_header
     from .liberty import LibraryContent, write_liberty
@@ -172,7 +173,7 @@ def cmd_inversion(a) -> int:
     calc = _calculator(cfg, kit, a.cell, Path(a.model_dir))
     header = read_header(kit.liberty(cfg.shipped_liberty))
     subset = None if a.entries == "all" else cfg.inversion_ci_entries
-    inv = inversion.study(cfg, calc, inversion.check_simulator(cfg, kit, header, cell_info(a.cell)), subset)
+    inv = inversion.study(cfg, calc, inversion.reference_simulator(cfg, kit, header, cell_info(a.cell)), subset)
     out = Path(a.out)
     inversion.write_json(out / f"inversion_{a.cell}.json", inv)
     png = inversion.plot_locus(out / f"inversion_locus_{a.cell}.png", cfg, inv)

@@ -1,12 +1,14 @@
 """Stage 10: every Liberty entry type written (delays, transitions, pin capacitances,
-timing_sense, function) against independent simulations (check.py), read back from
-the written file with its own units."""
+timing_sense, functions, the ff group) against the independent reference
+(reference.py), read back from the written file with its own units. Senses, functions
+and the ff group are compared with what the reference simulates, never with the
+strings the writer printed them from."""
 from __future__ import annotations
 
 import numpy as np
 
-from . import check, gates
-from .arcs import ArcTable, Point
+from . import gates, reference
+from .tables import ArcTable, Point
 from .cells import cell_info
 from .config import Config, Corner
 from .kit import Kit
@@ -31,25 +33,27 @@ def check_entries(cfg: Config, kit: Kit, liberty, corner: Corner) -> list[gates.
     out: list[gates.Gate] = []
     for cg in lib.find("cell"):
         info = cell_info(cg.name)
+        written = {pin.name: pin.attrs.get("function") for pin in cg.find("pin")
+                   if pin.attrs.get("direction") == "output"}
         if info.kind == "flop":
-            refs = {(info.clock, pin): check.check_flop(cfg, kit, header, info, [p], pin)[p]
+            refs = {(info.clock, pin): reference.check_flop(cfg, kit, header, info, [p], pin)[p]
                     for pin in info.timed_outputs}
+            ff = cg.one("ff")
+            state_vars = tuple(x.strip() for x in ff.name.split(","))
+            bad = reference.ff_group_matches(state_vars, ff.attrs, written,
+                                             reference.flop_states(cfg, kit, info, p))
+            ok = not bad and set(written) == set(info.outputs)
+            out.append(gates.Gate(f"{cg.name} ff group and functions", float(ok), 1.0, ok,
+                                  f"(simulated clear, capture and hold of {', '.join(sorted(written))}"
+                                  f"{': ' + bad[0] if bad else ''})"))
         else:
-            refs = {(t.related_pin, t.pin): t for t in check.check_comb(cfg, kit, header, info, p)}
-            truth = check.check_function(cfg, kit, info, p)
-        for pin, fn in info.outputs.items():
-            written_fn = cg.one("pin", pin).attrs.get("function")
-            if info.kind == "flop":
-                # the flop's function names its state; the state's next_state is checked by the
-                # CK->Q runs, which capture a 1 and then a 0 (their Q must rise, then fall)
-                ff = cg.one("ff")
-                ok = written_fn == fn and ff.attrs.get("next_state") == info.ff["next_state"]
+            truth = reference.truth_table(cfg, kit, info, p)
+            refs = {(t.related_pin, t.pin): t for t in reference.check_comb(cfg, kit, header, info, p, truth)}
+            for pin in info.outputs:
+                fn = written.get(pin)
+                ok = fn is not None and reference.function_matches(fn, info.inputs, truth[pin])
                 out.append(gates.Gate(f"{cg.name} {pin} function", float(ok), 1.0, ok,
-                                      f"(written {written_fn!r}, next_state {ff.attrs.get('next_state')!r})"))
-            else:
-                ok = written_fn is not None and check.function_matches(written_fn, info.inputs, truth[pin])
-                out.append(gates.Gate(f"{cg.name} {pin} function", float(ok), 1.0, ok,
-                                      f"(written {written_fn!r} against the simulated truth table)"))
+                                      f"(written {fn!r} against the simulated truth table)"))
         for (rel, pin), ref in refs.items():
             t = arc_group(lib, cg.name, pin, rel)
             sense = t.attrs.get("timing_sense")
@@ -63,7 +67,7 @@ def check_entries(cfg: Config, kit: Kit, liberty, corner: Corner) -> list[gates.
                                           f"(written {i1 * ts}, {i2 * cs}; checked {ref.slews_ns}, {ref.loads_pf})"))
                 out.append(gates.worst_error(vals * ts, ref.table(kind), lim.heldout_worst_rel,
                                              lim.heldout_worst_abs_ns, f"{cg.name} {rel}->{pin} {kind}"))
-        caps = check.check_pin_caps(cfg, kit, info, p)
+        caps = reference.check_pin_caps(cfg, kit, info, p)
         for pin, c_ref in caps.items():
             c = float(cg.one("pin", pin).attrs["capacitance"]) * cs
             out.append(gates.worst_rel([c], [c_ref], cfg.pin_cap_rel, f"{cg.name} {pin} capacitance"))

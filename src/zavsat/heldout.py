@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from . import gates
-from .arcs import ArcTable, Point
+from .tables import ArcTable, Point
 from .config import Config
 
 

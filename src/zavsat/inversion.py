@@ -7,7 +7,7 @@ Two supplies per entry, each from the calculator and from a direct sweep:
 Each is the lowest supply of the accepted range where the sign changes; "none in the
 range" is an answer too, and both sides must give it.
 
-The direct sweep runs the independent deck (check.py) on the spec's held-out supplies at
+The direct sweep runs the independent reference (reference.py) on the spec's held-out supplies at
 each temperature it needs, then bisects the first bracket on VDD to
 inversion.supply_tolerance_v (all brackets of a round run in parallel).
 
@@ -25,7 +25,7 @@ import numpy as np
 from scipy.optimize import brentq
 
 from . import gates
-from .arcs import Point
+from .tables import Point
 from .calculator import ArcCalculator
 from .config import Config
 
@@ -211,12 +211,12 @@ def direct_sweep(cfg: Config, simulate, entries: list[Entry], tgts: list[Target]
     return out
 
 
-def check_simulator(cfg: Config, kit, header, info):
-    """The independent deck as simulate() of direct_sweep."""
-    from . import check
+def reference_simulator(cfg: Config, kit, header, info):
+    """The independent reference as simulate() of direct_sweep."""
+    from . import reference
 
     def simulate(reqs):
-        return check.flop_runs(cfg, kit, header, info,
+        return reference.flop_runs(cfg, kit, header, info,
                                [(p, cfg.input_slew_ns[i], cfg.load_pf[j]) for p, i, j in reqs])
     return simulate
 

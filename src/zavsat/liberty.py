@@ -9,7 +9,8 @@ from pathlib import Path
 
 import numpy as np
 
-from .arcs import ArcTable, CellData
+from .arcs import CellData
+from .tables import ArcTable
 from .config import Corner
 from .kit import Kit, KitError
 from .libheader import Header

@@ -39,12 +39,14 @@ def run_all(cfg: Config, kit: Kit, out_dir: Path, corner_name: str | None = None
     res = spine.run_spine(cfg, kit, out_dir, corner_name, kit_spec)
     pngs = devreport.plots(cfg, res.devices, out_dir)
     corner = res.corner
-    all_gates: list[gates.Gate] = [res.heldout_gate] + res.heldout_gates + [r.gate() for r in res.spec_rows]
+    from .devices.playback import in_sample_gate
+    all_gates: list[gates.Gate] = [res.heldout_gate] + res.heldout_gates + [r.gate() for r in res.spec_rows] + \
+        [in_sample_gate(cfg, res.devices.playback)]
     lines: list[str] = []
 
     # stage 7: temperature inversion, the calculator against a direct sweep
     from .cells import cell_info
-    inv = inversion.study(cfg, res.calc, inversion.check_simulator(cfg, kit, res.header, cell_info(cfg.spine_flop)),
+    inv = inversion.study(cfg, res.calc, inversion.reference_simulator(cfg, kit, res.header, cell_info(cfg.spine_flop)),
                           inversion_entries)
     inversion.write_json(out_dir / "inversion.json", inv)
     inversion.plot_locus(out_dir / "inversion_locus.png", cfg, inv)
@@ -55,6 +57,12 @@ def run_all(cfg: Config, kit: Kit, out_dir: Path, corner_name: str | None = None
     # stage 10: every entry type against independent simulations
     ent = entries.check_entries(cfg, kit, res.liberty, corner)
     all_gates += ent
+
+    # planted faults: each on a copy of what it corrupts, caught by a gate on its arc
+    from . import faults
+    caught = faults.campaign(cfg, kit, res, inv, out_dir / "faults")
+    fault_lines = ["", "## Planted faults", "", "Each fault is planted on a copy of what it corrupts; the gate "
+                   "that sees it, by value, on its arc:", ""] + faults.table_lines(caught)
 
     # stage 6: readers
     sta.read_liberty_check(res.liberty, out_dir / "sta_read")
@@ -97,8 +105,9 @@ def run_all(cfg: Config, kit: Kit, out_dir: Path, corner_name: str | None = None
     lines.insert(0, f"- Liberty entries against independent simulations: {len(ent) - len(bad)} of {len(ent)} pass")
     text = spine_report(res, [g for g in all_gates if g is not res.heldout_gate and g not in res.heldout_gates
                               and g not in ent and g not in inv.gates] + bad,
-                        inv_lines + ["", "## Readers, path and shipped corner", ""] + lines
+                        inv_lines + fault_lines + ["", "## Readers, path and shipped corner", ""] + lines
                         + ["", "## Device plots", ""] + [f"![{p.stem}]({p.name})" for p in pngs])
     rep = write_report(out_dir / f"report_{corner.name}.md", text)
     return RunAll(res, all_gates, text, rep, {"dcalc": dc, "path": pr, "shipped": sc, "yosys": ym,
-                                               "entries": ent, "inversion": inv})
+                                               "entries": ent, "inversion": inv,
+                                               "faults": caught})

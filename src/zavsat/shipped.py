@@ -8,7 +8,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from . import arcs, gates
-from .arcs import Point
+from .tables import Point
 from .cells import cell_info
 from .config import Config
 from .kit import Kit

@@ -8,8 +8,9 @@ from pathlib import Path
 
 import numpy as np
 
-from . import arcs, calculator, check, devices, gates, heldout
-from .arcs import ArcTable, CellData, Point
+from . import arcs, calculator, devices, gates, heldout, reference
+from .arcs import CellData
+from .tables import ArcTable, Point
 from .cells import cell_info
 from .config import Config, Corner
 from .kit import Kit
@@ -130,7 +131,7 @@ def run_spine(cfg: Config, kit: Kit, out_dir: Path, corner_name: str | None = No
 
     # held-out direct runs by the independent deck and measurement
     hp = heldout_points(cfg, corner)
-    checked = check.check_flop(cfg, kit, header, info, hp)
+    checked = reference.check_flop(cfg, kit, header, info, hp)
     pairs = {p: (calc.predict(p.vdd_v, p.temperature_c), checked[p]) for p in hp}
     res = SpineResult(corner, extrapolated, out_dir, lib, header, dev, calc, predicted,
                       [flop] + comb, pairs, heldout_gate(cfg, pairs), cfg,

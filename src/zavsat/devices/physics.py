@@ -183,12 +183,16 @@ def overdrive(vgs, vds, p: DriveParams):
     return a * np.logaddexp(0.0, x / a)
 
 
+# L (um) in cm inside the drive model's Ec L (a planted fault changes it: faults.py)
+EC_L_CM_PER_UM = 1e-4
+
+
 def drive_current(vgs, vds, w_um, l_um, cox, p: DriveParams):
     """|ID| (A) of the drive model at |VGS|, |VDS| (V), W and L in um, Cox in F/cm^2."""
     vov = overdrive(vgs, vds, p)
     mu_eff = p.mu_cm2 / (1.0 + p.theta_per_v * vov)
     ec = 2.0 * p.vsat_cm_s / mu_eff
-    return w_um * 1e-4 * cox * p.vsat_cm_s * vov * vov / (vov + ec * l_um * 1e-4)
+    return w_um * 1e-4 * cox * p.vsat_cm_s * vov * vov / (vov + ec * l_um * EC_L_CM_PER_UM)
 
 
 def drive_ieff(vdd, w_um, l_um, cox, p: DriveParams):

@@ -76,3 +76,17 @@ def run_playback(cfg: Config, kit: Kit, cases: list[tuple[DeviceModel, float, fl
         out.append(Playback(m.device, w, l, t, held, worst_id, float(np.max(np.abs(ie_m / ie_t - 1))),
                             float(np.max(np.abs(ih_m / ih_t - 1))), float(np.max(np.abs(il_m / il_t - 1)))))
     return out
+
+
+def in_sample_gate(cfg: Config, playbacks: list[Playback]):
+    """The drive model against the transistor where it was fitted (the reference device
+    at every temperature of the models' range): worst error of Ieff = (IH + IL)/2."""
+    from ..gates import Gate
+    pts = [p for p in playbacks if not p.held_out]
+    if not pts:
+        raise ValueError("playback gate: no in-sample playback")
+    w = max(pts, key=lambda p: p.worst_ieff_rel)
+    lim = cfg.playback_ieff_in_sample_rel
+    return Gate(f"device playback in ngspice, model vs transistor Ieff, {len(pts)} in-sample points",
+                w.worst_ieff_rel, lim, w.worst_ieff_rel <= lim,
+                f"(worst {w.device} {w.w_um:g} x {w.l_um:g} um at {w.temperature_c:g} C)")

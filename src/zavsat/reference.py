@@ -1,0 +1,422 @@
+"""The independent reference: simulations that the Liberty entries, the anchors and the
+calculator's predictions are compared with.
+
+It shares no code with the direct characterisation (arcs.py) beyond the runner that
+executes ngspice and the kit's netlist: its own decks (PWL stimuli, waveforms written
+out), its own instance lines from the port order it reads off the netlist's .subckt
+line, its own ramps built from the shipped header's thresholds, its own measurement
+(measure.py, numpy on the waveforms), and its own reading of Liberty function strings.
+What it reports about a cell's logic (timing sense, functions, the flop's next state,
+clear and Q_N) it finds by simulation, never from cells.toml's strings."""
+from __future__ import annotations
+
+import itertools
+import re
+
+import numpy as np
+
+from . import measure
+from .cells import CellInfo
+from .config import Config
+from .kit import Kit
+from .libheader import Header
+from .runner import render_deck, run_many
+from .tables import ArcTable, Point
+
+# Stimulus times sit off the simulator's step grid (ngspice 45 stops with "timestep too
+# small" when a breakpoint or the stop time lands on a multiple of the maximum step),
+# and the stop time a few steps past a round time.
+OFF_GRID_NS = 0.000373
+STOP_AFTER_NS = 0.0417
+
+
+# ----------------------------------------------------------------- netlist and stimulus
+
+def ports(kit: Kit, cell: str) -> list[str]:
+    """The cell's port order, read off its .subckt line in the kit's netlist."""
+    m = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+([^\n]*)$", kit.cell_netlist.read_text(), re.M | re.I)
+    if not m:
+        raise ValueError(f"reference: no .subckt {cell} in {kit.cell_netlist}")
+    return m.group(1).split()
+
+
+def dut(kit: Kit, cell: str, nodes: dict[str, str]) -> str:
+    """The device under test: supply ports to VDD/VSS, named nodes, other pins open."""
+    conn = [p if p in ("VDD", "VSS") else nodes.get(p, f"nc_{p.lower()}") for p in ports(kit, cell)]
+    return f"X1 {' '.join(conn)} {cell}"
+
+
+def thresholds(header: Header) -> tuple[float, float, float]:
+    """(delay, slew lower, slew upper) fractions of the supply, from the shipped header."""
+    d = header.num("input_threshold_pct_rise") / 100.0
+    return d, header.num("slew_lower_threshold_pct_rise") / 100.0, header.num("slew_upper_threshold_pct_rise") / 100.0
+
+
+def full_ramp_ns(header: Header, slew_ns: float) -> float:
+    """A linear 0..100 % ramp whose slew-threshold crossings are slew_ns apart."""
+    _, lo, hi = thresholds(header)
+    if header.num("slew_derate_from_library") != 1.0:
+        raise ValueError("reference: slew_derate_from_library other than 1 is not supported")
+    return slew_ns / (hi - lo)
+
+
+def _times(**t_ns) -> dict[str, str]:
+    return {k: f"{v + OFF_GRID_NS:.7g}" for k, v in t_ns.items()}
+
+
+def _base(cfg: Config, info: CellInfo, p: Point, load_pf=None, step=True) -> dict:
+    v = {"cell": info.name, "vdd_v": p.vdd_v, "temp_c": p.temperature_c, "model_lib": cfg.model_lib,
+         "process": cfg.process}
+    if step:
+        v["step_ps"] = cfg.max_step_ps
+    if load_pf is not None:
+        v["load_pf"] = load_pf
+    return v
+
+
+def _tables(cfg, info, related, out, ttype, sense):
+    n, m = len(cfg.input_slew_ns), len(cfg.load_pf)
+    return ArcTable(info.name, related, out, ttype, sense, cfg.input_slew_ns, cfg.load_pf,
+                    *(np.zeros((n, m)) for _ in range(4)))
+
+
+def _sources(side: dict[str, int]) -> str:
+    return "\n".join(f"Vside_{s} side_{s.lower()} 0 dc {'{supply}' if v else 0}" for s, v in side.items())
+
+
+# ----------------------------------------------------------------- flops: CK->Q
+
+def flop_check_deck(cfg, kit, header, info: CellInfo, out: str, p: Point, slew_ns, load_pf) -> str:
+    per = cfg.period_ns
+    r = full_ramp_ns(header, slew_ns)
+    v = _base(cfg, info, p, load_pf)
+    v.update({"out": out, "ramp_ns": f"{r:.6g}",
+              **_times(t_rb=0.05 * per, t_rb1=0.1 * per, t_d1=0.3 * per, t_d1e=0.35 * per,
+                       t_c1=per - r / 2, t_c1e=per + r / 2, t_c1f=1.5 * per, t_c1fe=1.5 * per + r,
+                       t_d0=1.7 * per, t_d0e=1.75 * per, t_c2=2 * per - r / 2, t_c2e=2 * per + r / 2,
+                       stop_ns=2.8 * per),
+              "instance": dut(kit, info.name, {info.clock: "clk", info.data: "din", info.clear: "rstb", out: out})})
+    return render_deck("seq_ckq_check.sp", v)
+
+
+def flop_runs(cfg: Config, kit: Kit, header: Header, info: CellInfo,
+              requests: list[tuple[Point, float, float]], out: str = "Q") -> list[dict[str, float]]:
+    """CK->Q of the flop at each (point, slew_ns, load_pf): the four kinds (ns) of one run,
+    from the first clock edge (D = 1) and the second (D = 0), and the output's senses."""
+    jobs = [(flop_check_deck(cfg, kit, header, info, out, p, s, c), kit,
+             {"outputs": ["waves.dat"], "name": f"chk-{info.name}-{p.vdd_v:g}V{p.temperature_c:g}C-{s:g}ns{c:g}pF"})
+            for p, s, c in requests]
+    res = run_many(jobs)
+    dfrac, lo, hi = thresholds(header)
+    found = []
+    for (p, _, _), r in zip(requests, res):
+        w = r.data("waves.dat")
+        t, ck, q = w[:, 0], w[:, 1], w[:, 2]
+        lv = dfrac * p.vdd_v
+        t1 = measure.nth_crossing(t, ck, lv, "rise", 1)
+        t2 = measure.nth_crossing(t, ck, lv, "rise", 2)
+        found.append({"cell_rise": measure.delay(t, ck, q, lv, lv, "rise", "rise", 1) * 1e9,
+                      "cell_fall": measure.delay(t, ck, q, lv, lv, "rise", "fall", 2) * 1e9,
+                      "rise_transition": measure.transition(t, q, lo * p.vdd_v, hi * p.vdd_v, "rise", t1) * 1e9,
+                      "fall_transition": measure.transition(t, q, lo * p.vdd_v, hi * p.vdd_v, "fall", t2) * 1e9,
+                      "sense": _edge_sense(t, ck, q, lv)})
+    return found
+
+
+def _edge_sense(t, ck, q, lv) -> str:
+    """The output's response to the two rising clock edges (D = 1, then D = 0):
+    positive_unate when it only rises after them, negative_unate when it only falls,
+    non_unate when it does both."""
+    t1 = measure.nth_crossing(t, ck, lv, "rise", 1)
+    t2 = measure.nth_crossing(t, ck, lv, "rise", 2)
+    edges = set()
+    for tc, ta in ((t1, (t1 + t2) / 2), (t2, t[-1])):
+        before = q[max(int(np.searchsorted(t, tc)) - 1, 0)] > lv
+        after = q[min(int(np.searchsorted(t, ta)), len(t) - 1)] > lv
+        if before != after:
+            edges.add("rise" if after else "fall")
+    return {frozenset({"rise"}): "positive_unate", frozenset({"fall"}): "negative_unate",
+            frozenset({"rise", "fall"}): "non_unate"}.get(frozenset(edges), "none")
+
+
+def check_flop(cfg: Config, kit: Kit, header: Header, info: CellInfo, points: list[Point],
+               out: str = "Q") -> dict[Point, ArcTable]:
+    keys = [(p, i, j) for p in points for i in range(len(cfg.input_slew_ns)) for j in range(len(cfg.load_pf))]
+    runs = flop_runs(cfg, kit, header, info, [(p, cfg.input_slew_ns[i], cfg.load_pf[j]) for p, i, j in keys], out)
+    tabs = {}
+    for (p, i, j), m in zip(keys, runs):
+        tb = tabs.get(p) or tabs.setdefault(p, _tables(cfg, info, info.clock, out, "rising_edge", m["sense"]))
+        if tb.timing_sense != m["sense"]:
+            tb.timing_sense = "inconsistent"
+        for kind in ArcTable.KINDS:
+            tb.table(kind)[i, j] = m[kind]
+    return tabs
+
+
+# ----------------------------------------------------------------- flops: the state
+
+# The event sequence of the state check, one step per period: (RESET_B, D, clock edge).
+# Each step holds its inputs, then (when asked) raises the clock, and Q, Q_N are sampled
+# at the step's end.
+STATE_STEPS = (
+    (0, 1, True),     # clear asserted: a clock edge with D = 1 must not set the state
+    (1, 1, False),    # clear released, clock idle: the state holds
+    (1, 1, True),     # capture a 1
+    (1, 0, False),    # D falls with the clock idle: the state holds
+    (1, 0, True),     # capture a 0
+    (1, 1, False),    # D rises with the clock idle: the state holds
+    (1, 1, True),     # capture a 1
+    (0, 1, False),    # clear asserted with the clock idle: cleared at once
+)
+
+
+def flop_state_deck(cfg: Config, kit: Kit, info: CellInfo, p: Point) -> str:
+    per = cfg.period_ns
+    edge = 0.02 * per
+    clk, rst, dat = ["0 0"], ["0 0"], ["0 0"]
+    for k, (rb, d, ck) in enumerate(STATE_STEPS):
+        t0 = k * per + OFF_GRID_NS
+        for wave, val in ((rst, rb), (dat, d)):
+            wave += [f"{t0 + 0.05 * per:.6g}n {wave[-1].split()[1]}", f"{t0 + 0.05 * per + edge:.6g}n "
+                     f"{'{supply}' if val else 0}"]
+        if ck:
+            clk += [f"{t0 + 0.5 * per:.6g}n 0", f"{t0 + 0.5 * per + edge:.6g}n {{supply}}",
+                    f"{t0 + 0.75 * per:.6g}n {{supply}}", f"{t0 + 0.75 * per + edge:.6g}n 0"]
+    q_n = next((o for o in info.outputs if o != "Q"), None)
+    nodes = {info.clock: "clk", info.data: "din", info.clear: "rstb", "Q": "q"}
+    if q_n:
+        nodes[q_n] = "qn"
+    lines = [f"* Zavsat reference: {info.name} state sequence (clear, capture, hold), {p.vdd_v} V, "
+             f"{p.temperature_c} C", f".lib {cfg.model_lib} {cfg.process}", ".include sg13g2_stdcell.spice",
+             f".temp {p.temperature_c}", f".param supply={p.vdd_v}", "Vsupply VDD 0 dc {supply}",
+             "Vground VSS 0 dc 0", f"Vclk clk 0 PWL({' '.join(clk)})", f"Vrb rstb 0 PWL({' '.join(rst)})",
+             f"Vdat din 0 PWL({' '.join(dat)})", dut(kit, info.name, nodes), "Cq q 0 1f"]
+    if q_n:
+        lines.append("Cqn qn 0 1f")
+    stop = len(STATE_STEPS) * per + STOP_AFTER_NS + OFF_GRID_NS
+    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
+              f"tran {cfg.max_step_ps}p {stop:.7g}n 0 {cfg.max_step_ps}p",
+              f"wrdata waves.dat v(q) {'v(qn)' if q_n else 'v(q)'}", "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def flop_states(cfg: Config, kit: Kit, info: CellInfo, p: Point) -> list[dict]:
+    """Q and Q_N at the end of each step of STATE_STEPS, as 0/1, with the step's inputs."""
+    r = run_many([(flop_state_deck(cfg, kit, info, p), kit, {"outputs": ["waves.dat"],
+                                                              "name": f"state-{info.name}"})])[0]
+    w = r.data("waves.dat")
+    t, q, qn = w[:, 0], w[:, 1], w[:, 2]
+    out = []
+    for k, (rb, d, ck) in enumerate(STATE_STEPS):
+        i = int(np.searchsorted(t, ((k + 0.97) * cfg.period_ns + OFF_GRID_NS) * 1e-9))
+        out.append({info.clear: rb, info.data: d, "edge": ck, "Q": int(q[i] > p.vdd_v / 2),
+                    "Q_N": int(qn[i] > p.vdd_v / 2)})
+    return out
+
+
+def ff_group_matches(state_vars: tuple[str, str], ff: dict[str, str], functions: dict[str, str],
+                     states: list[dict]) -> list[str]:
+    """Where the written ff group (next_state, clear, preset) and the output pins'
+    functions of its state variables disagree with the simulated sequence; empty when
+    they agree."""
+    bad = []
+    var, var_n = state_vars
+    state = None
+    for k, s in enumerate(states):
+        pins = {n: v for n, v in s.items() if n not in ("edge", "Q", "Q_N")}
+        if "clear" in ff and evaluate(ff["clear"], pins):
+            state = 0
+        elif "preset" in ff and evaluate(ff["preset"], pins):
+            state = 1
+        elif s["edge"]:
+            state = evaluate(ff["next_state"], pins)
+        if state is None:
+            continue
+        env = {var: state, var_n: 1 - state}
+        for pin, fn in functions.items():
+            want = evaluate(fn, env)
+            if want != s[pin]:
+                bad.append(f"step {k} ({pins}, clock edge {s['edge']}): simulated {pin} = {s[pin]}, "
+                           f"the written groups say {want}")
+    return bad
+
+
+# ----------------------------------------------------------------- combinational cells
+
+def truth_table(cfg: Config, kit: Kit, info: CellInfo, p: Point) -> dict[str, dict[tuple, int]]:
+    """Each output's value at every input combination, by DC operating points."""
+    tables = {}
+    rows = list(itertools.product((0, 1), repeat=len(info.inputs)))
+    for out in info.outputs:
+        jobs = []
+        for vals in rows:
+            e = dict(zip(info.inputs, vals))
+            lines = [f"* truth table row {e}", f".lib {cfg.model_lib} {cfg.process}",
+                     ".include sg13g2_stdcell.spice", f".temp {p.temperature_c}",
+                     f"Vsupply VDD 0 dc {p.vdd_v}", "Vground VSS 0 dc 0"]
+            lines += [f"V_{k} n_{k.lower()} 0 dc {p.vdd_v if b else 0}" for k, b in e.items()]
+            lines.append(dut(kit, info.name, {**{k: f"n_{k.lower()}" for k in e}, out: "yout"}))
+            lines += [".control", "set num_threads=1", "op", "print v(yout)", "quit", ".endc", ".end"]
+            jobs.append(("\n".join(lines) + "\n", kit, {"measures": ["v(yout)"], "name": f"tt-{info.name}"}))
+        res = run_many(jobs)
+        tables[out] = {vals: int(r.measures["v(yout)"] > p.vdd_v / 2) for vals, r in zip(rows, res)}
+    return tables
+
+
+def sensitizing_side(inputs: tuple[str, ...], table: dict[tuple, int], pin: str) -> dict[str, int]:
+    """The first side-input values (in counting order) at which toggling pin toggles the
+    simulated output."""
+    k = inputs.index(pin)
+    for vals, y in sorted(table.items()):
+        if vals[k] == 0:
+            other = vals[:k] + (1,) + vals[k + 1:]
+            if table[other] != y:
+                return {n: v for n, v in zip(inputs, vals) if n != pin}
+    raise ValueError(f"reference: {pin} never changes the simulated output")
+
+
+def check_comb(cfg: Config, kit: Kit, header: Header, info: CellInfo, p: Point,
+               truth: dict[str, dict[tuple, int]] | None = None) -> list[ArcTable]:
+    truth = truth or truth_table(cfg, kit, info, p)
+    per = cfg.period_ns / 2
+    keys, jobs = [], []
+    for out in info.outputs:
+        for pin in info.inputs:
+            side = sensitizing_side(info.inputs, truth[out], pin)
+            for i, s in enumerate(cfg.input_slew_ns):
+                for j, c in enumerate(cfg.load_pf):
+                    r = full_ramp_ns(header, s)
+                    v = _base(cfg, info, p, c)
+                    v.update({"pin": pin, "out": out, "ramp_ns": f"{r:.6g}",
+                              **_times(t_r=per, t_re=per + r, t_f=2 * per, t_fe=2 * per + r,
+                                       stop_ns=3 * per + STOP_AFTER_NS),
+                              "side_sources": _sources(side),
+                              "instance": dut(kit, info.name, {pin: "stim", out: out,
+                                                               **{s_: f"side_{s_.lower()}" for s_ in side}})})
+                    keys.append((out, pin, i, j))
+                    jobs.append((render_deck("comb_check.sp", v), kit,
+                                 {"outputs": ["waves.dat"], "name": f"chk-{info.name}-{pin}{out}-{i}{j}"}))
+    res = run_many(jobs)
+    dfrac, lo, hi = thresholds(header)
+    tabs: dict = {}
+    for (out, pin, i, j), r in zip(keys, res):
+        w = r.data("waves.dat")
+        t, a, y = w[:, 0], w[:, 1], w[:, 2]
+        lv = dfrac * p.vdd_v
+        # the sense is read off the waveform: does the output rise after the input rises?
+        t_in_r = measure.nth_crossing(t, a, lv, "rise")
+        t_in_f = measure.nth_crossing(t, a, lv, "fall")
+        y_after_rise = y[np.searchsorted(t, t_in_f) - 1]
+        sense = "positive_unate" if y_after_rise > lv else "negative_unate"
+        tb = tabs.get((out, pin)) or tabs.setdefault((out, pin), _tables(cfg, info, pin, out, "combinational", sense))
+        if tb.timing_sense != sense:
+            tb.timing_sense = "non_unate"
+        e_r, e_f = ("rise", "fall") if sense == "positive_unate" else ("fall", "rise")
+        d_after_rise = measure.nth_crossing(t, y, lv, e_r, 1, t_in_r) - t_in_r
+        d_after_fall = measure.nth_crossing(t, y, lv, e_f, 1, t_in_f) - t_in_f
+        rise_d, fall_d = (d_after_rise, d_after_fall) if sense == "positive_unate" else (d_after_fall, d_after_rise)
+        tb.cell_rise[i, j], tb.cell_fall[i, j] = rise_d * 1e9, fall_d * 1e9
+        t_out_r = t_in_r if sense == "positive_unate" else t_in_f
+        t_out_f = t_in_f if sense == "positive_unate" else t_in_r
+        tb.rise_transition[i, j] = measure.transition(t, y, lo * p.vdd_v, hi * p.vdd_v, "rise", t_out_r) * 1e9
+        tb.fall_transition[i, j] = measure.transition(t, y, lo * p.vdd_v, hi * p.vdd_v, "fall", t_out_f) * 1e9
+    return list(tabs.values())
+
+
+def check_pin_caps(cfg: Config, kit: Kit, info: CellInfo, p: Point, r_ohm: float = 20e3) -> dict[str, float]:
+    """Pin capacitance (pF) from the 50 % time of an RC charge through r_ohm."""
+    pins, jobs = list(info.inputs), []
+    for pin in pins:
+        others = [q for q in info.inputs if q != pin]
+        side = {q: 1 for q in others} if info.kind != "flop" else \
+            {q: (1 if q == info.clear else 0) for q in others}
+        v = _base(cfg, info, p, step=False)
+        v.update({"pin": pin, "r_ohm": r_ohm, **_times(t_step=0.1, t_step_e=0.101, stop_ns=1.5 + STOP_AFTER_NS),
+                  "side_sources": _sources(side),
+                  "instance": dut(kit, info.name, {pin: "pinnode", **{s: f"side_{s.lower()}" for s in side}})})
+        jobs.append((render_deck("pin_cap_check.sp", v), kit,
+                     {"outputs": ["waves.dat"], "name": f"chkcap-{info.name}-{pin}"}))
+    res = run_many(jobs)
+    out = {}
+    for pin, r in zip(pins, res):
+        w = r.data("waves.dat")
+        t, v = w[:, 0] - (0.1005 + OFF_GRID_NS) * 1e-9, w[:, 1]
+        out[pin] = measure.rc_capacitance(t, v, r_ohm, p.vdd_v) * 1e12
+    return out
+
+
+# ----------------------------------------------------------------- Liberty function strings
+
+_TOKEN = re.compile(r"\s*([A-Za-z_][A-Za-z0-9_]*|[!&|*+^()']|[01])")
+
+
+def evaluate(function: str, values: dict[str, int]) -> int:
+    """A Liberty function string at 0/1 pin values: ! and postfix ' (not), & * and
+    juxtaposition (and), | + (or), ^ (xor), by precedence not > and > xor > or."""
+    text = function.strip().strip('"')
+    toks, pos = [], 0
+    while pos < len(text):
+        m = _TOKEN.match(text, pos)
+        if not m:
+            if not text[pos:].strip():
+                break
+            raise ValueError(f"reference: cannot read function {function!r} at {text[pos:]!r}")
+        toks.append(m.group(1))
+        pos = m.end()
+    k = 0
+
+    def atom():
+        nonlocal k
+        t = toks[k]
+        k += 1
+        if t == "!":
+            v = 1 - atom()
+        elif t == "(":
+            v = alt()
+            if toks[k] != ")":
+                raise ValueError(f"reference: unbalanced parenthesis in {function!r}")
+            k += 1
+        elif t in ("0", "1"):
+            v = int(t)
+        elif t in values:
+            v = int(values[t])
+        else:
+            raise ValueError(f"reference: {function!r} names {t!r}, which is not a pin of the cell")
+        while k < len(toks) and toks[k] == "'":
+            k += 1
+            v = 1 - v
+        return v
+
+    def conj():
+        nonlocal k
+        v = atom()
+        while k < len(toks) and (toks[k] in ("&", "*") or toks[k] not in ("|", "+", "^", ")")):
+            if toks[k] in ("&", "*"):
+                k += 1
+            v &= atom()
+        return v
+
+    def xor():
+        nonlocal k
+        v = conj()
+        while k < len(toks) and toks[k] == "^":
+            k += 1
+            v ^= conj()
+        return v
+
+    def alt():
+        nonlocal k
+        v = xor()
+        while k < len(toks) and toks[k] in ("|", "+"):
+            k += 1
+            v |= xor()
+        return v
+
+    v = alt()
+    if k != len(toks):
+        raise ValueError(f"reference: trailing text in function {function!r}")
+    return v
+
+
+def function_matches(function: str, inputs: tuple[str, ...], table: dict[tuple, int]) -> bool:
+    return all(evaluate(function, dict(zip(inputs, vals))) == y for vals, y in table.items())

@@ -1,0 +1,105 @@
+"""The independent reference: it shares no code with the characterisation, it reads
+logic by simulation, and the faults planted on the characterisation side fail by value
+against it."""
+import ast
+import inspect
+
+import pytest
+
+from zavsat import entries, reference, sta
+from zavsat.cells import cell_info
+from zavsat.liberty import LibraryContent, write_liberty
+from zavsat.pipeline import PATH_CASE
+from zavsat.tables import Point
+
+ALLOWED = {"measure", "cells", "config", "kit", "libheader", "runner", "tables"}
+
+
+def test_reference_imports_nothing_from_the_characterisation():
+    tree = ast.parse(inspect.getsource(reference))
+    found = {}
+    for n in ast.walk(tree):
+        if isinstance(n, ast.ImportFrom) and n.level == 1 and n.module is None:     # from . import measure
+            for a in n.names:
+                found.setdefault(a.name, set())
+        elif isinstance(n, ast.ImportFrom) and n.level == 1:
+            found.setdefault(n.module, set()).update(a.name for a in n.names)
+        elif isinstance(n, ast.ImportFrom) and (n.module or "").startswith("zavsat"):
+            found.setdefault(n.module, set()).update(a.name for a in n.names)
+    assert set(found) <= ALLOWED, set(found) - ALLOWED
+    assert found.get("cells", set()) <= {"CellInfo"}          # pin roles only, no function logic
+    assert found.get("runner", set()) <= {"render_deck", "run_many"}
+
+
+@pytest.mark.parametrize("fn, vals, want", [
+    ("!(A&B)", {"A": 1, "B": 1}, 0), ("!(A&B)", {"A": 0, "B": 1}, 1), ("A B", {"A": 1, "B": 0}, 0),
+    ("A+B*C", {"A": 0, "B": 1, "C": 0}, 0), ("A^B", {"A": 1, "B": 1}, 0), ("A'", {"A": 0}, 1),
+    ("(SCE*SCD)+(!SCE*D)", {"SCE": 1, "SCD": 0, "D": 1}, 0), ("!RESET_B", {"RESET_B": 0}, 1),
+])
+def test_function_strings(fn, vals, want):
+    assert reference.evaluate(fn, vals) == want
+
+
+def test_function_naming_an_unknown_pin_is_an_error():
+    with pytest.raises(ValueError, match="not a pin"):
+        reference.evaluate("A&C", {"A": 1})
+
+
+def test_sensitizing_side_from_a_truth_table():
+    nand = {(0, 0): 1, (0, 1): 1, (1, 0): 1, (1, 1): 0}
+    assert reference.sensitizing_side(("A", "B"), nand, "A") == {"B": 1}
+    with pytest.raises(ValueError):
+        reference.sensitizing_side(("A", "B"), {(0, 0): 1, (0, 1): 1, (1, 0): 0, (1, 1): 0}, "B")
+
+
+def test_ports_are_read_off_the_netlist(kit):
+    assert reference.ports(kit, "sg13g2_dfrbp_1") == ["Q", "Q_N", "CLK", "D", "RESET_B", "VDD", "VSS"]
+
+
+# ------------------------------------------------------------------ on the fixed sample
+
+@pytest.fixture(scope="module")
+def states(cfg, kit, run):
+    return reference.flop_states(cfg, kit, cell_info(cfg.spine_flop), Point(run.corner.vdd_v, run.corner.temperature_c))
+
+
+GOOD_FF = {"next_state": "D", "clocked_on": "CLK", "clear": "!RESET_B"}
+GOOD_FN = {"Q": "IQ", "Q_N": "IQN"}
+
+
+def test_the_flop_clears_captures_and_holds(states):
+    assert [s["Q"] for s in states] == [0, 0, 1, 1, 0, 0, 1, 0]
+    assert all(s["Q_N"] == 1 - s["Q"] for s in states)
+    assert reference.ff_group_matches(("IQ", "IQN"), GOOD_FF, GOOD_FN, states) == []
+
+
+@pytest.mark.parametrize("ff, fn", [
+    ({**GOOD_FF, "next_state": "!D"}, GOOD_FN),
+    ({**GOOD_FF, "clear": "RESET_B"}, GOOD_FN),
+    ({"next_state": "D", "clocked_on": "CLK"}, GOOD_FN),          # the clear left out
+    (GOOD_FF, {"Q": "IQN", "Q_N": "IQ"}),                          # Q and Q_N swapped
+    (GOOD_FF, {"Q": "IQ", "Q_N": "IQ"}),                           # Q_N's function wrong
+])
+def test_a_wrong_ff_group_or_function_fails_by_simulation(states, ff, fn):
+    assert reference.ff_group_matches(("IQ", "IQN"), ff, fn, states)
+
+
+def test_flop_sense_is_simulated(cfg, run):
+    ck = next(iter(run.heldout.values()))[1]
+    assert ck.timing_sense == "non_unate"          # Q rose after one edge and fell after the other
+
+
+def test_wrong_sense_on_nand2_fails_there_and_moves_the_arrival(cfg, kit, run, tmp_path):
+    content = LibraryContent("zavsat_" + run.corner.name, run.corner, run.cells)
+    good = run.liberty
+    bad = write_liberty(tmp_path / "fault.lib", content, run.header, kit, {"wrong_sense": "sg13g2_nand2_1"})
+    gs = entries.check_entries(cfg, kit, bad, run.corner)
+    failed = {g.name for g in gs if not g}
+    assert "sg13g2_nand2_1 A->Y timing_sense" in failed
+    assert all(n.startswith("sg13g2_nand2_1") for n in failed), failed
+    v, spef, sdc = PATH_CASE / "zavsat_path.v", PATH_CASE / "zavsat_path.spef", PATH_CASE / "zavsat_path.sdc"
+    arr = {lib: sta.arrival_of(sta.path_arrival([lib], v, "zavsat_path", spef, sdc, tmp_path / lib.stem),
+                               "max", "rise") for lib in (good, bad)}
+    print({k.name: (a.from_edge, a.data_arrival_ns) for k, a in arr.items()})
+    assert arr[good].from_edge != arr[bad].from_edge or \
+        abs(arr[good].data_arrival_ns - arr[bad].data_arrival_ns) > 1e-3

@@ -134,13 +134,36 @@ cores (`ZAVSAT_JOBS` overrides).
    the shipped header writes them. The path's other cells (sg13g2_nand2_1, the
    sg13g2_buf_4 clock buffers CTS inserted, and sg13g2_inv_1 for abc) are characterised
    directly at the use corner into the same file.
-5. **Checks**: every entry type against independent simulations (`entries.py`);
+5. **Checks**: every entry type against the independent reference (`reference.py`, `entries.py`);
    OpenSTA reads every file with no warning, report_dcalc against the calculator, the
    routed path (`tests/cases/path`, made by `flow/run_flow.sh`) through
    write_path_spice and ngspice, SDF written and read back (`sta.py`, `path.py`,
    `tcl/`); Yosys maps a small design onto the written library alone (`yosys.py`); the
    plain-netlist CK->Q at the shipped typical corner against the shipped tables
    (`shipped.py`).
+
+6. **The independent reference** (`reference.py`) imports nothing from the characterisation
+   (`tests/test_reference.py` checks its imports): only the runner that executes ngspice, the
+   kit's netlist (it reads each cell's port order off the `.subckt` line itself), the shipped
+   header's thresholds (it builds its own ramps from them) and its own measurement in numpy
+   (`measure.py`). What it says of a cell's logic comes from simulation: timing senses from
+   the output's response to each input edge, combinational functions and side inputs from a
+   simulated truth table, and the flop's ff group (next_state, clear) and its Q and Q_N
+   functions from a simulated sequence of clear, capture and hold with the clock idle.
+7. **Planted faults** (`faults.py`): the main job plants each of the mission's faults on a copy of
+   what it corrupts and reports the gate that catches it, by value, with the measured value
+   against its limit (report section "Planted faults"): rise/fall swapped, the time unit x1000
+   and a wrong timing sense (on the flop and on sg13g2_nand2_1 A->Y) against the entry checks;
+   the threshold temperature coefficient's sign flipped (nMOS, pMOS, both) in the saved
+   calculator (V_cross gate) and in the device fit (device playback gate); Ec L with L in um
+   read as nm and x1000 (device playback gate); a shared-stimulus bug on the anchors' side
+   (ramp slew/1.0) and the slave output inverter's length doubled (held-out gate). The device
+   playback of the fitted model against the transistor where it was fitted is a gate of the
+   main job (`entry_checks.playback_ieff_in_sample_rel`).
+8. **Layout sign-off in CI** (`signoff.py`, `tests/test_flow.py`): CI runs `flow/run_flow.sh`
+   (ORFS, KLayout DRC and LVS) into a fresh folder; a DRC violation, an LVS mismatch, or a
+   routed netlist or SPEF that differs from `tests/cases/path` (apart from the SPEF's date)
+   fails it.
 
 Limits are in `src/zavsat/data/zavsat.toml`, whose spec sections equal
 `shared/spec/zavsat.toml` (`tests/test_spec.py`). Figures not yet met are listed in

@@ -6,6 +6,15 @@ folder `/tmp/zavsat_flow` (change it with `ZAVSAT_FLOW_DIR`). It writes
 Tools: OpenROAD 26Q2, Yosys 0.69 (used only to copy the netlist), KLayout 0.30.8,
 and OpenSTA 3.1.0.
 
+CI runs this flow too: `tests/test_flow.py` runs `flow/run_flow.sh` once into a
+fresh `/tmp/zavsat_flow_ci.*` folder (ZAVSAT_NO_COPY=1, OR_SEED=42, cores
+min(4, nproc)) and fails, never skips, if a tool is missing or the flow stops.
+Besides run_flow.sh's own checks, `zavsat.signoff` gates its outputs: 0
+markers in the DRC `.lyrdb`, an LVS match in `lvs.log`, and the routed
+`6_final.v`/`6_final.spef` equal to `tests/cases/path` apart from the SPEF's
+`*DATE` line. Each gate is also tested on small planted reports in
+`tests/cases/signoff` (one violation, a mismatch, one changed value or line).
+
 ## Input
 - `flow/zavsat_path.v` is a structural netlist (not synthesised):
   `ff1` (sg13g2_dfrbp_1) → `u_nand` (sg13g2_nand2_1, B = port `b`) → `ff2`

@@ -202,6 +202,7 @@ Held out: the spec's grid, 55 (VDD, T) points, every table point of every kind, 
 - PASS kit spec BVDSSP013 (A.f1, 10 x 0.13 um) in -inf..-2.2 V: measured -3.07498, limit -2.2
 - PASS kit spec LEFFP013 (A.g1, 10 x 0.13 um) in 0.07..0.13 µm: measured 0.0982201, limit 0.07
 - PASS kit spec WEFFP015 (A.h1, 0.15 x 0.13 um) in 0.17..0.31 µm: measured 0.264038, limit 0.31
+- PASS device playback in ngspice, model vs transistor Ieff, 10 in-sample points: measured 0.0287594, limit 0.05 (worst sg13_lv_nmos 10 x 0.13 um at -40 C)
 - PASS Yosys maps the check design onto zavsat_sensor_0p90V_m40C.lib alone: measured 1, limit 1 (cells {'sg13g2_inv_1': 2, 'sg13g2_nand2_1': 3, 'sg13g2_dfrbp_1': 1})
 - PASS OpenSTA report_dcalc vs the calculator, 8 arcs on the path: measured 4.74738e-05, limit 0.01
 - PASS path ff1/CLK -> ff2/D: ngspice of write_path_spice vs OpenSTA: measured 0.0457851, limit 0.1
@@ -253,9 +254,35 @@ Temperature inversion of sg13g2_dfrbp_1 CLK->Q (rising_edge): the supply where t
 
 ![inversion_locus](inversion_locus.png)
 
+## Planted faults
+
+Each fault is planted on a copy of what it corrupts; the gate that sees it, by value, on its arc:
+
+| planted fault | gate | measured | limit | result | where |
+|---|---|---|---|---|---|
+| swap_rise_fall on sg13g2_dfrbp_1 | sg13g2_dfrbp_1 CLK->Q fall_transition | 2.751 | 1 | caught | (error/allowance; worst relative error 0.1376, worst absolute 0.02319 ns; allowance max(0.05, 0.002 ns)) |
+| time_unit_x1000 on sg13g2_dfrbp_1 | sg13g2_dfrbp_1 CLK->Q cell_rise | 19.98 | 1 | caught | (error/allowance; worst relative error 0.9990, worst absolute 0.5708 ns; allowance max(0.05, 0.002 ns)) |
+| wrong_sense on sg13g2_dfrbp_1 | sg13g2_dfrbp_1 CLK->Q timing_sense | 0 | 1 | caught | (written positive_unate, simulated non_unate) |
+| wrong_sense on sg13g2_nand2_1 | sg13g2_nand2_1 A->Y timing_sense | 0 | 1 | caught | (written positive_unate, simulated negative_unate) |
+| VT tempco sign flipped (nMOS), in the saved calculator | inversion V_cross sg13g2_dfrbp_1 CLK->Q, saved calculator with the fault, calculator vs direct sweep, 8 entries | 0.1475 | 0.03 | caught | (V; worst V_cross fall slew 0.0186 ns load 0.0234 pF: calculator 1.2366 V, direct 1.0891 V) |
+| VT tempco sign flipped (nMOS), in the device fit | device playback in ngspice, model vs transistor Ieff, 10 in-sample points | 0.6284 | 0.05 | caught | (worst sg13_lv_nmos 10 x 0.13 um at -40 C) |
+| VT tempco sign flipped (nMOS), in the device fit | heldout sg13g2_dfrbp_1 CK->Q cell_fall over 55 (VDD, T) points | 0.5604 | 1 | NOT CAUGHT | no gate fails (the calculator refitted on the faulty models) |
+| VT tempco sign flipped (pMOS), in the saved calculator | inversion V_cross sg13g2_dfrbp_1 CLK->Q, saved calculator with the fault, calculator vs direct sweep, 8 entries | 0.3613 | 0.03 | caught | (V; worst V_cross rise slew 0.0966 ns load 0.001 pF: calculator 0.9339 V, direct 1.2952 V) |
+| VT tempco sign flipped (pMOS), in the device fit | device playback in ngspice, model vs transistor Ieff, 10 in-sample points | 0.7382 | 0.05 | caught | (worst sg13_lv_pmos 10 x 0.13 um at -40 C) |
+| VT tempco sign flipped (pMOS), in the device fit | heldout sg13g2_dfrbp_1 CK->Q cell_fall over 55 (VDD, T) points | 0.5495 | 1 | NOT CAUGHT | no gate fails (the calculator refitted on the faulty models) |
+| VT tempco sign flipped (n+pMOS), in the saved calculator | inversion V_cross sg13g2_dfrbp_1 CLK->Q, saved calculator with the fault, calculator vs direct sweep, 8 entries | 0.3333 | 0.03 | caught | (V; worst V_cross rise slew 0.0966 ns load 0.001 pF: calculator 0.9619 V, direct 1.2952 V) |
+| VT tempco sign flipped (n+pMOS), in the device fit | device playback in ngspice, model vs transistor Ieff, 10 in-sample points | 0.7382 | 0.05 | caught | (worst sg13_lv_pmos 10 x 0.13 um at -40 C) |
+| VT tempco sign flipped (n+pMOS), in the device fit | heldout sg13g2_dfrbp_1 CK->Q cell_fall over 55 (VDD, T) points | 0.5606 | 1 | NOT CAUGHT | no gate fails (the calculator refitted on the faulty models) |
+| Ec L with L in um treated as nm | device playback in ngspice, model vs transistor Ieff, 10 in-sample points | 0.714 | 0.05 | caught | (worst sg13_lv_nmos 10 x 0.13 um at 125 C) |
+| Ec L with L in um treated as nm | heldout sg13g2_dfrbp_1 CK->Q cell_fall over 55 (VDD, T) points | 0.5467 | 1 | NOT CAUGHT | no gate fails |
+| Ec L off by x1000 | device playback in ngspice, model vs transistor Ieff, 10 in-sample points | 259 | 0.05 | caught | (worst sg13_lv_pmos 10 x 0.13 um at 125 C) |
+| Ec L off by x1000 | heldout sg13g2_dfrbp_1 CK->Q cell_fall over 55 (VDD, T) points | 0.5281 | 1 | NOT CAUGHT | no gate fails |
+| shared-stimulus bug: anchor ramp slew/1.0 in place of slew/0.6 | heldout sg13g2_dfrbp_1 CK->Q cell_fall over 55 (VDD, T) points | 1.956 | 1 | caught | (error/allowance; worst relative error 0.0978, worst absolute 0.0447 ns; allowance max(0.05, 0.002 ns)) worst at 1.32 V, -40 C, table point 2 |
+| the slave output inverter's length doubled (anchors) | heldout sg13g2_dfrbp_1 CK->Q rise_transition over 55 (VDD, T) points | 22.55 | 1 | caught | (error/allowance; worst relative error 1.1277, worst absolute 0.2788 ns; allowance max(0.05, 0.002 ns)) worst at 1.32 V, 150 C, table point 1 |
+
 ## Readers, path and shipped corner
 
-- Liberty entries against independent simulations: 37 of 37 pass
+- Liberty entries against independent simulations: 36 of 36 pass
 - PASS OpenSTA reads zavsat_sensor_0p90V_m40C.lib with no error or warning
 - path rise: OpenSTA 0.4422 ns, ngspice 0.4625 ns, error +4.58 %
 - path fall: OpenSTA 0.5055 ns, ngspice 0.5273 ns, error +4.32 %
