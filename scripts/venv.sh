@@ -21,5 +21,10 @@ zavsat_venv() {
     fi
     "$py" -m venv "$root/.venv"
   fi
-  "$root/.venv/bin/python" -m pip install -q --disable-pip-version-check -e "$root[test]"
+  # install only when pyproject.toml (the package and its dependencies) changed since the last install
+  local stamp="$root/.venv/.zavsat-installed" want
+  want=$(sha256sum "$root/pyproject.toml" | cut -d' ' -f1)
+  if [ "$(cat "$stamp" 2>/dev/null)" != "$want" ] || ! "$root/.venv/bin/python" -c 'import zavsat' 2>/dev/null; then
+    "$root/.venv/bin/python" -m pip install -q --disable-pip-version-check -e "$root[test]" && echo "$want" > "$stamp"
+  fi
 }

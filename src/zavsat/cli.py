@@ -2,6 +2,7 @@
 from __future__ import annotations
 
 import argparse
+import os
 import shutil
 import sys
 from pathlib import Path
@@ -195,8 +196,53 @@ def cmd_bench(a) -> int:
     return 0
 
 
+ENVIRONMENT = """environment:
+  PDK_ROOT        folder holding the kit (ihp-sg13g2)
+  ZAVSAT_CACHE    simulation cache (default ~/.cache/zavsat/ngspice), keyed by each rendered deck
+  ZAVSAT_JOBS     parallel ngspice runs (default: the machine's cores)
+  ZAVSAT_SHARED   the shared folder with the kit spec tables (default ../shared)"""
+
+def _user_errors():
+    from .devices.model import GeometryError
+    from .libheader import LibertyError
+    from .measure import MeasureError
+    from .path import PathError
+    from .runner import CacheError, SimulationError
+    from .sta import StaError
+    from .yosys import YosysError
+    return (ConfigError, KitError, SpecError, CalculatorError, SimulationError, CacheError, LibertyError,
+            MeasureError, GeometryError, StaError, YosysError, PathError)
+
+
+def _epilog() -> str:
+    from .cells import load_cells
+    try:
+        cfg = load_config()
+        corners = "\n".join(f"  {c.name}: {c.process}, {c.vdd_v} V, {c.temperature_c} C"
+                            f"{' (extrapolated)' if c.extrapolated else ''}" for c in cfg.use_corners.values())
+        flop = cfg.spine_flop
+    except ConfigError as exc:
+        corners, flop = f"  (the embedded configuration does not load: {exc})", "?"
+    cells = ", ".join(sorted(load_cells()))
+    return (f"use corners (--corner):\n{corners}\n\ncells with a calculator: {flop}; cells known: {cells}\n\n"
+            + ENVIRONMENT)
+
+
+def _first_line(exc: BaseException) -> str:
+    text = str(exc).strip() or type(exc).__name__
+    return text.splitlines()[0]
+
+
 def main(argv=None) -> int:
-    ap = argparse.ArgumentParser(prog="zavsat", description=__doc__)
+    from importlib.metadata import PackageNotFoundError, version
+    try:
+        ver = version("zavsat")
+    except PackageNotFoundError:
+        ver = "unknown"
+    ap = argparse.ArgumentParser(prog="zavsat", description=__doc__, epilog=_epilog(),
+                                 formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap.add_argument("--version", action="version", version=f"zavsat {ver}")
+    ap.add_argument("--debug", action="store_true", help="show the traceback of an error")
     sub = ap.add_subparsers(dest="cmd", required=True)
     r = sub.add_parser("run", help="the spine at one use corner: devices, calculator, Liberty, readers, path")
     _common(r)
@@ -205,7 +251,7 @@ def main(argv=None) -> int:
     r.add_argument("--kit-spec", type=Path, default=None, help="folder of the kit's process-spec CSV tables")
     r.set_defaults(fn=cmd_run)
     b = sub.add_parser("bless", help="copy a run's Liberty file and report into samples/ and reports/")
-    b.add_argument("--out", default="build/zavsat")
+    b.add_argument("--out", default="build/zavsat", help="the run's output folder (default build/zavsat)")
     b.set_defaults(fn=cmd_bless)
     d = sub.add_parser("devices", help="device extraction over the whole grid, temperature coefficients, "
                                        "kit spec, playback and the cells' Id(VGS, VDS) surfaces")
@@ -242,11 +288,31 @@ def main(argv=None) -> int:
                     help="the anchors and the held-out grid at the old and the configured transient step")
     be.add_argument("--old-step-ps", type=float, default=1.0, help="the old maximum step (default 1 ps)")
     be.set_defaults(fn=cmd_bench)
+    for sp in sub.choices.values():
+        sp.epilog, sp.formatter_class = ap.epilog, argparse.RawDescriptionHelpFormatter
     a = ap.parse_args(argv)
     try:
         return a.fn(a)
-    except (ConfigError, KitError, SpecError, CalculatorError) as exc:
-        print(f"zavsat: {exc}", file=sys.stderr)
+    except BrokenPipeError:
+        # the reader went away (`zavsat run | head`): end quietly
+        try:
+            os.dup2(os.open(os.devnull, os.O_WRONLY), sys.stdout.fileno())
+        except (OSError, ValueError):
+            pass
+        return 0
+    except KeyboardInterrupt:
+        print("zavsat: interrupted; completed runs stay in the cache", file=sys.stderr)
+        return 130
+    except _user_errors() as exc:
+        if a.debug:
+            raise
+        print(f"zavsat: {_first_line(exc)}", file=sys.stderr)
+        return 2
+    except OSError as exc:
+        if a.debug:
+            raise
+        where = f" {exc.filename}" if exc.filename else ""
+        print(f"zavsat: {exc.strerror or _first_line(exc)}:{where}", file=sys.stderr)
         return 2
 
 

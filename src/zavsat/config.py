@@ -173,12 +173,50 @@ def _pairs(rows) -> tuple[tuple[float, float], ...]:
     return tuple((float(a), float(b)) for a, b in rows)
 
 
+def _section(raw: dict, name: str, cls, where: str, convert=float) -> dict:
+    """The keys of one section, exactly the fields of cls, each converted (typed)."""
+    from dataclasses import fields
+    sec = raw.get(name)
+    if not isinstance(sec, dict):
+        raise ConfigError(f"{where}: section [{name}] is missing")
+    want = [f.name for f in fields(cls)]
+    missing = [k for k in want if k not in sec]
+    unknown = [k for k in sec if k not in want]
+    if missing:
+        raise ConfigError(f"{where}: [{name}] lacks the key {missing[0]}")
+    if unknown:
+        raise ConfigError(f"{where}: [{name}] has an unknown key {unknown[0]}")
+    out = {}
+    for k in want:
+        try:
+            out[k] = convert(sec[k])
+        except (TypeError, ValueError):
+            raise ConfigError(f"{where}: [{name}] {k} = {sec[k]!r} is not a number") from None
+    return out
+
+
 def load_config(path: Path | None = None) -> Config:
+    where = "the embedded configuration" if path is None else str(path)
     if path is None:
         text = resources.files("zavsat").joinpath("data/zavsat.toml").read_text()
     else:
-        text = Path(path).read_text()
-    raw = tomllib.loads(text)
+        try:
+            text = Path(path).read_text()
+        except FileNotFoundError:
+            raise ConfigError(f"configuration file {path} not found") from None
+        except OSError as exc:
+            raise ConfigError(f"configuration file {path} cannot be read: {exc.strerror}") from None
+    try:
+        raw = tomllib.loads(text)
+    except tomllib.TOMLDecodeError as exc:
+        raise ConfigError(f"{where} is not valid TOML: {exc}") from None
+    limits = Limits(**_section(raw, "limits", Limits, where))
+    sdc_raw = _section(raw, "sdc", Sdc, where, convert=lambda x: x)
+    for k, v in sdc_raw.items():
+        if k != "clock_port" and not isinstance(v, (int, float)):
+            raise ConfigError(f"{where}: [sdc] {k} = {v!r} is not a number")
+    ds_raw = _section(raw, "device_sweep", DeviceSweep, where,
+                      convert=lambda v: _floats(v) if isinstance(v, list) else float(v))
     try:
         kit, dev, cells, spine = raw["kit"], raw["devices"], raw["cells"], raw["spine"]
         corners = {
@@ -186,7 +224,6 @@ def load_config(path: Path | None = None) -> Config:
                          c.get("rc", "typical"), bool(c.get("extrapolated", False)))
             for name, c in raw["use_corners"].items()
         }
-        ds = raw["device_sweep"]
         sh = raw["shipped"]
         cfg = Config(
             raw=raw,
@@ -198,8 +235,8 @@ def load_config(path: Path | None = None) -> Config:
             nmos=dev["nmos"], pmos=dev["pmos"], vt_vds_v=float(dev["vt_vds_v"]),
             sequential_cells=tuple(cells["sequential"]), path_gate=cells["path_gate"],
             use_corners=corners,
-            limits=Limits(**{k: float(v) for k, v in raw["limits"].items()}),
-            sdc=Sdc(**raw["sdc"]),
+            limits=limits,
+            sdc=Sdc(**sdc_raw),
             derates=dict(raw["derates"]),
             rc=dict(raw["rc"]),
             spine_corner=spine["use_corner"], spine_flop=spine["flop"],
@@ -210,8 +247,7 @@ def load_config(path: Path | None = None) -> Config:
                 widths_um=_floats(dev["widths_um"]), lengths_um=_floats(dev["lengths_um"]),
                 temperatures_c=_floats(dev["temperatures_c"]), supplies_v=_floats(dev["supplies_v"]),
                 spec_geometries_um=_pairs(dev["spec_geometries_um"])),
-            device_sweep=DeviceSweep(**{
-                k: (_floats(v) if isinstance(v, list) else float(v)) for k, v in ds.items()}),
+            device_sweep=DeviceSweep(**ds_raw),
             heldout=Heldout(_floats(raw["heldout"]["vdd_v"]), _floats(raw["heldout"]["temperature_c"]),
                             int(raw["heldout"]["max_anchor_points"])),
             inversion=Inversion(tuple(_floats(raw["inversion"]["pair_c"])), _floats(raw["inversion"]["local_c"]),
@@ -231,17 +267,34 @@ def load_config(path: Path | None = None) -> Config:
             inversion_ci_entries=tuple((int(i), int(j)) for i, j in raw["inversion_sweep"]["ci_entries"]),
         )
     except KeyError as exc:
-        raise ConfigError(f"configuration lacks the key {exc}") from None
-    except TypeError as exc:
-        raise ConfigError(f"configuration has a wrong or unknown key: {exc}") from None
+        raise ConfigError(f"{where} lacks the key {exc}") from None
+    except (TypeError, ValueError) as exc:
+        raise ConfigError(f"{where} has a wrong value or an unknown key: {exc}") from None
     if cfg.spine_corner not in cfg.use_corners:
-        raise ConfigError(f"spine.use_corner {cfg.spine_corner!r} is not a use corner")
-    for v, t in cfg.anchor_corners + cfg.heldout_corners:
-        cfg.check_operating_point(v, t)
+        raise ConfigError(f"{where}: spine.use_corner {cfg.spine_corner!r} is not a use corner")
+    for c in cfg.use_corners.values():
+        try:
+            cfg.check_operating_point(c.vdd_v, c.temperature_c)
+        except ConfigError as exc:
+            raise ConfigError(f"{where}: use corner {c.name}: {exc}") from None
+    for section, pts in (("anchors.corners", cfg.anchor_corners), ("anchors.heldout", cfg.heldout_corners),
+                         ("heldout", [(v, t) for v in cfg.heldout.vdd_v for t in cfg.heldout.temperature_c]),
+                         ("transient.convergence_points", cfg.convergence_points)):
+        for v, t in pts:
+            try:
+                cfg.check_operating_point(v, t)
+            except ConfigError as exc:
+                raise ConfigError(f"{where}: [{section}] ({v}, {t}): {exc}") from None
+    for name, xs in (("grid.input_slew_ns", cfg.input_slew_ns), ("grid.load_pf", cfg.load_pf)):
+        if not xs or any(x <= 0 for x in xs) or list(xs) != sorted(xs):
+            raise ConfigError(f"{where}: {name} = {list(xs)} must be positive and rising")
+    for k, v in vars(cfg.limits).items():
+        if v <= 0:
+            raise ConfigError(f"{where}: [limits] {k} = {v} must be positive")
     grid = {(v, t) for v in cfg.heldout.vdd_v for t in cfg.heldout.temperature_c}
     on_grid = sorted(set(cfg.anchor_corners) & grid)
     if on_grid:
-        raise ConfigError(f"anchors {on_grid} lie on the held-out grid ([heldout]): the fit may not see them")
+        raise ConfigError(f"{where}: anchors {on_grid} lie on the held-out grid ([heldout]): the fit may not see them")
     if len(cfg.anchor_corners) > cfg.heldout.max_anchor_points:
         raise ConfigError(f"{len(cfg.anchor_corners)} anchors: heldout.max_anchor_points allows "
                           f"{cfg.heldout.max_anchor_points}")

@@ -163,9 +163,12 @@ def _run_ngspice(deck: str, folder: Path, kit: Kit) -> str:
     log += proc.stdout + proc.stderr
     if proc.returncode != 0:
         raise SimulationError(f"ngspice exited {proc.returncode} in {folder}:\n{log_tail(log)}")
-    bad = [m.group(0) for m in _FATAL.finditer(log)]
+    bad = [m for m in _FATAL.finditer(log)]
     if bad:
-        raise SimulationError(f"ngspice reported {bad[0]!r} in {folder}:\n{log_tail(log)}")
+        start = log.rfind("\n", 0, bad[0].start()) + 1
+        end = log.find("\n", bad[0].end())
+        line = log[start:end if end >= 0 else None].strip()
+        raise SimulationError(f"ngspice reported {line!r} in {folder}:\n{log_tail(log)}")
     return log
 
 
@@ -208,12 +211,21 @@ def run_deck(deck: str, kit: Kit, *, measures: list[str] = (), outputs: list[str
         except OSError:  # another worker finished the same deck first
             shutil.rmtree(work, ignore_errors=True)
         return _load_entry(entry, key, name, cached=False)
-    except BaseException:
+    except BaseException as exc:
         failed = root / "failed" / f"{name}-{key[:12]}"
         shutil.rmtree(failed, ignore_errors=True)
         failed.parent.mkdir(parents=True, exist_ok=True)
         if work.exists():
             os.rename(work, failed)
+        if isinstance(exc, SimulationError):
+            # the run folder moved: name the one that keeps the deck and the log
+            msg = str(exc)
+            if str(work) in msg:
+                msg = msg.replace(str(work), str(failed))
+            else:
+                head, _, rest = msg.partition("\n")
+                msg = f"{head} in {failed}" + (f"\n{rest}" if rest else "")
+            raise SimulationError(msg) from None
         raise
 
 
@@ -274,6 +286,8 @@ def run_many(jobs: list[tuple[str, Kit, dict]]) -> list[RunResult]:
     errors = [r for r in results if isinstance(r, Exception)]
     if errors:
         if len(errors) > 1:
-            raise SimulationError(f"{len(errors)} of {len(jobs)} runs failed; first:\n{errors[0]}") from errors[0]
+            first = str(errors[0]).strip().splitlines()[0] if str(errors[0]).strip() else type(errors[0]).__name__
+            raise SimulationError(f"{len(errors)} of {len(jobs)} runs failed; the first: {first}\n{errors[0]}") \
+                from errors[0]
         raise errors[0]
     return results

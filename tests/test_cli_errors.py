@@ -1,0 +1,157 @@
+"""Bad input gets one line naming what was wrong and where, exit code 2, no traceback;
+--debug shows the traceback; --version and the help list what a user needs."""
+import re
+import shutil
+from pathlib import Path
+
+import pytest
+
+from zavsat import cli
+from zavsat.runner import CacheError, SimulationError, run_deck
+
+EMBEDDED = Path(cli.__file__).parent / "data" / "zavsat.toml"
+
+
+def _one_line(capsys, *must):
+    err = capsys.readouterr().err.strip()
+    assert len(err.splitlines()) == 1 and "Traceback" not in err, err
+    for m in must:
+        assert m in err, (m, err)
+    return err
+
+
+def _config(tmp_path, edit):
+    text = edit(EMBEDDED.read_text())
+    p = tmp_path / "bad.toml"
+    p.write_text(text)
+    return p
+
+
+@pytest.mark.parametrize("edit, says", [
+    (lambda t: t + "\n[broken\n", "not valid TOML"),
+    (lambda t: t.replace("heldout_worst_rel = 0.05", ""), "[limits] lacks the key heldout_worst_rel"),
+    (lambda t: t.replace("heldout_worst_rel = 0.05", 'heldout_worst_rel = "five"'), "[limits] heldout_worst_rel"),
+    (lambda t: t.replace("vdd = 1.08\ntemperature = 150.0", "vdd = 3.3\ntemperature = 150.0"),
+     "use corner automotive_1p08V_150C"),
+    (lambda t: t.replace("inversion_supply_v = 0.030", "inversion_supply_v = -0.030"), "inversion_supply_v"),
+    (lambda t: t.replace("input_slew_ns = [0.0186, 0.0966]", "input_slew_ns = [0.0966, 0.0186]"),
+     "grid.input_slew_ns"),
+])
+def test_a_broken_config_is_one_line_naming_file_and_key(tmp_path, capsys, edit, says):
+    cfg = _config(tmp_path, edit)
+    assert cli.main(["predict", "--cell", "sg13g2_dfrbp_1", "--vdd", "1.0", "--temp", "25",
+                     "--config", str(cfg), "--model-dir", str(tmp_path)]) == 2
+    _one_line(capsys, says, str(cfg))
+
+
+def test_invalid_toml_names_the_line(tmp_path, capsys):
+    cfg = _config(tmp_path, lambda t: t + "\n[broken\n")
+    cli.main(["predict", "--cell", "sg13g2_dfrbp_1", "--vdd", "1", "--temp", "25", "--config", str(cfg)])
+    assert re.search(r"line \d+", _one_line(capsys))
+
+
+def test_a_missing_config_file(tmp_path, capsys):
+    missing = tmp_path / "nowhere.toml"
+    assert cli.main(["run", "--config", str(missing)]) == 2
+    _one_line(capsys, "not found", str(missing))
+
+
+@pytest.mark.parametrize("args, says", [
+    (["predict", "--cell", "nokit_dff", "--vdd", "1.0", "--temp", "25"], "nokit_dff"),
+    (["predict", "--cell", "sg13g2_dfrbp_1", "--vdd", "1.0", "--temp", "25", "--kit", "nokit"], "nokit"),
+    (["run", "--corner", "nowhere"], "nowhere"),
+    (["predict", "--cell", "sg13g2_dfrbp_1", "--vdd", "2.5", "--temp", "25"], "2.5"),
+])
+def test_unknown_names_and_values_out_of_range(capsys, args, says):
+    assert cli.main(args) == 2
+    _one_line(capsys, says)
+
+
+def test_an_output_folder_that_cannot_be_made(tmp_path, capsys):
+    blocker = tmp_path / "file"
+    blocker.write_text("not a folder")
+    assert cli.main(["run", "--out", str(blocker / "out")]) == 2
+    _one_line(capsys, str(blocker))
+
+
+def test_a_deck_with_a_missing_include_names_the_file(kit, tmp_path, capsys, monkeypatch):
+    deck = "* missing include\n.include nokit_models.lib\n.control\nset num_threads=1\nquit\n.endc\n.end\n"
+    with pytest.raises(SimulationError, match="nokit_models.lib"):
+        run_deck(deck, kit, cache=tmp_path)
+
+    def broken(a):
+        run_deck(deck, kit, cache=tmp_path)
+    monkeypatch.setattr(cli, "cmd_predict", broken)
+    assert cli.main(["predict", "--cell", "x", "--vdd", "1", "--temp", "25"]) == 2
+    _one_line(capsys, "nokit_models.lib")
+
+
+def test_a_failed_run_names_the_folder_that_keeps_its_log(kit, tmp_path, capsys, monkeypatch):
+    deck = "* a failing run\nV1 a 0 dc 1\nR1 a 0 1k\n.control\nset num_threads=1\nop\nquit\n.endc\n.end\n"
+    monkeypatch.setattr(cli, "cmd_predict", lambda a: run_deck(deck, kit, cache=tmp_path, name="bad",
+                                                               measures=["delay_never_measured"]))
+    assert cli.main(["predict", "--cell", "x", "--vdd", "1", "--temp", "25"]) == 2
+    err = _one_line(capsys)
+    folder = Path(re.search(r" in (\S+?):?$", err).group(1))
+    assert folder.is_dir() and (folder / "ngspice.log").is_file() and (folder / "deck.sp").is_file()
+
+
+def test_a_damaged_cache_entry_is_one_line(kit, tmp_path, capsys, monkeypatch):
+    deck = "* ok\nV1 a 0 dc 1\nR1 a 0 1k\n.control\nset num_threads=1\nop\nprint v(a)\nquit\n.endc\n.end\n"
+    r = run_deck(deck, kit, cache=tmp_path, measures=["v(a)"])
+    (r.folder / "manifest.json").write_text("{ damaged")
+    monkeypatch.setattr(cli, "cmd_predict", lambda a: run_deck(deck, kit, cache=tmp_path, measures=["v(a)"]))
+    assert cli.main(["predict", "--cell", "x", "--vdd", "1", "--temp", "25"]) == 2
+    _one_line(capsys, "damaged", str(r.folder))
+    assert r.folder.is_dir()          # nothing is deleted behind the user's back
+    with pytest.raises(CacheError):
+        run_deck(deck, kit, cache=tmp_path, measures=["v(a)"])
+
+
+def test_debug_shows_the_traceback(capsys):
+    with pytest.raises(Exception, match="nokit_dff"):
+        cli.main(["--debug", "predict", "--cell", "nokit_dff", "--vdd", "1.0", "--temp", "25"])
+
+
+def test_a_broken_pipe_ends_quietly(capsys, monkeypatch):
+    def reader_went_away(a):
+        raise BrokenPipeError(32, "Broken pipe")
+    monkeypatch.setattr(cli, "cmd_predict", reader_went_away)
+    monkeypatch.setattr(cli.os, "dup2", lambda a, b: None)
+    assert cli.main(["predict", "--cell", "x", "--vdd", "1", "--temp", "25"]) == 0
+    assert capsys.readouterr().err == ""
+
+
+def test_version_and_help_list_corners_cells_and_environment(capsys):
+    with pytest.raises(SystemExit):
+        cli.main(["--version"])
+    assert capsys.readouterr().out.startswith("zavsat ")
+    for args in (["--help"], ["run", "--help"], ["inversion", "--help"]):
+        with pytest.raises(SystemExit):
+            cli.main(args)
+        out = capsys.readouterr().out
+        for must in ("sensor_0p90V_m40C", "automotive_1p08V_150C", "sg13g2_dfrbp_1", "ZAVSAT_CACHE",
+                     "ZAVSAT_JOBS", "PDK_ROOT"):
+            assert must in out, (args, must)
+
+
+def test_every_option_has_help():
+    import argparse
+    seen = []
+    orig = argparse.ArgumentParser.parse_args
+
+    def grab(self, *a, **k):
+        seen.append(self)
+        raise SystemExit(0)
+    argparse.ArgumentParser.parse_args = grab
+    try:
+        with pytest.raises(SystemExit):
+            cli.main(["run"])
+    finally:
+        argparse.ArgumentParser.parse_args = orig
+    parsers = [seen[0]] + list(next(a for a in seen[0]._actions if isinstance(a, argparse._SubParsersAction))
+                               .choices.values())
+    for p in parsers:
+        for act in p._actions:
+            if act.option_strings and act.dest != "help":
+                assert act.help, (p.prog, act.option_strings)

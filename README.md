@@ -34,6 +34,15 @@ committed sample in `samples/`. Golden files change only through
 spec; `scripts/zavsat bench` prints the spine's ngspice run count, CPU seconds and the
 cache's replay ratio.
 
+Bad input (an unknown cell, kit, corner or file, a value out of range, a broken
+configuration, a failed run, a damaged cache entry) ends with one line on stderr naming
+what was wrong and where (the file and line, the section and key, the corner, the run
+folder that keeps the ngspice log) and exit code 2; `zavsat --debug ...` shows the
+traceback. The whole configuration is validated when it loads: every corner, grid and
+limit. `zavsat --help` lists the corners, cells and environment variables; `--version`
+prints the version. `scripts/zavsat` reinstalls the package only when `pyproject.toml`
+changed.
+
 Simulations are cached under `$ZAVSAT_CACHE` (default `~/.cache/zavsat/ngspice`),
 keyed by the rendered deck and every file it includes (the kit's `.spiceinit`, its
 OSDI models, `cornerMOSlv.lib` and its includes, the cell netlist): one corner can
