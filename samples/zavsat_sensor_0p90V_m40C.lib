@@ -82,32 +82,32 @@ library (zavsat_sensor_0p90V_m40C) {
           index_1 ("0.0186, 0.0966");
           index_2 ("0.001, 0.0234");
           values ( \
-            "0.402928, 0.528336", \
-            "0.451384, 0.576396" \
+            "0.404064, 0.529143", \
+            "0.453459, 0.578217" \
           );
         }
         cell_fall (zavsat_delay_0) {
           index_1 ("0.0186, 0.0966");
           index_2 ("0.001, 0.0234");
           values ( \
-            "0.369703, 0.486634", \
-            "0.419096, 0.535999" \
+            "0.369996, 0.486389", \
+            "0.420375, 0.536784" \
           );
         }
         rise_transition (zavsat_delay_0) {
           index_1 ("0.0186, 0.0966");
           index_2 ("0.001, 0.0234");
           values ( \
-            "0.0336294, 0.191728", \
-            "0.0336361, 0.191726" \
+            "0.0335155, 0.191112", \
+            "0.0335568, 0.191112" \
           );
         }
         fall_transition (zavsat_delay_0) {
           index_1 ("0.0186, 0.0966");
           index_2 ("0.001, 0.0234");
           values ( \
-            "0.0300923, 0.168719", \
-            "0.0301204, 0.168727" \
+            "0.0300866, 0.168827", \
+            "0.0301066, 0.168836" \
           );
         }
       }

@@ -26,14 +26,14 @@ ANCHORS = [Point(v, t) for v in (0.75, 1.14, 1.58) for t in (-40.0, 55.0, 150.0)
 
 
 def _table(coef, v, t):
-    x = calculator.features(_Currents(), DRIVE, v, t)
+    x = calculator.features(_Currents(), DRIVE, v, t, 55.0)
     val = np.full((1, 1), np.exp(coef @ x))
     return ArcTable("nokit_ff", "CLK", "Q", "rising_edge", "non_unate", (0.02,), (0.001,), val, val * 0.9,
                     val * 0.3, val * 0.25)
 
 
 def test_fit_recovers_physical_coefficients():
-    true = np.array([-4.0, 0.4, 0.6, 0.3, 0.5])
+    true = np.array([-4.0, 0.4, 0.6, 0.3, 0.5, 0.02])
     calc = calculator.fit({p: _table(true, p.vdd_v, p.temperature_c) for p in ANCHORS}, _Currents(), DRIVE, 0.05, 9)
     assert calc.anchor_residual_rel < 1e-6
     got = calc.predict(1.0, 110.0).cell_rise[0, 0]
@@ -43,16 +43,22 @@ def test_fit_recovers_physical_coefficients():
 
 
 def test_fit_refuses_what_needs_a_negative_drive_weight():
-    unphysical = np.array([-4.0, -2.0, 0.6, 0.3, 0.5])     # delay falling as the nMOS weakens
+    unphysical = np.array([-4.0, -2.0, 0.6, 0.3, 0.5, 0.0])     # delay falling as the nMOS weakens
     with pytest.raises(calculator.CalculatorError, match="refused"):
         calculator.fit({p: _table(unphysical, p.vdd_v, p.temperature_c) for p in ANCHORS}, _Currents(), DRIVE,
                        0.05, 9)
 
 
+def test_fit_needs_three_anchor_temperatures():
+    pts = [Point(v, t) for v in (0.75, 1.0, 1.14, 1.58) for t in (-40.0, 150.0)]
+    with pytest.raises(calculator.CalculatorError, match="three at least"):
+        calculator.fit({p: _table(np.zeros(6), p.vdd_v, p.temperature_c) for p in pts}, _Currents(), DRIVE, 0.05, 9)
+
+
 def test_fit_refuses_too_many_anchors():
     pts = ANCHORS + [Point(0.9, 10.0)]
     with pytest.raises(calculator.CalculatorError, match="at most 9"):
-        calculator.fit({p: _table(np.zeros(5), p.vdd_v, p.temperature_c) for p in pts}, _Currents(), DRIVE, 0.05, 9)
+        calculator.fit({p: _table(np.zeros(6), p.vdd_v, p.temperature_c) for p in pts}, _Currents(), DRIVE, 0.05, 9)
 
 
 # ------------------------------------------------------------------ on the fixed sample

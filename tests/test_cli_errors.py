@@ -155,3 +155,33 @@ def test_every_option_has_help():
         for act in p._actions:
             if act.option_strings and act.dest != "help":
                 assert act.help, (p.prog, act.option_strings)
+
+
+def _run_folder(tmp_path, verdict):
+    out = tmp_path / "out"
+    out.mkdir()
+    (out / "zavsat_x.lib").write_text("library (zavsat_x) {\n}\n")
+    if verdict is not None:
+        import json
+        failed = [] if verdict == "PASS" else [{"name": "heldout nokit CK->Q cell_rise", "measured": 1.5,
+                                                  "limit": 1.0}]
+        (out / "summary.json").write_text(json.dumps({"verdict": verdict, "failed_gates": failed}))
+    return out
+
+
+@pytest.mark.parametrize("verdict, says", [("FAIL", "heldout nokit CK->Q cell_rise"), (None, "no verdict")])
+def test_bless_refuses_a_failed_or_unfinished_run(tmp_path, capsys, verdict, says):
+    out = _run_folder(tmp_path, verdict)
+    assert cli.main(["bless", "--out", str(out)]) == 2
+    _one_line(capsys, says)
+
+
+def test_a_failed_gate_is_written_into_the_liberty_header(tmp_path):
+    from zavsat.gates import Gate
+    from zavsat.liberty import mark_failed, read_liberty
+    lib = tmp_path / "x.lib"
+    lib.write_text('library (zavsat_x) {\n  delay_model : table_lookup;\n}\n')
+    mark_failed(lib, [Gate("heldout nokit CK->Q cell_rise", 1.5, 1.0, False)])
+    text = lib.read_text()
+    assert 'comment : "FAILED GATE: heldout nokit CK->Q cell_rise: measured 1.5, limit 1";' in text
+    assert read_liberty(lib).name == "zavsat_x"

@@ -91,9 +91,12 @@ def test_v_cross_agrees_with_the_direct_sweep(cfg, inv):
     assert cross, cross.line()
 
 
-@pytest.mark.xfail(strict=True, reason="UNMET.md: the locus V_inv(T) is off the direct sweep by more than 30 mV")
-def test_locus_agrees_with_the_direct_sweep(inv):
-    assert inv.gates[1], inv.gates[1].line()
+def test_locus_agrees_with_the_direct_sweep(cfg, inv):
+    locus = inv.gates[1]
+    assert locus.name.startswith("inversion locus V_inv(T)")
+    rows = [r for r in inv.rows if r.target.name == "local"]
+    assert {r.target.temperature_c for r in rows} == set(cfg.inversion.local_c)
+    assert locus, locus.line()
 
 
 def test_terms_add_up_to_the_slope(cfg, run, inv):

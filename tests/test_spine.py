@@ -52,16 +52,10 @@ def test_opensta_rejects_a_warning(kit, tmp_path):
         sta.read_liberty_check(bad, tmp_path / "w")
 
 
-# gates of figures listed in UNMET.md, each with its own strict xfail
-UNMET_GATES = ("inversion locus V_inv(T)",)
-
-
 def test_all_gates_of_the_main_job(full):
     for g in full.gates:
         print(g.line())
-    unmet = [g for g in full.gates if g.name.startswith(UNMET_GATES)]
-    assert len(unmet) == len(UNMET_GATES)
-    assert all(g for g in full.gates if g not in unmet)
+    assert full.ok
 
 
 def test_heldout_within_limit(run):
@@ -164,3 +158,10 @@ def test_sample_comparison_sees_a_changed_value(run, tmp_path):
     changed = tmp_path / "changed.lib"
     changed.write_text(text.replace("timing_sense : non_unate", "timing_sense : positive_unate", 1))
     assert compare_files(run.liberty, changed)
+
+
+def test_summary_carries_the_verdict(full):
+    import json
+    d = json.loads((full.spine.out_dir / "summary.json").read_text())
+    assert d["verdict"] == ("PASS" if full.ok else "FAIL")
+    assert [g["name"] for g in d["failed_gates"]] == [g.name for g in full.gates if not g]

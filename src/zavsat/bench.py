@@ -72,3 +72,50 @@ def bench_steps(cfg: Config, kit: Kit, old_step_ps: float = 1.0) -> dict:
             os.environ["ZAVSAT_CACHE"] = saved
     figures["new_over_old_cpu"] = figures["new_cpu_s"] / figures["old_cpu_s"]
     return figures
+
+
+def distributed_sample(cfg: Config, kit: Kit):
+    """The fixed sample of the distributed benchmark and test: the flop's CK->Q tables
+    at its first two anchors."""
+    from . import arcs
+    from .cells import cell_info
+    from .libheader import read_header
+    from .tables import Point
+    header = read_header(kit.liberty(cfg.shipped_liberty))
+    pts = [Point(v, t) for v, t in cfg.anchor_corners[:2]]
+    return arcs.run_flop_tables(cfg, kit, header, cell_info(cfg.spine_flop), pts)
+
+
+def bench_distributed(cfg: Config, kit: Kit, workers: int = 2) -> dict:
+    """Runs, ngspice CPU seconds and wall time of the same sample on the local pool and on
+    a Dask LocalCluster of `workers` single-threaded worker processes, each in a fresh cache."""
+    import os
+
+    from distributed import LocalCluster
+
+    from .runner import SCHEDULER, STATS, close_distributed
+    figures = {}
+    saved = os.environ.get("ZAVSAT_CACHE"), os.environ.get("ZAVSAT_JOBS")
+    try:
+        os.environ["ZAVSAT_JOBS"] = str(workers)
+        with LocalCluster(n_workers=workers, threads_per_worker=1, processes=True,
+                          dashboard_address=None) as cluster:
+            for label, address in (("local_pool", None), ("local_cluster", cluster.scheduler_address)):
+                with tempfile.TemporaryDirectory() as cache:
+                    os.environ["ZAVSAT_CACHE"] = cache
+                    SCHEDULER["address"] = address
+                    r0, c0, w0 = STATS["runs"], STATS["cpu_s"], time.perf_counter()
+                    distributed_sample(cfg, kit)
+                    figures[f"{label}_ngspice_runs"] = STATS["runs"] - r0
+                    figures[f"{label}_cpu_s"] = STATS["cpu_s"] - c0
+                    figures[f"{label}_wall_s"] = time.perf_counter() - w0
+            close_distributed()
+    finally:
+        SCHEDULER["address"] = None
+        for k, v in zip(("ZAVSAT_CACHE", "ZAVSAT_JOBS"), saved):
+            if v is None:
+                os.environ.pop(k, None)
+            else:
+                os.environ[k] = v
+    figures["cluster_over_pool_wall"] = figures["local_cluster_wall_s"] / figures["local_pool_wall_s"]
+    return figures

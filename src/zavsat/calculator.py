@@ -5,6 +5,7 @@ few direct transient runs.
 Each table entry (slew i, load j) of each kind is modelled in the alpha-power form
 
     ln d(V, T) = a + b ln(V / Ieff_n(V, T)) + c ln(V / Ieff_p(V, T)) + e VT_n(T)/V + f VT_p(T)/V
+                 + g V ((T - T_mid) / 100 K)^2
 
 - Ieff_n, Ieff_p: Na et al.'s (IH + IL)/2 of the output stage's pull-down and pull-up,
   taken by a stated rule from the netlist: the nMOS and the pMOS whose drain is the arc's
@@ -14,11 +15,17 @@ Each table entry (slew i, load j) of each kind is modelled in the alpha-power fo
 - e, f: the threshold terms, the first-order terms of the alpha-power law
   V/(V - VT)^alpha in VT/V: the share of the input ramp and the overdrive seen while
   switching, which make the temperature dependence change sign with the supply.
+- g: the second-order temperature term, about the middle of the anchors' temperatures.
+  The output stage's (IH + IL)/2 is more curved in T than the cell's delay at high
+  supply (its IL, at VGS = VDD/2, sits near threshold there, where the threshold's pull
+  and the mobility's meet); g takes that share back. Measured on sg13g2_dfrbp_1, it moves
+  the inversion locus V_inv(T) from 97 mV to 21 mV of a direct sweep. It belongs to the
+  remainder of the temperature decomposition.
 - a: the scale (exp(a) > 0: no negative constant delay can arise).
 
-The five constants per entry are fitted to the anchors by bounded least squares in ln d.
-A fit whose anchors the physical coefficients cannot meet within the held-out limit is
-refused with an error."""
+The six constants per entry are fitted to the anchors by bounded least squares in ln d;
+the anchors must span three temperatures at least. A fit whose anchors the physical
+coefficients cannot meet within the held-out limit is refused with an error."""
 from __future__ import annotations
 
 import json
@@ -32,7 +39,8 @@ from .tables import ArcTable, Point
 from .devices.currents import CellCurrents
 from .devices.surface import TransistorSize
 
-TERMS = ("scale", "drive_n", "drive_p", "threshold_n", "threshold_p")
+TERMS = ("scale", "drive_n", "drive_p", "threshold_n", "threshold_p", "curvature")
+CURVATURE_SCALE_K = 100.0
 
 
 class CalculatorError(ValueError):
@@ -67,12 +75,14 @@ def output_drive(kit, cell: str, pin: str, currents: CellCurrents) -> Drive:
     return Drive(found["n"], found["p"])
 
 
-def features(currents: CellCurrents, drive: Drive, vdd_v: float, temperature_c: float) -> np.ndarray:
+def features(currents: CellCurrents, drive: Drive, vdd_v: float, temperature_c: float,
+             t_mid_c: float) -> np.ndarray:
     i_n = float(currents.ieff(drive.n, vdd_v, temperature_c))
     i_p = float(currents.ieff(drive.p, vdd_v, temperature_c))
     return np.array([1.0, np.log(vdd_v / i_n), np.log(vdd_v / i_p),
                      currents.threshold(drive.n, temperature_c) / vdd_v,
-                     currents.threshold(drive.p, temperature_c) / vdd_v])
+                     currents.threshold(drive.p, temperature_c) / vdd_v,
+                     vdd_v * ((temperature_c - t_mid_c) / CURVATURE_SCALE_K) ** 2])
 
 
 @dataclass
@@ -83,9 +93,10 @@ class ArcCalculator:
     coef: dict[str, np.ndarray]        # kind -> (n, m, 5)
     anchors: tuple[Point, ...]
     anchor_residual_rel: float         # worst relative residual over the anchors
+    t_mid_c: float                     # the middle of the anchors' temperatures (curvature term)
 
     def predict(self, vdd_v: float, temperature_c: float) -> ArcTable:
-        x = features(self.currents, self.drive, vdd_v, temperature_c)
+        x = features(self.currents, self.drive, vdd_v, temperature_c, self.t_mid_c)
         vals = {k: np.exp(self.coef[k] @ x) for k in ArcTable.KINDS}
         t = self.template
         return ArcTable(t.cell, t.related_pin, t.pin, t.timing_type, t.timing_sense, t.slews_ns,
@@ -99,7 +110,7 @@ class ArcCalculator:
 
     def log_terms(self, kind: str, vdd_v: float, temperature_c: float) -> dict[str, np.ndarray]:
         """ln of the table split into its terms (they add up to ln d)."""
-        x = features(self.currents, self.drive, vdd_v, temperature_c)
+        x = features(self.currents, self.drive, vdd_v, temperature_c, self.t_mid_c)
         c = self.coef[kind]
         return {name: c[..., k] * x[k] for k, name in enumerate(TERMS)}
 
@@ -124,6 +135,7 @@ class ArcCalculator:
             dvt = (vt[1] - vt[0]) / (2 * step_k)
             total += c[..., k + 2] * dvt / vdd_v
             thr += c[..., k + 2] * dvt / vdd_v
+        total += c[..., 5] * vdd_v * 2.0 * (temperature_c - self.t_mid_c) / CURVATURE_SCALE_K ** 2
         return {"threshold": thr, "mobility": mob, "remainder": total - thr - mob, "total": total}
 
 
@@ -157,10 +169,14 @@ def fit(anchors: dict[Point, ArcTable], currents: CellCurrents, drive: Drive, ma
         raise CalculatorError(f"the calculator needs at least {len(TERMS) + 1} anchors, got {len(pts)}")
     if len(pts) > max_anchors:
         raise CalculatorError(f"{len(pts)} anchors: at most {max_anchors} (VDD, T) anchors per arc")
-    a = np.array([features(currents, drive, p.vdd_v, p.temperature_c) for p in pts])
+    temps = sorted({p.temperature_c for p in pts})
+    if len(temps) < 3:
+        raise CalculatorError(f"the calculator's anchors span {len(temps)} temperatures: it needs three at least")
+    t_mid = 0.5 * (temps[0] + temps[-1])
+    a = np.array([features(currents, drive, p.vdd_v, p.temperature_c, t_mid) for p in pts])
     template = anchors[pts[0]]
     n, m = template.cell_rise.shape
-    lb = np.array([-np.inf, 0.0, 0.0, -np.inf, -np.inf])
+    lb = np.array([-np.inf, 0.0, 0.0, -np.inf, -np.inf, -np.inf])
     coef, worst = {}, 0.0
     for kind in ArcTable.KINDS:
         c = np.zeros((n, m, len(TERMS)))
@@ -181,7 +197,7 @@ def fit(anchors: dict[Point, ArcTable], currents: CellCurrents, drive: Drive, ma
                 c[i, j] = r.x
                 worst = max(worst, res)
         coef[kind] = c
-    return ArcCalculator(template, currents, drive, coef, tuple(pts), worst)
+    return ArcCalculator(template, currents, drive, coef, tuple(pts), worst, t_mid)
 
 
 def bilinear(xs, ys, table, x, y) -> float:
@@ -212,7 +228,7 @@ def save(path: Path, calc: ArcCalculator) -> Path:
          "drive": tabs, "models": {k: devices._model_dict(m) for k, m in calc.currents.models.items()},
          "coef": {k: v.tolist() for k, v in calc.coef.items()},
          "anchors": [[p.vdd_v, p.temperature_c] for p in calc.anchors],
-         "anchor_residual_rel": calc.anchor_residual_rel}
+         "anchor_residual_rel": calc.anchor_residual_rel, "t_mid_c": calc.t_mid_c}
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(json.dumps(d))
@@ -236,6 +252,7 @@ def load(path: Path) -> ArcCalculator:
                             tuple(t["slews_ns"]), tuple(t["loads_pf"]), *(np.zeros((n, m)) for _ in range(4)))
         return ArcCalculator(template, CellCurrents(tables, models), Drive(sizes["n"], sizes["p"]),
                              {k: np.array(v) for k, v in d["coef"].items()},
-                             tuple(Point(*p) for p in d["anchors"]), float(d["anchor_residual_rel"]))
+                             tuple(Point(*p) for p in d["anchors"]), float(d["anchor_residual_rel"]),
+                             float(d["t_mid_c"]))
     except (OSError, ValueError, KeyError, TypeError) as exc:
         raise CalculatorError(f"saved calculator {path} is damaged or unreadable: {exc}") from None

@@ -52,10 +52,23 @@ def cmd_run(a) -> int:
 
 def cmd_bless(a) -> int:
     """Golden files change only through this explicit command."""
+    import json
     out = Path(a.out)
     libs = sorted(out.glob("zavsat_*.lib"))
     if not libs:
-        print(f"no Liberty file in {out}: run `zavsat run` first", file=sys.stderr)
+        print(f"zavsat: no Liberty file in {out}: run `zavsat run` first", file=sys.stderr)
+        return 2
+    summary = out / "summary.json"
+    try:
+        verdict = json.loads(summary.read_text())
+        failed = [g["name"] for g in verdict["failed_gates"]]
+        ok = verdict["verdict"] == "PASS" and not failed
+    except (OSError, ValueError, KeyError, TypeError):
+        print(f"zavsat: {summary} holds no verdict: the run did not finish; nothing blessed", file=sys.stderr)
+        return 2
+    if not ok:
+        print(f"zavsat: the run in {out} failed {len(failed)} gate(s) ({'; '.join(failed)}); nothing blessed",
+              file=sys.stderr)
         return 2
     SAMPLES.mkdir(exist_ok=True)
     for lib in libs:
@@ -186,11 +199,32 @@ def cmd_inversion(a) -> int:
     return 0 if all(inv.gates) else 1
 
 
+def cmd_cache(a) -> int:
+    """verify: check every entry's checksums; clean: remove damaged, incomplete and failed runs."""
+    from .runner import cache_root, clean_cache, verify_cache
+    root = Path(a.cache) if a.cache else cache_root()
+    if a.action == "verify":
+        good, bad = verify_cache(root)
+        for p, why in bad:
+            print(f"DAMAGED {p}: {why}")
+        print(f"cache {root}: {good} good entries, {len(bad)} damaged or incomplete")
+        return 0 if not bad else 1
+    removed = clean_cache(root)
+    for p in removed:
+        print(f"removed {p}")
+    print(f"cache {root}: {len(removed)} folders removed (damaged, incomplete or failed runs)")
+    return 0
+
+
 def cmd_bench(a) -> int:
     from .bench import bench_spine, bench_steps
     cfg = load_config(a.config)
     kit = resolve_kit(a.kit or cfg.kit_name)
-    figures = bench_steps(cfg, kit, a.old_step_ps) if a.steps else bench_spine(cfg, kit)
+    if a.distributed:
+        from .bench import bench_distributed
+        figures = bench_distributed(cfg, kit)
+    else:
+        figures = bench_steps(cfg, kit, a.old_step_ps) if a.steps else bench_spine(cfg, kit)
     for k, v in figures.items():
         print(f"BENCH {k} {v:.4g}")
     return 0
@@ -200,6 +234,7 @@ ENVIRONMENT = """environment:
   PDK_ROOT        folder holding the kit (ihp-sg13g2)
   ZAVSAT_CACHE    simulation cache (default ~/.cache/zavsat/ngspice), keyed by each rendered deck
   ZAVSAT_JOBS     parallel ngspice runs (default: the machine's cores)
+  ZAVSAT_SCHEDULER  a Dask distributed scheduler's address (as --scheduler)
   ZAVSAT_SHARED   the shared folder with the kit spec tables (default ../shared)"""
 
 def _user_errors():
@@ -243,6 +278,10 @@ def main(argv=None) -> int:
                                  formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("--version", action="version", version=f"zavsat {ver}")
     ap.add_argument("--debug", action="store_true", help="show the traceback of an error")
+    ap.add_argument("--quiet", action="store_true", help="no progress bars on stderr")
+    ap.add_argument("--scheduler", default=None, metavar="ADDRESS",
+                    help="run ngspice on a Dask distributed scheduler (or set ZAVSAT_SCHEDULER); the cache "
+                         "must sit on a file system every worker sees")
     sub = ap.add_subparsers(dest="cmd", required=True)
     r = sub.add_parser("run", help="the spine at one use corner: devices, calculator, Liberty, readers, path")
     _common(r)
@@ -282,15 +321,25 @@ def main(argv=None) -> int:
     iv.add_argument("--out", default="build/zavsat", help="folder for the JSON and the locus plot")
     iv.add_argument("--json", action="store_true", help="print JSON instead of text")
     iv.set_defaults(fn=cmd_inversion)
+    ca = sub.add_parser("cache", help="verify the simulation cache's checksums, or clean out damaged, incomplete "
+                                      "and failed runs (run clean when no zavsat job is running)")
+    ca.add_argument("action", choices=("verify", "clean"), help="verify or clean")
+    ca.add_argument("--cache", default=None, help="the cache folder (default $ZAVSAT_CACHE or ~/.cache/zavsat/ngspice)")
+    ca.set_defaults(fn=cmd_cache)
     be = sub.add_parser("bench", help="benchmark the spine: ngspice runs, CPU seconds, cache replay ratio")
     _common(be)
     be.add_argument("--steps", action="store_true",
                     help="the anchors and the held-out grid at the old and the configured transient step")
     be.add_argument("--old-step-ps", type=float, default=1.0, help="the old maximum step (default 1 ps)")
+    be.add_argument("--distributed", action="store_true",
+                    help="a fixed sample on the local pool and on a Dask LocalCluster of two workers")
     be.set_defaults(fn=cmd_bench)
     for sp in sub.choices.values():
         sp.epilog, sp.formatter_class = ap.epilog, argparse.RawDescriptionHelpFormatter
     a = ap.parse_args(argv)
+    from .runner import PROGRESS, SCHEDULER
+    PROGRESS["quiet"] = a.quiet
+    SCHEDULER["address"] = a.scheduler
     try:
         return a.fn(a)
     except BrokenPipeError:
@@ -302,6 +351,11 @@ def main(argv=None) -> int:
         return 0
     except KeyboardInterrupt:
         print("zavsat: interrupted; completed runs stay in the cache", file=sys.stderr)
+        if __name__ == "__main__" or sys.argv[0].endswith("zavsat"):
+            # the command line: end now, without joining the process pool's threads at exit
+            sys.stdout.flush()
+            sys.stderr.flush()
+            os._exit(130)
         return 130
     except _user_errors() as exc:
         if a.debug:

@@ -148,6 +148,17 @@ def _cell(cd: CellData, kit: Kit, templates, faults) -> list[str]:
     return out
 
 
+def mark_failed(path: Path, failed: list) -> Path:
+    """Put one header comment per failed gate into a written Liberty file, so that a file
+    from a failing run can never pass for a good one."""
+    path = Path(path)
+    lines = path.read_text().splitlines()
+    notes = [f'  comment : "FAILED GATE: {g.name}: measured {g.measured:.6g}, limit {g.limit:.6g}";'
+             for g in failed]
+    path.write_text("\n".join(lines[:1] + notes + lines[1:]) + "\n")
+    return path
+
+
 # ------------------------------------------------------------------ reader
 
 @dataclass

@@ -107,6 +107,12 @@ def run_all(cfg: Config, kit: Kit, out_dir: Path, corner_name: str | None = None
                               and g not in ent and g not in inv.gates] + bad,
                         inv_lines + fault_lines + ["", "## Readers, path and shipped corner", ""] + lines
                         + ["", "## Device plots", ""] + [f"![{p.stem}]({p.name})" for p in pngs])
+    failed = [g for g in all_gates if not g]
+    if failed:
+        from .liberty import mark_failed
+        mark_failed(res.liberty, failed)
+        text += "\n## VERDICT: FAIL\n\n" + "\n".join(f"- {g.line()}" for g in failed) + "\n"
+    spine.write_verdict(res, failed)
     rep = write_report(out_dir / f"report_{corner.name}.md", text)
     return RunAll(res, all_gates, text, rep, {"dcalc": dc, "path": pr, "shipped": sc, "yosys": ym,
                                                "entries": ent, "inversion": inv,

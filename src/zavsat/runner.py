@@ -11,7 +11,9 @@ import hashlib
 import json
 import os
 import re
+import resource
 import shutil
+import signal
 import string
 import subprocess
 import tempfile
@@ -22,8 +24,11 @@ from pathlib import Path
 
 from .kit import Kit
 
-CACHE_VERSION = 1
-STATS = {"runs": 0, "cached": 0}     # runs asked of run_many in this process, and how many replayed
+CACHE_VERSION = 2
+FAILED_KEPT = 20                      # failed/ keeps the newest run folders only
+STATS = {"runs": 0, "cached": 0, "cpu_s": 0.0}   # runs asked of run_many here, replayed, ngspice CPU s
+PROGRESS = {"quiet": False}           # `zavsat --quiet` silences the progress bars
+SCHEDULER = {"address": None}         # `zavsat --scheduler ADDRESS`: a Dask distributed scheduler
 
 
 class SimulationError(RuntimeError):
@@ -122,6 +127,7 @@ class RunResult:
     measures: dict[str, float]
     outputs: dict[str, Path] = field(default_factory=dict)
     cached: bool = False
+    cpu_s: float = 0.0               # ngspice's CPU seconds in this process (0 when replayed)
 
     def data(self, name: str):
         import numpy as np
@@ -191,11 +197,16 @@ def run_deck(deck: str, kit: Kit, *, measures: list[str] = (), outputs: list[str
         return _load_entry(entry, key, name)
     root.mkdir(parents=True, exist_ok=True)
     (root / key[:2]).mkdir(exist_ok=True)
-    work = Path(tempfile.mkdtemp(prefix=f"{name}-", dir=root / key[:2]))
+    (root / "work").mkdir(exist_ok=True)
+    # a run folder lives under work/ until it is complete: an interrupted run never looks like an entry
+    work = Path(tempfile.mkdtemp(prefix=f"{name}-", dir=root / "work"))
     try:
         for fname, text in (extra_files or {}).items():
             (work / fname).write_text(text)
+        c0 = resource.getrusage(resource.RUSAGE_CHILDREN)
         log = _run_ngspice(deck, work, kit)
+        c1 = resource.getrusage(resource.RUSAGE_CHILDREN)
+        cpu_s = (c1.ru_utime + c1.ru_stime) - (c0.ru_utime + c0.ru_stime)
         meas = parse_measures(log, list(measures))
         files = {}
         for o in outputs:
@@ -204,19 +215,21 @@ def run_deck(deck: str, kit: Kit, *, measures: list[str] = (), outputs: list[str
                 raise SimulationError(f"ngspice wrote no {o} in {work}:\n{log_tail(log)}")
             files[o] = _sha(p.read_bytes())
         (work / "measures.json").write_text(json.dumps(meas, indent=1))
-        (work / "manifest.json").write_text(json.dumps(
-            {"name": name, "key": key, "measures": meas, "outputs": files}, indent=1))
+        _write_manifest(work, {"name": name, "key": key, "measures": meas, "outputs": sorted(files)})
         try:
             os.rename(work, entry)
         except OSError:  # another worker finished the same deck first
             shutil.rmtree(work, ignore_errors=True)
-        return _load_entry(entry, key, name, cached=False)
+        res = _load_entry(entry, key, name, cached=False)
+        res.cpu_s = cpu_s
+        return res
     except BaseException as exc:
         failed = root / "failed" / f"{name}-{key[:12]}"
         shutil.rmtree(failed, ignore_errors=True)
         failed.parent.mkdir(parents=True, exist_ok=True)
         if work.exists():
             os.rename(work, failed)
+            _prune_failed(failed.parent)
         if isinstance(exc, SimulationError):
             # the run folder moved: name the one that keeps the deck and the log
             msg = str(exc)
@@ -229,22 +242,85 @@ def run_deck(deck: str, kit: Kit, *, measures: list[str] = (), outputs: list[str
         raise
 
 
+MANIFEST, MANIFEST_SUM = "manifest.json", "manifest.sha256"
+
+
+def _write_manifest(folder: Path, man: dict) -> None:
+    """The manifest lists a checksum of every file of the entry; its own checksum sits
+    beside it, so that no number of an entry can change unseen."""
+    man = dict(man, files={p.name: _sha(p.read_bytes()) for p in sorted(folder.iterdir())
+                           if p.is_file() and p.name not in (MANIFEST, MANIFEST_SUM)})
+    text = json.dumps(man, indent=1)
+    (folder / MANIFEST).write_text(text)
+    (folder / MANIFEST_SUM).write_text(_sha(text.encode()) + "\n")
+
+
+def _prune_failed(folder: Path) -> None:
+    keep = FAILED_KEPT
+    runs = sorted((p for p in folder.iterdir() if p.is_dir()), key=lambda p: p.stat().st_mtime, reverse=True)
+    for old in runs[keep:]:
+        shutil.rmtree(old, ignore_errors=True)
+
+
 def _load_entry(entry: Path, key: str, name: str, cached: bool = True) -> RunResult:
     try:
-        man = json.loads((entry / "manifest.json").read_text())
+        text = (entry / MANIFEST).read_bytes()
+        if (entry / MANIFEST_SUM).read_text().strip() != _sha(text):
+            raise ValueError("its manifest does not match its checksum")
+        man = json.loads(text)
         if man["key"] != key:
             raise ValueError("its key does not match its folder")
-        outs = {}
-        for o, digest in man["outputs"].items():
-            p = entry / o
-            if _sha(p.read_bytes()) != digest:
-                raise ValueError(f"output {o} does not match its checksum")
-            outs[o] = p
+        for fname, digest in man["files"].items():
+            if _sha((entry / fname).read_bytes()) != digest:
+                raise ValueError(f"file {fname} does not match its checksum")
         meas = {k: float(v) for k, v in man["measures"].items()}
-    except (OSError, ValueError, KeyError, TypeError) as exc:
+        if json.loads((entry / "measures.json").read_text()) != man["measures"]:
+            raise ValueError("measures.json and the manifest disagree")
+        outs = {o: entry / o for o in man["outputs"]}
+        missing = [o for o in outs if o not in man["files"]]
+        if missing:
+            raise ValueError(f"output {missing[0]} has no checksum")
+    except (OSError, ValueError, KeyError, TypeError, AttributeError) as exc:
         raise CacheError(f"cache entry {entry} (run {name}) is damaged: {exc}; "
-                         f"remove that folder to recompute it") from None
+                         f"`zavsat cache clean` removes it") from None
     return RunResult(key, entry, meas, outs, cached)
+
+
+def cache_entries(root: Path) -> list[Path]:
+    """Every folder of the cache that holds, or should hold, one run (failed/ aside)."""
+    root = Path(root)
+    if not root.is_dir():
+        return []
+    return sorted(p for shard in root.iterdir() if shard.is_dir() and len(shard.name) == 2
+                  for p in shard.iterdir() if p.is_dir())
+
+
+def verify_cache(root: Path) -> tuple[int, list[tuple[Path, str]]]:
+    """(good entries, [(folder, what is wrong)]) over the whole cache."""
+    good, bad = 0, []
+    for entry in cache_entries(root):
+        if not (entry / MANIFEST).exists():
+            bad.append((entry, "incomplete: a run that never finished"))
+            continue
+        try:
+            _load_entry(entry, entry.name, entry.name)
+            good += 1
+        except CacheError as exc:
+            bad.append((entry, str(exc).split(" is damaged: ", 1)[-1].split("; `zavsat", 1)[0]))
+    return good, bad
+
+
+def clean_cache(root: Path) -> list[Path]:
+    """Remove the damaged and incomplete entries, the failed run folders and the folders
+    of interrupted runs (work/); return them."""
+    _, bad = verify_cache(root)
+    removed = [p for p, _ in bad]
+    for sub in ("failed", "work"):
+        if (Path(root) / sub).is_dir():
+            removed += sorted(p for p in (Path(root) / sub).iterdir())
+    for p in removed:
+        shutil.rmtree(p, ignore_errors=True)
+    return removed
 
 
 def _job(args):
@@ -257,32 +333,129 @@ def workers() -> int:
     return max(1, int(n)) if n else max(1, os.cpu_count() or 1)
 
 
-def run_many(jobs: list[tuple[str, Kit, dict]]) -> list[RunResult]:
+def scheduler_address() -> str | None:
+    return SCHEDULER["address"] or os.environ.get("ZAVSAT_SCHEDULER") or None
+
+
+_CLIENTS: dict = {}
+
+
+def _run_distributed(jobs, address: str, done) -> None:
+    """The same jobs on a Dask distributed cluster: each worker runs ngspice in a run
+    folder of its own and keeps results in the same cache, which must sit on a file
+    system every worker sees (the cache folder is passed with each job)."""
+    try:
+        from distributed import Client
+    except ImportError:
+        raise SimulationError("a scheduler was given, but the 'distributed' package is not installed") from None
+    client = _CLIENTS.get(address)
+    if client is None:
+        try:
+            client = _CLIENTS[address] = Client(address, timeout="10s")
+        except OSError as exc:
+            raise SimulationError(f"cannot reach the Dask scheduler at {address}: {exc}") from None
+    root = str(cache_root())
+    futs = client.map(_job, [(d, k, dict(kw, cache=Path(kw.get("cache") or root))) for d, k, kw in jobs],
+                      pure=False)
+    try:
+        _collect(futs, done)
+    except BaseException:
+        client.cancel(futs)
+        raise
+
+
+def _collect(futs, done) -> None:
+    """Each future's result, or its failure, in order (the others still run to their end)."""
+    for f in futs:
+        try:
+            done(f.result())
+        except Exception as exc:
+            done(exc)
+
+
+def close_distributed() -> None:
+    """Close the clients of the Dask schedulers this process has used."""
+    while _CLIENTS:
+        _, client = _CLIENTS.popitem()
+        client.close()
+
+
+def _worker_init() -> None:
+    """A pool worker leads a process group of its own: a terminal's Ctrl-C reaches the
+    main process only, which then ends each worker together with its ngspice."""
+    os.setpgid(0, 0)
+
+
+def _abort(pool: ProcessPoolExecutor, futs) -> None:
+    for f in futs:
+        f.cancel()
+    for proc in list(getattr(pool, "_processes", {}).values()):
+        try:
+            os.killpg(proc.pid, signal.SIGKILL)
+        except (ProcessLookupError, PermissionError):
+            pass
+    pool.shutdown(wait=False, cancel_futures=True)
+
+
+def _progress(total: int, stage: str):
+    """A progress bar on stderr when it is a terminal: stage, done/total, cache replays."""
+    import sys
+    if PROGRESS["quiet"] or total < 2 or not sys.stderr.isatty():
+        return None
+    from tqdm import tqdm
+    return tqdm(total=total, desc=stage, unit="run", file=sys.stderr, leave=False, dynamic_ncols=True)
+
+
+def _stage(jobs) -> str:
+    name = jobs[0][2].get("name", "ngspice") if jobs else "ngspice"
+    return re.split(r"[-_]", name, maxsplit=1)[0]
+
+
+def run_many(jobs: list[tuple[str, Kit, dict]], stage: str | None = None) -> list[RunResult]:
     """Run decks in a process pool sized from the machine's cores; order is kept.
 
     Every job runs to its end before the first failure is raised, so nothing already
-    computed is lost."""
+    computed is lost. On Ctrl-C the pending jobs are cancelled and the running ones end
+    with their ngspice at once; completed runs stay in the cache, partial ones never
+    enter it."""
     if not jobs:
         return []
     n = min(workers(), len(jobs))
-    if n == 1:
-        results = []
-        for j in jobs:
-            try:
-                results.append(_job(j))
-            except Exception as exc:  # collected, raised after the others
-                results.append(exc)
-    else:
-        with ProcessPoolExecutor(max_workers=n) as pool:
-            futs = [pool.submit(_job, j) for j in jobs]
-            results = []
-            for f in futs:
+    bar = _progress(len(jobs), stage or _stage(jobs))
+    results: list = []
+
+    def done(r):
+        results.append(r)
+        if bar is not None:
+            bar.update(1)
+            bar.set_postfix_str(f"{sum(1 for x in results if isinstance(x, RunResult) and x.cached)} from the cache")
+
+    address = scheduler_address()
+    try:
+        if address:
+            _run_distributed(jobs, address, done)
+        elif n == 1:
+            for j in jobs:
                 try:
-                    results.append(f.result())
-                except Exception as exc:
-                    results.append(exc)
+                    done(_job(j))
+                except Exception as exc:  # collected, raised after the others
+                    done(exc)
+        else:
+            pool = ProcessPoolExecutor(max_workers=n, initializer=_worker_init)
+            futs: list = []
+            try:
+                futs += [pool.submit(_job, j) for j in jobs]
+                _collect(futs, done)
+            except BaseException:
+                _abort(pool, futs)
+                raise
+            pool.shutdown()
+    finally:
+        if bar is not None:
+            bar.close()
     STATS["runs"] += len(results)
     STATS["cached"] += sum(1 for r in results if isinstance(r, RunResult) and r.cached)
+    STATS["cpu_s"] += sum(r.cpu_s for r in results if isinstance(r, RunResult))
     errors = [r for r in results if isinstance(r, Exception)]
     if errors:
         if len(errors) > 1:

@@ -146,6 +146,16 @@ def run_spine(cfg: Config, kit: Kit, out_dir: Path, corner_name: str | None = No
     return res
 
 
+def write_verdict(res: SpineResult, failed: list) -> Path:
+    """The run's verdict and its failed gates, added to summary.json."""
+    path = res.out_dir / "summary.json"
+    d = json.loads(path.read_text())
+    d["verdict"] = "FAIL" if failed else "PASS"
+    d["failed_gates"] = [{"name": g.name, "measured": g.measured, "limit": g.limit} for g in failed]
+    path.write_text(json.dumps(d, indent=1))
+    return path
+
+
 def write_summary(res: SpineResult) -> Path:
     """Machine-readable figures of the run (summary.json beside the Liberty file)."""
     d = {

@@ -23,8 +23,7 @@ with OpenROAD-flow-scripts in `$FLOW_HOME` and KLayout on the machine, and the k
 `$PDK_ROOT/ihp-sg13g2`; `.ci/run` stops with a clear error when one is missing.
 Every package named by the mission is served by PyPI; none was replaced.
 
-`scripts/zavsat run` exits 1 while a gate it measures fails, and UNMET.md lists each such figure
-(today the inversion locus). It writes into `build/zavsat/`: the Liberty file
+`scripts/zavsat run` exits 1 when a gate it measures fails. It writes into `build/zavsat/`: the Liberty file
 `zavsat_sensor_0p90V_m40C.lib`, `devices.json` (the extraction and the fitted
 models), `summary.json`, the report `report_sensor_0p90V_m40C.md` and the run folders
 of OpenSTA, Yosys and the path deck. It says whether the Liberty file reproduces the
@@ -49,6 +48,41 @@ OSDI models, `cornerMOSlv.lib` and its includes, the cell netlist): one corner c
 never replay another. A damaged entry is an error naming its folder. ngspice runs
 single-threaded, one run folder per job, in a process pool sized from the machine's
 cores (`ZAVSAT_JOBS` overrides).
+
+## Interrupts, the cache, progress and more than one machine
+
+- Ctrl-C stops a run within 2 s: pending runs are cancelled, running ngspice processes end
+  with their pool worker (each worker leads a process group of its own), completed runs stay
+  in the cache and a partial run never enters it (a run folder lives under `work/` until it
+  is complete). A rerun resumes from the cache (`tests/test_interrupt.py`).
+- Every file of a cache entry, its measures and its manifest included, is covered by a
+  checksum: an edited number is reported as damage. `zavsat cache verify` lists damaged and
+  incomplete entries; `zavsat cache clean` removes them, the failed runs and the folders of
+  interrupted runs (run it when no zavsat job is running). `failed/` keeps the newest 20 runs.
+- A run whose gates fail writes each failed gate as a header comment into its Liberty file,
+  records the verdict and the failed gates in `summary.json`, and exits 1; `zavsat bless`
+  refuses such a run (and a run without a verdict) and says why.
+- Each stage that runs simulations shows a progress bar on stderr when it is a terminal
+  (tqdm): stage, done/total, runs replayed from the cache. `zavsat --quiet` silences it.
+- Past one machine: `zavsat --scheduler tcp://HOST:8786 run` (or `ZAVSAT_SCHEDULER`) sends
+  every ngspice run to a Dask distributed scheduler; each worker runs in a run folder of its
+  own and keeps results in the same cache, which must sit on a file system every worker sees
+  (set `ZAVSAT_CACHE` to it). dask-jobqueue starts the workers on a batch system, e.g. Slurm:
+
+  ```
+  python - <<'PY'
+  from dask_jobqueue import SLURMCluster
+  cluster = SLURMCluster(cores=1, processes=1, memory="2GB", walltime="02:00:00")
+  cluster.scale(jobs=32)           # 32 single-threaded workers
+  print(cluster.scheduler_address) # pass it to --scheduler
+  input("workers running; press Enter to stop")
+  PY
+  ```
+
+  (`SGECluster` and `LSFCluster` take the same arguments.) `tests/test_distributed.py` runs
+  a fixed sample on a LocalCluster of two worker processes and gets results identical to the
+  local pool; `zavsat bench --distributed` prints the runs, ngspice CPU seconds and wall time
+  of that sample on both.
 
 ## Pipeline
 
@@ -84,14 +118,19 @@ cores (`ZAVSAT_JOBS` overrides).
      and four small PNGs. CI runs the whole grid too: it is small enough that no subset is needed.
 2. **Calculator** (`calculator.py`): each CK->Q table entry (slew, load; cell_rise,
    cell_fall, rise_transition, fall_transition) is, in the alpha-power form,
-   `ln d = a + b ln(V/Ieff_n) + c ln(V/Ieff_p) + e VT_n(T)/V + f VT_p(T)/V`.
+   `ln d = a + b ln(V/Ieff_n) + c ln(V/Ieff_p) + e VT_n(T)/V + f VT_p(T)/V + g V ((T - T_mid)/100 K)^2`.
    - Ieff_n and Ieff_p are Na et al.'s (IH + IL)/2 of the arc's output stage, taken from the
      netlist by a stated rule (the nMOS and pMOS whose drain is the output pin; for
      dfrbp_1/Q: 0.74 um nMOS, 1.12 um pMOS), read from those transistors' own Id(VGS, VDS)
      surfaces and carried between and beyond the sweep temperatures by the fitted VT(T),
      mu(T) and vsat(T) (`devices/currents.py`). VT_n, VT_p are the fitted thresholds.
    - b, c >= 0 are the drive weights; e, f the threshold terms (the share of the input ramp
-     and the overdrive seen while switching); exp(a) is the scale, never negative. A fit
+     and the overdrive seen while switching); exp(a) is the scale, never negative.
+   - g is the second-order temperature term about the middle of the anchors' temperatures
+     (T_mid = 55 C): the output stage's (IH + IL)/2 is more curved in T than the cell's delay
+     at high supply (IL, at VGS = VDD/2, sits near threshold there). Without it the inversion
+     locus V_inv(T) was up to 97 mV off a direct sweep; with it, 21 mV. It belongs to the
+     remainder of the temperature decomposition. The anchors must span three temperatures. A fit
      whose anchors the physical coefficients cannot meet within 5 % is refused with an error.
    - Anchors: the nine (VDD, T) points of `[anchors]` (0.75, 1.14, 1.58 V x -40, 55, 150 C),
      none on the held-out grid (`heldout.max_anchor_points` = 9; the configuration is refused

@@ -7,8 +7,7 @@ with the test that shows the figure met. No release while it has a row.
 
 | figure | limit | measured | command that prints it |
 |---|---|---|---|
-| temperature inversion: the locus V_inv(T) (d(delay)/dT = 0 at 0, 25, 85 C) per arc, edge and entry, calculator vs a direct sweep | within 30 mV | worst 97 mV: sg13g2_dfrbp_1 CLK->Q rise, slew 0.0966 ns, load 0.001 pF, 0 C (calculator 1.197 V, direct 1.294 V); 7 of 24 locus entries over. V_cross meets it (8 entries, worst 26 mV) | `scripts/zavsat inversion --cell sg13g2_dfrbp_1` |
-| planted device-model faults (the threshold temperature coefficient's sign flipped; Ec L with L in um treated as nm, and x1000) caught on a CK->Q arc by the held-out gate | fails by value | planted before the calculator's fit, the refit absorbs them: held-out worst 0.53 to 0.56 of the allowance (Ec L and the VT flip) and V_cross moves under 1 mV (VT tempco). The device playback gate catches each (Ieff off 71 % and 259x for Ec L); the VT flip in the saved calculator puts V_cross 147 to 361 mV off the direct sweep (V_cross gate) | `scripts/zavsat run` (report section Planted faults) |
+| planted device-model faults (the threshold temperature coefficient's sign flipped; Ec L with L in um treated as nm, and x1000) caught on a CK->Q arc by the held-out gate | fails by value | planted before the calculator's fit, the refit absorbs them: held-out worst 0.57 to 0.60 of the allowance (Ec L and the VT flip) and V_cross moves under 1 mV (VT tempco). The device playback gate catches each (Ieff off 71 % and 259x for Ec L); the VT flip in the saved calculator puts V_cross 147 to 361 mV off the direct sweep (V_cross gate) | `scripts/zavsat run` (report section Planted faults) |
 | the five other cells: sg13g2_dfrbp_2, sg13g2_sdfbbp_1, sg13g2_dlhq_1, sg13g2_dllrq_1, sg13g2_slgcp_1 | characterised and checked | not built | - |
 | Liberty file, report_dcalc and write_path_spice path at each written use corner, in one run and in CI | path within 10 %, dcalc within 1 % | the main job and CI write sensor_0p90V_m40C only; each automotive corner passes run on its own | `scripts/zavsat run --corner automotive_1p08V_125C` (and _150C) |
 | shipped corners other than typical 1.2 V/25 C (typ 1.5 V, slow 1.08/1.35 V, fast 1.32/1.65 V) | median within 25 % (plain), no point above 1.02 x shipped | not built | - |

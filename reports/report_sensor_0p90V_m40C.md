@@ -137,51 +137,51 @@ Id(VGS, VDS) surfaces: 11 transistor sizes of the cells x 6 temperatures (sg13_l
 
 ## Calculator (sg13g2_dfrbp_1 CK->Q)
 
-Anchors: 0.75 V/-40 C, 1.14 V/-40 C, 1.58 V/-40 C, 0.75 V/55 C, 1.14 V/55 C, 1.58 V/55 C, 0.75 V/150 C, 1.14 V/150 C, 1.58 V/150 C; worst anchor residual 1.8 %.
+Anchors: 0.75 V/-40 C, 1.14 V/-40 C, 1.58 V/-40 C, 0.75 V/55 C, 1.14 V/55 C, 1.58 V/55 C, 0.75 V/150 C, 1.14 V/150 C, 1.58 V/150 C; worst anchor residual 1.6 %.
 
 Held out: the spec's grid, 55 (VDD, T) points, every table point of every kind, against the independent deck (its own stimulus and measurement). Worst and RMS relative error per arc class and temperature (150 C: extrapolated):
 
 | class | T (C) | points | worst | RMS | worst at |
 |---|---|---|---|---|---|
-| cell_rise | all | 220 | +2.40 % | 0.66 % | 1.65 V 25 C #2 |
-| cell_rise | -40 | 36 | -1.80 % | 0.73 % | 0.7 V -40 C #2 |
-| cell_rise | 0 | 40 | +2.14 % | 0.66 % | 1.65 V 0 C #2 |
-| cell_rise | 25 | 36 | +2.40 % | 0.74 % | 1.65 V 25 C #2 |
-| cell_rise | 85 | 36 | +1.95 % | 0.65 % | 1.65 V 85 C #2 |
-| cell_rise | 125 | 36 | +0.98 % | 0.50 % | 1.65 V 125 C #2 |
-| cell_rise | 150 (extrapolated) | 36 | -1.45 % | 0.64 % | 1.2 V 150 C #2 |
-| cell_fall | all | 220 | -2.75 % | 0.59 % | 0.7 V -40 C #2 |
-| cell_fall | -40 | 36 | -2.75 % | 0.87 % | 0.7 V -40 C #2 |
-| cell_fall | 0 | 40 | +1.68 % | 0.65 % | 1.65 V 0 C #2 |
-| cell_fall | 25 | 36 | +1.83 % | 0.61 % | 1.65 V 25 C #2 |
-| cell_fall | 85 | 36 | +1.48 % | 0.44 % | 1.65 V 85 C #2 |
-| cell_fall | 125 | 36 | -0.95 % | 0.37 % | 1.2 V 125 C #2 |
-| cell_fall | 150 (extrapolated) | 36 | -1.21 % | 0.43 % | 1.2 V 150 C #2 |
-| rise_transition | all | 220 | +2.36 % | 0.86 % | 1 V -40 C #0 |
-| rise_transition | -40 | 36 | +2.36 % | 1.40 % | 1 V -40 C #0 |
-| rise_transition | 0 | 40 | -2.11 % | 0.87 % | 0.7 V 0 C #2 |
-| rise_transition | 25 | 36 | -1.78 % | 0.81 % | 0.7 V 25 C #2 |
-| rise_transition | 85 | 36 | -1.36 % | 0.55 % | 0.7 V 85 C #1 |
-| rise_transition | 125 | 36 | +0.99 % | 0.53 % | 1.08 V 125 C #1 |
-| rise_transition | 150 (extrapolated) | 36 | +1.31 % | 0.68 % | 1.08 V 150 C #3 |
-| fall_transition | all | 220 | -1.92 % | 0.77 % | 0.7 V 150 C #3 |
-| fall_transition | -40 | 36 | -1.53 % | 0.54 % | 1.65 V -40 C #1 |
-| fall_transition | 0 | 40 | -1.55 % | 0.64 % | 1.65 V 0 C #1 |
-| fall_transition | 25 | 36 | -1.50 % | 0.73 % | 1.65 V 25 C #1 |
-| fall_transition | 85 | 36 | +1.51 % | 0.84 % | 1.08 V 85 C #3 |
-| fall_transition | 125 | 36 | +1.57 % | 0.88 % | 1.08 V 125 C #3 |
-| fall_transition | 150 (extrapolated) | 36 | -1.92 % | 0.94 % | 0.7 V 150 C #3 |
+| cell_rise | all | 220 | -2.13 % | 0.52 % | 0.7 V -40 C #2 |
+| cell_rise | -40 | 36 | -2.13 % | 0.70 % | 0.7 V -40 C #2 |
+| cell_rise | 0 | 40 | +1.76 % | 0.59 % | 0.9 V 0 C #2 |
+| cell_rise | 25 | 36 | +1.75 % | 0.61 % | 0.8 V 25 C #2 |
+| cell_rise | 85 | 36 | +1.25 % | 0.47 % | 0.8 V 85 C #2 |
+| cell_rise | 125 | 36 | -0.75 % | 0.31 % | 1.2 V 125 C #2 |
+| cell_rise | 150 (extrapolated) | 36 | +0.76 % | 0.33 % | 1.65 V 150 C #2 |
+| cell_fall | all | 220 | -2.96 % | 0.58 % | 0.7 V -40 C #2 |
+| cell_fall | -40 | 36 | -2.96 % | 0.91 % | 0.7 V -40 C #2 |
+| cell_fall | 0 | 40 | +1.97 % | 0.67 % | 0.9 V 0 C #2 |
+| cell_fall | 25 | 36 | +1.76 % | 0.61 % | 0.9 V 25 C #2 |
+| cell_fall | 85 | 36 | +1.10 % | 0.41 % | 0.8 V 85 C #2 |
+| cell_fall | 125 | 36 | -0.81 % | 0.31 % | 1.2 V 125 C #2 |
+| cell_fall | 150 (extrapolated) | 36 | +0.72 % | 0.32 % | 1.65 V 150 C #2 |
+| rise_transition | all | 220 | -2.19 % | 0.69 % | 0.7 V 0 C #2 |
+| rise_transition | -40 | 36 | +2.10 % | 1.15 % | 0.9 V -40 C #2 |
+| rise_transition | 0 | 40 | -2.19 % | 0.68 % | 0.7 V 0 C #2 |
+| rise_transition | 25 | 36 | -1.87 % | 0.67 % | 0.7 V 25 C #2 |
+| rise_transition | 85 | 36 | +1.33 % | 0.53 % | 1.65 V 85 C #0 |
+| rise_transition | 125 | 36 | +0.75 % | 0.42 % | 1.08 V 125 C #1 |
+| rise_transition | 150 (extrapolated) | 36 | +0.81 % | 0.43 % | 1 V 150 C #3 |
+| fall_transition | all | 220 | -1.84 % | 0.76 % | 0.7 V 150 C #3 |
+| fall_transition | -40 | 36 | -1.38 % | 0.53 % | 1.65 V -40 C #1 |
+| fall_transition | 0 | 40 | -1.66 % | 0.63 % | 1.65 V 0 C #1 |
+| fall_transition | 25 | 36 | -1.70 % | 0.71 % | 1.65 V 25 C #1 |
+| fall_transition | 85 | 36 | -1.49 % | 0.81 % | 1.65 V 85 C #1 |
+| fall_transition | 125 | 36 | +1.52 % | 0.87 % | 1.08 V 125 C #3 |
+| fall_transition | 150 (extrapolated) | 36 | -1.84 % | 0.94 % | 0.7 V 150 C #3 |
 
 ![heldout_histograms](heldout_histograms.png)
 
 
 ## Gates
 
-- PASS heldout CK->Q (calculator vs independent direct runs): measured 0.549257, limit 1 (error/allowance; worst relative error 0.0275, worst absolute 0.0331 ns; allowance max(0.05, 0.002 ns))
-- PASS heldout sg13g2_dfrbp_1 CK->Q cell_rise over 55 (VDD, T) points: measured 0.479466, limit 1 (error/allowance; worst relative error 0.0240, worst absolute 0.02196 ns; allowance max(0.05, 0.002 ns)) worst at 1.65 V, 25 C, table point 2
-- PASS heldout sg13g2_dfrbp_1 CK->Q cell_fall over 55 (VDD, T) points: measured 0.549257, limit 1 (error/allowance; worst relative error 0.0275, worst absolute 0.0331 ns; allowance max(0.05, 0.002 ns)) worst at 0.7 V, -40 C, table point 2
-- PASS heldout sg13g2_dfrbp_1 CK->Q rise_transition over 55 (VDD, T) points: measured 0.444971, limit 1 (error/allowance; worst relative error 0.0236, worst absolute 0.007083 ns; allowance max(0.05, 0.002 ns)) worst at 0.7 V, -40 C, table point 0
-- PASS heldout sg13g2_dfrbp_1 CK->Q fall_transition over 55 (VDD, T) points: measured 0.384194, limit 1 (error/allowance; worst relative error 0.0192, worst absolute 0.005973 ns; allowance max(0.05, 0.002 ns)) worst at 0.7 V, 150 C, table point 3
+- PASS heldout CK->Q (calculator vs independent direct runs): measured 0.592484, limit 1 (error/allowance; worst relative error 0.0296, worst absolute 0.03571 ns; allowance max(0.05, 0.002 ns))
+- PASS heldout sg13g2_dfrbp_1 CK->Q cell_rise over 55 (VDD, T) points: measured 0.42639, limit 1 (error/allowance; worst relative error 0.0213, worst absolute 0.02596 ns; allowance max(0.05, 0.002 ns)) worst at 0.7 V, -40 C, table point 2
+- PASS heldout sg13g2_dfrbp_1 CK->Q cell_fall over 55 (VDD, T) points: measured 0.592484, limit 1 (error/allowance; worst relative error 0.0296, worst absolute 0.03571 ns; allowance max(0.05, 0.002 ns)) worst at 0.7 V, -40 C, table point 2
+- PASS heldout sg13g2_dfrbp_1 CK->Q rise_transition over 55 (VDD, T) points: measured 0.437195, limit 1 (error/allowance; worst relative error 0.0219, worst absolute 0.007607 ns; allowance max(0.05, 0.002 ns)) worst at 0.7 V, 0 C, table point 2
+- PASS heldout sg13g2_dfrbp_1 CK->Q fall_transition over 55 (VDD, T) points: measured 0.367357, limit 1 (error/allowance; worst relative error 0.0184, worst absolute 0.005712 ns; allowance max(0.05, 0.002 ns)) worst at 0.7 V, 150 C, table point 3
 - PASS kit spec VTN10x013 (A.a1, 10 x 0.13 um) in 0.43..0.55 V: measured 0.499746, limit 0.55
 - PASS kit spec VTN10x10 (A.a1, 10 x 10 um) in 0.16..0.24 V: measured 0.200949, limit 0.24
 - PASS kit spec VTN015x013 (A.a1, 0.15 x 0.13 um) in 0.4..0.68 V: measured 0.530141, limit 0.4
@@ -204,8 +204,8 @@ Held out: the spec's grid, 55 (VDD, T) points, every table point of every kind, 
 - PASS kit spec WEFFP015 (A.h1, 0.15 x 0.13 um) in 0.17..0.31 µm: measured 0.264038, limit 0.31
 - PASS device playback in ngspice, model vs transistor Ieff, 10 in-sample points: measured 0.0287594, limit 0.05 (worst sg13_lv_nmos 10 x 0.13 um at -40 C)
 - PASS Yosys maps the check design onto zavsat_sensor_0p90V_m40C.lib alone: measured 1, limit 1 (cells {'sg13g2_inv_1': 2, 'sg13g2_nand2_1': 3, 'sg13g2_dfrbp_1': 1})
-- PASS OpenSTA report_dcalc vs the calculator, 8 arcs on the path: measured 4.74738e-05, limit 0.01
-- PASS path ff1/CLK -> ff2/D: ngspice of write_path_spice vs OpenSTA: measured 0.0457851, limit 0.1
+- PASS OpenSTA report_dcalc vs the calculator, 8 arcs on the path: measured 4.27982e-05, limit 0.01
+- PASS path ff1/CLK -> ff2/D: ngspice of write_path_spice vs OpenSTA: measured 0.0446347, limit 0.1
 - PASS shipped-corner median |error| of sg13g2_dfrbp_1 CK->Q (plain netlist): measured 0.0476486, limit 0.25
 - PASS plain-netlist bound: max ours/shipped of sg13g2_dfrbp_1 CK->Q: measured 0.992998, limit 1.02
 
@@ -215,41 +215,41 @@ Temperature inversion of sg13g2_dfrbp_1 CLK->Q (rising_edge): the supply where t
 
 | edge | slew (ns) | load (pF) | supply | calculator | direct | error (mV) | threshold | mobility | remainder | total |
 |---|---|---|---|---|---|---|---|---|---|---|
-| rise | 0.0186 | 0.001 | V_cross | 1.1922 V | 1.2029 V | -10.7 | -0.1647 | +0.1258 | +0.0390 | +0.0000 |
-| rise | 0.0186 | 0.001 | V_inv(0 C) | 1.1425 V | 1.1856 V | -43.1 | -0.1797 | +0.1428 | +0.0369 | -0.0000 |
-| rise | 0.0186 | 0.001 | V_inv(25 C) | 1.1759 V | 1.1942 V | -18.3 | -0.1700 | +0.1304 | +0.0396 | +0.0000 |
-| rise | 0.0186 | 0.001 | V_inv(85 C) | 1.2366 V | 1.2182 V | +18.4 | -0.1522 | +0.1078 | +0.0443 | +0.0000 |
-| fall | 0.0186 | 0.001 | V_cross | 1.1323 V | 1.1341 V | -1.7 | -0.1559 | +0.0791 | +0.0768 | +0.0000 |
-| fall | 0.0186 | 0.001 | V_inv(0 C) | 1.1307 V | 1.1560 V | -25.2 | -0.1606 | +0.0898 | +0.0708 | +0.0000 |
-| fall | 0.0186 | 0.001 | V_inv(25 C) | 1.1286 V | 1.1286 V | -0.1 | -0.1586 | +0.0821 | +0.0766 | -0.0000 |
-| fall | 0.0186 | 0.001 | V_inv(85 C) | 1.1097 V | 1.1025 V | +7.2 | -0.1560 | +0.0678 | +0.0882 | -0.0000 |
-| rise | 0.0186 | 0.0234 | V_cross | 1.1337 V | 1.1387 V | -5.0 | -0.1646 | +0.1320 | +0.0326 | -0.0000 |
-| rise | 0.0186 | 0.0234 | V_inv(0 C) | 1.0904 V | 1.1083 V | -17.9 | -0.1794 | +0.1498 | +0.0296 | +0.0000 |
-| rise | 0.0186 | 0.0234 | V_inv(25 C) | 1.1187 V | 1.1262 V | -7.4 | -0.1701 | +0.1368 | +0.0333 | -0.0000 |
-| rise | 0.0186 | 0.0234 | V_inv(85 C) | 1.1744 V | 1.1704 V | +4.0 | -0.1517 | +0.1132 | +0.0386 | -0.0000 |
-| fall | 0.0186 | 0.0234 | V_cross | 1.0872 V | 1.0891 V | -1.9 | -0.1449 | +0.0597 | +0.0852 | +0.0000 |
-| fall | 0.0186 | 0.0234 | V_inv(0 C) | 1.1045 V | 1.1210 V | -16.5 | -0.1459 | +0.0679 | +0.0781 | -0.0000 |
-| fall | 0.0186 | 0.0234 | V_inv(25 C) | 1.0875 V | 1.0877 V | -0.1 | -0.1469 | +0.0621 | +0.0849 | -0.0000 |
-| fall | 0.0186 | 0.0234 | V_inv(85 C) | 1.0451 V | 1.0465 V | -1.4 | -0.1493 | +0.0512 | +0.0980 | +0.0000 |
-| rise | 0.0966 | 0.001 | V_cross | 1.2691 V | 1.2952 V | -26.2 | -0.1485 | +0.1196 | +0.0288 | -0.0000 |
-| rise | 0.0966 | 0.001 | V_inv(0 C) | 1.1968 V | 1.2938 V | -97.0 | -0.1651 | +0.1358 | +0.0293 | +0.0000 |
-| rise | 0.0966 | 0.001 | V_inv(25 C) | 1.2470 V | 1.2911 V | -44.1 | -0.1538 | +0.1240 | +0.0297 | +0.0000 |
-| rise | 0.0966 | 0.001 | V_inv(85 C) | 1.3416 V | 1.2942 V | +47.4 | -0.1341 | +0.1025 | +0.0315 | +0.0000 |
-| fall | 0.0966 | 0.001 | V_cross | 1.2024 V | 1.2092 V | -6.7 | -0.1429 | +0.0777 | +0.0652 | +0.0000 |
-| fall | 0.0966 | 0.001 | V_inv(0 C) | 1.1822 V | 1.2444 V | -62.3 | -0.1500 | +0.0883 | +0.0617 | +0.0000 |
-| fall | 0.0966 | 0.001 | V_inv(25 C) | 1.1952 V | 1.2054 V | -10.2 | -0.1457 | +0.0806 | +0.0651 | +0.0000 |
-| fall | 0.0966 | 0.001 | V_inv(85 C) | 1.1967 V | 1.1684 V | +28.2 | -0.1401 | +0.0665 | +0.0736 | +0.0000 |
-| rise | 0.0966 | 0.0234 | V_cross | 1.1844 V | 1.1938 V | -9.4 | -0.1532 | +0.1274 | +0.0258 | -0.0000 |
-| rise | 0.0966 | 0.0234 | V_inv(0 C) | 1.1248 V | 1.1607 V | -35.9 | -0.1695 | +0.1445 | +0.0249 | -0.0000 |
-| rise | 0.0966 | 0.0234 | V_inv(25 C) | 1.1652 V | 1.1807 V | -15.5 | -0.1587 | +0.1320 | +0.0267 | +0.0000 |
-| rise | 0.0966 | 0.0234 | V_inv(85 C) | 1.2458 V | 1.2232 V | +22.5 | -0.1385 | +0.1092 | +0.0293 | +0.0000 |
-| fall | 0.0966 | 0.0234 | V_cross | 1.1329 V | 1.1305 V | +2.4 | -0.1375 | +0.0604 | +0.0771 | -0.0000 |
-| fall | 0.0966 | 0.0234 | V_inv(0 C) | 1.1388 V | 1.1692 V | -30.3 | -0.1403 | +0.0686 | +0.0717 | -0.0000 |
-| fall | 0.0966 | 0.0234 | V_inv(25 C) | 1.1313 V | 1.1295 V | +1.8 | -0.1395 | +0.0627 | +0.0769 | +0.0000 |
-| fall | 0.0966 | 0.0234 | V_inv(85 C) | 1.0989 V | 1.0831 V | +15.8 | -0.1397 | +0.0517 | +0.0879 | -0.0000 |
+| rise | 0.0186 | 0.001 | V_cross | 1.2005 V | 1.2029 V | -2.3 | -0.1743 | +0.1579 | +0.0165 | +0.0000 |
+| rise | 0.0186 | 0.001 | V_inv(0 C) | 1.1724 V | 1.1856 V | -13.1 | -0.1856 | +0.1786 | +0.0070 | +0.0000 |
+| rise | 0.0186 | 0.001 | V_inv(25 C) | 1.1996 V | 1.1942 V | +5.5 | -0.1767 | +0.1634 | +0.0133 | -0.0000 |
+| rise | 0.0186 | 0.001 | V_inv(85 C) | 1.2182 V | 1.2182 V | +0.0 | -0.1658 | +0.1358 | +0.0300 | -0.0000 |
+| fall | 0.0186 | 0.001 | V_cross | 1.1340 V | 1.1341 V | -0.1 | -0.1590 | +0.0881 | +0.0709 | -0.0000 |
+| fall | 0.0186 | 0.001 | V_inv(0 C) | 1.1367 V | 1.1560 V | -19.3 | -0.1631 | +0.1000 | +0.0631 | +0.0000 |
+| fall | 0.0186 | 0.001 | V_inv(25 C) | 1.1333 V | 1.1286 V | +4.7 | -0.1613 | +0.0914 | +0.0699 | -0.0000 |
+| fall | 0.0186 | 0.001 | V_inv(85 C) | 1.1079 V | 1.1025 V | +5.4 | -0.1598 | +0.0756 | +0.0842 | -0.0000 |
+| rise | 0.0186 | 0.0234 | V_cross | 1.1374 V | 1.1387 V | -1.3 | -0.1706 | +0.1494 | +0.0211 | +0.0000 |
+| rise | 0.0186 | 0.0234 | V_inv(0 C) | 1.1013 V | 1.1083 V | -7.1 | -0.1843 | +0.1693 | +0.0150 | +0.0000 |
+| rise | 0.0186 | 0.0234 | V_inv(25 C) | 1.1287 V | 1.1262 V | +2.5 | -0.1748 | +0.1548 | +0.0201 | -0.0000 |
+| rise | 0.0186 | 0.0234 | V_inv(85 C) | 1.1677 V | 1.1704 V | -2.8 | -0.1591 | +0.1283 | +0.0307 | -0.0000 |
+| fall | 0.0186 | 0.0234 | V_cross | 1.0864 V | 1.0891 V | -2.8 | -0.1427 | +0.0540 | +0.0887 | +0.0000 |
+| fall | 0.0186 | 0.0234 | V_inv(0 C) | 1.1016 V | 1.1210 V | -19.4 | -0.1440 | +0.0615 | +0.0826 | +0.0000 |
+| fall | 0.0186 | 0.0234 | V_inv(25 C) | 1.0851 V | 1.0877 V | -2.5 | -0.1450 | +0.0561 | +0.0888 | +0.0000 |
+| fall | 0.0186 | 0.0234 | V_inv(85 C) | 1.0455 V | 1.0465 V | -1.0 | -0.1468 | +0.0462 | +0.1005 | +0.0000 |
+| rise | 0.0966 | 0.001 | V_cross | 1.2882 V | 1.2952 V | -7.1 | -0.1615 | +0.1719 | -0.0104 | -0.0000 |
+| rise | 0.0966 | 0.001 | V_inv(0 C) | 1.2879 V | 1.2938 V | -5.9 | -0.1658 | +0.1939 | -0.0281 | -0.0000 |
+| rise | 0.0966 | 0.001 | V_inv(25 C) | 1.3066 V | 1.2911 V | +15.5 | -0.1599 | +0.1777 | -0.0178 | +0.0000 |
+| rise | 0.0966 | 0.001 | V_inv(85 C) | 1.2888 V | 1.2942 V | -5.4 | -0.1571 | +0.1482 | +0.0089 | -0.0000 |
+| fall | 0.0966 | 0.001 | V_cross | 1.2121 V | 1.2092 V | +3.0 | -0.1532 | +0.1124 | +0.0408 | +0.0000 |
+| fall | 0.0966 | 0.001 | V_inv(0 C) | 1.2234 V | 1.2444 V | -21.0 | -0.1554 | +0.1270 | +0.0284 | -0.0000 |
+| fall | 0.0966 | 0.001 | V_inv(25 C) | 1.2244 V | 1.2054 V | +19.0 | -0.1528 | +0.1163 | +0.0366 | -0.0000 |
+| fall | 0.0966 | 0.001 | V_inv(85 C) | 1.1806 V | 1.1684 V | +12.1 | -0.1547 | +0.0968 | +0.0579 | +0.0000 |
+| rise | 0.0966 | 0.0234 | V_cross | 1.1945 V | 1.1938 V | +0.7 | -0.1640 | +0.1633 | +0.0007 | -0.0000 |
+| rise | 0.0966 | 0.0234 | V_inv(0 C) | 1.1602 V | 1.1607 V | -0.5 | -0.1762 | +0.1847 | -0.0085 | +0.0000 |
+| rise | 0.0966 | 0.0234 | V_inv(25 C) | 1.1940 V | 1.1807 V | +13.3 | -0.1662 | +0.1690 | -0.0028 | -0.0000 |
+| rise | 0.0966 | 0.0234 | V_inv(85 C) | 1.2223 V | 1.2232 V | -0.9 | -0.1539 | +0.1405 | +0.0133 | +0.0000 |
+| fall | 0.0966 | 0.0234 | V_cross | 1.1363 V | 1.1305 V | +5.8 | -0.1433 | +0.0770 | +0.0663 | +0.0000 |
+| fall | 0.0966 | 0.0234 | V_inv(0 C) | 1.1518 V | 1.1692 V | -17.4 | -0.1447 | +0.0873 | +0.0574 | +0.0000 |
+| fall | 0.0966 | 0.0234 | V_inv(25 C) | 1.1411 V | 1.1295 V | +11.7 | -0.1443 | +0.0798 | +0.0645 | +0.0000 |
+| fall | 0.0966 | 0.0234 | V_inv(85 C) | 1.0958 V | 1.0831 V | +12.7 | -0.1467 | +0.0662 | +0.0805 | +0.0000 |
 
-- PASS inversion V_cross sg13g2_dfrbp_1 CLK->Q, calculator vs direct sweep, 8 entries: measured 0.0261512, limit 0.03 (V; worst V_cross rise slew 0.0966 ns load 0.001 pF: calculator 1.2691 V, direct 1.2952 V)
-- FAIL inversion locus V_inv(T) sg13g2_dfrbp_1 CLK->Q, calculator vs direct sweep, 24 entries: measured 0.0969798, limit 0.03 (V; worst V_inv(0 C) rise slew 0.0966 ns load 0.001 pF: calculator 1.1968 V, direct 1.2938 V)
+- PASS inversion V_cross sg13g2_dfrbp_1 CLK->Q, calculator vs direct sweep, 8 entries: measured 0.00705079, limit 0.03 (V; worst V_cross rise slew 0.0966 ns load 0.001 pF: calculator 1.2882 V, direct 1.2952 V)
+- PASS inversion locus V_inv(T) sg13g2_dfrbp_1 CLK->Q, calculator vs direct sweep, 24 entries: measured 0.0210283, limit 0.03 (V; worst V_inv(0 C) fall slew 0.0966 ns load 0.001 pF: calculator 1.2234 V, direct 1.2444 V)
 - direct sweep: 636 ngspice runs of the independent deck
 
 ![inversion_locus](inversion_locus.png)
@@ -260,32 +260,32 @@ Each fault is planted on a copy of what it corrupts; the gate that sees it, by v
 
 | planted fault | gate | measured | limit | result | where |
 |---|---|---|---|---|---|
-| swap_rise_fall on sg13g2_dfrbp_1 | sg13g2_dfrbp_1 CLK->Q fall_transition | 2.751 | 1 | caught | (error/allowance; worst relative error 0.1376, worst absolute 0.02319 ns; allowance max(0.05, 0.002 ns)) |
+| swap_rise_fall on sg13g2_dfrbp_1 | sg13g2_dfrbp_1 CLK->Q fall_transition | 2.678 | 1 | caught | (error/allowance; worst relative error 0.1339, worst absolute 0.02257 ns; allowance max(0.05, 0.002 ns)) |
 | time_unit_x1000 on sg13g2_dfrbp_1 | sg13g2_dfrbp_1 CLK->Q cell_rise | 19.98 | 1 | caught | (error/allowance; worst relative error 0.9990, worst absolute 0.5708 ns; allowance max(0.05, 0.002 ns)) |
 | wrong_sense on sg13g2_dfrbp_1 | sg13g2_dfrbp_1 CLK->Q timing_sense | 0 | 1 | caught | (written positive_unate, simulated non_unate) |
 | wrong_sense on sg13g2_nand2_1 | sg13g2_nand2_1 A->Y timing_sense | 0 | 1 | caught | (written positive_unate, simulated negative_unate) |
-| VT tempco sign flipped (nMOS), in the saved calculator | inversion V_cross sg13g2_dfrbp_1 CLK->Q, saved calculator with the fault, calculator vs direct sweep, 8 entries | 0.1475 | 0.03 | caught | (V; worst V_cross fall slew 0.0186 ns load 0.0234 pF: calculator 1.2366 V, direct 1.0891 V) |
+| VT tempco sign flipped (nMOS), in the saved calculator | inversion V_cross sg13g2_dfrbp_1 CLK->Q, saved calculator with the fault, calculator vs direct sweep, 8 entries | 0.153 | 0.03 | caught | (V; worst V_cross fall slew 0.0186 ns load 0.001 pF: calculator 1.2871 V, direct 1.1341 V) |
 | VT tempco sign flipped (nMOS), in the device fit | device playback in ngspice, model vs transistor Ieff, 10 in-sample points | 0.6284 | 0.05 | caught | (worst sg13_lv_nmos 10 x 0.13 um at -40 C) |
-| VT tempco sign flipped (nMOS), in the device fit | heldout sg13g2_dfrbp_1 CK->Q cell_fall over 55 (VDD, T) points | 0.5604 | 1 | NOT CAUGHT | no gate fails (the calculator refitted on the faulty models) |
-| VT tempco sign flipped (pMOS), in the saved calculator | inversion V_cross sg13g2_dfrbp_1 CLK->Q, saved calculator with the fault, calculator vs direct sweep, 8 entries | 0.3613 | 0.03 | caught | (V; worst V_cross rise slew 0.0966 ns load 0.001 pF: calculator 0.9339 V, direct 1.2952 V) |
+| VT tempco sign flipped (nMOS), in the device fit | heldout sg13g2_dfrbp_1 CK->Q cell_fall over 55 (VDD, T) points | 0.6026 | 1 | NOT CAUGHT | no gate fails (the calculator refitted on the faulty models) |
+| VT tempco sign flipped (pMOS), in the saved calculator | inversion V_cross sg13g2_dfrbp_1 CLK->Q, saved calculator with the fault, calculator vs direct sweep, 8 entries | 0.3355 | 0.03 | caught | (V; worst V_cross rise slew 0.0966 ns load 0.001 pF: calculator 0.9597 V, direct 1.2952 V) |
 | VT tempco sign flipped (pMOS), in the device fit | device playback in ngspice, model vs transistor Ieff, 10 in-sample points | 0.7382 | 0.05 | caught | (worst sg13_lv_pmos 10 x 0.13 um at -40 C) |
-| VT tempco sign flipped (pMOS), in the device fit | heldout sg13g2_dfrbp_1 CK->Q cell_fall over 55 (VDD, T) points | 0.5495 | 1 | NOT CAUGHT | no gate fails (the calculator refitted on the faulty models) |
-| VT tempco sign flipped (n+pMOS), in the saved calculator | inversion V_cross sg13g2_dfrbp_1 CLK->Q, saved calculator with the fault, calculator vs direct sweep, 8 entries | 0.3333 | 0.03 | caught | (V; worst V_cross rise slew 0.0966 ns load 0.001 pF: calculator 0.9619 V, direct 1.2952 V) |
+| VT tempco sign flipped (pMOS), in the device fit | heldout sg13g2_dfrbp_1 CK->Q cell_fall over 55 (VDD, T) points | 0.5929 | 1 | NOT CAUGHT | no gate fails (the calculator refitted on the faulty models) |
+| VT tempco sign flipped (n+pMOS), in the saved calculator | inversion V_cross sg13g2_dfrbp_1 CLK->Q, saved calculator with the fault, calculator vs direct sweep, 8 entries | 0.2712 | 0.03 | caught | (V; worst V_cross rise slew 0.0966 ns load 0.001 pF: calculator 1.0240 V, direct 1.2952 V) |
 | VT tempco sign flipped (n+pMOS), in the device fit | device playback in ngspice, model vs transistor Ieff, 10 in-sample points | 0.7382 | 0.05 | caught | (worst sg13_lv_pmos 10 x 0.13 um at -40 C) |
-| VT tempco sign flipped (n+pMOS), in the device fit | heldout sg13g2_dfrbp_1 CK->Q cell_fall over 55 (VDD, T) points | 0.5606 | 1 | NOT CAUGHT | no gate fails (the calculator refitted on the faulty models) |
+| VT tempco sign flipped (n+pMOS), in the device fit | heldout sg13g2_dfrbp_1 CK->Q cell_fall over 55 (VDD, T) points | 0.6031 | 1 | NOT CAUGHT | no gate fails (the calculator refitted on the faulty models) |
 | Ec L with L in um treated as nm | device playback in ngspice, model vs transistor Ieff, 10 in-sample points | 0.714 | 0.05 | caught | (worst sg13_lv_nmos 10 x 0.13 um at 125 C) |
-| Ec L with L in um treated as nm | heldout sg13g2_dfrbp_1 CK->Q cell_fall over 55 (VDD, T) points | 0.5467 | 1 | NOT CAUGHT | no gate fails |
+| Ec L with L in um treated as nm | heldout sg13g2_dfrbp_1 CK->Q cell_fall over 55 (VDD, T) points | 0.589 | 1 | NOT CAUGHT | no gate fails |
 | Ec L off by x1000 | device playback in ngspice, model vs transistor Ieff, 10 in-sample points | 259 | 0.05 | caught | (worst sg13_lv_pmos 10 x 0.13 um at 125 C) |
-| Ec L off by x1000 | heldout sg13g2_dfrbp_1 CK->Q cell_fall over 55 (VDD, T) points | 0.5281 | 1 | NOT CAUGHT | no gate fails |
-| shared-stimulus bug: anchor ramp slew/1.0 in place of slew/0.6 | heldout sg13g2_dfrbp_1 CK->Q cell_fall over 55 (VDD, T) points | 1.956 | 1 | caught | (error/allowance; worst relative error 0.0978, worst absolute 0.0447 ns; allowance max(0.05, 0.002 ns)) worst at 1.32 V, -40 C, table point 2 |
-| the slave output inverter's length doubled (anchors) | heldout sg13g2_dfrbp_1 CK->Q rise_transition over 55 (VDD, T) points | 22.55 | 1 | caught | (error/allowance; worst relative error 1.1277, worst absolute 0.2788 ns; allowance max(0.05, 0.002 ns)) worst at 1.32 V, 150 C, table point 1 |
+| Ec L off by x1000 | heldout sg13g2_dfrbp_1 CK->Q fall_transition over 55 (VDD, T) points | 0.5676 | 1 | NOT CAUGHT | no gate fails |
+| shared-stimulus bug: anchor ramp slew/1.0 in place of slew/0.6 | heldout sg13g2_dfrbp_1 CK->Q cell_fall over 55 (VDD, T) points | 1.942 | 1 | caught | (error/allowance; worst relative error 0.0971, worst absolute 0.0452 ns; allowance max(0.05, 0.002 ns)) worst at 1.32 V, -40 C, table point 2 |
+| the slave output inverter's length doubled (anchors) | heldout sg13g2_dfrbp_1 CK->Q rise_transition over 55 (VDD, T) points | 22.5 | 1 | caught | (error/allowance; worst relative error 1.1252, worst absolute 0.2794 ns; allowance max(0.05, 0.002 ns)) worst at 1.32 V, 150 C, table point 1 |
 
 ## Readers, path and shipped corner
 
 - Liberty entries against independent simulations: 36 of 36 pass
 - PASS OpenSTA reads zavsat_sensor_0p90V_m40C.lib with no error or warning
-- path rise: OpenSTA 0.4422 ns, ngspice 0.4625 ns, error +4.58 %
-- path fall: OpenSTA 0.5055 ns, ngspice 0.5273 ns, error +4.32 %
+- path rise: OpenSTA 0.4427 ns, ngspice 0.4625 ns, error +4.46 %
+- path fall: OpenSTA 0.5068 ns, ngspice 0.5273 ns, error +4.06 %
 - PASS OpenSTA reads back zavsat_sensor_0p90V_m40C.lib, zavsat_path.spef and zavsat_path.sdf with no error or warning
 
 ## Device plots
