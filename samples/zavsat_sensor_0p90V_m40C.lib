@@ -1,6 +1,6 @@
 library (zavsat_sensor_0p90V_m40C) {
   comment : "Zavsat sensor_0p90V_m40C: mos_tt, 0.9 V, -40.0 C; every table from the project's own ngspice runs";
-  comment : "sg13g2_dfrbp_1 CK->Q: scaling calculator from device fits, anchors at 9 (VDD, T) points";
+  comment : "flops (sg13g2_dfrbp_1, sg13g2_dfrbp_2, sg13g2_sdfbbp_1): scaling calculator from device fits, anchors at 9 (VDD, T) points";
   comment : "other cells: direct transient runs at this corner";
   delay_model : table_lookup;
   time_unit : "1ns";
@@ -37,6 +37,7 @@ library (zavsat_sensor_0p90V_m40C) {
   }
   cell (sg13g2_dfrbp_1) {
     area : 52.6176;
+    cell_footprint : "dfrbp";
     pg_pin (VDD) {
       voltage_name : VDD;
       pg_type : primary_power;
@@ -56,18 +57,24 @@ library (zavsat_sensor_0p90V_m40C) {
       related_ground_pin : VSS;
       clock : true;
       capacitance : 0.00241058;
+      rise_capacitance : 0.00248916;
+      fall_capacitance : 0.002332;
     }
     pin (D) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       capacitance : 0.00109071;
+      rise_capacitance : 0.00108517;
+      fall_capacitance : 0.00109625;
     }
     pin (RESET_B) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       capacitance : 0.00334261;
+      rise_capacitance : 0.00331042;
+      fall_capacitance : 0.0033748;
     }
     pin (Q) {
       direction : output;
@@ -117,10 +124,331 @@ library (zavsat_sensor_0p90V_m40C) {
       function : "IQN";
       related_power_pin : VDD;
       related_ground_pin : VSS;
+      timing () {
+        related_pin : "CLK";
+        timing_type : rising_edge;
+        timing_sense : non_unate;
+        cell_rise (zavsat_delay_0) {
+          index_1 ("0.0186, 0.0966");
+          index_2 ("0.001, 0.0234");
+          values ( \
+            "0.282181, 0.444302", \
+            "0.332189, 0.493882" \
+          );
+        }
+        cell_fall (zavsat_delay_0) {
+          index_1 ("0.0186, 0.0966");
+          index_2 ("0.001, 0.0234");
+          values ( \
+            "0.305089, 0.488444", \
+            "0.354145, 0.53761" \
+          );
+        }
+        rise_transition (zavsat_delay_0) {
+          index_1 ("0.0186, 0.0966");
+          index_2 ("0.001, 0.0234");
+          values ( \
+            "0.0501664, 0.209643", \
+            "0.0501735, 0.209636" \
+          );
+        }
+        fall_transition (zavsat_delay_0) {
+          index_1 ("0.0186, 0.0966");
+          index_2 ("0.001, 0.0234");
+          values ( \
+            "0.0626212, 0.209309", \
+            "0.062674, 0.209321" \
+          );
+        }
+      }
+    }
+  }
+  cell (sg13g2_dfrbp_2) {
+    area : 54.432;
+    cell_footprint : "dfrbp";
+    pg_pin (VDD) {
+      voltage_name : VDD;
+      pg_type : primary_power;
+    }
+    pg_pin (VSS) {
+      voltage_name : VSS;
+      pg_type : primary_ground;
+    }
+    ff (IQ, IQN) {
+      next_state : "D";
+      clocked_on : "CLK";
+      clear : "!RESET_B";
+    }
+    pin (CLK) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      clock : true;
+      capacitance : 0.00241419;
+      rise_capacitance : 0.00249609;
+      fall_capacitance : 0.00233229;
+    }
+    pin (D) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.00109072;
+      rise_capacitance : 0.00108517;
+      fall_capacitance : 0.00109627;
+    }
+    pin (RESET_B) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.00334282;
+      rise_capacitance : 0.00331069;
+      fall_capacitance : 0.00337496;
+    }
+    pin (Q) {
+      direction : output;
+      function : "IQ";
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      timing () {
+        related_pin : "CLK";
+        timing_type : rising_edge;
+        timing_sense : non_unate;
+        cell_rise (zavsat_delay_0) {
+          index_1 ("0.0186, 0.0966");
+          index_2 ("0.001, 0.0234");
+          values ( \
+            "0.49403, 0.56655", \
+            "0.54371, 0.615984" \
+          );
+        }
+        cell_fall (zavsat_delay_0) {
+          index_1 ("0.0186, 0.0966");
+          index_2 ("0.001, 0.0234");
+          values ( \
+            "0.434999, 0.50451", \
+            "0.485625, 0.554957" \
+          );
+        }
+        rise_transition (zavsat_delay_0) {
+          index_1 ("0.0186, 0.0966");
+          index_2 ("0.001, 0.0234");
+          values ( \
+            "0.0377341, 0.108908", \
+            "0.0376943, 0.108916" \
+          );
+        }
+        fall_transition (zavsat_delay_0) {
+          index_1 ("0.0186, 0.0966");
+          index_2 ("0.001, 0.0234");
+          values ( \
+            "0.0334141, 0.100292", \
+            "0.0334293, 0.100299" \
+          );
+        }
+      }
+    }
+    pin (Q_N) {
+      direction : output;
+      function : "IQN";
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      timing () {
+        related_pin : "CLK";
+        timing_type : rising_edge;
+        timing_sense : non_unate;
+        cell_rise (zavsat_delay_0) {
+          index_1 ("0.0186, 0.0966");
+          index_2 ("0.001, 0.0234");
+          values ( \
+            "0.289692, 0.393511", \
+            "0.340039, 0.443561" \
+          );
+        }
+        cell_fall (zavsat_delay_0) {
+          index_1 ("0.0186, 0.0966");
+          index_2 ("0.001, 0.0234");
+          values ( \
+            "0.323471, 0.446509", \
+            "0.37283, 0.495858" \
+          );
+        }
+        rise_transition (zavsat_delay_0) {
+          index_1 ("0.0186, 0.0966");
+          index_2 ("0.001, 0.0234");
+          values ( \
+            "0.048584, 0.138089", \
+            "0.0486635, 0.138089" \
+          );
+        }
+        fall_transition (zavsat_delay_0) {
+          index_1 ("0.0186, 0.0966");
+          index_2 ("0.001, 0.0234");
+          values ( \
+            "0.0620117, 0.15515", \
+            "0.0620782, 0.155169" \
+          );
+        }
+      }
+    }
+  }
+  cell (sg13g2_sdfbbp_1) {
+    area : 63.504;
+    cell_footprint : "sdfbbp";
+    pg_pin (VDD) {
+      voltage_name : VDD;
+      pg_type : primary_power;
+    }
+    pg_pin (VSS) {
+      voltage_name : VSS;
+      pg_type : primary_ground;
+    }
+    ff (IQ, IQN) {
+      next_state : "(SCE*SCD)+(!SCE*D)";
+      clocked_on : "CLK";
+      clear : "!RESET_B";
+      preset : "!SET_B";
+      clear_preset_var1 : "H";
+      clear_preset_var2 : "L";
+    }
+    pin (CLK) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      clock : true;
+      capacitance : 0.00241212;
+      rise_capacitance : 0.00249182;
+      fall_capacitance : 0.00233242;
+    }
+    pin (D) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.00131703;
+      rise_capacitance : 0.00135874;
+      fall_capacitance : 0.00127532;
+    }
+    pin (RESET_B) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.00139656;
+      rise_capacitance : 0.00144176;
+      fall_capacitance : 0.00135136;
+    }
+    pin (SCD) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.0013347;
+      rise_capacitance : 0.00135439;
+      fall_capacitance : 0.00131502;
+    }
+    pin (SCE) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.00253661;
+      rise_capacitance : 0.00271631;
+      fall_capacitance : 0.00235691;
+    }
+    pin (SET_B) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.00417012;
+      rise_capacitance : 0.00428004;
+      fall_capacitance : 0.0040602;
+    }
+    pin (Q) {
+      direction : output;
+      function : "IQ";
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      timing () {
+        related_pin : "CLK";
+        timing_type : rising_edge;
+        timing_sense : non_unate;
+        cell_rise (zavsat_delay_0) {
+          index_1 ("0.0186, 0.0966");
+          index_2 ("0.001, 0.0234");
+          values ( \
+            "0.6306, 0.756449", \
+            "0.680902, 0.806356" \
+          );
+        }
+        cell_fall (zavsat_delay_0) {
+          index_1 ("0.0186, 0.0966");
+          index_2 ("0.001, 0.0234");
+          values ( \
+            "0.530675, 0.647877", \
+            "0.579949, 0.697164" \
+          );
+        }
+        rise_transition (zavsat_delay_0) {
+          index_1 ("0.0186, 0.0966");
+          index_2 ("0.001, 0.0234");
+          values ( \
+            "0.0346232, 0.192343", \
+            "0.0346571, 0.19234" \
+          );
+        }
+        fall_transition (zavsat_delay_0) {
+          index_1 ("0.0186, 0.0966");
+          index_2 ("0.001, 0.0234");
+          values ( \
+            "0.0317683, 0.170646", \
+            "0.0317737, 0.170644" \
+          );
+        }
+      }
+    }
+    pin (Q_N) {
+      direction : output;
+      function : "IQN";
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      timing () {
+        related_pin : "CLK";
+        timing_type : rising_edge;
+        timing_sense : non_unate;
+        cell_rise (zavsat_delay_0) {
+          index_1 ("0.0186, 0.0966");
+          index_2 ("0.001, 0.0234");
+          values ( \
+            "0.431645, 0.585261", \
+            "0.480733, 0.633938" \
+          );
+        }
+        cell_fall (zavsat_delay_0) {
+          index_1 ("0.0186, 0.0966");
+          index_2 ("0.001, 0.0234");
+          values ( \
+            "0.518705, 0.687355", \
+            "0.568986, 0.737378" \
+          );
+        }
+        rise_transition (zavsat_delay_0) {
+          index_1 ("0.0186, 0.0966");
+          index_2 ("0.001, 0.0234");
+          values ( \
+            "0.0491243, 0.204396", \
+            "0.0491349, 0.204395" \
+          );
+        }
+        fall_transition (zavsat_delay_0) {
+          index_1 ("0.0186, 0.0966");
+          index_2 ("0.001, 0.0234");
+          values ( \
+            "0.0598703, 0.199779", \
+            "0.059867, 0.199779" \
+          );
+        }
+      }
     }
   }
   cell (sg13g2_nand2_1) {
     area : 7.2576;
+    cell_footprint : "nand2";
     pg_pin (VDD) {
       voltage_name : VDD;
       pg_type : primary_power;
@@ -134,12 +462,16 @@ library (zavsat_sensor_0p90V_m40C) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       capacitance : 0.00216176;
+      rise_capacitance : 0.00227196;
+      fall_capacitance : 0.00205157;
     }
     pin (B) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       capacitance : 0.00233146;
+      rise_capacitance : 0.00239078;
+      fall_capacitance : 0.00227213;
     }
     pin (Y) {
       direction : output;
@@ -222,6 +554,7 @@ library (zavsat_sensor_0p90V_m40C) {
   }
   cell (sg13g2_inv_1) {
     area : 5.4432;
+    cell_footprint : "inv";
     pg_pin (VDD) {
       voltage_name : VDD;
       pg_type : primary_power;
@@ -235,6 +568,8 @@ library (zavsat_sensor_0p90V_m40C) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       capacitance : 0.00214175;
+      rise_capacitance : 0.00219648;
+      fall_capacitance : 0.00208703;
     }
     pin (Y) {
       direction : output;
@@ -281,6 +616,7 @@ library (zavsat_sensor_0p90V_m40C) {
   }
   cell (sg13g2_buf_4) {
     area : 14.5152;
+    cell_footprint : "buf";
     pg_pin (VDD) {
       voltage_name : VDD;
       pg_type : primary_power;
@@ -294,6 +630,8 @@ library (zavsat_sensor_0p90V_m40C) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       capacitance : 0.00297389;
+      rise_capacitance : 0.00318991;
+      fall_capacitance : 0.00275787;
     }
     pin (X) {
       direction : output;

@@ -19,7 +19,8 @@ def kit():
 def full(cfg, kit, tmp_path_factory):
     """The main job, run afresh (CI gives it an empty simulation cache), with the direct
     inversion sweep on CI's fixed entries (inversion_sweep.ci_entries)."""
-    return pipeline.run_all(cfg, kit, tmp_path_factory.mktemp("run"), inversion_entries=cfg.inversion_ci_entries)
+    return pipeline.run_all(cfg, kit, tmp_path_factory.mktemp("run"), inversion_entries=cfg.inversion_ci_entries,
+                            heldout_entries=cfg.heldout_ci_entries)
 
 
 @pytest.fixture(scope="session")

@@ -26,7 +26,7 @@ def _gate(full, prefix):
 
 def test_report_dcalc_agrees_with_calculator(full):
     assert len(full.facts["dcalc"]) >= 6     # clock buffers, ff1 CK->Q, u_nand, both edges
-    assert _gate(full, "OpenSTA report_dcalc vs the calculator")
+    assert _gate(full, "OpenSTA report_dcalc vs the calculator, ")
 
 
 def test_path_spice_agrees_with_opensta(full):
@@ -91,7 +91,7 @@ def test_liberty_groups(cfg, run):
     t = ff.one("pin", "Q").one("timing")
     assert t.attrs["related_pin"] == "CLK" and t.attrs["timing_type"] == "rising_edge"
     assert t.attrs["timing_sense"] == "non_unate"
-    assert {g.name for g in lib.find("cell")} == {cfg.spine_flop, *cfg.direct_cells}
+    assert {g.name for g in lib.find("cell")} == {*cfg.flops, *cfg.direct_cells}
 
 
 def test_every_entry_against_independent_simulation(entry_gates):

@@ -15,8 +15,13 @@ def test_not_built(module):
     __import__(module)
 
 
-@pytest.mark.xfail(strict=True, raises=KitError, reason="UNMET.md: the five other cells are not built")
-@pytest.mark.parametrize("cell", ["sg13g2_dfrbp_2", "sg13g2_sdfbbp_1", "sg13g2_dlhq_1", "sg13g2_dllrq_1",
-                                  "sg13g2_slgcp_1"])
+@pytest.mark.xfail(strict=True, raises=KitError, reason="UNMET.md: the latches and the clock gate are not built")
+@pytest.mark.parametrize("cell", ["sg13g2_dlhq_1", "sg13g2_dllrq_1", "sg13g2_slgcp_1"])
 def test_other_cells(cell):
     cell_info(cell)
+
+
+@pytest.mark.xfail(strict=True, reason="UNMET.md: the inversion is swept on sg13g2_dfrbp_1 CK->Q only")
+def test_inversion_of_every_flop_arc(full):
+    inv = full.facts["inversion"]
+    assert {(fa.info.name, fa.out) for fa in full.spine.arcs} <= {(inv.cell, inv.pin)}

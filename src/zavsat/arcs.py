@@ -5,11 +5,11 @@ Stimuli are linear 0-100 % ramps whose 20-80 % time (the library's slew threshol
 slew_derate_from_library = 1) equals the table's input slew."""
 from __future__ import annotations
 
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 
 import numpy as np
 
-from .cells import CellInfo, sensitizing, timing_sense
+from .cells import CellInfo, DataPath, data_paths, sensitizing, timing_sense
 from .config import Config
 from .kit import Kit
 from .libheader import Header, LibertyError
@@ -60,18 +60,26 @@ def _common(cfg: Config, header: Header, cell: str, p: Point, slew_ns: float) ->
 
 
 def flop_deck(cfg: Config, kit: Kit, header: Header, info: CellInfo, out: str, p: Point,
-              slew_ns: float, load_pf: float) -> str:
+              slew_ns: float, load_pf: float, path: DataPath | None = None) -> str:
+    """CK->out of a flop through one data path: the data pin captures 1, then 0; the
+    other output is left open. Q rises at the first clock edge and falls at the second;
+    an inverted output (IQN) the other way round."""
+    path = path or data_paths(info)[0]
     per = cfg.period_ns
     v = _common(cfg, header, info.name, p, slew_ns)
     edge = 0.2 * per                       # data and reset ramps
+    inverted = info.outputs[out].strip() == info.ff["state"][1]
     v.update({
         "period_ns": _t(per), "half_ns": f"{per / 2:.6g}", "load_pf": load_pf, "out": out,
+        "data_pin": path.data, "rise_edge": 2 if inverted else 1, "fall_edge": 1 if inverted else 2,
         "d_rise_ns": _t(0.4 * per), "d_rise_end_ns": _t(0.4 * per + edge / 4),
         "d_fall_ns": _t(1.4 * per), "d_fall_end_ns": _t(1.4 * per + edge / 4),
         "rst_ns": _t(0.1 * per), "rst_end_ns": _t(0.1 * per + edge / 4),
         "stop_ns": _t(2.6 * per),
-        "instance": instance_line(kit, info.name, {info.clock: "ck", info.data: "d", info.clear: "rb",
-                                                   out: out}),
+        "side_sources": "\n".join(f"VS_{s} s_{s.lower()} 0 dc {p.vdd_v if val else 0}"
+                                  for s, val in path.side.items()),
+        "instance": instance_line(kit, info.name, {info.clock: "ck", path.data: "d", info.clear: "rb", out: out,
+                                                   **{s: f"s_{s.lower()}" for s in path.side}}),
     })
     return render_deck("seq_ckq.sp", v)
 
@@ -104,7 +112,7 @@ def pin_cap_deck(cfg: Config, kit: Kit, header: Header, info: CellInfo, pin: str
     # flops: reset released (high), clock low, data low; combinational: others high
     side = {q: 1 for q in others}
     if info.kind == "flop":
-        side = {q: (1 if q == info.clear else 0) for q in others}
+        side = {q: (1 if q in (info.clear, info.preset) else 0) for q in others}
     v = _common(cfg, header, info.name, p, slew_ns)
     for k in ("v_in", "v_out", "v_slew_lo", "v_slew_hi", "slew_ns"):
         v.pop(k)
@@ -128,51 +136,60 @@ class CellData:
     info: CellInfo
     arcs: list[ArcTable]
     pin_cap_pf: dict[str, float]
+    pin_cap_rise_pf: dict[str, float] = field(default_factory=dict)
+    pin_cap_fall_pf: dict[str, float] = field(default_factory=dict)
 
 
 def _grid(cfg):
     return [(i, j, s, c) for i, s in enumerate(cfg.input_slew_ns) for j, c in enumerate(cfg.load_pf)]
 
 
-def flop_jobs(cfg, kit, header, info, points: list[Point], out="Q"):
+def flop_jobs(cfg, kit, header, info, points: list[Point], out="Q", path: DataPath | None = None):
     jobs = []
+    tag = "" if path is None or path.data == info.data else f"-{path.name}"
     for p in points:
         for i, j, s, c in _grid(cfg):
-            deck = flop_deck(cfg, kit, header, info, out, p, s, c)
+            deck = flop_deck(cfg, kit, header, info, out, p, s, c, path)
             jobs.append(((p, i, j), (deck, kit, {"measures": ["ckq_rise", "ckq_fall", "q_rise_tran",
                                                               "q_fall_tran"],
-                                                 "name": f"{info.name}-{p.vdd_v:g}V{p.temperature_c:g}C-{i}{j}"})))
+                                                 "name": f"{info.name}-{out}{tag}-{p.vdd_v:g}V{p.temperature_c:g}C-{i}{j}"})))
     return jobs
 
 
-def run_flop_tables(cfg: Config, kit: Kit, header: Header, info: CellInfo,
-                    points: list[Point]) -> dict[Point, ArcTable]:
-    """Direct CK->Q tables of a flop at each point (the anchors and held-out runs)."""
-    jobs = flop_jobs(cfg, kit, header, info, points)
+def run_flop_tables(cfg: Config, kit: Kit, header: Header, info: CellInfo, points: list[Point],
+                    out: str = "Q", path: DataPath | None = None) -> dict[Point, ArcTable]:
+    """Direct CK->out tables of a flop at each point, through one data path (the anchors)."""
+    path = path or data_paths(info)[0]
+    jobs = flop_jobs(cfg, kit, header, info, points, out, path)
     res = run_many([j for _, j in jobs])
     n, m = len(cfg.input_slew_ns), len(cfg.load_pf)
-    out: dict[Point, ArcTable] = {}
+    tabs: dict[Point, ArcTable] = {}
     for p in points:
-        out[p] = ArcTable(info.name, info.clock, "Q", "rising_edge", "non_unate",
-                          cfg.input_slew_ns, cfg.load_pf,
-                          *(np.zeros((n, m)) for _ in range(4)))
+        tabs[p] = ArcTable(info.name, info.clock, out, "rising_edge", "non_unate",
+                           cfg.input_slew_ns, cfg.load_pf,
+                           *(np.zeros((n, m)) for _ in range(4)), path.when, path.sdf_cond)
     for ((p, i, j), _), r in zip(jobs, res):
-        t = out[p]
+        t = tabs[p]
         t.cell_rise[i, j] = r.measures["ckq_rise"] * 1e9
         t.cell_fall[i, j] = r.measures["ckq_fall"] * 1e9
         t.rise_transition[i, j] = r.measures["q_rise_tran"] * 1e9
         t.fall_transition[i, j] = r.measures["q_fall_tran"] * 1e9
-    return out
+    return tabs
 
 
-def run_pin_caps(cfg, kit, header, info: CellInfo, p: Point, pins=None) -> dict[str, float]:
+def run_pin_caps(cfg, kit, header, info: CellInfo, p: Point, pins=None):
+    """Input pin capacitances (pF): (capacitance, rise_capacitance, fall_capacitance), each
+    a dict by pin. rise (fall) is the charge the pin's source delivers from the start of a
+    rising (falling) ramp until the pin crosses the delay threshold, over that voltage
+    step; capacitance is their mean."""
     pins = list(pins or info.inputs)
     slew = cfg.input_slew_ns[0]
     res = run_many([(pin_cap_deck(cfg, kit, header, info, pin, p, slew), kit,
                      {"measures": ["q_rise", "q_fall"], "name": f"cap-{info.name}-{pin}"}) for pin in pins])
     dv = header.delay_frac * p.vdd_v
-    return {pin: float((abs(r.measures["q_rise"]) + abs(r.measures["q_fall"])) / 2 / dv * 1e12)
-            for pin, r in zip(pins, res)}
+    rise = {pin: float(abs(r.measures["q_rise"]) / dv * 1e12) for pin, r in zip(pins, res)}
+    fall = {pin: float(abs(r.measures["q_fall"]) / dv * 1e12) for pin, r in zip(pins, res)}
+    return {pin: (rise[pin] + fall[pin]) / 2 for pin in pins}, rise, fall
 
 
 def run_comb_cell(cfg: Config, kit: Kit, header: Header, info: CellInfo, p: Point) -> CellData:
@@ -199,4 +216,4 @@ def run_comb_cell(cfg: Config, kit: Kit, header: Header, info: CellInfo, p: Poin
         t.cell_rise[i, j], t.cell_fall[i, j] = (rise_in, fall_in) if sense == "positive_unate" else (fall_in, rise_in)
         t.rise_transition[i, j] = r.measures["t_out_rise"] * 1e9
         t.fall_transition[i, j] = r.measures["t_out_fall"] * 1e9
-    return CellData(info, list(arcs.values()), run_pin_caps(cfg, kit, header, info, p))
+    return CellData(info, list(arcs.values()), *run_pin_caps(cfg, kit, header, info, p))

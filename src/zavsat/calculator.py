@@ -19,7 +19,7 @@ Each table entry (slew i, load j) of each kind is modelled in the alpha-power fo
   The output stage's (IH + IL)/2 is more curved in T than the cell's delay at high
   supply (its IL, at VGS = VDD/2, sits near threshold there, where the threshold's pull
   and the mobility's meet); g takes that share back. Measured on sg13g2_dfrbp_1, it moves
-  the inversion locus V_inv(T) from 97 mV to 21 mV of a direct sweep. It belongs to the
+  the inversion locus V_inv(T) from 97 mV to 22 mV of a direct sweep. It belongs to the
   remainder of the temperature decomposition.
 - a: the scale (exp(a) > 0: no negative constant delay can arise).
 
@@ -100,7 +100,7 @@ class ArcCalculator:
         vals = {k: np.exp(self.coef[k] @ x) for k in ArcTable.KINDS}
         t = self.template
         return ArcTable(t.cell, t.related_pin, t.pin, t.timing_type, t.timing_sense, t.slews_ns,
-                        t.loads_pf, **vals)
+                        t.loads_pf, **vals, when=t.when, sdf_cond=t.sdf_cond)
 
     def at(self, kind: str, vdd_v: float, temperature_c: float, slew_ns: float, load_pf: float) -> float:
         """The calculator's own number at any slew and load: bilinear in the table,
@@ -224,7 +224,8 @@ def save(path: Path, calc: ArcCalculator) -> Path:
         tabs[name] = {"size": size.__dict__, "vdd_v": tab.vdd_v.tolist(),
                       "ieff_a": {f"{k:g}": v.tolist() for k, v in tab.ieff_a.items()}}
     d = {"template": {"cell": t.cell, "related_pin": t.related_pin, "pin": t.pin, "timing_type": t.timing_type,
-                      "timing_sense": t.timing_sense, "slews_ns": list(t.slews_ns), "loads_pf": list(t.loads_pf)},
+                      "timing_sense": t.timing_sense, "slews_ns": list(t.slews_ns), "loads_pf": list(t.loads_pf),
+                      "when": t.when, "sdf_cond": t.sdf_cond},
          "drive": tabs, "models": {k: devices._model_dict(m) for k, m in calc.currents.models.items()},
          "coef": {k: v.tolist() for k, v in calc.coef.items()},
          "anchors": [[p.vdd_v, p.temperature_c] for p in calc.anchors],
@@ -249,7 +250,8 @@ def load(path: Path) -> ArcCalculator:
         t = d["template"]
         n, m = len(t["slews_ns"]), len(t["loads_pf"])
         template = ArcTable(t["cell"], t["related_pin"], t["pin"], t["timing_type"], t["timing_sense"],
-                            tuple(t["slews_ns"]), tuple(t["loads_pf"]), *(np.zeros((n, m)) for _ in range(4)))
+                            tuple(t["slews_ns"]), tuple(t["loads_pf"]), *(np.zeros((n, m)) for _ in range(4)),
+                            t.get("when", ""), t.get("sdf_cond", ""))
         return ArcCalculator(template, CellCurrents(tables, models), Drive(sizes["n"], sizes["p"]),
                              {k: np.array(v) for k, v in d["coef"].items()},
                              tuple(Point(*p) for p in d["anchors"]), float(d["anchor_residual_rel"]),

@@ -22,6 +22,35 @@ class CellInfo:
     clear: str | None = None
     ff: dict = field(default_factory=dict)
     timed_outputs: tuple[str, ...] = ()
+    preset: str | None = None      # active low
+    scan_data: str | None = None
+    scan_enable: str | None = None
+
+    @property
+    def footprint(self) -> str:
+        """The cell's footprint: its name without the library prefix and drive strength."""
+        return re.sub(r"_\d+$", "", self.name.split("_", 1)[1])
+
+
+@dataclass(frozen=True)
+class DataPath:
+    """One way data reaches a flop's state: the pin captured, the other inputs held, and
+    the Liberty condition of its timing groups when a cell has more than one."""
+    name: str
+    data: str
+    side: dict
+    when: str = ""
+    sdf_cond: str = ""
+
+
+def data_paths(info: CellInfo) -> list[DataPath]:
+    """D (and for a scan flop, SCD with SCE = 1); preset held inactive."""
+    held = {info.preset: 1} if info.preset else {}
+    if not info.scan_enable:
+        return [DataPath("D", info.data, held)]
+    se, sd = info.scan_enable, info.scan_data
+    return [DataPath("D", info.data, {**held, se: 0, sd: 0}, f"!{se}", f"{se} == 1'b0"),
+            DataPath(sd, sd, {**held, se: 1, info.data: 0}, se, f"{se} == 1'b1")]
 
 
 def load_cells() -> dict[str, CellInfo]:
@@ -30,7 +59,8 @@ def load_cells() -> dict[str, CellInfo]:
     for name, c in raw.items():
         out[name] = CellInfo(name, c["kind"], tuple(c["inputs"]), dict(c["outputs"]),
                              c.get("clock"), c.get("data"), c.get("clear"), dict(c.get("ff", {})),
-                             tuple(c.get("timed_outputs", c["outputs"].keys())))
+                             tuple(c.get("timed_outputs", c["outputs"].keys())), c.get("preset"),
+                             c.get("scan_data"), c.get("scan_enable"))
     return out
 
 

@@ -4,6 +4,7 @@ from __future__ import annotations
 import argparse
 import os
 import shutil
+import signal
 import sys
 from pathlib import Path
 
@@ -113,20 +114,28 @@ def cmd_devices(a) -> int:
     return 0 if not bad else 1
 
 
-def _calculator(cfg, kit, cell: str, model_dir: Path):
-    """The saved calculator of a cell, or rebuilt (from the simulation cache) when missing."""
+def _calculators(cfg, kit, cell: str, model_dir: Path) -> list:
+    """The saved calculators of a flop's arcs (CK->Q first), or rebuilt (from the
+    simulation cache) when missing."""
     from . import calculator, spine
     from .cells import cell_info
     cell_info(cell)                     # an unknown cell is an error before anything is built
-    path = Path(model_dir) / f"calculator_{cell}.json"
-    if path.is_file():
-        calc = calculator.load(path)
-        if calc.template.cell != cell:
-            raise calculator.CalculatorError(f"{path} holds {calc.template.cell}, not {cell}")
-        return calc
-    print(f"zavsat: no saved calculator at {path}; building it (the simulation cache replays known runs)",
+    first = Path(model_dir) / spine.calculator_file(cell)
+    if first.is_file():
+        paths = [first] + sorted(Path(model_dir).glob(f"calculator_{cell}__*.json"))
+        calcs = [calculator.load(p) for p in paths]
+        for p, c in zip(paths, calcs):
+            if c.template.cell != cell:
+                raise calculator.CalculatorError(f"{p} holds {c.template.cell}, not {cell}")
+        return calcs
+    print(f"zavsat: no saved calculator at {first}; building it (the simulation cache replays known runs)",
           file=sys.stderr)
     return spine.build_calculator(cfg, kit, cell, model_dir)
+
+
+def _calculator(cfg, kit, cell: str, model_dir: Path):
+    """The calculator of a flop's CK->Q arc."""
+    return _calculators(cfg, kit, cell, model_dir)[0]
 
 
 def cmd_predict(a) -> int:
@@ -135,20 +144,21 @@ def cmd_predict(a) -> int:
     cfg = load_config(a.config)
     extrapolated = cfg.check_operating_point(a.vdd, a.temp)
     kit = resolve_kit(a.kit or cfg.kit_name)
-    calc = _calculator(cfg, kit, a.cell, Path(a.model_dir))
-    t = calc.predict(a.vdd, a.temp)
-    arc = {"pin": t.pin, "related_pin": t.related_pin, "timing_type": t.timing_type,
-           "timing_sense": t.timing_sense, "index_1": list(t.slews_ns), "index_2": list(t.loads_pf),
-           **{k: [[round(float(x), 6) for x in row] for row in t.table(k)] for k in t.KINDS}}
-    d = {"cell": a.cell, "vdd_v": a.vdd, "temperature_c": a.temp, "extrapolated": extrapolated, "arcs": [arc]}
+    tabs = [c.predict(a.vdd, a.temp) for c in _calculators(cfg, kit, a.cell, Path(a.model_dir))]
+    arcs = [{"pin": t.pin, "related_pin": t.related_pin, "timing_type": t.timing_type,
+             "timing_sense": t.timing_sense, "when": t.when, "index_1": list(t.slews_ns),
+             "index_2": list(t.loads_pf),
+             **{k: [[round(float(x), 6) for x in row] for row in t.table(k)] for k in t.KINDS}} for t in tabs]
+    d = {"cell": a.cell, "vdd_v": a.vdd, "temperature_c": a.temp, "extrapolated": extrapolated, "arcs": arcs}
     if a.json:
         print(json.dumps(d, indent=1))
         return 0
     print(f"{a.cell} at {a.vdd:g} V, {a.temp:g} C{' (EXTRAPOLATED: outside the models temperature range)' if extrapolated else ''}")
-    print(f"{t.related_pin} -> {t.pin}: {t.timing_type}, {t.timing_sense}; index_1 slews (ns) {list(t.slews_ns)}, "
-          f"index_2 loads (pF) {list(t.loads_pf)}")
-    for k in t.KINDS:
-        print(f"  {k} (ns): " + " | ".join(" ".join(f"{x:.5f}" for x in row) for row in t.table(k)))
+    for t in tabs:
+        print(f"{t.related_pin} -> {t.pin}{' when ' + t.when if t.when else ''}: {t.timing_type}, {t.timing_sense}; "
+              f"index_1 slews (ns) {list(t.slews_ns)}, index_2 loads (pF) {list(t.loads_pf)}")
+        for k in t.KINDS:
+            print(f"  {k} (ns): " + " | ".join(" ".join(f"{x:.5f}" for x in row) for row in t.table(k)))
     return 0
 
 
@@ -164,12 +174,13 @@ def cmd_liberty(a) -> int:
     corner = spine.adhoc_corner(cfg, a.vdd, a.temp)
     kit = resolve_kit(a.kit or cfg.kit_name)
     header = read_header(kit.liberty(cfg.shipped_liberty))
-    calc = _calculator(cfg, kit, cfg.spine_flop, Path(a.model_dir))
-    info = cell_info(cfg.spine_flop)
-    flop = CellData(info, [calc.predict(a.vdd, a.temp)],
-                    arcs.run_pin_caps(cfg, kit, header, info, Point(a.vdd, a.temp)))
-    content = LibraryContent(f"zavsat_{corner.name}", corner, [flop], corner.extrapolated,
-                             [f"{cfg.spine_flop} CK->Q: scaling calculator from device fits, ad-hoc corner"])
+    flops = []
+    for cell in cfg.flops:
+        info = cell_info(cell)
+        flops.append(CellData(info, [c.predict(a.vdd, a.temp) for c in _calculators(cfg, kit, cell, Path(a.model_dir))],
+                              *arcs.run_pin_caps(cfg, kit, header, info, Point(a.vdd, a.temp))))
+    content = LibraryContent(f"zavsat_{corner.name}", corner, flops, corner.extrapolated,
+                             [f"flops ({', '.join(cfg.flops)}): scaling calculator from device fits, ad-hoc corner"])
     path = write_liberty(Path(a.out), content, header, kit)
     print(f"wrote {path} ({corner.name}{', EXTRAPOLATED' if corner.extrapolated else ''})")
     return 0
@@ -255,7 +266,7 @@ def _epilog() -> str:
         cfg = load_config()
         corners = "\n".join(f"  {c.name}: {c.process}, {c.vdd_v} V, {c.temperature_c} C"
                             f"{' (extrapolated)' if c.extrapolated else ''}" for c in cfg.use_corners.values())
-        flop = cfg.spine_flop
+        flop = ", ".join(cfg.flops)
     except ConfigError as exc:
         corners, flop = f"  (the embedded configuration does not load: {exc})", "?"
     cells = ", ".join(sorted(load_cells()))
@@ -337,7 +348,10 @@ def main(argv=None) -> int:
     for sp in sub.choices.values():
         sp.epilog, sp.formatter_class = ap.epilog, argparse.RawDescriptionHelpFormatter
     a = ap.parse_args(argv)
-    from .runner import PROGRESS, SCHEDULER
+    from .runner import PROGRESS, SCHEDULER, stop_now
+    if argv is None:
+        # the command line: Ctrl-C ends every run at once (a caller of main() keeps its own)
+        signal.signal(signal.SIGINT, stop_now)
     PROGRESS["quiet"] = a.quiet
     SCHEDULER["address"] = a.scheduler
     try:
@@ -351,11 +365,6 @@ def main(argv=None) -> int:
         return 0
     except KeyboardInterrupt:
         print("zavsat: interrupted; completed runs stay in the cache", file=sys.stderr)
-        if __name__ == "__main__" or sys.argv[0].endswith("zavsat"):
-            # the command line: end now, without joining the process pool's threads at exit
-            sys.stdout.flush()
-            sys.stderr.flush()
-            os._exit(130)
         return 130
     except _user_errors() as exc:
         if a.debug:

@@ -142,6 +142,8 @@ class Config:
     shipped_corner: Corner = field(default=None)  # type: ignore[assignment]
     pin_cap_rel: float = 0.2
     inversion_ci_entries: tuple[tuple[int, int], ...] = ()
+    heldout_ci_entries: tuple[tuple[int, int], ...] = ()
+    flops: tuple[str, ...] = ()
     playback_ieff_in_sample_rel: float = 0.05
 
     def corner(self, name: str) -> Corner:
@@ -265,6 +267,8 @@ def load_config(path: Path | None = None) -> Config:
             pin_cap_rel=float(raw["entry_checks"]["pin_cap_rel"]),
             playback_ieff_in_sample_rel=float(raw["entry_checks"]["playback_ieff_in_sample_rel"]),
             inversion_ci_entries=tuple((int(i), int(j)) for i, j in raw["inversion_sweep"]["ci_entries"]),
+            heldout_ci_entries=tuple((int(i), int(j)) for i, j in raw["heldout_sweep"]["ci_entries"]),
+            flops=tuple(spine["flops"]),
         )
     except KeyError as exc:
         raise ConfigError(f"{where} lacks the key {exc}") from None
@@ -299,9 +303,15 @@ def load_config(path: Path | None = None) -> Config:
         raise ConfigError(f"{len(cfg.anchor_corners)} anchors: heldout.max_anchor_points allows "
                           f"{cfg.heldout.max_anchor_points}")
     n, m = len(cfg.input_slew_ns), len(cfg.load_pf)
-    for i, j in cfg.inversion_ci_entries:
-        if not (0 <= i < n and 0 <= j < m):
-            raise ConfigError(f"inversion_sweep.ci_entries: ({i}, {j}) lies outside the {n} x {m} table ([grid])")
+    for name, ij in (("inversion_sweep", cfg.inversion_ci_entries), ("heldout_sweep", cfg.heldout_ci_entries)):
+        for i, j in ij:
+            if not (0 <= i < n and 0 <= j < m):
+                raise ConfigError(f"{where}: {name}.ci_entries: ({i}, {j}) lies outside the {n} x {m} table ([grid])")
+    if not cfg.flops or cfg.flops[0] != cfg.spine_flop:
+        raise ConfigError(f"{where}: spine.flops must start with spine.flop {cfg.spine_flop}")
+    unknown = [c for c in cfg.flops if c not in cfg.sequential_cells]
+    if unknown:
+        raise ConfigError(f"{where}: spine.flops names {unknown[0]}, which is not in cells.sequential")
     overlap = set(cfg.anchor_corners) & set(cfg.heldout_corners)
     if overlap:
         raise ConfigError(f"held-out corners {sorted(overlap)} are also anchors")

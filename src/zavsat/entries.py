@@ -36,39 +36,51 @@ def check_entries(cfg: Config, kit: Kit, liberty, corner: Corner) -> list[gates.
         written = {pin.name: pin.attrs.get("function") for pin in cg.find("pin")
                    if pin.attrs.get("direction") == "output"}
         if info.kind == "flop":
-            refs = {(info.clock, pin): reference.check_flop(cfg, kit, header, info, [p], pin)[p]
-                    for pin in info.timed_outputs}
+            refs = {}
+            for pin in info.timed_outputs:
+                for t in cg.one("pin", pin).find("timing"):
+                    when = t.attrs.get("when", "")
+                    path = None if not when else (info.scan_data if when == info.scan_enable else info.data)
+                    refs[(t.attrs.get("related_pin"), pin, when)] = (
+                        t, reference.check_flop(cfg, kit, header, info, [p], pin, path)[p])
             ff = cg.one("ff")
             state_vars = tuple(x.strip() for x in ff.name.split(","))
             bad = reference.ff_group_matches(state_vars, ff.attrs, written,
                                              reference.flop_states(cfg, kit, info, p))
             ok = not bad and set(written) == set(info.outputs)
             out.append(gates.Gate(f"{cg.name} ff group and functions", float(ok), 1.0, ok,
-                                  f"(simulated clear, capture and hold of {', '.join(sorted(written))}"
+                                  f"(simulated clear, preset, capture and hold of {', '.join(sorted(written))}"
                                   f"{': ' + bad[0] if bad else ''})"))
         else:
             truth = reference.truth_table(cfg, kit, info, p)
-            refs = {(t.related_pin, t.pin): t for t in reference.check_comb(cfg, kit, header, info, p, truth)}
+            refs = {(t.related_pin, t.pin, ""): (arc_group(lib, cg.name, t.pin, t.related_pin), t)
+                    for t in reference.check_comb(cfg, kit, header, info, p, truth)}
             for pin in info.outputs:
                 fn = written.get(pin)
                 ok = fn is not None and reference.function_matches(fn, info.inputs, truth[pin])
                 out.append(gates.Gate(f"{cg.name} {pin} function", float(ok), 1.0, ok,
                                       f"(written {fn!r} against the simulated truth table)"))
-        for (rel, pin), ref in refs.items():
-            t = arc_group(lib, cg.name, pin, rel)
+        for (rel, pin, when), (t, ref) in refs.items():
+            arc = f"{cg.name} {rel}->{pin}" + (f" when {when}" if when else "")
             sense = t.attrs.get("timing_sense")
             ok = sense == ref.timing_sense
-            out.append(gates.Gate(f"{cg.name} {rel}->{pin} timing_sense", float(ok), 1.0, ok,
+            out.append(gates.Gate(f"{arc} timing_sense", float(ok), 1.0, ok,
                                   f"(written {sense}, simulated {ref.timing_sense})"))
             for kind in ArcTable.KINDS:
                 i1, i2, vals = table_values(t.one(kind))
                 if not (np.allclose(i1 * ts, ref.slews_ns, rtol=1e-6) and np.allclose(i2 * cs, ref.loads_pf, rtol=1e-6)):
-                    out.append(gates.Gate(f"{cg.name} {rel}->{pin} {kind} index", 0.0, 1.0, False,
+                    out.append(gates.Gate(f"{arc} {kind} index", 0.0, 1.0, False,
                                           f"(written {i1 * ts}, {i2 * cs}; checked {ref.slews_ns}, {ref.loads_pf})"))
                 out.append(gates.worst_error(vals * ts, ref.table(kind), lim.heldout_worst_rel,
-                                             lim.heldout_worst_abs_ns, f"{cg.name} {rel}->{pin} {kind}"))
-        caps = reference.check_pin_caps(cfg, kit, info, p)
-        for pin, c_ref in caps.items():
-            c = float(cg.one("pin", pin).attrs["capacitance"]) * cs
-            out.append(gates.worst_rel([c], [c_ref], cfg.pin_cap_rel, f"{cg.name} {pin} capacitance"))
+                                             lim.heldout_worst_abs_ns, f"{arc} {kind}"))
+        caps = reference.check_pin_caps(cfg, kit, header, info, p)
+        for pin, (rise, fall) in caps.items():
+            attrs = cg.one("pin", pin).attrs
+            for name, ref_pf in (("capacitance", (rise + fall) / 2), ("rise_capacitance", rise),
+                                 ("fall_capacitance", fall)):
+                if name not in attrs:
+                    out.append(gates.Gate(f"{cg.name} {pin} {name}", 0.0, 1.0, False, "(not written)"))
+                    continue
+                out.append(gates.worst_rel([float(attrs[name]) * cs], [ref_pf], cfg.pin_cap_rel,
+                                           f"{cg.name} {pin} {name}"))
     return out

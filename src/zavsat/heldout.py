@@ -22,9 +22,10 @@ def errors(pairs: dict, kind: str):
     pts, pr, ck = [], [], []
     for p, (a, b) in pairs.items():
         x, y = np.ravel(a.table(kind)), np.ravel(b.table(kind))
-        pts += [(p, i) for i in range(x.size)]
-        pr.append(x)
-        ck.append(y)
+        run = ~np.isnan(y)                  # entries the reference did not run are left out
+        pts += [(p, i) for i in range(x.size) if run[i]]
+        pr.append(x[run])
+        ck.append(y[run])
     return pts, np.concatenate(pr), np.concatenate(ck)
 
 

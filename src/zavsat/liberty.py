@@ -16,7 +16,7 @@ from .kit import Kit, KitError
 from .libheader import Header
 
 # Planted faults the writer can inject (tests only): name -> cell it applies to.
-KNOWN_FAULTS = ("swap_rise_fall", "time_unit_x1000", "wrong_sense")
+KNOWN_FAULTS = ("swap_rise_fall", "time_unit_x1000", "wrong_sense", "swap_rise_fall_capacitance")
 
 
 def cell_area_um2(kit: Kit, cell: str) -> float:
@@ -106,21 +106,29 @@ def write_liberty(path: Path, lib: LibraryContent, header: Header, kit: Kit,
 def _cell(cd: CellData, kit: Kit, templates, faults) -> list[str]:
     info = cd.info
     out = [f"  cell ({info.name}) {{", f"    area : {_fmt(cell_area_um2(kit, info.name))};",
+           f'    cell_footprint : "{info.footprint}";',
            "    pg_pin (VDD) {", "      voltage_name : VDD;", "      pg_type : primary_power;", "    }",
            "    pg_pin (VSS) {", "      voltage_name : VSS;", "      pg_type : primary_ground;", "    }"]
     if info.kind == "flop":
         ff = info.ff
         out += [f"    ff ({', '.join(ff['state'])}) {{", f'      next_state : "{ff["next_state"]}";',
                 f'      clocked_on : "{ff["clocked_on"]}";']
-        if "clear" in ff:
-            out.append(f'      clear : "{ff["clear"]}";')
+        for key in ("clear", "preset", "clear_preset_var1", "clear_preset_var2"):
+            if key in ff:
+                out.append(f'      {key} : "{ff[key]}";')
         out.append("    }")
     for pin in info.inputs:
         out += [f"    pin ({pin}) {{", "      direction : input;", "      related_power_pin : VDD;",
                 "      related_ground_pin : VSS;"]
         if pin == info.clock:
             out.append("      clock : true;")
-        out += [f"      capacitance : {_fmt(cd.pin_cap_pf[pin])};", "    }"]
+        out.append(f"      capacitance : {_fmt(cd.pin_cap_pf[pin])};")
+        if pin in cd.pin_cap_rise_pf:
+            rise, fall = cd.pin_cap_rise_pf[pin], cd.pin_cap_fall_pf[pin]
+            if faults.get("swap_rise_fall_capacitance") == info.name:
+                rise, fall = fall, rise
+            out += [f"      rise_capacitance : {_fmt(rise)};", f"      fall_capacitance : {_fmt(fall)};"]
+        out.append("    }")
     for pin, fn in info.outputs.items():
         out += [f"    pin ({pin}) {{", "      direction : output;", f'      function : "{fn}";',
                 "      related_power_pin : VDD;", "      related_ground_pin : VSS;"]
@@ -139,6 +147,8 @@ def _cell(cd: CellData, kit: Kit, templates, faults) -> list[str]:
             if a.timing_type != "combinational":
                 out.append(f"        timing_type : {a.timing_type};")
             out.append(f"        timing_sense : {sense};")
+            if a.when:
+                out += [f'        when : "{a.when}";', f'        sdf_cond : "{a.sdf_cond}";']
             tpl = templates[(a.slews_ns, a.loads_pf)]
             for k in ArcTable.KINDS:
                 out += _table(k, tpl, a, tabs[k], "        ")

@@ -4,6 +4,8 @@ from __future__ import annotations
 from dataclasses import dataclass, field
 from pathlib import Path
 
+import numpy as np
+
 from . import entries, gates, inversion, shipped, spine, yosys
 from .config import Config
 from .kit import Kit
@@ -27,21 +29,34 @@ class RunAll:
 
 
 def run_all(cfg: Config, kit: Kit, out_dir: Path, corner_name: str | None = None,
-            kit_spec: Path | None = None, inversion_entries=None) -> RunAll:
-    """inversion_entries: the (slew index, load index) entries of the direct inversion
-    sweep; None sweeps every entry (the main job), CI passes cfg.inversion_ci_entries."""
+            kit_spec: Path | None = None, inversion_entries=None, heldout_entries=None) -> RunAll:
+    """inversion_entries, heldout_entries: the (slew index, load index) entries of the
+    direct inversion sweep and of the other flop arcs' held-out runs; None runs every
+    entry (the main job), CI passes cfg.inversion_ci_entries and cfg.heldout_ci_entries."""
     from . import path as pathmod
     from . import sta
 
     from .devices import report as devreport
 
     out_dir = Path(out_dir)
-    res = spine.run_spine(cfg, kit, out_dir, corner_name, kit_spec)
+    res = spine.run_spine(cfg, kit, out_dir, corner_name, kit_spec, heldout_entries=heldout_entries)
     pngs = devreport.plots(cfg, res.devices, out_dir)
     corner = res.corner
     from .devices.playback import in_sample_gate
-    all_gates: list[gates.Gate] = [res.heldout_gate] + res.heldout_gates + [r.gate() for r in res.spec_rows] + \
-        [in_sample_gate(cfg, res.devices.playback)]
+    all_gates: list[gates.Gate] = [res.heldout_gate] + [g for fa in res.arcs for g in fa.gates] + \
+        [r.gate() for r in res.spec_rows] + [in_sample_gate(cfg, res.devices.playback)]
+    arc_gates = [g for fa in res.arcs[1:] for g in fa.gates]
+    arc_lines = ["", "## Every flop arc", "",
+                 "Each CK->output arc of each flop, through each data path that differs: its calculator's "
+                 "worst anchor residual, and its held-out gate per class (worst error over the allowance; "
+                 "the spine's arc on every table entry, the others on every entry in the main job and on "
+                 "heldout_sweep.ci_entries in CI).", "",
+                 "| arc | anchor residual | entries run | cell_rise | cell_fall | rise_transition | fall_transition |",
+                 "|---|---|---|---|---|---|---|"]
+    for fa in res.arcs:
+        n_run = int(sum((~np.isnan(ck.cell_rise)).sum() for _, ck in fa.heldout.values()))
+        arc_lines.append(f"| {fa.label} | {100 * fa.calc.anchor_residual_rel:.1f} % | {n_run} | "
+                         + " | ".join(f"{'PASS' if g else 'FAIL'} {g.measured:.3f}" for g in fa.gates) + " |")
     lines: list[str] = []
 
     # stage 7: temperature inversion, the calculator against a direct sweep
@@ -68,7 +83,9 @@ def run_all(cfg: Config, kit: Kit, out_dir: Path, corner_name: str | None = None
     sta.read_liberty_check(res.liberty, out_dir / "sta_read")
     lines.append(f"- PASS OpenSTA reads {res.liberty.name} with no error or warning")
     ym = yosys.map_design(res.liberty, out_dir / "yosys")
-    ok = ym.cells.get(cfg.spine_flop, 0) >= 1
+    # dfflibmap maps the check design's flop onto one of the written flops; it cannot
+    # match a scan mux's next_state, so the scan flop is read but never mapped
+    ok = sum(ym.cells.get(c, 0) for c in cfg.flops) >= 1
     all_gates.append(gates.Gate(f"Yosys maps the check design onto {res.liberty.name} alone", float(ok), 1.0, ok,
                                 f"(cells {ym.cells})"))
 
@@ -87,6 +104,9 @@ def run_all(cfg: Config, kit: Kit, out_dir: Path, corner_name: str | None = None
         refs.append(bilinear(t.slews_ns, t.loads_pf, t.table(kind), arc.slew_in_ns, arc.load_pf))
     all_gates.append(gates.worst_rel(preds, refs, cfg.limits.dcalc_vs_calculator_rel,
                                      f"OpenSTA report_dcalc vs the calculator, {len(dc)} arcs on the path"))
+    # report_dcalc on every arc of every cell written, at off-grid slews and loads
+    every_arc = dcalc_every_arc(cfg, res, out_dir / "sta_dcalc_cells")
+    all_gates.append(every_arc)
     pr = pathmod.run_path(cfg, kit, [res.liberty], corner, out_dir / "path")
     all_gates.append(gates.worst_rel([p.spice_ns for p in pr], [p.sta_ns for p in pr], cfg.limits.path_worst_rel,
                                      "path ff1/CLK -> ff2/D: ngspice of write_path_spice vs OpenSTA"))
@@ -104,8 +124,8 @@ def run_all(cfg: Config, kit: Kit, out_dir: Path, corner_name: str | None = None
     bad = [g for g in ent if not g]
     lines.insert(0, f"- Liberty entries against independent simulations: {len(ent) - len(bad)} of {len(ent)} pass")
     text = spine_report(res, [g for g in all_gates if g is not res.heldout_gate and g not in res.heldout_gates
-                              and g not in ent and g not in inv.gates] + bad,
-                        inv_lines + fault_lines + ["", "## Readers, path and shipped corner", ""] + lines
+                              and g not in ent and g not in inv.gates and g not in arc_gates] + bad,
+                        arc_lines + inv_lines + fault_lines + ["", "## Readers, path and shipped corner", ""] + lines
                         + ["", "## Device plots", ""] + [f"![{p.stem}]({p.name})" for p in pngs])
     failed = [g for g in all_gates if not g]
     if failed:
@@ -117,3 +137,38 @@ def run_all(cfg: Config, kit: Kit, out_dir: Path, corner_name: str | None = None
     return RunAll(res, all_gates, text, rep, {"dcalc": dc, "path": pr, "shipped": sc, "yosys": ym,
                                                "entries": ent, "inversion": inv,
                                                "faults": caught})
+
+
+DCALC_SLEWS_NS = (0.031, 0.052, 0.074)      # between the table's slews, off its grid
+DCALC_LOADS_PF = (0.0043, 0.0112, 0.0187)   # between the table's loads, off its grid
+
+
+def dcalc_every_arc(cfg: Config, res, workdir: Path) -> gates.Gate:
+    """OpenSTA's report_dcalc on every arc of every written cell against the calculator's
+    own number at the same slew and load (a flop arc's calculator; a directly
+    characterised cell's table), read the way a table-lookup delay calculator reads it."""
+    from . import sta
+    from .calculator import bilinear
+    verilog, sdc, arcs = sta.dcalc_netlist(res.cells, workdir, DCALC_SLEWS_NS, DCALC_LOADS_PF)
+    got = sta.cells_dcalc([res.liberty], verilog, "zavsat_cells", sdc, arcs, workdir)
+    calcs = {(fa.info.name, fa.out): fa for fa in res.arcs if not fa.predicted.when}
+    tables = {(cd.info.name, a.related_pin, a.pin): a for cd in res.cells for a in cd.arcs}
+    c = res.corner
+    preds, refs, seen = [], [], set()
+    for arc in got:
+        kind = "cell_rise" if arc.edge == "rise" else "cell_fall"
+        fa = calcs.get((arc.cell, arc.to_pin))
+        if fa is not None and arc.from_pin == fa.info.clock:
+            ref = fa.calc.at(kind, c.vdd_v, c.temperature_c, arc.slew_in_ns, arc.load_pf)
+        else:
+            t = tables[(arc.cell, arc.from_pin, arc.to_pin)]
+            ref = bilinear(t.slews_ns, t.loads_pf, t.table(kind), arc.slew_in_ns, arc.load_pf)
+        preds.append(arc.delay_ns)
+        refs.append(ref)
+        seen.add((arc.cell, arc.from_pin, arc.to_pin))
+    missing = sorted(set(tables) - seen)
+    g = gates.worst_rel(preds, refs, cfg.limits.dcalc_vs_calculator_rel,
+                        f"OpenSTA report_dcalc vs the calculator on every arc of every cell, {len(got)} arc edges")
+    if missing:
+        return gates.Gate(g.name, g.measured, g.limit, False, f"(arcs OpenSTA did not compute: {missing})")
+    return g

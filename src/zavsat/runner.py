@@ -163,10 +163,17 @@ _FATAL = re.compile(r"(^\s*Error[: ]|fatal|doAnalyses: TRAN:  Timestep too small
 def _run_ngspice(deck: str, folder: Path, kit: Kit) -> str:
     (folder / "deck.sp").write_text(deck)
     shutil.copy(kit.spiceinit, folder / ".spiceinit")
-    proc = subprocess.run(["ngspice", "-b", "deck.sp", "-o", "ngspice.log"], cwd=folder,
-                          env=kit.env(), capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    proc = subprocess.Popen(["ngspice", "-b", "deck.sp", "-o", "ngspice.log"], cwd=folder, env=kit.env(),
+                            stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True, stdin=subprocess.DEVNULL)
+    ACTIVE["children"].add(proc)
+    try:
+        out, err = proc.communicate()
+    finally:
+        ACTIVE["children"].discard(proc)
+        if proc.poll() is None:
+            proc.kill()
     log = (folder / "ngspice.log").read_text(errors="replace") if (folder / "ngspice.log").exists() else ""
-    log += proc.stdout + proc.stderr
+    log += out + err
     if proc.returncode != 0:
         raise SimulationError(f"ngspice exited {proc.returncode} in {folder}:\n{log_tail(log)}")
     bad = [m for m in _FATAL.finditer(log)]
@@ -383,7 +390,33 @@ def close_distributed() -> None:
 def _worker_init() -> None:
     """A pool worker leads a process group of its own: a terminal's Ctrl-C reaches the
     main process only, which then ends each worker together with its ngspice."""
+    signal.signal(signal.SIGINT, signal.SIG_IGN)
     os.setpgid(0, 0)
+
+
+# the process pools and ngspice runs of this process, for stop_now
+ACTIVE: dict[str, set] = {"pools": set(), "children": set()}
+
+
+def stop_now(signum=None, frame=None) -> None:
+    """The command line's Ctrl-C: end every pool worker with its ngspice and every
+    ngspice of this process, say so in one line and exit 130 at once. Completed runs are
+    in the cache already; a partial one sits under work/ and never enters it."""
+    import sys
+    for pool in list(ACTIVE["pools"]):
+        for proc in list(getattr(pool, "_processes", {}).values()):
+            try:
+                os.killpg(proc.pid, signal.SIGKILL)
+            except (ProcessLookupError, PermissionError):
+                pass
+    for child in list(ACTIVE["children"]):
+        try:
+            child.kill()
+        except OSError:
+            pass
+    sys.stderr.write("zavsat: interrupted; completed runs stay in the cache\n")
+    sys.stderr.flush()
+    os._exit(130)
 
 
 def _abort(pool: ProcessPoolExecutor, futs) -> None:
@@ -442,6 +475,7 @@ def run_many(jobs: list[tuple[str, Kit, dict]], stage: str | None = None) -> lis
                     done(exc)
         else:
             pool = ProcessPoolExecutor(max_workers=n, initializer=_worker_init)
+            ACTIVE["pools"].add(pool)
             futs: list = []
             try:
                 futs += [pool.submit(_job, j) for j in jobs]
@@ -449,6 +483,8 @@ def run_many(jobs: list[tuple[str, Kit, dict]], stage: str | None = None) -> lis
             except BaseException:
                 _abort(pool, futs)
                 raise
+            finally:
+                ACTIVE["pools"].discard(pool)
             pool.shutdown()
     finally:
         if bar is not None:

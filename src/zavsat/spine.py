@@ -19,6 +19,36 @@ from .liberty import LibraryContent, write_liberty
 
 
 @dataclass
+class FlopArc:
+    """One CK->output arc of a flop through one data path: its anchors, calculator, the
+    table it writes at the use corner, and its held-out pairs and gates."""
+    info: object
+    out: str
+    path: object                     # cells.DataPath
+    anchors: dict
+    calc: calculator.ArcCalculator
+    predicted: ArcTable
+    heldout: dict = field(default_factory=dict)
+    gates: list = field(default_factory=list)
+
+    @property
+    def label(self) -> str:
+        when = f" when {self.predicted.when}" if self.predicted.when else ""
+        return f"{self.info.name} CK->{self.out}{when}"
+
+    @property
+    def file_name(self) -> str:
+        return calculator_file(self.info.name, self.out, self.path.name if self.predicted.when else "")
+
+
+def calculator_file(cell: str, out: str = "Q", path: str = "") -> str:
+    """calculator_<cell>.json for CK->Q, calculator_<cell>__<out>[__<path>].json for the others."""
+    if out == "Q" and not path:
+        return f"calculator_{cell}.json"
+    return f"calculator_{cell}__{out}" + (f"__{path}" if path else "") + ".json"
+
+
+@dataclass
 class SpineResult:
     corner: Corner
     extrapolated: bool
@@ -34,6 +64,7 @@ class SpineResult:
     cfg: Config | None = None
     heldout_gates: list = field(default_factory=list)    # one per arc class
     anchors: dict = field(default_factory=dict)          # Point -> the anchors' ArcTable
+    arcs: list = field(default_factory=list)             # every flop arc (FlopArc), the spine's first
 
     @property
     def models(self) -> dict:
@@ -68,22 +99,56 @@ def heldout_gate(cfg: Config, pairs: dict) -> gates.Gate:
                              "heldout CK->Q (calculator vs independent direct runs)")
 
 
+def flop_arcs(cfg: Config, kit: Kit, header: Header, cell: str, currents) -> list[FlopArc]:
+    """Every CK->output arc of a flop: anchors through each data path, and a calculator
+    per arc. A scan flop's two paths are kept apart only where their anchors differ by
+    more than the held-out tolerance; otherwise the D path stands for both."""
+    from .cells import data_paths
+    info = cell_info(cell)
+    if info.kind != "flop":
+        raise calculator.CalculatorError(f"{cell} is a {info.kind} cell: the calculator covers flops")
+    pts = [Point(v, t) for v, t in cfg.anchor_corners]
+    paths = data_paths(info)
+    anchors = {(out, p.name): arcs.run_flop_tables(cfg, kit, header, info, pts, out, p)
+               for out in info.timed_outputs for p in paths}
+    if len(paths) > 1 and max(path_difference(anchors[(out, paths[0].name)], anchors[(out, p.name)])
+                              for out in info.timed_outputs for p in paths[1:]) <= cfg.limits.heldout_worst_rel:
+        keep = [paths[0]]
+        for out in info.timed_outputs:
+            for t in anchors[(out, paths[0].name)].values():
+                t.when, t.sdf_cond = "", ""
+    else:
+        keep = paths
+    found = []
+    for out in info.timed_outputs:
+        drive = calculator.output_drive(kit, cell, out, currents)
+        for p in keep:
+            a = anchors[(out, p.name)]
+            calc = calculator.fit(a, currents, drive, cfg.limits.heldout_worst_rel, cfg.heldout.max_anchor_points)
+            found.append(FlopArc(info, out, p, a, calc, calc.template))
+    return found
+
+
+def path_difference(a: dict, b: dict) -> float:
+    """Worst relative difference of two sets of tables over the same points."""
+    return max(float(np.max(np.abs(b[p].table(k) / a[p].table(k) - 1.0))) for p in a for k in ArcTable.KINDS)
+
+
 def build_calculator(cfg: Config, kit: Kit, cell: str, out_dir: Path, kit_spec: Path | None = None
-                     ) -> calculator.ArcCalculator:
-    """The calculator of one cell from the device fits and its anchors (replayed from the
-    simulation cache where they were run before), saved beside the other outputs."""
-    if cell != cfg.spine_flop:
-        cell_info(cell)                 # an unknown cell is an error of its own
-        raise ValueError(f"no calculator for {cell} in this release: only {cfg.spine_flop} is characterised")
+                     ) -> list[calculator.ArcCalculator]:
+    """The calculators of a flop's arcs from the device fits and its anchors (replayed from
+    the simulation cache where they were run before), saved beside the other outputs."""
+    info = cell_info(cell)              # an unknown cell is an error of its own
+    if cell not in cfg.flops:
+        raise calculator.CalculatorError(f"no calculator for {cell} in this release: the flops are "
+                                         f"{', '.join(cfg.flops)}")
     header = read_header(kit.liberty(cfg.shipped_liberty))
     dev = devices.extract_devices(cfg, kit, kit_spec, with_playback=False)
-    info = cell_info(cell)
-    anchors = arcs.run_flop_tables(cfg, kit, header, info, [Point(v, t) for v, t in cfg.anchor_corners])
     currents = devices.currents.CellCurrents.from_surfaces(dev.surfaces, dev.models)
-    calc = calculator.fit(anchors, currents, calculator.output_drive(kit, cell, "Q", currents),
-                          cfg.limits.heldout_worst_rel, cfg.heldout.max_anchor_points)
-    calculator.save(Path(out_dir) / f"calculator_{cell}.json", calc)
-    return calc
+    found = flop_arcs(cfg, kit, header, info.name, currents)
+    for fa in found:
+        calculator.save(Path(out_dir) / fa.file_name, fa.calc)
+    return [fa.calc for fa in found]
 
 
 def adhoc_corner(cfg: Config, vdd_v: float, temperature_c: float) -> Corner:
@@ -95,7 +160,7 @@ def adhoc_corner(cfg: Config, vdd_v: float, temperature_c: float) -> Corner:
 
 
 def run_spine(cfg: Config, kit: Kit, out_dir: Path, corner_name: str | None = None,
-              kit_spec: Path | None = None, faults: dict | None = None) -> SpineResult:
+              kit_spec: Path | None = None, faults: dict | None = None, heldout_entries=None) -> SpineResult:
     corner = cfg.corner(corner_name or cfg.spine_corner)
     extrapolated = cfg.check_operating_point(corner.vdd_v, corner.temperature_c)
     if corner.process != cfg.process:
@@ -109,41 +174,58 @@ def run_spine(cfg: Config, kit: Kit, out_dir: Path, corner_name: str | None = No
     devices.save(out_dir / "devices.json", dev)
     models = dev.models
 
-    # stage 4: anchors, calculator, prediction at the use corner
-    info = cell_info(cfg.spine_flop)
-    anchor_pts = [Point(v, t) for v, t in cfg.anchor_corners]
-    anchors = arcs.run_flop_tables(cfg, kit, header, info, anchor_pts)
+    # stage 4: anchors, calculators, prediction at the use corner, for every flop
     currents = devices.currents.CellCurrents.from_surfaces(dev.surfaces, models)
-    drive = calculator.output_drive(kit, info.name, "Q", currents)
-    calc = calculator.fit(anchors, currents, drive, cfg.limits.heldout_worst_rel, cfg.heldout.max_anchor_points)
-    calculator.save(out_dir / f"calculator_{info.name}.json", calc)
-    predicted = calc.predict(corner.vdd_v, corner.temperature_c)
     use = Point(corner.vdd_v, corner.temperature_c)
-    flop = CellData(info, [predicted], arcs.run_pin_caps(cfg, kit, header, info, use))
+    every: list[FlopArc] = []
+    cells: list[CellData] = []
+    for cell in cfg.flops:
+        found = flop_arcs(cfg, kit, header, cell, currents)
+        for fa in found:
+            calculator.save(out_dir / fa.file_name, fa.calc)
+            fa.predicted = predicted_at(fa, corner.vdd_v, corner.temperature_c)
+        info = found[0].info
+        caps = arcs.run_pin_caps(cfg, kit, header, info, use)
+        cells.append(CellData(info, [fa.predicted for fa in found], *caps))
+        every += found
+    spine_arc = every[0]
+    if (spine_arc.info.name, spine_arc.out) != (cfg.spine_flop, "Q"):
+        raise ValueError(f"spine.flops must start with spine.flop {cfg.spine_flop}")
 
     # stage 5: every other cell of the path, directly at the use corner
     comb = [arcs.run_comb_cell(cfg, kit, header, cell_info(c), use) for c in cfg.direct_cells]
-    content = LibraryContent(liberty_name(corner), corner, [flop] + comb, extrapolated,
-                             [f"{cfg.spine_flop} CK->Q: scaling calculator from device fits, "
-                              f"anchors at {len(anchor_pts)} (VDD, T) points",
+    content = LibraryContent(liberty_name(corner), corner, cells + comb, extrapolated,
+                             [f"flops ({', '.join(cfg.flops)}): scaling calculator from device fits, "
+                              f"anchors at {len(cfg.anchor_corners)} (VDD, T) points",
                               "other cells: direct transient runs at this corner"])
     lib = write_liberty(out_dir / f"{liberty_name(corner)}.lib", content, header, kit, faults)
 
-    # held-out direct runs by the independent deck and measurement
+    # held-out direct runs by the independent reference: the spine's arc on every table
+    # entry, the others on every entry too or (CI) on heldout_entries
     hp = heldout_points(cfg, corner)
-    checked = reference.check_flop(cfg, kit, header, info, hp)
-    pairs = {p: (calc.predict(p.vdd_v, p.temperature_c), checked[p]) for p in hp}
-    res = SpineResult(corner, extrapolated, out_dir, lib, header, dev, calc, predicted,
-                      [flop] + comb, pairs, heldout_gate(cfg, pairs), cfg,
-                      heldout.class_gates(cfg, pairs, f"{info.name} CK->Q"), anchors)
+    for fa in every:
+        entries = None if fa is spine_arc else heldout_entries
+        checked = reference.check_flop(cfg, kit, header, fa.info, hp, fa.out,
+                                       fa.path.data if fa.predicted.when else None, entries)
+        fa.heldout = {p: (predicted_at(fa, p.vdd_v, p.temperature_c), checked[p]) for p in hp}
+        fa.gates = heldout.class_gates(cfg, fa.heldout, fa.label)
+    pairs = spine_arc.heldout
+    res = SpineResult(corner, extrapolated, out_dir, lib, header, dev, spine_arc.calc, spine_arc.predicted,
+                      cells + comb, pairs, heldout_gate(cfg, pairs), cfg, spine_arc.gates, spine_arc.anchors, every)
     heldout.write_csv(out_dir / "heldout_summary.csv", heldout.summary(cfg, pairs))
     lo, hi = cfg.model_temperature_range_c
     flagged = sorted({p.temperature_c for p in pairs if not lo <= p.temperature_c <= hi})
     heldout.histograms(out_dir / "heldout_histograms.png", pairs,
-                       f"{info.name} CK->Q, calculator vs independent direct runs, {len(pairs)} (VDD, T) points"
+                       f"{spine_arc.label}, calculator vs independent direct runs, {len(pairs)} (VDD, T) points"
                        + (f"; EXTRAPOLATED: {', '.join(f'{t:g}' for t in flagged)} C" if flagged else ""))
     write_summary(res)
     return res
+
+
+def predicted_at(fa: FlopArc, vdd_v: float, temperature_c: float) -> ArcTable:
+    t = fa.calc.predict(vdd_v, temperature_c)
+    t.when, t.sdf_cond = fa.predicted.when, fa.predicted.sdf_cond
+    return t
 
 
 def write_verdict(res: SpineResult, failed: list) -> Path:

@@ -405,3 +405,45 @@ def read_sdf_check(liberties, verilog, top, spef, sdc, sdf, workdir: Path) -> st
     if sdf is None:
         raise StaError("read_sdf_check needs an SDF file")
     return read_check(liberties, verilog, top, spef, sdc, sdf, workdir=workdir)
+
+
+# ------------------------------------------------------------------ every arc of every cell
+
+def dcalc_netlist(cells, folder: Path, slews_ns: Sequence[float], loads_pf: Sequence[float]):
+    """A netlist that instantiates every given cell (CellData) once, each input driven from
+    a port of its own and each output loaded by a port of its own, with an SDC that puts
+    the k-th off-grid slew and load on them. Returns (verilog, sdc, arcs), arcs as
+    (instance, from_pin, to_pin)."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    ports, body, sdc, arcs = [], [], [], []
+    for k, cd in enumerate(cells):
+        inst, conns = f"u{k}", []
+        for pin in cd.info.inputs:
+            port = f"i{k}_{pin.lower()}"
+            ports.append(f"  input {port};")
+            conns.append(f".{pin}({port})")
+            sdc.append(f"set_input_transition {slews_ns[k % len(slews_ns)]} [get_ports {port}]")
+        for pin in cd.info.outputs:
+            port = f"o{k}_{pin.lower()}"
+            ports.append(f"  output {port};")
+            conns.append(f".{pin}({port})")
+            sdc.append(f"set_load {loads_pf[k % len(loads_pf)]} [get_ports {port}]")
+        body.append(f"  {cd.info.name} {inst} ({', '.join(conns)});")
+        arcs += sorted({(inst, a.related_pin, a.pin) for a in cd.arcs})
+    names = [p.split()[-1].rstrip(";") for p in ports]
+    verilog = folder / "zavsat_cells.v"
+    verilog.write_text("module zavsat_cells (" + ", ".join(names) + ");\n" + "\n".join(ports) + "\n"
+                       + "\n".join(body) + "\nendmodule\n")
+    sdc_path = folder / "zavsat_cells.sdc"
+    sdc_path.write_text("set_cmd_units -time ns -capacitance pF\n" + "\n".join(sdc) + "\n")
+    return verilog, sdc_path, arcs
+
+
+def cells_dcalc(liberties, verilog, top, sdc, arcs, workdir: Path) -> list[DcalcArc]:
+    """report_dcalc of each named arc (instance, from_pin, to_pin)."""
+    v = design_vars(liberties, verilog, top, None, sdc)
+    v["arcs"] = [list(a) for a in arcs]
+    out = run_sta("dcalc_arcs.tcl", v, workdir)
+    _expect(out, "ZAVSAT dcalc_done", "dcalc_arcs.tcl")
+    return parse_dcalc(out)

@@ -26,6 +26,8 @@ class ArcTable:
     cell_fall: np.ndarray
     rise_transition: np.ndarray
     fall_transition: np.ndarray
+    when: str = ""            # the Liberty condition of the group (a scan flop's two data paths)
+    sdf_cond: str = ""
 
     KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 

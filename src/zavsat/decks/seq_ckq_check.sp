@@ -10,6 +10,7 @@ Vground VSS 0 dc 0
 Vrb rstb 0 PWL(0 0 $${t_rb}n 0 $${t_rb1}n {supply})
 Vdat din 0 PWL(0 0 $${t_d1}n 0 $${t_d1e}n {supply} $${t_d0}n {supply} $${t_d0e}n 0)
 Vclk clk 0 PWL(0 0 $${t_c1}n 0 $${t_c1e}n {supply} $${t_c1f}n {supply} $${t_c1fe}n 0 $${t_c2}n 0 $${t_c2e}n {supply})
+$$side_sources
 $$instance
 Cload $$out 0 $${load_pf}p
 .control

@@ -1,0 +1,109 @@
+"""Every flop of the release: dfrbp_1, dfrbp_2 and the scan flop sdfbbp_1, with CK->Q and
+CK->Q_N through each data path, their Liberty groups checked by simulation, pin
+capacitances rise and fall, report_dcalc on every arc, and the readers."""
+import json
+import re
+
+import pytest
+
+from zavsat import cli, entries, spine
+from zavsat.cells import cell_info, data_paths
+from zavsat.liberty import LibraryContent, cell_area_um2, read_liberty, write_liberty
+
+
+@pytest.fixture(scope="module")
+def lib(run):
+    return read_liberty(run.liberty)
+
+
+def test_every_flop_and_both_outputs_are_written(cfg, kit, lib):
+    assert {c.name for c in lib.find("cell")} >= set(cfg.flops)
+    for cell in cfg.flops:
+        cg = lib.one("cell", cell)
+        lef = kit.stdcell_dir / "lef" / "sg13g2_stdcell.lef"
+        assert float(cg.attrs["area"]) == pytest.approx(cell_area_um2(kit, cell)) and lef.is_file()
+        assert cg.attrs["cell_footprint"] == cell_info(cell).footprint
+        assert {g.name for g in cg.find("pg_pin")} == {"VDD", "VSS"}
+        for pin in ("Q", "Q_N"):
+            p = cg.one("pin", pin)
+            assert p.attrs["function"] == {"Q": "IQ", "Q_N": "IQN"}[pin]
+            assert (p.attrs["related_power_pin"], p.attrs["related_ground_pin"]) == ("VDD", "VSS")
+            t = p.find("timing")
+            assert t and all(x.attrs["timing_type"] == "rising_edge" and x.attrs["related_pin"] == "CLK"
+                             for x in t)
+        for pin in cell_info(cell).inputs:
+            a = cg.one("pin", pin).attrs
+            assert {"capacitance", "rise_capacitance", "fall_capacitance"} <= set(a)
+
+
+def test_the_scan_flop_groups(lib):
+    ff = lib.one("cell", "sg13g2_sdfbbp_1").one("ff")
+    assert ff.attrs == {"next_state": "(SCE*SCD)+(!SCE*D)", "clocked_on": "CLK", "clear": "!RESET_B",
+                        "preset": "!SET_B", "clear_preset_var1": "H", "clear_preset_var2": "L"}
+
+
+def test_every_flop_arc_passes_the_heldout_gate(cfg, run):
+    labels = {fa.label for fa in run.arcs}
+    for cell in cfg.flops:
+        for out in ("Q", "Q_N"):
+            assert any(l.startswith(f"{cell} CK->{out}") and not l[len(f'{cell} CK->{out}'):].startswith("_")
+                       for l in labels), (cell, out)
+    for fa in run.arcs:
+        assert len(fa.gates) == 4
+        for g in fa.gates:
+            print(g.line())
+        assert all(fa.gates), [g.line() for g in fa.gates if not g]
+
+
+def test_scan_paths_are_merged_only_within_the_tolerance(cfg, kit, run):
+    from zavsat import arcs as direct
+    from zavsat.tables import Point
+    info = cell_info("sg13g2_sdfbbp_1")
+    d, scd = data_paths(info)
+    pts = [Point(v, t) for v, t in cfg.anchor_corners]
+    diff = max(spine.path_difference(direct.run_flop_tables(cfg, kit, run.header, info, pts, o, d),
+                                     direct.run_flop_tables(cfg, kit, run.header, info, pts, o, scd))
+               for o in info.timed_outputs)           # replayed from the cache
+    print(f"sdfbbp_1 D path vs SCD path: worst difference {100 * diff:.2f} %")
+    arcs = [fa for fa in run.arcs if fa.info.name == info.name]
+    whens = {fa.predicted.when for fa in arcs}
+    if diff <= cfg.limits.heldout_worst_rel:
+        assert whens == {""} and len(arcs) == 2
+    else:
+        assert whens == {d.when, scd.when} and len(arcs) == 4
+
+
+def test_rise_for_fall_capacitance_fails_by_value(cfg, kit, run, tmp_path):
+    content = LibraryContent(spine.liberty_name(run.corner), run.corner, run.cells)
+    bad = write_liberty(tmp_path / "fault.lib", content, run.header, kit,
+                        {"swap_rise_fall_capacitance": cfg.spine_flop})
+    gs = entries.check_entries(cfg, kit, bad, run.corner)
+    failed = {g.name for g in gs if not g}
+    cd = next(c for c in run.cells if c.info.name == cfg.spine_flop)
+    for pin in cd.info.inputs:
+        rise, fall = cd.pin_cap_rise_pf[pin], cd.pin_cap_fall_pf[pin]
+        if abs(rise - fall) / min(rise, fall) > 2 * cfg.pin_cap_rel:
+            assert f"{cfg.spine_flop} {pin} rise_capacitance" in failed, pin
+    assert failed and all(n.startswith(cfg.spine_flop) and "capacitance" in n for n in failed), failed
+
+
+def test_report_dcalc_on_every_arc(cfg, full):
+    g = next(g for g in full.gates if g.name.startswith("OpenSTA report_dcalc vs the calculator on every arc"))
+    print(g.line())
+    assert g, g.line()
+    n = int(re.search(r"(\d+) arc edges", g.name).group(1))
+    arcs = sum(len(cd.arcs) for cd in full.spine.cells)
+    assert n >= 2 * arcs          # both edges of every arc
+
+
+def test_yosys_maps_a_flop_and_reads_the_scan_flop(cfg, full):
+    ym = full.facts["yosys"]
+    assert sum(ym.cells.get(c, 0) for c in cfg.flops) == 1
+    assert ym.cells.get("sg13g2_sdfbbp_1", 0) == 0
+
+
+def test_predict_prints_every_arc_of_a_flop(cfg, run, capsys):
+    assert cli.main(["predict", "--cell", "sg13g2_sdfbbp_1", "--vdd", "1.0", "--temp", "60", "--json",
+                     "--model-dir", str(run.out_dir)]) == 0
+    d = json.loads(capsys.readouterr().out)
+    assert {a["pin"] for a in d["arcs"]} == {"Q", "Q_N"}

@@ -6,9 +6,11 @@ temperature from transistor physics (threshold, mobility, velocity saturation) a
 writes one Liberty file per named use corner. Every number comes from this project's
 own ngspice runs on the kit at `$PDK_ROOT/ihp-sg13g2`.
 
-This release is the spine (issue 2): `sg13g2_dfrbp_1` at the use corner
-`sensor_0p90V_m40C` (mos_tt, 0.90 V, -40 C), from device sweep to a Liberty file
-that OpenSTA and Yosys read, checked on a routed flop-to-flop path.
+This release characterises the flops `sg13g2_dfrbp_1`, `sg13g2_dfrbp_2` and the scan flop
+`sg13g2_sdfbbp_1` (CK->Q and CK->Q_N, rising_edge, rise and fall with their transitions)
+at the use corner `sensor_0p90V_m40C` (mos_tt, 0.90 V, -40 C), from device sweep to a
+Liberty file that OpenSTA and Yosys read, checked on a routed flop-to-flop path. The
+latches and the clock gate come next (UNMET.md).
 
 ## Set-up on a fresh machine: two commands
 
@@ -51,10 +53,11 @@ cores (`ZAVSAT_JOBS` overrides).
 
 ## Interrupts, the cache, progress and more than one machine
 
-- Ctrl-C stops a run within 2 s: pending runs are cancelled, running ngspice processes end
-  with their pool worker (each worker leads a process group of its own), completed runs stay
-  in the cache and a partial run never enters it (a run folder lives under `work/` until it
-  is complete). A rerun resumes from the cache (`tests/test_interrupt.py`).
+- Ctrl-C stops a run within 2 s: the command's SIGINT handler ends every pool worker with
+  its ngspice (each worker leads a process group of its own) and every ngspice it runs
+  itself, and exits 130 with one line. Completed runs stay in the cache and a partial run
+  never enters it (a run folder lives under `work/` until it is complete). A rerun resumes
+  from the cache (`tests/test_interrupt.py`; measured 0.01 s from SIGINT to exit).
 - Every file of a cache entry, its measures and its manifest included, is covered by a
   checksum: an edited number is reported as damage. `zavsat cache verify` lists damaged and
   incomplete entries; `zavsat cache clean` removes them, the failed runs and the folders of
@@ -129,7 +132,7 @@ cores (`ZAVSAT_JOBS` overrides).
    - g is the second-order temperature term about the middle of the anchors' temperatures
      (T_mid = 55 C): the output stage's (IH + IL)/2 is more curved in T than the cell's delay
      at high supply (IL, at VGS = VDD/2, sits near threshold there). Without it the inversion
-     locus V_inv(T) was up to 97 mV off a direct sweep; with it, 21 mV. It belongs to the
+     locus V_inv(T) was up to 97 mV off a direct sweep; with it, 22 mV. It belongs to the
      remainder of the temperature decomposition. The anchors must span three temperatures. A fit
      whose anchors the physical coefficients cannot meet within 5 % is refused with an error.
    - Anchors: the nine (VDD, T) points of `[anchors]` (0.75, 1.14, 1.58 V x -40, 55, 150 C),
@@ -177,11 +180,34 @@ cores (`ZAVSAT_JOBS` overrides).
      directly; CI sweeps the fixed entry (slew 0.0966 ns, load 0.001 pF) of
      `inversion_sweep.ci_entries`, both edges. A temperature outside -40..125 C is flagged
      in every output (here, in `predict`, `liberty`, the held-out grid's 150 C rows).
-4. **Liberty** (`liberty.py`): operating_conditions, voltage_map, pg_pin, the ff group,
-   functions, related_pin, timing_type, timing_sense, thresholds, derate and units as
-   the shipped header writes them. The path's other cells (sg13g2_nand2_1, the
-   sg13g2_buf_4 clock buffers CTS inserted, and sg13g2_inv_1 for abc) are characterised
+4. **Liberty** (`liberty.py`): operating_conditions, voltage_map, pg_pin with each pin's
+   related_power_pin and related_ground_pin, the ff group (next_state, clocked_on, clear,
+   preset, clear_preset_var1/2), functions (Q "IQ", Q_N "IQN"), related_pin, timing_type,
+   timing_sense, thresholds, derate and units as the shipped header writes them; area and
+   cell_footprint from the cell's layout (the LEF's SIZE; the footprint is the cell's name
+   without its library prefix and drive strength). The path's other cells (sg13g2_nand2_1,
+   the sg13g2_buf_4 clock buffers CTS inserted, and sg13g2_inv_1 for abc) are characterised
    directly at the use corner into the same file.
+   - Every flop arc (`spine.flop_arcs`): anchors and a calculator per CK->output arc, Q and
+     Q_N each run with the other output open. The scan flop is run through D with SCE = 0
+     and through SCD with SCE = 1; where the two paths' anchors differ by more than the
+     held-out tolerance (5 %) both appear as timing groups with `when`/`sdf_cond`, otherwise
+     the D path stands for both (measured on sdfbbp_1: the paths differ by less than 5 %,
+     so one group per output). The calculator needed no special case for any of these cells.
+   - The held-out gate runs every arc at every (VDD, T) of the spec's grid: the spine's
+     CK->Q on every table entry, the other arcs on every entry in the main job and on the
+     fixed entry (slew 0.0966 ns, load 0.001 pF) of `heldout_sweep.ci_entries` in CI.
+   - The ff group and the functions are checked by a simulated sequence (clear, preset,
+     both asserted together, capture through D and through SCD, hold with the clock idle),
+     never against the table they were written from.
+   - `report_dcalc` on every arc: a netlist instantiates every written cell, each input
+     driven at an off-grid slew and each output loaded at an off-grid load
+     (`pipeline.DCALC_SLEWS_NS`, `DCALC_LOADS_PF`); every arc edge OpenSTA computes is
+     compared with the calculator's own number (a directly characterised cell's table)
+     within `dcalc_vs_calculator_rel`.
+   - Yosys reads the library and maps the check design's flop onto one of the written
+     flops; dfflibmap cannot match a scan mux's next_state, so the scan flop is read but
+     never mapped.
 5. **Checks**: every entry type against the independent reference (`reference.py`, `entries.py`);
    OpenSTA reads every file with no warning, report_dcalc against the calculator, the
    routed path (`tests/cases/path`, made by `flow/run_flow.sh`) through
@@ -234,9 +260,14 @@ Limits are in `src/zavsat/data/zavsat.toml`, whose spec sections equal
   ff1/CLK. The spec's timing derates (1.0, 1.0) are applied in every OpenSTA session.
 - The flop has no setup and hold arcs yet (next release), so ff2/D is not a
   constrained endpoint: the path ff1/CLK -> ff2/D is found with `-unconstrained`.
-- Pin capacitance is the charge an ideal ramp delivers from its start to the delay
-  threshold, divided by that voltage: the load a driver sees up to its own delay
-  threshold. The independent check charges the pin through a resistor.
+- Pin capacitance: rise_capacitance (fall_capacitance) is the charge an ideal ramp of the
+  table's first slew delivers from the start of its rising (falling) edge until the pin
+  crosses the delay threshold, divided by that voltage step: the load a driver sees up to
+  its own delay threshold. capacitance is their mean. The other inputs are held: a flop's
+  clear and preset inactive and the rest low; a gate's others high. The independent check
+  drives the pin from its own deck and integrates the source's current in numpy; the two
+  agree within 1.7 %, and the gate (3 %) catches rise for fall on every pin where they
+  differ by more than about 6 % (all of sdfbbp_1's but SCD, 1.5 % apart).
 - Device parameters are effective values of the drive model, fitted on Na et al.'s IH
   and IL at the nine supplies, each residual relative to Ieff at its supply (the effective
   current is what a cell's delay follows). Where the channel is long the fit cannot tell

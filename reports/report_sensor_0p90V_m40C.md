@@ -150,13 +150,13 @@ Held out: the spec's grid, 55 (VDD, T) points, every table point of every kind, 
 | cell_rise | 85 | 36 | +1.25 % | 0.47 % | 0.8 V 85 C #2 |
 | cell_rise | 125 | 36 | -0.75 % | 0.31 % | 1.2 V 125 C #2 |
 | cell_rise | 150 (extrapolated) | 36 | +0.76 % | 0.33 % | 1.65 V 150 C #2 |
-| cell_fall | all | 220 | -2.96 % | 0.58 % | 0.7 V -40 C #2 |
-| cell_fall | -40 | 36 | -2.96 % | 0.91 % | 0.7 V -40 C #2 |
-| cell_fall | 0 | 40 | +1.97 % | 0.67 % | 0.9 V 0 C #2 |
-| cell_fall | 25 | 36 | +1.76 % | 0.61 % | 0.9 V 25 C #2 |
-| cell_fall | 85 | 36 | +1.10 % | 0.41 % | 0.8 V 85 C #2 |
-| cell_fall | 125 | 36 | -0.81 % | 0.31 % | 1.2 V 125 C #2 |
-| cell_fall | 150 (extrapolated) | 36 | +0.72 % | 0.32 % | 1.65 V 150 C #2 |
+| cell_fall | all | 220 | -2.71 % | 0.56 % | 0.7 V -40 C #2 |
+| cell_fall | -40 | 36 | -2.71 % | 0.85 % | 0.7 V -40 C #2 |
+| cell_fall | 0 | 40 | +1.98 % | 0.65 % | 0.9 V 0 C #2 |
+| cell_fall | 25 | 36 | +1.77 % | 0.60 % | 0.9 V 25 C #2 |
+| cell_fall | 85 | 36 | +1.13 % | 0.41 % | 0.8 V 85 C #2 |
+| cell_fall | 125 | 36 | -0.78 % | 0.30 % | 1.2 V 125 C #2 |
+| cell_fall | 150 (extrapolated) | 36 | +0.74 % | 0.29 % | 1.65 V 150 C #2 |
 | rise_transition | all | 220 | -2.19 % | 0.69 % | 0.7 V 0 C #2 |
 | rise_transition | -40 | 36 | +2.10 % | 1.15 % | 0.9 V -40 C #2 |
 | rise_transition | 0 | 40 | -2.19 % | 0.68 % | 0.7 V 0 C #2 |
@@ -169,19 +169,19 @@ Held out: the spec's grid, 55 (VDD, T) points, every table point of every kind, 
 | fall_transition | 0 | 40 | -1.66 % | 0.63 % | 1.65 V 0 C #1 |
 | fall_transition | 25 | 36 | -1.70 % | 0.71 % | 1.65 V 25 C #1 |
 | fall_transition | 85 | 36 | -1.49 % | 0.81 % | 1.65 V 85 C #1 |
-| fall_transition | 125 | 36 | +1.52 % | 0.87 % | 1.08 V 125 C #3 |
-| fall_transition | 150 (extrapolated) | 36 | -1.84 % | 0.94 % | 0.7 V 150 C #3 |
+| fall_transition | 125 | 36 | +1.52 % | 0.88 % | 1.08 V 125 C #3 |
+| fall_transition | 150 (extrapolated) | 36 | -1.84 % | 0.95 % | 0.7 V 150 C #3 |
 
 ![heldout_histograms](heldout_histograms.png)
 
 
 ## Gates
 
-- PASS heldout CK->Q (calculator vs independent direct runs): measured 0.592484, limit 1 (error/allowance; worst relative error 0.0296, worst absolute 0.03571 ns; allowance max(0.05, 0.002 ns))
+- PASS heldout CK->Q (calculator vs independent direct runs): measured 0.541403, limit 1 (error/allowance; worst relative error 0.0271, worst absolute 0.03254 ns; allowance max(0.05, 0.002 ns))
 - PASS heldout sg13g2_dfrbp_1 CK->Q cell_rise over 55 (VDD, T) points: measured 0.42639, limit 1 (error/allowance; worst relative error 0.0213, worst absolute 0.02596 ns; allowance max(0.05, 0.002 ns)) worst at 0.7 V, -40 C, table point 2
-- PASS heldout sg13g2_dfrbp_1 CK->Q cell_fall over 55 (VDD, T) points: measured 0.592484, limit 1 (error/allowance; worst relative error 0.0296, worst absolute 0.03571 ns; allowance max(0.05, 0.002 ns)) worst at 0.7 V, -40 C, table point 2
-- PASS heldout sg13g2_dfrbp_1 CK->Q rise_transition over 55 (VDD, T) points: measured 0.437195, limit 1 (error/allowance; worst relative error 0.0219, worst absolute 0.007607 ns; allowance max(0.05, 0.002 ns)) worst at 0.7 V, 0 C, table point 2
-- PASS heldout sg13g2_dfrbp_1 CK->Q fall_transition over 55 (VDD, T) points: measured 0.367357, limit 1 (error/allowance; worst relative error 0.0184, worst absolute 0.005712 ns; allowance max(0.05, 0.002 ns)) worst at 0.7 V, 150 C, table point 3
+- PASS heldout sg13g2_dfrbp_1 CK->Q cell_fall over 55 (VDD, T) points: measured 0.541403, limit 1 (error/allowance; worst relative error 0.0271, worst absolute 0.03254 ns; allowance max(0.05, 0.002 ns)) worst at 0.7 V, -40 C, table point 2
+- PASS heldout sg13g2_dfrbp_1 CK->Q rise_transition over 55 (VDD, T) points: measured 0.437195, limit 1 (error/allowance; worst relative error 0.0219, worst absolute 0.007605 ns; allowance max(0.05, 0.002 ns)) worst at 0.7 V, 0 C, table point 2
+- PASS heldout sg13g2_dfrbp_1 CK->Q fall_transition over 55 (VDD, T) points: measured 0.367128, limit 1 (error/allowance; worst relative error 0.0184, worst absolute 0.005708 ns; allowance max(0.05, 0.002 ns)) worst at 0.7 V, 150 C, table point 3
 - PASS kit spec VTN10x013 (A.a1, 10 x 0.13 um) in 0.43..0.55 V: measured 0.499746, limit 0.55
 - PASS kit spec VTN10x10 (A.a1, 10 x 10 um) in 0.16..0.24 V: measured 0.200949, limit 0.24
 - PASS kit spec VTN015x013 (A.a1, 0.15 x 0.13 um) in 0.4..0.68 V: measured 0.530141, limit 0.4
@@ -204,10 +204,24 @@ Held out: the spec's grid, 55 (VDD, T) points, every table point of every kind, 
 - PASS kit spec WEFFP015 (A.h1, 0.15 x 0.13 um) in 0.17..0.31 µm: measured 0.264038, limit 0.31
 - PASS device playback in ngspice, model vs transistor Ieff, 10 in-sample points: measured 0.0287594, limit 0.05 (worst sg13_lv_nmos 10 x 0.13 um at -40 C)
 - PASS Yosys maps the check design onto zavsat_sensor_0p90V_m40C.lib alone: measured 1, limit 1 (cells {'sg13g2_inv_1': 2, 'sg13g2_nand2_1': 3, 'sg13g2_dfrbp_1': 1})
-- PASS OpenSTA report_dcalc vs the calculator, 8 arcs on the path: measured 4.27982e-05, limit 0.01
-- PASS path ff1/CLK -> ff2/D: ngspice of write_path_spice vs OpenSTA: measured 0.0446347, limit 0.1
+- PASS OpenSTA report_dcalc vs the calculator, 8 arcs on the path: measured 1.99397e-05, limit 0.01
+- PASS OpenSTA report_dcalc vs the calculator on every arc of every cell, 20 arc edges: measured 4.14633e-06, limit 0.01
+- PASS path ff1/CLK -> ff2/D: ngspice of write_path_spice vs OpenSTA: measured 0.0466442, limit 0.1
 - PASS shipped-corner median |error| of sg13g2_dfrbp_1 CK->Q (plain netlist): measured 0.0476486, limit 0.25
 - PASS plain-netlist bound: max ours/shipped of sg13g2_dfrbp_1 CK->Q: measured 0.992998, limit 1.02
+
+## Every flop arc
+
+Each CK->output arc of each flop, through each data path that differs: its calculator's worst anchor residual, and its held-out gate per class (worst error over the allowance; the spine's arc on every table entry, the others on every entry in the main job and on heldout_sweep.ci_entries in CI).
+
+| arc | anchor residual | entries run | cell_rise | cell_fall | rise_transition | fall_transition |
+|---|---|---|---|---|---|---|
+| sg13g2_dfrbp_1 CK->Q | 1.6 % | 220 | PASS 0.426 | PASS 0.541 | PASS 0.437 | PASS 0.367 |
+| sg13g2_dfrbp_1 CK->Q_N | 1.3 % | 220 | PASS 0.666 | PASS 0.513 | PASS 0.290 | PASS 0.175 |
+| sg13g2_dfrbp_2 CK->Q | 1.3 % | 220 | PASS 0.368 | PASS 0.475 | PASS 0.479 | PASS 0.268 |
+| sg13g2_dfrbp_2 CK->Q_N | 1.3 % | 220 | PASS 0.618 | PASS 0.470 | PASS 0.198 | PASS 0.258 |
+| sg13g2_sdfbbp_1 CK->Q | 1.6 % | 220 | PASS 0.297 | PASS 0.354 | PASS 0.418 | PASS 0.356 |
+| sg13g2_sdfbbp_1 CK->Q_N | 1.1 % | 220 | PASS 0.400 | PASS 0.330 | PASS 0.307 | PASS 0.209 |
 
 ## Temperature inversion
 
@@ -219,37 +233,37 @@ Temperature inversion of sg13g2_dfrbp_1 CLK->Q (rising_edge): the supply where t
 | rise | 0.0186 | 0.001 | V_inv(0 C) | 1.1724 V | 1.1856 V | -13.1 | -0.1856 | +0.1786 | +0.0070 | +0.0000 |
 | rise | 0.0186 | 0.001 | V_inv(25 C) | 1.1996 V | 1.1942 V | +5.5 | -0.1767 | +0.1634 | +0.0133 | -0.0000 |
 | rise | 0.0186 | 0.001 | V_inv(85 C) | 1.2182 V | 1.2182 V | +0.0 | -0.1658 | +0.1358 | +0.0300 | -0.0000 |
-| fall | 0.0186 | 0.001 | V_cross | 1.1340 V | 1.1341 V | -0.1 | -0.1590 | +0.0881 | +0.0709 | -0.0000 |
-| fall | 0.0186 | 0.001 | V_inv(0 C) | 1.1367 V | 1.1560 V | -19.3 | -0.1631 | +0.1000 | +0.0631 | +0.0000 |
-| fall | 0.0186 | 0.001 | V_inv(25 C) | 1.1333 V | 1.1286 V | +4.7 | -0.1613 | +0.0914 | +0.0699 | -0.0000 |
-| fall | 0.0186 | 0.001 | V_inv(85 C) | 1.1079 V | 1.1025 V | +5.4 | -0.1598 | +0.0756 | +0.0842 | -0.0000 |
+| fall | 0.0186 | 0.001 | V_cross | 1.1340 V | 1.1348 V | -0.8 | -0.1590 | +0.0881 | +0.0709 | -0.0000 |
+| fall | 0.0186 | 0.001 | V_inv(0 C) | 1.1367 V | 1.1566 V | -19.9 | -0.1631 | +0.1000 | +0.0631 | +0.0000 |
+| fall | 0.0186 | 0.001 | V_inv(25 C) | 1.1333 V | 1.1294 V | +3.9 | -0.1613 | +0.0914 | +0.0699 | -0.0000 |
+| fall | 0.0186 | 0.001 | V_inv(85 C) | 1.1079 V | 1.1035 V | +4.4 | -0.1598 | +0.0756 | +0.0842 | -0.0000 |
 | rise | 0.0186 | 0.0234 | V_cross | 1.1374 V | 1.1387 V | -1.3 | -0.1706 | +0.1494 | +0.0211 | +0.0000 |
 | rise | 0.0186 | 0.0234 | V_inv(0 C) | 1.1013 V | 1.1083 V | -7.1 | -0.1843 | +0.1693 | +0.0150 | +0.0000 |
 | rise | 0.0186 | 0.0234 | V_inv(25 C) | 1.1287 V | 1.1262 V | +2.5 | -0.1748 | +0.1548 | +0.0201 | -0.0000 |
 | rise | 0.0186 | 0.0234 | V_inv(85 C) | 1.1677 V | 1.1704 V | -2.8 | -0.1591 | +0.1283 | +0.0307 | -0.0000 |
-| fall | 0.0186 | 0.0234 | V_cross | 1.0864 V | 1.0891 V | -2.8 | -0.1427 | +0.0540 | +0.0887 | +0.0000 |
-| fall | 0.0186 | 0.0234 | V_inv(0 C) | 1.1016 V | 1.1210 V | -19.4 | -0.1440 | +0.0615 | +0.0826 | +0.0000 |
-| fall | 0.0186 | 0.0234 | V_inv(25 C) | 1.0851 V | 1.0877 V | -2.5 | -0.1450 | +0.0561 | +0.0888 | +0.0000 |
-| fall | 0.0186 | 0.0234 | V_inv(85 C) | 1.0455 V | 1.0465 V | -1.0 | -0.1468 | +0.0462 | +0.1005 | +0.0000 |
+| fall | 0.0186 | 0.0234 | V_cross | 1.0864 V | 1.0897 V | -3.3 | -0.1427 | +0.0540 | +0.0887 | +0.0000 |
+| fall | 0.0186 | 0.0234 | V_inv(0 C) | 1.1016 V | 1.1214 V | -19.8 | -0.1440 | +0.0615 | +0.0826 | +0.0000 |
+| fall | 0.0186 | 0.0234 | V_inv(25 C) | 1.0851 V | 1.0882 V | -3.1 | -0.1450 | +0.0561 | +0.0888 | +0.0000 |
+| fall | 0.0186 | 0.0234 | V_inv(85 C) | 1.0455 V | 1.0472 V | -1.7 | -0.1468 | +0.0462 | +0.1005 | +0.0000 |
 | rise | 0.0966 | 0.001 | V_cross | 1.2882 V | 1.2952 V | -7.1 | -0.1615 | +0.1719 | -0.0104 | -0.0000 |
 | rise | 0.0966 | 0.001 | V_inv(0 C) | 1.2879 V | 1.2938 V | -5.9 | -0.1658 | +0.1939 | -0.0281 | -0.0000 |
 | rise | 0.0966 | 0.001 | V_inv(25 C) | 1.3066 V | 1.2911 V | +15.5 | -0.1599 | +0.1777 | -0.0178 | +0.0000 |
 | rise | 0.0966 | 0.001 | V_inv(85 C) | 1.2888 V | 1.2942 V | -5.4 | -0.1571 | +0.1482 | +0.0089 | -0.0000 |
-| fall | 0.0966 | 0.001 | V_cross | 1.2121 V | 1.2092 V | +3.0 | -0.1532 | +0.1124 | +0.0408 | +0.0000 |
-| fall | 0.0966 | 0.001 | V_inv(0 C) | 1.2234 V | 1.2444 V | -21.0 | -0.1554 | +0.1270 | +0.0284 | -0.0000 |
-| fall | 0.0966 | 0.001 | V_inv(25 C) | 1.2244 V | 1.2054 V | +19.0 | -0.1528 | +0.1163 | +0.0366 | -0.0000 |
-| fall | 0.0966 | 0.001 | V_inv(85 C) | 1.1806 V | 1.1684 V | +12.1 | -0.1547 | +0.0968 | +0.0579 | +0.0000 |
+| fall | 0.0966 | 0.001 | V_cross | 1.2121 V | 1.2100 V | +2.2 | -0.1532 | +0.1124 | +0.0408 | +0.0000 |
+| fall | 0.0966 | 0.001 | V_inv(0 C) | 1.2234 V | 1.2451 V | -21.8 | -0.1554 | +0.1270 | +0.0284 | -0.0000 |
+| fall | 0.0966 | 0.001 | V_inv(25 C) | 1.2244 V | 1.2063 V | +18.1 | -0.1528 | +0.1163 | +0.0366 | -0.0000 |
+| fall | 0.0966 | 0.001 | V_inv(85 C) | 1.1806 V | 1.1694 V | +11.2 | -0.1547 | +0.0968 | +0.0579 | +0.0000 |
 | rise | 0.0966 | 0.0234 | V_cross | 1.1945 V | 1.1938 V | +0.7 | -0.1640 | +0.1633 | +0.0007 | -0.0000 |
 | rise | 0.0966 | 0.0234 | V_inv(0 C) | 1.1602 V | 1.1607 V | -0.5 | -0.1762 | +0.1847 | -0.0085 | +0.0000 |
 | rise | 0.0966 | 0.0234 | V_inv(25 C) | 1.1940 V | 1.1807 V | +13.3 | -0.1662 | +0.1690 | -0.0028 | -0.0000 |
 | rise | 0.0966 | 0.0234 | V_inv(85 C) | 1.2223 V | 1.2232 V | -0.9 | -0.1539 | +0.1405 | +0.0133 | +0.0000 |
-| fall | 0.0966 | 0.0234 | V_cross | 1.1363 V | 1.1305 V | +5.8 | -0.1433 | +0.0770 | +0.0663 | +0.0000 |
-| fall | 0.0966 | 0.0234 | V_inv(0 C) | 1.1518 V | 1.1692 V | -17.4 | -0.1447 | +0.0873 | +0.0574 | +0.0000 |
-| fall | 0.0966 | 0.0234 | V_inv(25 C) | 1.1411 V | 1.1295 V | +11.7 | -0.1443 | +0.0798 | +0.0645 | +0.0000 |
-| fall | 0.0966 | 0.0234 | V_inv(85 C) | 1.0958 V | 1.0831 V | +12.7 | -0.1467 | +0.0662 | +0.0805 | +0.0000 |
+| fall | 0.0966 | 0.0234 | V_cross | 1.1363 V | 1.1310 V | +5.3 | -0.1433 | +0.0770 | +0.0663 | +0.0000 |
+| fall | 0.0966 | 0.0234 | V_inv(0 C) | 1.1518 V | 1.1696 V | -17.8 | -0.1447 | +0.0873 | +0.0574 | +0.0000 |
+| fall | 0.0966 | 0.0234 | V_inv(25 C) | 1.1411 V | 1.1301 V | +11.1 | -0.1443 | +0.0798 | +0.0645 | +0.0000 |
+| fall | 0.0966 | 0.0234 | V_inv(85 C) | 1.0958 V | 1.0838 V | +12.0 | -0.1467 | +0.0662 | +0.0805 | +0.0000 |
 
 - PASS inversion V_cross sg13g2_dfrbp_1 CLK->Q, calculator vs direct sweep, 8 entries: measured 0.00705079, limit 0.03 (V; worst V_cross rise slew 0.0966 ns load 0.001 pF: calculator 1.2882 V, direct 1.2952 V)
-- PASS inversion locus V_inv(T) sg13g2_dfrbp_1 CLK->Q, calculator vs direct sweep, 24 entries: measured 0.0210283, limit 0.03 (V; worst V_inv(0 C) fall slew 0.0966 ns load 0.001 pF: calculator 1.2234 V, direct 1.2444 V)
+- PASS inversion locus V_inv(T) sg13g2_dfrbp_1 CLK->Q, calculator vs direct sweep, 24 entries: measured 0.0217543, limit 0.03 (V; worst V_inv(0 C) fall slew 0.0966 ns load 0.001 pF: calculator 1.2234 V, direct 1.2451 V)
 - direct sweep: 636 ngspice runs of the independent deck
 
 ![inversion_locus](inversion_locus.png)
@@ -260,32 +274,32 @@ Each fault is planted on a copy of what it corrupts; the gate that sees it, by v
 
 | planted fault | gate | measured | limit | result | where |
 |---|---|---|---|---|---|
-| swap_rise_fall on sg13g2_dfrbp_1 | sg13g2_dfrbp_1 CLK->Q fall_transition | 2.678 | 1 | caught | (error/allowance; worst relative error 0.1339, worst absolute 0.02257 ns; allowance max(0.05, 0.002 ns)) |
+| swap_rise_fall on sg13g2_dfrbp_1 | sg13g2_dfrbp_1 CLK->Q_N rise_transition | 5.177 | 1 | caught | (error/allowance; worst relative error 0.2589, worst absolute 0.01289 ns; allowance max(0.05, 0.002 ns)) |
 | time_unit_x1000 on sg13g2_dfrbp_1 | sg13g2_dfrbp_1 CLK->Q cell_rise | 19.98 | 1 | caught | (error/allowance; worst relative error 0.9990, worst absolute 0.5708 ns; allowance max(0.05, 0.002 ns)) |
 | wrong_sense on sg13g2_dfrbp_1 | sg13g2_dfrbp_1 CLK->Q timing_sense | 0 | 1 | caught | (written positive_unate, simulated non_unate) |
 | wrong_sense on sg13g2_nand2_1 | sg13g2_nand2_1 A->Y timing_sense | 0 | 1 | caught | (written positive_unate, simulated negative_unate) |
-| VT tempco sign flipped (nMOS), in the saved calculator | inversion V_cross sg13g2_dfrbp_1 CLK->Q, saved calculator with the fault, calculator vs direct sweep, 8 entries | 0.153 | 0.03 | caught | (V; worst V_cross fall slew 0.0186 ns load 0.001 pF: calculator 1.2871 V, direct 1.1341 V) |
+| VT tempco sign flipped (nMOS), in the saved calculator | inversion V_cross sg13g2_dfrbp_1 CLK->Q, saved calculator with the fault, calculator vs direct sweep, 8 entries | 0.1523 | 0.03 | caught | (V; worst V_cross fall slew 0.0186 ns load 0.001 pF: calculator 1.2871 V, direct 1.1348 V) |
 | VT tempco sign flipped (nMOS), in the device fit | device playback in ngspice, model vs transistor Ieff, 10 in-sample points | 0.6284 | 0.05 | caught | (worst sg13_lv_nmos 10 x 0.13 um at -40 C) |
-| VT tempco sign flipped (nMOS), in the device fit | heldout sg13g2_dfrbp_1 CK->Q cell_fall over 55 (VDD, T) points | 0.6026 | 1 | NOT CAUGHT | no gate fails (the calculator refitted on the faulty models) |
+| VT tempco sign flipped (nMOS), in the device fit | heldout sg13g2_dfrbp_1 CK->Q cell_fall over 55 (VDD, T) points | 0.5516 | 1 | NOT CAUGHT | no gate fails (the calculator refitted on the faulty models) |
 | VT tempco sign flipped (pMOS), in the saved calculator | inversion V_cross sg13g2_dfrbp_1 CLK->Q, saved calculator with the fault, calculator vs direct sweep, 8 entries | 0.3355 | 0.03 | caught | (V; worst V_cross rise slew 0.0966 ns load 0.001 pF: calculator 0.9597 V, direct 1.2952 V) |
 | VT tempco sign flipped (pMOS), in the device fit | device playback in ngspice, model vs transistor Ieff, 10 in-sample points | 0.7382 | 0.05 | caught | (worst sg13_lv_pmos 10 x 0.13 um at -40 C) |
-| VT tempco sign flipped (pMOS), in the device fit | heldout sg13g2_dfrbp_1 CK->Q cell_fall over 55 (VDD, T) points | 0.5929 | 1 | NOT CAUGHT | no gate fails (the calculator refitted on the faulty models) |
+| VT tempco sign flipped (pMOS), in the device fit | heldout sg13g2_dfrbp_1 CK->Q cell_fall over 55 (VDD, T) points | 0.5419 | 1 | NOT CAUGHT | no gate fails (the calculator refitted on the faulty models) |
 | VT tempco sign flipped (n+pMOS), in the saved calculator | inversion V_cross sg13g2_dfrbp_1 CLK->Q, saved calculator with the fault, calculator vs direct sweep, 8 entries | 0.2712 | 0.03 | caught | (V; worst V_cross rise slew 0.0966 ns load 0.001 pF: calculator 1.0240 V, direct 1.2952 V) |
 | VT tempco sign flipped (n+pMOS), in the device fit | device playback in ngspice, model vs transistor Ieff, 10 in-sample points | 0.7382 | 0.05 | caught | (worst sg13_lv_pmos 10 x 0.13 um at -40 C) |
-| VT tempco sign flipped (n+pMOS), in the device fit | heldout sg13g2_dfrbp_1 CK->Q cell_fall over 55 (VDD, T) points | 0.6031 | 1 | NOT CAUGHT | no gate fails (the calculator refitted on the faulty models) |
+| VT tempco sign flipped (n+pMOS), in the device fit | heldout sg13g2_dfrbp_1 CK->Q cell_fall over 55 (VDD, T) points | 0.5521 | 1 | NOT CAUGHT | no gate fails (the calculator refitted on the faulty models) |
 | Ec L with L in um treated as nm | device playback in ngspice, model vs transistor Ieff, 10 in-sample points | 0.714 | 0.05 | caught | (worst sg13_lv_nmos 10 x 0.13 um at 125 C) |
-| Ec L with L in um treated as nm | heldout sg13g2_dfrbp_1 CK->Q cell_fall over 55 (VDD, T) points | 0.589 | 1 | NOT CAUGHT | no gate fails |
+| Ec L with L in um treated as nm | heldout sg13g2_dfrbp_1 CK->Q cell_fall over 55 (VDD, T) points | 0.5379 | 1 | NOT CAUGHT | no gate fails |
 | Ec L off by x1000 | device playback in ngspice, model vs transistor Ieff, 10 in-sample points | 259 | 0.05 | caught | (worst sg13_lv_pmos 10 x 0.13 um at 125 C) |
 | Ec L off by x1000 | heldout sg13g2_dfrbp_1 CK->Q fall_transition over 55 (VDD, T) points | 0.5676 | 1 | NOT CAUGHT | no gate fails |
-| shared-stimulus bug: anchor ramp slew/1.0 in place of slew/0.6 | heldout sg13g2_dfrbp_1 CK->Q cell_fall over 55 (VDD, T) points | 1.942 | 1 | caught | (error/allowance; worst relative error 0.0971, worst absolute 0.0452 ns; allowance max(0.05, 0.002 ns)) worst at 1.32 V, -40 C, table point 2 |
+| shared-stimulus bug: anchor ramp slew/1.0 in place of slew/0.6 | heldout sg13g2_dfrbp_1 CK->Q cell_fall over 55 (VDD, T) points | 1.942 | 1 | caught | (error/allowance; worst relative error 0.0971, worst absolute 0.04203 ns; allowance max(0.05, 0.002 ns)) worst at 1.32 V, -40 C, table point 2 |
 | the slave output inverter's length doubled (anchors) | heldout sg13g2_dfrbp_1 CK->Q rise_transition over 55 (VDD, T) points | 22.5 | 1 | caught | (error/allowance; worst relative error 1.1252, worst absolute 0.2794 ns; allowance max(0.05, 0.002 ns)) worst at 1.32 V, 150 C, table point 1 |
 
 ## Readers, path and shipped corner
 
-- Liberty entries against independent simulations: 36 of 36 pass
+- Liberty entries against independent simulations: 104 of 104 pass
 - PASS OpenSTA reads zavsat_sensor_0p90V_m40C.lib with no error or warning
-- path rise: OpenSTA 0.4427 ns, ngspice 0.4625 ns, error +4.46 %
-- path fall: OpenSTA 0.5068 ns, ngspice 0.5273 ns, error +4.06 %
+- path rise: OpenSTA 0.4419 ns, ngspice 0.4625 ns, error +4.66 %
+- path fall: OpenSTA 0.5078 ns, ngspice 0.5273 ns, error +3.84 %
 - PASS OpenSTA reads back zavsat_sensor_0p90V_m40C.lib, zavsat_path.spef and zavsat_path.sdf with no error or warning
 
 ## Device plots
