@@ -185,3 +185,31 @@ def test_a_failed_gate_is_written_into_the_liberty_header(tmp_path):
     text = lib.read_text()
     assert 'comment : "FAILED GATE: heldout nokit CK->Q cell_rise: measured 1.5, limit 1";' in text
     assert read_liberty(lib).name == "zavsat_x"
+
+
+def test_a_missing_osdi_file_is_named(tmp_path, capsys, monkeypatch):
+    """A kit whose OSDI model file is missing: the one line names the file and the run
+    folder that keeps the log (a kit tree of links to the real kit, less one file)."""
+    import os
+
+    from zavsat.kit import Kit
+    real = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2"
+    root = tmp_path / "ihp-sg13g2"
+    ng = root / "libs.tech" / "ngspice"
+    (ng / "osdi").mkdir(parents=True)
+    (ng / ".spiceinit").symlink_to(real / "libs.tech/ngspice/.spiceinit")
+    (ng / "models").symlink_to(real / "libs.tech/ngspice/models")
+    (root / "libs.ref").symlink_to(real / "libs.ref")
+    for f in (real / "libs.tech/ngspice/osdi").glob("*.osdi"):
+        if f.name != "psp103.osdi":
+            (ng / "osdi" / f.name).symlink_to(f)
+    deck = (".lib cornerMOSlv.lib mos_tt\nVd d 0 dc 1\nVg g 0 dc 1\n"
+            "XM1 d g 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1\n"
+            ".control\nset num_threads=1\nop\nprint i(Vd)\nquit\n.endc\n.end\n")
+    kit = Kit("ihp-sg13g2", root)
+    monkeypatch.setattr(cli, "cmd_predict", lambda a: run_deck("* missing osdi\n" + deck, kit,
+                                                               cache=tmp_path / "cache", measures=["i(vd)"]))
+    assert cli.main(["predict", "--cell", "x", "--vdd", "1", "--temp", "25"]) == 2
+    err = _one_line(capsys, "psp103.osdi")
+    folder = Path(re.search(r" in (\S+?):?$", err).group(1))
+    assert (folder / "ngspice.log").is_file()

@@ -31,11 +31,22 @@ def _point(p):
     p.add_argument("--model-dir", default="build/zavsat", help="where the saved calculator is (default build/zavsat)")
 
 
+def _out_dir(path) -> Path:
+    """An output folder, made now: one that cannot be made is the user's error."""
+    out = Path(path)
+    try:
+        out.mkdir(parents=True, exist_ok=True)
+    except OSError as exc:
+        raise ConfigError(f"cannot create the output folder {out}: {exc.strerror}") from None
+    return out
+
+
 def cmd_run(a) -> int:
     from .pipeline import run_all
     cfg = load_config(a.config)
+    cfg.corner(a.corner or cfg.spine_corner)        # an unknown corner before anything runs
     kit = resolve_kit(a.kit or cfg.kit_name)
-    res = run_all(cfg, kit, Path(a.out), a.corner, kit_spec=a.kit_spec)
+    res = run_all(cfg, kit, _out_dir(a.out), a.corner, kit_spec=a.kit_spec)
     print(res.report_text)
     sample = SAMPLES / res.spine.liberty.name
     if sample.is_file():
@@ -92,7 +103,7 @@ def cmd_devices(a) -> int:
     from .runner import STATS
     cfg = load_config(a.config)
     kit = resolve_kit(a.kit or cfg.kit_name)
-    out = Path(a.out)
+    out = _out_dir(a.out)
     ds = devices.extract_devices(cfg, kit, a.kit_spec)
     text = "\n".join(devreport.point_table(ds) + devreport.tables(cfg, ds, full=True))
     pngs = devreport.plots(cfg, ds, out)
@@ -198,8 +209,8 @@ def cmd_inversion(a) -> int:
     calc = _calculator(cfg, kit, a.cell, Path(a.model_dir))
     header = read_header(kit.liberty(cfg.shipped_liberty))
     subset = None if a.entries == "all" else cfg.inversion_ci_entries
+    out = _out_dir(a.out)
     inv = inversion.study(cfg, calc, inversion.reference_simulator(cfg, kit, header, cell_info(a.cell)), subset)
-    out = Path(a.out)
     inversion.write_json(out / f"inversion_{a.cell}.json", inv)
     png = inversion.plot_locus(out / f"inversion_locus_{a.cell}.png", cfg, inv)
     if a.json:

@@ -174,13 +174,16 @@ def _run_ngspice(deck: str, folder: Path, kit: Kit) -> str:
             proc.kill()
     log = (folder / "ngspice.log").read_text(errors="replace") if (folder / "ngspice.log").exists() else ""
     log += out + err
-    if proc.returncode != 0:
-        raise SimulationError(f"ngspice exited {proc.returncode} in {folder}:\n{log_tail(log)}")
-    bad = [m for m in _FATAL.finditer(log)]
+    bad = next(_FATAL.finditer(log), None)
+    line = ""
     if bad:
-        start = log.rfind("\n", 0, bad[0].start()) + 1
-        end = log.find("\n", bad[0].end())
+        start = log.rfind("\n", 0, bad.start()) + 1
+        end = log.find("\n", bad.end())
         line = log[start:end if end >= 0 else None].strip()
+    if proc.returncode != 0:
+        said = f": {line!r}" if line else ""
+        raise SimulationError(f"ngspice exited {proc.returncode}{said} in {folder}:\n{log_tail(log)}")
+    if bad:
         raise SimulationError(f"ngspice reported {line!r} in {folder}:\n{log_tail(log)}")
     return log
 
