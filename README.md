@@ -20,7 +20,7 @@ bash .ci/run           # installs what it uses and passes the tests
 ```
 
 Both make `.venv` (Python >= 3.11) and install numpy, scipy, lmfit, pandas,
-matplotlib and pytest from PyPI. They need ngspice, OpenSTA (`sta`), Yosys, OpenROAD
+matplotlib, tqdm (progress bars), distributed (Dask, past one machine) and pytest from PyPI. They need ngspice, OpenSTA (`sta`), Yosys, OpenROAD
 with OpenROAD-flow-scripts in `$FLOW_HOME` and KLayout on the machine, and the kit in
 `$PDK_ROOT/ihp-sg13g2`; `.ci/run` stops with a clear error when one is missing.
 Every package named by the mission is served by PyPI; none was replaced.
