@@ -17,3 +17,6 @@ the kit's run_drc.py / run_lvs.py) on the zavsat_path block:
 | routed_one_line.v | fixture netlist with `sg13g2_nand2_1 u_nand` -> `sg13g2_nand2_2 u_nand` (one difference) |
 
 The root .gitignore hides `*.spef` and `*.log`: these files are added with `git add -f`.
+
+The machine paths in the reports' text (the kit's DRC script, the flow's build folder)
+are written as `$PDK_ROOT` and `$ZAVSAT_FLOW_DIR`; the gates never read them.
