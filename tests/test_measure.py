@@ -18,10 +18,3 @@ def test_delay_edges_and_missing_crossing():
     assert measure.delay(t, vin, vout, 0.5, 0.5, "rise", "fall") == pytest.approx(2.0, abs=0.02)
     with pytest.raises(measure.MeasureError):
         measure.delay(t, vin, vout, 0.5, 0.5, "rise", "rise")
-
-
-def test_rc_capacitance():
-    r, c = 1e4, 2e-15
-    t = np.linspace(0, 2e-10, 20001)
-    v = 1.0 * (1 - np.exp(-t / (r * c)))
-    assert measure.rc_capacitance(t, v, r, 1.0) == pytest.approx(c, rel=1e-3)

@@ -42,9 +42,3 @@ def transition(t, v, lo, hi, edge, after=-np.inf):
         return nth_crossing(t, v, hi, "rise", 1, t_lo) - t_lo
     t_hi = nth_crossing(t, v, hi, "fall", 1, after)
     return nth_crossing(t, v, lo, "fall", 1, t_hi) - t_hi
-
-
-def rc_capacitance(t, v, r_ohm, vfinal, frac=0.5):
-    """C from a step through R into the node: v reaches frac*vfinal at t = -RC ln(1-frac)."""
-    t_x = nth_crossing(t, v, frac * vfinal, "rise", 1)
-    return t_x / (-r_ohm * np.log(1 - frac))

@@ -148,9 +148,9 @@ def flop_runs(cfg: Config, kit: Kit, header: Header, info: CellInfo,
             # which clock edge makes the output rise: the first (it follows the data) or the
             # second; read just before the second edge (a slow corner's delay takes half a period)
             rises_first = q[max(int(np.searchsorted(t, t2 - 0.02 * (t2 - t1))) - 1, 0)] > lv
-            t_r, t_f = (t1, t2) if rises_first else (t2, t1)
-            found.append({"cell_rise": (measure.nth_crossing(t, q, lv, "rise", 1, t_r) - t_r) * 1e9,
-                          "cell_fall": (measure.nth_crossing(t, q, lv, "fall", 1, t_f) - t_f) * 1e9,
+            (t_r, n_r), (t_f, n_f) = ((t1, 1), (t2, 2)) if rises_first else ((t2, 2), (t1, 1))
+            found.append({"cell_rise": measure.delay(t, ck, q, lv, lv, "rise", "rise", n_r) * 1e9,
+                          "cell_fall": measure.delay(t, ck, q, lv, lv, "rise", "fall", n_f) * 1e9,
                           "rise_transition": measure.transition(t, q, lo * p.vdd_v, hi * p.vdd_v, "rise", t_r) * 1e9,
                           "fall_transition": measure.transition(t, q, lo * p.vdd_v, hi * p.vdd_v, "fall", t_f) * 1e9,
                           "sense": _edge_sense(t, ck, q, lv)})
