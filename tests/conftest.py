@@ -18,9 +18,10 @@ def kit():
 @pytest.fixture(scope="session")
 def full(cfg, kit, tmp_path_factory):
     """The main job, run afresh (CI gives it an empty simulation cache), with the direct
-    inversion sweep on CI's fixed entries (inversion_sweep.ci_entries)."""
+    inversion sweep on CI's fixed entries (inversion_sweep.ci_entries; of the arcs other
+    than the spine's, the supplies of inversion_sweep.ci_other_arcs)."""
     return pipeline.run_all(cfg, kit, tmp_path_factory.mktemp("run"), inversion_entries=cfg.inversion_ci_entries,
-                            heldout_entries=cfg.heldout_ci_entries)
+                            heldout_entries=cfg.heldout_ci_entries, inversion_kinds=cfg.inversion_ci_kinds)
 
 
 @pytest.fixture(scope="session")

@@ -24,8 +24,8 @@ def _rows(caught, prefix):
     ("time_unit_x1000 on sg13g2_dfrbp_1", "sg13g2_dfrbp_1 CLK->Q"),
     ("wrong_sense on sg13g2_dfrbp_1", "sg13g2_dfrbp_1 CLK->Q timing_sense"),
     ("wrong_sense on sg13g2_nand2_1", "sg13g2_nand2_1 A->Y timing_sense"),
-    ("shared-stimulus bug", "heldout sg13g2_dfrbp_1 CK->Q"),
-    ("the slave output inverter's length doubled", "heldout sg13g2_dfrbp_1 CK->Q"),
+    ("shared-stimulus bug", "heldout sg13g2_dfrbp_1 CLK->Q"),
+    ("the slave output inverter's length doubled", "heldout sg13g2_dfrbp_1 CLK->Q"),
 ])
 def test_fault_fails_by_value_on_its_arc(caught, fault, gate):
     (r,) = _rows(caught, fault)

@@ -1,5 +1,5 @@
-"""Every flop of the release: dfrbp_1, dfrbp_2 and the scan flop sdfbbp_1, with CK->Q and
-CK->Q_N through each data path, their Liberty groups checked by simulation, pin
+"""Every flop of the release: dfrbp_1, dfrbp_2 and the scan flop sdfbbp_1, with CLK->Q and
+CLK->Q_N through each data path, their Liberty groups checked by simulation, pin
 capacitances rise and fall, report_dcalc on every arc, and the readers."""
 import json
 import re
@@ -46,7 +46,7 @@ def test_every_flop_arc_passes_the_heldout_gate(cfg, run):
     labels = {fa.label for fa in run.arcs}
     for cell in cfg.flops:
         for out in ("Q", "Q_N"):
-            assert any(l.startswith(f"{cell} CK->{out}") and not l[len(f'{cell} CK->{out}'):].startswith("_")
+            assert any(l.startswith(f"{cell} CLK->{out}") and not l[len(f'{cell} CLK->{out}'):].startswith("_")
                        for l in labels), (cell, out)
     for fa in run.arcs:
         assert len(fa.gates) == 4
@@ -98,7 +98,7 @@ def test_report_dcalc_on_every_arc(cfg, full):
 
 def test_yosys_maps_a_flop_and_reads_the_scan_flop(cfg, full):
     ym = full.facts["yosys"]
-    assert sum(ym.cells.get(c, 0) for c in cfg.flops) == 1
+    assert sum(ym.cells.get(c, 0) for c in cfg.flops) == 3      # q and the enabled register r[1:0]
     assert ym.cells.get("sg13g2_sdfbbp_1", 0) == 0
 
 

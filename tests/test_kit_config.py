@@ -66,3 +66,34 @@ def test_grid_from_shipped_index(cfg):
     i1, i2, _ = table_values(arc_group(lib, cfg.spine_flop, "Q", "CLK").one("cell_rise"))
     assert set(cfg.input_slew_ns) <= set(i1.tolist())
     assert set(cfg.load_pf) <= set(i2.tolist())
+
+
+def _with_wider(tmp_path, rel, reason="measured: the clock's ramp", kinds='["fall_transition"]'):
+    from importlib import resources
+    text = resources.files("zavsat").joinpath("data/zavsat.toml").read_text()
+    text = text[:text.index("[wider_bounds]")] + (
+        f'[wider_bounds]\n[[wider_bounds.class]]\ncell = "sg13g2_slgcp_1"\nrelated_pin = "CLK"\npin = "GCLK"\n'
+        f'kinds = {kinds}\nheldout_worst_rel = {rel}\nreason = "{reason}"\n')
+    path = tmp_path / "wider.toml"
+    path.write_text(text)
+    return path
+
+
+def test_a_wider_bound_is_one_figure_for_its_class(cfg, tmp_path):
+    from zavsat.config import load_config
+    w = load_config(_with_wider(tmp_path, 0.10))
+    assert w.heldout_rel("sg13g2_slgcp_1", "CLK", "GCLK", "fall_transition") == 0.10
+    assert w.heldout_rel("sg13g2_slgcp_1", "CLK", "GCLK", "rise_transition") == cfg.limits.heldout_worst_rel
+    assert w.heldout_rel("sg13g2_dlhq_1", "D", "Q", "fall_transition") == cfg.limits.heldout_worst_rel
+
+
+@pytest.mark.parametrize("rel, reason, kinds, says", [
+    (0.1001, "measured", '["fall_transition"]', "more than twice"),      # just past twice the brief's 0.05
+    (0.0499, "measured", '["fall_transition"]', "tighter"),
+    (0.08, " ", '["fall_transition"]', "measured reason"),
+    (0.08, "measured", '["fall_slew"]', "table kinds"),
+])
+def test_a_wider_bound_past_its_limits_is_refused(tmp_path, rel, reason, kinds, says):
+    from zavsat.config import load_config
+    with pytest.raises(ConfigError, match=says):
+        load_config(_with_wider(tmp_path, rel, reason, kinds))

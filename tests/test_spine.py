@@ -91,7 +91,7 @@ def test_liberty_groups(cfg, run):
     t = ff.one("pin", "Q").one("timing")
     assert t.attrs["related_pin"] == "CLK" and t.attrs["timing_type"] == "rising_edge"
     assert t.attrs["timing_sense"] == "non_unate"
-    assert {g.name for g in lib.find("cell")} == {*cfg.flops, *cfg.direct_cells}
+    assert {g.name for g in lib.find("cell")} == {*cfg.calculated_cells, *cfg.direct_cells}
 
 
 def test_every_entry_against_independent_simulation(entry_gates):
@@ -136,7 +136,7 @@ def test_swap_differs_by_more_than_tolerance(cfg, run):
 def test_yosys_maps_onto_the_written_library(cfg, run, tmp_path):
     r = yosys.map_design(run.liberty, tmp_path)
     print(r.cells)
-    assert r.cells.get(cfg.spine_flop) == 1
+    assert r.cells.get(cfg.spine_flop, 0) >= 1
     assert sum(r.cells.values()) > 1
 
 

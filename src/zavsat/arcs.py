@@ -84,12 +84,43 @@ def flop_deck(cfg: Config, kit: Kit, header: Header, info: CellInfo, out: str, p
     return render_deck("seq_ckq.sp", v)
 
 
+def latch_deck(cfg: Config, kit: Kit, header: Header, info: CellInfo, out: str, p: Point,
+               slew_ns: float, load_pf: float) -> str:
+    """enable->out of a latch: D rises while the latch is closed and the enable opens it at
+    one period (out rises), D falls while it is closed again and the enable opens it at two
+    periods (out falls). The latch starts open with D = 0; a clear is held inactive."""
+    per = cfg.period_ns
+    r = ramp_ns(header, slew_ns)
+    v = _common(cfg, header, info.name, p, slew_ns)
+    hi, lo = (0.0, p.vdd_v) if info.enable_active_low else (p.vdd_v, 0.0)
+    # (time, level) corners: open, closing at 0.25 periods, opening at 1, closing at 1.5, opening at 2
+    pts = [(0.0, hi)]
+    for t0, a, b in ((0.25 * per, hi, lo), (per - r / 2, lo, hi), (1.5 * per, hi, lo), (2 * per - r / 2, lo, hi)):
+        pts += [(t0, a), (t0 + r, b)]
+    side = {info.clear: 1} if info.clear else {}
+    v.update({
+        "enable": info.enable, "load_pf": load_pf, "out": out,
+        "enable_pwl": " ".join(f"{_t(t) if t else '0'}n {lv:.6g}" for t, lv in pts),
+        "open_edge": "FALL" if info.enable_active_low else "RISE",
+        "d_rise_ns": _t(0.5 * per), "d_rise_end_ns": _t(0.5 * per + 0.05 * per),
+        "d_fall_ns": _t(1.75 * per), "d_fall_end_ns": _t(1.75 * per + 0.05 * per),
+        "stop_ns": _t(2.6 * per),
+        "side_sources": "\n".join(f"VS_{s} s_{s.lower()} 0 dc {p.vdd_v if val else 0}" for s, val in side.items()),
+        "instance": instance_line(kit, info.name, {info.enable: "en", info.data: "d", out: out,
+                                                   **{s: f"s_{s.lower()}" for s in side}}),
+    })
+    return render_deck("seq_latch.sp", v)
+
+
 def comb_deck(cfg: Config, kit: Kit, header: Header, info: CellInfo, pin: str, out: str, p: Point,
-              slew_ns: float, load_pf: float) -> str:
+              slew_ns: float, load_pf: float, side: dict | None = None, sense: str | None = None) -> str:
+    """pin->out with the other inputs held: by default the first sensitizing assignment of
+    a combinational cell's function; a sequential cell's transparent arc passes its own."""
     per = cfg.period_ns / 2
-    fn = info.outputs[out]
-    side = sensitizing(fn, info.inputs, pin)
-    sense = timing_sense(fn, info.inputs, pin)
+    if side is None:
+        fn = info.outputs[out]
+        side = sensitizing(fn, info.inputs, pin)
+        sense = timing_sense(fn, info.inputs, pin)
     if sense == "non_unate":
         raise ValueError(f"{info.name} {pin}->{out}: non_unate combinational arcs are not supported")
     rise_first = sense == "positive_unate"
@@ -109,9 +140,9 @@ def pin_cap_deck(cfg: Config, kit: Kit, header: Header, info: CellInfo, pin: str
     per = cfg.period_ns / 2
     r = ramp_ns(header, slew_ns)
     others = [q for q in info.inputs if q != pin]
-    # flops: reset released (high), clock low, data low; combinational: others high
+    # sequential cells: clear and preset released (high), the others low; combinational: others high
     side = {q: 1 for q in others}
-    if info.kind == "flop":
+    if info.sequential:
         side = {q: (1 if q in (info.clear, info.preset) else 0) for q in others}
     v = _common(cfg, header, info.name, p, slew_ns)
     for k in ("v_in", "v_out", "v_slew_lo", "v_slew_hi", "slew_ns"):
@@ -138,6 +169,7 @@ class CellData:
     pin_cap_pf: dict[str, float]
     pin_cap_rise_pf: dict[str, float] = field(default_factory=dict)
     pin_cap_fall_pf: dict[str, float] = field(default_factory=dict)
+    constraints: list = field(default_factory=list)   # a clock gate's setup and hold (constraints.Constraint)
 
 
 def _grid(cfg):
@@ -174,6 +206,65 @@ def run_flop_tables(cfg: Config, kit: Kit, header: Header, info: CellInfo, point
         t.cell_fall[i, j] = r.measures["ckq_fall"] * 1e9
         t.rise_transition[i, j] = r.measures["q_rise_tran"] * 1e9
         t.fall_transition[i, j] = r.measures["q_fall_tran"] * 1e9
+    return tabs
+
+
+@dataclass(frozen=True)
+class ArcSpec:
+    """One arc of a level-sensitive cell (a latch, a clock gate) for the calculator: its
+    pins, Liberty timing type and sense, and the inputs held while it is run."""
+    related: str
+    out: str
+    timing_type: str                 # rising_edge, falling_edge or combinational
+    sense: str
+    side: tuple = ()                 # ((pin, 0 or 1), ...)
+
+
+def level_arcs(info: CellInfo) -> list[ArcSpec]:
+    """A latch: enable->Q (rising_edge for a latch transparent while its enable is high,
+    falling_edge for one transparent while it is low) and D->Q while it is transparent;
+    a clock gate: CLK->GCLK with the enable high and the test enable low."""
+    if info.kind == "latch":
+        open_level = 0 if info.enable_active_low else 1
+        clear = ((info.clear, 1),) if info.clear else ()
+        return [ArcSpec(info.enable, out, "falling_edge" if info.enable_active_low else "rising_edge", "non_unate")
+                for out in info.timed_outputs] + \
+               [ArcSpec(info.data, out, "combinational", "positive_unate", ((info.enable, open_level),) + clear)
+                for out in info.timed_outputs]
+    if info.kind == "clock_gate":
+        return [ArcSpec(info.clock, out, "combinational", "positive_unate", ((info.enable, 1), (info.test, 0)))
+                for out in info.timed_outputs]
+    raise ValueError(f"{info.name} is a {info.kind} cell: no level-sensitive arcs")
+
+
+def level_jobs(cfg, kit, header, info: CellInfo, spec: ArcSpec, points: list[Point]):
+    jobs = []
+    for p in points:
+        for i, j, s, c in _grid(cfg):
+            if spec.timing_type == "combinational":
+                deck = comb_deck(cfg, kit, header, info, spec.related, spec.out, p, s, c, dict(spec.side), spec.sense)
+                names = ["d_in_rise", "d_in_fall", "t_out_rise", "t_out_fall"]
+            else:
+                deck = latch_deck(cfg, kit, header, info, spec.out, p, s, c)
+                names = ["ckq_rise", "ckq_fall", "q_rise_tran", "q_fall_tran"]
+            jobs.append(((p, i, j), (deck, kit, {"measures": names, "name": f"{info.name}-{spec.related}{spec.out}-"
+                                                 f"{p.vdd_v:g}V{p.temperature_c:g}C-{i}{j}"})))
+    return jobs
+
+
+def run_level_tables(cfg: Config, kit: Kit, header: Header, info: CellInfo, spec: ArcSpec,
+                     points: list[Point]) -> dict[Point, ArcTable]:
+    """Direct tables of one arc of a latch or clock gate at each point (the anchors)."""
+    jobs = level_jobs(cfg, kit, header, info, spec, points)
+    res = run_many([j for _, j in jobs])
+    n, m = len(cfg.input_slew_ns), len(cfg.load_pf)
+    tabs = {p: ArcTable(info.name, spec.related, spec.out, spec.timing_type, spec.sense, cfg.input_slew_ns,
+                        cfg.load_pf, *(np.zeros((n, m)) for _ in range(4))) for p in points}
+    for ((p, i, j), _), r in zip(jobs, res):
+        m_ = [r.measures[k] * 1e9 for k in jobs[0][1][2]["measures"]]
+        t = tabs[p]
+        # a positive-unate transparent arc: the input's rise makes the output's rise
+        t.cell_rise[i, j], t.cell_fall[i, j], t.rise_transition[i, j], t.fall_transition[i, j] = m_
     return tabs
 
 

@@ -162,8 +162,10 @@ def drive_sensitivities(currents: CellCurrents, size: TransistorSize, vdd_v: flo
     return s_vt * dvt, s_mu * dlnmu
 
 
-def fit(anchors: dict[Point, ArcTable], currents: CellCurrents, drive: Drive, max_residual_rel: float,
+def fit(anchors: dict[Point, ArcTable], currents: CellCurrents, drive: Drive, max_residual_rel,
         max_anchors: int) -> ArcCalculator:
+    """max_residual_rel: one bound for every kind, or a callable kind -> bound."""
+    bound = max_residual_rel if callable(max_residual_rel) else (lambda kind: max_residual_rel)
     pts = list(anchors)
     if len(pts) < len(TERMS) + 1:
         raise CalculatorError(f"the calculator needs at least {len(TERMS) + 1} anchors, got {len(pts)}")
@@ -189,11 +191,11 @@ def fit(anchors: dict[Point, ArcTable], currents: CellCurrents, drive: Drive, ma
                 if not r.success:
                     raise CalculatorError(f"calculator fit of {template.cell} {kind}[{i},{j}] failed: {r.message}")
                 res = float(np.max(np.abs(np.exp(a @ r.x) / y - 1.0)))
-                if res > max_residual_rel:
+                if res > bound(kind):
                     raise CalculatorError(
                         f"{template.cell} {template.related_pin}->{template.pin} {kind}[{i},{j}]: with non-negative "
                         f"drive weights the fit misses an anchor by {100 * res:.1f} % (limit "
-                        f"{100 * max_residual_rel:g} %): refused")
+                        f"{100 * bound(kind):g} %): refused")
                 c[i, j] = r.x
                 worst = max(worst, res)
         coef[kind] = c

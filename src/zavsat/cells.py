@@ -14,7 +14,7 @@ from .kit import KitError
 @dataclass(frozen=True)
 class CellInfo:
     name: str
-    kind: str                      # "combinational" or "flop"
+    kind: str                      # "combinational", "flop", "latch" or "clock_gate"
     inputs: tuple[str, ...]
     outputs: dict[str, str]        # pin -> function
     clock: str | None = None
@@ -25,6 +25,20 @@ class CellInfo:
     preset: str | None = None      # active low
     scan_data: str | None = None
     scan_enable: str | None = None
+    enable: str | None = None      # a latch's enable pin, a clock gate's enable pin
+    latch: dict = field(default_factory=dict)       # Liberty latch group (state, enable, data_in, clear)
+    test: str | None = None        # a clock gate's test (scan) enable pin
+    statetable: dict = field(default_factory=dict)  # a clock gate's: inputs, internal, rows
+    clock_gating_integrated_cell: str = ""
+
+    @property
+    def sequential(self) -> bool:
+        return self.kind != "combinational"
+
+    @property
+    def enable_active_low(self) -> bool:
+        """A latch transparent while its enable is low ("!GATE_N")."""
+        return self.latch.get("enable", "").strip().startswith("!")
 
     @property
     def footprint(self) -> str:
@@ -60,7 +74,8 @@ def load_cells() -> dict[str, CellInfo]:
         out[name] = CellInfo(name, c["kind"], tuple(c["inputs"]), dict(c["outputs"]),
                              c.get("clock"), c.get("data"), c.get("clear"), dict(c.get("ff", {})),
                              tuple(c.get("timed_outputs", c["outputs"].keys())), c.get("preset"),
-                             c.get("scan_data"), c.get("scan_enable"))
+                             c.get("scan_data"), c.get("scan_enable"), c.get("enable"), dict(c.get("latch", {})),
+                             c.get("test"), dict(c.get("statetable", {})), c.get("clock_gating_integrated_cell", ""))
     return out
 
 

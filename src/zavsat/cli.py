@@ -175,50 +175,56 @@ def cmd_predict(a) -> int:
 
 def cmd_liberty(a) -> int:
     """A Liberty file at any accepted (VDD, T): an ad-hoc corner named from V and T."""
-    from .arcs import CellData
     from .tables import Point
     from .cells import cell_info
     from .libheader import read_header
     from .liberty import LibraryContent, write_liberty
-    from . import arcs, spine
+    from . import spine
     cfg = load_config(a.config)
     corner = spine.adhoc_corner(cfg, a.vdd, a.temp)
     kit = resolve_kit(a.kit or cfg.kit_name)
     header = read_header(kit.liberty(cfg.shipped_liberty))
-    flops = []
-    for cell in cfg.flops:
+    cells = []
+    for cell in cfg.calculated_cells:
         info = cell_info(cell)
-        flops.append(CellData(info, [c.predict(a.vdd, a.temp) for c in _calculators(cfg, kit, cell, Path(a.model_dir))],
-                              *arcs.run_pin_caps(cfg, kit, header, info, Point(a.vdd, a.temp))))
-    content = LibraryContent(f"zavsat_{corner.name}", corner, flops, corner.extrapolated,
-                             [f"flops ({', '.join(cfg.flops)}): scaling calculator from device fits, ad-hoc corner"])
+        cells.append(spine.sequential_cell_data(cfg, kit, header, info, [
+            c.predict(a.vdd, a.temp) for c in _calculators(cfg, kit, cell, Path(a.model_dir))], Point(a.vdd, a.temp)))
+    content = LibraryContent(f"zavsat_{corner.name}", corner, cells, corner.extrapolated,
+                             [f"sequential cells ({', '.join(cfg.calculated_cells)}): scaling calculator from "
+                              "device fits, ad-hoc corner"])
     path = write_liberty(Path(a.out), content, header, kit)
     print(f"wrote {path} ({corner.name}{', EXTRAPOLATED' if corner.extrapolated else ''})")
     return 0
 
 
 def cmd_inversion(a) -> int:
-    """The temperature-inversion supplies of a cell's arcs, calculator against a direct sweep."""
+    """The temperature-inversion supplies of every arc of a cell, calculator against a direct sweep."""
     import json
 
-    from . import inversion
+    from . import inversion, reference
     from .cells import cell_info
     from .libheader import read_header
     cfg = load_config(a.config)
     kit = resolve_kit(a.kit or cfg.kit_name)
-    calc = _calculator(cfg, kit, a.cell, Path(a.model_dir))
+    info = cell_info(a.cell)
+    calcs = [c for c in _calculators(cfg, kit, a.cell, Path(a.model_dir)) if not c.template.when]
     header = read_header(kit.liberty(cfg.shipped_liberty))
     subset = None if a.entries == "all" else cfg.inversion_ci_entries
     out = _out_dir(a.out)
-    inv = inversion.study(cfg, calc, inversion.reference_simulator(cfg, kit, header, cell_info(a.cell)), subset)
-    inversion.write_json(out / f"inversion_{a.cell}.json", inv)
-    png = inversion.plot_locus(out / f"inversion_locus_{a.cell}.png", cfg, inv)
+    studies = []
+    for n, calc in enumerate(calcs):
+        t = calc.template
+        inv = inversion.study(cfg, calc, reference.arc_simulator(cfg, kit, header, info, t.related_pin, t.pin), subset)
+        tag = a.cell if n == 0 else f"{a.cell}__{t.pin}__{t.related_pin}"
+        inversion.write_json(out / f"inversion_{tag}.json", inv)
+        png = inversion.plot_locus(out / f"inversion_locus_{tag}.png", cfg, inv)
+        studies.append(inv)
+        if not a.json:
+            print("\n".join(inversion.table_lines(inv)))
+            print(f"wrote {png}\n")
     if a.json:
-        print(json.dumps(inv.to_json(), indent=1))
-    else:
-        print("\n".join(inversion.table_lines(inv)))
-        print(f"wrote {png}")
-    return 0 if all(inv.gates) else 1
+        print(json.dumps([inv.to_json() for inv in studies], indent=1))
+    return 0 if all(g for inv in studies for g in inv.gates) else 1
 
 
 def cmd_cache(a) -> int:

@@ -104,6 +104,18 @@ class Inversion:
 
 
 @dataclass(frozen=True)
+class WiderBound:
+    """A held-out bound wider than limits.heldout_worst_rel for one class of arcs (the
+    named kinds of one arc), with its measured reason: at most twice the brief's."""
+    cell: str
+    related_pin: str
+    pin: str
+    kinds: tuple[str, ...]
+    heldout_worst_rel: float
+    reason: str
+
+
+@dataclass(frozen=True)
 class Config:
     raw: dict
     kit_name: str
@@ -142,9 +154,27 @@ class Config:
     shipped_corner: Corner = field(default=None)  # type: ignore[assignment]
     pin_cap_rel: float = 0.2
     inversion_ci_entries: tuple[tuple[int, int], ...] = ()
+    inversion_ci_kinds: tuple[str, ...] = ("cross", "local")
     heldout_ci_entries: tuple[tuple[int, int], ...] = ()
     flops: tuple[str, ...] = ()
     playback_ieff_in_sample_rel: float = 0.05
+    latches: tuple[str, ...] = ()
+    clock_gates: tuple[str, ...] = ()
+    wider_bounds: tuple[WiderBound, ...] = ()
+
+    def heldout_rel(self, cell: str, related_pin: str, pin: str, kind: str) -> float:
+        """The held-out relative bound of one kind of one arc: the brief's, or the wider
+        bound of its class."""
+        for w in self.wider_bounds:
+            if (w.cell, w.related_pin, w.pin) == (cell, related_pin, pin) and kind in w.kinds:
+                return w.heldout_worst_rel
+        return self.limits.heldout_worst_rel
+
+    @property
+    def calculated_cells(self) -> tuple[str, ...]:
+        """Every sequential cell through the calculator: the flops (the spine's first), the
+        latches and the clock gates."""
+        return self.flops + self.latches + self.clock_gates
 
     def corner(self, name: str) -> Corner:
         try:
@@ -268,7 +298,12 @@ def load_config(path: Path | None = None) -> Config:
             playback_ieff_in_sample_rel=float(raw["entry_checks"]["playback_ieff_in_sample_rel"]),
             inversion_ci_entries=tuple((int(i), int(j)) for i, j in raw["inversion_sweep"]["ci_entries"]),
             heldout_ci_entries=tuple((int(i), int(j)) for i, j in raw["heldout_sweep"]["ci_entries"]),
-            flops=tuple(spine["flops"]),
+            inversion_ci_kinds=tuple(str(k) for k in raw["inversion_sweep"]["ci_other_arcs"]),
+            flops=tuple(spine["flops"]), latches=tuple(spine["latches"]),
+            clock_gates=tuple(spine["clock_gates"]),
+            wider_bounds=tuple(WiderBound(w["cell"], w["related_pin"], w["pin"], tuple(w["kinds"]),
+                                          float(w["heldout_worst_rel"]), str(w["reason"]))
+                               for w in raw.get("wider_bounds", {}).get("class", [])),
         )
     except KeyError as exc:
         raise ConfigError(f"{where} lacks the key {exc}") from None
@@ -309,9 +344,26 @@ def load_config(path: Path | None = None) -> Config:
                 raise ConfigError(f"{where}: {name}.ci_entries: ({i}, {j}) lies outside the {n} x {m} table ([grid])")
     if not cfg.flops or cfg.flops[0] != cfg.spine_flop:
         raise ConfigError(f"{where}: spine.flops must start with spine.flop {cfg.spine_flop}")
-    unknown = [c for c in cfg.flops if c not in cfg.sequential_cells]
-    if unknown:
-        raise ConfigError(f"{where}: spine.flops names {unknown[0]}, which is not in cells.sequential")
+    for key, names in (("flops", cfg.flops), ("latches", cfg.latches), ("clock_gates", cfg.clock_gates)):
+        unknown = [c for c in names if c not in cfg.sequential_cells]
+        if unknown:
+            raise ConfigError(f"{where}: spine.{key} names {unknown[0]}, which is not in cells.sequential")
+    for w in cfg.wider_bounds:
+        what = f"{where}: [[wider_bounds.class]] {w.cell} {w.related_pin}->{w.pin}"
+        if not w.heldout_worst_rel <= 2 * cfg.limits.heldout_worst_rel:
+            raise ConfigError(f"{what}: heldout_worst_rel {w.heldout_worst_rel} is more than twice the brief's "
+                              f"{cfg.limits.heldout_worst_rel}")
+        if w.heldout_worst_rel < cfg.limits.heldout_worst_rel:
+            raise ConfigError(f"{what}: heldout_worst_rel {w.heldout_worst_rel} is tighter than the brief's")
+        if not w.reason.strip():
+            raise ConfigError(f"{what}: a wider bound needs its measured reason")
+        bad = [k for k in w.kinds if k not in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")]
+        if bad or not w.kinds:
+            raise ConfigError(f"{what}: kinds {list(w.kinds)} must name table kinds")
+    bad = [k for k in cfg.inversion_ci_kinds if k not in ("cross", "local")]
+    if bad or not cfg.inversion_ci_kinds:
+        raise ConfigError(f"{where}: inversion_sweep.ci_other_arcs = {list(cfg.inversion_ci_kinds)}: "
+                          "name \"cross\", \"local\" or both")
     overlap = set(cfg.anchor_corners) & set(cfg.heldout_corners)
     if overlap:
         raise ConfigError(f"held-out corners {sorted(overlap)} are also anchors")

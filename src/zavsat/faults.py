@@ -122,7 +122,8 @@ def _from_gates(fault: str, gs, prefix: str = "") -> Caught:
 def _heldout_of(cfg, run, calc):
     from . import heldout
     pairs = {p: (calc.predict(p.vdd_v, p.temperature_c), ck) for p, (_, ck) in run.heldout.items()}
-    return heldout.class_gates(cfg, pairs, f"{run.calc.template.cell} CK->Q")
+    t = run.calc.template
+    return heldout.class_gates(cfg, pairs, f"{t.cell} {t.related_pin}->{t.pin}")
 
 
 def _refit(cfg, run, anchors, currents=None):

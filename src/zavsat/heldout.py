@@ -29,15 +29,17 @@ def errors(pairs: dict, kind: str):
     return pts, np.concatenate(pr), np.concatenate(ck)
 
 
-def class_gates(cfg: Config, pairs: dict, label: str) -> list[gates.Gate]:
-    """One gate per arc class (cell_rise, cell_fall, rise_transition, fall_transition)."""
+def class_gates(cfg: Config, pairs: dict, label: str, arc: tuple[str, str, str] | None = None) -> list[gates.Gate]:
+    """One gate per arc class (cell_rise, cell_fall, rise_transition, fall_transition);
+    arc (cell, related pin, pin) picks a class's wider bound where the configuration has one."""
     out = []
     for kind in ArcTable.KINDS:
         pts, pr, ck = errors(pairs, kind)
-        g = gates.worst_error(pr, ck, cfg.limits.heldout_worst_rel, cfg.limits.heldout_worst_abs_ns,
-                              f"heldout {label} {kind} over {len(pairs)} (VDD, T) points")
-        k = int(np.argmax(np.abs(pr - ck) / np.maximum(cfg.limits.heldout_worst_rel * np.abs(ck),
-                                                       cfg.limits.heldout_worst_abs_ns)))
+        rel = cfg.heldout_rel(*arc, kind) if arc else cfg.limits.heldout_worst_rel
+        wider = f" (wider bound of the class: {rel:g})" if rel != cfg.limits.heldout_worst_rel else ""
+        g = gates.worst_error(pr, ck, rel, cfg.limits.heldout_worst_abs_ns,
+                              f"heldout {label} {kind} over {len(pairs)} (VDD, T) points{wider}")
+        k = int(np.argmax(np.abs(pr - ck) / np.maximum(rel * np.abs(ck), cfg.limits.heldout_worst_abs_ns)))
         p, i = pts[k]
         out.append(gates.Gate(g.name, g.measured, g.limit, g.ok,
                               f"{g.detail} worst at {p.vdd_v:g} V, {p.temperature_c:g} C, table point {i}"))

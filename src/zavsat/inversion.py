@@ -211,16 +211,6 @@ def direct_sweep(cfg: Config, simulate, entries: list[Entry], tgts: list[Target]
     return out
 
 
-def reference_simulator(cfg: Config, kit, header, info):
-    """The independent reference as simulate() of direct_sweep."""
-    from . import reference
-
-    def simulate(reqs):
-        return reference.flop_runs(cfg, kit, header, info,
-                               [(p, cfg.input_slew_ns[i], cfg.load_pf[j]) for p, i, j in reqs])
-    return simulate
-
-
 # ----------------------------------------------------------------- the whole study
 
 @dataclass
@@ -251,6 +241,7 @@ class Inversion:
     gates: list[gates.Gate]            # V_cross, then the locus V_inv(T)
     runs: int
     extrapolated_c: list[float]
+    timing_type: str = "rising_edge"
 
     def to_json(self) -> dict:
         arcs = {}
@@ -267,7 +258,7 @@ class Inversion:
                 t = f"{r.target.temperature_c:g}"
                 a["v_inv_v"][t], a["v_inv_direct_v"][t] = r.calc_v, r.direct_v
                 a["v_inv_terms_pct_per_k"][t] = r.terms
-        return {"cell": self.cell, "extrapolated_temperatures_c": self.extrapolated_c,
+        return {"cell": self.cell, "timing_type": self.timing_type, "extrapolated_temperatures_c": self.extrapolated_c,
                 "gates": [{"name": g.name, "measured_v": g.measured, "limit_v": g.limit, "ok": g.ok}
                           for g in self.gates], "arcs": list(arcs.values())}
 
@@ -289,11 +280,15 @@ def _v(x) -> str:
     return "none" if x is None else f"{x:.4f} V"
 
 
-def study(cfg: Config, calc: ArcCalculator, simulate, subset=None) -> Inversion:
-    """The calculator's supplies and terms for every entry, and the direct sweep's."""
+def study(cfg: Config, calc: ArcCalculator, simulate, subset=None, kinds=None) -> Inversion:
+    """The calculator's supplies and terms for every entry, and the direct sweep's.
+    kinds: the supplies to find, "cross" (V_cross) and "local" (the locus V_inv(T)); both
+    by default."""
     t = calc.template
     entries = all_entries(calc, subset)
-    tgts = targets(cfg)
+    tgts = [g for g in targets(cfg) if kinds is None or g.name in kinds]
+    if not tgts:
+        raise ValueError(f"inversion: no supply of kinds {kinds}; known: cross, local")
     lo_v, hi_v = cfg.supply_range_v
     ds = direct_sweep(cfg, simulate, entries, tgts)
     rows = []
@@ -303,13 +298,13 @@ def study(cfg: Config, calc: ArcCalculator, simulate, subset=None) -> Inversion:
             rows.append(Row(e, tg, t.slews_ns[e.i], t.loads_pf[e.j], v, ds.supplies[(e, tg)],
                             None if v is None else terms_at(calc, e, v, tg)))
     arc = f"{t.cell} {t.related_pin}->{t.pin}"
-    gs = [inversion_gate(cfg, [r for r in rows if r.target.name == "cross"], f"V_cross {arc}"),
-          inversion_gate(cfg, [r for r in rows if r.target.name == "local"], f"locus V_inv(T) {arc}")]
-    return Inversion(t.cell, t.pin, t.related_pin, rows, gs, ds.runs, extrapolated_temperatures(cfg))
+    gs = [inversion_gate(cfg, [r for r in rows if r.target.name == name], f"{label} {arc}")
+          for name, label in (("cross", "V_cross"), ("local", "locus V_inv(T)")) if any(g.name == name for g in tgts)]
+    return Inversion(t.cell, t.pin, t.related_pin, rows, gs, ds.runs, extrapolated_temperatures(cfg), t.timing_type)
 
 
 def table_lines(inv: Inversion) -> list[str]:
-    lines = [f"Temperature inversion of {inv.cell} {inv.related_pin}->{inv.pin} (rising_edge): the supply "
+    lines = [f"Temperature inversion of {inv.cell} {inv.related_pin}->{inv.pin} ({inv.timing_type}): the supply "
              "where the delay's temperature dependence changes sign, calculator against a direct sweep, with "
              "the calculator's terms of d ln(delay)/dT (%/K): threshold, mobility, remainder, total "
              "(each averaged over the temperatures that define its supply: -40..125 C for V_cross, T +- 10 C "
@@ -354,7 +349,7 @@ def plot_locus(path: Path, cfg: Config, inv: Inversion) -> Path:
                 ax.plot([tm], [cr.calc_v], "x", color=col)
             if cr.direct_v is not None:
                 ax.plot([tm], [cr.direct_v], "s", color=col, mfc="none")
-        ax.set_title(f"CK->Q {edge}", fontsize=8)
+        ax.set_title(f"{inv.related_pin}->{inv.pin} {edge}", fontsize=8)
         ax.set_xlabel("T (C)", fontsize=8)
         ax.tick_params(labelsize=7)
     axs[0].set_ylabel("supply (V)", fontsize=8)

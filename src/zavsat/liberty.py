@@ -16,7 +16,9 @@ from .kit import Kit, KitError
 from .libheader import Header
 
 # Planted faults the writer can inject (tests only): name -> cell it applies to.
-KNOWN_FAULTS = ("swap_rise_fall", "time_unit_x1000", "wrong_sense", "swap_rise_fall_capacitance")
+KNOWN_FAULTS = ("swap_rise_fall", "time_unit_x1000", "wrong_sense", "swap_rise_fall_capacitance",
+                "wrong_timing_type", "latch_enable_inverted", "statetable_inverted", "constraint_x2",
+                "setup_for_hold")
 
 
 def cell_area_um2(kit: Kit, cell: str) -> float:
@@ -117,21 +119,56 @@ def _cell(cd: CellData, kit: Kit, templates, faults) -> list[str]:
             if key in ff:
                 out.append(f'      {key} : "{ff[key]}";')
         out.append("    }")
+    if info.kind == "latch":
+        lt = dict(info.latch)
+        if faults.get("latch_enable_inverted") == info.name:
+            e = lt["enable"].strip()
+            lt["enable"] = e[1:] if e.startswith("!") else f"!{e}"
+        out += [f"    latch ({', '.join(lt['state'])}) {{", f'      enable : "{lt["enable"]}";',
+                f'      data_in : "{lt["data_in"]}";']
+        for key in ("clear", "preset", "clear_preset_var1", "clear_preset_var2"):
+            if key in lt:
+                out.append(f'      {key} : "{lt[key]}";')
+        out.append("    }")
+    if info.kind == "clock_gate":
+        st = info.statetable
+        rows = list(st["rows"])
+        if faults.get("statetable_inverted") == info.name:      # the latch's next state L <-> H
+            rows = [r[:r.rindex(":")] + r[r.rindex(":"):].translate(str.maketrans("LH", "HL")) for r in rows]
+        rows = ", \\\n".join(f"               {r}" for r in rows).lstrip()
+        out += [f'    clock_gating_integrated_cell : "{info.clock_gating_integrated_cell}";',
+                f'    statetable ("{" ".join(st["inputs"])}", "{st["internal"]}") {{',
+                f'      table : "{rows}";', "    }",
+                f"    pin ({st['internal']}) {{", "      direction : internal;",
+                f'      internal_node : "{st["internal"]}";', "    }"]
+    gating_role = {info.clock: "clock_gate_clock_pin", info.enable: "clock_gate_enable_pin",
+                   info.test: "clock_gate_test_pin"} if info.kind == "clock_gate" else {}
     for pin in info.inputs:
         out += [f"    pin ({pin}) {{", "      direction : input;", "      related_power_pin : VDD;",
                 "      related_ground_pin : VSS;"]
-        if pin == info.clock:
+        if pin == info.clock or (info.kind == "latch" and pin == info.enable):
             out.append("      clock : true;")
+        if pin in gating_role:
+            out.append(f"      {gating_role[pin]} : true;")
         out.append(f"      capacitance : {_fmt(cd.pin_cap_pf[pin])};")
         if pin in cd.pin_cap_rise_pf:
             rise, fall = cd.pin_cap_rise_pf[pin], cd.pin_cap_fall_pf[pin]
             if faults.get("swap_rise_fall_capacitance") == info.name:
                 rise, fall = fall, rise
             out += [f"      rise_capacitance : {_fmt(rise)};", f"      fall_capacitance : {_fmt(fall)};"]
+        for c in _constraints(cd, pin, faults):
+            out += ["      timing () {", f'        related_pin : "{c.related_pin}";',
+                    f"        timing_type : {c.timing_type};",
+                    f'        rise_constraint (scalar) {{ values ("{_fmt(c.rise_ns)}"); }}',
+                    f'        fall_constraint (scalar) {{ values ("{_fmt(c.fall_ns)}"); }}', "      }"]
         out.append("    }")
     for pin, fn in info.outputs.items():
-        out += [f"    pin ({pin}) {{", "      direction : output;", f'      function : "{fn}";',
-                "      related_power_pin : VDD;", "      related_ground_pin : VSS;"]
+        out += [f"    pin ({pin}) {{", "      direction : output;"]
+        if info.kind == "clock_gate":
+            out += ["      clock_gate_out_pin : true;", f'      state_function : "{fn}";']
+        else:
+            out.append(f'      function : "{fn}";')
+        out += ["      related_power_pin : VDD;", "      related_ground_pin : VSS;"]
         for a in cd.arcs:
             if a.pin != pin:
                 continue
@@ -143,9 +180,12 @@ def _cell(cd: CellData, kit: Kit, templates, faults) -> list[str]:
             if faults.get("wrong_sense") == info.name:
                 sense = {"negative_unate": "positive_unate", "positive_unate": "negative_unate",
                          "non_unate": "positive_unate"}[sense]
+            ttype = a.timing_type
+            if faults.get("wrong_timing_type") == info.name:
+                ttype = {"rising_edge": "falling_edge", "falling_edge": "rising_edge"}.get(ttype, ttype)
             out += ["      timing () {", f'        related_pin : "{a.related_pin}";']
-            if a.timing_type != "combinational":
-                out.append(f"        timing_type : {a.timing_type};")
+            if ttype != "combinational":
+                out.append(f"        timing_type : {ttype};")
             out.append(f"        timing_sense : {sense};")
             if a.when:
                 out += [f'        when : "{a.when}";', f'        sdf_cond : "{a.sdf_cond}";']
@@ -156,6 +196,21 @@ def _cell(cd: CellData, kit: Kit, templates, faults) -> list[str]:
         out.append("    }")
     out.append("  }")
     return out
+
+
+def _constraints(cd: CellData, pin: str, faults: dict) -> list:
+    """The setup and hold groups of one input pin, with a planted fault where asked."""
+    from dataclasses import replace
+    found = [c for c in cd.constraints if c.pin == pin]
+    if faults.get("constraint_x2") == cd.info.name:
+        found = [replace(c, rise_ns=2 * c.rise_ns, fall_ns=2 * c.fall_ns) for c in found]
+    if faults.get("setup_for_hold") == cd.info.name:            # min for max: the two types' values swapped
+        by = {c.timing_type: c for c in found}
+        if {"setup_rising", "hold_rising"} <= set(by):
+            s_, h_ = by["setup_rising"], by["hold_rising"]
+            found = [replace(s_, rise_ns=h_.rise_ns, fall_ns=h_.fall_ns), replace(h_, rise_ns=s_.rise_ns,
+                                                                                  fall_ns=s_.fall_ns)]
+    return found
 
 
 def mark_failed(path: Path, failed: list) -> Path:

@@ -29,10 +29,13 @@ class RunAll:
 
 
 def run_all(cfg: Config, kit: Kit, out_dir: Path, corner_name: str | None = None,
-            kit_spec: Path | None = None, inversion_entries=None, heldout_entries=None) -> RunAll:
+            kit_spec: Path | None = None, inversion_entries=None, heldout_entries=None,
+            inversion_kinds=None) -> RunAll:
     """inversion_entries, heldout_entries: the (slew index, load index) entries of the
-    direct inversion sweep and of the other flop arcs' held-out runs; None runs every
-    entry (the main job), CI passes cfg.inversion_ci_entries and cfg.heldout_ci_entries."""
+    direct inversion sweep and of the other arcs' held-out runs; None runs every
+    entry (the main job), CI passes cfg.inversion_ci_entries and cfg.heldout_ci_entries.
+    inversion_kinds: the supplies swept for the arcs other than the spine's ("cross",
+    "local"); None sweeps both (the main job), CI passes cfg.inversion_ci_kinds."""
     from . import path as pathmod
     from . import sta
 
@@ -46,8 +49,9 @@ def run_all(cfg: Config, kit: Kit, out_dir: Path, corner_name: str | None = None
     all_gates: list[gates.Gate] = [res.heldout_gate] + [g for fa in res.arcs for g in fa.gates] + \
         [r.gate() for r in res.spec_rows] + [in_sample_gate(cfg, res.devices.playback)]
     arc_gates = [g for fa in res.arcs[1:] for g in fa.gates]
-    arc_lines = ["", "## Every flop arc", "",
-                 "Each CK->output arc of each flop, through each data path that differs: its calculator's "
+    arc_lines = ["", "## Every sequential arc", "",
+                 "Each arc through the calculator: each flop's CLK->output through each data path that differs, "
+                 "each latch's enable->Q and D->Q, the clock gate's CLK->GCLK. Its calculator's "
                  "worst anchor residual, and its held-out gate per class (worst error over the allowance; "
                  "the spine's arc on every table entry, the others on every entry in the main job and on "
                  "heldout_sweep.ci_entries in CI).", "",
@@ -59,15 +63,22 @@ def run_all(cfg: Config, kit: Kit, out_dir: Path, corner_name: str | None = None
                          + " | ".join(f"{'PASS' if g else 'FAIL'} {g.measured:.3f}" for g in fa.gates) + " |")
     lines: list[str] = []
 
-    # stage 7: temperature inversion, the calculator against a direct sweep
-    from .cells import cell_info
-    inv = inversion.study(cfg, res.calc, inversion.reference_simulator(cfg, kit, res.header, cell_info(cfg.spine_flop)),
-                          inversion_entries)
+    # stage 7: temperature inversion, the calculator against a direct sweep: the spine's arc
+    # and every arc of the latches and the clock gates
+    from . import reference
+    inv_arcs = [res.arcs[0]] + [fa for fa in res.arcs if fa.info.name in cfg.latches + cfg.clock_gates]
+    studies = [inversion.study(cfg, fa.calc, reference.arc_simulator(cfg, kit, res.header, fa.info, fa.related, fa.out),
+                               inversion_entries, None if fa is res.arcs[0] else inversion_kinds) for fa in inv_arcs]
+    inv = studies[0]
     inversion.write_json(out_dir / "inversion.json", inv)
     inversion.plot_locus(out_dir / "inversion_locus.png", cfg, inv)
-    all_gates += inv.gates
-    inv_lines = ["", "## Temperature inversion", ""] + inversion.table_lines(inv) + \
-        ["", "![inversion_locus](inversion_locus.png)"]
+    inv_lines = ["", "## Temperature inversion", ""]
+    for fa, st in zip(inv_arcs, studies):
+        all_gates += st.gates
+        if st is not inv:
+            inversion.write_json(out_dir / f"inversion_{fa.file_name[len('calculator_'):]}", st)
+        inv_lines += inversion.table_lines(st) + [""]
+    inv_lines += ["![inversion_locus](inversion_locus.png)"]
 
     # stage 10: every entry type against independent simulations
     ent = entries.check_entries(cfg, kit, res.liberty, corner)
@@ -85,9 +96,16 @@ def run_all(cfg: Config, kit: Kit, out_dir: Path, corner_name: str | None = None
     ym = yosys.map_design(res.liberty, out_dir / "yosys")
     # dfflibmap maps the check design's flop onto one of the written flops; it cannot
     # match a scan mux's next_state, so the scan flop is read but never mapped
-    ok = sum(ym.cells.get(c, 0) for c in cfg.flops) >= 1
-    all_gates.append(gates.Gate(f"Yosys maps the check design onto {res.liberty.name} alone", float(ok), 1.0, ok,
+    ok = all(sum(ym.cells.get(c, 0) for c in names) >= 1 for names in (cfg.flops, cfg.latches, cfg.clock_gates))
+    all_gates.append(gates.Gate(f"Yosys maps the check design onto {res.liberty.name} alone: a flop, a latch "
+                                "(dfflibmap) and the clock gate (clockgate -liberty)", float(ok), 1.0, ok,
                                 f"(cells {ym.cells})"))
+    # OpenSTA recognises the clock gate: clock-gating checks on its enable in report_checks
+    for cg in cfg.clock_gates:
+        found = sta.clock_gating_checks([res.liberty], cfg.spine_flop, cg, out_dir / f"sta_gating_{cg}")
+        ok = {"max", "min"} <= {c.path_delay for c in found}
+        all_gates.append(gates.Gate(f"OpenSTA report_checks shows the clock-gating setup and hold checks of {cg}",
+                                    float(ok), 1.0, ok, "(" + "; ".join(c.line() for c in found) + ")"))
 
     # stages 6 and 8: the routed path with our Liberty and its SPEF
     v, spef, sdc = PATH_CASE / "zavsat_path.v", PATH_CASE / "zavsat_path.spef", PATH_CASE / "zavsat_path.sdc"
@@ -105,7 +123,7 @@ def run_all(cfg: Config, kit: Kit, out_dir: Path, corner_name: str | None = None
     all_gates.append(gates.worst_rel(preds, refs, cfg.limits.dcalc_vs_calculator_rel,
                                      f"OpenSTA report_dcalc vs the calculator, {len(dc)} arcs on the path"))
     # report_dcalc on every arc of every cell written, at off-grid slews and loads
-    every_arc = dcalc_every_arc(cfg, res, out_dir / "sta_dcalc_cells")
+    every_arc, dc_cells = dcalc_every_arc(cfg, res, out_dir / "sta_dcalc_cells")
     all_gates.append(every_arc)
     pr = pathmod.run_path(cfg, kit, [res.liberty], corner, out_dir / "path")
     all_gates.append(gates.worst_rel([p.spice_ns for p in pr], [p.sta_ns for p in pr], cfg.limits.path_worst_rel,
@@ -117,9 +135,13 @@ def run_all(cfg: Config, kit: Kit, out_dir: Path, corner_name: str | None = None
     sta.read_sdf_check([res.liberty], v, "zavsat_path", spef, sdc, sdf, out_dir / "sta_sdf_read")
     lines.append(f"- PASS OpenSTA reads back {res.liberty.name}, zavsat_path.spef and {sdf.name} with no error or warning")
 
-    # stage 9: the shipped-corner bound
+    # stage 9: the shipped-corner bound, for the spine's flop and every latch and clock gate
     sc = shipped.compare_shipped(cfg, kit)
     all_gates += [sc.median_gate, sc.upper_gate]
+    level = [shipped.compare_shipped(cfg, kit, c) for c in cfg.latches + cfg.clock_gates]
+    for x in level:
+        all_gates += [x.median_gate, x.upper_gate]
+    lines += [f"- {g.line()}" for x in [sc] + level for g in (x.median_gate, x.upper_gate)]
 
     bad = [g for g in ent if not g]
     lines.insert(0, f"- Liberty entries against independent simulations: {len(ent) - len(bad)} of {len(ent)} pass")
@@ -135,15 +157,15 @@ def run_all(cfg: Config, kit: Kit, out_dir: Path, corner_name: str | None = None
     spine.write_verdict(res, failed)
     rep = write_report(out_dir / f"report_{corner.name}.md", text)
     return RunAll(res, all_gates, text, rep, {"dcalc": dc, "path": pr, "shipped": sc, "yosys": ym,
-                                               "entries": ent, "inversion": inv,
-                                               "faults": caught})
+                                               "entries": ent, "inversion": inv, "inversions": studies,
+                                               "shipped_level": level, "dcalc_cells": dc_cells, "faults": caught})
 
 
 DCALC_SLEWS_NS = (0.031, 0.052, 0.074)      # between the table's slews, off its grid
 DCALC_LOADS_PF = (0.0043, 0.0112, 0.0187)   # between the table's loads, off its grid
 
 
-def dcalc_every_arc(cfg: Config, res, workdir: Path) -> gates.Gate:
+def dcalc_every_arc(cfg: Config, res, workdir: Path) -> tuple[gates.Gate, list]:
     """OpenSTA's report_dcalc on every arc of every written cell against the calculator's
     own number at the same slew and load (a flop arc's calculator; a directly
     characterised cell's table), read the way a table-lookup delay calculator reads it."""
@@ -151,14 +173,14 @@ def dcalc_every_arc(cfg: Config, res, workdir: Path) -> gates.Gate:
     from .calculator import bilinear
     verilog, sdc, arcs = sta.dcalc_netlist(res.cells, workdir, DCALC_SLEWS_NS, DCALC_LOADS_PF)
     got = sta.cells_dcalc([res.liberty], verilog, "zavsat_cells", sdc, arcs, workdir)
-    calcs = {(fa.info.name, fa.out): fa for fa in res.arcs if not fa.predicted.when}
+    calcs = {(fa.info.name, fa.related, fa.out): fa for fa in res.arcs if not fa.predicted.when}
     tables = {(cd.info.name, a.related_pin, a.pin): a for cd in res.cells for a in cd.arcs}
     c = res.corner
     preds, refs, seen = [], [], set()
     for arc in got:
         kind = "cell_rise" if arc.edge == "rise" else "cell_fall"
-        fa = calcs.get((arc.cell, arc.to_pin))
-        if fa is not None and arc.from_pin == fa.info.clock:
+        fa = calcs.get((arc.cell, arc.from_pin, arc.to_pin))
+        if fa is not None:
             ref = fa.calc.at(kind, c.vdd_v, c.temperature_c, arc.slew_in_ns, arc.load_pf)
         else:
             t = tables[(arc.cell, arc.from_pin, arc.to_pin)]
@@ -170,5 +192,5 @@ def dcalc_every_arc(cfg: Config, res, workdir: Path) -> gates.Gate:
     g = gates.worst_rel(preds, refs, cfg.limits.dcalc_vs_calculator_rel,
                         f"OpenSTA report_dcalc vs the calculator on every arc of every cell, {len(got)} arc edges")
     if missing:
-        return gates.Gate(g.name, g.measured, g.limit, False, f"(arcs OpenSTA did not compute: {missing})")
-    return g
+        return gates.Gate(g.name, g.measured, g.limit, False, f"(arcs OpenSTA did not compute: {missing})"), got
+    return g, got

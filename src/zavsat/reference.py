@@ -315,6 +315,323 @@ def ff_group_matches(state_vars: tuple[str, str], ff: dict[str, str], functions:
     return bad
 
 
+# ----------------------------------------------------------------- latches and the clock gate
+
+def latch_steps(info: CellInfo) -> list[dict[str, int]]:
+    """The inputs of each step of the latch's state sequence (one period each): the data
+    toggles at each level of the enable, then a clear (active low) is asserted at each
+    level. Which level is transparent is what the sequence finds out."""
+    e, d = info.enable, info.data
+    steps = [{e: 1, d: 0}, {e: 1, d: 1}, {e: 1, d: 0}, {e: 1, d: 1},
+             {e: 0, d: 1}, {e: 0, d: 0}, {e: 0, d: 1}, {e: 0, d: 0},
+             {e: 1, d: 0}, {e: 0, d: 0}, {e: 0, d: 1}]
+    if info.clear:
+        c = info.clear
+        steps = [{**s, c: 1} for s in steps]
+        steps += [{e: 0, d: 1, c: 1}, {e: 1, d: 1, c: 1}, {e: 1, d: 1, c: 0}, {e: 0, d: 1, c: 0},
+                  {e: 0, d: 1, c: 1}, {e: 1, d: 1, c: 1}, {e: 0, d: 1, c: 1}, {e: 0, d: 1, c: 0}]
+    return steps
+
+
+def _sequence_deck(cfg: Config, kit: Kit, info: CellInfo, p: Point, steps: list[dict[str, int]],
+                   nodes_out: dict[str, str], title: str, extra: list[str] = ()) -> str:
+    """A transient that holds each step's inputs for one period (2 % ramps at 5 % of it)."""
+    per = cfg.period_ns
+    edge = 0.02 * per
+    waves = {pin: [f"0 {'{supply}' if steps[0][pin] else 0}"] for pin in steps[0]}
+    for k, inputs in enumerate(steps[1:], start=1):
+        t0 = k * per + OFF_GRID_NS
+        for pin, val in inputs.items():
+            prev = waves[pin][-1].split()[1]
+            waves[pin] += [f"{t0 + 0.05 * per:.6g}n {prev}", f"{t0 + 0.05 * per + edge:.6g}n "
+                           f"{'{supply}' if val else 0}"]
+    nodes = {**{pin: f"in_{pin.lower()}" for pin in waves}, **nodes_out}
+    lines = [f"* Zavsat reference: {info.name} {title}, {p.vdd_v} V, {p.temperature_c} C",
+             f".lib {cfg.model_lib} {cfg.process}", ".include sg13g2_stdcell.spice", f".temp {p.temperature_c}",
+             f".param supply={p.vdd_v}", "Vsupply VDD 0 dc {supply}", "Vground VSS 0 dc 0"]
+    lines += [f"V_{pin} in_{pin.lower()} 0 PWL({' '.join(w)})" for pin, w in waves.items()]
+    lines += list(extra)
+    lines += [dut(kit, info.name, nodes)] + [f"C_{n} {n} 0 1f" for n in nodes_out.values()]
+    stop = len(steps) * per + STOP_AFTER_NS + OFF_GRID_NS
+    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
+              f"tran {cfg.max_step_ps}p {stop:.7g}n 0 {cfg.max_step_ps}p",
+              f"wrdata waves.dat {' '.join(f'v({n})' for n in nodes_out.values())}", "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def latch_states(cfg: Config, kit: Kit, info: CellInfo, p: Point) -> list[dict]:
+    """Each output at the end of each step of latch_steps, as 0/1, with the step's inputs."""
+    steps = latch_steps(info)
+    outs = {pin: f"o_{pin.lower()}" for pin in info.outputs}
+    r = run_many([(_sequence_deck(cfg, kit, info, p, steps, outs, "latch sequence"), kit,
+                   {"outputs": ["waves.dat"], "name": f"state-{info.name}"})])[0]
+    w = r.data("waves.dat")
+    t = w[:, 0]
+    found = []
+    for k, inputs in enumerate(steps):
+        i = int(np.searchsorted(t, ((k + 0.97) * cfg.period_ns + OFF_GRID_NS) * 1e-9))
+        found.append({**inputs, **{pin: int(w[i, 1 + n] > p.vdd_v / 2) for n, pin in enumerate(outs)}})
+    return found
+
+
+def transparent_level(info: CellInfo, states: list[dict]) -> int:
+    """The enable level at which the simulated output followed the data (a clear inactive)."""
+    e, d = info.enable, info.data
+    out = next(iter(info.outputs))
+    seen = set()
+    for a, b in zip(states, states[1:]):
+        if a[e] == b[e] and a[d] != b[d] and (not info.clear or (a[info.clear] and b[info.clear])):
+            seen.add((b[e], b[out] == b[d] and a[out] != b[out]))
+    levels = {lv for lv, followed in seen if followed}
+    if len(levels) != 1 or any(not f for lv, f in seen if lv in levels):
+        raise ValueError(f"reference: {info.name} follows its data at enable levels {sorted(levels)}: "
+                         "not a latch")
+    return levels.pop()
+
+
+def latch_group_matches(state_vars: tuple[str, str], group: dict[str, str], functions: dict[str, str],
+                        states: list[dict]) -> list[str]:
+    """Where the written latch group (enable, data_in, clear, preset) and the output pins'
+    functions of its state variables disagree with the simulated sequence; empty when
+    they agree."""
+    var, var_n = state_vars
+    bad, env = [], None
+    for k, s in enumerate(states):
+        pins = {n: v for n, v in s.items() if n not in functions}
+        if "enable" not in group or "data_in" not in group:
+            return [f"the latch group lacks enable or data_in: {sorted(group)}"]
+        if "clear" in group and evaluate(group["clear"], pins):
+            env = {var: 0, var_n: 1}
+        elif "preset" in group and evaluate(group["preset"], pins):
+            env = {var: 1, var_n: 0}
+        elif evaluate(group["enable"], pins):
+            nxt = evaluate(group["data_in"], pins)
+            env = {var: nxt, var_n: 1 - nxt}
+        if env is None:
+            continue
+        for pin, fn in functions.items():
+            want = evaluate(fn, env)
+            if want != s[pin]:
+                bad.append(f"step {k} ({pins}): simulated {pin} = {s[pin]}, the written groups say {want}")
+    return bad
+
+
+def _enable_pwl(level: int, corners: list[float], ramp_ns: float) -> str:
+    """An enable open (at level) from 0, then switching at each corner time with linear ramps."""
+    v = ["{supply}", "0"] if level else ["0", "{supply}"]
+    pts, now = [f"0 {v[0]}"], 0
+    for t0 in corners:
+        pts += [f"{t0 + OFF_GRID_NS:.7g}n {v[now]}", f"{t0 + ramp_ns + OFF_GRID_NS:.7g}n {v[1 - now]}"]
+        now = 1 - now
+    return " ".join(pts)
+
+
+def latch_runs(cfg: Config, kit: Kit, header: Header, info: CellInfo, requests: list[tuple[Point, float, float]],
+               out: str, level: int) -> list[dict]:
+    """enable->out of the latch at each (point, slew_ns, load_pf): the data rises while the
+    latch is closed and the enable opens it (out rises), falls while it is closed and the
+    enable opens it again (out falls). level: the simulated transparent level. Each result
+    holds the four kinds (ns), the output's sense and the opening edge of the enable."""
+    per = cfg.period_ns
+    side = {info.clear: 1} if info.clear else {}
+    jobs = []
+    for p, s, c in requests:
+        r = full_ramp_ns(header, s)
+        v = _base(cfg, info, p, c)
+        v.update({"enable": info.enable, "out": out, "ramp_ns": f"{r:.6g}",
+                  "enable_pwl": _enable_pwl(level, [0.2 * per, per - r / 2, 1.55 * per, 2 * per - r / 2], r),
+                  **_times(t_d1=0.35 * per, t_d1e=0.4 * per, t_d0=1.8 * per, t_d0e=1.85 * per, stop_ns=3.0 * per),
+                  "side_sources": _sources(side),
+                  "instance": dut(kit, info.name, {info.enable: "gate", info.data: "din", out: out,
+                                                   **{q: f"side_{q.lower()}" for q in side}})})
+        jobs.append((render_deck("latch_check.sp", v), kit,
+                     {"outputs": ["waves.dat"],
+                      "name": f"chk-{info.name}-{out}-{p.vdd_v:g}V{p.temperature_c:g}C-{s:g}ns{c:g}pF"}))
+    res = run_many(jobs)
+    dfrac, lo, hi = thresholds(header)
+    opening = "rise" if level else "fall"
+    found = []
+    for (p, s, c), r in zip(requests, res):
+        w = r.data("waves.dat")
+        t, en, q = w[:, 0], w[:, 1], w[:, 2]
+        lv = dfrac * p.vdd_v
+        try:
+            t1 = measure.nth_crossing(t, en, lv, opening, 1)
+            t2 = measure.nth_crossing(t, en, lv, opening, 2)
+            found.append({"cell_rise": (measure.nth_crossing(t, q, lv, "rise", 1, t1) - t1) * 1e9,
+                          "cell_fall": (measure.nth_crossing(t, q, lv, "fall", 1, t2) - t2) * 1e9,
+                          "rise_transition": measure.transition(t, q, lo * p.vdd_v, hi * p.vdd_v, "rise", t1) * 1e9,
+                          "fall_transition": measure.transition(t, q, lo * p.vdd_v, hi * p.vdd_v, "fall", t2) * 1e9,
+                          "sense": _opening_sense(t, en, q, lv, opening), "opens_on": opening})
+        except measure.MeasureError as exc:
+            raise measure.MeasureError(f"reference {info.name} {info.enable}->{out} at {p.vdd_v:g} V, "
+                                       f"{p.temperature_c:g} C, slew {s:g} ns, load {c:g} pF: {exc}; "
+                                       f"waveforms in {r.folder}") from None
+    return found
+
+
+def _opening_sense(t, en, q, lv, opening) -> str:
+    """The output's response to the enable's two opening edges (data 1, then 0), read
+    between each opening and the next closing."""
+    closing = "fall" if opening == "rise" else "rise"
+    edges = set()
+    for n in (1, 2):
+        to = measure.nth_crossing(t, en, lv, opening, n)
+        tc = measure.nth_crossing(t, en, lv, closing, 1, to) if n == 1 else t[-1]
+        before = q[max(int(np.searchsorted(t, to)) - 1, 0)] > lv
+        after = q[min(int(np.searchsorted(t, tc)) - 1, len(t) - 1)] > lv
+        if before != after:
+            edges.add("rise" if after else "fall")
+    return {frozenset({"rise"}): "positive_unate", frozenset({"fall"}): "negative_unate",
+            frozenset({"rise", "fall"}): "non_unate"}.get(frozenset(edges), "none")
+
+
+def transparent_side(cfg: Config, kit: Kit, info: CellInfo, p: Point) -> dict[str, int]:
+    """The inputs held while a level-sensitive cell passes its data (or clock) through: a
+    latch's enable at its simulated transparent level and its clear inactive (high); a
+    clock gate's enable high and its test enable low."""
+    if info.kind == "latch":
+        side = {info.enable: transparent_level(info, latch_states(cfg, kit, info, p))}
+        if info.clear:
+            side[info.clear] = 1
+        return side
+    if info.kind == "clock_gate":
+        return {info.enable: 1, info.test: 0}
+    raise ValueError(f"reference: {info.name} is a {info.kind} cell")
+
+
+def check_level(cfg: Config, kit: Kit, header: Header, info: CellInfo, points: list[Point], related: str,
+                out: str, entries=None) -> dict[Point, ArcTable]:
+    """related->out tables of a latch or clock gate at each point: the enable's opening
+    edge (a latch's "CK->Q") or, with the side of transparent_side held, the transparent
+    arc. entries: the (slew, load) indices to run, all by default."""
+    ij = entries or [(i, j) for i in range(len(cfg.input_slew_ns)) for j in range(len(cfg.load_pf))]
+    keys = [(p, i, j) for p in points for i, j in ij]
+    reqs = [(p, cfg.input_slew_ns[i], cfg.load_pf[j]) for p, i, j in keys]
+    side = transparent_side(cfg, kit, info, points[0])
+    if info.kind == "latch" and related == info.enable:
+        runs = latch_runs(cfg, kit, header, info, reqs, out, side[info.enable])
+        ttype = "rising_edge" if side[info.enable] else "falling_edge"
+    else:
+        held = {k: v for k, v in side.items() if k != related}
+        runs = transparent_runs(cfg, kit, header, info, reqs, related, out, held)
+        ttype = "combinational"
+    tabs = {}
+    for (p, i, j), m in zip(keys, runs):
+        tb = tabs.get(p) or tabs.setdefault(p, _tables(cfg, info, related, out, ttype, m["sense"]))
+        if tb.timing_sense != m["sense"]:
+            tb.timing_sense = "inconsistent"
+        for kind in ArcTable.KINDS:
+            tb.table(kind)[i, j] = m[kind]
+    return tabs
+
+
+def arc_simulator(cfg: Config, kit: Kit, header: Header, info: CellInfo, related: str, out: str):
+    """simulate(list of (Point, i, j)) -> list of {kind: ns} of one arc, for the inversion's
+    direct sweep."""
+    if info.kind == "flop":
+        return lambda reqs: flop_runs(cfg, kit, header, info,
+                                      [(p, cfg.input_slew_ns[i], cfg.load_pf[j]) for p, i, j in reqs], out)
+    side: dict = {}
+
+    def simulate(reqs):
+        if not side:
+            side.update(transparent_side(cfg, kit, info, reqs[0][0]))
+        r = [(p, cfg.input_slew_ns[i], cfg.load_pf[j]) for p, i, j in reqs]
+        if info.kind == "latch" and related == info.enable:
+            return latch_runs(cfg, kit, header, info, r, out, side[info.enable])
+        return transparent_runs(cfg, kit, header, info, r, related, out,
+                                {k: v for k, v in side.items() if k != related})
+    return simulate
+
+
+def clock_gate_steps(info: CellInfo) -> list[tuple[dict[str, int], dict[str, int]]]:
+    """One clock period a step: (the inputs set while the clock is low, the inputs changed
+    while it is high). The enable and the test enable at each combination, and the enable
+    changing while the clock is high both ways."""
+    g, se = info.enable, info.test
+    return [({g: 0, se: 0}, {}), ({g: 1, se: 0}, {}), ({g: 0, se: 0}, {}), ({g: 0, se: 1}, {}),
+            ({g: 1, se: 1}, {}), ({g: 0, se: 0}, {}),
+            ({g: 1, se: 0}, {g: 0}),           # the enable falls while the clock is high
+            ({g: 0, se: 0}, {g: 1}),           # the enable rises while the clock is high
+            ({g: 1, se: 0}, {})]
+
+
+def clock_gate_states(cfg: Config, kit: Kit, info: CellInfo, p: Point) -> list[dict]:
+    """The gated clock in each step of clock_gate_steps: sampled while the clock is high
+    (after a change of the enable there) and low, with the inputs at those times."""
+    per = cfg.period_ns
+    steps = clock_gate_steps(info)
+    edge = 0.02 * per
+    waves = {pin: [f"0 {'{supply}' if steps[0][0][pin] else 0}"] for pin in steps[0][0]}
+    clk = ["0 0"]
+    for k, (low, high) in enumerate(steps):
+        t0 = k * per + OFF_GRID_NS
+        for pin, val, at in [(a, b, 0.05) for a, b in low.items()] + [(a, b, 0.6) for a, b in high.items()]:
+            prev = waves[pin][-1].split()[1]
+            waves[pin] += [f"{t0 + at * per:.6g}n {prev}", f"{t0 + at * per + edge:.6g}n {'{supply}' if val else 0}"]
+        clk += [f"{t0 + 0.4 * per:.6g}n 0", f"{t0 + 0.4 * per + edge:.6g}n {{supply}}",
+                f"{t0 + 0.8 * per:.6g}n {{supply}}", f"{t0 + 0.8 * per + edge:.6g}n 0"]
+    out = next(iter(info.outputs))
+    nodes = {info.clock: "clk", out: "gclk", **{pin: f"in_{pin.lower()}" for pin in waves}}
+    lines = [f"* Zavsat reference: {info.name} gating sequence, {p.vdd_v} V, {p.temperature_c} C",
+             f".lib {cfg.model_lib} {cfg.process}", ".include sg13g2_stdcell.spice", f".temp {p.temperature_c}",
+             f".param supply={p.vdd_v}", "Vsupply VDD 0 dc {supply}", "Vground VSS 0 dc 0",
+             f"Vclk clk 0 PWL({' '.join(clk)})"]
+    lines += [f"V_{pin} in_{pin.lower()} 0 PWL({' '.join(w)})" for pin, w in waves.items()]
+    lines += [dut(kit, info.name, nodes), "Cg gclk 0 1f"]
+    stop = len(steps) * per + STOP_AFTER_NS + OFF_GRID_NS
+    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
+              f"tran {cfg.max_step_ps}p {stop:.7g}n 0 {cfg.max_step_ps}p", "wrdata waves.dat v(gclk)",
+              "quit", ".endc", ".end"]
+    r = run_many([("\n".join(lines) + "\n", kit, {"outputs": ["waves.dat"], "name": f"state-{info.name}"})])[0]
+    w = r.data("waves.dat")
+    t, y = w[:, 0], w[:, 1]
+    found, now = [], dict(steps[0][0])
+    for k, (low, high) in enumerate(steps):
+        now.update(low)
+        at_high = {**now, **high}
+        for frac, ins, clock in ((0.36, dict(now), 0), (0.55, dict(now), 1), (0.75, at_high, 1), (0.97, at_high, 0)):
+            i = int(np.searchsorted(t, ((k + frac) * per + OFF_GRID_NS) * 1e-9))
+            found.append({**ins, info.clock: clock, out: int(y[i] > p.vdd_v / 2)})
+        now = at_high
+    return found
+
+
+def statetable_matches(table: dict, internal: str, functions: dict[str, str], states: list[dict]) -> list[str]:
+    """Where a written statetable (its input names, internal node and rows "in... : state : next",
+    with L, H, -, N) and the output's state_function disagree with the simulated samples, taken
+    as events in time order; empty when they agree."""
+    names = table["inputs"].split()
+    rows = []
+    for row in table["table"].replace("\\", "").split(","):
+        parts = [x.split() for x in row.split(":")]
+        if len(parts) != 3 or len(parts[0]) != len(names):
+            return [f"statetable row {row.strip()!r} does not read as {len(names)} inputs : state : next"]
+        rows.append(parts)
+    bad, state = [], None
+    for k, s in enumerate(states):
+        hits = [r for r in rows if all(x == "-" or (x == "H") == bool(s[n]) for x, n in zip(r[0], names))
+                and (r[1][0] == "-" or state is None or (r[1][0] == "H") == bool(state))]
+        if not hits:
+            bad.append(f"sample {k} ({s}): no statetable row matches")
+            state = None
+            continue
+        nxt = hits[0][2][0]
+        if nxt in ("L", "H"):
+            state = int(nxt == "H")
+        elif nxt != "N":
+            bad.append(f"sample {k}: statetable next state {nxt!r} is not L, H or N")
+        if state is None:
+            continue
+        for pin, fn in functions.items():
+            want = evaluate(fn, {**{n: s[n] for n in names}, internal: state})
+            if want != s[pin]:
+                bad.append(f"sample {k} ({ {n: s[n] for n in names} }): simulated {pin} = {s[pin]}, "
+                           f"the written statetable and state_function say {want}")
+    return bad
+
+
 # ----------------------------------------------------------------- combinational cells
 
 def truth_table(cfg: Config, kit: Kit, info: CellInfo, p: Point) -> dict[str, dict[tuple, int]]:
@@ -349,52 +666,70 @@ def sensitizing_side(inputs: tuple[str, ...], table: dict[tuple, int], pin: str)
     raise ValueError(f"reference: {pin} never changes the simulated output")
 
 
-def check_comb(cfg: Config, kit: Kit, header: Header, info: CellInfo, p: Point,
-               truth: dict[str, dict[tuple, int]] | None = None) -> list[ArcTable]:
-    truth = truth or truth_table(cfg, kit, info, p)
+def transparent_runs(cfg: Config, kit: Kit, header: Header, info: CellInfo,
+                     requests: list[tuple[Point, float, float]], pin: str, out: str, side: dict[str, int]
+                     ) -> list[dict]:
+    """pin->out at each (point, slew_ns, load_pf) with the other inputs held at side: the
+    input rises and falls; the four kinds (ns) and the sense read off the waveform."""
     per = cfg.period_ns / 2
-    keys, jobs = [], []
-    for out in info.outputs:
-        for pin in info.inputs:
-            side = sensitizing_side(info.inputs, truth[out], pin)
-            for i, s in enumerate(cfg.input_slew_ns):
-                for j, c in enumerate(cfg.load_pf):
-                    r = full_ramp_ns(header, s)
-                    v = _base(cfg, info, p, c)
-                    v.update({"pin": pin, "out": out, "ramp_ns": f"{r:.6g}",
-                              **_times(t_r=per, t_re=per + r, t_f=2 * per, t_fe=2 * per + r,
-                                       stop_ns=3 * per + STOP_AFTER_NS),
-                              "side_sources": _sources(side),
-                              "instance": dut(kit, info.name, {pin: "stim", out: out,
-                                                               **{s_: f"side_{s_.lower()}" for s_ in side}})})
-                    keys.append((out, pin, i, j))
-                    jobs.append((render_deck("comb_check.sp", v), kit,
-                                 {"outputs": ["waves.dat"], "name": f"chk-{info.name}-{pin}{out}-{i}{j}"}))
+    jobs = []
+    for p, s, c in requests:
+        r = full_ramp_ns(header, s)
+        v = _base(cfg, info, p, c)
+        v.update({"pin": pin, "out": out, "ramp_ns": f"{r:.6g}",
+                  **_times(t_r=per, t_re=per + r, t_f=2 * per, t_fe=2 * per + r, stop_ns=3 * per + STOP_AFTER_NS),
+                  "side_sources": _sources(side),
+                  "instance": dut(kit, info.name, {pin: "stim", out: out,
+                                                   **{s_: f"side_{s_.lower()}" for s_ in side}})})
+        jobs.append((render_deck("comb_check.sp", v), kit,
+                     {"outputs": ["waves.dat"],
+                      "name": f"chk-{info.name}-{pin}{out}-{p.vdd_v:g}V{p.temperature_c:g}C-{s:g}ns{c:g}pF"}))
     res = run_many(jobs)
     dfrac, lo, hi = thresholds(header)
-    tabs: dict = {}
-    for (out, pin, i, j), r in zip(keys, res):
+    found = []
+    for (p, s, c), r in zip(requests, res):
         w = r.data("waves.dat")
         t, a, y = w[:, 0], w[:, 1], w[:, 2]
         lv = dfrac * p.vdd_v
-        # the sense is read off the waveform: does the output rise after the input rises?
-        t_in_r = measure.nth_crossing(t, a, lv, "rise")
-        t_in_f = measure.nth_crossing(t, a, lv, "fall")
-        y_after_rise = y[np.searchsorted(t, t_in_f) - 1]
-        sense = "positive_unate" if y_after_rise > lv else "negative_unate"
-        tb = tabs.get((out, pin)) or tabs.setdefault((out, pin), _tables(cfg, info, pin, out, "combinational", sense))
-        if tb.timing_sense != sense:
-            tb.timing_sense = "non_unate"
-        e_r, e_f = ("rise", "fall") if sense == "positive_unate" else ("fall", "rise")
-        d_after_rise = measure.nth_crossing(t, y, lv, e_r, 1, t_in_r) - t_in_r
-        d_after_fall = measure.nth_crossing(t, y, lv, e_f, 1, t_in_f) - t_in_f
-        rise_d, fall_d = (d_after_rise, d_after_fall) if sense == "positive_unate" else (d_after_fall, d_after_rise)
-        tb.cell_rise[i, j], tb.cell_fall[i, j] = rise_d * 1e9, fall_d * 1e9
-        t_out_r = t_in_r if sense == "positive_unate" else t_in_f
-        t_out_f = t_in_f if sense == "positive_unate" else t_in_r
-        tb.rise_transition[i, j] = measure.transition(t, y, lo * p.vdd_v, hi * p.vdd_v, "rise", t_out_r) * 1e9
-        tb.fall_transition[i, j] = measure.transition(t, y, lo * p.vdd_v, hi * p.vdd_v, "fall", t_out_f) * 1e9
-    return list(tabs.values())
+        try:
+            # the sense is read off the waveform: does the output rise after the input rises?
+            t_in_r = measure.nth_crossing(t, a, lv, "rise")
+            t_in_f = measure.nth_crossing(t, a, lv, "fall")
+            y_after_rise = y[np.searchsorted(t, t_in_f) - 1]
+            sense = "positive_unate" if y_after_rise > lv else "negative_unate"
+            e_r, e_f = ("rise", "fall") if sense == "positive_unate" else ("fall", "rise")
+            d_after_rise = measure.nth_crossing(t, y, lv, e_r, 1, t_in_r) - t_in_r
+            d_after_fall = measure.nth_crossing(t, y, lv, e_f, 1, t_in_f) - t_in_f
+            rise_d, fall_d = (d_after_rise, d_after_fall) if sense == "positive_unate" else (d_after_fall, d_after_rise)
+            t_out_r = t_in_r if sense == "positive_unate" else t_in_f
+            t_out_f = t_in_f if sense == "positive_unate" else t_in_r
+            found.append({"cell_rise": rise_d * 1e9, "cell_fall": fall_d * 1e9,
+                          "rise_transition": measure.transition(t, y, lo * p.vdd_v, hi * p.vdd_v, "rise", t_out_r) * 1e9,
+                          "fall_transition": measure.transition(t, y, lo * p.vdd_v, hi * p.vdd_v, "fall", t_out_f) * 1e9,
+                          "sense": sense})
+        except measure.MeasureError as exc:
+            raise measure.MeasureError(f"reference {info.name} {pin}->{out} at {p.vdd_v:g} V, {p.temperature_c:g} C, "
+                                       f"slew {s:g} ns, load {c:g} pF: {exc}; waveforms in {r.folder}") from None
+    return found
+
+
+def check_comb(cfg: Config, kit: Kit, header: Header, info: CellInfo, p: Point,
+               truth: dict[str, dict[tuple, int]] | None = None) -> list[ArcTable]:
+    truth = truth or truth_table(cfg, kit, info, p)
+    ij = [(i, j) for i in range(len(cfg.input_slew_ns)) for j in range(len(cfg.load_pf))]
+    tabs = []
+    for out in info.outputs:
+        for pin in info.inputs:
+            side = sensitizing_side(info.inputs, truth[out], pin)
+            runs = transparent_runs(cfg, kit, header, info, [(p, cfg.input_slew_ns[i], cfg.load_pf[j]) for i, j in ij],
+                                    pin, out, side)
+            senses = {m["sense"] for m in runs}
+            tb = _tables(cfg, info, pin, out, "combinational", senses.pop() if len(senses) == 1 else "non_unate")
+            for (i, j), m in zip(ij, runs):
+                for kind in ArcTable.KINDS:
+                    tb.table(kind)[i, j] = m[kind]
+            tabs.append(tb)
+    return tabs
 
 
 def check_pin_caps(cfg: Config, kit: Kit, header: Header, info: CellInfo, p: Point
@@ -409,7 +744,7 @@ def check_pin_caps(cfg: Config, kit: Kit, header: Header, info: CellInfo, p: Poi
     per = cfg.period_ns / 2
     for pin in pins:
         others = [q for q in info.inputs if q != pin]
-        side = {q: 1 for q in others} if info.kind != "flop" else \
+        side = {q: 1 for q in others} if info.kind == "combinational" else \
             {q: (1 if q in (info.clear, info.preset) else 0) for q in others}
         v = _base(cfg, info, p)
         v.update({"pin": pin, **_times(t_r=per, t_re=per + r, t_f=2 * per, t_fe=2 * per + r,

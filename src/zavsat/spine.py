@@ -20,11 +20,12 @@ from .liberty import LibraryContent, write_liberty
 
 @dataclass
 class FlopArc:
-    """One CK->output arc of a flop through one data path: its anchors, calculator, the
-    table it writes at the use corner, and its held-out pairs and gates."""
+    """One arc of a sequential cell through the calculator (a flop's CLK->output through one
+    data path; a latch's enable->Q and D->Q; a clock gate's CLK->GCLK): its anchors,
+    calculator, the table it writes at the use corner, and its held-out pairs and gates."""
     info: object
     out: str
-    path: object                     # cells.DataPath
+    path: object                     # cells.DataPath of a flop; None for the others
     anchors: dict
     calc: calculator.ArcCalculator
     predicted: ArcTable
@@ -32,18 +33,31 @@ class FlopArc:
     gates: list = field(default_factory=list)
 
     @property
+    def related(self) -> str:
+        return self.calc.template.related_pin
+
+    @property
     def label(self) -> str:
         when = f" when {self.predicted.when}" if self.predicted.when else ""
-        return f"{self.info.name} CK->{self.out}{when}"
+        return f"{self.info.name} {self.related}->{self.out}{when}"
+
+    @property
+    def primary(self) -> bool:
+        """The cell's first arc: its clock's (or enable's) to its first output, not conditioned."""
+        return (self.related in (self.info.clock, self.info.enable) and self.out == self.info.timed_outputs[0]
+                and not self.predicted.when)
 
     @property
     def file_name(self) -> str:
-        return calculator_file(self.info.name, self.out, self.path.name if self.predicted.when else "")
+        if self.path is not None:
+            return calculator_file(self.info.name, self.out, self.path.name if self.predicted.when else "")
+        return calculator_file(self.info.name, self.out, "" if self.primary else self.related, self.primary)
 
 
-def calculator_file(cell: str, out: str = "Q", path: str = "") -> str:
-    """calculator_<cell>.json for CK->Q, calculator_<cell>__<out>[__<path>].json for the others."""
-    if out == "Q" and not path:
+def calculator_file(cell: str, out: str = "Q", path: str = "", primary: bool | None = None) -> str:
+    """calculator_<cell>.json for the cell's first arc (a flop's CLK->Q),
+    calculator_<cell>__<out>[__<path or related pin>].json for the others."""
+    if primary if primary is not None else (out == "Q" and not path):
         return f"calculator_{cell}.json"
     return f"calculator_{cell}__{out}" + (f"__{path}" if path else "") + ".json"
 
@@ -124,9 +138,43 @@ def flop_arcs(cfg: Config, kit: Kit, header: Header, cell: str, currents) -> lis
         drive = calculator.output_drive(kit, cell, out, currents)
         for p in keep:
             a = anchors[(out, p.name)]
-            calc = calculator.fit(a, currents, drive, cfg.limits.heldout_worst_rel, cfg.heldout.max_anchor_points)
+            calc = calculator.fit(a, currents, drive, lambda k: cfg.heldout_rel(cell, info.clock, out, k),
+                                  cfg.heldout.max_anchor_points)
             found.append(FlopArc(info, out, p, a, calc, calc.template))
     return found
+
+
+def level_arcs(cfg: Config, kit: Kit, header: Header, cell: str, currents) -> list[FlopArc]:
+    """Every arc of a latch (enable->Q, D->Q) or a clock gate (CLK->GCLK): anchors and a
+    calculator each, the same calculator as the flops'."""
+    info = cell_info(cell)
+    pts = [Point(v, t) for v, t in cfg.anchor_corners]
+    found = []
+    for spec in arcs.level_arcs(info):
+        a = arcs.run_level_tables(cfg, kit, header, info, spec, pts)
+        drive = calculator.output_drive(kit, cell, spec.out, currents)
+        calc = calculator.fit(a, currents, drive, lambda k: cfg.heldout_rel(cell, spec.related, spec.out, k),
+                              cfg.heldout.max_anchor_points)
+        found.append(FlopArc(info, spec.out, None, a, calc, calc.template))
+    return found
+
+
+def cell_arcs(cfg: Config, kit: Kit, header: Header, cell: str, currents) -> list[FlopArc]:
+    """Every calculated arc of one sequential cell, its first arc first."""
+    info = cell_info(cell)
+    if info.kind == "flop":
+        return flop_arcs(cfg, kit, header, cell, currents)
+    if info.kind in ("latch", "clock_gate"):
+        return level_arcs(cfg, kit, header, cell, currents)
+    raise calculator.CalculatorError(f"{cell} is a {info.kind} cell: the calculator covers sequential cells")
+
+
+def check_arc(cfg: Config, kit: Kit, header: Header, fa: FlopArc, points: list[Point], entries=None) -> dict:
+    """The independent reference's tables of one arc at each point."""
+    if fa.info.kind == "flop":
+        return reference.check_flop(cfg, kit, header, fa.info, points, fa.out,
+                                    fa.path.data if fa.predicted.when else None, entries)
+    return reference.check_level(cfg, kit, header, fa.info, points, fa.related, fa.out, entries)
 
 
 def path_difference(a: dict, b: dict) -> float:
@@ -139,13 +187,13 @@ def build_calculator(cfg: Config, kit: Kit, cell: str, out_dir: Path, kit_spec: 
     """The calculators of a flop's arcs from the device fits and its anchors (replayed from
     the simulation cache where they were run before), saved beside the other outputs."""
     info = cell_info(cell)              # an unknown cell is an error of its own
-    if cell not in cfg.flops:
-        raise calculator.CalculatorError(f"no calculator for {cell} in this release: the flops are "
-                                         f"{', '.join(cfg.flops)}")
+    if cell not in cfg.calculated_cells:
+        raise calculator.CalculatorError(f"no calculator for {cell} in this release: the sequential cells are "
+                                         f"{', '.join(cfg.calculated_cells)}")
     header = read_header(kit.liberty(cfg.shipped_liberty))
     dev = devices.extract_devices(cfg, kit, kit_spec, with_playback=False)
     currents = devices.currents.CellCurrents.from_surfaces(dev.surfaces, dev.models)
-    found = flop_arcs(cfg, kit, header, info.name, currents)
+    found = cell_arcs(cfg, kit, header, info.name, currents)
     for fa in found:
         calculator.save(Path(out_dir) / fa.file_name, fa.calc)
     return [fa.calc for fa in found]
@@ -179,14 +227,12 @@ def run_spine(cfg: Config, kit: Kit, out_dir: Path, corner_name: str | None = No
     use = Point(corner.vdd_v, corner.temperature_c)
     every: list[FlopArc] = []
     cells: list[CellData] = []
-    for cell in cfg.flops:
-        found = flop_arcs(cfg, kit, header, cell, currents)
+    for cell in cfg.calculated_cells:
+        found = cell_arcs(cfg, kit, header, cell, currents)
         for fa in found:
             calculator.save(out_dir / fa.file_name, fa.calc)
             fa.predicted = predicted_at(fa, corner.vdd_v, corner.temperature_c)
-        info = found[0].info
-        caps = arcs.run_pin_caps(cfg, kit, header, info, use)
-        cells.append(CellData(info, [fa.predicted for fa in found], *caps))
+        cells.append(sequential_cell_data(cfg, kit, header, found[0].info, [fa.predicted for fa in found], use))
         every += found
     spine_arc = every[0]
     if (spine_arc.info.name, spine_arc.out) != (cfg.spine_flop, "Q"):
@@ -195,7 +241,7 @@ def run_spine(cfg: Config, kit: Kit, out_dir: Path, corner_name: str | None = No
     # stage 5: every other cell of the path, directly at the use corner
     comb = [arcs.run_comb_cell(cfg, kit, header, cell_info(c), use) for c in cfg.direct_cells]
     content = LibraryContent(liberty_name(corner), corner, cells + comb, extrapolated,
-                             [f"flops ({', '.join(cfg.flops)}): scaling calculator from device fits, "
+                             [f"sequential cells ({', '.join(cfg.calculated_cells)}): scaling calculator from device fits, "
                               f"anchors at {len(cfg.anchor_corners)} (VDD, T) points",
                               "other cells: direct transient runs at this corner"])
     lib = write_liberty(out_dir / f"{liberty_name(corner)}.lib", content, header, kit, faults)
@@ -205,10 +251,9 @@ def run_spine(cfg: Config, kit: Kit, out_dir: Path, corner_name: str | None = No
     hp = heldout_points(cfg, corner)
     for fa in every:
         entries = None if fa is spine_arc else heldout_entries
-        checked = reference.check_flop(cfg, kit, header, fa.info, hp, fa.out,
-                                       fa.path.data if fa.predicted.when else None, entries)
+        checked = check_arc(cfg, kit, header, fa, hp, entries)
         fa.heldout = {p: (predicted_at(fa, p.vdd_v, p.temperature_c), checked[p]) for p in hp}
-        fa.gates = heldout.class_gates(cfg, fa.heldout, fa.label)
+        fa.gates = heldout.class_gates(cfg, fa.heldout, fa.label, (fa.info.name, fa.related, fa.out))
     pairs = spine_arc.heldout
     res = SpineResult(corner, extrapolated, out_dir, lib, header, dev, spine_arc.calc, spine_arc.predicted,
                       cells + comb, pairs, heldout_gate(cfg, pairs), cfg, spine_arc.gates, spine_arc.anchors, every)
@@ -220,6 +265,16 @@ def run_spine(cfg: Config, kit: Kit, out_dir: Path, corner_name: str | None = No
                        + (f"; EXTRAPOLATED: {', '.join(f'{t:g}' for t in flagged)} C" if flagged else ""))
     write_summary(res)
     return res
+
+
+def sequential_cell_data(cfg: Config, kit: Kit, header: Header, info, tables: list[ArcTable], p: Point) -> CellData:
+    """A sequential cell at one point: its arcs' tables (from the calculator), its pin
+    capacitances and, for a clock gate, its enables' setup and hold, run directly there."""
+    cd = CellData(info, tables, *arcs.run_pin_caps(cfg, kit, header, info, p))
+    if info.kind == "clock_gate":
+        from .constraints import clock_gate_constraints
+        cd.constraints = clock_gate_constraints(cfg, kit, header, info, p)
+    return cd
 
 
 def predicted_at(fa: FlopArc, vdd_v: float, temperature_c: float) -> ArcTable:

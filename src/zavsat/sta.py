@@ -447,3 +447,77 @@ def cells_dcalc(liberties, verilog, top, sdc, arcs, workdir: Path) -> list[Dcalc
     out = run_sta("dcalc_arcs.tcl", v, workdir)
     _expect(out, "ZAVSAT dcalc_done", "dcalc_arcs.tcl")
     return parse_dcalc(out)
+
+
+# ------------------------------------------------------------------ clock gating
+
+@dataclass(frozen=True)
+class GatingCheck:
+    """One report_checks path that ends on a clock gate's enable as a clock-gating check."""
+    path_delay: str      # max (setup) or min (hold)
+    endpoint: str        # OpenSTA's endpoint line
+    check: str           # "library setup time" or "library hold time"
+    value_ns: float
+    slack_ns: float
+
+    def line(self) -> str:
+        return f"{self.path_delay}: {self.endpoint}, {self.check} {self.value_ns:g} ns, slack {self.slack_ns:g} ns"
+
+
+def clock_gating_netlist(folder: Path, flop: str, gate_cell: str) -> tuple[Path, str]:
+    """A flop (ff) whose clock is gated through gate_cell (icg), the gate's enable driven by
+    a second flop (ffe) on the ungated clock, its test enable tied low."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    v = folder / "zavsat_gating.v"
+    v.write_text("module zavsat_gating (clk, d, rst_n, q);\n  input clk, d, rst_n;\n  output q;\n"
+                 "  wire gclk, en;\n"
+                 f"  {flop} ffe (.CLK(clk), .D(d), .RESET_B(rst_n), .Q(en));\n"
+                 f"  {gate_cell} icg (.CLK(clk), .GATE(en), .SCE(1'b0), .GCLK(gclk));\n"
+                 f"  {flop} ff (.CLK(gclk), .D(d), .RESET_B(rst_n), .Q(q));\n"
+                 "endmodule\n")
+    return v, "icg/GATE"
+
+
+_GATING_END = re.compile(r"^Endpoint:\s*(.*clock gating-check end-point.*)$")
+_LIB_CHECK = re.compile(r"^\s*([-+0-9.eE]+)\s+[-+0-9.eE]+\s+(library (?:setup|hold) time)\s*$")
+_SLACK = re.compile(r"^\s*([-+0-9.eE]+)\s+slack\b")
+
+
+def parse_gating(output: str) -> list[GatingCheck]:
+    """The clock-gating checks of clock_gating.tcl's report sections (none when OpenSTA
+    timed the enable as anything else)."""
+    found, cur, body = [], None, []
+    for line in output.splitlines():
+        if line.startswith("ZAVSAT gating_begin "):
+            cur, body = line.split()[2], []
+        elif line.startswith("ZAVSAT gating_end"):
+            end = check = value = slack = None
+            for b in body:
+                m = _GATING_END.match(b.strip())
+                if m:
+                    end = m.group(1)
+                m = _LIB_CHECK.match(b)
+                if m:
+                    value, check = float(m.group(1)), m.group(2)
+                m = _SLACK.match(b)
+                if m:
+                    slack = float(m.group(1))
+            if end and check and slack is not None:
+                found.append(GatingCheck(cur, end, check, value, slack))
+            cur = None
+        elif cur is not None:
+            body.append(line)
+    return found
+
+
+def clock_gating_checks(liberties, flop: str, gate_cell: str, workdir: Path, period_ns: float = 10.0
+                        ) -> list[GatingCheck]:
+    """report_checks on a flop clocked through gate_cell: the clock-gating setup (max) and
+    hold (min) checks OpenSTA finds on the gate's enable."""
+    verilog, enable_pin = clock_gating_netlist(workdir, flop, gate_cell)
+    v = design_vars(liberties, verilog, "zavsat_gating")
+    v.update(enable_pin=enable_pin, clock_period_ns=period_ns)
+    out = run_sta("clock_gating.tcl", v, workdir)
+    _expect(out, "ZAVSAT gating_done", "clock_gating.tcl")
+    return parse_gating(out)

@@ -12,8 +12,9 @@ from pathlib import Path
 from .liberty import read_liberty
 from .runner import render
 
-# ABC's own note on a purely combinational network, not a warning about the library.
-_BENIGN = ('ABC: Warning: The network is combinational',)
+# ABC's own note on a purely combinational network, not a warning about the library,
+# and read_slang's summary line when it found nothing to warn of.
+_BENIGN = ('ABC: Warning: The network is combinational', 'Build succeeded: 0 errors, 0 warnings')
 
 
 class YosysError(RuntimeError):
@@ -42,7 +43,8 @@ def map_design(liberty: Path, workdir: Path, top: str = "zavsat_map_check") -> M
     if proc.returncode != 0:
         raise YosysError(f"yosys exited {proc.returncode} on {liberty}:\n"
                          + "\n".join((log + proc.stderr).splitlines()[-20:]))
-    warns = [l for l in log.splitlines() if re.search(r"warning", l, re.I) and not l.startswith(_BENIGN)]
+    warns = [l for l in log.splitlines() if re.search(r"warning", l, re.I) and not l.startswith(_BENIGN[0])
+             and l.strip() != _BENIGN[1]]
     if warns:
         raise YosysError(f"yosys warned on {liberty}: {warns[:5]}")
     text = (workdir / "mapped.v").read_text()

@@ -1,0 +1,208 @@
+"""The latches sg13g2_dlhq_1 and sg13g2_dllrq_1 and the clock gate sg13g2_slgcp_1: their
+arcs through the calculator with the held-out gate, their Liberty groups checked by
+simulation, the clock gate's setup and hold, the readers, the shipped corner and the
+temperature inversion of every new arc."""
+import pytest
+
+from zavsat import entries, reference, spine, sta
+from zavsat.cells import cell_info
+from zavsat.liberty import LibraryContent, read_liberty, write_liberty
+
+LATCHES = ("sg13g2_dlhq_1", "sg13g2_dllrq_1")
+GATE = "sg13g2_slgcp_1"
+
+
+@pytest.fixture(scope="module")
+def lib(run):
+    return read_liberty(run.liberty)
+
+
+# ------------------------------------------------------------------ without a simulator
+
+def _states(seq, out="Q"):
+    """Samples of a latch transparent while E is high: (E, D, Q) triples."""
+    return [{"E": e, "D": d, out: q} for e, d, q in seq]
+
+
+HIGH = _states([(1, 0, 0), (1, 1, 1), (1, 0, 0), (0, 0, 0), (0, 1, 0), (1, 1, 1), (0, 1, 1), (0, 0, 1)])
+
+
+def test_the_transparent_level_is_read_off_the_samples():
+    info = cell_info("sg13g2_dlhq_1")
+    st = [{"GATE": s["E"], "D": s["D"], "Q": s["Q"]} for s in HIGH]
+    assert reference.transparent_level(info, st) == 1
+    low = [{"GATE": 1 - s["GATE"], "D": s["D"], "Q": s["Q"]} for s in st]
+    assert reference.transparent_level(info, low) == 0
+    with pytest.raises(ValueError, match="not a latch"):           # a Q that never follows D
+        reference.transparent_level(info, [{**s, "Q": 0} for s in st])
+
+
+@pytest.mark.parametrize("group, fn, ok", [
+    ({"enable": "E", "data_in": "D"}, {"Q": "IQ"}, True),
+    ({"enable": "!E", "data_in": "D"}, {"Q": "IQ"}, False),        # the enable's polarity
+    ({"enable": "E", "data_in": "!D"}, {"Q": "IQ"}, False),
+    ({"enable": "E", "data_in": "D"}, {"Q": "IQN"}, False),
+    ({"enable": "E"}, {"Q": "IQ"}, False),                          # data_in left out
+])
+def test_latch_group_against_samples(group, fn, ok):
+    assert (reference.latch_group_matches(("IQ", "IQN"), group, fn, HIGH) == []) == ok
+
+
+# samples of latch_posedge_precontrol: (CLK, GATE, SCE, GCLK) in time order
+ICG = [(0, 1, 0, 0), (1, 1, 0, 1), (1, 0, 0, 1), (0, 0, 0, 0), (1, 0, 0, 0), (1, 1, 0, 0), (0, 1, 0, 0),
+       (1, 1, 0, 1), (0, 0, 1, 0), (1, 0, 1, 1), (0, 0, 0, 0), (1, 0, 0, 0)]
+ROWS = "L L L : - : L, L L H : - : H, L H L : - : H, L H H : - : H, H - - : - : N"
+
+
+@pytest.mark.parametrize("rows, fn, ok", [
+    (ROWS, "CLK * int_GATE", True),
+    (ROWS.replace("L L H : - : H", "L L H : - : L"), "CLK * int_GATE", False),   # the test enable ignored
+    (ROWS.replace("H - - : - : N", "H - - : - : H"), "CLK * int_GATE", False),   # no hold while CLK is high
+    (ROWS, "int_GATE", False),
+    (ROWS.replace(", H - - : - : N", ""), "CLK * int_GATE", False),              # a row missing
+])
+def test_statetable_against_samples(rows, fn, ok):
+    st = [{"CLK": c, "GATE": g, "SCE": s, "GCLK": y} for c, g, s, y in ICG]
+    bad = reference.statetable_matches({"inputs": "CLK GATE SCE", "table": rows}, "int_GATE", {"GCLK": fn}, st)
+    assert (bad == []) == ok, bad
+
+
+# ------------------------------------------------------------------ the main job's run
+
+def test_every_level_cell_is_written_with_its_groups(cfg, lib):
+    for cell in LATCHES:
+        cg = lib.one("cell", cell)
+        info = cell_info(cell)
+        lt = cg.one("latch")
+        assert lt.name.replace(" ", "") == "IQ,IQN"
+        assert lt.attrs == {k: v for k, v in info.latch.items() if k != "state"}
+        assert cg.one("pin", info.enable).attrs["clock"] == "true"
+        q = cg.one("pin", "Q")
+        assert q.attrs["function"] == "IQ"
+        types = {t.attrs["related_pin"]: (t.attrs.get("timing_type", "combinational"), t.attrs["timing_sense"])
+                 for t in q.find("timing")}
+        edge = "falling_edge" if cell == "sg13g2_dllrq_1" else "rising_edge"
+        assert types == {info.enable: (edge, "non_unate"), "D": ("combinational", "positive_unate")}
+    assert lib.one("cell", "sg13g2_dllrq_1").one("latch").attrs["clear"] == "!RESET_B"
+    cg = lib.one("cell", GATE)
+    assert cg.attrs["clock_gating_integrated_cell"] == "latch_posedge_precontrol"
+    st = cg.one("statetable")
+    assert [x.strip() for x in st.name.split(",")] == ["CLK GATE SCE", "int_GATE"]
+    internal = cg.one("pin", "int_GATE").attrs
+    assert internal == {"direction": "internal", "internal_node": "int_GATE"}
+    roles = {p.name: a for p in cg.find("pin") for a in p.attrs if a.startswith("clock_gate_")}
+    assert roles == {"CLK": "clock_gate_clock_pin", "GATE": "clock_gate_enable_pin", "SCE": "clock_gate_test_pin",
+                     "GCLK": "clock_gate_out_pin"}
+    g = cg.one("pin", "GCLK")
+    assert g.attrs["state_function"] == "CLK * int_GATE" and "function" not in g.attrs
+    (t,) = g.find("timing")
+    assert (t.attrs["related_pin"], t.attrs["timing_sense"]) == ("CLK", "positive_unate")
+    for pin in ("GATE", "SCE"):
+        got = {x.attrs["timing_type"] for x in cg.one("pin", pin).find("timing") if x.attrs["related_pin"] == "CLK"}
+        assert got == {"setup_rising", "hold_rising"}, pin
+
+
+def test_every_new_arc_passes_the_heldout_gate(cfg, run):
+    labels = {fa.label: fa for fa in run.arcs}
+    want = ["sg13g2_dlhq_1 GATE->Q", "sg13g2_dlhq_1 D->Q", "sg13g2_dllrq_1 GATE_N->Q", "sg13g2_dllrq_1 D->Q",
+            "sg13g2_slgcp_1 CLK->GCLK"]
+    for label in want:
+        fa = labels[label]
+        assert len(fa.gates) == 4 and len(fa.heldout) >= len(cfg.heldout.vdd_v) * len(cfg.heldout.temperature_c)
+        for g in fa.gates:
+            print(g.line())
+        assert all(fa.gates), [g.line() for g in fa.gates if not g]
+
+
+def test_every_new_entry_type_passes_against_simulation(full):
+    gs = [g for g in full.facts["entries"] if g.name.startswith(LATCHES + (GATE,))]
+    names = {g.name for g in gs}
+    for cell in LATCHES:
+        assert f"{cell} latch group and functions" in names
+        assert any(n.startswith(f"{cell} ") and n.endswith("timing_type") for n in names)
+    assert f"{GATE} statetable and state_function" in names
+    for p in ("GATE", "SCE"):
+        for t in ("setup_rising", "hold_rising"):
+            for e in ("rise_constraint", "fall_constraint"):
+                assert any(n.startswith(f"{GATE} {p} {t} {e}") for n in names), (p, t, e)
+    for g in gs:
+        print(g.line())
+    assert all(gs), [g.line() for g in gs if not g]
+
+
+def _one_cell_lib(run, kit, tmp_path, cell, fault):
+    cd = next(c for c in run.cells if c.info.name == cell)
+    content = LibraryContent(spine.liberty_name(run.corner), run.corner, [cd])
+    return write_liberty(tmp_path / f"{fault}.lib", content, run.header, kit, {fault: cell})
+
+
+@pytest.mark.parametrize("cell, fault, fails", [
+    ("sg13g2_dlhq_1", "latch_enable_inverted", "sg13g2_dlhq_1 latch group and functions"),
+    ("sg13g2_dllrq_1", "latch_enable_inverted", "sg13g2_dllrq_1 latch group and functions"),
+    ("sg13g2_dlhq_1", "wrong_timing_type", "sg13g2_dlhq_1 GATE->Q timing_type"),
+    ("sg13g2_dllrq_1", "wrong_timing_type", "sg13g2_dllrq_1 GATE_N->Q timing_type"),
+    ("sg13g2_dlhq_1", "swap_rise_fall", "sg13g2_dlhq_1 GATE->Q cell_rise"),
+    ("sg13g2_slgcp_1", "statetable_inverted", "sg13g2_slgcp_1 statetable and state_function"),
+    ("sg13g2_slgcp_1", "constraint_x2", "sg13g2_slgcp_1 GATE setup_rising"),
+    ("sg13g2_slgcp_1", "setup_for_hold", "sg13g2_slgcp_1 GATE hold_rising"),
+])
+def test_a_planted_fault_on_a_level_cell_fails_by_value(cfg, kit, run, tmp_path, cell, fault, fails):
+    lib = _one_cell_lib(run, kit, tmp_path, cell, fault)
+    gs = entries.check_entries(cfg, kit, lib, run.corner)       # replayed from the cache: no new runs
+    failed = [g.name for g in gs if not g]
+    assert any(n.startswith(fails) for n in failed), failed
+    assert all(n.startswith(cell) for n in failed), failed
+
+
+def test_yosys_maps_a_latch_and_the_clock_gate(cfg, full):
+    ym = full.facts["yosys"]
+    print(ym.cells)
+    assert sum(ym.cells.get(c, 0) for c in cfg.latches) == 1
+    assert sum(ym.cells.get(c, 0) for c in cfg.clock_gates) == 1
+    assert sum(ym.cells.get(c, 0) for c in cfg.flops) == 3
+
+
+def test_opensta_shows_the_clock_gating_checks(cfg, full):
+    g = next(g for g in full.gates if g.name.startswith("OpenSTA report_checks shows the clock-gating"))
+    print(g.line())
+    assert g
+
+
+def test_without_setup_and_hold_opensta_finds_no_gating_check(cfg, kit, run, tmp_path):
+    cells = [c for c in run.cells if c.info.name in (cfg.spine_flop, GATE)]
+    from dataclasses import replace
+    bare = [replace(c, constraints=[]) for c in cells]
+    lib = write_liberty(tmp_path / "bare.lib", LibraryContent("bare", run.corner, bare), run.header, kit)
+    assert sta.clock_gating_checks([lib], cfg.spine_flop, GATE, tmp_path / "sta") == []
+    lib = write_liberty(tmp_path / "full.lib", LibraryContent("full", run.corner, cells), run.header, kit)
+    assert {c.path_delay for c in sta.clock_gating_checks([lib], cfg.spine_flop, GATE, tmp_path / "sta2")} \
+        == {"max", "min"}
+
+
+def test_report_dcalc_covers_every_new_arc(full):
+    seen = {(a.cell, a.from_pin, a.to_pin) for a in full.facts.get("dcalc_cells", [])}
+    for arc in [("sg13g2_dlhq_1", "GATE", "Q"), ("sg13g2_dlhq_1", "D", "Q"), ("sg13g2_dllrq_1", "GATE_N", "Q"),
+                ("sg13g2_dllrq_1", "D", "Q"), ("sg13g2_slgcp_1", "CLK", "GCLK")]:
+        assert arc in seen, arc
+    g = next(g for g in full.gates if g.name.startswith("OpenSTA report_dcalc vs the calculator on every arc"))
+    assert g, g.line()
+
+
+def test_shipped_typical_corner_of_every_level_cell(cfg, full):
+    found = {x.cell: x for x in full.facts["shipped_level"]}
+    assert set(found) == set(cfg.latches + cfg.clock_gates)
+    for x in found.values():
+        print(x.median_gate.line())
+        print(x.upper_gate.line())
+        assert x.median_gate and x.upper_gate
+
+
+def test_inversion_of_every_new_arc(cfg, full):
+    studies = {(s.cell, s.related_pin, s.pin): s for s in full.facts["inversions"]}
+    for fa in full.spine.arcs:
+        if fa.info.name in cfg.latches + cfg.clock_gates:
+            s = studies[(fa.info.name, fa.related, fa.out)]
+            for g in s.gates:
+                print(g.line())
+            assert all(s.gates)
+            assert f"Temperature inversion of {fa.info.name} {fa.related}->{fa.out}" in full.report_text

@@ -6,11 +6,14 @@ temperature from transistor physics (threshold, mobility, velocity saturation) a
 writes one Liberty file per named use corner. Every number comes from this project's
 own ngspice runs on the kit at `$PDK_ROOT/ihp-sg13g2`.
 
-This release characterises the flops `sg13g2_dfrbp_1`, `sg13g2_dfrbp_2` and the scan flop
-`sg13g2_sdfbbp_1` (CK->Q and CK->Q_N, rising_edge, rise and fall with their transitions)
-at the use corner `sensor_0p90V_m40C` (mos_tt, 0.90 V, -40 C), from device sweep to a
-Liberty file that OpenSTA and Yosys read, checked on a routed flop-to-flop path. The
-latches and the clock gate come next (UNMET.md).
+This release characterises the six sequential cells of the mission at the use corner
+`sensor_0p90V_m40C` (mos_tt, 0.90 V, -40 C), every arc through the scaling calculator:
+the flops `sg13g2_dfrbp_1`, `sg13g2_dfrbp_2` and the scan flop `sg13g2_sdfbbp_1` (CLK->Q and
+CLK->Q_N, rising_edge), the latches `sg13g2_dlhq_1` (GATE->Q rising_edge, D->Q) and
+`sg13g2_dllrq_1` (GATE_N->Q falling_edge, D->Q), and the integrated clock gate `sg13g2_slgcp_1`
+(CLK->GCLK, with its GATE and SCE setup and hold), each rise and fall with their transitions,
+from device sweep to a Liberty file that OpenSTA and Yosys read, checked on a routed
+flop-to-flop path. What is not met yet is in UNMET.md.
 
 ## Set-up on a fresh machine: two commands
 
@@ -180,6 +183,18 @@ cores (`ZAVSAT_JOBS` overrides).
      directly; CI sweeps the fixed entry (slew 0.0966 ns, load 0.001 pF) of
      `inversion_sweep.ci_entries`, both edges. A temperature outside -40..125 C is flagged
      in every output (here, in `predict`, `liberty`, the held-out grid's 150 C rows).
+   - The latches and the clock gate (`arcs.level_arcs`, `spine.level_arcs`) go through the same
+     calculator, anchors and held-out gate, with the same output-stage rule (for dlhq_1/Q,
+     dllrq_1/Q and slgcp_1/GCLK: 0.74 um nMOS, 1.12 um pMOS). A latch's enable->Q is its "CK->Q":
+     D changes while the latch is closed and the enable then opens it (Q rises at the first
+     opening, falls at the second; deck `seq_latch.sp`); D->Q runs with the latch held open and
+     CLK->GCLK with GATE = 1, SCE = 0 (deck `comb_arc.sp`). One class has a wider bound, with its
+     measured reason in `[wider_bounds]`: the clock gate's output transitions (10 %, twice the
+     brief's at most; the configuration refuses more). At the slow input slew into the small load
+     the clock's ramp reaches GCLK through a single NAND stage and its share of the transition
+     moves with (VDD, T) beyond the output stage's drive: the anchors are missed by 5.2 % (rise)
+     and 8.1 % (fall). The bound applies to that class's anchor residual, held-out gate and entry
+     checks; every other arc and class keeps 5 %.
 4. **Liberty** (`liberty.py`): operating_conditions, voltage_map, pg_pin with each pin's
    related_power_pin and related_ground_pin, the ff group (next_state, clocked_on, clear,
    preset, clear_preset_var1/2), functions (Q "IQ", Q_N "IQN"), related_pin, timing_type,
@@ -200,14 +215,37 @@ cores (`ZAVSAT_JOBS` overrides).
    - The ff group and the functions are checked by a simulated sequence (clear, preset,
      both asserted together, capture through D and through SCD, hold with the clock idle),
      never against the table they were written from.
+   - The latch group (enable, data_in, and dllrq_1's clear "!RESET_B") and Q "IQ", checked by a
+     simulated sequence: the data toggling at each level of the enable (which level is transparent
+     is what the sequence finds out, and so the written timing_type, rising_edge or falling_edge),
+     then the clear at each level.
+   - The clock gate: clock_gating_integrated_cell "latch_posedge_precontrol", the statetable
+     ("CLK GATE SCE", "int_GATE"), the internal pin int_GATE with its internal_node, GCLK's
+     state_function "CLK * int_GATE", and the clock_gate_clock_pin, _enable_pin, _test_pin and
+     _out_pin attributes. The statetable and state_function are played against a simulated
+     sequence: GATE and SCE at each combination, and GATE changing both ways while CLK is high.
+   - The clock gate's GATE and SCE carry setup_rising and hold_rising groups related to CLK
+     (`constraints.py`, deck `icg_constraint.sp`), characterised directly at the use corner by
+     bisection to 1 ps with both ramps at the table's first slew into its first load, each a
+     scalar rise_constraint and fall_constraint. A whole pulse must pass when the enable is
+     captured high (GCLK within 1.10 x its nominal delay and high until CLK falls), GCLK must stay
+     below 10 % of VDD when it is captured low. At 0.9 V/-40 C: GATE setup 211/209 ps, hold
+     -117/-127 ps (rise/fall). They are what OpenSTA needs to time the clock gate's enable as a
+     clock-gating check.
    - `report_dcalc` on every arc: a netlist instantiates every written cell, each input
      driven at an off-grid slew and each output loaded at an off-grid load
      (`pipeline.DCALC_SLEWS_NS`, `DCALC_LOADS_PF`); every arc edge OpenSTA computes is
      compared with the calculator's own number (a directly characterised cell's table)
      within `dcalc_vs_calculator_rel`.
-   - Yosys reads the library and maps the check design's flop onto one of the written
-     flops; dfflibmap cannot match a scan mux's next_state, so the scan flop is read but
-     never mapped.
+   - Yosys reads the library and maps the check design (`data/yosys/zavsat_map_check.v`, read
+     with read_slang, whose always_latch is a latch by intent) onto it alone: its flops onto a
+     written flop and its latch onto sg13g2_dlhq_1 (dfflibmap), and `clockgate -liberty` puts
+     sg13g2_slgcp_1 (SCE tied low) on the clock of its register with an enable. dfflibmap cannot
+     match a scan mux's next_state, so the scan flop is read but never mapped.
+   - OpenSTA recognises the clock gate: on a netlist where it gates a flop's clock and another
+     flop drives its GATE, report_checks times icg/GATE as a "clock gating-check end-point" with
+     the library's setup (max) and hold (min) time (`sta.clock_gating_checks`,
+     `tcl/clock_gating.tcl`); without the setup and hold groups it finds no such check (a test).
 5. **Checks**: every entry type against the independent reference (`reference.py`, `entries.py`);
    OpenSTA reads every file with no warning, report_dcalc against the calculator, the
    routed path (`tests/cases/path`, made by `flow/run_flow.sh`) through
@@ -223,7 +261,14 @@ cores (`ZAVSAT_JOBS` overrides).
    (`measure.py`). What it says of a cell's logic comes from simulation: timing senses from
    the output's response to each input edge, combinational functions and side inputs from a
    simulated truth table, and the flop's ff group (next_state, clear) and its Q and Q_N
-   functions from a simulated sequence of clear, capture and hold with the clock idle.
+   functions from a simulated sequence of clear, capture and hold with the clock idle; a latch's
+   transparent level (and so its enable->Q timing_type) and its latch group from a simulated
+   sequence; the clock gate's statetable from a simulated gating sequence. Its latch deck
+   (`latch_check.sp`) and transparent-arc deck (`comb_check.sp`) have their own stimulus.
+   The clock gate's setup and hold have a reference of their own (`reference_constraints.py`,
+   deck `icg_constraint_check.sp`, the same import rule, `tests/test_constraints.py`): each
+   written value v must pass at v + margin and fail at v - margin (margin = max(5 % of |v|,
+   2 ps)), which catches a doubled value and a setup written as the hold.
 7. **Planted faults** (`faults.py`): the main job plants each of the mission's faults on a copy of
    what it corrupts and reports the gate that catches it, by value, with the measured value
    against its limit (report section "Planted faults"): rise/fall swapped, the time unit x1000
