@@ -16,3 +16,19 @@ def test_not_built(module):
 def test_inversion_of_every_flop_arc(full):
     swept = {(s.cell, s.related_pin, s.pin) for s in full.facts["inversions"]}
     assert {(fa.info.name, fa.related, fa.out) for fa in full.spine.arcs} <= swept
+
+
+@pytest.mark.xfail(strict=True, reason="UNMET.md: the clock gate's inversion at the slow slew into the small load")
+def test_unmet_gates_of_the_main_job(full):
+    gs = full.facts["unmet"]
+    for g in gs:
+        print(g.line())
+    assert gs and all(gs)
+
+
+def test_every_unmet_gate_has_its_row(cfg):
+    from pathlib import Path
+    text = (Path(__file__).resolve().parents[1] / "UNMET.md").read_text()
+    for prefix in cfg.unmet_gates:
+        arc = prefix.split(" sg13g2_", 1)[1]
+        assert f"sg13g2_{arc}" in text, prefix

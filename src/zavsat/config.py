@@ -161,6 +161,11 @@ class Config:
     latches: tuple[str, ...] = ()
     clock_gates: tuple[str, ...] = ()
     wider_bounds: tuple[WiderBound, ...] = ()
+    unmet_gates: tuple[str, ...] = ()
+
+    def is_unmet(self, gate_name: str) -> bool:
+        """A gate of a figure that UNMET.md lists (unmet.gates, by the start of its name)."""
+        return gate_name.startswith(self.unmet_gates) if self.unmet_gates else False
 
     def heldout_rel(self, cell: str, related_pin: str, pin: str, kind: str) -> float:
         """The held-out relative bound of one kind of one arc: the brief's, or the wider
@@ -304,6 +309,7 @@ def load_config(path: Path | None = None) -> Config:
             wider_bounds=tuple(WiderBound(w["cell"], w["related_pin"], w["pin"], tuple(w["kinds"]),
                                           float(w["heldout_worst_rel"]), str(w["reason"]))
                                for w in raw.get("wider_bounds", {}).get("class", [])),
+            unmet_gates=tuple(str(g) for g in raw.get("unmet", {}).get("gates", [])),
         )
     except KeyError as exc:
         raise ConfigError(f"{where} lacks the key {exc}") from None

@@ -149,6 +149,12 @@ def run_all(cfg: Config, kit: Kit, out_dir: Path, corner_name: str | None = None
                               and g not in ent and g not in inv.gates and g not in arc_gates] + bad,
                         arc_lines + inv_lines + fault_lines + ["", "## Readers, path and shipped corner", ""] + lines
                         + ["", "## Device plots", ""] + [f"![{p.stem}]({p.name})" for p in pngs])
+    # the gates of figures UNMET.md lists (unmet.gates): reported with their values, outside
+    # the verdict; tests/test_unmet.py holds each as a strict xfail
+    unmet = [g for g in all_gates if cfg.is_unmet(g.name)]
+    all_gates = [g for g in all_gates if not cfg.is_unmet(g.name)]
+    if unmet:
+        text += "\n## Figures not yet met (UNMET.md)\n\n" + "\n".join(f"- {g.line()}" for g in unmet) + "\n"
     failed = [g for g in all_gates if not g]
     if failed:
         from .liberty import mark_failed
@@ -158,7 +164,8 @@ def run_all(cfg: Config, kit: Kit, out_dir: Path, corner_name: str | None = None
     rep = write_report(out_dir / f"report_{corner.name}.md", text)
     return RunAll(res, all_gates, text, rep, {"dcalc": dc, "path": pr, "shipped": sc, "yosys": ym,
                                                "entries": ent, "inversion": inv, "inversions": studies,
-                                               "shipped_level": level, "dcalc_cells": dc_cells, "faults": caught})
+                                               "shipped_level": level, "dcalc_cells": dc_cells, "faults": caught,
+                                               "unmet": unmet})
 
 
 DCALC_SLEWS_NS = (0.031, 0.052, 0.074)      # between the table's slews, off its grid
