@@ -128,9 +128,11 @@ def test_predict_names_a_damaged_model(cfg, tmp_path, capsys):
 
 def test_liberty_at_an_adhoc_point_reads_in_opensta(cfg, run, tmp_path, capsys):
     out = tmp_path / "adhoc.lib"
-    assert cli.main(["liberty", "--vdd", "1.0", "--temp", "-10", "--out", str(out),
+    # at the use corner's (VDD, T): the pin capacitances and the clock gate's setup and hold
+    # are replayed from the main job's cache; the tables are the calculator's
+    assert cli.main(["liberty", "--vdd", "0.9", "--temp", "-40", "--out", str(out),
                      "--model-dir", str(run.out_dir)]) == 0
-    assert "adhoc_1p00V_m10C" in out.read_text()
+    assert "adhoc_0p90V_m40C" in out.read_text()
     sta.read_liberty_check(out, tmp_path / "sta")
 
 

@@ -122,9 +122,9 @@ def test_report_and_plot(full, inv):
 
 
 def test_inversion_command_prints_the_json(cfg, run, tmp_path, capsys):
-    rc = cli.main(["inversion", "--cell", cfg.spine_flop, "--entries", "ci", "--json",
+    rc = cli.main(["inversion", "--cell", cfg.spine_flop, "--arc", "CLK->Q", "--entries", "ci", "--json",
                    "--model-dir", str(run.out_dir), "--out", str(tmp_path)])
-    d = json.loads(capsys.readouterr().out)
+    (d,) = json.loads(capsys.readouterr().out)          # one arc, replayed from the main job's sweep
     assert rc == (0 if all(g["ok"] for g in d["gates"]) else 1)
     assert d["cell"] == cfg.spine_flop and d["extrapolated_temperatures_c"] == []
     for arc in d["arcs"]:
@@ -137,6 +137,11 @@ def test_inversion_command_prints_the_json(cfg, run, tmp_path, capsys):
 def test_inversion_refuses_an_unknown_cell(capsys):
     assert cli.main(["inversion", "--cell", "nokit_dff"]) == 2
     assert "nokit_dff" in capsys.readouterr().err
+
+
+def test_inversion_refuses_an_unknown_arc(cfg, run, capsys):
+    assert cli.main(["inversion", "--cell", cfg.spine_flop, "--arc", "D->Q", "--model-dir", str(run.out_dir)]) == 2
+    assert "no arc 'D->Q'" in capsys.readouterr().err
 
 
 def test_heldout_rows_outside_the_models_range_are_flagged(cfg, run):

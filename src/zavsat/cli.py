@@ -208,6 +208,11 @@ def cmd_inversion(a) -> int:
     kit = resolve_kit(a.kit or cfg.kit_name)
     info = cell_info(a.cell)
     calcs = [c for c in _calculators(cfg, kit, a.cell, Path(a.model_dir)) if not c.template.when]
+    if a.arc is not None:
+        arcs = {f"{c.template.related_pin}->{c.template.pin}": c for c in calcs}
+        if a.arc not in arcs:
+            raise ConfigError(f"{a.cell} has no arc {a.arc!r}; its arcs: {', '.join(arcs)}")
+        calcs = [arcs[a.arc]]
     header = read_header(kit.liberty(cfg.shipped_liberty))
     subset = None if a.entries == "all" else cfg.inversion_ci_entries
     out = _out_dir(a.out)
@@ -215,7 +220,8 @@ def cmd_inversion(a) -> int:
     for n, calc in enumerate(calcs):
         t = calc.template
         inv = inversion.study(cfg, calc, reference.arc_simulator(cfg, kit, header, info, t.related_pin, t.pin), subset)
-        tag = a.cell if n == 0 else f"{a.cell}__{t.pin}__{t.related_pin}"
+        first = n == 0 and a.arc is None
+        tag = a.cell if first else f"{a.cell}__{t.pin}__{t.related_pin}"
         inversion.write_json(out / f"inversion_{tag}.json", inv)
         png = inversion.plot_locus(out / f"inversion_locus_{tag}.png", cfg, inv)
         studies.append(inv)
@@ -266,6 +272,7 @@ ENVIRONMENT = """environment:
   ZAVSAT_SHARED   the shared folder with the kit spec tables (default ../shared)"""
 
 def _user_errors():
+    from .constraints import ConstraintError
     from .devices.model import GeometryError
     from .libheader import LibertyError
     from .measure import MeasureError
@@ -274,7 +281,7 @@ def _user_errors():
     from .sta import StaError
     from .yosys import YosysError
     return (ConfigError, KitError, SpecError, CalculatorError, SimulationError, CacheError, LibertyError,
-            MeasureError, GeometryError, StaError, YosysError, PathError)
+            MeasureError, GeometryError, StaError, YosysError, PathError, ConstraintError)
 
 
 def _epilog() -> str:
@@ -283,7 +290,7 @@ def _epilog() -> str:
         cfg = load_config()
         corners = "\n".join(f"  {c.name}: {c.process}, {c.vdd_v} V, {c.temperature_c} C"
                             f"{' (extrapolated)' if c.extrapolated else ''}" for c in cfg.use_corners.values())
-        flop = ", ".join(cfg.flops)
+        flop = ", ".join(cfg.calculated_cells)
     except ConfigError as exc:
         corners, flop = f"  (the embedded configuration does not load: {exc})", "?"
     cells = ", ".join(sorted(load_cells()))
@@ -342,7 +349,9 @@ def main(argv=None) -> int:
                                           "locus V_inv(T), calculator against a direct sweep, with the threshold, "
                                           "mobility and remainder terms")
     _common(iv)
-    iv.add_argument("--cell", required=True, help="the cell (this release: sg13g2_dfrbp_1)")
+    iv.add_argument("--cell", required=True, help="a cell with a calculator (see below)")
+    iv.add_argument("--arc", default=None, metavar="RELATED->PIN",
+                    help="one arc of the cell, e.g. CLK->Q (default: every arc without a when condition)")
     iv.add_argument("--entries", choices=("all", "ci"), default="all",
                     help="table entries swept directly: all (default) or CI's fixed subset (inversion_sweep.ci_entries)")
     iv.add_argument("--model-dir", default="build/zavsat", help="where the saved calculator is (default build/zavsat)")

@@ -61,6 +61,15 @@ def run_all(cfg: Config, kit: Kit, out_dir: Path, corner_name: str | None = None
         n_run = int(sum((~np.isnan(ck.cell_rise)).sum() for _, ck in fa.heldout.values()))
         arc_lines.append(f"| {fa.label} | {100 * fa.calc.anchor_residual_rel:.1f} % | {n_run} | "
                          + " | ".join(f"{'PASS' if g else 'FAIL'} {g.measured:.3f}" for g in fa.gates) + " |")
+    from .heldout import summary
+    arc_lines += ["", "Held-out worst and RMS relative error per arc and class, over every (VDD, T) of the grid "
+                  "and every entry run:", "", "| arc | class | points | worst | RMS | worst at |",
+                  "|---|---|---|---|---|---|"]
+    for fa in res.arcs:
+        for r in summary(cfg, fa.heldout):
+            if r["temperature_c"] == "all":
+                arc_lines.append(f"| {fa.label} | {r['class']} | {r['points']} | {100 * r['worst_rel']:+.2f} % | "
+                                 f"{100 * r['rms_rel']:.2f} % | {r['worst_at']} |")
     lines: list[str] = []
 
     # stage 7: temperature inversion, the calculator against a direct sweep: the spine's arc

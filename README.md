@@ -178,10 +178,12 @@ cores (`ZAVSAT_JOBS` overrides).
      so their total, the mean slope, is zero there: the table shows how the threshold and
      mobility terms cancel and what the remainder adds.
    - `scripts/zavsat inversion --cell sg13g2_dfrbp_1 [--json] [--entries all|ci]` prints all
-     of it and writes `inversion_<cell>.json` and the locus plot; `zavsat run` adds the same
-     section and `inversion_locus.png` to its report. The main job sweeps every entry
-     directly; CI sweeps the fixed entry (slew 0.0966 ns, load 0.001 pF) of
-     `inversion_sweep.ci_entries`, both edges. A temperature outside -40..125 C is flagged
+     of it for every arc of the cell and writes `inversion_<cell>[__<pin>__<related pin>].json`
+     and the locus plots; `zavsat run` adds the same section, for sg13g2_dfrbp_1 CLK->Q and every
+     arc of the latches and the clock gate, and `inversion_locus.png` to its report. The main job
+     sweeps every entry directly; CI sweeps the fixed entry (slew 0.0966 ns, load 0.001 pF) of
+     `inversion_sweep.ci_entries`, both edges, both supplies for the spine's arc and V_cross for
+     the others (`inversion_sweep.ci_other_arcs`). A temperature outside -40..125 C is flagged
      in every output (here, in `predict`, `liberty`, the held-out grid's 150 C rows).
    - The latches and the clock gate (`arcs.level_arcs`, `spine.level_arcs`) go through the same
      calculator, anchors and held-out gate, with the same output-stage rule (for dlhq_1/Q,
