@@ -305,13 +305,19 @@ Limits are in `src/zavsat/data/zavsat.toml`, whose spec sections equal
   after the spec's SDC): the fixture is post-CTS, and the deck that write_path_spice
   writes simulates the real clock buffers, so both sides see the same clock slew at
   ff1/CLK. The spec's timing derates (1.0, 1.0) are applied in every OpenSTA session.
-- The flop has no setup and hold arcs yet (next release), so ff2/D is not a
-  constrained endpoint: the path ff1/CLK -> ff2/D is found with `-unconstrained`.
+- The flops and latches have no setup and hold arcs yet (next release), so ff2/D is not a
+  constrained endpoint: the path ff1/CLK -> ff2/D is found with `-unconstrained`. The clock
+  gate's enables have them (without them OpenSTA times no clock-gating check), as scalars at
+  the table's first slew, characterised directly at each corner, not through the calculator.
+- A gate of a figure that UNMET.md lists is named in `[unmet] gates` of the configuration: the
+  main job reports it with its value in a section of its own ("Figures not yet met"), outside
+  its verdict, and `tests/test_unmet.py` holds it as a strict xfail, so the row, the entry and
+  the mark go together.
 - Pin capacitance: rise_capacitance (fall_capacitance) is the charge an ideal ramp of the
   table's first slew delivers from the start of its rising (falling) edge until the pin
   crosses the delay threshold, divided by that voltage step: the load a driver sees up to
-  its own delay threshold. capacitance is their mean. The other inputs are held: a flop's
-  clear and preset inactive and the rest low; a gate's others high. The independent check
+  its own delay threshold. capacitance is their mean. The other inputs are held: a sequential
+  cell's clear and preset inactive and the rest low; a gate's others high. The independent check
   drives the pin from its own deck and integrates the source's current in numpy; the two
   agree within 1.7 %, and the gate (3 %) catches rise for fall on every pin where they
   differ by more than about 6 % (all of sdfbbp_1's but SCD, 1.5 % apart).
