@@ -50,7 +50,9 @@ def _imports(module) -> dict[str, set]:
 
 def test_the_reference_shares_no_code_with_the_characterisation():
     found = _imports(ref)
-    assert set(found) <= {"measure", "cells", "config", "kit", "libheader", "runner", "tables"}, found
+    # the independent reference's own modules: reference.py's port order, ramps and thresholds
+    assert set(found) <= {"measure", "cells", "config", "kit", "libheader", "runner", "tables", "reference"}, found
+    assert found.get("reference", set()) <= {"OFF_GRID_NS", "STOP_AFTER_NS", "dut", "full_ramp_ns", "thresholds"}
     assert found.get("runner", set()) <= {"render_deck", "run_many"}
     assert found.get("cells", set()) <= {"CellInfo"}
     src = inspect.getsource(ref)

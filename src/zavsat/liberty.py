@@ -105,6 +105,15 @@ def write_liberty(path: Path, lib: LibraryContent, header: Header, kit: Kit,
     return path
 
 
+def _state_group(kind: str, group: dict, first: tuple[str, ...]) -> list[str]:
+    """An ff or latch group: its state variables, its own attributes, then clear and preset."""
+    out = [f"    {kind} ({', '.join(group['state'])}) {{"]
+    for key in first + ("clear", "preset", "clear_preset_var1", "clear_preset_var2"):
+        if key in group:
+            out.append(f'      {key} : "{group[key]}";')
+    return out + ["    }"]
+
+
 def _cell(cd: CellData, kit: Kit, templates, faults) -> list[str]:
     info = cd.info
     out = [f"  cell ({info.name}) {{", f"    area : {_fmt(cell_area_um2(kit, info.name))};",
@@ -112,24 +121,13 @@ def _cell(cd: CellData, kit: Kit, templates, faults) -> list[str]:
            "    pg_pin (VDD) {", "      voltage_name : VDD;", "      pg_type : primary_power;", "    }",
            "    pg_pin (VSS) {", "      voltage_name : VSS;", "      pg_type : primary_ground;", "    }"]
     if info.kind == "flop":
-        ff = info.ff
-        out += [f"    ff ({', '.join(ff['state'])}) {{", f'      next_state : "{ff["next_state"]}";',
-                f'      clocked_on : "{ff["clocked_on"]}";']
-        for key in ("clear", "preset", "clear_preset_var1", "clear_preset_var2"):
-            if key in ff:
-                out.append(f'      {key} : "{ff[key]}";')
-        out.append("    }")
+        out += _state_group("ff", info.ff, ("next_state", "clocked_on"))
     if info.kind == "latch":
         lt = dict(info.latch)
         if faults.get("latch_enable_inverted") == info.name:
             e = lt["enable"].strip()
             lt["enable"] = e[1:] if e.startswith("!") else f"!{e}"
-        out += [f"    latch ({', '.join(lt['state'])}) {{", f'      enable : "{lt["enable"]}";',
-                f'      data_in : "{lt["data_in"]}";']
-        for key in ("clear", "preset", "clear_preset_var1", "clear_preset_var2"):
-            if key in lt:
-                out.append(f'      {key} : "{lt[key]}";')
-        out.append("    }")
+        out += _state_group("latch", lt, ("enable", "data_in"))
     if info.kind == "clock_gate":
         st = info.statetable
         rows = list(st["rows"])

@@ -334,7 +334,7 @@ def latch_steps(info: CellInfo) -> list[dict[str, int]]:
 
 
 def _sequence_deck(cfg: Config, kit: Kit, info: CellInfo, p: Point, steps: list[dict[str, int]],
-                   nodes_out: dict[str, str], title: str, extra: list[str] = ()) -> str:
+                   nodes_out: dict[str, str], title: str) -> str:
     """A transient that holds each step's inputs for one period (2 % ramps at 5 % of it)."""
     per = cfg.period_ns
     edge = 0.02 * per
@@ -345,17 +345,24 @@ def _sequence_deck(cfg: Config, kit: Kit, info: CellInfo, p: Point, steps: list[
             prev = waves[pin][-1].split()[1]
             waves[pin] += [f"{t0 + 0.05 * per:.6g}n {prev}", f"{t0 + 0.05 * per + edge:.6g}n "
                            f"{'{supply}' if val else 0}"]
-    nodes = {**{pin: f"in_{pin.lower()}" for pin in waves}, **nodes_out}
+    return _sequence_text(cfg, kit, info, p, title, waves, {}, nodes_out, len(steps) * per)
+
+
+def _sequence_text(cfg: Config, kit: Kit, info: CellInfo, p: Point, title: str, waves: dict[str, list[str]],
+                   nodes: dict[str, str], outs: dict[str, str], length_ns: float) -> str:
+    """A sequence deck: a PWL source per input (waves, pin -> PWL corners; pins in nodes are
+    named there, the others in_<pin>), each output (outs, pin -> node) loaded by 1 fF and
+    written out."""
+    nodes = {**{pin: f"in_{pin.lower()}" for pin in waves}, **nodes, **outs}
     lines = [f"* Zavsat reference: {info.name} {title}, {p.vdd_v} V, {p.temperature_c} C",
              f".lib {cfg.model_lib} {cfg.process}", ".include sg13g2_stdcell.spice", f".temp {p.temperature_c}",
              f".param supply={p.vdd_v}", "Vsupply VDD 0 dc {supply}", "Vground VSS 0 dc 0"]
-    lines += [f"V_{pin} in_{pin.lower()} 0 PWL({' '.join(w)})" for pin, w in waves.items()]
-    lines += list(extra)
-    lines += [dut(kit, info.name, nodes)] + [f"C_{n} {n} 0 1f" for n in nodes_out.values()]
-    stop = len(steps) * per + STOP_AFTER_NS + OFF_GRID_NS
+    lines += [f"V_{pin} {nodes[pin]} 0 PWL({' '.join(w)})" for pin, w in waves.items()]
+    lines += [dut(kit, info.name, nodes)] + [f"C_{n} {n} 0 1f" for n in outs.values()]
+    stop = length_ns + STOP_AFTER_NS + OFF_GRID_NS
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
               f"tran {cfg.max_step_ps}p {stop:.7g}n 0 {cfg.max_step_ps}p",
-              f"wrdata waves.dat {' '.join(f'v({n})' for n in nodes_out.values())}", "quit", ".endc", ".end"]
+              f"wrdata waves.dat {' '.join(f'v({n})' for n in outs.values())}", "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -573,18 +580,9 @@ def clock_gate_states(cfg: Config, kit: Kit, info: CellInfo, p: Point) -> list[d
         clk += [f"{t0 + 0.4 * per:.6g}n 0", f"{t0 + 0.4 * per + edge:.6g}n {{supply}}",
                 f"{t0 + 0.8 * per:.6g}n {{supply}}", f"{t0 + 0.8 * per + edge:.6g}n 0"]
     out = next(iter(info.outputs))
-    nodes = {info.clock: "clk", out: "gclk", **{pin: f"in_{pin.lower()}" for pin in waves}}
-    lines = [f"* Zavsat reference: {info.name} gating sequence, {p.vdd_v} V, {p.temperature_c} C",
-             f".lib {cfg.model_lib} {cfg.process}", ".include sg13g2_stdcell.spice", f".temp {p.temperature_c}",
-             f".param supply={p.vdd_v}", "Vsupply VDD 0 dc {supply}", "Vground VSS 0 dc 0",
-             f"Vclk clk 0 PWL({' '.join(clk)})"]
-    lines += [f"V_{pin} in_{pin.lower()} 0 PWL({' '.join(w)})" for pin, w in waves.items()]
-    lines += [dut(kit, info.name, nodes), "Cg gclk 0 1f"]
-    stop = len(steps) * per + STOP_AFTER_NS + OFF_GRID_NS
-    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
-              f"tran {cfg.max_step_ps}p {stop:.7g}n 0 {cfg.max_step_ps}p", "wrdata waves.dat v(gclk)",
-              "quit", ".endc", ".end"]
-    r = run_many([("\n".join(lines) + "\n", kit, {"outputs": ["waves.dat"], "name": f"state-{info.name}"})])[0]
+    deck = _sequence_text(cfg, kit, info, p, "gating sequence", {info.clock: clk, **waves}, {info.clock: "clk"},
+                          {out: "gclk"}, len(steps) * per)
+    r = run_many([(deck, kit, {"outputs": ["waves.dat"], "name": f"state-{info.name}"})])[0]
     w = r.data("waves.dat")
     t, y = w[:, 0], w[:, 1]
     found, now = [], dict(steps[0][0])

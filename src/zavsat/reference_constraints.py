@@ -1,9 +1,9 @@
 """The independent check of the clock gate's setup and hold constraints.
 
 It shares no code with constraints.py or arcs.py: its own deck (PWL stimuli, one clock
-pulse, waveforms written out), its own instance line from the port order on the
-netlist's .subckt line, its own ramps from the shipped header's thresholds, and its own
-measurement in numpy (measure.py). A written value v is right when the pin's change at
+pulse, waveforms written out), the independent reference's instance line (from the port
+order on the netlist's .subckt line), ramps and thresholds (reference.py, from the shipped
+header), and its own measurement in numpy (measure.py). A written value v is right when the pin's change at
 v + margin passes and at v - margin fails, margin = max(5 % of |v|, 2 ps).
 
 The definitions (the same as constraints.py's, implemented here on their own):
@@ -21,8 +21,6 @@ The definitions (the same as constraints.py's, implemented here on their own):
 """
 from __future__ import annotations
 
-import re
-
 import numpy as np
 
 from . import measure
@@ -30,13 +28,10 @@ from .cells import CellInfo
 from .config import Config
 from .kit import Kit
 from .libheader import Header
+from .reference import OFF_GRID_NS, STOP_AFTER_NS, dut, full_ramp_ns, thresholds
 from .runner import render_deck, run_many
 from .tables import Point
 
-# stimulus times sit off the simulator's 2 ps grid (ngspice 45 stops with "timestep too
-# small" on a breakpoint at a multiple of the maximum step); the stop a few steps past
-OFF_GRID_NS = 0.000373
-STOP_AFTER_NS = 0.0417
 
 DELAY_RATIO_MAX = 1.10        # a whole pulse: at most this times the nominal delay
 PEAK_FRAC_MAX = 0.10          # a quiet GCLK: its peak below this fraction of VDD
@@ -45,32 +40,6 @@ MARGIN_MIN_NS = 0.002
 
 
 # ----------------------------------------------------------------- netlist and header
-
-def subckt_ports(kit: Kit, cell: str) -> list[str]:
-    """The cell's port order, read off its .subckt line in the kit's netlist."""
-    m = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+([^\n]*)$", kit.cell_netlist.read_text(), re.M | re.I)
-    if not m:
-        raise ValueError(f"reference: no .subckt {cell} in {kit.cell_netlist}")
-    return m.group(1).split()
-
-
-def device_line(kit: Kit, cell: str, nodes: dict[str, str]) -> str:
-    conn = [p if p in ("VDD", "VSS") else nodes.get(p, f"nc_{p.lower()}") for p in subckt_ports(kit, cell)]
-    return f"X1 {' '.join(conn)} {cell}"
-
-
-def levels(header: Header) -> tuple[float, float, float]:
-    """(delay threshold, slew lower, slew upper) as fractions of the supply."""
-    return (header.num("input_threshold_pct_rise") / 100.0, header.num("slew_lower_threshold_pct_rise") / 100.0,
-            header.num("slew_upper_threshold_pct_rise") / 100.0)
-
-
-def full_ramp_ns(header: Header, slew_ns: float) -> float:
-    if header.num("slew_derate_from_library") != 1.0:
-        raise ValueError("reference: slew_derate_from_library other than 1 is not supported")
-    _, lo, hi = levels(header)
-    return slew_ns / (hi - lo)
-
 
 def margin_ns(value_ns: float) -> float:
     return max(MARGIN_REL * abs(value_ns), MARGIN_MIN_NS)
@@ -159,7 +128,7 @@ def check_deck(cfg: Config, kit: Kit, header: Header, info: CellInfo, p: Point, 
          "load_pf": cfg.load_pf[0], "ramp_ns": f"{r:.6g}", "v_before": before, "v_after": after,
          **{k: f"{x + OFF_GRID_NS:.7g}" for k, x in times.items()},
          "side_sources": f"Vside side_{side[0].lower()} 0 dc 0",
-         "instance": device_line(kit, info.name, {info.clock: "clk", pin: "pinnode", out: out,
+         "instance": dut(kit, info.name, {info.clock: "clk", pin: "pinnode", out: out,
                                                   side[0]: f"side_{side[0].lower()}"})}
     return render_deck("icg_constraint_check.sp", v)
 
@@ -180,7 +149,7 @@ def check_constraints(cfg: Config, kit: Kit, header: Header, info: CellInfo, p: 
             jobs.append((check_deck(cfg, kit, header, info, p, pin, ttype, edge, at), kit,
                          {"outputs": ["waves.dat"], "name": f"chkicg-{info.name}-{pin}-{ttype}-{edge}-{tag}"}))
     res = run_many(jobs)
-    level = levels(header)[0] * p.vdd_v
+    level = thresholds(header)[0] * p.vdd_v
     nominal = {}
     for pin, r in zip(pins, res):
         w = r.data("waves.dat")
