@@ -69,3 +69,11 @@ def test_the_slave_inverter_is_the_output_stage(kit, cfg, tmp_path):
     text = faults.slave_inverter_length(kit, cfg.spine_flop, tmp_path, 2.0).read_text()
     assert f".subckt {cfg.spine_flop}_fault " in text
     assert sum("l=260n" in line for line in text.splitlines()) == 2
+
+
+def test_the_faulty_copy_is_included_by_an_absolute_path(kit, cfg, tmp_path, monkeypatch):
+    # `zavsat run --out build/zavsat` is relative; the decks that include the copy run elsewhere
+    monkeypatch.chdir(tmp_path)
+    (tmp_path / "rel").mkdir()
+    path = faults.slave_inverter_length(kit, cfg.spine_flop, "rel", 2.0)
+    assert path.is_absolute() and path.is_file()

@@ -38,7 +38,7 @@ def _out_dir(path) -> Path:
         out.mkdir(parents=True, exist_ok=True)
     except OSError as exc:
         raise ConfigError(f"cannot create the output folder {out}: {exc.strerror}") from None
-    return out
+    return out.resolve()
 
 
 def cmd_run(a) -> int:

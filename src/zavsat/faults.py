@@ -72,7 +72,7 @@ def slave_inverter_length(kit, cell: str, folder: Path, factor: float = 2.0, pin
             line = re.sub(r"\b([lL])=([0-9.eE+-]+)([uUnN]?)",
                           lambda m: f"{m.group(1)}={float(m.group(2)) * factor:g}{m.group(3)}", line)
         out.append(line)
-    path = Path(folder) / f"{cell}_fault.spice"
+    path = (Path(folder) / f"{cell}_fault.spice").resolve()     # included from the run folders
     path.write_text("\n".join(out) + "\n")
     return path
 
