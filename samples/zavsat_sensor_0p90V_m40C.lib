@@ -1,6 +1,6 @@
 library (zavsat_sensor_0p90V_m40C) {
   comment : "Zavsat sensor_0p90V_m40C: mos_tt, 0.9 V, -40.0 C; every table from the project's own ngspice runs";
-  comment : "flops (sg13g2_dfrbp_1, sg13g2_dfrbp_2, sg13g2_sdfbbp_1): scaling calculator from device fits, anchors at 9 (VDD, T) points";
+  comment : "sequential cells (sg13g2_dfrbp_1, sg13g2_dfrbp_2, sg13g2_sdfbbp_1, sg13g2_dlhq_1, sg13g2_dllrq_1, sg13g2_slgcp_1): scaling calculator from device fits, anchors at 9 (VDD, T) points";
   comment : "other cells: direct transient runs at this corner";
   delay_model : table_lookup;
   time_unit : "1ns";
@@ -441,6 +441,358 @@ library (zavsat_sensor_0p90V_m40C) {
           values ( \
             "0.0598703, 0.199779", \
             "0.059867, 0.199779" \
+          );
+        }
+      }
+    }
+  }
+  cell (sg13g2_dlhq_1) {
+    area : 30.8448;
+    cell_footprint : "dlhq";
+    pg_pin (VDD) {
+      voltage_name : VDD;
+      pg_type : primary_power;
+    }
+    pg_pin (VSS) {
+      voltage_name : VSS;
+      pg_type : primary_ground;
+    }
+    latch (IQ, IQN) {
+      enable : "GATE";
+      data_in : "D";
+    }
+    pin (D) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.00176133;
+      rise_capacitance : 0.00181822;
+      fall_capacitance : 0.00170444;
+    }
+    pin (GATE) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      clock : true;
+      capacitance : 0.00205072;
+      rise_capacitance : 0.00206342;
+      fall_capacitance : 0.00203802;
+    }
+    pin (Q) {
+      direction : output;
+      function : "IQ";
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      timing () {
+        related_pin : "GATE";
+        timing_type : rising_edge;
+        timing_sense : non_unate;
+        cell_rise (zavsat_delay_0) {
+          index_1 ("0.0186, 0.0966");
+          index_2 ("0.001, 0.0234");
+          values ( \
+            "0.313167, 0.438476", \
+            "0.36053, 0.485603" \
+          );
+        }
+        cell_fall (zavsat_delay_0) {
+          index_1 ("0.0186, 0.0966");
+          index_2 ("0.001, 0.0234");
+          values ( \
+            "0.33405, 0.451113", \
+            "0.38288, 0.500055" \
+          );
+        }
+        rise_transition (zavsat_delay_0) {
+          index_1 ("0.0186, 0.0966");
+          index_2 ("0.001, 0.0234");
+          values ( \
+            "0.0305694, 0.190344", \
+            "0.0305594, 0.190345" \
+          );
+        }
+        fall_transition (zavsat_delay_0) {
+          index_1 ("0.0186, 0.0966");
+          index_2 ("0.001, 0.0234");
+          values ( \
+            "0.0294486, 0.168383", \
+            "0.0294263, 0.168378" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "D";
+        timing_sense : positive_unate;
+        cell_rise (zavsat_delay_0) {
+          index_1 ("0.0186, 0.0966");
+          index_2 ("0.001, 0.0234");
+          values ( \
+            "0.35434, 0.479402", \
+            "0.401307, 0.526322" \
+          );
+        }
+        cell_fall (zavsat_delay_0) {
+          index_1 ("0.0186, 0.0966");
+          index_2 ("0.001, 0.0234");
+          values ( \
+            "0.312938, 0.429735", \
+            "0.358326, 0.47536" \
+          );
+        }
+        rise_transition (zavsat_delay_0) {
+          index_1 ("0.0186, 0.0966");
+          index_2 ("0.001, 0.0234");
+          values ( \
+            "0.0302467, 0.190337", \
+            "0.0301941, 0.190338" \
+          );
+        }
+        fall_transition (zavsat_delay_0) {
+          index_1 ("0.0186, 0.0966");
+          index_2 ("0.001, 0.0234");
+          values ( \
+            "0.0286626, 0.168339", \
+            "0.028674, 0.168348" \
+          );
+        }
+      }
+    }
+  }
+  cell (sg13g2_dllrq_1) {
+    area : 29.0304;
+    cell_footprint : "dllrq";
+    pg_pin (VDD) {
+      voltage_name : VDD;
+      pg_type : primary_power;
+    }
+    pg_pin (VSS) {
+      voltage_name : VSS;
+      pg_type : primary_ground;
+    }
+    latch (IQ, IQN) {
+      enable : "!GATE_N";
+      data_in : "D";
+      clear : "!RESET_B";
+    }
+    pin (D) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.00175424;
+      rise_capacitance : 0.0018079;
+      fall_capacitance : 0.00170059;
+    }
+    pin (GATE_N) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      clock : true;
+      capacitance : 0.00204965;
+      rise_capacitance : 0.00206792;
+      fall_capacitance : 0.00203137;
+    }
+    pin (RESET_B) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.0023075;
+      rise_capacitance : 0.00235007;
+      fall_capacitance : 0.00226493;
+    }
+    pin (Q) {
+      direction : output;
+      function : "IQ";
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      timing () {
+        related_pin : "GATE_N";
+        timing_type : falling_edge;
+        timing_sense : non_unate;
+        cell_rise (zavsat_delay_0) {
+          index_1 ("0.0186, 0.0966");
+          index_2 ("0.001, 0.0234");
+          values ( \
+            "0.43398, 0.568747", \
+            "0.480265, 0.614739" \
+          );
+        }
+        cell_fall (zavsat_delay_0) {
+          index_1 ("0.0186, 0.0966");
+          index_2 ("0.001, 0.0234");
+          values ( \
+            "0.33388, 0.45381", \
+            "0.380482, 0.500644" \
+          );
+        }
+        rise_transition (zavsat_delay_0) {
+          index_1 ("0.0186, 0.0966");
+          index_2 ("0.001, 0.0234");
+          values ( \
+            "0.0401952, 0.196052", \
+            "0.0402116, 0.196051" \
+          );
+        }
+        fall_transition (zavsat_delay_0) {
+          index_1 ("0.0186, 0.0966");
+          index_2 ("0.001, 0.0234");
+          values ( \
+            "0.0319452, 0.169719", \
+            "0.0319652, 0.169714" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "D";
+        timing_sense : positive_unate;
+        cell_rise (zavsat_delay_0) {
+          index_1 ("0.0186, 0.0966");
+          index_2 ("0.001, 0.0234");
+          values ( \
+            "0.39215, 0.526559", \
+            "0.439673, 0.573742" \
+          );
+        }
+        cell_fall (zavsat_delay_0) {
+          index_1 ("0.0186, 0.0966");
+          index_2 ("0.001, 0.0234");
+          values ( \
+            "0.342169, 0.461681", \
+            "0.387503, 0.507153" \
+          );
+        }
+        rise_transition (zavsat_delay_0) {
+          index_1 ("0.0186, 0.0966");
+          index_2 ("0.001, 0.0234");
+          values ( \
+            "0.0397165, 0.196004", \
+            "0.0397074, 0.195994" \
+          );
+        }
+        fall_transition (zavsat_delay_0) {
+          index_1 ("0.0186, 0.0966");
+          index_2 ("0.001, 0.0234");
+          values ( \
+            "0.0310987, 0.169663", \
+            "0.0310157, 0.16967" \
+          );
+        }
+      }
+    }
+  }
+  cell (sg13g2_slgcp_1) {
+    area : 30.8448;
+    cell_footprint : "slgcp";
+    pg_pin (VDD) {
+      voltage_name : VDD;
+      pg_type : primary_power;
+    }
+    pg_pin (VSS) {
+      voltage_name : VSS;
+      pg_type : primary_ground;
+    }
+    clock_gating_integrated_cell : "latch_posedge_precontrol";
+    statetable ("CLK GATE SCE", "int_GATE") {
+      table : "L L L : - : L, \
+               L L H : - : H, \
+               L H L : - : H, \
+               L H H : - : H, \
+               H - - : - : N";
+    }
+    pin (int_GATE) {
+      direction : internal;
+      internal_node : "int_GATE";
+    }
+    pin (CLK) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      clock : true;
+      clock_gate_clock_pin : true;
+      capacitance : 0.0040047;
+      rise_capacitance : 0.00404782;
+      fall_capacitance : 0.00396158;
+    }
+    pin (GATE) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      clock_gate_enable_pin : true;
+      capacitance : 0.00174572;
+      rise_capacitance : 0.00178568;
+      fall_capacitance : 0.00170576;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        rise_constraint (scalar) { values ("0.210938"); }
+        fall_constraint (scalar) { values ("0.208984"); }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        rise_constraint (scalar) { values ("-0.117188"); }
+        fall_constraint (scalar) { values ("-0.126953"); }
+      }
+    }
+    pin (SCE) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      clock_gate_test_pin : true;
+      capacitance : 0.00181481;
+      rise_capacitance : 0.00188788;
+      fall_capacitance : 0.00174175;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        rise_constraint (scalar) { values ("0.220703"); }
+        fall_constraint (scalar) { values ("0.22168"); }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        rise_constraint (scalar) { values ("-0.126953"); }
+        fall_constraint (scalar) { values ("-0.139648"); }
+      }
+    }
+    pin (GCLK) {
+      direction : output;
+      clock_gate_out_pin : true;
+      state_function : "CLK * int_GATE";
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      timing () {
+        related_pin : "CLK";
+        timing_sense : positive_unate;
+        cell_rise (zavsat_delay_0) {
+          index_1 ("0.0186, 0.0966");
+          index_2 ("0.001, 0.0234");
+          values ( \
+            "0.163182, 0.295047", \
+            "0.207255, 0.338844" \
+          );
+        }
+        cell_fall (zavsat_delay_0) {
+          index_1 ("0.0186, 0.0966");
+          index_2 ("0.001, 0.0234");
+          values ( \
+            "0.120266, 0.239028", \
+            "0.164336, 0.285089" \
+          );
+        }
+        rise_transition (zavsat_delay_0) {
+          index_1 ("0.0186, 0.0966");
+          index_2 ("0.001, 0.0234");
+          values ( \
+            "0.0371735, 0.196405", \
+            "0.0377666, 0.196446" \
+          );
+        }
+        fall_transition (zavsat_delay_0) {
+          index_1 ("0.0186, 0.0966");
+          index_2 ("0.001, 0.0234");
+          values ( \
+            "0.0302771, 0.171302", \
+            "0.0311246, 0.171587" \
           );
         }
       }

@@ -303,7 +303,7 @@ def study(cfg: Config, calc: ArcCalculator, simulate, subset=None, kinds=None) -
     return Inversion(t.cell, t.pin, t.related_pin, rows, gs, ds.runs, extrapolated_temperatures(cfg), t.timing_type)
 
 
-def table_lines(inv: Inversion) -> list[str]:
+def table_lines(inv: Inversion, unmet: bool = False) -> list[str]:
     lines = [f"Temperature inversion of {inv.cell} {inv.related_pin}->{inv.pin} ({inv.timing_type}): the supply "
              "where the delay's temperature dependence changes sign, calculator against a direct sweep, with "
              "the calculator's terms of d ln(delay)/dT (%/K): threshold, mobility, remainder, total "
@@ -323,6 +323,8 @@ def table_lines(inv: Inversion) -> list[str]:
                          f"{tm[k]:+.4f}" if k in tm else "-" for k in ("threshold", "mobility", "remainder", "total"))
                      + " |")
     lines += [""] + ["- " + g.line() for g in inv.gates] + [f"- direct sweep: {inv.runs} ngspice runs of the independent deck"]
+    if unmet:
+        lines += ["- the gates this arc fails are figures UNMET.md lists, outside the run's verdict"]
     return lines
 
 

@@ -86,7 +86,7 @@ def run_all(cfg: Config, kit: Kit, out_dir: Path, corner_name: str | None = None
         all_gates += st.gates
         if st is not inv:
             inversion.write_json(out_dir / f"inversion_{fa.file_name[len('calculator_'):]}", st)
-        inv_lines += inversion.table_lines(st) + [""]
+        inv_lines += inversion.table_lines(st, any(cfg.is_unmet(g.name) and not g for g in st.gates)) + [""]
     inv_lines += ["![inversion_locus](inversion_locus.png)"]
 
     # stage 10: every entry type against independent simulations
@@ -154,14 +154,14 @@ def run_all(cfg: Config, kit: Kit, out_dir: Path, corner_name: str | None = None
 
     bad = [g for g in ent if not g]
     lines.insert(0, f"- Liberty entries against independent simulations: {len(ent) - len(bad)} of {len(ent)} pass")
-    text = spine_report(res, [g for g in all_gates if g is not res.heldout_gate and g not in res.heldout_gates
-                              and g not in ent and g not in inv.gates and g not in arc_gates] + bad,
-                        arc_lines + inv_lines + fault_lines + ["", "## Readers, path and shipped corner", ""] + lines
-                        + ["", "## Device plots", ""] + [f"![{p.stem}]({p.name})" for p in pngs])
     # the gates of figures UNMET.md lists (unmet.gates): reported with their values, outside
     # the verdict; tests/test_unmet.py holds each as a strict xfail
     unmet = [g for g in all_gates if cfg.is_unmet(g.name)]
     all_gates = [g for g in all_gates if not cfg.is_unmet(g.name)]
+    text = spine_report(res, [g for g in all_gates if g is not res.heldout_gate and g not in res.heldout_gates
+                              and g not in ent and g not in inv.gates and g not in arc_gates] + bad,
+                        arc_lines + inv_lines + fault_lines + ["", "## Readers, path and shipped corner", ""] + lines
+                        + ["", "## Device plots", ""] + [f"![{p.stem}]({p.name})" for p in pngs])
     if unmet:
         text += "\n## Figures not yet met (UNMET.md)\n\n" + "\n".join(f"- {g.line()}" for g in unmet) + "\n"
     failed = [g for g in all_gates if not g]

@@ -178,10 +178,10 @@ Held out: the spec's grid, 55 (VDD, T) points, every table point of every kind, 
 ## Gates
 
 - PASS heldout CK->Q (calculator vs independent direct runs): measured 0.541403, limit 1 (error/allowance; worst relative error 0.0271, worst absolute 0.03254 ns; allowance max(0.05, 0.002 ns))
-- PASS heldout sg13g2_dfrbp_1 CK->Q cell_rise over 55 (VDD, T) points: measured 0.42639, limit 1 (error/allowance; worst relative error 0.0213, worst absolute 0.02596 ns; allowance max(0.05, 0.002 ns)) worst at 0.7 V, -40 C, table point 2
-- PASS heldout sg13g2_dfrbp_1 CK->Q cell_fall over 55 (VDD, T) points: measured 0.541403, limit 1 (error/allowance; worst relative error 0.0271, worst absolute 0.03254 ns; allowance max(0.05, 0.002 ns)) worst at 0.7 V, -40 C, table point 2
-- PASS heldout sg13g2_dfrbp_1 CK->Q rise_transition over 55 (VDD, T) points: measured 0.437195, limit 1 (error/allowance; worst relative error 0.0219, worst absolute 0.007605 ns; allowance max(0.05, 0.002 ns)) worst at 0.7 V, 0 C, table point 2
-- PASS heldout sg13g2_dfrbp_1 CK->Q fall_transition over 55 (VDD, T) points: measured 0.367128, limit 1 (error/allowance; worst relative error 0.0184, worst absolute 0.005708 ns; allowance max(0.05, 0.002 ns)) worst at 0.7 V, 150 C, table point 3
+- PASS heldout sg13g2_dfrbp_1 CLK->Q cell_rise over 55 (VDD, T) points: measured 0.42639, limit 1 (error/allowance; worst relative error 0.0213, worst absolute 0.02596 ns; allowance max(0.05, 0.002 ns)) worst at 0.7 V, -40 C, table point 2
+- PASS heldout sg13g2_dfrbp_1 CLK->Q cell_fall over 55 (VDD, T) points: measured 0.541403, limit 1 (error/allowance; worst relative error 0.0271, worst absolute 0.03254 ns; allowance max(0.05, 0.002 ns)) worst at 0.7 V, -40 C, table point 2
+- PASS heldout sg13g2_dfrbp_1 CLK->Q rise_transition over 55 (VDD, T) points: measured 0.437195, limit 1 (error/allowance; worst relative error 0.0219, worst absolute 0.007605 ns; allowance max(0.05, 0.002 ns)) worst at 0.7 V, 0 C, table point 2
+- PASS heldout sg13g2_dfrbp_1 CLK->Q fall_transition over 55 (VDD, T) points: measured 0.367128, limit 1 (error/allowance; worst relative error 0.0184, worst absolute 0.005708 ns; allowance max(0.05, 0.002 ns)) worst at 0.7 V, 150 C, table point 3
 - PASS kit spec VTN10x013 (A.a1, 10 x 0.13 um) in 0.43..0.55 V: measured 0.499746, limit 0.55
 - PASS kit spec VTN10x10 (A.a1, 10 x 10 um) in 0.16..0.24 V: measured 0.200949, limit 0.24
 - PASS kit spec VTN015x013 (A.a1, 0.15 x 0.13 um) in 0.4..0.68 V: measured 0.530141, limit 0.4
@@ -203,25 +203,94 @@ Held out: the spec's grid, 55 (VDD, T) points, every table point of every kind, 
 - PASS kit spec LEFFP013 (A.g1, 10 x 0.13 um) in 0.07..0.13 µm: measured 0.0982201, limit 0.07
 - PASS kit spec WEFFP015 (A.h1, 0.15 x 0.13 um) in 0.17..0.31 µm: measured 0.264038, limit 0.31
 - PASS device playback in ngspice, model vs transistor Ieff, 10 in-sample points: measured 0.0287594, limit 0.05 (worst sg13_lv_nmos 10 x 0.13 um at -40 C)
-- PASS Yosys maps the check design onto zavsat_sensor_0p90V_m40C.lib alone: measured 1, limit 1 (cells {'sg13g2_inv_1': 2, 'sg13g2_nand2_1': 3, 'sg13g2_dfrbp_1': 1})
+- PASS inversion V_cross sg13g2_dlhq_1 GATE->Q, calculator vs direct sweep, 8 entries: measured 0.00611464, limit 0.03 (V; worst V_cross fall slew 0.0966 ns load 0.0234 pF: calculator 1.1178 V, direct 1.1117 V)
+- PASS inversion locus V_inv(T) sg13g2_dlhq_1 GATE->Q, calculator vs direct sweep, 24 entries: measured 0.0271238, limit 0.03 (V; worst V_inv(25 C) fall slew 0.0966 ns load 0.001 pF: calculator 1.2185 V, direct 1.1914 V)
+- PASS inversion V_cross sg13g2_dlhq_1 D->Q, calculator vs direct sweep, 8 entries: measured 0.00900644, limit 0.03 (V; worst V_cross rise slew 0.0966 ns load 0.0234 pF: calculator 1.1385 V, direct 1.1295 V)
+- PASS inversion locus V_inv(T) sg13g2_dlhq_1 D->Q, calculator vs direct sweep, 24 entries: measured 0.0252395, limit 0.03 (V; worst V_inv(25 C) rise slew 0.0966 ns load 0.001 pF: calculator 1.2177 V, direct 1.1925 V)
+- PASS inversion V_cross sg13g2_dllrq_1 GATE_N->Q, calculator vs direct sweep, 8 entries: measured 0.00732589, limit 0.03 (V; worst V_cross rise slew 0.0966 ns load 0.001 pF: calculator 1.1930 V, direct 1.2004 V)
+- PASS inversion locus V_inv(T) sg13g2_dllrq_1 GATE_N->Q, calculator vs direct sweep, 24 entries: measured 0.019098, limit 0.03 (V; worst V_inv(0 C) fall slew 0.0966 ns load 0.001 pF: calculator 1.1672 V, direct 1.1863 V)
+- PASS inversion V_cross sg13g2_dllrq_1 D->Q, calculator vs direct sweep, 8 entries: measured 0.00859012, limit 0.03 (V; worst V_cross rise slew 0.0966 ns load 0.0234 pF: calculator 1.1243 V, direct 1.1157 V)
+- PASS inversion locus V_inv(T) sg13g2_dllrq_1 D->Q, calculator vs direct sweep, 24 entries: measured 0.0238722, limit 0.03 (V; worst V_inv(0 C) fall slew 0.0966 ns load 0.001 pF: calculator 1.1500 V, direct 1.1739 V)
+- PASS Yosys maps the check design onto zavsat_sensor_0p90V_m40C.lib alone: a flop, a latch (dfflibmap) and the clock gate (clockgate -liberty): measured 1, limit 1 (cells {'sg13g2_nand2_1': 3, 'sg13g2_inv_1': 2, 'sg13g2_slgcp_1': 1, 'sg13g2_dfrbp_1': 3, 'sg13g2_dlhq_1': 1})
+- PASS OpenSTA report_checks shows the clock-gating setup and hold checks of sg13g2_slgcp_1: measured 1, limit 1 (max: icg (rising clock gating-check end-point clocked by clk), library setup time -0.210938 ns, slack 9.39239 ns; min: icg (rising clock gating-check end-point clocked by clk), library hold time -0.126953 ns, slack 0.488603 ns)
 - PASS OpenSTA report_dcalc vs the calculator, 8 arcs on the path: measured 1.99397e-05, limit 0.01
-- PASS OpenSTA report_dcalc vs the calculator on every arc of every cell, 20 arc edges: measured 4.14633e-06, limit 0.01
+- PASS OpenSTA report_dcalc vs the calculator on every arc of every cell, 30 arc edges: measured 4.14633e-06, limit 0.01
 - PASS path ff1/CLK -> ff2/D: ngspice of write_path_spice vs OpenSTA: measured 0.0466442, limit 0.1
-- PASS shipped-corner median |error| of sg13g2_dfrbp_1 CK->Q (plain netlist): measured 0.0476486, limit 0.25
-- PASS plain-netlist bound: max ours/shipped of sg13g2_dfrbp_1 CK->Q: measured 0.992998, limit 1.02
+- PASS shipped-corner median |error| of sg13g2_dfrbp_1 CLK->Q (plain netlist): measured 0.0476486, limit 0.25
+- PASS plain-netlist bound: max ours/shipped of sg13g2_dfrbp_1 CLK->Q: measured 0.992998, limit 1.02
+- PASS shipped-corner median |error| of sg13g2_dlhq_1 D->Q and GATE->Q (plain netlist): measured 0.0566323, limit 0.25
+- PASS plain-netlist bound: max ours/shipped of sg13g2_dlhq_1 D->Q and GATE->Q: measured 0.969286, limit 1.02
+- PASS shipped-corner median |error| of sg13g2_dllrq_1 D->Q and GATE_N->Q (plain netlist): measured 0.0413699, limit 0.25
+- PASS plain-netlist bound: max ours/shipped of sg13g2_dllrq_1 D->Q and GATE_N->Q: measured 0.972226, limit 1.02
+- PASS shipped-corner median |error| of sg13g2_slgcp_1 CLK->GCLK (plain netlist): measured 0.0398068, limit 0.25
+- PASS plain-netlist bound: max ours/shipped of sg13g2_slgcp_1 CLK->GCLK: measured 0.989009, limit 1.02
 
-## Every flop arc
+## Every sequential arc
 
-Each CK->output arc of each flop, through each data path that differs: its calculator's worst anchor residual, and its held-out gate per class (worst error over the allowance; the spine's arc on every table entry, the others on every entry in the main job and on heldout_sweep.ci_entries in CI).
+Each arc through the calculator: each flop's CLK->output through each data path that differs, each latch's enable->Q and D->Q, the clock gate's CLK->GCLK. Its calculator's worst anchor residual, and its held-out gate per class (worst error over the allowance; the spine's arc on every table entry, the others on every entry in the main job and on heldout_sweep.ci_entries in CI).
 
 | arc | anchor residual | entries run | cell_rise | cell_fall | rise_transition | fall_transition |
 |---|---|---|---|---|---|---|
-| sg13g2_dfrbp_1 CK->Q | 1.6 % | 220 | PASS 0.426 | PASS 0.541 | PASS 0.437 | PASS 0.367 |
-| sg13g2_dfrbp_1 CK->Q_N | 1.3 % | 220 | PASS 0.666 | PASS 0.513 | PASS 0.290 | PASS 0.175 |
-| sg13g2_dfrbp_2 CK->Q | 1.3 % | 220 | PASS 0.368 | PASS 0.475 | PASS 0.479 | PASS 0.268 |
-| sg13g2_dfrbp_2 CK->Q_N | 1.3 % | 220 | PASS 0.618 | PASS 0.470 | PASS 0.198 | PASS 0.258 |
-| sg13g2_sdfbbp_1 CK->Q | 1.6 % | 220 | PASS 0.297 | PASS 0.354 | PASS 0.418 | PASS 0.356 |
-| sg13g2_sdfbbp_1 CK->Q_N | 1.1 % | 220 | PASS 0.400 | PASS 0.330 | PASS 0.307 | PASS 0.209 |
+| sg13g2_dfrbp_1 CLK->Q | 1.6 % | 220 | PASS 0.426 | PASS 0.541 | PASS 0.437 | PASS 0.367 |
+| sg13g2_dfrbp_1 CLK->Q_N | 1.3 % | 220 | PASS 0.666 | PASS 0.513 | PASS 0.290 | PASS 0.175 |
+| sg13g2_dfrbp_2 CLK->Q | 1.3 % | 220 | PASS 0.368 | PASS 0.475 | PASS 0.479 | PASS 0.268 |
+| sg13g2_dfrbp_2 CLK->Q_N | 1.3 % | 220 | PASS 0.618 | PASS 0.470 | PASS 0.198 | PASS 0.258 |
+| sg13g2_sdfbbp_1 CLK->Q | 1.6 % | 220 | PASS 0.297 | PASS 0.354 | PASS 0.418 | PASS 0.356 |
+| sg13g2_sdfbbp_1 CLK->Q_N | 1.1 % | 220 | PASS 0.400 | PASS 0.330 | PASS 0.307 | PASS 0.209 |
+| sg13g2_dlhq_1 GATE->Q | 1.7 % | 220 | PASS 0.512 | PASS 0.569 | PASS 0.414 | PASS 0.378 |
+| sg13g2_dlhq_1 D->Q | 1.7 % | 220 | PASS 0.509 | PASS 0.494 | PASS 0.415 | PASS 0.379 |
+| sg13g2_dllrq_1 GATE_N->Q | 1.6 % | 220 | PASS 0.343 | PASS 0.393 | PASS 0.348 | PASS 0.376 |
+| sg13g2_dllrq_1 D->Q | 1.7 % | 220 | PASS 0.512 | PASS 0.451 | PASS 0.350 | PASS 0.377 |
+| sg13g2_slgcp_1 CLK->GCLK | 8.1 % | 220 | PASS 0.844 | PASS 0.744 | PASS 0.471 | PASS 0.783 |
+
+Held-out worst and RMS relative error per arc and class, over every (VDD, T) of the grid and every entry run:
+
+| arc | class | points | worst | RMS | worst at |
+|---|---|---|---|---|---|
+| sg13g2_dfrbp_1 CLK->Q | cell_rise | 220 | -2.13 % | 0.52 % | 0.7 V -40 C #2 |
+| sg13g2_dfrbp_1 CLK->Q | cell_fall | 220 | -2.71 % | 0.56 % | 0.7 V -40 C #2 |
+| sg13g2_dfrbp_1 CLK->Q | rise_transition | 220 | -2.19 % | 0.69 % | 0.7 V 0 C #2 |
+| sg13g2_dfrbp_1 CLK->Q | fall_transition | 220 | -1.84 % | 0.76 % | 0.7 V 150 C #3 |
+| sg13g2_dfrbp_1 CLK->Q_N | cell_rise | 220 | -3.33 % | 0.68 % | 0.7 V -40 C #2 |
+| sg13g2_dfrbp_1 CLK->Q_N | cell_fall | 220 | -2.57 % | 0.59 % | 0.7 V -40 C #2 |
+| sg13g2_dfrbp_1 CLK->Q_N | rise_transition | 220 | -1.45 % | 0.44 % | 0.7 V 25 C #3 |
+| sg13g2_dfrbp_1 CLK->Q_N | fall_transition | 220 | -0.88 % | 0.41 % | 1.65 V 150 C #2 |
+| sg13g2_dfrbp_2 CLK->Q | cell_rise | 220 | -1.84 % | 0.56 % | 0.7 V -40 C #2 |
+| sg13g2_dfrbp_2 CLK->Q | cell_fall | 220 | -2.38 % | 0.53 % | 0.7 V -40 C #2 |
+| sg13g2_dfrbp_2 CLK->Q | rise_transition | 220 | -2.40 % | 0.62 % | 0.7 V -40 C #0 |
+| sg13g2_dfrbp_2 CLK->Q | fall_transition | 220 | -1.34 % | 0.64 % | 0.7 V 150 C #3 |
+| sg13g2_dfrbp_2 CLK->Q_N | cell_rise | 220 | -3.09 % | 0.68 % | 0.7 V -40 C #2 |
+| sg13g2_dfrbp_2 CLK->Q_N | cell_fall | 220 | -2.35 % | 0.63 % | 0.7 V -40 C #2 |
+| sg13g2_dfrbp_2 CLK->Q_N | rise_transition | 220 | -1.28 % | 0.47 % | 1.65 V 150 C #0 |
+| sg13g2_dfrbp_2 CLK->Q_N | fall_transition | 220 | -1.29 % | 0.48 % | 1.65 V 150 C #2 |
+| sg13g2_sdfbbp_1 CLK->Q | cell_rise | 220 | -1.48 % | 0.37 % | 0.7 V -40 C #2 |
+| sg13g2_sdfbbp_1 CLK->Q | cell_fall | 220 | -1.77 % | 0.39 % | 0.7 V -40 C #2 |
+| sg13g2_sdfbbp_1 CLK->Q | rise_transition | 220 | -2.09 % | 0.68 % | 0.7 V -40 C #2 |
+| sg13g2_sdfbbp_1 CLK->Q | fall_transition | 220 | -1.78 % | 0.73 % | 0.7 V 150 C #3 |
+| sg13g2_sdfbbp_1 CLK->Q_N | cell_rise | 220 | -2.00 % | 0.42 % | 0.7 V -40 C #2 |
+| sg13g2_sdfbbp_1 CLK->Q_N | cell_fall | 220 | -1.65 % | 0.40 % | 0.7 V -40 C #2 |
+| sg13g2_sdfbbp_1 CLK->Q_N | rise_transition | 220 | -1.53 % | 0.47 % | 0.7 V 25 C #3 |
+| sg13g2_sdfbbp_1 CLK->Q_N | fall_transition | 220 | -1.56 % | 0.54 % | 1.65 V 150 C #2 |
+| sg13g2_dlhq_1 GATE->Q | cell_rise | 220 | -2.56 % | 0.59 % | 0.7 V -40 C #2 |
+| sg13g2_dlhq_1 GATE->Q | cell_fall | 220 | -2.85 % | 0.64 % | 0.7 V -40 C #2 |
+| sg13g2_dlhq_1 GATE->Q | rise_transition | 220 | -2.07 % | 0.68 % | 0.7 V 25 C #2 |
+| sg13g2_dlhq_1 GATE->Q | fall_transition | 220 | -1.89 % | 0.76 % | 0.7 V 150 C #3 |
+| sg13g2_dlhq_1 D->Q | cell_rise | 220 | -2.54 % | 0.63 % | 0.7 V -40 C #2 |
+| sg13g2_dlhq_1 D->Q | cell_fall | 220 | -2.47 % | 0.55 % | 0.7 V -40 C #2 |
+| sg13g2_dlhq_1 D->Q | rise_transition | 220 | -2.07 % | 0.68 % | 0.7 V 0 C #0 |
+| sg13g2_dlhq_1 D->Q | fall_transition | 220 | -1.89 % | 0.78 % | 0.7 V 150 C #3 |
+| sg13g2_dllrq_1 GATE_N->Q | cell_rise | 220 | -1.72 % | 0.37 % | 0.7 V -40 C #2 |
+| sg13g2_dllrq_1 GATE_N->Q | cell_fall | 220 | -1.97 % | 0.40 % | 0.7 V -40 C #2 |
+| sg13g2_dllrq_1 GATE_N->Q | rise_transition | 220 | -1.74 % | 0.52 % | 0.7 V 25 C #1 |
+| sg13g2_dllrq_1 GATE_N->Q | fall_transition | 220 | -1.88 % | 0.73 % | 0.7 V 150 C #3 |
+| sg13g2_dllrq_1 D->Q | cell_rise | 220 | -2.56 % | 0.61 % | 0.7 V -40 C #2 |
+| sg13g2_dllrq_1 D->Q | cell_fall | 220 | -2.25 % | 0.51 % | 0.7 V -40 C #2 |
+| sg13g2_dllrq_1 D->Q | rise_transition | 220 | -1.75 % | 0.53 % | 0.7 V 25 C #1 |
+| sg13g2_dllrq_1 D->Q | fall_transition | 220 | -1.88 % | 0.74 % | 0.7 V 150 C #3 |
+| sg13g2_slgcp_1 CLK->GCLK | cell_rise | 220 | -4.22 % | 0.91 % | 0.7 V -40 C #2 |
+| sg13g2_slgcp_1 CLK->GCLK | cell_fall | 220 | -3.72 % | 0.88 % | 0.7 V -40 C #2 |
+| sg13g2_slgcp_1 CLK->GCLK | rise_transition | 220 | -5.64 % | 1.57 % | 1.65 V -40 C #2 |
+| sg13g2_slgcp_1 CLK->GCLK | fall_transition | 220 | -8.45 % | 2.50 % | 1.65 V -40 C #2 |
 
 ## Temperature inversion
 
@@ -266,6 +335,212 @@ Temperature inversion of sg13g2_dfrbp_1 CLK->Q (rising_edge): the supply where t
 - PASS inversion locus V_inv(T) sg13g2_dfrbp_1 CLK->Q, calculator vs direct sweep, 24 entries: measured 0.0217543, limit 0.03 (V; worst V_inv(0 C) fall slew 0.0966 ns load 0.001 pF: calculator 1.2234 V, direct 1.2451 V)
 - direct sweep: 636 ngspice runs of the independent deck
 
+Temperature inversion of sg13g2_dlhq_1 GATE->Q (rising_edge): the supply where the delay's temperature dependence changes sign, calculator against a direct sweep, with the calculator's terms of d ln(delay)/dT (%/K): threshold, mobility, remainder, total (each averaged over the temperatures that define its supply: -40..125 C for V_cross, T +- 10 C for V_inv(T); their total is zero at the supply).
+
+| edge | slew (ns) | load (pF) | supply | calculator | direct | error (mV) | threshold | mobility | remainder | total |
+|---|---|---|---|---|---|---|---|---|---|---|
+| rise | 0.0186 | 0.001 | V_cross | 1.1367 V | 1.1396 V | -3.0 | -0.1625 | +0.1233 | +0.0392 | +0.0000 |
+| rise | 0.0186 | 0.001 | V_inv(0 C) | 1.1147 V | 1.1264 V | -11.8 | -0.1722 | +0.1397 | +0.0325 | -0.0000 |
+| rise | 0.0186 | 0.001 | V_inv(25 C) | 1.1303 V | 1.1284 V | +1.9 | -0.1661 | +0.1277 | +0.0383 | +0.0000 |
+| rise | 0.0186 | 0.001 | V_inv(85 C) | 1.1465 V | 1.1504 V | -3.9 | -0.1557 | +0.1058 | +0.0499 | +0.0000 |
+| fall | 0.0186 | 0.001 | V_cross | 1.1052 V | 1.1058 V | -0.6 | -0.1496 | +0.0847 | +0.0650 | +0.0000 |
+| fall | 0.0186 | 0.001 | V_inv(0 C) | 1.1119 V | 1.1295 V | -17.6 | -0.1528 | +0.0960 | +0.0568 | +0.0000 |
+| fall | 0.0186 | 0.001 | V_inv(25 C) | 1.1049 V | 1.1034 V | +1.5 | -0.1518 | +0.0878 | +0.0640 | -0.0000 |
+| fall | 0.0186 | 0.001 | V_inv(85 C) | 1.0778 V | 1.0743 V | +3.5 | -0.1507 | +0.0727 | +0.0780 | -0.0000 |
+| rise | 0.0186 | 0.0234 | V_cross | 1.0892 V | 1.0897 V | -0.5 | -0.1591 | +0.1240 | +0.0351 | -0.0000 |
+| rise | 0.0186 | 0.0234 | V_inv(0 C) | 1.0609 V | 1.0631 V | -2.2 | -0.1708 | +0.1406 | +0.0302 | +0.0000 |
+| rise | 0.0186 | 0.0234 | V_inv(25 C) | 1.0782 V | 1.0764 V | +1.8 | -0.1639 | +0.1285 | +0.0354 | -0.0000 |
+| rise | 0.0186 | 0.0234 | V_inv(85 C) | 1.1116 V | 1.1181 V | -6.6 | -0.1495 | +0.1063 | +0.0432 | +0.0000 |
+| fall | 0.0186 | 0.0234 | V_cross | 1.0638 V | 1.0663 V | -2.5 | -0.1335 | +0.0494 | +0.0841 | -0.0000 |
+| fall | 0.0186 | 0.0234 | V_inv(0 C) | 1.0825 V | 1.0988 V | -16.4 | -0.1341 | +0.0562 | +0.0779 | +0.0000 |
+| fall | 0.0186 | 0.0234 | V_inv(25 C) | 1.0628 V | 1.0668 V | -4.1 | -0.1356 | +0.0514 | +0.0842 | -0.0000 |
+| fall | 0.0186 | 0.0234 | V_inv(85 C) | 1.0216 V | 1.0245 V | -2.9 | -0.1378 | +0.0423 | +0.0955 | +0.0000 |
+| rise | 0.0966 | 0.001 | V_cross | 1.2464 V | 1.2488 V | -2.4 | -0.1601 | +0.1761 | -0.0160 | +0.0000 |
+| rise | 0.0966 | 0.001 | V_inv(0 C) | 1.2475 V | 1.2476 V | -0.1 | -0.1645 | +0.1987 | -0.0341 | +0.0000 |
+| rise | 0.0966 | 0.001 | V_inv(25 C) | 1.2656 V | 1.2397 V | +25.9 | -0.1585 | +0.1821 | -0.0236 | +0.0000 |
+| rise | 0.0966 | 0.001 | V_inv(85 C) | 1.2480 V | 1.2457 V | +2.3 | -0.1553 | +0.1519 | +0.0034 | -0.0000 |
+| fall | 0.0966 | 0.001 | V_cross | 1.1961 V | 1.1910 V | +5.1 | -0.1571 | +0.1502 | +0.0069 | +0.0000 |
+| fall | 0.0966 | 0.001 | V_inv(0 C) | 1.2206 V | 1.2331 V | -12.5 | -0.1571 | +0.1693 | -0.0122 | +0.0000 |
+| fall | 0.0966 | 0.001 | V_inv(25 C) | 1.2185 V | 1.1914 V | +27.1 | -0.1549 | +0.1552 | -0.0004 | -0.0000 |
+| fall | 0.0966 | 0.001 | V_inv(85 C) | 1.1696 V | 1.1468 V | +22.7 | -0.1574 | +0.1295 | +0.0279 | -0.0000 |
+| rise | 0.0966 | 0.0234 | V_cross | 1.1544 V | 1.1500 V | +4.4 | -0.1626 | +0.1655 | -0.0029 | -0.0000 |
+| rise | 0.0966 | 0.0234 | V_inv(0 C) | 1.1193 V | 1.1183 V | +1.0 | -0.1755 | +0.1872 | -0.0117 | -0.0000 |
+| rise | 0.0966 | 0.0234 | V_inv(25 C) | 1.1531 V | 1.1344 V | +18.7 | -0.1651 | +0.1713 | -0.0062 | -0.0000 |
+| rise | 0.0966 | 0.0234 | V_inv(85 C) | 1.1843 V | 1.1786 V | +5.7 | -0.1516 | +0.1425 | +0.0092 | -0.0000 |
+| fall | 0.0966 | 0.0234 | V_cross | 1.1178 V | 1.1117 V | +6.1 | -0.1461 | +0.1031 | +0.0430 | -0.0000 |
+| fall | 0.0966 | 0.0234 | V_inv(0 C) | 1.1359 V | 1.1531 V | -17.2 | -0.1473 | +0.1166 | +0.0307 | +0.0000 |
+| fall | 0.0966 | 0.0234 | V_inv(25 C) | 1.1265 V | 1.1133 V | +13.2 | -0.1465 | +0.1068 | +0.0398 | +0.0000 |
+| fall | 0.0966 | 0.0234 | V_inv(85 C) | 1.0837 V | 1.0639 V | +19.9 | -0.1483 | +0.0888 | +0.0595 | -0.0000 |
+
+- PASS inversion V_cross sg13g2_dlhq_1 GATE->Q, calculator vs direct sweep, 8 entries: measured 0.00611464, limit 0.03 (V; worst V_cross fall slew 0.0966 ns load 0.0234 pF: calculator 1.1178 V, direct 1.1117 V)
+- PASS inversion locus V_inv(T) sg13g2_dlhq_1 GATE->Q, calculator vs direct sweep, 24 entries: measured 0.0271238, limit 0.03 (V; worst V_inv(25 C) fall slew 0.0966 ns load 0.001 pF: calculator 1.2185 V, direct 1.1914 V)
+- direct sweep: 632 ngspice runs of the independent deck
+
+Temperature inversion of sg13g2_dlhq_1 D->Q (combinational): the supply where the delay's temperature dependence changes sign, calculator against a direct sweep, with the calculator's terms of d ln(delay)/dT (%/K): threshold, mobility, remainder, total (each averaged over the temperatures that define its supply: -40..125 C for V_cross, T +- 10 C for V_inv(T); their total is zero at the supply).
+
+| edge | slew (ns) | load (pF) | supply | calculator | direct | error (mV) | threshold | mobility | remainder | total |
+|---|---|---|---|---|---|---|---|---|---|---|
+| rise | 0.0186 | 0.001 | V_cross | 1.1179 V | 1.1153 V | +2.5 | -0.1610 | +0.1233 | +0.0376 | -0.0000 |
+| rise | 0.0186 | 0.001 | V_inv(0 C) | 1.0933 V | 1.0986 V | -5.3 | -0.1714 | +0.1398 | +0.0315 | -0.0000 |
+| rise | 0.0186 | 0.001 | V_inv(25 C) | 1.1096 V | 1.1051 V | +4.5 | -0.1650 | +0.1278 | +0.0372 | -0.0000 |
+| rise | 0.0186 | 0.001 | V_inv(85 C) | 1.1327 V | 1.1318 V | +0.9 | -0.1531 | +0.1058 | +0.0472 | -0.0000 |
+| fall | 0.0186 | 0.001 | V_cross | 1.0860 V | 1.0884 V | -2.3 | -0.1504 | +0.1043 | +0.0461 | +0.0000 |
+| fall | 0.0186 | 0.001 | V_inv(0 C) | 1.0911 V | 1.1102 V | -19.1 | -0.1542 | +0.1181 | +0.0361 | +0.0000 |
+| fall | 0.0186 | 0.001 | V_inv(25 C) | 1.0870 V | 1.0875 V | -0.4 | -0.1524 | +0.1081 | +0.0444 | +0.0000 |
+| fall | 0.0186 | 0.001 | V_inv(85 C) | 1.0659 V | 1.0606 V | +5.4 | -0.1498 | +0.0896 | +0.0602 | +0.0000 |
+| rise | 0.0186 | 0.0234 | V_cross | 1.0813 V | 1.0783 V | +2.9 | -0.1583 | +0.1244 | +0.0338 | +0.0000 |
+| rise | 0.0186 | 0.0234 | V_inv(0 C) | 1.0519 V | 1.0510 V | +0.9 | -0.1703 | +0.1412 | +0.0291 | +0.0000 |
+| rise | 0.0186 | 0.0234 | V_inv(25 C) | 1.0696 V | 1.0660 V | +3.6 | -0.1633 | +0.1290 | +0.0343 | -0.0000 |
+| rise | 0.0186 | 0.0234 | V_inv(85 C) | 1.1057 V | 1.1089 V | -3.2 | -0.1481 | +0.1067 | +0.0414 | +0.0000 |
+| fall | 0.0186 | 0.0234 | V_cross | 1.0497 V | 1.0537 V | -3.9 | -0.1333 | +0.0623 | +0.0710 | -0.0000 |
+| fall | 0.0186 | 0.0234 | V_inv(0 C) | 1.0681 V | 1.0855 V | -17.4 | -0.1341 | +0.0707 | +0.0634 | -0.0000 |
+| fall | 0.0186 | 0.0234 | V_inv(25 C) | 1.0496 V | 1.0553 V | -5.8 | -0.1354 | +0.0647 | +0.0707 | -0.0000 |
+| fall | 0.0186 | 0.0234 | V_inv(85 C) | 1.0118 V | 1.0141 V | -2.3 | -0.1367 | +0.0534 | +0.0833 | +0.0000 |
+| rise | 0.0966 | 0.001 | V_cross | 1.2074 V | 1.2035 V | +3.9 | -0.1638 | +0.1797 | -0.0159 | +0.0000 |
+| rise | 0.0966 | 0.001 | V_inv(0 C) | 1.1878 V | 1.1872 V | +0.5 | -0.1729 | +0.2030 | -0.0300 | -0.0000 |
+| rise | 0.0966 | 0.001 | V_inv(25 C) | 1.2177 V | 1.1925 V | +25.2 | -0.1639 | +0.1859 | -0.0220 | -0.0000 |
+| rise | 0.0966 | 0.001 | V_inv(85 C) | 1.2245 V | 1.2154 V | +9.1 | -0.1557 | +0.1549 | +0.0008 | -0.0000 |
+| fall | 0.0966 | 0.001 | V_cross | 1.1661 V | 1.1675 V | -1.5 | -0.1502 | +0.1385 | +0.0117 | +0.0000 |
+| fall | 0.0966 | 0.001 | V_inv(0 C) | 1.1595 V | 1.1812 V | -21.6 | -0.1561 | +0.1565 | -0.0004 | -0.0000 |
+| fall | 0.0966 | 0.001 | V_inv(25 C) | 1.1735 V | 1.1612 V | +12.3 | -0.1508 | +0.1433 | +0.0075 | -0.0000 |
+| fall | 0.0966 | 0.001 | V_inv(85 C) | 1.1633 V | 1.1464 V | +16.9 | -0.1461 | +0.1193 | +0.0269 | -0.0000 |
+| rise | 0.0966 | 0.0234 | V_cross | 1.1385 V | 1.1295 V | +9.0 | -0.1662 | +0.1738 | -0.0076 | -0.0000 |
+| rise | 0.0966 | 0.0234 | V_inv(0 C) | 1.0985 V | 1.0941 V | +4.3 | -0.1810 | +0.1966 | -0.0156 | -0.0000 |
+| rise | 0.0966 | 0.0234 | V_inv(25 C) | 1.1358 V | 1.1143 V | +21.5 | -0.1692 | +0.1799 | -0.0107 | +0.0000 |
+| rise | 0.0966 | 0.0234 | V_inv(85 C) | 1.1746 V | 1.1640 V | +10.6 | -0.1535 | +0.1496 | +0.0040 | -0.0000 |
+| fall | 0.0966 | 0.0234 | V_cross | 1.0974 V | 1.0958 V | +1.6 | -0.1388 | +0.0923 | +0.0466 | +0.0000 |
+| fall | 0.0966 | 0.0234 | V_inv(0 C) | 1.1046 V | 1.1251 V | -20.5 | -0.1419 | +0.1045 | +0.0374 | -0.0000 |
+| fall | 0.0966 | 0.0234 | V_inv(25 C) | 1.0992 V | 1.0946 V | +4.6 | -0.1405 | +0.0956 | +0.0449 | -0.0000 |
+| fall | 0.0966 | 0.0234 | V_inv(85 C) | 1.0734 V | 1.0565 V | +16.9 | -0.1390 | +0.0793 | +0.0598 | -0.0000 |
+
+- PASS inversion V_cross sg13g2_dlhq_1 D->Q, calculator vs direct sweep, 8 entries: measured 0.00900644, limit 0.03 (V; worst V_cross rise slew 0.0966 ns load 0.0234 pF: calculator 1.1385 V, direct 1.1295 V)
+- PASS inversion locus V_inv(T) sg13g2_dlhq_1 D->Q, calculator vs direct sweep, 24 entries: measured 0.0252395, limit 0.03 (V; worst V_inv(25 C) rise slew 0.0966 ns load 0.001 pF: calculator 1.2177 V, direct 1.1925 V)
+- direct sweep: 628 ngspice runs of the independent deck
+
+Temperature inversion of sg13g2_dllrq_1 GATE_N->Q (falling_edge): the supply where the delay's temperature dependence changes sign, calculator against a direct sweep, with the calculator's terms of d ln(delay)/dT (%/K): threshold, mobility, remainder, total (each averaged over the temperatures that define its supply: -40..125 C for V_cross, T +- 10 C for V_inv(T); their total is zero at the supply).
+
+| edge | slew (ns) | load (pF) | supply | calculator | direct | error (mV) | threshold | mobility | remainder | total |
+|---|---|---|---|---|---|---|---|---|---|---|
+| rise | 0.0186 | 0.001 | V_cross | 1.1422 V | 1.1468 V | -4.6 | -0.1719 | +0.1399 | +0.0319 | +0.0000 |
+| rise | 0.0186 | 0.001 | V_inv(0 C) | 1.1169 V | 1.1320 V | -15.1 | -0.1829 | +0.1585 | +0.0244 | +0.0000 |
+| rise | 0.0186 | 0.001 | V_inv(25 C) | 1.1365 V | 1.1368 V | -0.3 | -0.1755 | +0.1450 | +0.0305 | +0.0000 |
+| rise | 0.0186 | 0.001 | V_inv(85 C) | 1.1572 V | 1.1600 V | -2.8 | -0.1636 | +0.1202 | +0.0434 | +0.0000 |
+| fall | 0.0186 | 0.001 | V_cross | 1.1264 V | 1.1274 V | -1.0 | -0.1612 | +0.1212 | +0.0399 | +0.0000 |
+| fall | 0.0186 | 0.001 | V_inv(0 C) | 1.1107 V | 1.1259 V | -15.2 | -0.1695 | +0.1373 | +0.0321 | +0.0000 |
+| fall | 0.0186 | 0.001 | V_inv(25 C) | 1.1221 V | 1.1195 V | +2.6 | -0.1643 | +0.1256 | +0.0387 | +0.0000 |
+| fall | 0.0186 | 0.001 | V_inv(85 C) | 1.1290 V | 1.1247 V | +4.3 | -0.1558 | +0.1041 | +0.0517 | -0.0000 |
+| rise | 0.0186 | 0.0234 | V_cross | 1.0950 V | 1.0962 V | -1.2 | -0.1647 | +0.1328 | +0.0319 | -0.0000 |
+| rise | 0.0186 | 0.0234 | V_inv(0 C) | 1.0682 V | 1.0753 V | -7.1 | -0.1764 | +0.1506 | +0.0258 | -0.0000 |
+| rise | 0.0186 | 0.0234 | V_inv(25 C) | 1.0858 V | 1.0851 V | +0.7 | -0.1692 | +0.1377 | +0.0315 | +0.0000 |
+| rise | 0.0186 | 0.0234 | V_inv(85 C) | 1.1149 V | 1.1175 V | -2.6 | -0.1552 | +0.1140 | +0.0412 | -0.0000 |
+| fall | 0.0186 | 0.0234 | V_cross | 1.0739 V | 1.0767 V | -2.7 | -0.1435 | +0.0777 | +0.0658 | -0.0000 |
+| fall | 0.0186 | 0.0234 | V_inv(0 C) | 1.0781 V | 1.0926 V | -14.5 | -0.1472 | +0.0883 | +0.0590 | -0.0000 |
+| fall | 0.0186 | 0.0234 | V_inv(25 C) | 1.0703 V | 1.0738 V | -3.5 | -0.1464 | +0.0807 | +0.0657 | +0.0000 |
+| fall | 0.0186 | 0.0234 | V_inv(85 C) | 1.0514 V | 1.0541 V | -2.7 | -0.1437 | +0.0666 | +0.0770 | +0.0000 |
+| rise | 0.0966 | 0.001 | V_cross | 1.1930 V | 1.2004 V | -7.3 | -0.1608 | +0.1377 | +0.0231 | -0.0000 |
+| rise | 0.0966 | 0.001 | V_inv(0 C) | 1.1607 V | 1.1776 V | -16.8 | -0.1721 | +0.1559 | +0.0161 | +0.0000 |
+| rise | 0.0966 | 0.001 | V_inv(25 C) | 1.1882 V | 1.1868 V | +1.4 | -0.1638 | +0.1426 | +0.0212 | -0.0000 |
+| rise | 0.0966 | 0.001 | V_inv(85 C) | 1.2146 V | 1.2215 V | -6.9 | -0.1523 | +0.1184 | +0.0339 | -0.0000 |
+| fall | 0.0966 | 0.001 | V_cross | 1.1952 V | 1.1979 V | -2.7 | -0.1397 | +0.0930 | +0.0467 | +0.0000 |
+| fall | 0.0966 | 0.001 | V_inv(0 C) | 1.1672 V | 1.1863 V | -19.1 | -0.1482 | +0.1056 | +0.0427 | +0.0000 |
+| fall | 0.0966 | 0.001 | V_inv(25 C) | 1.1867 V | 1.1848 V | +1.9 | -0.1427 | +0.0964 | +0.0463 | +0.0000 |
+| fall | 0.0966 | 0.001 | V_inv(85 C) | 1.2051 V | 1.2056 V | -0.4 | -0.1344 | +0.0798 | +0.0546 | +0.0000 |
+| rise | 0.0966 | 0.0234 | V_cross | 1.1303 V | 1.1287 V | +1.5 | -0.1582 | +0.1335 | +0.0247 | +0.0000 |
+| rise | 0.0966 | 0.0234 | V_inv(0 C) | 1.0966 V | 1.1013 V | -4.7 | -0.1704 | +0.1512 | +0.0191 | +0.0000 |
+| rise | 0.0966 | 0.0234 | V_inv(25 C) | 1.1212 V | 1.1146 V | +6.6 | -0.1622 | +0.1383 | +0.0240 | +0.0000 |
+| rise | 0.0966 | 0.0234 | V_inv(85 C) | 1.1573 V | 1.1571 V | +0.2 | -0.1481 | +0.1146 | +0.0335 | +0.0000 |
+| fall | 0.0966 | 0.0234 | V_cross | 1.1174 V | 1.1146 V | +2.8 | -0.1307 | +0.0607 | +0.0699 | +0.0000 |
+| fall | 0.0966 | 0.0234 | V_inv(0 C) | 1.1143 V | 1.1267 V | -12.4 | -0.1349 | +0.0691 | +0.0658 | -0.0000 |
+| fall | 0.0966 | 0.0234 | V_inv(25 C) | 1.1112 V | 1.1090 V | +2.2 | -0.1334 | +0.0631 | +0.0703 | +0.0000 |
+| fall | 0.0966 | 0.0234 | V_inv(85 C) | 1.0969 V | 1.0952 V | +1.7 | -0.1305 | +0.0520 | +0.0785 | +0.0000 |
+
+- PASS inversion V_cross sg13g2_dllrq_1 GATE_N->Q, calculator vs direct sweep, 8 entries: measured 0.00732589, limit 0.03 (V; worst V_cross rise slew 0.0966 ns load 0.001 pF: calculator 1.1930 V, direct 1.2004 V)
+- PASS inversion locus V_inv(T) sg13g2_dllrq_1 GATE_N->Q, calculator vs direct sweep, 24 entries: measured 0.019098, limit 0.03 (V; worst V_inv(0 C) fall slew 0.0966 ns load 0.001 pF: calculator 1.1672 V, direct 1.1863 V)
+- direct sweep: 618 ngspice runs of the independent deck
+
+Temperature inversion of sg13g2_dllrq_1 D->Q (combinational): the supply where the delay's temperature dependence changes sign, calculator against a direct sweep, with the calculator's terms of d ln(delay)/dT (%/K): threshold, mobility, remainder, total (each averaged over the temperatures that define its supply: -40..125 C for V_cross, T +- 10 C for V_inv(T); their total is zero at the supply).
+
+| edge | slew (ns) | load (pF) | supply | calculator | direct | error (mV) | threshold | mobility | remainder | total |
+|---|---|---|---|---|---|---|---|---|---|---|
+| rise | 0.0186 | 0.001 | V_cross | 1.1138 V | 1.1139 V | -0.1 | -0.1627 | +0.1163 | +0.0465 | -0.0000 |
+| rise | 0.0186 | 0.001 | V_inv(0 C) | 1.1004 V | 1.1112 V | -10.8 | -0.1707 | +0.1318 | +0.0389 | +0.0000 |
+| rise | 0.0186 | 0.001 | V_inv(25 C) | 1.1088 V | 1.1067 V | +2.1 | -0.1661 | +0.1205 | +0.0456 | -0.0000 |
+| rise | 0.0186 | 0.001 | V_inv(85 C) | 1.1136 V | 1.1135 V | +0.1 | -0.1579 | +0.0998 | +0.0581 | -0.0000 |
+| fall | 0.0186 | 0.001 | V_cross | 1.0828 V | 1.0863 V | -3.5 | -0.1523 | +0.1064 | +0.0459 | -0.0000 |
+| fall | 0.0186 | 0.001 | V_inv(0 C) | 1.0893 V | 1.1102 V | -20.9 | -0.1559 | +0.1205 | +0.0355 | -0.0000 |
+| fall | 0.0186 | 0.001 | V_inv(25 C) | 1.0844 V | 1.0864 V | -2.0 | -0.1543 | +0.1102 | +0.0440 | -0.0000 |
+| fall | 0.0186 | 0.001 | V_inv(85 C) | 1.0618 V | 1.0567 V | +5.0 | -0.1519 | +0.0915 | +0.0604 | +0.0000 |
+| rise | 0.0186 | 0.0234 | V_cross | 1.0743 V | 1.0722 V | +2.2 | -0.1567 | +0.1153 | +0.0414 | -0.0000 |
+| rise | 0.0186 | 0.0234 | V_inv(0 C) | 1.0568 V | 1.0598 V | -3.0 | -0.1659 | +0.1308 | +0.0351 | +0.0000 |
+| rise | 0.0186 | 0.0234 | V_inv(25 C) | 1.0660 V | 1.0632 V | +2.8 | -0.1609 | +0.1195 | +0.0414 | +0.0000 |
+| rise | 0.0186 | 0.0234 | V_inv(85 C) | 1.0827 V | 1.0836 V | -1.0 | -0.1499 | +0.0989 | +0.0510 | -0.0000 |
+| fall | 0.0186 | 0.0234 | V_cross | 1.0487 V | 1.0529 V | -4.2 | -0.1357 | +0.0675 | +0.0682 | -0.0000 |
+| fall | 0.0186 | 0.0234 | V_inv(0 C) | 1.0664 V | 1.0845 V | -18.1 | -0.1367 | +0.0766 | +0.0601 | +0.0000 |
+| fall | 0.0186 | 0.0234 | V_inv(25 C) | 1.0488 V | 1.0548 V | -6.1 | -0.1378 | +0.0701 | +0.0677 | -0.0000 |
+| fall | 0.0186 | 0.0234 | V_inv(85 C) | 1.0124 V | 1.0139 V | -1.5 | -0.1388 | +0.0579 | +0.0809 | +0.0000 |
+| rise | 0.0966 | 0.001 | V_cross | 1.1922 V | 1.1888 V | +3.4 | -0.1693 | +0.1771 | -0.0078 | +0.0000 |
+| rise | 0.0966 | 0.001 | V_inv(0 C) | 1.1854 V | 1.1908 V | -5.4 | -0.1760 | +0.1999 | -0.0240 | +0.0000 |
+| rise | 0.0966 | 0.001 | V_inv(25 C) | 1.2052 V | 1.1821 V | +23.1 | -0.1688 | +0.1831 | -0.0144 | +0.0000 |
+| rise | 0.0966 | 0.001 | V_inv(85 C) | 1.1955 V | 1.1833 V | +12.3 | -0.1634 | +0.1526 | +0.0108 | +0.0000 |
+| fall | 0.0966 | 0.001 | V_cross | 1.1548 V | 1.1568 V | -2.0 | -0.1530 | +0.1393 | +0.0136 | -0.0000 |
+| fall | 0.0966 | 0.001 | V_inv(0 C) | 1.1500 V | 1.1739 V | -23.9 | -0.1587 | +0.1574 | +0.0012 | -0.0000 |
+| fall | 0.0966 | 0.001 | V_inv(25 C) | 1.1621 V | 1.1523 V | +9.8 | -0.1536 | +0.1442 | +0.0095 | +0.0000 |
+| fall | 0.0966 | 0.001 | V_inv(85 C) | 1.1500 V | 1.1324 V | +17.6 | -0.1491 | +0.1200 | +0.0292 | -0.0000 |
+| rise | 0.0966 | 0.0234 | V_cross | 1.1243 V | 1.1157 V | +8.6 | -0.1656 | +0.1625 | +0.0031 | -0.0000 |
+| rise | 0.0966 | 0.0234 | V_inv(0 C) | 1.0989 V | 1.1000 V | -1.1 | -0.1769 | +0.1837 | -0.0068 | -0.0000 |
+| rise | 0.0966 | 0.0234 | V_inv(25 C) | 1.1242 V | 1.1050 V | +19.2 | -0.1680 | +0.1681 | -0.0001 | -0.0000 |
+| rise | 0.0966 | 0.0234 | V_inv(85 C) | 1.1437 V | 1.1292 V | +14.5 | -0.1562 | +0.1398 | +0.0164 | -0.0000 |
+| fall | 0.0966 | 0.0234 | V_cross | 1.0930 V | 1.0921 V | +0.9 | -0.1413 | +0.0966 | +0.0447 | -0.0000 |
+| fall | 0.0966 | 0.0234 | V_inv(0 C) | 1.1002 V | 1.1213 V | -21.1 | -0.1445 | +0.1094 | +0.0351 | +0.0000 |
+| fall | 0.0966 | 0.0234 | V_inv(25 C) | 1.0950 V | 1.0914 V | +3.6 | -0.1430 | +0.1001 | +0.0429 | +0.0000 |
+| fall | 0.0966 | 0.0234 | V_inv(85 C) | 1.0701 V | 1.0534 V | +16.7 | -0.1413 | +0.0830 | +0.0583 | +0.0000 |
+
+- PASS inversion V_cross sg13g2_dllrq_1 D->Q, calculator vs direct sweep, 8 entries: measured 0.00859012, limit 0.03 (V; worst V_cross rise slew 0.0966 ns load 0.0234 pF: calculator 1.1243 V, direct 1.1157 V)
+- PASS inversion locus V_inv(T) sg13g2_dllrq_1 D->Q, calculator vs direct sweep, 24 entries: measured 0.0238722, limit 0.03 (V; worst V_inv(0 C) fall slew 0.0966 ns load 0.001 pF: calculator 1.1500 V, direct 1.1739 V)
+- direct sweep: 612 ngspice runs of the independent deck
+
+Temperature inversion of sg13g2_slgcp_1 CLK->GCLK (combinational): the supply where the delay's temperature dependence changes sign, calculator against a direct sweep, with the calculator's terms of d ln(delay)/dT (%/K): threshold, mobility, remainder, total (each averaged over the temperatures that define its supply: -40..125 C for V_cross, T +- 10 C for V_inv(T); their total is zero at the supply).
+
+| edge | slew (ns) | load (pF) | supply | calculator | direct | error (mV) | threshold | mobility | remainder | total |
+|---|---|---|---|---|---|---|---|---|---|---|
+| rise | 0.0186 | 0.001 | V_cross | 1.1243 V | 1.1208 V | +3.5 | -0.1481 | +0.0753 | +0.0728 | -0.0000 |
+| rise | 0.0186 | 0.001 | V_inv(0 C) | 1.1434 V | 1.1657 V | -22.3 | -0.1489 | +0.0853 | +0.0635 | -0.0000 |
+| rise | 0.0186 | 0.001 | V_inv(25 C) | 1.1294 V | 1.1236 V | +5.8 | -0.1491 | +0.0781 | +0.0711 | -0.0000 |
+| rise | 0.0186 | 0.001 | V_inv(85 C) | 1.0802 V | 1.0701 V | +10.1 | -0.1525 | +0.0648 | +0.0877 | +0.0000 |
+| fall | 0.0186 | 0.001 | V_cross | 1.1360 V | 1.1297 V | +6.4 | -0.1421 | +0.1065 | +0.0356 | +0.0000 |
+| fall | 0.0186 | 0.001 | V_inv(0 C) | 1.1007 V | 1.0943 V | +6.4 | -0.1531 | +0.1208 | +0.0323 | +0.0000 |
+| fall | 0.0186 | 0.001 | V_inv(25 C) | 1.1231 V | 1.1160 V | +7.2 | -0.1464 | +0.1104 | +0.0360 | -0.0000 |
+| fall | 0.0186 | 0.001 | V_inv(85 C) | 1.1643 V | 1.1676 V | -3.3 | -0.1331 | +0.0913 | +0.0418 | -0.0000 |
+| rise | 0.0186 | 0.0234 | V_cross | 1.0552 V | 1.0510 V | +4.1 | -0.1441 | +0.0918 | +0.0523 | +0.0000 |
+| rise | 0.0186 | 0.0234 | V_inv(0 C) | 1.0501 V | 1.0515 V | -1.5 | -0.1501 | +0.1042 | +0.0458 | +0.0000 |
+| rise | 0.0186 | 0.0234 | V_inv(25 C) | 1.0487 V | 1.0450 V | +3.7 | -0.1478 | +0.0953 | +0.0525 | -0.0000 |
+| rise | 0.0186 | 0.0234 | V_inv(85 C) | 1.0475 V | 1.0466 V | +1.0 | -0.1410 | +0.0787 | +0.0623 | -0.0000 |
+| fall | 0.0186 | 0.0234 | V_cross | 1.0414 V | 1.0402 V | +1.2 | -0.1159 | +0.0317 | +0.0841 | +0.0000 |
+| fall | 0.0186 | 0.0234 | V_inv(0 C) | 1.0567 V | 1.0588 V | -2.1 | -0.1169 | +0.0364 | +0.0805 | +0.0000 |
+| fall | 0.0186 | 0.0234 | V_inv(25 C) | 1.0365 V | 1.0395 V | -3.1 | -0.1185 | +0.0332 | +0.0853 | +0.0000 |
+| fall | 0.0186 | 0.0234 | V_inv(85 C) | 1.0032 V | 1.0149 V | -11.7 | -0.1192 | +0.0270 | +0.0922 | -0.0000 |
+| rise | 0.0966 | 0.001 | V_cross | 1.3961 V | 1.4205 V | -24.4 | -0.1336 | +0.1520 | -0.0184 | +0.0000 |
+| rise | 0.0966 | 0.001 | V_inv(0 C) | none | 1.5391 V | inf | - | - | - | - |
+| rise | 0.0966 | 0.001 | V_inv(25 C) | 1.5022 V | 1.4508 V | +51.4 | -0.1215 | +0.1567 | -0.0352 | +0.0000 |
+| rise | 0.0966 | 0.001 | V_inv(85 C) | 1.2933 V | 1.3166 V | -23.3 | -0.1451 | +0.1316 | +0.0135 | -0.0000 |
+| fall | 0.0966 | 0.001 | V_cross | 1.3545 V | 1.3961 V | -41.6 | -0.1170 | +0.1256 | -0.0086 | -0.0000 |
+| fall | 0.0966 | 0.001 | V_inv(0 C) | 1.2851 V | 1.3191 V | -34.0 | -0.1291 | +0.1421 | -0.0130 | +0.0000 |
+| fall | 0.0966 | 0.001 | V_inv(25 C) | 1.3449 V | 1.3682 V | -23.3 | -0.1193 | +0.1300 | -0.0107 | -0.0000 |
+| fall | 0.0966 | 0.001 | V_inv(85 C) | 1.4227 V | 1.4678 V | -45.1 | -0.1067 | +0.1081 | -0.0014 | -0.0000 |
+| rise | 0.0966 | 0.0234 | V_cross | 1.1557 V | 1.1437 V | +12.0 | -0.1459 | +0.1350 | +0.0109 | +0.0000 |
+| rise | 0.0966 | 0.0234 | V_inv(0 C) | 1.1439 V | 1.1384 V | +5.5 | -0.1527 | +0.1526 | +0.0002 | -0.0000 |
+| rise | 0.0966 | 0.0234 | V_inv(25 C) | 1.1606 V | 1.1331 V | +27.5 | -0.1470 | +0.1397 | +0.0073 | +0.0000 |
+| rise | 0.0966 | 0.0234 | V_inv(85 C) | 1.1583 V | 1.1447 V | +13.6 | -0.1409 | +0.1162 | +0.0247 | -0.0000 |
+| fall | 0.0966 | 0.0234 | V_cross | 1.1189 V | 1.1065 V | +12.4 | -0.1070 | +0.0306 | +0.0764 | -0.0000 |
+| fall | 0.0966 | 0.0234 | V_inv(0 C) | 1.1168 V | 1.1183 V | -1.6 | -0.1102 | +0.0352 | +0.0750 | +0.0000 |
+| fall | 0.0966 | 0.0234 | V_inv(25 C) | 1.1099 V | 1.1010 V | +8.9 | -0.1096 | +0.0320 | +0.0776 | -0.0000 |
+| fall | 0.0966 | 0.0234 | V_inv(85 C) | 1.0920 V | 1.0864 V | +5.5 | -0.1079 | +0.0260 | +0.0819 | +0.0000 |
+
+- FAIL inversion V_cross sg13g2_slgcp_1 CLK->GCLK, calculator vs direct sweep, 8 entries: measured 0.0416381, limit 0.03 (V; worst V_cross fall slew 0.0966 ns load 0.001 pF: calculator 1.3545 V, direct 1.3961 V)
+- FAIL inversion locus V_inv(T) sg13g2_slgcp_1 CLK->GCLK, calculator vs direct sweep, 24 entries: measured inf, limit 0.03 (V; worst V_inv(0 C) rise slew 0.0966 ns load 0.001 pF: calculator none, direct 1.5391 V)
+- direct sweep: 632 ngspice runs of the independent deck
+- the gates this arc fails are figures UNMET.md lists, outside the run's verdict
+
 ![inversion_locus](inversion_locus.png)
 
 ## Planted faults
@@ -280,27 +555,35 @@ Each fault is planted on a copy of what it corrupts; the gate that sees it, by v
 | wrong_sense on sg13g2_nand2_1 | sg13g2_nand2_1 A->Y timing_sense | 0 | 1 | caught | (written positive_unate, simulated negative_unate) |
 | VT tempco sign flipped (nMOS), in the saved calculator | inversion V_cross sg13g2_dfrbp_1 CLK->Q, saved calculator with the fault, calculator vs direct sweep, 8 entries | 0.1523 | 0.03 | caught | (V; worst V_cross fall slew 0.0186 ns load 0.001 pF: calculator 1.2871 V, direct 1.1348 V) |
 | VT tempco sign flipped (nMOS), in the device fit | device playback in ngspice, model vs transistor Ieff, 10 in-sample points | 0.6284 | 0.05 | caught | (worst sg13_lv_nmos 10 x 0.13 um at -40 C) |
-| VT tempco sign flipped (nMOS), in the device fit | heldout sg13g2_dfrbp_1 CK->Q cell_fall over 55 (VDD, T) points | 0.5516 | 1 | NOT CAUGHT | no gate fails (the calculator refitted on the faulty models) |
+| VT tempco sign flipped (nMOS), in the device fit | heldout sg13g2_dfrbp_1 CLK->Q cell_fall over 55 (VDD, T) points | 0.5516 | 1 | NOT CAUGHT | no gate fails (the calculator refitted on the faulty models) |
 | VT tempco sign flipped (pMOS), in the saved calculator | inversion V_cross sg13g2_dfrbp_1 CLK->Q, saved calculator with the fault, calculator vs direct sweep, 8 entries | 0.3355 | 0.03 | caught | (V; worst V_cross rise slew 0.0966 ns load 0.001 pF: calculator 0.9597 V, direct 1.2952 V) |
 | VT tempco sign flipped (pMOS), in the device fit | device playback in ngspice, model vs transistor Ieff, 10 in-sample points | 0.7382 | 0.05 | caught | (worst sg13_lv_pmos 10 x 0.13 um at -40 C) |
-| VT tempco sign flipped (pMOS), in the device fit | heldout sg13g2_dfrbp_1 CK->Q cell_fall over 55 (VDD, T) points | 0.5419 | 1 | NOT CAUGHT | no gate fails (the calculator refitted on the faulty models) |
+| VT tempco sign flipped (pMOS), in the device fit | heldout sg13g2_dfrbp_1 CLK->Q cell_fall over 55 (VDD, T) points | 0.5419 | 1 | NOT CAUGHT | no gate fails (the calculator refitted on the faulty models) |
 | VT tempco sign flipped (n+pMOS), in the saved calculator | inversion V_cross sg13g2_dfrbp_1 CLK->Q, saved calculator with the fault, calculator vs direct sweep, 8 entries | 0.2712 | 0.03 | caught | (V; worst V_cross rise slew 0.0966 ns load 0.001 pF: calculator 1.0240 V, direct 1.2952 V) |
 | VT tempco sign flipped (n+pMOS), in the device fit | device playback in ngspice, model vs transistor Ieff, 10 in-sample points | 0.7382 | 0.05 | caught | (worst sg13_lv_pmos 10 x 0.13 um at -40 C) |
-| VT tempco sign flipped (n+pMOS), in the device fit | heldout sg13g2_dfrbp_1 CK->Q cell_fall over 55 (VDD, T) points | 0.5521 | 1 | NOT CAUGHT | no gate fails (the calculator refitted on the faulty models) |
+| VT tempco sign flipped (n+pMOS), in the device fit | heldout sg13g2_dfrbp_1 CLK->Q cell_fall over 55 (VDD, T) points | 0.5521 | 1 | NOT CAUGHT | no gate fails (the calculator refitted on the faulty models) |
 | Ec L with L in um treated as nm | device playback in ngspice, model vs transistor Ieff, 10 in-sample points | 0.714 | 0.05 | caught | (worst sg13_lv_nmos 10 x 0.13 um at 125 C) |
-| Ec L with L in um treated as nm | heldout sg13g2_dfrbp_1 CK->Q cell_fall over 55 (VDD, T) points | 0.5379 | 1 | NOT CAUGHT | no gate fails |
+| Ec L with L in um treated as nm | heldout sg13g2_dfrbp_1 CLK->Q cell_fall over 55 (VDD, T) points | 0.5379 | 1 | NOT CAUGHT | no gate fails |
 | Ec L off by x1000 | device playback in ngspice, model vs transistor Ieff, 10 in-sample points | 259 | 0.05 | caught | (worst sg13_lv_pmos 10 x 0.13 um at 125 C) |
-| Ec L off by x1000 | heldout sg13g2_dfrbp_1 CK->Q fall_transition over 55 (VDD, T) points | 0.5676 | 1 | NOT CAUGHT | no gate fails |
-| shared-stimulus bug: anchor ramp slew/1.0 in place of slew/0.6 | heldout sg13g2_dfrbp_1 CK->Q cell_fall over 55 (VDD, T) points | 1.942 | 1 | caught | (error/allowance; worst relative error 0.0971, worst absolute 0.04203 ns; allowance max(0.05, 0.002 ns)) worst at 1.32 V, -40 C, table point 2 |
-| the slave output inverter's length doubled (anchors) | heldout sg13g2_dfrbp_1 CK->Q rise_transition over 55 (VDD, T) points | 22.5 | 1 | caught | (error/allowance; worst relative error 1.1252, worst absolute 0.2794 ns; allowance max(0.05, 0.002 ns)) worst at 1.32 V, 150 C, table point 1 |
+| Ec L off by x1000 | heldout sg13g2_dfrbp_1 CLK->Q fall_transition over 55 (VDD, T) points | 0.5676 | 1 | NOT CAUGHT | no gate fails |
+| shared-stimulus bug: anchor ramp slew/1.0 in place of slew/0.6 | heldout sg13g2_dfrbp_1 CLK->Q cell_fall over 55 (VDD, T) points | 1.942 | 1 | caught | (error/allowance; worst relative error 0.0971, worst absolute 0.04203 ns; allowance max(0.05, 0.002 ns)) worst at 1.32 V, -40 C, table point 2 |
+| the slave output inverter's length doubled (anchors) | heldout sg13g2_dfrbp_1 CLK->Q rise_transition over 55 (VDD, T) points | 22.5 | 1 | caught | (error/allowance; worst relative error 1.1252, worst absolute 0.2794 ns; allowance max(0.05, 0.002 ns)) worst at 1.32 V, 150 C, table point 1 |
 
 ## Readers, path and shipped corner
 
-- Liberty entries against independent simulations: 104 of 104 pass
+- Liberty entries against independent simulations: 169 of 169 pass
 - PASS OpenSTA reads zavsat_sensor_0p90V_m40C.lib with no error or warning
 - path rise: OpenSTA 0.4419 ns, ngspice 0.4625 ns, error +4.66 %
 - path fall: OpenSTA 0.5078 ns, ngspice 0.5273 ns, error +3.84 %
 - PASS OpenSTA reads back zavsat_sensor_0p90V_m40C.lib, zavsat_path.spef and zavsat_path.sdf with no error or warning
+- PASS shipped-corner median |error| of sg13g2_dfrbp_1 CLK->Q (plain netlist): measured 0.0476486, limit 0.25
+- PASS plain-netlist bound: max ours/shipped of sg13g2_dfrbp_1 CLK->Q: measured 0.992998, limit 1.02
+- PASS shipped-corner median |error| of sg13g2_dlhq_1 D->Q and GATE->Q (plain netlist): measured 0.0566323, limit 0.25
+- PASS plain-netlist bound: max ours/shipped of sg13g2_dlhq_1 D->Q and GATE->Q: measured 0.969286, limit 1.02
+- PASS shipped-corner median |error| of sg13g2_dllrq_1 D->Q and GATE_N->Q (plain netlist): measured 0.0413699, limit 0.25
+- PASS plain-netlist bound: max ours/shipped of sg13g2_dllrq_1 D->Q and GATE_N->Q: measured 0.972226, limit 1.02
+- PASS shipped-corner median |error| of sg13g2_slgcp_1 CLK->GCLK (plain netlist): measured 0.0398068, limit 0.25
+- PASS plain-netlist bound: max ours/shipped of sg13g2_slgcp_1 CLK->GCLK: measured 0.989009, limit 1.02
 
 ## Device plots
 
@@ -308,3 +591,8 @@ Each fault is planted on a copy of what it corrupts; the gate that sees it, by v
 ![devices_pmos_vs_t](devices_pmos_vs_t.png)
 ![devices_ieff_vs_vdd](devices_ieff_vs_vdd.png)
 ![devices_playback](devices_playback.png)
+
+## Figures not yet met (UNMET.md)
+
+- FAIL inversion V_cross sg13g2_slgcp_1 CLK->GCLK, calculator vs direct sweep, 8 entries: measured 0.0416381, limit 0.03 (V; worst V_cross fall slew 0.0966 ns load 0.001 pF: calculator 1.3545 V, direct 1.3961 V)
+- FAIL inversion locus V_inv(T) sg13g2_slgcp_1 CLK->GCLK, calculator vs direct sweep, 24 entries: measured inf, limit 0.03 (V; worst V_inv(0 C) rise slew 0.0966 ns load 0.001 pF: calculator none, direct 1.5391 V)
