@@ -6,6 +6,7 @@ import numpy as np
 import pytest
 
 from zavsat import calculator, cli, heldout, sta
+from zavsat.liberty import read_liberty
 from zavsat.tables import ArcTable, Point
 from zavsat.runner import STATS
 
@@ -138,6 +139,7 @@ def test_liberty_at_an_adhoc_point_reads_in_opensta(cfg, run, tmp_path, capsys):
 
 def test_liberty_at_an_extrapolated_point_is_flagged(cfg, run, tmp_path, capsys):
     out = tmp_path / "hot.lib"
-    assert cli.main(["liberty", "--vdd", "1.08", "--temp", "150", "--out", str(out),
+    assert cli.main(["liberty", "--vdd", "1.08", "--temp", "150", "--out", str(out), "--cell", cfg.spine_flop,
                      "--model-dir", str(run.out_dir)]) == 0
+    assert [g.name for g in read_liberty(out).find("cell")] == [cfg.spine_flop]
     assert "EXTRAPOLATED" in capsys.readouterr().out and "EXTRAPOLATED" in out.read_text()

@@ -61,6 +61,8 @@ def test_a_missing_config_file(tmp_path, capsys):
     (["predict", "--cell", "sg13g2_dfrbp_1", "--vdd", "1.0", "--temp", "25", "--kit", "nokit"], "nokit"),
     (["run", "--corner", "nowhere"], "nowhere"),
     (["predict", "--cell", "sg13g2_dfrbp_1", "--vdd", "2.5", "--temp", "25"], "2.5"),
+    (["liberty", "--vdd", "1.0", "--temp", "25", "--out", "x.lib", "--cell", "nokit_dff"], "nokit_dff"),
+    (["liberty", "--vdd", "1.0", "--temp", "25", "--out", "x.lib", "--cell", "sg13g2_nand2_1"], "no calculator"),
 ])
 def test_unknown_names_and_values_out_of_range(capsys, args, says):
     assert cli.main(args) == 2

@@ -184,13 +184,18 @@ def cmd_liberty(a) -> int:
     corner = spine.adhoc_corner(cfg, a.vdd, a.temp)
     kit = resolve_kit(a.kit or cfg.kit_name)
     header = read_header(kit.liberty(cfg.shipped_liberty))
+    chosen = a.cell or list(cfg.calculated_cells)
+    for cell in chosen:
+        cell_info(cell)                 # an unknown cell is an error before anything runs
+        if cell not in cfg.calculated_cells:
+            raise CalculatorError(f"no calculator for {cell}: the cells with one are {', '.join(cfg.calculated_cells)}")
     cells = []
-    for cell in cfg.calculated_cells:
+    for cell in chosen:
         info = cell_info(cell)
         cells.append(spine.sequential_cell_data(cfg, kit, header, info, [
             c.predict(a.vdd, a.temp) for c in _calculators(cfg, kit, cell, Path(a.model_dir))], Point(a.vdd, a.temp)))
     content = LibraryContent(f"zavsat_{corner.name}", corner, cells, corner.extrapolated,
-                             [f"sequential cells ({', '.join(cfg.calculated_cells)}): scaling calculator from "
+                             [f"sequential cells ({', '.join(chosen)}): scaling calculator from "
                               "device fits, ad-hoc corner"])
     path = write_liberty(Path(a.out), content, header, kit)
     print(f"wrote {path} ({corner.name}{', EXTRAPOLATED' if corner.extrapolated else ''})")
@@ -344,6 +349,8 @@ def main(argv=None) -> int:
     _common(lb)
     _point(lb)
     lb.add_argument("--out", required=True, help="the Liberty file to write")
+    lb.add_argument("--cell", action="append", default=None,
+                    help="a cell to write (repeatable; default: every cell with a calculator)")
     lb.set_defaults(fn=cmd_liberty)
     iv = sub.add_parser("inversion", help="the supply where each arc's d(delay)/dT changes sign: V_cross and the "
                                           "locus V_inv(T), calculator against a direct sweep, with the threshold, "
