@@ -17,11 +17,13 @@ def kit():
 
 @pytest.fixture(scope="session")
 def full(cfg, kit, tmp_path_factory):
-    """The main job, run afresh (CI gives it an empty simulation cache), with the direct
-    inversion sweep on CI's fixed entries (inversion_sweep.ci_entries; of the arcs other
-    than the spine's, the supplies of inversion_sweep.ci_other_arcs)."""
+    """The main job, run afresh (CI gives it an empty simulation cache), with the held-out
+    runs on CI's fixed entries (heldout_sweep.ci_entries) and the direct inversion sweep on
+    inversion_sweep's CI subset (its entries; the spine's arc and the arcs of ci_arcs, these
+    on the supplies of ci_other_arcs)."""
     return pipeline.run_all(cfg, kit, tmp_path_factory.mktemp("run"), inversion_entries=cfg.inversion_ci_entries,
-                            heldout_entries=cfg.heldout_ci_entries, inversion_kinds=cfg.inversion_ci_kinds)
+                            heldout_entries=cfg.heldout_ci_entries, inversion_kinds=cfg.inversion_ci_kinds,
+                            inversion_arcs=cfg.inversion_ci_arcs)
 
 
 @pytest.fixture(scope="session")

@@ -197,15 +197,18 @@ def test_shipped_typical_corner_of_every_level_cell(cfg, full):
         assert x.median_gate and x.upper_gate
 
 
-def test_inversion_of_every_new_arc(cfg, full):
+def test_inversion_of_the_new_arcs_ci_sweeps(cfg, full):
+    # the main job (`zavsat run`) sweeps every arc of the latches and the clock gate; CI those
+    # of inversion_sweep.ci_arcs
     studies = {(s.cell, s.related_pin, s.pin): s for s in full.facts["inversions"]}
-    for fa in full.spine.arcs:
-        if fa.info.name in cfg.latches + cfg.clock_gates:
-            s = studies[(fa.info.name, fa.related, fa.out)]
-            for g in s.gates:
-                print(g.line())
-            assert s.gates
-            # a gate UNMET.md lists is held by tests/test_unmet.py, outside the main job's verdict
-            assert all(g for g in s.gates if not cfg.is_unmet(g.name))
-            assert all(g in full.facts["unmet"] for g in s.gates if cfg.is_unmet(g.name))
-            assert f"Temperature inversion of {fa.info.name} {fa.related}->{fa.out}" in full.report_text
+    swept = [fa for fa in full.spine.arcs if fa.label in cfg.inversion_ci_arcs]
+    assert len(swept) == len(cfg.inversion_ci_arcs) >= 1
+    for fa in swept:
+        s = studies[(fa.info.name, fa.related, fa.out)]
+        for g in s.gates:
+            print(g.line())
+        assert s.gates
+        # a gate UNMET.md lists is held by tests/test_unmet.py, outside the main job's verdict
+        assert all(g for g in s.gates if not cfg.is_unmet(g.name))
+        assert all(g in full.facts["unmet"] for g in s.gates if cfg.is_unmet(g.name))
+        assert f"Temperature inversion of {fa.info.name} {fa.related}->{fa.out}" in full.report_text

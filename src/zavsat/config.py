@@ -155,6 +155,7 @@ class Config:
     pin_cap_rel: float = 0.2
     inversion_ci_entries: tuple[tuple[int, int], ...] = ()
     inversion_ci_kinds: tuple[str, ...] = ("cross", "local")
+    inversion_ci_arcs: tuple[str, ...] = ()
     heldout_ci_entries: tuple[tuple[int, int], ...] = ()
     flops: tuple[str, ...] = ()
     playback_ieff_in_sample_rel: float = 0.05
@@ -304,6 +305,7 @@ def load_config(path: Path | None = None) -> Config:
             inversion_ci_entries=tuple((int(i), int(j)) for i, j in raw["inversion_sweep"]["ci_entries"]),
             heldout_ci_entries=tuple((int(i), int(j)) for i, j in raw["heldout_sweep"]["ci_entries"]),
             inversion_ci_kinds=tuple(str(k) for k in raw["inversion_sweep"]["ci_other_arcs"]),
+            inversion_ci_arcs=tuple(str(k) for k in raw["inversion_sweep"]["ci_arcs"]),
             flops=tuple(spine["flops"]), latches=tuple(spine["latches"]),
             clock_gates=tuple(spine["clock_gates"]),
             wider_bounds=tuple(WiderBound(w["cell"], w["related_pin"], w["pin"], tuple(w["kinds"]),
@@ -366,6 +368,10 @@ def load_config(path: Path | None = None) -> Config:
         bad = [k for k in w.kinds if k not in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")]
         if bad or not w.kinds:
             raise ConfigError(f"{what}: kinds {list(w.kinds)} must name table kinds")
+    for arc in cfg.inversion_ci_arcs:
+        if arc.split(" ", 1)[0] not in cfg.latches + cfg.clock_gates or "->" not in arc:
+            raise ConfigError(f"{where}: inversion_sweep.ci_arcs names {arc!r}: an arc \"cell related->pin\" "
+                              "of a latch or clock gate")
     bad = [k for k in cfg.inversion_ci_kinds if k not in ("cross", "local")]
     if bad or not cfg.inversion_ci_kinds:
         raise ConfigError(f"{where}: inversion_sweep.ci_other_arcs = {list(cfg.inversion_ci_kinds)}: "

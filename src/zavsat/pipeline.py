@@ -30,12 +30,13 @@ class RunAll:
 
 def run_all(cfg: Config, kit: Kit, out_dir: Path, corner_name: str | None = None,
             kit_spec: Path | None = None, inversion_entries=None, heldout_entries=None,
-            inversion_kinds=None) -> RunAll:
+            inversion_kinds=None, inversion_arcs=None) -> RunAll:
     """inversion_entries, heldout_entries: the (slew index, load index) entries of the
-    direct inversion sweep and of the other arcs' held-out runs; None runs every
-    entry (the main job), CI passes cfg.inversion_ci_entries and cfg.heldout_ci_entries.
-    inversion_kinds: the supplies swept for the arcs other than the spine's ("cross",
-    "local"); None sweeps both (the main job), CI passes cfg.inversion_ci_kinds."""
+    direct inversion sweep and of the held-out runs; None runs every entry (the main
+    job), CI passes cfg.inversion_ci_entries and cfg.heldout_ci_entries.
+    inversion_arcs, inversion_kinds: the latches' and clock gates' arcs swept ("cell
+    related->pin") and their supplies ("cross", "local"); None sweeps every arc and both
+    supplies (the main job), CI passes cfg.inversion_ci_arcs and cfg.inversion_ci_kinds."""
     from . import path as pathmod
     from . import sta
 
@@ -75,7 +76,8 @@ def run_all(cfg: Config, kit: Kit, out_dir: Path, corner_name: str | None = None
     # stage 7: temperature inversion, the calculator against a direct sweep: the spine's arc
     # and every arc of the latches and the clock gates
     from . import reference
-    inv_arcs = [res.arcs[0]] + [fa for fa in res.arcs if fa.info.name in cfg.latches + cfg.clock_gates]
+    inv_arcs = [res.arcs[0]] + [fa for fa in res.arcs if fa.info.name in cfg.latches + cfg.clock_gates
+                                and (inversion_arcs is None or fa.label in inversion_arcs)]
     studies = [inversion.study(cfg, fa.calc, reference.arc_simulator(cfg, kit, res.header, fa.info, fa.related, fa.out),
                                inversion_entries, None if fa is res.arcs[0] else inversion_kinds) for fa in inv_arcs]
     inv = studies[0]

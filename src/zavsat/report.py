@@ -14,7 +14,8 @@ def spine_report(res, extra_gates=(), extra_lines=()) -> str:
     lines += ["", f"## Calculator ({res.predicted.cell} CK->Q)", "",
               f"Anchors: {', '.join(f'{p.vdd_v} V/{p.temperature_c:g} C' for p in res.calc.anchors)}; "
               f"worst anchor residual {100 * res.calc.anchor_residual_rel:.1f} %.", "",
-              f"Held out: the spec's grid, {len(res.heldout)} (VDD, T) points, every table point of every kind, "
+              f"Held out: the spec's grid, {len(res.heldout)} (VDD, T) points, every table entry run (all in the "
+              "main job, heldout_sweep.ci_entries in CI) of every kind, "
               "against the independent deck (its own stimulus and measurement). Worst and RMS relative error "
               "per arc class and temperature (150 C: extrapolated):", "",
               "| class | T (C) | points | worst | RMS | worst at |", "|---|---|---|---|---|---|"]

@@ -107,8 +107,10 @@ def heldout_points(cfg: Config, corner: Corner) -> list[Point]:
 
 
 def heldout_gate(cfg: Config, pairs: dict) -> gates.Gate:
-    pred = np.concatenate([np.ravel(pr.table(k)) for pr, ck in pairs.values() for k in ArcTable.KINDS])
-    ref = np.concatenate([np.ravel(ck.table(k)) for pr, ck in pairs.values() for k in ArcTable.KINDS])
+    """Every kind together, over the entries the reference ran."""
+    found = [heldout.errors(pairs, k)[1:] for k in ArcTable.KINDS]
+    pred = np.concatenate([pr for pr, _ in found])
+    ref = np.concatenate([ck for _, ck in found])
     return gates.worst_error(pred, ref, cfg.limits.heldout_worst_rel, cfg.limits.heldout_worst_abs_ns,
                              "heldout CK->Q (calculator vs independent direct runs)")
 
@@ -246,12 +248,11 @@ def run_spine(cfg: Config, kit: Kit, out_dir: Path, corner_name: str | None = No
                               "other cells: direct transient runs at this corner"])
     lib = write_liberty(out_dir / f"{liberty_name(corner)}.lib", content, header, kit, faults)
 
-    # held-out direct runs by the independent reference: the spine's arc on every table
-    # entry, the others on every entry too or (CI) on heldout_entries
+    # held-out direct runs by the independent reference: every arc on every table entry
+    # (the main job) or (CI) on heldout_entries
     hp = heldout_points(cfg, corner)
     for fa in every:
-        entries = None if fa is spine_arc else heldout_entries
-        checked = check_arc(cfg, kit, header, fa, hp, entries)
+        checked = check_arc(cfg, kit, header, fa, hp, heldout_entries)
         fa.heldout = {p: (predicted_at(fa, p.vdd_v, p.temperature_c), checked[p]) for p in hp}
         fa.gates = heldout.class_gates(cfg, fa.heldout, fa.label, (fa.info.name, fa.related, fa.out))
     pairs = spine_arc.heldout
@@ -301,7 +302,8 @@ def write_summary(res: SpineResult) -> Path:
         "anchor_residual_rel": res.calc.anchor_residual_rel,
         "heldout_gate": asdict(res.heldout_gate),
         "heldout": {f"{p.vdd_v}V_{p.temperature_c}C": {k: {"predicted": pr.table(k).tolist(),
-                                                           "direct": ck.table(k).tolist()}
+                                                           "direct": [[None if np.isnan(x) else float(x) for x in row]
+                                                                      for row in ck.table(k)]}
                                                        for k in ArcTable.KINDS}
                     for p, (pr, ck) in res.heldout.items()},
     }

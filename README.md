@@ -145,9 +145,10 @@ cores (`ZAVSAT_JOBS` overrides).
      every table point of every kind, run by the independent deck (`seq_ckq_check.sp`: PWL
      stimuli, waveforms written out, measured in numpy by `measure.py`). One gate per arc
      class; `heldout_summary.csv` (worst and RMS per class and temperature) and
-     `heldout_histograms.png` beside the Liberty file. CI runs every (VDD, T) of the grid on
-     the whole 2x2 sample table of this release (slews 0.0186, 0.0966 ns x loads 0.001,
-     0.0234 pF), 216 runs.
+     `heldout_histograms.png` beside the Liberty file. The main job runs every (VDD, T) of the
+     grid on the whole 2x2 table of this release (slews 0.0186, 0.0966 ns x loads 0.001,
+     0.0234 pF), 220 runs an arc with the use corner; CI runs every (VDD, T) on the fixed
+     entry of `heldout_sweep.ci_entries` (slew 0.0966 ns, load 0.001 pF), for every arc.
    - `scripts/zavsat predict --cell sg13g2_dfrbp_1 --vdd V --temp T [--json]` prints the
      calculator's tables at any accepted point with the extrapolation flag, from the model
      saved as `build/zavsat/calculator_<cell>.json` (no ngspice; rebuilt through the
@@ -183,7 +184,7 @@ cores (`ZAVSAT_JOBS` overrides).
      arc of the latches and the clock gate, and `inversion_locus.png` to its report. The main job
      sweeps every entry directly; CI sweeps the fixed entry (slew 0.0966 ns, load 0.001 pF) of
      `inversion_sweep.ci_entries`, both edges, both supplies for the spine's arc and V_cross for
-     the others (`inversion_sweep.ci_other_arcs`). A temperature outside -40..125 C is flagged
+     the arcs of `inversion_sweep.ci_arcs` (the clock gate's CLK->GCLK). A temperature outside -40..125 C is flagged
      in every output (here, in `predict`, `liberty`, the held-out grid's 150 C rows).
    - The latches and the clock gate (`arcs.level_arcs`, `spine.level_arcs`) go through the same
      calculator, anchors and held-out gate, with the same output-stage rule (for dlhq_1/Q,
@@ -211,9 +212,10 @@ cores (`ZAVSAT_JOBS` overrides).
      held-out tolerance (5 %) both appear as timing groups with `when`/`sdf_cond`, otherwise
      the D path stands for both (measured on sdfbbp_1: the paths differ by less than 5 %,
      so one group per output). The calculator needed no special case for any of these cells.
-   - The held-out gate runs every arc at every (VDD, T) of the spec's grid: the spine's
-     CK->Q on every table entry, the other arcs on every entry in the main job and on the
-     fixed entry (slew 0.0966 ns, load 0.001 pF) of `heldout_sweep.ci_entries` in CI.
+   - The held-out gate runs every arc at every (VDD, T) of the spec's grid: on every table
+     entry in the main job and on the fixed entry (slew 0.0966 ns, load 0.001 pF) of
+     `heldout_sweep.ci_entries` in CI (a 2-core machine runs about 2,000 transients in CI's
+     hour: a flop's transient takes 4 to 5 CPU s, a latch's or the clock gate's 2).
    - The ff group and the functions are checked by a simulated sequence (clear, preset,
      both asserted together, capture through D and through SCD, hold with the clock idle),
      never against the table they were written from.
