@@ -18,12 +18,13 @@ def kit():
 @pytest.fixture(scope="session")
 def full(cfg, kit, tmp_path_factory):
     """The main job, run afresh (CI gives it an empty simulation cache), with the held-out
-    runs on CI's fixed entries (heldout_sweep.ci_entries) and the direct inversion sweep on
-    inversion_sweep's CI subset (its entries; the spine's arc and the arcs of ci_arcs, these
-    on the supplies of ci_other_arcs)."""
+    runs on CI's fixed sample (heldout_sweep: its arcs, on its entries) and the direct
+    inversion sweep on inversion_sweep's CI subset (its entries and locus temperatures; the
+    spine's arc and the arcs of ci_arcs, these on the supplies of ci_other_arcs)."""
     return pipeline.run_all(cfg, kit, tmp_path_factory.mktemp("run"), inversion_entries=cfg.inversion_ci_entries,
                             heldout_entries=cfg.heldout_ci_entries, inversion_kinds=cfg.inversion_ci_kinds,
-                            inversion_arcs=cfg.inversion_ci_arcs)
+                            inversion_arcs=cfg.inversion_ci_arcs, heldout_arcs=cfg.heldout_ci_arcs,
+                            inversion_local_c=cfg.inversion_ci_local_c)
 
 
 @pytest.fixture(scope="session")

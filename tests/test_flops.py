@@ -48,7 +48,11 @@ def test_every_flop_arc_passes_the_heldout_gate(cfg, run):
         for out in ("Q", "Q_N"):
             assert any(l.startswith(f"{cell} CLK->{out}") and not l[len(f'{cell} CLK->{out}'):].startswith("_")
                        for l in labels), (cell, out)
-    for fa in run.arcs:
+    # CI runs the held-out grid on heldout_sweep.ci_arcs; the main job on every arc
+    sampled = [fa for fa in run.arcs if fa.label in cfg.heldout_ci_arcs]
+    assert {fa.label for fa in sampled} == {a for a in cfg.heldout_ci_arcs}
+    assert all(not fa.gates for fa in run.arcs if fa not in sampled)
+    for fa in sampled:
         assert len(fa.gates) == 4
         for g in fa.gates:
             print(g.line())

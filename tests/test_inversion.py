@@ -95,7 +95,7 @@ def test_locus_agrees_with_the_direct_sweep(cfg, inv):
     locus = inv.gates[1]
     assert locus.name.startswith("inversion locus V_inv(T)")
     rows = [r for r in inv.rows if r.target.name == "local"]
-    assert {r.target.temperature_c for r in rows} == set(cfg.inversion.local_c)
+    assert {r.target.temperature_c for r in rows} == set(cfg.inversion_ci_local_c)      # CI's; the main job all
     assert locus, locus.line()
 
 
@@ -129,7 +129,7 @@ def test_inversion_command_prints_the_json(cfg, run, tmp_path, capsys):
     assert d["cell"] == cfg.spine_flop and d["extrapolated_temperatures_c"] == []
     for arc in d["arcs"]:
         assert (arc["pin"], arc["related_pin"]) == ("Q", "CLK") and arc["edge"] in ("rise", "fall")
-        assert set(arc["v_inv_v"]) == {f"{t:g}" for t in cfg.inversion.local_c}
+        assert set(arc["v_inv_v"]) == {f"{t:g}" for t in cfg.inversion_ci_local_c}
         assert set(arc["terms_pct_per_k"]) == {"threshold", "mobility", "remainder", "total"}
         assert isinstance(arc["v_cross_v"], float) and arc["slew_ns"] in cfg.input_slew_ns
 

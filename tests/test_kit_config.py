@@ -97,3 +97,20 @@ def test_a_wider_bound_past_its_limits_is_refused(tmp_path, rel, reason, kinds, 
     from zavsat.config import load_config
     with pytest.raises(ConfigError, match=says):
         load_config(_with_wider(tmp_path, rel, reason, kinds))
+
+
+@pytest.mark.parametrize("key, value, says", [
+    ("ci_arcs", '["sg13g2_dlhq_1 GATE->Q"]', "must start with the spine"),
+    ("ci_arcs", '["sg13g2_dfrbp_1 CLK->Q", "sg13g2_nand2_1 A->Y"]', "cell with a calculator"),
+])
+def test_a_ci_sample_past_its_rules_is_refused(tmp_path, key, value, says):
+    from importlib import resources
+
+    from zavsat.config import load_config
+    text = resources.files("zavsat").joinpath("data/zavsat.toml").read_text()
+    head, tail = text.split("[heldout_sweep]", 1)
+    tail = "\n".join(f"{key} = {value}" if line.startswith(f"{key} =") else line for line in tail.split("\n"))
+    path = tmp_path / "sample.toml"
+    path.write_text(head + "[heldout_sweep]" + tail)
+    with pytest.raises(ConfigError, match=says):
+        load_config(path)

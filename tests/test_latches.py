@@ -102,11 +102,13 @@ def test_every_level_cell_is_written_with_its_groups(cfg, lib):
         assert got == {"setup_rising", "hold_rising"}, pin
 
 
-def test_every_new_arc_passes_the_heldout_gate(cfg, run):
+def test_every_new_arc_has_a_calculator_and_ci_samples_the_heldout_gate(cfg, run):
     labels = {fa.label: fa for fa in run.arcs}
     want = ["sg13g2_dlhq_1 GATE->Q", "sg13g2_dlhq_1 D->Q", "sg13g2_dllrq_1 GATE_N->Q", "sg13g2_dllrq_1 D->Q",
             "sg13g2_slgcp_1 CLK->GCLK"]
-    for label in want:
+    assert set(want) <= set(labels)
+    # the main job runs the held-out grid on every arc; CI on heldout_sweep.ci_arcs
+    for label in [w for w in want if w in cfg.heldout_ci_arcs]:
         fa = labels[label]
         assert len(fa.gates) == 4 and len(fa.heldout) >= len(cfg.heldout.vdd_v) * len(cfg.heldout.temperature_c)
         for g in fa.gates:

@@ -224,7 +224,8 @@ def cmd_inversion(a) -> int:
     studies = []
     for n, calc in enumerate(calcs):
         t = calc.template
-        inv = inversion.study(cfg, calc, reference.arc_simulator(cfg, kit, header, info, t.related_pin, t.pin), subset)
+        inv = inversion.study(cfg, calc, reference.arc_simulator(cfg, kit, header, info, t.related_pin, t.pin), subset,
+                              local_c=None if a.entries == "all" else cfg.inversion_ci_local_c)
         first = n == 0 and a.arc is None
         tag = a.cell if first else f"{a.cell}__{t.pin}__{t.related_pin}"
         inversion.write_json(out / f"inversion_{tag}.json", inv)
@@ -360,7 +361,8 @@ def main(argv=None) -> int:
     iv.add_argument("--arc", default=None, metavar="RELATED->PIN",
                     help="one arc of the cell, e.g. CLK->Q (default: every arc without a when condition)")
     iv.add_argument("--entries", choices=("all", "ci"), default="all",
-                    help="table entries swept directly: all (default) or CI's fixed subset (inversion_sweep.ci_entries)")
+                    help="table entries swept directly: all (default) or CI's fixed subset (inversion_sweep.ci_entries, "
+                         "with the locus at inversion_sweep.ci_local_c)")
     iv.add_argument("--model-dir", default="build/zavsat", help="where the saved calculator is (default build/zavsat)")
     iv.add_argument("--out", default="build/zavsat", help="folder for the JSON and the locus plot")
     iv.add_argument("--json", action="store_true", help="print JSON instead of text")

@@ -156,6 +156,8 @@ class Config:
     inversion_ci_entries: tuple[tuple[int, int], ...] = ()
     inversion_ci_kinds: tuple[str, ...] = ("cross", "local")
     inversion_ci_arcs: tuple[str, ...] = ()
+    inversion_ci_local_c: tuple[float, ...] = ()
+    heldout_ci_arcs: tuple[str, ...] = ()
     heldout_ci_entries: tuple[tuple[int, int], ...] = ()
     flops: tuple[str, ...] = ()
     playback_ieff_in_sample_rel: float = 0.05
@@ -306,6 +308,8 @@ def load_config(path: Path | None = None) -> Config:
             heldout_ci_entries=tuple((int(i), int(j)) for i, j in raw["heldout_sweep"]["ci_entries"]),
             inversion_ci_kinds=tuple(str(k) for k in raw["inversion_sweep"]["ci_other_arcs"]),
             inversion_ci_arcs=tuple(str(k) for k in raw["inversion_sweep"]["ci_arcs"]),
+            inversion_ci_local_c=_floats(raw["inversion_sweep"]["ci_local_c"]),
+            heldout_ci_arcs=tuple(str(k) for k in raw["heldout_sweep"]["ci_arcs"]),
             flops=tuple(spine["flops"]), latches=tuple(spine["latches"]),
             clock_gates=tuple(spine["clock_gates"]),
             wider_bounds=tuple(WiderBound(w["cell"], w["related_pin"], w["pin"], tuple(w["kinds"]),
@@ -368,6 +372,15 @@ def load_config(path: Path | None = None) -> Config:
         bad = [k for k in w.kinds if k not in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")]
         if bad or not w.kinds:
             raise ConfigError(f"{what}: kinds {list(w.kinds)} must name table kinds")
+    if not set(cfg.inversion_ci_local_c) <= set(cfg.inversion.local_c) or not cfg.inversion_ci_local_c:
+        raise ConfigError(f"{where}: inversion_sweep.ci_local_c = {list(cfg.inversion_ci_local_c)} must be some of "
+                          f"inversion.local_c {list(cfg.inversion.local_c)}")
+    for arc in cfg.heldout_ci_arcs:
+        if arc.split(" ", 1)[0] not in cfg.calculated_cells or "->" not in arc:
+            raise ConfigError(f"{where}: heldout_sweep.ci_arcs names {arc!r}: an arc \"cell related->pin\" "
+                              "of a cell with a calculator")
+    if not cfg.heldout_ci_arcs or cfg.heldout_ci_arcs[0] != f"{cfg.spine_flop} CLK->Q":
+        raise ConfigError(f"{where}: heldout_sweep.ci_arcs must start with the spine's arc {cfg.spine_flop} CLK->Q")
     for arc in cfg.inversion_ci_arcs:
         if arc.split(" ", 1)[0] not in cfg.latches + cfg.clock_gates or "->" not in arc:
             raise ConfigError(f"{where}: inversion_sweep.ci_arcs names {arc!r}: an arc \"cell related->pin\" "

@@ -57,11 +57,12 @@ class Target:
         return "V_cross" if self.name == "cross" else f"V_inv({self.temperature_c:g} C)"
 
 
-def targets(cfg: Config) -> list[Target]:
+def targets(cfg: Config, local_c=None) -> list[Target]:
+    """V_cross, then the locus at each of local_c (inversion.local_c by default)."""
     inv = cfg.inversion
     t1, t2 = inv.pair_c
     return [Target("cross", t1, t2)] + [Target("local", t + inv.local_step_c, t - inv.local_step_c, t)
-                                        for t in inv.local_c]
+                                        for t in (inv.local_c if local_c is None else local_c)]
 
 
 def temperatures(cfg: Config) -> list[float]:
@@ -280,13 +281,13 @@ def _v(x) -> str:
     return "none" if x is None else f"{x:.4f} V"
 
 
-def study(cfg: Config, calc: ArcCalculator, simulate, subset=None, kinds=None) -> Inversion:
+def study(cfg: Config, calc: ArcCalculator, simulate, subset=None, kinds=None, local_c=None) -> Inversion:
     """The calculator's supplies and terms for every entry, and the direct sweep's.
     kinds: the supplies to find, "cross" (V_cross) and "local" (the locus V_inv(T)); both
-    by default."""
+    by default. local_c: the locus temperatures (inversion.local_c by default)."""
     t = calc.template
     entries = all_entries(calc, subset)
-    tgts = [g for g in targets(cfg) if kinds is None or g.name in kinds]
+    tgts = [g for g in targets(cfg, local_c) if kinds is None or g.name in kinds]
     if not tgts:
         raise ValueError(f"inversion: no supply of kinds {kinds}; known: cross, local")
     lo_v, hi_v = cfg.supply_range_v

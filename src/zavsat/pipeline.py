@@ -30,20 +30,24 @@ class RunAll:
 
 def run_all(cfg: Config, kit: Kit, out_dir: Path, corner_name: str | None = None,
             kit_spec: Path | None = None, inversion_entries=None, heldout_entries=None,
-            inversion_kinds=None, inversion_arcs=None) -> RunAll:
+            inversion_kinds=None, inversion_arcs=None, heldout_arcs=None, inversion_local_c=None) -> RunAll:
     """inversion_entries, heldout_entries: the (slew index, load index) entries of the
     direct inversion sweep and of the held-out runs; None runs every entry (the main
     job), CI passes cfg.inversion_ci_entries and cfg.heldout_ci_entries.
     inversion_arcs, inversion_kinds: the latches' and clock gates' arcs swept ("cell
     related->pin") and their supplies ("cross", "local"); None sweeps every arc and both
-    supplies (the main job), CI passes cfg.inversion_ci_arcs and cfg.inversion_ci_kinds."""
+    supplies (the main job), CI passes cfg.inversion_ci_arcs and cfg.inversion_ci_kinds.
+    heldout_arcs, inversion_local_c: the arcs of the held-out runs and the locus
+    temperatures; None takes every arc and inversion.local_c (the main job), CI passes
+    cfg.heldout_ci_arcs and cfg.inversion_ci_local_c."""
     from . import path as pathmod
     from . import sta
 
     from .devices import report as devreport
 
     out_dir = Path(out_dir)
-    res = spine.run_spine(cfg, kit, out_dir, corner_name, kit_spec, heldout_entries=heldout_entries)
+    res = spine.run_spine(cfg, kit, out_dir, corner_name, kit_spec, heldout_entries=heldout_entries,
+                          heldout_arcs=heldout_arcs)
     pngs = devreport.plots(cfg, res.devices, out_dir)
     corner = res.corner
     from .devices.playback import in_sample_gate
@@ -61,12 +65,13 @@ def run_all(cfg: Config, kit: Kit, out_dir: Path, corner_name: str | None = None
     for fa in res.arcs:
         n_run = int(sum((~np.isnan(ck.cell_rise)).sum() for _, ck in fa.heldout.values()))
         arc_lines.append(f"| {fa.label} | {100 * fa.calc.anchor_residual_rel:.1f} % | {n_run} | "
-                         + " | ".join(f"{'PASS' if g else 'FAIL'} {g.measured:.3f}" for g in fa.gates) + " |")
+                         + (" | ".join(f"{'PASS' if g else 'FAIL'} {g.measured:.3f}" for g in fa.gates) if fa.gates
+                            else "not in this job's sample (heldout_sweep.ci_arcs) | | |") + " |")
     from .heldout import summary
     arc_lines += ["", "Held-out worst and RMS relative error per arc and class, over every (VDD, T) of the grid "
                   "and every entry run:", "", "| arc | class | points | worst | RMS | worst at |",
                   "|---|---|---|---|---|---|"]
-    for fa in res.arcs:
+    for fa in [fa for fa in res.arcs if fa.heldout]:
         for r in summary(cfg, fa.heldout):
             if r["temperature_c"] == "all":
                 arc_lines.append(f"| {fa.label} | {r['class']} | {r['points']} | {100 * r['worst_rel']:+.2f} % | "
@@ -79,7 +84,8 @@ def run_all(cfg: Config, kit: Kit, out_dir: Path, corner_name: str | None = None
     inv_arcs = [res.arcs[0]] + [fa for fa in res.arcs if fa.info.name in cfg.latches + cfg.clock_gates
                                 and (inversion_arcs is None or fa.label in inversion_arcs)]
     studies = [inversion.study(cfg, fa.calc, reference.arc_simulator(cfg, kit, res.header, fa.info, fa.related, fa.out),
-                               inversion_entries, None if fa is res.arcs[0] else inversion_kinds) for fa in inv_arcs]
+                               inversion_entries, None if fa is res.arcs[0] else inversion_kinds, inversion_local_c)
+               for fa in inv_arcs]
     inv = studies[0]
     inversion.write_json(out_dir / "inversion.json", inv)
     inversion.plot_locus(out_dir / "inversion_locus.png", cfg, inv)

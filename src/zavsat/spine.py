@@ -210,7 +210,10 @@ def adhoc_corner(cfg: Config, vdd_v: float, temperature_c: float) -> Corner:
 
 
 def run_spine(cfg: Config, kit: Kit, out_dir: Path, corner_name: str | None = None,
-              kit_spec: Path | None = None, faults: dict | None = None, heldout_entries=None) -> SpineResult:
+              kit_spec: Path | None = None, faults: dict | None = None, heldout_entries=None,
+              heldout_arcs=None) -> SpineResult:
+    """heldout_entries, heldout_arcs: the table entries and the arcs (labels) of the held-out
+    runs; None runs every entry of every arc (the main job). The spine's arc is always run."""
     corner = cfg.corner(corner_name or cfg.spine_corner)
     extrapolated = cfg.check_operating_point(corner.vdd_v, corner.temperature_c)
     if corner.process != cfg.process:
@@ -249,9 +252,11 @@ def run_spine(cfg: Config, kit: Kit, out_dir: Path, corner_name: str | None = No
     lib = write_liberty(out_dir / f"{liberty_name(corner)}.lib", content, header, kit, faults)
 
     # held-out direct runs by the independent reference: every arc on every table entry
-    # (the main job) or (CI) on heldout_entries
+    # (the main job) or (CI) the arcs of heldout_arcs on heldout_entries
     hp = heldout_points(cfg, corner)
     for fa in every:
+        if heldout_arcs is not None and fa is not spine_arc and fa.label not in heldout_arcs:
+            continue
         checked = check_arc(cfg, kit, header, fa, hp, heldout_entries)
         fa.heldout = {p: (predicted_at(fa, p.vdd_v, p.temperature_c), checked[p]) for p in hp}
         fa.gates = heldout.class_gates(cfg, fa.heldout, fa.label, (fa.info.name, fa.related, fa.out))

@@ -148,7 +148,7 @@ cores (`ZAVSAT_JOBS` overrides).
      `heldout_histograms.png` beside the Liberty file. The main job runs every (VDD, T) of the
      grid on the whole 2x2 table of this release (slews 0.0186, 0.0966 ns x loads 0.001,
      0.0234 pF), 220 runs an arc with the use corner; CI runs every (VDD, T) on the fixed
-     entry of `heldout_sweep.ci_entries` (slew 0.0966 ns, load 0.001 pF), for every arc.
+     entry of `heldout_sweep.ci_entries` (slew 0.0966 ns, load 0.001 pF), on its sample of arcs.
    - `scripts/zavsat predict --cell sg13g2_dfrbp_1 --vdd V --temp T [--json]` prints the
      calculator's tables at any accepted point with the extrapolation flag, from the model
      saved as `build/zavsat/calculator_<cell>.json` (no ngspice; rebuilt through the
@@ -183,8 +183,9 @@ cores (`ZAVSAT_JOBS` overrides).
      and the locus plots; `zavsat run` adds the same section, for sg13g2_dfrbp_1 CLK->Q and every
      arc of the latches and the clock gate, and `inversion_locus.png` to its report. The main job
      sweeps every entry directly; CI sweeps the fixed entry (slew 0.0966 ns, load 0.001 pF) of
-     `inversion_sweep.ci_entries`, both edges, both supplies for the spine's arc and V_cross for
-     the arcs of `inversion_sweep.ci_arcs` (the clock gate's CLK->GCLK). A temperature outside -40..125 C is flagged
+     `inversion_sweep.ci_entries`, both edges: for the spine's arc V_cross and the locus at
+     `inversion_sweep.ci_local_c` (25 C), and V_cross for the arcs of `inversion_sweep.ci_arcs`
+     (the clock gate's CLK->GCLK). A temperature outside -40..125 C is flagged
      in every output (here, in `predict`, `liberty`, the held-out grid's 150 C rows).
    - The latches and the clock gate (`arcs.level_arcs`, `spine.level_arcs`) go through the same
      calculator, anchors and held-out gate, with the same output-stage rule (for dlhq_1/Q,
@@ -212,10 +213,14 @@ cores (`ZAVSAT_JOBS` overrides).
      held-out tolerance (5 %) both appear as timing groups with `when`/`sdf_cond`, otherwise
      the D path stands for both (measured on sdfbbp_1: the paths differ by less than 5 %,
      so one group per output). The calculator needed no special case for any of these cells.
-   - The held-out gate runs every arc at every (VDD, T) of the spec's grid: on every table
-     entry in the main job and on the fixed entry (slew 0.0966 ns, load 0.001 pF) of
-     `heldout_sweep.ci_entries` in CI (a 2-core machine runs about 2,000 transients in CI's
-     hour: a flop's transient takes 4 to 5 CPU s, a latch's or the clock gate's 2).
+   - The held-out gate runs every arc at every (VDD, T) of the spec's grid on every table
+     entry in the main job. CI runs it at every (VDD, T) of the grid on a fixed sample of
+     arcs, one of each kind of cell (`heldout_sweep.ci_arcs`: sg13g2_dfrbp_1 CLK->Q,
+     sg13g2_dlhq_1 GATE->Q, sg13g2_slgcp_1 CLK->GCLK), on the fixed entry (slew 0.0966 ns, load
+     0.001 pF) of `heldout_sweep.ci_entries`: a 2-core machine runs about 2,000 transients in
+     CI's hour, and a flop's transient takes 4 to 5 CPU s (a latch's or the clock gate's 2).
+     Every arc of every cell is still checked in CI against the independent reference at the
+     use corner, on every table entry (the entry checks).
    - The ff group and the functions are checked by a simulated sequence (clear, preset,
      both asserted together, capture through D and through SCD, hold with the clock idle),
      never against the table they were written from.
