@@ -139,7 +139,7 @@ Id(VGS, VDS) surfaces: 11 transistor sizes of the cells x 6 temperatures (sg13_l
 
 Anchors: 0.75 V/-40 C, 1.14 V/-40 C, 1.58 V/-40 C, 0.75 V/55 C, 1.14 V/55 C, 1.58 V/55 C, 0.75 V/150 C, 1.14 V/150 C, 1.58 V/150 C; worst anchor residual 1.6 %.
 
-Held out: the spec's grid, 55 (VDD, T) points, every table point of every kind, against the independent deck (its own stimulus and measurement). Worst and RMS relative error per arc class and temperature (150 C: extrapolated):
+Held out: the spec's grid, 55 (VDD, T) points, every table entry run (all in the main job, heldout_sweep.ci_entries in CI) of every kind, against the independent deck (its own stimulus and measurement). Worst and RMS relative error per arc class and temperature (150 C: extrapolated):
 
 | class | T (C) | points | worst | RMS | worst at |
 |---|---|---|---|---|---|
