@@ -305,14 +305,20 @@ def ff_group_matches(state_vars: tuple[str, str], ff: dict[str, str], functions:
         elif s["edge"]:
             nxt = evaluate(ff["next_state"], pins)
             env = {var: nxt, var_n: 1 - nxt}
-        if env is None:
-            continue
-        for pin, fn in functions.items():
-            want = evaluate(fn, env)
-            if want != s[pin]:
-                bad.append(f"step {k} ({pins}, clock edge {s['edge']}): simulated {pin} = {s[pin]}, "
-                           f"the written groups say {want}")
+        if env is not None:
+            bad += _disagreements(functions, env, s, f"step {k} ({pins}, clock edge {s['edge']})")
     return bad
+
+
+def _disagreements(functions: dict[str, str], env: dict[str, int], sample: dict, where: str) -> list[str]:
+    """The output pins whose written function of the state variables (env) is not the
+    simulated value in sample."""
+    out = []
+    for pin, fn in functions.items():
+        want = evaluate(fn, env)
+        if want != sample[pin]:
+            out.append(f"{where}: simulated {pin} = {sample[pin]}, the written groups say {want}")
+    return out
 
 
 # ----------------------------------------------------------------- latches and the clock gate
@@ -414,12 +420,8 @@ def latch_group_matches(state_vars: tuple[str, str], group: dict[str, str], func
         elif evaluate(group["enable"], pins):
             nxt = evaluate(group["data_in"], pins)
             env = {var: nxt, var_n: 1 - nxt}
-        if env is None:
-            continue
-        for pin, fn in functions.items():
-            want = evaluate(fn, env)
-            if want != s[pin]:
-                bad.append(f"step {k} ({pins}): simulated {pin} = {s[pin]}, the written groups say {want}")
+        if env is not None:
+            bad += _disagreements(functions, env, s, f"step {k} ({pins})")
     return bad
 
 
