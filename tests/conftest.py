@@ -19,12 +19,13 @@ def kit():
 def full(cfg, kit, tmp_path_factory):
     """The main job, run afresh (CI gives it an empty simulation cache), with the held-out
     runs on CI's fixed sample (heldout_sweep: its arcs, on its entries) and the direct
-    inversion sweep on inversion_sweep's CI subset (its entries and locus temperatures; the
-    spine's arc and the arcs of ci_arcs, these on the supplies of ci_other_arcs)."""
+    inversion sweep on inversion_sweep's (V_cross of every arc on its entries, the locus of
+    its ci_locus_arcs at its ci_local_c)."""
     return pipeline.run_all(cfg, kit, tmp_path_factory.mktemp("run"), inversion_entries=cfg.inversion_ci_entries,
-                            heldout_entries=cfg.heldout_ci_entries, inversion_kinds=cfg.inversion_ci_kinds,
-                            inversion_arcs=cfg.inversion_ci_arcs, heldout_arcs=cfg.heldout_ci_arcs,
-                            inversion_local_c=cfg.inversion_ci_local_c)
+                            heldout_entries=cfg.heldout_ci_entries, heldout_arcs=cfg.heldout_ci_arcs,
+                            inversion_locus_arcs=cfg.inversion_ci_locus_arcs,
+                            inversion_local_c=cfg.inversion_ci_local_c,
+                            command="pytest tests (the fixture `full` of tests/conftest.py: CI's fixed sample)")
 
 
 @pytest.fixture(scope="session")

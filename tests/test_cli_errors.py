@@ -1,7 +1,6 @@
 """Bad input gets one line naming what was wrong and where, exit code 2, no traceback;
 --debug shows the traceback; --version and the help list what a user needs."""
 import re
-import shutil
 from pathlib import Path
 
 import pytest
@@ -115,13 +114,48 @@ def test_debug_shows_the_traceback(capsys):
         cli.main(["--debug", "predict", "--cell", "nokit_dff", "--vdd", "1.0", "--temp", "25"])
 
 
-def test_a_broken_pipe_ends_quietly(capsys, monkeypatch):
+def test_a_closed_output_keeps_the_exit_code(kit, tmp_path):
+    """`zavsat cache verify | head -1` on a damaged cache: the reader has gone before the
+    first line, and the command still exits 1, not 0."""
+    import os
+    import subprocess
+    import sys
+    r = run_deck("* ok\nV1 a 0 dc 1\nR1 a 0 1k\n.control\nset num_threads=1\nop\nprint v(a)\nquit\n.endc\n.end\n",
+                 kit, cache=tmp_path, measures=["v(a)"])
+    (r.folder / "manifest.json").write_text("{ damaged")
+    for args, rc in ((["cache", "verify", "--cache", str(tmp_path)], 1), (["--version"], 0)):
+        read, write = os.pipe()
+        os.close(read)                       # the reader went away before anything was written
+        p = subprocess.run([sys.executable, "-m", "zavsat.cli", *args], stdout=write, stderr=subprocess.PIPE,
+                           text=True)
+        os.close(write)
+        assert p.returncode == rc, (args, p.returncode, p.stderr)
+        assert "Traceback" not in p.stderr, p.stderr
+
+
+def test_a_broken_pipe_outside_the_printing_is_not_a_success(capsys, monkeypatch):
     def reader_went_away(a):
         raise BrokenPipeError(32, "Broken pipe")
     monkeypatch.setattr(cli, "cmd_predict", reader_went_away)
     monkeypatch.setattr(cli.os, "dup2", lambda a, b: None)
-    assert cli.main(["predict", "--cell", "x", "--vdd", "1", "--temp", "25"]) == 0
-    assert capsys.readouterr().err == ""
+    assert cli.main(["predict", "--cell", "x", "--vdd", "1", "--temp", "25"]) == 1
+    _one_line(capsys, "output was closed")
+
+
+def test_say_keeps_the_exit_code_when_the_reader_is_gone(monkeypatch):
+    class Gone:
+        def write(self, s):
+            raise BrokenPipeError(32, "Broken pipe")
+
+        def flush(self):
+            raise BrokenPipeError(32, "Broken pipe")
+
+        def fileno(self):
+            return 1
+    monkeypatch.setattr(cli.sys, "stdout", Gone())
+    monkeypatch.setattr(cli.os, "dup2", lambda a, b: None)
+    assert cli._say(1, "a line") == 1
+    assert cli._say(0, "a line") == 0
 
 
 def test_version_and_help_list_corners_cells_and_environment(capsys):

@@ -1,79 +1,290 @@
-"""The mission's planted faults, run by the main job's campaign (faults.campaign): each
-fails by value on its arc, never by a simulator error, and the report lists them."""
+"""The planted faults: deliberate test bugs kept outside the product (tests/faults/), each a
+patch applied to a copy of the source tree, or a script applied to a copy of one cell's
+netlist. Each test runs the stage on the copy and asserts that the named gate fails by
+value on the named arc: an exception, a refused fit or a simulator error fails the test,
+it is never counted as caught. A fault that no gate of its arc catches is a strict xfail
+here and a row of UNMET.md, with its measured value. CI runs the whole fixed list."""
+import json
+import math
+import sys
+from dataclasses import replace
+from pathlib import Path
+
 import pytest
 
-from zavsat import faults
+import faultlib
+from zavsat import calculator, gates, heldout, inversion
+from zavsat.liberty import LibraryContent
+from zavsat.tables import ArcTable
+
+FLOP = "sg13g2_dfrbp_1"
+SPINE = f"{FLOP} CLK->Q"
+KINDS = ArcTable.KINDS
+
+# every file of tests/faults/ that plants a bug, and the tests below that run it
+FIXED_LIST = {
+    "swap_rise_fall", "time_unit_x1000", "wrong_sense_nand2_1", "wrong_sense_dfrbp_1", "swap_rise_fall_capacitance",
+    "swap_rise_fall_latch", "wrong_timing_type", "latch_enable_inverted", "statetable_inverted", "constraint_x2",
+    "setup_for_hold", "vt_tempco_sign_fit", "vt_tempco_sign_read", "ec_l_um_as_nm", "ramp_slew_over_1",
+    "slave_inverter_length",
+}
+
+
+def test_the_fixed_list_is_every_fault_file():
+    found = {p.stem for p in faultlib.FAULTS.iterdir() if p.suffix in (".patch", ".py")}
+    assert found == FIXED_LIST
+    for p in faultlib.FAULTS.iterdir():
+        assert faultlib.FIRST_WORDS in p.read_text().splitlines()[0], p.name
 
 
 @pytest.fixture(scope="module")
-def caught(full):
-    rows = full.facts["faults"]
-    for r in rows:
-        print(r.line())
-    return rows
+def copies(tmp_path_factory):
+    made = {}
+
+    def copy(name):
+        if name not in made:
+            made[name] = faultlib.patched_tree(name, tmp_path_factory.mktemp(name))
+        return made[name]
+    return copy
 
 
-def _rows(caught, prefix):
-    rows = [r for r in caught if r.fault.startswith(prefix)]
-    assert rows, prefix
-    return rows
+def _line(fault, g) -> str:
+    line = f"FAULT {fault}: {g.name}: measured {g.measured:.6g}, limit {g.limit:.6g} {g.detail}".rstrip()
+    print(line)
+    return line
 
 
-@pytest.mark.parametrize("fault, gate", [
-    ("swap_rise_fall on sg13g2_dfrbp_1", "sg13g2_dfrbp_1 CLK->Q"),
-    ("time_unit_x1000 on sg13g2_dfrbp_1", "sg13g2_dfrbp_1 CLK->Q"),
-    ("wrong_sense on sg13g2_dfrbp_1", "sg13g2_dfrbp_1 CLK->Q timing_sense"),
-    ("wrong_sense on sg13g2_nand2_1", "sg13g2_nand2_1 A->Y timing_sense"),
-    ("shared-stimulus bug", "heldout sg13g2_dfrbp_1 CLK->Q"),
-    ("the slave output inverter's length doubled", "heldout sg13g2_dfrbp_1 CLK->Q"),
-])
-def test_fault_fails_by_value_on_its_arc(caught, fault, gate):
-    (r,) = _rows(caught, fault)
-    assert r.caught and r.gate.startswith(gate), r.line()       # a gate's value, not a refusal or an error
+# ------------------------------------------------------------------ the Liberty writer's faults
+
+def _entries_of_written(cfg, kit, run, copy, cells, out):
+    """The copy's writer on the main job's content (cells None: the library it wrote; else
+    a library of these cells alone, written or left out), then the product's entry checks."""
+    from zavsat import entries
+    chosen = run.cells if cells is None else [c for c in run.all_cells if c.info.name in cells]
+    content = LibraryContent(f"zavsat_{run.corner.name}", run.corner, chosen)
+    lib = faultlib.write_with(copy, content, run.header, kit, out)
+    return entries.check_entries(cfg, kit, lib, run.corner)     # replayed from the cache: no new runs
 
 
-@pytest.mark.parametrize("pols", ["nMOS", "pMOS", "n+pMOS"])
-def test_vt_tempco_flip_in_the_saved_calculator_moves_v_cross(cfg, caught, pols):
-    (r,) = _rows(caught, f"VT tempco sign flipped ({pols}), in the saved calculator")
-    assert r.caught and r.gate.startswith("inversion V_cross") and r.measured > cfg.limits.inversion_supply_v
+WRITER = [
+    # patch, the cells written (None: the main job's library), gates that must fail by value,
+    # the prefix every failing gate must have (None: the fault reaches every table)
+    ("swap_rise_fall", None, [f"{SPINE} {k}" for k in KINDS], f"{SPINE} "),
+    ("time_unit_x1000", None, [f"{SPINE} {k}" for k in KINDS], None),
+    ("wrong_sense_nand2_1", None, ["sg13g2_nand2_1 A->Y timing_sense"], "sg13g2_nand2_1 "),
+    ("wrong_sense_dfrbp_1", None, [f"{SPINE} timing_sense"], f"{SPINE} "),
+    ("swap_rise_fall_latch", ["sg13g2_dlhq_1"], ["sg13g2_dlhq_1 GATE->Q cell_rise"], "sg13g2_dlhq_1 GATE->Q "),
+    ("wrong_timing_type", ["sg13g2_dlhq_1"], ["sg13g2_dlhq_1 GATE->Q timing_type"], "sg13g2_dlhq_1 "),
+    ("wrong_timing_type", ["sg13g2_dllrq_1"], ["sg13g2_dllrq_1 GATE_N->Q timing_type"], "sg13g2_dllrq_1 "),
+    ("latch_enable_inverted", ["sg13g2_dlhq_1"], ["sg13g2_dlhq_1 latch group and functions"], "sg13g2_dlhq_1 "),
+    ("latch_enable_inverted", ["sg13g2_dllrq_1"], ["sg13g2_dllrq_1 latch group and functions"], "sg13g2_dllrq_1 "),
+    ("statetable_inverted", ["sg13g2_slgcp_1"], ["sg13g2_slgcp_1 statetable and state_function"], "sg13g2_slgcp_1 "),
+    ("constraint_x2", ["sg13g2_slgcp_1"], ["sg13g2_slgcp_1 GATE setup_rising"], "sg13g2_slgcp_1 "),
+    ("setup_for_hold", ["sg13g2_slgcp_1"], ["sg13g2_slgcp_1 GATE hold_rising"], "sg13g2_slgcp_1 "),
+]
 
 
-@pytest.mark.parametrize("prefix", ["VT tempco sign flipped (nMOS), in the device fit",
-                                    "VT tempco sign flipped (pMOS), in the device fit",
-                                    "VT tempco sign flipped (n+pMOS), in the device fit",
-                                    "Ec L with L in um treated as nm", "Ec L off by x1000"])
-def test_device_model_faults_fail_the_playback_gate(cfg, caught, prefix):
-    rows = _rows(caught, prefix)
-    pb = [r for r in rows if r.gate.startswith("device playback")]
-    assert pb and pb[0].caught and pb[0].measured > cfg.playback_ieff_in_sample_rel, pb
+@pytest.mark.parametrize("fault, cells, must_fail, only", WRITER,
+                         ids=[f"{f}-{'library' if c is None else c[0]}" for f, c, _, _ in WRITER])
+def test_a_writer_fault_fails_by_value_on_its_arc(cfg, kit, run, copies, tmp_path, fault, cells, must_fail, only):
+    gs = _entries_of_written(cfg, kit, run, copies(fault), cells, tmp_path / f"{fault}.lib")
+    for name in must_fail:
+        found = faultlib.failed_by_value(gs, name)
+        assert found, (name, [g.line() for g in gs if not g])
+        for g in found:
+            _line(fault, g)
+    failed = [g.name for g in gs if not g]
+    if only is not None:
+        assert all(n.startswith(only) for n in failed), failed
+
+
+def test_rise_for_fall_capacitance_fails_by_value(cfg, kit, run, copies, tmp_path):
+    gs = _entries_of_written(cfg, kit, run, copies("swap_rise_fall_capacitance"), [FLOP], tmp_path / "cap.lib")
+    failed = {g.name for g in gs if not g}
+    cd = next(c for c in run.all_cells if c.info.name == FLOP)
+    checked = 0
+    for pin in cd.info.inputs:
+        rise, fall = cd.pin_cap_rise_pf[pin], cd.pin_cap_fall_pf[pin]
+        if abs(rise - fall) / min(rise, fall) > 2 * cfg.pin_cap_rel:
+            checked += 1
+            (g,) = faultlib.failed_by_value(gs, f"{FLOP} {pin} rise_capacitance")
+            _line("swap_rise_fall_capacitance", g)
+    assert checked >= 1
+    assert failed and all(n.startswith(FLOP) and "capacitance" in n for n in failed), failed
+
+
+def test_swap_differs_by_more_than_tolerance(cfg, run):
+    # the planted swap is caught only where rise and fall differ by more than the tolerance
+    import numpy as np
+    t = run.predicted
+    rel = np.abs(t.cell_rise - t.cell_fall) / t.cell_fall
+    assert rel.min() > cfg.limits.heldout_worst_rel
+
+
+def test_wrong_sense_on_nand2_moves_the_arrival(cfg, kit, run, copies, tmp_path):
+    from zavsat import sta
+    from zavsat.pipeline import PATH_CASE
+    bad = faultlib.write_with(copies("wrong_sense_nand2_1"), LibraryContent(
+        f"zavsat_{run.corner.name}", run.corner, run.cells), run.header, kit, tmp_path / "sense.lib")
+    v, spef, sdc = PATH_CASE / "zavsat_path.v", PATH_CASE / "zavsat_path.spef", PATH_CASE / "zavsat_path.sdc"
+    arr = {lib: sta.arrival_of(sta.path_arrival([lib], v, "zavsat_path", spef, sdc, tmp_path / lib.stem),
+                               "max", "rise") for lib in (run.liberty, bad)}
+    print({k.name: (a.from_edge, a.data_arrival_ns) for k, a in arr.items()})
+    assert arr[run.liberty].from_edge != arr[bad].from_edge or \
+        abs(arr[run.liberty].data_arrival_ns - arr[bad].data_arrival_ns) > 1e-3
+
+
+# ------------------------------------------------------------------ faults of the models and the stimulus
+
+FIGURES = """import json
+from zavsat import calculator, inversion
+calc = calculator.load(sys.argv[1])
+req = json.load(open(sys.argv[2]))
+out = {"predicted": [], "supplies": []}
+for v, t in req["points"]:
+    tab = calc.predict(v, t)
+    out["predicted"].append({k: tab.table(k).tolist() for k in tab.KINDS})
+for edge, i, j, name, ta, tb, tc in req["targets"]:
+    out["supplies"].append(inversion.calc_supply(calc, inversion.Entry(edge, i, j),
+                                                 inversion.Target(name, ta, tb, tc), req["lo"], req["hi"]))
+json.dump(out, open(sys.argv[3], "w"))
+"""
+
+
+def ck_q_gates(cfg, full, copy, model_dir: Path, tmp_path: Path) -> list[gates.Gate]:
+    """The CK->Q arc's held-out gates (one per class, over the main job's held-out runs) and
+    its V_cross gate (against the main job's direct sweep), of the calculator saved in
+    model_dir, evaluated by the code of copy (the original source when None)."""
+    import numpy as np
+    fa = full.spine.arcs[0]
+    assert fa.label == SPINE
+    study = full.facts["studies"][SPINE]
+    rows = [r for r in study.rows if r.target.name == "cross"]
+    pts = list(fa.heldout)
+    lo, hi = cfg.supply_range_v
+    req = {"points": [[p.vdd_v, p.temperature_c] for p in pts], "lo": lo, "hi": hi,
+           "targets": [[r.entry.edge, r.entry.i, r.entry.j, r.target.name, r.target.t_a, r.target.t_b,
+                        r.target.temperature_c] for r in rows]}
+    (tmp_path / "req.json").write_text(json.dumps(req))
+    path = model_dir / "calculator_sg13g2_dfrbp_1.json"
+    if copy is None:
+        calc = calculator.load(path)
+        got = {"predicted": [{k: calc.predict(p.vdd_v, p.temperature_c).table(k).tolist() for k in KINDS}
+                             for p in pts],
+               "supplies": [inversion.calc_supply(calc, r.entry, r.target, lo, hi) for r in rows]}
+    else:
+        r = faultlib.run_python(copy, FIGURES, str(path), str(tmp_path / "req.json"), str(tmp_path / "got.json"))
+        assert r.returncode == 0, r.stderr[-3000:]
+        got = json.loads((tmp_path / "got.json").read_text())
+    pairs = {}
+    for p, pred in zip(pts, got["predicted"]):
+        t = fa.heldout[p][0]
+        pairs[p] = (replace(t, **{k: np.array(pred[k]) for k in KINDS}), fa.heldout[p][1])
+    out = heldout.class_gates(cfg, pairs, SPINE, (FLOP, "CLK", "Q"), heldout.entries_run(fa.heldout))
+    out.append(inversion.inversion_gate(cfg, [replace(r, calc_v=v) for r, v in zip(rows, got["supplies"])],
+                                        f"V_cross {SPINE}"))
+    return out
+
+
+def _build(copy, tmp_path, *extra) -> Path:
+    """The copy's `zavsat predict` builds the CK->Q calculator of the flop from its own
+    anchors and device fits (a refused fit or any error fails the test)."""
+    model_dir = tmp_path / "model"
+    args = ["predict", "--cell", FLOP, "--arc", "CLK->Q", "--vdd", "0.9", "--temp", "-40", "--model-dir",
+            str(model_dir), "--json", *extra]
+    if copy is None:
+        from zavsat import cli
+        assert cli.main(args) == 0
+    else:
+        r = faultlib.run_zavsat(copy, *args)
+        assert r.returncode == 0, r.stderr[-3000:]
+    return model_dir
+
+
+def _caught(fault, gs) -> list[gates.Gate]:
+    bad = [g for g in gs if not g and math.isfinite(g.measured)]
+    for g in gs:
+        _line(fault, g)
+    return bad
+
+
+def test_the_stimulus_bug_fails_the_heldout_gate(cfg, full, copies, tmp_path):
+    copy = copies("ramp_slew_over_1")
+    gs = ck_q_gates(cfg, full, copy, _build(copy, tmp_path), tmp_path)
+    assert any(g.name.startswith(f"heldout {SPINE}") for g in _caught("ramp_slew_over_1", gs))
+
+
+def test_the_slave_inverter_length_doubled_fails_the_heldout_gate(cfg, kit, full, tmp_path):
+    import subprocess
+    netlist = tmp_path / "run" / f"{FLOP}.spice"
+    netlist.parent.mkdir()
+    r = subprocess.run([sys.executable, str(faultlib.FAULTS / "slave_inverter_length.py"), str(kit.cell_netlist),
+                        FLOP, "Q", str(netlist)], capture_output=True, text=True)
+    assert r.returncode == 0, r.stderr
+    assert r.stdout.split() == ["XN16", "XP16"]            # the slave output inverter
+    assert sum("l=260n" in line for line in netlist.read_text().splitlines()) == 2
+    gs = ck_q_gates(cfg, full, None, _build(None, tmp_path, "--netlist", str(netlist)), tmp_path)
+    assert any(g.name.startswith(f"heldout {SPINE}") for g in _caught("slave_inverter_length", gs))
+
+
+def test_the_vt_tempco_read_back_flipped_fails_v_cross(cfg, full, copies, tmp_path):
+    copy = copies("vt_tempco_sign_read")
+    r = faultlib.run_zavsat(copy, "inversion", "--cell", FLOP, "--arc", "CLK->Q", "--entries", "ci", "--json",
+                            "--model-dir", str(full.spine.out_dir), "--out", str(tmp_path))
+    assert r.returncode in (0, 1), r.stderr[-3000:]                  # 1: a gate failed; 2 would be an error
+    (d,) = json.loads(r.stdout.split("\n", 1)[1])
+    gs = [gates.Gate(g["name"], g["measured_v"], g["limit_v"], g["ok"]) for g in d["gates"]]
+    assert any(g.name.startswith(f"inversion V_cross {SPINE}") for g in _caught("vt_tempco_sign_read", gs))
+
+
+@pytest.fixture(scope="module")
+def model_faults(cfg, full, copies, tmp_path_factory):
+    """For each fault of the device models: the playback gate of `zavsat devices` on the copy,
+    and the CK->Q gates of the calculator the copy builds."""
+    from zavsat.devices.playback import Playback, in_sample_gate
+    found = {}
+    for fault in ("vt_tempco_sign_fit", "ec_l_um_as_nm"):
+        copy, tmp = copies(fault), tmp_path_factory.mktemp(f"{fault}_run")
+        r = faultlib.run_zavsat(copy, "devices", "--out", str(tmp / "devices"))
+        assert r.returncode == 0, r.stderr[-3000:]
+        d = json.loads((tmp / "devices" / "devices.json").read_text())
+        playback = in_sample_gate(cfg, [Playback(**p) for p in d["playback"]])
+        found[fault] = (playback, ck_q_gates(cfg, full, copy, _build(copy, tmp), tmp))
+    return found
+
+
+@pytest.mark.parametrize("fault", ["vt_tempco_sign_fit", "ec_l_um_as_nm"])
+def test_a_device_model_fault_fails_the_playback_gate(model_faults, fault):
+    playback, _ = model_faults[fault]
+    assert _caught(fault, [playback]) == [playback]
+
+
+def test_ec_l_in_nm_misses_the_worked_value(cfg, copies):
+    # the documents' worked value: 0.69 mA at 50 nm, Vov = 0.5 V, mu = 300, vsat = 1e7 cm/s
+    code = ("from zavsat.devices import physics\n"
+            "p = physics.DriveParams(0.3, 300.0, 1e7, 0.0, 0.0, 1.0, 27.0)\n"
+            "print('IDSAT', physics.drive_current(0.8, 1.0, 1.0, 0.05, 2.3e-6, p) / 1.0)\n")
+    r = faultlib.run_python(copies("ec_l_um_as_nm"), code)
+    assert r.returncode == 0, r.stderr[-2000:]
+    i = float(r.stdout.split("IDSAT")[1])
+    lim = cfg.limits
+    g = gates.Gate("worked value: drive model IDSAT at L = 50 nm (A)", i, lim.idsat_50nm_a,
+                   gates.within_abs(i, lim.idsat_50nm_a, lim.idsat_50nm_tol_a), f"(tolerance {lim.idsat_50nm_tol_a} A)")
+    assert _caught("ec_l_um_as_nm", [g]) == [g]
+
+
+@pytest.mark.parametrize("fault", ["vt_tempco_sign_fit", "ec_l_um_as_nm"])
+def test_a_device_model_fault_is_measured_on_ck_q(model_faults, fault):
+    """What the CK->Q arc's gates see of the fault, by value (UNMET.md's row prints these)."""
+    _, ck_q = model_faults[fault]
+    for g in ck_q:
+        _line(fault, g)
+    assert len(ck_q) == len(KINDS) + 1 and all(math.isfinite(g.measured) for g in ck_q)
 
 
 @pytest.mark.xfail(strict=True, reason="UNMET.md: device-model faults planted before the calculator's fit are "
-                                       "absorbed by it; the CK->Q held-out gate does not see them")
-@pytest.mark.parametrize("prefix", ["VT tempco sign flipped (n+pMOS), in the device fit",
-                                    "Ec L with L in um treated as nm", "Ec L off by x1000"])
-def test_device_model_faults_fail_the_heldout_gate(caught, prefix):
-    rows = [r for r in _rows(caught, prefix) if r.gate.startswith("heldout")]
-    assert rows and all(r.caught for r in rows), rows
-
-
-def test_report_lists_every_fault(full, caught):
-    text = full.report_text
-    assert "## Planted faults" in text
-    for r in caught:
-        assert r.line() in text
-
-
-def test_the_slave_inverter_is_the_output_stage(kit, cfg, tmp_path):
-    assert faults.output_stage(kit, cfg.spine_flop, "Q") == ["XN16", "XP16"]
-    text = faults.slave_inverter_length(kit, cfg.spine_flop, tmp_path, 2.0).read_text()
-    assert f".subckt {cfg.spine_flop}_fault " in text
-    assert sum("l=260n" in line for line in text.splitlines()) == 2
-
-
-def test_the_faulty_copy_is_included_by_an_absolute_path(kit, cfg, tmp_path, monkeypatch):
-    # `zavsat run --out build/zavsat` is relative; the decks that include the copy run elsewhere
-    monkeypatch.chdir(tmp_path)
-    (tmp_path / "rel").mkdir()
-    path = faults.slave_inverter_length(kit, cfg.spine_flop, "rel", 2.0)
-    assert path.is_absolute() and path.is_file()
+                                       "absorbed by its refit; no gate of the CK->Q arc sees them")
+@pytest.mark.parametrize("fault", ["vt_tempco_sign_fit", "ec_l_um_as_nm"])
+def test_a_device_model_fault_fails_a_ck_q_gate(model_faults, fault):
+    _, ck_q = model_faults[fault]
+    assert _caught(fault, ck_q)

@@ -6,9 +6,9 @@ import re
 
 import pytest
 
-from zavsat import cli, entries, spine
+from zavsat import cli, spine
 from zavsat.cells import cell_info, data_paths
-from zavsat.liberty import LibraryContent, cell_area_um2, read_liberty, write_liberty
+from zavsat.liberty import cell_area_um2, read_liberty
 
 
 @pytest.fixture(scope="module")
@@ -75,20 +75,6 @@ def test_scan_paths_are_merged_only_within_the_tolerance(cfg, kit, run):
         assert whens == {""} and len(arcs) == 2
     else:
         assert whens == {d.when, scd.when} and len(arcs) == 4
-
-
-def test_rise_for_fall_capacitance_fails_by_value(cfg, kit, run, tmp_path):
-    content = LibraryContent(spine.liberty_name(run.corner), run.corner, run.cells)
-    bad = write_liberty(tmp_path / "fault.lib", content, run.header, kit,
-                        {"swap_rise_fall_capacitance": cfg.spine_flop})
-    gs = entries.check_entries(cfg, kit, bad, run.corner)
-    failed = {g.name for g in gs if not g}
-    cd = next(c for c in run.cells if c.info.name == cfg.spine_flop)
-    for pin in cd.info.inputs:
-        rise, fall = cd.pin_cap_rise_pf[pin], cd.pin_cap_fall_pf[pin]
-        if abs(rise - fall) / min(rise, fall) > 2 * cfg.pin_cap_rel:
-            assert f"{cfg.spine_flop} {pin} rise_capacitance" in failed, pin
-    assert failed and all(n.startswith(cfg.spine_flop) and "capacitance" in n for n in failed), failed
 
 
 def test_report_dcalc_on_every_arc(cfg, full):

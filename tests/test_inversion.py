@@ -47,6 +47,26 @@ def test_bisection_reaches_the_tolerance(cfg):
     assert ds.rounds <= int(np.ceil(np.log2(0.15 / cfg.inversion.supply_tolerance_v)))
 
 
+@pytest.mark.parametrize("root", [1.0001, 1.0009, 1.0031, 1.05, 1.0937, 1.0999])
+@pytest.mark.parametrize("shape", ["linear", "curved", "steep"])
+def test_refinement_closes_on_the_root_wherever_it_lies(cfg, root, shape):
+    tol = cfg.inversion.supply_tolerance_v
+    g = {"linear": lambda v: v - root, "curved": lambda v: (v - root) * (1 + 40 * (v - 1.0) ** 2),
+         "steep": lambda v: np.tanh(50 * (v - root))}[shape]
+    b = inversion._Bracket(Entry("rise", 0, 0), Target("cross", -40.0, 125.0), 1.0, 1.1, g(1.0), g(1.1))
+    for rounds in range(1, 20):
+        vs = inversion.probes(b, tol)
+        assert all(b.lo_v < v < b.hi_v for v in vs)
+        found = inversion.narrow(b, vs, [g(v) for v in vs])
+        if found is not None or b.hi_v - b.lo_v <= tol + 1e-9:
+            break
+    assert b.lo_v <= root <= b.hi_v and b.hi_v - b.lo_v <= tol + 1e-9
+    # the safeguard bounds the rounds by those of bisection; secant steps need far fewer
+    assert rounds <= int(np.ceil(np.log2(0.1 / tol))) + 2
+    if shape != "steep":
+        assert rounds <= 4
+
+
 def test_no_sign_change_is_an_answer(cfg):
     def simulate(reqs):
         return [{"cell_rise": 1.0 + 0.01 * p.temperature_c + 10, "cell_fall": 1.0} for p, i, j in reqs]
@@ -111,6 +131,27 @@ def test_terms_add_up_to_the_slope(cfg, run, inv):
     tt = run.calc.temperature_terms("cell_rise", 1.0, 60.0)
     ln = [np.log(run.calc.predict(1.0, 60.0 + s).cell_rise[0, 0]) for s in (-0.5, 0.5)]
     assert tt["total"][e.i, e.j] == pytest.approx(ln[1] - ln[0], rel=1e-3)
+
+
+def test_every_arc_is_swept_and_an_arc_that_misses_is_left_out(cfg, full):
+    """CI: V_cross of every arc with a calculator, both edges, on inversion_sweep.ci_entries;
+    the locus on ci_locus_arcs. An arc whose inversion gate fails is not in the Liberty file."""
+    studies = full.facts["studies"]
+    assert set(studies) == {fa.label for fa in full.spine.arcs}
+    gone = {lo.arc for lo in full.facts["left_out"]}
+    written = {t.label for cd in full.spine.cells for t in cd.arcs}
+    for label, st in studies.items():
+        cross = [r for r in st.rows if r.target.name == "cross"]
+        assert {(r.entry.i, r.entry.j) for r in cross} == set(cfg.inversion_ci_entries), label
+        assert {r.entry.edge for r in cross} == {"rise", "fall"}, label
+        kinds = {r.target.name for r in st.rows}
+        assert kinds == ({"cross", "local"} if label in cfg.inversion_ci_locus_arcs else {"cross"}), label
+        for g in st.gates:
+            print(g.line())
+        if not all(st.gates):
+            assert label in gone and label not in written, label
+        elif label not in gone:
+            assert label in written, label
 
 
 def test_report_and_plot(full, inv):

@@ -29,6 +29,12 @@ def test_unknown_corner(cfg):
         cfg.corner("nocorner")
 
 
+@pytest.mark.parametrize("name", ["sensor_ss_0p90V_m40C", "automotive_ff_1p32V_125C"])
+def test_a_process_use_corner_is_refused_by_name(cfg, name):
+    with pytest.raises(ConfigError, match=f"{name} needs the calculator at process mos_"):
+        cfg.corner(name)
+
+
 @pytest.mark.parametrize("vdd", [0.59, 1.66])
 def test_supply_out_of_range(cfg, vdd):
     with pytest.raises(ConfigError, match="supply"):
@@ -88,7 +94,7 @@ def test_a_wider_bound_is_one_figure_for_its_class(cfg, tmp_path):
 
 
 @pytest.mark.parametrize("rel, reason, kinds, says", [
-    (0.1001, "measured", '["fall_transition"]', "more than twice"),      # just past twice the brief's 0.05
+    (0.1001, "measured", '["fall_transition"]', "more than twice"),      # just past twice the specification's 0.05
     (0.0499, "measured", '["fall_transition"]', "tighter"),
     (0.08, " ", '["fall_transition"]', "measured reason"),
     (0.08, "measured", '["fall_slew"]', "table kinds"),
@@ -104,13 +110,34 @@ def test_a_wider_bound_past_its_limits_is_refused(tmp_path, rel, reason, kinds, 
     ("ci_arcs", '["sg13g2_dfrbp_1 CLK->Q", "sg13g2_nand2_1 A->Y"]', "cell with a calculator"),
 ])
 def test_a_ci_sample_past_its_rules_is_refused(tmp_path, key, value, says):
+    with pytest.raises(ConfigError, match=says):
+        _load_with(tmp_path, "[heldout_sweep]", key, value)
+
+
+def _load_with(tmp_path, section, key, value):
     from importlib import resources
 
     from zavsat.config import load_config
     text = resources.files("zavsat").joinpath("data/zavsat.toml").read_text()
-    head, tail = text.split("[heldout_sweep]", 1)
+    head, tail = text.split(section, 1)
     tail = "\n".join(f"{key} = {value}" if line.startswith(f"{key} =") else line for line in tail.split("\n"))
     path = tmp_path / "sample.toml"
-    path.write_text(head + "[heldout_sweep]" + tail)
+    path.write_text(head + section + tail)
+    return load_config(path)
+
+
+@pytest.mark.parametrize("value, says", [
+    ('["sg13g2_dfrbp_1 CLK->Q", "sg13g2_dlhq_1 GATE->Q"]', "no arc of a clock gate"),
+    ('["sg13g2_dlhq_1 GATE->Q", "sg13g2_slgcp_1 CLK->GCLK"]', "no arc of a flop"),
+    ('["sg13g2_dfrbp_1 CLK->Q", "sg13g2_slgcp_1 CLK->GCLK"]', "no arc of a latch"),
+    ('["sg13g2_dfrbp_1 CLK->Q", "sg13g2_dlhq_1 GATE->Q", "sg13g2_slgcp_1 CLK->GCLK", "sg13g2_nand2_1 A->Y"]',
+     "a cell with a calculator"),
+])
+def test_a_ci_locus_sample_without_each_kind_of_cell_is_refused(tmp_path, value, says):
     with pytest.raises(ConfigError, match=says):
-        load_config(path)
+        _load_with(tmp_path, "[inversion_sweep]", "ci_locus_arcs", value)
+
+
+def test_the_ci_locus_sample_as_configured_loads(tmp_path, cfg):
+    assert _load_with(tmp_path, "[inversion_sweep]", "ci_local_c", "[25.0]").inversion_ci_locus_arcs == \
+        cfg.inversion_ci_locus_arcs

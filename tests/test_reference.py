@@ -6,10 +6,8 @@ import inspect
 
 import pytest
 
-from zavsat import entries, reference, sta
+from zavsat import reference
 from zavsat.cells import cell_info
-from zavsat.liberty import LibraryContent, write_liberty
-from zavsat.pipeline import PATH_CASE
 from zavsat.tables import Point
 
 ALLOWED = {"measure", "cells", "config", "kit", "libheader", "runner", "tables"}
@@ -89,17 +87,3 @@ def test_flop_sense_is_simulated(cfg, run):
     assert ck.timing_sense == "non_unate"          # Q rose after one edge and fell after the other
 
 
-def test_wrong_sense_on_nand2_fails_there_and_moves_the_arrival(cfg, kit, run, tmp_path):
-    content = LibraryContent("zavsat_" + run.corner.name, run.corner, run.cells)
-    good = run.liberty
-    bad = write_liberty(tmp_path / "fault.lib", content, run.header, kit, {"wrong_sense": "sg13g2_nand2_1"})
-    gs = entries.check_entries(cfg, kit, bad, run.corner)
-    failed = {g.name for g in gs if not g}
-    assert "sg13g2_nand2_1 A->Y timing_sense" in failed
-    assert all(n.startswith("sg13g2_nand2_1") for n in failed), failed
-    v, spef, sdc = PATH_CASE / "zavsat_path.v", PATH_CASE / "zavsat_path.spef", PATH_CASE / "zavsat_path.sdc"
-    arr = {lib: sta.arrival_of(sta.path_arrival([lib], v, "zavsat_path", spef, sdc, tmp_path / lib.stem),
-                               "max", "rise") for lib in (good, bad)}
-    print({k.name: (a.from_edge, a.data_arrival_ns) for k, a in arr.items()})
-    assert arr[good].from_edge != arr[bad].from_edge or \
-        abs(arr[good].data_arrival_ns - arr[bad].data_arrival_ns) > 1e-3

@@ -21,10 +21,33 @@ def spec():
     return tomllib.loads(spec_path().read_text())
 
 
-@pytest.mark.parametrize("section", ["kit", "devices", "cells", "use_corners", "heldout", "inversion", "rc", "sdc",
-                                     "derates", "limits"])
+SPEC_SECTIONS = ["kit", "devices", "cells", "use_corners", "shipped_corners", "process_use_corners", "devices_hv",
+                 "heldout", "inversion", "rc", "sdc", "derates", "limits"]
+
+
+@pytest.mark.parametrize("section", SPEC_SECTIONS)
 def test_config_sections_equal_spec(cfg, spec, section):
     assert cfg.raw[section] == spec[section]
+
+
+def test_every_spec_section_is_compared(spec):
+    assert sorted(spec) == sorted(SPEC_SECTIONS)
+
+
+def test_shipped_and_process_corners_typed(cfg, spec):
+    got = {n: (c.process, c.vdd_v, c.temperature_c, c.liberty) for n, c in cfg.shipped_corners.items()}
+    assert got == {n: (c["process"], c["vdd"], c["temperature"], c["liberty"])
+                   for n, c in spec["shipped_corners"].items()}
+    assert cfg.shipped_corner.name in cfg.shipped_corners
+    got = {n: (c.rc, c.vdd_v, c.temperature_c, c.process, c.extrapolated) for n, c in cfg.process_use_corners.items()}
+    assert got == {n: (c["rc"], c["vdd"], c["temperature"], c["process"], c["extrapolated"])
+                   for n, c in spec["process_use_corners"].items()}
+    hv, want = cfg.devices_hv, spec["devices_hv"]
+    assert (hv.nmos, hv.pmos, hv.model_lib, hv.vt_vds_v) == (want["nmos"], want["pmos"], want["model_lib"],
+                                                             want["vt_vds_v"])
+    assert {d: [list(g) for g in gs] for d, gs in hv.spec_geometries_um.items()} == want["spec_geometries_um"]
+    assert {d: list(ls) for d, ls in hv.lengths_um.items()} == want["lengths_um"]
+    assert list(hv.supplies_v) == want["supplies_v"] and list(hv.temperatures_c) == want["temperatures_c"]
 
 
 def test_limits_typed(cfg, spec):

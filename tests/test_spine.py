@@ -2,12 +2,11 @@
 device sweeps, the anchors, the direct cells and the independent checks)."""
 from pathlib import Path
 
-import numpy as np
 import pytest
 
-from zavsat import entries, pipeline, spine, sta, yosys
+from zavsat import pipeline, spine, sta, yosys
 from zavsat.libheader import read_header
-from zavsat.liberty import LibraryContent, compare_files, read_liberty, write_liberty
+from zavsat.liberty import compare_files, read_liberty
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -91,7 +90,68 @@ def test_liberty_groups(cfg, run):
     t = ff.one("pin", "Q").one("timing")
     assert t.attrs["related_pin"] == "CLK" and t.attrs["timing_type"] == "rising_edge"
     assert t.attrs["timing_sense"] == "non_unate"
-    assert {g.name for g in lib.find("cell")} == {*cfg.calculated_cells, *cfg.direct_cells}
+    written = {g.name for g in lib.find("cell")}
+    assert written == {cd.info.name for cd in run.cells}
+    # every cell characterised is written, but a cell whose every delay arc the run left out
+    gone = {lo.arc for lo in run.left_out}
+    for cd in run.all_cells:
+        assert (cd.info.name in written) == (cd.info.name not in gone and any(a.label not in gone for a in cd.arcs))
+    assert written <= {*cfg.calculated_cells, *cfg.direct_cells}
+
+
+# ------------------------------------------------------------------ what is left out, without a simulator
+
+def _table(cell, related, pin):
+    import numpy as np
+    from zavsat.tables import ArcTable
+    z = np.ones((1, 1))
+    return ArcTable(cell, related, pin, "rising_edge", "non_unate", (0.1,), (0.01,), z, z, z, z)
+
+
+def _g(ok, name="g"):
+    from zavsat.gates import Gate
+    return Gate(name, 0.5 if ok else 1.5, 1.0, ok)
+
+
+def test_left_out_arcs_one_failing_among_passing():
+    from types import SimpleNamespace
+    arcs = [SimpleNamespace(label=f"c{k} CLK->Q", gates=[_g(True), _g(k != 2)]) for k in range(4)]
+    studies = {a.label: SimpleNamespace(gates=[_g(True), _g(a.label != "c3 CLK->Q")]) for a in arcs}
+    shipped = [SimpleNamespace(cell="c0", median_gate=_g(True), upper_gate=_g(True)),
+               SimpleNamespace(cell="c1", median_gate=_g(True), upper_gate=_g(False, "upper"))]
+    res = SimpleNamespace(arcs=arcs, refused=[spine.LeftOut("c9 CLK->Q", [_g(False, "fit")])])
+    left = pipeline.left_out_arcs(res, studies, shipped)
+    assert [lo.arc for lo in left] == ["c9 CLK->Q", "c2 CLK->Q", "c3 CLK->Q", "c1"]
+    assert [g.name for g in left[-1].gates] == ["upper"]
+    assert pipeline.left_out_arcs(SimpleNamespace(arcs=arcs[:2], refused=[]), studies, shipped[:1]) == []
+
+
+def test_write_library_leaves_out_an_arc_a_cell_and_a_cell_without_arcs(kit, tmp_path):
+    from types import SimpleNamespace
+    from zavsat.arcs import CellData
+    from zavsat.cells import cell_info
+    from zavsat.config import Corner
+    from zavsat.libheader import read_header
+
+    def cell(name, *arcs):
+        info = cell_info(name)
+        caps = {p: 0.001 for p in info.inputs}
+        return CellData(info, [_table(name, r, p) for r, p in arcs], caps, dict(caps), dict(caps))
+    cells = [cell("sg13g2_dfrbp_1", ("CLK", "Q"), ("CLK", "Q_N")), cell("sg13g2_dfrbp_2", ("CLK", "Q")),
+             cell("sg13g2_dlhq_1", ("GATE", "Q"), ("D", "Q")), cell("sg13g2_nand2_1", ("A", "Y"))]
+    res = SimpleNamespace(all_cells=cells, corner=Corner("c", "mos_tt", 0.9, -40.0), extrapolated=False,
+                          out_dir=tmp_path, header=read_header(kit.liberty("sg13g2_stdcell_typ_1p20V_25C.lib")),
+                          liberty=None, cells=None, left_out=None, heldout_gate=_g(True), calc=None, heldout={})
+    res.calc = SimpleNamespace(anchor_residual_rel=0.0)
+    left = [spine.LeftOut("sg13g2_dfrbp_1 CLK->Q_N", [_g(False)]), spine.LeftOut("sg13g2_dfrbp_2 CLK->Q", [_g(False)]),
+            spine.LeftOut("sg13g2_dlhq_1", [_g(False)])]
+    from zavsat.config import load_config
+    path = spine.write_library(load_config(), kit, res, left)
+    lib = read_liberty(path)
+    assert [c.name for c in lib.find("cell")] == ["sg13g2_dfrbp_1", "sg13g2_nand2_1"]
+    assert [p.name for p in lib.one("cell", "sg13g2_dfrbp_1").find("pin") if p.find("timing")] == ["Q"]
+    assert [cd.info.name for cd in res.cells] == ["sg13g2_dfrbp_1", "sg13g2_nand2_1"]
+    assert "sg13g2_dfrbp_2 CLK->Q" in path.read_text() and res.left_out == left
 
 
 def test_every_entry_against_independent_simulation(entry_gates):
@@ -101,36 +161,6 @@ def test_every_entry_against_independent_simulation(entry_gates):
     kinds = {g.name.split()[-1] for g in entry_gates}
     assert {"cell_rise", "cell_fall", "rise_transition", "fall_transition", "capacitance",
             "timing_sense", "function"} <= kinds
-
-
-def _fault_lib(cfg, kit, run, tmp_path, fault):
-    content = LibraryContent(spine.liberty_name(run.corner), run.corner, run.cells)
-    return write_liberty(tmp_path / "fault.lib", content, run.header, kit, {fault: cfg.spine_flop})
-
-
-@pytest.mark.parametrize("fault, fails", [
-    ("swap_rise_fall", {"cell_rise", "cell_fall", "rise_transition", "fall_transition"}),
-    ("time_unit_x1000", {"cell_rise", "cell_fall", "rise_transition", "fall_transition"}),
-    ("wrong_sense", {"timing_sense"}),
-])
-def test_planted_fault_fails_on_its_arc_by_value(cfg, kit, run, tmp_path, fault, fails):
-    lib = _fault_lib(cfg, kit, run, tmp_path, fault)
-    gs = entries.check_entries(cfg, kit, lib, run.corner)     # no simulator error: the runs are the same
-    failed = {g.name for g in gs if not g}
-    flop_arc = f"{cfg.spine_flop} CLK->Q"
-    for kind in fails:
-        assert f"{flop_arc} {kind}" in failed, (fault, kind)
-    # only that cell's arc fails (for a unit fault, every table of the file does)
-    others = {n for n in failed if not n.startswith(flop_arc)}
-    if fault != "time_unit_x1000":
-        assert not others, others
-
-
-def test_swap_differs_by_more_than_tolerance(cfg, run):
-    # the planted swap is caught only where rise and fall differ by more than the tolerance
-    t = run.predicted
-    rel = np.abs(t.cell_rise - t.cell_fall) / t.cell_fall
-    assert rel.min() > cfg.limits.heldout_worst_rel
 
 
 def test_yosys_maps_onto_the_written_library(cfg, run, tmp_path):

@@ -1,34 +1,85 @@
-"""The figures listed in UNMET.md, each a strict xfail: when one is met its test passes,
-strict xfail turns that into a failure, and the row and the mark go together."""
+"""UNMET.md, the one list of what is not met or not built. Each row that is not built has a
+strict xfail here that checks the product for it: built, the test passes, strict xfail
+turns that into a failure, and the row and the mark go together. The arcs the main job
+leaves out of its Liberty file (their model missed an accuracy gate) are exactly those the
+list names; an accuracy gate itself never stands on it."""
+import re
+from pathlib import Path
+
 import pytest
 
-
-@pytest.mark.xfail(strict=True, raises=ImportError, reason="UNMET.md: not built")
-@pytest.mark.parametrize("module", [
-    "zavsat.corners",       # every written use corner with its path, and the other shipped corners
-    "zavsat.layout",        # layout-extracted netlists
-])
-def test_not_built(module):
-    __import__(module)
+UNMET = Path(__file__).resolve().parents[1] / "UNMET.md"
 
 
-@pytest.mark.xfail(strict=True, reason="UNMET.md: of the flops, the inversion is swept on sg13g2_dfrbp_1 CLK->Q only")
-def test_inversion_of_every_flop_arc(full):
-    swept = {(s.cell, s.related_pin, s.pin) for s in full.facts["inversions"]}
-    assert {(fa.info.name, fa.related, fa.out) for fa in full.spine.arcs} <= swept
+def _section(title: str) -> str:
+    text = UNMET.read_text()
+    m = re.search(rf"^## {re.escape(title)}\n(.*?)(?=^## |\Z)", text, re.M | re.S)
+    assert m, f"UNMET.md has no section '## {title}'"
+    return m.group(1)
 
 
-@pytest.mark.xfail(strict=True, reason="UNMET.md: the clock gate's inversion at the slow slew into the small load")
-def test_unmet_gates_of_the_main_job(full):
-    gs = full.facts["unmet"]
-    for g in gs:
-        print(g.line())
-    assert gs and all(gs)
+def _first_cells(section: str) -> list[str]:
+    rows = [line for line in section.splitlines() if line.startswith("| ") and not line.startswith("| ---")]
+    return [r.split("|")[1].strip() for r in rows[1:]]          # below the header row
 
 
-def test_every_unmet_gate_has_its_row(cfg):
-    from pathlib import Path
-    text = (Path(__file__).resolve().parents[1] / "UNMET.md").read_text()
-    for prefix in cfg.unmet_gates:
-        arc = prefix.split(" sg13g2_", 1)[1]
-        assert f"sg13g2_{arc}" in text, prefix
+def test_left_out_arcs_are_the_ones_the_list_names(full):
+    named = {c.strip("`") for c in _first_cells(_section("Left out of the written Liberty files"))}
+    left = {lo.arc for lo in full.facts["left_out"]}
+    for lo in full.facts["left_out"]:
+        print(lo.line())
+    assert left == named
+
+
+def test_no_accuracy_gate_stands_on_the_list():
+    text = UNMET.read_text().lower()
+    for word in ("[unmet]", "unmet.gates", "outside the verdict", "outside its verdict"):
+        assert word not in text, word
+
+
+def test_every_row_names_the_command_that_prints_it():
+    for title in ("Not built", "Faults no gate of their arc catches", "Left out of the written Liberty files"):
+        rows = [line for line in _section(title).splitlines() if line.startswith("| ") and "---" not in line][1:]
+        assert rows, title
+        for r in rows:
+            assert "`zavsat " in r or "`pytest " in r or "`bash " in r, r
+
+
+# ------------------------------------------------------------------ not built: each row's check
+
+@pytest.mark.xfail(strict=True, reason="UNMET.md: one Liberty file per use corner in one run")
+def test_every_use_corner_is_written_in_one_run(cfg, full):
+    written = {p.name for p in full.spine.out_dir.glob("zavsat_*.lib")}
+    assert written == {f"zavsat_{name}.lib" for name in cfg.use_corners}
+
+
+@pytest.mark.xfail(strict=True, reason="UNMET.md: the shipped corners other than typical 1.2 V / 25 C")
+def test_every_shipped_corner_is_compared(cfg, full):
+    assert cfg.shipped_compared == tuple(cfg.shipped_corners)
+
+
+@pytest.mark.xfail(strict=True, reason="UNMET.md: netlists extracted from the cells' layout")
+def test_extracted_netlists_are_compared_with_the_shipped_tables(full):
+    assert "shipped_extracted" in full.facts
+
+
+@pytest.mark.xfail(strict=True, reason="UNMET.md: setup and hold of the flops and latches, scaled")
+def test_flops_and_latches_carry_setup_and_hold(cfg, full):
+    from zavsat.liberty import read_liberty
+    lib = read_liberty(full.spine.liberty)
+    for cell in cfg.flops + cfg.latches:
+        d = lib.one("cell", cell).one("pin", "D")
+        assert {t.attrs.get("timing_type") for t in d.find("timing")} >= {"setup_rising", "hold_rising"} or \
+            {t.attrs.get("timing_type") for t in d.find("timing")} >= {"setup_falling", "hold_falling"}, cell
+
+
+@pytest.mark.xfail(strict=True, reason="UNMET.md: the 3.3 V devices")
+def test_the_hv_devices_are_extracted(cfg, full):
+    devs = {p.device for p in full.spine.devices.points}
+    assert {cfg.devices_hv.nmos, cfg.devices_hv.pmos} <= devs
+
+
+@pytest.mark.xfail(strict=True, reason="UNMET.md: the calculator at a second process corner")
+@pytest.mark.parametrize("name", ["sensor_ss_0p90V_m40C", "automotive_ff_1p32V_125C"])
+def test_a_process_use_corner_is_built(cfg, name):
+    assert cfg.corner(name).process == cfg.process_use_corners[name].process

@@ -38,6 +38,9 @@ def ramp_ns(header: Header, slew_ns: float) -> float:
 
 
 def instance_line(kit: Kit, cell: str, nodes: dict[str, str]) -> str:
+    """X1 of the cell with its pins on the named nodes (supplies on VDD/VSS, other outputs
+    open), preceded by the cell's definition where it comes from a user's netlist."""
+    name, definition = kit.instance(cell)
     pins = kit.cell_pins(cell)
     conn = []
     for p in pins:
@@ -47,7 +50,7 @@ def instance_line(kit: Kit, cell: str, nodes: dict[str, str]) -> str:
             conn.append(nodes[p])
         else:
             conn.append(f"nc_{p.lower()}")   # an unloaded output
-    return f"X1 {' '.join(conn)} {cell}"
+    return (f"{definition}\n" if definition else "") + f"X1 {' '.join(conn)} {name}"
 
 
 def _common(cfg: Config, header: Header, cell: str, p: Point, slew_ns: float) -> dict:

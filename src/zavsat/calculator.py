@@ -47,6 +47,16 @@ class CalculatorError(ValueError):
     """A fit needs unphysical coefficients, or too few anchors."""
 
 
+class AnchorFitError(CalculatorError):
+    """The physical coefficients miss an anchor by more than the arc's bound: the arc has
+    no calculator (the main job leaves it out of the Liberty file and says why)."""
+
+    def __init__(self, message: str, measured: float, limit: float):
+        super().__init__(message)
+        self.measured = measured
+        self.limit = limit
+
+
 @dataclass(frozen=True)
 class Drive:
     """The output stage of an arc: its pull-down and pull-up transistor sizes."""
@@ -94,6 +104,7 @@ class ArcCalculator:
     anchors: tuple[Point, ...]
     anchor_residual_rel: float         # worst relative residual over the anchors
     t_mid_c: float                     # the middle of the anchors' temperatures (curvature term)
+    netlist_sha256: str = ""           # the cell's subcircuit its anchors ran (Kit.netlist_digest)
 
     def predict(self, vdd_v: float, temperature_c: float) -> ArcTable:
         x = features(self.currents, self.drive, vdd_v, temperature_c, self.t_mid_c)
@@ -192,10 +203,10 @@ def fit(anchors: dict[Point, ArcTable], currents: CellCurrents, drive: Drive, ma
                     raise CalculatorError(f"calculator fit of {template.cell} {kind}[{i},{j}] failed: {r.message}")
                 res = float(np.max(np.abs(np.exp(a @ r.x) / y - 1.0)))
                 if res > bound(kind):
-                    raise CalculatorError(
+                    raise AnchorFitError(
                         f"{template.cell} {template.related_pin}->{template.pin} {kind}[{i},{j}]: with non-negative "
                         f"drive weights the fit misses an anchor by {100 * res:.1f} % (limit "
-                        f"{100 * bound(kind):g} %): refused")
+                        f"{100 * bound(kind):g} %): refused", res, bound(kind))
                 c[i, j] = r.x
                 worst = max(worst, res)
         coef[kind] = c
@@ -231,7 +242,8 @@ def save(path: Path, calc: ArcCalculator) -> Path:
          "drive": tabs, "models": {k: devices._model_dict(m) for k, m in calc.currents.models.items()},
          "coef": {k: v.tolist() for k, v in calc.coef.items()},
          "anchors": [[p.vdd_v, p.temperature_c] for p in calc.anchors],
-         "anchor_residual_rel": calc.anchor_residual_rel, "t_mid_c": calc.t_mid_c}
+         "anchor_residual_rel": calc.anchor_residual_rel, "t_mid_c": calc.t_mid_c,
+         "netlist_sha256": calc.netlist_sha256}
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(json.dumps(d))
@@ -257,6 +269,6 @@ def load(path: Path) -> ArcCalculator:
         return ArcCalculator(template, CellCurrents(tables, models), Drive(sizes["n"], sizes["p"]),
                              {k: np.array(v) for k, v in d["coef"].items()},
                              tuple(Point(*p) for p in d["anchors"]), float(d["anchor_residual_rel"]),
-                             float(d["t_mid_c"]))
+                             float(d["t_mid_c"]), str(d.get("netlist_sha256", "")))
     except (OSError, ValueError, KeyError, TypeError) as exc:
         raise CalculatorError(f"saved calculator {path} is damaged or unreadable: {exc}") from None

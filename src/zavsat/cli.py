@@ -25,10 +25,31 @@ def _common(p):
 
 
 def _point(p):
-    """The (VDD, T) of predict and liberty, and where the saved calculator is."""
+    """The (VDD, T) of predict and liberty, where the saved calculator is, and the netlists."""
     p.add_argument("--vdd", type=float, required=True, help="supply (V), inside kit.supply_range_v")
     p.add_argument("--temp", type=float, required=True, help="temperature (C); outside -40..125 C is flagged")
     p.add_argument("--model-dir", default="build/zavsat", help="where the saved calculator is (default build/zavsat)")
+    p.add_argument("--netlist", type=Path, action="append", default=[], metavar="FILE",
+                   help="characterise each cell asked for that FILE defines (.subckt of the cell's name) from FILE "
+                        "instead of the kit's netlist, e.g. one extracted from its layout (repeatable); a saved "
+                        "calculator built from another netlist is refused")
+
+
+def _with_netlists(kit, files, cells):
+    """The kit with each of cells taken from the file that defines it (--netlist)."""
+    from .kit import KitError
+    for f in files:
+        found = []
+        for cell in cells:
+            try:
+                kit = kit.with_netlist(cell, f)
+                found.append(cell)
+            except KitError as exc:
+                if "has no .subckt" not in str(exc):
+                    raise
+        if not found:
+            raise KitError(f"netlist {f} defines none of the cells asked for ({', '.join(cells)})")
+    return kit
 
 
 def _out_dir(path) -> Path:
@@ -46,20 +67,39 @@ def cmd_run(a) -> int:
     cfg = load_config(a.config)
     cfg.corner(a.corner or cfg.spine_corner)        # an unknown corner before anything runs
     kit = resolve_kit(a.kit or cfg.kit_name)
-    res = run_all(cfg, kit, _out_dir(a.out), a.corner, kit_spec=a.kit_spec)
-    print(res.report_text)
+    res = run_all(cfg, kit, _out_dir(a.out), a.corner, kit_spec=a.kit_spec,
+                  command=" ".join(["zavsat", *a.argv]))
+    rc = 0 if res.ok else 1
+    _say(rc, res.report_text)
     sample = SAMPLES / res.spine.liberty.name
     if sample.is_file():
         diffs = compare_files(sample, res.spine.liberty)
-        print(f"committed sample {sample.relative_to(ROOT)}: {'REPRODUCED' if not diffs else 'DIFFERS'}")
-        for d in diffs[:20]:
-            print(f"  {d}")
+        _say(rc, f"committed sample {sample.relative_to(ROOT)}: {'REPRODUCED' if not diffs else 'DIFFERS'}",
+             *[f"  {d}" for d in diffs[:20]])
     else:
-        print(f"no committed sample {sample.name}; `zavsat bless` commits this run's file")
+        _say(rc, f"no committed sample {sample.name}; `zavsat bless` commits this run's file")
     failed = [g.name for g in res.gates if not g]
-    print(f"all gates: {'PASS' if res.ok else 'FAIL'}" + (f" ({len(failed)} failing: {'; '.join(failed)})"
-                                                          if failed else ""))
-    return 0 if res.ok else 1
+    left = [lo.arc for lo in res.spine.left_out]
+    _say(rc, f"left out of {res.spine.liberty.name} (its model missed an accuracy gate): "
+             f"{', '.join(left) if left else 'nothing'}",
+         f"all gates: {'PASS' if res.ok else 'FAIL'}" + (f" ({len(failed)} failing: {'; '.join(failed)})"
+                                                         if failed else ""))
+    return rc
+
+
+def _say(rc: int, *lines: str) -> int:
+    """Print lines; a reader that went away (`zavsat run | head`) ends the printing, never the
+    run's exit code rc."""
+    try:
+        for line in lines:
+            print(line)
+        sys.stdout.flush()
+    except BrokenPipeError:
+        try:
+            os.dup2(os.open(os.devnull, os.O_WRONLY), sys.stdout.fileno())
+        except (OSError, ValueError):
+            pass
+    return rc
 
 
 def cmd_bless(a) -> int:
@@ -85,12 +125,12 @@ def cmd_bless(a) -> int:
     SAMPLES.mkdir(exist_ok=True)
     for lib in libs:
         shutil.copy(lib, SAMPLES / lib.name)
-        print(f"blessed {lib.name} -> samples/")
+        _say(0, f"blessed {lib.name} -> samples/")
     for rep in sorted(out.glob("report_*.md")) + sorted(out.glob("devices_*.png")) + \
             sorted(out.glob("heldout_*.png")) + sorted(out.glob("heldout_*.csv")) + \
             sorted(out.glob("inversion_*.png")):
         shutil.copy(rep, REPORTS / rep.name)
-        print(f"blessed {rep.name} -> reports/")
+        _say(0, f"blessed {rep.name} -> reports/")
     return 0
 
 
@@ -112,36 +152,42 @@ def cmd_devices(a) -> int:
     devices.save(out / "devices.json", ds)
     if ds.surfaces:
         devices.surface.save_surfaces(out / "surfaces.npz", ds.surfaces)
-    print(text)
-    if a.csv:
-        print(f"wrote {devices.write_csv(Path(a.csv), cfg, ds.points)}")
-    r = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"ngspice runs: {STATS['runs']} ({STATS['cached']} replayed from the cache), "
-          f"child CPU {r.ru_utime + r.ru_stime:.1f} s")
     bad = [x for x in ds.spec_rows if not x.inside]
-    for x in bad:
-        print(f"FAIL {x.gate().line()}")
-    print(f"kit spec: {len(ds.spec_rows) - len(bad)} of {len(ds.spec_rows)} rows inside their range")
-    return 0 if not bad else 1
+    rc = 0 if not bad else 1
+    _say(rc, text)
+    if a.csv:
+        _say(rc, f"wrote {devices.write_csv(Path(a.csv), cfg, ds.points)}")
+    r = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return _say(rc, f"ngspice runs: {STATS['runs']} ({STATS['cached']} replayed from the cache), "
+                    f"child CPU {r.ru_utime + r.ru_stime:.1f} s", *[f"FAIL {x.gate().line()}" for x in bad],
+                f"kit spec: {len(ds.spec_rows) - len(bad)} of {len(ds.spec_rows)} rows inside their range")
 
 
-def _calculators(cfg, kit, cell: str, model_dir: Path) -> list:
-    """The saved calculators of a flop's arcs (CK->Q first), or rebuilt (from the
-    simulation cache) when missing."""
+def _calculators(cfg, kit, cell: str, model_dir: Path, arc: str | None = None) -> list:
+    """The saved calculators of a cell's arcs (its first arc first), or of the one named by
+    arc ("related->pin"), rebuilt (from the simulation cache) when missing. A saved calculator
+    built from another netlist than the one asked for is refused."""
     from . import calculator, spine
     from .cells import cell_info
     cell_info(cell)                     # an unknown cell is an error before anything is built
     first = Path(model_dir) / spine.calculator_file(cell)
-    if first.is_file():
-        paths = [first] + sorted(Path(model_dir).glob(f"calculator_{cell}__*.json"))
-        calcs = [calculator.load(p) for p in paths]
-        for p, c in zip(paths, calcs):
-            if c.template.cell != cell:
-                raise calculator.CalculatorError(f"{p} holds {c.template.cell}, not {cell}")
+    paths = ([first] if first.is_file() else []) + sorted(Path(model_dir).glob(f"calculator_{cell}__*.json"))
+    calcs = [calculator.load(p) for p in paths]
+    want = kit.netlist_digest(cell)
+    for p, c in zip(paths, calcs):
+        if c.template.cell != cell:
+            raise calculator.CalculatorError(f"{p} holds {c.template.cell}, not {cell}")
+        # a calculator saved before netlists were recorded was built from the kit's netlist
+        if (c.netlist_sha256 or kit.netlist_digest_of_kit(cell)) != want:
+            raise calculator.CalculatorError(f"{p} was built from another netlist of {cell} than {kit.netlist_of(cell)}: "
+                                             "give another --model-dir")
+    if arc is not None:
+        calcs = [c for c in calcs if f"{c.template.related_pin}->{c.template.pin}" == arc and not c.template.when]
+    if calcs:
         return calcs
-    print(f"zavsat: no saved calculator at {first}; building it (the simulation cache replays known runs)",
-          file=sys.stderr)
-    return spine.build_calculator(cfg, kit, cell, model_dir)
+    print(f"zavsat: no saved calculator of {cell}{' ' + arc if arc else ''} in {model_dir}; building it (the "
+          "simulation cache replays known runs)", file=sys.stderr)
+    return spine.build_calculator(cfg, kit, cell, model_dir, arc=arc)
 
 
 def _calculator(cfg, kit, cell: str, model_dir: Path):
@@ -154,23 +200,23 @@ def cmd_predict(a) -> int:
     import json
     cfg = load_config(a.config)
     extrapolated = cfg.check_operating_point(a.vdd, a.temp)
-    kit = resolve_kit(a.kit or cfg.kit_name)
-    tabs = [c.predict(a.vdd, a.temp) for c in _calculators(cfg, kit, a.cell, Path(a.model_dir))]
+    kit = _with_netlists(resolve_kit(a.kit or cfg.kit_name), a.netlist, [a.cell])
+    tabs = [c.predict(a.vdd, a.temp) for c in _calculators(cfg, kit, a.cell, Path(a.model_dir), a.arc)]
     arcs = [{"pin": t.pin, "related_pin": t.related_pin, "timing_type": t.timing_type,
              "timing_sense": t.timing_sense, "when": t.when, "index_1": list(t.slews_ns),
              "index_2": list(t.loads_pf),
              **{k: [[round(float(x), 6) for x in row] for row in t.table(k)] for k in t.KINDS}} for t in tabs]
     d = {"cell": a.cell, "vdd_v": a.vdd, "temperature_c": a.temp, "extrapolated": extrapolated, "arcs": arcs}
     if a.json:
-        print(json.dumps(d, indent=1))
-        return 0
-    print(f"{a.cell} at {a.vdd:g} V, {a.temp:g} C{' (EXTRAPOLATED: outside the models temperature range)' if extrapolated else ''}")
+        return _say(0, json.dumps(d, indent=1))
+    out = [f"{a.cell} at {a.vdd:g} V, {a.temp:g} C"
+           f"{' (EXTRAPOLATED: outside the models temperature range)' if extrapolated else ''}"]
     for t in tabs:
-        print(f"{t.related_pin} -> {t.pin}{' when ' + t.when if t.when else ''}: {t.timing_type}, {t.timing_sense}; "
-              f"index_1 slews (ns) {list(t.slews_ns)}, index_2 loads (pF) {list(t.loads_pf)}")
-        for k in t.KINDS:
-            print(f"  {k} (ns): " + " | ".join(" ".join(f"{x:.5f}" for x in row) for row in t.table(k)))
-    return 0
+        out.append(f"{t.related_pin} -> {t.pin}{' when ' + t.when if t.when else ''}: {t.timing_type}, "
+                   f"{t.timing_sense}; index_1 slews (ns) {list(t.slews_ns)}, index_2 loads (pF) {list(t.loads_pf)}")
+        out += [f"  {k} (ns): " + " | ".join(" ".join(f"{x:.5f}" for x in row) for row in t.table(k))
+                for k in t.KINDS]
+    return _say(0, *out)
 
 
 def cmd_liberty(a) -> int:
@@ -189,6 +235,7 @@ def cmd_liberty(a) -> int:
         cell_info(cell)                 # an unknown cell is an error before anything runs
         if cell not in cfg.calculated_cells:
             raise CalculatorError(f"no calculator for {cell}: the cells with one are {', '.join(cfg.calculated_cells)}")
+    kit = _with_netlists(kit, a.netlist, chosen)
     cells = []
     for cell in chosen:
         info = cell_info(cell)
@@ -198,8 +245,7 @@ def cmd_liberty(a) -> int:
                              [f"sequential cells ({', '.join(chosen)}): scaling calculator from "
                               "device fits, ad-hoc corner"])
     path = write_liberty(Path(a.out), content, header, kit)
-    print(f"wrote {path} ({corner.name}{', EXTRAPOLATED' if corner.extrapolated else ''})")
-    return 0
+    return _say(0, f"wrote {path} ({corner.name}{', EXTRAPOLATED' if corner.extrapolated else ''})")
 
 
 def cmd_inversion(a) -> int:
@@ -212,7 +258,7 @@ def cmd_inversion(a) -> int:
     cfg = load_config(a.config)
     kit = resolve_kit(a.kit or cfg.kit_name)
     info = cell_info(a.cell)
-    calcs = [c for c in _calculators(cfg, kit, a.cell, Path(a.model_dir)) if not c.template.when]
+    calcs = [c for c in _calculators(cfg, kit, a.cell, Path(a.model_dir), a.arc) if not c.template.when]
     if a.arc is not None:
         arcs = {f"{c.template.related_pin}->{c.template.pin}": c for c in calcs}
         if a.arc not in arcs:
@@ -221,7 +267,7 @@ def cmd_inversion(a) -> int:
     header = read_header(kit.liberty(cfg.shipped_liberty))
     subset = None if a.entries == "all" else cfg.inversion_ci_entries
     out = _out_dir(a.out)
-    studies = []
+    studies, lines = [], []
     for n, calc in enumerate(calcs):
         t = calc.template
         inv = inversion.study(cfg, calc, reference.arc_simulator(cfg, kit, header, info, t.related_pin, t.pin), subset,
@@ -231,12 +277,9 @@ def cmd_inversion(a) -> int:
         inversion.write_json(out / f"inversion_{tag}.json", inv)
         png = inversion.plot_locus(out / f"inversion_locus_{tag}.png", cfg, inv)
         studies.append(inv)
-        if not a.json:
-            print("\n".join(inversion.table_lines(inv)))
-            print(f"wrote {png}\n")
-    if a.json:
-        print(json.dumps([inv.to_json() for inv in studies], indent=1))
-    return 0 if all(g for inv in studies for g in inv.gates) else 1
+        lines += inversion.table_lines(inv) + [f"wrote {png}", ""]
+    rc = 0 if all(g for inv in studies for g in inv.gates) else 1
+    return _say(rc, json.dumps([inv.to_json() for inv in studies], indent=1)) if a.json else _say(rc, *lines)
 
 
 def cmd_cache(a) -> int:
@@ -245,15 +288,11 @@ def cmd_cache(a) -> int:
     root = Path(a.cache) if a.cache else cache_root()
     if a.action == "verify":
         good, bad = verify_cache(root)
-        for p, why in bad:
-            print(f"DAMAGED {p}: {why}")
-        print(f"cache {root}: {good} good entries, {len(bad)} damaged or incomplete")
-        return 0 if not bad else 1
+        return _say(0 if not bad else 1, *[f"DAMAGED {p}: {why}" for p, why in bad],
+                    f"cache {root}: {good} good entries, {len(bad)} damaged or incomplete")
     removed = clean_cache(root)
-    for p in removed:
-        print(f"removed {p}")
-    print(f"cache {root}: {len(removed)} folders removed (damaged, incomplete or failed runs)")
-    return 0
+    return _say(0, *[f"removed {p}" for p in removed],
+                f"cache {root}: {len(removed)} folders removed (damaged, incomplete or failed runs)")
 
 
 def cmd_bench(a) -> int:
@@ -265,9 +304,7 @@ def cmd_bench(a) -> int:
         figures = bench_distributed(cfg, kit)
     else:
         figures = bench_steps(cfg, kit, a.old_step_ps) if a.steps else bench_spine(cfg, kit)
-    for k, v in figures.items():
-        print(f"BENCH {k} {v:.4g}")
-    return 0
+    return _say(0, *[f"BENCH {k} {v:.4g}" for k, v in figures.items()])
 
 
 ENVIRONMENT = """environment:
@@ -342,8 +379,10 @@ def main(argv=None) -> int:
     d.set_defaults(fn=cmd_devices)
     pr = sub.add_parser("predict", help="the calculator's tables at any accepted (VDD, T); no ngspice once built")
     _common(pr)
-    pr.add_argument("--cell", required=True, help="the cell (this release: sg13g2_dfrbp_1)")
+    pr.add_argument("--cell", required=True, help="a cell with a calculator (see below)")
     _point(pr)
+    pr.add_argument("--arc", default=None, metavar="RELATED->PIN",
+                    help="one arc of the cell, e.g. CLK->Q (default: every arc); only its calculator is built")
     pr.add_argument("--json", action="store_true", help="print JSON instead of text")
     pr.set_defaults(fn=cmd_predict)
     lb = sub.add_parser("liberty", help="write a Liberty file at any accepted (VDD, T), an ad-hoc corner")
@@ -383,6 +422,7 @@ def main(argv=None) -> int:
     for sp in sub.choices.values():
         sp.epilog, sp.formatter_class = ap.epilog, argparse.RawDescriptionHelpFormatter
     a = ap.parse_args(argv)
+    a.argv = list(sys.argv[1:] if argv is None else argv)
     from .runner import PROGRESS, SCHEDULER, stop_now
     if argv is None:
         # the command line: Ctrl-C ends every run at once (a caller of main() keeps its own)
@@ -392,12 +432,14 @@ def main(argv=None) -> int:
     try:
         return a.fn(a)
     except BrokenPipeError:
-        # the reader went away (`zavsat run | head`): end quietly
+        # the reader went away before the command could say how it ended (each command
+        # prints through _say, which keeps its exit code): not a success
         try:
             os.dup2(os.open(os.devnull, os.O_WRONLY), sys.stdout.fileno())
         except (OSError, ValueError):
             pass
-        return 0
+        print("zavsat: the output was closed before the command ended", file=sys.stderr)
+        return 1
     except KeyboardInterrupt:
         print("zavsat: interrupted; completed runs stay in the cache", file=sys.stderr)
         return 130

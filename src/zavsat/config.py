@@ -104,9 +104,35 @@ class Inversion:
 
 
 @dataclass(frozen=True)
+class ShippedCorner:
+    """One of the kit's shipped corners ([shipped_corners]) and its shipped Liberty file."""
+    name: str
+    process: str
+    vdd_v: float
+    temperature_c: float
+    liberty: str
+
+
+@dataclass(frozen=True)
+class HvDevices:
+    """The 3.3 V devices of the next release ([devices_hv]): the same extraction as
+    [devices], per-device geometries and lengths."""
+    nmos: str
+    pmos: str
+    model_lib: str
+    process: str
+    vt_vds_v: float
+    spec_geometries_um: dict[str, tuple[tuple[float, float], ...]]
+    widths_um: tuple[float, ...]
+    lengths_um: dict[str, tuple[float, ...]]
+    temperatures_c: tuple[float, ...]
+    supplies_v: tuple[float, ...]
+
+
+@dataclass(frozen=True)
 class WiderBound:
     """A held-out bound wider than limits.heldout_worst_rel for one class of arcs (the
-    named kinds of one arc), with its measured reason: at most twice the brief's."""
+    named kinds of one arc), with its measured reason: at most twice the specification's."""
     cell: str
     related_pin: str
     pin: str
@@ -152,10 +178,13 @@ class Config:
     convergence_refine: int
     convergence_delay_rel: float
     shipped_corner: Corner = field(default=None)  # type: ignore[assignment]
+    shipped_corners: dict[str, ShippedCorner] = field(default_factory=dict)
+    shipped_compared: tuple[str, ...] = ()
+    process_use_corners: dict[str, Corner] = field(default_factory=dict)
+    devices_hv: HvDevices | None = None
     pin_cap_rel: float = 0.2
     inversion_ci_entries: tuple[tuple[int, int], ...] = ()
-    inversion_ci_kinds: tuple[str, ...] = ("cross", "local")
-    inversion_ci_arcs: tuple[str, ...] = ()
+    inversion_ci_locus_arcs: tuple[str, ...] = ()
     inversion_ci_local_c: tuple[float, ...] = ()
     heldout_ci_arcs: tuple[str, ...] = ()
     heldout_ci_entries: tuple[tuple[int, int], ...] = ()
@@ -164,15 +193,10 @@ class Config:
     latches: tuple[str, ...] = ()
     clock_gates: tuple[str, ...] = ()
     wider_bounds: tuple[WiderBound, ...] = ()
-    unmet_gates: tuple[str, ...] = ()
-
-    def is_unmet(self, gate_name: str) -> bool:
-        """A gate of a figure that UNMET.md lists (unmet.gates, by the start of its name)."""
-        return gate_name.startswith(self.unmet_gates) if self.unmet_gates else False
 
     def heldout_rel(self, cell: str, related_pin: str, pin: str, kind: str) -> float:
-        """The held-out relative bound of one kind of one arc: the brief's, or the wider
-        bound of its class."""
+        """The held-out relative bound of one kind of one arc: the specification's, or the
+        wider bound of its class."""
         for w in self.wider_bounds:
             if (w.cell, w.related_pin, w.pin) == (cell, related_pin, pin) and kind in w.kinds:
                 return w.heldout_worst_rel
@@ -185,11 +209,15 @@ class Config:
         return self.flops + self.latches + self.clock_gates
 
     def corner(self, name: str) -> Corner:
-        try:
+        """A use corner of this release's process; a use corner of the next release's
+        process corners ([process_use_corners]) is refused, naming what it needs."""
+        if name in self.use_corners:
             return self.use_corners[name]
-        except KeyError:
-            raise ConfigError(
-                f"unknown use corner {name!r}; known: {', '.join(sorted(self.use_corners))}") from None
+        if name in self.process_use_corners:
+            c = self.process_use_corners[name]
+            raise ConfigError(f"use corner {name} needs the calculator at process {c.process}, which this release "
+                              f"does not build (it has {self.process}; UNMET.md)")
+        raise ConfigError(f"unknown use corner {name!r}; known: {', '.join(sorted(self.use_corners))}")
 
     def check_operating_point(self, vdd_v: float, temperature_c: float) -> bool:
         """Raise on a supply or temperature out of range; return True when the
@@ -264,7 +292,24 @@ def load_config(path: Path | None = None) -> Config:
                          c.get("rc", "typical"), bool(c.get("extrapolated", False)))
             for name, c in raw["use_corners"].items()
         }
-        sh = raw["shipped"]
+        shipped_corners = {name: ShippedCorner(name, c["process"], float(c["vdd"]), float(c["temperature"]),
+                                               str(c["liberty"])) for name, c in raw["shipped_corners"].items()}
+        process_use_corners = {
+            name: Corner(name, c["process"], float(c["vdd"]), float(c["temperature"]), c.get("rc", "typical"),
+                         bool(c.get("extrapolated", False)))
+            for name, c in raw["process_use_corners"].items()}
+        hv = raw["devices_hv"]
+        devices_hv = HvDevices(
+            hv["nmos"], hv["pmos"], hv["model_lib"], hv["process"], float(hv["vt_vds_v"]),
+            {d: _pairs(g) for d, g in hv["spec_geometries_um"].items()}, _floats(hv["widths_um"]),
+            {d: _floats(ls) for d, ls in hv["lengths_um"].items()}, _floats(hv["temperatures_c"]),
+            _floats(hv["supplies_v"]))
+        shipped_compared = tuple(str(n) for n in raw["shipped"]["corners"])
+        unknown = [n for n in shipped_compared if n not in shipped_corners]
+        if unknown or not shipped_compared:
+            raise ConfigError(f"{where}: shipped.corners = {list(shipped_compared)} must name corners of "
+                              f"[shipped_corners] ({', '.join(shipped_corners)})")
+        sh = shipped_corners[shipped_compared[0]]
         cfg = Config(
             raw=raw,
             kit_name=kit["name"], model_lib=kit["model_lib"], process=kit["process"],
@@ -300,14 +345,14 @@ def load_config(path: Path | None = None) -> Config:
             convergence_points=_pairs(raw["transient"]["convergence_points"]),
             convergence_refine=int(raw["transient"]["convergence_refine"]),
             convergence_delay_rel=float(raw["transient"]["convergence_delay_rel"]),
-            shipped_corner=Corner("shipped_typ", sh["process"], float(sh["vdd"]),
-                                  float(sh["temperature"])),
+            shipped_corner=Corner(sh.name, sh.process, sh.vdd_v, sh.temperature_c),
+            shipped_corners=shipped_corners, shipped_compared=shipped_compared,
+            process_use_corners=process_use_corners, devices_hv=devices_hv,
             pin_cap_rel=float(raw["entry_checks"]["pin_cap_rel"]),
             playback_ieff_in_sample_rel=float(raw["entry_checks"]["playback_ieff_in_sample_rel"]),
             inversion_ci_entries=tuple((int(i), int(j)) for i, j in raw["inversion_sweep"]["ci_entries"]),
             heldout_ci_entries=tuple((int(i), int(j)) for i, j in raw["heldout_sweep"]["ci_entries"]),
-            inversion_ci_kinds=tuple(str(k) for k in raw["inversion_sweep"]["ci_other_arcs"]),
-            inversion_ci_arcs=tuple(str(k) for k in raw["inversion_sweep"]["ci_arcs"]),
+            inversion_ci_locus_arcs=tuple(str(k) for k in raw["inversion_sweep"]["ci_locus_arcs"]),
             inversion_ci_local_c=_floats(raw["inversion_sweep"]["ci_local_c"]),
             heldout_ci_arcs=tuple(str(k) for k in raw["heldout_sweep"]["ci_arcs"]),
             flops=tuple(spine["flops"]), latches=tuple(spine["latches"]),
@@ -315,7 +360,6 @@ def load_config(path: Path | None = None) -> Config:
             wider_bounds=tuple(WiderBound(w["cell"], w["related_pin"], w["pin"], tuple(w["kinds"]),
                                           float(w["heldout_worst_rel"]), str(w["reason"]))
                                for w in raw.get("wider_bounds", {}).get("class", [])),
-            unmet_gates=tuple(str(g) for g in raw.get("unmet", {}).get("gates", [])),
         )
     except KeyError as exc:
         raise ConfigError(f"{where} lacks the key {exc}") from None
@@ -363,10 +407,10 @@ def load_config(path: Path | None = None) -> Config:
     for w in cfg.wider_bounds:
         what = f"{where}: [[wider_bounds.class]] {w.cell} {w.related_pin}->{w.pin}"
         if not w.heldout_worst_rel <= 2 * cfg.limits.heldout_worst_rel:
-            raise ConfigError(f"{what}: heldout_worst_rel {w.heldout_worst_rel} is more than twice the brief's "
+            raise ConfigError(f"{what}: heldout_worst_rel {w.heldout_worst_rel} is more than twice the specification's "
                               f"{cfg.limits.heldout_worst_rel}")
         if w.heldout_worst_rel < cfg.limits.heldout_worst_rel:
-            raise ConfigError(f"{what}: heldout_worst_rel {w.heldout_worst_rel} is tighter than the brief's")
+            raise ConfigError(f"{what}: heldout_worst_rel {w.heldout_worst_rel} is tighter than the specification's")
         if not w.reason.strip():
             raise ConfigError(f"{what}: a wider bound needs its measured reason")
         bad = [k for k in w.kinds if k not in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")]
@@ -381,14 +425,16 @@ def load_config(path: Path | None = None) -> Config:
                               "of a cell with a calculator")
     if not cfg.heldout_ci_arcs or cfg.heldout_ci_arcs[0] != f"{cfg.spine_flop} CLK->Q":
         raise ConfigError(f"{where}: heldout_sweep.ci_arcs must start with the spine's arc {cfg.spine_flop} CLK->Q")
-    for arc in cfg.inversion_ci_arcs:
-        if arc.split(" ", 1)[0] not in cfg.latches + cfg.clock_gates or "->" not in arc:
-            raise ConfigError(f"{where}: inversion_sweep.ci_arcs names {arc!r}: an arc \"cell related->pin\" "
-                              "of a latch or clock gate")
-    bad = [k for k in cfg.inversion_ci_kinds if k not in ("cross", "local")]
-    if bad or not cfg.inversion_ci_kinds:
-        raise ConfigError(f"{where}: inversion_sweep.ci_other_arcs = {list(cfg.inversion_ci_kinds)}: "
-                          "name \"cross\", \"local\" or both")
+    for arc in cfg.inversion_ci_locus_arcs:
+        if arc.split(" ", 1)[0] not in cfg.calculated_cells or "->" not in arc:
+            raise ConfigError(f"{where}: inversion_sweep.ci_locus_arcs names {arc!r}: an arc \"cell related->pin\" "
+                              "of a cell with a calculator")
+    kinds = {cell_kind for cell_kind, names in (("flop", cfg.flops), ("latch", cfg.latches),
+                                                ("clock gate", cfg.clock_gates))
+             if names and not any(a.split(" ", 1)[0] in names for a in cfg.inversion_ci_locus_arcs)}
+    if kinds:
+        raise ConfigError(f"{where}: inversion_sweep.ci_locus_arcs names no arc of a {sorted(kinds)[0]}: CI sweeps "
+                          "the locus on one arc of each kind of cell")
     overlap = set(cfg.anchor_corners) & set(cfg.heldout_corners)
     if overlap:
         raise ConfigError(f"held-out corners {sorted(overlap)} are also anchors")

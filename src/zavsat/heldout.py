@@ -17,28 +17,51 @@ def grid_points(cfg: Config) -> list[Point]:
     return [Point(v, t) for v in cfg.heldout.vdd_v for t in cfg.heldout.temperature_c]
 
 
-def errors(pairs: dict, kind: str):
-    """(points, predicted, direct) flattened over the table, for one kind."""
-    pts, pr, ck = [], [], []
+class MissingReference(ValueError):
+    """A table entry the held-out gate asked for has no finite reference value."""
+
+
+def errors(pairs: dict, kind: str, entries=None):
+    """(points, predicted, direct) flattened over the entries run, for one kind: every
+    table entry, or the (slew index, load index) pairs of entries. Each of them must have a
+    finite reference value at every point (MissingReference otherwise): a gate reads the
+    sample it asked for, never a smaller one."""
+    pts, pr, ck, missing = [], [], [], []
     for p, (a, b) in pairs.items():
-        x, y = np.ravel(a.table(kind)), np.ravel(b.table(kind))
-        run = ~np.isnan(y)                  # entries the reference did not run are left out
-        pts += [(p, i) for i in range(x.size) if run[i]]
-        pr.append(x[run])
-        ck.append(y[run])
-    return pts, np.concatenate(pr), np.concatenate(ck)
+        x, y = np.asarray(a.table(kind)), np.asarray(b.table(kind))
+        ij = [(i, j) for i in range(x.shape[0]) for j in range(x.shape[1])] if entries is None else \
+            [tuple(e) for e in entries]
+        for i, j in ij:
+            if not np.isfinite(y[i, j]):
+                missing.append(f"{p.vdd_v:g} V {p.temperature_c:g} C entry ({i}, {j})")
+                continue
+            pts.append((p, i * x.shape[1] + j))
+            pr.append(x[i, j])
+            ck.append(y[i, j])
+    if missing:
+        raise MissingReference(f"{kind}: {len(missing)} reference entries missing, first at {missing[0]}")
+    if not ck:
+        raise MissingReference(f"{kind}: no held-out points")
+    return pts, np.array(pr, float), np.array(ck, float)
 
 
-def class_gates(cfg: Config, pairs: dict, label: str, arc: tuple[str, str, str] | None = None) -> list[gates.Gate]:
-    """One gate per arc class (cell_rise, cell_fall, rise_transition, fall_transition);
-    arc (cell, related pin, pin) picks a class's wider bound where the configuration has one."""
+def class_gates(cfg: Config, pairs: dict, label: str, arc: tuple[str, str, str] | None = None,
+                entries=None) -> list[gates.Gate]:
+    """One gate per arc class (cell_rise, cell_fall, rise_transition, fall_transition), over
+    the entries run (every table entry, or those of entries); arc (cell, related pin, pin)
+    picks a class's wider bound where the configuration has one. A missing reference entry
+    fails the gate."""
     out = []
     for kind in ArcTable.KINDS:
-        pts, pr, ck = errors(pairs, kind)
+        name = f"heldout {label} {kind} over {len(pairs)} (VDD, T) points"
+        try:
+            pts, pr, ck = errors(pairs, kind, entries)
+        except MissingReference as exc:
+            out.append(gates.Gate(name, float("inf"), 1.0, False, f"({exc})"))
+            continue
         rel = cfg.heldout_rel(*arc, kind) if arc else cfg.limits.heldout_worst_rel
         wider = f" (wider bound of the class: {rel:g})" if rel != cfg.limits.heldout_worst_rel else ""
-        g = gates.worst_error(pr, ck, rel, cfg.limits.heldout_worst_abs_ns,
-                              f"heldout {label} {kind} over {len(pairs)} (VDD, T) points{wider}")
+        g = gates.worst_error(pr, ck, rel, cfg.limits.heldout_worst_abs_ns, f"{name}{wider}")
         k = int(np.argmax(np.abs(pr - ck) / np.maximum(rel * np.abs(ck), cfg.limits.heldout_worst_abs_ns)))
         p, i = pts[k]
         out.append(gates.Gate(g.name, g.measured, g.limit, g.ok,
@@ -46,12 +69,20 @@ def class_gates(cfg: Config, pairs: dict, label: str, arc: tuple[str, str, str] 
     return out
 
 
+def entries_run(pairs: dict) -> list[tuple[int, int]]:
+    """The table entries the reference ran (finite at the first point)."""
+    b = next(iter(pairs.values()))[1]
+    y = np.asarray(b.cell_rise)
+    return [(i, j) for i in range(y.shape[0]) for j in range(y.shape[1]) if np.isfinite(y[i, j])]
+
+
 def summary(cfg: Config, pairs: dict) -> list[dict]:
     """Worst and RMS relative error per class and per temperature (and over all)."""
     lo, hi = cfg.model_temperature_range_c
     rows = []
+    run = entries_run(pairs)
     for kind in ArcTable.KINDS:
-        pts, pr, ck = errors(pairs, kind)
+        pts, pr, ck = errors(pairs, kind, run)
         rel = (pr - ck) / ck
         temps = np.array([p.temperature_c for p, _ in pts])
         for t in [None, *sorted(set(temps))]:
@@ -83,8 +114,9 @@ def histograms(path: Path, pairs: dict, title: str) -> Path:
     import matplotlib.pyplot as plt
 
     fig, axs = plt.subplots(1, 4, figsize=(12, 2.8), dpi=80, sharey=True)
+    run = entries_run(pairs)
     for ax, kind in zip(axs, ArcTable.KINDS):
-        pts, pr, ck = errors(pairs, kind)
+        pts, pr, ck = errors(pairs, kind, run)
         rel = 100 * (pr - ck) / ck
         k = int(np.argmax(np.abs(rel)))
         p, i = pts[k]

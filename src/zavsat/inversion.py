@@ -8,8 +8,9 @@ Each is the lowest supply of the accepted range where the sign changes; "none in
 range" is an answer too, and both sides must give it.
 
 The direct sweep runs the independent reference (reference.py) on the spec's held-out supplies at
-each temperature it needs, then bisects the first bracket on VDD to
-inversion.supply_tolerance_v (all brackets of a round run in parallel).
+each temperature it needs, then narrows the first bracket on VDD to
+inversion.supply_tolerance_v by secant steps safeguarded by bisection (all brackets of a
+round run in parallel).
 
 At each supply the calculator splits d ln(delay)/dT into the threshold term (through
 dVT/dT), the mobility term (through d ln mu/dT) and the remainder, each averaged over the
@@ -135,13 +136,14 @@ def terms_at(calc: ArcCalculator, entry: Entry, vdd_v: float, target: Target, st
 # ----------------------------------------------------------------- the direct sweep
 
 @dataclass
-class _Bisection:
+class _Bracket:
     entry: Entry
     target: Target
     lo_v: float
     hi_v: float
     g_lo: float
     g_hi: float
+    slow: int = 0                   # rounds in a row that did not halve the bracket
 
 
 @dataclass
@@ -151,11 +153,40 @@ class DirectSweep:
     rounds: int = 0
 
 
+def probes(b: _Bracket, tol: float) -> list[float]:
+    """The supplies one round runs in a bracket wider than tol: a bracket up to 2 tol wide is
+    halved; a wider one gets two probes tol apart around the secant estimate of the root
+    (around the midpoint once two rounds in a row have not halved it), each at least tol/4
+    inside the bracket, so that a root within tol/2 of the estimate closes the bracket at once."""
+    w = b.hi_v - b.lo_v
+    if w <= 2 * tol:
+        return [round(0.5 * (b.lo_v + b.hi_v), 6)]
+    v = b.lo_v + w * b.g_lo / (b.g_lo - b.g_hi) if b.slow < 2 else 0.5 * (b.lo_v + b.hi_v)
+    v = float(np.clip(v, b.lo_v + 0.75 * tol, b.hi_v - 0.75 * tol))
+    return [round(v - tol / 2, 6), round(v + tol / 2, 6)]
+
+
+def narrow(b: _Bracket, vs: list[float], gs: list[float]) -> float | None:
+    """Shrink the bracket to its lowest part where the sign changes, given g at the probes;
+    the root when a probe is one."""
+    xs, ys = [b.lo_v, *vs, b.hi_v], [b.g_lo, *gs, b.g_hi]
+    for k in range(len(xs) - 1):
+        if ys[k] == 0.0:
+            return xs[k]
+        if np.sign(ys[k]) != np.sign(ys[k + 1]):
+            w = b.hi_v - b.lo_v
+            b.lo_v, b.hi_v, b.g_lo, b.g_hi = xs[k], xs[k + 1], ys[k], ys[k + 1]
+            b.slow = b.slow + 1 if b.hi_v - b.lo_v > w / 2 else 0
+            return None
+    raise ValueError("narrow: the bracket holds no sign change")
+
+
 def direct_sweep(cfg: Config, simulate, entries: list[Entry], tgts: list[Target]) -> DirectSweep:
     """simulate(list of (Point, i, j)) -> list of {kind: delay_ns}: the independent deck.
 
-    Scan on the held-out supplies, then bisect the first bracket of every (entry, target)
-    to inversion.supply_tolerance_v, one parallel round of runs per halving."""
+    Scan on the held-out supplies, then narrow the first bracket of every (entry, target)
+    to inversion.supply_tolerance_v (probes(): secant steps safeguarded by bisection), one
+    parallel round of runs at a time; the supply is interpolated in the final bracket."""
     tol = cfg.inversion.supply_tolerance_v
     grid = sorted(cfg.heldout.vdd_v)
     memo: dict[tuple[float, float, int, int], dict] = {}
@@ -187,25 +218,18 @@ def direct_sweep(cfg: Config, simulate, entries: list[Entry], tgts: list[Target]
             elif gs[k] == 0.0:
                 out.supplies[(e, tg)] = grid[k]
             else:
-                active.append(_Bisection(e, tg, grid[k], grid[k + 1], gs[k], gs[k + 1]))
+                active.append(_Bracket(e, tg, grid[k], grid[k + 1], gs[k], gs[k + 1]))
     while active:
         out.rounds += 1
-        mids = {id(b): round((b.lo_v + b.hi_v) / 2, 6) for b in active}
-        need([(mids[id(b)], t, b.entry.i, b.entry.j) for b in active for t in (b.target.t_a, b.target.t_b)])
+        vs = {id(b): probes(b, tol) for b in active}
+        need([(v, t, b.entry.i, b.entry.j) for b in active for v in vs[id(b)] for t in (b.target.t_a, b.target.t_b)])
         still = []
         for b in active:
-            v = mids[id(b)]
-            gm = g(b.entry, b.target, v)
-            if gm == 0.0:
-                out.supplies[(b.entry, b.target)] = v
-                continue
-            if np.sign(gm) == np.sign(b.g_lo):
-                b.lo_v, b.g_lo = v, gm
-            else:
-                b.hi_v, b.g_hi = v, gm
-            if b.hi_v - b.lo_v <= tol:
-                out.supplies[(b.entry, b.target)] = float(
-                    b.lo_v + (b.hi_v - b.lo_v) * b.g_lo / (b.g_lo - b.g_hi))
+            root = narrow(b, vs[id(b)], [g(b.entry, b.target, v) for v in vs[id(b)]])
+            if root is not None:
+                out.supplies[(b.entry, b.target)] = root
+            elif b.hi_v - b.lo_v <= tol + 1e-9:
+                out.supplies[(b.entry, b.target)] = float(b.lo_v + (b.hi_v - b.lo_v) * b.g_lo / (b.g_lo - b.g_hi))
             else:
                 still.append(b)
         active = still
@@ -304,7 +328,7 @@ def study(cfg: Config, calc: ArcCalculator, simulate, subset=None, kinds=None, l
     return Inversion(t.cell, t.pin, t.related_pin, rows, gs, ds.runs, extrapolated_temperatures(cfg), t.timing_type)
 
 
-def table_lines(inv: Inversion, unmet: bool = False) -> list[str]:
+def table_lines(inv: Inversion) -> list[str]:
     lines = [f"Temperature inversion of {inv.cell} {inv.related_pin}->{inv.pin} ({inv.timing_type}): the supply "
              "where the delay's temperature dependence changes sign, calculator against a direct sweep, with "
              "the calculator's terms of d ln(delay)/dT (%/K): threshold, mobility, remainder, total "
@@ -324,8 +348,6 @@ def table_lines(inv: Inversion, unmet: bool = False) -> list[str]:
                          f"{tm[k]:+.4f}" if k in tm else "-" for k in ("threshold", "mobility", "remainder", "total"))
                      + " |")
     lines += [""] + ["- " + g.line() for g in inv.gates] + [f"- direct sweep: {inv.runs} ngspice runs of the independent deck"]
-    if unmet:
-        lines += ["- the gates this arc fails are figures UNMET.md lists, outside the run's verdict"]
     return lines
 
 

@@ -15,12 +15,6 @@ from .config import Corner
 from .kit import Kit, KitError
 from .libheader import Header
 
-# Planted faults the writer can inject (tests only): name -> cell it applies to.
-KNOWN_FAULTS = ("swap_rise_fall", "time_unit_x1000", "wrong_sense", "swap_rise_fall_capacitance",
-                "wrong_timing_type", "latch_enable_inverted", "statetable_inverted", "constraint_x2",
-                "setup_for_hold")
-
-
 def cell_area_um2(kit: Kit, cell: str) -> float:
     lef = kit.stdcell_dir / "lef" / "sg13g2_stdcell.lef"
     m = re.search(rf"^MACRO {re.escape(cell)}\s*$.*?^\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)", lef.read_text(),
@@ -55,14 +49,8 @@ class LibraryContent:
     comments: list[str] = field(default_factory=list)
 
 
-def write_liberty(path: Path, lib: LibraryContent, header: Header, kit: Kit,
-                  faults: dict[str, str] | None = None) -> Path:
-    """One Liberty file. ``faults`` maps a planted-fault name to the cell it hits
-    (tests only); an unknown fault is an error."""
-    faults = dict(faults or {})
-    for f in faults:
-        if f not in KNOWN_FAULTS:
-            raise ValueError(f"unknown planted fault {f!r}; known: {KNOWN_FAULTS}")
+def write_liberty(path: Path, lib: LibraryContent, header: Header, kit: Kit) -> Path:
+    """One Liberty file."""
     c = lib.corner
     grids = {(a.slews_ns, a.loads_pf) for cd in lib.cells for a in cd.arcs}
     templates = {g: f"zavsat_delay_{i}" for i, g in enumerate(sorted(grids))}
@@ -77,10 +65,7 @@ def write_liberty(path: Path, lib: LibraryContent, header: Header, kit: Kit,
     out += ["  delay_model : table_lookup;"]
     # units, thresholds and derate exactly as the shipped header writes them
     for a in ("time_unit", "voltage_unit", "current_unit", "pulling_resistance_unit", "leakage_power_unit"):
-        val = h[a]
-        if a == "time_unit" and "time_unit_x1000" in faults:
-            val = '"1ps"'
-        out.append(f"  {a} : {val};")
+        out.append(f"  {a} : {h[a]};")
     out.append(f"  capacitive_load_unit {h['capacitive_load_unit']};")
     for a in ("input_threshold_pct_rise", "input_threshold_pct_fall", "output_threshold_pct_rise",
               "output_threshold_pct_fall", "slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall",
@@ -97,7 +82,7 @@ def write_liberty(path: Path, lib: LibraryContent, header: Header, kit: Kit,
                 "    variable_2 : total_output_net_capacitance;",
                 f'    index_1 ("{_row(slews)}");', f'    index_2 ("{_row(loads)}");', "  }"]
     for cd in lib.cells:
-        out += _cell(cd, kit, templates, faults)
+        out += _cell(cd, kit, templates)
     out.append("}")
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
@@ -114,7 +99,7 @@ def _state_group(kind: str, group: dict, first: tuple[str, ...]) -> list[str]:
     return out + ["    }"]
 
 
-def _cell(cd: CellData, kit: Kit, templates, faults) -> list[str]:
+def _cell(cd: CellData, kit: Kit, templates) -> list[str]:
     info = cd.info
     out = [f"  cell ({info.name}) {{", f"    area : {_fmt(cell_area_um2(kit, info.name))};",
            f'    cell_footprint : "{info.footprint}";',
@@ -123,17 +108,10 @@ def _cell(cd: CellData, kit: Kit, templates, faults) -> list[str]:
     if info.kind == "flop":
         out += _state_group("ff", info.ff, ("next_state", "clocked_on"))
     if info.kind == "latch":
-        lt = dict(info.latch)
-        if faults.get("latch_enable_inverted") == info.name:
-            e = lt["enable"].strip()
-            lt["enable"] = e[1:] if e.startswith("!") else f"!{e}"
-        out += _state_group("latch", lt, ("enable", "data_in"))
+        out += _state_group("latch", dict(info.latch), ("enable", "data_in"))
     if info.kind == "clock_gate":
         st = info.statetable
-        rows = list(st["rows"])
-        if faults.get("statetable_inverted") == info.name:      # the latch's next state L <-> H
-            rows = [r[:r.rindex(":")] + r[r.rindex(":"):].translate(str.maketrans("LH", "HL")) for r in rows]
-        rows = ", \\\n".join(f"               {r}" for r in rows).lstrip()
+        rows = ", \\\n".join(f"               {r}" for r in st["rows"]).lstrip()
         out += [f'    clock_gating_integrated_cell : "{info.clock_gating_integrated_cell}";',
                 f'    statetable ("{" ".join(st["inputs"])}", "{st["internal"]}") {{',
                 f'      table : "{rows}";', "    }",
@@ -151,10 +129,8 @@ def _cell(cd: CellData, kit: Kit, templates, faults) -> list[str]:
         out.append(f"      capacitance : {_fmt(cd.pin_cap_pf[pin])};")
         if pin in cd.pin_cap_rise_pf:
             rise, fall = cd.pin_cap_rise_pf[pin], cd.pin_cap_fall_pf[pin]
-            if faults.get("swap_rise_fall_capacitance") == info.name:
-                rise, fall = fall, rise
             out += [f"      rise_capacitance : {_fmt(rise)};", f"      fall_capacitance : {_fmt(fall)};"]
-        for c in _constraints(cd, pin, faults):
+        for c in [c for c in cd.constraints if c.pin == pin]:
             out += ["      timing () {", f'        related_pin : "{c.related_pin}";',
                     f"        timing_type : {c.timing_type};",
                     f'        rise_constraint (scalar) {{ values ("{_fmt(c.rise_ns)}"); }}',
@@ -172,15 +148,7 @@ def _cell(cd: CellData, kit: Kit, templates, faults) -> list[str]:
                 continue
             tabs = {k: a.table(k) for k in ArcTable.KINDS}
             sense = a.timing_sense
-            if faults.get("swap_rise_fall") == info.name:
-                tabs = {"cell_rise": tabs["cell_fall"], "cell_fall": tabs["cell_rise"],
-                        "rise_transition": tabs["fall_transition"], "fall_transition": tabs["rise_transition"]}
-            if faults.get("wrong_sense") == info.name:
-                sense = {"negative_unate": "positive_unate", "positive_unate": "negative_unate",
-                         "non_unate": "positive_unate"}[sense]
             ttype = a.timing_type
-            if faults.get("wrong_timing_type") == info.name:
-                ttype = {"rising_edge": "falling_edge", "falling_edge": "rising_edge"}.get(ttype, ttype)
             out += ["      timing () {", f'        related_pin : "{a.related_pin}";']
             if ttype != "combinational":
                 out.append(f"        timing_type : {ttype};")
@@ -194,21 +162,6 @@ def _cell(cd: CellData, kit: Kit, templates, faults) -> list[str]:
         out.append("    }")
     out.append("  }")
     return out
-
-
-def _constraints(cd: CellData, pin: str, faults: dict) -> list:
-    """The setup and hold groups of one input pin, with a planted fault where asked."""
-    from dataclasses import replace
-    found = [c for c in cd.constraints if c.pin == pin]
-    if faults.get("constraint_x2") == cd.info.name:
-        found = [replace(c, rise_ns=2 * c.rise_ns, fall_ns=2 * c.fall_ns) for c in found]
-    if faults.get("setup_for_hold") == cd.info.name:            # min for max: the two types' values swapped
-        by = {c.timing_type: c for c in found}
-        if {"setup_rising", "hold_rising"} <= set(by):
-            s_, h_ = by["setup_rising"], by["hold_rising"]
-            found = [replace(s_, rise_ns=h_.rise_ns, fall_ns=h_.fall_ns), replace(h_, rise_ns=s_.rise_ns,
-                                                                                  fall_ns=s_.fall_ns)]
-    return found
 
 
 def mark_failed(path: Path, failed: list) -> Path:

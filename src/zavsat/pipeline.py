@@ -18,7 +18,7 @@ PATH_CASE = ROOT / "tests" / "cases" / "path"
 @dataclass
 class RunAll:
     spine: spine.SpineResult
-    gates: list[gates.Gate]
+    gates: list[gates.Gate]          # the verdict's: every gate of what was written
     report_text: str
     report: Path
     facts: dict = field(default_factory=dict)
@@ -28,42 +28,105 @@ class RunAll:
         return all(self.gates)
 
 
+def provenance(command: str) -> list[str]:
+    """The report's first lines: the command, the commit and the date of the run."""
+    import datetime
+    import subprocess
+    try:
+        head = subprocess.run(["git", "-C", str(ROOT), "rev-parse", "--short=12", "HEAD"], capture_output=True,
+                              text=True, timeout=30)
+        dirty = subprocess.run(["git", "-C", str(ROOT), "status", "--porcelain", "--untracked-files=no"],
+                               capture_output=True, text=True, timeout=30)
+        commit = head.stdout.strip() if head.returncode == 0 else "none (not a git checkout)"
+        if head.returncode == 0 and dirty.stdout.strip():
+            commit += " with uncommitted changes"
+    except (OSError, subprocess.SubprocessError):
+        commit = "unknown (git did not run)"
+    date = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+    return [f"Run: `{command}`, commit {commit}, {date}.", ""]
+
+
+def left_out_arcs(res: spine.SpineResult, studies: dict, shipped_found: list) -> list[spine.LeftOut]:
+    """The arcs and cells whose model missed an accuracy gate: an arc's held-out or
+    inversion gates, a refused anchor fit, a cell's shipped-table gates."""
+    out = list(res.refused)
+    for fa in res.arcs:
+        missed = [g for g in fa.gates + studies[fa.label].gates if not g]
+        if missed:
+            out.append(spine.LeftOut(fa.label, missed))
+    for x in shipped_found:
+        missed = [g for g in (x.median_gate, x.upper_gate) if not g]
+        if missed:
+            out.append(spine.LeftOut(x.cell, missed))
+    return out
+
+
 def run_all(cfg: Config, kit: Kit, out_dir: Path, corner_name: str | None = None,
             kit_spec: Path | None = None, inversion_entries=None, heldout_entries=None,
-            inversion_kinds=None, inversion_arcs=None, heldout_arcs=None, inversion_local_c=None) -> RunAll:
-    """inversion_entries, heldout_entries: the (slew index, load index) entries of the
-    direct inversion sweep and of the held-out runs; None runs every entry (the main
-    job), CI passes cfg.inversion_ci_entries and cfg.heldout_ci_entries.
-    inversion_arcs, inversion_kinds: the latches' and clock gates' arcs swept ("cell
-    related->pin") and their supplies ("cross", "local"); None sweeps every arc and both
-    supplies (the main job), CI passes cfg.inversion_ci_arcs and cfg.inversion_ci_kinds.
-    heldout_arcs, inversion_local_c: the arcs of the held-out runs and the locus
-    temperatures; None takes every arc and inversion.local_c (the main job), CI passes
-    cfg.heldout_ci_arcs and cfg.inversion_ci_local_c."""
+            heldout_arcs=None, inversion_locus_arcs=None, inversion_local_c=None,
+            command: str = "zavsat run") -> RunAll:
+    """The main job at one use corner. None in each of the sample arguments runs all of it
+    (the main job); CI passes its fixed sample:
+    - heldout_entries, heldout_arcs: the (slew index, load index) entries and the arcs
+      (labels) of the held-out runs (cfg.heldout_ci_entries, cfg.heldout_ci_arcs);
+    - inversion_entries: the entries of the direct inversion sweep of every arc, V_cross
+      on each (cfg.inversion_ci_entries);
+    - inversion_locus_arcs, inversion_local_c: the arcs whose locus V_inv(T) is swept too,
+      and its temperatures (cfg.inversion_ci_locus_arcs, cfg.inversion_ci_local_c).
+    An arc or cell whose model misses an accuracy gate is left out of the Liberty file,
+    named in the report and in summary.json; every gate of what is written is the verdict's."""
     from . import path as pathmod
-    from . import sta
-
+    from . import reference, sta
     from .devices import report as devreport
+    from .devices.playback import in_sample_gate
 
     out_dir = Path(out_dir)
     res = spine.run_spine(cfg, kit, out_dir, corner_name, kit_spec, heldout_entries=heldout_entries,
                           heldout_arcs=heldout_arcs)
     pngs = devreport.plots(cfg, res.devices, out_dir)
     corner = res.corner
-    from .devices.playback import in_sample_gate
-    all_gates: list[gates.Gate] = [res.heldout_gate] + [g for fa in res.arcs for g in fa.gates] + \
+
+    # stage 7: temperature inversion of every arc, the calculator against a direct sweep
+    studies: dict = {}
+    for fa in res.arcs:
+        locus = inversion_locus_arcs is None or fa.label in inversion_locus_arcs
+        sim = reference.arc_simulator(cfg, kit, res.header, fa.info, fa.related, fa.out,
+                                      fa.path.data if fa.predicted.when else None)
+        studies[fa.label] = inversion.study(cfg, fa.calc, sim, inversion_entries, None if locus else ("cross",),
+                                            inversion_local_c if locus else None)
+    inv = studies[res.arcs[0].label]
+    inversion.write_json(out_dir / "inversion.json", inv)
+    inversion.plot_locus(out_dir / "inversion_locus.png", cfg, inv)
+    for fa in res.arcs[1:]:
+        inversion.write_json(out_dir / f"inversion_{fa.file_name[len('calculator_'):]}", studies[fa.label])
+
+    # stage 9: the shipped-corner bound, for the spine's flop and every latch and clock gate
+    sc = shipped.compare_shipped(cfg, kit)
+    level = [shipped.compare_shipped(cfg, kit, c) for c in cfg.latches + cfg.clock_gates]
+
+    # what the Liberty file holds: every arc and cell but those whose model missed a gate
+    left = left_out_arcs(res, studies, [sc] + level)
+    gone = {lo.arc for lo in left}
+    spine.write_library(cfg, kit, res, left)
+    written = {cd.info.name for cd in res.cells}
+    kept = [fa for fa in res.arcs if fa.label not in gone and fa.info.name in written]
+
+    verdict: list[gates.Gate] = [g for fa in kept for g in fa.gates + studies[fa.label].gates] + \
         [r.gate() for r in res.spec_rows] + [in_sample_gate(cfg, res.devices.playback)]
-    arc_gates = [g for fa in res.arcs[1:] for g in fa.gates]
+    if res.arcs[0] in kept:
+        verdict.append(res.heldout_gate)
+    verdict += [g for x in [sc] + level if x.cell in written for g in (x.median_gate, x.upper_gate)]
+
     arc_lines = ["", "## Every sequential arc", "",
                  "Each arc through the calculator: each flop's CLK->output through each data path that differs, "
                  "each latch's enable->Q and D->Q, the clock gate's CLK->GCLK. Its calculator's "
                  "worst anchor residual, and its held-out gate per class (worst error over the allowance; "
-                 "the spine's arc on every table entry, the others on every entry in the main job and on "
+                 "every arc on every table entry in the main job, the arcs of heldout_sweep.ci_arcs on "
                  "heldout_sweep.ci_entries in CI).", "",
                  "| arc | anchor residual | entries run | cell_rise | cell_fall | rise_transition | fall_transition |",
                  "|---|---|---|---|---|---|---|"]
     for fa in res.arcs:
-        n_run = int(sum((~np.isnan(ck.cell_rise)).sum() for _, ck in fa.heldout.values()))
+        n_run = int(sum(np.isfinite(ck.cell_rise).sum() for _, ck in fa.heldout.values()))
         arc_lines.append(f"| {fa.label} | {100 * fa.calc.anchor_residual_rel:.1f} % | {n_run} | "
                          + (" | ".join(f"{'PASS' if g else 'FAIL'} {g.measured:.3f}" for g in fa.gates) if fa.gates
                             else "not in this job's sample (heldout_sweep.ci_arcs) | | |") + " |")
@@ -76,53 +139,39 @@ def run_all(cfg: Config, kit: Kit, out_dir: Path, corner_name: str | None = None
             if r["temperature_c"] == "all":
                 arc_lines.append(f"| {fa.label} | {r['class']} | {r['points']} | {100 * r['worst_rel']:+.2f} % | "
                                  f"{100 * r['rms_rel']:.2f} % | {r['worst_at']} |")
-    lines: list[str] = []
-
-    # stage 7: temperature inversion, the calculator against a direct sweep: the spine's arc
-    # and every arc of the latches and the clock gates
-    from . import reference
-    inv_arcs = [res.arcs[0]] + [fa for fa in res.arcs if fa.info.name in cfg.latches + cfg.clock_gates
-                                and (inversion_arcs is None or fa.label in inversion_arcs)]
-    studies = [inversion.study(cfg, fa.calc, reference.arc_simulator(cfg, kit, res.header, fa.info, fa.related, fa.out),
-                               inversion_entries, None if fa is res.arcs[0] else inversion_kinds, inversion_local_c)
-               for fa in inv_arcs]
-    inv = studies[0]
-    inversion.write_json(out_dir / "inversion.json", inv)
-    inversion.plot_locus(out_dir / "inversion_locus.png", cfg, inv)
-    inv_lines = ["", "## Temperature inversion", ""]
-    for fa, st in zip(inv_arcs, studies):
-        all_gates += st.gates
-        if st is not inv:
-            inversion.write_json(out_dir / f"inversion_{fa.file_name[len('calculator_'):]}", st)
-        inv_lines += inversion.table_lines(st, any(cfg.is_unmet(g.name) and not g for g in st.gates)) + [""]
+    inv_lines = ["", "## Temperature inversion", "",
+                 "Every arc: V_cross on every entry run (every entry in the main job, "
+                 "inversion_sweep.ci_entries in CI), and the locus V_inv(T) (every arc at every inversion.local_c "
+                 "in the main job; the arcs of inversion_sweep.ci_locus_arcs at its ci_local_c in CI).", ""]
+    for fa in res.arcs:
+        inv_lines += inversion.table_lines(studies[fa.label]) + [""]
     inv_lines += ["![inversion_locus](inversion_locus.png)"]
 
+    lines: list[str] = []
     # stage 10: every entry type against independent simulations
     ent = entries.check_entries(cfg, kit, res.liberty, corner)
-    all_gates += ent
-
-    # planted faults: each on a copy of what it corrupts, caught by a gate on its arc
-    from . import faults
-    caught = faults.campaign(cfg, kit, res, inv, out_dir / "faults")
-    fault_lines = ["", "## Planted faults", "", "Each fault is planted on a copy of what it corrupts; the gate "
-                   "that sees it, by value, on its arc:", ""] + faults.table_lines(caught)
+    verdict += ent
 
     # stage 6: readers
     sta.read_liberty_check(res.liberty, out_dir / "sta_read")
     lines.append(f"- PASS OpenSTA reads {res.liberty.name} with no error or warning")
     ym = yosys.map_design(res.liberty, out_dir / "yosys")
     # dfflibmap maps the check design's flop onto one of the written flops; it cannot
-    # match a scan mux's next_state, so the scan flop is read but never mapped
-    ok = all(sum(ym.cells.get(c, 0) for c in names) >= 1 for names in (cfg.flops, cfg.latches, cfg.clock_gates))
-    all_gates.append(gates.Gate(f"Yosys maps the check design onto {res.liberty.name} alone: a flop, a latch "
-                                "(dfflibmap) and the clock gate (clockgate -liberty)", float(ok), 1.0, ok,
-                                f"(cells {ym.cells})"))
-    # OpenSTA recognises the clock gate: clock-gating checks on its enable in report_checks
-    for cg in cfg.clock_gates:
+    # match a scan mux's next_state, so the scan flop is read but never mapped. Each kind
+    # of sequential cell written is mapped.
+    kinds = [(what, [c for c in names if c in written]) for what, names in
+             (("a flop", cfg.flops), ("a latch (dfflibmap)", cfg.latches),
+              ("the clock gate (clockgate -liberty)", cfg.clock_gates))]
+    kinds = [(what, names) for what, names in kinds if names]
+    ok = all(sum(ym.cells.get(c, 0) for c in names) >= 1 for _, names in kinds)
+    verdict.append(gates.Gate(f"Yosys maps the check design onto {res.liberty.name} alone: "
+                              f"{', '.join(w for w, _ in kinds)}", float(ok), 1.0, ok, f"(cells {ym.cells})"))
+    # OpenSTA recognises a written clock gate: clock-gating checks on its enable in report_checks
+    for cg in [c for c in cfg.clock_gates if c in written]:
         found = sta.clock_gating_checks([res.liberty], cfg.spine_flop, cg, out_dir / f"sta_gating_{cg}")
         ok = {"max", "min"} <= {c.path_delay for c in found}
-        all_gates.append(gates.Gate(f"OpenSTA report_checks shows the clock-gating setup and hold checks of {cg}",
-                                    float(ok), 1.0, ok, "(" + "; ".join(c.line() for c in found) + ")"))
+        verdict.append(gates.Gate(f"OpenSTA report_checks shows the clock-gating setup and hold checks of {cg}",
+                                  float(ok), 1.0, ok, "(" + "; ".join(c.line() for c in found) + ")"))
 
     # stages 6 and 8: the routed path with our Liberty and its SPEF
     v, spef, sdc = PATH_CASE / "zavsat_path.v", PATH_CASE / "zavsat_path.spef", PATH_CASE / "zavsat_path.sdc"
@@ -137,52 +186,47 @@ def run_all(cfg: Config, kit: Kit, out_dir: Path, corner_name: str | None = None
         kind = "cell_rise" if arc.edge == "rise" else "cell_fall"
         preds.append(arc.delay_ns)
         refs.append(bilinear(t.slews_ns, t.loads_pf, t.table(kind), arc.slew_in_ns, arc.load_pf))
-    all_gates.append(gates.worst_rel(preds, refs, cfg.limits.dcalc_vs_calculator_rel,
-                                     f"OpenSTA report_dcalc vs the calculator, {len(dc)} arcs on the path"))
+    verdict.append(gates.worst_rel(preds, refs, cfg.limits.dcalc_vs_calculator_rel,
+                                   f"OpenSTA report_dcalc vs the calculator, {len(dc)} arcs on the path"))
     # report_dcalc on every arc of every cell written, at off-grid slews and loads
     every_arc, dc_cells = dcalc_every_arc(cfg, res, out_dir / "sta_dcalc_cells")
-    all_gates.append(every_arc)
+    verdict.append(every_arc)
     pr = pathmod.run_path(cfg, kit, [res.liberty], corner, out_dir / "path")
-    all_gates.append(gates.worst_rel([p.spice_ns for p in pr], [p.sta_ns for p in pr], cfg.limits.path_worst_rel,
-                                     "path ff1/CLK -> ff2/D: ngspice of write_path_spice vs OpenSTA"))
+    verdict.append(gates.worst_rel([p.spice_ns for p in pr], [p.sta_ns for p in pr], cfg.limits.path_worst_rel,
+                                   "path ff1/CLK -> ff2/D: ngspice of write_path_spice vs OpenSTA"))
     for p in pr:
         lines.append(f"- path {p.edge}: OpenSTA {p.sta_ns:.4f} ns, ngspice {p.spice_ns:.4f} ns, "
                      f"error {100 * p.rel_err:+.2f} %")
     sdf = sta.write_sdf([res.liberty], v, "zavsat_path", spef, sdc, out_dir / "zavsat_path.sdf", out_dir / "sta_sdf")
     sta.read_sdf_check([res.liberty], v, "zavsat_path", spef, sdc, sdf, out_dir / "sta_sdf_read")
     lines.append(f"- PASS OpenSTA reads back {res.liberty.name}, zavsat_path.spef and {sdf.name} with no error or warning")
-
-    # stage 9: the shipped-corner bound, for the spine's flop and every latch and clock gate
-    sc = shipped.compare_shipped(cfg, kit)
-    all_gates += [sc.median_gate, sc.upper_gate]
-    level = [shipped.compare_shipped(cfg, kit, c) for c in cfg.latches + cfg.clock_gates]
-    for x in level:
-        all_gates += [x.median_gate, x.upper_gate]
     lines += [f"- {g.line()}" for x in [sc] + level for g in (x.median_gate, x.upper_gate)]
 
     bad = [g for g in ent if not g]
     lines.insert(0, f"- Liberty entries against independent simulations: {len(ent) - len(bad)} of {len(ent)} pass")
-    # the gates of figures UNMET.md lists (unmet.gates): reported with their values, outside
-    # the verdict; tests/test_unmet.py holds each as a strict xfail
-    unmet = [g for g in all_gates if cfg.is_unmet(g.name)]
-    all_gates = [g for g in all_gates if not cfg.is_unmet(g.name)]
-    text = spine_report(res, [g for g in all_gates if g is not res.heldout_gate and g not in res.heldout_gates
-                              and g not in ent and g not in inv.gates and g not in arc_gates] + bad,
-                        arc_lines + inv_lines + fault_lines + ["", "## Readers, path and shipped corner", ""] + lines
-                        + ["", "## Device plots", ""] + [f"![{p.stem}]({p.name})" for p in pngs])
-    if unmet:
-        text += "\n## Figures not yet met (UNMET.md)\n\n" + "\n".join(f"- {g.line()}" for g in unmet) + "\n"
-    failed = [g for g in all_gates if not g]
+    shown = [g for g in verdict if g is not res.heldout_gate and g not in res.heldout_gates and g not in ent
+             and not any(g in st.gates for st in studies.values()) and not any(g in fa.gates for fa in res.arcs)]
+    left_lines = ["", "## Left out of the Liberty file", ""]
+    if left:
+        left_lines += ["Each arc or cell below missed an accuracy gate of the specification: it is not in "
+                       f"{res.liberty.name} (a cell whose only delay arcs these are goes with them).", ""]
+        left_lines += [f"- {lo.arc}: " + "; ".join(g.line() for g in lo.gates) for lo in left]
+    else:
+        left_lines += ["Nothing: every arc and cell characterised met its accuracy gates."]
+    text = spine_report(res, shown + bad, left_lines + arc_lines + inv_lines
+                        + ["", "## Readers, path and shipped corner", ""] + lines + ["", "## Device plots", ""]
+                        + [f"![{p.stem}]({p.name})" for p in pngs], provenance(command))
+    failed = [g for g in verdict if not g]
     if failed:
         from .liberty import mark_failed
         mark_failed(res.liberty, failed)
         text += "\n## VERDICT: FAIL\n\n" + "\n".join(f"- {g.line()}" for g in failed) + "\n"
     spine.write_verdict(res, failed)
     rep = write_report(out_dir / f"report_{corner.name}.md", text)
-    return RunAll(res, all_gates, text, rep, {"dcalc": dc, "path": pr, "shipped": sc, "yosys": ym,
-                                               "entries": ent, "inversion": inv, "inversions": studies,
-                                               "shipped_level": level, "dcalc_cells": dc_cells, "faults": caught,
-                                               "unmet": unmet})
+    return RunAll(res, verdict, text, rep, {"dcalc": dc, "path": pr, "shipped": sc, "yosys": ym,
+                                            "entries": ent, "inversion": inv, "inversions": list(studies.values()),
+                                            "studies": studies, "shipped_level": level, "dcalc_cells": dc_cells,
+                                            "left_out": left})
 
 
 DCALC_SLEWS_NS = (0.031, 0.052, 0.074)      # between the table's slews, off its grid

@@ -535,12 +535,13 @@ def check_level(cfg: Config, kit: Kit, header: Header, info: CellInfo, points: l
     return tabs
 
 
-def arc_simulator(cfg: Config, kit: Kit, header: Header, info: CellInfo, related: str, out: str):
+def arc_simulator(cfg: Config, kit: Kit, header: Header, info: CellInfo, related: str, out: str,
+                  path: str | None = None):
     """simulate(list of (Point, i, j)) -> list of {kind: ns} of one arc, for the inversion's
-    direct sweep."""
+    direct sweep (a flop's arc through its data pin path, the default data pin when None)."""
     if info.kind == "flop":
         return lambda reqs: flop_runs(cfg, kit, header, info,
-                                      [(p, cfg.input_slew_ns[i], cfg.load_pf[j]) for p, i, j in reqs], out)
+                                      [(p, cfg.input_slew_ns[i], cfg.load_pf[j]) for p, i, j in reqs], out, path)
     side: dict = {}
 
     def simulate(reqs):

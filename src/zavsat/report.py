@@ -4,9 +4,10 @@ from __future__ import annotations
 from pathlib import Path
 
 
-def spine_report(res, extra_gates=(), extra_lines=()) -> str:
+def spine_report(res, extra_gates=(), extra_lines=(), head=()) -> str:
+    """head: the lines under the title (the run's command, commit and date)."""
     c = res.corner
-    lines = [f"# Zavsat spine at {c.name} ({c.process}, {c.vdd_v} V, {c.temperature_c} C)", ""]
+    lines = [f"# Zavsat spine at {c.name} ({c.process}, {c.vdd_v} V, {c.temperature_c} C)", ""] + list(head)
     if res.extrapolated:
         lines += ["**EXTRAPOLATED**: the temperature lies outside the models' range.", ""]
     from .devices.report import tables

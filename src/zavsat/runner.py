@@ -447,6 +447,33 @@ def _stage(jobs) -> str:
     return re.split(r"[-_]", name, maxsplit=1)[0]
 
 
+def map_local(fn, items: list) -> list:
+    """fn over items in a local process pool sized like run_many's (no Dask): the device
+    fits, which are pure numpy and deterministic. Order is kept; every item runs to its
+    end before the first failure is raised; Ctrl-C ends the workers as run_many's."""
+    items = list(items)
+    n = min(workers(), len(items))
+    if n <= 1:
+        return [fn(x) for x in items]
+    pool = ProcessPoolExecutor(max_workers=n, initializer=_worker_init)
+    ACTIVE["pools"].add(pool)
+    futs: list = []
+    results: list = []
+    try:
+        futs += [pool.submit(fn, x) for x in items]
+        _collect(futs, results.append)
+    except BaseException:
+        _abort(pool, futs)
+        raise
+    finally:
+        ACTIVE["pools"].discard(pool)
+    pool.shutdown()
+    errors = [r for r in results if isinstance(r, Exception)]
+    if errors:
+        raise errors[0]
+    return results
+
+
 def run_many(jobs: list[tuple[str, Kit, dict]], stage: str | None = None) -> list[RunResult]:
     """Run decks in a process pool sized from the machine's cores; order is kept.
 

@@ -30,10 +30,12 @@ class ShippedComparison:
 
 def compare_shipped(cfg: Config, kit: Kit, cell: str | None = None) -> ShippedComparison:
     cell = cell or cfg.spine_flop
-    c = cfg.shipped_corner
+    c = cfg.shipped_corners[cfg.shipped_corner.name]
+    if c.process != cfg.process:
+        raise ValueError(f"shipped corner {c.name} is at process {c.process}; this release simulates {cfg.process}")
     p = Point(c.vdd_v, c.temperature_c)
-    header = read_header(kit.liberty(cfg.shipped_liberty))
-    lib = read_liberty(kit.liberty(cfg.shipped_liberty))
+    header = read_header(kit.liberty(c.liberty))
+    lib = read_liberty(kit.liberty(c.liberty))
     info = cell_info(cell)
     if info.kind == "flop":
         tables = [arcs.run_flop_tables(cfg, kit, header, info, [p])[p]]

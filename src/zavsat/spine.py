@@ -3,7 +3,7 @@ with the held-out check. Each stage's products land in one output folder."""
 from __future__ import annotations
 
 import json
-from dataclasses import asdict, dataclass, field
+from dataclasses import asdict, dataclass, field, replace
 from pathlib import Path
 
 import numpy as np
@@ -38,8 +38,7 @@ class FlopArc:
 
     @property
     def label(self) -> str:
-        when = f" when {self.predicted.when}" if self.predicted.when else ""
-        return f"{self.info.name} {self.related}->{self.out}{when}"
+        return self.predicted.label
 
     @property
     def primary(self) -> bool:
@@ -63,11 +62,23 @@ def calculator_file(cell: str, out: str = "Q", path: str = "", primary: bool | N
 
 
 @dataclass
+class LeftOut:
+    """An arc, or a whole cell, left out of the written Liberty file: the accuracy gates
+    its model missed (held-out, inversion, the shipped tables, a refused anchor fit)."""
+    arc: str                         # an arc's label, or a cell's name for the whole cell
+    gates: list
+
+    def line(self) -> str:
+        return f"{self.arc}: " + "; ".join(f"{g.name}: measured {g.measured:.6g}, limit {g.limit:.6g}"
+                                           for g in self.gates)
+
+
+@dataclass
 class SpineResult:
     corner: Corner
     extrapolated: bool
     out_dir: Path
-    liberty: Path
+    liberty: Path | None             # written by write_library, once the arcs' gates are known
     header: Header
     devices: devices.DeviceSet
     calc: calculator.ArcCalculator
@@ -78,7 +89,10 @@ class SpineResult:
     cfg: Config | None = None
     heldout_gates: list = field(default_factory=list)    # one per arc class
     anchors: dict = field(default_factory=dict)          # Point -> the anchors' ArcTable
-    arcs: list = field(default_factory=list)             # every flop arc (FlopArc), the spine's first
+    arcs: list = field(default_factory=list)             # every arc with a calculator (FlopArc), the spine's first
+    refused: list = field(default_factory=list)          # LeftOut: the arcs whose anchor fit was refused
+    all_cells: list = field(default_factory=list)        # every cell characterised (cells: those written)
+    left_out: list = field(default_factory=list)         # LeftOut: arcs and cells not written
 
     @property
     def models(self) -> dict:
@@ -106,68 +120,110 @@ def heldout_points(cfg: Config, corner: Corner) -> list[Point]:
     return pts
 
 
-def heldout_gate(cfg: Config, pairs: dict) -> gates.Gate:
-    """Every kind together, over the entries the reference ran."""
-    found = [heldout.errors(pairs, k)[1:] for k in ArcTable.KINDS]
+def heldout_gate(cfg: Config, pairs: dict, entries=None) -> gates.Gate:
+    """Every kind together, over the entries run (every entry, or those of entries); a
+    missing reference entry fails it."""
+    name = "heldout CK->Q (calculator vs independent direct runs)"
+    try:
+        found = [heldout.errors(pairs, k, entries)[1:] for k in ArcTable.KINDS]
+    except heldout.MissingReference as exc:
+        return gates.Gate(name, float("inf"), 1.0, False, f"({exc})")
     pred = np.concatenate([pr for pr, _ in found])
     ref = np.concatenate([ck for _, ck in found])
-    return gates.worst_error(pred, ref, cfg.limits.heldout_worst_rel, cfg.limits.heldout_worst_abs_ns,
-                             "heldout CK->Q (calculator vs independent direct runs)")
+    return gates.worst_error(pred, ref, cfg.limits.heldout_worst_rel, cfg.limits.heldout_worst_abs_ns, name)
 
 
-def flop_arcs(cfg: Config, kit: Kit, header: Header, cell: str, currents) -> list[FlopArc]:
-    """Every CK->output arc of a flop: anchors through each data path, and a calculator
-    per arc. A scan flop's two paths are kept apart only where their anchors differ by
-    more than the held-out tolerance; otherwise the D path stands for both."""
+def _fit(cfg: Config, kit: Kit, anchors: dict, currents, drive, cell: str, related: str, out: str, label: str,
+         refused: list | None) -> calculator.ArcCalculator | None:
+    """An arc's calculator. A refused fit raises, or with a refused list is recorded there
+    (LeftOut: the failed gate with its measured anchor residual) and the arc gets none."""
+    try:
+        calc = calculator.fit(anchors, currents, drive, lambda k: cfg.heldout_rel(cell, related, out, k),
+                              cfg.heldout.max_anchor_points)
+        calc.netlist_sha256 = kit.netlist_digest(cell)
+        return calc
+    except calculator.AnchorFitError as exc:
+        if refused is None:
+            raise
+        refused.append(LeftOut(label, [gates.Gate(f"calculator anchor fit {label}", exc.measured, exc.limit, False,
+                                                  f"({exc})")]))
+        return None
+
+
+def _chosen(cell: str, names: list[str], arc: str | None) -> list[str]:
+    """The arcs ("related->pin") to build: all, or the one named (an unknown one is an error)."""
+    if arc is None:
+        return names
+    if arc not in names:
+        raise calculator.CalculatorError(f"{cell} has no arc {arc!r}; its arcs: {', '.join(names)}")
+    return [arc]
+
+
+def flop_arcs(cfg: Config, kit: Kit, header: Header, cell: str, currents, refused: list | None = None,
+              arc: str | None = None) -> list[FlopArc]:
+    """Every CK->output arc of a flop (or the one named by arc, "CLK->Q"): anchors through
+    each data path, and a calculator per arc. A scan flop's two paths are kept apart only
+    where their anchors differ by more than the held-out tolerance; otherwise the D path
+    stands for both."""
     from .cells import data_paths
     info = cell_info(cell)
     if info.kind != "flop":
         raise calculator.CalculatorError(f"{cell} is a {info.kind} cell: the calculator covers flops")
+    outs = [o for o in info.timed_outputs
+            if f"{info.clock}->{o}" in _chosen(cell, [f"{info.clock}->{o}" for o in info.timed_outputs], arc)]
     pts = [Point(v, t) for v, t in cfg.anchor_corners]
     paths = data_paths(info)
     anchors = {(out, p.name): arcs.run_flop_tables(cfg, kit, header, info, pts, out, p)
-               for out in info.timed_outputs for p in paths}
+               for out in outs for p in paths}
     if len(paths) > 1 and max(path_difference(anchors[(out, paths[0].name)], anchors[(out, p.name)])
-                              for out in info.timed_outputs for p in paths[1:]) <= cfg.limits.heldout_worst_rel:
+                              for out in outs for p in paths[1:]) <= cfg.limits.heldout_worst_rel:
         keep = [paths[0]]
-        for out in info.timed_outputs:
+        for out in outs:
             for t in anchors[(out, paths[0].name)].values():
                 t.when, t.sdf_cond = "", ""
     else:
         keep = paths
     found = []
-    for out in info.timed_outputs:
+    for out in outs:
         drive = calculator.output_drive(kit, cell, out, currents)
         for p in keep:
             a = anchors[(out, p.name)]
-            calc = calculator.fit(a, currents, drive, lambda k: cfg.heldout_rel(cell, info.clock, out, k),
-                                  cfg.heldout.max_anchor_points)
-            found.append(FlopArc(info, out, p, a, calc, calc.template))
+            when = next(iter(a.values())).when
+            label = f"{cell} {info.clock}->{out}" + (f" when {when}" if when else "")
+            calc = _fit(cfg, kit, a, currents, drive, cell, info.clock, out, label, refused)
+            if calc is not None:
+                found.append(FlopArc(info, out, p, a, calc, calc.template))
     return found
 
 
-def level_arcs(cfg: Config, kit: Kit, header: Header, cell: str, currents) -> list[FlopArc]:
-    """Every arc of a latch (enable->Q, D->Q) or a clock gate (CLK->GCLK): anchors and a
-    calculator each, the same calculator as the flops'."""
+def level_arcs(cfg: Config, kit: Kit, header: Header, cell: str, currents, refused: list | None = None,
+               arc: str | None = None) -> list[FlopArc]:
+    """Every arc of a latch (enable->Q, D->Q) or a clock gate (CLK->GCLK), or the one named
+    by arc: anchors and a calculator each, the same calculator as the flops'."""
     info = cell_info(cell)
     pts = [Point(v, t) for v, t in cfg.anchor_corners]
     found = []
-    for spec in arcs.level_arcs(info):
+    specs = arcs.level_arcs(info)
+    names = _chosen(cell, [f"{s.related}->{s.out}" for s in specs], arc)
+    for spec in [s for s in specs if f"{s.related}->{s.out}" in names]:
         a = arcs.run_level_tables(cfg, kit, header, info, spec, pts)
         drive = calculator.output_drive(kit, cell, spec.out, currents)
-        calc = calculator.fit(a, currents, drive, lambda k: cfg.heldout_rel(cell, spec.related, spec.out, k),
-                              cfg.heldout.max_anchor_points)
-        found.append(FlopArc(info, spec.out, None, a, calc, calc.template))
+        calc = _fit(cfg, kit, a, currents, drive, cell, spec.related, spec.out, f"{cell} {spec.related}->{spec.out}",
+                    refused)
+        if calc is not None:
+            found.append(FlopArc(info, spec.out, None, a, calc, calc.template))
     return found
 
 
-def cell_arcs(cfg: Config, kit: Kit, header: Header, cell: str, currents) -> list[FlopArc]:
-    """Every calculated arc of one sequential cell, its first arc first."""
+def cell_arcs(cfg: Config, kit: Kit, header: Header, cell: str, currents, refused: list | None = None,
+              arc: str | None = None) -> list[FlopArc]:
+    """Every calculated arc of one sequential cell, its first arc first (or the one named by
+    arc, "related->pin"). refused: as _fit."""
     info = cell_info(cell)
     if info.kind == "flop":
-        return flop_arcs(cfg, kit, header, cell, currents)
+        return flop_arcs(cfg, kit, header, cell, currents, refused, arc)
     if info.kind in ("latch", "clock_gate"):
-        return level_arcs(cfg, kit, header, cell, currents)
+        return level_arcs(cfg, kit, header, cell, currents, refused, arc)
     raise calculator.CalculatorError(f"{cell} is a {info.kind} cell: the calculator covers sequential cells")
 
 
@@ -184,10 +240,11 @@ def path_difference(a: dict, b: dict) -> float:
     return max(float(np.max(np.abs(b[p].table(k) / a[p].table(k) - 1.0))) for p in a for k in ArcTable.KINDS)
 
 
-def build_calculator(cfg: Config, kit: Kit, cell: str, out_dir: Path, kit_spec: Path | None = None
-                     ) -> list[calculator.ArcCalculator]:
-    """The calculators of a flop's arcs from the device fits and its anchors (replayed from
-    the simulation cache where they were run before), saved beside the other outputs."""
+def build_calculator(cfg: Config, kit: Kit, cell: str, out_dir: Path, kit_spec: Path | None = None,
+                     arc: str | None = None) -> list[calculator.ArcCalculator]:
+    """The calculators of a cell's arcs (or of the one named by arc) from the device fits
+    and its anchors (replayed from the simulation cache where they were run before), saved
+    beside the other outputs."""
     info = cell_info(cell)              # an unknown cell is an error of its own
     if cell not in cfg.calculated_cells:
         raise calculator.CalculatorError(f"no calculator for {cell} in this release: the sequential cells are "
@@ -195,7 +252,7 @@ def build_calculator(cfg: Config, kit: Kit, cell: str, out_dir: Path, kit_spec: 
     header = read_header(kit.liberty(cfg.shipped_liberty))
     dev = devices.extract_devices(cfg, kit, kit_spec, with_playback=False)
     currents = devices.currents.CellCurrents.from_surfaces(dev.surfaces, dev.models)
-    found = cell_arcs(cfg, kit, header, info.name, currents)
+    found = cell_arcs(cfg, kit, header, info.name, currents, arc=arc)
     for fa in found:
         calculator.save(Path(out_dir) / fa.file_name, fa.calc)
     return [fa.calc for fa in found]
@@ -210,10 +267,12 @@ def adhoc_corner(cfg: Config, vdd_v: float, temperature_c: float) -> Corner:
 
 
 def run_spine(cfg: Config, kit: Kit, out_dir: Path, corner_name: str | None = None,
-              kit_spec: Path | None = None, faults: dict | None = None, heldout_entries=None,
-              heldout_arcs=None) -> SpineResult:
-    """heldout_entries, heldout_arcs: the table entries and the arcs (labels) of the held-out
-    runs; None runs every entry of every arc (the main job). The spine's arc is always run."""
+              kit_spec: Path | None = None, heldout_entries=None, heldout_arcs=None) -> SpineResult:
+    """Devices, every arc's anchors and calculator, the cells at the use corner, and the
+    held-out runs. heldout_entries, heldout_arcs: the table entries and the arcs (labels) of
+    the held-out runs; None runs every entry of every arc (the main job). The spine's arc is
+    always run. The Liberty file is written afterwards (write_library), once every arc's
+    accuracy gates are known."""
     corner = cfg.corner(corner_name or cfg.spine_corner)
     extrapolated = cfg.check_operating_point(corner.vdd_v, corner.temperature_c)
     if corner.process != cfg.process:
@@ -227,29 +286,28 @@ def run_spine(cfg: Config, kit: Kit, out_dir: Path, corner_name: str | None = No
     devices.save(out_dir / "devices.json", dev)
     models = dev.models
 
-    # stage 4: anchors, calculators, prediction at the use corner, for every flop
+    # stage 4: anchors, calculators, prediction at the use corner, for every sequential cell;
+    # an arc whose anchor fit is refused has no calculator (refused)
     currents = devices.currents.CellCurrents.from_surfaces(dev.surfaces, models)
     use = Point(corner.vdd_v, corner.temperature_c)
     every: list[FlopArc] = []
     cells: list[CellData] = []
+    refused: list[LeftOut] = []
     for cell in cfg.calculated_cells:
-        found = cell_arcs(cfg, kit, header, cell, currents)
+        found = cell_arcs(cfg, kit, header, cell, currents, refused)
         for fa in found:
             calculator.save(out_dir / fa.file_name, fa.calc)
             fa.predicted = predicted_at(fa, corner.vdd_v, corner.temperature_c)
-        cells.append(sequential_cell_data(cfg, kit, header, found[0].info, [fa.predicted for fa in found], use))
+        if found:
+            cells.append(sequential_cell_data(cfg, kit, header, found[0].info, [fa.predicted for fa in found], use))
         every += found
+    if not every or (every[0].info.name, every[0].out, every[0].related) != (cfg.spine_flop, "Q", "CLK"):
+        raise calculator.CalculatorError(f"the spine's arc {cfg.spine_flop} CLK->Q has no calculator: "
+                                         + "; ".join(lo.line() for lo in refused))
     spine_arc = every[0]
-    if (spine_arc.info.name, spine_arc.out) != (cfg.spine_flop, "Q"):
-        raise ValueError(f"spine.flops must start with spine.flop {cfg.spine_flop}")
 
     # stage 5: every other cell of the path, directly at the use corner
     comb = [arcs.run_comb_cell(cfg, kit, header, cell_info(c), use) for c in cfg.direct_cells]
-    content = LibraryContent(liberty_name(corner), corner, cells + comb, extrapolated,
-                             [f"sequential cells ({', '.join(cfg.calculated_cells)}): scaling calculator from device fits, "
-                              f"anchors at {len(cfg.anchor_corners)} (VDD, T) points",
-                              "other cells: direct transient runs at this corner"])
-    lib = write_liberty(out_dir / f"{liberty_name(corner)}.lib", content, header, kit, faults)
 
     # held-out direct runs by the independent reference: every arc on every table entry
     # (the main job) or (CI) the arcs of heldout_arcs on heldout_entries
@@ -259,18 +317,43 @@ def run_spine(cfg: Config, kit: Kit, out_dir: Path, corner_name: str | None = No
             continue
         checked = check_arc(cfg, kit, header, fa, hp, heldout_entries)
         fa.heldout = {p: (predicted_at(fa, p.vdd_v, p.temperature_c), checked[p]) for p in hp}
-        fa.gates = heldout.class_gates(cfg, fa.heldout, fa.label, (fa.info.name, fa.related, fa.out))
+        fa.gates = heldout.class_gates(cfg, fa.heldout, fa.label, (fa.info.name, fa.related, fa.out),
+                                       heldout_entries)
     pairs = spine_arc.heldout
-    res = SpineResult(corner, extrapolated, out_dir, lib, header, dev, spine_arc.calc, spine_arc.predicted,
-                      cells + comb, pairs, heldout_gate(cfg, pairs), cfg, spine_arc.gates, spine_arc.anchors, every)
+    res = SpineResult(corner, extrapolated, out_dir, None, header, dev, spine_arc.calc, spine_arc.predicted,
+                      cells + comb, pairs, heldout_gate(cfg, pairs, heldout_entries), cfg, spine_arc.gates,
+                      spine_arc.anchors, every, refused, cells + comb)
     heldout.write_csv(out_dir / "heldout_summary.csv", heldout.summary(cfg, pairs))
     lo, hi = cfg.model_temperature_range_c
     flagged = sorted({p.temperature_c for p in pairs if not lo <= p.temperature_c <= hi})
     heldout.histograms(out_dir / "heldout_histograms.png", pairs,
                        f"{spine_arc.label}, calculator vs independent direct runs, {len(pairs)} (VDD, T) points"
                        + (f"; EXTRAPOLATED: {', '.join(f'{t:g}' for t in flagged)} C" if flagged else ""))
-    write_summary(res)
     return res
+
+
+def write_library(cfg: Config, kit: Kit, res: SpineResult, left_out: list[LeftOut]) -> Path:
+    """The use corner's Liberty file: every characterised cell and arc but those left out
+    (a cell whose every delay arc is left out goes with them). Sets res.liberty, res.cells
+    and res.left_out, and writes summary.json."""
+    gone = {lo.arc for lo in left_out}
+    cells = []
+    for cd in res.all_cells:
+        kept = [t for t in cd.arcs if t.label not in gone]
+        if cd.info.name in gone or (cd.arcs and not kept):
+            continue
+        cells.append(cd if len(kept) == len(cd.arcs) else replace(cd, arcs=kept))
+    c = res.corner
+    content = LibraryContent(liberty_name(c), c, cells, res.extrapolated,
+                             [f"sequential cells ({', '.join(cfg.calculated_cells)}): scaling calculator from device "
+                              f"fits, anchors at {len(cfg.anchor_corners)} (VDD, T) points",
+                              "other cells: direct transient runs at this corner"]
+                             + [f"left out, its model missed an accuracy gate (the run's report says which): {lo.arc}"
+                                for lo in left_out])
+    res.liberty = write_liberty(res.out_dir / f"{liberty_name(c)}.lib", content, res.header, kit)
+    res.cells, res.left_out = cells, list(left_out)
+    write_summary(res)
+    return res.liberty
 
 
 def sequential_cell_data(cfg: Config, kit: Kit, header: Header, info, tables: list[ArcTable], p: Point) -> CellData:
@@ -306,6 +389,8 @@ def write_summary(res: SpineResult) -> Path:
         "devices": "devices.json",
         "anchor_residual_rel": res.calc.anchor_residual_rel,
         "heldout_gate": asdict(res.heldout_gate),
+        "left_out": [{"arc": lo.arc, "failed_gates": [{"name": g.name, "measured": g.measured, "limit": g.limit}
+                                                      for g in lo.gates]} for lo in res.left_out],
         "heldout": {f"{p.vdd_v}V_{p.temperature_c}C": {k: {"predicted": pr.table(k).tolist(),
                                                            "direct": [[None if np.isnan(x) else float(x) for x in row]
                                                                       for row in ck.table(k)]}

@@ -33,3 +33,8 @@ class ArcTable:
 
     def table(self, kind: str) -> np.ndarray:
         return getattr(self, kind)
+
+    @property
+    def label(self) -> str:
+        """The arc's name in reports and UNMET.md: "cell related->pin [when cond]"."""
+        return f"{self.cell} {self.related_pin}->{self.pin}" + (f" when {self.when}" if self.when else "")

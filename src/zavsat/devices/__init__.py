@@ -11,6 +11,7 @@ from pathlib import Path
 
 from ..config import Config
 from ..kit import Kit
+from ..runner import map_local
 from . import currents, extraction, model, physics, playback, spec, surface, sweep, tempco
 from .extraction import DevicePoint
 from .model import DeviceModel
@@ -42,9 +43,10 @@ def extract_devices(cfg: Config, kit: Kit, kit_spec: Path | None = None, *, with
     cox = {pol: physics.cox_f_per_cm2(spec.oxide_nm(kit_spec, pol)) for pol in ("n", "p")}
     ds, g = cfg.device_sweep, cfg.device_grid
     sweeps = sweep.run_sweeps(cfg, kit, sweep.grid_keys(cfg))
-    points = [extraction.extract_point(s, vt_vds_v=cfg.vt_vds_v, vds_ss_v=ds.vds_ss_spec_v,
-                                       vds_sat_v=ds.vds_sat_spec_v, supplies_v=g.supplies_v,
-                                       cox=cox[s.key.polarity]) for s in sweeps]
+    import lmfit  # noqa: F401 -- imported once here, not in each forked worker of the fits
+    kw = {"vt_vds_v": cfg.vt_vds_v, "vds_ss_v": ds.vds_ss_spec_v, "vds_sat_v": ds.vds_sat_spec_v,
+          "supplies_v": g.supplies_v}
+    points = map_local(_extract, [(s, {**kw, "cox": cox[s.key.polarity]}) for s in sweeps])
     rng = cfg.model_temperature_range_c
     coefs = tempco.all_coefficients(points, rng)
     ref = (ds.reference_w_um, ds.reference_l_um)
@@ -58,6 +60,11 @@ def extract_devices(cfg: Config, kit: Kit, kit_spec: Path | None = None, *, with
     pbs = run_default_playback(cfg, kit, models, validation) if with_playback else []
     surfs = surface.run_surfaces(cfg, kit) if with_surfaces else []
     return DeviceSet(points, coefs, models, validation, rows, pbs, surfs)
+
+
+def _extract(args) -> DevicePoint:
+    s, kw = args
+    return extraction.extract_point(s, **kw)
 
 
 def playback_cases(cfg: Config, models: dict[str, DeviceModel], validation: dict[str, DeviceModel]):

@@ -108,29 +108,38 @@ def build_model(points: list[DevicePoint], fit_range_c: tuple[float, float], ref
         raise ValueError("build_model: no points left to fit")
     widths = tuple(sorted({p.w_um for p in use}))
     lengths = tuple(sorted({p.l_um for p in use}))
-    fits = {}
+    jobs = []
     for w in widths:
         for l in lengths:
             pts = sorted((p for p in use if p.w_um == w and p.l_um == l), key=lambda p: p.temperature_c)
             if not pts:
                 raise ValueError(f"{use[0].device}: no points at {w:g} x {l:g} um: the geometry grid has a hole")
-            co = {name: tempco.coefficient(pts, name, *_spec(name), fit_range_c) for name in INIT}
-            init = {"vt_v": co["fit_vt_v"].value_ref, "dvt_dt_v_per_k": co["fit_vt_v"].coefficient,
-                    "mu_cm2": co["mu_cm2_per_vs"].value_ref, "mu_exp": co["mu_cm2_per_vs"].coefficient,
-                    "vsat_cm_s": co["vsat_cm_per_s"].value_ref,
-                    "dvsat_dt_cm_s_per_k": co["vsat_cm_per_s"].coefficient,
-                    "theta_per_v": co["theta_per_v"].value_ref, "dtheta_dt_per_v_k": co["theta_per_v"].coefficient,
-                    "eta": co["eta"].value_ref, "deta_dt_per_k": co["eta"].coefficient}
-            data = [(p.temperature_c, p.supplies_v, np.array(p.ih_a_per_um) * w, np.array(p.il_a_per_um) * w)
-                    for p in pts]
-            try:
-                fits[(w, l)] = physics.fit_drive_joint(data, w, l, pts[0].cox_f_per_cm2, co["n"].value_ref,
-                                                       co["n"].coefficient, init)
-            except (ValueError, RuntimeError) as exc:
-                raise ValueError(f"{pts[0].device} {w:g} x {l:g} um: {exc}") from None
+            jobs.append((pts, w, l, fit_range_c))
+    from ..runner import map_local
+    fits = dict(zip([(w, l) for _, w, l, _ in jobs], map_local(_joint_fit, jobs)))
     p0 = use[0]
     temps = tuple(sorted({p.temperature_c for p in use}))
     return DeviceModel(p0.device, p0.polarity, p0.cox_f_per_cm2, widths, lengths, fits, temps, *reference_um)
+
+
+def _joint_fit(args) -> physics.JointFit:
+    """The joint fit over every temperature at one W x L, started from the per-temperature
+    fits' coefficients."""
+    pts, w, l, fit_range_c = args
+    co = {name: tempco.coefficient(pts, name, *_spec(name), fit_range_c) for name in INIT}
+    init = {"vt_v": co["fit_vt_v"].value_ref, "dvt_dt_v_per_k": co["fit_vt_v"].coefficient,
+            "mu_cm2": co["mu_cm2_per_vs"].value_ref, "mu_exp": co["mu_cm2_per_vs"].coefficient,
+            "vsat_cm_s": co["vsat_cm_per_s"].value_ref,
+            "dvsat_dt_cm_s_per_k": co["vsat_cm_per_s"].coefficient,
+            "theta_per_v": co["theta_per_v"].value_ref, "dtheta_dt_per_v_k": co["theta_per_v"].coefficient,
+            "eta": co["eta"].value_ref, "deta_dt_per_k": co["eta"].coefficient}
+    data = [(p.temperature_c, p.supplies_v, np.array(p.ih_a_per_um) * w, np.array(p.il_a_per_um) * w)
+            for p in pts]
+    try:
+        return physics.fit_drive_joint(data, w, l, pts[0].cox_f_per_cm2, co["n"].value_ref,
+                                       co["n"].coefficient, init)
+    except (ValueError, RuntimeError) as exc:
+        raise ValueError(f"{pts[0].device} {w:g} x {l:g} um: {exc}") from None
 
 
 INIT = ("fit_vt_v", "mu_cm2_per_vs", "vsat_cm_per_s", "theta_per_v", "eta", "n")

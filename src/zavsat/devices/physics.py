@@ -183,8 +183,7 @@ def overdrive(vgs, vds, p: DriveParams):
     return a * np.logaddexp(0.0, x / a)
 
 
-# L (um) in cm inside the drive model's Ec L (a planted fault changes it: faults.py)
-EC_L_CM_PER_UM = 1e-4
+CM_PER_UM = 1e-4
 
 
 def drive_current(vgs, vds, w_um, l_um, cox, p: DriveParams):
@@ -192,7 +191,7 @@ def drive_current(vgs, vds, w_um, l_um, cox, p: DriveParams):
     vov = overdrive(vgs, vds, p)
     mu_eff = p.mu_cm2 / (1.0 + p.theta_per_v * vov)
     ec = 2.0 * p.vsat_cm_s / mu_eff
-    return w_um * 1e-4 * cox * p.vsat_cm_s * vov * vov / (vov + ec * l_um * EC_L_CM_PER_UM)
+    return w_um * CM_PER_UM * cox * p.vsat_cm_s * vov * vov / (vov + ec * l_um * CM_PER_UM)
 
 
 def drive_ieff(vdd, w_um, l_um, cox, p: DriveParams):

@@ -1,15 +1,54 @@
-# Figures not yet met
+# What is not met or not built
 
-The one list of acceptance figures of the mission that are not met today, or not built:
-figure, limit, measured value, the command that prints it. Only a test of a figure listed
-here may be xfail (strict, in `tests/test_unmet.py`); a row leaves the list only together
-with the test that shows the figure met. No release while it has a row.
+The one list of what the mission (`../shared/mission.md`) asks for that is not met today or
+not built: every row, cell, corner and fault, each with its limit, its measured value and the
+command that prints it. No release while it has a row.
 
-| figure | limit | measured | command that prints it |
-|---|---|---|---|
-| planted device-model faults (the threshold temperature coefficient's sign flipped; Ec L with L in um treated as nm, and x1000) caught on a CK->Q arc by the held-out gate | fails by value | planted before the calculator's fit, the refit absorbs them: held-out worst 0.54 to 0.57 of the allowance (Ec L and the VT flip) and V_cross moves 1.1 mV at most (VT tempco). The device playback gate catches each (Ieff off 71 % and 259x for Ec L); the VT flip in the saved calculator puts V_cross 152 to 336 mV off the direct sweep (V_cross gate) | `scripts/zavsat run` (report section Planted faults) |
-| temperature inversion of every flop arc (CLK->Q_N of sg13g2_dfrbp_1, and sg13g2_dfrbp_2 and sg13g2_sdfbbp_1) | within 30 mV of a direct sweep | not run: of the flops the main job and CI sweep sg13g2_dfrbp_1 CLK->Q only (V_cross worst 7 mV, locus 22 mV); the main job sweeps every arc of the latches and the clock gate (CI: the clock gate's V_cross) | `scripts/zavsat inversion --cell sg13g2_dfrbp_2` (every arc of the cell) |
-| temperature inversion of sg13g2_slgcp_1 CLK->GCLK (the gates `unmet.gates` names) | within 30 mV of a direct sweep | 7 of 8 table entries within 27.5 mV; at the slow slew into the small load (0.0966 ns, 0.001 pF) V_cross is 24 mV (rise) and 42 mV (fall) below the direct sweep, the locus up to 51 mV off, and V_inv(0 C) of the rise none in 0.70..1.65 V against 1.539 V direct. There the clock's ramp reaches GCLK through a single NAND stage: the calculator's form (the output stage's drive) does not carry the ramp's share of the delay, as with the class's transitions (`[wider_bounds]`) | `scripts/zavsat inversion --cell sg13g2_slgcp_1` |
-| Liberty file, report_dcalc and write_path_spice path at each written use corner, in one run and in CI | path within 10 %, dcalc within 1 % | the main job and CI write sensor_0p90V_m40C only; each automotive corner passes run on its own | `scripts/zavsat run --corner automotive_1p08V_125C` (and _150C) |
-| shipped corners other than typical 1.2 V/25 C (typ 1.5 V, slow 1.08/1.35 V, fast 1.32/1.65 V) | median within 25 % (plain), no point above 1.02 x shipped | not built | - |
-| extracted (layout) netlists against the shipped tables | median within 10 % | not built | - |
+- Only a test of a row here may be xfail, and strict (`tests/test_unmet.py`,
+  `tests/test_faults.py`): once the row is met, its test passes, strict xfail fails the suite,
+  and the row and the mark go together.
+- An accuracy gate (held-out error, inversion supply, timed path, report_dcalc against the
+  calculator, median against the shipped tables) never stands here: each fails CI when it is
+  missed on anything written. An arc or cell whose model misses one is left out of the written
+  Liberty files and named in the last table, with its measured error, until it passes;
+  `tests/test_unmet.py` checks that the main job leaves out exactly the arcs named there.
+
+## Not built
+
+| row of the mission | what it needs | command that will print it |
+|---|---|---|
+| One Liberty file per named use corner, with report_dcalc, the write_path_spice path and SDF at each, in one run (item 2; acceptance: "compare the path delay against OpenSTA at each written corner") | the main job and CI write `sensor_0p90V_m40C` only; `automotive_1p08V_125C` and `automotive_1p08V_150C` are written only by a run of their own | `zavsat run` (today: `zavsat run --corner automotive_1p08V_125C`) |
+| The shipped corners other than typical 1.2 V / 25 C, plain netlists (acceptance: "at the shipped corners, compare against the shipped sg13g2 tables using the plain-netlist bound") | typ 1.5 V / 25 C, slow 1.08 and 1.35 V / 125 C (mos_ss), fast 1.32 and 1.65 V / -40 C (mos_ff), `[shipped_corners]` of the specification | `zavsat run` (report section "Readers, path and shipped corner") |
+| Netlists extracted from the cells' layout against the shipped tables (CI clause: median within 10 %) | extraction, LVS of the extracted netlist, characterisation from it | `zavsat run` |
+| Setup and hold scaling for the flops and latches (item 4) | today only the clock gate's GATE and SCE carry setup and hold, characterised directly at the use corner | `zavsat run` (the flops' and latches' setup and hold groups) |
+| The 3.3 V devices (item 4): sg13_hv_nmos and sg13_hv_pmos over `[devices_hv]` | sweeps, extraction, fits and temperature coefficients with cornerMOShv.lib, against the kit's hvnmos/hvpmos spec tables | `zavsat devices` |
+| A second process corner from cornerMOSlv (item 4): the calculator at mos_ss and mos_ff, `[process_use_corners]` | device fits and surfaces at each process, the calculator there, held-out on the specification's grid, one Liberty file per process use corner | `zavsat run --corner sensor_ss_0p90V_m40C` (today refused: "needs the calculator at process mos_ss") |
+
+## Faults no gate of their arc catches
+
+Each fault is a deliberate test bug in `tests/faults/`, planted by `tests/test_faults.py` on a copy
+of the source tree. These two are caught by the device playback gate (model against transistor in
+ngspice) and, for Ec L, by the worked value at 50 nm; planted before the calculator's fit, the
+refit absorbs them and no gate of the CK->Q arc fails. Measured by
+`pytest -rA tests/test_faults.py -k device_model_fault` (lines `FAULT ...`) at commit f65280fca8ba
+with this change uncommitted, 2026-12-17.
+
+| fault | gate of sg13g2_dfrbp_1 CLK->Q | limit | measured | caught elsewhere by | command that prints it |
+|---|---|---|---|---|---|
+| the threshold temperature coefficient with its sign flipped, in the fitted device model (`vt_tempco_sign_fit.patch`) | held-out, worst class (cell_fall); V_cross | error/allowance 1; 30 mV | 0.552; 6.1 mV (7.1 mV without the fault) | device playback: Ieff off 73.8 % (limit 5 %) | `pytest -rA tests/test_faults.py -k device_model_fault` |
+| Ec L with L in um treated as nm (`ec_l_um_as_nm.patch`) | held-out, worst class (cell_fall); V_cross | error/allowance 1; 30 mV | 0.538; 9.2 mV | device playback: Ieff off 71.4 %; worked value 1.149 mA against 0.69 mA | `pytest -rA tests/test_faults.py -k device_model_fault` |
+
+## Left out of the written Liberty files
+
+Measured by the CI sample (`pytest tests`, the fixture `full`: V_cross on the entry slew 0.0966 ns,
+load 0.001 pF, both edges; the locus at 25 C) at commit f65280fca8ba with this change uncommitted,
+2026-12-17.
+
+| arc | accuracy gate missed | limit | measured | command that prints it |
+|---|---|---|---|---|
+| `sg13g2_slgcp_1 CLK->GCLK` | inversion V_cross; inversion locus V_inv(T) | 30 mV each | V_cross 41.6 mV (fall: calculator 1.3545 V, direct 1.3961 V); V_inv(25 C) 51.4 mV (rise: calculator 1.5022 V, direct 1.4508 V) | `zavsat inversion --cell sg13g2_slgcp_1`; `zavsat run` (report section "Left out of the Liberty file") |
+
+The clock gate is the cell's only delay arc, so sg13g2_slgcp_1 is not in the written file. At that
+entry the clock's ramp reaches GCLK through a single NAND stage, and the calculator's form (the
+output stage's drive) does not carry the ramp's share of the delay; the next issue on the input
+ramp's share takes it up.
