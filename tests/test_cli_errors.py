@@ -68,6 +68,31 @@ def test_unknown_names_and_values_out_of_range(capsys, args, says):
     _one_line(capsys, says)
 
 
+def test_a_netlist_that_cannot_serve_is_one_line(kit, tmp_path, capsys):
+    base = ["predict", "--cell", "sg13g2_dfrbp_1", "--vdd", "1.0", "--temp", "25", "--model-dir", str(tmp_path)]
+    missing = tmp_path / "nowhere.spice"
+    assert cli.main(base + ["--netlist", str(missing)]) == 2
+    _one_line(capsys, "cannot be read", str(missing))
+    other = tmp_path / "other.spice"
+    other.write_text(kit.cell_subckt("sg13g2_nand2_1") + "\n")
+    assert cli.main(base + ["--netlist", str(other)]) == 2
+    _one_line(capsys, "defines none of the cells", str(other))
+
+
+def test_a_users_netlist_goes_into_the_deck_under_its_own_name(kit, tmp_path):
+    from zavsat import arcs
+    mine = tmp_path / "mine.spice"
+    mine.write_text("* a copy\n" + kit.cell_subckt("sg13g2_dfrbp_1").replace("l=130.00n", "l=260n", 1) + "\n")
+    k = kit.with_netlist("sg13g2_dfrbp_1", mine)
+    line = arcs.instance_line(k, "sg13g2_dfrbp_1", {"CLK": "ck"})
+    assert line.startswith(".subckt sg13g2_dfrbp_1__netlist Q Q_N CLK D RESET_B VDD VSS")
+    assert "l=260n" in line and line.splitlines()[-1].endswith(" sg13g2_dfrbp_1__netlist")
+    assert arcs.instance_line(kit, "sg13g2_dfrbp_1", {"CLK": "ck"}).startswith("X1 ")     # the kit's: included
+    assert k.netlist_digest("sg13g2_dfrbp_1") != kit.netlist_digest("sg13g2_dfrbp_1")
+    assert k.netlist_digest_of_kit("sg13g2_dfrbp_1") == kit.netlist_digest("sg13g2_dfrbp_1")
+    assert k.netlist_digest("sg13g2_nand2_1") == kit.netlist_digest("sg13g2_nand2_1")     # the others: the kit's
+
+
 def test_an_output_folder_that_cannot_be_made(tmp_path, capsys):
     blocker = tmp_path / "file"
     blocker.write_text("not a folder")

@@ -92,6 +92,14 @@ def test_yosys_maps_a_flop_and_reads_the_scan_flop(cfg, full):
     assert ym.cells.get("sg13g2_sdfbbp_1", 0) == 0
 
 
+def test_a_saved_calculator_of_another_netlist_is_refused(cfg, kit, run, tmp_path, capsys):
+    mine = tmp_path / "mine.spice"
+    mine.write_text("* a copy\n" + kit.cell_subckt(cfg.spine_flop).replace("l=130.00n", "l=131n", 1) + "\n")
+    assert cli.main(["predict", "--cell", cfg.spine_flop, "--vdd", "1.0", "--temp", "60", "--netlist", str(mine),
+                     "--model-dir", str(run.out_dir)]) == 2
+    assert "built from another netlist" in capsys.readouterr().err
+
+
 def test_predict_prints_every_arc_of_a_flop(cfg, run, capsys):
     assert cli.main(["predict", "--cell", "sg13g2_sdfbbp_1", "--vdd", "1.0", "--temp", "60", "--json",
                      "--model-dir", str(run.out_dir)]) == 0

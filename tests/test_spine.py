@@ -195,3 +195,16 @@ def test_summary_carries_the_verdict(full):
     d = json.loads((full.spine.out_dir / "summary.json").read_text())
     assert d["verdict"] == ("PASS" if full.ok else "FAIL")
     assert [g["name"] for g in d["failed_gates"]] == [g.name for g in full.gates if not g]
+    assert [x["arc"] for x in d["left_out"]] == [lo.arc for lo in full.facts["left_out"]]
+    assert all(x["failed_gates"] for x in d["left_out"])
+
+
+def test_the_report_names_its_run_and_what_it_left_out(full):
+    import re
+    lines = full.report_text.splitlines()
+    assert lines[0].startswith("# Zavsat spine at ")
+    assert re.match(r"Run: `pytest .*`, commit [0-9a-f]{12}( with uncommitted changes)?, "
+                    r"\d{4}-\d\d-\d\d \d\d:\d\d UTC\.$", lines[2]), lines[2]
+    assert "## Left out of the Liberty file" in full.report_text
+    for lo in full.facts["left_out"]:
+        assert f"- {lo.arc}: " in full.report_text

@@ -447,27 +447,38 @@ def _stage(jobs) -> str:
     return re.split(r"[-_]", name, maxsplit=1)[0]
 
 
-def map_local(fn, items: list) -> list:
-    """fn over items in a local process pool sized like run_many's (no Dask): the device
-    fits, which are pure numpy and deterministic. Order is kept; every item runs to its
-    end before the first failure is raised; Ctrl-C ends the workers as run_many's."""
-    items = list(items)
-    n = min(workers(), len(items))
-    if n <= 1:
-        return [fn(x) for x in items]
+def _in_pool(fn, items: list, done, n: int) -> None:
+    """fn over items in a local process pool of n workers, each result (or its failure) to
+    done, in order. Ctrl-C or any error ends the workers, with their ngspice, at once."""
     pool = ProcessPoolExecutor(max_workers=n, initializer=_worker_init)
     ACTIVE["pools"].add(pool)
     futs: list = []
-    results: list = []
     try:
         futs += [pool.submit(fn, x) for x in items]
-        _collect(futs, results.append)
+        _collect(futs, done)
     except BaseException:
         _abort(pool, futs)
         raise
     finally:
         ACTIVE["pools"].discard(pool)
     pool.shutdown()
+
+
+def map_local(fn, items: list) -> list:
+    """fn over items in a local process pool sized like run_many's (no Dask): the device
+    fits, which are pure numpy and deterministic. Order is kept; every item runs to its
+    end before the first failure is raised; Ctrl-C ends the workers as run_many's."""
+    items = list(items)
+    results: list = []
+    n = min(workers(), len(items))
+    if n > 1:
+        _in_pool(fn, items, results.append, n)
+    else:
+        for x in items:
+            try:
+                results.append(fn(x))
+            except Exception as exc:  # collected, raised after the others
+                results.append(exc)
     errors = [r for r in results if isinstance(r, Exception)]
     if errors:
         raise errors[0]
@@ -504,18 +515,7 @@ def run_many(jobs: list[tuple[str, Kit, dict]], stage: str | None = None) -> lis
                 except Exception as exc:  # collected, raised after the others
                     done(exc)
         else:
-            pool = ProcessPoolExecutor(max_workers=n, initializer=_worker_init)
-            ACTIVE["pools"].add(pool)
-            futs: list = []
-            try:
-                futs += [pool.submit(_job, j) for j in jobs]
-                _collect(futs, done)
-            except BaseException:
-                _abort(pool, futs)
-                raise
-            finally:
-                ACTIVE["pools"].discard(pool)
-            pool.shutdown()
+            _in_pool(_job, jobs, done, n)
     finally:
         if bar is not None:
             bar.close()

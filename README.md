@@ -13,7 +13,9 @@ CLK->Q_N, rising_edge), the latches `sg13g2_dlhq_1` (GATE->Q rising_edge, D->Q) 
 `sg13g2_dllrq_1` (GATE_N->Q falling_edge, D->Q), and the integrated clock gate `sg13g2_slgcp_1`
 (CLK->GCLK, with its GATE and SCE setup and hold), each rise and fall with their transitions,
 from device sweep to a Liberty file that OpenSTA and Yosys read, checked on a routed
-flop-to-flop path. What is not met yet is in UNMET.md.
+flop-to-flop path. An arc whose model misses an accuracy gate is left out of the file:
+today the clock gate's CLK->GCLK, and so the clock gate (UNMET.md names it with its measured
+error). What is not met or not built is in UNMET.md.
 
 ## Set-up on a fresh machine: two commands
 
@@ -22,20 +24,24 @@ scripts/zavsat run     # the main job on the embedded default (the spine at sens
 bash .ci/run           # installs what it uses and passes the tests
 ```
 
-Both make `.venv` (Python >= 3.11) and install numpy, scipy, lmfit, pandas,
-matplotlib, tqdm (progress bars), distributed (Dask, past one machine) and pytest from PyPI. They need ngspice, OpenSTA (`sta`), Yosys, OpenROAD
-with OpenROAD-flow-scripts in `$FLOW_HOME` and KLayout on the machine, and the kit in
-`$PDK_ROOT/ihp-sg13g2`; `.ci/run` stops with a clear error when one is missing.
-Every package named by the mission is served by PyPI; none was replaced.
+Both make `.venv` (Python >= 3.11) and install numpy, scipy, lmfit, pandas, matplotlib,
+tqdm (progress bars), distributed (Dask, past one machine) and pytest from PyPI. They need
+ngspice, OpenSTA (`sta`), Yosys, OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME` and
+KLayout on the machine, and the kit in `$PDK_ROOT/ihp-sg13g2`; `.ci/run` stops with a clear
+error when one is missing. Every package named by the mission is served by PyPI; none was
+replaced. `.ci/run` fails when it takes longer than the specification's
+`limits.ci_minutes_max` (60 minutes), counted from its start (`scripts/ci_limit.sh`).
 
-`scripts/zavsat run` exits 1 when a gate it measures fails. It writes into `build/zavsat/`: the Liberty file
-`zavsat_sensor_0p90V_m40C.lib`, `devices.json` (the extraction and the fitted
-models), `summary.json`, the report `report_sensor_0p90V_m40C.md` and the run folders
-of OpenSTA, Yosys and the path deck. It says whether the Liberty file reproduces the
-committed sample in `samples/`. Golden files change only through
-`scripts/zavsat bless`, which copies the Liberty file to `samples/` and the report to
-`reports/`. `scripts/zavsat devices` prints the device extraction against the kit
-spec; `scripts/zavsat bench` prints the spine's ngspice run count, CPU seconds and the
+`scripts/zavsat run` writes into `build/zavsat/`: the Liberty file
+`zavsat_sensor_0p90V_m40C.lib`, `devices.json` (the extraction and the fitted models),
+`summary.json` (the verdict, its failed gates and the arcs left out), the report
+`report_sensor_0p90V_m40C.md` (its first lines name the command, the commit and the date of
+the run) and the run folders of OpenSTA, Yosys and the path deck. It says whether the
+Liberty file reproduces the committed sample in `samples/`, and names the arcs it left out.
+It exits 1 when a gate of what it wrote fails. Golden files change only through
+`scripts/zavsat bless`, which copies the Liberty file to `samples/` and the report with its
+plots and held-out summary to `reports/`. `scripts/zavsat devices` prints the device extraction against the
+kit spec; `scripts/zavsat bench` prints the spine's ngspice run count, CPU seconds and the
 cache's replay ratio.
 
 Bad input (an unknown cell, kit, corner or file, a value out of range, a broken
@@ -44,15 +50,16 @@ what was wrong and where (the file and line, the section and key, the corner, th
 folder that keeps the ngspice log) and exit code 2; `zavsat --debug ...` shows the
 traceback. The whole configuration is validated when it loads: every corner, grid and
 limit. `zavsat --help` lists the corners, cells and environment variables; `--version`
-prints the version. `scripts/zavsat` reinstalls the package only when `pyproject.toml`
-changed.
+prints the version. A reader that goes away (`zavsat run | head -1`) ends the printing,
+never the exit code: a run whose gates fail still exits 1. `scripts/zavsat` reinstalls the
+package only when `pyproject.toml` changed.
 
 Simulations are cached under `$ZAVSAT_CACHE` (default `~/.cache/zavsat/ngspice`),
 keyed by the rendered deck and every file it includes (the kit's `.spiceinit`, its
 OSDI models, `cornerMOSlv.lib` and its includes, the cell netlist): one corner can
 never replay another. A damaged entry is an error naming its folder. ngspice runs
 single-threaded, one run folder per job, in a process pool sized from the machine's
-cores (`ZAVSAT_JOBS` overrides).
+cores (`ZAVSAT_JOBS` overrides); the device fits run in the same kind of pool.
 
 ## Interrupts, the cache, progress and more than one machine
 
@@ -60,7 +67,7 @@ cores (`ZAVSAT_JOBS` overrides).
   its ngspice (each worker leads a process group of its own) and every ngspice it runs
   itself, and exits 130 with one line. Completed runs stay in the cache and a partial run
   never enters it (a run folder lives under `work/` until it is complete). A rerun resumes
-  from the cache (`tests/test_interrupt.py`; measured 0.01 s from SIGINT to exit).
+  from the cache (`tests/test_interrupt.py` prints the time from SIGINT to exit).
 - Every file of a cache entry, its measures and its manifest included, is covered by a
   checksum: an edited number is reported as damage. `zavsat cache verify` lists damaged and
   incomplete entries; `zavsat cache clean` removes them, the failed runs and the folders of
@@ -93,7 +100,7 @@ cores (`ZAVSAT_JOBS` overrides).
 ## Pipeline
 
 1. **Devices** (`devices/`, decks `device_sweep.sp`, `device_spec.sp`, `device_playback.sp`,
-   `device_surface.sp`): sg13_lv_nmos and sg13_lv_pmos at every W x L of the spec's
+   `device_surface.sp`): sg13_lv_nmos and sg13_lv_pmos at every W x L of the specification's
    `devices.widths_um` x `devices.lengths_um`, at every `devices.temperatures_c` (-40 to 150 C;
    150 C lies outside the models' -40..125 C and is flagged), one ngspice session per device,
    geometry and temperature holding all its sweeps: Id-Vg at |VDS| = 0.05, 0.1 V and each
@@ -115,13 +122,15 @@ cores (`ZAVSAT_JOBS` overrides).
    - Kit spec (`devices/spec.py`): every row of `nmos_params.csv`/`pmos_params.csv` whose
      geometry is in the grid, each at its own measurement condition, gated inside min..max.
    - Playback (`devices/playback.py`): the model as behavioural sources beside the transistor
-     in ngspice, fitted without W = 0.74 um, L = 0.26 um and 85 C and played back there.
+     in ngspice, fitted without W = 0.74 um, L = 0.26 um and 85 C and played back there; the
+     in-sample playback (the reference device at every temperature) is a gate
+     (`entry_checks.playback_ieff_in_sample_rel`).
    - Id(VGS, VDS) surfaces (`devices/surface.py`), 0..1.70 V in 10 mV on both axes, of every
      transistor size the six cells use with the netlist's own ng/ad/as/pd/ps, at every
      temperature (`surfaces.npz`, read by `Surface.current` and `Surface.ieff`).
-   - `scripts/zavsat devices [--csv FILE]` runs the whole grid (332 ngspice runs, about
-     90 CPU s) and prints the tables; it writes `devices.md`, `devices.json`, `surfaces.npz`
-     and four small PNGs. CI runs the whole grid too: it is small enough that no subset is needed.
+   - `scripts/zavsat devices [--csv FILE]` runs the whole grid and prints the tables and its
+     ngspice run count and CPU seconds; it writes `devices.md`, `devices.json`, `surfaces.npz`
+     and four small PNGs. CI runs the whole grid too.
 2. **Calculator** (`calculator.py`): each CK->Q table entry (slew, load; cell_rise,
    cell_fall, rise_transition, fall_transition) is, in the alpha-power form,
    `ln d = a + b ln(V/Ieff_n) + c ln(V/Ieff_p) + e VT_n(T)/V + f VT_p(T)/V + g V ((T - T_mid)/100 K)^2`.
@@ -134,30 +143,41 @@ cores (`ZAVSAT_JOBS` overrides).
      and the overdrive seen while switching); exp(a) is the scale, never negative.
    - g is the second-order temperature term about the middle of the anchors' temperatures
      (T_mid = 55 C): the output stage's (IH + IL)/2 is more curved in T than the cell's delay
-     at high supply (IL, at VGS = VDD/2, sits near threshold there). Without it the inversion
-     locus V_inv(T) was up to 97 mV off a direct sweep; with it, 22 mV. It belongs to the
+     at high supply (IL, at VGS = VDD/2, sits near threshold there). It belongs to the
      remainder of the temperature decomposition. The anchors must span three temperatures. A fit
-     whose anchors the physical coefficients cannot meet within 5 % is refused with an error.
+     whose anchors the physical coefficients cannot meet within the held-out bound is refused:
+     `predict` and `liberty` end with that error; the main job leaves the arc out of its Liberty
+     file with the measured residual.
    - Anchors: the nine (VDD, T) points of `[anchors]` (0.75, 1.14, 1.58 V x -40, 55, 150 C),
      none on the held-out grid (`heldout.max_anchor_points` = 9; the configuration is refused
      otherwise).
-   - Held out: the spec's whole grid `[heldout]` (9 supplies x 6 temperatures, 150 C flagged),
-     every table point of every kind, run by the independent deck (`seq_ckq_check.sp`: PWL
-     stimuli, waveforms written out, measured in numpy by `measure.py`). One gate per arc
+   - Held out: the specification's whole grid `[heldout]` (9 supplies x 6 temperatures, 150 C
+     flagged), every table point of every kind, run by the independent deck (`seq_ckq_check.sp`:
+     PWL stimuli, waveforms written out, measured in numpy by `measure.py`). One gate per arc
      class; `heldout_summary.csv` (worst and RMS per class and temperature) and
      `heldout_histograms.png` beside the Liberty file. The main job runs every (VDD, T) of the
      grid on the whole 2x2 table of this release (slews 0.0186, 0.0966 ns x loads 0.001,
-     0.0234 pF), 220 runs an arc with the use corner; CI runs every (VDD, T) on the fixed
-     entry of `heldout_sweep.ci_entries` (slew 0.0966 ns, load 0.001 pF), on its sample of arcs.
-   - `scripts/zavsat predict --cell sg13g2_dfrbp_1 --vdd V --temp T [--json]` prints the
-     calculator's tables at any accepted point with the extrapolation flag, from the model
-     saved as `build/zavsat/calculator_<cell>.json` (no ngspice; rebuilt through the
-     simulation cache when missing). `scripts/zavsat liberty --vdd V --temp T --out FILE`
-     writes the flop's Liberty file at an ad-hoc corner named from V and T.
+     0.0234 pF), on every arc; CI runs every (VDD, T) on the fixed entry of
+     `heldout_sweep.ci_entries` (slew 0.0966 ns, load 0.001 pF) on one arc of each kind of cell
+     (`heldout_sweep.ci_arcs`). Every entry the gate asks for must have a finite reference
+     value: a missing one fails the gate.
+   - `scripts/zavsat predict --cell CELL [--arc CLK->Q] --vdd V --temp T [--json]` prints the
+     calculator's tables at any accepted point with the extrapolation flag, from the models
+     saved as `build/zavsat/calculator_<cell>*.json` (no ngspice; rebuilt through the
+     simulation cache when missing, only the named arc with `--arc`).
+     `scripts/zavsat liberty --vdd V --temp T --out FILE [--cell CELL]` writes a Liberty file
+     at an ad-hoc corner named from V and T.
+   - `--netlist FILE` (predict, liberty) characterises each cell asked for that FILE defines
+     (a `.subckt` of the cell's name, e.g. one extracted from its layout) from FILE instead of the
+     kit's netlist: its anchors, its output stage and its transistors' surfaces. The definition
+     goes into each deck under a name of its own, so the cache key carries it; a saved calculator
+     records the netlist it was built from (sha256) and one built from another is refused. The
+     independent reference always reads the kit's netlist.
    - Transients run at a 2 ps maximum step, chosen by a convergence test on a fixed sample
-     (0.70 V/150 C and 1.65 V/-40 C, every table point): its delays agree with a 0.5 ps run
-     within 0.1 % (`tests/test_transient.py`). `scripts/zavsat bench --steps` prints the runs
-     and CPU seconds of the anchors and the held-out grid at 1 ps and at 2 ps, and their ratio.
+     (0.70 V/150 C and 1.65 V/-40 C, every table point) against a 0.5 ps run, within
+     `transient.convergence_delay_rel` (0.1 %; `tests/test_transient.py` prints the worst
+     difference). `scripts/zavsat bench --steps` prints the runs and CPU seconds of the anchors
+     and the held-out grid at 1 ps and at 2 ps, and their ratio.
 3. **Temperature inversion** (`inversion.py`): for each arc, edge and table entry, the
    supply where the delay's temperature dependence changes sign, the lowest in the accepted
    0.70..1.65 V ("none" is an answer, and both sides must give it):
@@ -165,11 +185,15 @@ cores (`ZAVSAT_JOBS` overrides).
      at 0, 25 and 85 C (`inversion.local_c`), where the central difference
      delay(T + 10 C) - delay(T - 10 C) changes sign.
    - The calculator's supplies: a 5 mV scan of its prediction, refined by Brent's method.
-   - The direct sweep: the independent deck (`seq_ckq_check.sp`) on the spec's held-out supplies
-     at every temperature it needs, then bisection of the first bracket to 2 mV
-     (`inversion.supply_tolerance_v`), one parallel round of runs per halving. Gate: each
-     supply within 30 mV of the direct one (`limits.inversion_supply_v`), one gate for V_cross
-     and one for the locus.
+   - The direct sweep: the independent reference's deck on the specification's held-out
+     supplies at every temperature it needs, then the first bracket narrowed to 2 mV
+     (`inversion.supply_tolerance_v`): each round probes two supplies 2 mV apart around the
+     secant estimate of the root (around the midpoint once two rounds in a row have not halved
+     the bracket; a bracket up to 4 mV wide is halved), all brackets of a round in parallel, and
+     the supply is interpolated in the final bracket (`inversion.probes`, `inversion.narrow`;
+     `tests/test_inversion.py` puts the root at each end and in the middle of a bracket, on a
+     straight, a curved and a steep function). Gate: each supply within 30 mV of the direct one
+     (`limits.inversion_supply_v`), one gate for V_cross and one for the locus, per arc.
    - The terms: d ln(delay)/dT (%/K) from the calculator, split into the threshold term
      (through dVT/dT of the output stage's transistors, in their drive currents and in the
      threshold terms), the mobility term (through d ln mu/dT in the drive currents) and the
@@ -178,27 +202,30 @@ cores (`ZAVSAT_JOBS` overrides).
      the temperatures that define its supply (-40..125 C for V_cross, T +- 10 C for V_inv(T)),
      so their total, the mean slope, is zero there: the table shows how the threshold and
      mobility terms cancel and what the remainder adds.
-   - `scripts/zavsat inversion --cell sg13g2_dfrbp_1 [--json] [--entries all|ci]` prints all
-     of it for every arc of the cell and writes `inversion_<cell>[__<pin>__<related pin>].json`
-     and the locus plots; `zavsat run` adds the same section, for sg13g2_dfrbp_1 CLK->Q and every
-     arc of the latches and the clock gate, and `inversion_locus.png` to its report. The main job
-     sweeps every entry directly; CI sweeps the fixed entry (slew 0.0966 ns, load 0.001 pF) of
-     `inversion_sweep.ci_entries`, both edges: for the spine's arc V_cross and the locus at
-     `inversion_sweep.ci_local_c` (25 C), and V_cross for the arcs of `inversion_sweep.ci_arcs`
-     (the clock gate's CLK->GCLK). A temperature outside -40..125 C is flagged
-     in every output (here, in `predict`, `liberty`, the held-out grid's 150 C rows).
+   - Every arc with a calculator is swept. The main job (`zavsat run`) sweeps every entry of
+     every arc, V_cross and the locus at every `inversion.local_c`; CI sweeps V_cross of every
+     arc, both edges, on the fixed entry of `inversion_sweep.ci_entries` (slew 0.0966 ns, load
+     0.001 pF), and the locus at `inversion_sweep.ci_local_c` (25 C) on one arc of each kind of
+     cell (`inversion_sweep.ci_locus_arcs`; the configuration refuses a sample without one).
+   - `scripts/zavsat inversion --cell CELL [--arc REL->PIN] [--json] [--entries all|ci]`
+     prints all of it for every arc of the cell and writes
+     `inversion_<cell>[__<pin>__<related pin>].json` and the locus plots; `zavsat run` adds the
+     same section for every arc, and `inversion_locus.png` (the spine's arc) to its report. A
+     temperature outside -40..125 C is flagged in every output (here, in `predict`, `liberty`,
+     the held-out grid's 150 C rows).
    - The latches and the clock gate (`arcs.level_arcs`, `spine.level_arcs`) go through the same
      calculator, anchors and held-out gate, with the same output-stage rule (for dlhq_1/Q,
      dllrq_1/Q and slgcp_1/GCLK: 0.74 um nMOS, 1.12 um pMOS). A latch's enable->Q is its "CK->Q":
      D changes while the latch is closed and the enable then opens it (Q rises at the first
      opening, falls at the second; deck `seq_latch.sp`); D->Q runs with the latch held open and
-     CLK->GCLK with GATE = 1, SCE = 0 (deck `comb_arc.sp`). One class has a wider bound, with its
-     measured reason in `[wider_bounds]`: the clock gate's output transitions (10 %, twice the
-     brief's at most; the configuration refuses more). At the slow input slew into the small load
-     the clock's ramp reaches GCLK through a single NAND stage and its share of the transition
-     moves with (VDD, T) beyond the output stage's drive: the anchors are missed by 5.2 % (rise)
-     and 8.1 % (fall). The bound applies to that class's anchor residual, held-out gate and entry
-     checks; every other arc and class keeps 5 %.
+     CLK->GCLK with GATE = 1, SCE = 0 (deck `comb_arc.sp`). One class has a wider held-out
+     bound, with its measured reason in `[wider_bounds]`: the clock gate's output transitions
+     (10 %, twice the specification's at most; the configuration refuses more). At the slow
+     input slew into the small load the clock's ramp reaches GCLK through a single NAND stage
+     and its share of the transition moves with (VDD, T) beyond the output stage's drive. The
+     bound applies to that class's anchor residual, held-out gate and entry checks; every other
+     arc and class keeps 5 %. The same entry misses the inversion gate, which has no wider
+     bound: the clock gate is left out of the Liberty file (UNMET.md).
 4. **Liberty** (`liberty.py`): operating_conditions, voltage_map, pg_pin with each pin's
    related_power_pin and related_ground_pin, the ff group (next_state, clocked_on, clear,
    preset, clear_preset_var1/2), functions (Q "IQ", Q_N "IQN"), related_pin, timing_type,
@@ -207,19 +234,22 @@ cores (`ZAVSAT_JOBS` overrides).
    without its library prefix and drive strength). The path's other cells (sg13g2_nand2_1,
    the sg13g2_buf_4 clock buffers CTS inserted, and sg13g2_inv_1 for abc) are characterised
    directly at the use corner into the same file.
+   - **What is written** (`spine.write_library`, `pipeline.left_out_arcs`): the Liberty file is
+     written once every arc's accuracy gates are known. An arc whose held-out gate (any class)
+     or inversion gate (V_cross or the locus) fails, or whose anchor fit is refused, is left
+     out, and so is a cell whose shipped-table gates fail; a cell whose every delay arc is left
+     out goes with them. The report's section "Left out of the Liberty file" names each with the
+     gates it missed, `summary.json` lists them, and the file carries a comment naming each.
+     The verdict is every gate of what was written (held-out and inversion of the arcs written,
+     the entry checks, the readers, report_dcalc, the path, the device gates); `tests/test_unmet.py`
+     checks that what CI leaves out is exactly what UNMET.md names.
    - Every flop arc (`spine.flop_arcs`): anchors and a calculator per CK->output arc, Q and
      Q_N each run with the other output open. The scan flop is run through D with SCE = 0
      and through SCD with SCE = 1; where the two paths' anchors differ by more than the
      held-out tolerance (5 %) both appear as timing groups with `when`/`sdf_cond`, otherwise
-     the D path stands for both (measured on sdfbbp_1: the paths differ by less than 5 %,
-     so one group per output). The calculator needed no special case for any of these cells.
-   - The held-out gate runs every arc at every (VDD, T) of the spec's grid on every table
-     entry in the main job. CI runs it at every (VDD, T) of the grid on a fixed sample of
-     arcs, one of each kind of cell (`heldout_sweep.ci_arcs`: sg13g2_dfrbp_1 CLK->Q,
-     sg13g2_dlhq_1 GATE->Q, sg13g2_slgcp_1 CLK->GCLK), on the fixed entry (slew 0.0966 ns, load
-     0.001 pF) of `heldout_sweep.ci_entries`: a 2-core machine runs about 2,000 transients in
-     CI's hour, and a flop's transient takes 4 to 5 CPU s (a latch's or the clock gate's 2).
-     Every arc of every cell is still checked in CI against the independent reference at the
+     the D path stands for both (`tests/test_flops.py` prints the difference; on sdfbbp_1 the
+     D path stands for both).
+   - Every arc of every cell written is checked in CI against the independent reference at the
      use corner, on every table entry (the entry checks).
    - The ff group and the functions are checked by a simulated sequence (clear, preset,
      both asserted together, capture through D and through SCD, hold with the clock idle),
@@ -233,14 +263,16 @@ cores (`ZAVSAT_JOBS` overrides).
      state_function "CLK * int_GATE", and the clock_gate_clock_pin, _enable_pin, _test_pin and
      _out_pin attributes. The statetable and state_function are played against a simulated
      sequence: GATE and SCE at each combination, and GATE changing both ways while CLK is high.
+     While the clock gate is left out of the main job's file, `tests/test_latches.py` writes
+     every characterised cell with the same writer and checks the clock gate's groups, entries,
+     Yosys mapping and OpenSTA clock-gating checks there.
    - The clock gate's GATE and SCE carry setup_rising and hold_rising groups related to CLK
      (`constraints.py`, deck `icg_constraint.sp`), characterised directly at the use corner by
      bisection to 1 ps with both ramps at the table's first slew into its first load, each a
      scalar rise_constraint and fall_constraint. A whole pulse must pass when the enable is
      captured high (GCLK within 1.10 x its nominal delay and high until CLK falls), GCLK must stay
-     below 10 % of VDD when it is captured low. At 0.9 V/-40 C: GATE setup 211/209 ps, hold
-     -117/-127 ps (rise/fall). They are what OpenSTA needs to time the clock gate's enable as a
-     clock-gating check.
+     below 10 % of VDD when it is captured low (`tests/test_constraints.py` prints the four).
+     They are what OpenSTA needs to time the clock gate's enable as a clock-gating check.
    - `report_dcalc` on every arc: a netlist instantiates every written cell, each input
      driven at an off-grid slew and each output loaded at an off-grid load
      (`pipeline.DCALC_SLEWS_NS`, `DCALC_LOADS_PF`); every arc edge OpenSTA computes is
@@ -248,21 +280,21 @@ cores (`ZAVSAT_JOBS` overrides).
      within `dcalc_vs_calculator_rel`.
    - Yosys reads the library and maps the check design (`data/yosys/zavsat_map_check.v`, read
      with read_slang, whose always_latch is a latch by intent) onto it alone: its flops onto a
-     written flop and its latch onto sg13g2_dlhq_1 (dfflibmap), and `clockgate -liberty` puts
-     sg13g2_slgcp_1 (SCE tied low) on the clock of its register with an enable. dfflibmap cannot
-     match a scan mux's next_state, so the scan flop is read but never mapped.
-   - OpenSTA recognises the clock gate: on a netlist where it gates a flop's clock and another
-     flop drives its GATE, report_checks times icg/GATE as a "clock gating-check end-point" with
-     the library's setup (max) and hold (min) time (`sta.clock_gating_checks`,
+     written flop and its latch onto sg13g2_dlhq_1 (dfflibmap), and, where the clock gate is
+     written, `clockgate -liberty` puts sg13g2_slgcp_1 (SCE tied low) on the clock of its
+     register with an enable. dfflibmap cannot match a scan mux's next_state, so the scan flop
+     is read but never mapped.
+   - OpenSTA recognises a written clock gate: on a netlist where it gates a flop's clock and
+     another flop drives its GATE, report_checks times icg/GATE as a "clock gating-check
+     end-point" with the library's setup (max) and hold (min) time (`sta.clock_gating_checks`,
      `tcl/clock_gating.tcl`); without the setup and hold groups it finds no such check (a test).
 5. **Checks**: every entry type against the independent reference (`reference.py`, `entries.py`);
    OpenSTA reads every file with no warning, report_dcalc against the calculator, the
    routed path (`tests/cases/path`, made by `flow/run_flow.sh`) through
    write_path_spice and ngspice, SDF written and read back (`sta.py`, `path.py`,
    `tcl/`); Yosys maps a small design onto the written library alone (`yosys.py`); the
-   plain-netlist CK->Q at the shipped typical corner against the shipped tables
-   (`shipped.py`).
-
+   plain-netlist CK->Q at the shipped typical corner (`shipped.corners`, one of the
+   specification's `[shipped_corners]`) against the shipped tables (`shipped.py`).
 6. **The independent reference** (`reference.py`) imports nothing from the characterisation
    (`tests/test_reference.py` checks its imports): only the runner that executes ngspice, the
    kit's netlist (it reads each cell's port order off the `.subckt` line itself), the shipped
@@ -278,24 +310,47 @@ cores (`ZAVSAT_JOBS` overrides).
    deck `icg_constraint_check.sp`, the same import rule, `tests/test_constraints.py`): each
    written value v must pass at v + margin and fail at v - margin (margin = max(5 % of |v|,
    2 ps)), which catches a doubled value and a setup written as the hold.
-7. **Planted faults** (`faults.py`): the main job plants each of the mission's faults on a copy of
-   what it corrupts and reports the gate that catches it, by value, with the measured value
-   against its limit (report section "Planted faults"): rise/fall swapped, the time unit x1000
-   and a wrong timing sense (on the flop and on sg13g2_nand2_1 A->Y) against the entry checks;
-   the threshold temperature coefficient's sign flipped (nMOS, pMOS, both) in the saved
-   calculator (V_cross gate) and in the device fit (device playback gate); Ec L with L in um
-   read as nm and x1000 (device playback gate); a shared-stimulus bug on the anchors' side
-   (ramp slew/1.0) and the slave output inverter's length doubled (held-out gate). The device
-   playback of the fitted model against the transistor where it was fitted is a gate of the
-   main job (`entry_checks.playback_ieff_in_sample_rel`).
+7. **Planted faults** (`tests/faults/`, `tests/test_faults.py`, `tests/faultlib.py`): deliberate
+   test bugs kept outside the product. Each is a unified diff against `src/` whose first lines
+   say it is a deliberate test bug and what it breaks, or, for the netlist fault, a script a
+   test applies to a copy of one cell's netlist in a run folder. A test copies `src/` to a
+   temporary folder, applies the patch with `git apply` (a patch that no longer applies fails
+   its test), runs the stage on the copy in a process of its own (sharing the simulation cache,
+   so only runs whose decks the bug changes are new), and asserts that the named gate fails by
+   value on the named arc; an error, a refused fit or a simulator failure fails the test. CI
+   runs the whole fixed list on every run:
+   - the Liberty writer: CK->Q rise and fall swapped on sg13g2_dfrbp_1, the time unit off by
+     1000, a wrong timing_sense on sg13g2_nand2_1 A->Y (OpenSTA's arrival on the routed path
+     moves too) and on sg13g2_dfrbp_1 CLK->Q, rise for fall capacitance, a latch's enable->Q
+     swapped, its timing_type and its enable inverted, the clock gate's statetable inverted,
+     its constraints doubled and setup written as hold: each against the entry checks;
+   - the threshold temperature coefficient with its sign flipped, in the fitted model
+     (device playback gate) and in a saved model read back (V_cross gate of CK->Q);
+   - Ec L with L in um treated as nm (the worked value at 50 nm and the device playback gate);
+   - the characterisation's stimulus, shared by the anchors and every deck that takes its
+     ramps from `arcs.ramp_ns`, with a 0-100 % time of slew/1.0 (held-out gate of CK->Q);
+   - the slave output inverter's length doubled (XN16 and XP16 of sg13g2_dfrbp_1, 130 nm to
+     260 nm, in a netlist copy given with `--netlist`; held-out gate of CK->Q).
+   The two device-model faults fail no gate of the CK->Q arc (the calculator's refit absorbs
+   them): they stand on UNMET.md with their measured values, and their tests there are strict
+   xfails. `pytest -rA tests/test_faults.py` prints a `FAULT` line per gate with its measured
+   value and limit.
 8. **Layout sign-off in CI** (`signoff.py`, `tests/test_flow.py`): CI runs `flow/run_flow.sh`
    (ORFS, KLayout DRC and LVS) into a fresh folder; a DRC violation, an LVS mismatch, or a
    routed netlist or SPEF that differs from `tests/cases/path` (apart from the SPEF's date)
    fails it.
 
-Limits are in `src/zavsat/data/zavsat.toml`, whose spec sections equal
-`shared/spec/zavsat.toml` (`tests/test_spec.py`). Figures not yet met are listed in
+Limits are in `src/zavsat/data/zavsat.toml`, whose specification sections equal
+`shared/spec/zavsat.toml` (`tests/test_spec.py` compares every one of them, and fails on a
+section of the specification it does not compare). What is not met or not built is listed in
 `UNMET.md`.
+
+## Figures
+
+The report of the main job, `reports/report_sensor_0p90V_m40C.md`, carries every figure of a
+run with its limit, under the command, commit and date that made it (`scripts/zavsat run`;
+`scripts/zavsat bless` copies it there). Figures of CI's fixed sample are printed by
+`bash .ci/run` (each gate's line, and the `FAULT` lines of the planted faults).
 
 ## Layout
 
@@ -304,30 +359,26 @@ Limits are in `src/zavsat/data/zavsat.toml`, whose spec sections equal
 - `flow/`: the routed path block through OpenROAD-flow-scripts, KLayout DRC and LVS
   (`bash flow/run_flow.sh`; report in `reports/flow.md`).
 - `tests/cases/`: inputs this project writes (the path fixture); `tests/fixtures/`:
-  files taken from elsewhere, with their source.
+  files taken from elsewhere, with their source; `tests/faults/`: the planted faults.
 
 ## Analysis choices and limits of this release
 
 - The routed path is timed with propagated clocks (`set_propagated_clock [all_clocks]`
-  after the spec's SDC): the fixture is post-CTS, and the deck that write_path_spice
+  after the specification's SDC): the fixture is post-CTS, and the deck that write_path_spice
   writes simulates the real clock buffers, so both sides see the same clock slew at
-  ff1/CLK. The spec's timing derates (1.0, 1.0) are applied in every OpenSTA session.
+  ff1/CLK. The specification's timing derates (1.0, 1.0) are applied in every OpenSTA session.
 - The flops and latches have no setup and hold arcs yet (next release), so ff2/D is not a
   constrained endpoint: the path ff1/CLK -> ff2/D is found with `-unconstrained`. The clock
   gate's enables have them (without them OpenSTA times no clock-gating check), as scalars at
   the table's first slew, characterised directly at each corner, not through the calculator.
-- A gate of a figure that UNMET.md lists is named in `[unmet] gates` of the configuration: the
-  main job reports it with its value in a section of its own ("Figures not yet met"), outside
-  its verdict, and `tests/test_unmet.py` holds it as a strict xfail, so the row, the entry and
-  the mark go together.
 - Pin capacitance: rise_capacitance (fall_capacitance) is the charge an ideal ramp of the
   table's first slew delivers from the start of its rising (falling) edge until the pin
   crosses the delay threshold, divided by that voltage step: the load a driver sees up to
   its own delay threshold. capacitance is their mean. The other inputs are held: a sequential
   cell's clear and preset inactive and the rest low; a gate's others high. The independent check
-  drives the pin from its own deck and integrates the source's current in numpy; the two
-  agree within 1.7 %, and the gate (3 %) catches rise for fall on every pin where they
-  differ by more than about 6 % (all of sdfbbp_1's but SCD, 1.5 % apart).
+  drives the pin from its own deck and integrates the source's current in numpy, within
+  `entry_checks.pin_cap_rel` (3 %); a rise for fall swap is caught on every pin where the two
+  differ by more than twice that (`pytest -rA tests/test_faults.py -k capacitance`).
 - Device parameters are effective values of the drive model, fitted on Na et al.'s IH
   and IL at the nine supplies, each residual relative to Ieff at its supply (the effective
   current is what a cell's delay follows). Where the channel is long the fit cannot tell
@@ -335,5 +386,10 @@ Limits are in `src/zavsat/data/zavsat.toml`, whose spec sections equal
   limited by mobility degradation (theta) and puts vsat at that bound.
 - LEFF (A.g1) is extracted from L = 0.13 and 0.18 um, the lengths the method names, in
   sessions beyond the grid at 27 C; WEFF (A.h1) from W = 0.15 and 10 um; BVDSS (A.f1) from a
-  drain sweep to 6 V. The spec's two-point swing and DIBL are taken at fixed currents that the
-  off-current of a hot narrow device can exceed; there they are not defined (nan in the CSV).
+  drain sweep to 6 V. The specification's two-point swing and DIBL are taken at fixed currents
+  that the off-current of a hot narrow device can exceed; there they are not defined (nan in
+  the CSV).
+- The calculator's temperature dependence is anchored at three temperatures: a fault planted
+  in the device models before its fit (a threshold temperature coefficient with the wrong
+  sign, Ec L in the wrong unit) is absorbed by the refit and reaches no gate of a CK->Q arc,
+  while the device playback gate catches it (UNMET.md).

@@ -29,9 +29,9 @@ command that prints it. No release while it has a row.
 Each fault is a deliberate test bug in `tests/faults/`, planted by `tests/test_faults.py` on a copy
 of the source tree. These two are caught by the device playback gate (model against transistor in
 ngspice) and, for Ec L, by the worked value at 50 nm; planted before the calculator's fit, the
-refit absorbs them and no gate of the CK->Q arc fails. Measured by
-`pytest -rA tests/test_faults.py -k device_model_fault` (lines `FAULT ...`) at commit f65280fca8ba
-with this change uncommitted, 2026-12-17.
+refit absorbs them and no gate of the CK->Q arc fails. Measured by `bash .ci/run` (its lines
+`FAULT ...`; alone: `pytest -rA tests/test_faults.py -k device_model_fault`) on a fresh clone of
+commit 9b530b9, 2026-12-17.
 
 | fault | gate of sg13g2_dfrbp_1 CLK->Q | limit | measured | caught elsewhere by | command that prints it |
 |---|---|---|---|---|---|
@@ -40,8 +40,8 @@ with this change uncommitted, 2026-12-17.
 
 ## Left out of the written Liberty files
 
-Measured by the CI sample (`pytest tests`, the fixture `full`: V_cross on the entry slew 0.0966 ns,
-load 0.001 pF, both edges; the locus at 25 C) at commit f65280fca8ba with this change uncommitted,
+Measured by CI's fixed sample (`bash .ci/run`, the fixture `full`: V_cross on the entry slew
+0.0966 ns, load 0.001 pF, both edges; the locus at 25 C) on a fresh clone of commit 9b530b9,
 2026-12-17.
 
 | arc | accuracy gate missed | limit | measured | command that prints it |
