@@ -83,3 +83,47 @@ def test_worked_value_limits_have_both_sides(cfg):
                                     lim.swing_v_per_dec, lim.swing_tol_v_per_dec)
         assert not gates.within_rel(1 + sign * (lim.gm_over_id_rel + EPS), 1.0, lim.gm_over_id_rel)
         assert not gates.within_rel(1 + sign * (lim.square_law_10um_rel + EPS), 1.0, lim.square_law_10um_rel)
+
+
+def _pairs(missing=None, bad=None):
+    """Held-out pairs on a 2 x 2 table at three points; one reference entry nan or off."""
+    from zavsat.tables import ArcTable, Point
+    out = {}
+    for k, p in enumerate([Point(0.7, -40.0), Point(1.2, 25.0), Point(1.65, 150.0)]):
+        ref = np.full((2, 2), 0.3 + 0.1 * k)
+        pred = ref.copy()
+        if missing == k:
+            ref[1, 0] = np.nan
+        if bad == k:
+            pred[0, 1] *= 1.2
+        tabs = [ArcTable("c", "CLK", "Q", "rising_edge", "non_unate", (0.1, 0.2), (0.01, 0.02),
+                         *(t.copy() for _ in range(4))) for t in (pred, ref)]
+        out[p] = tuple(tabs)
+    return out
+
+
+@pytest.mark.parametrize("entries", [None, [(1, 0)], [(1, 0), (0, 1)]])
+def test_a_missing_reference_entry_fails_the_heldout_gate(cfg, entries):
+    from zavsat import heldout
+    assert all(heldout.class_gates(cfg, _pairs(), "c CLK->Q", None, entries))
+    gs = heldout.class_gates(cfg, _pairs(missing=1), "c CLK->Q", None, entries)
+    assert not any(gs) and all(g.measured == float("inf") and "missing" in g.detail for g in gs)
+
+
+def test_an_entry_not_asked_for_may_be_missing(cfg):
+    from zavsat import heldout
+    assert all(heldout.class_gates(cfg, _pairs(missing=1), "c CLK->Q", None, [(0, 1)]))
+
+
+def test_one_point_off_among_many_fails_the_heldout_gate(cfg):
+    from zavsat import heldout
+    gs = heldout.class_gates(cfg, _pairs(bad=2), "c CLK->Q", None, None)
+    assert not any(gs) and "1.65 V, 150 C, table point 1" in gs[0].detail
+    assert all(heldout.class_gates(cfg, _pairs(bad=2), "c CLK->Q", None, [(1, 0)]))
+
+
+def test_a_missing_reference_entry_fails_the_spines_heldout_gate(cfg):
+    from zavsat import spine
+    assert spine.heldout_gate(cfg, _pairs())
+    assert not spine.heldout_gate(cfg, _pairs(missing=0))
+    assert not spine.heldout_gate(cfg, _pairs(bad=0))
