@@ -2,6 +2,8 @@ library (zavsat_sensor_0p90V_m40C) {
   comment : "Zavsat sensor_0p90V_m40C: mos_tt, 0.9 V, -40.0 C; every table from the project's own ngspice runs";
   comment : "sequential cells (sg13g2_dfrbp_1, sg13g2_dfrbp_2, sg13g2_sdfbbp_1, sg13g2_dlhq_1, sg13g2_dllrq_1, sg13g2_slgcp_1): scaling calculator from device fits, anchors at 9 (VDD, T) points";
   comment : "other cells: direct transient runs at this corner";
+  comment : "left out, its model missed an accuracy gate (the run's report says which): sg13g2_dfrbp_2 CLK->Q_N";
+  comment : "left out, its model missed an accuracy gate (the run's report says which): sg13g2_slgcp_1 CLK->GCLK";
   delay_model : table_lookup;
   time_unit : "1ns";
   voltage_unit : "1V";
@@ -252,43 +254,6 @@ library (zavsat_sensor_0p90V_m40C) {
       function : "IQN";
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      timing () {
-        related_pin : "CLK";
-        timing_type : rising_edge;
-        timing_sense : non_unate;
-        cell_rise (zavsat_delay_0) {
-          index_1 ("0.0186, 0.0966");
-          index_2 ("0.001, 0.0234");
-          values ( \
-            "0.289692, 0.393511", \
-            "0.340039, 0.443561" \
-          );
-        }
-        cell_fall (zavsat_delay_0) {
-          index_1 ("0.0186, 0.0966");
-          index_2 ("0.001, 0.0234");
-          values ( \
-            "0.323471, 0.446509", \
-            "0.37283, 0.495858" \
-          );
-        }
-        rise_transition (zavsat_delay_0) {
-          index_1 ("0.0186, 0.0966");
-          index_2 ("0.001, 0.0234");
-          values ( \
-            "0.048584, 0.138089", \
-            "0.0486635, 0.138089" \
-          );
-        }
-        fall_transition (zavsat_delay_0) {
-          index_1 ("0.0186, 0.0966");
-          index_2 ("0.001, 0.0234");
-          values ( \
-            "0.0620117, 0.15515", \
-            "0.0620782, 0.155169" \
-          );
-        }
-      }
     }
   }
   cell (sg13g2_sdfbbp_1) {
@@ -674,125 +639,6 @@ library (zavsat_sensor_0p90V_m40C) {
           values ( \
             "0.0310987, 0.169663", \
             "0.0310157, 0.16967" \
-          );
-        }
-      }
-    }
-  }
-  cell (sg13g2_slgcp_1) {
-    area : 30.8448;
-    cell_footprint : "slgcp";
-    pg_pin (VDD) {
-      voltage_name : VDD;
-      pg_type : primary_power;
-    }
-    pg_pin (VSS) {
-      voltage_name : VSS;
-      pg_type : primary_ground;
-    }
-    clock_gating_integrated_cell : "latch_posedge_precontrol";
-    statetable ("CLK GATE SCE", "int_GATE") {
-      table : "L L L : - : L, \
-               L L H : - : H, \
-               L H L : - : H, \
-               L H H : - : H, \
-               H - - : - : N";
-    }
-    pin (int_GATE) {
-      direction : internal;
-      internal_node : "int_GATE";
-    }
-    pin (CLK) {
-      direction : input;
-      related_power_pin : VDD;
-      related_ground_pin : VSS;
-      clock : true;
-      clock_gate_clock_pin : true;
-      capacitance : 0.0040047;
-      rise_capacitance : 0.00404782;
-      fall_capacitance : 0.00396158;
-    }
-    pin (GATE) {
-      direction : input;
-      related_power_pin : VDD;
-      related_ground_pin : VSS;
-      clock_gate_enable_pin : true;
-      capacitance : 0.00174572;
-      rise_capacitance : 0.00178568;
-      fall_capacitance : 0.00170576;
-      timing () {
-        related_pin : "CLK";
-        timing_type : setup_rising;
-        rise_constraint (scalar) { values ("0.210938"); }
-        fall_constraint (scalar) { values ("0.208984"); }
-      }
-      timing () {
-        related_pin : "CLK";
-        timing_type : hold_rising;
-        rise_constraint (scalar) { values ("-0.117188"); }
-        fall_constraint (scalar) { values ("-0.126953"); }
-      }
-    }
-    pin (SCE) {
-      direction : input;
-      related_power_pin : VDD;
-      related_ground_pin : VSS;
-      clock_gate_test_pin : true;
-      capacitance : 0.00181481;
-      rise_capacitance : 0.00188788;
-      fall_capacitance : 0.00174175;
-      timing () {
-        related_pin : "CLK";
-        timing_type : setup_rising;
-        rise_constraint (scalar) { values ("0.220703"); }
-        fall_constraint (scalar) { values ("0.22168"); }
-      }
-      timing () {
-        related_pin : "CLK";
-        timing_type : hold_rising;
-        rise_constraint (scalar) { values ("-0.126953"); }
-        fall_constraint (scalar) { values ("-0.139648"); }
-      }
-    }
-    pin (GCLK) {
-      direction : output;
-      clock_gate_out_pin : true;
-      state_function : "CLK * int_GATE";
-      related_power_pin : VDD;
-      related_ground_pin : VSS;
-      timing () {
-        related_pin : "CLK";
-        timing_sense : positive_unate;
-        cell_rise (zavsat_delay_0) {
-          index_1 ("0.0186, 0.0966");
-          index_2 ("0.001, 0.0234");
-          values ( \
-            "0.163182, 0.295047", \
-            "0.207255, 0.338844" \
-          );
-        }
-        cell_fall (zavsat_delay_0) {
-          index_1 ("0.0186, 0.0966");
-          index_2 ("0.001, 0.0234");
-          values ( \
-            "0.120266, 0.239028", \
-            "0.164336, 0.285089" \
-          );
-        }
-        rise_transition (zavsat_delay_0) {
-          index_1 ("0.0186, 0.0966");
-          index_2 ("0.001, 0.0234");
-          values ( \
-            "0.0371735, 0.196405", \
-            "0.0377666, 0.196446" \
-          );
-        }
-        fall_transition (zavsat_delay_0) {
-          index_1 ("0.0186, 0.0966");
-          index_2 ("0.001, 0.0234");
-          values ( \
-            "0.0302771, 0.171302", \
-            "0.0311246, 0.171587" \
           );
         }
       }

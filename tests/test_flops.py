@@ -16,7 +16,10 @@ def lib(run):
     return read_liberty(run.liberty)
 
 
-def test_every_flop_and_both_outputs_are_written(cfg, kit, lib):
+def test_every_flop_and_both_outputs_are_written(cfg, kit, run, lib):
+    """Every flop, both outputs with their functions; each CK->output arc is timed unless the
+    run left it out (its model missed an accuracy gate)."""
+    gone = {lo.arc for lo in run.left_out}
     assert {c.name for c in lib.find("cell")} >= set(cfg.flops)
     for cell in cfg.flops:
         cg = lib.one("cell", cell)
@@ -29,8 +32,8 @@ def test_every_flop_and_both_outputs_are_written(cfg, kit, lib):
             assert p.attrs["function"] == {"Q": "IQ", "Q_N": "IQN"}[pin]
             assert (p.attrs["related_power_pin"], p.attrs["related_ground_pin"]) == ("VDD", "VSS")
             t = p.find("timing")
-            assert t and all(x.attrs["timing_type"] == "rising_edge" and x.attrs["related_pin"] == "CLK"
-                             for x in t)
+            assert bool(t) == (f"{cell} CLK->{pin}" not in gone), (cell, pin)
+            assert all(x.attrs["timing_type"] == "rising_edge" and x.attrs["related_pin"] == "CLK" for x in t)
         for pin in cell_info(cell).inputs:
             a = cg.one("pin", pin).attrs
             assert {"capacitance", "rise_capacitance", "fall_capacitance"} <= set(a)

@@ -14,8 +14,8 @@ CLK->Q_N, rising_edge), the latches `sg13g2_dlhq_1` (GATE->Q rising_edge, D->Q) 
 (CLK->GCLK, with its GATE and SCE setup and hold), each rise and fall with their transitions,
 from device sweep to a Liberty file that OpenSTA and Yosys read, checked on a routed
 flop-to-flop path. An arc whose model misses an accuracy gate is left out of the file:
-today the clock gate's CLK->GCLK, and so the clock gate (UNMET.md names it with its measured
-error). What is not met or not built is in UNMET.md.
+today sg13g2_dfrbp_2's CLK->Q_N and the clock gate's CLK->GCLK, and so the clock gate
+(UNMET.md names each with its measured error). What is not met or not built is in UNMET.md.
 
 ## Set-up on a fresh machine: two commands
 

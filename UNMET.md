@@ -40,15 +40,19 @@ commit 9b530b9, 2026-12-17.
 
 ## Left out of the written Liberty files
 
-Measured by CI's fixed sample (`bash .ci/run`, the fixture `full`: V_cross on the entry slew
-0.0966 ns, load 0.001 pF, both edges; the locus at 25 C) on a fresh clone of commit 9b530b9,
-2026-12-17.
+Measured by the main job, `scripts/zavsat run` (every table entry; V_cross and the locus at 0, 25
+and 85 C), at commit 9b530b9 on 2026-12-17 (`reports/report_sensor_0p90V_m40C.md`, section "Left
+out of the Liberty file"). CI's fixed sample (`bash .ci/run`) sweeps each of these arcs' failing
+entry (slew 0.0966 ns, load 0.001 pF) and leaves out the same arcs (`tests/test_unmet.py`).
 
 | arc | accuracy gate missed | limit | measured | command that prints it |
 |---|---|---|---|---|
-| `sg13g2_slgcp_1 CLK->GCLK` | inversion V_cross; inversion locus V_inv(T) | 30 mV each | V_cross 41.6 mV (fall: calculator 1.3545 V, direct 1.3961 V); V_inv(25 C) 51.4 mV (rise: calculator 1.5022 V, direct 1.4508 V) | `zavsat inversion --cell sg13g2_slgcp_1`; `zavsat run` (report section "Left out of the Liberty file") |
+| `sg13g2_dfrbp_2 CLK->Q_N` | inversion locus V_inv(T) | 30 mV | 39.7 mV: V_inv(0 C), rise, slew 0.0966 ns, load 0.001 pF, calculator 1.2488 V, direct 1.2884 V (the other 23 locus entries within 28.3 mV; V_cross within 11.4 mV) | `zavsat inversion --cell sg13g2_dfrbp_2 --arc CLK->Q_N`; `zavsat run` |
+| `sg13g2_slgcp_1 CLK->GCLK` | inversion V_cross; inversion locus V_inv(T) | 30 mV each | V_cross 41.6 mV (fall, slew 0.0966 ns, load 0.001 pF: calculator 1.3545 V, direct 1.3961 V); V_inv(0 C) of the rise at that entry: none in 0.70..1.65 V from the calculator, 1.5391 V direct; V_inv(25 C) 51.4 mV | `zavsat inversion --cell sg13g2_slgcp_1`; `zavsat run` |
 
-The clock gate is the cell's only delay arc, so sg13g2_slgcp_1 is not in the written file. At that
-entry the clock's ramp reaches GCLK through a single NAND stage, and the calculator's form (the
-output stage's drive) does not carry the ramp's share of the delay; the next issue on the input
-ramp's share takes it up.
+sg13g2_dfrbp_2 is written with its CLK->Q arc alone. The clock gate's CLK->GCLK is its only delay
+arc, so sg13g2_slgcp_1 is not in the written file; at that entry the clock's ramp reaches GCLK
+through a single NAND stage, and the calculator's form (the output stage's drive) does not carry
+the ramp's share of the delay (the issue on the input ramp's share takes it up). The locus of
+dfrbp_2's CLK->Q_N misses at 0 C, at one entry; at the same entry and temperature dfrbp_1's
+CLK->Q_N is 29.7 mV off, inside the limit by 0.3 mV.

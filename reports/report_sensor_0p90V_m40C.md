@@ -1,5 +1,7 @@
 # Zavsat spine at sensor_0p90V_m40C (mos_tt, 0.9 V, -40.0 C)
 
+Run: `zavsat --quiet run --out build/zavsat`, commit 9b530b9ae95c, 2026-12-17 10:09 UTC.
+
 ## Devices
 
 240 points: sg13_lv_nmos and sg13_lv_pmos at W = 0.15, 0.42, 0.74, 1.12, 10 um x L = 0.13, 0.26, 1, 10 um, at -40, 0, 27, 85, 125, 150 C (outside -40..125 C: extrapolated, flagged).
@@ -39,8 +41,8 @@ Reference 27 C. Linear: per K; mu: the exponent m of mu ~ T^-m. Residual: rms an
 | sg13_lv_nmos | 10 x 0.13 | ss_mv_per_dec | 81.89 | 0.2812 mV/dec/K | +0.343 | 1.91 | 2.82 (4.7 %) | +1.0 % |
 | sg13_lv_nmos | 10 x 0.13 | idsat_ua_per_um | 476.9 | -0.4698 uA/um/K | -0.099 | 1.94 | 2.83 (0.6 %) | +0.4 % |
 | sg13_lv_nmos | 10 x 0.13 | mu_cm2_per_vs | 275.2 | 0.6151 exponent of T | -0.205 | 18 | 25 (8.4 %) | +15.1 % |
-| sg13_lv_nmos | 10 x 0.13 | vsat_cm_per_s | 1.238e+07 | -2.942e+04 cm/s/K | -0.238 | 6.77e+05 | 9.44e+05 (6.8 %) | -13.4 % |
-| sg13_lv_nmos | 10 x 0.13 | ec_v_per_um | 8.841 | -0.003399 V/um/K | -0.038 | 0.906 | 1.25 (13.3 %) | -19.4 % |
+| sg13_lv_nmos | 10 x 0.13 | vsat_cm_per_s | 1.239e+07 | -2.951e+04 cm/s/K | -0.238 | 6.81e+05 | 9.51e+05 (6.8 %) | -13.4 % |
+| sg13_lv_nmos | 10 x 0.13 | ec_v_per_um | 8.847 | -0.003455 V/um/K | -0.039 | 0.908 | 1.25 (13.3 %) | -19.4 % |
 | sg13_lv_nmos | 10 x 0.13 | ieff_ua_per_um_0p70 | 30.09 | 0.07492 uA/um/K | +0.249 | 0.249 | 0.334 (1.4 %) | +1.5 % |
 | sg13_lv_nmos | 10 x 0.13 | ieff_ua_per_um_0p80 | 56.31 | 0.06925 uA/um/K | +0.123 | 0.656 | 0.899 (1.8 %) | +2.1 % |
 | sg13_lv_nmos | 10 x 0.13 | ieff_ua_per_um_0p90 | 90.91 | 0.03854 uA/um/K | +0.042 | 0.99 | 1.38 (1.6 %) | +2.0 % |
@@ -54,8 +56,8 @@ Reference 27 C. Linear: per K; mu: the exponent m of mu ~ T^-m. Residual: rms an
 | sg13_lv_pmos | 10 x 0.13 | ss_mv_per_dec | 83.03 | 0.3094 mV/dec/K | +0.373 | 1.63 | 2.93 (3.4 %) | +0.9 % |
 | sg13_lv_pmos | 10 x 0.13 | idsat_ua_per_um | 205.3 | -0.1302 uA/um/K | -0.063 | 1.85 | 2.48 (1.1 %) | -2.2 % |
 | sg13_lv_pmos | 10 x 0.13 | mu_cm2_per_vs | 76.57 | 0.4913 exponent of T | -0.164 | 0.359 | 0.64 (0.8 %) | +0.5 % |
-| sg13_lv_pmos | 10 x 0.13 | vsat_cm_per_s | 8.256e+06 | -1.189e+04 cm/s/K | -0.144 | 2.4e+05 | 4.73e+05 (6.1 %) | -9.9 % |
-| sg13_lv_pmos | 10 x 0.13 | ec_v_per_um | 21.3 | 0.002622 V/um/K | +0.012 | 0.594 | 1.14 (5.7 %) | -7.7 % |
+| sg13_lv_pmos | 10 x 0.13 | vsat_cm_per_s | 8.254e+06 | -1.186e+04 cm/s/K | -0.144 | 2.39e+05 | 4.72e+05 (6.1 %) | -9.9 % |
+| sg13_lv_pmos | 10 x 0.13 | ec_v_per_um | 21.3 | 0.002707 V/um/K | +0.013 | 0.593 | 1.14 (5.7 %) | -7.7 % |
 | sg13_lv_pmos | 10 x 0.13 | ieff_ua_per_um_0p70 | 12.46 | 0.03314 uA/um/K | +0.266 | 0.255 | 0.322 (3.0 %) | -4.4 % |
 | sg13_lv_pmos | 10 x 0.13 | ieff_ua_per_um_0p80 | 22.61 | 0.03354 uA/um/K | +0.148 | 0.355 | 0.46 (2.2 %) | -3.5 % |
 | sg13_lv_pmos | 10 x 0.13 | ieff_ua_per_um_0p90 | 35.91 | 0.02805 uA/um/K | +0.078 | 0.459 | 0.602 (1.7 %) | -2.9 % |
@@ -68,8 +70,8 @@ Reference 27 C. Linear: per K; mu: the exponent m of mu ~ T^-m. Residual: rms an
 
 Worst residual of each coefficient over every W x L (relative to the value):
 
-- sg13_lv_nmos ec_v_per_um: worst residual 401.86 % at 10 x 10 um
-- sg13_lv_pmos ec_v_per_um: worst residual 264.20 % at 0.15 x 10 um
+- sg13_lv_nmos ec_v_per_um: worst residual 407.87 % at 10 x 10 um
+- sg13_lv_pmos ec_v_per_um: worst residual 271.56 % at 0.15 x 10 um
 - sg13_lv_nmos idsat_ua_per_um: worst residual 5.80 % at 10 x 10 um
 - sg13_lv_pmos idsat_ua_per_um: worst residual 4.32 % at 0.15 x 10 um
 - sg13_lv_nmos ieff_ua_per_um_0p70: worst residual 4.17 % at 10 x 10 um
@@ -94,8 +96,8 @@ Worst residual of each coefficient over every W x L (relative to the value):
 - sg13_lv_pmos mu_cm2_per_vs: worst residual 1.28 % at 1.12 x 10 um
 - sg13_lv_nmos ss_mv_per_dec: worst residual 5.95 % at 0.74 x 1 um
 - sg13_lv_pmos ss_mv_per_dec: worst residual 5.71 % at 1.12 x 10 um
-- sg13_lv_nmos vsat_cm_per_s: worst residual 133.95 % at 1.12 x 10 um
-- sg13_lv_pmos vsat_cm_per_s: worst residual 117.97 % at 10 x 10 um
+- sg13_lv_nmos vsat_cm_per_s: worst residual 133.06 % at 1.12 x 10 um
+- sg13_lv_pmos vsat_cm_per_s: worst residual 114.68 % at 10 x 10 um
 - sg13_lv_nmos vt_v: worst residual 1.30 % at 0.15 x 10 um
 - sg13_lv_pmos vt_v: worst residual 1.22 % at 1.12 x 10 um
 
@@ -202,32 +204,28 @@ Held out: the spec's grid, 55 (VDD, T) points, every table entry run (all in the
 - PASS kit spec BVDSSP013 (A.f1, 10 x 0.13 um) in -inf..-2.2 V: measured -3.07498, limit -2.2
 - PASS kit spec LEFFP013 (A.g1, 10 x 0.13 um) in 0.07..0.13 µm: measured 0.0982201, limit 0.07
 - PASS kit spec WEFFP015 (A.h1, 0.15 x 0.13 um) in 0.17..0.31 µm: measured 0.264038, limit 0.31
-- PASS device playback in ngspice, model vs transistor Ieff, 10 in-sample points: measured 0.0287594, limit 0.05 (worst sg13_lv_nmos 10 x 0.13 um at -40 C)
-- PASS inversion V_cross sg13g2_dlhq_1 GATE->Q, calculator vs direct sweep, 8 entries: measured 0.00611464, limit 0.03 (V; worst V_cross fall slew 0.0966 ns load 0.0234 pF: calculator 1.1178 V, direct 1.1117 V)
-- PASS inversion locus V_inv(T) sg13g2_dlhq_1 GATE->Q, calculator vs direct sweep, 24 entries: measured 0.0271238, limit 0.03 (V; worst V_inv(25 C) fall slew 0.0966 ns load 0.001 pF: calculator 1.2185 V, direct 1.1914 V)
-- PASS inversion V_cross sg13g2_dlhq_1 D->Q, calculator vs direct sweep, 8 entries: measured 0.00900644, limit 0.03 (V; worst V_cross rise slew 0.0966 ns load 0.0234 pF: calculator 1.1385 V, direct 1.1295 V)
-- PASS inversion locus V_inv(T) sg13g2_dlhq_1 D->Q, calculator vs direct sweep, 24 entries: measured 0.0252395, limit 0.03 (V; worst V_inv(25 C) rise slew 0.0966 ns load 0.001 pF: calculator 1.2177 V, direct 1.1925 V)
-- PASS inversion V_cross sg13g2_dllrq_1 GATE_N->Q, calculator vs direct sweep, 8 entries: measured 0.00732589, limit 0.03 (V; worst V_cross rise slew 0.0966 ns load 0.001 pF: calculator 1.1930 V, direct 1.2004 V)
-- PASS inversion locus V_inv(T) sg13g2_dllrq_1 GATE_N->Q, calculator vs direct sweep, 24 entries: measured 0.019098, limit 0.03 (V; worst V_inv(0 C) fall slew 0.0966 ns load 0.001 pF: calculator 1.1672 V, direct 1.1863 V)
-- PASS inversion V_cross sg13g2_dllrq_1 D->Q, calculator vs direct sweep, 8 entries: measured 0.00859012, limit 0.03 (V; worst V_cross rise slew 0.0966 ns load 0.0234 pF: calculator 1.1243 V, direct 1.1157 V)
-- PASS inversion locus V_inv(T) sg13g2_dllrq_1 D->Q, calculator vs direct sweep, 24 entries: measured 0.0238722, limit 0.03 (V; worst V_inv(0 C) fall slew 0.0966 ns load 0.001 pF: calculator 1.1500 V, direct 1.1739 V)
-- PASS Yosys maps the check design onto zavsat_sensor_0p90V_m40C.lib alone: a flop, a latch (dfflibmap) and the clock gate (clockgate -liberty): measured 1, limit 1 (cells {'sg13g2_nand2_1': 3, 'sg13g2_inv_1': 2, 'sg13g2_slgcp_1': 1, 'sg13g2_dfrbp_1': 3, 'sg13g2_dlhq_1': 1})
-- PASS OpenSTA report_checks shows the clock-gating setup and hold checks of sg13g2_slgcp_1: measured 1, limit 1 (max: icg (rising clock gating-check end-point clocked by clk), library setup time -0.210938 ns, slack 9.39239 ns; min: icg (rising clock gating-check end-point clocked by clk), library hold time -0.126953 ns, slack 0.488603 ns)
-- PASS OpenSTA report_dcalc vs the calculator, 8 arcs on the path: measured 1.99397e-05, limit 0.01
-- PASS OpenSTA report_dcalc vs the calculator on every arc of every cell, 30 arc edges: measured 4.14633e-06, limit 0.01
-- PASS path ff1/CLK -> ff2/D: ngspice of write_path_spice vs OpenSTA: measured 0.0466442, limit 0.1
+- PASS device playback in ngspice, model vs transistor Ieff, 10 in-sample points: measured 0.0287595, limit 0.05 (worst sg13_lv_nmos 10 x 0.13 um at -40 C)
 - PASS shipped-corner median |error| of sg13g2_dfrbp_1 CLK->Q (plain netlist): measured 0.0476486, limit 0.25
 - PASS plain-netlist bound: max ours/shipped of sg13g2_dfrbp_1 CLK->Q: measured 0.992998, limit 1.02
 - PASS shipped-corner median |error| of sg13g2_dlhq_1 D->Q and GATE->Q (plain netlist): measured 0.0566323, limit 0.25
 - PASS plain-netlist bound: max ours/shipped of sg13g2_dlhq_1 D->Q and GATE->Q: measured 0.969286, limit 1.02
 - PASS shipped-corner median |error| of sg13g2_dllrq_1 D->Q and GATE_N->Q (plain netlist): measured 0.0413699, limit 0.25
 - PASS plain-netlist bound: max ours/shipped of sg13g2_dllrq_1 D->Q and GATE_N->Q: measured 0.972226, limit 1.02
-- PASS shipped-corner median |error| of sg13g2_slgcp_1 CLK->GCLK (plain netlist): measured 0.0398068, limit 0.25
-- PASS plain-netlist bound: max ours/shipped of sg13g2_slgcp_1 CLK->GCLK: measured 0.989009, limit 1.02
+- PASS Yosys maps the check design onto zavsat_sensor_0p90V_m40C.lib alone: a flop, a latch (dfflibmap): measured 1, limit 1 (cells {'sg13g2_inv_1': 3, 'sg13g2_nand2_1': 9, 'sg13g2_dfrbp_1': 3, 'sg13g2_dlhq_1': 1})
+- PASS OpenSTA report_dcalc vs the calculator, 8 arcs on the path: measured 1.99397e-05, limit 0.01
+- PASS OpenSTA report_dcalc vs the calculator on every arc of every cell, 26 arc edges: measured 4.00999e-06, limit 0.01
+- PASS path ff1/CLK -> ff2/D: ngspice of write_path_spice vs OpenSTA: measured 0.0466442, limit 0.1
+
+## Left out of the Liberty file
+
+Each arc or cell below missed an accuracy gate of the specification: it is not in zavsat_sensor_0p90V_m40C.lib (a cell whose only delay arcs these are goes with them).
+
+- sg13g2_dfrbp_2 CLK->Q_N: FAIL inversion locus V_inv(T) sg13g2_dfrbp_2 CLK->Q_N, calculator vs direct sweep, 24 entries: measured 0.0396701, limit 0.03 (V; worst V_inv(0 C) rise slew 0.0966 ns load 0.001 pF: calculator 1.2488 V, direct 1.2884 V)
+- sg13g2_slgcp_1 CLK->GCLK: FAIL inversion V_cross sg13g2_slgcp_1 CLK->GCLK, calculator vs direct sweep, 8 entries: measured 0.0416406, limit 0.03 (V; worst V_cross fall slew 0.0966 ns load 0.001 pF: calculator 1.3545 V, direct 1.3961 V); FAIL inversion locus V_inv(T) sg13g2_slgcp_1 CLK->GCLK, calculator vs direct sweep, 24 entries: measured inf, limit 0.03 (V; worst V_inv(0 C) rise slew 0.0966 ns load 0.001 pF: calculator none, direct 1.5391 V)
 
 ## Every sequential arc
 
-Each arc through the calculator: each flop's CLK->output through each data path that differs, each latch's enable->Q and D->Q, the clock gate's CLK->GCLK. Its calculator's worst anchor residual, and its held-out gate per class (worst error over the allowance; the spine's arc on every table entry, the others on every entry in the main job and on heldout_sweep.ci_entries in CI).
+Each arc through the calculator: each flop's CLK->output through each data path that differs, each latch's enable->Q and D->Q, the clock gate's CLK->GCLK. Its calculator's worst anchor residual, and its held-out gate per class (worst error over the allowance; every arc on every table entry in the main job, the arcs of heldout_sweep.ci_arcs on heldout_sweep.ci_entries in CI).
 
 | arc | anchor residual | entries run | cell_rise | cell_fall | rise_transition | fall_transition |
 |---|---|---|---|---|---|---|
@@ -294,12 +292,14 @@ Held-out worst and RMS relative error per arc and class, over every (VDD, T) of 
 
 ## Temperature inversion
 
+Every arc: V_cross on every entry run (every entry in the main job, inversion_sweep.ci_entries in CI), and the locus V_inv(T) (every arc at every inversion.local_c in the main job; the arcs of inversion_sweep.ci_locus_arcs at its ci_local_c in CI).
+
 Temperature inversion of sg13g2_dfrbp_1 CLK->Q (rising_edge): the supply where the delay's temperature dependence changes sign, calculator against a direct sweep, with the calculator's terms of d ln(delay)/dT (%/K): threshold, mobility, remainder, total (each averaged over the temperatures that define its supply: -40..125 C for V_cross, T +- 10 C for V_inv(T); their total is zero at the supply).
 
 | edge | slew (ns) | load (pF) | supply | calculator | direct | error (mV) | threshold | mobility | remainder | total |
 |---|---|---|---|---|---|---|---|---|---|---|
 | rise | 0.0186 | 0.001 | V_cross | 1.2005 V | 1.2029 V | -2.3 | -0.1743 | +0.1579 | +0.0165 | +0.0000 |
-| rise | 0.0186 | 0.001 | V_inv(0 C) | 1.1724 V | 1.1856 V | -13.1 | -0.1856 | +0.1786 | +0.0070 | +0.0000 |
+| rise | 0.0186 | 0.001 | V_inv(0 C) | 1.1724 V | 1.1856 V | -13.2 | -0.1856 | +0.1786 | +0.0070 | +0.0000 |
 | rise | 0.0186 | 0.001 | V_inv(25 C) | 1.1996 V | 1.1942 V | +5.5 | -0.1767 | +0.1634 | +0.0133 | -0.0000 |
 | rise | 0.0186 | 0.001 | V_inv(85 C) | 1.2182 V | 1.2182 V | +0.0 | -0.1658 | +0.1358 | +0.0300 | -0.0000 |
 | fall | 0.0186 | 0.001 | V_cross | 1.1340 V | 1.1348 V | -0.8 | -0.1590 | +0.0881 | +0.0709 | -0.0000 |
@@ -307,7 +307,7 @@ Temperature inversion of sg13g2_dfrbp_1 CLK->Q (rising_edge): the supply where t
 | fall | 0.0186 | 0.001 | V_inv(25 C) | 1.1333 V | 1.1294 V | +3.9 | -0.1613 | +0.0914 | +0.0699 | -0.0000 |
 | fall | 0.0186 | 0.001 | V_inv(85 C) | 1.1079 V | 1.1035 V | +4.4 | -0.1598 | +0.0756 | +0.0842 | -0.0000 |
 | rise | 0.0186 | 0.0234 | V_cross | 1.1374 V | 1.1387 V | -1.3 | -0.1706 | +0.1494 | +0.0211 | +0.0000 |
-| rise | 0.0186 | 0.0234 | V_inv(0 C) | 1.1013 V | 1.1083 V | -7.1 | -0.1843 | +0.1693 | +0.0150 | +0.0000 |
+| rise | 0.0186 | 0.0234 | V_inv(0 C) | 1.1013 V | 1.1084 V | -7.1 | -0.1843 | +0.1693 | +0.0150 | +0.0000 |
 | rise | 0.0186 | 0.0234 | V_inv(25 C) | 1.1287 V | 1.1262 V | +2.5 | -0.1748 | +0.1548 | +0.0201 | -0.0000 |
 | rise | 0.0186 | 0.0234 | V_inv(85 C) | 1.1677 V | 1.1704 V | -2.8 | -0.1591 | +0.1283 | +0.0307 | -0.0000 |
 | fall | 0.0186 | 0.0234 | V_cross | 1.0864 V | 1.0897 V | -3.3 | -0.1427 | +0.0540 | +0.0887 | +0.0000 |
@@ -319,7 +319,7 @@ Temperature inversion of sg13g2_dfrbp_1 CLK->Q (rising_edge): the supply where t
 | rise | 0.0966 | 0.001 | V_inv(25 C) | 1.3066 V | 1.2911 V | +15.5 | -0.1599 | +0.1777 | -0.0178 | +0.0000 |
 | rise | 0.0966 | 0.001 | V_inv(85 C) | 1.2888 V | 1.2942 V | -5.4 | -0.1571 | +0.1482 | +0.0089 | -0.0000 |
 | fall | 0.0966 | 0.001 | V_cross | 1.2121 V | 1.2100 V | +2.2 | -0.1532 | +0.1124 | +0.0408 | +0.0000 |
-| fall | 0.0966 | 0.001 | V_inv(0 C) | 1.2234 V | 1.2451 V | -21.8 | -0.1554 | +0.1270 | +0.0284 | -0.0000 |
+| fall | 0.0966 | 0.001 | V_inv(0 C) | 1.2234 V | 1.2452 V | -21.8 | -0.1554 | +0.1270 | +0.0284 | -0.0000 |
 | fall | 0.0966 | 0.001 | V_inv(25 C) | 1.2244 V | 1.2063 V | +18.1 | -0.1528 | +0.1163 | +0.0366 | -0.0000 |
 | fall | 0.0966 | 0.001 | V_inv(85 C) | 1.1806 V | 1.1694 V | +11.2 | -0.1547 | +0.0968 | +0.0579 | +0.0000 |
 | rise | 0.0966 | 0.0234 | V_cross | 1.1945 V | 1.1938 V | +0.7 | -0.1640 | +0.1633 | +0.0007 | -0.0000 |
@@ -331,9 +331,214 @@ Temperature inversion of sg13g2_dfrbp_1 CLK->Q (rising_edge): the supply where t
 | fall | 0.0966 | 0.0234 | V_inv(25 C) | 1.1411 V | 1.1301 V | +11.1 | -0.1443 | +0.0798 | +0.0645 | +0.0000 |
 | fall | 0.0966 | 0.0234 | V_inv(85 C) | 1.0958 V | 1.0838 V | +12.0 | -0.1467 | +0.0662 | +0.0805 | +0.0000 |
 
-- PASS inversion V_cross sg13g2_dfrbp_1 CLK->Q, calculator vs direct sweep, 8 entries: measured 0.00705079, limit 0.03 (V; worst V_cross rise slew 0.0966 ns load 0.001 pF: calculator 1.2882 V, direct 1.2952 V)
-- PASS inversion locus V_inv(T) sg13g2_dfrbp_1 CLK->Q, calculator vs direct sweep, 24 entries: measured 0.0217543, limit 0.03 (V; worst V_inv(0 C) fall slew 0.0966 ns load 0.001 pF: calculator 1.2234 V, direct 1.2451 V)
-- direct sweep: 636 ngspice runs of the independent deck
+- PASS inversion V_cross sg13g2_dfrbp_1 CLK->Q, calculator vs direct sweep, 8 entries: measured 0.00705072, limit 0.03 (V; worst V_cross rise slew 0.0966 ns load 0.001 pF: calculator 1.2882 V, direct 1.2952 V)
+- PASS inversion locus V_inv(T) sg13g2_dfrbp_1 CLK->Q, calculator vs direct sweep, 24 entries: measured 0.0217686, limit 0.03 (V; worst V_inv(0 C) fall slew 0.0966 ns load 0.001 pF: calculator 1.2234 V, direct 1.2452 V)
+- direct sweep: 524 ngspice runs of the independent deck
+
+Temperature inversion of sg13g2_dfrbp_1 CLK->Q_N (rising_edge): the supply where the delay's temperature dependence changes sign, calculator against a direct sweep, with the calculator's terms of d ln(delay)/dT (%/K): threshold, mobility, remainder, total (each averaged over the temperatures that define its supply: -40..125 C for V_cross, T +- 10 C for V_inv(T); their total is zero at the supply).
+
+| edge | slew (ns) | load (pF) | supply | calculator | direct | error (mV) | threshold | mobility | remainder | total |
+|---|---|---|---|---|---|---|---|---|---|---|
+| rise | 0.0186 | 0.001 | V_cross | 1.1363 V | 1.1375 V | -1.3 | -0.1570 | +0.0748 | +0.0823 | +0.0000 |
+| rise | 0.0186 | 0.001 | V_inv(0 C) | 1.1349 V | 1.1541 V | -19.2 | -0.1617 | +0.0850 | +0.0767 | -0.0000 |
+| rise | 0.0186 | 0.001 | V_inv(25 C) | 1.1322 V | 1.1309 V | +1.3 | -0.1598 | +0.0776 | +0.0822 | +0.0000 |
+| rise | 0.0186 | 0.001 | V_inv(85 C) | 1.1118 V | 1.1119 V | -0.1 | -0.1575 | +0.0640 | +0.0935 | +0.0000 |
+| fall | 0.0186 | 0.001 | V_cross | 1.2025 V | 1.2049 V | -2.3 | -0.1708 | +0.1470 | +0.0238 | -0.0000 |
+| fall | 0.0186 | 0.001 | V_inv(0 C) | 1.1862 V | 1.2045 V | -18.4 | -0.1792 | +0.1663 | +0.0129 | +0.0000 |
+| fall | 0.0186 | 0.001 | V_inv(25 C) | 1.2055 V | 1.2031 V | +2.4 | -0.1723 | +0.1522 | +0.0202 | +0.0000 |
+| fall | 0.0186 | 0.001 | V_inv(85 C) | 1.2055 V | 1.2036 V | +1.9 | -0.1654 | +0.1265 | +0.0389 | +0.0000 |
+| rise | 0.0186 | 0.0234 | V_cross | 1.0741 V | 1.0705 V | +3.6 | -0.1484 | +0.0846 | +0.0638 | -0.0000 |
+| rise | 0.0186 | 0.0234 | V_inv(0 C) | 1.0699 V | 1.0743 V | -4.4 | -0.1540 | +0.0961 | +0.0579 | -0.0000 |
+| rise | 0.0186 | 0.0234 | V_inv(25 C) | 1.0674 V | 1.0622 V | +5.1 | -0.1520 | +0.0878 | +0.0642 | +0.0000 |
+| rise | 0.0186 | 0.0234 | V_inv(85 C) | 1.0623 V | 1.0602 V | +2.1 | -0.1462 | +0.0724 | +0.0738 | +0.0000 |
+| fall | 0.0186 | 0.0234 | V_cross | 1.1197 V | 1.1209 V | -1.2 | -0.1578 | +0.1170 | +0.0409 | -0.0000 |
+| fall | 0.0186 | 0.0234 | V_inv(0 C) | 1.1108 V | 1.1255 V | -14.7 | -0.1646 | +0.1325 | +0.0321 | +0.0000 |
+| fall | 0.0186 | 0.0234 | V_inv(25 C) | 1.1177 V | 1.1167 V | +1.1 | -0.1604 | +0.1212 | +0.0393 | -0.0000 |
+| fall | 0.0186 | 0.0234 | V_inv(85 C) | 1.1143 V | 1.1122 V | +2.0 | -0.1541 | +0.1005 | +0.0536 | -0.0000 |
+| rise | 0.0966 | 0.001 | V_cross | 1.2382 V | 1.2415 V | -3.2 | -0.1514 | +0.1126 | +0.0388 | -0.0000 |
+| rise | 0.0966 | 0.001 | V_inv(0 C) | 1.2474 V | 1.2771 V | -29.7 | -0.1538 | +0.1273 | +0.0266 | +0.0000 |
+| rise | 0.0966 | 0.001 | V_inv(25 C) | 1.2514 V | 1.2381 V | +13.3 | -0.1509 | +0.1165 | +0.0344 | +0.0000 |
+| rise | 0.0966 | 0.001 | V_inv(85 C) | 1.2077 V | 1.2027 V | +5.0 | -0.1527 | +0.0970 | +0.0556 | -0.0000 |
+| fall | 0.0966 | 0.001 | V_cross | 1.3195 V | 1.3284 V | -8.9 | -0.1551 | +0.1679 | -0.0127 | -0.0000 |
+| fall | 0.0966 | 0.001 | V_inv(0 C) | 1.3580 V | 1.3601 V | -2.1 | -0.1526 | +0.1891 | -0.0365 | -0.0000 |
+| fall | 0.0966 | 0.001 | V_inv(25 C) | 1.3531 V | 1.3344 V | +18.7 | -0.1512 | +0.1735 | -0.0222 | -0.0000 |
+| fall | 0.0966 | 0.001 | V_inv(85 C) | 1.2968 V | 1.3018 V | -4.9 | -0.1549 | +0.1449 | +0.0100 | +0.0000 |
+| rise | 0.0966 | 0.0234 | V_cross | 1.1283 V | 1.1143 V | +14.1 | -0.1488 | +0.1098 | +0.0390 | -0.0000 |
+| rise | 0.0966 | 0.0234 | V_inv(0 C) | 1.1209 V | 1.1175 V | +3.5 | -0.1548 | +0.1243 | +0.0305 | +0.0000 |
+| rise | 0.0966 | 0.0234 | V_inv(25 C) | 1.1275 V | 1.1044 V | +23.1 | -0.1510 | +0.1137 | +0.0373 | +0.0000 |
+| rise | 0.0966 | 0.0234 | V_inv(85 C) | 1.1208 V | 1.1045 V | +16.2 | -0.1457 | +0.0944 | +0.0514 | +0.0000 |
+| fall | 0.0966 | 0.0234 | V_cross | 1.1789 V | 1.1758 V | +3.1 | -0.1532 | +0.1341 | +0.0192 | -0.0000 |
+| fall | 0.0966 | 0.0234 | V_inv(0 C) | 1.1745 V | 1.1851 V | -10.6 | -0.1587 | +0.1515 | +0.0071 | -0.0000 |
+| fall | 0.0966 | 0.0234 | V_inv(25 C) | 1.1863 V | 1.1723 V | +14.0 | -0.1538 | +0.1387 | +0.0151 | +0.0000 |
+| fall | 0.0966 | 0.0234 | V_inv(85 C) | 1.1713 V | 1.1631 V | +8.1 | -0.1501 | +0.1154 | +0.0346 | +0.0000 |
+
+- PASS inversion V_cross sg13g2_dfrbp_1 CLK->Q_N, calculator vs direct sweep, 8 entries: measured 0.0140654, limit 0.03 (V; worst V_cross rise slew 0.0966 ns load 0.0234 pF: calculator 1.1283 V, direct 1.1143 V)
+- PASS inversion locus V_inv(T) sg13g2_dfrbp_1 CLK->Q_N, calculator vs direct sweep, 24 entries: measured 0.0297379, limit 0.03 (V; worst V_inv(0 C) rise slew 0.0966 ns load 0.001 pF: calculator 1.2474 V, direct 1.2771 V)
+- direct sweep: 516 ngspice runs of the independent deck
+
+Temperature inversion of sg13g2_dfrbp_2 CLK->Q (rising_edge): the supply where the delay's temperature dependence changes sign, calculator against a direct sweep, with the calculator's terms of d ln(delay)/dT (%/K): threshold, mobility, remainder, total (each averaged over the temperatures that define its supply: -40..125 C for V_cross, T +- 10 C for V_inv(T); their total is zero at the supply).
+
+| edge | slew (ns) | load (pF) | supply | calculator | direct | error (mV) | threshold | mobility | remainder | total |
+|---|---|---|---|---|---|---|---|---|---|---|
+| rise | 0.0186 | 0.001 | V_cross | 1.2093 V | 1.2121 V | -2.8 | -0.1779 | +0.1676 | +0.0104 | -0.0000 |
+| rise | 0.0186 | 0.001 | V_inv(0 C) | 1.1806 V | 1.1925 V | -11.9 | -0.1895 | +0.1895 | -0.0000 | +0.0000 |
+| rise | 0.0186 | 0.001 | V_inv(25 C) | 1.2098 V | 1.2035 V | +6.3 | -0.1800 | +0.1734 | +0.0066 | -0.0000 |
+| rise | 0.0186 | 0.001 | V_inv(85 C) | 1.2287 V | 1.2300 V | -1.3 | -0.1689 | +0.1442 | +0.0247 | -0.0000 |
+| fall | 0.0186 | 0.001 | V_cross | 1.1340 V | 1.1363 V | -2.3 | -0.1613 | +0.0938 | +0.0675 | -0.0000 |
+| fall | 0.0186 | 0.001 | V_inv(0 C) | 1.1369 V | 1.1593 V | -22.4 | -0.1654 | +0.1064 | +0.0590 | +0.0000 |
+| fall | 0.0186 | 0.001 | V_inv(25 C) | 1.1340 V | 1.1311 V | +2.9 | -0.1634 | +0.0972 | +0.0661 | -0.0000 |
+| fall | 0.0186 | 0.001 | V_inv(85 C) | 1.1088 V | 1.1038 V | +5.0 | -0.1618 | +0.0806 | +0.0813 | -0.0000 |
+| rise | 0.0186 | 0.0234 | V_cross | 1.1679 V | 1.1659 V | +2.0 | -0.1735 | +0.1601 | +0.0133 | -0.0000 |
+| rise | 0.0186 | 0.0234 | V_inv(0 C) | 1.1353 V | 1.1417 V | -6.4 | -0.1862 | +0.1812 | +0.0050 | +0.0000 |
+| rise | 0.0186 | 0.0234 | V_inv(25 C) | 1.1642 V | 1.1544 V | +9.8 | -0.1766 | +0.1658 | +0.0108 | -0.0000 |
+| rise | 0.0186 | 0.0234 | V_inv(85 C) | 1.1928 V | 1.1899 V | +3.0 | -0.1632 | +0.1377 | +0.0255 | -0.0000 |
+| fall | 0.0186 | 0.0234 | V_cross | 1.1063 V | 1.1071 V | -0.8 | -0.1523 | +0.0786 | +0.0737 | +0.0000 |
+| fall | 0.0186 | 0.0234 | V_inv(0 C) | 1.1139 V | 1.1331 V | -19.2 | -0.1553 | +0.0893 | +0.0661 | -0.0000 |
+| fall | 0.0186 | 0.0234 | V_inv(25 C) | 1.1054 V | 1.1031 V | +2.2 | -0.1546 | +0.0816 | +0.0730 | +0.0000 |
+| fall | 0.0186 | 0.0234 | V_inv(85 C) | 1.0761 V | 1.0707 V | +5.4 | -0.1540 | +0.0675 | +0.0865 | +0.0000 |
+| rise | 0.0966 | 0.001 | V_cross | 1.2820 V | 1.2878 V | -5.8 | -0.1666 | +0.1787 | -0.0121 | +0.0000 |
+| rise | 0.0966 | 0.001 | V_inv(0 C) | 1.2769 V | 1.2798 V | -2.9 | -0.1721 | +0.2016 | -0.0295 | +0.0000 |
+| rise | 0.0966 | 0.001 | V_inv(25 C) | 1.2987 V | 1.2831 V | +15.6 | -0.1653 | +0.1847 | -0.0194 | -0.0000 |
+| rise | 0.0966 | 0.001 | V_inv(85 C) | 1.2870 V | 1.2927 V | -5.7 | -0.1612 | +0.1540 | +0.0072 | +0.0000 |
+| fall | 0.0966 | 0.001 | V_cross | 1.2006 V | 1.1983 V | +2.3 | -0.1555 | +0.1127 | +0.0428 | +0.0000 |
+| fall | 0.0966 | 0.001 | V_inv(0 C) | 1.2103 V | 1.2323 V | -22.0 | -0.1581 | +0.1274 | +0.0307 | +0.0000 |
+| fall | 0.0966 | 0.001 | V_inv(25 C) | 1.2112 V | 1.1946 V | +16.6 | -0.1555 | +0.1166 | +0.0389 | +0.0000 |
+| fall | 0.0966 | 0.001 | V_inv(85 C) | 1.1704 V | 1.1583 V | +12.2 | -0.1568 | +0.0970 | +0.0597 | +0.0000 |
+| rise | 0.0966 | 0.0234 | V_cross | 1.2265 V | 1.2240 V | +2.5 | -0.1655 | +0.1715 | -0.0060 | +0.0000 |
+| rise | 0.0966 | 0.0234 | V_inv(0 C) | 1.2030 V | 1.2005 V | +2.5 | -0.1751 | +0.1938 | -0.0186 | -0.0000 |
+| rise | 0.0966 | 0.0234 | V_inv(25 C) | 1.2333 V | 1.2127 V | +20.5 | -0.1662 | +0.1774 | -0.0113 | -0.0000 |
+| rise | 0.0966 | 0.0234 | V_inv(85 C) | 1.2444 V | 1.2433 V | +1.1 | -0.1574 | +0.1478 | +0.0096 | -0.0000 |
+| fall | 0.0966 | 0.0234 | V_cross | 1.1588 V | 1.1520 V | +6.8 | -0.1500 | +0.0974 | +0.0526 | -0.0000 |
+| fall | 0.0966 | 0.0234 | V_inv(0 C) | 1.1685 V | 1.1846 V | -16.1 | -0.1526 | +0.1103 | +0.0423 | -0.0000 |
+| fall | 0.0966 | 0.0234 | V_inv(25 C) | 1.1650 V | 1.1482 V | +16.7 | -0.1508 | +0.1009 | +0.0499 | -0.0000 |
+| fall | 0.0966 | 0.0234 | V_inv(85 C) | 1.1274 V | 1.1109 V | +16.4 | -0.1516 | +0.0838 | +0.0678 | +0.0000 |
+
+- PASS inversion V_cross sg13g2_dfrbp_2 CLK->Q, calculator vs direct sweep, 8 entries: measured 0.00681711, limit 0.03 (V; worst V_cross fall slew 0.0966 ns load 0.0234 pF: calculator 1.1588 V, direct 1.1520 V)
+- PASS inversion locus V_inv(T) sg13g2_dfrbp_2 CLK->Q, calculator vs direct sweep, 24 entries: measured 0.0223815, limit 0.03 (V; worst V_inv(0 C) fall slew 0.0186 ns load 0.001 pF: calculator 1.1369 V, direct 1.1593 V)
+- direct sweep: 528 ngspice runs of the independent deck
+
+Temperature inversion of sg13g2_dfrbp_2 CLK->Q_N (rising_edge): the supply where the delay's temperature dependence changes sign, calculator against a direct sweep, with the calculator's terms of d ln(delay)/dT (%/K): threshold, mobility, remainder, total (each averaged over the temperatures that define its supply: -40..125 C for V_cross, T +- 10 C for V_inv(T); their total is zero at the supply).
+
+| edge | slew (ns) | load (pF) | supply | calculator | direct | error (mV) | threshold | mobility | remainder | total |
+|---|---|---|---|---|---|---|---|---|---|---|
+| rise | 0.0186 | 0.001 | V_cross | 1.1422 V | 1.1484 V | -6.2 | -0.1615 | +0.0707 | +0.0908 | +0.0000 |
+| rise | 0.0186 | 0.001 | V_inv(0 C) | 1.1422 V | 1.1705 V | -28.3 | -0.1659 | +0.0805 | +0.0855 | +0.0000 |
+| rise | 0.0186 | 0.001 | V_inv(25 C) | 1.1384 V | 1.1449 V | -6.5 | -0.1643 | +0.0734 | +0.0909 | -0.0000 |
+| rise | 0.0186 | 0.001 | V_inv(85 C) | 1.1141 V | 1.1179 V | -3.8 | -0.1628 | +0.0605 | +0.1023 | -0.0000 |
+| fall | 0.0186 | 0.001 | V_cross | 1.2199 V | 1.2197 V | +0.2 | -0.1751 | +0.1528 | +0.0223 | -0.0000 |
+| fall | 0.0186 | 0.001 | V_inv(0 C) | 1.2036 V | 1.2202 V | -16.6 | -0.1835 | +0.1728 | +0.0107 | -0.0000 |
+| fall | 0.0186 | 0.001 | V_inv(25 C) | 1.2241 V | 1.2190 V | +5.2 | -0.1763 | +0.1581 | +0.0182 | -0.0000 |
+| fall | 0.0186 | 0.001 | V_inv(85 C) | 1.2227 V | 1.2181 V | +4.6 | -0.1697 | +0.1315 | +0.0381 | -0.0000 |
+| rise | 0.0186 | 0.0234 | V_cross | 1.1005 V | 1.0978 V | +2.7 | -0.1523 | +0.0800 | +0.0722 | +0.0000 |
+| rise | 0.0186 | 0.0234 | V_inv(0 C) | 1.0999 V | 1.1111 V | -11.2 | -0.1569 | +0.0909 | +0.0660 | -0.0000 |
+| rise | 0.0186 | 0.0234 | V_inv(25 C) | 1.0957 V | 1.0903 V | +5.5 | -0.1553 | +0.0831 | +0.0723 | +0.0000 |
+| rise | 0.0186 | 0.0234 | V_inv(85 C) | 1.0806 V | 1.0753 V | +5.3 | -0.1518 | +0.0686 | +0.0833 | +0.0000 |
+| fall | 0.0186 | 0.0234 | V_cross | 1.1726 V | 1.1723 V | +0.4 | -0.1692 | +0.1488 | +0.0205 | -0.0000 |
+| fall | 0.0186 | 0.0234 | V_inv(0 C) | 1.1536 V | 1.1658 V | -12.2 | -0.1785 | +0.1683 | +0.0102 | -0.0000 |
+| fall | 0.0186 | 0.0234 | V_inv(25 C) | 1.1735 V | 1.1658 V | +7.7 | -0.1713 | +0.1540 | +0.0173 | -0.0000 |
+| fall | 0.0186 | 0.0234 | V_inv(85 C) | 1.1806 V | 1.1763 V | +4.3 | -0.1626 | +0.1280 | +0.0346 | +0.0000 |
+| rise | 0.0966 | 0.001 | V_cross | 1.2400 V | 1.2463 V | -6.4 | -0.1555 | +0.1074 | +0.0480 | -0.0000 |
+| rise | 0.0966 | 0.001 | V_inv(0 C) | 1.2488 V | 1.2884 V | -39.7 | -0.1580 | +0.1215 | +0.0365 | -0.0000 |
+| rise | 0.0966 | 0.001 | V_inv(25 C) | 1.2520 V | 1.2468 V | +5.3 | -0.1551 | +0.1112 | +0.0439 | +0.0000 |
+| rise | 0.0966 | 0.001 | V_inv(85 C) | 1.2061 V | 1.2017 V | +4.3 | -0.1574 | +0.0925 | +0.0648 | +0.0000 |
+| fall | 0.0966 | 0.001 | V_cross | 1.3324 V | 1.3377 V | -5.4 | -0.1593 | +0.1729 | -0.0137 | +0.0000 |
+| fall | 0.0966 | 0.001 | V_inv(0 C) | 1.3737 V | 1.3683 V | +5.4 | -0.1562 | +0.1948 | -0.0386 | -0.0000 |
+| fall | 0.0966 | 0.001 | V_inv(25 C) | 1.3672 V | 1.3449 V | +22.3 | -0.1551 | +0.1787 | -0.0236 | +0.0000 |
+| fall | 0.0966 | 0.001 | V_inv(85 C) | 1.3087 V | 1.3125 V | -3.8 | -0.1592 | +0.1493 | +0.0099 | -0.0000 |
+| rise | 0.0966 | 0.0234 | V_cross | 1.1671 V | 1.1557 V | +11.4 | -0.1501 | +0.1061 | +0.0440 | +0.0000 |
+| rise | 0.0966 | 0.0234 | V_inv(0 C) | 1.1670 V | 1.1733 V | -6.2 | -0.1545 | +0.1201 | +0.0344 | +0.0000 |
+| rise | 0.0966 | 0.0234 | V_inv(25 C) | 1.1709 V | 1.1472 V | +23.8 | -0.1514 | +0.1099 | +0.0414 | +0.0000 |
+| rise | 0.0966 | 0.0234 | V_inv(85 C) | 1.1477 V | 1.1299 V | +17.7 | -0.1494 | +0.0913 | +0.0581 | -0.0000 |
+| fall | 0.0966 | 0.0234 | V_cross | 1.2487 V | 1.2494 V | -0.7 | -0.1596 | +0.1641 | -0.0045 | -0.0000 |
+| fall | 0.0966 | 0.0234 | V_inv(0 C) | 1.2494 V | 1.2532 V | -3.8 | -0.1639 | +0.1851 | -0.0212 | -0.0000 |
+| fall | 0.0966 | 0.0234 | V_inv(25 C) | 1.2657 V | 1.2455 V | +20.2 | -0.1583 | +0.1696 | -0.0113 | +0.0000 |
+| fall | 0.0966 | 0.0234 | V_inv(85 C) | 1.2453 V | 1.2434 V | +1.9 | -0.1557 | +0.1414 | +0.0143 | +0.0000 |
+
+- PASS inversion V_cross sg13g2_dfrbp_2 CLK->Q_N, calculator vs direct sweep, 8 entries: measured 0.0113793, limit 0.03 (V; worst V_cross rise slew 0.0966 ns load 0.0234 pF: calculator 1.1671 V, direct 1.1557 V)
+- FAIL inversion locus V_inv(T) sg13g2_dfrbp_2 CLK->Q_N, calculator vs direct sweep, 24 entries: measured 0.0396701, limit 0.03 (V; worst V_inv(0 C) rise slew 0.0966 ns load 0.001 pF: calculator 1.2488 V, direct 1.2884 V)
+- direct sweep: 532 ngspice runs of the independent deck
+
+Temperature inversion of sg13g2_sdfbbp_1 CLK->Q (rising_edge): the supply where the delay's temperature dependence changes sign, calculator against a direct sweep, with the calculator's terms of d ln(delay)/dT (%/K): threshold, mobility, remainder, total (each averaged over the temperatures that define its supply: -40..125 C for V_cross, T +- 10 C for V_inv(T); their total is zero at the supply).
+
+| edge | slew (ns) | load (pF) | supply | calculator | direct | error (mV) | threshold | mobility | remainder | total |
+|---|---|---|---|---|---|---|---|---|---|---|
+| rise | 0.0186 | 0.001 | V_cross | 1.1310 V | 1.1379 V | -6.9 | -0.1710 | +0.1302 | +0.0408 | +0.0000 |
+| rise | 0.0186 | 0.001 | V_inv(0 C) | 1.1169 V | 1.1374 V | -20.4 | -0.1794 | +0.1474 | +0.0320 | +0.0000 |
+| rise | 0.0186 | 0.001 | V_inv(25 C) | 1.1280 V | 1.1319 V | -3.9 | -0.1740 | +0.1348 | +0.0392 | -0.0000 |
+| rise | 0.0186 | 0.001 | V_inv(85 C) | 1.1316 V | 1.1351 V | -3.5 | -0.1657 | +0.1118 | +0.0539 | +0.0000 |
+| fall | 0.0186 | 0.001 | V_cross | 1.1207 V | 1.1242 V | -3.5 | -0.1652 | +0.1150 | +0.0502 | +0.0000 |
+| fall | 0.0186 | 0.001 | V_inv(0 C) | 1.1192 V | 1.1388 V | -19.6 | -0.1706 | +0.1302 | +0.0404 | -0.0000 |
+| fall | 0.0186 | 0.001 | V_inv(25 C) | 1.1209 V | 1.1199 V | +1.0 | -0.1675 | +0.1191 | +0.0483 | +0.0000 |
+| fall | 0.0186 | 0.001 | V_inv(85 C) | 1.1056 V | 1.1032 V | +2.4 | -0.1635 | +0.0988 | +0.0646 | +0.0000 |
+| rise | 0.0186 | 0.0234 | V_cross | 1.1047 V | 1.1092 V | -4.5 | -0.1671 | +0.1279 | +0.0392 | -0.0000 |
+| rise | 0.0186 | 0.0234 | V_inv(0 C) | 1.0850 V | 1.0981 V | -13.1 | -0.1770 | +0.1450 | +0.0320 | +0.0000 |
+| rise | 0.0186 | 0.0234 | V_inv(25 C) | 1.0979 V | 1.1007 V | -2.8 | -0.1711 | +0.1325 | +0.0385 | -0.0000 |
+| rise | 0.0186 | 0.0234 | V_inv(85 C) | 1.1142 V | 1.1189 V | -4.7 | -0.1599 | +0.1098 | +0.0501 | -0.0000 |
+| fall | 0.0186 | 0.0234 | V_cross | 1.0873 V | 1.0921 V | -4.8 | -0.1522 | +0.0846 | +0.0677 | +0.0000 |
+| fall | 0.0186 | 0.0234 | V_inv(0 C) | 1.0957 V | 1.1156 V | -19.9 | -0.1552 | +0.0959 | +0.0593 | +0.0000 |
+| fall | 0.0186 | 0.0234 | V_inv(25 C) | 1.0865 V | 1.0904 V | -4.0 | -0.1546 | +0.0877 | +0.0669 | +0.0000 |
+| fall | 0.0186 | 0.0234 | V_inv(85 C) | 1.0593 V | 1.0608 V | -1.5 | -0.1535 | +0.0726 | +0.0809 | -0.0000 |
+| rise | 0.0966 | 0.001 | V_cross | 1.1763 V | 1.1791 V | -2.9 | -0.1673 | +0.1457 | +0.0216 | +0.0000 |
+| rise | 0.0966 | 0.001 | V_inv(0 C) | 1.1654 V | 1.1816 V | -16.2 | -0.1746 | +0.1647 | +0.0099 | +0.0000 |
+| rise | 0.0966 | 0.001 | V_inv(25 C) | 1.1807 V | 1.1739 V | +6.8 | -0.1685 | +0.1508 | +0.0178 | +0.0000 |
+| rise | 0.0966 | 0.001 | V_inv(85 C) | 1.1751 V | 1.1734 V | +1.7 | -0.1626 | +0.1254 | +0.0372 | +0.0000 |
+| fall | 0.0966 | 0.001 | V_cross | 1.1733 V | 1.1725 V | +0.8 | -0.1597 | +0.1273 | +0.0324 | -0.0000 |
+| fall | 0.0966 | 0.001 | V_inv(0 C) | 1.1771 V | 1.1941 V | -17.0 | -0.1637 | +0.1439 | +0.0198 | +0.0000 |
+| fall | 0.0966 | 0.001 | V_inv(25 C) | 1.1816 V | 1.1694 V | +12.3 | -0.1602 | +0.1317 | +0.0284 | +0.0000 |
+| fall | 0.0966 | 0.001 | V_inv(85 C) | 1.1543 V | 1.1463 V | +8.0 | -0.1588 | +0.1096 | +0.0492 | -0.0000 |
+| rise | 0.0966 | 0.0234 | V_cross | 1.1396 V | 1.1390 V | +0.6 | -0.1656 | +0.1426 | +0.0230 | -0.0000 |
+| rise | 0.0966 | 0.0234 | V_inv(0 C) | 1.1187 V | 1.1269 V | -8.2 | -0.1754 | +0.1614 | +0.0140 | -0.0000 |
+| rise | 0.0966 | 0.0234 | V_inv(25 C) | 1.1374 V | 1.1301 V | +7.2 | -0.1684 | +0.1476 | +0.0207 | +0.0000 |
+| rise | 0.0966 | 0.0234 | V_inv(85 C) | 1.1505 V | 1.1488 V | +1.7 | -0.1583 | +0.1226 | +0.0357 | +0.0000 |
+| fall | 0.0966 | 0.0234 | V_cross | 1.1252 V | 1.1243 V | +0.9 | -0.1507 | +0.0975 | +0.0532 | +0.0000 |
+| fall | 0.0966 | 0.0234 | V_inv(0 C) | 1.1345 V | 1.1524 V | -17.9 | -0.1534 | +0.1104 | +0.0430 | -0.0000 |
+| fall | 0.0966 | 0.0234 | V_inv(25 C) | 1.1291 V | 1.1232 V | +5.9 | -0.1520 | +0.1010 | +0.0510 | -0.0000 |
+| fall | 0.0966 | 0.0234 | V_inv(85 C) | 1.0965 V | 1.0898 V | +6.7 | -0.1518 | +0.0839 | +0.0680 | +0.0000 |
+
+- PASS inversion V_cross sg13g2_sdfbbp_1 CLK->Q, calculator vs direct sweep, 8 entries: measured 0.00691292, limit 0.03 (V; worst V_cross rise slew 0.0186 ns load 0.001 pF: calculator 1.1310 V, direct 1.1379 V)
+- PASS inversion locus V_inv(T) sg13g2_sdfbbp_1 CLK->Q, calculator vs direct sweep, 24 entries: measured 0.0204427, limit 0.03 (V; worst V_inv(0 C) rise slew 0.0186 ns load 0.001 pF: calculator 1.1169 V, direct 1.1374 V)
+- direct sweep: 540 ngspice runs of the independent deck
+
+Temperature inversion of sg13g2_sdfbbp_1 CLK->Q_N (rising_edge): the supply where the delay's temperature dependence changes sign, calculator against a direct sweep, with the calculator's terms of d ln(delay)/dT (%/K): threshold, mobility, remainder, total (each averaged over the temperatures that define its supply: -40..125 C for V_cross, T +- 10 C for V_inv(T); their total is zero at the supply).
+
+| edge | slew (ns) | load (pF) | supply | calculator | direct | error (mV) | threshold | mobility | remainder | total |
+|---|---|---|---|---|---|---|---|---|---|---|
+| rise | 0.0186 | 0.001 | V_cross | 1.1213 V | 1.1274 V | -6.1 | -0.1658 | +0.1093 | +0.0565 | +0.0000 |
+| rise | 0.0186 | 0.001 | V_inv(0 C) | 1.1174 V | 1.1386 V | -21.1 | -0.1716 | +0.1239 | +0.0478 | +0.0000 |
+| rise | 0.0186 | 0.001 | V_inv(25 C) | 1.1195 V | 1.1230 V | -3.5 | -0.1685 | +0.1133 | +0.0552 | -0.0000 |
+| rise | 0.0186 | 0.001 | V_inv(85 C) | 1.1075 V | 1.1108 V | -3.3 | -0.1638 | +0.0939 | +0.0700 | +0.0000 |
+| fall | 0.0186 | 0.001 | V_cross | 1.1261 V | 1.1347 V | -8.6 | -0.1680 | +0.1171 | +0.0509 | +0.0000 |
+| fall | 0.0186 | 0.001 | V_inv(0 C) | 1.1196 V | 1.1447 V | -25.1 | -0.1746 | +0.1326 | +0.0419 | -0.0000 |
+| fall | 0.0186 | 0.001 | V_inv(25 C) | 1.1243 V | 1.1327 V | -8.4 | -0.1707 | +0.1213 | +0.0494 | -0.0000 |
+| fall | 0.0186 | 0.001 | V_inv(85 C) | 1.1162 V | 1.1208 V | -4.6 | -0.1651 | +0.1006 | +0.0646 | +0.0000 |
+| rise | 0.0186 | 0.0234 | V_cross | 1.0789 V | 1.0793 V | -0.4 | -0.1571 | +0.1082 | +0.0489 | -0.0000 |
+| rise | 0.0186 | 0.0234 | V_inv(0 C) | 1.0708 V | 1.0802 V | -9.4 | -0.1640 | +0.1227 | +0.0414 | +0.0000 |
+| rise | 0.0186 | 0.0234 | V_inv(25 C) | 1.0736 V | 1.0723 V | +1.3 | -0.1606 | +0.1121 | +0.0485 | -0.0000 |
+| rise | 0.0186 | 0.0234 | V_inv(85 C) | 1.0742 V | 1.0739 V | +0.3 | -0.1531 | +0.0928 | +0.0603 | -0.0000 |
+| fall | 0.0186 | 0.0234 | V_cross | 1.0942 V | 1.0984 V | -4.2 | -0.1576 | +0.1040 | +0.0536 | -0.0000 |
+| fall | 0.0186 | 0.0234 | V_inv(0 C) | 1.0922 V | 1.1098 V | -17.6 | -0.1630 | +0.1179 | +0.0451 | +0.0000 |
+| fall | 0.0186 | 0.0234 | V_inv(25 C) | 1.0917 V | 1.0953 V | -3.6 | -0.1604 | +0.1078 | +0.0526 | +0.0000 |
+| fall | 0.0186 | 0.0234 | V_inv(85 C) | 1.0804 V | 1.0818 V | -1.4 | -0.1557 | +0.0893 | +0.0664 | +0.0000 |
+| rise | 0.0966 | 0.001 | V_cross | 1.1850 V | 1.1877 V | -2.7 | -0.1599 | +0.1269 | +0.0331 | +0.0000 |
+| rise | 0.0966 | 0.001 | V_inv(0 C) | 1.1867 V | 1.2079 V | -21.2 | -0.1642 | +0.1434 | +0.0208 | +0.0000 |
+| rise | 0.0966 | 0.001 | V_inv(25 C) | 1.1930 V | 1.1853 V | +7.7 | -0.1604 | +0.1313 | +0.0291 | -0.0000 |
+| rise | 0.0966 | 0.001 | V_inv(85 C) | 1.1672 V | 1.1642 V | +3.0 | -0.1587 | +0.1092 | +0.0495 | +0.0000 |
+| fall | 0.0966 | 0.001 | V_cross | 1.1800 V | 1.1834 V | -3.5 | -0.1645 | +0.1374 | +0.0271 | +0.0000 |
+| fall | 0.0966 | 0.001 | V_inv(0 C) | 1.1782 V | 1.2002 V | -22.0 | -0.1697 | +0.1553 | +0.0144 | -0.0000 |
+| fall | 0.0966 | 0.001 | V_inv(25 C) | 1.1873 V | 1.1831 V | +4.2 | -0.1651 | +0.1422 | +0.0229 | +0.0000 |
+| fall | 0.0966 | 0.001 | V_inv(85 C) | 1.1679 V | 1.1645 V | +3.5 | -0.1621 | +0.1183 | +0.0437 | -0.0000 |
+| rise | 0.0966 | 0.0234 | V_cross | 1.1207 V | 1.1145 V | +6.2 | -0.1552 | +0.1227 | +0.0325 | +0.0000 |
+| rise | 0.0966 | 0.0234 | V_inv(0 C) | 1.1113 V | 1.1158 V | -4.5 | -0.1620 | +0.1389 | +0.0232 | +0.0000 |
+| rise | 0.0966 | 0.0234 | V_inv(25 C) | 1.1202 V | 1.1069 V | +13.2 | -0.1575 | +0.1271 | +0.0304 | +0.0000 |
+| rise | 0.0966 | 0.0234 | V_inv(85 C) | 1.1174 V | 1.1086 V | +8.8 | -0.1511 | +0.1055 | +0.0456 | +0.0000 |
+| fall | 0.0966 | 0.0234 | V_cross | 1.1312 V | 1.1292 V | +2.0 | -0.1571 | +0.1210 | +0.0361 | +0.0000 |
+| fall | 0.0966 | 0.0234 | V_inv(0 C) | 1.1295 V | 1.1430 V | -13.5 | -0.1624 | +0.1369 | +0.0254 | -0.0000 |
+| fall | 0.0966 | 0.0234 | V_inv(25 C) | 1.1339 V | 1.1263 V | +7.6 | -0.1588 | +0.1253 | +0.0334 | -0.0000 |
+| fall | 0.0966 | 0.0234 | V_inv(85 C) | 1.1185 V | 1.1109 V | +7.6 | -0.1549 | +0.1041 | +0.0508 | -0.0000 |
+
+- PASS inversion V_cross sg13g2_sdfbbp_1 CLK->Q_N, calculator vs direct sweep, 8 entries: measured 0.00859007, limit 0.03 (V; worst V_cross fall slew 0.0186 ns load 0.001 pF: calculator 1.1261 V, direct 1.1347 V)
+- PASS inversion locus V_inv(T) sg13g2_sdfbbp_1 CLK->Q_N, calculator vs direct sweep, 24 entries: measured 0.0251096, limit 0.03 (V; worst V_inv(0 C) fall slew 0.0186 ns load 0.001 pF: calculator 1.1196 V, direct 1.1447 V)
+- direct sweep: 516 ngspice runs of the independent deck
 
 Temperature inversion of sg13g2_dlhq_1 GATE->Q (rising_edge): the supply where the delay's temperature dependence changes sign, calculator against a direct sweep, with the calculator's terms of d ln(delay)/dT (%/K): threshold, mobility, remainder, total (each averaged over the temperatures that define its supply: -40..125 C for V_cross, T +- 10 C for V_inv(T); their total is zero at the supply).
 
@@ -355,7 +560,7 @@ Temperature inversion of sg13g2_dlhq_1 GATE->Q (rising_edge): the supply where t
 | fall | 0.0186 | 0.0234 | V_inv(0 C) | 1.0825 V | 1.0988 V | -16.4 | -0.1341 | +0.0562 | +0.0779 | +0.0000 |
 | fall | 0.0186 | 0.0234 | V_inv(25 C) | 1.0628 V | 1.0668 V | -4.1 | -0.1356 | +0.0514 | +0.0842 | -0.0000 |
 | fall | 0.0186 | 0.0234 | V_inv(85 C) | 1.0216 V | 1.0245 V | -2.9 | -0.1378 | +0.0423 | +0.0955 | +0.0000 |
-| rise | 0.0966 | 0.001 | V_cross | 1.2464 V | 1.2488 V | -2.4 | -0.1601 | +0.1761 | -0.0160 | +0.0000 |
+| rise | 0.0966 | 0.001 | V_cross | 1.2464 V | 1.2488 V | -2.5 | -0.1601 | +0.1761 | -0.0160 | +0.0000 |
 | rise | 0.0966 | 0.001 | V_inv(0 C) | 1.2475 V | 1.2476 V | -0.1 | -0.1645 | +0.1987 | -0.0341 | +0.0000 |
 | rise | 0.0966 | 0.001 | V_inv(25 C) | 1.2656 V | 1.2397 V | +25.9 | -0.1585 | +0.1821 | -0.0236 | +0.0000 |
 | rise | 0.0966 | 0.001 | V_inv(85 C) | 1.2480 V | 1.2457 V | +2.3 | -0.1553 | +0.1519 | +0.0034 | -0.0000 |
@@ -372,9 +577,9 @@ Temperature inversion of sg13g2_dlhq_1 GATE->Q (rising_edge): the supply where t
 | fall | 0.0966 | 0.0234 | V_inv(25 C) | 1.1265 V | 1.1133 V | +13.2 | -0.1465 | +0.1068 | +0.0398 | +0.0000 |
 | fall | 0.0966 | 0.0234 | V_inv(85 C) | 1.0837 V | 1.0639 V | +19.9 | -0.1483 | +0.0888 | +0.0595 | -0.0000 |
 
-- PASS inversion V_cross sg13g2_dlhq_1 GATE->Q, calculator vs direct sweep, 8 entries: measured 0.00611464, limit 0.03 (V; worst V_cross fall slew 0.0966 ns load 0.0234 pF: calculator 1.1178 V, direct 1.1117 V)
-- PASS inversion locus V_inv(T) sg13g2_dlhq_1 GATE->Q, calculator vs direct sweep, 24 entries: measured 0.0271238, limit 0.03 (V; worst V_inv(25 C) fall slew 0.0966 ns load 0.001 pF: calculator 1.2185 V, direct 1.1914 V)
-- direct sweep: 632 ngspice runs of the independent deck
+- PASS inversion V_cross sg13g2_dlhq_1 GATE->Q, calculator vs direct sweep, 8 entries: measured 0.0061151, limit 0.03 (V; worst V_cross fall slew 0.0966 ns load 0.0234 pF: calculator 1.1178 V, direct 1.1117 V)
+- PASS inversion locus V_inv(T) sg13g2_dlhq_1 GATE->Q, calculator vs direct sweep, 24 entries: measured 0.027127, limit 0.03 (V; worst V_inv(25 C) fall slew 0.0966 ns load 0.001 pF: calculator 1.2185 V, direct 1.1914 V)
+- direct sweep: 536 ngspice runs of the independent deck
 
 Temperature inversion of sg13g2_dlhq_1 D->Q (combinational): the supply where the delay's temperature dependence changes sign, calculator against a direct sweep, with the calculator's terms of d ln(delay)/dT (%/K): threshold, mobility, remainder, total (each averaged over the temperatures that define its supply: -40..125 C for V_cross, T +- 10 C for V_inv(T); their total is zero at the supply).
 
@@ -384,9 +589,9 @@ Temperature inversion of sg13g2_dlhq_1 D->Q (combinational): the supply where th
 | rise | 0.0186 | 0.001 | V_inv(0 C) | 1.0933 V | 1.0986 V | -5.3 | -0.1714 | +0.1398 | +0.0315 | -0.0000 |
 | rise | 0.0186 | 0.001 | V_inv(25 C) | 1.1096 V | 1.1051 V | +4.5 | -0.1650 | +0.1278 | +0.0372 | -0.0000 |
 | rise | 0.0186 | 0.001 | V_inv(85 C) | 1.1327 V | 1.1318 V | +0.9 | -0.1531 | +0.1058 | +0.0472 | -0.0000 |
-| fall | 0.0186 | 0.001 | V_cross | 1.0860 V | 1.0884 V | -2.3 | -0.1504 | +0.1043 | +0.0461 | +0.0000 |
+| fall | 0.0186 | 0.001 | V_cross | 1.0860 V | 1.0884 V | -2.4 | -0.1504 | +0.1043 | +0.0461 | +0.0000 |
 | fall | 0.0186 | 0.001 | V_inv(0 C) | 1.0911 V | 1.1102 V | -19.1 | -0.1542 | +0.1181 | +0.0361 | +0.0000 |
-| fall | 0.0186 | 0.001 | V_inv(25 C) | 1.0870 V | 1.0875 V | -0.4 | -0.1524 | +0.1081 | +0.0444 | +0.0000 |
+| fall | 0.0186 | 0.001 | V_inv(25 C) | 1.0870 V | 1.0874 V | -0.4 | -0.1524 | +0.1081 | +0.0444 | +0.0000 |
 | fall | 0.0186 | 0.001 | V_inv(85 C) | 1.0659 V | 1.0606 V | +5.4 | -0.1498 | +0.0896 | +0.0602 | +0.0000 |
 | rise | 0.0186 | 0.0234 | V_cross | 1.0813 V | 1.0783 V | +2.9 | -0.1583 | +0.1244 | +0.0338 | +0.0000 |
 | rise | 0.0186 | 0.0234 | V_inv(0 C) | 1.0519 V | 1.0510 V | +0.9 | -0.1703 | +0.1412 | +0.0291 | +0.0000 |
@@ -397,7 +602,7 @@ Temperature inversion of sg13g2_dlhq_1 D->Q (combinational): the supply where th
 | fall | 0.0186 | 0.0234 | V_inv(25 C) | 1.0496 V | 1.0553 V | -5.8 | -0.1354 | +0.0647 | +0.0707 | -0.0000 |
 | fall | 0.0186 | 0.0234 | V_inv(85 C) | 1.0118 V | 1.0141 V | -2.3 | -0.1367 | +0.0534 | +0.0833 | +0.0000 |
 | rise | 0.0966 | 0.001 | V_cross | 1.2074 V | 1.2035 V | +3.9 | -0.1638 | +0.1797 | -0.0159 | +0.0000 |
-| rise | 0.0966 | 0.001 | V_inv(0 C) | 1.1878 V | 1.1872 V | +0.5 | -0.1729 | +0.2030 | -0.0300 | -0.0000 |
+| rise | 0.0966 | 0.001 | V_inv(0 C) | 1.1878 V | 1.1873 V | +0.5 | -0.1729 | +0.2030 | -0.0300 | -0.0000 |
 | rise | 0.0966 | 0.001 | V_inv(25 C) | 1.2177 V | 1.1925 V | +25.2 | -0.1639 | +0.1859 | -0.0220 | -0.0000 |
 | rise | 0.0966 | 0.001 | V_inv(85 C) | 1.2245 V | 1.2154 V | +9.1 | -0.1557 | +0.1549 | +0.0008 | -0.0000 |
 | fall | 0.0966 | 0.001 | V_cross | 1.1661 V | 1.1675 V | -1.5 | -0.1502 | +0.1385 | +0.0117 | +0.0000 |
@@ -413,9 +618,9 @@ Temperature inversion of sg13g2_dlhq_1 D->Q (combinational): the supply where th
 | fall | 0.0966 | 0.0234 | V_inv(25 C) | 1.0992 V | 1.0946 V | +4.6 | -0.1405 | +0.0956 | +0.0449 | -0.0000 |
 | fall | 0.0966 | 0.0234 | V_inv(85 C) | 1.0734 V | 1.0565 V | +16.9 | -0.1390 | +0.0793 | +0.0598 | -0.0000 |
 
-- PASS inversion V_cross sg13g2_dlhq_1 D->Q, calculator vs direct sweep, 8 entries: measured 0.00900644, limit 0.03 (V; worst V_cross rise slew 0.0966 ns load 0.0234 pF: calculator 1.1385 V, direct 1.1295 V)
-- PASS inversion locus V_inv(T) sg13g2_dlhq_1 D->Q, calculator vs direct sweep, 24 entries: measured 0.0252395, limit 0.03 (V; worst V_inv(25 C) rise slew 0.0966 ns load 0.001 pF: calculator 1.2177 V, direct 1.1925 V)
-- direct sweep: 628 ngspice runs of the independent deck
+- PASS inversion V_cross sg13g2_dlhq_1 D->Q, calculator vs direct sweep, 8 entries: measured 0.00900431, limit 0.03 (V; worst V_cross rise slew 0.0966 ns load 0.0234 pF: calculator 1.1385 V, direct 1.1295 V)
+- PASS inversion locus V_inv(T) sg13g2_dlhq_1 D->Q, calculator vs direct sweep, 24 entries: measured 0.0252421, limit 0.03 (V; worst V_inv(25 C) rise slew 0.0966 ns load 0.001 pF: calculator 1.2177 V, direct 1.1925 V)
+- direct sweep: 532 ngspice runs of the independent deck
 
 Temperature inversion of sg13g2_dllrq_1 GATE_N->Q (falling_edge): the supply where the delay's temperature dependence changes sign, calculator against a direct sweep, with the calculator's terms of d ln(delay)/dT (%/K): threshold, mobility, remainder, total (each averaged over the temperatures that define its supply: -40..125 C for V_cross, T +- 10 C for V_inv(T); their total is zero at the supply).
 
@@ -429,7 +634,7 @@ Temperature inversion of sg13g2_dllrq_1 GATE_N->Q (falling_edge): the supply whe
 | fall | 0.0186 | 0.001 | V_inv(0 C) | 1.1107 V | 1.1259 V | -15.2 | -0.1695 | +0.1373 | +0.0321 | +0.0000 |
 | fall | 0.0186 | 0.001 | V_inv(25 C) | 1.1221 V | 1.1195 V | +2.6 | -0.1643 | +0.1256 | +0.0387 | +0.0000 |
 | fall | 0.0186 | 0.001 | V_inv(85 C) | 1.1290 V | 1.1247 V | +4.3 | -0.1558 | +0.1041 | +0.0517 | -0.0000 |
-| rise | 0.0186 | 0.0234 | V_cross | 1.0950 V | 1.0962 V | -1.2 | -0.1647 | +0.1328 | +0.0319 | -0.0000 |
+| rise | 0.0186 | 0.0234 | V_cross | 1.0950 V | 1.0962 V | -1.2 | -0.1647 | +0.1328 | +0.0318 | -0.0000 |
 | rise | 0.0186 | 0.0234 | V_inv(0 C) | 1.0682 V | 1.0753 V | -7.1 | -0.1764 | +0.1506 | +0.0258 | -0.0000 |
 | rise | 0.0186 | 0.0234 | V_inv(25 C) | 1.0858 V | 1.0851 V | +0.7 | -0.1692 | +0.1377 | +0.0315 | +0.0000 |
 | rise | 0.0186 | 0.0234 | V_inv(85 C) | 1.1149 V | 1.1175 V | -2.6 | -0.1552 | +0.1140 | +0.0412 | -0.0000 |
@@ -454,9 +659,9 @@ Temperature inversion of sg13g2_dllrq_1 GATE_N->Q (falling_edge): the supply whe
 | fall | 0.0966 | 0.0234 | V_inv(25 C) | 1.1112 V | 1.1090 V | +2.2 | -0.1334 | +0.0631 | +0.0703 | +0.0000 |
 | fall | 0.0966 | 0.0234 | V_inv(85 C) | 1.0969 V | 1.0952 V | +1.7 | -0.1305 | +0.0520 | +0.0785 | +0.0000 |
 
-- PASS inversion V_cross sg13g2_dllrq_1 GATE_N->Q, calculator vs direct sweep, 8 entries: measured 0.00732589, limit 0.03 (V; worst V_cross rise slew 0.0966 ns load 0.001 pF: calculator 1.1930 V, direct 1.2004 V)
-- PASS inversion locus V_inv(T) sg13g2_dllrq_1 GATE_N->Q, calculator vs direct sweep, 24 entries: measured 0.019098, limit 0.03 (V; worst V_inv(0 C) fall slew 0.0966 ns load 0.001 pF: calculator 1.1672 V, direct 1.1863 V)
-- direct sweep: 618 ngspice runs of the independent deck
+- PASS inversion V_cross sg13g2_dllrq_1 GATE_N->Q, calculator vs direct sweep, 8 entries: measured 0.007324, limit 0.03 (V; worst V_cross rise slew 0.0966 ns load 0.001 pF: calculator 1.1930 V, direct 1.2004 V)
+- PASS inversion locus V_inv(T) sg13g2_dllrq_1 GATE_N->Q, calculator vs direct sweep, 24 entries: measured 0.0190984, limit 0.03 (V; worst V_inv(0 C) fall slew 0.0966 ns load 0.001 pF: calculator 1.1672 V, direct 1.1863 V)
+- direct sweep: 516 ngspice runs of the independent deck
 
 Temperature inversion of sg13g2_dllrq_1 D->Q (combinational): the supply where the delay's temperature dependence changes sign, calculator against a direct sweep, with the calculator's terms of d ln(delay)/dT (%/K): threshold, mobility, remainder, total (each averaged over the temperatures that define its supply: -40..125 C for V_cross, T +- 10 C for V_inv(T); their total is zero at the supply).
 
@@ -471,7 +676,7 @@ Temperature inversion of sg13g2_dllrq_1 D->Q (combinational): the supply where t
 | fall | 0.0186 | 0.001 | V_inv(25 C) | 1.0844 V | 1.0864 V | -2.0 | -0.1543 | +0.1102 | +0.0440 | -0.0000 |
 | fall | 0.0186 | 0.001 | V_inv(85 C) | 1.0618 V | 1.0567 V | +5.0 | -0.1519 | +0.0915 | +0.0604 | +0.0000 |
 | rise | 0.0186 | 0.0234 | V_cross | 1.0743 V | 1.0722 V | +2.2 | -0.1567 | +0.1153 | +0.0414 | -0.0000 |
-| rise | 0.0186 | 0.0234 | V_inv(0 C) | 1.0568 V | 1.0598 V | -3.0 | -0.1659 | +0.1308 | +0.0351 | +0.0000 |
+| rise | 0.0186 | 0.0234 | V_inv(0 C) | 1.0568 V | 1.0599 V | -3.0 | -0.1659 | +0.1308 | +0.0351 | +0.0000 |
 | rise | 0.0186 | 0.0234 | V_inv(25 C) | 1.0660 V | 1.0632 V | +2.8 | -0.1609 | +0.1195 | +0.0414 | +0.0000 |
 | rise | 0.0186 | 0.0234 | V_inv(85 C) | 1.0827 V | 1.0836 V | -1.0 | -0.1499 | +0.0989 | +0.0510 | -0.0000 |
 | fall | 0.0186 | 0.0234 | V_cross | 1.0487 V | 1.0529 V | -4.2 | -0.1357 | +0.0675 | +0.0682 | -0.0000 |
@@ -495,9 +700,9 @@ Temperature inversion of sg13g2_dllrq_1 D->Q (combinational): the supply where t
 | fall | 0.0966 | 0.0234 | V_inv(25 C) | 1.0950 V | 1.0914 V | +3.6 | -0.1430 | +0.1001 | +0.0429 | +0.0000 |
 | fall | 0.0966 | 0.0234 | V_inv(85 C) | 1.0701 V | 1.0534 V | +16.7 | -0.1413 | +0.0830 | +0.0583 | +0.0000 |
 
-- PASS inversion V_cross sg13g2_dllrq_1 D->Q, calculator vs direct sweep, 8 entries: measured 0.00859012, limit 0.03 (V; worst V_cross rise slew 0.0966 ns load 0.0234 pF: calculator 1.1243 V, direct 1.1157 V)
-- PASS inversion locus V_inv(T) sg13g2_dllrq_1 D->Q, calculator vs direct sweep, 24 entries: measured 0.0238722, limit 0.03 (V; worst V_inv(0 C) fall slew 0.0966 ns load 0.001 pF: calculator 1.1500 V, direct 1.1739 V)
-- direct sweep: 612 ngspice runs of the independent deck
+- PASS inversion V_cross sg13g2_dllrq_1 D->Q, calculator vs direct sweep, 8 entries: measured 0.00858775, limit 0.03 (V; worst V_cross rise slew 0.0966 ns load 0.0234 pF: calculator 1.1243 V, direct 1.1157 V)
+- PASS inversion locus V_inv(T) sg13g2_dllrq_1 D->Q, calculator vs direct sweep, 24 entries: measured 0.0238699, limit 0.03 (V; worst V_inv(0 C) fall slew 0.0966 ns load 0.001 pF: calculator 1.1500 V, direct 1.1739 V)
+- direct sweep: 532 ngspice runs of the independent deck
 
 Temperature inversion of sg13g2_slgcp_1 CLK->GCLK (combinational): the supply where the delay's temperature dependence changes sign, calculator against a direct sweep, with the calculator's terms of d ln(delay)/dT (%/K): threshold, mobility, remainder, total (each averaged over the temperatures that define its supply: -40..125 C for V_cross, T +- 10 C for V_inv(T); their total is zero at the supply).
 
@@ -514,7 +719,7 @@ Temperature inversion of sg13g2_slgcp_1 CLK->GCLK (combinational): the supply wh
 | rise | 0.0186 | 0.0234 | V_cross | 1.0552 V | 1.0510 V | +4.1 | -0.1441 | +0.0918 | +0.0523 | +0.0000 |
 | rise | 0.0186 | 0.0234 | V_inv(0 C) | 1.0501 V | 1.0515 V | -1.5 | -0.1501 | +0.1042 | +0.0458 | +0.0000 |
 | rise | 0.0186 | 0.0234 | V_inv(25 C) | 1.0487 V | 1.0450 V | +3.7 | -0.1478 | +0.0953 | +0.0525 | -0.0000 |
-| rise | 0.0186 | 0.0234 | V_inv(85 C) | 1.0475 V | 1.0466 V | +1.0 | -0.1410 | +0.0787 | +0.0623 | -0.0000 |
+| rise | 0.0186 | 0.0234 | V_inv(85 C) | 1.0475 V | 1.0466 V | +0.9 | -0.1410 | +0.0787 | +0.0623 | -0.0000 |
 | fall | 0.0186 | 0.0234 | V_cross | 1.0414 V | 1.0402 V | +1.2 | -0.1159 | +0.0317 | +0.0841 | +0.0000 |
 | fall | 0.0186 | 0.0234 | V_inv(0 C) | 1.0567 V | 1.0588 V | -2.1 | -0.1169 | +0.0364 | +0.0805 | +0.0000 |
 | fall | 0.0186 | 0.0234 | V_inv(25 C) | 1.0365 V | 1.0395 V | -3.1 | -0.1185 | +0.0332 | +0.0853 | +0.0000 |
@@ -536,42 +741,15 @@ Temperature inversion of sg13g2_slgcp_1 CLK->GCLK (combinational): the supply wh
 | fall | 0.0966 | 0.0234 | V_inv(25 C) | 1.1099 V | 1.1010 V | +8.9 | -0.1096 | +0.0320 | +0.0776 | -0.0000 |
 | fall | 0.0966 | 0.0234 | V_inv(85 C) | 1.0920 V | 1.0864 V | +5.5 | -0.1079 | +0.0260 | +0.0819 | +0.0000 |
 
-- FAIL inversion V_cross sg13g2_slgcp_1 CLK->GCLK, calculator vs direct sweep, 8 entries: measured 0.0416381, limit 0.03 (V; worst V_cross fall slew 0.0966 ns load 0.001 pF: calculator 1.3545 V, direct 1.3961 V)
+- FAIL inversion V_cross sg13g2_slgcp_1 CLK->GCLK, calculator vs direct sweep, 8 entries: measured 0.0416406, limit 0.03 (V; worst V_cross fall slew 0.0966 ns load 0.001 pF: calculator 1.3545 V, direct 1.3961 V)
 - FAIL inversion locus V_inv(T) sg13g2_slgcp_1 CLK->GCLK, calculator vs direct sweep, 24 entries: measured inf, limit 0.03 (V; worst V_inv(0 C) rise slew 0.0966 ns load 0.001 pF: calculator none, direct 1.5391 V)
-- direct sweep: 632 ngspice runs of the independent deck
-- the gates this arc fails are figures UNMET.md lists, outside the run's verdict
+- direct sweep: 528 ngspice runs of the independent deck
 
 ![inversion_locus](inversion_locus.png)
 
-## Planted faults
-
-Each fault is planted on a copy of what it corrupts; the gate that sees it, by value, on its arc:
-
-| planted fault | gate | measured | limit | result | where |
-|---|---|---|---|---|---|
-| swap_rise_fall on sg13g2_dfrbp_1 | sg13g2_dfrbp_1 CLK->Q_N rise_transition | 5.177 | 1 | caught | (error/allowance; worst relative error 0.2589, worst absolute 0.01289 ns; allowance max(0.05, 0.002 ns)) |
-| time_unit_x1000 on sg13g2_dfrbp_1 | sg13g2_dfrbp_1 CLK->Q cell_rise | 19.98 | 1 | caught | (error/allowance; worst relative error 0.9990, worst absolute 0.5708 ns; allowance max(0.05, 0.002 ns)) |
-| wrong_sense on sg13g2_dfrbp_1 | sg13g2_dfrbp_1 CLK->Q timing_sense | 0 | 1 | caught | (written positive_unate, simulated non_unate) |
-| wrong_sense on sg13g2_nand2_1 | sg13g2_nand2_1 A->Y timing_sense | 0 | 1 | caught | (written positive_unate, simulated negative_unate) |
-| VT tempco sign flipped (nMOS), in the saved calculator | inversion V_cross sg13g2_dfrbp_1 CLK->Q, saved calculator with the fault, calculator vs direct sweep, 8 entries | 0.1523 | 0.03 | caught | (V; worst V_cross fall slew 0.0186 ns load 0.001 pF: calculator 1.2871 V, direct 1.1348 V) |
-| VT tempco sign flipped (nMOS), in the device fit | device playback in ngspice, model vs transistor Ieff, 10 in-sample points | 0.6284 | 0.05 | caught | (worst sg13_lv_nmos 10 x 0.13 um at -40 C) |
-| VT tempco sign flipped (nMOS), in the device fit | heldout sg13g2_dfrbp_1 CLK->Q cell_fall over 55 (VDD, T) points | 0.5516 | 1 | NOT CAUGHT | no gate fails (the calculator refitted on the faulty models) |
-| VT tempco sign flipped (pMOS), in the saved calculator | inversion V_cross sg13g2_dfrbp_1 CLK->Q, saved calculator with the fault, calculator vs direct sweep, 8 entries | 0.3355 | 0.03 | caught | (V; worst V_cross rise slew 0.0966 ns load 0.001 pF: calculator 0.9597 V, direct 1.2952 V) |
-| VT tempco sign flipped (pMOS), in the device fit | device playback in ngspice, model vs transistor Ieff, 10 in-sample points | 0.7382 | 0.05 | caught | (worst sg13_lv_pmos 10 x 0.13 um at -40 C) |
-| VT tempco sign flipped (pMOS), in the device fit | heldout sg13g2_dfrbp_1 CLK->Q cell_fall over 55 (VDD, T) points | 0.5419 | 1 | NOT CAUGHT | no gate fails (the calculator refitted on the faulty models) |
-| VT tempco sign flipped (n+pMOS), in the saved calculator | inversion V_cross sg13g2_dfrbp_1 CLK->Q, saved calculator with the fault, calculator vs direct sweep, 8 entries | 0.2712 | 0.03 | caught | (V; worst V_cross rise slew 0.0966 ns load 0.001 pF: calculator 1.0240 V, direct 1.2952 V) |
-| VT tempco sign flipped (n+pMOS), in the device fit | device playback in ngspice, model vs transistor Ieff, 10 in-sample points | 0.7382 | 0.05 | caught | (worst sg13_lv_pmos 10 x 0.13 um at -40 C) |
-| VT tempco sign flipped (n+pMOS), in the device fit | heldout sg13g2_dfrbp_1 CLK->Q cell_fall over 55 (VDD, T) points | 0.5521 | 1 | NOT CAUGHT | no gate fails (the calculator refitted on the faulty models) |
-| Ec L with L in um treated as nm | device playback in ngspice, model vs transistor Ieff, 10 in-sample points | 0.714 | 0.05 | caught | (worst sg13_lv_nmos 10 x 0.13 um at 125 C) |
-| Ec L with L in um treated as nm | heldout sg13g2_dfrbp_1 CLK->Q cell_fall over 55 (VDD, T) points | 0.5379 | 1 | NOT CAUGHT | no gate fails |
-| Ec L off by x1000 | device playback in ngspice, model vs transistor Ieff, 10 in-sample points | 259 | 0.05 | caught | (worst sg13_lv_pmos 10 x 0.13 um at 125 C) |
-| Ec L off by x1000 | heldout sg13g2_dfrbp_1 CLK->Q fall_transition over 55 (VDD, T) points | 0.5676 | 1 | NOT CAUGHT | no gate fails |
-| shared-stimulus bug: anchor ramp slew/1.0 in place of slew/0.6 | heldout sg13g2_dfrbp_1 CLK->Q cell_fall over 55 (VDD, T) points | 1.942 | 1 | caught | (error/allowance; worst relative error 0.0971, worst absolute 0.04203 ns; allowance max(0.05, 0.002 ns)) worst at 1.32 V, -40 C, table point 2 |
-| the slave output inverter's length doubled (anchors) | heldout sg13g2_dfrbp_1 CLK->Q rise_transition over 55 (VDD, T) points | 22.5 | 1 | caught | (error/allowance; worst relative error 1.1252, worst absolute 0.2794 ns; allowance max(0.05, 0.002 ns)) worst at 1.32 V, 150 C, table point 1 |
-
 ## Readers, path and shipped corner
 
-- Liberty entries against independent simulations: 169 of 169 pass
+- Liberty entries against independent simulations: 140 of 140 pass
 - PASS OpenSTA reads zavsat_sensor_0p90V_m40C.lib with no error or warning
 - path rise: OpenSTA 0.4419 ns, ngspice 0.4625 ns, error +4.66 %
 - path fall: OpenSTA 0.5078 ns, ngspice 0.5273 ns, error +3.84 %
@@ -591,8 +769,3 @@ Each fault is planted on a copy of what it corrupts; the gate that sees it, by v
 ![devices_pmos_vs_t](devices_pmos_vs_t.png)
 ![devices_ieff_vs_vdd](devices_ieff_vs_vdd.png)
 ![devices_playback](devices_playback.png)
-
-## Figures not yet met (UNMET.md)
-
-- FAIL inversion V_cross sg13g2_slgcp_1 CLK->GCLK, calculator vs direct sweep, 8 entries: measured 0.0416381, limit 0.03 (V; worst V_cross fall slew 0.0966 ns load 0.001 pF: calculator 1.3545 V, direct 1.3961 V)
-- FAIL inversion locus V_inv(T) sg13g2_slgcp_1 CLK->GCLK, calculator vs direct sweep, 24 entries: measured inf, limit 0.03 (V; worst V_inv(0 C) rise slew 0.0966 ns load 0.001 pF: calculator none, direct 1.5391 V)
