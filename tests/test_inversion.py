@@ -145,7 +145,9 @@ def test_every_arc_is_swept_and_an_arc_that_misses_is_left_out(cfg, full):
         assert {(r.entry.i, r.entry.j) for r in cross} == set(cfg.inversion_ci_entries), label
         assert {r.entry.edge for r in cross} == {"rise", "fall"}, label
         kinds = {r.target.name for r in st.rows}
-        assert kinds == ({"cross", "local"} if label in cfg.inversion_ci_locus_arcs else {"cross"}), label
+        assert kinds == ({"cross", "local"} if label in cfg.inversion_ci_locus else {"cross"}), label
+        assert {r.target.temperature_c for r in st.rows if r.target.name == "local"} == \
+            set(cfg.inversion_ci_locus.get(label, ())), label
         for g in st.gates:
             print(g.line())
         if not all(st.gates):

@@ -138,6 +138,21 @@ def test_a_ci_locus_sample_without_each_kind_of_cell_is_refused(tmp_path, value,
         _load_with(tmp_path, "[inversion_sweep]", "ci_locus_arcs", value)
 
 
+@pytest.mark.parametrize("value", ['[["sg13g2_dfrbp_2 CLK->Q_N", 5.0]]', '[["sg13g2_nand2_1 A->Y", 0.0]]',
+                                   '[["sg13g2_dfrbp_2", 0.0]]'])
+def test_a_ci_locus_miss_off_the_grid_or_of_no_calculator_is_refused(tmp_path, value):
+    with pytest.raises(ConfigError, match="ci_locus_misses"):
+        _load_with(tmp_path, "[inversion_sweep]", "ci_locus_misses", value)
+
+
+def test_the_ci_locus_sample_joins_the_misses(cfg):
+    locus = cfg.inversion_ci_locus
+    for arc in cfg.inversion_ci_locus_arcs:
+        assert set(cfg.inversion_ci_local_c) <= set(locus[arc])
+    for arc, t in cfg.inversion_ci_locus_misses:
+        assert t in locus[arc]
+
+
 def test_the_ci_locus_sample_as_configured_loads(tmp_path, cfg):
     assert _load_with(tmp_path, "[inversion_sweep]", "ci_local_c", "[25.0]").inversion_ci_locus_arcs == \
         cfg.inversion_ci_locus_arcs

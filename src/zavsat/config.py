@@ -186,6 +186,7 @@ class Config:
     inversion_ci_entries: tuple[tuple[int, int], ...] = ()
     inversion_ci_locus_arcs: tuple[str, ...] = ()
     inversion_ci_local_c: tuple[float, ...] = ()
+    inversion_ci_locus_misses: tuple[tuple[str, float], ...] = ()
     heldout_ci_arcs: tuple[str, ...] = ()
     heldout_ci_entries: tuple[tuple[int, int], ...] = ()
     flops: tuple[str, ...] = ()
@@ -193,6 +194,14 @@ class Config:
     latches: tuple[str, ...] = ()
     clock_gates: tuple[str, ...] = ()
     wider_bounds: tuple[WiderBound, ...] = ()
+
+    @property
+    def inversion_ci_locus(self) -> dict[str, tuple[float, ...]]:
+        """CI's locus sample: arc label -> the temperatures its locus is swept at."""
+        out = {arc: tuple(self.inversion_ci_local_c) for arc in self.inversion_ci_locus_arcs}
+        for arc, t in self.inversion_ci_locus_misses:
+            out[arc] = tuple(sorted(set(out.get(arc, ())) | {t}))
+        return out
 
     def heldout_rel(self, cell: str, related_pin: str, pin: str, kind: str) -> float:
         """The held-out relative bound of one kind of one arc: the specification's, or the
@@ -353,6 +362,7 @@ def load_config(path: Path | None = None) -> Config:
             inversion_ci_entries=tuple((int(i), int(j)) for i, j in raw["inversion_sweep"]["ci_entries"]),
             heldout_ci_entries=tuple((int(i), int(j)) for i, j in raw["heldout_sweep"]["ci_entries"]),
             inversion_ci_locus_arcs=tuple(str(k) for k in raw["inversion_sweep"]["ci_locus_arcs"]),
+            inversion_ci_locus_misses=tuple((str(a), float(t)) for a, t in raw["inversion_sweep"]["ci_locus_misses"]),
             inversion_ci_local_c=_floats(raw["inversion_sweep"]["ci_local_c"]),
             heldout_ci_arcs=tuple(str(k) for k in raw["heldout_sweep"]["ci_arcs"]),
             flops=tuple(spine["flops"]), latches=tuple(spine["latches"]),
@@ -429,6 +439,11 @@ def load_config(path: Path | None = None) -> Config:
         if arc.split(" ", 1)[0] not in cfg.calculated_cells or "->" not in arc:
             raise ConfigError(f"{where}: inversion_sweep.ci_locus_arcs names {arc!r}: an arc \"cell related->pin\" "
                               "of a cell with a calculator")
+    for arc, t in cfg.inversion_ci_locus_misses:
+        if arc.split(" ", 1)[0] not in cfg.calculated_cells or "->" not in arc or t not in cfg.inversion.local_c:
+            raise ConfigError(f"{where}: inversion_sweep.ci_locus_misses names ({arc!r}, {t}): an arc \"cell "
+                              f"related->pin\" of a cell with a calculator, at one of inversion.local_c "
+                              f"{list(cfg.inversion.local_c)}")
     kinds = {cell_kind for cell_kind, names in (("flop", cfg.flops), ("latch", cfg.latches),
                                                 ("clock gate", cfg.clock_gates))
              if names and not any(a.split(" ", 1)[0] in names for a in cfg.inversion_ci_locus_arcs)}

@@ -63,7 +63,7 @@ def left_out_arcs(res: spine.SpineResult, studies: dict, shipped_found: list) ->
 
 def run_all(cfg: Config, kit: Kit, out_dir: Path, corner_name: str | None = None,
             kit_spec: Path | None = None, inversion_entries=None, heldout_entries=None,
-            heldout_arcs=None, inversion_locus_arcs=None, inversion_local_c=None,
+            heldout_arcs=None, inversion_locus=None,
             command: str = "zavsat run") -> RunAll:
     """The main job at one use corner. None in each of the sample arguments runs all of it
     (the main job); CI passes its fixed sample:
@@ -71,8 +71,8 @@ def run_all(cfg: Config, kit: Kit, out_dir: Path, corner_name: str | None = None
       (labels) of the held-out runs (cfg.heldout_ci_entries, cfg.heldout_ci_arcs);
     - inversion_entries: the entries of the direct inversion sweep of every arc, V_cross
       on each (cfg.inversion_ci_entries);
-    - inversion_locus_arcs, inversion_local_c: the arcs whose locus V_inv(T) is swept too,
-      and its temperatures (cfg.inversion_ci_locus_arcs, cfg.inversion_ci_local_c).
+    - inversion_locus: the arcs whose locus V_inv(T) is swept too, label -> its temperatures
+      (cfg.inversion_ci_locus); the others get V_cross alone.
     An arc or cell whose model misses an accuracy gate is left out of the Liberty file,
     named in the report and in summary.json; every gate of what is written is the verdict's."""
     from . import path as pathmod
@@ -89,11 +89,11 @@ def run_all(cfg: Config, kit: Kit, out_dir: Path, corner_name: str | None = None
     # stage 7: temperature inversion of every arc, the calculator against a direct sweep
     studies: dict = {}
     for fa in res.arcs:
-        locus = inversion_locus_arcs is None or fa.label in inversion_locus_arcs
+        local_c = None if inversion_locus is None else inversion_locus.get(fa.label)
         sim = reference.arc_simulator(cfg, kit, res.header, fa.info, fa.related, fa.out,
                                       fa.path.data if fa.predicted.when else None)
-        studies[fa.label] = inversion.study(cfg, fa.calc, sim, inversion_entries, None if locus else ("cross",),
-                                            inversion_local_c if locus else None)
+        studies[fa.label] = inversion.study(cfg, fa.calc, sim, inversion_entries,
+                                            None if inversion_locus is None or local_c else ("cross",), local_c)
     inv = studies[res.arcs[0].label]
     inversion.write_json(out_dir / "inversion.json", inv)
     inversion.plot_locus(out_dir / "inversion_locus.png", cfg, inv)
@@ -142,7 +142,8 @@ def run_all(cfg: Config, kit: Kit, out_dir: Path, corner_name: str | None = None
     inv_lines = ["", "## Temperature inversion", "",
                  "Every arc: V_cross on every entry run (every entry in the main job, "
                  "inversion_sweep.ci_entries in CI), and the locus V_inv(T) (every arc at every inversion.local_c "
-                 "in the main job; the arcs of inversion_sweep.ci_locus_arcs at its ci_local_c in CI).", ""]
+                 "in the main job; in CI the arcs of inversion_sweep.ci_locus_arcs at its ci_local_c, and those of "
+                 "its ci_locus_misses at their temperatures).", ""]
     for fa in res.arcs:
         inv_lines += inversion.table_lines(studies[fa.label]) + [""]
     inv_lines += ["![inversion_locus](inversion_locus.png)"]

@@ -166,7 +166,9 @@ cores (`ZAVSAT_JOBS` overrides); the device fits run in the same kind of pool.
      saved as `build/zavsat/calculator_<cell>*.json` (no ngspice; rebuilt through the
      simulation cache when missing, only the named arc with `--arc`).
      `scripts/zavsat liberty --vdd V --temp T --out FILE [--cell CELL]` writes a Liberty file
-     at an ad-hoc corner named from V and T.
+     at an ad-hoc corner named from V and T. It writes every arc of the cells asked for and runs
+     no accuracy gate of its own: the arcs the main job left out (its report and `summary.json`
+     name them) are written there too.
    - `--netlist FILE` (predict, liberty) characterises each cell asked for that FILE defines
      (a `.subckt` of the cell's name, e.g. one extracted from its layout) from FILE instead of the
      kit's netlist: its anchors, its output stage and its transistors' surfaces. The definition
@@ -205,8 +207,10 @@ cores (`ZAVSAT_JOBS` overrides); the device fits run in the same kind of pool.
    - Every arc with a calculator is swept. The main job (`zavsat run`) sweeps every entry of
      every arc, V_cross and the locus at every `inversion.local_c`; CI sweeps V_cross of every
      arc, both edges, on the fixed entry of `inversion_sweep.ci_entries` (slew 0.0966 ns, load
-     0.001 pF), and the locus at `inversion_sweep.ci_local_c` (25 C) on one arc of each kind of
-     cell (`inversion_sweep.ci_locus_arcs`; the configuration refuses a sample without one).
+     0.001 pF), the locus at `inversion_sweep.ci_local_c` (25 C) on one arc of each kind of
+     cell (`inversion_sweep.ci_locus_arcs`; the configuration refuses a sample without one), and
+     the locus of each arc that UNMET.md leaves out for a locus miss at the temperature where it
+     misses (`inversion_sweep.ci_locus_misses`), so that CI leaves out what the main job does.
    - `scripts/zavsat inversion --cell CELL [--arc REL->PIN] [--json] [--entries all|ci]`
      prints all of it for every arc of the cell and writes
      `inversion_<cell>[__<pin>__<related pin>].json` and the locus plots; `zavsat run` adds the

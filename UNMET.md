@@ -43,7 +43,8 @@ commit 9b530b9, 2026-12-17.
 Measured by the main job, `scripts/zavsat run` (every table entry; V_cross and the locus at 0, 25
 and 85 C), at commit 9b530b9 on 2026-12-17 (`reports/report_sensor_0p90V_m40C.md`, section "Left
 out of the Liberty file"). CI's fixed sample (`bash .ci/run`) sweeps each of these arcs' failing
-entry (slew 0.0966 ns, load 0.001 pF) and leaves out the same arcs (`tests/test_unmet.py`).
+entry (slew 0.0966 ns, load 0.001 pF) and temperature (`inversion_sweep.ci_locus_misses`) and
+leaves out the same arcs (`tests/test_unmet.py`).
 
 | arc | accuracy gate missed | limit | measured | command that prints it |
 |---|---|---|---|---|
