@@ -13,7 +13,7 @@ from pathlib import Path
 import pytest
 
 import faultlib
-from zavsat import calculator, gates, heldout, inversion
+from zavsat import gates, heldout, inversion
 from zavsat.liberty import LibraryContent
 from zavsat.tables import ArcTable
 
@@ -154,7 +154,8 @@ json.dump(out, open(sys.argv[3], "w"))
 def ck_q_gates(cfg, full, copy, model_dir: Path, tmp_path: Path) -> list[gates.Gate]:
     """The CK->Q arc's held-out gates (one per class, over the main job's held-out runs) and
     its V_cross gate (against the main job's direct sweep), of the calculator saved in
-    model_dir, evaluated by the code of copy (the original source when None)."""
+    model_dir, evaluated in a process of its own by the code of copy (the project's own
+    source when None)."""
     import numpy as np
     fa = full.spine.arcs[0]
     assert fa.label == SPINE
@@ -167,15 +168,10 @@ def ck_q_gates(cfg, full, copy, model_dir: Path, tmp_path: Path) -> list[gates.G
                         r.target.temperature_c] for r in rows]}
     (tmp_path / "req.json").write_text(json.dumps(req))
     path = model_dir / "calculator_sg13g2_dfrbp_1.json"
-    if copy is None:
-        calc = calculator.load(path)
-        got = {"predicted": [{k: calc.predict(p.vdd_v, p.temperature_c).table(k).tolist() for k in KINDS}
-                             for p in pts],
-               "supplies": [inversion.calc_supply(calc, r.entry, r.target, lo, hi) for r in rows]}
-    else:
-        r = faultlib.run_python(copy, FIGURES, str(path), str(tmp_path / "req.json"), str(tmp_path / "got.json"))
-        assert r.returncode == 0, r.stderr[-3000:]
-        got = json.loads((tmp_path / "got.json").read_text())
+    r = faultlib.run_python(copy or faultlib.ROOT, FIGURES, str(path), str(tmp_path / "req.json"),
+                            str(tmp_path / "got.json"))
+    assert r.returncode == 0, r.stderr[-3000:]
+    got = json.loads((tmp_path / "got.json").read_text())
     pairs = {}
     for p, pred in zip(pts, got["predicted"]):
         t = fa.heldout[p][0]
@@ -192,12 +188,8 @@ def _build(copy, tmp_path, *extra) -> Path:
     model_dir = tmp_path / "model"
     args = ["predict", "--cell", FLOP, "--arc", "CLK->Q", "--vdd", "0.9", "--temp", "-40", "--model-dir",
             str(model_dir), "--json", *extra]
-    if copy is None:
-        from zavsat import cli
-        assert cli.main(args) == 0
-    else:
-        r = faultlib.run_zavsat(copy, *args)
-        assert r.returncode == 0, r.stderr[-3000:]
+    r = faultlib.run_zavsat(copy or faultlib.ROOT, *args)
+    assert r.returncode == 0, r.stderr[-3000:]
     return model_dir
 
 

@@ -190,11 +190,6 @@ def _calculators(cfg, kit, cell: str, model_dir: Path, arc: str | None = None) -
     return spine.build_calculator(cfg, kit, cell, model_dir, arc=arc)
 
 
-def _calculator(cfg, kit, cell: str, model_dir: Path):
-    """The calculator of a flop's CK->Q arc."""
-    return _calculators(cfg, kit, cell, model_dir)[0]
-
-
 def cmd_predict(a) -> int:
     """The calculator's tables at any accepted (VDD, T)."""
     import json

@@ -11,13 +11,14 @@ command that prints it. No release while it has a row.
   calculator, median against the shipped tables) never stands here: each fails CI when it is
   missed on anything written. An arc or cell whose model misses one is left out of the written
   Liberty files and named in the last table, with its measured error, until it passes;
-  `tests/test_unmet.py` checks that the main job leaves out exactly the arcs named there.
+  `tests/test_unmet.py` checks that CI's fixed sample of the main job leaves out exactly the
+  arcs named there.
 
 ## Not built
 
 | row of the mission | what it needs | command that will print it |
 |---|---|---|
-| One Liberty file per named use corner, with report_dcalc, the write_path_spice path and SDF at each, in one run (item 2; acceptance: "compare the path delay against OpenSTA at each written corner") | the main job and CI write `sensor_0p90V_m40C` only; `automotive_1p08V_125C` and `automotive_1p08V_150C` are written only by a run of their own | `zavsat run` (today: `zavsat run --corner automotive_1p08V_125C`) |
+| One Liberty file per named use corner, with report_dcalc, the write_path_spice path and SDF at each, in one run (item 2; acceptance: "compare the path delay against OpenSTA at each written corner") | the main job and CI write `sensor_0p90V_m40C` only; `automotive_1p08V_125C` and `automotive_1p08V_150C` only by a run of their own (`--corner`), which was not run at this commit | `zavsat run` (today: `zavsat run --corner automotive_1p08V_125C`) |
 | The shipped corners other than typical 1.2 V / 25 C, plain netlists (acceptance: "at the shipped corners, compare against the shipped sg13g2 tables using the plain-netlist bound") | typ 1.5 V / 25 C, slow 1.08 and 1.35 V / 125 C (mos_ss), fast 1.32 and 1.65 V / -40 C (mos_ff), `[shipped_corners]` of the specification | `zavsat run` (report section "Readers, path and shipped corner") |
 | Netlists extracted from the cells' layout against the shipped tables (CI clause: median within 10 %) | extraction, LVS of the extracted netlist, characterisation from it | `zavsat run` |
 | Setup and hold scaling for the flops and latches (item 4) | today only the clock gate's GATE and SCE carry setup and hold, characterised directly at the use corner | `zavsat run` (the flops' and latches' setup and hold groups) |
