@@ -9,17 +9,7 @@ from zavsat import calculator, cli, heldout, sta
 from zavsat.liberty import read_liberty
 from zavsat.tables import ArcTable, Point
 from zavsat.runner import STATS
-
-
-class _Currents:
-    """ieff and threshold of two stand-in transistors (the fit reads nothing else)."""
-    def ieff(self, size, vdd_v, t):
-        vt = self.threshold(size, t)
-        k = 1e-4 if size == "n" else 5e-5
-        return k * (vdd_v - vt) ** 1.3 * ((t + 273.15) / 300.0) ** -1.2
-
-    def threshold(self, size, t):
-        return (0.45 if size == "n" else 0.42) - 0.7e-3 * (t - 27.0)
+from standins import StandInCurrents
 
 
 DRIVE = calculator.Drive("n", "p")
@@ -27,15 +17,16 @@ ANCHORS = [Point(v, t) for v in (0.75, 1.14, 1.58) for t in (-40.0, 55.0, 150.0)
 
 
 def _table(coef, v, t):
-    x = calculator.features(_Currents(), DRIVE, v, t, 55.0)
+    x = calculator.features(StandInCurrents(), DRIVE, v, t, 55.0)
     val = np.full((1, 1), np.exp(coef @ x))
     return ArcTable("nokit_ff", "CLK", "Q", "rising_edge", "non_unate", (0.02,), (0.001,), val, val * 0.9,
                     val * 0.3, val * 0.25)
 
 
+@pytest.mark.unit
 def test_fit_recovers_physical_coefficients():
     true = np.array([-4.0, 0.4, 0.6, 0.3, 0.5, 0.02])
-    calc = calculator.fit({p: _table(true, p.vdd_v, p.temperature_c) for p in ANCHORS}, _Currents(), DRIVE, 0.05, 9)
+    calc = calculator.fit({p: _table(true, p.vdd_v, p.temperature_c) for p in ANCHORS}, StandInCurrents(), DRIVE, 0.05, 9)
     assert calc.anchor_residual_rel < 1e-6
     got = calc.predict(1.0, 110.0).cell_rise[0, 0]
     assert got == pytest.approx(_table(true, 1.0, 110.0).cell_rise[0, 0], rel=1e-6)
@@ -43,23 +34,26 @@ def test_fit_recovers_physical_coefficients():
     assert sum(v[0, 0] for v in terms.values()) == pytest.approx(np.log(got))
 
 
+@pytest.mark.unit
 def test_fit_refuses_what_needs_a_negative_drive_weight():
     unphysical = np.array([-4.0, -2.0, 0.6, 0.3, 0.5, 0.0])     # delay falling as the nMOS weakens
     with pytest.raises(calculator.CalculatorError, match="refused"):
-        calculator.fit({p: _table(unphysical, p.vdd_v, p.temperature_c) for p in ANCHORS}, _Currents(), DRIVE,
+        calculator.fit({p: _table(unphysical, p.vdd_v, p.temperature_c) for p in ANCHORS}, StandInCurrents(), DRIVE,
                        0.05, 9)
 
 
+@pytest.mark.unit
 def test_fit_needs_three_anchor_temperatures():
     pts = [Point(v, t) for v in (0.75, 1.0, 1.14, 1.58) for t in (-40.0, 150.0)]
     with pytest.raises(calculator.CalculatorError, match="three at least"):
-        calculator.fit({p: _table(np.zeros(6), p.vdd_v, p.temperature_c) for p in pts}, _Currents(), DRIVE, 0.05, 9)
+        calculator.fit({p: _table(np.zeros(6), p.vdd_v, p.temperature_c) for p in pts}, StandInCurrents(), DRIVE, 0.05, 9)
 
 
+@pytest.mark.unit
 def test_fit_refuses_too_many_anchors():
     pts = ANCHORS + [Point(0.9, 10.0)]
     with pytest.raises(calculator.CalculatorError, match="at most 9"):
-        calculator.fit({p: _table(np.zeros(6), p.vdd_v, p.temperature_c) for p in pts}, _Currents(), DRIVE, 0.05, 9)
+        calculator.fit({p: _table(np.zeros(6), p.vdd_v, p.temperature_c) for p in pts}, StandInCurrents(), DRIVE, 0.05, 9)
 
 
 # ------------------------------------------------------------------ on the fixed sample
@@ -120,6 +114,7 @@ def test_predict_refuses_out_of_range(cfg, run, capsys, args, says):
     assert says in err and len(err.strip().splitlines()) == 1
 
 
+@pytest.mark.unit
 def test_predict_names_a_damaged_model(cfg, tmp_path, capsys):
     (tmp_path / f"calculator_{cfg.spine_flop}.json").write_text("{ not json")
     assert cli.main(["predict", "--cell", cfg.spine_flop, "--vdd", "1.0", "--temp", "25",

@@ -36,6 +36,7 @@ def _config(tmp_path, edit):
     (lambda t: t.replace("input_slew_ns = [0.0186, 0.0966]", "input_slew_ns = [0.0966, 0.0186]"),
      "grid.input_slew_ns"),
 ])
+@pytest.mark.unit
 def test_a_broken_config_is_one_line_naming_file_and_key(tmp_path, capsys, edit, says):
     cfg = _config(tmp_path, edit)
     assert cli.main(["predict", "--cell", "sg13g2_dfrbp_1", "--vdd", "1.0", "--temp", "25",
@@ -43,12 +44,14 @@ def test_a_broken_config_is_one_line_naming_file_and_key(tmp_path, capsys, edit,
     _one_line(capsys, says, str(cfg))
 
 
+@pytest.mark.unit
 def test_invalid_toml_names_the_line(tmp_path, capsys):
     cfg = _config(tmp_path, lambda t: t + "\n[broken\n")
     cli.main(["predict", "--cell", "sg13g2_dfrbp_1", "--vdd", "1", "--temp", "25", "--config", str(cfg)])
     assert re.search(r"line \d+", _one_line(capsys))
 
 
+@pytest.mark.unit
 def test_a_missing_config_file(tmp_path, capsys):
     missing = tmp_path / "nowhere.toml"
     assert cli.main(["run", "--config", str(missing)]) == 2
@@ -63,11 +66,13 @@ def test_a_missing_config_file(tmp_path, capsys):
     (["liberty", "--vdd", "1.0", "--temp", "25", "--out", "x.lib", "--cell", "nokit_dff"], "nokit_dff"),
     (["liberty", "--vdd", "1.0", "--temp", "25", "--out", "x.lib", "--cell", "sg13g2_nand2_1"], "no calculator"),
 ])
+@pytest.mark.unit
 def test_unknown_names_and_values_out_of_range(capsys, args, says):
     assert cli.main(args) == 2
     _one_line(capsys, says)
 
 
+@pytest.mark.unit
 def test_a_netlist_that_cannot_serve_is_one_line(kit, tmp_path, capsys):
     base = ["predict", "--cell", "sg13g2_dfrbp_1", "--vdd", "1.0", "--temp", "25", "--model-dir", str(tmp_path)]
     missing = tmp_path / "nowhere.spice"
@@ -79,6 +84,7 @@ def test_a_netlist_that_cannot_serve_is_one_line(kit, tmp_path, capsys):
     _one_line(capsys, "defines none of the cells", str(other))
 
 
+@pytest.mark.unit
 def test_a_users_netlist_goes_into_the_deck_under_its_own_name(kit, tmp_path):
     from zavsat import arcs
     mine = tmp_path / "mine.spice"
@@ -93,6 +99,7 @@ def test_a_users_netlist_goes_into_the_deck_under_its_own_name(kit, tmp_path):
     assert k.netlist_digest("sg13g2_nand2_1") == kit.netlist_digest("sg13g2_nand2_1")     # the others: the kit's
 
 
+@pytest.mark.unit
 def test_an_output_folder_that_cannot_be_made(tmp_path, capsys):
     blocker = tmp_path / "file"
     blocker.write_text("not a folder")
@@ -100,6 +107,7 @@ def test_an_output_folder_that_cannot_be_made(tmp_path, capsys):
     _one_line(capsys, str(blocker))
 
 
+@pytest.mark.unit
 def test_a_deck_with_a_missing_include_names_the_file(kit, tmp_path, capsys, monkeypatch):
     deck = "* missing include\n.include nokit_models.lib\n.control\nset num_threads=1\nquit\n.endc\n.end\n"
     with pytest.raises(SimulationError, match="nokit_models.lib"):
@@ -134,6 +142,7 @@ def test_a_damaged_cache_entry_is_one_line(kit, tmp_path, capsys, monkeypatch):
         run_deck(deck, kit, cache=tmp_path, measures=["v(a)"])
 
 
+@pytest.mark.unit
 def test_debug_shows_the_traceback(capsys):
     with pytest.raises(Exception, match="nokit_dff"):
         cli.main(["--debug", "predict", "--cell", "nokit_dff", "--vdd", "1.0", "--temp", "25"])
@@ -158,6 +167,7 @@ def test_a_closed_output_keeps_the_exit_code(kit, tmp_path):
         assert "Traceback" not in p.stderr, p.stderr
 
 
+@pytest.mark.unit
 def test_a_broken_pipe_outside_the_printing_is_not_a_success(capsys, monkeypatch):
     def reader_went_away(a):
         raise BrokenPipeError(32, "Broken pipe")
@@ -167,6 +177,7 @@ def test_a_broken_pipe_outside_the_printing_is_not_a_success(capsys, monkeypatch
     _one_line(capsys, "output was closed")
 
 
+@pytest.mark.unit
 def test_say_keeps_the_exit_code_when_the_reader_is_gone(monkeypatch):
     class Gone:
         def write(self, s):
@@ -183,6 +194,7 @@ def test_say_keeps_the_exit_code_when_the_reader_is_gone(monkeypatch):
     assert cli._say(0, "a line") == 0
 
 
+@pytest.mark.unit
 def test_version_and_help_list_corners_cells_and_environment(capsys):
     with pytest.raises(SystemExit):
         cli.main(["--version"])
@@ -196,6 +208,7 @@ def test_version_and_help_list_corners_cells_and_environment(capsys):
             assert must in out, (args, must)
 
 
+@pytest.mark.unit
 def test_every_option_has_help():
     import argparse
     seen = []
@@ -230,6 +243,7 @@ def _run_folder(tmp_path, verdict):
     return out
 
 
+@pytest.mark.unit
 @pytest.mark.parametrize("verdict, says", [("FAIL", "heldout nokit CK->Q cell_rise"), (None, "no verdict")])
 def test_bless_refuses_a_failed_or_unfinished_run(tmp_path, capsys, verdict, says):
     out = _run_folder(tmp_path, verdict)
@@ -237,6 +251,7 @@ def test_bless_refuses_a_failed_or_unfinished_run(tmp_path, capsys, verdict, say
     _one_line(capsys, says)
 
 
+@pytest.mark.unit
 def test_a_failed_gate_is_written_into_the_liberty_header(tmp_path):
     from zavsat.gates import Gate
     from zavsat.liberty import mark_failed, read_liberty

@@ -48,6 +48,7 @@ def _imports(module) -> dict[str, set]:
     return found
 
 
+@pytest.mark.unit
 def test_the_reference_shares_no_code_with_the_characterisation():
     found = _imports(ref)
     # the independent reference's own modules: reference.py's port order, ramps and thresholds
@@ -62,6 +63,7 @@ def test_the_reference_shares_no_code_with_the_characterisation():
 
 # ------------------------------------------------------------------ criteria, no simulator
 
+@pytest.mark.unit
 def test_both_sides_map_each_constraint_to_the_same_criterion():
     want = {("setup_rising", "rise"): True, ("setup_rising", "fall"): False,
             ("hold_rising", "rise"): False, ("hold_rising", "fall"): True}
@@ -100,6 +102,7 @@ SYNTHETIC = {
 }
 
 
+@pytest.mark.unit
 @pytest.mark.parametrize("name", list(SYNTHETIC))
 def test_reference_criteria_on_synthetic_waveforms(name):
     g, whole, quiet = SYNTHETIC[name]
@@ -120,6 +123,7 @@ def _ngspice_like_measures(g):
             "t_clk_fall": t_cf, "peak": float(g[sel].max())}
 
 
+@pytest.mark.unit
 @pytest.mark.parametrize("name", list(SYNTHETIC))
 def test_characterisation_criteria_agree_with_the_reference(name):
     g, whole, quiet = SYNTHETIC[name]
@@ -130,6 +134,7 @@ def test_characterisation_criteria_agree_with_the_reference(name):
         assert ref.verdict(tt, e, T, CLK, g, 0.5 * VDD, VDD, NOM) is want
 
 
+@pytest.mark.unit
 def test_criteria_edges():
     assert constraints.pulse_whole(1.10 * NOM, NOM, 3.1e-9, 3e-9)
     assert not constraints.pulse_whole(1.1001 * NOM, NOM, 3.1e-9, 3e-9)
@@ -167,6 +172,7 @@ def _fake_simulator(boundaries, calls):
     return run_many
 
 
+@pytest.mark.unit
 def test_bisection_finds_each_boundary_within_a_picosecond(cfg, kit, header, info, monkeypatch):
     rng = np.random.default_rng(7)
     bounds = {(pin, tt, e): float(rng.uniform(-0.3, 0.3)) for pin in ("GATE", "SCE") for tt, e in KINDS}
@@ -186,6 +192,7 @@ def test_bisection_finds_each_boundary_within_a_picosecond(cfg, kit, header, inf
     assert calls == [2 + 16] + [8] * n
 
 
+@pytest.mark.unit
 def test_a_bracket_that_does_not_hold_names_the_cell_pin_and_point(cfg, kit, header, info, monkeypatch):
     bounds = {(pin, tt, e): 0.0 for pin in ("GATE", "SCE") for tt, e in KINDS}
     bounds[("SCE", "hold_rising", "fall")] = 5.0          # fails at the passing end too
@@ -194,6 +201,7 @@ def test_a_bracket_that_does_not_hold_names_the_cell_pin_and_point(cfg, kit, hea
         constraints.clock_gate_constraints(cfg, kit, header, info, Point(0.9, -40.0))
 
 
+@pytest.mark.unit
 def test_decks_render_and_keep_off_the_step_grid(cfg, kit, header, info):
     deck = constraints.constraint_deck(cfg, kit, header, info, Point(1.2, 25.0), "SCE", "setup_rising", "fall",
                                        0.1, cfg.input_slew_ns[0], cfg.load_pf[0])

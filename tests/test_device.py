@@ -7,6 +7,8 @@ import pytest
 from zavsat.devices import physics as device
 from zavsat.gates import within_abs, within_rel
 
+pytestmark = pytest.mark.unit
+
 
 def test_idsat_50nm(cfg):
     lim = cfg.limits

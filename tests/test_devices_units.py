@@ -10,6 +10,8 @@ from zavsat.devices import physics, spec, tempco
 from zavsat.devices.model import GeometryError, _bracket, build_model
 from zavsat.devices.surface import _num
 
+pytestmark = pytest.mark.unit
+
 COX = physics.cox_f_per_cm2(2.65)
 SUPPLIES = np.array([0.70, 0.80, 0.90, 1.00, 1.08, 1.20, 1.32, 1.50, 1.65])
 

@@ -27,6 +27,7 @@ def test_local_cluster_gives_the_local_pools_results(cfg, kit, tmp_path, monkeyp
     assert good == len(runner.cache_entries(tmp_path / "pool")) and bad == []
 
 
+@pytest.mark.unit
 def test_an_unreachable_scheduler_is_one_error(cfg, kit, tmp_path, monkeypatch):
     monkeypatch.setenv("ZAVSAT_CACHE", str(tmp_path))
     monkeypatch.setitem(runner.SCHEDULER, "address", "tcp://127.0.0.1:9")

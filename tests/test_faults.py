@@ -30,6 +30,7 @@ FIXED_LIST = {
 }
 
 
+@pytest.mark.unit
 def test_the_fixed_list_is_every_fault_file():
     found = {p.stem for p in faultlib.FAULTS.iterdir() if p.suffix in (".patch", ".py")}
     assert found == FIXED_LIST
@@ -251,6 +252,7 @@ def test_a_device_model_fault_fails_the_playback_gate(model_faults, fault):
     assert _caught(fault, [playback]) == [playback]
 
 
+@pytest.mark.unit
 def test_ec_l_in_nm_misses_the_worked_value(cfg, copies):
     # the documents' worked value: 0.69 mA at 50 nm, Vov = 0.5 V, mu = 300, vsat = 1e7 cm/s
     code = ("from zavsat.devices import physics\n"

@@ -33,27 +33,33 @@ OR_SEED = "42"             # the committed fixture was routed with this seed
 
 # ------------------------------------------------------------ planted inputs
 
+@pytest.mark.unit
 def test_drc_one_violation_fails():
     assert signoff.drc_violations(PLANTED / "drc_one_violation.lyrdb") == 1
 
 
+@pytest.mark.unit
 def test_drc_clean_passes():
     assert signoff.drc_violations(PLANTED / "drc_clean.lyrdb") == 0
 
 
+@pytest.mark.unit
 def test_lvs_mismatch_fails():
     assert signoff.lvs_matches(PLANTED / "lvs_mismatch.log") is False
 
 
+@pytest.mark.unit
 def test_lvs_match_passes():
     assert signoff.lvs_matches(PLANTED / "lvs_match.log") is True
 
 
+@pytest.mark.unit
 def test_fixture_date_only_is_no_difference():
     fix = PLANTED / "fixture"
     assert signoff.fixture_differences(fix / "zavsat_path.v", PLANTED / "routed_date_only.spef", fix) == []
 
 
+@pytest.mark.unit
 def test_fixture_changed_spef_value_is_a_difference():
     fix = PLANTED / "fixture"
     diffs = signoff.fixture_differences(fix / "zavsat_path.v", PLANTED / "routed_one_value.spef", fix)
@@ -61,6 +67,7 @@ def test_fixture_changed_spef_value_is_a_difference():
     assert "zavsat_path.spef line 60" in diffs[0] and "0.000233862" in diffs[0]
 
 
+@pytest.mark.unit
 def test_fixture_changed_netlist_line_is_a_difference():
     fix = PLANTED / "fixture"
     diffs = signoff.fixture_differences(PLANTED / "routed_one_line.v", fix / "zavsat_path.spef", fix)
@@ -68,6 +75,7 @@ def test_fixture_changed_netlist_line_is_a_difference():
     assert "zavsat_path.v line 32" in diffs[0] and "sg13g2_nand2_2 u_nand" in diffs[0]
 
 
+@pytest.mark.unit
 def test_fixture_missing_date_line_is_a_difference(tmp_path):
     spef = tmp_path / "no_date.spef"
     spef.write_text("".join(ln for ln in (PLANTED / "fixture" / "zavsat_path.spef").read_text().splitlines(True)
@@ -82,6 +90,7 @@ def test_fixture_missing_date_line_is_a_difference(tmp_path):
     lambda p: signoff.fixture_differences(p / "nothing.v", PLANTED / "routed_date_only.spef", PLANTED / "fixture"),
     lambda p: signoff.fixture_differences(PLANTED / "fixture" / "zavsat_path.v", PLANTED / "routed_date_only.spef", p),
 ], ids=["drc", "lvs", "routed_v", "case_dir"])
+@pytest.mark.unit
 def test_missing_file_is_a_one_line_error_naming_it(tmp_path, call):
     with pytest.raises(SignoffError) as e:
         call(tmp_path)
@@ -89,6 +98,7 @@ def test_missing_file_is_a_one_line_error_naming_it(tmp_path, call):
     assert "\n" not in msg and str(tmp_path) in msg and "missing" in msg
 
 
+@pytest.mark.unit
 def test_unreadable_reports_are_errors(tmp_path):
     bad_xml = tmp_path / "broken.lyrdb"
     bad_xml.write_text("<report-database><items><item>")

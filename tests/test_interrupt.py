@@ -9,6 +9,7 @@ import time
 from pathlib import Path
 
 from zavsat import runner
+from standins import small_device_grid
 
 POLLS = 2400                      # at most 2400 polls of 0.25 s for the first runs to land
 
@@ -26,25 +27,10 @@ def _ngspice_under(folder: Path) -> list[int]:
     return pids
 
 
-def _small_grid(tmp_path: Path) -> Path:
-    """The embedded configuration with a device grid of 2 W x 2 L x 3 T: what is tested here
-    is the interrupt, not the grid, and a cold run of the whole grid costs minutes."""
-    from zavsat import cli
-    text = (Path(cli.__file__).parent / "data" / "zavsat.toml").read_text()
-    for key, value in (("widths_um", "[0.15, 10.0]"), ("lengths_um", "[0.13, 10.0]"),
-                       ("temperatures_c", "[-40.0, 27.0, 125.0]")):
-        head, tail = text.split("\n[devices]\n", 1)
-        tail = re.sub(rf"^{key} = .*$", f"{key} = {value}", tail, count=1, flags=re.M)
-        text = head + "\n[devices]\n" + tail
-    path = tmp_path / "small.toml"
-    path.write_text(text)
-    return path
-
-
 def test_ctrl_c_stops_a_cold_run_and_a_rerun_resumes(tmp_path):
     cache, out = tmp_path / "cache", tmp_path / "out"
     env = dict(os.environ, ZAVSAT_CACHE=str(cache), ZAVSAT_JOBS="2")
-    cmd = [sys.executable, "-m", "zavsat.cli", "devices", "--config", str(_small_grid(tmp_path)), "--out", str(out)]
+    cmd = [sys.executable, "-m", "zavsat.cli", "devices", "--config", str(small_device_grid(tmp_path)), "--out", str(out)]
     # its own session: the signal goes to its whole process group, as a terminal's Ctrl-C does
     proc = subprocess.Popen(cmd, env=env, start_new_session=True, stdout=subprocess.PIPE,
                             stderr=subprocess.PIPE, text=True)

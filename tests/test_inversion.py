@@ -24,6 +24,7 @@ def _simulate(calls):
     return simulate
 
 
+@pytest.mark.unit
 def test_first_root_is_the_lowest_sign_change():
     vs = np.linspace(0.7, 1.65, 20)
     assert inversion.first_root(vs, (vs - 1.0) * (vs - 1.4)) == pytest.approx(1.0, abs=1e-9)
@@ -31,6 +32,7 @@ def test_first_root_is_the_lowest_sign_change():
     assert inversion.first_root(vs, vs - vs[3]) == vs[3]
 
 
+@pytest.mark.unit
 def test_bisection_reaches_the_tolerance(cfg):
     entries = [Entry("rise", 0, 0), Entry("fall", 0, 0)]
     tgts = inversion.targets(cfg)
@@ -47,6 +49,7 @@ def test_bisection_reaches_the_tolerance(cfg):
     assert ds.rounds <= int(np.ceil(np.log2(0.15 / cfg.inversion.supply_tolerance_v)))
 
 
+@pytest.mark.unit
 @pytest.mark.parametrize("root", [1.0001, 1.0009, 1.0031, 1.05, 1.0937, 1.0999])
 @pytest.mark.parametrize("shape", ["linear", "curved", "steep"])
 def test_refinement_closes_on_the_root_wherever_it_lies(cfg, root, shape):
@@ -67,6 +70,7 @@ def test_refinement_closes_on_the_root_wherever_it_lies(cfg, root, shape):
         assert rounds <= 4
 
 
+@pytest.mark.unit
 def test_no_sign_change_is_an_answer(cfg):
     def simulate(reqs):
         return [{"cell_rise": 1.0 + 0.01 * p.temperature_c + 10, "cell_fall": 1.0} for p, i, j in reqs]
@@ -78,6 +82,7 @@ def _row(calc_v, direct_v):
     return Row(Entry("rise", 0, 0), Target("cross", -40.0, 125.0), 0.02, 0.001, calc_v, direct_v, None)
 
 
+@pytest.mark.unit
 def test_gate_just_past_its_limit_on_each_side(cfg):
     lim, eps = cfg.limits.inversion_supply_v, 1e-6
     for sign in (1, -1):
@@ -88,6 +93,7 @@ def test_gate_just_past_its_limit_on_each_side(cfg):
     assert not inversion.inversion_gate(cfg, [_row(1.1, None)], "x")
 
 
+@pytest.mark.unit
 def test_temperatures_outside_the_models_range_are_flagged(cfg):
     inv = replace(cfg.inversion, local_c=(25.0, 120.0))
     assert inversion.extrapolated_temperatures(replace(cfg, inversion=inv)) == [130.0]
@@ -177,6 +183,7 @@ def test_inversion_command_prints_the_json(cfg, run, tmp_path, capsys):
         assert isinstance(arc["v_cross_v"], float) and arc["slew_ns"] in cfg.input_slew_ns
 
 
+@pytest.mark.unit
 def test_inversion_refuses_an_unknown_cell(capsys):
     assert cli.main(["inversion", "--cell", "nokit_dff"]) == 2
     assert "nokit_dff" in capsys.readouterr().err

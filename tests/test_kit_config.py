@@ -5,6 +5,8 @@ from zavsat.cells import cell_info, parse_function, sensitizing, timing_sense
 from zavsat.config import ConfigError
 from zavsat.kit import KitError, resolve_kit
 
+pytestmark = pytest.mark.unit
+
 
 def test_nokit():
     with pytest.raises(KitError, match="unknown kit 'nokit'"):

@@ -36,6 +36,7 @@ def _states(seq, out="Q"):
 HIGH = _states([(1, 0, 0), (1, 1, 1), (1, 0, 0), (0, 0, 0), (0, 1, 0), (1, 1, 1), (0, 1, 1), (0, 0, 1)])
 
 
+@pytest.mark.unit
 def test_the_transparent_level_is_read_off_the_samples():
     info = cell_info("sg13g2_dlhq_1")
     st = [{"GATE": s["E"], "D": s["D"], "Q": s["Q"]} for s in HIGH]
@@ -53,6 +54,7 @@ def test_the_transparent_level_is_read_off_the_samples():
     ({"enable": "E", "data_in": "D"}, {"Q": "IQN"}, False),
     ({"enable": "E"}, {"Q": "IQ"}, False),                          # data_in left out
 ])
+@pytest.mark.unit
 def test_latch_group_against_samples(group, fn, ok):
     assert (reference.latch_group_matches(("IQ", "IQN"), group, fn, HIGH) == []) == ok
 
@@ -70,6 +72,7 @@ ROWS = "L L L : - : L, L L H : - : H, L H L : - : H, L H H : - : H, H - - : - : 
     (ROWS, "int_GATE", False),
     (ROWS.replace(", H - - : - : N", ""), "CLK * int_GATE", False),              # a row missing
 ])
+@pytest.mark.unit
 def test_statetable_against_samples(rows, fn, ok):
     st = [{"CLK": c, "GATE": g, "SCE": s, "GCLK": y} for c, g, s, y in ICG]
     bad = reference.statetable_matches({"inputs": "CLK GATE SCE", "table": rows}, "int_GATE", {"GCLK": fn}, st)

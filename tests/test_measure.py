@@ -3,6 +3,8 @@ import pytest
 
 from zavsat import measure
 
+pytestmark = pytest.mark.unit
+
 
 def test_crossings_linear():
     t = np.linspace(0, 10, 11)

@@ -13,6 +13,7 @@ from zavsat.tables import Point
 ALLOWED = {"measure", "cells", "config", "kit", "libheader", "runner", "tables"}
 
 
+@pytest.mark.unit
 def test_reference_imports_nothing_from_the_characterisation():
     tree = ast.parse(inspect.getsource(reference))
     found = {}
@@ -34,15 +35,18 @@ def test_reference_imports_nothing_from_the_characterisation():
     ("A+B*C", {"A": 0, "B": 1, "C": 0}, 0), ("A^B", {"A": 1, "B": 1}, 0), ("A'", {"A": 0}, 1),
     ("(SCE*SCD)+(!SCE*D)", {"SCE": 1, "SCD": 0, "D": 1}, 0), ("!RESET_B", {"RESET_B": 0}, 1),
 ])
+@pytest.mark.unit
 def test_function_strings(fn, vals, want):
     assert reference.evaluate(fn, vals) == want
 
 
+@pytest.mark.unit
 def test_function_naming_an_unknown_pin_is_an_error():
     with pytest.raises(ValueError, match="not a pin"):
         reference.evaluate("A&C", {"A": 1})
 
 
+@pytest.mark.unit
 def test_sensitizing_side_from_a_truth_table():
     nand = {(0, 0): 1, (0, 1): 1, (1, 0): 1, (1, 1): 0}
     assert reference.sensitizing_side(("A", "B"), nand, "A") == {"B": 1}
@@ -50,6 +54,7 @@ def test_sensitizing_side_from_a_truth_table():
         reference.sensitizing_side(("A", "B"), {(0, 0): 1, (0, 1): 1, (1, 0): 0, (1, 1): 0}, "B")
 
 
+@pytest.mark.unit
 def test_ports_are_read_off_the_netlist(kit):
     assert reference.ports(kit, "sg13g2_dfrbp_1") == ["Q", "Q_N", "CLK", "D", "RESET_B", "VDD", "VSS"]
 

@@ -22,6 +22,7 @@ quit
 """
 
 
+@pytest.mark.unit
 def test_render_is_strict():
     assert render("x $$a y $${b}z", {"a": 1, "b": 2.5}) == "x 1 y 2.5z"
     with pytest.raises(KeyError, match="without a value"):
@@ -30,6 +31,7 @@ def test_render_is_strict():
         render("x $$a", {"a": 1, "c": 2})
 
 
+@pytest.mark.unit
 def test_key_differs_by_corner_and_includes():
     kit = resolve_kit()
     k1, k2 = deck_key(DECK.format(T=27), kit), deck_key(DECK.format(T=-40), kit)
@@ -73,6 +75,7 @@ def test_missing_measure_raises(tmp_path):
         parse_measures("a = failed\n", ["a"])
 
 
+@pytest.mark.unit
 def test_deck_without_one_thread_is_refused(tmp_path):
     with pytest.raises(SimulationError, match="num_threads"):
         run_deck(DECK.format(T=27).replace("set num_threads=1\n", ""), resolve_kit(), cache=tmp_path)

@@ -113,6 +113,7 @@ def _g(ok, name="g"):
     return Gate(name, 0.5 if ok else 1.5, 1.0, ok)
 
 
+@pytest.mark.unit
 def test_left_out_arcs_one_failing_among_passing():
     from types import SimpleNamespace
     arcs = [SimpleNamespace(label=f"c{k} CLK->Q", gates=[_g(True), _g(k != 2)]) for k in range(4)]
@@ -126,6 +127,7 @@ def test_left_out_arcs_one_failing_among_passing():
     assert pipeline.left_out_arcs(SimpleNamespace(arcs=arcs[:2], refused=[]), studies, shipped[:1]) == []
 
 
+@pytest.mark.unit
 def test_write_library_leaves_out_an_arc_a_cell_and_a_cell_without_arcs(kit, tmp_path):
     from types import SimpleNamespace
     from zavsat.arcs import CellData

@@ -175,6 +175,7 @@ ZAVSAT arrival_done
 """
 
 
+@pytest.mark.unit
 def test_parse_dcalc_takes_table_axes_delay_and_slews():
     arcs = sta.parse_dcalc(DCALC_OUT)
     assert [(a.instance, a.from_pin, a.to_pin, a.edge) for a in arcs] == [
@@ -191,6 +192,7 @@ def test_parse_dcalc_takes_table_axes_delay_and_slews():
     assert (y_fall.load_pf, y_fall.delay_ns) == (0.003277, 0.043161)
 
 
+@pytest.mark.unit
 def test_parse_dcalc_without_load_axis_falls_back_to_ceff():
     text = """A ^ -> Y v
 Pi model C2=0.000234 Rpi=0.042345 C1=0.003054, Ceff=0.003277
@@ -207,6 +209,7 @@ Slew = 0.033318
         0.029522, 0.003277, 0.043161, 0.033318, None)
 
 
+@pytest.mark.unit
 def test_parse_dcalc_rejects_broken_sections():
     with pytest.raises(sta.StaError, match="no 'Delay ='"):
         sta.parse_dcalc_report("A ^ -> Y v\n------- input_net_transition = 0.1\n", "u", "c", "A", "Y")
@@ -216,6 +219,7 @@ def test_parse_dcalc_rejects_broken_sections():
         sta.parse_dcalc("ZAVSAT dcalc_begin u c u/A u/Y\nnothing\nZAVSAT dcalc_end\n")
 
 
+@pytest.mark.unit
 def test_parse_arrivals_clock_and_data():
     arr = sta.parse_arrivals(ARRIVAL_OUT, "ff1/CLK", "ff2/D")
     assert len(arr) == 2
@@ -230,12 +234,14 @@ def test_parse_arrivals_clock_and_data():
         sta.arrival_of(arr, "min", "fall")
 
 
+@pytest.mark.unit
 def test_parse_arrivals_cross_checks_the_path_object():
     bad = ARRIVAL_OUT.replace("data_arrival_s=3.9335501522685945e-10", "data_arrival_s=4.1e-10")
     with pytest.raises(sta.StaError, match="differs from OpenSTA's path object"):
         sta.parse_arrivals(bad, "ff1/CLK", "ff2/D")
 
 
+@pytest.mark.unit
 def test_problems_names_warnings_with_the_file_being_read():
     out = ("ZAVSAT step liberty a.lib\nZAVSAT step spef x.spef\n"
            "Warning: x.spef line 12, instance FILLER_0_0 not found.\n"
@@ -246,6 +252,7 @@ def test_problems_names_warnings_with_the_file_being_read():
     assert sta.problems("ZAVSAT read_ok\nno warnings here\n") == []
 
 
+@pytest.mark.unit
 def test_vars_text_quotes_words_and_lists():
     text = sta.vars_text({"liberties": ["a b.lib", "c.lib"], "spef": None, "flag": True, "n": 6})
     assert text.splitlines()[1:] == ["set liberties {{a b.lib} {c.lib}}", "set spef {}",
@@ -254,6 +261,7 @@ def test_vars_text_quotes_words_and_lists():
         sta.vars_text({"x": "a}b"})
 
 
+@pytest.mark.unit
 def test_lib_subckt_copy_names_the_cell_after_each_x_line():
     text = (".subckt inv Y A VDD VSS\nXP Y A VDD VDD pmos w=1u m=1\n+ ng=1\n"
             "XN Y A VSS VSS nmos w=1u m=1\n.ends\n")
@@ -298,6 +306,7 @@ R1 ff1/Q ff2/D 4.167e+01
 SUBCKTS = ".subckt sg13g2_dfrbp_1 Q Q_N CLK D RESET_B VDD VSS\nXN0 a b c d nmos m=1\n* sg13g2_dfrbp_1\n.ends\n"
 
 
+@pytest.mark.unit
 def test_complete_deck_adds_temp_capture_flop_stimulus_and_measure():
     w = WrittenPath("fall", WRITTEN, SUBCKTS, Path("."))
     deck = complete_deck(w, None, vdd_v=1.2, temperature_c=25.0, model_lib="cornerMOSlv.lib",
@@ -313,6 +322,7 @@ def test_complete_deck_adds_temp_capture_flop_stimulus_and_measure():
     assert "ezv_from zv_from 0 ff1/CLK 0 1" in deck and "ezv_to zv_to 0 ff2/D 0 1" in deck
 
 
+@pytest.mark.unit
 def test_complete_deck_refuses_a_liberty_of_another_supply():
     w = WrittenPath("fall", WRITTEN, SUBCKTS, Path("."))
     with pytest.raises(PathError, match="differs from the corner's 0.9 V"):

@@ -31,12 +31,14 @@ def test_left_out_arcs_are_the_ones_the_list_names(full):
     assert left == named
 
 
+@pytest.mark.unit
 def test_no_accuracy_gate_stands_on_the_list():
     text = UNMET.read_text().lower()
     for word in ("[unmet]", "unmet.gates", "outside the verdict", "outside its verdict"):
         assert word not in text, word
 
 
+@pytest.mark.unit
 def test_every_row_names_the_command_that_prints_it():
     for title in ("Not built", "Faults no gate of their arc catches", "Left out of the written Liberty files"):
         rows = [line for line in _section(title).splitlines() if line.startswith("| ") and "---" not in line][1:]
@@ -79,6 +81,7 @@ def test_the_hv_devices_are_extracted(cfg, full):
     assert {cfg.devices_hv.nmos, cfg.devices_hv.pmos} <= devs
 
 
+@pytest.mark.unit
 @pytest.mark.xfail(strict=True, reason="UNMET.md: the calculator at a second process corner")
 @pytest.mark.parametrize("name", ["sensor_ss_0p90V_m40C", "automotive_ff_1p32V_125C"])
 def test_a_process_use_corner_is_built(cfg, name):

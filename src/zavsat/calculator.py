@@ -214,8 +214,21 @@ def fit(anchors: dict[Point, ArcTable], currents: CellCurrents, drive: Drive, ma
 
 
 def bilinear(xs, ys, table, x, y) -> float:
-    """Bilinear interpolation (and extrapolation) on a 2-D table, as OpenSTA does."""
+    """Bilinear interpolation on a 2-D table (table[i, j] at xs[i], ys[j]), read as OpenSTA
+    reads a Liberty table (OpenSTA, liberty/TableModel.cc: Table2::findValue with
+    TableAxis::findAxisIndex).
+
+    Beyond the table it extrapolates, as OpenSTA does, never clamps: a value below the
+    first index (or above the last) takes the first (or the last) interval of that axis and
+    goes on along the straight line through its two ends, i.e. its weight falls below 0 (or
+    rises above 1). Each axis needs two points at least, in ascending order."""
     xs, ys, table = np.asarray(xs, float), np.asarray(ys, float), np.asarray(table, float)
+    if len(xs) < 2 or len(ys) < 2 or table.shape != (len(xs), len(ys)):
+        raise ValueError(f"bilinear: a {table.shape} table on {len(xs)} x {len(ys)} indices "
+                         f"(each axis needs two points at least)")
+    if np.any(np.diff(xs) <= 0) or np.any(np.diff(ys) <= 0):
+        raise ValueError(f"bilinear: the indices {xs.tolist()}, {ys.tolist()} are not ascending")
+    # the interval holding x, or the edge interval when x lies beyond the table (extrapolation)
     i = int(np.clip(np.searchsorted(xs, x) - 1, 0, len(xs) - 2))
     j = int(np.clip(np.searchsorted(ys, y) - 1, 0, len(ys) - 2))
     fx = (x - xs[i]) / (xs[i + 1] - xs[i])

@@ -315,11 +315,11 @@ def _user_errors():
     from .libheader import LibertyError
     from .measure import MeasureError
     from .path import PathError
-    from .runner import CacheError, SimulationError
+    from .runner import CacheError, CacheWriteError, SimulationError
     from .sta import StaError
     from .yosys import YosysError
-    return (ConfigError, KitError, SpecError, CalculatorError, SimulationError, CacheError, LibertyError,
-            MeasureError, GeometryError, StaError, YosysError, PathError, ConstraintError)
+    return (ConfigError, KitError, SpecError, CalculatorError, SimulationError, CacheError, CacheWriteError,
+            LibertyError, MeasureError, GeometryError, StaError, YosysError, PathError, ConstraintError)
 
 
 def _epilog() -> str:
@@ -337,8 +337,9 @@ def _epilog() -> str:
 
 
 def _first_line(exc: BaseException) -> str:
+    """The error's first line, without the colon that leads into the lines below it (a log's tail)."""
     text = str(exc).strip() or type(exc).__name__
-    return text.splitlines()[0]
+    return text.splitlines()[0].rstrip().removesuffix(":")
 
 
 def main(argv=None) -> int:
@@ -446,8 +447,9 @@ def main(argv=None) -> int:
     except OSError as exc:
         if a.debug:
             raise
-        where = f" {exc.filename}" if exc.filename else ""
-        print(f"zavsat: {exc.strerror or _first_line(exc)}:{where}", file=sys.stderr)
+        # the file it names, when it names one (a failed write of an open file names none)
+        where = f": {exc.filename}" if exc.filename else ""
+        print(f"zavsat: {exc.strerror or _first_line(exc)}{where}", file=sys.stderr)
         return 2
 
 

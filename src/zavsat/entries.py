@@ -96,23 +96,94 @@ def check_entries(cfg: Config, kit: Kit, liberty, corner: Corner) -> list[gates.
             out.append(gates.Gate(f"{arc} timing_sense", float(ok), 1.0, ok,
                                   f"(written {sense}, simulated {ref.timing_sense})"))
             for kind in ArcTable.KINDS:
-                i1, i2, vals = table_values(t.one(kind))
-                if not (np.allclose(i1 * ts, ref.slews_ns, rtol=1e-6) and np.allclose(i2 * cs, ref.loads_pf, rtol=1e-6)):
-                    out.append(gates.Gate(f"{arc} {kind} index", 0.0, 1.0, False,
-                                          f"(written {i1 * ts}, {i2 * cs}; checked {ref.slews_ns}, {ref.loads_pf})"))
-                out.append(gates.worst_error(vals * ts, ref.table(kind), cfg.heldout_rel(cg.name, rel, pin, kind),
-                                             lim.heldout_worst_abs_ns, f"{arc} {kind}"))
+                found = t.find(kind)
+                if len(found) > 1:
+                    out.append(gates.Gate(f"{arc} {kind}", 0.0, 1.0, False, f"(written {len(found)} times)"))
+                    continue
+                try:
+                    written = table_values(found[0]) if found else None
+                except (KeyError, IndexError, ValueError) as exc:
+                    out.append(gates.Gate(f"{arc} {kind}", float("nan"), 1.0, False,
+                                          f"(written table unreadable: {exc})"))
+                    continue
+                out += table_gates(f"{arc} {kind}", written, ts, cs, ref.slews_ns, ref.loads_pf, ref.table(kind),
+                                   cfg.heldout_rel(cg.name, rel, pin, kind), lim.heldout_worst_abs_ns)
         out += constraint_gates(cfg, kit, header, info, cg, p, ts)
         caps = reference.check_pin_caps(cfg, kit, header, info, p)
-        for pin, (rise, fall) in caps.items():
-            attrs = cg.one("pin", pin).attrs
-            for name, ref_pf in (("capacitance", (rise + fall) / 2), ("rise_capacitance", rise),
-                                 ("fall_capacitance", fall)):
-                if name not in attrs:
-                    out.append(gates.Gate(f"{cg.name} {pin} {name}", 0.0, 1.0, False, "(not written)"))
-                    continue
-                out.append(gates.worst_rel([float(attrs[name]) * cs], [ref_pf], cfg.pin_cap_rel,
-                                           f"{cg.name} {pin} {name}"))
+        pins = {pin: [g.attrs for g in cg.find("pin", pin)] for pin in caps}
+        out += pin_cap_gates(cg.name, {pin: a[0] if len(a) == 1 else None for pin, a in pins.items()}, caps, cs,
+                             cfg.pin_cap_rel)
+    if not out:
+        out.append(gates.Gate(f"Liberty entries of {getattr(liberty, 'name', liberty)}", 0.0, 1.0, False,
+                              "(no cell in the file: nothing checked)"))
+    return out
+
+
+def table_gates(name: str, written, ts: float, cs: float, ref_slews_ns, ref_loads_pf, ref_table, rel: float,
+                abs_ns: float) -> list[gates.Gate]:
+    """The gates of one written table (name: "<arc> <kind>") against the reference's.
+
+    written is (index_1, index_2, values) in the file's units (liberty.table_values),
+    None when the table is not written; ts (ns per time unit) and cs (pF per capacitance
+    unit) scale it. A failing "<name> index" gate when the written indices are not the
+    reference's; the table's gate: the worst error over every entry (gates.worst_error,
+    each entry off by at most max(rel * |ref|, abs_ns)), with the entry it is on. A table
+    not written, of another shape than the reference's, or that gates.py refuses
+    (ValueError: NaN, empty) is a failing gate, never a pass."""
+    ref = np.asarray(ref_table, float)
+    if written is None:
+        return [gates.Gate(name, 0.0, 1.0, False, "(not written)")]
+    i1, i2, vals = (np.asarray(x, float) for x in written)
+    if ref.ndim != 2 or vals.shape != ref.shape or i1.shape != (ref.shape[0],) or i2.shape != (ref.shape[1],):
+        return [gates.Gate(name, float("nan"), 1.0, False,
+                           f"(written {i1.size} x {i2.size} indices, {vals.shape} values; checked {ref.shape})")]
+    out = []
+    if not (np.allclose(i1 * ts, ref_slews_ns, rtol=1e-6) and np.allclose(i2 * cs, ref_loads_pf, rtol=1e-6)):
+        out.append(gates.Gate(f"{name} index", 0.0, 1.0, False,
+                              f"(written {i1 * ts}, {i2 * cs}; checked {ref_slews_ns}, {ref_loads_pf})"))
+    pred = vals * ts
+    try:
+        g = gates.worst_error(pred, ref, rel, abs_ns, name)
+    except ValueError as exc:
+        return out + [gates.Gate(name, float("nan"), 1.0, False, f"(cannot be judged: {exc})")]
+    ratio = np.abs(pred - ref) / np.maximum(rel * np.abs(ref), abs_ns)
+    i, j = np.unravel_index(int(np.argmax(np.where(np.isnan(ratio), np.inf, ratio))), ref.shape)
+    where = (f"(worst at slew {ref_slews_ns[i]:g} ns, load {ref_loads_pf[j]:g} pF: written {pred[i, j]:.6g} ns, "
+             f"simulated {ref[i, j]:.6g} ns)")
+    return out + [gates.Gate(g.name, g.measured, g.limit, g.ok, f"{g.detail} {where}".strip())]
+
+
+def pin_cap_gates(cell: str, written: dict, caps: dict, cs: float, rel: float) -> list[gates.Gate]:
+    """The gates of a cell's input pin capacitances: for each pin the reference checked
+    (caps: pin -> (rise, fall) pF), the written capacitance against (rise + fall) / 2,
+    rise_capacitance against rise and fall_capacitance against fall, each within rel
+    (cfg.pin_cap_rel) of it (gates.worst_rel). written is pin -> its attributes (None
+    when the pin is not written once); cs is pF per capacitance unit. An entry not
+    written, not a number, or that gates.py refuses (ValueError: NaN) is a failing gate,
+    never a pass; no pin checked is a failing gate too."""
+    out = []
+    if not caps:
+        return [gates.Gate(f"{cell} pin capacitances", 0.0, 1.0, False, "(no input pin checked)")]
+    for pin, (rise, fall) in caps.items():
+        attrs = written.get(pin)
+        for name, ref_pf in (("capacitance", (rise + fall) / 2), ("rise_capacitance", rise),
+                             ("fall_capacitance", fall)):
+            gname = f"{cell} {pin} {name}"
+            if attrs is None:
+                out.append(gates.Gate(gname, 0.0, 1.0, False, "(pin not written)"))
+                continue
+            if name not in attrs:
+                out.append(gates.Gate(gname, 0.0, 1.0, False, "(not written)"))
+                continue
+            try:
+                value_pf = float(attrs[name]) * cs
+            except ValueError:
+                out.append(gates.Gate(gname, float("nan"), rel, False, f"(written {attrs[name]!r}: not a number)"))
+                continue
+            try:
+                out.append(gates.worst_rel([value_pf], [ref_pf], rel, gname))
+            except ValueError as exc:
+                out.append(gates.Gate(gname, float("nan"), rel, False, f"(cannot be judged: {exc})"))
     return out
 
 

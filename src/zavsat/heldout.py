@@ -25,13 +25,19 @@ def errors(pairs: dict, kind: str, entries=None):
     """(points, predicted, direct) flattened over the entries run, for one kind: every
     table entry, or the (slew index, load index) pairs of entries. Each of them must have a
     finite reference value at every point (MissingReference otherwise): a gate reads the
-    sample it asked for, never a smaller one."""
+    sample it asked for, never a smaller one. A prediction and reference of different
+    shapes, or an entry outside the table, is refused (ValueError)."""
     pts, pr, ck, missing = [], [], [], []
     for p, (a, b) in pairs.items():
         x, y = np.asarray(a.table(kind)), np.asarray(b.table(kind))
+        if x.ndim != 2 or x.shape != y.shape:
+            raise ValueError(f"{kind}: at {p.vdd_v:g} V {p.temperature_c:g} C the prediction is {x.shape} "
+                             f"and the reference {y.shape}")
         ij = [(i, j) for i in range(x.shape[0]) for j in range(x.shape[1])] if entries is None else \
             [tuple(e) for e in entries]
         for i, j in ij:
+            if not (0 <= i < x.shape[0] and 0 <= j < x.shape[1]):
+                raise ValueError(f"{kind}: entry ({i}, {j}) is outside the {x.shape[0]} x {x.shape[1]} table")
             if not np.isfinite(y[i, j]):
                 missing.append(f"{p.vdd_v:g} V {p.temperature_c:g} C entry ({i}, {j})")
                 continue
@@ -49,19 +55,23 @@ def class_gates(cfg: Config, pairs: dict, label: str, arc: tuple[str, str, str] 
                 entries=None) -> list[gates.Gate]:
     """One gate per arc class (cell_rise, cell_fall, rise_transition, fall_transition), over
     the entries run (every table entry, or those of entries); arc (cell, related pin, pin)
-    picks a class's wider bound where the configuration has one. A missing reference entry
-    fails the gate."""
+    picks a class's wider bound where the configuration has one. A missing reference entry,
+    tables that do not match or a prediction that is not finite fails the gate."""
     out = []
     for kind in ArcTable.KINDS:
         name = f"heldout {label} {kind} over {len(pairs)} (VDD, T) points"
         try:
             pts, pr, ck = errors(pairs, kind, entries)
-        except MissingReference as exc:
+        except ValueError as exc:           # a missing reference entry, or tables that do not match
             out.append(gates.Gate(name, float("inf"), 1.0, False, f"({exc})"))
             continue
         rel = cfg.heldout_rel(*arc, kind) if arc else cfg.limits.heldout_worst_rel
         wider = f" (wider bound of the class: {rel:g})" if rel != cfg.limits.heldout_worst_rel else ""
-        g = gates.worst_error(pr, ck, rel, cfg.limits.heldout_worst_abs_ns, f"{name}{wider}")
+        try:
+            g = gates.worst_error(pr, ck, rel, cfg.limits.heldout_worst_abs_ns, f"{name}{wider}")
+        except ValueError as exc:           # a prediction that is not finite: the class fails
+            out.append(gates.Gate(f"{name}{wider}", float("inf"), 1.0, False, f"({exc})"))
+            continue
         k = int(np.argmax(np.abs(pr - ck) / np.maximum(rel * np.abs(ck), cfg.limits.heldout_worst_abs_ns)))
         p, i = pts[k]
         out.append(gates.Gate(g.name, g.measured, g.limit, g.ok,
@@ -76,6 +86,17 @@ def entries_run(pairs: dict) -> list[tuple[int, int]]:
     return [(i, j) for i in range(y.shape[0]) for j in range(y.shape[1]) if np.isfinite(y[i, j])]
 
 
+def worst_of(pts: list, rel) -> tuple[float, Point, int]:
+    """The error of largest magnitude among rel (signed, as given), with its (VDD, T) point
+    and table point from pts (the points of errors(), one per item of rel)."""
+    rel = np.asarray(rel, float)
+    if rel.size == 0 or rel.size != len(pts):
+        raise ValueError(f"worst_of: {rel.size} errors against {len(pts)} points")
+    k = int(np.argmax(np.abs(rel)))
+    p, i = pts[k]
+    return float(rel[k]), p, i
+
+
 def summary(cfg: Config, pairs: dict) -> list[dict]:
     """Worst and RMS relative error per class and per temperature (and over all)."""
     lo, hi = cfg.model_temperature_range_c
@@ -88,11 +109,10 @@ def summary(cfg: Config, pairs: dict) -> list[dict]:
         for t in [None, *sorted(set(temps))]:
             sel = np.ones_like(rel, bool) if t is None else temps == t
             r = rel[sel]
-            k = int(np.argmax(np.abs(r)))
-            p, i = [x for x, s in zip(pts, sel) if s][k]
+            w, p, i = worst_of([x for x, s in zip(pts, sel) if s], r)
             rows.append({"class": kind, "temperature_c": "all" if t is None else f"{t:g}",
                          "extrapolated": "" if t is None else int(not lo <= t <= hi), "points": int(r.size),
-                         "worst_rel": float(r[k]), "rms_rel": float(np.sqrt(np.mean(r ** 2))),
+                         "worst_rel": w, "rms_rel": float(np.sqrt(np.mean(r ** 2))),
                          "worst_at": f"{p.vdd_v:g} V {p.temperature_c:g} C #{i}"})
     return rows
 
@@ -118,12 +138,11 @@ def histograms(path: Path, pairs: dict, title: str) -> Path:
     for ax, kind in zip(axs, ArcTable.KINDS):
         pts, pr, ck = errors(pairs, kind, run)
         rel = 100 * (pr - ck) / ck
-        k = int(np.argmax(np.abs(rel)))
-        p, i = pts[k]
+        w, p, i = worst_of(pts, rel)
         ax.hist(rel, bins=30, color="tab:blue")
         ax.axvline(-5, color="r", lw=0.8)
         ax.axvline(5, color="r", lw=0.8)
-        ax.set_title(f"{kind}\nworst {rel[k]:+.2f} % at {p.vdd_v:g} V {p.temperature_c:g} C", fontsize=8)
+        ax.set_title(f"{kind}\nworst {w:+.2f} % at {p.vdd_v:g} V {p.temperature_c:g} C", fontsize=8)
         ax.set_xlabel("calculator vs direct (%)", fontsize=8)
         ax.tick_params(labelsize=7)
     fig.suptitle(title, fontsize=9)

@@ -103,7 +103,18 @@ def calc_supply(calc: ArcCalculator, entry: Entry, target: Target, lo_v: float, 
 
 def first_root(vs: np.ndarray, gs: np.ndarray, g=None, xtol: float = 1e-6) -> float | None:
     """The lowest root of g sampled at vs: a zero sample, or refined (brentq on g, or linear
-    between the samples without g) in the first interval where the sign changes."""
+    between the samples without g) in the first interval where the sign changes; None when
+    the sign never changes. Samples it cannot read a sign from are refused (ValueError):
+    none, a count that does not match the supplies, a sample that is not finite, supplies
+    that do not increase."""
+    vs, gs = np.asarray(vs, float), np.asarray(gs, float)
+    if vs.ndim != 1 or vs.size == 0 or gs.shape != vs.shape:
+        raise ValueError(f"first_root: {gs.size} samples at {vs.size} supplies")
+    if not (np.isfinite(vs).all() and np.isfinite(gs).all()):
+        k = int(np.argmax(~(np.isfinite(vs) & np.isfinite(gs))))
+        raise ValueError(f"first_root: the sample at supply {vs[k]:g} V is not finite ({gs[k]})")
+    if (np.diff(vs) <= 0).any():
+        raise ValueError("first_root: the supplies do not increase")
     for k in range(len(vs)):
         if gs[k] == 0.0:
             return float(vs[k])
@@ -250,9 +261,13 @@ class Row:
 
     @property
     def error_v(self) -> float:
+        """|calculator - direct| (V); 0 when both find no supply, infinite when one side
+        finds none or a supply that is not finite."""
         if self.calc_v is None and self.direct_v is None:
             return 0.0
         if self.calc_v is None or self.direct_v is None:
+            return float("inf")
+        if not (np.isfinite(self.calc_v) and np.isfinite(self.direct_v)):
             return float("inf")
         return abs(self.calc_v - self.direct_v)
 
@@ -289,14 +304,14 @@ class Inversion:
 
 
 def inversion_gate(cfg: Config, rows: list[Row], label: str) -> gates.Gate:
-    """Worst |calculator - direct| over the rows; "none" on one side only is an infinite
-    error."""
+    """Worst |calculator - direct| over the rows; "none" on one side only, or a supply that
+    is not finite, is an infinite error."""
     if not rows:
         raise ValueError("inversion gate: no entries")
     worst = max(rows, key=lambda r: r.error_v)
     lim = cfg.limits.inversion_supply_v
     return gates.Gate(f"inversion {label}, calculator vs direct sweep, {len(rows)} entries",
-                      worst.error_v, lim, worst.error_v <= lim,
+                      worst.error_v, lim, bool(worst.error_v <= lim),
                       f"(V; worst {worst.target.label} {worst.entry.edge} slew {worst.slew_ns:g} ns load "
                       f"{worst.load_pf:g} pF: calculator {_v(worst.calc_v)}, direct {_v(worst.direct_v)})")
 

@@ -8,8 +8,21 @@ class MeasureError(ValueError):
     pass
 
 
+def value_at(t, v, at):
+    """v at the times `at`, linear between the two samples around each; a time before the
+    first sample or after the last is a MeasureError (np.interp alone would return the
+    end's value)."""
+    t, at = np.asarray(t, float), np.asarray(at, float)
+    out = at[(at < t[0]) | (at > t[-1])]
+    if out.size:
+        raise MeasureError(f"waveform asked at {float(out.flat[0]):g} s: its samples span "
+                           f"{t[0]:g}..{t[-1]:g} s")
+    return np.interp(at, t, np.asarray(v, float))
+
+
 def crossings(t, v, level, direction: str):
-    """Times where v crosses level going 'rise' or 'fall', by linear interpolation."""
+    """Times where v crosses level going 'rise' or 'fall', by linear interpolation between
+    the two samples around each crossing (never beyond the waveform's first and last)."""
     t, v = np.asarray(t, float), np.asarray(v, float)
     a, b = v[:-1] - level, v[1:] - level
     if direction == "rise":

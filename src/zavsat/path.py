@@ -14,10 +14,12 @@ comment line ending in the name of the cell being defined.
 """
 from __future__ import annotations
 
+import math
 import re
 from dataclasses import dataclass
 from pathlib import Path
 
+from . import gates
 from .config import Config, Corner
 from .kit import Kit
 from .runner import SimulationError, run_many
@@ -271,12 +273,9 @@ def compare_path(liberties, verilog, top, spef, sdc, corner: Corner, kit: Kit, w
     workdir = Path(workdir)
     arrivals = sta.path_arrival(liberties, verilog, top, spef, sdc, workdir / "arrival",
                                 from_pin=from_pin, to_pin=to_pin, propagated_clock=propagated_clock)
-    jobs, sta_ns = [], {}
-    for edge in ("rise", "fall"):
-        a = sta.arrival_of(arrivals, "max", edge)
-        if a.from_edge != "rise":
-            raise PathError(f"{from_pin} launches on a {a.from_edge} edge; the measure expects rise")
-        sta_ns[edge] = a.delay_ns
+    sta_ns = sta_path_delays(arrivals, from_pin)
+    jobs = []
+    for edge in PATH_EDGES:
         w = write_path_spice(liberties, verilog, top, spef, sdc, workdir / f"write_{edge}", kit,
                              edge=edge, process=corner.process, model_lib=model_lib,
                              from_pin=from_pin, to_pin=to_pin, propagated_clock=propagated_clock)
@@ -288,13 +287,60 @@ def compare_path(liberties, verilog, top, spef, sdc, corner: Corner, kit: Kit, w
                                  "cache": cache}))
     runs = run_many(jobs)
     out = []
-    for edge, run in zip(("rise", "fall"), runs):
+    for edge, run in zip(PATH_EDGES, runs):
         spice = run.measures["path_delay"] * 1e9
         if not spice > 0:
             raise SimulationError(f"path {edge}: ngspice path delay {spice} ns is not positive "
                                   f"(run folder {run.folder})")
         out.append(PathResult(edge, sta_ns[edge], spice, (spice - sta_ns[edge]) / sta_ns[edge]))
     return out
+
+
+PATH_EDGES = ("rise", "fall")     # the edges at to_pin the path is compared on
+
+
+def sta_path_delays(arrivals, from_pin: str = "ff1/CLK") -> dict[str, float]:
+    """OpenSTA's max path delay (ns) per to_pin edge from the parsed report_checks
+    sections (sta.parse_arrivals). A missing max section raises StaError; a path that
+    launches on a falling from_pin edge raises PathError (the measure triggers on rise)."""
+    out = {}
+    for edge in PATH_EDGES:
+        a = sta.arrival_of(arrivals, "max", edge)
+        if a.from_edge != "rise":
+            raise PathError(f"{from_pin} launches on a {a.from_edge} edge; the measure expects rise")
+        out[edge] = a.delay_ns
+    return out
+
+
+def path_gate(results, rel: float, name: str) -> gates.Gate:
+    """The path verdict: the worst |ngspice - OpenSTA| / OpenSTA over the path's edges
+    (gates.worst_rel against rel, cfg.limits.path_worst_rel), with the edge it is on.
+
+    It fails, never passes, when an edge of PATH_EDGES is missing or comes twice, when a
+    delay is not a positive finite number, and when gates.py refuses the numbers
+    (ValueError)."""
+    results = list(results)
+    edges = [p.edge for p in results]
+    problems = [f"edge {e} missing" for e in PATH_EDGES if e not in edges]
+    problems += [f"edge {e} given {edges.count(e)} times" for e in PATH_EDGES if edges.count(e) > 1]
+    problems += [f"edge {e} not in {PATH_EDGES}" for e in edges if e not in PATH_EDGES]
+    problems += [f"{p.edge}: ngspice {p.spice_ns} ns, OpenSTA {p.sta_ns} ns is not a positive delay"
+                 for p in results if not (math.isfinite(p.spice_ns) and math.isfinite(p.sta_ns)
+                                          and p.spice_ns > 0 and p.sta_ns > 0)]
+    try:
+        g = gates.worst_rel([p.spice_ns for p in results], [p.sta_ns for p in results], rel, name)
+    except ValueError as exc:
+        return gates.Gate(name, float("nan"), rel, False,
+                          f"(cannot be judged: {exc}" + "".join(f"; {x}" for x in problems) + ")")
+    errs = [abs(p.spice_ns - p.sta_ns) / abs(p.sta_ns) if p.sta_ns else math.inf for p in results]
+    k = next((i for i, e in enumerate(errs) if math.isnan(e)), None)
+    if k is None:
+        k = max(range(len(errs)), key=errs.__getitem__)
+    w = results[k]
+    detail = f"(worst on the {w.edge} edge: ngspice {w.spice_ns:.6g} ns, OpenSTA {w.sta_ns:.6g} ns"
+    if problems:
+        return gates.Gate(g.name, g.measured, g.limit, False, detail + "; " + "; ".join(problems) + ")")
+    return gates.Gate(g.name, g.measured, g.limit, g.ok, detail + ")")
 
 
 CASE_DIR = Path(__file__).resolve().parents[2] / "tests" / "cases" / "path"
@@ -305,7 +351,7 @@ def run_path(cfg: Config, kit: Kit, liberties, corner: Corner, workdir: Path, *,
              propagated_clock: bool = True, cache: Path | None = None) -> list[PathResult]:
     """compare_path on the routed fixture (zavsat_path.v/.spef/.sdc in case_dir) with
     the configuration's model library and step limit. The caller applies the gate
-    (gates.worst_rel against cfg.limits.path_worst_rel)."""
+    (path_gate against cfg.limits.path_worst_rel)."""
     d = Path(case_dir) if case_dir is not None else CASE_DIR
     return compare_path(liberties, d / f"{top}.v", top, d / f"{top}.spef", d / f"{top}.sdc", corner,
                         kit, workdir, model_lib=cfg.model_lib, max_step_ps=cfg.max_step_ps,

@@ -164,37 +164,23 @@ def run_all(cfg: Config, kit: Kit, out_dir: Path, corner_name: str | None = None
              (("a flop", cfg.flops), ("a latch (dfflibmap)", cfg.latches),
               ("the clock gate (clockgate -liberty)", cfg.clock_gates))]
     kinds = [(what, names) for what, names in kinds if names]
-    ok = all(sum(ym.cells.get(c, 0) for c in names) >= 1 for _, names in kinds)
-    verdict.append(gates.Gate(f"Yosys maps the check design onto {res.liberty.name} alone: "
-                              f"{', '.join(w for w, _ in kinds)}", float(ok), 1.0, ok, f"(cells {ym.cells})"))
+    verdict.append(yosys_gate(ym.cells, kinds, res.liberty.name))
     # OpenSTA recognises a written clock gate: clock-gating checks on its enable in report_checks
     for cg in [c for c in cfg.clock_gates if c in written]:
         found = sta.clock_gating_checks([res.liberty], cfg.spine_flop, cg, out_dir / f"sta_gating_{cg}")
-        ok = {"max", "min"} <= {c.path_delay for c in found}
-        verdict.append(gates.Gate(f"OpenSTA report_checks shows the clock-gating setup and hold checks of {cg}",
-                                  float(ok), 1.0, ok, "(" + "; ".join(c.line() for c in found) + ")"))
+        verdict.append(gating_gate(cg, found))
 
     # stages 6 and 8: the routed path with our Liberty and its SPEF
     v, spef, sdc = PATH_CASE / "zavsat_path.v", PATH_CASE / "zavsat_path.spef", PATH_CASE / "zavsat_path.sdc"
     sta.read_check([res.liberty], v, "zavsat_path", spef=spef, sdc=sdc, workdir=out_dir / "sta_path_read")
     dc = sta.path_dcalc([res.liberty], v, "zavsat_path", spef, sdc, out_dir / "sta_dcalc")
-    calcs = {c.info.name: c for c in res.cells}
-    from .calculator import bilinear
-    preds, refs = [], []
-    for arc in dc:
-        cd = calcs[arc.cell]
-        t = next(a for a in cd.arcs if a.pin == arc.to_pin and a.related_pin == arc.from_pin)
-        kind = "cell_rise" if arc.edge == "rise" else "cell_fall"
-        preds.append(arc.delay_ns)
-        refs.append(bilinear(t.slews_ns, t.loads_pf, t.table(kind), arc.slew_in_ns, arc.load_pf))
-    verdict.append(gates.worst_rel(preds, refs, cfg.limits.dcalc_vs_calculator_rel,
-                                   f"OpenSTA report_dcalc vs the calculator, {len(dc)} arcs on the path"))
+    verdict.append(path_dcalc_gate(cfg, dc, res.cells))
     # report_dcalc on every arc of every cell written, at off-grid slews and loads
     every_arc, dc_cells = dcalc_every_arc(cfg, res, out_dir / "sta_dcalc_cells")
     verdict.append(every_arc)
     pr = pathmod.run_path(cfg, kit, [res.liberty], corner, out_dir / "path")
-    verdict.append(gates.worst_rel([p.spice_ns for p in pr], [p.sta_ns for p in pr], cfg.limits.path_worst_rel,
-                                   "path ff1/CLK -> ff2/D: ngspice of write_path_spice vs OpenSTA"))
+    verdict.append(pathmod.path_gate(pr, cfg.limits.path_worst_rel,
+                                     "path ff1/CLK -> ff2/D: ngspice of write_path_spice vs OpenSTA"))
     for p in pr:
         lines.append(f"- path {p.edge}: OpenSTA {p.sta_ns:.4f} ns, ngspice {p.spice_ns:.4f} ns, "
                      f"error {100 * p.rel_err:+.2f} %")
@@ -239,27 +225,124 @@ def dcalc_every_arc(cfg: Config, res, workdir: Path) -> tuple[gates.Gate, list]:
     own number at the same slew and load (a flop arc's calculator; a directly
     characterised cell's table), read the way a table-lookup delay calculator reads it."""
     from . import sta
-    from .calculator import bilinear
     verilog, sdc, arcs = sta.dcalc_netlist(res.cells, workdir, DCALC_SLEWS_NS, DCALC_LOADS_PF)
     got = sta.cells_dcalc([res.liberty], verilog, "zavsat_cells", sdc, arcs, workdir)
+    return every_arc_gate(cfg, res, got), got
+
+
+def every_arc_gate(cfg: Config, res, got) -> gates.Gate:
+    """The gate of dcalc_every_arc on OpenSTA's parsed report_dcalc arcs (got): each arc
+    edge against the calculator of its arc (res.arcs, but those with a `when`) at the
+    corner's VDD and temperature, or else its written table (res.cells); every arc of
+    every written cell must be reported on both output edges."""
+    from .calculator import bilinear
     calcs = {(fa.info.name, fa.related, fa.out): fa for fa in res.arcs if not fa.predicted.when}
     tables = {(cd.info.name, a.related_pin, a.pin): a for cd in res.cells for a in cd.arcs}
     c = res.corner
-    preds, refs, seen = [], [], set()
-    for arc in got:
+
+    def ref_of(arc):
         kind = "cell_rise" if arc.edge == "rise" else "cell_fall"
-        fa = calcs.get((arc.cell, arc.from_pin, arc.to_pin))
+        key = (arc.cell, arc.from_pin, arc.to_pin)
+        fa = calcs.get(key)
         if fa is not None:
-            ref = fa.calc.at(kind, c.vdd_v, c.temperature_c, arc.slew_in_ns, arc.load_pf)
-        else:
-            t = tables[(arc.cell, arc.from_pin, arc.to_pin)]
-            ref = bilinear(t.slews_ns, t.loads_pf, t.table(kind), arc.slew_in_ns, arc.load_pf)
+            return fa.calc.at(kind, c.vdd_v, c.temperature_c, arc.slew_in_ns, arc.load_pf)
+        t = tables.get(key)
+        if t is None:
+            return None
+        return bilinear(t.slews_ns, t.loads_pf, t.table(kind), arc.slew_in_ns, arc.load_pf)
+
+    return dcalc_gate(got, tables, ref_of, cfg.limits.dcalc_vs_calculator_rel,
+                      f"OpenSTA report_dcalc vs the calculator on every arc of every cell, {len(got)} arc edges")
+
+
+def path_dcalc_gate(cfg: Config, dc, cells) -> gates.Gate:
+    """The gate of OpenSTA's report_dcalc along the routed path (dc, sta.path_dcalc)
+    against the written tables of its cells (cells: CellData), read bilinearly at the
+    slew and load OpenSTA used; each arc on the path must be reported on both output
+    edges."""
+    from .calculator import bilinear
+    calcs = {cd.info.name: cd for cd in cells}
+
+    def ref_of(arc):
+        cd = calcs.get(arc.cell)
+        t = None if cd is None else next(
+            (a for a in cd.arcs if a.pin == arc.to_pin and a.related_pin == arc.from_pin), None)
+        if t is None:
+            return None
+        kind = "cell_rise" if arc.edge == "rise" else "cell_fall"
+        return bilinear(t.slews_ns, t.loads_pf, t.table(kind), arc.slew_in_ns, arc.load_pf)
+
+    return dcalc_gate(dc, {(a.cell, a.from_pin, a.to_pin) for a in dc}, ref_of, cfg.limits.dcalc_vs_calculator_rel,
+                      f"OpenSTA report_dcalc vs the calculator, {len(dc)} arcs on the path")
+
+
+DCALC_EDGES = ("rise", "fall")     # the output edges every delay arc has (cell_rise, cell_fall)
+
+
+def dcalc_gate(got, expected, ref_of, rel: float, name: str) -> gates.Gate:
+    """OpenSTA's report_dcalc delays (got: sta.DcalcArc) against the calculator's
+    numbers: the worst relative error over every arc edge (gates.worst_rel against rel,
+    cfg.limits.dcalc_vs_calculator_rel), with the arc edge it is on.
+
+    ref_of(arc) is the calculator's delay (ns) at the arc's slew and load, None for an arc
+    it has no table of. The gate fails, never passes, when an arc of expected (cell,
+    from_pin, to_pin) lacks its rising or its falling output edge in got, when an arc of
+    got has no calculator, when ref_of raises ValueError (a table it cannot read), and
+    when gates.py refuses the numbers (ValueError: none, NaN)."""
+    preds, refs, where, problems = [], [], [], []
+    edges: dict[tuple, set] = {}
+    for arc in got:
+        label = f"{arc.cell} {arc.from_pin}->{arc.to_pin} {arc.edge}"
+        try:
+            ref = ref_of(arc)
+        except ValueError as exc:
+            problems.append(f"{label}: no calculator number ({exc})")
+            continue
+        if ref is None:
+            problems.append(f"{label}: no calculator of this arc")
+            continue
         preds.append(arc.delay_ns)
         refs.append(ref)
-        seen.add((arc.cell, arc.from_pin, arc.to_pin))
-    missing = sorted(set(tables) - seen)
-    g = gates.worst_rel(preds, refs, cfg.limits.dcalc_vs_calculator_rel,
-                        f"OpenSTA report_dcalc vs the calculator on every arc of every cell, {len(got)} arc edges")
+        where.append(label)
+        edges.setdefault((arc.cell, arc.from_pin, arc.to_pin), set()).add(arc.edge)
+    missing = [f"{c} {f}->{t} {e}" for (c, f, t) in sorted(expected) for e in DCALC_EDGES
+               if e not in edges.get((c, f, t), ())]
     if missing:
-        return gates.Gate(g.name, g.measured, g.limit, False, f"(arcs OpenSTA did not compute: {missing})"), got
-    return g, got
+        problems.append(f"arc edges OpenSTA did not compute: {missing}")
+    try:
+        g = gates.worst_rel(preds, refs, rel, name)
+    except ValueError as exc:
+        return gates.Gate(name, float("nan"), rel, False,
+                          f"(cannot be judged: {exc}" + "".join(f"; {p}" for p in problems) + ")")
+    err = np.abs(np.asarray(preds, float) - np.asarray(refs, float)) / np.abs(np.asarray(refs, float))
+    k = int(np.argmax(np.where(np.isnan(err), np.inf, err)))
+    detail = f"(worst at {where[k]}: OpenSTA {preds[k]:.6g} ns, calculator {refs[k]:.6g} ns"
+    return gates.Gate(g.name, g.measured, g.limit, g.ok and not problems,
+                      detail + "".join(f"; {p}" for p in problems) + ")")
+
+
+def yosys_gate(cells: dict, kinds, liberty_name: str) -> gates.Gate:
+    """The Yosys gate: the check design, mapped onto the written library alone, holds at
+    least one cell of each kind of sequential cell written. cells: the mapped netlist's
+    cell name -> count (yosys.MapResult.cells); kinds: (what, the written cells of that
+    kind) for each kind written. No kind written is a failing gate: nothing was mapped."""
+    kinds = [(what, list(names)) for what, names in kinds]
+    unmapped = [what for what, names in kinds if not sum(cells.get(c, 0) for c in names) >= 1]
+    ok = bool(kinds) and not unmapped
+    why = "; no sequential cell written" if not kinds else \
+        "".join(f"; no {what} mapped" for what in unmapped)
+    return gates.Gate(f"Yosys maps the check design onto {liberty_name} alone: "
+                      f"{', '.join(w for w, _ in kinds)}", float(ok), 1.0, ok, f"(cells {cells}{why})")
+
+
+GATING_CHECKS = {"max": "library setup time", "min": "library hold time"}   # path delay -> its check
+
+
+def gating_gate(cell: str, found) -> gates.Gate:
+    """The report_checks gate of a written clock gate: OpenSTA's clock-gating checks on
+    its enable (found: sta.GatingCheck) hold a setup check on the max path and a hold
+    check on the min path."""
+    seen = {(c.path_delay, c.check) for c in found}
+    ok = all(pair in seen for pair in GATING_CHECKS.items())
+    return gates.Gate(f"OpenSTA report_checks shows the clock-gating setup and hold checks of {cell}",
+                      float(ok), 1.0, ok, "(" + "; ".join(c.line() for c in found) + ")")

@@ -762,13 +762,21 @@ def check_pin_caps(cfg: Config, kit: Kit, header: Header, info: CellInfo, p: Poi
         lv = dfrac * p.vdd_v
         caps = []
         for start, edge, step_v in ((per, "rise", lv), (2 * per, "fall", -(p.vdd_v - lv))):
-            t0 = (start + OFF_GRID_NS) * 1e-9
-            t1 = measure.nth_crossing(t, vin, lv, edge, 1, t0)
-            sel = (t >= t0) & (t <= t1)
-            tt = np.concatenate([[t0], t[sel], [t1]])
-            caps.append(float(np.trapezoid(np.interp(tt, t, i), tt)) / step_v * 1e12)
+            caps.append(pin_charge_pf(t, vin, i, (start + OFF_GRID_NS) * 1e-9, lv, edge, step_v))
         out[pin] = (caps[0], caps[1])
     return out
+
+
+def pin_charge_pf(t, vin, i, t0_s: float, level_v: float, edge: str, step_v: float) -> float:
+    """Capacitance (pF) seen by a source: the charge it puts in (the integral of its
+    current i, trapezoidal on the samples and linear to the ends) from t0_s until the pin's
+    voltage vin crosses level_v going edge, over the voltage step step_v (V, negative for a
+    fall)."""
+    t = np.asarray(t, float)
+    t1 = measure.nth_crossing(t, vin, level_v, edge, 1, t0_s)
+    sel = (t >= t0_s) & (t <= t1)
+    tt = np.concatenate([[t0_s], t[sel], [t1]])
+    return float(np.trapezoid(measure.value_at(t, i, tt), tt)) / step_v * 1e12
 
 
 # ----------------------------------------------------------------- Liberty function strings

@@ -85,7 +85,7 @@ def pulse_is_whole(t, clk, gclk, level: float, nominal_s: float) -> bool:
 def gclk_peak(t, clk, gclk, level: float) -> float:
     t_r, t_f = clock_pulse(t, clk, level)
     inside = (t > t_r) & (t < t_f)
-    ends = np.interp([t_r, t_f], t, gclk)
+    ends = measure.value_at(t, gclk, [t_r, t_f])
     return float(max(np.max(gclk[inside], initial=-np.inf), *ends))
 
 

@@ -39,6 +39,28 @@ class CacheError(RuntimeError):
     """A cache entry is damaged."""
 
 
+class CacheWriteError(RuntimeError):
+    """The simulation cache cannot be written (a full disk, a folder without write permission)."""
+
+
+def _unwritable(root: Path, exc: OSError | str, folder: Path) -> CacheWriteError:
+    """The one line of a cache that cannot be written: the cache folder, why, and the run
+    folder (or the path) that was being written."""
+    why = exc if isinstance(exc, str) else (exc.strerror or str(exc))
+    return CacheWriteError(f"cannot write the simulation cache {root}: {why} (run folder {folder})")
+
+
+def _no_space_left(folder: Path) -> bool:
+    """True when the file system of folder has no block left for this user: a file ngspice
+    wrote there may be cut short, and ngspice does not report a failed write."""
+    try:
+        st = os.statvfs(folder)
+    except OSError:
+        return False
+    free_blocks = st.f_bfree if os.geteuid() == 0 else st.f_bavail
+    return st.f_blocks > 0 and free_blocks == 0
+
+
 class _StrictTemplate(string.Template):
     delimiter = "$$"
 
@@ -160,9 +182,8 @@ _FATAL = re.compile(r"(^\s*Error[: ]|fatal|doAnalyses: TRAN:  Timestep too small
                     r"singular matrix|measure .* failed)", re.I | re.M)
 
 
-def _run_ngspice(deck: str, folder: Path, kit: Kit) -> str:
-    (folder / "deck.sp").write_text(deck)
-    shutil.copy(kit.spiceinit, folder / ".spiceinit")
+def _run_ngspice(folder: Path, kit: Kit) -> str:
+    """ngspice on the deck.sp and .spiceinit already written into folder; its log."""
     proc = subprocess.Popen(["ngspice", "-b", "deck.sp", "-o", "ngspice.log"], cwd=folder, env=kit.env(),
                             stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True, stdin=subprocess.DEVNULL)
     ACTIVE["children"].add(proc)
@@ -190,12 +211,15 @@ def _run_ngspice(deck: str, folder: Path, kit: Kit) -> str:
 
 def run_deck(deck: str, kit: Kit, *, measures: list[str] = (), outputs: list[str] = (),
              name: str = "run", extra_files: dict[str, str] | None = None,
-             cache: Path | None = None) -> RunResult:
+             cache: Path | None = None, prune_failed: bool = True) -> RunResult:
     """Run one rendered deck (single-threaded) in a folder of its own, or replay it.
 
     ``outputs`` are file names the deck writes (wrdata); ``measures`` are ngspice
     measure names that must appear in its log. ``extra_files`` are written beside the
-    deck and hashed with it.
+    deck and hashed with it. A failed run's folder moves to failed/ and the error names it
+    (its ``folder``); ``prune_failed`` False leaves the pruning of failed/ to the caller
+    (run_many, which keeps the folder its error line names). A cache that cannot be
+    written raises CacheWriteError naming the cache and the run folder.
     """
     if "set num_threads=1" not in deck:
         raise SimulationError(f"deck {name} does not say 'set num_threads=1'")
@@ -205,42 +229,60 @@ def run_deck(deck: str, kit: Kit, *, measures: list[str] = (), outputs: list[str
     manifest = entry / "manifest.json"
     if manifest.exists():
         return _load_entry(entry, key, name)
-    root.mkdir(parents=True, exist_ok=True)
-    (root / key[:2]).mkdir(exist_ok=True)
-    (root / "work").mkdir(exist_ok=True)
-    # a run folder lives under work/ until it is complete: an interrupted run never looks like an entry
-    work = Path(tempfile.mkdtemp(prefix=f"{name}-", dir=root / "work"))
     try:
-        for fname, text in (extra_files or {}).items():
-            (work / fname).write_text(text)
+        for d in (root, root / key[:2], root / "work"):
+            d.mkdir(parents=True, exist_ok=True)
+        # a run folder lives under work/ until it is complete: an interrupted run never looks like an entry
+        work = Path(tempfile.mkdtemp(prefix=f"{name}-", dir=root / "work"))
+    except OSError as exc:
+        raise _unwritable(root, exc, Path(exc.filename) if exc.filename else root) from exc
+    try:
+        try:
+            for fname, text in (extra_files or {}).items():
+                (work / fname).write_text(text)
+            (work / "deck.sp").write_text(deck)
+            shutil.copy(kit.spiceinit, work / ".spiceinit")
+        except OSError as exc:
+            raise _unwritable(root, exc, work) from exc
         c0 = resource.getrusage(resource.RUSAGE_CHILDREN)
-        log = _run_ngspice(deck, work, kit)
+        log = _run_ngspice(work, kit)
         c1 = resource.getrusage(resource.RUSAGE_CHILDREN)
         cpu_s = (c1.ru_utime + c1.ru_stime) - (c0.ru_utime + c0.ru_stime)
+        if _no_space_left(work):
+            raise _unwritable(root, "no space left on its file system, so what ngspice wrote may be cut short", work)
         meas = parse_measures(log, list(measures))
         files = {}
         for o in outputs:
             p = work / o
             if not p.is_file() or p.stat().st_size == 0:
                 raise SimulationError(f"ngspice wrote no {o} in {work}:\n{log_tail(log)}")
-            files[o] = _sha(p.read_bytes())
-        (work / "measures.json").write_text(json.dumps(meas, indent=1))
-        _write_manifest(work, {"name": name, "key": key, "measures": meas, "outputs": sorted(files)})
+            data = p.read_bytes()
+            if not data.endswith(b"\n"):      # wrdata ends every row with a newline
+                raise SimulationError(f"ngspice's {o} ends in the middle of a row (cut short) in {work}")
+            files[o] = _sha(data)
         try:
+            (work / "measures.json").write_text(json.dumps(meas, indent=1))
+            _write_manifest(work, {"name": name, "key": key, "measures": meas, "outputs": sorted(files)})
             os.rename(work, entry)
-        except OSError:  # another worker finished the same deck first
-            shutil.rmtree(work, ignore_errors=True)
+        except OSError as exc:
+            if not (entry / MANIFEST).exists():
+                raise _unwritable(root, exc, work) from exc
+            shutil.rmtree(work, ignore_errors=True)   # another worker finished the same deck first
         res = _load_entry(entry, key, name, cached=False)
         res.cpu_s = cpu_s
         return res
     except BaseException as exc:
         failed = root / "failed" / f"{name}-{key[:12]}"
-        shutil.rmtree(failed, ignore_errors=True)
-        failed.parent.mkdir(parents=True, exist_ok=True)
         if work.exists():
-            os.rename(work, failed)
-            _prune_failed(failed.parent)
-        if isinstance(exc, SimulationError):
+            try:
+                shutil.rmtree(failed, ignore_errors=True)
+                failed.parent.mkdir(parents=True, exist_ok=True)
+                os.rename(work, failed)
+            except OSError:
+                failed = work       # it cannot move (a full disk): it stays under work/, never an entry
+            if prune_failed and failed != work:
+                _prune_failed(failed.parent)
+        if isinstance(exc, (SimulationError, CacheWriteError)):
             # the run folder moved: name the one that keeps the deck and the log
             msg = str(exc)
             if str(work) in msg:
@@ -248,7 +290,9 @@ def run_deck(deck: str, kit: Kit, *, measures: list[str] = (), outputs: list[str
             else:
                 head, _, rest = msg.partition("\n")
                 msg = f"{head} in {failed}" + (f"\n{rest}" if rest else "")
-            raise SimulationError(msg) from None
+            err = type(exc)(msg)
+            err.folder = failed
+            raise err from (exc.__cause__ if isinstance(exc, CacheWriteError) else None)
         raise
 
 
@@ -265,11 +309,15 @@ def _write_manifest(folder: Path, man: dict) -> None:
     (folder / MANIFEST_SUM).write_text(_sha(text.encode()) + "\n")
 
 
-def _prune_failed(folder: Path) -> None:
-    keep = FAILED_KEPT
-    runs = sorted((p for p in folder.iterdir() if p.is_dir()), key=lambda p: p.stat().st_mtime, reverse=True)
-    for old in runs[keep:]:
-        shutil.rmtree(old, ignore_errors=True)
+def _prune_failed(folder: Path, keep: tuple[Path, ...] = ()) -> None:
+    """failed/ down to its newest FAILED_KEPT run folders, and the folders in keep."""
+    try:
+        runs = sorted((p for p in folder.iterdir() if p.is_dir()), key=lambda p: p.stat().st_mtime, reverse=True)
+    except OSError:                 # gone, or pruned by another process at the same time
+        return
+    for old in runs[FAILED_KEPT:]:
+        if old not in keep:
+            shutil.rmtree(old, ignore_errors=True)
 
 
 def _load_entry(entry: Path, key: str, name: str, cached: bool = True) -> RunResult:
@@ -334,8 +382,10 @@ def clean_cache(root: Path) -> list[Path]:
 
 
 def _job(args):
+    """One job of run_many: failed/ is pruned by run_many once every job has ended, so the
+    folder its error line names is never pruned by another job's failure."""
     deck, kit, kw = args
-    return run_deck(deck, kit, **kw)
+    return run_deck(deck, kit, **kw, prune_failed=False)
 
 
 def workers() -> int:
@@ -524,6 +574,11 @@ def run_many(jobs: list[tuple[str, Kit, dict]], stage: str | None = None) -> lis
     STATS["cpu_s"] += sum(r.cpu_s for r in results if isinstance(r, RunResult))
     errors = [r for r in results if isinstance(r, Exception)]
     if errors:
+        # the jobs leave failed/ unpruned: prune it now, keeping the run folder the error names
+        named = getattr(errors[0], "folder", None)
+        for root in {Path(kw.get("cache") or cache_root()) for _, _, kw in jobs}:
+            if (root / "failed").is_dir():
+                _prune_failed(root / "failed", keep=(named,) if named else ())
         if len(errors) > 1:
             first = str(errors[0]).strip().splitlines()[0] if str(errors[0]).strip() else type(errors[0]).__name__
             raise SimulationError(f"{len(errors)} of {len(jobs)} runs failed; the first: {first}\n{errors[0]}") \

@@ -51,10 +51,51 @@ def compare_shipped(cfg: Config, kit: Kit, cell: str | None = None) -> ShippedCo
                         for s in cfg.input_slew_ns])
     mine, ref = np.array(mine), np.array(ref)
     what = " and ".join(sorted({f"{t.related_pin}->{t.pin}" for t in tables}))
+    median_gate, upper_gate = shipped_gates(cfg, cell, what, tuple(names), mine, ref)
+    return ShippedComparison(cell, kinds, mine, ref, median_gate, upper_gate, tuple(names))
+
+
+def shipped_gates(cfg: Config, cell: str, what: str, names: tuple[str, ...], mine, ref
+                  ) -> tuple[gates.Gate, gates.Gate]:
+    """The two gates of one cell at the shipped corner over every shipped point, ours
+    (mine) and the shipped tables' (ref), each (arc and kind, slew, load) in ns on
+    cfg.input_slew_ns x cfg.load_pf, row k named names[k]:
+    - the median |ours - shipped| / shipped against limits.shipped_median_rel_plain;
+    - the plain-netlist bound, max ours/shipped against limits.shipped_plain_upper_ratio,
+      with the point where the maximum is.
+    Both fail, never pass, when the two arrays differ in shape, are empty or hold a
+    number that is not finite, or when gates.py refuses them (ValueError)."""
     lim = cfg.limits
-    return ShippedComparison(cell, kinds, mine, ref,
-                             gates.median_rel(mine, ref, lim.shipped_median_rel_plain,
-                                              f"shipped-corner median |error| of {cell} {what} (plain netlist)"),
-                             gates.upper_ratio(mine, ref, lim.shipped_plain_upper_ratio,
-                                               f"plain-netlist bound: max ours/shipped of {cell} {what}"),
-                             tuple(names))
+    mine, ref = np.asarray(mine, float), np.asarray(ref, float)
+    m_name = f"shipped-corner median |error| of {cell} {what} (plain netlist)"
+    u_name = f"plain-netlist bound: max ours/shipped of {cell} {what}"
+    shape = (len(names), len(cfg.input_slew_ns), len(cfg.load_pf))
+    why = ""
+    if mine.shape != ref.shape or mine.shape != shape:
+        why = f"ours {mine.shape}, shipped {ref.shape}, points {shape}"
+    elif mine.size == 0:
+        why = "no shipped point"
+    elif not (np.all(np.isfinite(mine)) and np.all(np.isfinite(ref))):
+        why = (f"{int(np.sum(~np.isfinite(mine)))} of ours and {int(np.sum(~np.isfinite(ref)))} of the shipped "
+               "points are not finite numbers")
+    out = []
+    for name, limit, judge in ((m_name, lim.shipped_median_rel_plain, gates.median_rel),
+                               (u_name, lim.shipped_plain_upper_ratio, gates.upper_ratio)):
+        try:
+            g = judge(mine, ref, limit, name)
+        except ValueError as exc:
+            out.append(gates.Gate(name, float("nan"), limit, False,
+                                  f"(cannot be judged: {exc}" + (f"; {why})" if why else ")")))
+            continue
+        if why:
+            out.append(gates.Gate(g.name, g.measured, g.limit, False, f"(cannot be judged: {why})"))
+        elif judge is gates.upper_ratio:
+            # where the maximum of ours/shipped is
+            k, i, j = np.unravel_index(int(np.argmax(mine / ref)), mine.shape)
+            where = (f"(max at {names[k]}, slew {cfg.input_slew_ns[i]:g} ns, load {cfg.load_pf[j]:g} pF: "
+                     f"ours {mine[k, i, j]:.6g} ns, shipped {ref[k, i, j]:.6g} ns)")
+            out.append(gates.Gate(g.name, g.measured, g.limit, g.ok, f"{g.detail} {where}".strip()))
+        else:
+            out.append(g)
+    median_gate, upper_gate = out
+    return median_gate, upper_gate

@@ -122,15 +122,16 @@ def heldout_points(cfg: Config, corner: Corner) -> list[Point]:
 
 def heldout_gate(cfg: Config, pairs: dict, entries=None) -> gates.Gate:
     """Every kind together, over the entries run (every entry, or those of entries); a
-    missing reference entry fails it."""
+    missing reference entry, tables that do not match or a prediction that is not finite
+    fails it."""
     name = "heldout CK->Q (calculator vs independent direct runs)"
     try:
         found = [heldout.errors(pairs, k, entries)[1:] for k in ArcTable.KINDS]
-    except heldout.MissingReference as exc:
+        pred = np.concatenate([pr for pr, _ in found])
+        ref = np.concatenate([ck for _, ck in found])
+        return gates.worst_error(pred, ref, cfg.limits.heldout_worst_rel, cfg.limits.heldout_worst_abs_ns, name)
+    except ValueError as exc:          # refused by errors() (MissingReference among them) or by the gate
         return gates.Gate(name, float("inf"), 1.0, False, f"({exc})")
-    pred = np.concatenate([pr for pr, _ in found])
-    ref = np.concatenate([ck for _, ck in found])
-    return gates.worst_error(pred, ref, cfg.limits.heldout_worst_rel, cfg.limits.heldout_worst_abs_ns, name)
 
 
 def _fit(cfg: Config, kit: Kit, anchors: dict, currents, drive, cell: str, related: str, out: str, label: str,
@@ -175,8 +176,7 @@ def flop_arcs(cfg: Config, kit: Kit, header: Header, cell: str, currents, refuse
     paths = data_paths(info)
     anchors = {(out, p.name): arcs.run_flop_tables(cfg, kit, header, info, pts, out, p)
                for out in outs for p in paths}
-    if len(paths) > 1 and max(path_difference(anchors[(out, paths[0].name)], anchors[(out, p.name)])
-                              for out in outs for p in paths[1:]) <= cfg.limits.heldout_worst_rel:
+    if len(paths) > 1 and worst_path_difference(anchors, outs, paths) <= cfg.limits.heldout_worst_rel:
         keep = [paths[0]]
         for out in outs:
             for t in anchors[(out, paths[0].name)].values():
@@ -233,6 +233,13 @@ def check_arc(cfg: Config, kit: Kit, header: Header, fa: FlopArc, points: list[P
         return reference.check_flop(cfg, kit, header, fa.info, points, fa.out,
                                     fa.path.data if fa.predicted.when else None, entries)
     return reference.check_level(cfg, kit, header, fa.info, points, fa.related, fa.out, entries)
+
+
+def worst_path_difference(anchors: dict, outs, paths) -> float:
+    """The greatest path_difference of any data path after the first against the first,
+    over every output: anchors[(out, path name)] are the tables at the anchor points."""
+    return max(path_difference(anchors[(out, paths[0].name)], anchors[(out, p.name)])
+               for out in outs for p in paths[1:])
 
 
 def path_difference(a: dict, b: dict) -> float:

@@ -179,14 +179,29 @@ class DcalcArc:
 _EDGE = {"^": "rise", "v": "fall"}
 _ARC_HEAD = re.compile(r"^(\S+) ([\^v]) -> (\S+) ([\^v])\s*$")
 _AXIS = re.compile(r"^[-|]+\s+([A-Za-z_]+)\s*=\s*([-+0-9.eE]+)\s*$")
+_AXIS_START = re.compile(r"^[-|]+\s+[A-Za-z_]+\s*=")
 _KEYVAL = re.compile(r"^(Delay|Slew|Driver waveform slew|Table value)\s*=\s*([-+0-9.eE]+)\s*$")
+_KEY_START = re.compile(r"^(Delay|Slew|Driver waveform slew|Table value)\s*=")
 _CEFF = re.compile(r"Ceff\s*=\s*([-+0-9.eE]+)")
 SLEW_AXES = ("input_net_transition", "input_transition_time")
 LOAD_AXES = ("total_output_net_capacitance",)
 
 
+def _number(text: str, what: str) -> float:
+    """A number OpenSTA printed; a text that is not one (e.g. '1.2.3', '1e') raises StaError."""
+    try:
+        return float(text)
+    except ValueError:
+        raise StaError(f"{what}: {text!r} is not a number") from None
+
+
 def _parse_edge_block(lines: list[str], where: str) -> dict:
-    """One 'A ^ -> Y v' block: the delay table's axes, Delay, Slew, driver slew."""
+    """One 'A ^ -> Y v' block: the delay table's axes, Delay, Slew, driver slew.
+
+    A table axis line or a 'Delay =', 'Slew =', 'Driver waveform slew =' or 'Table
+    value =' line whose number cannot be read raises StaError, and so does a second
+    'Delay =', 'Slew =' or 'Driver waveform slew =' line (the block of an arc whose
+    head line was not read)."""
     axes_delay: dict[str, float] = {}
     axes: dict[str, float] = {}
     vals: dict[str, float] = {}
@@ -195,21 +210,29 @@ def _parse_edge_block(lines: list[str], where: str) -> dict:
         s = line.strip()
         m = _AXIS.match(s)
         if m:
-            axes[m.group(1)] = float(m.group(2))
+            axes[m.group(1)] = _number(m.group(2), f"report_dcalc for {where}, axis {m.group(1)}")
             continue
+        if _AXIS_START.match(s):
+            raise StaError(f"report_dcalc for {where}: unreadable table axis line {s!r}")
         m = _KEYVAL.match(s)
         if m:
             key = m.group(1)
+            value = _number(m.group(2), f"report_dcalc for {where}, {key}")
             if key == "Delay" and "Delay" not in vals:
                 axes_delay = dict(axes)
             if key != "Table value":
-                vals.setdefault(key, float(m.group(2)))
+                if key in vals:
+                    raise StaError(f"report_dcalc for {where}: a second '{key} =' line (an arc head "
+                                   "line not read?)")
+                vals[key] = value
             if key in ("Delay", "Slew"):
                 axes = {}   # the next table's axes follow
             continue
+        if _KEY_START.match(s):
+            raise StaError(f"report_dcalc for {where}: unreadable line {s!r}")
         m = _CEFF.search(s)
         if m and ceff is None:
-            ceff = float(m.group(1))
+            ceff = _number(m.group(1), f"report_dcalc for {where}, Ceff")
     if "Delay" not in vals or "Slew" not in vals:
         raise StaError(f"report_dcalc for {where}: no 'Delay =' or 'Slew =' line")
     slew_in = next((axes_delay[a] for a in SLEW_AXES if a in axes_delay), None)
@@ -225,23 +248,29 @@ def _parse_edge_block(lines: list[str], where: str) -> dict:
 
 def parse_dcalc_report(text: str, instance: str, cell: str, from_pin: str, to_pin: str) -> list[DcalcArc]:
     """The edges of one report_dcalc text (one timing arc set, both edges).
-    from_pin and to_pin may be instance pins (inst/A); the arcs keep the cell's pin names."""
+    from_pin and to_pin may be instance pins (inst/A); the arcs keep the cell's pin names.
+    An arc head line ('A ^ -> Y v') of other pins than from_pin and to_pin, or a line
+    with '->' that is no arc head, raises StaError."""
     arcs: list[DcalcArc] = []
     head, block = None, []
+    want = (from_pin.rsplit("/", 1)[-1], to_pin.rsplit("/", 1)[-1])
 
     def flush():
         if head is None:
             return
         where = f"{from_pin} {head[1]} -> {to_pin} {head[3]}"
         d = _parse_edge_block(block, where)
-        arcs.append(DcalcArc(cell, instance, from_pin.rsplit("/", 1)[-1], to_pin.rsplit("/", 1)[-1],
-                             _EDGE[head[3]], from_edge=_EDGE[head[1]], **d))
+        arcs.append(DcalcArc(cell, instance, want[0], want[1], _EDGE[head[3]], from_edge=_EDGE[head[1]], **d))
 
     for line in text.splitlines():
         m = _ARC_HEAD.match(line.strip())
         if m:
             flush()
             head, block = m.groups(), []
+            if (head[0], head[2]) != want:
+                raise StaError(f"report_dcalc -from {from_pin} -to {to_pin} printed the arc {line.strip()!r}")
+        elif "->" in line:
+            raise StaError(f"report_dcalc -from {from_pin} -to {to_pin}: unreadable arc line {line.strip()!r}")
         elif head is not None:
             block.append(line)
     flush()
@@ -249,14 +278,18 @@ def parse_dcalc_report(text: str, instance: str, cell: str, from_pin: str, to_pi
 
 
 def parse_dcalc(output: str) -> list[DcalcArc]:
-    """All 'ZAVSAT dcalc_begin ... ZAVSAT dcalc_end' sections of dcalc.tcl's output."""
+    """All 'ZAVSAT dcalc_begin ... ZAVSAT dcalc_end' sections of dcalc.tcl's output. A
+    section without its end marker (at the end or before the next begin), an end marker
+    without a begin and a section with no arc raise StaError."""
     arcs: list[DcalcArc] = []
     cur, body = None, []
     for line in output.splitlines():
-        if line.startswith("ZAVSAT dcalc_begin "):
+        if line.startswith("ZAVSAT dcalc_begin"):
             parts = line.split()
             if len(parts) != 6:
                 raise StaError(f"bad marker line {line!r}")
+            if cur is not None:
+                raise StaError(f"the report_dcalc section of {' '.join(cur)} has no end marker")
             cur, body = parts[2:], []
         elif line.startswith("ZAVSAT dcalc_end"):
             if cur is None:
@@ -312,17 +345,18 @@ _DATA_ARRIVAL = re.compile(r"^\s*([-+0-9.eE]+)\s+data arrival time\s*$")
 
 def parse_checks_report(text: str, from_pin: str, to_pin: str) -> tuple[float, str, float]:
     """(time, edge, data arrival) from a report_checks path text: the first point on
-    from_pin and the 'data arrival time' (which must equal the last point on to_pin)."""
+    from_pin and the 'data arrival time' (which must equal the last point on to_pin).
+    A number that cannot be read raises StaError."""
     clock = edge = data = last_to = None
     for line in text.splitlines():
         m = _DATA_ARRIVAL.match(line)
         if m:
-            data = float(m.group(1))
+            data = _number(m.group(1), "report_checks data arrival time")
             break
         m = _POINT.match(line)
         if not m:
             continue
-        t, e, pin = float(m.group(1)), _EDGE[m.group(2)], m.group(3)
+        t, e, pin = _number(m.group(1), f"report_checks point {line.strip()!r}"), _EDGE[m.group(2)], m.group(3)
         if pin == from_pin and clock is None:
             clock, edge = t, e
         if pin == to_pin:
@@ -337,15 +371,22 @@ def parse_checks_report(text: str, from_pin: str, to_pin: str) -> tuple[float, s
 
 
 def parse_arrivals(output: str, from_pin: str, to_pin: str) -> list[PathArrival]:
+    """The paths of arrival.tcl's report sections. A section without its end marker (at
+    the end or before the next begin), an end marker without a begin and a second
+    section of the same path delay and edge raise StaError."""
     out: list[PathArrival] = []
     cur, body = None, []
     for line in output.splitlines():
-        if line.startswith("ZAVSAT arrival_begin "):
+        if line.startswith("ZAVSAT arrival_begin"):
             parts = line.split()
             m = re.fullmatch(r"data_arrival_s=([-+0-9.eE]+)", parts[4]) if len(parts) == 5 else None
-            if not m:
+            if not m or parts[2] not in ("max", "min") or parts[3] not in ("rise", "fall"):
                 raise StaError(f"bad marker line {line!r}")
-            cur, body = (parts[2], parts[3], float(m.group(1)) * 1e9), []
+            if cur is not None:
+                raise StaError(f"the report_checks section of {cur[0]} {cur[1]} has no end marker")
+            if any((a.path_delay, a.edge) == (parts[2], parts[3]) for a in out):
+                raise StaError(f"two report_checks sections of {parts[2]} {parts[3]}")
+            cur, body = (parts[2], parts[3], _number(m.group(1), f"marker line {line!r}") * 1e9), []
         elif line.startswith("ZAVSAT arrival_end"):
             if cur is None:
                 raise StaError("'ZAVSAT arrival_end' without a begin")
@@ -486,12 +527,21 @@ _SLACK = re.compile(r"^\s*([-+0-9.eE]+)\s+slack\b")
 
 def parse_gating(output: str) -> list[GatingCheck]:
     """The clock-gating checks of clock_gating.tcl's report sections (none when OpenSTA
-    timed the enable as anything else)."""
+    timed the enable as anything else, or printed no library setup or hold time). A
+    section without its end marker (at the end or before the next begin), an end marker
+    without a begin and a number that cannot be read raise StaError."""
     found, cur, body = [], None, []
     for line in output.splitlines():
-        if line.startswith("ZAVSAT gating_begin "):
-            cur, body = line.split()[2], []
+        if line.startswith("ZAVSAT gating_begin"):
+            parts = line.split()
+            if len(parts) != 3 or parts[2] not in ("max", "min"):
+                raise StaError(f"bad marker line {line!r}")
+            if cur is not None:
+                raise StaError(f"the report_checks section of {cur} has no end marker")
+            cur, body = parts[2], []
         elif line.startswith("ZAVSAT gating_end"):
+            if cur is None:
+                raise StaError("'ZAVSAT gating_end' without a begin")
             end = check = value = slack = None
             for b in body:
                 m = _GATING_END.match(b.strip())
@@ -499,15 +549,17 @@ def parse_gating(output: str) -> list[GatingCheck]:
                     end = m.group(1)
                 m = _LIB_CHECK.match(b)
                 if m:
-                    value, check = float(m.group(1)), m.group(2)
+                    value, check = _number(m.group(1), f"report_checks {check} line"), m.group(2)
                 m = _SLACK.match(b)
                 if m:
-                    slack = float(m.group(1))
+                    slack = _number(m.group(1), "report_checks slack line")
             if end and check and slack is not None:
                 found.append(GatingCheck(cur, end, check, value, slack))
             cur = None
         elif cur is not None:
             body.append(line)
+    if cur is not None:
+        raise StaError("a report_checks section has no end marker")
     return found
 
 

@@ -8,7 +8,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from .model import DeviceModel
+from .model import GEOMETRY_TOL_UM, DeviceModel, GeometryError
 from .surface import Surface, TransistorSize
 
 
@@ -20,7 +20,16 @@ class IeffTable:
     ieff_a: dict[float, np.ndarray]       # temperature (C) -> Ieff at vdd_v
 
     def at(self, temperature_c: float, vdd_v):
-        return np.interp(vdd_v, self.vdd_v, self.ieff_a[temperature_c])
+        """Ieff (A) at vdd_v at one sweep temperature: linear in VDD between the two
+        supplies of the table around it. A supply beyond the table's first or last is a
+        ValueError (np.interp alone would return the end's value)."""
+        vdd = np.asarray(vdd_v, float)
+        lo_v, hi_v = float(self.vdd_v[0]), float(self.vdd_v[-1])
+        out = vdd[(vdd < lo_v) | (vdd > hi_v)]
+        if out.size:
+            raise ValueError(f"Ieff of {self.size.label} at {temperature_c:g} C asked at VDD = "
+                             f"{float(out.flat[0]):g} V: its table holds {lo_v:g}..{hi_v:g} V")
+        return np.interp(vdd, self.vdd_v, self.ieff_a[temperature_c])
 
 
 @dataclass
@@ -48,14 +57,29 @@ class CellCurrents:
         return self.models["n" if "nmos" in size.device else "p"]
 
     def model_width(self, size: TransistorSize) -> float:
+        """The width (um) at which the drive model is read for this size: the width of one
+        finger, W / ng. A finger width beyond the model's fitted widths is a GeometryError
+        naming both (the model is never read at its nearest fitted width instead)."""
         m = self.model(size)
-        return float(np.clip(size.w_um / size.ng, min(m.widths_um), max(m.widths_um)))
+        w_um = size.w_um / size.ng
+        if not min(m.widths_um) - GEOMETRY_TOL_UM <= w_um <= max(m.widths_um) + GEOMETRY_TOL_UM:
+            raise GeometryError(f"{size.label}: its finger width {w_um:g} um lies outside the {m.device} "
+                                f"model's fitted widths {min(m.widths_um):g}..{max(m.widths_um):g} um")
+        return float(w_um)
 
     def _model_ln_ieff(self, size: TransistorSize, vdd_v, temperature_c: float):
         return np.log(self.model(size).ieff(vdd_v, temperature_c, self.model_width(size), size.l_um))
 
     def ieff(self, size: TransistorSize, vdd_v, temperature_c: float):
-        """Ieff (A) of one transistor of this size (its whole width)."""
+        """Ieff (A) of one transistor of this size (its whole width) at vdd_v (within its
+        table's supplies, IeffTable.at) and temperature_c.
+
+        At a sweep temperature: the table. Between two sweep temperatures T1 < T < T2, with
+        f = (T - T1)/(T2 - T1): ln Ieff = (1 - f) ln I(T1) + f ln I(T2) plus the drive
+        model's own curvature, ln M(T) - ((1 - f) ln M(T1) + f ln M(T2)), M the model's Ieff
+        at the size's finger width and length. Beyond the sweep temperatures it
+        extrapolates with the model (a stated extrapolation, not a clamp):
+        Ieff(T) = I(T0) M(T) / M(T0), T0 the nearest sweep temperature."""
         tab = self.tables[size]
         temps = sorted(tab.ieff_a)
         vdd = np.asarray(vdd_v, float)

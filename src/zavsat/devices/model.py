@@ -18,6 +18,9 @@ class GeometryError(ValueError):
     """A W x L outside the fitted geometries."""
 
 
+GEOMETRY_TOL_UM = 1e-9       # a W or L this close to the ends of the fitted sizes is taken as inside
+
+
 @dataclass
 class DeviceModel:
     device: str
@@ -31,8 +34,11 @@ class DeviceModel:
     reference_l_um: float
 
     def _at(self, w_um: float, l_um: float, temperature_c: float) -> dict[str, float]:
-        if not (min(self.widths_um) - 1e-9 <= w_um <= max(self.widths_um) + 1e-9
-                and min(self.lengths_um) - 1e-9 <= l_um <= max(self.lengths_um) + 1e-9):
+        """The drive parameters at W x L: bilinear in 1/W and 1/L between the four fitted
+        geometries around it (mu and vsat bilinear in their logarithm), each fit at
+        temperature_c. A W or L beyond the fitted sizes is a GeometryError."""
+        if not (min(self.widths_um) - GEOMETRY_TOL_UM <= w_um <= max(self.widths_um) + GEOMETRY_TOL_UM
+                and min(self.lengths_um) - GEOMETRY_TOL_UM <= l_um <= max(self.lengths_um) + GEOMETRY_TOL_UM):
             raise GeometryError(f"{self.device}: W x L = {w_um:g} x {l_um:g} um lies outside the fitted "
                                 f"{min(self.widths_um):g}..{max(self.widths_um):g} x "
                                 f"{min(self.lengths_um):g}..{max(self.lengths_um):g} um")
@@ -83,10 +89,18 @@ class DeviceModel:
 
 
 def _bracket(xs: tuple[float, ...], x: float) -> tuple[int, float]:
-    """Index of the lower neighbour and the fraction between neighbours, linear in 1/x."""
+    """Index of the lower neighbour and the fraction between neighbours, linear in 1/x.
+
+    x must lie within the fitted sizes xs (ascending), up to GEOMETRY_TOL_UM for rounding
+    (a size that close to an end takes its end's interval, with a fraction a hair outside
+    0..1); beyond them it is a GeometryError, never the nearest fitted size. A single
+    fitted size serves x equal to it only."""
     xs = list(xs)
+    if not xs[0] - GEOMETRY_TOL_UM <= x <= xs[-1] + GEOMETRY_TOL_UM:
+        raise GeometryError(f"{x:g} um lies outside the fitted sizes {xs[0]:g}..{xs[-1]:g} um")
     if len(xs) == 1:
         return 0, 0.0
+    # the interval holding x (the first or the last one for x within the tolerance of an end)
     k = int(np.clip(np.searchsorted(xs, x) - 1, 0, len(xs) - 2))
     a, b = 1.0 / xs[k], 1.0 / xs[k + 1]
     return k, float((1.0 / x - a) / (b - a))

@@ -60,33 +60,59 @@ def run_playback(cfg: Config, kit: Kit, cases: list[tuple[DeviceModel, float, fl
             for m, w, l, t, _ in cases]
     out = []
     for (m, w, l, t, held), r in zip(cases, run_many(jobs)):
-        vt = m.params(t, w, l).vt_v
-        worst_id = 0.0
-        for v in g.supplies_v:
-            d = np.abs(r.data(f"pb_{_fname(v)}"))
-            vg, i_tr, i_m = d[:, 0], d[:, 1], d[:, 2]
-            sel = vg >= vt + 0.2
-            if sel.any():
-                worst_id = max(worst_id, float(np.max(np.abs(i_m[sel] / i_tr[sel] - 1.0))))
-        d = np.abs(r.data("playback_ieff.dat"))
-        sup = d[:, 0]
-        k = [int(np.argmin(np.abs(sup - v))) for v in g.supplies_v]
-        ih_t, ih_m, il_t, il_m = d[k, 1], d[k, 2], d[k, 3], d[k, 4]
-        ie_t, ie_m = 0.5 * (ih_t + il_t), 0.5 * (ih_m + il_m)
-        out.append(Playback(m.device, w, l, t, held, worst_id, float(np.max(np.abs(ie_m / ie_t - 1))),
-                            float(np.max(np.abs(ih_m / ih_t - 1))), float(np.max(np.abs(il_m / il_t - 1)))))
+        figures = worst_figures(g.supplies_v, m.params(t, w, l).vt_v,
+                                [r.data(f"pb_{_fname(v)}") for v in g.supplies_v], r.data("playback_ieff.dat"))
+        out.append(Playback(m.device, w, l, t, held, *figures))
     return out
+
+
+def worst_figures(supplies_v, vt_v: float, idvg: list, ieff) -> tuple[float, float, float, float]:
+    """The worst |model/transistor - 1| of one playback: (Id-Vg, Ieff, IH, IL).
+
+    idvg[k]: the Id-Vg sweep at |VDS| = supplies_v[k], columns VGS, transistor current,
+    model current; only |VGS| >= VT + 0.2 V counts. ieff: the sweep over the supply,
+    columns supply, IH transistor, IH model, IL transistor, IL model, read at the sample
+    nearest each of supplies_v; Ieff = (IH + IL)/2. Signs are dropped (a pMOS sweeps
+    negative). A figure that is not finite stays so (the gate fails it); no Id-Vg point
+    above VT + 0.2 V at any supply, or an empty supply sweep, is refused (ValueError)."""
+    if len(idvg) != len(supplies_v):
+        raise ValueError(f"playback: {len(idvg)} Id-Vg sweeps for {len(supplies_v)} supplies")
+    errs = []
+    for v, d in zip(supplies_v, idvg):
+        d = np.abs(np.asarray(d, float))
+        vg, i_tr, i_m = d[:, 0], d[:, 1], d[:, 2]
+        sel = vg >= vt_v + 0.2
+        errs.append(np.abs(i_m[sel] / i_tr[sel] - 1.0))
+    errs = np.concatenate(errs) if errs else np.array([])
+    if errs.size == 0:
+        raise ValueError(f"playback: no Id-Vg point at |VGS| >= VT + 0.2 V = {vt_v + 0.2:g} V at any supply")
+    d = np.abs(np.asarray(ieff, float))
+    if d.ndim != 2 or d.shape[0] == 0:
+        raise ValueError("playback: the supply sweep (IH, IL) is empty")
+    sup = d[:, 0]
+    k = [int(np.argmin(np.abs(sup - v))) for v in supplies_v]
+    ih_t, ih_m, il_t, il_m = d[k, 1], d[k, 2], d[k, 3], d[k, 4]
+    ie_t, ie_m = 0.5 * (ih_t + il_t), 0.5 * (ih_m + il_m)
+    return (float(np.max(errs)), float(np.max(np.abs(ie_m / ie_t - 1))),
+            float(np.max(np.abs(ih_m / ih_t - 1))), float(np.max(np.abs(il_m / il_t - 1))))
 
 
 def in_sample_gate(cfg: Config, playbacks: list[Playback]):
     """The drive model against the transistor where it was fitted (the reference device
-    at every temperature of the models' range): worst error of Ieff = (IH + IL)/2."""
+    at every temperature of the models' range): worst error of Ieff = (IH + IL)/2. A
+    point whose figure is not finite fails it."""
     from ..gates import Gate
     pts = [p for p in playbacks if not p.held_out]
     if not pts:
         raise ValueError("playback gate: no in-sample playback")
-    w = max(pts, key=lambda p: p.worst_ieff_rel)
+
+    def judged(p: Playback) -> float:
+        """The point's error; one that is not a finite non-negative figure ranks worst of all."""
+        x = p.worst_ieff_rel
+        return float(x) if np.isfinite(x) and x >= 0 else float("inf")
+
+    w = max(pts, key=judged)
     lim = cfg.playback_ieff_in_sample_rel
     return Gate(f"device playback in ngspice, model vs transistor Ieff, {len(pts)} in-sample points",
-                w.worst_ieff_rel, lim, w.worst_ieff_rel <= lim,
+                w.worst_ieff_rel, lim, bool(judged(w) <= lim),
                 f"(worst {w.device} {w.w_um:g} x {w.l_um:g} um at {w.temperature_c:g} C)")

@@ -69,9 +69,20 @@ class Surface:
     id_a: np.ndarray           # |ID|[vgs index, vds index] (A)
 
     def current(self, vgs_v, vds_v):
+        """|ID| (A) at |VGS|, |VDS| (V): bilinear between the four grid points around each
+        (scipy's RegularGridInterpolator, method "linear"). Beyond the grid
+        0..surface_max_v it is a ValueError naming the size, the temperature and the
+        voltage asked, never the nearest edge nor an extrapolation."""
         from scipy.interpolate import RegularGridInterpolator
-        f = RegularGridInterpolator((self.v, self.v), self.id_a)
-        return f(np.column_stack([np.ravel(vgs_v), np.ravel(vds_v)])).reshape(np.shape(vgs_v))
+        vgs, vds = np.asarray(vgs_v, float), np.asarray(vds_v, float)
+        lo_v, hi_v = float(self.v[0]), float(self.v[-1])
+        for name, x in (("|VGS|", vgs), ("|VDS|", vds)):
+            out = x[(x < lo_v) | (x > hi_v)]
+            if out.size:
+                raise ValueError(f"surface {self.size.label} at {self.temperature_c:g} C: {name} = "
+                                 f"{float(out.flat[0]):g} V lies outside its grid {lo_v:g}..{hi_v:g} V")
+        f = RegularGridInterpolator((self.v, self.v), self.id_a, method="linear", bounds_error=True)
+        return f(np.column_stack([np.ravel(vgs), np.ravel(vds)])).reshape(np.shape(vgs))
 
     def ieff(self, vdd_v):
         vdd = np.asarray(vdd_v, float)

@@ -1,0 +1,35 @@
+"""Stand-ins shared by several test modules: the stand-in device currents of the
+calculator's fit, and a small device grid for the tests that run `zavsat devices` to put
+the machine (interrupts, a shared cache, a cut kit, a full disk) to the test."""
+from __future__ import annotations
+
+import re
+from pathlib import Path
+
+
+class StandInCurrents:
+    """ieff and threshold of two stand-in transistors, "n" and "p" (the calculator's fit
+    reads nothing else)."""
+    def ieff(self, size, vdd_v, t):
+        vt = self.threshold(size, t)
+        k = 1e-4 if size == "n" else 5e-5
+        return k * (vdd_v - vt) ** 1.3 * ((t + 273.15) / 300.0) ** -1.2
+
+    def threshold(self, size, t):
+        return (0.45 if size == "n" else 0.42) - 0.7e-3 * (t - 27.0)
+
+
+def small_device_grid(tmp_path: Path) -> Path:
+    """The embedded configuration with a device grid of 2 W x 2 L x 3 T, written to
+    tmp_path/small.toml: what such a test puts to the test is the machine, not the grid,
+    and a cold run of the whole grid costs minutes."""
+    from zavsat import cli
+    text = (Path(cli.__file__).parent / "data" / "zavsat.toml").read_text()
+    for key, value in (("widths_um", "[0.15, 10.0]"), ("lengths_um", "[0.13, 10.0]"),
+                       ("temperatures_c", "[-40.0, 27.0, 125.0]")):
+        head, tail = text.split("\n[devices]\n", 1)
+        tail = re.sub(rf"^{key} = .*$", f"{key} = {value}", tail, count=1, flags=re.M)
+        text = head + "\n[devices]\n" + tail
+    path = tmp_path / "small.toml"
+    path.write_text(text)
+    return path

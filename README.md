@@ -344,6 +344,27 @@ cores (`ZAVSAT_JOBS` overrides); the device fits run in the same kind of pool.
    routed netlist or SPEF that differs from `tests/cases/path` (apart from the SPEF's date)
    fails it.
 
+9. **Tests that fail when a figure is wrong.** The tests that start no simulator and no EDA
+   tool carry the marker `unit`: `.venv/bin/python -m pytest -m unit tests` runs them alone
+   (a unit test that starts ngspice, sta, yosys, openroad or klayout, or asks for the main
+   job, fails: `tests/conftest.py`). Among them:
+   - every worst, least or greatest value that is judged, reported or written, with the
+     extreme item first and then last (`tests/test_worst.py`, `tests/test_gates.py`,
+     `tests/test_verdicts.py`);
+   - every interpolation against values worked by hand, off the grid on both axes and in
+     the last interval, on tables whose corners all differ; beyond a table a value is an
+     error, or the stated extrapolation of `calculator.bilinear` (OpenSTA's) and
+     `CellCurrents.ieff` (the drive model's curvature in T) (`tests/test_interpolation.py`);
+   - every gate just past its limit on each side and of each term, with empty, NaN and
+     mismatched input, a missing report section, a dcalc arc OpenSTA did not report, and one
+     failing item among passing ones (`tests/test_gates.py`, `tests/test_verdicts.py`).
+   `tests/test_machine_faults.py` (not unit: it runs `zavsat devices` on a small grid) puts the
+   machine's faults to the CLI: two runs on one empty cache at once, a kit copy with a cut
+   `cornerMOSlv.lib`, a cache on a full file system; each ends as one line naming the folder,
+   exit 2, no damaged entry. `scripts/mutants.py` (not in CI) swaps max and min, argmax and
+   argmin, and each interpolation's two weights, one at a time on a copy of the code, runs the
+   unit tier on each and prints which mutants survive.
+
 Limits are in `src/zavsat/data/zavsat.toml`, whose specification sections equal
 `shared/spec/zavsat.toml` (`tests/test_spec.py` compares every one of them, and fails on a
 section of the specification it does not compare). What is not met or not built is listed in
