@@ -110,13 +110,14 @@ def test_unmarked_is_left_alone():
 """
 
 
-def test_the_guard_fails_each_kind_of_attempt(pytester):
+def test_the_guard_fails_each_kind_of_attempt(pytester, capsys):
     """An inner session with this conftest: every unit test that tries fails, with its message;
     the guard leaves bash and an unmarked test alone, and never builds the main job."""
     pytester.makeconftest(CONFTEST.read_text())
     pytester.makepyfile(test_inner=INNER)
     pytester.makeini("[pytest]\nmarkers =\n    unit: fast tier\naddopts = --strict-markers\n")
     r = pytester.runpytest_subprocess("-p", "no:cacheprovider", "-rA")     # a process of its own: no guard of this one
+    capsys.readouterr()      # the inner session's FAILED lines stay out of this session's report
     out = r.stdout.str()
     assert "test_unit_starts_ngspice is marked `unit`" in out and "started ngspice" in out
     assert "started yosys" in out and "started sta" in out and "started klayout" in out
