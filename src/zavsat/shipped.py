@@ -70,14 +70,9 @@ def shipped_gates(cfg: Config, cell: str, what: str, names: tuple[str, ...], min
     m_name = f"shipped-corner median |error| of {cell} {what} (plain netlist)"
     u_name = f"plain-netlist bound: max ours/shipped of {cell} {what}"
     shape = (len(names), len(cfg.input_slew_ns), len(cfg.load_pf))
-    why = ""
-    if mine.shape != ref.shape or mine.shape != shape:
-        why = f"ours {mine.shape}, shipped {ref.shape}, points {shape}"
-    elif mine.size == 0:
-        why = "no shipped point"
-    elif not (np.all(np.isfinite(mine)) and np.all(np.isfinite(ref))):
-        why = (f"{int(np.sum(~np.isfinite(mine)))} of ours and {int(np.sum(~np.isfinite(ref)))} of the shipped "
-               "points are not finite numbers")
+    # gates.py refuses none, NaN and a different count; the shape it does not see
+    why = f"ours {mine.shape}, shipped {ref.shape}, points {shape}" \
+        if mine.shape != ref.shape or mine.shape != shape else ""
     out = []
     for name, limit, judge in ((m_name, lim.shipped_median_rel_plain, gates.median_rel),
                                (u_name, lim.shipped_plain_upper_ratio, gates.upper_ratio)):
