@@ -67,7 +67,6 @@ FUNCTIONS = [
     ("zavsat.gates", "inside_range"),
     ("zavsat.heldout", "class_gates"),
     ("zavsat.heldout", "summary"),
-    ("zavsat.heldout", "histograms"),
     ("zavsat.spine", "heldout_gate"),
     ("zavsat.calculator", "fit"),
     ("zavsat.devices.physics", "vt_extract"),
@@ -114,6 +113,7 @@ FUNCTIONS = [
     ("zavsat.spine", "path_difference"),                # the greatest difference between a flop's paths
     ("zavsat.spine", "worst_path_difference"),        # whether a scan flop's two paths are kept apart
     ("zavsat.reference_constraints", "margin_ns"),
+    ("zavsat.anchors", "middle_supply"),                # the clear supply nearest the predicted crossing
 ]
 
 # interpolations: (file, qualified name of the function, old text, new text)
@@ -149,9 +149,29 @@ TEXTUAL = [
     ("src/zavsat/devices/currents.py", "IeffTable.at",
      "np.interp(vdd, self.vdd_v, self.ieff_a[temperature_c])",
      "np.interp(vdd, self.vdd_v, self.ieff_a[temperature_c][::-1])"),
-    # Ieff between two sweep temperatures: the table's weights, then the model's, swapped
-    ("src/zavsat/devices/currents.py", "CellCurrents.ieff", "(1 - f) * ln1 + f * ln2", "f * ln1 + (1 - f) * ln2"),
-    ("src/zavsat/devices/currents.py", "CellCurrents.ieff", "(1 - f) * m1 + f * m2", "f * m1 + (1 - f) * m2"),
+    # Ieff between the sweep temperatures: the residual's spline replaced by its straight lines,
+    # its end conditions changed, its two weights swapped between two sweeps, the residuals reversed
+    ("src/zavsat/devices/currents.py", "residual_spline",
+     'return CubicSpline(temps, resid, axis=0, bc_type="not-a-knot")',
+     "return lambda t: np.array([np.interp(t, temps, r) for r in resid.reshape(len(temps), -1).T]"
+     ").reshape(resid.shape[1:])"),
+    ("src/zavsat/devices/currents.py", "residual_spline", 'bc_type="not-a-knot"', 'bc_type="natural"'),
+    ("src/zavsat/devices/currents.py", "residual_spline", "return (1 - f) * resid[0] + f * resid[1]",
+     "return f * resid[0] + (1 - f) * resid[1]"),
+    ("src/zavsat/devices/currents.py", "CellCurrents._spline",
+     "spline = residual_spline(temps, resid)", "spline = residual_spline(temps, resid[::-1])"),
+    # the slew share's value at zero slew: the line's slope turned, the share taken over v0
+    ("src/zavsat/tables.py", "slew_share", "v0 = v[0] - s[0] * (v[1] - v[0]) / (s[1] - s[0])",
+     "v0 = v[0] + s[0] * (v[1] - v[0]) / (s[1] - s[0])"),
+    ("src/zavsat/tables.py", "slew_share", "return (v[-1] - v0) / v[-1]", "return (v[-1] - v0) / v0"),
+    # the conditioning: the calculator's central difference turned, the direct bracket's ends swapped
+    ("src/zavsat/inversion.py", "ratio_slope", "return (g(vdd_v + step_v) - g(vdd_v - step_v)) / (2 * step_v)",
+     "return (g(vdd_v - step_v) - g(vdd_v + step_v)) / (2 * step_v)"),
+    ("src/zavsat/inversion.py", "direct_sweep", "out.slopes[(e, tg)] = (gs[hi_k] - gs[lo_k]) / (grid[hi_k] - grid[lo_k])",
+     "out.slopes[(e, tg)] = (gs[lo_k] - gs[hi_k]) / (grid[hi_k] - grid[lo_k])"),
+    # the ramp term's kink: its softness's sign, its sigmoid's side
+    ("src/zavsat/calculator.py", "ramp_feature_dvt", "return float(-0.5 * (1.0 + np.tanh(over / (2 * RAMP_NPHI_V))) / vdd_v)",
+     "return float(-0.5 * (1.0 - np.tanh(over / (2 * RAMP_NPHI_V))) / vdd_v)"),
     # a shipped table entry: its two indices swapped
     ("src/zavsat/liberty.py", "lookup", "return float(v[i, j])", "return float(v[j, i])"),
     # a waveform between samples (the independent checks' np.interp): the samples reversed

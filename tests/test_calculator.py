@@ -59,10 +59,18 @@ def test_fit_refuses_too_many_anchors():
 # ------------------------------------------------------------------ on the fixed sample
 
 def test_anchors_are_few_and_off_the_heldout_grid(cfg, run):
+    """Every arc's every entry: at most heldout.max_anchor_points anchors, none on the
+    held-out grid, none within anchors.middle_clearance_v of a held-out supply."""
     grid = {(p.vdd_v, p.temperature_c) for p in heldout.grid_points(cfg)}
-    anchors = {(p.vdd_v, p.temperature_c) for p in run.calc.anchors}
-    assert len(anchors) <= cfg.heldout.max_anchor_points
-    assert not anchors & grid
+    n, m = run.calc.template.cell_rise.shape
+    for fa in run.arcs:
+        assert set(fa.calc.entry_anchors) == {(i, j) for i in range(n) for j in range(m)}
+        for e, own in fa.calc.entry_anchors.items():
+            anchors = {(p.vdd_v, p.temperature_c) for p in own}
+            assert len(anchors) == len(own) <= cfg.heldout.max_anchor_points, (fa.label, e)
+            assert not anchors & grid
+            assert min(abs(v - h) for v, _ in anchors for h in cfg.heldout.vdd_v) >= \
+                cfg.anchor_placement.middle_clearance_v - 1e-9
     assert grid <= {(p.vdd_v, p.temperature_c) for p in run.heldout}
 
 
@@ -80,8 +88,20 @@ def test_heldout_summary_and_histograms(cfg, run):
               f"RMS {100 * r['rms_rel']:.2f} % at {r['worst_at']}")
     hot = [r for r in rows if r["temperature_c"] == "150"]
     assert hot and all(r["extrapolated"] == 1 for r in hot)
-    assert (run.out_dir / "heldout_summary.csv").is_file()
-    assert (run.out_dir / "heldout_histograms.png").stat().st_size > 1000
+    # every arc class in CI's sample, each with its rows in the summary and its row of histograms
+    from zavsat.cells import cell_info
+    sample = {heldout.arc_class(cell_info(a.split()[0]), *a.split()[1].split("->")) for a in cfg.heldout_ci_arcs}
+    assert sample == set(heldout.ARC_CLASSES)
+    import csv
+    with open(run.out_dir / "heldout_summary.csv") as f:
+        got = list(csv.DictReader(f))
+    assert {(r["arc_class"], r["kind"]) for r in got if r["temperature_c"] == "all"} == \
+        {(c, k) for c in heldout.ARC_CLASSES for k in ArcTable.KINDS}
+    for r in got:
+        if r["temperature_c"] == "all":
+            print(f"{r['arc_class']} {r['kind']}: worst {100 * float(r['worst_rel']):+.2f} %, "
+                  f"RMS {100 * float(r['rms_rel']):.2f} % at {r['worst_at']}")
+    assert (run.out_dir / "heldout_histograms.png").stat().st_size > 5000
 
 
 def test_both_edges_draw_on_both_devices(run):
@@ -138,3 +158,49 @@ def test_liberty_at_an_extrapolated_point_is_flagged(cfg, run, tmp_path, capsys)
                      "--model-dir", str(run.out_dir)]) == 0
     assert [g.name for g in read_liberty(out).find("cell")] == [cfg.spine_flop]
     assert "EXTRAPOLATED" in capsys.readouterr().out and "EXTRAPOLATED" in out.read_text()
+
+
+def _ramp_share_pairs(cfg, kit, run, corner):
+    """(arc, kind, calculator's slew share, direct slew share) at one corner, at the slow
+    slew into the small load, on the spine's flop and the clock gate: the calculator's
+    table against the independent deck run there at both slews."""
+    from zavsat import spine
+    from zavsat.tables import slew_share
+    j = cfg.inversion_ci_entries[0][1]
+    out = []
+    for fa in [run.arcs[0], next(fa for fa in run.arcs if fa.info.kind == "clock_gate")]:
+        direct = spine.check_arc(cfg, kit, run.header, fa, [corner], [(i, j) for i in range(len(cfg.input_slew_ns))])
+        pred = fa.calc.predict(corner.vdd_v, corner.temperature_c)
+        for kind in ArcTable.KINDS:
+            c = slew_share(pred.slews_ns, pred.table(kind)[:, j:j + 1])[0]
+            d = slew_share(direct[corner].slews_ns, direct[corner].table(kind)[:, j:j + 1])[0]
+            print(f"{fa.label} {corner} {kind}: slew share calculator {100 * c:.1f} %, direct {100 * d:.1f} %")
+            out.append((fa, kind, c, d))
+    return out
+
+
+RAMP_SHARE_REL, RAMP_SHARE_ABS = 0.3, 0.01     # a factor of 2 fails wherever the share passes 2 %
+
+
+def test_ramp_shares_at_the_fastest_corner_against_independent_runs(cfg, kit, run):
+    """The report's ramp shares at the held-out grid's fastest corner: each kind's share of
+    the input slew, calculator against the independent deck, within 30 % of the direct share
+    or 1 point of the value, whichever is larger. The transitions' ramp term carries nothing
+    at the slowest corner, where VT_n + VT_p lies above the supply."""
+    from zavsat import pipeline
+    slow, fast = pipeline.ramp_corners(cfg)
+    for fa, kind, c, d in _ramp_share_pairs(cfg, kit, run, fast):
+        assert abs(c - d) <= max(RAMP_SHARE_REL * abs(d), RAMP_SHARE_ABS), (fa.label, kind, c, d)
+    for fa in run.arcs:
+        for kind in ("rise_transition", "fall_transition"):
+            assert np.all(fa.calc.ramp_share(kind, slow.vdd_v, slow.temperature_c) < 0.01), fa.label
+
+
+@pytest.mark.xfail(strict=True, reason="UNMET.md: the input ramp's share of the delay at the slowest corner")
+def test_ramp_shares_at_the_slowest_corner_against_independent_runs(cfg, kit, run):
+    """The same at the slowest corner (0.70 V, -40 C, below the lowest anchor supply)."""
+    from zavsat import pipeline
+    found = _ramp_share_pairs(cfg, kit, run, pipeline.ramp_corners(cfg)[0])
+    bad = [(fa.label, kind, round(c, 4), round(d, 4)) for fa, kind, c, d in found
+           if abs(c - d) > max(RAMP_SHARE_REL * abs(d), RAMP_SHARE_ABS)]
+    assert not bad, bad

@@ -540,15 +540,24 @@ def test_heldout_summary_worst_and_where_wherever_it_lies(cfg, where, sign):
 
 @pytest.mark.parametrize("sign", [+1, -1])
 @pytest.mark.parametrize("where", ENDS)
-def test_heldout_histogram_titles_the_worst(cfg, monkeypatch, tmp_path, where, sign):
+@pytest.mark.parametrize("in_arc", [0, 1])
+def test_heldout_histogram_titles_the_worst(cfg, monkeypatch, tmp_path, where, sign, in_arc):
+    """A class of two arcs, the worst error in the first or the second, at the first or the
+    last point, of either sign: its row's title names it, with its arc; the other kinds'
+    titles keep the table's own worst, -3 %. A class without held-out arcs has no row."""
     from zavsat import heldout, report
     shown = []
     monkeypatch.setattr(report, "save_figure", lambda fig, path: shown.append([a.get_title() for a in fig.axes]))
     at = (0, "rise_transition", (0, 1)) if where == "first" else (2, "rise_transition", (1, 1))
-    heldout.histograms(tmp_path / "h.png", _signed_pairs(cfg, at, sign), "t")
+    plain = _signed_pairs(cfg, (99, "none", (0, 0)), sign)
+    arcs = [("arc A", plain), ("arc B", plain)]
+    arcs[in_arc] = (arcs[in_arc][0], _signed_pairs(cfg, at, sign))
+    heldout.class_histograms(tmp_path / "h.png", {"flop CK->Q": arcs, "latch D->Q": []}, "t")
     p = _points()[at[0]]
     (titles,) = shown
-    assert titles[2] == f"rise_transition\nworst {sign * 9.0:+.2f} % at {p.vdd_v:g} V {p.temperature_c:g} C"
+    assert len(titles) == 4
+    assert titles[2] == (f"flop CK->Q, rise_transition (2 arcs)\nworst {sign * 9.0:+.2f} % at {p.vdd_v:g} V "
+                         f"{p.temperature_c:g} C, arc {'AB'[in_arc]}")
     assert all("worst -3.00 %" in t for t in titles[:2] + titles[3:])
 
 

@@ -353,20 +353,82 @@ def _currents(scale=_measured_scale) -> tuple[CellCurrents, _StandInModel]:
     return CellCurrents({SIZE_N: _ieff_table(SIZE_N, SWEEP_C, scale)}, {"n": m}), m
 
 
-@pytest.mark.parametrize("t_c, k", [(-13.0, 0), (131.0, 2), (44.0, 1)])
+@pytest.mark.parametrize("t_c", [-13.0, 131.0, 44.0])      # the first, the last and the middle interval
 @pytest.mark.parametrize("vdd_v", [0.9, 1.08, 1.52])
-def test_ieff_in_temperature_against_its_formula_by_hand(t_c, k, vdd_v):
-    """ln Ieff = (1 - f) ln I(T1) + f ln I(T2) + ln M(T) - ((1 - f) ln M(T1) + f ln M(T2))."""
+def test_ieff_in_temperature_against_its_formula_by_hand(t_c, vdd_v):
+    """ln Ieff = ln M(T) + r(T), r the residual ln I - ln M at the sweep temperatures
+    through a not-a-knot cubic spline: through four sweep temperatures, the one cubic
+    through the four residuals (Lagrange's form, written out here)."""
     cur, m = _currents()
-    t1, t2 = SWEEP_C[k], SWEEP_C[k + 1]
-    f = _lerp_weight(t_c, t1, t2)
-    assert abs(f - 0.5) > 0.05
     tab = cur.tables[SIZE_N]
-    ln1, ln2 = math.log(float(tab.at(t1, vdd_v))), math.log(float(tab.at(t2, vdd_v)))
-    m1, m2, mt = (float(m.ln_ieff(vdd_v, t)) for t in (t1, t2, t_c))
-    want = math.exp((1 - f) * ln1 + f * ln2 + mt - ((1 - f) * m1 + f * m2))
+    res = [math.log(float(tab.at(t, vdd_v))) - float(m.ln_ieff(vdd_v, t)) for t in SWEEP_C]
+    r = sum(res[k] * math.prod((t_c - SWEEP_C[q]) / (SWEEP_C[k] - SWEEP_C[q]) for q in range(4) if q != k)
+            for k in range(4))
+    want = math.exp(float(m.ln_ieff(vdd_v, t_c)) + r)
     assert float(cur.ieff(SIZE_N, vdd_v, t_c)) == pytest.approx(want, rel=1e-12)
+    # not the residual's straight line between the two sweeps around t_c
+    k = int(np.searchsorted(SWEEP_C, t_c)) - 1
+    f = _lerp_weight(t_c, SWEEP_C[k], SWEEP_C[k + 1])
+    line = math.exp(float(m.ln_ieff(vdd_v, t_c)) + (1 - f) * res[k] + f * res[k + 1])
+    assert abs(float(cur.ieff(SIZE_N, vdd_v, t_c)) / line - 1) > 1e-4
     assert set(m.asked) == {(0.74, 0.13)}             # the model is read at the finger width, W / ng
+
+
+@pytest.mark.parametrize("t_c", [31.0, 79.0])          # near either end of the one interval
+def test_ieff_between_two_sweeps_is_the_residuals_line(t_c):
+    """Two sweep temperatures only: the residual's straight line, (1 - f) r(T1) + f r(T2)."""
+    m = _StandInModel()
+    cur = CellCurrents({SIZE_N: _ieff_table(SIZE_N, (27.0, 85.0), _measured_scale)}, {"n": m})
+    tab = cur.tables[SIZE_N]
+    res = [math.log(float(tab.at(t, 1.08))) - float(m.ln_ieff(1.08, t)) for t in (27.0, 85.0)]
+    f = _lerp_weight(t_c, 27.0, 85.0)
+    want = math.exp(float(m.ln_ieff(1.08, t_c)) + (1 - f) * res[0] + f * res[1])
+    assert float(cur.ieff(SIZE_N, 1.08, t_c)) == pytest.approx(want, rel=1e-12)
+
+
+SIX_C = (-40.0, 0.0, 27.0, 85.0, 125.0, 150.0)       # the sweep temperatures of the devices' grid
+
+
+@pytest.mark.parametrize("t_c", [-31.0, 13.0, 61.0, 141.0])   # first, inner and last intervals, off centre
+def test_ieff_in_temperature_is_exact_for_a_cubic_residual(t_c):
+    """An independent check over six sweeps: where the sweeps are the model's Ieff times
+    exp(a cubic in T), the spline (not-a-knot reproduces cubics) gives it back exactly,
+    off the supply grid too (the table is linear in VDD between 0.9 and 1.4 V)."""
+    def cubic(t):
+        x = t / 100.0
+        return 0.05 - 0.21 * x + 0.09 * x * x - 0.04 * x ** 3
+
+    def scale(t):
+        return math.exp(cubic(t) + float(_StandInModel.ln_ieff(1.0, t) - _StandInModel.ln_ieff(1.0, 27.0)))
+
+    m = _StandInModel()
+    cur = CellCurrents({SIZE_N: _ieff_table(SIZE_N, SIX_C, scale)}, {"n": m})
+    u = _lerp_weight(1.08, 0.9, 1.4)
+    at_vdd_a = (1 - u) * _ieff_vdd_a(0.9) + u * _ieff_vdd_a(1.4)
+    assert float(cur.ieff(SIZE_N, 1.08, t_c)) == pytest.approx(at_vdd_a * scale(t_c), rel=1e-12)
+
+
+@pytest.mark.parametrize("t0_c", [0.0, 27.0, 85.0])
+def test_ieff_has_no_kink_in_temperature_at_a_sweep(t0_c):
+    """d ln Ieff/dT just below and just above an inner sweep temperature agree: the slope
+    the locus of temperature inversion reads there has no step. A residual interpolated
+    linearly between the sweeps steps by its change of slope (here tens of percent)."""
+    def scale(t):
+        return {-40.0: 1.31, 0.0: 1.05, 27.0: 1.0, 85.0: 0.80, 125.0: 0.77, 150.0: 0.65}[t]
+
+    cur = CellCurrents({SIZE_N: _ieff_table(SIZE_N, SIX_C, scale)}, {"n": _StandInModel()})
+    h, d = 0.005, 0.05
+
+    def slope(t):
+        return (math.log(float(cur.ieff(SIZE_N, 1.08, t + h))) - math.log(float(cur.ieff(SIZE_N, 1.08, t - h)))) / (2 * h)
+
+    below, above = slope(t0_c - d), slope(t0_c + d)
+    assert above == pytest.approx(below, rel=0.02)
+    # the residual's straight lines would differ on each side by the change of their slopes
+    ln_s = {t: math.log(scale(t)) for t in SIX_C}
+    k = SIX_C.index(t0_c)
+    step = (ln_s[SIX_C[k + 1]] - ln_s[t0_c]) / (SIX_C[k + 1] - t0_c) - (ln_s[t0_c] - ln_s[SIX_C[k - 1]]) / (t0_c - SIX_C[k - 1])
+    assert abs(step) > 0.1 * abs(below)
 
 
 @pytest.mark.parametrize("t_c", [-13.0, 44.0, 131.0])

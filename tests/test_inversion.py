@@ -137,6 +137,54 @@ def test_terms_add_up_to_the_slope(cfg, run, inv):
     tt = run.calc.temperature_terms("cell_rise", 1.0, 60.0)
     ln = [np.log(run.calc.predict(1.0, 60.0 + s).cell_rise[0, 0]) for s in (-0.5, 0.5)]
     assert tt["total"][e.i, e.j] == pytest.approx(ln[1] - ln[0], rel=1e-3)
+    # a transition's, with the ramp term's share of the threshold term, on the clock gate
+    # whose ramp term carries most (slow slew, high supply)
+    fa = next(fa for fa in run.arcs if fa.info.kind == "clock_gate")
+    for kind in ("rise_transition", "fall_transition"):
+        tt = fa.calc.temperature_terms(kind, 1.6, 60.0)
+        ln = np.log(fa.calc.predict(1.6, 60.5).table(kind)) - np.log(fa.calc.predict(1.6, 59.5).table(kind))
+        assert tt["total"] == pytest.approx(ln, rel=1e-3, abs=1e-7)
+
+
+@pytest.mark.unit
+@pytest.mark.parametrize("slope, pct, err_v", [(-0.2, -2.0, 0.025), (0.05, 0.5, 0.1), (-0.4, -4.0, 0.0125)])
+def test_conditioning_by_hand(slope, pct, err_v):
+    """d ln ratio/dV of -0.2 /V is -2 % per 100 mV; a 0.5 % error of the ratio moves the
+    supply by 0.005 / 0.2 = 25 mV."""
+    got_pct, got_v = inversion.conditioning(slope)
+    assert got_pct == pytest.approx(pct) and got_v == pytest.approx(err_v)
+    assert inversion.conditioning(None) == (None, None)
+    assert inversion.conditioning(0.0)[1] == float("inf")
+    with pytest.raises(ValueError, match="not finite"):
+        inversion.conditioning(float("nan"))
+
+
+@pytest.mark.unit
+def test_direct_sweep_slope_is_that_of_the_bracketing_supplies(cfg):
+    """The direct sweep's sensitivity: the slope of ln(delay(T1)/delay(T2)) between the
+    held-out supplies bracketing the root, by hand on the stand-in delay."""
+    e, tg = Entry("rise", 0, 0), inversion.targets(cfg)[0]
+    ds = inversion.direct_sweep(cfg, _simulate([]), [e], [tg])
+    root = ds.supplies[(e, tg)]
+    grid = sorted(cfg.heldout.vdd_v)
+    k = max(n for n, v in enumerate(grid) if v <= root)
+    g = [np.log(_delay(v, tg.t_a)) - np.log(_delay(v, tg.t_b)) for v in grid[k:k + 2]]
+    assert ds.slopes[(e, tg)] == pytest.approx((g[1] - g[0]) / (grid[k + 1] - grid[k]), rel=1e-12)
+
+
+def test_v_cross_sensitivity_agrees_with_the_direct_sweeps(cfg, full):
+    """The calculator's sensitivity at each V_cross against the direct sweep's over its
+    bracketing supplies: the same sign and within a factor of 1.5 (a factor of 2 fails)."""
+    n = 0
+    for st in full.facts["studies"].values():
+        for r in st.rows:
+            if r.target.name != "cross" or r.calc_v is None or r.direct_slope_per_v is None:
+                continue
+            n += 1
+            ratio = r.slope_per_v / r.direct_slope_per_v
+            assert 1 / 1.5 < ratio < 1.5, (st.cell, st.related_pin, st.pin, r.entry, r.slope_per_v,
+                                            r.direct_slope_per_v)
+    assert n >= 2 * len(full.facts["studies"]) - 4
 
 
 def test_every_arc_is_swept_and_an_arc_that_misses_is_left_out(cfg, full):
@@ -181,6 +229,10 @@ def test_inversion_command_prints_the_json(cfg, run, tmp_path, capsys):
         assert set(arc["v_inv_v"]) == {f"{t:g}" for t in cfg.inversion_ci_local_c}
         assert set(arc["terms_pct_per_k"]) == {"threshold", "mobility", "remainder", "total"}
         assert isinstance(arc["v_cross_v"], float) and arc["slew_ns"] in cfg.input_slew_ns
+        c = arc["v_cross_conditioning"]
+        assert c["ratio_error"] == inversion.RATIO_ERROR
+        assert c["supply_error_v"] == pytest.approx(inversion.RATIO_ERROR / abs(c["sensitivity_pct_per_100mv"] / 10.0))
+        assert np.sign(c["sensitivity_pct_per_100mv"]) == np.sign(c["direct_sensitivity_pct_per_100mv"])
 
 
 @pytest.mark.unit

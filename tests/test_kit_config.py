@@ -158,3 +158,36 @@ def test_the_ci_locus_sample_joins_the_misses(cfg):
 def test_the_ci_locus_sample_as_configured_loads(tmp_path, cfg):
     assert _load_with(tmp_path, "[inversion_sweep]", "ci_local_c", "[25.0]").inversion_ci_locus_arcs == \
         cfg.inversion_ci_locus_arcs
+
+
+@pytest.mark.parametrize("key, value, says", [
+    ("middle_range_v", "[0.75, 1.50]", "strictly between"),          # the lower end on the outer supply
+    ("middle_range_v", "[0.85, 1.58]", "strictly between"),          # the upper end on the outer supply
+    ("middle_range_v", "[0.85, 1.10]", "hold the default middle"),
+    ("middle_step_v", "0.0", "middle_step_v must be positive"),
+    ("middle_clearance_v", "-0.001", "middle_clearance_v not negative"),
+    ("middle_clearance_v", "0.0601", "within anchors.middle_clearance_v"),   # 1.14 V lies 60 mV from 1.08 and 1.20
+])
+def test_an_anchor_placement_past_its_rules_is_refused(tmp_path, key, value, says):
+    with pytest.raises(ConfigError, match=says):
+        _load_with(tmp_path, "[anchors]", key, value)
+
+
+def test_an_anchor_placement_at_its_limits_is_accepted(tmp_path):
+    assert _load_with(tmp_path, "[anchors]", "middle_clearance_v", "0.06").anchor_placement.middle_clearance_v == 0.06
+    assert _load_with(tmp_path, "[anchors]", "middle_range_v", "[0.76, 1.57]").anchor_placement.middle_range_v == \
+        (0.76, 1.57)
+
+
+def test_anchor_corners_that_are_not_a_full_grid_are_refused(tmp_path):
+    from importlib import resources
+
+    from zavsat.config import load_config
+    text = resources.files("zavsat").joinpath("data/zavsat.toml").read_text()
+    head, tail = text.split("\ncorners = [[0.75, -40.0]", 1)
+    tail = tail.split("\n", 2)[2]                   # the two lines of the list
+    path = tmp_path / "grid.toml"
+    path.write_text(head + "\ncorners = [[0.75, -40.0], [1.14, -40.0], [1.58, -40.0], [0.75, 55.0], [1.14, 55.0], "
+                    "[1.58, 55.0], [0.75, 150.0], [1.58, 150.0]]\n" + tail)
+    with pytest.raises(ConfigError, match="three supplies by three temperatures"):
+        load_config(path)

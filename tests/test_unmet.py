@@ -40,7 +40,8 @@ def test_no_accuracy_gate_stands_on_the_list():
 
 @pytest.mark.unit
 def test_every_row_names_the_command_that_prints_it():
-    for title in ("Not built", "Faults no gate of their arc catches", "Left out of the written Liberty files"):
+    for title in ("Not built", "Faults no gate of their arc catches", "Figures not met",
+                  "Left out of the written Liberty files"):
         rows = [line for line in _section(title).splitlines() if line.startswith("| ") and "---" not in line][1:]
         assert rows, title
         for r in rows:

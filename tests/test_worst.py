@@ -402,8 +402,10 @@ ANCHORS = [Point(v, t) for v in (0.75, 1.14, 1.58) for t in (-40.0, 55.0, 150.0)
 T_MID_C = 55.0
 TRUE = np.array([-4.0, 0.4, 0.6, 0.3, 0.5, 0.02])
 K_ANCHOR = 1          # Point(0.75, 55.0) is measured off the model (its bump keeps both drive weights > 0)
-# (kind, i, j) of the 1 x 2 table in the fit's order: cell_rise[0,0] first ... fall_transition[0,1] last
-FIRST_ENTRY, LAST_ENTRY = ("cell_rise", 0, 0), ("fall_transition", 0, 1)
+# (kind, i, j) of the 1 x 2 table in the fit's order: cell_rise[0,0] first ... cell_fall[0,1] the last of
+# the delays, whose form is linear in ln d (a transition's ramp constant is found by a search, and
+# its refusal is tested in test_anchors.py); the transitions after it fit exactly
+FIRST_ENTRY, LAST_ENTRY = ("cell_rise", 0, 0), ("cell_fall", 0, 1)
 
 
 def _anchor_tables(order, bumps: dict):

@@ -175,15 +175,27 @@ class CellData:
     constraints: list = field(default_factory=list)   # a clock gate's setup and hold (constraints.Constraint)
 
 
-def _grid(cfg):
-    return [(i, j, s, c) for i, s in enumerate(cfg.input_slew_ns) for j, c in enumerate(cfg.load_pf)]
+def _grid(cfg, p: Point | None = None, entries=None):
+    """The table entries (i, j, slew, load) to run at point p: all of them, or those that
+    entries (point -> [(i, j), ...]) names for p."""
+    grid = [(i, j, s, c) for i, s in enumerate(cfg.input_slew_ns) for j, c in enumerate(cfg.load_pf)]
+    if entries is None:
+        return grid
+    want = {tuple(e) for e in entries.get(p, ())}
+    return [g for g in grid if (g[0], g[1]) in want]
 
 
-def flop_jobs(cfg, kit, header, info, points: list[Point], out="Q", path: DataPath | None = None):
+def _empty(cfg) -> list[np.ndarray]:
+    """Four tables of NaN: an entry not run at a point stays NaN there."""
+    n, m = len(cfg.input_slew_ns), len(cfg.load_pf)
+    return [np.full((n, m), np.nan) for _ in range(4)]
+
+
+def flop_jobs(cfg, kit, header, info, points: list[Point], out="Q", path: DataPath | None = None, entries=None):
     jobs = []
     tag = "" if path is None or path.data == info.data else f"-{path.name}"
     for p in points:
-        for i, j, s, c in _grid(cfg):
+        for i, j, s, c in _grid(cfg, p, entries):
             deck = flop_deck(cfg, kit, header, info, out, p, s, c, path)
             jobs.append(((p, i, j), (deck, kit, {"measures": ["ckq_rise", "ckq_fall", "q_rise_tran",
                                                               "q_fall_tran"],
@@ -192,17 +204,16 @@ def flop_jobs(cfg, kit, header, info, points: list[Point], out="Q", path: DataPa
 
 
 def run_flop_tables(cfg: Config, kit: Kit, header: Header, info: CellInfo, points: list[Point],
-                    out: str = "Q", path: DataPath | None = None) -> dict[Point, ArcTable]:
-    """Direct CK->out tables of a flop at each point, through one data path (the anchors)."""
+                    out: str = "Q", path: DataPath | None = None, entries=None) -> dict[Point, ArcTable]:
+    """Direct CK->out tables of a flop at each point, through one data path (the anchors):
+    every entry, or those of entries (point -> [(i, j), ...]; the others stay NaN)."""
     path = path or data_paths(info)[0]
-    jobs = flop_jobs(cfg, kit, header, info, points, out, path)
+    jobs = flop_jobs(cfg, kit, header, info, points, out, path, entries)
     res = run_many([j for _, j in jobs])
-    n, m = len(cfg.input_slew_ns), len(cfg.load_pf)
     tabs: dict[Point, ArcTable] = {}
     for p in points:
         tabs[p] = ArcTable(info.name, info.clock, out, "rising_edge", "non_unate",
-                           cfg.input_slew_ns, cfg.load_pf,
-                           *(np.zeros((n, m)) for _ in range(4)), path.when, path.sdf_cond)
+                           cfg.input_slew_ns, cfg.load_pf, *_empty(cfg), path.when, path.sdf_cond)
     for ((p, i, j), _), r in zip(jobs, res):
         t = tabs[p]
         t.cell_rise[i, j] = r.measures["ckq_rise"] * 1e9
@@ -240,10 +251,10 @@ def level_arcs(info: CellInfo) -> list[ArcSpec]:
     raise ValueError(f"{info.name} is a {info.kind} cell: no level-sensitive arcs")
 
 
-def level_jobs(cfg, kit, header, info: CellInfo, spec: ArcSpec, points: list[Point]):
+def level_jobs(cfg, kit, header, info: CellInfo, spec: ArcSpec, points: list[Point], entries=None):
     jobs = []
     for p in points:
-        for i, j, s, c in _grid(cfg):
+        for i, j, s, c in _grid(cfg, p, entries):
             if spec.timing_type == "combinational":
                 deck = comb_deck(cfg, kit, header, info, spec.related, spec.out, p, s, c, dict(spec.side), spec.sense)
                 names = ["d_in_rise", "d_in_fall", "t_out_rise", "t_out_fall"]
@@ -256,13 +267,13 @@ def level_jobs(cfg, kit, header, info: CellInfo, spec: ArcSpec, points: list[Poi
 
 
 def run_level_tables(cfg: Config, kit: Kit, header: Header, info: CellInfo, spec: ArcSpec,
-                     points: list[Point]) -> dict[Point, ArcTable]:
-    """Direct tables of one arc of a latch or clock gate at each point (the anchors)."""
-    jobs = level_jobs(cfg, kit, header, info, spec, points)
+                     points: list[Point], entries=None) -> dict[Point, ArcTable]:
+    """Direct tables of one arc of a latch or clock gate at each point (the anchors):
+    every entry, or those of entries (point -> [(i, j), ...]; the others stay NaN)."""
+    jobs = level_jobs(cfg, kit, header, info, spec, points, entries)
     res = run_many([j for _, j in jobs])
-    n, m = len(cfg.input_slew_ns), len(cfg.load_pf)
     tabs = {p: ArcTable(info.name, spec.related, spec.out, spec.timing_type, spec.sense, cfg.input_slew_ns,
-                        cfg.load_pf, *(np.zeros((n, m)) for _ in range(4))) for p in points}
+                        cfg.load_pf, *_empty(cfg)) for p in points}
     for ((p, i, j), _), r in zip(jobs, res):
         m_ = [r.measures[k] * 1e9 for k in jobs[0][1][2]["measures"]]
         t = tabs[p]

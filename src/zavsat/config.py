@@ -130,6 +130,15 @@ class HvDevices:
 
 
 @dataclass(frozen=True)
+class AnchorPlacement:
+    """Where each entry's middle anchors go (anchors.py): within middle_range_v, on a
+    middle_step_v grid, at least middle_clearance_v from every held-out supply."""
+    middle_range_v: tuple[float, float]
+    middle_step_v: float
+    middle_clearance_v: float
+
+
+@dataclass(frozen=True)
 class WiderBound:
     """A held-out bound wider than limits.heldout_worst_rel for one class of arcs (the
     named kinds of one arc), with its measured reason: at most twice the specification's."""
@@ -194,6 +203,7 @@ class Config:
     latches: tuple[str, ...] = ()
     clock_gates: tuple[str, ...] = ()
     wider_bounds: tuple[WiderBound, ...] = ()
+    anchor_placement: AnchorPlacement | None = None
 
     @property
     def inversion_ci_locus(self) -> dict[str, tuple[float, ...]]:
@@ -348,6 +358,9 @@ def load_config(path: Path | None = None) -> Config:
                                 float(raw["inversion"]["local_step_c"]),
                                 float(raw["inversion"]["supply_tolerance_v"])),
             anchor_corners=_pairs(raw["anchors"]["corners"]),
+            anchor_placement=AnchorPlacement(tuple(_floats(raw["anchors"]["middle_range_v"])),
+                                             float(raw["anchors"]["middle_step_v"]),
+                                             float(raw["anchors"]["middle_clearance_v"])),
             heldout_corners=_pairs(raw["anchors"]["heldout"]),
             period_ns=float(raw["transient"]["period_ns"]),
             max_step_ps=float(raw["transient"]["max_step_ps"]),
@@ -403,6 +416,7 @@ def load_config(path: Path | None = None) -> Config:
     if len(cfg.anchor_corners) > cfg.heldout.max_anchor_points:
         raise ConfigError(f"{len(cfg.anchor_corners)} anchors: heldout.max_anchor_points allows "
                           f"{cfg.heldout.max_anchor_points}")
+    _check_placement(cfg, where)
     n, m = len(cfg.input_slew_ns), len(cfg.load_pf)
     for name, ij in (("inversion_sweep", cfg.inversion_ci_entries), ("heldout_sweep", cfg.heldout_ci_entries)):
         for i, j in ij:
@@ -454,3 +468,26 @@ def load_config(path: Path | None = None) -> Config:
     if overlap:
         raise ConfigError(f"held-out corners {sorted(overlap)} are also anchors")
     return cfg
+
+
+def _check_placement(cfg: Config, where: str) -> None:
+    """anchors.corners a full grid of three supplies by three temperatures (the outer
+    supplies and the default middle one); the middle range strictly between the outer
+    supplies, inside the accepted range, with room clear of the held-out supplies."""
+    supplies = sorted({v for v, _ in cfg.anchor_corners})
+    temps = sorted({t for _, t in cfg.anchor_corners})
+    if len(supplies) != 3 or len(temps) < 3 or len(cfg.anchor_corners) != len(supplies) * len(temps) or \
+            set(cfg.anchor_corners) != {(v, t) for v in supplies for t in temps}:
+        raise ConfigError(f"{where}: anchors.corners must be three supplies by three temperatures or more, every "
+                          f"pair (the outer supplies, the default middle supply); got {list(cfg.anchor_corners)}")
+    a = cfg.anchor_placement
+    lo, hi = a.middle_range_v
+    if not supplies[0] < lo <= supplies[1] <= hi < supplies[2]:
+        raise ConfigError(f"{where}: anchors.middle_range_v = [{lo}, {hi}] must lie strictly between the outer "
+                          f"anchor supplies {supplies[0]} and {supplies[2]} and hold the default middle "
+                          f"{supplies[1]}")
+    if a.middle_step_v <= 0 or a.middle_clearance_v < 0:
+        raise ConfigError(f"{where}: anchors.middle_step_v must be positive and middle_clearance_v not negative")
+    if any(abs(supplies[1] - h) < a.middle_clearance_v - 1e-9 for h in cfg.heldout.vdd_v):
+        raise ConfigError(f"{where}: the default middle anchor supply {supplies[1]} lies within "
+                          f"anchors.middle_clearance_v of a held-out supply")

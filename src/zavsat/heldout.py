@@ -1,6 +1,7 @@
 """The held-out gate on the spec's grid ([heldout]: every supply x every temperature),
 against the independent deck on every table point of every kind, with the error
-histograms per arc class and their summary per class and temperature."""
+histograms per arc class (ARC_CLASSES, each with its four kinds) and their summary per
+arc class, kind and temperature."""
 from __future__ import annotations
 
 import csv
@@ -11,6 +12,24 @@ import numpy as np
 from . import gates
 from .tables import ArcTable, Point
 from .config import Config
+
+
+ARC_CLASSES = ("flop CK->Q", "flop CK->Q_N", "latch enable->Q", "latch D->Q", "clock gate CLK->GCLK")
+
+
+def arc_class(info, related: str, out: str) -> str:
+    """The class of a sequential arc: a flop's clock to its first timed output (Q) or to its
+    other (Q_N), a latch's enable or data to Q, a clock gate's clock to GCLK."""
+    if info.kind == "flop":
+        return ARC_CLASSES[0] if out == info.timed_outputs[0] else ARC_CLASSES[1]
+    if info.kind == "latch":
+        if related == info.enable:
+            return ARC_CLASSES[2]
+        if related == info.data:
+            return ARC_CLASSES[3]
+    if info.kind == "clock_gate" and related == info.clock:
+        return ARC_CLASSES[4]
+    raise ValueError(f"{info.name} {related}->{out}: no arc class for a {info.kind} arc from {related}")
 
 
 def grid_points(cfg: Config) -> list[Point]:
@@ -117,6 +136,73 @@ def summary(cfg: Config, pairs: dict) -> list[dict]:
     return rows
 
 
+def class_errors(arcs: list[tuple[str, dict]], kind: str) -> tuple[list, np.ndarray, list[str]]:
+    """One kind's signed relative errors pooled over the arcs of a class (arcs: (label,
+    held-out pairs)), each over the entries it ran: (points as errors() gives them, with
+    the arc's index in place of nothing: ((Point, table point), arc index)), errors, labels."""
+    pts, rel, labels = [], [], []
+    for n, (label, pairs) in enumerate(arcs):
+        p_, pr, ck = errors(pairs, kind, entries_run(pairs))
+        pts += [((p, i), n) for p, i in p_]
+        rel.append((pr - ck) / ck)
+        labels.append(label)
+    if not pts:
+        raise MissingReference(f"{kind}: no held-out arcs")
+    return pts, np.concatenate(rel), labels
+
+
+def class_summary(cfg: Config, classes: dict[str, list[tuple[str, dict]]]) -> list[dict]:
+    """Worst and RMS relative error per arc class, kind and temperature (and over all),
+    pooled over the arcs of each class that ran held-out points; the worst with its arc."""
+    lo, hi = cfg.model_temperature_range_c
+    rows = []
+    for cls, arcs in classes.items():
+        if not arcs:
+            continue
+        for kind in ArcTable.KINDS:
+            pts, rel, labels = class_errors(arcs, kind)
+            temps = np.array([p.temperature_c for (p, _), _ in pts])
+            for t in [None, *sorted(set(temps))]:
+                sel = np.ones_like(rel, bool) if t is None else temps == t
+                chosen = [x for x, s_ in zip(pts, sel) if s_]
+                w, (p, i), n = worst_of([(pi, n) for pi, n in chosen], rel[sel])
+                rows.append({"arc_class": cls, "kind": kind, "temperature_c": "all" if t is None else f"{t:g}",
+                             "extrapolated": "" if t is None else int(not lo <= t <= hi),
+                             "arcs": len(arcs), "points": int(sel.sum()), "worst_rel": w,
+                             "rms_rel": float(np.sqrt(np.mean(rel[sel] ** 2))),
+                             "worst_at": f"{labels[n]} {p.vdd_v:g} V {p.temperature_c:g} C #{i}"})
+    return rows
+
+
+def class_histograms(path: Path, classes: dict[str, list[tuple[str, dict]]], title: str) -> Path:
+    """One row of four histograms (cell_rise, cell_fall, rise_transition, fall_transition)
+    per arc class that ran held-out points, pooled over its arcs."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    present = [(c, a) for c, a in classes.items() if a]
+    if not present:
+        raise MissingReference("no arc class ran held-out points")
+    fig, axs = plt.subplots(len(present), 4, figsize=(12, 2.4 * len(present) + 0.6), dpi=80, squeeze=False)
+    for row, (cls, arcs) in zip(axs, present):
+        for ax, kind in zip(row, ArcTable.KINDS):
+            pts, rel, labels = class_errors(arcs, kind)
+            w, (p, _), n = worst_of(pts, rel)
+            ax.hist(100 * rel, bins=30, color="tab:blue")
+            ax.axvline(-5, color="r", lw=0.8)
+            ax.axvline(5, color="r", lw=0.8)
+            ax.set_title(f"{cls}, {kind} ({len(arcs)} arc{'s' if len(arcs) > 1 else ''})\nworst {100 * w:+.2f} % "
+                         f"at {p.vdd_v:g} V {p.temperature_c:g} C, {labels[n]}", fontsize=7)
+            ax.tick_params(labelsize=7)
+        row[0].set_ylabel("points", fontsize=8)
+    for ax in axs[-1]:
+        ax.set_xlabel("calculator vs direct (%)", fontsize=8)
+    fig.suptitle(title, fontsize=9)
+    from .report import save_figure
+    return save_figure(fig, path)
+
+
 def write_csv(path: Path, rows: list[dict]) -> Path:
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
@@ -127,24 +213,3 @@ def write_csv(path: Path, rows: list[dict]) -> Path:
             w.writerow({k: (f"{v:.6g}" if isinstance(v, float) else v) for k, v in r.items()})
     return path
 
-
-def histograms(path: Path, pairs: dict, title: str) -> Path:
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-
-    fig, axs = plt.subplots(1, 4, figsize=(12, 2.8), dpi=80, sharey=True)
-    run = entries_run(pairs)
-    for ax, kind in zip(axs, ArcTable.KINDS):
-        pts, pr, ck = errors(pairs, kind, run)
-        rel = 100 * (pr - ck) / ck
-        w, p, i = worst_of(pts, rel)
-        ax.hist(rel, bins=30, color="tab:blue")
-        ax.axvline(-5, color="r", lw=0.8)
-        ax.axvline(5, color="r", lw=0.8)
-        ax.set_title(f"{kind}\nworst {w:+.2f} % at {p.vdd_v:g} V {p.temperature_c:g} C", fontsize=8)
-        ax.set_xlabel("calculator vs direct (%)", fontsize=8)
-        ax.tick_params(labelsize=7)
-    fig.suptitle(title, fontsize=9)
-    from .report import save_figure
-    return save_figure(fig, path)

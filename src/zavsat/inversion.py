@@ -12,6 +12,12 @@ each temperature it needs, then narrows the first bracket on VDD to
 inversion.supply_tolerance_v by secant steps safeguarded by bisection (all brackets of a
 round run in parallel).
 
+Beside each supply, its conditioning: the sensitivity d ln(delay(t_a)/delay(t_b))/dV there
+(% per 100 mV), from the calculator at its supply and from the direct sweep over the
+held-out supplies that bracket its root, and the supply error that a 0.5 % error of that
+ratio causes (RATIO_ERROR / |sensitivity|): where the ratio hardly moves with the supply,
+a small error of the model moves the supply far.
+
 At each supply the calculator splits d ln(delay)/dT into the threshold term (through
 dVT/dT), the mobility term (through d ln mu/dT) and the remainder, each averaged over the
 temperatures that define the supply (T1..T2 for V_cross, T +- step for V_inv(T)): their
@@ -32,6 +38,8 @@ from .config import Config
 
 EDGES = {"rise": "cell_rise", "fall": "cell_fall"}
 SCAN_STEP_V = 0.005                 # the calculator's scan before its root is refined
+RATIO_ERROR = 0.005                 # the ratio error whose supply error the report states
+SLOPE_STEP_V = 0.005                # the calculator's central difference in the supply
 
 
 @dataclass(frozen=True)
@@ -101,6 +109,25 @@ def calc_supply(calc: ArcCalculator, entry: Entry, target: Target, lo_v: float, 
     return first_root(vs, gs, g)
 
 
+def ratio_slope(calc: ArcCalculator, entry: Entry, target: Target, vdd_v: float, step_v: float = SLOPE_STEP_V
+                ) -> float:
+    """The calculator's d ln(delay(t_a)/delay(t_b))/dV (1/V) at vdd_v, a central difference."""
+    def g(v):
+        return _ln_delay(calc, entry, v, target.t_a) - _ln_delay(calc, entry, v, target.t_b)
+    return (g(vdd_v + step_v) - g(vdd_v - step_v)) / (2 * step_v)
+
+
+def conditioning(slope_per_v: float | None) -> tuple[float | None, float | None]:
+    """(sensitivity in % per 100 mV, the supply error in V that a RATIO_ERROR error of the
+    ratio causes) from d ln(ratio)/dV; infinite supply error where the slope is zero."""
+    if slope_per_v is None:
+        return None, None
+    s = float(slope_per_v)
+    if not np.isfinite(s):
+        raise ValueError(f"conditioning: the slope {s} is not finite")
+    return 100.0 * s * 0.1, (RATIO_ERROR / abs(s) if s != 0.0 else float("inf"))
+
+
 def first_root(vs: np.ndarray, gs: np.ndarray, g=None, xtol: float = 1e-6) -> float | None:
     """The lowest root of g sampled at vs: a zero sample, or refined (brentq on g, or linear
     between the samples without g) in the first interval where the sign changes; None when
@@ -162,6 +189,8 @@ class DirectSweep:
     supplies: dict = field(default_factory=dict)     # (Entry, Target) -> V or None
     runs: int = 0                                    # distinct (V, T, slew, load) simulated
     rounds: int = 0
+    slopes: dict = field(default_factory=dict)       # (Entry, Target) -> d ln ratio/dV (1/V) over the
+                                                     # held-out supplies bracketing the root, or None
 
 
 def probes(b: _Bracket, tol: float) -> list[float]:
@@ -226,7 +255,11 @@ def direct_sweep(cfg: Config, simulate, entries: list[Entry], tgts: list[Target]
                       (k + 1 < len(grid) and np.sign(gs[k]) != np.sign(gs[k + 1]))), None)
             if k is None:
                 out.supplies[(e, tg)] = None
-            elif gs[k] == 0.0:
+                out.slopes[(e, tg)] = None
+                continue
+            lo_k, hi_k = (k, k + 1) if k + 1 < len(grid) else (k - 1, k)
+            out.slopes[(e, tg)] = (gs[hi_k] - gs[lo_k]) / (grid[hi_k] - grid[lo_k])
+            if gs[k] == 0.0:
                 out.supplies[(e, tg)] = grid[k]
             else:
                 active.append(_Bracket(e, tg, grid[k], grid[k + 1], gs[k], gs[k + 1]))
@@ -258,6 +291,17 @@ class Row:
     calc_v: float | None
     direct_v: float | None
     terms: dict[str, float] | None          # %/K at the calculator's supply
+    slope_per_v: float | None = None        # the calculator's d ln ratio/dV at its supply
+    direct_slope_per_v: float | None = None  # the direct sweep's, over the supplies bracketing its root
+
+    @property
+    def sensitivity_pct_per_100mv(self) -> float | None:
+        return conditioning(self.slope_per_v)[0]
+
+    @property
+    def supply_error_v(self) -> float | None:
+        """The supply error a RATIO_ERROR error of the ratio causes, at the calculator's slope."""
+        return conditioning(self.slope_per_v)[1]
 
     @property
     def error_v(self) -> float:
@@ -290,14 +334,20 @@ class Inversion:
             a = arcs.setdefault(key, {"pin": self.pin, "related_pin": self.related_pin, "edge": r.entry.edge,
                                       "slew_ns": r.slew_ns, "load_pf": r.load_pf, "v_cross_v": None,
                                       "v_cross_direct_v": None, "v_inv_v": {}, "v_inv_direct_v": {},
-                                      "terms_pct_per_k": None, "v_inv_terms_pct_per_k": {}})
+                                      "terms_pct_per_k": None, "v_inv_terms_pct_per_k": {},
+                                      "v_cross_conditioning": None, "v_inv_conditioning": {}})
+            cond = {"sensitivity_pct_per_100mv": r.sensitivity_pct_per_100mv,
+                    "direct_sensitivity_pct_per_100mv": conditioning(r.direct_slope_per_v)[0],
+                    "ratio_error": RATIO_ERROR, "supply_error_v": r.supply_error_v}
             if r.target.name == "cross":
                 a["v_cross_v"], a["v_cross_direct_v"] = r.calc_v, r.direct_v
                 a["terms_pct_per_k"] = r.terms
+                a["v_cross_conditioning"] = cond
             else:
                 t = f"{r.target.temperature_c:g}"
                 a["v_inv_v"][t], a["v_inv_direct_v"][t] = r.calc_v, r.direct_v
                 a["v_inv_terms_pct_per_k"][t] = r.terms
+                a["v_inv_conditioning"][t] = cond
         return {"cell": self.cell, "timing_type": self.timing_type, "extrapolated_temperatures_c": self.extrapolated_c,
                 "gates": [{"name": g.name, "measured_v": g.measured, "limit_v": g.limit, "ok": g.ok}
                           for g in self.gates], "arcs": list(arcs.values())}
@@ -313,7 +363,15 @@ def inversion_gate(cfg: Config, rows: list[Row], label: str) -> gates.Gate:
     return gates.Gate(f"inversion {label}, calculator vs direct sweep, {len(rows)} entries",
                       worst.error_v, lim, bool(worst.error_v <= lim),
                       f"(V; worst {worst.target.label} {worst.entry.edge} slew {worst.slew_ns:g} ns load "
-                      f"{worst.load_pf:g} pF: calculator {_v(worst.calc_v)}, direct {_v(worst.direct_v)})")
+                      f"{worst.load_pf:g} pF: calculator {_v(worst.calc_v)}, direct {_v(worst.direct_v)}"
+                      f"{_conditioning_text(worst)})")
+
+
+def _conditioning_text(r: Row) -> str:
+    s, ve = r.sensitivity_pct_per_100mv, r.supply_error_v
+    if s is None:
+        return ""
+    return f"; sensitivity {s:+.2f} % per 100 mV, {1000 * ve:.0f} mV per {100 * RATIO_ERROR:g} % of the ratio"
 
 
 def _v(x) -> str:
@@ -335,8 +393,11 @@ def study(cfg: Config, calc: ArcCalculator, simulate, subset=None, kinds=None, l
     for e in entries:
         for tg in tgts:
             v = calc_supply(calc, e, tg, lo_v, hi_v)
+            at = v if v is not None else ds.supplies[(e, tg)]     # the slope where the calculator has no root
+            slope = None if at is None else ratio_slope(calc, e, tg, float(np.clip(at, lo_v + SLOPE_STEP_V,
+                                                                                    hi_v - SLOPE_STEP_V)))
             rows.append(Row(e, tg, t.slews_ns[e.i], t.loads_pf[e.j], v, ds.supplies[(e, tg)],
-                            None if v is None else terms_at(calc, e, v, tg)))
+                            None if v is None else terms_at(calc, e, v, tg), slope, ds.slopes.get((e, tg))))
     arc = f"{t.cell} {t.related_pin}->{t.pin}"
     gs = [inversion_gate(cfg, [r for r in rows if r.target.name == name], f"{label} {arc}")
           for name, label in (("cross", "V_cross"), ("local", "locus V_inv(T)")) if any(g.name == name for g in tgts)]
@@ -352,16 +413,24 @@ def table_lines(inv: Inversion) -> list[str]:
     if inv.extrapolated_c:
         lines.append(f"EXTRAPOLATED: {', '.join(f'{t:g} C' for t in inv.extrapolated_c)} lie outside the models' "
                      "temperature range.")
-    lines += ["", "| edge | slew (ns) | load (pF) | supply | calculator | direct | error (mV) | threshold | "
-                  "mobility | remainder | total |", "|---|---|---|---|---|---|---|---|---|---|---|"]
+    lines += ["", "Conditioning: the sensitivity d ln(delay(T1)/delay(T2))/dV at the supply (% per 100 mV; "
+              "calculator at its supply, direct over the held-out supplies bracketing its root) and the supply "
+              f"error that a {100 * RATIO_ERROR:g} % error of that ratio causes at the calculator's sensitivity.",
+              "", "| edge | slew (ns) | load (pF) | supply | calculator | direct | error (mV) | threshold | "
+                  "mobility | remainder | total | sensitivity calc / direct | V error at "
+              f"{100 * RATIO_ERROR:g} % |", "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for r in inv.rows:
         tm = r.terms or {}
         err = "-" if r.error_v == 0.0 and r.calc_v is None else (
             "inf" if not np.isfinite(r.error_v) else f"{1000 * (r.calc_v - r.direct_v):+.1f}")
+        sc, sd = r.sensitivity_pct_per_100mv, conditioning(r.direct_slope_per_v)[0]
+        cond = "-" if sc is None and sd is None else \
+            f"{'-' if sc is None else f'{sc:+.2f}'} / {'-' if sd is None else f'{sd:+.2f}'}"
+        ve = r.supply_error_v
         lines.append(f"| {r.entry.edge} | {r.slew_ns:g} | {r.load_pf:g} | {r.target.label} | {_v(r.calc_v)} | "
                      f"{_v(r.direct_v)} | {err} | " + " | ".join(
                          f"{tm[k]:+.4f}" if k in tm else "-" for k in ("threshold", "mobility", "remainder", "total"))
-                     + " |")
+                     + f" | {cond} | {'-' if ve is None else f'{1000 * ve:.0f} mV'} |")
     lines += [""] + ["- " + g.line() for g in inv.gates] + [f"- direct sweep: {inv.runs} ngspice runs of the independent deck"]
     return lines
 

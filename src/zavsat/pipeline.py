@@ -139,6 +139,22 @@ def run_all(cfg: Config, kit: Kit, out_dir: Path, corner_name: str | None = None
             if r["temperature_c"] == "all":
                 arc_lines.append(f"| {fa.label} | {r['class']} | {r['points']} | {100 * r['worst_rel']:+.2f} % | "
                                  f"{100 * r['rms_rel']:.2f} % | {r['worst_at']} |")
+    arc_lines += anchor_lines(cfg, res.arcs) + ramp_lines(cfg, res.arcs) + decomposition_lines(cfg, res.arcs, studies)
+    arc_lines += ["", "Held-out worst and RMS relative error per arc class and kind, pooled over the arcs of the class "
+                  "that ran held-out points (`heldout_summary.csv` adds each temperature):", "",
+                  "| arc class | kind | arcs | points | worst | RMS | worst at |", "|---|---|---|---|---|---|---|"]
+    from .heldout import class_summary
+    from .spine import held_out_classes
+    classes = held_out_classes(res.arcs)
+    for r in class_summary(cfg, classes):
+        if r["temperature_c"] == "all":
+            arc_lines.append(f"| {r['arc_class']} | {r['kind']} | {r['arcs']} | {r['points']} | "
+                             f"{100 * r['worst_rel']:+.2f} % | {100 * r['rms_rel']:.2f} % | {r['worst_at']} |")
+    absent = [c for c, a in classes.items() if not a]
+    if absent:
+        arc_lines += ["", f"No held-out runs in this job's sample (heldout_sweep.ci_arcs) for: {', '.join(absent)}."]
+    arc_lines += ["", "The error histograms per arc class and kind are under \"Calculator\" above "
+                  "(`heldout_histograms.png`)."]
     inv_lines = ["", "## Temperature inversion", "",
                  "Every arc: V_cross on every entry run (every entry in the main job, "
                  "inversion_sweep.ci_entries in CI), and the locus V_inv(T) (every arc at every inversion.local_c "
@@ -346,3 +362,94 @@ def gating_gate(cell: str, found) -> gates.Gate:
     ok = all(pair in seen for pair in GATING_CHECKS.items())
     return gates.Gate(f"OpenSTA report_checks shows the clock-gating setup and hold checks of {cell}",
                       float(ok), 1.0, ok, "(" + "; ".join(c.line() for c in found) + ")")
+
+
+# ----------------------------------------------------------------- report sections
+
+def anchor_lines(cfg: Config, arcs) -> list[str]:
+    """Each arc's anchors by entry: the outer supplies are every entry's; the middle supply
+    is the entry's own (anchors.py)."""
+    from .anchors import rule
+    r = rule(cfg)
+    t = arcs[0].calc.template
+    ij = [(i, j) for i in range(len(t.slews_ns)) for j in range(len(t.loads_pf))]
+    lines = ["", "Anchors per table entry (README, \"Anchors\"): every entry runs "
+             f"{r.outer_v[0]:g} and {r.outer_v[1]:g} V at {', '.join(f'{x:g}' for x in r.temperatures_c)} C; its "
+             "middle supply, at the same temperatures, is placed at the crossing V_cross that a first fit of those "
+             f"six predicts ({r.default_middle_v:g} V where no edge crosses). The middle supply (V) of each entry "
+             "(input slew ns / load pF):", "",
+             "| arc | " + " | ".join(f"{t.slews_ns[i]:g} / {t.loads_pf[j]:g}" for i, j in ij) + " |",
+             "|---|" + "---|" * len(ij)]
+    for fa in arcs:
+        mids = []
+        for e in ij:
+            own = {p.vdd_v for p in fa.calc.entry_anchors.get(e, ())} - set(r.outer_v)
+            mids.append(", ".join(f"{v:g}" for v in sorted(own)) or "-")
+        lines.append(f"| {fa.label} | " + " | ".join(mids) + " |")
+    return lines
+
+
+def ramp_corners(cfg: Config):
+    """The held-out grid's slowest and fastest corners for the report's ramp shares: its
+    lowest and its highest supply at its coldest temperature (below the crossing the cold
+    is the slowest, above it the fastest)."""
+    from .tables import Point
+    t = min(cfg.heldout.temperature_c)
+    return Point(min(cfg.heldout.vdd_v), t), Point(max(cfg.heldout.vdd_v), t)
+
+
+def ramp_lines(cfg: Config, arcs) -> list[str]:
+    """The share of each kind that the input ramp carries, at the slowest and the fastest
+    corner, at the slow input slew into the small load: from the calculator's table (its
+    slope in the slew, tables.slew_share), beside the direct runs' where the held-out
+    runs hold both slews there; and the transitions' ramp term (calculator.ramp_share)."""
+    from .tables import ArcTable, slew_share
+    j = cfg.inversion_ci_entries[0][1]
+    t0 = arcs[0].calc.template
+    lines = ["", f"The input ramp's share at the slow input slew into the small load ({t0.slews_ns[-1]:g} ns, "
+             f"{t0.loads_pf[j]:g} pF), at the held-out grid's slowest and fastest corners: for each kind the share "
+             "its slope in the input slew carries (the table's value less its value at zero slew on the line through "
+             "the two slews, over its value), calculator (direct, where the held-out runs hold both slews there); "
+             "and the share of each transition that the calculator's ramp term carries (ramp / (drive + ramp)). "
+             "At the slowest corner, below the lowest anchor supply, the calculator's share of the delay is about "
+             "half the direct one (UNMET.md).", "",
+             "| arc | corner | cell_rise | cell_fall | rise_transition | fall_transition | ramp term rise_transition | "
+             "ramp term fall_transition |", "|---|---|---|---|---|---|---|---|"]
+    for fa in arcs:
+        for corner in ramp_corners(cfg):
+            pred = fa.calc.predict(corner.vdd_v, corner.temperature_c)
+            direct = fa.heldout.get(corner, (None, None))[1]
+            cells = []
+            for kind in ArcTable.KINDS:
+                c = slew_share(pred.slews_ns, pred.table(kind))[j]
+                d = None
+                if direct is not None and np.all(np.isfinite(direct.table(kind)[:, j])):
+                    d = slew_share(direct.slews_ns, direct.table(kind)[:, j:j + 1])[0]
+                cells.append(f"{100 * c:.1f} %" + (f" ({100 * d:.1f} %)" if d is not None else ""))
+            for kind in ("rise_transition", "fall_transition"):
+                cells.append(f"{100 * fa.calc.ramp_share(kind, corner.vdd_v, corner.temperature_c)[-1, j]:.1f} %")
+            lines.append(f"| {fa.label} | {corner.vdd_v:g} V, {corner.temperature_c:g} C | " + " | ".join(cells) + " |")
+    return lines
+
+
+def decomposition_lines(cfg: Config, arcs, studies) -> list[str]:
+    """The temperature decomposition at V_cross, at CI's fixed entry, both edges, with the
+    conditioning there (the whole of it per entry is in the inversion tables below)."""
+    i, j = cfg.inversion_ci_entries[0]
+    t0 = arcs[0].calc.template
+    lines = ["", f"Temperature decomposition of d ln(delay)/dT (%/K, averaged over {cfg.inversion.pair_c[0]:g}.."
+             f"{cfg.inversion.pair_c[1]:g} C) at the calculator's V_cross, at the slow input slew into the small "
+             f"load ({t0.slews_ns[i]:g} ns, {t0.loads_pf[j]:g} pF), with V_cross's sensitivity "
+             "(d ln(delay(T1)/delay(T2))/dV, % per 100 mV) and the supply error a 0.5 % error of that ratio causes:",
+             "", "| arc | edge | V_cross calculator | direct | threshold | mobility | remainder | sensitivity | "
+                 "V error at 0.5 % |", "|---|---|---|---|---|---|---|---|---|"]
+    for fa in arcs:
+        st = studies.get(fa.label)
+        rows = [] if st is None else [r for r in st.rows if r.target.name == "cross" and (r.entry.i, r.entry.j) == (i, j)]
+        for r in rows:
+            tm = r.terms or {}
+            sc, ve = r.sensitivity_pct_per_100mv, r.supply_error_v
+            lines.append(f"| {fa.label} | {r.entry.edge} | {inversion._v(r.calc_v)} | {inversion._v(r.direct_v)} | "
+                         + " | ".join(f"{tm[k]:+.4f}" if k in tm else "-" for k in ("threshold", "mobility", "remainder"))
+                         + f" | {'-' if sc is None else f'{sc:+.2f}'} | {'-' if ve is None else f'{1000 * ve:.0f} mV'} |")
+    return lines

@@ -13,8 +13,11 @@ def spine_report(res, extra_gates=(), extra_lines=(), head=()) -> str:
     from .devices.report import tables
     lines += tables(res.cfg, res.devices) if res.cfg is not None else []
     lines += ["", f"## Calculator ({res.predicted.cell} CK->Q)", "",
-              f"Anchors: {', '.join(f'{p.vdd_v} V/{p.temperature_c:g} C' for p in res.calc.anchors)}; "
-              f"worst anchor residual {100 * res.calc.anchor_residual_rel:.1f} %.", "",
+              "Anchors, each table entry its own (the middle supply of every arc's entries is under \"Every "
+              "sequential arc\"): " + "; ".join(
+                  f"entry ({i}, {j}): " + ", ".join(f"{p.vdd_v:g} V/{p.temperature_c:g} C" for p in pts)
+                  for (i, j), pts in sorted(res.calc.entry_anchors.items()))
+              + f"; worst anchor residual {100 * res.calc.anchor_residual_rel:.1f} %.", "",
               f"Held out: the spec's grid, {len(res.heldout)} (VDD, T) points, every table entry run (all in the "
               "main job, heldout_sweep.ci_entries in CI) of every kind, "
               "against the independent deck (its own stimulus and measurement). Worst and RMS relative error "
@@ -24,7 +27,9 @@ def spine_report(res, extra_gates=(), extra_lines=(), head=()) -> str:
     for r in summary(res.cfg, res.heldout):
         lines.append(f"| {r['class']} | {r['temperature_c']}{' (extrapolated)' if r['extrapolated'] == 1 else ''} | "
                      f"{r['points']} | {100 * r['worst_rel']:+.2f} % | {100 * r['rms_rel']:.2f} % | {r['worst_at']} |")
-    lines += ["", "![heldout_histograms](heldout_histograms.png)", ""]
+    lines += ["", "Error histograms of every arc class (flop CK->Q and CK->Q_N, latch enable->Q and D->Q, clock gate "
+              "CLK->GCLK; each of its four kinds, pooled over the arcs of the class that ran held-out points):", "",
+              "![heldout_histograms](heldout_histograms.png)", ""]
     lines += ["", "## Gates", "", "- " + res.heldout_gate.line()] + ["- " + g.line() for g in res.heldout_gates]
     lines += ["- " + g.line() for g in extra_gates]
     lines += list(extra_lines)

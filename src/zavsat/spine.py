@@ -8,6 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
+from . import anchors as placing
 from . import arcs, calculator, devices, gates, heldout, reference
 from .arcs import CellData
 from .tables import ArcTable, Point
@@ -45,6 +46,10 @@ class FlopArc:
         """The cell's first arc: its clock's (or enable's) to its first output, not conditioned."""
         return (self.related in (self.info.clock, self.info.enable) and self.out == self.info.timed_outputs[0]
                 and not self.predicted.when)
+
+    @property
+    def arc_class(self) -> str:
+        return heldout.arc_class(self.info, self.related, self.out)
 
     @property
     def file_name(self) -> str:
@@ -172,10 +177,15 @@ def flop_arcs(cfg: Config, kit: Kit, header: Header, cell: str, currents, refuse
         raise calculator.CalculatorError(f"{cell} is a {info.kind} cell: the calculator covers flops")
     outs = [o for o in info.timed_outputs
             if f"{info.clock}->{o}" in _chosen(cell, [f"{info.clock}->{o}" for o in info.timed_outputs], arc)]
-    pts = [Point(v, t) for v, t in cfg.anchor_corners]
     paths = data_paths(info)
-    anchors = {(out, p.name): arcs.run_flop_tables(cfg, kit, header, info, pts, out, p)
-               for out in outs for p in paths}
+    anchors = {}
+    drives = {out: calculator.output_drive(kit, cell, out, currents) for out in outs}
+    for out in outs:
+        middles = None           # placed by the first data path's first fit, the same for the others
+        for p in paths:
+            def run(pts, entries, out=out, p=p):
+                return arcs.run_flop_tables(cfg, kit, header, info, pts, out, p, entries)
+            anchors[(out, p.name)], middles = placing.entry_anchors(cfg, currents, drives[out], run, middles)
     if len(paths) > 1 and worst_path_difference(anchors, outs, paths) <= cfg.limits.heldout_worst_rel:
         keep = [paths[0]]
         for out in outs:
@@ -185,7 +195,7 @@ def flop_arcs(cfg: Config, kit: Kit, header: Header, cell: str, currents, refuse
         keep = paths
     found = []
     for out in outs:
-        drive = calculator.output_drive(kit, cell, out, currents)
+        drive = drives[out]
         for p in keep:
             a = anchors[(out, p.name)]
             when = next(iter(a.values())).when
@@ -201,13 +211,15 @@ def level_arcs(cfg: Config, kit: Kit, header: Header, cell: str, currents, refus
     """Every arc of a latch (enable->Q, D->Q) or a clock gate (CLK->GCLK), or the one named
     by arc: anchors and a calculator each, the same calculator as the flops'."""
     info = cell_info(cell)
-    pts = [Point(v, t) for v, t in cfg.anchor_corners]
     found = []
     specs = arcs.level_arcs(info)
     names = _chosen(cell, [f"{s.related}->{s.out}" for s in specs], arc)
     for spec in [s for s in specs if f"{s.related}->{s.out}" in names]:
-        a = arcs.run_level_tables(cfg, kit, header, info, spec, pts)
         drive = calculator.output_drive(kit, cell, spec.out, currents)
+
+        def run(pts, entries, spec=spec):
+            return arcs.run_level_tables(cfg, kit, header, info, spec, pts, entries)
+        a, _ = placing.entry_anchors(cfg, currents, drive, run)
         calc = _fit(cfg, kit, a, currents, drive, cell, spec.related, spec.out, f"{cell} {spec.related}->{spec.out}",
                     refused)
         if calc is not None:
@@ -243,8 +255,24 @@ def worst_path_difference(anchors: dict, outs, paths) -> float:
 
 
 def path_difference(a: dict, b: dict) -> float:
-    """Worst relative difference of two sets of tables over the same points."""
-    return max(float(np.max(np.abs(b[p].table(k) / a[p].table(k) - 1.0))) for p in a for k in ArcTable.KINDS)
+    """Worst relative difference of two sets of tables over the same points and the same
+    entries run (NaN where an entry was not run at a point, in both). Tables that do not
+    hold the same points or entries, or that hold no entry at all, are refused (ValueError)."""
+    if set(a) != set(b):
+        raise ValueError("path_difference: the two sets of tables are not at the same points")
+    worst = None
+    for p in a:
+        for k in ArcTable.KINDS:
+            x, y = np.asarray(a[p].table(k), float), np.asarray(b[p].table(k), float)
+            if x.shape != y.shape or not np.array_equal(np.isfinite(x), np.isfinite(y)):
+                raise ValueError(f"path_difference: at {p} the {k} tables do not hold the same entries")
+            run = np.isfinite(x)
+            if run.any():
+                d = float(np.max(np.abs(y[run] / x[run] - 1.0)))
+                worst = d if worst is None else max(worst, d)
+    if worst is None:
+        raise ValueError("path_difference: no entry was run")
+    return worst
 
 
 def build_calculator(cfg: Config, kit: Kit, cell: str, out_dir: Path, kit_spec: Path | None = None,
@@ -319,6 +347,10 @@ def run_spine(cfg: Config, kit: Kit, out_dir: Path, corner_name: str | None = No
     # held-out direct runs by the independent reference: every arc on every table entry
     # (the main job) or (CI) the arcs of heldout_arcs on heldout_entries
     hp = heldout_points(cfg, corner)
+    seen = sorted({(p.vdd_v, p.temperature_c) for fa in every for p in fa.calc.anchors}
+                  & {(p.vdd_v, p.temperature_c) for p in hp})
+    if seen:
+        raise calculator.CalculatorError(f"anchors {seen} lie on held-out points: the fit has seen them")
     for fa in every:
         if heldout_arcs is not None and fa is not spine_arc and fa.label not in heldout_arcs:
             continue
@@ -330,13 +362,23 @@ def run_spine(cfg: Config, kit: Kit, out_dir: Path, corner_name: str | None = No
     res = SpineResult(corner, extrapolated, out_dir, None, header, dev, spine_arc.calc, spine_arc.predicted,
                       cells + comb, pairs, heldout_gate(cfg, pairs, heldout_entries), cfg, spine_arc.gates,
                       spine_arc.anchors, every, refused, cells + comb)
-    heldout.write_csv(out_dir / "heldout_summary.csv", heldout.summary(cfg, pairs))
+    classes = held_out_classes(every)
+    heldout.write_csv(out_dir / "heldout_summary.csv", heldout.class_summary(cfg, classes))
     lo, hi = cfg.model_temperature_range_c
     flagged = sorted({p.temperature_c for p in pairs if not lo <= p.temperature_c <= hi})
-    heldout.histograms(out_dir / "heldout_histograms.png", pairs,
-                       f"{spine_arc.label}, calculator vs independent direct runs, {len(pairs)} (VDD, T) points"
-                       + (f"; EXTRAPOLATED: {', '.join(f'{t:g}' for t in flagged)} C" if flagged else ""))
+    heldout.class_histograms(out_dir / "heldout_histograms.png", classes,
+                             f"Every arc class, calculator vs independent direct runs, {len(pairs)} (VDD, T) points"
+                             + (f"; EXTRAPOLATED: {', '.join(f'{t:g}' for t in flagged)} C" if flagged else ""))
     return res
+
+
+def held_out_classes(every: list[FlopArc]) -> dict[str, list[tuple[str, dict]]]:
+    """Arc class -> (label, held-out pairs) of each of its arcs that ran held-out points."""
+    out: dict[str, list] = {c: [] for c in heldout.ARC_CLASSES}
+    for fa in every:
+        if fa.heldout:
+            out[fa.arc_class].append((fa.label, fa.heldout))
+    return out
 
 
 def write_library(cfg: Config, kit: Kit, res: SpineResult, left_out: list[LeftOut]) -> Path:
@@ -353,7 +395,8 @@ def write_library(cfg: Config, kit: Kit, res: SpineResult, left_out: list[LeftOu
     c = res.corner
     content = LibraryContent(liberty_name(c), c, cells, res.extrapolated,
                              [f"sequential cells ({', '.join(cfg.calculated_cells)}): scaling calculator from device "
-                              f"fits, anchors at {len(cfg.anchor_corners)} (VDD, T) points",
+                              f"fits, {cfg.heldout.max_anchor_points} (VDD, T) anchors per table entry, its middle "
+                              "supply placed at the crossing a first fit predicts",
                               "other cells: direct transient runs at this corner"]
                              + [f"left out, its model missed an accuracy gate (the run's report says which): {lo.arc}"
                                 for lo in left_out])

@@ -38,3 +38,21 @@ class ArcTable:
     def label(self) -> str:
         """The arc's name in reports and UNMET.md: "cell related->pin [when cond]"."""
         return f"{self.cell} {self.related_pin}->{self.pin}" + (f" when {self.when}" if self.when else "")
+
+
+def slew_share(slews_ns, values) -> np.ndarray:
+    """The share of each load's value at the last input slew that the input slew carries:
+    (v(s_last) - v0) / v(s_last), v0 the value at zero slew on the straight line through the
+    first two slews (a table is piecewise linear in its indices). values: (slews, loads).
+    A table with fewer than two slews, slews not rising, or a value that is not finite and
+    positive is refused (ValueError)."""
+    s = np.asarray(slews_ns, float)
+    v = np.asarray(values, float)
+    if s.ndim != 1 or len(s) < 2 or v.ndim != 2 or v.shape[0] != len(s):
+        raise ValueError(f"slew_share: a {v.shape} table on {s.size} slews (two at least)")
+    if np.any(np.diff(s) <= 0) or s[0] < 0:
+        raise ValueError(f"slew_share: the slews {s.tolist()} are not rising from zero or above")
+    if not np.all(np.isfinite(v)) or np.any(v <= 0):
+        raise ValueError(f"slew_share: values must be finite and positive, got {v.tolist()}")
+    v0 = v[0] - s[0] * (v[1] - v[0]) / (s[1] - s[0])
+    return (v[-1] - v0) / v[-1]

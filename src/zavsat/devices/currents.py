@@ -4,7 +4,7 @@ temperatures interpolated in ln Ieff with the drive model's own curvature in T (
 fitted VT(T), mu(T) and vsat(T) carry the temperature between and beyond the sweeps)."""
 from __future__ import annotations
 
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 
 import numpy as np
 
@@ -32,10 +32,32 @@ class IeffTable:
         return np.interp(vdd, self.vdd_v, self.ieff_a[temperature_c])
 
 
+def residual_at(temps, resid, temperature_c: float):
+    """The residual's cubic spline in T (not-a-knot) through resid[k] at temps[k] (rising),
+    read at temperature_c inside them: a parabola through three points, a line through two."""
+    return residual_spline(temps, resid)(temperature_c)
+
+
+def residual_spline(temps, resid):
+    """The function T -> residual that residual_at reads."""
+    from scipy.interpolate import CubicSpline
+    temps = np.asarray(temps, float)
+    resid = np.asarray(resid, float)
+    if len(temps) == 2:
+        def line(temperature_c):
+            f = (temperature_c - temps[0]) / (temps[1] - temps[0])
+            return (1 - f) * resid[0] + f * resid[1]
+        return line
+    return CubicSpline(temps, resid, axis=0, bc_type="not-a-knot")
+
+
 @dataclass
 class CellCurrents:
     tables: dict[TransistorSize, IeffTable]
     models: dict[str, DeviceModel]        # "n", "p"
+    # (size, VDD) -> the residual's spline in T at that one supply: a scan in the supply reads
+    # each supply at several temperatures (the calculator's inversion, its terms)
+    _splines: dict = field(default_factory=dict, repr=False, compare=False)
 
     @classmethod
     def from_surfaces(cls, surfaces: list[Surface], models: dict[str, DeviceModel],
@@ -74,12 +96,16 @@ class CellCurrents:
         """Ieff (A) of one transistor of this size (its whole width) at vdd_v (within its
         table's supplies, IeffTable.at) and temperature_c.
 
-        At a sweep temperature: the table. Between two sweep temperatures T1 < T < T2, with
-        f = (T - T1)/(T2 - T1): ln Ieff = (1 - f) ln I(T1) + f ln I(T2) plus the drive
-        model's own curvature, ln M(T) - ((1 - f) ln M(T1) + f ln M(T2)), M the model's Ieff
-        at the size's finger width and length. Beyond the sweep temperatures it
-        extrapolates with the model (a stated extrapolation, not a clamp):
-        Ieff(T) = I(T0) M(T) / M(T0), T0 the nearest sweep temperature."""
+        At a sweep temperature: the table. Between the sweep temperatures the drive model M
+        (at the size's finger width and length) carries the temperature, and what the
+        sweeps hold beyond it, the residual r(T) = ln I(T) - ln M(T) at each sweep
+        temperature, is a cubic spline in T through them (not-a-knot; a parabola through
+        three, a line through two): ln Ieff = ln M(T) + r(T), smooth in T with its first two
+        derivatives. (A residual linear between the sweeps would put a kink in
+        d ln Ieff/dT at each sweep temperature, measured up to a quarter of its value at
+        1.4 V, and the locus of temperature inversion sits at those temperatures.) Beyond
+        the sweep temperatures it extrapolates with the model (a stated extrapolation, not
+        a clamp): Ieff(T) = I(T0) M(T) / M(T0), T0 the nearest sweep temperature."""
         tab = self.tables[size]
         temps = sorted(tab.ieff_a)
         vdd = np.asarray(vdd_v, float)
@@ -90,12 +116,23 @@ class CellCurrents:
             t0 = temps[0] if temperature_c < temps[0] else temps[-1]
             return tab.at(t0, vdd) * np.exp(self._model_ln_ieff(size, vdd, temperature_c)
                                             - self._model_ln_ieff(size, vdd, t0))
-        k = int(np.searchsorted(temps, temperature_c)) - 1
-        t1, t2 = temps[k], temps[k + 1]
-        f = (temperature_c - t1) / (t2 - t1)
-        ln1, ln2 = np.log(tab.at(t1, vdd)), np.log(tab.at(t2, vdd))
-        m1, m2, mt = (self._model_ln_ieff(size, vdd, t) for t in (t1, t2, temperature_c))
-        return np.exp((1 - f) * ln1 + f * ln2 + (mt - ((1 - f) * m1 + f * m2)))
+        return np.exp(self._model_ln_ieff(size, vdd, temperature_c) + self._spline(size, vdd)(temperature_c))
+
+    def _spline(self, size: TransistorSize, vdd):
+        """The residual ln I - ln M of this size at vdd, through the sweep temperatures, as a
+        function of T (residual_spline); kept per supply for a scalar vdd."""
+        key = (size, float(vdd)) if np.ndim(vdd) == 0 else None
+        if key is not None and key in self._splines:
+            return self._splines[key]
+        tab = self.tables[size]
+        temps = sorted(tab.ieff_a)
+        resid = np.array([np.log(tab.at(t, vdd)) - self._model_ln_ieff(size, vdd, t) for t in temps])
+        spline = residual_spline(temps, resid)
+        if key is not None:
+            if len(self._splines) > 50_000:
+                self._splines.clear()
+            self._splines[key] = spline
+        return spline
 
     def threshold(self, size: TransistorSize, temperature_c: float) -> float:
         """The drive model's VT (V, at VDS = 0) of this size at temperature_c."""

@@ -38,6 +38,12 @@ replaced. `.ci/run` fails when it takes longer than the specification's
 `report_sensor_0p90V_m40C.md` (its first lines name the command, the commit and the date of
 the run) and the run folders of OpenSTA, Yosys and the path deck. It says whether the
 Liberty file reproduces the committed sample in `samples/`, and names the arcs it left out.
+Its section "Every sequential arc" shows, per arc: the held-out gate per kind, each table
+entry's middle anchor supply, the share of each kind that the input ramp carries at the
+held-out grid's slowest and fastest corners (0.70 and 1.65 V at -40 C; the calculator's
+beside the direct runs'), the temperature decomposition and the conditioning at V_cross,
+and the held-out worst and RMS per arc class (`heldout_summary.csv`,
+`heldout_histograms.png`).
 It exits 1 when a gate of what it wrote fails. Golden files change only through
 `scripts/zavsat bless`, which copies the Liberty file to `samples/` and the report with its
 plots and held-out summary to `reports/`. `scripts/zavsat devices` prints the device extraction against the
@@ -133,14 +139,26 @@ cores (`ZAVSAT_JOBS` overrides); the device fits run in the same kind of pool.
      and four small PNGs. CI runs the whole grid too.
 2. **Calculator** (`calculator.py`): each CK->Q table entry (slew, load; cell_rise,
    cell_fall, rise_transition, fall_transition) is, in the alpha-power form,
-   `ln d = a + b ln(V/Ieff_n) + c ln(V/Ieff_p) + e VT_n(T)/V + f VT_p(T)/V + g V ((T - T_mid)/100 K)^2`.
+   `ln d = a + b ln(V/Ieff_n) + c ln(V/Ieff_p) + e VT_n(T)/V + f VT_p(T)/V + g V ((T - T_mid)/100 K)^2`,
+   and each transition carries one term more, the input ramp's share of the output edge:
+   `+ k (slew / 1 ns) nphi ln(1 + exp((V - VT_n(T) - VT_p(T))/nphi)) / V`, k >= 0, nphi = 35 mV.
    - Ieff_n and Ieff_p are Na et al.'s (IH + IL)/2 of the arc's output stage, taken from the
      netlist by a stated rule (the nMOS and pMOS whose drain is the output pin; for
      dfrbp_1/Q: 0.74 um nMOS, 1.12 um pMOS), read from those transistors' own Id(VGS, VDS)
      surfaces and carried between and beyond the sweep temperatures by the fitted VT(T),
-     mu(T) and vsat(T) (`devices/currents.py`). VT_n, VT_p are the fitted thresholds.
+     mu(T) and vsat(T) (`devices/currents.py`): ln Ieff = ln M(T) + r(T), M the drive model, r
+     the surfaces' residual from it at the sweep temperatures through a not-a-knot cubic spline
+     in T, so d ln Ieff/dT has no step at a sweep temperature (a residual linear between them
+     stepped it by up to a quarter at 1.4 V, and the locus temperatures 0, 25 and 85 C sit at
+     sweeps). VT_n, VT_p are the fitted thresholds.
    - b, c >= 0 are the drive weights; e, f the threshold terms (the share of the input ramp
      and the overdrive seen while switching); exp(a) is the scale, never negative.
+   - k >= 0, the transitions' ramp term: the input ramp reaches the output only while both
+     devices of the stage conduct, so its share is zero below VT_n + VT_p and grows as
+     (V - VT_n - VT_p)/V above; a form smooth in ln V alone cannot follow that kink (on the clock
+     gate at the slow slew into the small load it missed the transitions by 8.5 %). The delays
+     keep the form above. The term moves with T through VT_n + VT_p only: it belongs to the
+     threshold term of the temperature decomposition.
    - g is the second-order temperature term about the middle of the anchors' temperatures
      (T_mid = 55 C): the output stage's (IH + IL)/2 is more curved in T than the cell's delay
      at high supply (IL, at VGS = VDD/2, sits near threshold there). It belongs to the
@@ -148,17 +166,30 @@ cores (`ZAVSAT_JOBS` overrides); the device fits run in the same kind of pool.
      whose anchors the physical coefficients cannot meet within the held-out bound is refused:
      `predict` and `liberty` end with that error; the main job leaves the arc out of its Liberty
      file with the measured residual.
-   - Anchors: the nine (VDD, T) points of `[anchors]` (0.75, 1.14, 1.58 V x -40, 55, 150 C),
-     none on the held-out grid (`heldout.max_anchor_points` = 9; the configuration is refused
-     otherwise).
+   - Anchors (`anchors.py`), each table entry its own, since each entry has its own transient
+     runs; nine per entry (`heldout.max_anchor_points`), none on the held-out grid:
+     1. the outer supplies of `anchors.corners`, 0.75 and 1.58 V, at -40, 55 and 150 C;
+     2. a first fit of the entry's two delays (cell_rise, cell_fall) to those six anchors, in
+        the calculator's own delay form, predicts each edge's crossing V_cross (delay(-40 C) =
+        delay(125 C)): there the ratio of the two delays moves only about 2 to 4 % per 100 mV,
+        so 30 mV asks for that ratio within about 0.5 %, and the fit of the outer supplies alone
+        is least sure there;
+     3. the middle supply, at the same three temperatures, goes to the mean of the edges'
+        predicted crossings, kept within `anchors.middle_range_v` (0.85..1.50 V), on a 5 mV
+        grid and at least 10 mV from every held-out supply (`anchors.middle_clearance_v`; the
+        nearest such supply, the lower on a tie); 1.14 V where no edge crosses in 0.70..1.65 V.
+     The report shows each entry's middle supply ("Every sequential arc"); the spine refuses an
+     anchor that lands on a held-out point.
    - Held out: the specification's whole grid `[heldout]` (9 supplies x 6 temperatures, 150 C
      flagged), every table point of every kind, run by the independent deck (`seq_ckq_check.sp`:
      PWL stimuli, waveforms written out, measured in numpy by `measure.py`). One gate per arc
-     class; `heldout_summary.csv` (worst and RMS per class and temperature) and
-     `heldout_histograms.png` beside the Liberty file. The main job runs every (VDD, T) of the
+     and kind; `heldout_summary.csv` (worst and RMS per arc class, kind and temperature) and
+     `heldout_histograms.png` (a row of four per arc class: flop CK->Q, flop CK->Q_N, latch
+     enable->Q, latch D->Q, clock gate CLK->GCLK, each kind pooled over the class's arcs) beside
+     the Liberty file. The main job runs every (VDD, T) of the
      grid on the whole 2x2 table of this release (slews 0.0186, 0.0966 ns x loads 0.001,
      0.0234 pF), on every arc; CI runs every (VDD, T) on the fixed entry of
-     `heldout_sweep.ci_entries` (slew 0.0966 ns, load 0.001 pF) on one arc of each kind of cell
+     `heldout_sweep.ci_entries` (slew 0.0966 ns, load 0.001 pF) on one arc of each class
      (`heldout_sweep.ci_arcs`). Every entry the gate asks for must have a finite reference
      value: a missing one fails the gate.
    - `scripts/zavsat predict --cell CELL [--arc CLK->Q] --vdd V --temp T [--json]` prints the
@@ -196,6 +227,12 @@ cores (`ZAVSAT_JOBS` overrides); the device fits run in the same kind of pool.
      `tests/test_inversion.py` puts the root at each end and in the middle of a bracket, on a
      straight, a curved and a steep function). Gate: each supply within 30 mV of the direct one
      (`limits.inversion_supply_v`), one gate for V_cross and one for the locus, per arc.
+   - The conditioning, beside each supply: its sensitivity d ln(delay(T1)/delay(T2))/dV there
+     (% per 100 mV; the calculator's at its supply, the direct sweep's over the held-out
+     supplies bracketing its root) and the supply error that a 0.5 % error of that ratio
+     causes at the calculator's sensitivity; in the report's tables and in `zavsat inversion
+     --json` (`v_cross_conditioning`, `v_inv_conditioning`). A locus supply, defined by a ratio
+     over 20 K, is far less well conditioned than V_cross, over 165 K.
    - The terms: d ln(delay)/dT (%/K) from the calculator, split into the threshold term
      (through dVT/dT of the output stage's transistors, in their drive currents and in the
      threshold terms), the mobility term (through d ln mu/dT in the drive currents) and the
@@ -210,7 +247,9 @@ cores (`ZAVSAT_JOBS` overrides); the device fits run in the same kind of pool.
      0.001 pF), the locus at `inversion_sweep.ci_local_c` (25 C) on one arc of each kind of
      cell (`inversion_sweep.ci_locus_arcs`; the configuration refuses a sample without one), and
      the locus of each arc that UNMET.md leaves out for a locus miss at the temperature where it
-     misses (`inversion_sweep.ci_locus_misses`), so that CI leaves out what the main job does.
+     misses (`inversion_sweep.ci_locus_misses`; empty at this release: the clock gate, the one
+     arc left out, misses at 25 C too, where `ci_locus_arcs` sweeps it), so that CI leaves out
+     what the main job does.
    - `scripts/zavsat inversion --cell CELL [--arc REL->PIN] [--json] [--entries all|ci]`
      prints all of it for every arc of the cell and writes
      `inversion_<cell>[__<pin>__<related pin>].json` and the locus plots; `zavsat run` adds the
@@ -222,14 +261,10 @@ cores (`ZAVSAT_JOBS` overrides); the device fits run in the same kind of pool.
      dllrq_1/Q and slgcp_1/GCLK: 0.74 um nMOS, 1.12 um pMOS). A latch's enable->Q is its "CK->Q":
      D changes while the latch is closed and the enable then opens it (Q rises at the first
      opening, falls at the second; deck `seq_latch.sp`); D->Q runs with the latch held open and
-     CLK->GCLK with GATE = 1, SCE = 0 (deck `comb_arc.sp`). One class has a wider held-out
-     bound, with its measured reason in `[wider_bounds]`: the clock gate's output transitions
-     (10 %, twice the specification's at most; the configuration refuses more). At the slow
-     input slew into the small load the clock's ramp reaches GCLK through a single NAND stage
-     and its share of the transition moves with (VDD, T) beyond the output stage's drive. The
-     bound applies to that class's anchor residual, held-out gate and entry checks; every other
-     arc and class keeps 5 %. The same entry misses the inversion gate, which has no wider
-     bound: the clock gate is left out of the Liberty file (UNMET.md).
+     CLK->GCLK with GATE = 1, SCE = 0 (deck `comb_arc.sp`). No class has a wider held-out
+     bound (`[wider_bounds]` is empty; one would need its measured reason and at most twice the
+     specification's): the clock gate's transitions, where the clock's ramp reaches GCLK through
+     a single NAND stage, meet 5 % with the ramp term.
 4. **Liberty** (`liberty.py`): operating_conditions, voltage_map, pg_pin with each pin's
    related_power_pin and related_ground_pin, the ff group (next_state, clocked_on, clear,
    preset, clear_preset_var1/2), functions (Q "IQ", Q_N "IQN"), related_pin, timing_type,

@@ -30,31 +30,40 @@ command that prints it. No release while it has a row.
 Each fault is a deliberate test bug in `tests/faults/`, planted by `tests/test_faults.py` on a copy
 of the source tree. These two are caught by the device playback gate (model against transistor in
 ngspice) and, for Ec L, by the worked value at 50 nm; planted before the calculator's fit, the
-refit absorbs them and no gate of the CK->Q arc fails. Measured by `bash .ci/run` (its lines
-`FAULT ...`; alone: `pytest -rA tests/test_faults.py -k device_model_fault`) on a fresh clone of
-commit 9b530b9, 2026-12-17.
+refit absorbs them and no gate of the CK->Q arc fails: the arc's drive currents come from its
+transistors' own surfaces, which the fault does not touch, and the model only carries them
+between the sweep temperatures. Measured by `pytest -rA tests/test_faults.py -k device_model_fault`
+(lines `FAULT ...`) at commit 0421692, 2026-12-17; `bash .ci/run` prints the same lines.
 
 | fault | gate of sg13g2_dfrbp_1 CLK->Q | limit | measured | caught elsewhere by | command that prints it |
 |---|---|---|---|---|---|
-| the threshold temperature coefficient with its sign flipped, in the fitted device model (`vt_tempco_sign_fit.patch`) | held-out, worst class (cell_fall); V_cross | error/allowance 1; 30 mV | 0.552; 6.1 mV (7.1 mV without the fault) | device playback: Ieff off 73.8 % (limit 5 %) | `pytest -rA tests/test_faults.py -k device_model_fault` |
-| Ec L with L in um treated as nm (`ec_l_um_as_nm.patch`) | held-out, worst class (cell_fall); V_cross | error/allowance 1; 30 mV | 0.538; 9.2 mV | device playback: Ieff off 71.4 %; worked value 1.149 mA against 0.69 mA | `pytest -rA tests/test_faults.py -k device_model_fault` |
+| the threshold temperature coefficient with its sign flipped, in the fitted device model (`vt_tempco_sign_fit.patch`) | held-out, worst class (cell_fall); V_cross | error/allowance 1; 30 mV | 0.561 (0.561 without the fault); 10.4 mV (10.4 mV without) | device playback: Ieff off 73.8 % (limit 5 %) | `pytest -rA tests/test_faults.py -k device_model_fault` |
+| Ec L with L in um treated as nm (`ec_l_um_as_nm.patch`) | held-out, worst class (cell_fall); V_cross | error/allowance 1; 30 mV | 0.561; 10.9 mV | device playback: Ieff off 71.4 %; worked value 1.149 mA against 0.69 mA | `pytest -rA tests/test_faults.py -k device_model_fault` |
+
+## Figures not met
+
+A figure the report states, compared with the independent reference by a test that fails by
+more than its tolerance; the test stays in as a strict xfail until the figure is met.
+
+| figure | limit | measured | command that prints it |
+|---|---|---|---|
+| The input ramp's share of the delay at the held-out grid's slowest corner, 0.70 V and -40 C (the report's "ramp's share", the calculator's table against the independent deck at both input slews; `tests/test_calculator.py::test_ramp_shares_at_the_slowest_corner_against_independent_runs`) | within 30 % of the direct share or 1 point of the delay (the test's tolerance: a factor of 2 fails) | about half the direct share on every arc: sg13g2_dfrbp_1 CLK->Q 2.5 % against 4.8 % (cell_rise) and 1.9 % against 4.8 % (cell_fall); sg13g2_slgcp_1 CLK->GCLK 6.7 % against 10.4 %; the other arcs 1.8 to 3.7 points low (main job at 0421692). The supply lies below the lowest anchor, 0.75 V; each delay there is within its held-out allowance (worst -4.25 %, slgcp_1). At the fastest corner (1.65 V, -40 C) the shares agree within 3 points | `zavsat run` (report section "Every sequential arc"); `pytest -rA tests/test_calculator.py -k ramp_shares` |
 
 ## Left out of the written Liberty files
 
 Measured by the main job, `scripts/zavsat run` (every table entry; V_cross and the locus at 0, 25
-and 85 C), at commit 9b530b9 on 2026-12-17 (`reports/report_sensor_0p90V_m40C.md`, section "Left
-out of the Liberty file"). CI's fixed sample (`bash .ci/run`) sweeps each of these arcs' failing
-entry (slew 0.0966 ns, load 0.001 pF) and temperature (`inversion_sweep.ci_locus_misses`) and
-leaves out the same arcs (`tests/test_unmet.py`).
+and 85 C), at commit 0421692 on 2026-12-17 (`reports/report_sensor_0p90V_m40C.md`, section "Left
+out of the Liberty file"). CI's fixed sample (`bash .ci/run`) sweeps the locus of this arc at 25 C
+(`inversion_sweep.ci_locus_arcs`), where it misses too, and leaves out the same arc
+(`tests/test_unmet.py`).
 
 | arc | accuracy gate missed | limit | measured | command that prints it |
 |---|---|---|---|---|
-| `sg13g2_dfrbp_2 CLK->Q_N` | inversion locus V_inv(T) | 30 mV | 39.7 mV: V_inv(0 C), rise, slew 0.0966 ns, load 0.001 pF, calculator 1.2488 V, direct 1.2884 V (the other 23 locus entries within 28.3 mV; V_cross within 11.4 mV) | `zavsat inversion --cell sg13g2_dfrbp_2 --arc CLK->Q_N`; `zavsat run` |
-| `sg13g2_slgcp_1 CLK->GCLK` | inversion V_cross; inversion locus V_inv(T) | 30 mV each | V_cross 41.6 mV (fall, slew 0.0966 ns, load 0.001 pF: calculator 1.3545 V, direct 1.3961 V); V_inv(0 C) of the rise at that entry: none in 0.70..1.65 V from the calculator, 1.5391 V direct; V_inv(25 C) 51.4 mV | `zavsat inversion --cell sg13g2_slgcp_1`; `zavsat run` |
+| `sg13g2_slgcp_1 CLK->GCLK` | inversion locus V_inv(T) | 30 mV | V_inv(0 C), rise, slew 0.0966 ns, load 0.001 pF: none in 0.70..1.65 V from the calculator, 1.5391 V direct; V_inv(25 C) there +68.7 mV (1.5195 V against 1.4508 V). Sensitivity of the ratio delay(T + 10 C)/delay(T - 10 C) at those supplies: +0.12 and +0.16 % per 100 mV (direct +0.27 and +0.24): a 0.5 % error of that ratio moves the supply 423 and 320 mV. The other 22 locus entries of the arc within 24.7 mV; V_cross within 12.5 mV at every entry (sensitivity -1.7 to -6.6 % per 100 mV) | `zavsat inversion --cell sg13g2_slgcp_1`; `zavsat run` |
 
-sg13g2_dfrbp_2 is written with its CLK->Q arc alone. The clock gate's CLK->GCLK is its only delay
-arc, so sg13g2_slgcp_1 is not in the written file; at that entry the clock's ramp reaches GCLK
-through a single NAND stage, and the calculator's form (the output stage's drive) does not carry
-the ramp's share of the delay (the issue on the input ramp's share takes it up). The locus of
-dfrbp_2's CLK->Q_N misses at 0 C, at one entry; at the same entry and temperature dfrbp_1's
-CLK->Q_N is 29.7 mV off, inside the limit by 0.3 mV.
+The clock gate's CLK->GCLK is its only delay arc, so sg13g2_slgcp_1 is not in the written file.
+At the slow input slew into the small load the clock's ramp reaches GCLK through a single NAND
+stage; the delay's temperature dependence there flattens at the high supplies where the rise's
+locus lies (1.45 to 1.54 V at 0 to 25 C), and the locus asks for the ratio over 20 K right to a
+few hundredths of a percent. Its transitions, which needed a wider held-out bound, now meet 5 %
+with the calculator's ramp term (held-out worst +2.31 % rise, +2.22 % fall).
