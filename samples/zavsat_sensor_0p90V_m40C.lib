@@ -1,8 +1,7 @@
 library (zavsat_sensor_0p90V_m40C) {
   comment : "Zavsat sensor_0p90V_m40C: mos_tt, 0.9 V, -40.0 C; every table from the project's own ngspice runs";
-  comment : "sequential cells (sg13g2_dfrbp_1, sg13g2_dfrbp_2, sg13g2_sdfbbp_1, sg13g2_dlhq_1, sg13g2_dllrq_1, sg13g2_slgcp_1): scaling calculator from device fits, anchors at 9 (VDD, T) points";
+  comment : "sequential cells (sg13g2_dfrbp_1, sg13g2_dfrbp_2, sg13g2_sdfbbp_1, sg13g2_dlhq_1, sg13g2_dllrq_1, sg13g2_slgcp_1): scaling calculator from device fits, 9 (VDD, T) anchors per table entry, its middle supply placed at the crossing a first fit predicts";
   comment : "other cells: direct transient runs at this corner";
-  comment : "left out, its model missed an accuracy gate (the run's report says which): sg13g2_dfrbp_2 CLK->Q_N";
   comment : "left out, its model missed an accuracy gate (the run's report says which): sg13g2_slgcp_1 CLK->GCLK";
   delay_model : table_lookup;
   time_unit : "1ns";
@@ -91,32 +90,32 @@ library (zavsat_sensor_0p90V_m40C) {
           index_1 ("0.0186, 0.0966");
           index_2 ("0.001, 0.0234");
           values ( \
-            "0.404064, 0.529143", \
-            "0.453459, 0.578217" \
+            "0.403899, 0.529023", \
+            "0.453863, 0.578201" \
           );
         }
         cell_fall (zavsat_delay_0) {
           index_1 ("0.0186, 0.0966");
           index_2 ("0.001, 0.0234");
           values ( \
-            "0.369996, 0.486389", \
-            "0.420375, 0.536784" \
+            "0.370012, 0.48664", \
+            "0.421259, 0.537121" \
           );
         }
         rise_transition (zavsat_delay_0) {
           index_1 ("0.0186, 0.0966");
           index_2 ("0.001, 0.0234");
           values ( \
-            "0.0335155, 0.191112", \
-            "0.0335568, 0.191112" \
+            "0.0334273, 0.190299", \
+            "0.0335686, 0.190341" \
           );
         }
         fall_transition (zavsat_delay_0) {
           index_1 ("0.0186, 0.0966");
           index_2 ("0.001, 0.0234");
           values ( \
-            "0.0300866, 0.168827", \
-            "0.0301066, 0.168836" \
+            "0.0299888, 0.167929", \
+            "0.0299382, 0.167756" \
           );
         }
       }
@@ -134,32 +133,32 @@ library (zavsat_sensor_0p90V_m40C) {
           index_1 ("0.0186, 0.0966");
           index_2 ("0.001, 0.0234");
           values ( \
-            "0.282181, 0.444302", \
-            "0.332189, 0.493882" \
+            "0.282251, 0.444359", \
+            "0.333281, 0.493993" \
           );
         }
         cell_fall (zavsat_delay_0) {
           index_1 ("0.0186, 0.0966");
           index_2 ("0.001, 0.0234");
           values ( \
-            "0.305089, 0.488444", \
-            "0.354145, 0.53761" \
+            "0.30498, 0.488455", \
+            "0.35457, 0.537582" \
           );
         }
         rise_transition (zavsat_delay_0) {
           index_1 ("0.0186, 0.0966");
           index_2 ("0.001, 0.0234");
           values ( \
-            "0.0501664, 0.209643", \
-            "0.0501735, 0.209636" \
+            "0.0501772, 0.208967", \
+            "0.050176, 0.208991" \
           );
         }
         fall_transition (zavsat_delay_0) {
           index_1 ("0.0186, 0.0966");
           index_2 ("0.001, 0.0234");
           values ( \
-            "0.0626212, 0.209309", \
-            "0.062674, 0.209321" \
+            "0.06257, 0.208927", \
+            "0.0626301, 0.208802" \
           );
         }
       }
@@ -219,32 +218,32 @@ library (zavsat_sensor_0p90V_m40C) {
           index_1 ("0.0186, 0.0966");
           index_2 ("0.001, 0.0234");
           values ( \
-            "0.49403, 0.56655", \
-            "0.54371, 0.615984" \
+            "0.493789, 0.566373", \
+            "0.543992, 0.616129" \
           );
         }
         cell_fall (zavsat_delay_0) {
           index_1 ("0.0186, 0.0966");
           index_2 ("0.001, 0.0234");
           values ( \
-            "0.434999, 0.50451", \
-            "0.485625, 0.554957" \
+            "0.434978, 0.504644", \
+            "0.486388, 0.555481" \
           );
         }
         rise_transition (zavsat_delay_0) {
           index_1 ("0.0186, 0.0966");
           index_2 ("0.001, 0.0234");
           values ( \
-            "0.0377341, 0.108908", \
-            "0.0376943, 0.108916" \
+            "0.0377495, 0.108536", \
+            "0.037799, 0.108531" \
           );
         }
         fall_transition (zavsat_delay_0) {
           index_1 ("0.0186, 0.0966");
           index_2 ("0.001, 0.0234");
           values ( \
-            "0.0334141, 0.100292", \
-            "0.0334293, 0.100299" \
+            "0.0333678, 0.099912", \
+            "0.0332796, 0.0997961" \
           );
         }
       }
@@ -254,6 +253,43 @@ library (zavsat_sensor_0p90V_m40C) {
       function : "IQN";
       related_power_pin : VDD;
       related_ground_pin : VSS;
+      timing () {
+        related_pin : "CLK";
+        timing_type : rising_edge;
+        timing_sense : non_unate;
+        cell_rise (zavsat_delay_0) {
+          index_1 ("0.0186, 0.0966");
+          index_2 ("0.001, 0.0234");
+          values ( \
+            "0.289743, 0.393603", \
+            "0.341139, 0.444351" \
+          );
+        }
+        cell_fall (zavsat_delay_0) {
+          index_1 ("0.0186, 0.0966");
+          index_2 ("0.001, 0.0234");
+          values ( \
+            "0.323296, 0.446401", \
+            "0.373188, 0.496174" \
+          );
+        }
+        rise_transition (zavsat_delay_0) {
+          index_1 ("0.0186, 0.0966");
+          index_2 ("0.001, 0.0234");
+          values ( \
+            "0.0486126, 0.137864", \
+            "0.0486568, 0.137792" \
+          );
+        }
+        fall_transition (zavsat_delay_0) {
+          index_1 ("0.0186, 0.0966");
+          index_2 ("0.001, 0.0234");
+          values ( \
+            "0.0617926, 0.155078", \
+            "0.0617552, 0.154958" \
+          );
+        }
+      }
     }
   }
   cell (sg13g2_sdfbbp_1) {
@@ -337,32 +373,32 @@ library (zavsat_sensor_0p90V_m40C) {
           index_1 ("0.0186, 0.0966");
           index_2 ("0.001, 0.0234");
           values ( \
-            "0.6306, 0.756449", \
-            "0.680902, 0.806356" \
+            "0.630626, 0.756541", \
+            "0.680969, 0.805992" \
           );
         }
         cell_fall (zavsat_delay_0) {
           index_1 ("0.0186, 0.0966");
           index_2 ("0.001, 0.0234");
           values ( \
-            "0.530675, 0.647877", \
-            "0.579949, 0.697164" \
+            "0.530737, 0.648202", \
+            "0.580051, 0.697053" \
           );
         }
         rise_transition (zavsat_delay_0) {
           index_1 ("0.0186, 0.0966");
           index_2 ("0.001, 0.0234");
           values ( \
-            "0.0346232, 0.192343", \
-            "0.0346571, 0.19234" \
+            "0.0345255, 0.191496", \
+            "0.0345947, 0.191555" \
           );
         }
         fall_transition (zavsat_delay_0) {
           index_1 ("0.0186, 0.0966");
           index_2 ("0.001, 0.0234");
           values ( \
-            "0.0317683, 0.170646", \
-            "0.0317737, 0.170644" \
+            "0.0316673, 0.169828", \
+            "0.0316544, 0.169725" \
           );
         }
       }
@@ -380,32 +416,32 @@ library (zavsat_sensor_0p90V_m40C) {
           index_1 ("0.0186, 0.0966");
           index_2 ("0.001, 0.0234");
           values ( \
-            "0.431645, 0.585261", \
-            "0.480733, 0.633938" \
+            "0.431739, 0.585357", \
+            "0.480949, 0.633619" \
           );
         }
         cell_fall (zavsat_delay_0) {
           index_1 ("0.0186, 0.0966");
           index_2 ("0.001, 0.0234");
           values ( \
-            "0.518705, 0.687355", \
-            "0.568986, 0.737378" \
+            "0.518834, 0.687573", \
+            "0.569184, 0.73703" \
           );
         }
         rise_transition (zavsat_delay_0) {
           index_1 ("0.0186, 0.0966");
           index_2 ("0.001, 0.0234");
           values ( \
-            "0.0491243, 0.204396", \
-            "0.0491349, 0.204395" \
+            "0.0491141, 0.203689", \
+            "0.0491732, 0.20371" \
           );
         }
         fall_transition (zavsat_delay_0) {
           index_1 ("0.0186, 0.0966");
           index_2 ("0.001, 0.0234");
           values ( \
-            "0.0598703, 0.199779", \
-            "0.059867, 0.199779" \
+            "0.0598482, 0.19934", \
+            "0.0598336, 0.199279" \
           );
         }
       }
@@ -456,32 +492,32 @@ library (zavsat_sensor_0p90V_m40C) {
           index_1 ("0.0186, 0.0966");
           index_2 ("0.001, 0.0234");
           values ( \
-            "0.313167, 0.438476", \
-            "0.36053, 0.485603" \
+            "0.313137, 0.438361", \
+            "0.360691, 0.485301" \
           );
         }
         cell_fall (zavsat_delay_0) {
           index_1 ("0.0186, 0.0966");
           index_2 ("0.001, 0.0234");
           values ( \
-            "0.33405, 0.451113", \
-            "0.38288, 0.500055" \
+            "0.334121, 0.451375", \
+            "0.383145, 0.499922" \
           );
         }
         rise_transition (zavsat_delay_0) {
           index_1 ("0.0186, 0.0966");
           index_2 ("0.001, 0.0234");
           values ( \
-            "0.0305694, 0.190344", \
-            "0.0305594, 0.190345" \
+            "0.0303905, 0.18943", \
+            "0.0303672, 0.189543" \
           );
         }
         fall_transition (zavsat_delay_0) {
           index_1 ("0.0186, 0.0966");
           index_2 ("0.001, 0.0234");
           values ( \
-            "0.0294486, 0.168383", \
-            "0.0294263, 0.168378" \
+            "0.0293818, 0.167534", \
+            "0.0293571, 0.167378" \
           );
         }
       }
@@ -492,32 +528,32 @@ library (zavsat_sensor_0p90V_m40C) {
           index_1 ("0.0186, 0.0966");
           index_2 ("0.001, 0.0234");
           values ( \
-            "0.35434, 0.479402", \
-            "0.401307, 0.526322" \
+            "0.354265, 0.479233", \
+            "0.401385, 0.525699" \
           );
         }
         cell_fall (zavsat_delay_0) {
           index_1 ("0.0186, 0.0966");
           index_2 ("0.001, 0.0234");
           values ( \
-            "0.312938, 0.429735", \
-            "0.358326, 0.47536" \
+            "0.313023, 0.430011", \
+            "0.35836, 0.475102" \
           );
         }
         rise_transition (zavsat_delay_0) {
           index_1 ("0.0186, 0.0966");
           index_2 ("0.001, 0.0234");
           values ( \
-            "0.0302467, 0.190337", \
-            "0.0301941, 0.190338" \
+            "0.0301043, 0.189414", \
+            "0.0300758, 0.189511" \
           );
         }
         fall_transition (zavsat_delay_0) {
           index_1 ("0.0186, 0.0966");
           index_2 ("0.001, 0.0234");
           values ( \
-            "0.0286626, 0.168339", \
-            "0.028674, 0.168348" \
+            "0.0285749, 0.167512", \
+            "0.0285938, 0.167407" \
           );
         }
       }
@@ -577,32 +613,32 @@ library (zavsat_sensor_0p90V_m40C) {
           index_1 ("0.0186, 0.0966");
           index_2 ("0.001, 0.0234");
           values ( \
-            "0.43398, 0.568747", \
-            "0.480265, 0.614739" \
+            "0.433935, 0.568738", \
+            "0.480582, 0.614454" \
           );
         }
         cell_fall (zavsat_delay_0) {
           index_1 ("0.0186, 0.0966");
           index_2 ("0.001, 0.0234");
           values ( \
-            "0.33388, 0.45381", \
-            "0.380482, 0.500644" \
+            "0.333875, 0.453993", \
+            "0.380896, 0.500615" \
           );
         }
         rise_transition (zavsat_delay_0) {
           index_1 ("0.0186, 0.0966");
           index_2 ("0.001, 0.0234");
           values ( \
-            "0.0401952, 0.196052", \
-            "0.0402116, 0.196051" \
+            "0.0402006, 0.195246", \
+            "0.0402215, 0.195292" \
           );
         }
         fall_transition (zavsat_delay_0) {
           index_1 ("0.0186, 0.0966");
           index_2 ("0.001, 0.0234");
           values ( \
-            "0.0319452, 0.169719", \
-            "0.0319652, 0.169714" \
+            "0.0319238, 0.168831", \
+            "0.0319109, 0.168737" \
           );
         }
       }
@@ -613,32 +649,32 @@ library (zavsat_sensor_0p90V_m40C) {
           index_1 ("0.0186, 0.0966");
           index_2 ("0.001, 0.0234");
           values ( \
-            "0.39215, 0.526559", \
-            "0.439673, 0.573742" \
+            "0.392149, 0.526465", \
+            "0.439555, 0.572885" \
           );
         }
         cell_fall (zavsat_delay_0) {
           index_1 ("0.0186, 0.0966");
           index_2 ("0.001, 0.0234");
           values ( \
-            "0.342169, 0.461681", \
-            "0.387503, 0.507153" \
+            "0.342291, 0.46199", \
+            "0.387452, 0.506696" \
           );
         }
         rise_transition (zavsat_delay_0) {
           index_1 ("0.0186, 0.0966");
           index_2 ("0.001, 0.0234");
           values ( \
-            "0.0397165, 0.196004", \
-            "0.0397074, 0.195994" \
+            "0.0396747, 0.195117", \
+            "0.0397042, 0.195185" \
           );
         }
         fall_transition (zavsat_delay_0) {
           index_1 ("0.0186, 0.0966");
           index_2 ("0.001, 0.0234");
           values ( \
-            "0.0310987, 0.169663", \
-            "0.0310157, 0.16967" \
+            "0.0310209, 0.168824", \
+            "0.0309656, 0.168779" \
           );
         }
       }

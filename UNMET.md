@@ -33,7 +33,7 @@ ngspice) and, for Ec L, by the worked value at 50 nm; planted before the calcula
 refit absorbs them and no gate of the CK->Q arc fails: the arc's drive currents come from its
 transistors' own surfaces, which the fault does not touch, and the model only carries them
 between the sweep temperatures. Measured by `pytest -rA tests/test_faults.py -k device_model_fault`
-(lines `FAULT ...`) at commit 0421692, 2026-12-17; `bash .ci/run` prints the same lines.
+(lines `FAULT ...`) at commit f642fe6, 2026-12-17; `bash .ci/run` prints the same lines.
 
 | fault | gate of sg13g2_dfrbp_1 CLK->Q | limit | measured | caught elsewhere by | command that prints it |
 |---|---|---|---|---|---|
@@ -47,12 +47,12 @@ more than its tolerance; the test stays in as a strict xfail until the figure is
 
 | figure | limit | measured | command that prints it |
 |---|---|---|---|
-| The input ramp's share of the delay at the held-out grid's slowest corner, 0.70 V and -40 C (the report's "ramp's share", the calculator's table against the independent deck at both input slews; `tests/test_calculator.py::test_ramp_shares_at_the_slowest_corner_against_independent_runs`) | within 30 % of the direct share or 1 point of the delay (the test's tolerance: a factor of 2 fails) | about half the direct share on every arc: sg13g2_dfrbp_1 CLK->Q 2.5 % against 4.8 % (cell_rise) and 1.9 % against 4.8 % (cell_fall); sg13g2_slgcp_1 CLK->GCLK 6.7 % against 10.4 %; the other arcs 1.8 to 3.7 points low (main job at 0421692). The supply lies below the lowest anchor, 0.75 V; each delay there is within its held-out allowance (worst -4.25 %, slgcp_1). At the fastest corner (1.65 V, -40 C) the shares agree within 3 points | `zavsat run` (report section "Every sequential arc"); `pytest -rA tests/test_calculator.py -k ramp_shares` |
+| The input ramp's share of the delay at the held-out grid's slowest corner, 0.70 V and -40 C (the report's "ramp's share", the calculator's table against the independent deck at both input slews; `tests/test_calculator.py::test_ramp_shares_at_the_slowest_corner_against_independent_runs`) | within 30 % of the direct share or 1 point of the delay (the test's tolerance: a factor of 2 fails) | about half the direct share on every arc: sg13g2_dfrbp_1 CLK->Q 2.5 % against 4.8 % (cell_rise) and 1.9 % against 4.8 % (cell_fall); sg13g2_slgcp_1 CLK->GCLK 6.7 % against 10.4 %; the other arcs 1.8 to 3.7 points low (main job at f642fe6). The supply lies below the lowest anchor, 0.75 V; each delay there is within its held-out allowance (worst -4.25 %, slgcp_1). At the fastest corner (1.65 V, -40 C) the shares agree within 3 points | `zavsat run` (report section "Every sequential arc"); `pytest -rA tests/test_calculator.py -k ramp_shares` |
 
 ## Left out of the written Liberty files
 
 Measured by the main job, `scripts/zavsat run` (every table entry; V_cross and the locus at 0, 25
-and 85 C), at commit 0421692 on 2026-12-17 (`reports/report_sensor_0p90V_m40C.md`, section "Left
+and 85 C), at commit f642fe6 on 2026-12-17 (`reports/report_sensor_0p90V_m40C.md`, section "Left
 out of the Liberty file"). CI's fixed sample (`bash .ci/run`) sweeps the locus of this arc at 25 C
 (`inversion_sweep.ci_locus_arcs`), where it misses too, and leaves out the same arc
 (`tests/test_unmet.py`).
