@@ -114,6 +114,7 @@ FUNCTIONS = [
     ("zavsat.spine", "worst_path_difference"),        # whether a scan flop's two paths are kept apart
     ("zavsat.reference_constraints", "margin_ns"),
     ("zavsat.anchors", "middle_supply"),                # the clear supply nearest the predicted crossing
+    ("zavsat.calculator", "fit_ramp"),                  # the ramp constant of least squared residual
 ]
 
 # interpolations: (file, qualified name of the function, old text, new text)

@@ -11,8 +11,8 @@ anchors.corners (a full grid of three supplies by three temperatures):
 3. the entry's middle supply goes there at each temperature: the mean of the edges'
    predicted crossings, kept within anchors.middle_range_v, rounded to
    anchors.middle_step_v and at least anchors.middle_clearance_v from every supply of the
-   held-out grid, of anchors.heldout and of the use corners; the middle supply of anchors.corners where neither edge crosses in the
-   accepted supply range.
+   held-out grid, of anchors.heldout and of the use corners; the middle supply of
+   anchors.corners where neither edge crosses in the accepted supply range.
 Nine anchors per entry (heldout.max_anchor_points), none on the held-out grid."""
 from __future__ import annotations
 

@@ -32,10 +32,12 @@ with k >= 0 and nphi = RAMP_NPHI_V fixed. The ramp sweeps the input from 0 to V 
 (its 20-80 % time is the slew); both devices conduct while it lies between VT_n and
 V - VT_p, a share (V - VT_n - VT_p)/V of it, and none below VT_n + VT_p: a kink that a form
 smooth in ln V alone cannot follow. The term is in ns, added to the drive's part; k holds
-the 1/0.6 and the share of that window the output edge takes on. Measured on
-sg13g2_slgcp_1 CLK->GCLK (slew 0.0966 ns, load 0.001 pF), it takes the held-out worst of the
-transitions from 8.8 % to 3.4 %. It moves with T through VT_n + VT_p only: it belongs to the
-threshold term of the temperature decomposition. The delays keep the form above.
+the 1/0.6 and the share of that window the output edge takes on. On sg13g2_slgcp_1
+CLK->GCLK, where at the slow input slew the clock's ramp reaches GCLK through a single NAND
+stage, the main job's held-out worst transitions are +2.31 % (rise) and +2.22 % (fall) with
+it (`zavsat run` at f642fe6), 5.64 % and 8.45 % without it (at 9b530b9). It moves with T
+through VT_n + VT_p only: it belongs to the threshold term of the temperature decomposition.
+The delays keep the form above.
 
 Each table entry has its own anchors (its own transient runs; see the README's "Anchors"
 for the rule that places them), at most heldout.max_anchor_points of them, spanning three
@@ -157,13 +159,13 @@ def fit_ramp(x: np.ndarray, ramp_ns: np.ndarray, y: np.ndarray, lower: np.ndarra
         ks = np.linspace(0.0, k_max, RAMP_GRID + 1)[:-1]
         vals = np.array([solve(k)[0] for k in ks])
         b = int(np.argmin(vals))
-        lo, hi = ks[max(b - 1, 0)], ks[min(b + 1, len(ks) - 1)]
+        # the scan's neighbours of its best step; past the last step, up to k_max itself
+        lo = ks[b - 1] if b > 0 else 0.0
+        hi = ks[b + 1] if b + 1 < len(ks) else k_max * (1.0 - 1e-9)
         k = float(ks[b])
-        if hi > lo:
-            r = minimize_scalar(lambda q: solve(q)[0], bounds=(lo, hi), method="bounded",
-                                options={"xatol": 1e-9 * max(k_max, 1.0)})
-            if r.success and r.fun < vals[b]:
-                k = float(r.x)
+        r = minimize_scalar(lambda q: solve(q)[0], bounds=(lo, hi), method="bounded", options={"xatol": 1e-12})
+        if r.success and r.fun < vals[b]:
+            k = float(r.x)
     obj, c = solve(k)
     if c is None:
         raise CalculatorError("the transition's fit has no solution with a non-negative ramp constant")

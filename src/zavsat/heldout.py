@@ -138,8 +138,8 @@ def summary(cfg: Config, pairs: dict) -> list[dict]:
 
 def class_errors(arcs: list[tuple[str, dict]], kind: str) -> tuple[list, np.ndarray, list[str]]:
     """One kind's signed relative errors pooled over the arcs of a class (arcs: (label,
-    held-out pairs)), each over the entries it ran: (points as errors() gives them, with
-    the arc's index in place of nothing: ((Point, table point), arc index)), errors, labels."""
+    held-out pairs)), each over the entries it ran. Returns (points, errors, labels): each
+    point ((Point, table point), the index of its arc in labels), as worst_of reads them."""
     pts, rel, labels = [], [], []
     for n, (label, pairs) in enumerate(arcs):
         p_, pr, ck = errors(pairs, kind, entries_run(pairs))

@@ -1,7 +1,7 @@
 """Effective currents of the cells' own transistors at any (VDD, T): Ieff = (IH + IL)/2
-read from their Id(VGS, VDS) surfaces at the sweep temperatures, and between those
-temperatures interpolated in ln Ieff with the drive model's own curvature in T (so the
-fitted VT(T), mu(T) and vsat(T) carry the temperature between and beyond the sweeps)."""
+read from their Id(VGS, VDS) surfaces at the sweep temperatures; between those
+temperatures the drive model carries ln Ieff (its fitted VT(T), mu(T) and vsat(T)) and the
+surfaces' residual from it follows a cubic spline in T, and beyond them the model alone."""
 from __future__ import annotations
 
 from dataclasses import dataclass, field
@@ -32,14 +32,10 @@ class IeffTable:
         return np.interp(vdd, self.vdd_v, self.ieff_a[temperature_c])
 
 
-def residual_at(temps, resid, temperature_c: float):
-    """The residual's cubic spline in T (not-a-knot) through resid[k] at temps[k] (rising),
-    read at temperature_c inside them: a parabola through three points, a line through two."""
-    return residual_spline(temps, resid)(temperature_c)
-
-
 def residual_spline(temps, resid):
-    """The function T -> residual that residual_at reads."""
+    """The residual's cubic spline in T (not-a-knot) through resid[k] at temps[k] (rising),
+    as a function of the temperature inside them: a parabola through three points, a line
+    through two."""
     from scipy.interpolate import CubicSpline
     temps = np.asarray(temps, float)
     resid = np.asarray(resid, float)
