@@ -5,8 +5,8 @@ not built: every row, cell, corner and fault, each with its limit, its measured 
 command that prints it. No release while it has a row.
 
 - Only a test of a row here may be xfail, and strict (`tests/test_unmet.py`,
-  `tests/test_faults.py`): once the row is met, its test passes, strict xfail fails the suite,
-  and the row and the mark go together.
+  `tests/test_faults.py`, `tests/test_calculator.py`): once the row is met, its test passes,
+  strict xfail fails the suite, and the row and the mark go together.
 - An accuracy gate (held-out error, inversion supply, timed path, report_dcalc against the
   calculator, median against the shipped tables) never stands here: each fails CI when it is
   missed on anything written. An arc or cell whose model misses one is left out of the written
