@@ -226,7 +226,7 @@ def test_ramp_feature_is_zero_below_both_thresholds_and_grows_above():
     v = vt_sum + 0.5
     assert calculator.ramp_feature(cur, DRIVE, v, 27.0) == pytest.approx(0.5 / v, rel=1e-5)
     # its derivative in VT_n + VT_p (the threshold term of the temperature decomposition),
-    # against thresholds shifted by hand
+    # against thresholds shifted in the test itself
     h = 1e-5
 
     class Shifted(StandInCurrents):

@@ -196,7 +196,7 @@ def test_ramp_shares_at_the_fastest_corner_against_independent_runs(cfg, kit, ru
             assert np.all(fa.calc.ramp_share(kind, slow.vdd_v, slow.temperature_c) < 0.01), fa.label
 
 
-@pytest.mark.xfail(strict=True, reason="UNMET.md: the input ramp's share of the delay at the slowest corner")
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason="UNMET.md: the input ramp's share of the delay at the slowest corner")
 def test_ramp_shares_at_the_slowest_corner_against_independent_runs(cfg, kit, run):
     """The same at the slowest corner (0.70 V, -40 C, below the lowest anchor supply)."""
     from zavsat import pipeline

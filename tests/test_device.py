@@ -10,23 +10,45 @@ from zavsat.gates import within_abs, within_rel
 pytestmark = pytest.mark.unit
 
 
+# The worked values through the drive model the product uses (physics.drive_current):
+# mu = 300 cm2/Vs, vsat = 1e7 cm/s, Cox = 2.3e-6 F/cm2, W = 1 um, Vov = 0.5 V. theta = eta = 0,
+# and VGS = 0.8 V over VT = 0.3 V, where the smooth overdrive is VGS - VT to within 4 uV.
+WORKED = device.DriveParams(0.3, 300.0, 1e7, 0.0, 0.0, 1.0, 27.0)
+WORKED_VGS_V, WORKED_VDS_V, WORKED_W_UM, WORKED_COX = 0.8, 1.0, 1.0, 2.3e-6
+
+
+def _worked_current(l_um):
+    return device.drive_current(WORKED_VGS_V, WORKED_VDS_V, WORKED_W_UM, l_um, WORKED_COX, WORKED)
+
+
+def _square_law(vov_v, w_um, l_um, cox, mu):
+    """The long-channel square law mu Cox W/(2L) Vov^2 (A), W and L in um."""
+    return mu * cox * w_um / (2.0 * l_um) * vov_v ** 2
+
+
+def test_the_worked_overdrive_is_half_a_volt():
+    assert float(device.overdrive(WORKED_VGS_V, WORKED_VDS_V, WORKED)) == pytest.approx(0.5, abs=4e-6)
+
+
 def test_idsat_50nm(cfg):
     lim = cfg.limits
-    i = device.idsat_vsat(0.5, 1e-4, 50e-7, 2.3e-6, 300, 1e7)
-    assert within_abs(i, lim.idsat_50nm_a, lim.idsat_50nm_tol_a)
+    assert within_abs(_worked_current(0.05), lim.idsat_50nm_a, lim.idsat_50nm_tol_a)
 
 
 def test_square_law_at_10um(cfg):
-    v = device.idsat_vsat(0.5, 1e-4, 10e-4, 2.3e-6, 300, 1e7)
-    s = device.idsat_square(0.5, 1e-4, 10e-4, 2.3e-6, 300)
+    v = _worked_current(10.0)
+    s = _square_law(0.5, WORKED_W_UM, 10.0, WORKED_COX, WORKED.mu_cm2)
     assert within_rel(v, s, cfg.limits.square_law_10um_rel)
     # and at 50 nm the same model is far from the square law (40 % of it)
-    assert device.idsat_vsat(0.5, 1e-4, 50e-7, 2.3e-6, 300, 1e7) / \
-        device.idsat_square(0.5, 1e-4, 50e-7, 2.3e-6, 300) == pytest.approx(0.40, abs=0.01)
+    assert _worked_current(0.05) / _square_law(0.5, WORKED_W_UM, 0.05, WORKED_COX, WORKED.mu_cm2) == \
+        pytest.approx(0.40, abs=0.01)
 
 
-def test_idsat_below_threshold_is_zero():
-    assert device.idsat_vsat(-0.1, 1e-4, 50e-7, 2.3e-6, 300, 1e7) == 0.0
+def test_the_drive_current_below_threshold_falls_with_the_swing():
+    """The smooth overdrive: 0.1 V below threshold the current is orders of magnitude below
+    the worked value (the documents' model is zero there), never negative."""
+    i = device.drive_current(0.2, 1.0, WORKED_W_UM, 0.05, WORKED_COX, WORKED)
+    assert 0.0 < i < 1e-3 * _worked_current(0.05)
 
 
 def _degraded_curve(step=0.02):
@@ -60,16 +82,6 @@ def test_gm_over_id(cfg):
 def test_two_point_swing_on_exponential():
     vg, isub = _exp_curve()
     assert device.swing_two_point(vg, isub, 1e-11, 1e-10) == pytest.approx(0.08, rel=1e-9)
-
-
-def test_fit_vsat_recovers_parameters():
-    cox = device.cox_f_per_cm2(2.5)
-    vg = np.arange(0, 1.21, 0.01)
-    i = device.idsat_vsat(vg - 0.42, 10e-4, 0.13e-4, cox, 250.0, 7e6)
-    f = device.fit_vsat(vg, i, 10.0, 0.13, cox, vt_guess=0.45)
-    assert f.vt_v == pytest.approx(0.42, abs=1e-4)
-    assert f.mu_cm2 == pytest.approx(250.0, rel=1e-3)
-    assert f.vsat_cm_s == pytest.approx(7e6, rel=1e-3)
 
 
 def test_cox_from_oxide():

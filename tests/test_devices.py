@@ -59,7 +59,7 @@ def test_threshold_falls_and_mobility_falls_with_temperature(ds):
 
 
 def test_model_follows_the_transistor_from_27_to_125C(cfg, ds):
-    # the measurement: Ieff(125 C)/Ieff(27 C) at 1.08 V, model against the transistor
+    # Ieff(125 C)/Ieff(27 C) at 1.08 V, model against the transistor
     for pol, m in ds.models.items():
         p27, p125 = (ds.point(pol, m.reference_w_um, m.reference_l_um, t) for t in (27.0, 125.0))
         tr = p125.ieff_at(1.08) / p27.ieff_at(1.08)

@@ -24,7 +24,8 @@ def test_drive_model_reduces_to_the_documents_model_above_threshold():
     # eta = theta = 0 and a strong overdrive: the smooth overdrive is VGS - VT
     p = physics.DriveParams(0.3, 300.0, 1e7, 0.0, 0.0, 1.0, 27.0)
     i = physics.drive_current(0.8, 1.0, 1.0, 0.05, 2.3e-6, p)
-    assert i == pytest.approx(physics.idsat_vsat(0.5, 1e-4, 50e-7, 2.3e-6, 300, 1e7), rel=1e-4)
+    w_cm, l_cm, cox, vsat, mu, vov = 1e-4, 50e-7, 2.3e-6, 1e7, 300.0, 0.5
+    assert i == pytest.approx(w_cm * cox * vsat * vov ** 2 / (vov + 2 * vsat / mu * l_cm), rel=1e-4)
 
 
 def test_drive_model_weak_inversion_slope_is_the_swing():

@@ -64,7 +64,9 @@ def _entries_of_written(cfg, kit, run, copy, cells, out):
     chosen = run.cells if cells is None else [c for c in run.all_cells if c.info.name in cells]
     content = LibraryContent(f"zavsat_{run.corner.name}", run.corner, chosen)
     lib = faultlib.write_with(copy, content, run.header, kit, out)
-    return entries.check_entries(cfg, kit, lib, run.corner)     # replayed from the cache: no new runs
+    # replayed from the cache: no new runs; a library of chosen cells holds them whether left out or not
+    return entries.check_entries(cfg, kit, lib, run.corner,
+                                 left_out=[lo.arc for lo in run.left_out] if cells is None else ())
 
 
 WRITER = [
@@ -239,7 +241,7 @@ def model_faults(cfg, full, copies, tmp_path_factory):
     for fault in ("vt_tempco_sign_fit", "ec_l_um_as_nm"):
         copy, tmp = copies(fault), tmp_path_factory.mktemp(f"{fault}_run")
         r = faultlib.run_zavsat(copy, "devices", "--out", str(tmp / "devices"))
-        assert r.returncode == 0, r.stderr[-3000:]
+        assert r.returncode in (0, 1), r.stderr[-3000:]          # 1: a playback gate failed; 2 an error
         d = json.loads((tmp / "devices" / "devices.json").read_text())
         playback = in_sample_gate(cfg, [Playback(**p) for p in d["playback"]])
         found[fault] = (playback, ck_q_gates(cfg, full, copy, _build(copy, tmp), tmp))
@@ -276,7 +278,7 @@ def test_a_device_model_fault_is_measured_on_ck_q(model_faults, fault):
     assert len(ck_q) == len(KINDS) + 1 and all(math.isfinite(g.measured) for g in ck_q)
 
 
-@pytest.mark.xfail(strict=True, reason="UNMET.md: device-model faults planted before the calculator's fit are "
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason="UNMET.md: device-model faults planted before the calculator's fit are "
                                        "absorbed by its refit; no gate of the CK->Q arc sees them")
 @pytest.mark.parametrize("fault", ["vt_tempco_sign_fit", "ec_l_um_as_nm"])
 def test_a_device_model_fault_fails_a_ck_q_gate(model_faults, fault):

@@ -51,10 +51,9 @@ def test_every_flop_arc_passes_the_heldout_gate(cfg, run):
         for out in ("Q", "Q_N"):
             assert any(l.startswith(f"{cell} CLK->{out}") and not l[len(f'{cell} CLK->{out}'):].startswith("_")
                        for l in labels), (cell, out)
-    # CI runs the held-out grid on heldout_sweep.ci_arcs; the main job on every arc
-    sampled = [fa for fa in run.arcs if fa.label in cfg.heldout_ci_arcs]
-    assert {fa.label for fa in sampled} == {a for a in cfg.heldout_ci_arcs}
-    assert all(not fa.gates for fa in run.arcs if fa not in sampled)
+    # CI runs the held-out grid on heldout_sweep.ci_arcs, every arc; the main job on every arc too
+    sampled = [fa for fa in run.arcs if fa.info.kind == "flop"]
+    assert {fa.label for fa in sampled} <= set(cfg.heldout_ci_arcs)
     for fa in sampled:
         assert len(fa.gates) == 4
         for g in fa.gates:
@@ -68,16 +67,45 @@ def test_scan_paths_are_merged_only_within_the_tolerance(cfg, kit, run):
     info = cell_info("sg13g2_sdfbbp_1")
     d, scd = data_paths(info)
     pts = [Point(v, t) for v, t in cfg.anchor_corners]
-    diff = max(spine.path_difference(direct.run_flop_tables(cfg, kit, run.header, info, pts, o, d),
-                                     direct.run_flop_tables(cfg, kit, run.header, info, pts, o, scd))
-               for o in info.timed_outputs)           # replayed from the cache
+    tabs = {(o, p.name): direct.run_flop_tables(cfg, kit, run.header, info, pts, o, p)
+            for o in info.timed_outputs for p in (d, scd)}          # replayed from the cache
+    diff = spine.worst_path_difference(tabs, info.timed_outputs, [d, scd])
     print(f"sdfbbp_1 D path vs SCD path: worst difference {100 * diff:.2f} %")
     arcs = [fa for fa in run.arcs if fa.info.name == info.name]
     whens = {fa.predicted.when for fa in arcs}
-    if diff <= cfg.limits.heldout_worst_rel:
+    if spine.paths_merge(tabs, info.timed_outputs, [d, scd], cfg.limits.heldout_worst_rel):
         assert whens == {""} and len(arcs) == 2
     else:
         assert whens == {d.when, scd.when} and len(arcs) == 4
+
+
+def test_the_scd_paths_own_runs_agree_with_the_written_table(cfg, kit, run):
+    """Where the scan flop's paths merged, the D path's written CLK->Q table stands for the SCD
+    path too: the SCD path's own reference runs at one held-out point (the use corner) on one
+    of CI's held-out entries lie within the held-out allowance, every kind. Where they were
+    kept apart, each path wrote its own table and no table stands for another path."""
+    from zavsat.tables import Point
+    info = cell_info("sg13g2_sdfbbp_1")
+    arcs = [fa for fa in run.arcs if fa.info.name == info.name and fa.out == "Q"]
+    assert arcs, "sg13g2_sdfbbp_1 CLK->Q has no calculator in the run"
+    merged = [fa for fa in arcs if spine.merged_paths(fa)]
+    if not merged:
+        assert {fa.predicted.when for fa in arcs} == {p.when for p in data_paths(info)}
+        print("sg13g2_sdfbbp_1 CLK->Q: the paths were kept apart; each writes its own table")
+        return
+    # the run's own: every (VDD, T) of the grid on CI's entries, each merged arc (Q and Q_N)
+    for fa in [fa for fa in run.arcs if fa.info.name == info.name]:
+        assert len(fa.path_gates) == 4, fa.label
+        for g in fa.path_gates:
+            print(g.line())
+        assert all(fa.path_gates), [g.line() for g in fa.path_gates if not g]
+    assert all(not fa.path_gates for fa in run.arcs if fa.info.name != info.name)
+    corner = cfg.corner(cfg.spine_corner)
+    gs = spine.check_merged_paths(cfg, kit, run.header, merged[0], [Point(corner.vdd_v, corner.temperature_c)],
+                                  list(cfg.heldout_ci_entries[:1]))
+    for g in gs:
+        print(g.line())
+    assert len(gs) == 4 and all(gs), [g.line() for g in gs if not g]
 
 
 def test_report_dcalc_on_every_arc(cfg, full):

@@ -11,7 +11,7 @@ import numpy as np
 import pytest
 
 from zavsat import gates
-from zavsat.devices.physics import idsat_vsat
+from zavsat.devices.physics import DriveParams, drive_current
 
 pytestmark = pytest.mark.unit
 
@@ -82,7 +82,8 @@ def test_pin_cap_entry_gate(cfg):
 
 def test_worked_value_limits_have_both_sides(cfg):
     lim = cfg.limits
-    i = idsat_vsat(0.5, 1e-4, 50e-7, 2.3e-6, 300, 1e7)
+    # the worked value through the product's drive model: VGS - VT = 0.5 V, theta = eta = 0
+    i = drive_current(0.8, 1.0, 1.0, 0.05, 2.3e-6, DriveParams(0.3, 300.0, 1e7, 0.0, 0.0, 1.0, 27.0))
     assert gates.within_abs(i, lim.idsat_50nm_a, lim.idsat_50nm_tol_a)
     for sign in (+1, -1):
         assert not gates.within_abs(lim.idsat_50nm_a + sign * (lim.idsat_50nm_tol_a + 1e-9),

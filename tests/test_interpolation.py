@@ -1,8 +1,8 @@
-"""Every interpolation of the package against an independent evaluation (issue 19, item 3).
+"""Every interpolation of the package against an independent evaluation.
 
 Each is read off the grid on both axes, in the first and in the LAST interval, on a table
 whose corners all differ and that is not itself linear (so that the expected value, written
-here by hand from the interpolation's formula with plain arithmetic, fails when the two
+here from the interpolation's formula with plain arithmetic, fails when the two
 weights are swapped, two corners are swapped, the axes are swapped or the nearest point is
 taken). At the ends of each table the test holds what the interpolation states: an error
 naming what was asked and the table's range, or (the calculator's table lookup, Ieff beyond
@@ -179,9 +179,10 @@ GEOMETRIES = [(0.2, 0.2, 0, 0), (4.0, 0.6, 2, 1), (0.2, 0.6, 0, 1), (4.0, 0.2, 2
 
 
 @pytest.mark.parametrize("w_um, l_um, iw, il", GEOMETRIES)
-def test_device_model_is_bilinear_in_reciprocal_size(w_um, l_um, iw, il):
+def test_device_model_unoffered_is_bilinear_in_reciprocal_size(w_um, l_um, iw, il):
+    """What the playback measures between the fitted lengths (the model is not offered there)."""
     m = _model()
-    p = m.params(physics.T_REF_C, w_um, l_um)          # at the fits' reference temperature
+    p = m.unoffered_params(physics.T_REF_C, w_um, l_um)          # at the fits' reference temperature
     u = _lerp_weight(1 / w_um, 1 / MODEL_W_UM[iw], 1 / MODEL_W_UM[iw + 1])
     w = _lerp_weight(1 / l_um, 1 / MODEL_L_UM[il], 1 / MODEL_L_UM[il + 1])
     assert 0 < u < 1 and 0 < w < 1 and abs(u - 0.5) > 0.05 and abs(w - 0.5) > 0.05
@@ -204,20 +205,60 @@ def test_device_model_at_a_fitted_geometry_is_its_fit(w_um, l_um):
         assert getattr(p, name) == pytest.approx(_geometry_value(name, w_um, l_um), rel=REL), name
 
 
+# (W, fitted L, lower width index): the first and the last width interval at each fitted length
+OFFERED = [(0.2, 0.13, 0), (4.0, 0.13, 2), (0.2, 1.0, 0), (4.0, 0.26, 2), (0.74, 1.0, 1)]
+
+
+@pytest.mark.parametrize("w_um, l_um, iw", OFFERED)
+def test_device_model_is_linear_in_reciprocal_width_at_a_fitted_length(w_um, l_um, iw):
+    m = _model()
+    p = m.params(physics.T_REF_C, w_um, l_um)
+    u = _lerp_weight(1 / w_um, 1 / MODEL_W_UM[iw], 1 / MODEL_W_UM[iw + 1])
+    assert 0 < u < 1 and abs(u - 0.5) > 0.05
+    lo, hi = (MODEL_W_UM[iw], l_um), (MODEL_W_UM[iw + 1], l_um)
+    for name in ("vt_v", "theta_per_v", "eta", "n"):
+        want = (1 - u) * _geometry_value(name, *lo) + u * _geometry_value(name, *hi)
+        assert getattr(p, name) == pytest.approx(want, rel=REL), name
+    for name in ("mu_cm2", "vsat_cm_s"):
+        want = math.exp((1 - u) * math.log(_geometry_value(name, *lo)) + u * math.log(_geometry_value(name, *hi)))
+        assert getattr(p, name) == pytest.approx(want, rel=REL), name
+    assert m.offers(w_um, l_um)
+
+
+@pytest.mark.parametrize("l_um", [0.16, 0.6, 0.2, 0.9])
+def test_device_model_is_not_offered_between_its_fitted_lengths(l_um):
+    """Between the fitted lengths (the first and the last interval): an error naming the
+    fitted lengths, from params and ieff alike; never an interpolation."""
+    m = _model()
+    assert not m.offers(1.0, l_um)
+    for call in (lambda: m.params(27.0, 1.0, l_um), lambda: m.ieff(1.0, 27.0, 1.0, l_um)):
+        with pytest.raises(GeometryError, match=r"nokit_nmos: L = .* is not a fitted length; the model is "
+                                                r"offered at L = 0\.13, 0\.26, 1 um only"):
+            call()
+
+
 def test_device_model_carries_each_corner_in_temperature():
     """Off the reference temperature: each corner's VT(T) = VT + dVT/dT (T - T_ref), then the
     same weights (dVT/dT is one figure here, so VT(T) moves by it at any geometry)."""
     m = _model()
-    w_um, l_um, t_c = 4.0, 0.6, 100.0
+    w_um, l_um, t_c = 4.0, 0.26, 100.0
     assert m.params(t_c, w_um, l_um).vt_v == pytest.approx(
         m.params(physics.T_REF_C, w_um, l_um).vt_v - 8e-4 * (t_c - physics.T_REF_C), rel=REL)
 
 
-@pytest.mark.parametrize("w_um, l_um", [(0.1, 0.2), (12.0, 0.2), (1.0, 0.12), (1.0, 1.5), (20.0, 5.0)])
-def test_device_model_refuses_a_size_beyond_its_fits(w_um, l_um):
+@pytest.mark.parametrize("w_um, l_um", [(0.1, 0.26), (12.0, 0.13), (20.0, 1.0)])
+def test_device_model_refuses_a_width_beyond_its_fits(w_um, l_um):
     with pytest.raises(GeometryError,
                        match=r"nokit_nmos: W x L = .* lies outside the fitted 0\.15\.\.10 x 0\.13\.\.1 um"):
         _model().params(27.0, w_um, l_um)
+
+
+@pytest.mark.parametrize("w_um, l_um", [(0.1, 0.2), (12.0, 0.2), (1.0, 0.12), (1.0, 1.5), (20.0, 5.0)])
+def test_device_model_refuses_a_length_beyond_its_fits(w_um, l_um):
+    with pytest.raises(GeometryError, match=r"nokit_nmos: L = .* is not a fitted length"):
+        _model().params(27.0, w_um, l_um)
+    with pytest.raises(GeometryError, match=r"nokit_nmos: W x L = .* lies outside the fitted"):
+        _model().unoffered_params(27.0, w_um, l_um)
 
 
 def test_bracket_weights_in_reciprocal_and_its_ends():

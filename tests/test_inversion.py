@@ -162,7 +162,7 @@ def test_conditioning_by_hand(slope, pct, err_v):
 @pytest.mark.unit
 def test_direct_sweep_slope_is_that_of_the_bracketing_supplies(cfg):
     """The direct sweep's sensitivity: the slope of ln(delay(T1)/delay(T2)) between the
-    held-out supplies bracketing the root, by hand on the stand-in delay."""
+    held-out supplies bracketing the root, computed in the test on the stand-in delay."""
     e, tg = Entry("rise", 0, 0), inversion.targets(cfg)[0]
     ds = inversion.direct_sweep(cfg, _simulate([]), [e], [tg])
     root = ds.supplies[(e, tg)]
@@ -211,8 +211,9 @@ def test_every_arc_is_swept_and_an_arc_that_misses_is_left_out(cfg, full):
 
 
 def test_report_and_plot(full, inv):
-    text = full.report_text
-    assert "## Temperature inversion" in text and "V_cross" in text and "![inversion_locus]" in text
+    text, details = full.report_text, full.facts["details"].read_text()
+    assert "V_cross" in text and "![inversion_locus]" in text
+    assert "## Temperature inversion" in details and "V_cross" in details
     assert (full.spine.out_dir / "inversion_locus.png").stat().st_size > 1000
     d = json.loads((full.spine.out_dir / "inversion.json").read_text())
     assert d["cell"] == inv.cell

@@ -191,3 +191,64 @@ def test_anchor_corners_that_are_not_a_full_grid_are_refused(tmp_path):
                     "[1.58, 55.0], [0.75, 150.0], [1.58, 150.0]]\n" + tail)
     with pytest.raises(ConfigError, match="three supplies by three temperatures"):
         load_config(path)
+
+
+INVERSION_TERM_LIMITS = ["inversion_threshold_term_log_ratio", "inversion_mobility_term_log_ratio",
+                         "inversion_remainder_abs_pct_per_k"]
+
+
+def _limits_with(tmp_path, key, value):
+    """The embedded configuration with [limits] key set to value, or without the key (value None)."""
+    from importlib import resources
+    text = resources.files("zavsat").joinpath("data/zavsat.toml").read_text()
+    head, tail = text.split("\n[limits]\n", 1)
+    lines = tail.split("\n")
+    at = [n for n, line in enumerate(lines) if line.startswith(f"{key} =")]
+    assert len(at) == 1, key
+    if value is None:
+        del lines[at[0]]
+    else:
+        lines[at[0]] = f"{key} = {value}"
+    path = tmp_path / "limits.toml"
+    path.write_text(head + "\n[limits]\n" + "\n".join(lines))
+    return path
+
+
+@pytest.mark.parametrize("key", INVERSION_TERM_LIMITS)
+@pytest.mark.parametrize("value, says", [
+    (None, "[limits] lacks the key {key}"),
+    ('"0.35"', "[limits] {key} = '0.35' is not a number"),
+    ('"five"', "[limits] {key} = 'five' is not a number"),
+    ("true", "[limits] {key} = True is not a number"),
+    ("[0.35]", "[limits] {key} = [0.35] is not a number"),
+    ("0.0", "[limits] {key} = 0.0 must be positive"),
+    ("-1e-12", "[limits] {key} = -1e-12 must be positive"),       # just below zero
+    ("-0.35", "[limits] {key} = -0.35 must be positive"),
+    ("nan", "[limits] {key} = nan must be positive and finite"),
+    ("inf", "[limits] {key} = inf must be positive and finite"),
+])
+def test_an_inversion_term_limit_missing_or_not_a_positive_number_is_one_line(tmp_path, capsys, key, value, says):
+    from zavsat import cli
+    from zavsat.config import load_config
+    path = _limits_with(tmp_path, key, value)
+    with pytest.raises(ConfigError) as exc:
+        load_config(path)
+    msg = str(exc.value)
+    assert len(msg.splitlines()) == 1 and str(path) in msg and says.format(key=key) in msg, msg
+    assert cli.main(["predict", "--cell", "sg13g2_dfrbp_1", "--vdd", "1.0", "--temp", "25",
+                     "--config", str(path), "--model-dir", str(tmp_path)]) == 2
+    err = capsys.readouterr().err.strip()
+    assert len(err.splitlines()) == 1 and "Traceback" not in err and says.format(key=key) in err, err
+
+
+@pytest.mark.parametrize("key", INVERSION_TERM_LIMITS)
+@pytest.mark.parametrize("value, want", [("1e-12", 1e-12), ("1", 1.0), ("0.69", 0.69)])
+def test_an_inversion_term_limit_just_above_zero_or_an_integer_is_accepted(tmp_path, key, value, want):
+    from zavsat.config import load_config
+    got = getattr(load_config(_limits_with(tmp_path, key, value)).limits, key)
+    assert type(got) is float and got == want
+
+
+def test_the_inversion_term_limits_are_typed(cfg):
+    assert (cfg.limits.inversion_threshold_term_log_ratio, cfg.limits.inversion_mobility_term_log_ratio,
+            cfg.limits.inversion_remainder_abs_pct_per_k) == (0.35, 0.50, 0.05)

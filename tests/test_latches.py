@@ -119,8 +119,9 @@ def test_every_new_arc_has_a_calculator_and_ci_samples_the_heldout_gate(cfg, run
     want = ["sg13g2_dlhq_1 GATE->Q", "sg13g2_dlhq_1 D->Q", "sg13g2_dllrq_1 GATE_N->Q", "sg13g2_dllrq_1 D->Q",
             "sg13g2_slgcp_1 CLK->GCLK"]
     assert set(want) <= set(labels)
-    # the main job runs the held-out grid on every arc; CI on heldout_sweep.ci_arcs
-    for label in [w for w in want if w in cfg.heldout_ci_arcs]:
+    # the main job runs the held-out grid on every arc; CI on heldout_sweep.ci_arcs, every arc too
+    assert set(want) <= set(cfg.heldout_ci_arcs)
+    for label in want:
         fa = labels[label]
         assert len(fa.gates) == 4 and len(fa.heldout) >= len(cfg.heldout.vdd_v) * len(cfg.heldout.temperature_c)
         for g in fa.gates:
@@ -191,9 +192,10 @@ def test_report_dcalc_covers_every_new_arc_written(full):
 
 
 def test_shipped_typical_corner_of_every_level_cell(cfg, full):
-    found = {x.cell: x for x in full.facts["shipped_level"]}
-    assert set(found) == set(cfg.latches + cfg.clock_gates)
-    for x in found.values():
+    found = {x.label: x for x in full.facts["shipped"] if x.cell in cfg.latches + cfg.clock_gates}
+    assert {x.cell for x in found.values()} == set(cfg.latches + cfg.clock_gates)
+    gone = {lo.arc for lo in full.facts["left_out"]}
+    for x in [x for x in found.values() if x.label not in gone]:
         print(x.median_gate.line())
         print(x.upper_gate.line())
         assert x.median_gate and x.upper_gate

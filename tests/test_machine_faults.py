@@ -1,4 +1,4 @@
-"""Faults of the machine (issue 19 item 5), each on `zavsat devices` over a small device grid
+"""Faults of the machine each on `zavsat devices` over a small device grid
 (2 W x 2 L x 3 T, 77 ngspice runs): two runs at once on one empty cache, a kit whose
 cornerMOSlv.lib is cut short, and a cache on a full disk. Each starts ngspice, so none is
 marked unit. A fault gives one line naming what and where, exit 2, no traceback, and no
@@ -187,14 +187,12 @@ def _full_disk_on_tmpfs(tmp_path: Path, mnt: Path) -> None:
 def test_a_cache_on_a_full_disk(tmp_path, monkeypatch, capsys):
     """(c) A cache on a full disk: exit 2, one line naming the cache folder that cannot be
     written (and the run's folder), no damaged entry, the completed runs kept. Always with
-    writes that fail in this process; on a 3 MB tmpfs as well when this process may mount
-    one (as root), and otherwise it says why not."""
+    writes that fail in this process, and on a 3 MB tmpfs (CI runs as root, and may mount
+    one): a tmpfs that cannot be mounted fails the test, naming why."""
     _full_disk_in_process(tmp_path / "in-process", monkeypatch, capsys)
     mnt = tmp_path / "tmpfs"
     why_not = _tmpfs_unavailable(mnt)
-    if why_not is not None:
-        print(f"the tmpfs route did not run ({why_not}); the in-process route ran and passed")
-        return
+    assert why_not is None, f"the tmpfs route cannot run: {why_not}"
     try:
         _full_disk_on_tmpfs(tmp_path, mnt)
     finally:

@@ -106,3 +106,38 @@ def test_ramp_corners_are_the_grids_supply_ends_at_its_coldest(cfg):
     assert slow == Point(min(cfg.heldout.vdd_v), min(cfg.heldout.temperature_c))
     assert fast == Point(max(cfg.heldout.vdd_v), min(cfg.heldout.temperature_c))
     assert slow.vdd_v < fast.vdd_v
+
+
+# ------------------------------------------------------------------ the short report
+
+def _short(n_arcs: int, failing: int | None = None):
+    from types import SimpleNamespace
+    from zavsat.gates import Gate
+    from zavsat.report import short_report
+
+    def g(name, m, ok=True):
+        return Gate(name, m, 1.0, ok)
+    arcs = [SimpleNamespace(label=f"c{k} CLK->Q", gates=[g("h", 0.1 * (k % 7)), g("h", 0.2), g("h", 0.3),
+                                                          g("h", 0.4, k != failing)],
+                            calc=SimpleNamespace(anchor_residual_rel=0.012)) for k in range(n_arcs)]
+    studies = {a.label: SimpleNamespace(gates=[g("inversion V_cross x", 0.0123), g("inversion locus V_inv(T) x", 0.02)])
+               for a in arcs}
+    compared = [SimpleNamespace(label=a.label, median_gate=g("m", 0.05), upper_gate=g("u", 0.99)) for a in arcs]
+    verdict = [x for a in arcs for x in a.gates]
+    return short_report(["Run: `x`.", ""], "# Zavsat at c", verdict, [], arcs, studies, compared, [], ["- devices"],
+                        [], [], "details_c.md", ["heldout_histograms"])
+
+
+def test_the_short_report_names_each_arc_its_verdict_and_the_details():
+    text = _short(11, failing=3)
+    assert text.count("\n") <= 250
+    assert "**FAIL**: 43 of 44 gates" in text and "- FAIL h: measured 0.4" in text
+    assert "| c3 CLK->Q | 1.2 % | FAIL 0.300 / 0.200 / 0.300 / 0.400 | PASS 12.3 mV | PASS 20.0 mV | PASS 5.0 % | " \
+           "PASS 0.990 |" in text
+    assert "`details_c.md`" in text and "![heldout_histograms](heldout_histograms.png)" in text
+    assert "**PASS**: 44 of 44" in _short(11)
+
+
+def test_a_report_past_its_line_limit_is_refused():
+    with pytest.raises(ValueError, match="more than 250: per-entry tables belong in details_c.md"):
+        _short(300)

@@ -116,15 +116,19 @@ def _g(ok, name="g"):
 @pytest.mark.unit
 def test_left_out_arcs_one_failing_among_passing():
     from types import SimpleNamespace
-    arcs = [SimpleNamespace(label=f"c{k} CLK->Q", gates=[_g(True), _g(k != 2)]) for k in range(4)]
+    arcs = [SimpleNamespace(label=f"c{k} CLK->Q", gates=[_g(True), _g(k != 2)], path_gates=[]) for k in range(4)]
     studies = {a.label: SimpleNamespace(gates=[_g(True), _g(a.label != "c3 CLK->Q")]) for a in arcs}
-    shipped = [SimpleNamespace(cell="c0", median_gate=_g(True), upper_gate=_g(True)),
-               SimpleNamespace(cell="c1", median_gate=_g(True), upper_gate=_g(False, "upper"))]
+    shipped = [SimpleNamespace(label="c0 CLK->Q", cell="c0", median_gate=_g(True), upper_gate=_g(True)),
+               SimpleNamespace(label="c1 CLK->Q", cell="c1", median_gate=_g(True), upper_gate=_g(False, "upper"))]
     res = SimpleNamespace(arcs=arcs, refused=[spine.LeftOut("c9 CLK->Q", [_g(False, "fit")])])
     left = pipeline.left_out_arcs(res, studies, shipped)
-    assert [lo.arc for lo in left] == ["c9 CLK->Q", "c2 CLK->Q", "c3 CLK->Q", "c1"]
-    assert [g.name for g in left[-1].gates] == ["upper"]
+    assert [lo.arc for lo in left] == ["c9 CLK->Q", "c1 CLK->Q", "c2 CLK->Q", "c3 CLK->Q"]
+    assert [g.name for g in left[1].gates] == ["upper"]
     assert pipeline.left_out_arcs(SimpleNamespace(arcs=arcs[:2], refused=[]), studies, shipped[:1]) == []
+    # a merged scan arc whose other path's own runs miss the written table: that arc alone
+    arcs[0].path_gates = [_g(True, "SCD rise"), _g(False, "SCD fall")]
+    left = pipeline.left_out_arcs(SimpleNamespace(arcs=arcs[:2], refused=[]), studies, shipped[:1])
+    assert [lo.arc for lo in left] == ["c0 CLK->Q"] and [g.name for g in left[0].gates] == ["SCD fall"]
 
 
 @pytest.mark.unit
@@ -172,11 +176,12 @@ def test_yosys_maps_onto_the_written_library(cfg, run, tmp_path):
     assert sum(r.cells.values()) > 1
 
 
-def test_shipped_corner_bound(full):
-    sc = full.facts["shipped"]
+def test_shipped_corner_bound(cfg, full):
+    """The spine's arc at the shipped typical corner: its four kinds against the shipped tables."""
+    sc = next(x for x in full.facts["shipped"] if x.label == f"{cfg.spine_flop} CLK->Q")
     print(sc.median_gate.line())
     print(sc.upper_gate.line())
-    assert sc.median_gate and sc.upper_gate
+    assert sc.median_gate and sc.upper_gate and len(sc.kinds) == 4
 
 
 def test_sample_is_reproduced(run):
@@ -210,3 +215,24 @@ def test_the_report_names_its_run_and_what_it_left_out(full):
     assert "## Left out of the Liberty file" in full.report_text
     for lo in full.facts["left_out"]:
         assert f"- {lo.arc}: " in full.report_text
+
+
+def test_the_report_is_short_and_points_to_its_details(full):
+    """The committed report: verdicts, worst figures, what is left out, pointers; at most
+    REPORT_MAX_LINES lines. The per-entry tables are in the details file of the run folder, and
+    `zavsat run` prints a summary of about 20 lines naming the report."""
+    from zavsat.report import REPORT_MAX_LINES
+    text = full.report_text
+    n = text.count("\n")
+    print(f"report: {n} lines; details: {full.facts['details'].read_text().count(chr(10))} lines")
+    assert n <= REPORT_MAX_LINES
+    for section in ("## Verdict", "## Left out of the Liberty file", "## Worst figures per arc",
+                    "## Held-out per arc class", "## Devices", "## Where the rest is"):
+        assert section in text, section
+    for fa in full.spine.arcs:
+        assert f"| {fa.label} |" in text, fa.label
+    assert full.facts["details"].name in text and full.facts["details"].is_file()
+    assert full.report.read_text() == text
+    lines = pipeline.summary_lines(full)
+    assert len(lines) <= 24 and lines[-1] == f"report: {full.report}"
+    assert lines[0].startswith("PASS" if full.ok else "FAIL")

@@ -71,7 +71,7 @@ def test_unit_catches_the_failure():
 
 
 @pytest.mark.unit
-@pytest.mark.xfail(strict=True, reason="a strict xfail does not hide the attempt")
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason="a strict xfail does not hide the attempt")
 def test_unit_xfail_starts_sta():
     subprocess.run(["sta", "-version"], capture_output=True)
     assert False

@@ -1,5 +1,5 @@
-"""The verdicts over many items judged on OpenSTA and Liberty output (issue 19, items 2
-and 4), each on its pure judging function, with no simulator or EDA tool started:
+"""The verdicts over many items judged on OpenSTA and Liberty output, each on its pure
+judging function, with no simulator or EDA tool started:
 
 - OpenSTA's report_dcalc against the calculator (pipeline.dcalc_gate, every_arc_gate,
   path_dcalc_gate) and the parsing of report_dcalc (sta.parse_dcalc);
@@ -852,7 +852,7 @@ def _shipped_points(cfg, n_arcs: int = 2):
 
 
 def _sh(cfg, names, mine, ref):
-    return shipped.shipped_gates(cfg, "c", "CLK->Q", names, mine, ref)
+    return shipped.shipped_gates(cfg, "c CLK->Q", names, mine, ref)
 
 
 def test_shipped_gates_pass_ours_a_little_below_the_shipped(cfg):

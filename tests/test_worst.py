@@ -1,5 +1,5 @@
 """Every worst, least or greatest value that is judged, reported or written to Liberty,
-on unequal inputs with the extreme item first and then last (issue 19, item 2): each
+on unequal inputs with the extreme item first and then last : each
 test fails when a max and a min (or an argmax and an argmin) change places.
 
 Covered here: the device extraction (devices/physics.py, devices/extraction.py), the
@@ -64,7 +64,7 @@ def _vt_case(position):
 def test_vt_is_taken_at_the_greatest_gm(position):
     vgs_v, ids_a = _vt_case(position)
     vds_v = 0.05
-    # gm by hand at each interior point k: (I[k+1] - I[k-1]) / (V[k+1] - V[k-1])
+    # gm written out at each interior point k: (I[k+1] - I[k-1]) / (V[k+1] - V[k-1])
     gm = [(ids_a[k + 1] - ids_a[k - 1]) / (vgs_v[k + 1] - vgs_v[k - 1]) for k in range(1, len(vgs_v) - 1)]
     k = 1 + max(range(len(gm)), key=lambda i: gm[i])
     assert k == (1 if position == "first" else len(vgs_v) - 2)          # the set-up: the peak where meant
@@ -344,8 +344,8 @@ def _model(cfg, device, pol, worsts: dict):
                        tuple(sorted({g[1] for g in fits})), fits, (-40.0, 27.0, 125.0), *ref)
 
 
-def _pb(device, w, l, t, held, worst_id, worst_ieff):
-    return Playback(device, w, l, t, held, worst_id, worst_ieff, 0.001, 0.002)
+def _pb(device, w, l, t, held, worst_id, worst_ieff, worst_idsat=0.003, offered=True):
+    return Playback(device, w, l, t, held, worst_id, worst_ieff, 0.001, 0.002, worst_idsat, offered)
 
 
 GEOS = [(10.0, 0.13), (0.42, 0.26), (0.74, 1.0)]
@@ -359,17 +359,18 @@ def _report(cfg, position):
     coefs = [_tc(dev, w, l, "vt_v", worsts[(w, l)]) for dev in ("nokit_nmos", "nokit_pmos") for (w, l) in geos]
     models = {"n": _model(cfg, "nokit_nmos", "n", {g: worsts[g] for g in geos}),
               "p": _model(cfg, "nokit_pmos", "p", {g: worsts[g] / 2 for g in geos})}
-    # held-out playback: the worst Id (5 %) and the worst Ieff (4 %) at different points,
-    # one first and the other last; an extrapolated point and an in-sample one, larger
-    # still, are no held-out points and sit at the ends
-    worst_id = _pb("nokit_nmos", 0.74, 0.26, 85.0, "W, L and T", 0.05, 0.01)
-    middle = _pb("nokit_nmos", 0.74, 0.13, 85.0, "T", 0.02, 0.01)
-    worst_ieff = _pb("nokit_nmos", 0.74, 0.26, 27.0, "W and L", 0.01, 0.04)
+    # playback on points the fit never saw: the worst Id (5 %), the worst Ieff (4 %) and the
+    # worst IDSAT (6 %) at different points, one first and another last; an in-sample point and
+    # one the model is not offered at (between its fitted lengths), larger still, are none of
+    # them and sit at the ends; the latter has a line of its own
+    worst_id = _pb("nokit_nmos", 0.74, 0.13, 85.0, "W and T", 0.05, 0.01, 0.02)
+    middle = _pb("nokit_nmos", 0.74, 0.13, 27.0, "W", 0.02, 0.01, 0.06)
+    worst_ieff = _pb("nokit_nmos", 10.0, 0.13, 85.0, "T", 0.01, 0.04, 0.01)
     held = [worst_id, middle, worst_ieff]
     if position == "last":
         held = held[::-1]
-    pbs = [_pb("nokit_nmos", 10.0, 0.13, 150.0, "extrapolated to 150 C", 0.30, 0.30), *held,
-           _pb("nokit_nmos", 10.0, 0.13, 27.0, "", 0.20, 0.20)]
+    pbs = [_pb("nokit_nmos", 10.0, 0.26, 27.0, "L", 0.30, 0.30, 0.25, offered=False), *held,
+           _pb("nokit_nmos", 10.0, 0.13, 27.0, "", 0.20, 0.20, 0.20)]
     ds = DeviceSet([], coefs, models, models, [], pbs)
     return device_report.tables(cfg, ds)
 
@@ -392,7 +393,11 @@ def test_report_gives_the_worst_joint_fit_over_every_geometry(cfg, position):
 @pytest.mark.parametrize("position", POSITIONS)
 def test_report_gives_the_worst_held_out_playback(cfg, position):
     lines = _report(cfg, position)
-    assert "- nokit_nmos, held-out points: worst Id 5.0 %, worst Ieff 4.0 %" in lines, lines
+    assert ("- nokit_nmos, points the fit never saw: worst IDSAT 6.0 %, worst Ieff 4.0 %, worst Id 5.0 % "
+            "(reported)") in lines, lines
+    assert "- nokit_nmos, not offered (between the fitted lengths): worst IDSAT 25.0 %, worst Ieff 30.0 %" in lines
+    gate = next(x for x in lines if "Ieff on points the fit never saw" in x)
+    assert gate.startswith("- PASS") and "measured 0.04," in gate and "worst nokit_nmos 10 x 0.13 um at 85 C" in gate
 
 
 # ================================================================== calculator.py
@@ -756,13 +761,142 @@ def test_worst_path_difference_over_outputs_and_paths(position):
     assert spine.worst_path_difference(anchors, outs, paths) == pytest.approx(0.07)
 
 
+# ------------------------------------------------------------------ whether a scan flop's paths merge
+
+def _path_tables(f=1.0, out="Q", at=(1, "cell_fall", (1, 0)), base=0.25):
+    """Tables at two points, every entry base ns, except the entry at = (point index, kind,
+    (slew index, load index)), times f."""
+    pts = [Point(0.75, -40.0), Point(1.58, 150.0)]
+    found = {}
+    for n, p in enumerate(pts):
+        t = {kind: np.full((2, 2), base) for kind in ArcTable.KINDS}
+        if n == at[0]:
+            t[at[1]][at[2]] *= f
+        found[p] = ArcTable("c", "CLK", out, "rising_edge", "non_unate", (0.1, 0.2), (0.01, 0.02),
+                            *(t[kind] for kind in ArcTable.KINDS))
+    return found
+
+
+def _scaled(t: ArcTable, f: float) -> ArcTable:
+    """t with every entry of every kind times f."""
+    from dataclasses import replace
+    return replace(t, **{kind: t.table(kind) * f for kind in ArcTable.KINDS})
+
+
+def _two_paths(scd_over_d: float, scd_first: bool, outs=("Q", "Q_N"), at=(1, "cell_fall", (1, 0))):
+    """anchors and paths of a scan flop whose SCD path's entry at is scd_over_d times its D
+    path's (every other entry equal), with the SCD path given first or second."""
+    d, scd = SimpleNamespace(name="D"), SimpleNamespace(name="SCD")
+    anchors = {}
+    for out in outs:
+        anchors[(out, "D")] = _path_tables(out=out)
+        anchors[(out, "SCD")] = _path_tables(scd_over_d, out, at)
+    return anchors, list(outs), [scd, d] if scd_first else [d, scd]
+
+
+@pytest.mark.parametrize("scd_first", [False, True])
+@pytest.mark.parametrize("scd_slower", [True, False])
+@pytest.mark.parametrize("side, merge", [(1 + 1e-9, False), (1 - 1e-9, True)])
+def test_paths_merge_just_within_the_limit_either_way_and_in_either_order(cfg, scd_first, scd_slower, side, merge):
+    """The paths differ by limit * side, larger over smaller, less one: the SCD path slower
+    (SCD = D (1 + d)) or faster (D = SCD (1 + d)), given first or second: the same verdict."""
+    limit = cfg.limits.heldout_worst_rel
+    d = limit * side
+    anchors, outs, paths = _two_paths(1 + d if scd_slower else 1 / (1 + d), scd_first)
+    from zavsat import spine
+    assert spine.worst_path_difference(anchors, outs, paths) == pytest.approx(d, rel=1e-12)
+    assert spine.paths_merge(anchors, outs, paths, limit) is merge
+
+
+@pytest.mark.parametrize("scd_first", [False, True])
+def test_paths_exactly_at_the_limit_merge(scd_first):
+    """0.25 ns against 0.265625 ns: a difference of exactly 1/16, with no rounding."""
+    from zavsat import spine
+    anchors, outs, paths = _two_paths(1.0625, scd_first)
+    assert spine.worst_path_difference(anchors, outs, paths) == 0.0625
+    assert spine.paths_merge(anchors, outs, paths, 0.0625) is True
+    assert spine.paths_merge(anchors, outs, paths, np.nextafter(0.0625, 0.0)) is False
+
+
+@pytest.mark.parametrize("scd_first", [False, True])
+def test_paths_that_one_direction_alone_would_merge_stay_apart(cfg, scd_first):
+    """SCD = D / 1.051: relative to D the difference is 4.85 %, within 5 %; the D table as a
+    prediction of the SCD path is 5.1 % off: the paths stay apart."""
+    from zavsat import spine
+    limit = cfg.limits.heldout_worst_rel
+    anchors, outs, paths = _two_paths(1 / (1 + 1.02 * limit), scd_first)
+    assert spine.path_difference(anchors[("Q", "D")], anchors[("Q", "SCD")]) < limit
+    assert spine.paths_merge(anchors, outs, paths, limit) is False
+
+
+@pytest.mark.parametrize("odd", ["output", "entry", "point"])
+@pytest.mark.parametrize("side, merge", [(1 + 1e-9, False), (1 - 1e-9, True)])
+def test_one_output_or_one_entry_decides_the_merge(cfg, odd, side, merge):
+    """Every table of both paths agrees except one: Q_N's (the other output) entry (1, 0) of
+    cell_fall at the second point, or Q's entry (0, 1) of rise_transition, or Q's whole
+    first point; that one item, just past or just within the limit, decides."""
+    from zavsat import spine
+    limit = cfg.limits.heldout_worst_rel
+    f = 1 + limit * side
+    anchors, outs, paths = _two_paths(1.0, False)
+    if odd == "output":
+        anchors[("Q_N", "SCD")] = _path_tables(f, "Q_N", (1, "cell_fall", (1, 0)))
+    elif odd == "entry":
+        anchors[("Q", "SCD")] = _path_tables(f, "Q", (0, "rise_transition", (0, 1)))
+    else:
+        anchors[("Q", "SCD")] = {p: _scaled(t, f) if n == 0 else t
+                                 for n, (p, t) in enumerate(_path_tables(1.0, "Q").items())}
+    assert spine.paths_merge(anchors, outs, paths, limit) is merge
+
+
+def test_a_single_data_path_has_nothing_to_merge(cfg):
+    from zavsat import spine
+    anchors, outs, paths = _two_paths(1.0, False)
+    assert spine.paths_merge(anchors, outs, paths[:1], cfg.limits.heldout_worst_rel) is False
+
+
+@pytest.mark.parametrize("limit", [0.0, -0.05, float("nan"), float("inf"), "five", None])
+def test_paths_merge_refuses_a_limit_that_is_not_a_positive_number(limit):
+    from zavsat import spine
+    anchors, outs, paths = _two_paths(1.0, False)
+    with pytest.raises(ValueError, match="paths_merge: the limit"):
+        spine.paths_merge(anchors, outs, paths, limit)
+
+
+@pytest.mark.parametrize("garble", ["no SCD tables", "a point gone", "an entry not run", "no output"])
+def test_paths_merge_refuses_anchors_it_cannot_compare(cfg, garble):
+    from zavsat import spine
+    anchors, outs, paths = _two_paths(1.0, False)
+    if garble == "no SCD tables":
+        del anchors[("Q_N", "SCD")]
+    elif garble == "a point gone":
+        anchors[("Q", "SCD")].pop(Point(1.58, 150.0))
+    elif garble == "an entry not run":
+        anchors[("Q", "SCD")][Point(0.75, -40.0)].cell_rise[0, 1] = np.nan
+    else:
+        outs = []
+    with pytest.raises(ValueError):
+        spine.paths_merge(anchors, outs, paths, cfg.limits.heldout_worst_rel)
+
+
+@pytest.mark.filterwarnings("ignore:divide by zero:RuntimeWarning")
+@pytest.mark.parametrize("zero_on", ["D", "SCD"])
+def test_paths_whose_difference_is_not_finite_stay_apart(cfg, zero_on):
+    """A zero delay on one path only: an infinite difference, never a merge."""
+    from zavsat import spine
+    anchors, outs, paths = _two_paths(1.0, False)
+    anchors[("Q", zero_on)][Point(0.75, -40.0)].cell_rise[0, 0] = 0.0
+    assert not np.isfinite(spine.worst_path_difference(anchors, outs, paths))
+    assert spine.paths_merge(anchors, outs, paths, cfg.limits.heldout_worst_rel) is False
+
+
 # ------------------------------------------------------------------ the reference's pin capacitance
 
 @pytest.mark.parametrize("edge", ["rise", "fall"])
 def test_pin_charge_integrates_the_current_until_the_crossing(edge):
     """A source current that grows linearly in time, i = a + b (t - t0), into a pin whose
     voltage ramps through the threshold: the capacitance is the charge up to the crossing
-    over the step, a (t1 - t0) + b (t1 - t0)^2 / 2, computed here by hand."""
+    over the step, a (t1 - t0) + b (t1 - t0)^2 / 2, computed here in plain arithmetic."""
     from zavsat import reference
     t = np.linspace(0.0, 10e-9, 1001) + 3.3e-12      # samples off the events' times
     vdd, lv = 1.2, 0.6

@@ -46,7 +46,6 @@ ln d (a transition's k by a search in one dimension around it, fit_ramp). Physic
 coefficients cannot meet within the held-out limit is refused with an error."""
 from __future__ import annotations
 
-import json
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -382,10 +381,15 @@ def bilinear(xs, ys, table, x, y) -> float:
 
 # ----------------------------------------------------------------- saved models
 
-def save(path: Path, calc: ArcCalculator) -> Path:
+SAVED_KIND = "zavsat calculator 1"
+
+
+def save(path: Path, calc: ArcCalculator, *, kit=None, cfg=None) -> Path:
     """Everything predict needs, so that it runs no ngspice: coefficients, the output
-    stage's Ieff tables and the device models."""
-    from . import devices
+    stage's Ieff tables and the device models; with the provenance it was built from (the
+    commit, and given kit and cfg the kit, the cell's netlist and the configuration's
+    sha256) and a checksum of the whole (saved.write): load refuses a file edited since."""
+    from . import devices, saved
     t = calc.template
     tabs = {}
     for name, size in (("n", calc.drive.n), ("p", calc.drive.p)):
@@ -402,17 +406,23 @@ def save(path: Path, calc: ArcCalculator) -> Path:
                            for (i, j), own in sorted(calc.entry_anchors.items())],
          "anchor_residual_rel": calc.anchor_residual_rel, "t_mid_c": calc.t_mid_c,
          "netlist_sha256": calc.netlist_sha256}
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(json.dumps(d))
-    return path
+    prov = saved.provenance(kit=kit, cfg=cfg, cells=(t.cell,) if kit is not None else (),
+                            cell=t.cell, arc=f"{t.related_pin}->{t.pin}", netlist_sha256=calc.netlist_sha256)
+    return saved.write(Path(path), SAVED_KIND, d, prov)
 
 
 def load(path: Path) -> ArcCalculator:
-    from . import devices
+    """The calculator saved at path. A file that cannot be read, is not JSON, has no
+    checksum or does not match it (edited or damaged since it was written), or does not
+    hold a whole calculator, is a CalculatorError naming the file."""
+    from . import devices, saved
     from .devices.currents import IeffTable
     try:
-        d = json.loads(Path(path).read_text())
+        d = saved.read(path, SAVED_KIND, "saved calculator", "remove it to have it rebuilt, or give another "
+                       "--model-dir")
+    except saved.SavedModelError as exc:
+        raise CalculatorError(str(exc)) from None
+    try:
         sizes, tables = {}, {}
         for name, tab in d["drive"].items():
             z = TransistorSize(**tab["size"])
@@ -431,5 +441,5 @@ def load(path: Path) -> ArcCalculator:
                              tuple(Point(*p) for p in d["anchors"]), float(d["anchor_residual_rel"]),
                              float(d["t_mid_c"]), str(d.get("netlist_sha256", "")),
                              {(int(i), int(j)): tuple(Point(*p) for p in own) for i, j, own in d["entry_anchors"]})
-    except (OSError, ValueError, KeyError, TypeError) as exc:
+    except (OSError, ValueError, KeyError, TypeError, AttributeError) as exc:
         raise CalculatorError(f"saved calculator {path} is damaged or unreadable: {exc}") from None

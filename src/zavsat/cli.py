@@ -63,14 +63,24 @@ def _out_dir(path) -> Path:
 
 
 def cmd_run(a) -> int:
+    import time
+    t0 = time.monotonic()
     from .pipeline import run_all
     cfg = load_config(a.config)
     cfg.corner(a.corner or cfg.spine_corner)        # an unknown corner before anything runs
     kit = resolve_kit(a.kit or cfg.kit_name)
     res = run_all(cfg, kit, _out_dir(a.out), a.corner, kit_spec=a.kit_spec,
                   command=" ".join(["zavsat", *a.argv]))
+    import resource
+
+    from .pipeline import summary_lines
+    from .runner import STATS
     rc = 0 if res.ok else 1
-    _say(rc, res.report_text)
+    r = resource.getrusage(resource.RUSAGE_CHILDREN)
+    _say(rc, *summary_lines(res), f"ngspice runs: {STATS['runs']} ({STATS['cached']} replayed from the cache), "
+                                  f"ngspice CPU {STATS['cpu_s'] / 60:.1f} min, every child process's CPU "
+                                  f"{(r.ru_utime + r.ru_stime) / 60:.1f} min, wall "
+                                  f"{(time.monotonic() - t0) / 60:.1f} min")
     sample = SAMPLES / res.spine.liberty.name
     if sample.is_file():
         diffs = compare_files(sample, res.spine.liberty)
@@ -78,12 +88,6 @@ def cmd_run(a) -> int:
              *[f"  {d}" for d in diffs[:20]])
     else:
         _say(rc, f"no committed sample {sample.name}; `zavsat bless` commits this run's file")
-    failed = [g.name for g in res.gates if not g]
-    left = [lo.arc for lo in res.spine.left_out]
-    _say(rc, f"left out of {res.spine.liberty.name} (its model missed an accuracy gate): "
-             f"{', '.join(left) if left else 'nothing'}",
-         f"all gates: {'PASS' if res.ok else 'FAIL'}" + (f" ({len(failed)} failing: {'; '.join(failed)})"
-                                                         if failed else ""))
     return rc
 
 
@@ -149,18 +153,21 @@ def cmd_devices(a) -> int:
     pngs = devreport.plots(cfg, ds, out)
     text += "\n" + "\n".join(f"![{p.stem}]({p.name})" for p in pngs) + "\n"
     (out / "devices.md").write_text(text)
-    devices.save(out / "devices.json", ds)
+    devices.save(out / "devices.json", ds, kit=kit, cfg=cfg)
     if ds.surfaces:
         devices.surface.save_surfaces(out / "surfaces.npz", ds.surfaces)
+    from .devices.playback import in_sample_gate, unseen_gates
     bad = [x for x in ds.spec_rows if not x.inside]
-    rc = 0 if not bad else 1
+    played = [in_sample_gate(cfg, ds.playback)] + unseen_gates(cfg, ds.playback)
+    rc = 0 if not bad and all(played) else 1
     _say(rc, text)
     if a.csv:
         _say(rc, f"wrote {devices.write_csv(Path(a.csv), cfg, ds.points)}")
     r = resource.getrusage(resource.RUSAGE_CHILDREN)
     return _say(rc, f"ngspice runs: {STATS['runs']} ({STATS['cached']} replayed from the cache), "
                     f"child CPU {r.ru_utime + r.ru_stime:.1f} s", *[f"FAIL {x.gate().line()}" for x in bad],
-                f"kit spec: {len(ds.spec_rows) - len(bad)} of {len(ds.spec_rows)} rows inside their range")
+                f"kit spec: {len(ds.spec_rows) - len(bad)} of {len(ds.spec_rows)} rows inside their range",
+                *[g.line() for g in played])
 
 
 def _calculators(cfg, kit, cell: str, model_dir: Path, arc: str | None = None) -> list:
@@ -316,10 +323,12 @@ def _user_errors():
     from .measure import MeasureError
     from .path import PathError
     from .runner import CacheError, CacheWriteError, SimulationError
+    from .saved import SavedModelError
     from .sta import StaError
     from .yosys import YosysError
     return (ConfigError, KitError, SpecError, CalculatorError, SimulationError, CacheError, CacheWriteError,
-            LibertyError, MeasureError, GeometryError, StaError, YosysError, PathError, ConstraintError)
+            LibertyError, MeasureError, GeometryError, StaError, YosysError, PathError, ConstraintError,
+            SavedModelError)
 
 
 def _epilog() -> str:

@@ -5,6 +5,7 @@ The embedded default is ``zavsat/data/zavsat.toml``; its spec sections must equa
 """
 from __future__ import annotations
 
+import math
 import tomllib
 from dataclasses import dataclass, field
 from importlib import resources
@@ -40,6 +41,12 @@ class Limits:
     path_worst_rel: float
     dcalc_vs_calculator_rel: float
     inversion_supply_v: float
+    # The inversion's temperature terms at V_cross against a transistor-level decomposition: the threshold and
+    # the mobility term each of the same sign as the reference and within this |ln(calculator/reference)|;
+    # the remainder within this absolute difference, in %/K.
+    inversion_threshold_term_log_ratio: float
+    inversion_mobility_term_log_ratio: float
+    inversion_remainder_abs_pct_per_k: float
     shipped_median_rel_plain: float
     shipped_median_rel_extracted: float
     shipped_plain_upper_ratio: float
@@ -260,6 +267,13 @@ def _pairs(rows) -> tuple[tuple[float, float], ...]:
     return tuple((float(a), float(b)) for a, b in rows)
 
 
+def _limit_number(v) -> float:
+    """A limit is a TOML integer or float; a string, a boolean or a table is not (ValueError)."""
+    if isinstance(v, bool) or not isinstance(v, (int, float)):
+        raise ValueError(v)
+    return float(v)
+
+
 def _section(raw: dict, name: str, cls, where: str, convert=float) -> dict:
     """The keys of one section, exactly the fields of cls, each converted (typed)."""
     from dataclasses import fields
@@ -297,7 +311,7 @@ def load_config(path: Path | None = None) -> Config:
         raw = tomllib.loads(text)
     except tomllib.TOMLDecodeError as exc:
         raise ConfigError(f"{where} is not valid TOML: {exc}") from None
-    limits = Limits(**_section(raw, "limits", Limits, where))
+    limits = Limits(**_section(raw, "limits", Limits, where, convert=_limit_number))
     sdc_raw = _section(raw, "sdc", Sdc, where, convert=lambda x: x)
     for k, v in sdc_raw.items():
         if k != "clock_port" and not isinstance(v, (int, float)):
@@ -407,8 +421,8 @@ def load_config(path: Path | None = None) -> Config:
         if not xs or any(x <= 0 for x in xs) or list(xs) != sorted(xs):
             raise ConfigError(f"{where}: {name} = {list(xs)} must be positive and rising")
     for k, v in vars(cfg.limits).items():
-        if v <= 0:
-            raise ConfigError(f"{where}: [limits] {k} = {v} must be positive")
+        if not (math.isfinite(v) and v > 0):
+            raise ConfigError(f"{where}: [limits] {k} = {v} must be positive and finite")
     grid = {(v, t) for v in cfg.heldout.vdd_v for t in cfg.heldout.temperature_c}
     on_grid = sorted(set(cfg.anchor_corners) & grid)
     if on_grid:

@@ -145,9 +145,7 @@ def flop_runs(cfg: Config, kit: Kit, header: Header, info: CellInfo,
         try:
             t1 = measure.nth_crossing(t, ck, lv, "rise", 1)
             t2 = measure.nth_crossing(t, ck, lv, "rise", 2)
-            # which clock edge makes the output rise: the first (it follows the data) or the
-            # second; read just before the second edge (a slow corner's delay takes half a period)
-            rises_first = q[max(int(np.searchsorted(t, t2 - 0.02 * (t2 - t1))) - 1, 0)] > lv
+            rises_first = rises_on_first_edge(t, q, t1, t2, lv)
             (t_r, n_r), (t_f, n_f) = ((t1, 1), (t2, 2)) if rises_first else ((t2, 2), (t1, 1))
             found.append({"cell_rise": measure.delay(t, ck, q, lv, lv, "rise", "rise", n_r) * 1e9,
                           "cell_fall": measure.delay(t, ck, q, lv, lv, "rise", "fall", n_f) * 1e9,
@@ -158,6 +156,14 @@ def flop_runs(cfg: Config, kit: Kit, header: Header, info: CellInfo,
             raise measure.MeasureError(f"reference {info.name} CK->{out} at {p.vdd_v:g} V, {p.temperature_c:g} C, "
                                        f"slew {s:g} ns, load {c:g} pF: {exc}; waveforms in {r.folder}") from None
     return found
+
+
+def rises_on_first_edge(t, q, t1, t2, lv) -> bool:
+    """Whether the first of the two rising clock edges (at t1 < t2, s) makes the output rise
+    (it follows the data), not the second: the output stands above lv just before the
+    second edge. Read 2 % of the edges' spacing before t2 (a slow corner's delay takes half
+    a period), at the last sample before that time, the first sample when none is."""
+    return bool(q[max(int(np.searchsorted(t, t2 - 0.02 * (t2 - t1))) - 1, 0)] > lv)
 
 
 def _edge_sense(t, ck, q, lv) -> str:

@@ -1,7 +1,11 @@
 """Stage 9: the shipped-corner bound. Our plain-netlist tables at the shipped typical
 corner against the shipped sg13g2 tables at the same points (the shipped file is the
-reference here, never a source of our tables): a flop's CLK->Q, every arc of a latch
-(enable->Q, D->Q) and of a clock gate (CLK->GCLK)."""
+reference here, never a source of our tables): every arc written, each delay and each
+transition table, one median gate and one plain-netlist bound per arc. The sequential
+arcs (a flop's CLK->Q and CLK->Q_N through the data path its table stands for, a latch's
+enable->Q and D->Q, a clock gate's CLK->GCLK) are simulated directly by the same decks
+that anchor the calculator; the cells characterised directly at the use corner (the path
+gate, the inverter, the buffer) by theirs."""
 from __future__ import annotations
 
 from dataclasses import dataclass
@@ -9,56 +13,145 @@ from dataclasses import dataclass
 import numpy as np
 
 from . import arcs, gates
-from .tables import Point
+from .tables import ArcTable, Point
 from .cells import cell_info
 from .config import Config
 from .kit import Kit
 from .libheader import read_header
-from .liberty import lookup, read_liberty
+from .liberty import Group, read_liberty, table_values
+
+KINDS = ArcTable.KINDS
 
 
 @dataclass
 class ShippedComparison:
+    label: str            # the arc: "cell related->pin [when cond]", as the Liberty file and UNMET.md name it
     cell: str
     kinds: tuple[str, ...]
-    ours: np.ndarray      # (arc and kind, slew, load), ns
+    ours: np.ndarray      # (kind, slew, load), ns
     shipped: np.ndarray
     median_gate: gates.Gate
     upper_gate: gates.Gate
     arcs: tuple[str, ...] = ()      # "related->pin kind" of each row of ours and shipped
 
 
-def compare_shipped(cfg: Config, kit: Kit, cell: str | None = None) -> ShippedComparison:
-    cell = cell or cfg.spine_flop
+def shipped_group(lib: Group, cell: str, pin: str, related: str, when: str = "") -> Group:
+    """The shipped timing group of related->pin whose condition is when; a conditioned arc
+    of ours (a scan flop's D path, "!SCE") that the shipped file carries only as its
+    unconditioned group (its default arc) takes that one. A delay arc only (rising_edge,
+    falling_edge or combinational); none is a KeyError naming the arc."""
+    found = [t for t in lib.one("cell", cell).one("pin", pin).find("timing")
+             if t.attrs.get("related_pin") == related
+             and t.attrs.get("timing_type", "combinational") in ("rising_edge", "combinational", "falling_edge")]
+    for want in (when, ""):
+        for t in found:
+            if t.attrs.get("when", "") == want:
+                return t
+    raise KeyError(f"{cell}: no shipped timing arc {related}->{pin}" + (f" when {when}" if when else ""))
+
+
+def shipped_values(cfg: Config, lib: Group, cell: str, pin: str, related: str, when: str = "") -> np.ndarray:
+    """The shipped tables of one arc, (kind, slew, load) in ns, at our grid's slews and loads,
+    which are shipped index values: exactly on the grid, never interpolated; a slew or load
+    that is not a shipped index is a KeyError naming the indices."""
+    from .liberty import time_scale_ns
+    t = shipped_group(lib, cell, pin, related, when)
+    scale = time_scale_ns(lib)
+    out = []
+    for kind in KINDS:
+        i1, i2, v = table_values(t.one(kind))
+        rows = []
+        for s in cfg.input_slew_ns:
+            row = []
+            for c in cfg.load_pf:
+                i, j = int(np.argmin(np.abs(i1 - s))), int(np.argmin(np.abs(i2 - c)))
+                if not (np.isclose(i1[i], s, rtol=1e-6) and np.isclose(i2[j], c, rtol=1e-6)):
+                    raise KeyError(f"{cell} {related}->{pin} {kind}: ({s}, {c}) is not a table point (index_1 "
+                                   f"{', '.join(f'{x:g}' for x in i1)}; index_2 {', '.join(f'{x:g}' for x in i2)})")
+                row.append(float(v[i, j]) * scale)
+            rows.append(row)
+        out.append(rows)
+    return np.array(out)
+
+
+def compare_table(cfg: Config, lib: Group, ours: ArcTable, label: str, when: str) -> ShippedComparison:
+    """One arc of ours (a table at the shipped corner) against the shipped file's group
+    (shipped_group with when): the arc's two gates over its four kinds."""
+    names = tuple(f"{ours.related_pin}->{ours.pin} {k}" for k in KINDS)
+    mine = np.array([ours.table(k) for k in KINDS], float)
+    try:
+        ref = shipped_values(cfg, lib, ours.cell, ours.pin, ours.related_pin, when)
+    except (KeyError, ValueError, IndexError) as exc:
+        ref = np.full_like(mine, np.nan)
+        m, u = shipped_gates(cfg, label, names, mine, ref)
+        why = f"(cannot be judged: {exc.args[0] if exc.args else exc})"
+        return ShippedComparison(label, ours.cell, KINDS, mine, ref,
+                                 gates.Gate(m.name, float("nan"), m.limit, False, why),
+                                 gates.Gate(u.name, float("nan"), u.limit, False, why), names)
+    m, u = shipped_gates(cfg, label, names, mine, ref)
+    return ShippedComparison(label, ours.cell, KINDS, mine, ref, m, u, names)
+
+
+def shipped_grid(cfg: Config, lib: Group, cell: str, pin: str, related: str, when: str = ""
+                 ) -> tuple[tuple[float, ...], tuple[float, ...]]:
+    """The points of one arc's comparison: the first len(cfg.input_slew_ns) slews and the
+    first len(cfg.load_pf) loads of the shipped group's own indices. For a cell of unit
+    drive they are our grid's; a stronger cell's loads scale with its drive (sg13g2_dfrbp_2:
+    0.001 and 0.0468 pF), and ours are simulated there. Kinds of the group on different
+    indices are refused (KeyError)."""
+    t = shipped_group(lib, cell, pin, related, when)
+    idx = {(tuple(table_values(t.one(k))[0]), tuple(table_values(t.one(k))[1])) for k in KINDS}
+    if len(idx) != 1:
+        raise KeyError(f"{cell} {related}->{pin}: the shipped kinds lie on {len(idx)} different grids")
+    i1, i2 = idx.pop()
+    n, m = len(cfg.input_slew_ns), len(cfg.load_pf)
+    if len(i1) < n or len(i2) < m:
+        raise KeyError(f"{cell} {related}->{pin}: the shipped grid is {len(i1)} x {len(i2)}, ours {n} x {m}")
+    return tuple(float(x) for x in i1[:n]), tuple(float(x) for x in i2[:m])
+
+
+def compare_arcs(cfg: Config, kit: Kit, written: list, direct_cells: list[str] = ()) -> list[ShippedComparison]:
+    """Every arc written at the shipped typical corner (cfg.shipped_corner), on the shipped
+    group's own first indices (shipped_grid): written holds the calculator's arcs
+    (spine.FlopArc: info, out, path, related, label, predicted.when); direct_cells the cells
+    characterised directly, every arc of each."""
+    from dataclasses import replace
     c = cfg.shipped_corners[cfg.shipped_corner.name]
     if c.process != cfg.process:
         raise ValueError(f"shipped corner {c.name} is at process {c.process}; this release simulates {cfg.process}")
     p = Point(c.vdd_v, c.temperature_c)
     header = read_header(kit.liberty(c.liberty))
     lib = read_liberty(kit.liberty(c.liberty))
-    info = cell_info(cell)
-    if info.kind == "flop":
-        tables = [arcs.run_flop_tables(cfg, kit, header, info, [p])[p]]
-    else:
-        tables = [arcs.run_level_tables(cfg, kit, header, info, spec, [p])[p] for spec in arcs.level_arcs(info)]
-    kinds = ("cell_rise", "cell_fall")
-    names, mine, ref = [], [], []
-    for t in tables:
-        for k in kinds:
-            names.append(f"{t.related_pin}->{t.pin} {k}")
-            mine.append(t.table(k))
-            ref.append([[lookup(lib, cell, t.pin, t.related_pin, k, s, l) for l in cfg.load_pf]
-                        for s in cfg.input_slew_ns])
-    mine, ref = np.array(mine), np.array(ref)
-    what = " and ".join(sorted({f"{t.related_pin}->{t.pin}" for t in tables}))
-    median_gate, upper_gate = shipped_gates(cfg, cell, what, tuple(names), mine, ref)
-    return ShippedComparison(cell, kinds, mine, ref, median_gate, upper_gate, tuple(names))
+    out = []
+
+    def on_grid(cell, pin, related, when):
+        slews, loads = shipped_grid(cfg, lib, cell, pin, related, when)
+        return replace(cfg, input_slew_ns=slews, load_pf=loads)
+
+    for fa in written:
+        info, when = fa.info, fa.predicted.when
+        at = on_grid(info.name, fa.out, fa.related, when)
+        if info.kind == "flop":
+            t = arcs.run_flop_tables(at, kit, header, info, [p], fa.out, fa.path)[p]
+        else:
+            spec = next(s for s in arcs.level_arcs(info) if (s.related, s.out) == (fa.related, fa.out))
+            t = arcs.run_level_tables(at, kit, header, info, spec, [p])[p]
+        out.append(compare_table(at, lib, t, fa.label, when))
+    for cell in direct_cells:
+        info = cell_info(cell)
+        grids = {shipped_grid(cfg, lib, cell, out, pin) for out in info.outputs for pin in info.inputs}
+        if len(grids) != 1:
+            raise KeyError(f"{cell}: the shipped arcs lie on {len(grids)} different grids")
+        slews, loads = grids.pop()
+        at = replace(cfg, input_slew_ns=slews, load_pf=loads)
+        for t in arcs.run_comb_cell(at, kit, header, info, p).arcs:
+            out.append(compare_table(at, lib, t, t.label, ""))
+    return out
 
 
-def shipped_gates(cfg: Config, cell: str, what: str, names: tuple[str, ...], mine, ref
-                  ) -> tuple[gates.Gate, gates.Gate]:
-    """The two gates of one cell at the shipped corner over every shipped point, ours
-    (mine) and the shipped tables' (ref), each (arc and kind, slew, load) in ns on
+def shipped_gates(cfg: Config, label: str, names: tuple[str, ...], mine, ref) -> tuple[gates.Gate, gates.Gate]:
+    """The two gates of one arc (label) at the shipped corner over every shipped point, ours
+    (mine) and the shipped tables' (ref), each (kind, slew, load) in ns on
     cfg.input_slew_ns x cfg.load_pf, row k named names[k]:
     - the median |ours - shipped| / shipped against limits.shipped_median_rel_plain;
     - the plain-netlist bound, max ours/shipped against limits.shipped_plain_upper_ratio,
@@ -67,8 +160,8 @@ def shipped_gates(cfg: Config, cell: str, what: str, names: tuple[str, ...], min
     number that is not finite, or when gates.py refuses them (ValueError)."""
     lim = cfg.limits
     mine, ref = np.asarray(mine, float), np.asarray(ref, float)
-    m_name = f"shipped-corner median |error| of {cell} {what} (plain netlist)"
-    u_name = f"plain-netlist bound: max ours/shipped of {cell} {what}"
+    m_name = f"shipped-corner median |error| of {label} (plain netlist)"
+    u_name = f"plain-netlist bound: max ours/shipped of {label}"
     shape = (len(names), len(cfg.input_slew_ns), len(cfg.load_pf))
     # gates.py refuses none, NaN and a different count; the shape it does not see
     why = f"ours {mine.shape}, shipped {ref.shape}, points {shape}" \

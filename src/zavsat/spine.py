@@ -32,6 +32,8 @@ class FlopArc:
     predicted: ArcTable
     heldout: dict = field(default_factory=dict)
     gates: list = field(default_factory=list)
+    path_gates: list = field(default_factory=list)   # a merged scan arc: the other path's own runs
+                                                     # against the written table (check_merged_paths)
 
     @property
     def related(self) -> str:
@@ -186,7 +188,7 @@ def flop_arcs(cfg: Config, kit: Kit, header: Header, cell: str, currents, refuse
             def run(pts, entries, out=out, p=p):
                 return arcs.run_flop_tables(cfg, kit, header, info, pts, out, p, entries)
             anchors[(out, p.name)], middles = placing.entry_anchors(cfg, currents, drives[out], run, middles)
-    if len(paths) > 1 and worst_path_difference(anchors, outs, paths) <= cfg.limits.heldout_worst_rel:
+    if paths_merge(anchors, outs, paths, cfg.limits.heldout_worst_rel):
         keep = [paths[0]]
         for out in outs:
             for t in anchors[(out, paths[0].name)].values():
@@ -247,11 +249,90 @@ def check_arc(cfg: Config, kit: Kit, header: Header, fa: FlopArc, points: list[P
     return reference.check_level(cfg, kit, header, fa.info, points, fa.related, fa.out, entries)
 
 
+def merged_paths(fa: FlopArc) -> list:
+    """The data paths (cells.DataPath) that a flop arc's written table stands for besides its
+    own: a scan flop's arc whose paths merged (no when condition) stands for every path after
+    the first; any other arc for none."""
+    from .cells import data_paths
+    if fa.info.kind != "flop" or fa.path is None or fa.predicted.when:
+        return []
+    paths = data_paths(fa.info)
+    if fa.path.name != paths[0].name:
+        return []
+    return paths[1:]
+
+
+def merged_path_gates(cfg: Config, label: str, arc: tuple[str, str, str], written: dict, runs: dict,
+                      entries=None) -> list[gates.Gate]:
+    """The held-out gates of a data path that a merged arc's written table stands for: its
+    own reference runs (runs, Point -> ArcTable) against the written table at the same points
+    (written, Point -> ArcTable, the first path's calculator), one gate per kind over the
+    entries run, each within the arc's held-out allowance (cfg.heldout_rel, and
+    limits.heldout_worst_abs_ns) as heldout.class_gates. label names the arc and the path.
+    No points, or points of one that the other lacks, fail every gate."""
+    lacking = sorted(set(written) ^ set(runs), key=lambda p: (p.vdd_v, p.temperature_c))
+    if not written or lacking:
+        why = "no held-out points" if not written else \
+            f"{len(lacking)} points run on one side only, first {lacking[0].vdd_v:g} V {lacking[0].temperature_c:g} C"
+        return [gates.Gate(f"heldout {label} {kind} over {len(written)} (VDD, T) points", float("inf"), 1.0, False,
+                           f"({why})") for kind in ArcTable.KINDS]
+    return heldout.class_gates(cfg, {p: (written[p], runs[p]) for p in written}, label, arc, entries)
+
+
+def check_merged_paths(cfg: Config, kit: Kit, header: Header, fa: FlopArc, points: list[Point],
+                       entries=None) -> list[gates.Gate]:
+    """The held-out gates of every data path that fa's written table stands for
+    (merged_paths): each path's own reference runs (reference.check_flop through that path)
+    at points on entries, against fa's table there. None for an arc that stands for no
+    other path."""
+    found = []
+    for p in merged_paths(fa):
+        runs = reference.check_flop(cfg, kit, header, fa.info, points, fa.out, p.data, entries)
+        written = {q: predicted_at(fa, q.vdd_v, q.temperature_c) for q in points}
+        found += merged_path_gates(cfg, f"{fa.label} through {p.name} (the {fa.path.name} path's table)",
+                                   (fa.info.name, fa.related, fa.out), written, runs, entries)
+    return found
+
+
+def paths_merge(anchors: dict, outs, paths, limit: float) -> bool:
+    """Whether a flop's data paths merge into its first: the first path's table then stands
+    for every path. They merge where worst_path_difference is at most limit (the held-out
+    relative bound), never where it is not a finite number; a single path has nothing to
+    merge. A limit that is not a positive number, or anchors that lack a path's tables or
+    whose tables differ in their points or entries, are refused (ValueError)."""
+    try:
+        limit = float(limit)
+    except (TypeError, ValueError):
+        raise ValueError(f"paths_merge: the limit {limit!r} is not a number") from None
+    if not (np.isfinite(limit) and limit > 0):
+        raise ValueError(f"paths_merge: the limit {limit} must be positive")
+    if len(paths) < 2:
+        return False
+    d = worst_path_difference(anchors, outs, paths)
+    return bool(np.isfinite(d) and d <= limit)
+
+
 def worst_path_difference(anchors: dict, outs, paths) -> float:
-    """The greatest path_difference of any data path after the first against the first,
-    over every output: anchors[(out, path name)] are the tables at the anchor points."""
-    return max(path_difference(anchors[(out, paths[0].name)], anchors[(out, p.name)])
-               for out in outs for p in paths[1:])
+    """The greatest difference of any data path after the first against the first, either
+    way, over every output: anchors[(out, path name)] are the tables at the anchor points.
+    path_difference is relative to its first argument; the figure is the worse of the two
+    directions (larger over smaller, less one), so it does not depend on which of two paths
+    comes first, and the first path's table as a prediction of another path's is within it
+    relative to that path's own delays. A missing path's tables are refused (ValueError)."""
+    if not outs or len(paths) < 2:
+        raise ValueError("worst_path_difference: needs an output and at least two data paths")
+    worst = None
+    for out in outs:
+        for p in paths[1:]:
+            try:
+                a, b = anchors[(out, paths[0].name)], anchors[(out, p.name)]
+            except KeyError as exc:
+                raise ValueError(f"worst_path_difference: no anchors for {exc.args[0]}") from None
+            for d in (path_difference(a, b), path_difference(b, a)):
+                if not np.isfinite(d):
+                    return float("nan") if np.isnan(d) else float("inf")
+                worst = d if worst is None else max(worst, d)
+    return worst
 
 
 def path_difference(a: dict, b: dict) -> float:
@@ -289,7 +370,7 @@ def build_calculator(cfg: Config, kit: Kit, cell: str, out_dir: Path, kit_spec: 
     currents = devices.currents.CellCurrents.from_surfaces(dev.surfaces, dev.models)
     found = cell_arcs(cfg, kit, header, info.name, currents, arc=arc)
     for fa in found:
-        calculator.save(Path(out_dir) / fa.file_name, fa.calc)
+        calculator.save(Path(out_dir) / fa.file_name, fa.calc, kit=kit, cfg=cfg)
     return [fa.calc for fa in found]
 
 
@@ -318,7 +399,7 @@ def run_spine(cfg: Config, kit: Kit, out_dir: Path, corner_name: str | None = No
 
     # stage 1: devices
     dev = devices.extract_devices(cfg, kit, kit_spec)
-    devices.save(out_dir / "devices.json", dev)
+    devices.save(out_dir / "devices.json", dev, kit=kit, cfg=cfg)
     models = dev.models
 
     # stage 4: anchors, calculators, prediction at the use corner, for every sequential cell;
@@ -331,7 +412,7 @@ def run_spine(cfg: Config, kit: Kit, out_dir: Path, corner_name: str | None = No
     for cell in cfg.calculated_cells:
         found = cell_arcs(cfg, kit, header, cell, currents, refused)
         for fa in found:
-            calculator.save(out_dir / fa.file_name, fa.calc)
+            calculator.save(out_dir / fa.file_name, fa.calc, kit=kit, cfg=cfg)
             fa.predicted = predicted_at(fa, corner.vdd_v, corner.temperature_c)
         if found:
             cells.append(sequential_cell_data(cfg, kit, header, found[0].info, [fa.predicted for fa in found], use))
@@ -358,6 +439,7 @@ def run_spine(cfg: Config, kit: Kit, out_dir: Path, corner_name: str | None = No
         fa.heldout = {p: (predicted_at(fa, p.vdd_v, p.temperature_c), checked[p]) for p in hp}
         fa.gates = heldout.class_gates(cfg, fa.heldout, fa.label, (fa.info.name, fa.related, fa.out),
                                        heldout_entries)
+        fa.path_gates = check_merged_paths(cfg, kit, header, fa, hp, heldout_entries)
     pairs = spine_arc.heldout
     res = SpineResult(corner, extrapolated, out_dir, None, header, dev, spine_arc.calc, spine_arc.predicted,
                       cells + comb, pairs, heldout_gate(cfg, pairs, heldout_entries), cfg, spine_arc.gates,

@@ -5,7 +5,6 @@ surfaces of the cells' own transistors (surface.py)."""
 from __future__ import annotations
 
 import csv
-import json
 from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
@@ -68,8 +67,10 @@ def _extract(args) -> DevicePoint:
 
 
 def playback_cases(cfg: Config, models: dict[str, DeviceModel], validation: dict[str, DeviceModel]):
-    """The validation model at the held-out width, length and temperature (alone and
-    together); the full model at the reference device at each temperature of the grid."""
+    """The validation model at the held-out width, length and temperature (alone, width and
+    temperature together, all three together); the full model at the reference device at
+    each temperature of the grid. The model is not offered at the held-out length (between
+    its fitted lengths): those two points measure by how much it would miss."""
     ds = cfg.device_sweep
     w0, l0 = ds.reference_w_um, ds.reference_l_um
     hw, hl, ht = ds.playback_holdout_w_um, ds.playback_holdout_l_um, ds.playback_holdout_t_c
@@ -79,6 +80,7 @@ def playback_cases(cfg: Config, models: dict[str, DeviceModel], validation: dict
         v = validation[pol]
         cases += [(v, hw, l0, t_in, f"width {hw:g} um"), (v, w0, hl, t_in, f"length {hl:g} um"),
                   (v, w0, l0, ht, f"temperature {ht:g} C"),
+                  (v, hw, l0, ht, f"width {hw:g} um, temperature {ht:g} C"),
                   (v, hw, hl, ht, f"width {hw:g} um, length {hl:g} um, temperature {ht:g} C")]
         for t in cfg.device_grid.temperatures_c:
             inside = cfg.model_temperature_range_c[0] <= t <= cfg.model_temperature_range_c[1]
@@ -136,20 +138,33 @@ def _model_from(d: dict) -> DeviceModel:
                        d["reference_l_um"])
 
 
-def save(path: Path, ds: DeviceSet) -> Path:
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(json.dumps({
+SAVED_KIND = "zavsat devices 1"
+
+
+def save(path: Path, ds: DeviceSet, *, kit: Kit | None = None, cfg: Config | None = None) -> Path:
+    """devices.json: the points, coefficients, models, kit-spec rows and playback, with the
+    provenance they were built from (the commit, and given kit and cfg the kit's name and
+    the configuration's sha256) and a checksum of the whole (saved.write): load_models
+    refuses a file edited since."""
+    from .. import saved
+    return saved.write(Path(path), SAVED_KIND, {
         "points": [p.to_dict() for p in ds.points],
         "coefficients": [tempco.to_dict(c) for c in ds.coefficients],
         "models": {k: _model_dict(m) for k, m in ds.models.items()},
         "validation_models": {k: _model_dict(m) for k, m in ds.validation.items()},
         "kit_spec": [{**asdict(r), "inside": r.inside, "deviation": r.deviation} for r in ds.spec_rows],
         "playback": [p.to_dict() for p in ds.playback],
-    }, indent=1, default=float))
-    return path
+    }, saved.provenance(kit=kit, cfg=cfg), indent=1)
 
 
 def load_models(path: Path) -> dict[str, DeviceModel]:
-    d = json.loads(Path(path).read_text())
-    return {k: _model_from(m) for k, m in d["models"].items()}
+    """The device models saved in devices.json at path. A file that cannot be read, is not
+    JSON, has no checksum or does not match it (edited or damaged since it was written), or
+    holds no whole models, is a SavedModelError naming the file."""
+    from .. import saved
+    d = saved.read(path, SAVED_KIND, "saved device models", "run `zavsat devices` again")
+    try:
+        return {k: _model_from(m) for k, m in d["models"].items()}
+    except (ValueError, KeyError, TypeError, AttributeError) as exc:
+        raise saved.SavedModelError(f"saved device models {path} are damaged: {type(exc).__name__} {exc}; "
+                                    "run `zavsat devices` again") from None

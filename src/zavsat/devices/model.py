@@ -1,6 +1,18 @@
 """The device model the calculator draws on: the drive model's parameters continuous in
-temperature (their fitted coefficients) and in geometry (bilinear in 1/W and 1/L
-between the fitted W x L, as geometry bins are in compact models)."""
+temperature (their fitted coefficients) and in width (linear in 1/W between the fitted
+widths), at the fitted lengths only.
+
+No model is offered between the fitted lengths: the threshold's roll-off and DIBL move
+with L in a way linear interpolation in 1/L does not follow (played back at a held-out
+length of 0.26 um between 0.13 and 1 um it missed Ieff by 10 to 14 %, UNMET.md), and a
+length between them is a GeometryError naming the fitted lengths. The calculator's cells
+all sit at L = 0.13 um, a fitted length. `unoffered_params` keeps the interpolation in 1/L
+for the playback alone, which measures by how much it would miss.
+
+What the model states is Ieff = (IH + IL)/2 at the grid's supplies (`ieff`), the quantity it
+is fitted to and the calculator draws on, and its parameters (`params`: VT(T) for the
+calculator's threshold terms). It offers no current at another bias: played back, IDSAT
+(|VGS| = |VDS| = VDD) misses by up to 15 % on the pMOS (devices/playback.py, UNMET.md)."""
 from __future__ import annotations
 
 from dataclasses import dataclass
@@ -33,10 +45,33 @@ class DeviceModel:
     reference_w_um: float
     reference_l_um: float
 
+    def offers(self, w_um: float, l_um: float) -> bool:
+        """Whether the model is offered at W x L: a width within the fitted widths, a length
+        equal to a fitted length (within GEOMETRY_TOL_UM)."""
+        return (min(self.widths_um) - GEOMETRY_TOL_UM <= w_um <= max(self.widths_um) + GEOMETRY_TOL_UM
+                and any(abs(l_um - x) <= GEOMETRY_TOL_UM for x in self.lengths_um))
+
     def _at(self, w_um: float, l_um: float, temperature_c: float) -> dict[str, float]:
-        """The drive parameters at W x L: bilinear in 1/W and 1/L between the four fitted
-        geometries around it (mu and vsat bilinear in their logarithm), each fit at
-        temperature_c. A W or L beyond the fitted sizes is a GeometryError."""
+        """The drive parameters at W x L: linear in 1/W between the two fitted widths around
+        it (mu and vsat in their logarithm), at a fitted length, each fit at temperature_c.
+        A W beyond the fitted widths, or an L that is not a fitted length, is a
+        GeometryError."""
+        if not any(abs(l_um - x) <= GEOMETRY_TOL_UM for x in self.lengths_um):
+            raise GeometryError(f"{self.device}: L = {l_um:g} um is not a fitted length; the model is offered at "
+                                f"L = {', '.join(f'{x:g}' for x in self.lengths_um)} um only (none between them)")
+        return self._blend(w_um, l_um, temperature_c)
+
+    def unoffered_params(self, temperature_c: float, w_um: float, l_um: float) -> physics.DriveParams:
+        """The drive parameters bilinear in 1/W and 1/L between the four fitted geometries
+        around W x L, a length between the fitted ones included: what the model is not
+        offered as. Only the playback calls it, to measure by how much it would miss."""
+        v = self._blend(w_um, l_um, temperature_c)
+        return physics.DriveParams(v["vt_v"], v["mu_cm2"], v["vsat_cm_s"], v["theta_per_v"], v["eta"], v["n"],
+                                   temperature_c)
+
+    def _blend(self, w_um: float, l_um: float, temperature_c: float) -> dict[str, float]:
+        """Bilinear in 1/W and 1/L between the four fitted geometries around W x L (mu and
+        vsat in their logarithm). A W or L beyond the fitted sizes is a GeometryError."""
         if not (min(self.widths_um) - GEOMETRY_TOL_UM <= w_um <= max(self.widths_um) + GEOMETRY_TOL_UM
                 and min(self.lengths_um) - GEOMETRY_TOL_UM <= l_um <= max(self.lengths_um) + GEOMETRY_TOL_UM):
             raise GeometryError(f"{self.device}: W x L = {w_um:g} x {l_um:g} um lies outside the fitted "
@@ -65,13 +100,6 @@ class DeviceModel:
         v = self._at(w, l, temperature_c)
         return physics.DriveParams(v["vt_v"], v["mu_cm2"], v["vsat_cm_s"], v["theta_per_v"], v["eta"], v["n"],
                                    temperature_c)
-
-    def current(self, vgs_v, vds_v, temperature_c: float, w_um: float | None = None,
-                l_um: float | None = None):
-        """|ID| (A) of a W x L device."""
-        w = self.reference_w_um if w_um is None else w_um
-        l = self.reference_l_um if l_um is None else l_um
-        return physics.drive_current(vgs_v, vds_v, w, l, self.cox_f_per_cm2, self.params(temperature_c, w, l))
 
     def ieff(self, vdd_v, temperature_c: float, w_um: float | None = None, l_um: float | None = None):
         """Effective drive current per um of width (A/um), (IH + IL)/2."""

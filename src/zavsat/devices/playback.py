@@ -1,6 +1,13 @@
 """The fitted device model, which neither OpenSTA nor Yosys reads, played back in
 ngspice as behavioural current sources beside the transistor under the same biases,
-at geometries and temperatures that its fit did not use."""
+at geometries and temperatures that its fit did not use.
+
+What the model states, and what is gated: Ieff = (IH + IL)/2 at each supply of the grid
+(DeviceModel.ieff, what the calculator draws on), at the fitted lengths. Reported, not
+gated, since the model does not offer them: IDSAT (|VGS| = |VDS| = VDD), the whole Id-Vg
+sweep (|VGS| from VT + 0.2 V up), IH and IL alone. The drive model is fitted to IH and IL
+together; its only VDS dependence beyond velocity saturation is DIBL, and it misses IDSAT
+of the pMOS by about 15 % even where it was fitted (UNMET.md)."""
 from __future__ import annotations
 
 from dataclasses import asdict, dataclass
@@ -26,14 +33,25 @@ class Playback:
     worst_ieff_rel: float         # (IH + IL)/2 at each supply of the grid
     worst_ih_rel: float
     worst_il_rel: float
+    worst_idsat_rel: float = float("nan")    # |VGS| = |VDS| = each supply of the grid
+    offered: bool = True          # False: a geometry the model is not offered at (between its
+                                  # fitted lengths), played back only to measure the miss
 
     def to_dict(self) -> dict:
         return asdict(self)
 
 
+def playback_params(model: DeviceModel, w_um: float, l_um: float, temperature_c: float):
+    """The model's parameters at W x L; where it is not offered (a length between its fitted
+    ones), the interpolation it would have needed (DeviceModel.unoffered_params)."""
+    if model.offers(w_um, l_um):
+        return model.params(temperature_c, w_um, l_um)
+    return model.unoffered_params(temperature_c, w_um, l_um)
+
+
 def playback_deck(cfg: Config, model: DeviceModel, w_um: float, l_um: float, temperature_c: float) -> str:
     ds, g = cfg.device_sweep, cfg.device_grid
-    p = model.params(temperature_c, w_um, l_um)
+    p = playback_params(model, w_um, l_um, temperature_c)
     s = 1.0 if model.polarity == "n" else -1.0
     lines = []
     for vds in g.supplies_v:
@@ -60,10 +78,29 @@ def run_playback(cfg: Config, kit: Kit, cases: list[tuple[DeviceModel, float, fl
             for m, w, l, t, _ in cases]
     out = []
     for (m, w, l, t, held), r in zip(cases, run_many(jobs)):
-        figures = worst_figures(g.supplies_v, m.params(t, w, l).vt_v,
-                                [r.data(f"pb_{_fname(v)}") for v in g.supplies_v], r.data("playback_ieff.dat"))
-        out.append(Playback(m.device, w, l, t, held, *figures))
+        idvg = [r.data(f"pb_{_fname(v)}") for v in g.supplies_v]
+        figures = worst_figures(g.supplies_v, playback_params(m, w, l, t).vt_v, idvg, r.data("playback_ieff.dat"))
+        out.append(Playback(m.device, w, l, t, held, *figures, worst_idsat(g.supplies_v, idvg), m.offers(w, l)))
     return out
+
+
+def worst_idsat(supplies_v, idvg: list) -> float:
+    """The worst |model/transistor - 1| of IDSAT, |VGS| = |VDS| = each supply: the sample of
+    each Id-Vg sweep (at |VDS| = supplies_v[k]) whose |VGS| lies nearest the supply, which
+    must lie within 1 mV of it (the sweep's last step); otherwise refused (ValueError)."""
+    if len(idvg) != len(supplies_v) or not len(idvg):
+        raise ValueError(f"playback: {len(idvg)} Id-Vg sweeps for {len(supplies_v)} supplies")
+    errs = []
+    for v, d in zip(supplies_v, idvg):
+        d = np.abs(np.asarray(d, float))
+        if d.ndim != 2 or d.shape[0] == 0:
+            raise ValueError(f"playback: the Id-Vg sweep at |VDS| = {v:g} V is empty")
+        k = int(np.argmin(np.abs(d[:, 0] - v)))
+        if abs(d[k, 0] - v) > 1e-3:
+            raise ValueError(f"playback: the Id-Vg sweep at |VDS| = {v:g} V ends at |VGS| = {d[:, 0].max():g} V, "
+                             f"short of the supply")
+        errs.append(abs(d[k, 2] / d[k, 1] - 1.0))
+    return float(np.max(errs))
 
 
 def worst_figures(supplies_v, vt_v: float, idvg: list, ieff) -> tuple[float, float, float, float]:
@@ -116,3 +153,44 @@ def in_sample_gate(cfg: Config, playbacks: list[Playback]):
     return Gate(f"device playback in ngspice, model vs transistor Ieff, {len(pts)} in-sample points",
                 w.worst_ieff_rel, lim, bool(judged(w) <= lim),
                 f"(worst {w.device} {w.w_um:g} x {w.l_um:g} um at {w.temperature_c:g} C)")
+
+
+UNSEEN_QUANTITIES = (("Ieff", "worst_ieff_rel"),)     # what the model states (IDSAT: not offered)
+
+
+def unseen_points(playbacks: list[Playback]) -> list[Playback]:
+    """The points the fit never saw that the model is offered at: a held-out width,
+    temperature, their combination, and the temperatures beyond the fit range."""
+    return [p for p in playbacks if p.held_out and p.offered]
+
+
+def unoffered_points(playbacks: list[Playback]) -> list[Playback]:
+    """The held-out points the model is not offered at (a length between its fitted ones):
+    reported with their measured miss, never gated (UNMET.md names them)."""
+    return [p for p in playbacks if p.held_out and not p.offered]
+
+
+def unseen_gates(cfg: Config, playbacks: list[Playback]):
+    """The model against the transistor on points its fit never saw (unseen_points): one
+    gate per quantity the model states (UNSEEN_QUANTITIES: Ieff at every supply of the
+    grid), the worst over every such point against limits.heldout_worst_rel, naming where.
+    A point whose figure is not finite ranks worst and fails; no unseen point fails."""
+    from ..gates import Gate
+    pts = unseen_points(playbacks)
+    lim = cfg.limits.heldout_worst_rel
+    out = []
+    for what, attr in UNSEEN_QUANTITIES:
+        name = f"device playback in ngspice, model vs transistor {what} on points the fit never saw"
+        if not pts:
+            out.append(Gate(name, float("nan"), lim, False, "(no unseen point played back)"))
+            continue
+
+        def judged(p: Playback, attr=attr) -> float:
+            x = getattr(p, attr)
+            return float(x) if np.isfinite(x) and x >= 0 else float("inf")
+
+        w = max(pts, key=judged)
+        out.append(Gate(f"{name}, {len(pts)} points", getattr(w, attr), lim, bool(judged(w) <= lim),
+                        f"(worst {w.device} {w.w_um:g} x {w.l_um:g} um at {w.temperature_c:g} C, "
+                        f"held out: {w.held_out})"))
+    return out

@@ -77,17 +77,34 @@ def tables(cfg: Config, ds: DeviceSet, full: bool = False) -> list[str]:
     L.append("- worst Ieff residual of the joint fits over every W x L and fitted temperature: "
              + ", ".join(f"{ds.models[k].device} {100 * v:.2f} %" for k, v in worst.items()))
     L += ["", "### Playback in ngspice (behavioural sources beside the transistor)", "",
-          "| device | W x L (um) | T (C) | held out of the fit | worst Id | worst Ieff | worst IH | worst IL |",
-          "|---|---|---|---|---|---|---|---|"]
+          "The model states Ieff = (IH + IL)/2 at every supply of the grid, at its fitted lengths. Gated: that "
+          "Ieff on every point the fit never saw that the model is offered at (limits.heldout_worst_rel), and in "
+          "sample (entry_checks.playback_ieff_in_sample_rel). Reported only, not offered by the model: IDSAT "
+          "(|VGS| = |VDS| = VDD), the whole Id-Vg sweep (|VGS| from VT + 0.2 V), IH and IL alone. Nor is it "
+          "offered between its fitted lengths: those points (\"not offered\") measure the interpolation in 1/L "
+          "it would have needed. UNMET.md lists both.", "",
+          "| device | W x L (um) | T (C) | held out of the fit | worst IDSAT | worst Ieff | worst Id | worst IH "
+          "| worst IL |",
+          "|---|---|---|---|---|---|---|---|---|"]
     for p in ds.playback:
-        L.append(f"| {p.device} | {p.w_um:g} x {p.l_um:g} | {p.temperature_c:g} | {p.held_out or 'none'} | "
-                 f"{100 * p.worst_id_rel:.1f} % | {100 * p.worst_ieff_rel:.1f} % | {100 * p.worst_ih_rel:.1f} % | "
-                 f"{100 * p.worst_il_rel:.1f} % |")
+        held = (p.held_out or "none") + ("" if p.offered else " (not offered)")
+        L.append(f"| {p.device} | {p.w_um:g} x {p.l_um:g} | {p.temperature_c:g} | {held} | "
+                 f"{100 * p.worst_idsat_rel:.1f} % | {100 * p.worst_ieff_rel:.1f} % | {100 * p.worst_id_rel:.1f} % | "
+                 f"{100 * p.worst_ih_rel:.1f} % | {100 * p.worst_il_rel:.1f} % |")
+    from .playback import unoffered_points, unseen_gates, unseen_points
     for dev in sorted({p.device for p in ds.playback}):
-        ho = [p for p in ds.playback if p.device == dev and p.held_out and "extrapolated" not in p.held_out]
+        ho = [p for p in unseen_points(ds.playback) if p.device == dev]
         if ho:
-            L.append(f"- {dev}, held-out points: worst Id {100 * max(p.worst_id_rel for p in ho):.1f} %, "
-                     f"worst Ieff {100 * max(p.worst_ieff_rel for p in ho):.1f} %")
+            L.append(f"- {dev}, points the fit never saw: worst IDSAT {100 * max(p.worst_idsat_rel for p in ho):.1f} %, "
+                     f"worst Ieff {100 * max(p.worst_ieff_rel for p in ho):.1f} %, worst Id "
+                     f"{100 * max(p.worst_id_rel for p in ho):.1f} % (reported)")
+        no = [p for p in unoffered_points(ds.playback) if p.device == dev]
+        if no:
+            L.append(f"- {dev}, not offered (between the fitted lengths): worst IDSAT "
+                     f"{100 * max(p.worst_idsat_rel for p in no):.1f} %, worst Ieff "
+                     f"{100 * max(p.worst_ieff_rel for p in no):.1f} %")
+    if ds.playback:
+        L += [f"- {g.line()}" for g in unseen_gates(cfg, ds.playback)]
     if ds.surfaces:
         sizes = sorted({s.size.label for s in ds.surfaces})
         L += ["", f"Id(VGS, VDS) surfaces: {len(sizes)} transistor sizes of the cells x "

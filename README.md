@@ -35,15 +35,21 @@ replaced. `.ci/run` fails when it takes longer than the specification's
 `scripts/zavsat run` writes into `build/zavsat/`: the Liberty file
 `zavsat_sensor_0p90V_m40C.lib`, `devices.json` (the extraction and the fitted models),
 `summary.json` (the verdict, its failed gates and the arcs left out), the report
-`report_sensor_0p90V_m40C.md` (its first lines name the command, the commit and the date of
-the run) and the run folders of OpenSTA, Yosys and the path deck. It says whether the
-Liberty file reproduces the committed sample in `samples/`, and names the arcs it left out.
-Its section "Every sequential arc" shows, per arc: the held-out gate per kind, each table
-entry's middle anchor supply, the share of each kind that the input ramp carries at the
-held-out grid's slowest and fastest corners (0.70 and 1.65 V at -40 C; the calculator's
-beside the direct runs'), the temperature decomposition and the conditioning at V_cross,
-and the held-out worst and RMS per arc class (`heldout_summary.csv`,
-`heldout_histograms.png`).
+`report_sensor_0p90V_m40C.md` and the run folders of OpenSTA, Yosys and the path deck.
+- The report (at most 250 lines; its first lines name the command, the commit and the date of
+  the run) holds the verdict, what is left out of the Liberty file and why, each arc's worst
+  figures against their limits (anchor residual, held-out per kind, V_cross, the locus, the
+  shipped typical corner), the held-out worst and RMS per arc class, the device gates, the
+  readers, path and report_dcalc gates, and pointers.
+- The per-entry tables are in `details_sensor_0p90V_m40C.md` beside it, not committed: the
+  device tables, each table entry's middle anchor supply, the share of each kind that the input
+  ramp carries at the held-out grid's slowest and fastest corners (0.70 and 1.65 V at -40 C; the
+  calculator's beside the direct runs'), the temperature decomposition and the conditioning at
+  V_cross, every inversion entry, and the held-out summary per arc. `heldout_summary.csv` and
+  `heldout_histograms.png` hold the held-out figures per arc class and temperature.
+- On the terminal it prints about 20 lines: the verdict, the failed gates, what it left out,
+  the held-out worst per arc class, the report's path, whether the Liberty file reproduces the
+  committed sample in `samples/`, and its ngspice runs, CPU and wall time.
 It exits 1 when a gate of what it wrote fails. Golden files change only through
 `scripts/zavsat bless`, which copies the Liberty file to `samples/` and the report with its
 plots and held-out summary to `reports/`. `scripts/zavsat devices` prints the device extraction against the
@@ -124,13 +130,24 @@ cores (`ZAVSAT_JOBS` overrides); the device fits run in the same kind of pool.
      every temperature in -40..125 C with their rms and worst residuals; the 150 C values are
      predicted from them and the error printed. The model used downstream (`devices/model.py`)
      is a joint fit over every temperature per W x L (VT, vsat, theta, eta linear in T; mu a
-     power of T), bilinear in 1/W and 1/L between the fitted geometries.
+     power of T), linear in 1/W between the fitted widths, at the fitted lengths only: between
+     them it is not offered (a GeometryError naming the fitted lengths), since the threshold's
+     roll-off and DIBL move with L in a way the interpolation in 1/L does not follow. It states
+     Ieff = (IH + IL)/2 at the grid's supplies (`DeviceModel.ieff`), what it is fitted to and what
+     the calculator draws on, and its parameters; no current at another bias (IDSAT, the Id-Vg
+     sweep: UNMET.md).
    - Kit spec (`devices/spec.py`): every row of `nmos_params.csv`/`pmos_params.csv` whose
      geometry is in the grid, each at its own measurement condition, gated inside min..max.
    - Playback (`devices/playback.py`): the model as behavioural sources beside the transistor
-     in ngspice, fitted without W = 0.74 um, L = 0.26 um and 85 C and played back there; the
-     in-sample playback (the reference device at every temperature) is a gate
-     (`entry_checks.playback_ieff_in_sample_rel`).
+     in ngspice, fitted without W = 0.74 um, L = 0.26 um and 85 C and played back there. Two
+     gates on Ieff at every supply of the grid: the points the fit never saw that the model is
+     offered at (the held-out width, the held-out temperature, both together, and 150 C beyond
+     the fit range) against `limits.heldout_worst_rel`, and the in-sample playback (the
+     reference device at every fitted temperature) against
+     `entry_checks.playback_ieff_in_sample_rel`. IDSAT, the whole Id-Vg sweep, IH and IL alone
+     are reported beside them; the points at the held-out length (not offered) are played back
+     with the interpolation in 1/L the model would need and reported with their miss (UNMET.md).
+     `zavsat devices` exits 1 when a playback gate fails.
    - Id(VGS, VDS) surfaces (`devices/surface.py`), 0..1.70 V in 10 mV on both axes, of every
      transistor size the six cells use with the netlist's own ng/ad/as/pd/ps, at every
      temperature (`surfaces.npz`, read by `Surface.current` and `Surface.ieff`).
@@ -189,12 +206,17 @@ cores (`ZAVSAT_JOBS` overrides); the device fits run in the same kind of pool.
      the Liberty file. The main job runs every (VDD, T) of the
      grid on the whole 2x2 table of this release (slews 0.0186, 0.0966 ns x loads 0.001,
      0.0234 pF), on every arc; CI runs every (VDD, T) on the fixed entry of
-     `heldout_sweep.ci_entries` (slew 0.0966 ns, load 0.001 pF) on one arc of each class
-     (`heldout_sweep.ci_arcs`). Every entry the gate asks for must have a finite reference
+     `heldout_sweep.ci_entries` (slew 0.0966 ns, load 0.001 pF) on every arc the calculator
+     builds (`heldout_sweep.ci_arcs` names all eleven), so every arc CI writes into a Liberty
+     file has its held-out gates there; an arc written without its four fails the run
+     (`pipeline.ungated_arcs`). Every entry the gate asks for must have a finite reference
      value: a missing one fails the gate.
    - `scripts/zavsat predict --cell CELL [--arc CLK->Q] --vdd V --temp T [--json]` prints the
      calculator's tables at any accepted point with the extrapolation flag, from the models
-     saved as `build/zavsat/calculator_<cell>*.json` (no ngspice; rebuilt through the
+     saved as `build/zavsat/calculator_<cell>*.json` (each saved model, and `devices.json`,
+     carries a sha256 of its content and the provenance it was built from: the commit, the kit,
+     the netlist's hash, the configuration's hash; an edited or damaged file is an error naming
+     it, exit 2, `saved.py`) (no ngspice; rebuilt through the
      simulation cache when missing, only the named arc with `--arc`).
      `scripts/zavsat liberty --vdd V --temp T --out FILE [--cell CELL]` writes a Liberty file
      at an ad-hoc corner named from V and T. It writes every arc of the cells asked for and runs
@@ -275,9 +297,9 @@ cores (`ZAVSAT_JOBS` overrides); the device fits run in the same kind of pool.
    directly at the use corner into the same file.
    - **What is written** (`spine.write_library`, `pipeline.left_out_arcs`): the Liberty file is
      written once every arc's accuracy gates are known. An arc whose held-out gate (any class)
-     or inversion gate (V_cross or the locus) fails, or whose anchor fit is refused, is left
-     out, and so is a cell whose shipped-table gates fail; a cell whose every delay arc is left
-     out goes with them. The report's section "Left out of the Liberty file" names each with the
+     or inversion gate (V_cross or the locus) fails, or whose anchor fit is refused, or whose
+     shipped-table gates fail, is left out; a cell whose every delay arc is left out goes with
+     them. The report's section "Left out of the Liberty file" names each with the
      gates it missed, `summary.json` lists them, and the file carries a comment naming each.
      The verdict is every gate of what was written (held-out and inversion of the arcs written,
      the entry checks, the readers, report_dcalc, the path, the device gates); `tests/test_unmet.py`
@@ -285,11 +307,18 @@ cores (`ZAVSAT_JOBS` overrides); the device fits run in the same kind of pool.
    - Every flop arc (`spine.flop_arcs`): anchors and a calculator per CK->output arc, Q and
      Q_N each run with the other output open. The scan flop is run through D with SCE = 0
      and through SCD with SCE = 1; where the two paths' anchors differ by more than the
-     held-out tolerance (5 %) both appear as timing groups with `when`/`sdf_cond`, otherwise
-     the D path stands for both (`tests/test_flops.py` prints the difference; on sdfbbp_1 the
-     D path stands for both).
+     held-out tolerance (5 %), judged both ways (the larger over the smaller, `spine.paths_merge`),
+     both appear as timing groups with `when`/`sdf_cond`, otherwise the D path stands for both
+     (`tests/test_flops.py` prints the difference; on sdfbbp_1 the D path stands for both). A
+     merged arc's table is held to the SCD path's own runs too, at every held-out point of the
+     job's sample (`spine.check_merged_paths`: four gates, in the verdict; a miss leaves the arc
+     out).
    - Every arc of every cell written is checked in CI against the independent reference at the
-     use corner, on every table entry (the entry checks).
+     use corner, on every table entry (the entry checks). What each cell must carry (its arcs,
+     timing types, the functions of its outputs) comes from the project's own arc list and the
+     cell's simulated behaviour (`entries.expected_arcs`), never from the file: a missing timing
+     group, timing_sense, timing_type, related_pin or function fails its check, and only the
+     arcs the run left out may be absent.
    - The ff group and the functions are checked by a simulated sequence (clear, preset,
      both asserted together, capture through D and through SCD, hold with the clock idle),
      never against the table they were written from.
@@ -331,9 +360,14 @@ cores (`ZAVSAT_JOBS` overrides); the device fits run in the same kind of pool.
    OpenSTA reads every file with no warning, report_dcalc against the calculator, the
    routed path (`tests/cases/path`, made by `flow/run_flow.sh`) through
    write_path_spice and ngspice, SDF written and read back (`sta.py`, `path.py`,
-   `tcl/`); Yosys maps a small design onto the written library alone (`yosys.py`); the
-   plain-netlist CK->Q at the shipped typical corner (`shipped.corners`, one of the
-   specification's `[shipped_corners]`) against the shipped tables (`shipped.py`).
+   `tcl/`); Yosys maps a small design onto the written library alone (`yosys.py`); every arc
+   written, at the shipped typical corner (`shipped.corners`, one of the specification's
+   `[shipped_corners]`), plain netlist, against the shipped tables (`shipped.py`): each delay and
+   transition table (Q_N, the latches' D->Q and the cells characterised directly included), one
+   median gate and one plain-netlist bound per arc, on the shipped group's own first indices
+   (a cell of twice the drive has its loads doubled) and the group of the same `when` (the
+   unconditioned group for the scan flop's D path). An arc of the calculator that misses is left
+   out; the directly characterised cells' median is in the verdict, their bound on UNMET.md.
 6. **The independent reference** (`reference.py`) imports nothing from the characterisation
    (`tests/test_reference.py` checks its imports): only the runner that executes ngspice, the
    kit's netlist (it reads each cell's port order off the `.subckt` line itself), the shipped
@@ -386,7 +420,7 @@ cores (`ZAVSAT_JOBS` overrides); the device fits run in the same kind of pool.
    - every worst, least or greatest value that is judged, reported or written, with the
      extreme item first and then last (`tests/test_worst.py`, `tests/test_gates.py`,
      `tests/test_verdicts.py`);
-   - every interpolation against values worked by hand, off the grid on both axes and in
+   - every interpolation against values worked out in the test from the formula with plain arithmetic, off the grid on both axes and in
      the last interval, on tables whose corners all differ; beyond a table a value is an
      error, or the stated extrapolation of `calculator.bilinear` (OpenSTA's) and
      `CellCurrents.ieff` (the drive model's curvature in T) (`tests/test_interpolation.py`);

@@ -121,9 +121,8 @@ markers in the DRC `.lyrdb`, an LVS match in `lvs.log`, and the routed
   `Status | PASS`, `Outcome | Comparison mode: PASS (netlists match).`, 0
   warnings and 0 errors. It ran in strict port mode, with flag_missing_ports
   on.
-- `run_lvs.py` exits 0 even on a mismatch, which I confirmed with a corrupted
-  CDL: it printed "ERROR : Netlists don't match" and `Status | FAIL`, and
-  still returned rc=0. So `run_flow.sh` reads the verdict from the log and
+- `run_lvs.py` exits 0 even on a mismatch: run on a corrupted CDL, it printed
+  "ERROR : Netlists don't match" and `Status | FAIL`, and still returned rc=0. So `run_flow.sh` reads the verdict from the log and
   fails unless it is a match.
 
 ## Run times (final run, 4 cores; from /tmp/zavsat_flow/times.txt)
