@@ -10,6 +10,11 @@ Each mutant is ONE change to the source of one listed function:
   - written out in TEXTUAL: (file, function, old text, new text), the old text occurring
     exactly once in that function's source (the interpolation weights swapped, a table
     reversed, an interpolator's method changed).
+With --every-site, the listed functions and TEXTUAL give way to every occurrence of those
+names and attributes in every module of src/zavsat (every function, method, class body and
+module level), one at a time, each mutant named by the innermost def or class around it
+(module.Class.method, module.outer.inner) or module.<module>; their ids are E001, ... in
+file and position order (M001, ... in the list mode).
 A mutant is applied by replacing the bytes of that one occurrence (the rest of the file is
 untouched, so line numbers stay). A listed function that does not exist, or a textual
 mutant whose old text does not occur exactly once in its function, is bad input: the
@@ -33,8 +38,8 @@ line per mutant (id, function, change, verdict), then "run N, killed K, survived
 broken B"; --out writes the same to a file. Exit 0 whatever the verdicts (it is a report),
 2 on bad input, 130 on Ctrl-C.
 
-usage: .venv/bin/python scripts/mutants.py [--out FILE] [--only ID|FUNCTION ...] [--list]
-                                           [--ignore TESTFILE ...] [--timeout-s S]
+usage: .venv/bin/python scripts/mutants.py [--every-site] [--out FILE] [--only ID|FUNCTION ...]
+                                           [--list] [--ignore TESTFILE ...] [--timeout-s S]
 """
 from __future__ import annotations
 
@@ -85,7 +90,7 @@ FUNCTIONS = [
     ("zavsat.constraints", "bisect_constraints"),
     ("zavsat.constraints", "halvings"),
     ("zavsat.pipeline", "dcalc_every_arc"),
-    ("zavsat.shipped", "compare_shipped"),
+    ("zavsat.shipped", "shipped_values"),    # a shipped table entry: the nearest index, by argmin
     ("zavsat.path", "compare_path"),
     ("zavsat.entries", "check_entries"),
     ("zavsat.devices.extraction", "extract_point"),
@@ -105,7 +110,7 @@ FUNCTIONS = [
     ("zavsat.devices.physics", "vgs_at_current"),
     ("zavsat.devices.physics", "gm_over_id"),
     # range checks and the nearest supply sample
-    ("zavsat.devices.model", "DeviceModel._at"),
+    ("zavsat.devices.model", "DeviceModel._blend"),
     ("zavsat.devices.currents", "CellCurrents.model_width"),
     ("zavsat.devices.sweep", "Sweep.at_supply"),
     ("zavsat.devices.sweep", "parse_session"),          # the largest drain current judged physical
@@ -134,10 +139,10 @@ TEXTUAL = [
     ("src/zavsat/calculator.py", "bilinear",
      "fy = (y - ys[j]) / (ys[j + 1] - ys[j])", "fy = (ys[j + 1] - y) / (ys[j + 1] - ys[j])"),
     # the drive model between fitted geometries: the width's, then the length's weights swapped
-    ("src/zavsat/devices/model.py", "DeviceModel._at",
+    ("src/zavsat/devices/model.py", "DeviceModel._blend",
      "iw, fw = _bracket(self.widths_um, w_um)",
      "iw, fw = _bracket(self.widths_um, w_um)[0], 1 - _bracket(self.widths_um, w_um)[1]"),
-    ("src/zavsat/devices/model.py", "DeviceModel._at",
+    ("src/zavsat/devices/model.py", "DeviceModel._blend",
      "il, fl = _bracket(self.lengths_um, l_um)",
      "il, fl = _bracket(self.lengths_um, l_um)[0], 1 - _bracket(self.lengths_um, l_um)[1]"),
     ("src/zavsat/devices/model.py", "_bracket",
@@ -262,7 +267,8 @@ def function_span(node, starts: list[int]) -> tuple[int, int]:
 
 
 def occurrences(fn, source: bytes, starts: list[int]):
-    """(line, start, end, old, new, change) of each swappable name or attribute inside fn."""
+    """(line, start, end, old, new, change) of each swappable name or attribute inside fn (a
+    def, or a whole module)."""
     found = []
     key_calls = {id(c.func) for c in ast.walk(fn)
                  if isinstance(c, ast.Call) and any(k.arg == "key" for k in c.keywords)}
@@ -285,9 +291,77 @@ def occurrences(fn, source: bytes, starts: list[int]):
         col = len(source[starts[line - 1]:a].decode()) + 1
         change = f"col {col}: {change}"
         if source[a:b] != old.encode():
-            raise BadInput(f"{fn.name} line {line}: the ast places {old!r} at bytes {source[a:b]!r}")
+            raise BadInput(f"{getattr(fn, 'name', '<module>')} line {line}: the ast places {old!r} at bytes "
+                           f"{source[a:b]!r}")
         found.append((line, a, b, old, new, change))
     return sorted(found)
+
+
+def scopes(mod: ast.Module, starts: list[int]) -> list[tuple[int, int, str]]:
+    """(start, end, qualified name) of every def and class in mod, nested ones included, from
+    its `def` or `class` keyword (decorators excluded) to its end."""
+    out = []
+
+    def visit(body, prefix):
+        for n in body:
+            if isinstance(n, (ast.FunctionDef, ast.AsyncFunctionDef, ast.ClassDef)):
+                a, b = function_span(n, starts)
+                out.append((a, b, prefix + n.name))
+                visit(n.body, prefix + n.name + ".")
+            else:
+                # defs inside if/try/with/for blocks keep the enclosing scope's prefix
+                for field in ("body", "orelse", "finalbody", "handlers", "cases"):
+                    inner = getattr(n, field, None)
+                    if isinstance(inner, list):
+                        visit(inner, prefix)
+    visit(mod.body, "")
+    return out
+
+
+def innermost(spans: list[tuple[int, int, str]], at: int) -> str:
+    """The qualified name of the narrowest def or class holding byte `at`, or <module>."""
+    around = [(b - a, q) for a, b, q in spans if a <= at < b]
+    return min(around)[1] if around else "<module>"
+
+
+def module_name(rel: Path) -> str:
+    parts = rel.with_suffix("").parts[1:]
+    return ".".join(parts[:-1] if parts[-1] == "__init__" else parts)
+
+
+def every_site_in(rel: Path, src: bytes) -> list[tuple[str, int, int, int, str, str, str]]:
+    """(function, line, start, end, old, new, change) of every swappable name or attribute in
+    one module's source, in position order; function is module.qualname or module.<module>."""
+    starts = line_starts(src)
+    mod = parse(rel, src)
+    spans = scopes(mod, starts)
+    module = module_name(rel)
+    return [(f"{module}.{innermost(spans, a)}", line, a, b, old, new, change)
+            for line, a, b, old, new, change in occurrences(mod, src, starts)]
+
+
+def generate_every_site(tree: Path) -> tuple[list[Mutant], list[str]]:
+    """A mutant at every occurrence in every module of src/zavsat, numbered E001, ... in file
+    and position order, and one note per module with none."""
+    mutants: list[Mutant] = []
+    notes: list[str] = []
+    files = sorted(p.relative_to(tree) for p in (tree / "src" / "zavsat").rglob("*.py"))
+    if not files:
+        raise BadInput(f"no modules under {tree / 'src' / 'zavsat'}")
+    for rel in files:
+        src = (tree / rel).read_bytes()
+        sites = every_site_in(rel, src)
+        if not sites:
+            notes.append(f"no mutant in {rel}: no {'/'.join(sorted(SWAPS))} in it")
+        for function, line, a, b, old, new, change in sites:
+            m = Mutant(f"E{len(mutants) + 1:03d}", function, str(rel), line, a, b, old, new, f"{rel}:{line} {change}")
+            try:
+                ast.parse(m.apply(src))
+            except SyntaxError as exc:
+                raise BadInput(f"{m.id} ({m.function}: {m.change}): the mutated file does not parse "
+                               f"({exc.msg}, line {exc.lineno})") from None
+            mutants.append(m)
+    return mutants, notes
 
 
 def generate(tree: Path) -> tuple[list[Mutant], list[str]]:
@@ -453,6 +527,9 @@ def main(argv=None) -> int:
                          "every entry of the lists is still checked")
     ap.add_argument("--ignore", action="append", default=[], metavar="TESTFILE",
                     help="leave this test file (tests/test_x.py) out of every run, the unmutated one included")
+    ap.add_argument("--every-site", action="store_true",
+                    help="mutate every max/min-like occurrence in every module of src/zavsat, one at a time, "
+                         "in place of FUNCTIONS and TEXTUAL")
     ap.add_argument("--list", action="store_true", help="print the mutants and run nothing")
     ap.add_argument("--timeout-s", type=float,
                     help="a mutant's run past this is broken (default: 10 times the unmutated run, 120 s at least)")
@@ -467,7 +544,7 @@ def main(argv=None) -> int:
                     raise BadInput(f"--ignore {t}: no such test file")
             IGNORED_TESTS[:] = a.ignore
             n_jobs = jobs()
-            mutants, notes = generate(snapshot)
+            mutants, notes = (generate_every_site if a.every_site else generate)(snapshot)
             if a.only:
                 unknown = [x for x in a.only if not any(x in (m.id, m.function) for m in mutants)]
                 if unknown:

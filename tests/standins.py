@@ -1,10 +1,21 @@
-"""Stand-ins shared by several test modules: the stand-in device currents of the
-calculator's fit, and a small device grid for the tests that run `zavsat devices` to put
+"""Stand-ins shared by several test modules: a Liberty header, the stand-in device currents
+of the calculator's fit, and a small device grid for the tests that run `zavsat devices` to put
 the machine (interrupts, a shared cache, a cut kit, a full disk) to the test."""
 from __future__ import annotations
 
 import re
 from pathlib import Path
+
+from zavsat.libheader import Header
+
+# A shipped header's attributes as the Liberty writer copies them (units, thresholds, derate)
+HEADER = Header({"time_unit": '"1ns"', "voltage_unit": '"1V"', "current_unit": '"1mA"',
+                 "pulling_resistance_unit": '"1kohm"', "leakage_power_unit": '"1nW"',
+                 "capacitive_load_unit": "(1,pf)", "input_threshold_pct_rise": "50", "input_threshold_pct_fall": "50",
+                 "output_threshold_pct_rise": "50", "output_threshold_pct_fall": "50",
+                 "slew_lower_threshold_pct_rise": "20", "slew_lower_threshold_pct_fall": "20",
+                 "slew_upper_threshold_pct_rise": "80", "slew_upper_threshold_pct_fall": "80",
+                 "slew_derate_from_library": "1"})
 
 
 class StandInCurrents:

@@ -9,12 +9,12 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
+from standins import HEADER
 from zavsat import entries, liberty
 from zavsat.arcs import CellData, level_arcs
 from zavsat.cells import cell_info, data_paths, timing_sense
 from zavsat.config import Corner
 from zavsat.constraints import TIMING_TYPES, Constraint
-from zavsat.libheader import Header
 from zavsat.tables import ArcTable
 
 pytestmark = pytest.mark.unit
@@ -24,13 +24,6 @@ NAND, FLOP, SCAN, LATCH, LATCH_N, GATE = ("sg13g2_nand2_1", "sg13g2_dfrbp_1", "s
 CELLS = (FLOP, SCAN, LATCH, LATCH_N, GATE, NAND)
 SPLIT = {SCAN}                    # the scan flop's two data paths kept apart
 
-HEADER = Header({"time_unit": '"1ns"', "voltage_unit": '"1V"', "current_unit": '"1mA"',
-                 "pulling_resistance_unit": '"1kohm"', "leakage_power_unit": '"1nW"',
-                 "capacitive_load_unit": "(1,pf)", "input_threshold_pct_rise": "50", "input_threshold_pct_fall": "50",
-                 "output_threshold_pct_rise": "50", "output_threshold_pct_fall": "50",
-                 "slew_lower_threshold_pct_rise": "20", "slew_lower_threshold_pct_fall": "20",
-                 "slew_upper_threshold_pct_rise": "80", "slew_upper_threshold_pct_fall": "80",
-                 "slew_derate_from_library": "1"})
 SLEWS_NS, LOADS_PF = (0.02, 0.1), (0.001, 0.01)
 
 

@@ -141,3 +141,23 @@ def test_the_short_report_names_each_arc_its_verdict_and_the_details():
 def test_a_report_past_its_line_limit_is_refused():
     with pytest.raises(ValueError, match="more than 250: per-entry tables belong in details_c.md"):
         _short(300)
+
+
+def test_the_cost_ledger_closes_each_stage_at_its_mark(monkeypatch):
+    """Each stage's runs, replays and CPU are what STATS gained between two marks; the
+    report's lines split them into what builds the models and what checks them."""
+    from zavsat import runner
+    monkeypatch.setitem(runner.STATS, "runs", 10)
+    monkeypatch.setitem(runner.STATS, "cached", 4)
+    monkeypatch.setitem(runner.STATS, "cpu_s", 60.0)
+    cost = runner.StageCost()
+    runner.STATS.update(runs=110, cached=14, cpu_s=660.0)
+    cost.mark("a", "builds the models")
+    runner.STATS.update(runs=140, cached=44, cpu_s=690.0)
+    cost.mark("b", "checks them")
+    (a, b) = cost.rows()
+    assert a[:5] == ("a", "builds the models", 100, 10, 600.0) and b[:5] == ("b", "checks them", 30, 30, 30.0)
+    lines = pipeline.cost_lines(cost)
+    assert "| a | builds the models | 100 | 10 | 10.0 |" in "\n".join(lines)
+    assert any(l.startswith("- building the models: 100 runs (10 replayed), 10.0 ngspice CPU min") for l in lines)
+    assert any(l.startswith("- checking them: 30 runs (30 replayed), 0.5 ngspice CPU min") for l in lines)

@@ -120,23 +120,22 @@ def test_the_device_model_between_its_fitted_lengths_meets_the_unseen_limit(cfg,
     """The held-out length 0.26 um (alone, and with the held-out width and temperature): the
     interpolation in 1/L the model would need, played back against the transistor."""
     from zavsat.devices.playback import unoffered_points
-    pts = unoffered_points(run.devices.playback)
-    for p in pts:
-        print(f"not offered: {p.device} {p.w_um:g} x {p.l_um:g} um {p.temperature_c:g} C [{p.held_out}]: "
-              f"Ieff {100 * p.worst_ieff_rel:.1f} %, IDSAT {100 * p.worst_idsat_rel:.1f} %")
-    assert pts
-    assert max(p.worst_ieff_rel for p in pts) <= cfg.limits.heldout_worst_rel
+    _playback_within(cfg, "not offered", unoffered_points(run.devices.playback), "worst_ieff_rel")
 
 
 @pytest.mark.xfail(strict=True, raises=AssertionError, reason="UNMET.md: IDSAT from the device model (not offered)")
 def test_the_device_model_states_idsat_on_points_the_fit_never_saw(cfg, run):
     from zavsat.devices.playback import unseen_points
-    pts = unseen_points(run.devices.playback)
+    _playback_within(cfg, "unseen", unseen_points(run.devices.playback), "worst_idsat_rel")
+
+
+def _playback_within(cfg, what: str, pts: list, figure: str) -> None:
+    """Print each playback point's Ieff and IDSAT, then assert the figure within the limit."""
     for p in pts:
-        print(f"unseen: {p.device} {p.w_um:g} x {p.l_um:g} um {p.temperature_c:g} C [{p.held_out}]: "
-              f"IDSAT {100 * p.worst_idsat_rel:.1f} %")
+        print(f"{what}: {p.device} {p.w_um:g} x {p.l_um:g} um {p.temperature_c:g} C [{p.held_out}]: "
+              f"Ieff {100 * p.worst_ieff_rel:.1f} %, IDSAT {100 * p.worst_idsat_rel:.1f} %")
     assert pts
-    assert max(p.worst_idsat_rel for p in pts) <= cfg.limits.heldout_worst_rel
+    assert max(getattr(p, figure) for p in pts) <= cfg.limits.heldout_worst_rel
 
 
 # ------------------------------------------------------------------ figures not met

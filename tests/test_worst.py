@@ -16,6 +16,7 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
+from standins import HEADER
 from zavsat import calculator, constraints, liberty
 from zavsat.arcs import CellData
 from zavsat.cells import CellInfo
@@ -26,7 +27,6 @@ from zavsat.devices.extraction import extract_point
 from zavsat.devices.model import DeviceModel
 from zavsat.devices.playback import Playback
 from zavsat.devices.sweep import DeviceKey, Sweep
-from zavsat.libheader import Header
 from zavsat.tables import ArcTable, Point
 from standins import StandInCurrents
 
@@ -589,13 +589,6 @@ def test_criteria_edges_on_each_side():
 
 # ================================================================== liberty.py
 
-HEADER = Header({"time_unit": '"1ns"', "voltage_unit": '"1V"', "current_unit": '"1mA"',
-                 "pulling_resistance_unit": '"1kohm"', "leakage_power_unit": '"1nW"',
-                 "capacitive_load_unit": "(1,pf)", "input_threshold_pct_rise": "50", "input_threshold_pct_fall": "50",
-                 "output_threshold_pct_rise": "50", "output_threshold_pct_fall": "50",
-                 "slew_lower_threshold_pct_rise": "20", "slew_lower_threshold_pct_fall": "20",
-                 "slew_upper_threshold_pct_rise": "80", "slew_upper_threshold_pct_fall": "80",
-                 "slew_derate_from_library": "1"})
 
 
 def _names(g: liberty.Group):

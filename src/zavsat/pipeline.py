@@ -82,6 +82,21 @@ def summary_lines(res: "RunAll", limit: int = 20) -> list[str]:
     return out[:limit + 4]
 
 
+def cost_lines(cost) -> list[str]:
+    """The run's cost per stage (runner.StageCost): a table, and the split between what builds
+    the models and what checks them."""
+    rows = cost.rows()
+    out = ["", "Cost of this run per stage (ngspice runs asked, replayed from the cache, ngspice CPU, wall):", "",
+           "| stage | what it does | runs | replayed | ngspice CPU (min) | wall (min) |", "|---|---|---|---|---|---|"]
+    out += [f"| {n} | {why} | {r} | {c} | {cpu / 60:.1f} | {w / 60:.1f} |" for n, why, r, c, cpu, w in rows]
+    for part in ("builds", "checks"):
+        mine = [x for x in rows if x[1].startswith(part)]
+        out.append(f"- {'building the models' if part == 'builds' else 'checking them'}: "
+                   f"{sum(x[2] for x in mine)} runs ({sum(x[3] for x in mine)} replayed), "
+                   f"{sum(x[4] for x in mine) / 60:.1f} ngspice CPU min, {sum(x[5] for x in mine) / 60:.1f} wall min")
+    return out
+
+
 def device_summary_lines(cfg: Config, res) -> list[str]:
     """The devices in a few lines: the kit-spec rows inside their range, the playback gates,
     the points the model is not offered at (with their miss)."""
@@ -142,6 +157,8 @@ def run_all(cfg: Config, kit: Kit, out_dir: Path, corner_name: str | None = None
                                       fa.path.data if fa.predicted.when else None)
         studies[fa.label] = inversion.study(cfg, fa.calc, sim, inversion_entries,
                                             None if inversion_locus is None or local_c else ("cross",), local_c)
+    cost = res.cost
+    cost.mark("inversion: the direct sweeps of V_cross and the locus", "checks them")
     inv = studies[res.arcs[0].label]
     inversion.write_json(out_dir / "inversion.json", inv)
     inversion.plot_locus(out_dir / "inversion_locus.png", cfg, inv)
@@ -152,6 +169,7 @@ def run_all(cfg: Config, kit: Kit, out_dir: Path, corner_name: str | None = None
     # arcs (a miss leaves the arc out) and the cells characterised directly (a miss fails)
     compared = shipped.compare_arcs(cfg, kit, res.arcs, cfg.direct_cells)
     seq = [x for x in compared if x.cell not in cfg.direct_cells]
+    cost.mark("the shipped typical corner, plain netlists", "checks them")
 
     # what the Liberty file holds: every arc and cell but those whose model missed a gate
     left = left_out_arcs(res, studies, seq)
@@ -225,6 +243,7 @@ def run_all(cfg: Config, kit: Kit, out_dir: Path, corner_name: str | None = None
                                 cells=cfg.calculated_cells + cfg.direct_cells,
                                 split_paths=entries.split_cells([fa.label for fa in res.arcs] + gone_labels))
     verdict += ent
+    cost.mark("entry checks: every entry type against the independent reference", "checks them")
 
     # stage 6: readers
     sta.read_liberty_check(res.liberty, out_dir / "sta_read")
@@ -260,6 +279,7 @@ def run_all(cfg: Config, kit: Kit, out_dir: Path, corner_name: str | None = None
     sdf = sta.write_sdf([res.liberty], v, "zavsat_path", spef, sdc, out_dir / "zavsat_path.sdf", out_dir / "sta_sdf")
     sta.read_sdf_check([res.liberty], v, "zavsat_path", spef, sdc, sdf, out_dir / "sta_sdf_read")
     lines.append(f"- PASS OpenSTA reads back {res.liberty.name}, zavsat_path.spef and {sdf.name} with no error or warning")
+    cost.mark("readers, report_dcalc, the write_path_spice path, SDF, Yosys", "checks them")
     short_lines = list(lines)
     for x in [x for x in compared if x.cell in written and x.label not in gone]:
         unmet = x.cell in cfg.direct_cells and not x.upper_gate
@@ -294,7 +314,7 @@ def run_all(cfg: Config, kit: Kit, out_dir: Path, corner_name: str | None = None
     text = short_report(
         head, f"# Zavsat at {corner.name} ({corner.process}, {corner.vdd_v} V, {corner.temperature_c} C)", verdict,
         left, res.arcs, studies, compared, class_summary(cfg, classes),
-        device_summary_lines(cfg, res), [g for g in shown if g not in device_gates], short_lines,
+        device_summary_lines(cfg, res), [g for g in shown if g not in device_gates], short_lines + cost_lines(cost),
         details_path.name, ["heldout_histograms", "inversion_locus"] + [p.stem for p in pngs], res.extrapolated)
     rep = write_report(out_dir / f"report_{corner.name}.md", text)
     return RunAll(res, verdict, text, rep, {"details": details_path, "dcalc": dc, "path": pr, "shipped": compared, "yosys": ym,

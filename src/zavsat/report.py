@@ -124,7 +124,7 @@ def short_report(head: list[str], title: str, verdict: list, left: list, arcs: l
         L.append(f"| {r['arc_class']} | {r['kind']} | {r['arcs']} | {r['points']} | {100 * r['worst_rel']:+.2f} % | "
                  f"{100 * r['rms_rel']:.2f} % | {r['worst_at']} |")
     L += ["", "## Devices", ""] + list(device_lines)
-    L += ["", "## Readers, path, report_dcalc, merged scan paths and the shipped corner", ""]
+    L += ["", "## Readers, path, report_dcalc, merged scan paths, the shipped corner and the run's cost", ""]
     L += [f"- {g.line()}" for g in other_gates] + list(other_lines)
     L += ["", "## Where the rest is", "",
           f"- `{details}`, in the run folder: the device tables, each entry's anchors, the ramp shares, the "

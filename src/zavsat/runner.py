@@ -27,6 +27,26 @@ from .kit import Kit
 CACHE_VERSION = 2
 FAILED_KEPT = 20                      # failed/ keeps the newest run folders only
 STATS = {"runs": 0, "cached": 0, "cpu_s": 0.0}   # runs asked of run_many here, replayed, ngspice CPU s
+
+
+class StageCost:
+    """What each stage of a job cost in ngspice runs: a ledger of STATS between marks.
+    mark(name) closes the stage that began at the previous mark (or at the ledger's start)
+    and names it; rows() gives (stage, purpose, runs, replayed, ngspice CPU s, wall s)."""
+
+    def __init__(self):
+        import time
+        self._t, self._last, self.stages = time.monotonic(), dict(STATS), []
+
+    def mark(self, name: str, purpose: str) -> None:
+        import time
+        now, t = dict(STATS), time.monotonic()
+        self.stages.append((name, purpose, now["runs"] - self._last["runs"], now["cached"] - self._last["cached"],
+                            now["cpu_s"] - self._last["cpu_s"], t - self._t))
+        self._last, self._t = now, t
+
+    def rows(self) -> list[tuple]:
+        return list(self.stages)
 PROGRESS = {"quiet": False}           # `zavsat --quiet` silences the progress bars
 SCHEDULER = {"address": None}         # `zavsat --scheduler ADDRESS`: a Dask distributed scheduler
 

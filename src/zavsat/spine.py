@@ -100,6 +100,7 @@ class SpineResult:
     refused: list = field(default_factory=list)          # LeftOut: the arcs whose anchor fit was refused
     all_cells: list = field(default_factory=list)        # every cell characterised (cells: those written)
     left_out: list = field(default_factory=list)         # LeftOut: arcs and cells not written
+    cost: object = None                                  # runner.StageCost: each stage's ngspice runs
 
     @property
     def models(self) -> dict:
@@ -397,8 +398,11 @@ def run_spine(cfg: Config, kit: Kit, out_dir: Path, corner_name: str | None = No
     out_dir.mkdir(parents=True, exist_ok=True)
     header = read_header(kit.liberty(cfg.shipped_liberty))
 
+    from .runner import StageCost
+    cost = StageCost()
     # stage 1: devices
     dev = devices.extract_devices(cfg, kit, kit_spec)
+    cost.mark("devices: sweeps, fits, kit spec, playback, surfaces", "builds the models (the playback checks them)")
     devices.save(out_dir / "devices.json", dev, kit=kit, cfg=cfg)
     models = dev.models
 
@@ -424,6 +428,7 @@ def run_spine(cfg: Config, kit: Kit, out_dir: Path, corner_name: str | None = No
 
     # stage 5: every other cell of the path, directly at the use corner
     comb = [arcs.run_comb_cell(cfg, kit, header, cell_info(c), use) for c in cfg.direct_cells]
+    cost.mark("anchors and calculators; the cells characterised directly", "builds the models")
 
     # held-out direct runs by the independent reference: every arc on every table entry
     # (the main job) or (CI) the arcs of heldout_arcs on heldout_entries
@@ -440,10 +445,11 @@ def run_spine(cfg: Config, kit: Kit, out_dir: Path, corner_name: str | None = No
         fa.gates = heldout.class_gates(cfg, fa.heldout, fa.label, (fa.info.name, fa.related, fa.out),
                                        heldout_entries)
         fa.path_gates = check_merged_paths(cfg, kit, header, fa, hp, heldout_entries)
+    cost.mark("held-out runs of the independent reference (with the scan flop's merged path)", "checks them")
     pairs = spine_arc.heldout
     res = SpineResult(corner, extrapolated, out_dir, None, header, dev, spine_arc.calc, spine_arc.predicted,
                       cells + comb, pairs, heldout_gate(cfg, pairs, heldout_entries), cfg, spine_arc.gates,
-                      spine_arc.anchors, every, refused, cells + comb)
+                      spine_arc.anchors, every, refused, cells + comb, cost=cost)
     classes = held_out_classes(every)
     heldout.write_csv(out_dir / "heldout_summary.csv", heldout.class_summary(cfg, classes))
     lo, hi = cfg.model_temperature_range_c
