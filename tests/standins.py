@@ -44,3 +44,13 @@ def small_device_grid(tmp_path: Path) -> Path:
     path = tmp_path / "small.toml"
     path.write_text(text)
     return path
+
+
+def devices_ran(returncode: int, stdout: str) -> bool:
+    """`zavsat devices` on the small grid ran to its end: exit 0, or exit 1 with only the
+    playback on points the fit never saw failing (two widths, 0.15 and 10 um, cannot carry
+    the model to the held-out 0.74 um; the gate says so). Tests of the machine ask this."""
+    fails = [line for line in stdout.splitlines() if line.startswith("FAIL ")]
+    if returncode == 0:
+        return not fails
+    return returncode == 1 and bool(fails) and all("on points the fit never saw" in f for f in fails)

@@ -111,7 +111,8 @@ def test_csv_has_one_row_per_point(cfg, ds, tmp_path):
 
 def test_report_prints_coefficients_playback_and_plots(cfg, ds, tmp_path):
     text = "\n".join(devreport.tables(cfg, ds))
-    assert "150 C error" in text and "held-out points" in text and "rms residual" in text
+    assert "150 C error" in text and "points the fit never saw" in text and "rms residual" in text
+    assert "Ieff on points the fit never saw" in text and "not offered" in text
     pngs = devreport.plots(cfg, ds, tmp_path)
     assert len(pngs) == 4 and all(p.stat().st_size > 1000 for p in pngs)
 

@@ -14,7 +14,7 @@ from pathlib import Path
 
 from zavsat import cli, runner
 from zavsat.config import load_config
-from standins import small_device_grid
+from standins import devices_ran, small_device_grid
 
 TIMEOUT_S = 600                   # a `zavsat devices` run of the small grid takes about 20 s
 
@@ -67,7 +67,7 @@ def test_two_runs_at_once_on_one_empty_cache(tmp_path):
     print(f"two runs at once: {time.monotonic() - t0:.1f} s")
     runs = []
     for p, (out, err) in zip(procs, ended):
-        assert p.returncode == 0, err[-3000:]
+        assert devices_ran(p.returncode, out), err[-3000:]
         m = re.search(r"ngspice runs: (\d+) \((\d+) replayed from the cache\)", out)
         assert m, out[-2000:]
         runs.append(int(m.group(1)))

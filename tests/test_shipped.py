@@ -208,8 +208,11 @@ def test_every_written_arc_is_compared_with_the_shipped_tables(cfg, full):
         print(x.upper_gate.line())
         assert x.kinds == KINDS
         if x.label not in gone and x.cell in {c for c, *_ in written}:
-            assert x.median_gate and x.upper_gate
-            assert x.median_gate in full.gates and x.upper_gate in full.gates
+            assert x.median_gate and x.median_gate in full.gates
+            if x.cell in cfg.direct_cells:        # their bound stands on UNMET.md (tests/test_unmet.py)
+                assert x.upper_gate not in full.gates
+            else:
+                assert x.upper_gate and x.upper_gate in full.gates
     seq = {fa.label for fa in full.spine.arcs}
     assert {x.label for x in found if x.label in seq and x.cell in {c for c, *_ in written}} >= \
         {fa.label for fa in full.spine.arcs if fa.label not in gone and fa.info.name in {c for c, *_ in written}}

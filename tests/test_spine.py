@@ -209,7 +209,7 @@ def test_summary_carries_the_verdict(full):
 def test_the_report_names_its_run_and_what_it_left_out(full):
     import re
     lines = full.report_text.splitlines()
-    assert lines[0].startswith("# Zavsat spine at ")
+    assert lines[0].startswith("# Zavsat at ")
     assert re.match(r"Run: `pytest .*`, commit [0-9a-f]{12}( with uncommitted changes)?, "
                     r"\d{4}-\d\d-\d\d \d\d:\d\d UTC\.$", lines[2]), lines[2]
     assert "## Left out of the Liberty file" in full.report_text

@@ -1,0 +1,32 @@
+"""The spine's benchmark figures (bench.py) on a stand-in spine (no simulator): the ngspice
+runs counted from the fresh cache's manifests, and the CPU seconds per run, which a fresh
+run with no ngspice run at all divides by one."""
+import pytest
+
+from zavsat import bench, spine
+
+pytestmark = pytest.mark.unit
+
+
+@pytest.mark.parametrize("n_runs, cpu_s_per_run", [(0, 6.0), (1, 6.0), (3, 2.0)])
+def test_bench_spine_counts_the_runs_and_divides_the_cpu_by_them(monkeypatch, tmp_path, cfg, n_runs, cpu_s_per_run):
+    monkeypatch.setenv("ZAVSAT_CACHE", str(tmp_path / "unused"))      # bench_spine sets its own; restored after
+    calls = []
+
+    def run_spine(c, kit, out):
+        import os
+        from pathlib import Path
+        calls.append(Path(out).name)
+        if len(calls) == 1:       # the fresh run fills the cache; the replay adds nothing
+            for k in range(n_runs):
+                entry = Path(os.environ["ZAVSAT_CACHE"]) / f"{k:02d}" / f"entry{k}"
+                entry.mkdir(parents=True)
+                (entry / "manifest.json").write_text("{}")
+    monkeypatch.setattr(spine, "run_spine", run_spine)
+    cpu = iter([10.0, 16.0, 16.0, 16.5])      # children's CPU s before and after each run
+    monkeypatch.setattr(bench, "_cpu_children", lambda: next(cpu))
+    figures = bench.bench_spine(cfg, None)
+    assert calls == ["fresh", "replay"]
+    assert figures["ngspice_runs"] == n_runs
+    assert figures["fresh_cpu_s"] == pytest.approx(6.0) and figures["replay_cpu_s"] == pytest.approx(0.5)
+    assert figures["cpu_s_per_run"] == pytest.approx(cpu_s_per_run)
