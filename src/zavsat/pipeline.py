@@ -283,11 +283,10 @@ def run_all(cfg: Config, kit: Kit, out_dir: Path, corner_name: str | None = None
     short_lines = list(lines)
     for x in [x for x in compared if x.cell in written and x.label not in gone]:
         unmet = x.cell in cfg.direct_cells and not x.upper_gate
-        two = [f"- {x.median_gate.line()}",
-               f"- {'NOT MET (UNMET.md, Figures not met): ' if unmet else ''}{x.upper_gate.line()}"]
-        lines += two
+        upper = f"- {'NOT MET (UNMET.md, Figures not met): ' if unmet else ''}{x.upper_gate.line()}"
+        lines += [f"- {x.median_gate.line()}", upper]
         if x.cell in cfg.direct_cells:
-            short_lines += two
+            short_lines.append(upper)        # its median is among the verdict's gates shown
 
     bad = [g for g in ent if not g]
     lines.insert(0, f"- Liberty entries against independent simulations: {len(ent) - len(bad)} of {len(ent)} pass")
@@ -314,7 +313,9 @@ def run_all(cfg: Config, kit: Kit, out_dir: Path, corner_name: str | None = None
     text = short_report(
         head, f"# Zavsat at {corner.name} ({corner.process}, {corner.vdd_v} V, {corner.temperature_c} C)", verdict,
         left, res.arcs, studies, compared, class_summary(cfg, classes),
-        device_summary_lines(cfg, res), [g for g in shown if g not in device_gates], short_lines + cost_lines(cost),
+        device_summary_lines(cfg, res),
+        [g for g in shown if g not in device_gates and not any(g is x.median_gate or g is x.upper_gate for x in seq)],
+        short_lines + cost_lines(cost),
         details_path.name, ["heldout_histograms", "inversion_locus"] + [p.stem for p in pngs], res.extrapolated)
     rep = write_report(out_dir / f"report_{corner.name}.md", text)
     return RunAll(res, verdict, text, rep, {"details": details_path, "dcalc": dc, "path": pr, "shipped": compared, "yosys": ym,

@@ -173,7 +173,8 @@ cores (`ZAVSAT_JOBS` overrides); the device fits run in the same kind of pool.
    - k >= 0, the transitions' ramp term: the input ramp reaches the output only while both
      devices of the stage conduct, so its share is zero below VT_n + VT_p and grows as
      (V - VT_n - VT_p)/V above; a form smooth in ln V alone cannot follow that kink (on the clock
-     gate at the slow slew into the small load it missed the transitions by 8.5 %). The delays
+     gate at the slow slew into the small load it missed the fall transition by 8.45 %: the main
+     job at 9b530b9, 2026-12-17, before the term; +2.22 % with it at f642fe6). The delays
      keep the form above. The term moves with T through VT_n + VT_p only: it belongs to the
      threshold term of the temperature decomposition.
    - g is the second-order temperature term about the middle of the anchors' temperatures
@@ -286,7 +287,8 @@ cores (`ZAVSAT_JOBS` overrides); the device fits run in the same kind of pool.
      CLK->GCLK with GATE = 1, SCE = 0 (deck `comb_arc.sp`). No class has a wider held-out
      bound (`[wider_bounds]` is empty; one would need its measured reason and at most twice the
      specification's): the clock gate's transitions, where the clock's ramp reaches GCLK through
-     a single NAND stage, meet 5 % with the ramp term.
+     a single NAND stage, meet 5 % with the ramp term (held-out worst +2.31 % rise, +2.22 % fall,
+     the main job at f642fe6, 2026-12-17).
 4. **Liberty** (`liberty.py`): operating_conditions, voltage_map, pg_pin with each pin's
    related_power_pin and related_ground_pin, the ff group (next_state, clocked_on, clear,
    preset, clear_preset_var1/2), functions (Q "IQ", Q_N "IQN"), related_pin, timing_type,
