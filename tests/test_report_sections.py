@@ -161,3 +161,14 @@ def test_the_cost_ledger_closes_each_stage_at_its_mark(monkeypatch):
     assert "| a | builds the models | 100 | 10 | 10.0 |" in "\n".join(lines)
     assert any(l.startswith("- building the models: 100 runs (10 replayed), 10.0 ngspice CPU min") for l in lines)
     assert any(l.startswith("- checking them: 30 runs (30 replayed), 0.5 ngspice CPU min") for l in lines)
+
+
+def test_the_committed_reports_are_short():
+    """The blessed reports under reports/: at most REPORT_MAX_LINES lines each (the per-entry
+    tables stay in the run folder's details file)."""
+    from pathlib import Path
+    from zavsat.report import REPORT_MAX_LINES
+    reports = sorted((Path(__file__).resolve().parents[1] / "reports").glob("report_*.md"))
+    assert reports
+    for r in reports:
+        assert r.read_text().count("\n") <= REPORT_MAX_LINES, r.name

@@ -448,6 +448,29 @@ run with its limit, under the command, commit and date that made it (`scripts/za
 `scripts/zavsat bless` copies it there). Figures of CI's fixed sample are printed by
 `bash .ci/run` (each gate's line, and the `FAULT` lines of the planted faults).
 
+## What the main job costs
+
+`zavsat --quiet run` at commit 0859bd2 (2026-12-17, the same code as today's but for the
+report's layout), from an empty simulation cache, `ZAVSAT_JOBS=4` on an 8-core machine that a
+CI run (2 jobs) and other work shared: 9,776 ngspice runs (842 of them a deck the run asked
+twice, replayed), 284 ngspice CPU minutes, 82 minutes wall. Its report's cost table (every run
+prints one) splits it:
+
+| stage | what it does | runs | ngspice CPU (min) |
+|---|---|---|---|
+| devices: sweeps, fits, kit spec, playback, surfaces | builds the models (the playback checks them) | 334 | 2.2 |
+| anchors and calculators; the cells characterised directly | builds the models | 614 | 22.4 |
+| held-out runs of the independent reference, the scan flop's merged path | checks them | 2,864 | 113.0 |
+| inversion: the direct sweeps of V_cross and the locus | checks them | 5,804 | 144.6 |
+| the shipped typical corner, plain netlists | checks them | 64 | 1.2 |
+| entry checks against the independent reference | checks them | 94 | 0.8 |
+| readers, report_dcalc, the path, SDF, Yosys | checks them | 2 | 0.2 |
+
+Building the models takes 948 runs and 25 CPU minutes; checking them 8,828 runs and 260 CPU
+minutes, the direct inversion sweeps (every entry of every arc, V_cross and the locus at three
+temperatures) the most. CI's fixed sample (`bash .ci/run` on a fresh clone of 45339bf, an empty
+HOME, `ZAVSAT_JOBS=2`, the machine shared with that main job) took 2,687 s (44.8 min) in all.
+
 ## Layout
 
 - `src/zavsat/decks/`: SPICE deck templates (strict `$$name` substitution).

@@ -25,8 +25,8 @@ command that prints it. No release while it has a row.
 | Netlists extracted from the cells' layout against the shipped tables (CI clause: median within 10 %) | extraction, LVS of the extracted netlist, characterisation from it | `zavsat run` |
 | Setup and hold scaling for the flops and latches (item 4) | today only the clock gate's GATE and SCE carry setup and hold, characterised directly at the use corner | `zavsat run` (the flops' and latches' setup and hold groups) |
 | The 3.3 V devices (item 4): sg13_hv_nmos and sg13_hv_pmos over `[devices_hv]` | sweeps, extraction, fits and temperature coefficients with cornerMOShv.lib, against the kit's hvnmos/hvpmos spec tables | `zavsat devices` |
-| The device model between its fitted lengths (the issue's playback on points the fit never saw: a held-out length) | the threshold's roll-off and DIBL as functions of L from the extraction across lengths; today the model is offered at the fitted lengths 0.13, 0.26, 1 and 10 um only (between them a GeometryError naming them), and its validation fit, without 0.26 um, is not offered at 0.26 um. Played back there with the interpolation in 1/L it would need: Ieff off 10.3 % (sg13_lv_nmos) and 13.8 % (sg13_lv_pmos) at 10 x 0.26 um, 27 C; 7.3 % and 10.8 % at 0.74 x 0.26 um, 85 C (limit 5 %, `limits.heldout_worst_rel`; measured by `zavsat devices` on the working tree of this change, 2026-12-17). The calculator's cells all sit at L = 0.13 um, a fitted length | `zavsat devices` (playback table, rows "not offered"); `pytest -rA tests/test_unmet.py -k fitted_lengths` |
-| IDSAT from the device model (gate and drain at the supply; the issue names it among the quantities the model states) | the drive model is fitted to IH and IL (Ieff), and its only VDS dependence beyond velocity saturation is DIBL; it is offered for Ieff only (`DeviceModel.ieff`). Played back, IDSAT misses by up to 9.2 % (sg13_lv_nmos, 150 C) and 14.9 % (sg13_lv_pmos, 0.74 x 0.13 um, 85 C) on points the fit never saw, and by 6.8 % and 14.8 % where it was fitted (limit 5 %; `zavsat devices`, same run) | `zavsat devices` (playback table, column IDSAT); `pytest -rA tests/test_unmet.py -k states_idsat` |
+| The device model between its fitted lengths (the issue's playback on points the fit never saw: a held-out length) | the threshold's roll-off and DIBL as functions of L from the extraction across lengths; today the model is offered at the fitted lengths 0.13, 0.26, 1 and 10 um only (between them a GeometryError naming them), and its validation fit, without 0.26 um, is not offered at 0.26 um. Played back there with the interpolation in 1/L it would need: Ieff off 10.3 % (sg13_lv_nmos) and 13.8 % (sg13_lv_pmos) at 10 x 0.26 um, 27 C; 7.3 % and 10.8 % at 0.74 x 0.26 um, 85 C (limit 5 %, `limits.heldout_worst_rel`; measured by `zavsat run` at 0859bd2, 2026-12-17, and by `zavsat devices` on the same code). The calculator's cells all sit at L = 0.13 um, a fitted length | `zavsat devices` (playback table, rows "not offered"); `pytest -rA tests/test_unmet.py -k fitted_lengths` |
+| IDSAT from the device model (gate and drain at the supply; the issue names it among the quantities the model states) | the drive model is fitted to IH and IL (Ieff), and its only VDS dependence beyond velocity saturation is DIBL; it is offered for Ieff only (`DeviceModel.ieff`). Played back, IDSAT misses by up to 9.2 % (sg13_lv_nmos, 150 C) and 14.9 % (sg13_lv_pmos, 0.74 x 0.13 um, 85 C) on points the fit never saw, and by 6.8 % and 14.8 % where it was fitted (limit 5 %; `zavsat devices` at b669f1c, 2026-12-17) | `zavsat devices` (playback table, column IDSAT); `pytest -rA tests/test_unmet.py -k states_idsat` |
 | A second process corner from cornerMOSlv (item 4): the calculator at mos_ss and mos_ff, `[process_use_corners]` | device fits and surfaces at each process, the calculator there, held-out on the specification's grid, one Liberty file per process use corner | `zavsat run --corner sensor_ss_0p90V_m40C` (today refused: "needs the calculator at process mos_ss") |
 
 ## Faults no gate of their arc catches
@@ -51,7 +51,7 @@ more than its tolerance; the test stays in as a strict xfail until the figure is
 
 | figure | limit | measured | command that prints it |
 |---|---|---|---|
-| The plain-netlist bound of the cells characterised directly at the use corner (the path gate, the inverter, the buffer), at the shipped typical corner, 1.20 V / 25 C (`shipped.compare_arcs`; every other arc written meets it) | max ours/shipped 1.02 (`limits.shipped_plain_upper_ratio`) | sg13g2_nand2_1 A->Y 1.026 (fall_transition, slew 0.0186 ns, load 0.001 pF: 19.51 against 19.01 ps), B->Y 1.064 (fall_transition there: 19.52 against 18.34 ps; B->Y rise_transition 1.040, cell_rise 1.019 and cell_fall 1.021 at slew 0.0966 ns, load 0.001 pF); sg13g2_inv_1 0.994 and sg13g2_buf_4 0.968 meet it. Their medians, 2.6 %, 2.1 %, 5.4 % and 13.2 %, meet the 25 % of the verdict (measured by `zavsat run`'s stage 9 on the working tree of this change, 2026-12-17) | `zavsat run` (report section "Readers, path and shipped corner", lines "NOT MET"); `pytest -rA tests/test_unmet.py -k plain_netlist_bound` |
+| The plain-netlist bound of the cells characterised directly at the use corner (the path gate, the inverter, the buffer), at the shipped typical corner, 1.20 V / 25 C (`shipped.compare_arcs`; every other arc written meets it) | max ours/shipped 1.02 (`limits.shipped_plain_upper_ratio`) | sg13g2_nand2_1 A->Y 1.026 (fall_transition, slew 0.0186 ns, load 0.001 pF: 19.51 against 19.01 ps), B->Y 1.064 (fall_transition there: 19.52 against 18.34 ps; B->Y rise_transition 1.040 there too, and cell_rise 1.019 and cell_fall 1.021 at slew 0.0966 ns, load 0.001 pF); sg13g2_inv_1 0.994 and sg13g2_buf_4 0.968 meet it. Their medians, 2.6 %, 2.1 %, 5.4 % and 13.2 %, meet the 25 % of the verdict (`zavsat run` at 0859bd2, 2026-12-17; CI's run prints the same) | `zavsat run` (the report's lines "NOT MET"); `pytest -rA tests/test_unmet.py -k plain_netlist_bound` |
 | The input ramp's share of the delay at the held-out grid's slowest corner, 0.70 V and -40 C (the report's "ramp's share", the calculator's table against the independent deck at both input slews; `tests/test_calculator.py::test_ramp_shares_at_the_slowest_corner_against_independent_runs`) | within 30 % of the direct share or 1 point of the delay (the test's tolerance: a factor of 2 fails) | about half the direct share on every arc: sg13g2_dfrbp_1 CLK->Q 2.5 % against 4.8 % (cell_rise) and 1.9 % against 4.8 % (cell_fall); sg13g2_slgcp_1 CLK->GCLK 6.7 % against 10.4 %; the other arcs 1.8 to 3.7 points low (main job at f642fe6). The supply lies below the lowest anchor, 0.75 V; each delay there is within its held-out allowance (worst -4.25 %, slgcp_1). At the fastest corner (1.65 V, -40 C) the shares agree within 3 points | `zavsat run` (report section "Every sequential arc"); `pytest -rA tests/test_calculator.py -k ramp_shares` |
 
 ## Left out of the written Liberty files
