@@ -13,6 +13,7 @@ from .cells import CellInfo, DataPath, data_paths, sensitizing, timing_sense
 from .config import Config
 from .kit import Kit
 from .libheader import Header, LibertyError
+from . import stored_state as ss
 from .runner import render_deck, run_many
 from .tables import ArcTable, Point
 
@@ -62,29 +63,74 @@ def _common(cfg: Config, header: Header, cell: str, p: Point, slew_ns: float) ->
             "v_slew_hi": f"{hi * p.vdd_v:.6g}"}
 
 
-def flop_deck(cfg: Config, kit: Kit, header: Header, info: CellInfo, out: str, p: Point,
-              slew_ns: float, load_pf: float, path: DataPath | None = None) -> str:
-    """CK->out of a flop through one data path: the data pin captures 1, then 0; the
-    other output is left open. Q rises at the first clock edge and falls at the second;
-    an inverted output (IQN) the other way round."""
+def _flop_values(cfg: Config, kit: Kit, header: Header, info: CellInfo, out: str, p: Point, slew_ns: float,
+                 path: DataPath | None) -> dict:
+    """seq_ckq.sp's stimulus (and seq_ckq_state.sp's settle): every value but the load."""
     path = path or data_paths(info)[0]
     per = cfg.period_ns
     v = _common(cfg, header, info.name, p, slew_ns)
     edge = 0.2 * per                       # data and reset ramps
     inverted = info.outputs[out].strip() == info.ff["state"][1]
     v.update({
-        "period_ns": _t(per), "half_ns": f"{per / 2:.6g}", "load_pf": load_pf, "out": out,
+        "period_ns": _t(per), "half_ns": f"{per / 2:.6g}", "out": out,
         "data_pin": path.data, "rise_edge": 2 if inverted else 1, "fall_edge": 1 if inverted else 2,
         "d_rise_ns": _t(0.4 * per), "d_rise_end_ns": _t(0.4 * per + edge / 4),
         "d_fall_ns": _t(1.4 * per), "d_fall_end_ns": _t(1.4 * per + edge / 4),
         "rst_ns": _t(0.1 * per), "rst_end_ns": _t(0.1 * per + edge / 4),
-        "stop_ns": _t(2.6 * per),
         "side_sources": "\n".join(f"VS_{s} s_{s.lower()} 0 dc {p.vdd_v if val else 0}"
                                   for s, val in path.side.items()),
         "instance": instance_line(kit, info.name, {info.clock: "ck", path.data: "d", info.clear: "rb", out: out,
                                                    **{s: f"s_{s.lower()}" for s in path.side}}),
     })
+    return v
+
+
+def flop_deck(cfg: Config, kit: Kit, header: Header, info: CellInfo, out: str, p: Point,
+              slew_ns: float, load_pf: float, path: DataPath | None = None) -> str:
+    """CK->out of a flop through one data path: the data pin captures 1, then 0; the
+    other output is left open. Q rises at the first clock edge and falls at the second;
+    an inverted output (IQN) the other way round."""
+    v = _flop_values(cfg, kit, header, info, out, p, slew_ns, path)
+    v.update({"load_pf": load_pf, "stop_ns": _t(2.6 * cfg.period_ns)})
     return render_deck("seq_ckq.sp", v)
+
+
+def _state_timing(cfg: Config, p: Point, ramp: float, reads_ns: dict[str, float], loads_pf) -> dict:
+    """The stored-state values every *_state.sp deck shares: the settle's step and stop, the
+    times its state is read at (name -> time of the measured edge's ramp start in the settle,
+    each read LEAD_NS before it), the edge runs' ramp, stop time and `stop when` levels, and
+    the loads."""
+    lead = ss.LEAD_NS + GRID_OFFSET_NS     # an edge run's ramp starts at _t(LEAD_NS)
+    v = {f"{k}_read_ns": f"{t - lead:.9g}" for k, t in reads_ns.items()}
+    v.update(ss.loads_values(loads_pf))
+    v.update({
+        "lead_ns": f"{ss.LEAD_NS:g}", "settle_step_ps": f"{ss.SETTLE_STEP_PS:g}",
+        "settle_max_step_ps": f"{ss.SETTLE_MAX_STEP_PS:g}", "settle_trtol": f"{ss.SETTLE_TRTOL:g}",
+        "settle_chgtol": f"{ss.SETTLE_CHGTOL:g}", "trtol": f"{ss.DEFAULT_TRTOL:g}",
+        "chgtol": f"{ss.DEFAULT_CHGTOL:g}",
+        "settle_stop_ns": f"{max(reads_ns.values()) - lead / 2:.9g}",
+        "edge_start_ns": _t(ss.LEAD_NS), "edge_end_ns": _t(ss.LEAD_NS + ramp),
+        "edge_stop_ns": _t(ss.LEAD_NS + ramp + cfg.period_ns + STOP_PAD_NS),
+        "v_stop_rise": f"{(1 - ss.STOP_FRAC) * p.vdd_v:.6g}", "v_stop_fall": f"{ss.STOP_FRAC * p.vdd_v:.6g}",
+    })
+    return v
+
+
+def flop_state_deck(cfg: Config, kit: Kit, header: Header, info: CellInfo, out: str, p: Point,
+                    slew_ns: float, loads_pf, path: DataPath | None = None) -> str:
+    """flop_deck's arc at every load of loads_pf in one session, each measured clock edge run
+    alone from the state the full stimulus leaves before it (stored_state)."""
+    path = path or data_paths(info)[0]
+    v = _flop_values(cfg, kit, header, info, out, p, slew_ns, path)
+    per = cfg.period_ns
+    # the clock edges' ramps start at k periods (off the step grid, like _t)
+    v.update(_state_timing(cfg, p, ramp_ns(header, slew_ns),
+                           {"rise": v["rise_edge"] * per + GRID_OFFSET_NS,
+                            "fall": v["fall_edge"] * per + GRID_OFFSET_NS}, loads_pf))
+    # data is 1 before the first clock edge, 0 before the second
+    v.update({"d_rise_v": p.vdd_v if v["rise_edge"] == 1 else 0, "d_fall_v": p.vdd_v if v["fall_edge"] == 1 else 0})
+    v.update(ss.state_values(ss.state_nodes(kit, info.name, info.inputs, {out: out})))
+    return render_deck("seq_ckq_state.sp", v)
 
 
 def latch_deck(cfg: Config, kit: Kit, header: Header, info: CellInfo, out: str, p: Point,
@@ -191,35 +237,79 @@ def _empty(cfg) -> list[np.ndarray]:
     return [np.full((n, m), np.nan) for _ in range(4)]
 
 
-def flop_jobs(cfg, kit, header, info, points: list[Point], out="Q", path: DataPath | None = None, entries=None):
+# the direct decks run as stored-state edges (stored_state), by kind of deck: the project's choice
+STORED_STATE = {"flop": True, "latch": True, "transparent": True}
+
+FLOP_MEASURES = ["ckq_rise", "ckq_fall", "q_rise_tran", "q_fall_tran"]
+COMB_MEASURES = ["d_in_rise", "d_in_fall", "t_out_rise", "t_out_fall"]
+
+
+def _rows(cfg, p: Point, entries=None):
+    """_grid's entries at p by input slew: [(i, slew, [(j, load), ...]), ...]."""
+    rows: dict[int, tuple] = {}
+    for i, j, s, c in _grid(cfg, p, entries):
+        rows.setdefault(i, (i, s, []))[2].append((j, c))
+    return list(rows.values())
+
+
+def _entry_jobs(cfg, kit, points, entries, name: str, measures: list[str], full, state, stored: bool):
+    """The jobs of one arc at every point: (keys, job, measures, numbered) with keys the table
+    entries [(p, i, j), ...] the job measures. full(p, slew, load) is the full-stimulus deck of one
+    entry; state(p, slew, loads) the stored-state deck of one input slew at several loads, whose
+    measures carry the load's number (name_1, name_2, ...)."""
     jobs = []
-    tag = "" if path is None or path.data == info.data else f"-{path.name}"
     for p in points:
-        for i, j, s, c in _grid(cfg, p, entries):
-            deck = flop_deck(cfg, kit, header, info, out, p, s, c, path)
-            jobs.append(((p, i, j), (deck, kit, {"measures": ["ckq_rise", "ckq_fall", "q_rise_tran",
-                                                              "q_fall_tran"],
-                                                 "name": f"{info.name}-{out}{tag}-{p.vdd_v:g}V{p.temperature_c:g}C-{i}{j}"})))
+        for i, s, js in _rows(cfg, p, entries):
+            tag = f"{name}-{p.vdd_v:g}V{p.temperature_c:g}C-{i}"
+            if stored:
+                jobs.append(([(p, i, j) for j, _ in js],
+                             (state(p, s, [c for _, c in js]), kit,
+                              {"measures": [f"{m}_{k}" for k in range(1, len(js) + 1) for m in measures],
+                               "name": f"{tag}-state"}), measures, True))
+            else:
+                jobs += [([(p, i, j)], (full(p, s, c), kit, {"measures": list(measures), "name": f"{tag}{j}"}),
+                          measures, False) for j, c in js]
     return jobs
 
 
+def run_entries(jobs) -> list[tuple[tuple, dict]]:
+    """Every table entry of _entry_jobs' jobs with its measures by their names (unnumbered)."""
+    res = run_many([job for _, job, _, _ in jobs])
+    out = []
+    for (keys, _, measures, numbered), r in zip(jobs, res):
+        out += [(key, {m: r.measures[f"{m}_{k}" if numbered else m] for m in measures})
+                for k, key in enumerate(keys, 1)]
+    return out
+
+
+def flop_jobs(cfg, kit, header, info, points: list[Point], out="Q", path: DataPath | None = None, entries=None,
+              stored_state: bool | None = None):
+    """The jobs of run_flop_tables (see _entry_jobs): stored-state edges as STORED_STATE chooses,
+    or as stored_state says."""
+    stored = STORED_STATE["flop"] if stored_state is None else stored_state
+    tag = "" if path is None or path.data == info.data else f"-{path.name}"
+    return _entry_jobs(cfg, kit, points, entries, f"{info.name}-{out}{tag}", FLOP_MEASURES,
+                       lambda p, s, c: flop_deck(cfg, kit, header, info, out, p, s, c, path),
+                       lambda p, s, cs: flop_state_deck(cfg, kit, header, info, out, p, s, cs, path), stored)
+
+
 def run_flop_tables(cfg: Config, kit: Kit, header: Header, info: CellInfo, points: list[Point],
-                    out: str = "Q", path: DataPath | None = None, entries=None) -> dict[Point, ArcTable]:
+                    out: str = "Q", path: DataPath | None = None, entries=None,
+                    stored_state: bool | None = None) -> dict[Point, ArcTable]:
     """Direct CK->out tables of a flop at each point, through one data path (the anchors):
     every entry, or those of entries (point -> [(i, j), ...]; the others stay NaN)."""
     path = path or data_paths(info)[0]
-    jobs = flop_jobs(cfg, kit, header, info, points, out, path, entries)
-    res = run_many([j for _, j in jobs])
+    done = run_entries(flop_jobs(cfg, kit, header, info, points, out, path, entries, stored_state))
     tabs: dict[Point, ArcTable] = {}
     for p in points:
         tabs[p] = ArcTable(info.name, info.clock, out, "rising_edge", "non_unate",
                            cfg.input_slew_ns, cfg.load_pf, *_empty(cfg), path.when, path.sdf_cond)
-    for ((p, i, j), _), r in zip(jobs, res):
+    for (p, i, j), m in done:
         t = tabs[p]
-        t.cell_rise[i, j] = r.measures["ckq_rise"] * 1e9
-        t.cell_fall[i, j] = r.measures["ckq_fall"] * 1e9
-        t.rise_transition[i, j] = r.measures["q_rise_tran"] * 1e9
-        t.fall_transition[i, j] = r.measures["q_fall_tran"] * 1e9
+        t.cell_rise[i, j] = m["ckq_rise"] * 1e9
+        t.cell_fall[i, j] = m["ckq_fall"] * 1e9
+        t.rise_transition[i, j] = m["q_rise_tran"] * 1e9
+        t.fall_transition[i, j] = m["q_fall_tran"] * 1e9
     return tabs
 
 
