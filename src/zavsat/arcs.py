@@ -129,15 +129,15 @@ def flop_state_deck(cfg: Config, kit: Kit, header: Header, info: CellInfo, out: 
                             "fall": v["fall_edge"] * per + GRID_OFFSET_NS}, loads_pf))
     # data is 1 before the first clock edge, 0 before the second
     v.update({"d_rise_v": p.vdd_v if v["rise_edge"] == 1 else 0, "d_fall_v": p.vdd_v if v["fall_edge"] == 1 else 0})
-    v.update(ss.state_values(ss.state_nodes(kit, info.name, info.inputs, {out: out})))
+    driven = {info.clock, path.data, info.clear, *path.side}
+    v.update(ss.state_values(ss.state_nodes(kit, info.name, driven, {out: out})))
     return render_deck("seq_ckq_state.sp", v)
 
 
-def latch_deck(cfg: Config, kit: Kit, header: Header, info: CellInfo, out: str, p: Point,
-               slew_ns: float, load_pf: float) -> str:
-    """enable->out of a latch: D rises while the latch is closed and the enable opens it at
-    one period (out rises), D falls while it is closed again and the enable opens it at two
-    periods (out falls). The latch starts open with D = 0; a clear is held inactive."""
+def _latch_values(cfg: Config, kit: Kit, header: Header, info: CellInfo, out: str, p: Point,
+                  slew_ns: float) -> dict:
+    """seq_latch.sp's stimulus (and seq_latch_state.sp's settle): every value but the load; and
+    the times the enable's two measured openings start (not rendered)."""
     per = cfg.period_ns
     r = ramp_ns(header, slew_ns)
     v = _common(cfg, header, info.name, p, slew_ns)
@@ -148,23 +148,46 @@ def latch_deck(cfg: Config, kit: Kit, header: Header, info: CellInfo, out: str, 
         pts += [(t0, a), (t0 + r, b)]
     side = {info.clear: 1} if info.clear else {}
     v.update({
-        "enable": info.enable, "load_pf": load_pf, "out": out,
+        "enable": info.enable, "out": out,
         "enable_pwl": " ".join(f"{_t(t) if t else '0'}n {lv:.6g}" for t, lv in pts),
         "open_edge": "FALL" if info.enable_active_low else "RISE",
         "d_rise_ns": _t(0.5 * per), "d_rise_end_ns": _t(0.5 * per + 0.05 * per),
         "d_fall_ns": _t(1.75 * per), "d_fall_end_ns": _t(1.75 * per + 0.05 * per),
-        "stop_ns": _t(2.6 * per),
         "side_sources": "\n".join(f"VS_{s} s_{s.lower()} 0 dc {p.vdd_v if val else 0}" for s, val in side.items()),
         "instance": instance_line(kit, info.name, {info.enable: "en", info.data: "d", out: out,
                                                    **{s: f"s_{s.lower()}" for s in side}}),
     })
+    openings = (per - r / 2 + GRID_OFFSET_NS, 2 * per - r / 2 + GRID_OFFSET_NS)
+    return v, openings, (hi, lo)
+
+
+def latch_deck(cfg: Config, kit: Kit, header: Header, info: CellInfo, out: str, p: Point,
+               slew_ns: float, load_pf: float) -> str:
+    """enable->out of a latch: D rises while the latch is closed and the enable opens it at
+    one period (out rises), D falls while it is closed again and the enable opens it at two
+    periods (out falls). The latch starts open with D = 0; a clear is held inactive."""
+    v, _, _ = _latch_values(cfg, kit, header, info, out, p, slew_ns)
+    v.update({"load_pf": load_pf, "stop_ns": _t(2.6 * cfg.period_ns)})
     return render_deck("seq_latch.sp", v)
 
 
-def comb_deck(cfg: Config, kit: Kit, header: Header, info: CellInfo, pin: str, out: str, p: Point,
-              slew_ns: float, load_pf: float, side: dict | None = None, sense: str | None = None) -> str:
-    """pin->out with the other inputs held: by default the first sensitizing assignment of
-    a combinational cell's function; a sequential cell's transparent arc passes its own."""
+def latch_state_deck(cfg: Config, kit: Kit, header: Header, info: CellInfo, out: str, p: Point,
+                     slew_ns: float, loads_pf) -> str:
+    """latch_deck's arc at every load of loads_pf in one session, each measured opening of the
+    enable run alone from the state the full stimulus leaves before it (stored_state)."""
+    v, (first, second), (open_v, closed_v) = _latch_values(cfg, kit, header, info, out, p, slew_ns)
+    v.update(_state_timing(cfg, p, ramp_ns(header, slew_ns), {"rise": first, "fall": second}, loads_pf))
+    # data is 1 while the latch is closed before the first opening, 0 before the second
+    v.update({"d_rise_v": p.vdd_v, "d_fall_v": 0, "open_v": f"{open_v:.6g}", "closed_v": f"{closed_v:.6g}"})
+    driven = {info.enable, info.data, *([info.clear] if info.clear else [])}
+    v.update(ss.state_values(ss.state_nodes(kit, info.name, driven, {out: out})))
+    return render_deck("seq_latch_state.sp", v)
+
+
+def _comb_values(cfg: Config, kit: Kit, header: Header, info: CellInfo, pin: str, out: str, p: Point,
+                 slew_ns: float, side: dict | None, sense: str | None) -> tuple[dict, dict]:
+    """comb_arc.sp's stimulus (and comb_arc_state.sp's settle): every value but the load; and
+    the side inputs held."""
     per = cfg.period_ns / 2
     if side is None:
         fn = info.outputs[out]
@@ -175,13 +198,44 @@ def comb_deck(cfg: Config, kit: Kit, header: Header, info: CellInfo, pin: str, o
     rise_first = sense == "positive_unate"
     v = _common(cfg, header, info.name, p, slew_ns)
     v.update({
-        "pin": pin, "out": out, "period_ns": _t(per), "stop_ns": _t(3 * per + STOP_PAD_NS), "load_pf": load_pf,
+        "pin": pin, "out": out, "period_ns": _t(per),
         "out_edge_a": "RISE" if rise_first else "FALL", "out_edge_b": "FALL" if rise_first else "RISE",
         "side_sources": "\n".join(f"VS_{s} s_{s.lower()} 0 dc {p.vdd_v if val else 0}" for s, val in side.items()),
         "instance": instance_line(kit, info.name, {pin: "in", out: out,
                                                    **{s: f"s_{s.lower()}" for s in side}}),
     })
+    return v, side
+
+
+def comb_deck(cfg: Config, kit: Kit, header: Header, info: CellInfo, pin: str, out: str, p: Point,
+              slew_ns: float, load_pf: float, side: dict | None = None, sense: str | None = None) -> str:
+    """pin->out with the other inputs held: by default the first sensitizing assignment of
+    a combinational cell's function; a sequential cell's transparent arc passes its own."""
+    v, _ = _comb_values(cfg, kit, header, info, pin, out, p, slew_ns, side, sense)
+    v.update({"stop_ns": _t(3 * (cfg.period_ns / 2) + STOP_PAD_NS), "load_pf": load_pf})
     return render_deck("comb_arc.sp", v)
+
+
+def comb_state_deck(cfg: Config, kit: Kit, header: Header, info: CellInfo, pin: str, out: str, p: Point,
+                    slew_ns: float, loads_pf, side: dict | None = None, sense: str | None = None) -> str:
+    """comb_deck's arc at every load of loads_pf in one session, each input edge run alone from
+    the state the full stimulus leaves before it (stored_state)."""
+    v, side = _comb_values(cfg, kit, header, info, pin, out, p, slew_ns, side, sense)
+    per, r = cfg.period_ns / 2, ramp_ns(header, slew_ns)
+    # comb_arc.sp's pulse: the input rises at one period and falls a period after its rise ends
+    v.update(_state_timing(cfg, p, r, {"in_rise": per + GRID_OFFSET_NS, "in_fall": 2 * per + r + GRID_OFFSET_NS},
+                           loads_pf))
+    lo, hi = v["v_slew_lo"], v["v_slew_hi"]
+    for e in ("a", "b"):
+        rises = v[f"out_edge_{e}"] == "RISE"
+        v.update({f"tran_{e}": "t_out_rise" if rises else "t_out_fall",
+                  f"v_from_{e}": lo if rises else hi, f"v_to_{e}": hi if rises else lo,
+                  f"stop_{e}": f"> {v['v_stop_rise']}" if rises else f"< {v['v_stop_fall']}"})
+    for k in ("v_stop_rise", "v_stop_fall", "v_slew_lo", "v_slew_hi"):
+        del v[k]
+    v["pulse_period_ns"] = _t(3 * (cfg.period_ns / 2) + STOP_PAD_NS)
+    v.update(ss.state_values(ss.state_nodes(kit, info.name, {pin, *side}, {out: out})))
+    return render_deck("comb_arc_state.sp", v)
 
 
 def pin_cap_deck(cfg: Config, kit: Kit, header: Header, info: CellInfo, pin: str, p: Point,
@@ -238,7 +292,7 @@ def _empty(cfg) -> list[np.ndarray]:
 
 
 # the direct decks run as stored-state edges (stored_state), by kind of deck: the project's choice
-STORED_STATE = {"flop": True, "latch": True, "transparent": True}
+STORED_STATE = {"flop": True, "latch": True, "transparent": True, "combinational": True}
 
 FLOP_MEASURES = ["ckq_rise", "ckq_fall", "q_rise_tran", "q_fall_tran"]
 COMB_MEASURES = ["d_in_rise", "d_in_fall", "t_out_rise", "t_out_fall"]
@@ -341,31 +395,35 @@ def level_arcs(info: CellInfo) -> list[ArcSpec]:
     raise ValueError(f"{info.name} is a {info.kind} cell: no level-sensitive arcs")
 
 
-def level_jobs(cfg, kit, header, info: CellInfo, spec: ArcSpec, points: list[Point], entries=None):
-    jobs = []
-    for p in points:
-        for i, j, s, c in _grid(cfg, p, entries):
-            if spec.timing_type == "combinational":
-                deck = comb_deck(cfg, kit, header, info, spec.related, spec.out, p, s, c, dict(spec.side), spec.sense)
-                names = ["d_in_rise", "d_in_fall", "t_out_rise", "t_out_fall"]
-            else:
-                deck = latch_deck(cfg, kit, header, info, spec.out, p, s, c)
-                names = ["ckq_rise", "ckq_fall", "q_rise_tran", "q_fall_tran"]
-            jobs.append(((p, i, j), (deck, kit, {"measures": names, "name": f"{info.name}-{spec.related}{spec.out}-"
-                                                 f"{p.vdd_v:g}V{p.temperature_c:g}C-{i}{j}"})))
-    return jobs
+def level_jobs(cfg, kit, header, info: CellInfo, spec: ArcSpec, points: list[Point], entries=None,
+               stored_state: bool | None = None):
+    """The jobs of run_level_tables (see _entry_jobs): stored-state edges as STORED_STATE chooses
+    (a latch's enable arc by "latch", a transparent or clock-gate arc by "transparent"), or as
+    stored_state says."""
+    name = f"{info.name}-{spec.related}{spec.out}"
+    if spec.timing_type == "combinational":
+        side = dict(spec.side)
+        stored = STORED_STATE["transparent"] if stored_state is None else stored_state
+        return _entry_jobs(cfg, kit, points, entries, name, COMB_MEASURES,
+                           lambda p, s, c: comb_deck(cfg, kit, header, info, spec.related, spec.out, p, s, c, side,
+                                                     spec.sense),
+                           lambda p, s, cs: comb_state_deck(cfg, kit, header, info, spec.related, spec.out, p, s, cs,
+                                                            side, spec.sense), stored)
+    stored = STORED_STATE["latch"] if stored_state is None else stored_state
+    return _entry_jobs(cfg, kit, points, entries, name, FLOP_MEASURES,
+                       lambda p, s, c: latch_deck(cfg, kit, header, info, spec.out, p, s, c),
+                       lambda p, s, cs: latch_state_deck(cfg, kit, header, info, spec.out, p, s, cs), stored)
 
 
 def run_level_tables(cfg: Config, kit: Kit, header: Header, info: CellInfo, spec: ArcSpec,
-                     points: list[Point], entries=None) -> dict[Point, ArcTable]:
+                     points: list[Point], entries=None, stored_state: bool | None = None) -> dict[Point, ArcTable]:
     """Direct tables of one arc of a latch or clock gate at each point (the anchors):
     every entry, or those of entries (point -> [(i, j), ...]; the others stay NaN)."""
-    jobs = level_jobs(cfg, kit, header, info, spec, points, entries)
-    res = run_many([j for _, j in jobs])
+    jobs = level_jobs(cfg, kit, header, info, spec, points, entries, stored_state)
     tabs = {p: ArcTable(info.name, spec.related, spec.out, spec.timing_type, spec.sense, cfg.input_slew_ns,
                         cfg.load_pf, *_empty(cfg)) for p in points}
-    for ((p, i, j), _), r in zip(jobs, res):
-        m_ = [r.measures[k] * 1e9 for k in jobs[0][1][2]["measures"]]
+    for (p, i, j), m in run_entries(jobs):
+        m_ = [m[k] * 1e9 for k in jobs[0][2]]
         t = tabs[p]
         # a positive-unate transparent arc: the input's rise makes the output's rise
         t.cell_rise[i, j], t.cell_fall[i, j], t.rise_transition[i, j], t.fall_transition[i, j] = m_
@@ -387,28 +445,33 @@ def run_pin_caps(cfg, kit, header, info: CellInfo, p: Point, pins=None):
     return {pin: (rise[pin] + fall[pin]) / 2 for pin in pins}, rise, fall
 
 
-def run_comb_cell(cfg: Config, kit: Kit, header: Header, info: CellInfo, p: Point) -> CellData:
-    """A combinational cell characterised directly at one corner."""
-    jobs, keys = [], []
-    for out, fn in info.outputs.items():
-        for pin in info.inputs:
-            for i, j, s, c in _grid(cfg):
-                keys.append((out, pin, i, j))
-                jobs.append((comb_deck(cfg, kit, header, info, pin, out, p, s, c), kit,
-                             {"measures": ["d_in_rise", "d_in_fall", "t_out_rise", "t_out_fall"],
-                              "name": f"{info.name}-{pin}{out}-{i}{j}"}))
-    res = run_many(jobs)
+def run_comb_cell(cfg: Config, kit: Kit, header: Header, info: CellInfo, p: Point,
+                  stored_state: bool | None = None) -> CellData:
+    """A combinational cell characterised directly at one corner: stored-state edges as
+    STORED_STATE["combinational"] chooses, or as stored_state says."""
+    stored = STORED_STATE["combinational"] if stored_state is None else stored_state
     n, m = len(cfg.input_slew_ns), len(cfg.load_pf)
     arcs: dict[tuple[str, str], ArcTable] = {}
-    for (out, pin, i, j), r in zip(keys, res):
+    jobs, arc_of = [], []
+    for out, fn in info.outputs.items():
+        for pin in info.inputs:
+            js = _entry_jobs(cfg, kit, [p], None, f"{info.name}-{pin}{out}", COMB_MEASURES,
+                             lambda p_, s, c, pin=pin, out=out: comb_deck(cfg, kit, header, info, pin, out, p_, s, c),
+                             lambda p_, s, cs, pin=pin, out=out: comb_state_deck(cfg, kit, header, info, pin, out,
+                                                                                 p_, s, cs), stored)
+            jobs += js
+            arc_of += [(out, pin)] * len(js)
+    done = run_entries(jobs)
+    owners = [a for a, (keys, _, _, _) in zip(arc_of, jobs) for _ in keys]
+    for (out, pin), ((_, i, j), r) in zip(owners, done):
         sense = timing_sense(info.outputs[out], info.inputs, pin)
         t = arcs.get((out, pin))
         if t is None:
             t = arcs[(out, pin)] = ArcTable(info.name, pin, out, "combinational", sense, cfg.input_slew_ns,
                                             cfg.load_pf, *(np.zeros((n, m)) for _ in range(4)))
-        rise_in, fall_in = r.measures["d_in_rise"] * 1e9, r.measures["d_in_fall"] * 1e9
+        rise_in, fall_in = r["d_in_rise"] * 1e9, r["d_in_fall"] * 1e9
         # positive unate: input rise -> output rise; negative: input rise -> output fall
         t.cell_rise[i, j], t.cell_fall[i, j] = (rise_in, fall_in) if sense == "positive_unate" else (fall_in, rise_in)
-        t.rise_transition[i, j] = r.measures["t_out_rise"] * 1e9
-        t.fall_transition[i, j] = r.measures["t_out_fall"] * 1e9
+        t.rise_transition[i, j] = r["t_out_rise"] * 1e9
+        t.fall_transition[i, j] = r["t_out_fall"] * 1e9
     return CellData(info, list(arcs.values()), *run_pin_caps(cfg, kit, header, info, p))

@@ -1,0 +1,76 @@
+* Zavsat anchor, stored-state edges: $$cell $$enable->$$out of a latch, rise and fall
+* $$vdd_v V, $$temp_c C, input slew $$slew_ns ns (20-80 %), loads $$loads_pf pF
+* One session. The settle: seq_latch.sp's stimulus once, at a variable step, and every node of
+* the cell read $${lead_ns} ns before each measured opening of the enable. Then each measured
+* opening alone at the characterisation's step, started from the state read before it, at every load.
+.lib $$model_lib $$process
+.include sg13g2_stdcell.spice
+.temp $$temp_c
+.param edge=0 d_held=0
+.param $$state_params
+VVDD VDD 0 dc $$vdd_v
+VVSS VSS 0 dc 0
+.if (edge == 0)
+* the settle: the enable open from the start (the latch follows D = 0), closed, opened at one
+* period (Q rises), closed, opened at two periods (Q falls); linear 0-100 % ramps of $$ramp_ns ns;
+* data 1 while the latch is closed before the first opening, 0 before the second
+VEN en 0 PWL($$enable_pwl)
+VD d 0 PWL(0 0 $${d_rise_ns}n 0 $${d_rise_end_ns}n $$vdd_v $${d_fall_ns}n $$vdd_v $${d_fall_end_ns}n 0)
+.else
+* an edge: the enable's opening ramp after the lead, data held, the state imposed
+VEN en 0 PWL(0 $$closed_v $${edge_start_ns}n $$closed_v $${edge_end_ns}n $$open_v)
+VD d 0 dc {d_held}
+$$state_ic
+.endif
+$$side_sources
+$$instance
+CL $$out 0 $${load0_pf}p
+.control
+set num_threads=1
+option numdgt=10
+set loads = ( $$loads )
+option trtol=$$settle_trtol chgtol=$$settle_chgtol
+tran $${settle_step_ps}p $${settle_stop_ns}n 0 $${settle_max_step_ps}p
+set settle = $curplot
+option trtol=$$trtol chgtol=$$chgtol
+* the edge where $$out rises: the enable's first measured opening, data $$d_rise_v V
+setplot $settle
+let k = 1
+foreach n $$state_nodes
+  meas tran state FIND v($n) AT=$${rise_read_ns}n
+  alterparam s$&k = $&state
+  let k = k + 1
+end
+alterparam edge=1
+alterparam d_held=$$d_rise_v
+reset
+foreach j $$load_numbers
+  alter cl=$loads[$j]
+  stop when v($$out) > $$v_stop_rise
+  tran $${step_ps}p $${edge_stop_ns}n 0 $${step_ps}p
+  meas tran ckq_rise_$j TRIG v(en) VAL=$$v_in $$open_edge=1 TARG v($$out) VAL=$$v_out RISE=1
+  meas tran q_rise_tran_$j TRIG v($$out) VAL=$$v_slew_lo RISE=1 TARG v($$out) VAL=$$v_slew_hi RISE=1
+  delete all
+end
+* the edge where $$out falls: the enable's second measured opening, data $$d_fall_v V
+setplot $settle
+let k = 1
+foreach n $$state_nodes
+  meas tran state FIND v($n) AT=$${fall_read_ns}n
+  alterparam s$&k = $&state
+  let k = k + 1
+end
+alterparam edge=2
+alterparam d_held=$$d_fall_v
+reset
+foreach j $$load_numbers
+  alter cl=$loads[$j]
+  stop when v($$out) < $$v_stop_fall
+  tran $${step_ps}p $${edge_stop_ns}n 0 $${step_ps}p
+  meas tran ckq_fall_$j TRIG v(en) VAL=$$v_in $$open_edge=1 TARG v($$out) VAL=$$v_out FALL=1
+  meas tran q_fall_tran_$j TRIG v($$out) VAL=$$v_slew_hi FALL=1 TARG v($$out) VAL=$$v_slew_lo FALL=1
+  delete all
+end
+quit
+.endc
+.end
