@@ -10,7 +10,7 @@ from dataclasses import dataclass, field
 import numpy as np
 
 from .cells import CellInfo, DataPath, data_paths, sensitizing, timing_sense
-from .config import Config
+from .config import Config, ConfigError
 from .kit import Kit
 from .libheader import Header, LibertyError
 from . import stored_state as ss
@@ -22,13 +22,17 @@ from .tables import ArcTable, Point
 # "timestep too small" when a breakpoint or the stop time lands on a multiple of a
 # fixed maximum step.
 GRID_OFFSET_NS = 0.000373
+# and so are the ramps and a clock's high time: after a breakpoint ngspice's steps grow to the
+# maximum step from a tenth of it, so a ramp of a whole number of picoseconds can end exactly on
+# the steps that follow its start (a 4.179 ns ramp at a 2 ps step stops ngspice 45 at its end)
+RAMP_OFFSET_NS = 0.0000271
 # and a stop time a few steps past a round time: a stop just past one (0.373 ps past 6 ns
 # at a 2 ps step) stops ngspice 45 with "timestep too small" on the last step
 STOP_PAD_NS = 0.0417
 
 
 def _t(x: float) -> str:
-    return f"{x + GRID_OFFSET_NS:.7g}"
+    return f"{x + GRID_OFFSET_NS:.10g}"
 
 
 def ramp_ns(header: Header, slew_ns: float) -> float:
@@ -36,6 +40,28 @@ def ramp_ns(header: Header, slew_ns: float) -> float:
     if header.slew_derate != 1.0:
         raise LibertyError("only slew_derate_from_library = 1 is supported")
     return slew_ns / (hi - lo)
+
+
+# A direct deck's period must hold four of its ramps and the stored-state lead: a flop's clock
+# is high for half a period between two ramps and quiet again before its next edge; a latch's
+# data moves a quarter period after its enable has closed; a combinational input's pulse is half
+# a period wide and falls one ramp before the run ends.
+PERIOD_RAMPS = 4
+
+
+def check_period(cfg: Config, header: Header, slew_ns: float, cell: str) -> float:
+    """The ramp of slew_ns; ConfigError when transient.period_ns cannot hold it."""
+    r = ramp_ns(header, slew_ns)
+    need = PERIOD_RAMPS * r + 2 * ss.LEAD_NS
+    if cfg.period_ns < need:
+        raise ConfigError(f"{cell}: transient.period_ns = {cfg.period_ns:g} ns cannot hold the ramp of an input slew "
+                          f"of {slew_ns:g} ns ({r:.4g} ns, 0-100 %): the direct decks need at least {need:.4g} ns")
+    return r
+
+
+def _ramp(header: Header, slew_ns: float) -> float:
+    """The 0-100 % ramp a direct deck drives for slew_ns: ramp_ns, off the step grid."""
+    return ramp_ns(header, slew_ns) + RAMP_OFFSET_NS
 
 
 def instance_line(kit: Kit, cell: str, nodes: dict[str, str]) -> str:
@@ -55,9 +81,10 @@ def instance_line(kit: Kit, cell: str, nodes: dict[str, str]) -> str:
 
 
 def _common(cfg: Config, header: Header, cell: str, p: Point, slew_ns: float) -> dict:
+    check_period(cfg, header, slew_ns, cell)
     lo, hi = header.slew_fracs
     return {"cell": cell, "vdd_v": p.vdd_v, "temp_c": p.temperature_c, "model_lib": cfg.model_lib,
-            "process": cfg.process, "slew_ns": slew_ns, "ramp_ns": f"{ramp_ns(header, slew_ns):.6g}",
+            "process": cfg.process, "slew_ns": slew_ns, "ramp_ns": f"{_ramp(header, slew_ns):.10g}",
             "step_ps": cfg.max_step_ps, "v_in": f"{header.delay_frac * p.vdd_v:.6g}",
             "v_out": f"{header.delay_frac * p.vdd_v:.6g}", "v_slew_lo": f"{lo * p.vdd_v:.6g}",
             "v_slew_hi": f"{hi * p.vdd_v:.6g}"}
@@ -72,7 +99,7 @@ def _flop_values(cfg: Config, kit: Kit, header: Header, info: CellInfo, out: str
     edge = 0.2 * per                       # data and reset ramps
     inverted = info.outputs[out].strip() == info.ff["state"][1]
     v.update({
-        "period_ns": _t(per), "half_ns": f"{per / 2:.6g}", "out": out,
+        "period_ns": _t(per), "half_ns": f"{per / 2 + RAMP_OFFSET_NS:.10g}", "out": out,
         "data_pin": path.data, "rise_edge": 2 if inverted else 1, "fall_edge": 1 if inverted else 2,
         "d_rise_ns": _t(0.4 * per), "d_rise_end_ns": _t(0.4 * per + edge / 4),
         "d_fall_ns": _t(1.4 * per), "d_fall_end_ns": _t(1.4 * per + edge / 4),
@@ -122,11 +149,10 @@ def flop_state_deck(cfg: Config, kit: Kit, header: Header, info: CellInfo, out: 
     alone from the state the full stimulus leaves before it (stored_state)."""
     path = path or data_paths(info)[0]
     v = _flop_values(cfg, kit, header, info, out, p, slew_ns, path)
-    per = cfg.period_ns
-    # the clock edges' ramps start at k periods (off the step grid, like _t)
-    v.update(_state_timing(cfg, p, ramp_ns(header, slew_ns),
-                           {"rise": v["rise_edge"] * per + GRID_OFFSET_NS,
-                            "fall": v["fall_edge"] * per + GRID_OFFSET_NS}, loads_pf))
+    # the clock's k-th rising ramp starts at k times the pulse's delay and period (both _t(period))
+    per = float(v["period_ns"])
+    v.update(_state_timing(cfg, p, float(v["ramp_ns"]), {"rise": v["rise_edge"] * per, "fall": v["fall_edge"] * per},
+                           loads_pf))
     # data is 1 before the first clock edge, 0 before the second
     v.update({"d_rise_v": p.vdd_v if v["rise_edge"] == 1 else 0, "d_fall_v": p.vdd_v if v["fall_edge"] == 1 else 0})
     driven = {info.clock, path.data, info.clear, *path.side}
@@ -139,7 +165,7 @@ def _latch_values(cfg: Config, kit: Kit, header: Header, info: CellInfo, out: st
     """seq_latch.sp's stimulus (and seq_latch_state.sp's settle): every value but the load; and
     the times the enable's two measured openings start (not rendered)."""
     per = cfg.period_ns
-    r = ramp_ns(header, slew_ns)
+    r = _ramp(header, slew_ns)
     v = _common(cfg, header, info.name, p, slew_ns)
     hi, lo = (0.0, p.vdd_v) if info.enable_active_low else (p.vdd_v, 0.0)
     # (time, level) corners: open, closing at 0.25 periods, opening at 1, closing at 1.5, opening at 2
@@ -176,7 +202,7 @@ def latch_state_deck(cfg: Config, kit: Kit, header: Header, info: CellInfo, out:
     """latch_deck's arc at every load of loads_pf in one session, each measured opening of the
     enable run alone from the state the full stimulus leaves before it (stored_state)."""
     v, (first, second), (open_v, closed_v) = _latch_values(cfg, kit, header, info, out, p, slew_ns)
-    v.update(_state_timing(cfg, p, ramp_ns(header, slew_ns), {"rise": first, "fall": second}, loads_pf))
+    v.update(_state_timing(cfg, p, float(v["ramp_ns"]), {"rise": first, "fall": second}, loads_pf))
     # data is 1 while the latch is closed before the first opening, 0 before the second
     v.update({"d_rise_v": p.vdd_v, "d_fall_v": 0, "open_v": f"{open_v:.6g}", "closed_v": f"{closed_v:.6g}"})
     driven = {info.enable, info.data, *([info.clear] if info.clear else [])}
@@ -221,10 +247,10 @@ def comb_state_deck(cfg: Config, kit: Kit, header: Header, info: CellInfo, pin: 
     """comb_deck's arc at every load of loads_pf in one session, each input edge run alone from
     the state the full stimulus leaves before it (stored_state)."""
     v, side = _comb_values(cfg, kit, header, info, pin, out, p, slew_ns, side, sense)
-    per, r = cfg.period_ns / 2, ramp_ns(header, slew_ns)
-    # comb_arc.sp's pulse: the input rises at one period and falls a period after its rise ends
-    v.update(_state_timing(cfg, p, r, {"in_rise": per + GRID_OFFSET_NS, "in_fall": 2 * per + r + GRID_OFFSET_NS},
-                           loads_pf))
+    # comb_arc.sp's pulse: its delay and its width are both _t(period / 2): the input rises after
+    # one delay and falls a width after its rise ends
+    per, r = float(v["period_ns"]), float(v["ramp_ns"])
+    v.update(_state_timing(cfg, p, r, {"in_rise": per, "in_fall": 2 * per + r}, loads_pf))
     lo, hi = v["v_slew_lo"], v["v_slew_hi"]
     for e in ("a", "b"):
         rises = v[f"out_edge_{e}"] == "RISE"
@@ -241,7 +267,7 @@ def comb_state_deck(cfg: Config, kit: Kit, header: Header, info: CellInfo, pin: 
 def pin_cap_deck(cfg: Config, kit: Kit, header: Header, info: CellInfo, pin: str, p: Point,
                  slew_ns: float) -> str:
     per = cfg.period_ns / 2
-    r = ramp_ns(header, slew_ns)
+    r = _ramp(header, slew_ns)
     others = [q for q in info.inputs if q != pin]
     # sequential cells: clear and preset released (high), the others low; combinational: others high
     side = {q: 1 for q in others}
@@ -445,15 +471,15 @@ def run_pin_caps(cfg, kit, header, info: CellInfo, p: Point, pins=None):
     return {pin: (rise[pin] + fall[pin]) / 2 for pin in pins}, rise, fall
 
 
-def run_comb_cell(cfg: Config, kit: Kit, header: Header, info: CellInfo, p: Point,
-                  stored_state: bool | None = None) -> CellData:
-    """A combinational cell characterised directly at one corner: stored-state edges as
+def comb_tables(cfg: Config, kit: Kit, header: Header, info: CellInfo, p: Point,
+                stored_state: bool | None = None) -> list[ArcTable]:
+    """Every arc of a combinational cell at one corner: stored-state edges as
     STORED_STATE["combinational"] chooses, or as stored_state says."""
     stored = STORED_STATE["combinational"] if stored_state is None else stored_state
     n, m = len(cfg.input_slew_ns), len(cfg.load_pf)
     arcs: dict[tuple[str, str], ArcTable] = {}
     jobs, arc_of = [], []
-    for out, fn in info.outputs.items():
+    for out in info.outputs:
         for pin in info.inputs:
             js = _entry_jobs(cfg, kit, [p], None, f"{info.name}-{pin}{out}", COMB_MEASURES,
                              lambda p_, s, c, pin=pin, out=out: comb_deck(cfg, kit, header, info, pin, out, p_, s, c),
@@ -474,4 +500,12 @@ def run_comb_cell(cfg: Config, kit: Kit, header: Header, info: CellInfo, p: Poin
         t.cell_rise[i, j], t.cell_fall[i, j] = (rise_in, fall_in) if sense == "positive_unate" else (fall_in, rise_in)
         t.rise_transition[i, j] = r["t_out_rise"] * 1e9
         t.fall_transition[i, j] = r["t_out_fall"] * 1e9
-    return CellData(info, list(arcs.values()), *run_pin_caps(cfg, kit, header, info, p))
+    return list(arcs.values())
+
+
+def run_comb_cell(cfg: Config, kit: Kit, header: Header, info: CellInfo, p: Point,
+                  stored_state: bool | None = None) -> CellData:
+    """A combinational cell characterised directly at one corner: its arcs (comb_tables) and
+    its pin capacitances."""
+    return CellData(info, comb_tables(cfg, kit, header, info, p, stored_state),
+                    *run_pin_caps(cfg, kit, header, info, p))

@@ -119,3 +119,76 @@ def bench_distributed(cfg: Config, kit: Kit, workers: int = 2) -> dict:
                 os.environ[k] = v
     figures["cluster_over_pool_wall"] = figures["local_cluster_wall_s"] / figures["local_pool_wall_s"]
     return figures
+
+
+# the fixed sample of the stored-state edges (tests/test_stored_state.py and `zavsat bench
+# --stored-state`): one arc of each kind of direct deck, (kind, cell, related pin, output);
+# a combinational cell's every arc
+STORED_STATE_SAMPLE = (("flop", "sg13g2_dfrbp_1", "CLK", "Q"), ("latch", "sg13g2_dlhq_1", "GATE", "Q"),
+                       ("transparent", "sg13g2_dlhq_1", "D", "Q"), ("clock_gate", "sg13g2_slgcp_1", "CLK", "GCLK"),
+                       ("combinational", "sg13g2_nand2_1", "", ""))
+
+
+def sample_corners(cfg: Config) -> list:
+    """The slowest and the fastest corner of the held-out grid: its lowest supply at its highest
+    temperature, its highest supply at its lowest temperature."""
+    from .tables import Point
+    return [Point(min(cfg.heldout.vdd_v), max(cfg.heldout.temperature_c)),
+            Point(max(cfg.heldout.vdd_v), min(cfg.heldout.temperature_c))]
+
+
+def sample_tables(cfg: Config, kit: Kit, header, kind: str, cell: str, related: str, out: str, points,
+                  stored_state: bool) -> list:
+    """The tables of one arc of STORED_STATE_SAMPLE (a combinational cell's every arc) at each
+    point, run with stored-state edges or with the full stimulus: [ArcTable, ...] in a fixed order."""
+    from . import arcs
+    from .cells import cell_info
+    info = cell_info(cell)
+    if kind == "flop":
+        tabs = arcs.run_flop_tables(cfg, kit, header, info, points, out, stored_state=stored_state)
+        return [tabs[p] for p in points]
+    if kind == "combinational":
+        return [t for p in points for t in arcs.comb_tables(cfg, kit, header, info, p, stored_state)]
+    spec = next(s for s in arcs.level_arcs(info) if (s.related, s.out) == (related, out))
+    tabs = arcs.run_level_tables(cfg, kit, header, info, spec, points, stored_state=stored_state)
+    return [tabs[p] for p in points]
+
+
+def bench_stored_state(cfg: Config, kit: Kit) -> dict:
+    """ngspice CPU seconds per table point of STORED_STATE_SAMPLE at sample_corners on the
+    configured grid, with the full stimulus and with stored-state edges, each in a fresh cache,
+    and their ratio, per kind of deck and over the whole sample."""
+    import os
+
+    from .libheader import read_header
+    from .runner import STATS
+    header = read_header(kit.liberty(cfg.shipped_liberty))
+    points = sample_corners(cfg)
+    figures: dict = {}
+    total = {"full": 0.0, "stored": 0.0, "points": 0}
+    saved = os.environ.get("ZAVSAT_CACHE")
+    try:
+        for kind, cell, related, out in STORED_STATE_SAMPLE:
+            for label, stored in (("full", False), ("stored", True)):
+                with tempfile.TemporaryDirectory() as cache:
+                    os.environ["ZAVSAT_CACHE"] = cache
+                    c0, r0 = STATS["cpu_s"], STATS["cached"]
+                    tabs = sample_tables(cfg, kit, header, kind, cell, related, out, points, stored)
+                    if STATS["cached"] != r0:
+                        raise RuntimeError(f"bench {kind}: a run was replayed from a fresh cache")
+                    cpu = STATS["cpu_s"] - c0
+                n = sum(t.cell_rise.size for t in tabs)
+                figures[f"{kind}_{label}_cpu_s_per_point"] = cpu / n
+                total[label] += cpu
+            total["points"] += n
+            figures[f"{kind}_full_over_stored"] = (figures[f"{kind}_full_cpu_s_per_point"]
+                                                   / figures[f"{kind}_stored_cpu_s_per_point"])
+    finally:
+        if saved is None:
+            os.environ.pop("ZAVSAT_CACHE", None)
+        else:
+            os.environ["ZAVSAT_CACHE"] = saved
+    figures["all_full_cpu_s_per_point"] = total["full"] / total["points"]
+    figures["all_stored_cpu_s_per_point"] = total["stored"] / total["points"]
+    figures["all_full_over_stored"] = total["full"] / total["stored"]
+    return figures

@@ -304,6 +304,9 @@ def cmd_bench(a) -> int:
     if a.distributed:
         from .bench import bench_distributed
         figures = bench_distributed(cfg, kit)
+    elif a.stored_state:
+        from .bench import bench_stored_state
+        figures = bench_stored_state(cfg, kit)
     else:
         figures = bench_steps(cfg, kit, a.old_step_ps) if a.steps else bench_spine(cfg, kit)
     return _say(0, *[f"BENCH {k} {v:.4g}" for k, v in figures.items()])
@@ -423,6 +426,10 @@ def main(argv=None) -> int:
     be.add_argument("--old-step-ps", type=float, default=1.0, help="the old maximum step (default 1 ps)")
     be.add_argument("--distributed", action="store_true",
                     help="a fixed sample on the local pool and on a Dask LocalCluster of two workers")
+    be.add_argument("--stored-state", action="store_true",
+                    help="CPU seconds per table point of a fixed sample (one arc of each kind of direct deck at the "
+                         "held-out grid's slowest and fastest corners) with the full stimulus and with stored-state "
+                         "edges, and their ratio per kind")
     be.set_defaults(fn=cmd_bench)
     for sp in sub.choices.values():
         sp.epilog, sp.formatter_class = ap.epilog, argparse.RawDescriptionHelpFormatter

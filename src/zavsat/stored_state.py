@@ -106,3 +106,42 @@ def loads_values(loads_pf) -> dict[str, str]:
             "load_numbers": " ".join(str(k) for k in range(1, len(loads_pf) + 1)),
             "loads_pf": ", ".join(f"{c:g}" for c in loads_pf),
             "load0_pf": loads_pf[0]}
+
+
+# ------------------------------------------------------------------ accuracy against the full stimulus
+
+DELAY_REL_MAX = 0.001            # every delay within 0.1 % of the full-stimulus run at the same step
+TRANSITION_ABS_MAX_NS = 0.00015  # every transition within 0.15 ps of it
+_DELAYS, _TRANSITIONS = ("cell_rise", "cell_fall"), ("rise_transition", "fall_transition")
+
+
+def _stacked(tables, kinds):
+    import numpy as np
+    return np.concatenate([np.asarray(getattr(t, k), float).ravel() for t in tables for k in kinds]) \
+        if tables else np.zeros(0)
+
+
+def edge_gates(full, stored, name: str) -> tuple:
+    """Two gates of stored-state tables against the full-stimulus tables of the same arcs,
+    points and step, entry by entry (lists of ArcTable in the same order): the worst delay
+    error relative to the full run's (DELAY_REL_MAX), the worst transition error in ns
+    (TRANSITION_ABS_MAX_NS). Tables of different arcs or indices, an entry missing (NaN) or a
+    zero delay are refused (ValueError naming the gate), never passed."""
+    import numpy as np
+
+    from .gates import Gate, _limit, _pairs, worst_rel
+    full, stored = list(full), list(stored)
+    if len(full) != len(stored):
+        raise ValueError(f"{name}: {len(stored)} stored-state tables against {len(full)} full-stimulus ones")
+    for a, b in zip(full, stored):
+        if (a.label, a.timing_type) != (b.label, b.timing_type) or \
+                not (np.array_equal(a.slews_ns, b.slews_ns) and np.array_equal(a.loads_pf, b.loads_pf)):
+            raise ValueError(f"{name}: {b.label} ({b.timing_type}) is compared with {a.label} ({a.timing_type}) "
+                             "or on other indices")
+    delay = worst_rel(_stacked(stored, _DELAYS), _stacked(full, _DELAYS), DELAY_REL_MAX,
+                      f"{name} delay")
+    tname = f"{name} transition"
+    limit = _limit(TRANSITION_ABS_MAX_NS, "absolute bound (ns)", tname)
+    pred, ref = _pairs(_stacked(stored, _TRANSITIONS), _stacked(full, _TRANSITIONS), tname)
+    err = float(np.max(np.abs(pred - ref)))
+    return delay, Gate(tname, err, limit, bool(err <= limit), "(ns)")
