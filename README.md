@@ -233,6 +233,21 @@ cores (`ZAVSAT_JOBS` overrides); the device fits run in the same kind of pool.
      `transient.convergence_delay_rel` (0.1 %; `tests/test_transient.py` prints the worst
      difference). `scripts/zavsat bench --steps` prints the runs and CPU seconds of the anchors
      and the held-out grid at 1 ps and at 2 ps, and their ratio.
+   - The direct decks run as stored-state edges (`stored_state.py`, `decks/*_state.sp`, chosen
+     per kind of deck by `arcs.STORED_STATE`): one ngspice session per (VDD, T, input slew)
+     runs the full stimulus once at a variable step (`trtol` 0.2, `chgtol` 1e-16), reads every
+     node of the cell 50 ps before each measured edge, and then runs each measured edge alone
+     at the 2 ps step from that state (`.ic` on every node, the deck's own `alterparam` and
+     `reset`) at every load, stopped by `stop when` once the output is 90 % across (the
+     combinational deck settles at each load: a slow corner's output still moves a period after
+     its edge). `tests/test_stored_state.py` holds them to the full-stimulus decks at the same
+     step on a fixed sample (0.70 V/150 C and 1.65 V/-40 C, one arc of each kind of deck, the
+     configured slews and loads and the shipped 7x7 tables' largest slew, 2.5074 ns, at a 20 ns
+     period): every delay within 0.1 %, every transition within 0.15 ps.
+     `scripts/zavsat bench --stored-state` prints the CPU seconds per table point both ways and
+     their ratio per kind of deck. The independent reference keeps the full stimulus. A
+     period that cannot hold four ramps and the lead is refused (4 ns holds ramps up to
+     0.975 ns, slews up to 0.585 ns).
 3. **Temperature inversion** (`inversion.py`): for each arc, edge and table entry, the
    supply where the delay's temperature dependence changes sign, the lowest in the accepted
    0.70..1.65 V ("none" is an answer, and both sides must give it):
