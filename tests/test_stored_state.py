@@ -390,3 +390,22 @@ def test_stored_state_edges_match_the_full_stimulus(cfg, kit, header, sample):
     gates_ = ss.edge_gates(full, stored, f"stored-state {kind} {cell}")
     print("\n".join(g.line() for g in gates_))
     assert all(gates_), [g.line() for g in gates_]
+
+
+@pytest.mark.unit
+def test_every_cell_of_the_release_has_its_internal_nodes_read(kit):
+    from zavsat.cells import load_cells
+    for name, info in load_cells().items():
+        nodes = ss.internal_nodes(kit.cell_subckt(name))
+        pins = {p.lower() for p in kit.cell_pins(name)}
+        assert not pins & set(nodes), name
+        assert nodes or name == "sg13g2_inv_1", name        # an inverter has none
+
+
+@pytest.mark.unit
+def test_the_sample_corners_are_the_held_out_grids_slowest_and_fastest(cfg):
+    assert bench.sample_corners(cfg) == [Point(0.70, 150.0), Point(1.65, -40.0)]
+    kinds = [k for k, *_ in bench.STORED_STATE_SAMPLE]
+    assert kinds == ["flop", "latch", "transparent", "clock_gate", "combinational"]
+    assert {cell_info(c).kind for _, c, _, _ in bench.STORED_STATE_SAMPLE} == \
+        {"flop", "latch", "clock_gate", "combinational"}

@@ -27,9 +27,11 @@ set num_threads=1
 option numdgt=10
 set loads = ( $$loads )
 foreach j $$load_numbers
-  * the settle at this load
-  alterparam edge=0
-  reset
+  * the settle at this load (the circuit of the first is the one loaded)
+  if $j > 1
+    alterparam edge=0
+    reset
+  end
   alter cl=$loads[$j]
   option trtol=$$settle_trtol chgtol=$$settle_chgtol
   tran $${settle_step_ps}p $${settle_stop_ns}n 0 $${settle_max_step_ps}p
