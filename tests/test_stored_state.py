@@ -205,10 +205,22 @@ def test_the_measures_are_numbered_by_load_and_stop_past_the_transition(cfg, kit
     loads = re.search(r"^set loads = \( (.*) \)$", state, re.M).group(1).split()
     assert [float(c.rstrip("p")) for c in loads] == list(cfg.load_pf)
     names = re.findall(r"^\s*meas tran (\w+)_\$j ", state, re.M)
-    base = arcs.FLOP_MEASURES if kind.startswith(("flop", "latch")) else arcs.COMB_MEASURES
+    seq = kind.startswith(("flop", "latch"))
+    base = arcs.FLOP_MEASURES if seq else arcs.COMB_MEASURES
     assert sorted(names) == sorted(base)
+    # how far the output moved over the lead before each read
+    rest = re.findall(r"meas tran out_then FIND v\((\w+)\) AT=([0-9.]+)n\n\s*meas tran out_now FIND v\((\w+)\) "
+                      r"AT=([0-9.]+)n\n\s*let moved = out_now - out_then\n\s*echo (rest_[\w$]+) = \$&moved", state)
+    rest = [(name, o1, t0, t1) for o1, t0, o2, t1, name in rest if o1 == o2]
+    reads = _reads(state)
+    out = re.search(r"^CL (\S+) 0 ", state, re.M).group(1)
+    assert len(rest) == 2 and {r[1] for r in rest} == {out}
+    assert out == {"flop_qn": "Q_N", "clock_gate": "GCLK", "combinational": "Y"}.get(kind, "Q")
+    for (name, _, t0, t1), rd in zip(rest, reads):
+        assert float(t1) == rd and float(t1) - float(t0) == pytest.approx(ss.LEAD_NS, abs=1e-9), name
     vdd = 0.9
     stops = re.findall(r"stop when v\(\w+\) ([<>]) (\S+)", state)
+    assert re.search(r"^CL \S+ 0 (\S+)p$", state, re.M).group(1) == f"{max(cfg.load_pf):g}"   # the settle's
     assert sorted(stops) == sorted([(">", f"{0.9 * vdd:.6g}"), ("<", f"{0.1 * vdd:.6g}")])
 
 
@@ -273,6 +285,105 @@ def test_the_configured_period_cannot_hold_the_largest_shipped_slew(cfg, kit, he
 
 # ------------------------------------------------------------------ measures to entries
 
+FULL_MARK_S = 0.5e-12        # the stand-in's full-stimulus measures are this much above a session's
+
+
+def _fake_runs(cfg, rest_v: float = 0.0, drop: str = "", calls: list | None = None):
+    """run_many's stand-in: each measure of a flop deck a value that names its entry (delay
+    kind k, slew i, load j: k ns + (10 i + j) ps, and FULL_MARK_S more from a full-stimulus
+    deck), every rest_* measure rest_v, none named drop; each call's deck names to calls."""
+    def fake(jobs, stage=None):
+        out = []
+        if calls is not None:
+            calls.append([kw["name"] for _, _, kw in jobs])
+        for deck, _, kw in jobs:
+            i = cfg.input_slew_ns.index(float(re.search(r"input slew (\S+) ns", deck).group(1)))
+            loads = [float(c) for c in re.search(r"loads? ([0-9., ]+) pF", deck).group(1).split(", ")]
+            full = "stored-state" not in deck
+            vals = {}
+            for name in kw["measures"]:
+                if name.startswith("rest_"):
+                    vals[name] = rest_v
+                    continue
+                base, _, k = name.rpartition("_") if name[-1].isdigit() else (name, "", "1")
+                j = cfg.load_pf.index(loads[int(k) - 1])
+                vals[name] = (1 + arcs.FLOP_MEASURES.index(base)) * 1e-9 + (10 * i + j) * 1e-12 + full * FULL_MARK_S
+            out.append(RunResult("k", "folder", {k: v for k, v in vals.items() if not k.startswith(drop or "~")}))
+        return out
+    return fake
+
+
+@pytest.mark.unit
+def test_a_session_whose_output_is_not_at_rest_runs_the_full_stimulus(cfg, kit, header, monkeypatch):
+    """A session whose output moved more than REST_FRAC of VDD over the lead before a read (its
+    stored state is the settle's, not the stimulus's) is run again with the full stimulus, its
+    entries from those runs, counted in FALLBACKS: just past the limit on each side, and NaN;
+    just inside keeps the session's; a session without its rest measures is refused."""
+    from zavsat.runner import SimulationError
+    info, p = cell_info(FLOP), Point(0.9, -40.0)
+    n, m = len(cfg.input_slew_ns), len(cfg.load_pf)
+    want = np.array([[(10 * i + j) * 1e-3 for j in range(m)] for i in range(n)])
+    limit = ss.REST_FRAC * p.vdd_v
+    for v, full in ((limit * (1 - EPS), False), (-limit * (1 - EPS), False), (limit * (1 + EPS), True),
+                    (-limit * (1 + EPS), True), (float("nan"), True)):
+        calls, before = [], dict(ss.FALLBACKS)
+        monkeypatch.setattr(arcs, "run_many", _fake_runs(cfg, v, calls=calls))
+        t = arcs.run_flop_tables(cfg, kit, header, info, [p], stored_state=True)[p]
+        assert t.cell_rise == pytest.approx(1 + want + full * FULL_MARK_S * 1e9), v
+        assert len(calls) == 1 + full and all(c.endswith("-state") for c in calls[0])
+        if full:
+            assert len(calls[1]) == n * m and not any(c.endswith("-state") for c in calls[1])
+        assert ss.FALLBACKS == {"sessions": before["sessions"] + full * n, "entries": before["entries"] + full * n * m}
+    monkeypatch.setattr(arcs, "run_many", _fake_runs(cfg, 0.0, drop="rest_"))
+    with pytest.raises(SimulationError, match="no rest_"):
+        arcs.run_flop_tables(cfg, kit, header, info, [p], stored_state=True)
+    # the full stimulus has no stored state to check
+    monkeypatch.setattr(arcs, "run_many", _fake_runs(cfg, 1.0))
+    t = arcs.run_flop_tables(cfg, kit, header, info, [p], stored_state=False)[p]
+    assert t.cell_rise == pytest.approx(1 + want + FULL_MARK_S * 1e9)
+
+
+@pytest.mark.unit
+def test_a_combinational_sessions_fallback_keeps_each_arc_its_entries(cfg, kit, header, monkeypatch):
+    """comb_tables maps each entry to its arc also when one arc's sessions run again."""
+    info, p = cell_info("sg13g2_nand2_1"), Point(0.9, -40.0)
+
+    def fake(jobs, stage=None):
+        out = []
+        for deck, _, kw in jobs:
+            pin = re.search(r"sg13g2_nand2_1 (\w) -> Y", deck).group(1)
+            i = cfg.input_slew_ns.index(float(re.search(r"input slew (\S+) ns", deck).group(1)))
+            loads = [float(c) for c in re.search(r"loads? ([0-9., ]+) pF", deck).group(1).split(", ")]
+            vals = {}
+            for name in kw["measures"]:
+                if name.startswith("rest_"):
+                    vals[name] = 1.0 if pin == "B" else 0.0          # B's sessions are not at rest
+                    continue
+                k = int(name.rpartition("_")[2]) if name[-1].isdigit() else 1
+                j = cfg.load_pf.index(loads[k - 1])
+                vals[name] = (2 if pin == "B" else 1) * 1e-9 + (10 * i + j) * 1e-12
+            out.append(RunResult("k", "folder", vals))
+        return out
+
+    monkeypatch.setattr(arcs, "run_many", fake)
+    before = dict(ss.FALLBACKS)
+    tabs = {t.related_pin: t for t in arcs.comb_tables(cfg, kit, header, info, p, stored_state=True)}
+    n, m = len(cfg.input_slew_ns), len(cfg.load_pf)
+    want = np.array([[(10 * i + j) * 1e-3 for j in range(m)] for i in range(n)])
+    assert tabs["A"].cell_rise == pytest.approx(1 + want) and tabs["B"].cell_rise == pytest.approx(2 + want)
+    assert ss.FALLBACKS["entries"] == before["entries"] + n * m
+
+
+@pytest.mark.unit
+def test_only_the_loads_not_at_rest_run_again():
+    assert ss.loads_not_at_rest([], 3) == set()
+    assert ss.loads_not_at_rest(["rest_in_fall_2"], 3) == {2}
+    assert ss.loads_not_at_rest(["rest_in_fall_2", "rest_in_rise_3"], 3) == {2, 3}
+    assert ss.loads_not_at_rest(["rest_rise"], 3) == {1, 2, 3}        # one settle for every load
+    assert ss.at_rest({"rest_in_rise_1": 0.0, "rest_in_fall_1": 0.01, "d_in_rise_1": 5.0}, 0.9, "x") == \
+        ["rest_in_fall_1"]
+
+
 @pytest.mark.unit
 def test_a_sessions_numbered_measures_go_to_their_entries(cfg, kit, header, monkeypatch):
     """Each load's number in a stored-state session names its table entry; the full-stimulus
@@ -281,25 +392,12 @@ def test_a_sessions_numbered_measures_go_to_their_entries(cfg, kit, header, monk
     p = Point(0.9, -40.0)
     n, m = len(cfg.input_slew_ns), len(cfg.load_pf)
 
-    def fake(jobs, stage=None):
-        out = []
-        for deck, _, kw in jobs:
-            i = cfg.input_slew_ns.index(float(re.search(r"input slew (\S+) ns", deck).group(1)))
-            loads = [float(c) for c in re.search(r"loads? ([0-9., ]+) pF", deck).group(1).split(", ")]
-            vals = {}
-            for name in kw["measures"]:
-                base, _, k = name.rpartition("_") if name[-1].isdigit() else (name, "", "1")
-                j = cfg.load_pf.index(loads[int(k) - 1])
-                vals[name] = (1 + arcs.FLOP_MEASURES.index(base)) * 1e-9 + (10 * i + j) * 1e-12
-            out.append(RunResult("k", None, vals))
-        return out
-
-    monkeypatch.setattr(arcs, "run_many", fake)
+    monkeypatch.setattr(arcs, "run_many", _fake_runs(cfg))
     for stored in (True, False):
         t = arcs.run_flop_tables(cfg, kit, header, info, [p], stored_state=stored)[p]
         want = np.array([[(10 * i + j) * 1e-3 for j in range(m)] for i in range(n)])
         for k, kind in enumerate(("cell_rise", "cell_fall", "rise_transition", "fall_transition")):
-            assert getattr(t, kind) == pytest.approx(1 + k + want), (stored, kind)
+            assert getattr(t, kind) == pytest.approx(1 + k + want + (not stored) * FULL_MARK_S * 1e9), (stored, kind)
     # entries: only those named run, each in its own place
     t = arcs.run_flop_tables(cfg, kit, header, info, [p], entries={p: [(n - 1, m - 1)]}, stored_state=True)[p]
     assert np.isnan(t.cell_rise[0, 0]) and t.cell_rise[n - 1, m - 1] == pytest.approx(1 + want[n - 1, m - 1])
@@ -384,9 +482,11 @@ def test_stored_state_edges_match_the_full_stimulus(cfg, kit, header, sample):
     slew = largest_shipped_slew_ns(kit, cfg)
     long = dataclasses.replace(cfg, input_slew_ns=(slew,), period_ns=long_period_ns(cfg, header, slew))
     full, stored = [], []
+    before = dict(ss.FALLBACKS)
     for c in (cfg, long):
         full += bench.sample_tables(c, kit, header, kind, cell, related, out, points, stored_state=False)
         stored += bench.sample_tables(c, kit, header, kind, cell, related, out, points, stored_state=True)
+    assert ss.FALLBACKS == before, "a session of the sample ran the full stimulus again: nothing stored was compared"
     gates_ = ss.edge_gates(full, stored, f"stored-state {kind} {cell}")
     print("\n".join(g.line() for g in gates_))
     assert all(gates_), [g.line() for g in gates_]

@@ -129,6 +129,7 @@ def _state_timing(cfg: Config, p: Point, ramp: float, reads_ns: dict[str, float]
     the loads."""
     lead = ss.LEAD_NS + GRID_OFFSET_NS     # an edge run's ramp starts at _t(LEAD_NS)
     v = {f"{k}_read_ns": f"{t - lead:.9g}" for k, t in reads_ns.items()}
+    v.update({f"{k}_rest_from_ns": f"{t - lead - ss.LEAD_NS:.9g}" for k, t in reads_ns.items()})
     v.update(ss.loads_values(loads_pf))
     v.update({
         "lead_ns": f"{ss.LEAD_NS:g}", "settle_step_ps": f"{ss.SETTLE_STEP_PS:g}",
@@ -322,6 +323,7 @@ STORED_STATE = {"flop": True, "latch": True, "transparent": True, "combinational
 
 FLOP_MEASURES = ["ckq_rise", "ckq_fall", "q_rise_tran", "q_fall_tran"]
 COMB_MEASURES = ["d_in_rise", "d_in_fall", "t_out_rise", "t_out_fall"]
+COMB_REST = ("rest_in_rise", "rest_in_fall")
 
 
 def _rows(cfg, p: Point, entries=None):
@@ -332,33 +334,56 @@ def _rows(cfg, p: Point, entries=None):
     return list(rows.values())
 
 
-def _entry_jobs(cfg, kit, points, entries, name: str, measures: list[str], full, state, stored: bool):
-    """The jobs of one arc at every point: (keys, job, measures, numbered) with keys the table
-    entries [(p, i, j), ...] the job measures. full(p, slew, load) is the full-stimulus deck of one
+def _entry_jobs(cfg, kit, points, entries, name: str, measures: list[str], full, state, stored: bool,
+                rest: tuple[str, ...] = ("rest_rise", "rest_fall"), rest_per_load: bool = False):
+    """The jobs of one arc at every point: (keys, job, measures, fallback) with keys the table
+    entries [(p, i, j), ...] the job measures, and fallback None for a full-stimulus job, or for
+    a stored-state session the function that gives its entries' full-stimulus jobs. full(p, slew, load) is the full-stimulus deck of one
     entry; state(p, slew, loads) the stored-state deck of one input slew at several loads, whose
-    measures carry the load's number (name_1, name_2, ...)."""
+    measures carry the load's number (name_1, name_2, ...), and whose rest measures (how far the
+    output moved before each state read, stored_state.at_rest) are rest, numbered by load too
+    when rest_per_load."""
     jobs = []
     for p in points:
         for i, s, js in _rows(cfg, p, entries):
             tag = f"{name}-{p.vdd_v:g}V{p.temperature_c:g}C-{i}"
             if stored:
+                n = len(js)
+                checks = [f"{r}_{k}" for k in range(1, n + 1) for r in rest] if rest_per_load else list(rest)
                 jobs.append(([(p, i, j) for j, _ in js],
                              (state(p, s, [c for _, c in js]), kit,
-                              {"measures": [f"{m}_{k}" for k in range(1, len(js) + 1) for m in measures],
-                               "name": f"{tag}-state"}), measures, True))
+                              {"measures": [f"{m}_{k}" for k in range(1, n + 1) for m in measures] + checks,
+                               "name": f"{tag}-state"}), measures,
+                             lambda p=p, i=i, s=s, js=js, tag=tag: [
+                                 (full(p, s, c), kit, {"measures": list(measures), "name": f"{tag}{j}"}) for j, c in js]))
             else:
                 jobs += [([(p, i, j)], (full(p, s, c), kit, {"measures": list(measures), "name": f"{tag}{j}"}),
-                          measures, False) for j, c in js]
+                          measures, None) for j, c in js]
     return jobs
 
 
-def run_entries(jobs) -> list[tuple[tuple, dict]]:
-    """Every table entry of _entry_jobs' jobs with its measures by their names (unnumbered)."""
+def run_entries(jobs) -> list[tuple[int, tuple, dict]]:
+    """Every table entry of _entry_jobs' jobs: (the job's index, the entry (p, i, j), its
+    measures by their names, unnumbered). A stored-state session whose output was not at rest
+    before a state read (stored_state.at_rest) is run again with the full stimulus, and counted
+    in stored_state.FALLBACKS."""
     res = run_many([job for _, job, _, _ in jobs])
-    out = []
-    for (keys, _, measures, numbered), r in zip(jobs, res):
-        out += [(key, {m: r.measures[f"{m}_{k}" if numbered else m] for m in measures})
-                for k, key in enumerate(keys, 1)]
+    out, again = [], []
+    for n, ((keys, job, measures, fallback), r) in enumerate(zip(jobs, res)):
+        if fallback is None:
+            out.append((n, keys[0], {m: r.measures[m] for m in measures}))
+            continue
+        bad = ss.loads_not_at_rest(ss.at_rest(r.measures, keys[0][0].vdd_v, f"{job[2]['name']} ({r.folder})"),
+                                   len(keys))
+        if bad:
+            again += [(n, key, job_, measures) for k, (key, job_) in enumerate(zip(keys, fallback()), 1) if k in bad]
+            ss.FALLBACKS["sessions"] += 1
+            ss.FALLBACKS["entries"] += len(bad)
+        out += [(n, key, {m: r.measures[f"{m}_{k}"] for m in measures}) for k, key in enumerate(keys, 1)
+                if k not in bad]
+    if again:
+        res = run_many([job for _, _, job, _ in again])
+        out += [(n, key, {m: r.measures[m] for m in measures}) for (n, key, _, measures), r in zip(again, res)]
     return out
 
 
@@ -384,7 +409,7 @@ def run_flop_tables(cfg: Config, kit: Kit, header: Header, info: CellInfo, point
     for p in points:
         tabs[p] = ArcTable(info.name, info.clock, out, "rising_edge", "non_unate",
                            cfg.input_slew_ns, cfg.load_pf, *_empty(cfg), path.when, path.sdf_cond)
-    for (p, i, j), m in done:
+    for _, (p, i, j), m in done:
         t = tabs[p]
         t.cell_rise[i, j] = m["ckq_rise"] * 1e9
         t.cell_fall[i, j] = m["ckq_fall"] * 1e9
@@ -434,7 +459,7 @@ def level_jobs(cfg, kit, header, info: CellInfo, spec: ArcSpec, points: list[Poi
                            lambda p, s, c: comb_deck(cfg, kit, header, info, spec.related, spec.out, p, s, c, side,
                                                      spec.sense),
                            lambda p, s, cs: comb_state_deck(cfg, kit, header, info, spec.related, spec.out, p, s, cs,
-                                                            side, spec.sense), stored)
+                                                            side, spec.sense), stored, COMB_REST, True)
     stored = STORED_STATE["latch"] if stored_state is None else stored_state
     return _entry_jobs(cfg, kit, points, entries, name, FLOP_MEASURES,
                        lambda p, s, c: latch_deck(cfg, kit, header, info, spec.out, p, s, c),
@@ -448,7 +473,7 @@ def run_level_tables(cfg: Config, kit: Kit, header: Header, info: CellInfo, spec
     jobs = level_jobs(cfg, kit, header, info, spec, points, entries, stored_state)
     tabs = {p: ArcTable(info.name, spec.related, spec.out, spec.timing_type, spec.sense, cfg.input_slew_ns,
                         cfg.load_pf, *_empty(cfg)) for p in points}
-    for (p, i, j), m in run_entries(jobs):
+    for _, (p, i, j), m in run_entries(jobs):
         m_ = [m[k] * 1e9 for k in jobs[0][2]]
         t = tabs[p]
         # a positive-unate transparent arc: the input's rise makes the output's rise
@@ -484,12 +509,11 @@ def comb_tables(cfg: Config, kit: Kit, header: Header, info: CellInfo, p: Point,
             js = _entry_jobs(cfg, kit, [p], None, f"{info.name}-{pin}{out}", COMB_MEASURES,
                              lambda p_, s, c, pin=pin, out=out: comb_deck(cfg, kit, header, info, pin, out, p_, s, c),
                              lambda p_, s, cs, pin=pin, out=out: comb_state_deck(cfg, kit, header, info, pin, out,
-                                                                                 p_, s, cs), stored)
+                                                                                 p_, s, cs), stored, COMB_REST, True)
             jobs += js
             arc_of += [(out, pin)] * len(js)
-    done = run_entries(jobs)
-    owners = [a for a, (keys, _, _, _) in zip(arc_of, jobs) for _ in keys]
-    for (out, pin), ((_, i, j), r) in zip(owners, done):
+    for k, (_, i, j), r in run_entries(jobs):
+        out, pin = arc_of[k]
         sense = timing_sense(info.outputs[out], info.inputs, pin)
         t = arcs.get((out, pin))
         if t is None:

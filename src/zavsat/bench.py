@@ -157,9 +157,11 @@ def sample_tables(cfg: Config, kit: Kit, header, kind: str, cell: str, related: 
 def bench_stored_state(cfg: Config, kit: Kit) -> dict:
     """ngspice CPU seconds per table point of STORED_STATE_SAMPLE at sample_corners on the
     configured grid, with the full stimulus and with stored-state edges, each in a fresh cache,
-    and their ratio, per kind of deck and over the whole sample."""
+    and their ratio, per kind of deck and over the whole sample; and the stored-state sessions
+    that ran the full stimulus again (stored_state.FALLBACKS), their CPU in the stored figure."""
     import os
 
+    from . import stored_state as ss
     from .libheader import read_header
     from .runner import STATS
     header = read_header(kit.liberty(cfg.shipped_liberty))
@@ -172,11 +174,13 @@ def bench_stored_state(cfg: Config, kit: Kit) -> dict:
             for label, stored in (("full", False), ("stored", True)):
                 with tempfile.TemporaryDirectory() as cache:
                     os.environ["ZAVSAT_CACHE"] = cache
-                    c0, r0 = STATS["cpu_s"], STATS["cached"]
+                    c0, r0, f0 = STATS["cpu_s"], STATS["cached"], ss.FALLBACKS["sessions"]
                     tabs = sample_tables(cfg, kit, header, kind, cell, related, out, points, stored)
                     if STATS["cached"] != r0:
                         raise RuntimeError(f"bench {kind}: a run was replayed from a fresh cache")
                     cpu = STATS["cpu_s"] - c0
+                    if stored:
+                        figures[f"{kind}_fallback_sessions"] = ss.FALLBACKS["sessions"] - f0
                 n = sum(t.cell_rise.size for t in tabs)
                 figures[f"{kind}_{label}_cpu_s_per_point"] = cpu / n
                 total[label] += cpu

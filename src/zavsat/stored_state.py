@@ -7,6 +7,10 @@ it (`.ic` on every node, the deck's own `alterparam` and `reset`), and stopped o
 has crossed STOP_FRAC of its swing. The decks (decks/*_state.sp) record and impose the state
 themselves; this module gives them the nodes and the times.
 
+The output must be at rest when a state is read: a session whose output still moves there
+(the period does not hold its transition at that load) is run again with the full stimulus
+(at_rest; arcs.run_entries counts them in FALLBACKS).
+
 A DC start is not enough: nodes that no device drives at rest keep their history (a stack node
 boosted above VDD by its gate's fall, say), and move the delay by tenths of a per cent. The
 settle's tolerances (SETTLE_TRTOL, SETTLE_CHGTOL) are tighter than ngspice's defaults, whose
@@ -21,6 +25,7 @@ from .kit import Kit
 
 LEAD_NS = 0.05             # the state is read this long before a measured edge's ramp starts
 STOP_FRAC = 0.1            # an edge run ends when the output is within this fraction of its end rail
+REST_FRAC = 0.001          # the output may move at most this fraction of VDD in the lead before a read
 SETTLE_STEP_PS = 10.0      # the settle's tran step and its largest step
 SETTLE_MAX_STEP_PS = 100.0
 SETTLE_TRTOL = 0.2
@@ -105,7 +110,33 @@ def loads_values(loads_pf) -> dict[str, str]:
     return {"loads": " ".join(f"{c:.9g}p" for c in loads_pf),
             "load_numbers": " ".join(str(k) for k in range(1, len(loads_pf) + 1)),
             "loads_pf": ", ".join(f"{c:g}" for c in loads_pf),
-            "load0_pf": loads_pf[0]}
+            "settle_load_pf": max(loads_pf)}
+
+
+# stored-state sessions whose output was not at rest before a read, run again with the full stimulus
+FALLBACKS = {"sessions": 0, "entries": 0}
+
+
+def at_rest(measures: dict[str, float], vdd_v: float, where: str) -> list[str]:
+    """The rest_* measures of a session whose output moved more than REST_FRAC of VDD in the
+    lead before a state read (or is not a number): a state read there depends on the settle's
+    steps, not on the stimulus alone (the period does not hold the output's transition at that
+    load). A measure numbered by load (rest_in_rise_2) names one load, an unnumbered one every
+    load of the session. A session without rest_* measures is refused (SimulationError): its
+    states were never checked."""
+    from .runner import SimulationError
+    rest = {k: v for k, v in measures.items() if k.startswith("rest_")}
+    if not rest:
+        raise SimulationError(f"{where}: no rest_* measure: the stored state was not checked")
+    return sorted(k for k, v in rest.items() if not abs(v) <= REST_FRAC * vdd_v)      # NaN is not at rest
+
+
+def loads_not_at_rest(bad: list[str], n_loads: int) -> set[int]:
+    """The load numbers (1-based) of a session that at_rest's measures bad leave without a
+    valid state."""
+    if any(not b[-1].isdigit() for b in bad):
+        return set(range(1, n_loads + 1))
+    return {int(b.rpartition("_")[2]) for b in bad}
 
 
 # ------------------------------------------------------------------ accuracy against the full stimulus

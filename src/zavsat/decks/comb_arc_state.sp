@@ -1,9 +1,11 @@
 * Zavsat direct arc, stored-state edges: $$cell $$pin -> $$out, both input edges
 * $$vdd_v V, $$temp_c C, input slew $$slew_ns ns (20-80 %), loads $$loads_pf pF
-* One session; at each load: the settle, comb_arc.sp's stimulus once at a variable step, and
-* every node of the cell read $${lead_ns} ns before each input edge; then each input edge alone at
-* the characterisation's step, started from the state read before it. (The settle runs at each
-* load: the output of a slow corner is still moving a period after its edge.)
+* One session; at each load: the settle, comb_arc.sp's stimulus once at a variable step, every
+* node of the cell read $${lead_ns} ns before each input edge, and how far the output moved in the
+* $${lead_ns} ns before it (rest_*: the output must be at rest there for the state to be the full
+* stimulus's); then each input edge alone at the characterisation's step, started from the state
+* read before it. (The settle runs at each load: the output of a slow corner is still moving a
+* period after its edge at a large load.)
 .lib $$model_lib $$process
 .include sg13g2_stdcell.spice
 .temp $$temp_c
@@ -21,7 +23,7 @@ $$state_ic
 .endif
 $$side_sources
 $$instance
-CL $$out 0 $${load0_pf}p
+CL $$out 0 $${settle_load_pf}p
 .control
 set num_threads=1
 option numdgt=10
@@ -38,6 +40,10 @@ foreach j $$load_numbers
   set settle = $curplot
   option trtol=$$trtol chgtol=$$chgtol
   * the input's rise: $$out makes its $$out_edge_a
+  meas tran out_then FIND v($$out) AT=$${in_rise_rest_from_ns}n
+  meas tran out_now FIND v($$out) AT=$${in_rise_read_ns}n
+  let moved = out_now - out_then
+  echo rest_in_rise_$j = $&moved
   let k = 1
   foreach n $$state_nodes
     meas tran state FIND v($n) AT=$${in_rise_read_ns}n
@@ -56,6 +62,10 @@ foreach j $$load_numbers
   delete all
   * the input's fall: $$out makes its $$out_edge_b
   setplot $settle
+  meas tran out_then FIND v($$out) AT=$${in_fall_rest_from_ns}n
+  meas tran out_now FIND v($$out) AT=$${in_fall_read_ns}n
+  let moved = out_now - out_then
+  echo rest_in_fall_$j = $&moved
   let k = 1
   foreach n $$state_nodes
     meas tran state FIND v($n) AT=$${in_fall_read_ns}n

@@ -1,8 +1,10 @@
 * Zavsat anchor, stored-state edges: $$cell $$enable->$$out of a latch, rise and fall
 * $$vdd_v V, $$temp_c C, input slew $$slew_ns ns (20-80 %), loads $$loads_pf pF
-* One session. The settle: seq_latch.sp's stimulus once, at a variable step, and every node of
-* the cell read $${lead_ns} ns before each measured opening of the enable. Then each measured
-* opening alone at the characterisation's step, started from the state read before it, at every load.
+* One session. The settle: seq_latch.sp's stimulus once, at a variable step and the largest load,
+* every node of the cell read $${lead_ns} ns before each measured opening of the enable, and how
+* far the output moved in the $${lead_ns} ns before it (rest_*: the output must be at rest there,
+* at every load, for the state to be the full stimulus's). Then each measured opening alone at
+* the characterisation's step, started from the state read before it, at every load.
 .lib $$model_lib $$process
 .include sg13g2_stdcell.spice
 .temp $$temp_c
@@ -24,7 +26,7 @@ $$state_ic
 .endif
 $$side_sources
 $$instance
-CL $$out 0 $${load0_pf}p
+CL $$out 0 $${settle_load_pf}p
 .control
 set num_threads=1
 option numdgt=10
@@ -35,6 +37,10 @@ set settle = $curplot
 option trtol=$$trtol chgtol=$$chgtol
 * the edge where $$out rises: the enable's first measured opening, data $$d_rise_v V
 setplot $settle
+meas tran out_then FIND v($$out) AT=$${rise_rest_from_ns}n
+meas tran out_now FIND v($$out) AT=$${rise_read_ns}n
+let moved = out_now - out_then
+echo rest_rise = $&moved
 let k = 1
 foreach n $$state_nodes
   meas tran state FIND v($n) AT=$${rise_read_ns}n
@@ -54,6 +60,10 @@ foreach j $$load_numbers
 end
 * the edge where $$out falls: the enable's second measured opening, data $$d_fall_v V
 setplot $settle
+meas tran out_then FIND v($$out) AT=$${fall_rest_from_ns}n
+meas tran out_now FIND v($$out) AT=$${fall_read_ns}n
+let moved = out_now - out_then
+echo rest_fall = $&moved
 let k = 1
 foreach n $$state_nodes
   meas tran state FIND v($n) AT=$${fall_read_ns}n

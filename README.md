@@ -235,12 +235,15 @@ cores (`ZAVSAT_JOBS` overrides); the device fits run in the same kind of pool.
      and the held-out grid at 1 ps and at 2 ps, and their ratio.
    - The direct decks run as stored-state edges (`stored_state.py`, `decks/*_state.sp`, chosen
      per kind of deck by `arcs.STORED_STATE`): one ngspice session per (VDD, T, input slew)
-     runs the full stimulus once at a variable step (`trtol` 0.2, `chgtol` 1e-16), reads every
-     node of the cell 50 ps before each measured edge, and then runs each measured edge alone
-     at the 2 ps step from that state (`.ic` on every node, the deck's own `alterparam` and
-     `reset`) at every load, stopped by `stop when` once the output is 90 % across (the
-     combinational deck settles at each load: a slow corner's output still moves a period after
-     its edge). `tests/test_stored_state.py` holds them to the full-stimulus decks at the same
+     runs the full stimulus once at a variable step (`trtol` 0.2, `chgtol` 1e-16) and the
+     largest load, reads every node of the cell 50 ps before each measured edge, and then runs
+     each measured edge alone at the 2 ps step from that state (`.ic` on every node, the deck's
+     own `alterparam` and `reset`) at every load, stopped by `stop when` once the output is 90 %
+     across (the combinational deck settles at each load: a slow corner's output still moves a
+     period after its edge). The output must be at rest when a state is read (it moves at most
+     0.1 % of VDD in the 50 ps before): the loads of a session where it is not run again with the
+     full stimulus (`stored_state.FALLBACKS` counts them; none on the configured grid, some at
+     the larger 7x7 loads, whose transitions the 4 ns period does not hold). `tests/test_stored_state.py` holds them to the full-stimulus decks at the same
      step on a fixed sample (0.70 V/150 C and 1.65 V/-40 C, one arc of each kind of deck, the
      configured slews and loads and the shipped 7x7 tables' largest slew, 2.5074 ns, at a 20 ns
      period): every delay within 0.1 %, every transition within 0.15 ps.
