@@ -162,9 +162,9 @@ def flop_state_deck(cfg: Config, kit: Kit, header: Header, info: CellInfo, out: 
 
 
 def _latch_values(cfg: Config, kit: Kit, header: Header, info: CellInfo, out: str, p: Point,
-                  slew_ns: float) -> dict:
-    """seq_latch.sp's stimulus (and seq_latch_state.sp's settle): every value but the load; and
-    the times the enable's two measured openings start (not rendered)."""
+                  slew_ns: float) -> tuple[dict, tuple[float, float], tuple[float, float]]:
+    """seq_latch.sp's stimulus (and seq_latch_state.sp's settle): every value but the load; the
+    times the enable's two measured openings start; its open and closed levels."""
     per = cfg.period_ns
     r = _ramp(header, slew_ns)
     v = _common(cfg, header, info.name, p, slew_ns)
@@ -338,11 +338,11 @@ def _entry_jobs(cfg, kit, points, entries, name: str, measures: list[str], full,
                 rest: tuple[str, ...] = ("rest_rise", "rest_fall"), rest_per_load: bool = False):
     """The jobs of one arc at every point: (keys, job, measures, fallback) with keys the table
     entries [(p, i, j), ...] the job measures, and fallback None for a full-stimulus job, or for
-    a stored-state session the function that gives its entries' full-stimulus jobs. full(p, slew, load) is the full-stimulus deck of one
-    entry; state(p, slew, loads) the stored-state deck of one input slew at several loads, whose
-    measures carry the load's number (name_1, name_2, ...), and whose rest measures (how far the
-    output moved before each state read, stored_state.at_rest) are rest, numbered by load too
-    when rest_per_load."""
+    a stored-state session the function that gives its entries' full-stimulus jobs.
+    full(p, slew, load) is the full-stimulus deck of one entry; state(p, slew, loads) the
+    stored-state deck of one input slew at several loads, whose measures carry the load's number
+    (name_1, name_2, ...), and whose rest measures (how far the output moved before each state
+    read, stored_state.at_rest) are rest, numbered by load too when rest_per_load."""
     jobs = []
     for p in points:
         for i, s, js in _rows(cfg, p, entries):
@@ -354,8 +354,9 @@ def _entry_jobs(cfg, kit, points, entries, name: str, measures: list[str], full,
                              (state(p, s, [c for _, c in js]), kit,
                               {"measures": [f"{m}_{k}" for k in range(1, n + 1) for m in measures] + checks,
                                "name": f"{tag}-state"}), measures,
-                             lambda p=p, i=i, s=s, js=js, tag=tag: [
-                                 (full(p, s, c), kit, {"measures": list(measures), "name": f"{tag}{j}"}) for j, c in js]))
+                             lambda p=p, s=s, js=js, tag=tag: [
+                                 (full(p, s, c), kit, {"measures": list(measures), "name": f"{tag}{j}"})
+                                 for j, c in js]))
             else:
                 jobs += [([(p, i, j)], (full(p, s, c), kit, {"measures": list(measures), "name": f"{tag}{j}"}),
                           measures, None) for j, c in js]
