@@ -42,6 +42,22 @@ def ramp_ns(header: Header, slew_ns: float) -> float:
     return slew_ns / (hi - lo)
 
 
+def instance_line(kit: Kit, cell: str, nodes: dict[str, str]) -> str:
+    """X1 of the cell with its pins on the named nodes (supplies on VDD/VSS, other outputs
+    open), preceded by the cell's definition where it comes from a user's netlist."""
+    name, definition = kit.instance(cell)
+    pins = kit.cell_pins(cell)
+    conn = []
+    for p in pins:
+        if p in ("VDD", "VSS"):
+            conn.append(p)
+        elif p in nodes:
+            conn.append(nodes[p])
+        else:
+            conn.append(f"nc_{p.lower()}")   # an unloaded output
+    return (f"{definition}\n" if definition else "") + f"X1 {' '.join(conn)} {name}"
+
+
 # A direct deck's period must hold four of its ramps and the stored-state lead: a flop's clock
 # is high for half a period between two ramps and quiet again before its next edge; a latch's
 # data moves a quarter period after its enable has closed; a combinational input's pulse is half
@@ -62,22 +78,6 @@ def check_period(cfg: Config, header: Header, slew_ns: float, cell: str) -> floa
 def _ramp(header: Header, slew_ns: float) -> float:
     """The 0-100 % ramp a direct deck drives for slew_ns: ramp_ns, off the step grid."""
     return ramp_ns(header, slew_ns) + RAMP_OFFSET_NS
-
-
-def instance_line(kit: Kit, cell: str, nodes: dict[str, str]) -> str:
-    """X1 of the cell with its pins on the named nodes (supplies on VDD/VSS, other outputs
-    open), preceded by the cell's definition where it comes from a user's netlist."""
-    name, definition = kit.instance(cell)
-    pins = kit.cell_pins(cell)
-    conn = []
-    for p in pins:
-        if p in ("VDD", "VSS"):
-            conn.append(p)
-        elif p in nodes:
-            conn.append(nodes[p])
-        else:
-            conn.append(f"nc_{p.lower()}")   # an unloaded output
-    return (f"{definition}\n" if definition else "") + f"X1 {' '.join(conn)} {name}"
 
 
 def _common(cfg: Config, header: Header, cell: str, p: Point, slew_ns: float) -> dict:
