@@ -57,25 +57,25 @@ library (zavsat_sensor_0p90V_m40C) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       clock : true;
-      capacitance : 0.00241058;
-      rise_capacitance : 0.00248916;
-      fall_capacitance : 0.002332;
+      capacitance : 0.00241066;
+      rise_capacitance : 0.00248922;
+      fall_capacitance : 0.00233209;
     }
     pin (D) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00109071;
-      rise_capacitance : 0.00108517;
-      fall_capacitance : 0.00109625;
+      capacitance : 0.00109078;
+      rise_capacitance : 0.00108523;
+      fall_capacitance : 0.00109633;
     }
     pin (RESET_B) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00334261;
-      rise_capacitance : 0.00331042;
-      fall_capacitance : 0.0033748;
+      capacitance : 0.00334276;
+      rise_capacitance : 0.00331051;
+      fall_capacitance : 0.003375;
     }
     pin (Q) {
       direction : output;
@@ -90,32 +90,32 @@ library (zavsat_sensor_0p90V_m40C) {
           index_1 ("0.0186, 0.0966");
           index_2 ("0.001, 0.0234");
           values ( \
-            "0.403899, 0.529023", \
-            "0.453863, 0.578201" \
+            "0.403907, 0.529033", \
+            "0.453871, 0.578207" \
           );
         }
         cell_fall (zavsat_delay_0) {
           index_1 ("0.0186, 0.0966");
           index_2 ("0.001, 0.0234");
           values ( \
-            "0.370012, 0.48664", \
-            "0.421259, 0.537121" \
+            "0.370017, 0.486649", \
+            "0.421275, 0.537127" \
           );
         }
         rise_transition (zavsat_delay_0) {
           index_1 ("0.0186, 0.0966");
           index_2 ("0.001, 0.0234");
           values ( \
-            "0.0334273, 0.190299", \
-            "0.0335686, 0.190341" \
+            "0.0334661, 0.190299", \
+            "0.0335421, 0.190345" \
           );
         }
         fall_transition (zavsat_delay_0) {
           index_1 ("0.0186, 0.0966");
           index_2 ("0.001, 0.0234");
           values ( \
-            "0.0299888, 0.167929", \
-            "0.0299382, 0.167756" \
+            "0.0299886, 0.167934", \
+            "0.0299482, 0.167755" \
           );
         }
       }
@@ -133,32 +133,32 @@ library (zavsat_sensor_0p90V_m40C) {
           index_1 ("0.0186, 0.0966");
           index_2 ("0.001, 0.0234");
           values ( \
-            "0.282251, 0.444359", \
-            "0.333281, 0.493993" \
+            "0.28226, 0.444368", \
+            "0.333285, 0.494" \
           );
         }
         cell_fall (zavsat_delay_0) {
           index_1 ("0.0186, 0.0966");
           index_2 ("0.001, 0.0234");
           values ( \
-            "0.30498, 0.488455", \
-            "0.35457, 0.537582" \
+            "0.304984, 0.488463", \
+            "0.354578, 0.537586" \
           );
         }
         rise_transition (zavsat_delay_0) {
           index_1 ("0.0186, 0.0966");
           index_2 ("0.001, 0.0234");
           values ( \
-            "0.0501772, 0.208967", \
-            "0.050176, 0.208991" \
+            "0.0501735, 0.208967", \
+            "0.0501844, 0.20899" \
           );
         }
         fall_transition (zavsat_delay_0) {
           index_1 ("0.0186, 0.0966");
           index_2 ("0.001, 0.0234");
           values ( \
-            "0.06257, 0.208927", \
-            "0.0626301, 0.208802" \
+            "0.0625701, 0.208924", \
+            "0.0626094, 0.208806" \
           );
         }
       }
@@ -185,25 +185,25 @@ library (zavsat_sensor_0p90V_m40C) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       clock : true;
-      capacitance : 0.00241419;
-      rise_capacitance : 0.00249609;
-      fall_capacitance : 0.00233229;
+      capacitance : 0.00241428;
+      rise_capacitance : 0.00249618;
+      fall_capacitance : 0.00233238;
     }
     pin (D) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00109072;
-      rise_capacitance : 0.00108517;
-      fall_capacitance : 0.00109627;
+      capacitance : 0.00109079;
+      rise_capacitance : 0.00108523;
+      fall_capacitance : 0.00109635;
     }
     pin (RESET_B) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00334282;
-      rise_capacitance : 0.00331069;
-      fall_capacitance : 0.00337496;
+      capacitance : 0.00334297;
+      rise_capacitance : 0.00331078;
+      fall_capacitance : 0.00337516;
     }
     pin (Q) {
       direction : output;
@@ -218,32 +218,32 @@ library (zavsat_sensor_0p90V_m40C) {
           index_1 ("0.0186, 0.0966");
           index_2 ("0.001, 0.0234");
           values ( \
-            "0.493789, 0.566373", \
-            "0.543992, 0.616129" \
+            "0.493798, 0.566377", \
+            "0.543997, 0.616137" \
           );
         }
         cell_fall (zavsat_delay_0) {
           index_1 ("0.0186, 0.0966");
           index_2 ("0.001, 0.0234");
           values ( \
-            "0.434978, 0.504644", \
-            "0.486388, 0.555481" \
+            "0.434988, 0.504652", \
+            "0.486399, 0.555487" \
           );
         }
         rise_transition (zavsat_delay_0) {
           index_1 ("0.0186, 0.0966");
           index_2 ("0.001, 0.0234");
           values ( \
-            "0.0377495, 0.108536", \
-            "0.037799, 0.108531" \
+            "0.037741, 0.108528", \
+            "0.0378619, 0.108531" \
           );
         }
         fall_transition (zavsat_delay_0) {
           index_1 ("0.0186, 0.0966");
           index_2 ("0.001, 0.0234");
           values ( \
-            "0.0333678, 0.099912", \
-            "0.0332796, 0.0997961" \
+            "0.0333532, 0.0999036", \
+            "0.0332956, 0.0998049" \
           );
         }
       }
@@ -261,32 +261,32 @@ library (zavsat_sensor_0p90V_m40C) {
           index_1 ("0.0186, 0.0966");
           index_2 ("0.001, 0.0234");
           values ( \
-            "0.289743, 0.393603", \
-            "0.341139, 0.444351" \
+            "0.289751, 0.393612", \
+            "0.341146, 0.444356" \
           );
         }
         cell_fall (zavsat_delay_0) {
           index_1 ("0.0186, 0.0966");
           index_2 ("0.001, 0.0234");
           values ( \
-            "0.323296, 0.446401", \
-            "0.373188, 0.496174" \
+            "0.323304, 0.446407", \
+            "0.373197, 0.496182" \
           );
         }
         rise_transition (zavsat_delay_0) {
           index_1 ("0.0186, 0.0966");
           index_2 ("0.001, 0.0234");
           values ( \
-            "0.0486126, 0.137864", \
-            "0.0486568, 0.137792" \
+            "0.0486637, 0.137865", \
+            "0.0486317, 0.137789" \
           );
         }
         fall_transition (zavsat_delay_0) {
           index_1 ("0.0186, 0.0966");
           index_2 ("0.001, 0.0234");
           values ( \
-            "0.0617926, 0.155078", \
-            "0.0617552, 0.154958" \
+            "0.0618073, 0.155072", \
+            "0.0617302, 0.154947" \
           );
         }
       }
@@ -316,49 +316,49 @@ library (zavsat_sensor_0p90V_m40C) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       clock : true;
-      capacitance : 0.00241212;
-      rise_capacitance : 0.00249182;
-      fall_capacitance : 0.00233242;
+      capacitance : 0.00241221;
+      rise_capacitance : 0.00249191;
+      fall_capacitance : 0.00233251;
     }
     pin (D) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00131703;
-      rise_capacitance : 0.00135874;
-      fall_capacitance : 0.00127532;
+      capacitance : 0.00131713;
+      rise_capacitance : 0.00135884;
+      fall_capacitance : 0.00127542;
     }
     pin (RESET_B) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00139656;
-      rise_capacitance : 0.00144176;
-      fall_capacitance : 0.00135136;
+      capacitance : 0.0013966;
+      rise_capacitance : 0.00144179;
+      fall_capacitance : 0.00135141;
     }
     pin (SCD) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.0013347;
-      rise_capacitance : 0.00135439;
-      fall_capacitance : 0.00131502;
+      capacitance : 0.00133476;
+      rise_capacitance : 0.00135445;
+      fall_capacitance : 0.00131507;
     }
     pin (SCE) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00253661;
-      rise_capacitance : 0.00271631;
-      fall_capacitance : 0.00235691;
+      capacitance : 0.00253673;
+      rise_capacitance : 0.00271642;
+      fall_capacitance : 0.00235704;
     }
     pin (SET_B) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00417012;
-      rise_capacitance : 0.00428004;
-      fall_capacitance : 0.0040602;
+      capacitance : 0.00417027;
+      rise_capacitance : 0.00428013;
+      fall_capacitance : 0.0040604;
     }
     pin (Q) {
       direction : output;
@@ -373,32 +373,32 @@ library (zavsat_sensor_0p90V_m40C) {
           index_1 ("0.0186, 0.0966");
           index_2 ("0.001, 0.0234");
           values ( \
-            "0.630626, 0.756541", \
-            "0.680969, 0.805992" \
+            "0.630625, 0.756546", \
+            "0.680971, 0.805993" \
           );
         }
         cell_fall (zavsat_delay_0) {
           index_1 ("0.0186, 0.0966");
           index_2 ("0.001, 0.0234");
           values ( \
-            "0.530737, 0.648202", \
-            "0.580051, 0.697053" \
+            "0.530737, 0.648208", \
+            "0.580051, 0.697056" \
           );
         }
         rise_transition (zavsat_delay_0) {
           index_1 ("0.0186, 0.0966");
           index_2 ("0.001, 0.0234");
           values ( \
-            "0.0345255, 0.191496", \
-            "0.0345947, 0.191555" \
+            "0.0345607, 0.191499", \
+            "0.0345602, 0.191546" \
           );
         }
         fall_transition (zavsat_delay_0) {
           index_1 ("0.0186, 0.0966");
           index_2 ("0.001, 0.0234");
           values ( \
-            "0.0316673, 0.169828", \
-            "0.0316544, 0.169725" \
+            "0.0316541, 0.169826", \
+            "0.0316181, 0.169722" \
           );
         }
       }
@@ -416,32 +416,32 @@ library (zavsat_sensor_0p90V_m40C) {
           index_1 ("0.0186, 0.0966");
           index_2 ("0.001, 0.0234");
           values ( \
-            "0.431739, 0.585357", \
-            "0.480949, 0.633619" \
+            "0.431745, 0.58536", \
+            "0.480946, 0.633619" \
           );
         }
         cell_fall (zavsat_delay_0) {
           index_1 ("0.0186, 0.0966");
           index_2 ("0.001, 0.0234");
           values ( \
-            "0.518834, 0.687573", \
-            "0.569184, 0.73703" \
+            "0.518847, 0.68758", \
+            "0.569186, 0.737035" \
           );
         }
         rise_transition (zavsat_delay_0) {
           index_1 ("0.0186, 0.0966");
           index_2 ("0.001, 0.0234");
           values ( \
-            "0.0491141, 0.203689", \
-            "0.0491732, 0.20371" \
+            "0.0491083, 0.203682", \
+            "0.0491489, 0.203709" \
           );
         }
         fall_transition (zavsat_delay_0) {
           index_1 ("0.0186, 0.0966");
           index_2 ("0.001, 0.0234");
           values ( \
-            "0.0598482, 0.19934", \
-            "0.0598336, 0.199279" \
+            "0.059863, 0.199333", \
+            "0.0598295, 0.199285" \
           );
         }
       }
@@ -466,18 +466,18 @@ library (zavsat_sensor_0p90V_m40C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00176133;
-      rise_capacitance : 0.00181822;
-      fall_capacitance : 0.00170444;
+      capacitance : 0.0017614;
+      rise_capacitance : 0.00181829;
+      fall_capacitance : 0.00170452;
     }
     pin (GATE) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       clock : true;
-      capacitance : 0.00205072;
-      rise_capacitance : 0.00206342;
-      fall_capacitance : 0.00203802;
+      capacitance : 0.0020508;
+      rise_capacitance : 0.00206349;
+      fall_capacitance : 0.00203811;
     }
     pin (Q) {
       direction : output;
@@ -492,32 +492,32 @@ library (zavsat_sensor_0p90V_m40C) {
           index_1 ("0.0186, 0.0966");
           index_2 ("0.001, 0.0234");
           values ( \
-            "0.313137, 0.438361", \
-            "0.360691, 0.485301" \
+            "0.313136, 0.438359", \
+            "0.36069, 0.4853" \
           );
         }
         cell_fall (zavsat_delay_0) {
           index_1 ("0.0186, 0.0966");
           index_2 ("0.001, 0.0234");
           values ( \
-            "0.334121, 0.451375", \
-            "0.383145, 0.499922" \
+            "0.334136, 0.451384", \
+            "0.38316, 0.49993" \
           );
         }
         rise_transition (zavsat_delay_0) {
           index_1 ("0.0186, 0.0966");
           index_2 ("0.001, 0.0234");
           values ( \
-            "0.0303905, 0.18943", \
-            "0.0303672, 0.189543" \
+            "0.0303984, 0.189432", \
+            "0.0304162, 0.189542" \
           );
         }
         fall_transition (zavsat_delay_0) {
           index_1 ("0.0186, 0.0966");
           index_2 ("0.001, 0.0234");
           values ( \
-            "0.0293818, 0.167534", \
-            "0.0293571, 0.167378" \
+            "0.029399, 0.167537", \
+            "0.0293707, 0.167381" \
           );
         }
       }
@@ -528,32 +528,32 @@ library (zavsat_sensor_0p90V_m40C) {
           index_1 ("0.0186, 0.0966");
           index_2 ("0.001, 0.0234");
           values ( \
-            "0.354265, 0.479233", \
-            "0.401385, 0.525699" \
+            "0.354275, 0.479245", \
+            "0.401393, 0.525707" \
           );
         }
         cell_fall (zavsat_delay_0) {
           index_1 ("0.0186, 0.0966");
           index_2 ("0.001, 0.0234");
           values ( \
-            "0.313023, 0.430011", \
-            "0.35836, 0.475102" \
+            "0.313033, 0.430021", \
+            "0.358372, 0.475113" \
           );
         }
         rise_transition (zavsat_delay_0) {
           index_1 ("0.0186, 0.0966");
           index_2 ("0.001, 0.0234");
           values ( \
-            "0.0301043, 0.189414", \
-            "0.0300758, 0.189511" \
+            "0.0300506, 0.189416", \
+            "0.0300805, 0.189506" \
           );
         }
         fall_transition (zavsat_delay_0) {
           index_1 ("0.0186, 0.0966");
           index_2 ("0.001, 0.0234");
           values ( \
-            "0.0285749, 0.167512", \
-            "0.0285938, 0.167407" \
+            "0.0286125, 0.167516", \
+            "0.028588, 0.167414" \
           );
         }
       }
@@ -579,26 +579,26 @@ library (zavsat_sensor_0p90V_m40C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00175424;
-      rise_capacitance : 0.0018079;
-      fall_capacitance : 0.00170059;
+      capacitance : 0.00175432;
+      rise_capacitance : 0.00180797;
+      fall_capacitance : 0.00170068;
     }
     pin (GATE_N) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       clock : true;
-      capacitance : 0.00204965;
-      rise_capacitance : 0.00206792;
-      fall_capacitance : 0.00203137;
+      capacitance : 0.00204973;
+      rise_capacitance : 0.00206799;
+      fall_capacitance : 0.00203147;
     }
     pin (RESET_B) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.0023075;
-      rise_capacitance : 0.00235007;
-      fall_capacitance : 0.00226493;
+      capacitance : 0.0023076;
+      rise_capacitance : 0.00235013;
+      fall_capacitance : 0.00226507;
     }
     pin (Q) {
       direction : output;
@@ -613,32 +613,32 @@ library (zavsat_sensor_0p90V_m40C) {
           index_1 ("0.0186, 0.0966");
           index_2 ("0.001, 0.0234");
           values ( \
-            "0.433935, 0.568738", \
-            "0.480582, 0.614454" \
+            "0.433938, 0.568744", \
+            "0.480588, 0.614462" \
           );
         }
         cell_fall (zavsat_delay_0) {
           index_1 ("0.0186, 0.0966");
           index_2 ("0.001, 0.0234");
           values ( \
-            "0.333875, 0.453993", \
-            "0.380896, 0.500615" \
+            "0.333881, 0.453999", \
+            "0.3809, 0.500622" \
           );
         }
         rise_transition (zavsat_delay_0) {
           index_1 ("0.0186, 0.0966");
           index_2 ("0.001, 0.0234");
           values ( \
-            "0.0402006, 0.195246", \
-            "0.0402215, 0.195292" \
+            "0.0401842, 0.195242", \
+            "0.0402442, 0.195295" \
           );
         }
         fall_transition (zavsat_delay_0) {
           index_1 ("0.0186, 0.0966");
           index_2 ("0.001, 0.0234");
           values ( \
-            "0.0319238, 0.168831", \
-            "0.0319109, 0.168737" \
+            "0.0319007, 0.168834", \
+            "0.0318834, 0.168744" \
           );
         }
       }
@@ -649,32 +649,32 @@ library (zavsat_sensor_0p90V_m40C) {
           index_1 ("0.0186, 0.0966");
           index_2 ("0.001, 0.0234");
           values ( \
-            "0.392149, 0.526465", \
-            "0.439555, 0.572885" \
+            "0.392161, 0.526477", \
+            "0.439565, 0.572888" \
           );
         }
         cell_fall (zavsat_delay_0) {
           index_1 ("0.0186, 0.0966");
           index_2 ("0.001, 0.0234");
           values ( \
-            "0.342291, 0.46199", \
-            "0.387452, 0.506696" \
+            "0.342295, 0.462003", \
+            "0.387464, 0.506707" \
           );
         }
         rise_transition (zavsat_delay_0) {
           index_1 ("0.0186, 0.0966");
           index_2 ("0.001, 0.0234");
           values ( \
-            "0.0396747, 0.195117", \
-            "0.0397042, 0.195185" \
+            "0.0396881, 0.195116", \
+            "0.0397129, 0.195184" \
           );
         }
         fall_transition (zavsat_delay_0) {
           index_1 ("0.0186, 0.0966");
           index_2 ("0.001, 0.0234");
           values ( \
-            "0.0310209, 0.168824", \
-            "0.0309656, 0.168779" \
+            "0.0310075, 0.168831", \
+            "0.0309945, 0.168778" \
           );
         }
       }
@@ -695,17 +695,17 @@ library (zavsat_sensor_0p90V_m40C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00216176;
-      rise_capacitance : 0.00227196;
-      fall_capacitance : 0.00205157;
+      capacitance : 0.00216195;
+      rise_capacitance : 0.00227213;
+      fall_capacitance : 0.00205177;
     }
     pin (B) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00233146;
-      rise_capacitance : 0.00239078;
-      fall_capacitance : 0.00227213;
+      capacitance : 0.00233156;
+      rise_capacitance : 0.00239087;
+      fall_capacitance : 0.00227224;
     }
     pin (Y) {
       direction : output;
@@ -719,32 +719,32 @@ library (zavsat_sensor_0p90V_m40C) {
           index_1 ("0.0186, 0.0966");
           index_2 ("0.001, 0.0234");
           values ( \
-            "0.037697, 0.156909", \
-            "0.0778516, 0.198351" \
+            "0.0377048, 0.156917", \
+            "0.0778596, 0.198359" \
           );
         }
         cell_fall (zavsat_delay_0) {
           index_1 ("0.0186, 0.0966");
           index_2 ("0.001, 0.0234");
           values ( \
-            "0.0630918, 0.284123", \
-            "0.0983812, 0.321806" \
+            "0.0630968, 0.284129", \
+            "0.0983886, 0.321815" \
           );
         }
         rise_transition (zavsat_delay_0) {
           index_1 ("0.0186, 0.0966");
           index_2 ("0.001, 0.0234");
           values ( \
-            "0.0258618, 0.189801", \
-            "0.0314836, 0.189803" \
+            "0.0258714, 0.189802", \
+            "0.0314882, 0.189801" \
           );
         }
         fall_transition (zavsat_delay_0) {
           index_1 ("0.0186, 0.0966");
           index_2 ("0.001, 0.0234");
           values ( \
-            "0.044926, 0.327411", \
-            "0.0454564, 0.32741" \
+            "0.0449156, 0.32741", \
+            "0.0454518, 0.327411" \
           );
         }
       }
@@ -755,32 +755,32 @@ library (zavsat_sensor_0p90V_m40C) {
           index_1 ("0.0186, 0.0966");
           index_2 ("0.001, 0.0234");
           values ( \
-            "0.0436713, 0.163542", \
-            "0.0843727, 0.204998" \
+            "0.0436796, 0.16355", \
+            "0.0843805, 0.205007" \
           );
         }
         cell_fall (zavsat_delay_0) {
           index_1 ("0.0186, 0.0966");
           index_2 ("0.001, 0.0234");
           values ( \
-            "0.0737922, 0.293565", \
-            "0.114833, 0.336395" \
+            "0.0738, 0.293571", \
+            "0.114841, 0.336404" \
           );
         }
         rise_transition (zavsat_delay_0) {
           index_1 ("0.0186, 0.0966");
           index_2 ("0.001, 0.0234");
           values ( \
-            "0.0311534, 0.195462", \
-            "0.0338342, 0.195463" \
+            "0.031162, 0.19546", \
+            "0.0338394, 0.195462" \
           );
         }
         fall_transition (zavsat_delay_0) {
           index_1 ("0.0186, 0.0966");
           index_2 ("0.001, 0.0234");
           values ( \
-            "0.0449303, 0.327409", \
-            "0.0449324, 0.327409" \
+            "0.0449299, 0.327406", \
+            "0.0449327, 0.32741" \
           );
         }
       }
@@ -801,9 +801,9 @@ library (zavsat_sensor_0p90V_m40C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00214175;
-      rise_capacitance : 0.00219648;
-      fall_capacitance : 0.00208703;
+      capacitance : 0.00214196;
+      rise_capacitance : 0.00219669;
+      fall_capacitance : 0.00208723;
     }
     pin (Y) {
       direction : output;
@@ -817,32 +817,32 @@ library (zavsat_sensor_0p90V_m40C) {
           index_1 ("0.0186, 0.0966");
           index_2 ("0.001, 0.0234");
           values ( \
-            "0.0324286, 0.151969", \
-            "0.0717287, 0.19323" \
+            "0.0324428, 0.151978", \
+            "0.0717359, 0.193239" \
           );
         }
         cell_fall (zavsat_delay_0) {
           index_1 ("0.0186, 0.0966");
           index_2 ("0.001, 0.0234");
           values ( \
-            "0.0317448, 0.140817", \
-            "0.0734229, 0.184484" \
+            "0.0317534, 0.140826", \
+            "0.0734307, 0.184494" \
           );
         }
         rise_transition (zavsat_delay_0) {
           index_1 ("0.0186, 0.0966");
           index_2 ("0.001, 0.0234");
           values ( \
-            "0.0195934, 0.183509", \
-            "0.0276408, 0.183508" \
+            "0.019585, 0.18351", \
+            "0.0276364, 0.18351" \
           );
         }
         fall_transition (zavsat_delay_0) {
           index_1 ("0.0186, 0.0966");
           index_2 ("0.001, 0.0234");
           values ( \
-            "0.0170261, 0.160552", \
-            "0.0237265, 0.16055" \
+            "0.017001, 0.160552", \
+            "0.0237074, 0.160551" \
           );
         }
       }
@@ -863,9 +863,9 @@ library (zavsat_sensor_0p90V_m40C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00297389;
-      rise_capacitance : 0.00318991;
-      fall_capacitance : 0.00275787;
+      capacitance : 0.00297399;
+      rise_capacitance : 0.00319;
+      fall_capacitance : 0.00275798;
     }
     pin (X) {
       direction : output;
@@ -879,32 +879,32 @@ library (zavsat_sensor_0p90V_m40C) {
           index_1 ("0.0186, 0.0966");
           index_2 ("0.001, 0.0234");
           values ( \
-            "0.125818, 0.168633", \
-            "0.168176, 0.210846" \
+            "0.125827, 0.168643", \
+            "0.168187, 0.210852" \
           );
         }
         cell_fall (zavsat_delay_0) {
           index_1 ("0.0186, 0.0966");
           index_2 ("0.001, 0.0234");
           values ( \
-            "0.105973, 0.145272", \
-            "0.14728, 0.18632" \
+            "0.105982, 0.14528", \
+            "0.147289, 0.186328" \
           );
         }
         rise_transition (zavsat_delay_0) {
           index_1 ("0.0186, 0.0966");
           index_2 ("0.001, 0.0234");
           values ( \
-            "0.0326765, 0.0696219", \
-            "0.0326877, 0.0696502" \
+            "0.0326833, 0.0696198", \
+            "0.0326885, 0.069649" \
           );
         }
         fall_transition (zavsat_delay_0) {
           index_1 ("0.0186, 0.0966");
           index_2 ("0.001, 0.0234");
           values ( \
-            "0.0273544, 0.0624663", \
-            "0.0273566, 0.0625167" \
+            "0.0273604, 0.062465", \
+            "0.0273616, 0.0625159" \
           );
         }
       }

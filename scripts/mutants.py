@@ -21,7 +21,7 @@ mutant whose old text does not occur exactly once in its function, is bad input:
 script exits 2 with one line naming the entry before running anything.
 
 The repository (src/, tests/ with tests/fixtures, pyproject.toml and the few files the
-unit tests read: UNMET.md, .ci/, scripts/, flow/, samples/) is copied once to a snapshot,
+unit tests read: UNMET.md, .ci/, scripts/, flow/, samples/, reports/) is copied once to a snapshot,
 so every run sees the same tree while others edit theirs. The unmutated snapshot runs
 first: when it fails its own unit tier, no verdict would mean anything, and the script
 exits 2. Then each mutant gets a throw-away copy of the snapshot and runs
@@ -196,7 +196,7 @@ SWAPS = {"max": "min", "argmax": "argmin", "maximum": "minimum", "nanmax": "nanm
 SWAPS.update({v: k for k, v in list(SWAPS.items())})
 
 # what a copy holds: the tests read these beside src/ and tests/
-COPIED = ("src", "tests", "pyproject.toml", "UNMET.md", ".ci", "scripts", "flow", "samples")
+COPIED = ("src", "tests", "pyproject.toml", "UNMET.md", ".ci", "scripts", "flow", "samples", "reports")
 IGNORED = shutil.ignore_patterns("__pycache__", "*.pyc", "*.egg-info", ".pytest_cache")
 
 PYTEST_EXIT = {2: "interrupted", 3: "internal error", 4: "usage error", 5: "no tests collected"}

@@ -486,7 +486,11 @@ prints one) splits it:
 
 Building the models takes 948 runs and 25 CPU minutes; checking them 8,828 runs and 260 CPU
 minutes, the direct inversion sweeps (every entry of every arc, V_cross and the locus at three
-temperatures) the most. CI's fixed sample (`bash .ci/run` on a fresh clone of 45339bf, an empty
+temperatures) the most. With the stored-state edges (d307497, below), the same job on that
+cache simulated anew only what they change: the anchors and the directly characterised cells,
+344 runs (sessions now, each holding every load of a slew) in 5.0 ngspice CPU minutes against
+the 22.4 of the 614 full-stimulus runs at 0859bd2, and the shipped corner's 34 (0.3 minutes);
+the independent reference's runs, held-out and inversion, are the same decks and were replayed. CI's fixed sample (`bash .ci/run` on a fresh clone of 45339bf, an empty
 HOME, `ZAVSAT_JOBS=2`, the machine shared with that main job) took 2,687 s (44.8 min) in all.
 
 ## Layout
