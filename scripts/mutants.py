@@ -70,10 +70,10 @@ FUNCTIONS = [
     ("zavsat.gates", "median_rel"),
     ("zavsat.gates", "upper_ratio"),
     ("zavsat.gates", "inside_range"),
-    ("zavsat.heldout", "class_gates"),
-    ("zavsat.heldout", "summary"),
-    ("zavsat.spine", "heldout_gate"),
-    ("zavsat.calculator", "fit"),
+    ("zavsat.calculator.heldout", "class_gates"),
+    ("zavsat.calculator.heldout", "summary"),
+    ("zavsat.library", "heldout_gate"),
+    ("zavsat.calculator.scaling", "fit"),
     ("zavsat.devices.physics", "vt_extract"),
     ("zavsat.devices.physics", "swing"),
     ("zavsat.devices.physics", "fit_drive"),
@@ -82,31 +82,31 @@ FUNCTIONS = [
     ("zavsat.devices.playback", "run_playback"),
     ("zavsat.devices.playback", "in_sample_gate"),
     ("zavsat.devices.report", "tables"),
-    ("zavsat.inversion", "inversion_gate"),
-    ("zavsat.inversion", "first_root"),
-    ("zavsat.inversion", "narrow"),
-    ("zavsat.inversion", "probes"),
-    ("zavsat.inversion", "direct_sweep"),
-    ("zavsat.constraints", "bisect_constraints"),
-    ("zavsat.constraints", "halvings"),
-    ("zavsat.pipeline", "dcalc_every_arc"),
-    ("zavsat.shipped", "shipped_values"),    # a shipped table entry: the nearest index, by argmin
-    ("zavsat.path", "compare_path"),
-    ("zavsat.entries", "check_entries"),
+    ("zavsat.calculator.inversion", "inversion_gate"),
+    ("zavsat.calculator.inversion", "first_root"),
+    ("zavsat.calculator.inversion", "narrow"),
+    ("zavsat.calculator.inversion", "probes"),
+    ("zavsat.calculator.inversion", "direct_sweep"),
+    ("zavsat.characterise.constraints", "bisect_constraints"),
+    ("zavsat.characterise.constraints", "halvings"),
+    ("zavsat.mainjob", "dcalc_every_arc"),
+    ("zavsat.signoff.shipped", "shipped_values"),    # a shipped table entry: the nearest index, by argmin
+    ("zavsat.signoff.path", "compare_path"),
+    ("zavsat.liberty.entries", "check_entries"),
     ("zavsat.devices.extraction", "extract_point"),
     ("zavsat.devices.tempco", "coefficient"),
-    ("zavsat.liberty", "lookup"),             # the table entry: the nearest index, by argmin
+    ("zavsat.liberty.reader", "lookup"),             # the table entry: the nearest index, by argmin
     # the judging functions factored out of the stages that run a tool
-    ("zavsat.heldout", "worst_of"),
+    ("zavsat.calculator.heldout", "worst_of"),
     ("zavsat.devices.playback", "worst_figures"),
-    ("zavsat.pipeline", "dcalc_gate"),
-    ("zavsat.pipeline", "every_arc_gate"),
-    ("zavsat.pipeline", "path_dcalc_gate"),
-    ("zavsat.path", "path_gate"),
-    ("zavsat.path", "sta_path_delays"),
-    ("zavsat.entries", "table_gates"),
-    ("zavsat.entries", "pin_cap_gates"),
-    ("zavsat.shipped", "shipped_gates"),
+    ("zavsat.mainjob", "dcalc_gate"),
+    ("zavsat.mainjob", "every_arc_gate"),
+    ("zavsat.mainjob", "path_dcalc_gate"),
+    ("zavsat.signoff.path", "path_gate"),
+    ("zavsat.signoff.path", "sta_path_delays"),
+    ("zavsat.liberty.entries", "table_gates"),
+    ("zavsat.liberty.entries", "pin_cap_gates"),
+    ("zavsat.signoff.shipped", "shipped_gates"),
     ("zavsat.devices.physics", "vgs_at_current"),
     ("zavsat.devices.physics", "gm_over_id"),
     # range checks and the nearest supply sample
@@ -115,28 +115,28 @@ FUNCTIONS = [
     ("zavsat.devices.sweep", "Sweep.at_supply"),
     ("zavsat.devices.sweep", "parse_session"),          # the largest drain current judged physical
     ("zavsat.devices.spec", "spec_sessions"),           # the shortest length of the Leff sessions
-    ("zavsat.spine", "path_difference"),                # the greatest difference between a flop's paths
-    ("zavsat.spine", "worst_path_difference"),        # whether a scan flop's two paths are kept apart
-    ("zavsat.reference_constraints", "margin_ns"),
-    ("zavsat.anchors", "middle_supply"),                # the clear supply nearest the predicted crossing
-    ("zavsat.calculator", "fit_ramp"),                  # the ramp constant of least squared residual
+    ("zavsat.library", "path_difference"),                # the greatest difference between a flop's paths
+    ("zavsat.library", "worst_path_difference"),        # whether a scan flop's two paths are kept apart
+    ("zavsat.reference.constraints", "margin_ns"),
+    ("zavsat.characterise.anchors", "middle_supply"),                # the clear supply nearest the predicted crossing
+    ("zavsat.calculator.scaling", "fit_ramp"),                  # the ramp constant of least squared residual
 ]
 
 # interpolations: (file, qualified name of the function, old text, new text)
 TEXTUAL = [
     # the setup and hold bisection: a pass moves the failing end, and the failing end returned
-    ("src/zavsat/constraints.py", "bisect_constraints",
+    ("src/zavsat/characterise/constraints.py", "bisect_constraints",
      "brackets[t[:3]][1 if verdict(t, r) else 0] = t[3]", "brackets[t[:3]][0 if verdict(t, r) else 1] = t[3]"),
-    ("src/zavsat/constraints.py", "bisect_constraints",
+    ("src/zavsat/characterise/constraints.py", "bisect_constraints",
      "return {k: b[1] for k, b in brackets.items()}", "return {k: b[0] for k, b in brackets.items()}"),
     # the inversion's lowest sign change: the highest part of the bracket kept
-    ("src/zavsat/inversion.py", "narrow", "for k in range(len(xs) - 1):", "for k in reversed(range(len(xs) - 1)):"),
-    ("src/zavsat/inversion.py", "first_root", "for k in range(len(vs)):", "for k in reversed(range(len(vs))):"),
+    ("src/zavsat/calculator/inversion.py", "narrow", "for k in range(len(xs) - 1):", "for k in reversed(range(len(xs) - 1)):"),
+    ("src/zavsat/calculator/inversion.py", "first_root", "for k in range(len(vs)):", "for k in reversed(range(len(vs))):"),
 
     # OpenSTA's bilinear reading of a Liberty table: each axis's two weights swapped
-    ("src/zavsat/calculator.py", "bilinear",
+    ("src/zavsat/calculator/scaling.py", "bilinear",
      "fx = (x - xs[i]) / (xs[i + 1] - xs[i])", "fx = (xs[i + 1] - x) / (xs[i + 1] - xs[i])"),
-    ("src/zavsat/calculator.py", "bilinear",
+    ("src/zavsat/calculator/scaling.py", "bilinear",
      "fy = (y - ys[j]) / (ys[j + 1] - ys[j])", "fy = (ys[j + 1] - y) / (ys[j + 1] - ys[j])"),
     # the drive model between fitted geometries: the width's, then the length's weights swapped
     ("src/zavsat/devices/model.py", "DeviceModel._blend",
@@ -171,24 +171,24 @@ TEXTUAL = [
      "v0 = v[0] + s[0] * (v[1] - v[0]) / (s[1] - s[0])"),
     ("src/zavsat/tables.py", "slew_share", "return (v[-1] - v0) / v[-1]", "return (v[-1] - v0) / v0"),
     # the conditioning: the calculator's central difference turned, the direct bracket's ends swapped
-    ("src/zavsat/inversion.py", "ratio_slope", "return (g(vdd_v + step_v) - g(vdd_v - step_v)) / (2 * step_v)",
+    ("src/zavsat/calculator/inversion.py", "ratio_slope", "return (g(vdd_v + step_v) - g(vdd_v - step_v)) / (2 * step_v)",
      "return (g(vdd_v - step_v) - g(vdd_v + step_v)) / (2 * step_v)"),
-    ("src/zavsat/inversion.py", "direct_sweep", "out.slopes[(e, tg)] = (gs[hi_k] - gs[lo_k]) / (grid[hi_k] - grid[lo_k])",
+    ("src/zavsat/calculator/inversion.py", "direct_sweep", "out.slopes[(e, tg)] = (gs[hi_k] - gs[lo_k]) / (grid[hi_k] - grid[lo_k])",
      "out.slopes[(e, tg)] = (gs[lo_k] - gs[hi_k]) / (grid[hi_k] - grid[lo_k])"),
     # the ramp term's kink: its softness's sign, its sigmoid's side
-    ("src/zavsat/calculator.py", "ramp_feature_dvt", "return float(-0.5 * (1.0 + np.tanh(over / (2 * RAMP_NPHI_V))) / vdd_v)",
+    ("src/zavsat/calculator/scaling.py", "ramp_feature_dvt", "return float(-0.5 * (1.0 + np.tanh(over / (2 * RAMP_NPHI_V))) / vdd_v)",
      "return float(-0.5 * (1.0 - np.tanh(over / (2 * RAMP_NPHI_V))) / vdd_v)"),
     # a shipped table entry: its two indices swapped
-    ("src/zavsat/liberty.py", "lookup", "return float(v[i, j])", "return float(v[j, i])"),
+    ("src/zavsat/liberty/reader.py", "lookup", "return float(v[i, j])", "return float(v[j, i])"),
     # a waveform between samples (the independent checks' np.interp): the samples reversed
-    ("src/zavsat/measure.py", "value_at", "np.interp(at, t, np.asarray(v, float))",
+    ("src/zavsat/sim/measure.py", "value_at", "np.interp(at, t, np.asarray(v, float))",
      "np.interp(at, t, np.asarray(v, float)[::-1])"),
     # a crossing between two samples: its two weights swapped
-    ("src/zavsat/measure.py", "crossings",
+    ("src/zavsat/sim/measure.py", "crossings",
      "(level - v[k]) / (v[k + 1] - v[k])", "(v[k + 1] - level) / (v[k + 1] - v[k])"),
     # the reference's pin capacitance and clock-gate peak: the waveform they interpolate reversed
-    ("src/zavsat/reference.py", "pin_charge_pf", "measure.value_at(t, i, tt)", "measure.value_at(t, i[::-1], tt)"),
-    ("src/zavsat/reference_constraints.py", "gclk_peak", "measure.value_at(t, gclk, [t_r, t_f])",
+    ("src/zavsat/reference/checks.py", "pin_charge_pf", "measure.value_at(t, i, tt)", "measure.value_at(t, i[::-1], tt)"),
+    ("src/zavsat/reference/constraints.py", "gclk_peak", "measure.value_at(t, gclk, [t_r, t_f])",
      "measure.value_at(t, gclk[::-1], [t_r, t_f])"),
 ]
 

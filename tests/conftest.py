@@ -4,7 +4,7 @@ import subprocess
 
 import pytest
 
-from zavsat import pipeline
+from zavsat import mainjob as pipeline
 from zavsat.config import load_config
 from zavsat.kit import resolve_kit
 

@@ -1,10 +1,11 @@
-"""Where each table entry's anchors go (anchors.py), and the calculator fitted to anchors
+"""Where each table entry's anchors go (characterise/anchors.py), and the calculator fitted to anchors
 that differ from entry to entry, with the ramp's term of the transitions: plain functions
 on stand-in currents, no simulator."""
 import numpy as np
 import pytest
 
-from zavsat import anchors, calculator
+from zavsat.characterise import anchors
+from zavsat.calculator import scaling as calculator
 from zavsat.tables import ArcTable, Point
 from standins import StandInCurrents
 
@@ -243,7 +244,7 @@ def test_ramp_feature_is_zero_below_both_thresholds_and_grows_above():
 # ------------------------------------------------------------------ a scan flop's two paths
 
 def test_path_difference_reads_the_entries_run_and_refuses_tables_that_differ():
-    from zavsat import spine
+    from zavsat import library as spine
     pts = [Point(0.75, -40.0), Point(1.2, 55.0)]
 
     def tabs(scale, skip=None):

@@ -3,7 +3,7 @@ runs counted from the fresh cache's manifests, and the CPU seconds per run, whic
 run with no ngspice run at all divides by one."""
 import pytest
 
-from zavsat import bench, spine
+from zavsat import bench, library as spine
 
 pytestmark = pytest.mark.unit
 

@@ -4,8 +4,9 @@ import json
 
 import pytest
 
-from zavsat import cli, runner
-from zavsat.runner import CacheError, SimulationError, run_deck
+from zavsat import cli
+from zavsat.sim import runner
+from zavsat.sim.runner import CacheError, SimulationError, run_deck
 
 DECK = "* ok\nV1 a 0 dc 1\nR1 a 0 1k\n.control\nset num_threads=1\nop\nprint v(a)\nquit\n.endc\n.end\n"
 

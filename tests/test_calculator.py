@@ -5,10 +5,12 @@ import json
 import numpy as np
 import pytest
 
-from zavsat import calculator, cli, heldout, sta
-from zavsat.liberty import read_liberty
+from zavsat.calculator import scaling as calculator, heldout
+from zavsat import cli
+from zavsat.signoff import sta
+from zavsat.liberty.reader import read_liberty
 from zavsat.tables import ArcTable, Point
-from zavsat.runner import STATS
+from zavsat.sim.runner import STATS
 from standins import StandInCurrents
 
 
@@ -164,7 +166,7 @@ def _ramp_share_pairs(cfg, kit, run, corner):
     """(arc, kind, calculator's slew share, direct slew share) at one corner, at the slow
     slew into the small load, on the spine's flop and the clock gate: the calculator's
     table against the independent deck run there at both slews."""
-    from zavsat import spine
+    from zavsat import library as spine
     from zavsat.tables import slew_share
     j = cfg.inversion_ci_entries[0][1]
     out = []
@@ -187,7 +189,7 @@ def test_ramp_shares_at_the_fastest_corner_against_independent_runs(cfg, kit, ru
     the input slew, calculator against the independent deck, within 30 % of the direct share
     or 1 point of the value, whichever is larger. The transitions' ramp term carries nothing
     at the slowest corner, where VT_n + VT_p lies above the supply."""
-    from zavsat import pipeline
+    from zavsat import mainjob as pipeline
     slow, fast = pipeline.ramp_corners(cfg)
     for fa, kind, c, d in _ramp_share_pairs(cfg, kit, run, fast):
         assert abs(c - d) <= max(RAMP_SHARE_REL * abs(d), RAMP_SHARE_ABS), (fa.label, kind, c, d)
@@ -199,7 +201,7 @@ def test_ramp_shares_at_the_fastest_corner_against_independent_runs(cfg, kit, ru
 @pytest.mark.xfail(strict=True, raises=AssertionError, reason="UNMET.md: the input ramp's share of the delay at the slowest corner")
 def test_ramp_shares_at_the_slowest_corner_against_independent_runs(cfg, kit, run):
     """The same at the slowest corner (0.70 V, -40 C, below the lowest anchor supply)."""
-    from zavsat import pipeline
+    from zavsat import mainjob as pipeline
     found = _ramp_share_pairs(cfg, kit, run, pipeline.ramp_corners(cfg)[0])
     bad = [(fa.label, kind, round(c, 4), round(d, 4)) for fa, kind, c, d in found
            if abs(c - d) > max(RAMP_SHARE_REL * abs(d), RAMP_SHARE_ABS)]

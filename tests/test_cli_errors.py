@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 from zavsat import cli
-from zavsat.runner import CacheError, SimulationError, run_deck
+from zavsat.sim.runner import CacheError, SimulationError, run_deck
 
 EMBEDDED = Path(cli.__file__).parent / "data" / "zavsat.toml"
 
@@ -86,7 +86,7 @@ def test_a_netlist_that_cannot_serve_is_one_line(kit, tmp_path, capsys):
 
 @pytest.mark.unit
 def test_a_users_netlist_goes_into_the_deck_under_its_own_name(kit, tmp_path):
-    from zavsat import arcs
+    from zavsat.characterise import arcs
     mine = tmp_path / "mine.spice"
     mine.write_text("* a copy\n" + kit.cell_subckt("sg13g2_dfrbp_1").replace("l=130.00n", "l=260n", 1) + "\n")
     k = kit.with_netlist("sg13g2_dfrbp_1", mine)
@@ -254,7 +254,8 @@ def test_bless_refuses_a_failed_or_unfinished_run(tmp_path, capsys, verdict, say
 @pytest.mark.unit
 def test_a_failed_gate_is_written_into_the_liberty_header(tmp_path):
     from zavsat.gates import Gate
-    from zavsat.liberty import mark_failed, read_liberty
+    from zavsat.liberty.writer import mark_failed
+    from zavsat.liberty.reader import read_liberty
     lib = tmp_path / "x.lib"
     lib.write_text('library (zavsat_x) {\n  delay_model : table_lookup;\n}\n')
     mark_failed(lib, [Gate("heldout nokit CK->Q cell_rise", 1.5, 1.0, False)])

@@ -1,8 +1,9 @@
-"""The clock gate's setup and hold constraints (constraints.py) and their independent
-check (reference_constraints.py): the criteria on synthetic waveforms, the bisection on a
+"""The clock gate's setup and hold constraints (characterise/constraints.py) and their independent
+check (reference/constraints.py): the criteria on synthetic waveforms, the bisection on a
 fake simulator, and one ngspice point where the reference must agree on every value and
 catch a doubled value and a setup written as the hold."""
 import ast
+import importlib.util
 import inspect
 import re
 from types import SimpleNamespace
@@ -10,9 +11,11 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from zavsat import constraints, measure, reference_constraints as ref, runner
+from zavsat.characterise import constraints
+from zavsat.sim import measure, runner
+from zavsat.reference import constraints as ref
 from zavsat.cells import cell_info
-from zavsat.libheader import read_header
+from zavsat.liberty.header import read_header
 from zavsat.tables import Point
 
 CELL = "sg13g2_slgcp_1"
@@ -32,15 +35,25 @@ def info():
 # ------------------------------------------------------------------ independence
 
 def _imports(module) -> dict[str, set]:
+    """The zavsat modules a module imports (dotted under zavsat, relative imports resolved:
+    `from ..sim import measure` is sim.measure), each with the names taken from it."""
     found: dict[str, set] = {}
+    package = module.__package__.split(".")
     for n in ast.walk(ast.parse(inspect.getsource(module))):
-        if isinstance(n, ast.ImportFrom) and n.level == 1 and n.module is None:
+        if isinstance(n, ast.ImportFrom):
+            if n.level:
+                base = ".".join(package[:len(package) - n.level + 1] + ([n.module] if n.module else []))
+            else:
+                base = n.module or ""
+            if not base.startswith("zavsat"):
+                continue
             for a in n.names:
-                found.setdefault(a.name, set())
-        elif isinstance(n, ast.ImportFrom) and n.level == 1:
-            found.setdefault(n.module, set()).update(a.name for a in n.names)
-        elif isinstance(n, ast.ImportFrom) and (n.module or "").startswith("zavsat"):
-            found.setdefault(n.module.removeprefix("zavsat."), set()).update(a.name for a in n.names)
+                whole = f"{base}.{a.name}"
+                if importlib.util.find_spec(base) and importlib.util.find_spec(base).submodule_search_locations \
+                        and importlib.util.find_spec(whole) is not None:
+                    found.setdefault(whole.removeprefix("zavsat."), set())
+                else:
+                    found.setdefault(base.removeprefix("zavsat."), set()).add(a.name)
         elif isinstance(n, ast.Import):
             for a in n.names:
                 if a.name.startswith("zavsat"):
@@ -51,10 +64,12 @@ def _imports(module) -> dict[str, set]:
 @pytest.mark.unit
 def test_the_reference_shares_no_code_with_the_characterisation():
     found = _imports(ref)
-    # the independent reference's own modules: reference.py's port order, ramps and thresholds
-    assert set(found) <= {"measure", "cells", "config", "kit", "libheader", "runner", "tables", "reference"}, found
-    assert found.get("reference", set()) <= {"OFF_GRID_NS", "STOP_AFTER_NS", "dut", "full_ramp_ns", "thresholds"}
-    assert found.get("runner", set()) <= {"render_deck", "run_many"}
+    # the independent reference's own modules: reference/checks.py's port order, ramps and thresholds
+    assert set(found) <= {"sim.measure", "cells", "config", "kit", "liberty.header", "sim.runner", "tables",
+                          "reference.checks"}, found
+    assert found.get("reference.checks", set()) <= {"OFF_GRID_NS", "STOP_AFTER_NS", "dut", "full_ramp_ns",
+                                                    "thresholds"}
+    assert found.get("sim.runner", set()) <= {"render_deck", "run_many"}
     assert found.get("cells", set()) <= {"CellInfo"}
     src = inspect.getsource(ref)
     assert "icg_constraint_check.sp" in src and '"icg_constraint.sp"' not in src

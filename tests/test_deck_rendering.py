@@ -9,7 +9,8 @@ import re
 import numpy as np
 import pytest
 
-from zavsat import measure, reference
+from zavsat.sim import measure
+from zavsat.reference import checks as reference
 from zavsat.devices import physics
 from zavsat.devices.model import DeviceModel
 from zavsat.devices.playback import playback_deck, playback_params, worst_idsat

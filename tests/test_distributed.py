@@ -2,7 +2,8 @@
 two worker processes) give results identical to the local pool, in the same cache form."""
 import pytest
 
-from zavsat import bench, runner
+from zavsat import bench
+from zavsat.sim import runner
 
 
 def test_local_cluster_gives_the_local_pools_results(cfg, kit, tmp_path, monkeypatch):

@@ -10,11 +10,12 @@ import numpy as np
 import pytest
 
 from standins import HEADER
-from zavsat import entries, liberty
-from zavsat.arcs import CellData, level_arcs
+from zavsat.liberty import entries, reader
+from zavsat.liberty import writer as liberty_writer
+from zavsat.characterise.arcs import CellData, level_arcs
 from zavsat.cells import cell_info, data_paths, timing_sense
 from zavsat.config import Corner
-from zavsat.constraints import TIMING_TYPES, Constraint
+from zavsat.characterise.constraints import TIMING_TYPES, Constraint
 from zavsat.tables import ArcTable
 
 pytestmark = pytest.mark.unit
@@ -34,8 +35,8 @@ def _arc(cell, related, pin, ttype, sense, when="", sdf_cond=""):
 
 
 def stand_in(cell: str, split: bool = False) -> CellData:
-    """A cell as the pipeline hands it to the writer, its arcs built the way arcs.py and
-    spine.py build them: every input to every output of a combinational cell with the sense
+    """A cell as the pipeline hands it to the writer, its arcs built the way characterise/arcs.py
+    and library.py build them: every input to every output of a combinational cell with the sense
     of its function, CLK->each output of a flop (through each data path when split), the
     latch's and clock gate's level arcs, the clock gate's setup and hold."""
     info = cell_info(cell)
@@ -74,8 +75,8 @@ def writer(tmp_path_factory):
                 cd = stand_in(c, split and c in SPLIT)
                 cds.append(CellData(cd.info, [a for a in cd.arcs if a.label not in drop], cd.pin_cap_pf,
                                     cd.pin_cap_rise_pf, cd.pin_cap_fall_pf, cd.constraints))
-            content = liberty.LibraryContent("stand_in", Corner("stand_in", "typ", 0.9, -40.0), cds)
-            path = liberty.write_liberty(d / f"lib{len(made)}.lib", content, HEADER, kit)
+            content = liberty_writer.LibraryContent("stand_in", Corner("stand_in", "typ", 0.9, -40.0), cds)
+            path = liberty_writer.write_liberty(d / f"lib{len(made)}.lib", content, HEADER, kit)
             made[key] = path.read_text()
         return made[key]
     return write
@@ -87,7 +88,7 @@ def text(writer):
 
 
 def structure(text, cells=CELLS, left_out=(), split_paths=SPLIT):
-    gs, todo = entries.structure_gates(liberty.parse_liberty(text), cells, left_out, split_paths)
+    gs, todo = entries.structure_gates(reader.parse_liberty(text), cells, left_out, split_paths)
     return gs, todo
 
 
@@ -283,7 +284,7 @@ CASES = [
 
 @pytest.mark.parametrize("what, edit, must_fail", CASES, ids=[c[0] for c in CASES])
 def test_each_item_removed_or_garbled_fails_its_gate_and_no_other(text, what, edit, must_fail):
-    lib = liberty.parse_liberty(text)
+    lib = reader.parse_liberty(text)
     edit(lib)
     gs, _ = entries.structure_gates(lib, CELLS, (), SPLIT)
     for g in gs:
@@ -296,7 +297,7 @@ def test_each_item_removed_or_garbled_fails_its_gate_and_no_other(text, what, ed
 
 
 def test_a_removed_group_is_not_handed_to_the_simulation(text):
-    lib = liberty.parse_liberty(text)
+    lib = reader.parse_liberty(text)
     _drop_group(lib, NAND, "Y", "A")
     _, todo = entries.structure_gates(lib, CELLS, (), SPLIT)
     (matched,) = [m for e, _, m in todo if e.info.name == NAND]
@@ -394,7 +395,7 @@ def test_a_file_without_cells_fails_every_cell(writer):
 
 
 def test_a_cell_written_twice_fails(text):
-    lib = liberty.parse_liberty(text)
+    lib = reader.parse_liberty(text)
     lib.groups.append(copy.deepcopy(_cell(lib, NAND)))
     gs, todo = entries.structure_gates(lib, CELLS, (), SPLIT)
     assert failed(gs) == [f"{NAND} written"] and NAND not in {e.info.name for e, _, _ in todo}

@@ -13,8 +13,9 @@ from pathlib import Path
 import pytest
 
 import faultlib
-from zavsat import gates, heldout, inversion
-from zavsat.liberty import LibraryContent
+from zavsat import gates
+from zavsat.calculator import heldout, inversion
+from zavsat.liberty.writer import LibraryContent
 from zavsat.tables import ArcTable
 
 FLOP = "sg13g2_dfrbp_1"
@@ -60,7 +61,7 @@ def _line(fault, g) -> str:
 def _entries_of_written(cfg, kit, run, copy, cells, out):
     """The copy's writer on the main job's content (cells None: the library it wrote; else
     a library of these cells alone, written or left out), then the product's entry checks."""
-    from zavsat import entries
+    from zavsat.liberty import entries
     chosen = run.cells if cells is None else [c for c in run.all_cells if c.info.name in cells]
     content = LibraryContent(f"zavsat_{run.corner.name}", run.corner, chosen)
     lib = faultlib.write_with(copy, content, run.header, kit, out)
@@ -125,8 +126,8 @@ def test_swap_differs_by_more_than_tolerance(cfg, run):
 
 
 def test_wrong_sense_on_nand2_moves_the_arrival(cfg, kit, run, copies, tmp_path):
-    from zavsat import sta
-    from zavsat.pipeline import PATH_CASE
+    from zavsat.signoff import sta
+    from zavsat.mainjob import PATH_CASE
     bad = faultlib.write_with(copies("wrong_sense_nand2_1"), LibraryContent(
         f"zavsat_{run.corner.name}", run.corner, run.cells), run.header, kit, tmp_path / "sense.lib")
     v, spef, sdc = PATH_CASE / "zavsat_path.v", PATH_CASE / "zavsat_path.spef", PATH_CASE / "zavsat_path.sdc"

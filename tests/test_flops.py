@@ -6,9 +6,10 @@ import re
 
 import pytest
 
-from zavsat import cli, spine
+from zavsat import cli, library as spine
 from zavsat.cells import cell_info, data_paths
-from zavsat.liberty import cell_area_um2, read_liberty
+from zavsat.liberty.writer import cell_area_um2
+from zavsat.liberty.reader import read_liberty
 
 
 @pytest.fixture(scope="module")
@@ -62,7 +63,7 @@ def test_every_flop_arc_passes_the_heldout_gate(cfg, run):
 
 
 def test_scan_paths_are_merged_only_within_the_tolerance(cfg, kit, run):
-    from zavsat import arcs as direct
+    from zavsat.characterise import arcs as direct
     from zavsat.tables import Point
     info = cell_info("sg13g2_sdfbbp_1")
     d, scd = data_paths(info)

@@ -19,8 +19,8 @@ from pathlib import Path
 
 import pytest
 
-from zavsat import signoff
-from zavsat.signoff import SignoffError
+from zavsat.signoff import layout as signoff
+from zavsat.signoff.layout import SignoffError
 
 REPO = Path(__file__).resolve().parents[1]
 RUN_FLOW = REPO / "flow" / "run_flow.sh"

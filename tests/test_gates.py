@@ -115,26 +115,26 @@ def _pairs(missing=None, bad=None):
 
 @pytest.mark.parametrize("entries", [None, [(1, 0)], [(1, 0), (0, 1)]])
 def test_a_missing_reference_entry_fails_the_heldout_gate(cfg, entries):
-    from zavsat import heldout
+    from zavsat.calculator import heldout
     assert all(heldout.class_gates(cfg, _pairs(), "c CLK->Q", None, entries))
     gs = heldout.class_gates(cfg, _pairs(missing=1), "c CLK->Q", None, entries)
     assert not any(gs) and all(g.measured == float("inf") and "missing" in g.detail for g in gs)
 
 
 def test_an_entry_not_asked_for_may_be_missing(cfg):
-    from zavsat import heldout
+    from zavsat.calculator import heldout
     assert all(heldout.class_gates(cfg, _pairs(missing=1), "c CLK->Q", None, [(0, 1)]))
 
 
 def test_one_point_off_among_many_fails_the_heldout_gate(cfg):
-    from zavsat import heldout
+    from zavsat.calculator import heldout
     gs = heldout.class_gates(cfg, _pairs(bad=2), "c CLK->Q", None, None)
     assert not any(gs) and "1.65 V, 150 C, table point 1" in gs[0].detail
     assert all(heldout.class_gates(cfg, _pairs(bad=2), "c CLK->Q", None, [(1, 0)]))
 
 
 def test_a_missing_reference_entry_fails_the_spines_heldout_gate(cfg):
-    from zavsat import spine
+    from zavsat import library as spine
     assert spine.heldout_gate(cfg, _pairs())
     assert not spine.heldout_gate(cfg, _pairs(missing=0))
     assert not spine.heldout_gate(cfg, _pairs(bad=0))
@@ -392,7 +392,7 @@ def test_kit_spec_row_gate_both_sides(lo, hi):
         assert "kit spec VTN10x013 (VDS = 0.05 V, 10 x 0.13 um) in" in row.gate().name
 
 
-# ------------------------------------------------------------------ the held-out gates: heldout.py, spine.py
+# ------------------------------------------------------------------ the held-out gates: calculator/heldout.py, library.py
 
 def _points():
     from zavsat.tables import Point
@@ -421,7 +421,7 @@ def _tables(cfg, ref_ns, off=()):
 def test_class_gate_reports_the_worst_and_where_it_is(cfg, where):
     """Unequal errors in cell_fall: the worst (1.3 allowances) at the first point's first
     entry or the last point's last; the least (0) elsewhere."""
-    from zavsat import heldout
+    from zavsat.calculator import heldout
     small = [(1, "cell_fall", (0, 1), 0.5), (1, "cell_fall", (1, 0), -0.7), (2, "cell_fall", (0, 0), 0.2)]
     worst = (0, "cell_fall", (0, 0), -1.3) if where == "first" else (2, "cell_fall", (1, 1), 1.3)
     gs = heldout.class_gates(cfg, _tables(cfg, _ref_for(cfg, "rel"), _placed(worst, small, where)),
@@ -441,7 +441,7 @@ def test_class_gate_reports_the_worst_and_where_it_is(cfg, where):
 def test_class_gate_one_entry_off_among_many(cfg, term, side, kind):
     """One entry of twelve just past its allowance, over or under the reference, where the
     relative or the absolute term sets it, fails its class alone; just inside passes."""
-    from zavsat import heldout
+    from zavsat.calculator import heldout
     for f, ok in ((1 - EPS, True), (1 + EPS, False)):
         gs = heldout.class_gates(cfg, _tables(cfg, _ref_for(cfg, term), [(1, kind, (1, 0), side * f)]),
                                  "c CLK->Q")
@@ -452,7 +452,7 @@ def test_class_gate_one_entry_off_among_many(cfg, term, side, kind):
 def test_class_gates_fail_input_they_cannot_judge(cfg):
     """A prediction that is not finite, tables of different shapes, an entry outside the
     table, no point at all: each class fails (a gate with an infinite figure), none passes."""
-    from zavsat import heldout
+    from zavsat.calculator import heldout
     from zavsat.tables import ArcTable
     ok = _tables(cfg, 0.3)
     p = _points()[2]
@@ -473,7 +473,7 @@ def test_class_gates_fail_input_they_cannot_judge(cfg):
 
 @pytest.mark.parametrize("where", ENDS)
 def test_spines_heldout_gate_reads_the_worst_over_every_kind(cfg, where):
-    from zavsat import spine
+    from zavsat import library as spine
     small = [(1, "cell_fall", (0, 1), 0.5), (1, "rise_transition", (1, 0), -0.7)]
     worst = (0, "cell_rise", (0, 0), -1.3) if where == "first" else (2, "fall_transition", (1, 1), 1.3)
     g = spine.heldout_gate(cfg, _tables(cfg, _ref_for(cfg, "rel"), _placed(worst, small, where)))
@@ -483,14 +483,14 @@ def test_spines_heldout_gate_reads_the_worst_over_every_kind(cfg, where):
 @pytest.mark.parametrize("term", ["rel", "abs"])
 @pytest.mark.parametrize("side", [+1, -1])
 def test_spines_heldout_gate_one_entry_off(cfg, term, side):
-    from zavsat import spine
+    from zavsat import library as spine
     for f, ok in ((1 - EPS, True), (1 + EPS, False)):
         g = spine.heldout_gate(cfg, _tables(cfg, _ref_for(cfg, term), [(2, "cell_fall", (0, 1), side * f)]))
         assert bool(g) is ok
 
 
 def test_spines_heldout_gate_fails_input_it_cannot_judge(cfg):
-    from zavsat import spine
+    from zavsat import library as spine
     from zavsat.tables import ArcTable
     ok = _tables(cfg, 0.3)
     p = _points()[0]
@@ -527,7 +527,7 @@ def _signed_pairs(cfg, worst_at, sign):
 def test_heldout_summary_worst_and_where_wherever_it_lies(cfg, where, sign):
     """The summary's worst relative error is the largest in magnitude, with its sign, over
     every point and at its own temperature, first or last."""
-    from zavsat import heldout
+    from zavsat.calculator import heldout
     at = (0, "cell_rise", (0, 0)) if where == "first" else (2, "cell_rise", (1, 1))
     p = _points()[at[0]]
     rows = [r for r in heldout.summary(cfg, _signed_pairs(cfg, at, sign)) if r["class"] == "cell_rise"]
@@ -546,9 +546,10 @@ def test_heldout_histogram_titles_the_worst(cfg, monkeypatch, tmp_path, where, s
     """A class of two arcs, the worst error in the first or the second, at the first or the
     last point, of either sign: its row's title names it, with its arc; the other kinds'
     titles keep the table's own worst, -3 %. A class without held-out arcs has no row."""
-    from zavsat import heldout, report
+    from zavsat.calculator import heldout
+    from zavsat import figures
     shown = []
-    monkeypatch.setattr(report, "save_figure", lambda fig, path: shown.append([a.get_title() for a in fig.axes]))
+    monkeypatch.setattr(figures, "save_figure", lambda fig, path: shown.append([a.get_title() for a in fig.axes]))
     at = (0, "rise_transition", (0, 1)) if where == "first" else (2, "rise_transition", (1, 1))
     plain = _signed_pairs(cfg, (99, "none", (0, 0)), sign)
     arcs = [("arc A", plain), ("arc B", plain)]
@@ -563,7 +564,7 @@ def test_heldout_histogram_titles_the_worst(cfg, monkeypatch, tmp_path, where, s
 
 
 def test_worst_of_refuses_errors_without_their_points():
-    from zavsat import heldout
+    from zavsat.calculator import heldout
     with pytest.raises(ValueError, match="worst_of: 0 errors against 0 points"):
         heldout.worst_of([], [])
     with pytest.raises(ValueError, match="worst_of: 2 errors against 1 points"):
@@ -690,12 +691,12 @@ def test_playback_figures_keep_what_they_cannot_judge(cfg):
 # ------------------------------------------------------------------ the inversion gate and its roots
 
 def _inv_row(target, calc_v, direct_v, slew_ns=0.02, load_pf=0.001, edge="rise"):
-    from zavsat.inversion import Entry, Row
+    from zavsat.calculator.inversion import Entry, Row
     return Row(Entry(edge, 0, 0), target, slew_ns, load_pf, calc_v, direct_v, None)
 
 
 def _inv_targets(cfg):
-    from zavsat import inversion
+    from zavsat.calculator import inversion
     ts = inversion.targets(cfg)
     return {"cross": ts[0], "local": ts[-1]}
 
@@ -706,7 +707,7 @@ def _inv_targets(cfg):
 def test_inversion_gate_one_entry_off(cfg, what, side, k):
     """One row of four (V_cross, or the locus) with the calculator just past the limit above
     or below the direct sweep fails; just inside passes."""
-    from zavsat import inversion
+    from zavsat.calculator import inversion
     lim = cfg.limits.inversion_supply_v
     tg = _inv_targets(cfg)[what]
     for e, ok in ((lim - EPS, True), (lim + EPS, False)):
@@ -720,7 +721,7 @@ def test_inversion_gate_one_entry_off(cfg, what, side, k):
 
 @pytest.mark.parametrize("where", ENDS)
 def test_inversion_gate_reports_the_worst_and_where_it_is(cfg, where):
-    from zavsat import inversion
+    from zavsat.calculator import inversion
     lim = cfg.limits.inversion_supply_v
     tg = _inv_targets(cfg)["local"]
     rows = _placed(_inv_row(tg, 1.0, 1.0 + 1.5 * lim, slew_ns=0.3, load_pf=0.05, edge="fall"),
@@ -732,7 +733,7 @@ def test_inversion_gate_reports_the_worst_and_where_it_is(cfg, where):
 
 @pytest.mark.parametrize("where", ENDS)
 def test_inversion_gate_fails_a_supply_not_found_or_not_finite(cfg, where):
-    from zavsat import inversion
+    from zavsat.calculator import inversion
     tg = _inv_targets(cfg)["cross"]
     for bad in (_inv_row(tg, float("nan"), 1.1), _inv_row(tg, 1.1, float("inf")), _inv_row(tg, None, 1.1),
                 _inv_row(tg, 1.1, None)):
@@ -751,7 +752,7 @@ def test_first_root_is_the_lowest_of_several(where, refine):
     """Two roots (or a root and a zero sample) at the low end of the supplies, the lower in
     the first interval, or at the high end, the higher in the last: the lower is the answer
     either way, refined by brentq or linearly."""
-    from zavsat import inversion
+    from zavsat.calculator import inversion
     vs = np.linspace(0.7, 1.65, 96)
     a, b = (0.7034, 0.7517) if where == "low" else (1.6012, 1.6456)
     g = lambda v: (v - a) * (v - b)         # noqa: E731
@@ -774,7 +775,7 @@ def test_first_root_is_the_lowest_of_several(where, refine):
     ([0.9, 0.8, 0.7], [1.0, -1.0, 1.0], "supplies do not increase"),
 ])
 def test_first_root_refuses_samples_it_cannot_read(vs, gs, why):
-    from zavsat import inversion
+    from zavsat.calculator import inversion
     with pytest.raises(ValueError, match=f"^first_root: .*{re.escape(why)}"):
         inversion.first_root(np.array(vs), np.array(gs))
 
@@ -785,8 +786,8 @@ def test_first_root_refuses_samples_it_cannot_read(vs, gs, why):
     ((-1, -1, +1, +1), (1, 2)),
 ])
 def test_narrow_keeps_the_lowest_part_where_the_sign_changes(signs, part):
-    from zavsat import inversion
-    from zavsat.inversion import Entry, Target
+    from zavsat.calculator import inversion
+    from zavsat.calculator.inversion import Entry, Target
     xs = [1.0, 1.01, 1.02, 1.03]
     ys = [s * (0.1 + 0.01 * n) for n, s in enumerate(signs)]
     b = inversion._Bracket(Entry("rise", 0, 0), Target("cross", 125.0, -40.0), xs[0], xs[3], ys[0], ys[3])

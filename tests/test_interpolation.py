@@ -30,8 +30,8 @@ import math
 import numpy as np
 import pytest
 
-from zavsat import measure
-from zavsat.calculator import bilinear
+from zavsat.sim import measure
+from zavsat.calculator.scaling import bilinear
 from zavsat.devices import physics
 from zavsat.devices.currents import CellCurrents, IeffTable
 from zavsat.devices.model import DeviceModel, GeometryError, _bracket
@@ -569,7 +569,7 @@ def test_no_crossing_beyond_the_waveform():
 def test_clock_gate_peak_reads_the_output_at_the_clocks_crossings():
     """The peak of GCLK over the clock's pulse takes GCLK at CLK's two crossings, linear
     between samples (here the largest value is at the falling crossing, between samples)."""
-    from zavsat.reference_constraints import gclk_peak
+    from zavsat.reference.constraints import gclk_peak
     t = np.array([0.0, 1.0, 2.0, 3.0, 4.0, 5.0, 6.0]) * 1e-10
     clk = np.array([0.0, 0.2, 1.0, 1.0, 1.0, 0.3, 0.0])
     gclk = np.array([0.0, 0.0, 0.01, 0.02, 0.03, 0.09, 0.2])
@@ -583,7 +583,7 @@ def test_clock_gate_peak_reads_the_output_at_the_clocks_crossings():
 # ------------------------------------------------------------------ other interpolations
 
 def test_first_root_is_linear_in_the_first_sign_change_without_g():
-    from zavsat.inversion import first_root
+    from zavsat.calculator.inversion import first_root
     vs = np.array([0.7, 0.8, 0.95, 1.2, 1.65])
     gs = np.array([0.5, 0.3, 0.12, 0.04, -0.08])        # the sign changes in the last interval
     want = 1.2 + (1.65 - 1.2) * 0.04 / (0.04 + 0.08)
@@ -625,13 +625,13 @@ _LIB = """library (nokit_lib) {
 @pytest.mark.parametrize("slew_ns, load_pf, want", [(0.0186, 0.001, 0.11), (0.3, 0.0234, 0.34), (0.0966, 0.001, 0.13),
                                                     (0.0186, 0.0234, 0.22)])
 def test_lookup_reads_an_entry_on_the_grid(slew_ns, load_pf, want):
-    from zavsat.liberty import lookup, parse_liberty
+    from zavsat.liberty.reader import lookup, parse_liberty
     assert lookup(parse_liberty(_LIB), "nokit_dff", "Q", "CLK", "cell_rise", slew_ns, load_pf) == want
 
 
 @pytest.mark.parametrize("slew_ns, load_pf", [(0.05, 0.001), (0.0186, 0.01), (0.31, 0.0234), (0.3, 0.03)])
 def test_lookup_refuses_a_point_off_the_grid(slew_ns, load_pf):
-    from zavsat.liberty import lookup, parse_liberty
+    from zavsat.liberty.reader import lookup, parse_liberty
     with pytest.raises(KeyError,
                        match=r"is not a table point \(index_1 0\.0186, 0\.0966, 0\.3; index_2 0\.001, 0\.0234\)"):
         lookup(parse_liberty(_LIB), "nokit_dff", "Q", "CLK", "cell_rise", slew_ns, load_pf)
@@ -667,6 +667,6 @@ def test_the_dcalc_points_lie_inside_the_grid(cfg):
     """report_dcalc on every arc is compared at slews and loads inside the table, where the
     calculator's bilinear read interpolates (the path's arcs are read as OpenSTA reads them,
     extrapolating beyond the table as it does)."""
-    from zavsat.pipeline import DCALC_LOADS_PF, DCALC_SLEWS_NS
+    from zavsat.mainjob import DCALC_LOADS_PF, DCALC_SLEWS_NS
     assert all(min(cfg.input_slew_ns) < s < max(cfg.input_slew_ns) for s in DCALC_SLEWS_NS)
     assert all(min(cfg.load_pf) < c < max(cfg.load_pf) for c in DCALC_LOADS_PF)

@@ -8,7 +8,7 @@ import sys
 import time
 from pathlib import Path
 
-from zavsat import runner
+from zavsat.sim import runner
 from standins import devices_ran, small_device_grid
 
 POLLS = 2400                      # at most 2400 polls of 0.25 s for the first runs to land

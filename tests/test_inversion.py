@@ -7,8 +7,9 @@ from dataclasses import replace
 import numpy as np
 import pytest
 
-from zavsat import cli, heldout, inversion
-from zavsat.inversion import Entry, Row, Target
+from zavsat import cli
+from zavsat.calculator import heldout, inversion
+from zavsat.calculator.inversion import Entry, Row, Target
 
 
 def _delay(v, t, v0=1.15, k=2e-3):

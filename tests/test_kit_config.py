@@ -69,7 +69,7 @@ def test_functions_and_senses():
 
 
 def test_grid_from_shipped_index(cfg):
-    from zavsat.liberty import arc_group, read_liberty, table_values
+    from zavsat.liberty.reader import arc_group, read_liberty, table_values
     lib = read_liberty(resolve_kit().liberty(cfg.shipped_liberty))
     i1, i2, _ = table_values(arc_group(lib, cfg.spine_flop, "Q", "CLK").one("cell_rise"))
     assert set(cfg.input_slew_ns) <= set(i1.tolist())

@@ -4,9 +4,11 @@ simulation, the clock gate's setup and hold, the readers, the shipped corner and
 temperature inversion of every new arc."""
 import pytest
 
-from zavsat import reference, sta
+from zavsat.reference import checks as reference
+from zavsat.signoff import sta
 from zavsat.cells import cell_info
-from zavsat.liberty import LibraryContent, read_liberty, write_liberty
+from zavsat.liberty.writer import LibraryContent, write_liberty
+from zavsat.liberty.reader import read_liberty
 
 LATCHES = ("sg13g2_dlhq_1", "sg13g2_dllrq_1")
 GATE = "sg13g2_slgcp_1"
@@ -130,7 +132,7 @@ def test_every_new_arc_has_a_calculator_and_ci_samples_the_heldout_gate(cfg, run
 
 
 def test_every_new_entry_type_passes_against_simulation(cfg, kit, run, full, every_cell_lib):
-    from zavsat import entries
+    from zavsat.liberty import entries
     gs = [g for g in full.facts["entries"] if g.name.startswith(LATCHES)]
     # the clock gate, left out of the main job's file, in a file of the writer's all the same
     gs += [g for g in entries.check_entries(cfg, kit, every_cell_lib, run.corner) if g.name.startswith(GATE)]
@@ -149,7 +151,7 @@ def test_every_new_entry_type_passes_against_simulation(cfg, kit, run, full, eve
 
 
 def test_yosys_maps_a_latch_and_the_clock_gate(cfg, full, every_cell_lib, tmp_path):
-    from zavsat import yosys
+    from zavsat.signoff import yosys
     ym = full.facts["yosys"]
     print(ym.cells)
     assert sum(ym.cells.get(c, 0) for c in cfg.latches) == 1

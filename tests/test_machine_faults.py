@@ -12,7 +12,8 @@ import sys
 import time
 from pathlib import Path
 
-from zavsat import cli, runner
+from zavsat import cli
+from zavsat.sim import runner
 from zavsat.config import load_config
 from standins import devices_ran, small_device_grid
 

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from zavsat import measure
+from zavsat.sim import measure
 
 pytestmark = pytest.mark.unit
 

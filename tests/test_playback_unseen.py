@@ -6,8 +6,7 @@ from __future__ import annotations
 import numpy as np
 import pytest
 
-from zavsat.devices.playback import (Playback, unoffered_points, unseen_gates, unseen_points, worst_figures,
-                                     worst_idsat)
+from zavsat.devices.playback import (Playback, unoffered_points, unseen_gates, unseen_points, worst_figures, worst_idsat)
 
 from test_gates import _sweeps
 

@@ -1,9 +1,9 @@
-"""How many runs go side by side (runner.py): ZAVSAT_JOBS when set (at least one), else the
+"""How many runs go side by side (sim/runner.py): ZAVSAT_JOBS when set (at least one), else the
 machine's cores; run_many and map_local size their pool to that, never past the number of
 items, and run in this process when that is one."""
 import pytest
 
-from zavsat import runner
+from zavsat.sim import runner
 
 pytestmark = pytest.mark.unit
 

@@ -2,32 +2,51 @@
 logic by simulation, and the faults planted on the characterisation side fail by value
 against it."""
 import ast
+import importlib.util
 import inspect
 
 import pytest
 
-from zavsat import reference
+from zavsat.reference import checks as reference
 from zavsat.cells import cell_info
 from zavsat.tables import Point
 
-ALLOWED = {"measure", "cells", "config", "kit", "libheader", "runner", "tables"}
+ALLOWED = {"sim.measure", "cells", "config", "kit", "liberty.header", "sim.runner", "tables"}
+
+
+def _imports(module) -> dict[str, set]:
+    """The zavsat modules a module imports (dotted under zavsat, relative imports resolved:
+    `from ..sim import measure` is sim.measure), each with the names taken from it."""
+    found: dict[str, set] = {}
+    package = module.__package__.split(".")
+    for n in ast.walk(ast.parse(inspect.getsource(module))):
+        if isinstance(n, ast.ImportFrom):
+            if n.level:
+                base = ".".join(package[:len(package) - n.level + 1] + ([n.module] if n.module else []))
+            else:
+                base = n.module or ""
+            if not base.startswith("zavsat"):
+                continue
+            for a in n.names:
+                whole = f"{base}.{a.name}"
+                if importlib.util.find_spec(base) and importlib.util.find_spec(base).submodule_search_locations \
+                        and importlib.util.find_spec(whole) is not None:
+                    found.setdefault(whole.removeprefix("zavsat."), set())
+                else:
+                    found.setdefault(base.removeprefix("zavsat."), set()).add(a.name)
+        elif isinstance(n, ast.Import):
+            for a in n.names:
+                if a.name.startswith("zavsat"):
+                    found.setdefault(a.name.removeprefix("zavsat."), set())
+    return found
 
 
 @pytest.mark.unit
 def test_reference_imports_nothing_from_the_characterisation():
-    tree = ast.parse(inspect.getsource(reference))
-    found = {}
-    for n in ast.walk(tree):
-        if isinstance(n, ast.ImportFrom) and n.level == 1 and n.module is None:     # from . import measure
-            for a in n.names:
-                found.setdefault(a.name, set())
-        elif isinstance(n, ast.ImportFrom) and n.level == 1:
-            found.setdefault(n.module, set()).update(a.name for a in n.names)
-        elif isinstance(n, ast.ImportFrom) and (n.module or "").startswith("zavsat"):
-            found.setdefault(n.module, set()).update(a.name for a in n.names)
+    found = _imports(reference)
     assert set(found) <= ALLOWED, set(found) - ALLOWED
     assert found.get("cells", set()) <= {"CellInfo"}          # pin roles only, no function logic
-    assert found.get("runner", set()) <= {"render_deck", "run_many"}
+    assert found.get("sim.runner", set()) <= {"render_deck", "run_many"}
 
 
 @pytest.mark.parametrize("fn, vals, want", [

@@ -4,9 +4,10 @@ corners of the ramp shares. No simulator."""
 import numpy as np
 import pytest
 
-from zavsat import heldout, inversion, pipeline
+from zavsat.calculator import heldout, inversion
+from zavsat import mainjob as pipeline
 from zavsat.cells import cell_info
-from zavsat.inversion import Entry, Target
+from zavsat.calculator.inversion import Entry, Target
 from zavsat.tables import ArcTable, Point, slew_share
 
 pytestmark = pytest.mark.unit
@@ -146,7 +147,7 @@ def test_a_report_past_its_line_limit_is_refused():
 def test_the_cost_ledger_closes_each_stage_at_its_mark(monkeypatch):
     """Each stage's runs, replays and CPU are what STATS gained between two marks; the
     report's lines split them into what builds the models and what checks them."""
-    from zavsat import runner
+    from zavsat.sim import runner
     monkeypatch.setitem(runner.STATS, "runs", 10)
     monkeypatch.setitem(runner.STATS, "cached", 4)
     monkeypatch.setitem(runner.STATS, "cpu_s", 60.0)

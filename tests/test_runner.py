@@ -5,7 +5,7 @@ import json
 import pytest
 
 from zavsat.kit import resolve_kit
-from zavsat.runner import (CacheError, SimulationError, deck_key, parse_measures, render, run_deck)
+from zavsat.sim.runner import CacheError, SimulationError, deck_key, parse_measures, render, run_deck
 
 DECK = """* tiny
 .lib cornerMOSlv.lib mos_tt

@@ -10,7 +10,8 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from zavsat import calculator, cli, devices, saved, spine
+from zavsat.calculator import scaling as calculator
+from zavsat import cli, devices, saved, library as spine
 from zavsat.devices import physics, tempco
 from zavsat.devices.currents import CellCurrents, IeffTable
 from zavsat.devices.model import DeviceModel

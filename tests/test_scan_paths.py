@@ -6,7 +6,7 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from zavsat import spine
+from zavsat import library as spine
 from zavsat.cells import cell_info, data_paths
 from zavsat.tables import ArcTable, Point
 
@@ -157,7 +157,7 @@ def test_the_check_runs_the_scd_paths_own_reference_against_the_written_table(cf
     """check_merged_paths asks the reference for the SCD path at the points and entries given
     and holds each kind of the runs to the arc's calculator there; an arc that stands for no
     other path runs nothing."""
-    from zavsat import reference
+    from zavsat.reference import checks as reference
     asked = []
 
     def check_flop(cfg_, kit, header, info, points, out, path, entries):

@@ -9,9 +9,10 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from zavsat import pipeline, shipped, spine
+from zavsat import mainjob as pipeline, library as spine
+from zavsat.signoff import shipped
 from zavsat.gates import Gate
-from zavsat.liberty import parse_liberty
+from zavsat.liberty.reader import parse_liberty
 from zavsat.tables import ArcTable
 
 EPS = 1e-6

@@ -90,18 +90,18 @@ def test_sdc_equals_spec(spec, sdc):
 
 
 def test_generated_sdc_equals_spec(cfg, spec, tmp_path):
-    from zavsat.sdc import write_sdc
+    from zavsat.signoff.sdc import write_sdc
     assert _sdc_values(write_sdc(cfg, tmp_path / "x.sdc", reset_port="rst_n").read_text()) == spec["sdc"]
 
 
 def test_derates_used_by_sta(cfg, spec, tmp_path):
-    from zavsat import sta
+    from zavsat.signoff import sta
     lib = tmp_path / "x.lib"
     lib.write_text('library (x) {\n  time_unit : "1ns";\n}\n')
     v = sta.design_vars([lib])
     assert v["timing_derate_early"] == spec["derates"]["timing_derate_early"]
     assert v["timing_derate_late"] == spec["derates"]["timing_derate_late"]
-    tcl = (ROOT / "src" / "zavsat" / "tcl" / "common.tcl").read_text()
+    tcl = (ROOT / "src" / "zavsat" / "signoff" / "tcl" / "common.tcl").read_text()
     assert "set_timing_derate -early $early" in tcl and "set_timing_derate -late $late" in tcl
     # slew_derate_from_library "shipped": our Liberty files copy it from the shipped header
     assert spec["derates"]["slew_derate_from_library"] == "shipped"

@@ -4,9 +4,10 @@ from pathlib import Path
 
 import pytest
 
-from zavsat import pipeline, spine, sta, yosys
-from zavsat.libheader import read_header
-from zavsat.liberty import compare_files, read_liberty
+from zavsat import mainjob as pipeline, library as spine
+from zavsat.signoff import sta, yosys
+from zavsat.liberty.header import read_header
+from zavsat.liberty.reader import compare_files, read_liberty
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -134,10 +135,10 @@ def test_left_out_arcs_one_failing_among_passing():
 @pytest.mark.unit
 def test_write_library_leaves_out_an_arc_a_cell_and_a_cell_without_arcs(kit, tmp_path):
     from types import SimpleNamespace
-    from zavsat.arcs import CellData
+    from zavsat.characterise.arcs import CellData
     from zavsat.cells import cell_info
     from zavsat.config import Corner
-    from zavsat.libheader import read_header
+    from zavsat.liberty.header import read_header
 
     def cell(name, *arcs):
         info = cell_info(name)

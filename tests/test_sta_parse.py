@@ -7,8 +7,8 @@ from pathlib import Path
 
 import pytest
 
-from zavsat import sta
-from zavsat.path import PathError, WrittenPath, complete_deck, lib_subckt_copy
+from zavsat.signoff import sta
+from zavsat.signoff.path import PathError, WrittenPath, complete_deck, lib_subckt_copy
 
 CASE = Path(__file__).parent / "cases" / "path"
 

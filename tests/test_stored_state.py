@@ -13,13 +13,15 @@ import re
 import numpy as np
 import pytest
 
-from zavsat import arcs, bench, stored_state as ss
+from zavsat.characterise import arcs
+from zavsat import bench
+from zavsat.sim import stored_state as ss
 from zavsat.cells import cell_info
 from zavsat.config import ConfigError
-from zavsat.libheader import read_header
-from zavsat.liberty import read_liberty, table_values
-from zavsat.runner import RunResult
-from zavsat.shipped import shipped_group
+from zavsat.liberty.header import read_header
+from zavsat.liberty.reader import read_liberty, table_values
+from zavsat.sim.runner import RunResult
+from zavsat.signoff.shipped import shipped_group
 from zavsat.tables import ArcTable, Point
 
 FLOP = "sg13g2_dfrbp_1"
@@ -319,7 +321,7 @@ def test_a_session_whose_output_is_not_at_rest_runs_the_full_stimulus(cfg, kit, 
     stored state is the settle's, not the stimulus's) is run again with the full stimulus, its
     entries from those runs, counted in FALLBACKS: just past the limit on each side, and NaN;
     just inside keeps the session's; a session without its rest measures is refused."""
-    from zavsat.runner import SimulationError
+    from zavsat.sim.runner import SimulationError
     info, p = cell_info(FLOP), Point(0.9, -40.0)
     n, m = len(cfg.input_slew_ns), len(cfg.load_pf)
     want = np.array([[(10 * i + j) * 1e-3 for j in range(m)] for i in range(n)])

@@ -82,7 +82,7 @@ def test_extracted_netlists_are_compared_with_the_shipped_tables(full):
 
 @pytest.mark.xfail(strict=True, raises=AssertionError, reason="UNMET.md: setup and hold of the flops and latches, scaled")
 def test_flops_and_latches_carry_setup_and_hold(cfg, full):
-    from zavsat.liberty import read_liberty
+    from zavsat.liberty.reader import read_liberty
     lib = read_liberty(full.spine.liberty)
     for cell in cfg.flops + cfg.latches:
         d = lib.one("cell", cell).one("pin", "D")

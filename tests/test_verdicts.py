@@ -18,7 +18,7 @@ when reported); a case just past the limit on each side (ours above and below th
 reference) that fails and just inside that passes, the limits read from cfg; removed or
 garbled input that fails; one item failing among several that pass. The OpenSTA texts
 below are in the format of sta 3.1.0's report_dcalc and report_checks between the
-markers of zavsat/tcl/dcalc_arcs.tcl, arrival.tcl and clock_gating.tcl (see the texts
+markers of zavsat/signoff/tcl/dcalc_arcs.tcl, arrival.tcl and clock_gating.tcl (see the texts
 copied from real runs in tests/test_sta_parse.py)."""
 from __future__ import annotations
 
@@ -29,9 +29,11 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from zavsat import entries, pipeline, shipped, sta
-from zavsat import path as pathmod
-from zavsat.path import PathError, PathResult
+from zavsat.liberty import entries
+from zavsat import mainjob as pipeline
+from zavsat.signoff import shipped, sta
+from zavsat.signoff import path as pathmod
+from zavsat.signoff.path import PathError, PathResult
 from zavsat.tables import ArcTable
 
 pytestmark = pytest.mark.unit

@@ -5,8 +5,8 @@ test fails when a max and a min (or an argmax and an argmin) change places.
 Covered here: the device extraction (devices/physics.py, devices/extraction.py), the
 temperature coefficients' worst residuals (devices/tempco.py), the worst lines of the
 devices' report (devices/report.py), the calculator's anchor residual and its refusal
-(calculator.py), the clock gate's setup and hold bisection (constraints.py), and the
-Liberty writer, which writes no max_* or min_* attribute (liberty.py). No simulator or
+(calculator/scaling.py), the clock gate's setup and hold bisection (characterise/constraints.py), and the
+Liberty writer, which writes no max_* or min_* attribute (liberty/writer.py). No simulator or
 EDA tool is started; the inputs are synthetic."""
 import inspect
 import math
@@ -17,8 +17,10 @@ import numpy as np
 import pytest
 
 from standins import HEADER
-from zavsat import calculator, constraints, liberty
-from zavsat.arcs import CellData
+from zavsat.calculator import scaling as calculator
+from zavsat.characterise import constraints
+from zavsat.liberty import reader, writer
+from zavsat.characterise.arcs import CellData
 from zavsat.cells import CellInfo
 from zavsat.config import Corner
 from zavsat.devices import DeviceSet, physics, tempco
@@ -400,7 +402,7 @@ def test_report_gives_the_worst_held_out_playback(cfg, position):
     assert gate.startswith("- PASS") and "measured 0.04," in gate and "worst nokit_nmos 10 x 0.13 um at 85 C" in gate
 
 
-# ================================================================== calculator.py
+# ================================================================== calculator/scaling.py
 
 DRIVE = calculator.Drive("n", "p")
 ANCHORS = [Point(v, t) for v in (0.75, 1.14, 1.58) for t in (-40.0, 55.0, 150.0)]
@@ -464,7 +466,7 @@ def _limit_case(anchor_position, entry_position):
 def test_anchor_residual_just_under_the_limit_passes(anchor_position, entry_position):
     tables, entry, measured = _limit_case(anchor_position, entry_position)
     assert measured == pytest.approx(_expected_residual(list(tables), 1.04)[0], rel=1e-6)
-    for limit in (measured * (1 + 1e-9), measured):      # "within the limit" (calculator.py) holds its edge
+    for limit in (measured * (1 + 1e-9), measured):      # "within the limit" (calculator/scaling.py) holds its edge
         calc = calculator.fit(tables, StandInCurrents(), DRIVE, limit, 9)
         assert calc.anchor_residual_rel == measured
 
@@ -494,7 +496,7 @@ def test_per_kind_limit_judges_each_kind_by_its_own_bound(entry_position):
     assert e.value.measured == measured and f" {kind}[" in str(e.value)
 
 
-# ================================================================== constraints.py
+# ================================================================== characterise/constraints.py
 
 NOM_S = 70e-12
 VDD_V = 1.2
@@ -587,11 +589,11 @@ def test_criteria_edges_on_each_side():
     assert not constraints.stays_low(0.1 * VDD_V, VDD_V)
 
 
-# ================================================================== liberty.py
+# ================================================================== liberty/writer.py
 
 
 
-def _names(g: liberty.Group):
+def _names(g: reader.Group):
     yield from g.attrs
     yield from g.complex
     for s in g.groups:
@@ -610,15 +612,15 @@ def test_liberty_writes_no_max_or_min_attribute(tmp_path):
     v = np.array([[0.1, 0.2], [0.15, 0.3]])
     arc = ArcTable("nokit_dfrbp_1", "CLK", "Q", "rising_edge", "non_unate", (0.02, 0.1), (0.001, 0.01),
                    v, 0.9 * v, 0.5 * v, 0.4 * v)
-    content = liberty.LibraryContent("nokit_lib", Corner("nokit_typ", "typ", 1.2, 25.0),
+    content = writer.LibraryContent("nokit_lib", Corner("nokit_typ", "typ", 1.2, 25.0),
                                      [CellData(info, [arc], {"CLK": 0.002, "D": 0.0015})])
-    path = liberty.write_liberty(tmp_path / "nokit.lib", content, HEADER, SimpleNamespace(stdcell_dir=tmp_path))
-    names = set(_names(liberty.read_liberty(path)))
+    path = writer.write_liberty(tmp_path / "nokit.lib", content, HEADER, SimpleNamespace(stdcell_dir=tmp_path))
+    names = set(_names(reader.read_liberty(path)))
     assert {"cell_rise", "capacitance", "timing_type"} <= names           # the reader saw the file
     assert not {n for n in names if n.startswith(("max_", "min_"))}, names
     # and no branch of the writer (the latch, the clock gate) has one in its text
-    src = "".join(inspect.getsource(f) for f in (liberty.write_liberty, liberty._cell, liberty._state_group,
-                                                 liberty._table))
+    src = "".join(inspect.getsource(f) for f in (writer.write_liberty, writer._cell, writer._state_group,
+                                                 writer._table))
     assert not re.findall(r"\b(?:max|min)_\w+\s*:", src)
 
 
@@ -649,7 +651,7 @@ def _mixed_errors(cfg, position):
 
 @pytest.mark.parametrize("position", POSITIONS)
 def test_held_out_class_gate_names_the_worst_by_its_own_allowance(cfg, position):
-    from zavsat import heldout
+    from zavsat.calculator import heldout
     ref, pred, (i, j) = _mixed_errors(cfg, position)
     p = Point(1.2, 25.0)
 
@@ -664,7 +666,7 @@ def test_held_out_class_gate_names_the_worst_by_its_own_allowance(cfg, position)
 
 @pytest.mark.parametrize("position", POSITIONS)
 def test_liberty_table_gate_names_the_worst_by_its_own_allowance(cfg, position):
-    from zavsat import entries
+    from zavsat.liberty import entries
     lim = cfg.limits
     ref, pred, (i, j) = _mixed_errors(cfg, position)
     slews, loads = (0.02, 0.1), (0.001, 0.02)
@@ -736,7 +738,7 @@ def _anchor_set(scale_at=None, f=1.0):
 
 @pytest.mark.parametrize("position", POSITIONS)
 def test_path_difference_is_the_greatest_over_points_and_kinds(position):
-    from zavsat import spine
+    from zavsat import library as spine
     at = (0, "cell_rise") if position == "first" else (1, "fall_transition")
     assert spine.path_difference(_anchor_set(), _anchor_set(at, 1.07)) == pytest.approx(0.07)
     assert spine.path_difference(_anchor_set(), _anchor_set(at, 0.93)) == pytest.approx(0.07)
@@ -746,7 +748,7 @@ def test_path_difference_is_the_greatest_over_points_and_kinds(position):
 def test_worst_path_difference_over_outputs_and_paths(position):
     """Two outputs, three data paths: the one path that differs by 7 % (on the first
     output's second path or the last output's last path) sets the figure."""
-    from zavsat import spine
+    from zavsat import library as spine
     outs, paths = ["Q", "Q_N"], [SimpleNamespace(name=n) for n in ("D", "SCD", "SCE")]
     odd = ("Q", "SCD") if position == "first" else ("Q_N", "SCE")
     anchors = {(o, p.name): _anchor_set((1, "cell_fall"), 1.07) if (o, p.name) == odd else _anchor_set()
@@ -796,7 +798,7 @@ def test_paths_merge_just_within_the_limit_either_way_and_in_either_order(cfg, s
     limit = cfg.limits.heldout_worst_rel
     d = limit * side
     anchors, outs, paths = _two_paths(1 + d if scd_slower else 1 / (1 + d), scd_first)
-    from zavsat import spine
+    from zavsat import library as spine
     assert spine.worst_path_difference(anchors, outs, paths) == pytest.approx(d, rel=1e-12)
     assert spine.paths_merge(anchors, outs, paths, limit) is merge
 
@@ -804,7 +806,7 @@ def test_paths_merge_just_within_the_limit_either_way_and_in_either_order(cfg, s
 @pytest.mark.parametrize("scd_first", [False, True])
 def test_paths_exactly_at_the_limit_merge(scd_first):
     """0.25 ns against 0.265625 ns: a difference of exactly 1/16, with no rounding."""
-    from zavsat import spine
+    from zavsat import library as spine
     anchors, outs, paths = _two_paths(1.0625, scd_first)
     assert spine.worst_path_difference(anchors, outs, paths) == 0.0625
     assert spine.paths_merge(anchors, outs, paths, 0.0625) is True
@@ -815,7 +817,7 @@ def test_paths_exactly_at_the_limit_merge(scd_first):
 def test_paths_that_one_direction_alone_would_merge_stay_apart(cfg, scd_first):
     """SCD = D / 1.051: relative to D the difference is 4.85 %, within 5 %; the D table as a
     prediction of the SCD path is 5.1 % off: the paths stay apart."""
-    from zavsat import spine
+    from zavsat import library as spine
     limit = cfg.limits.heldout_worst_rel
     anchors, outs, paths = _two_paths(1 / (1 + 1.02 * limit), scd_first)
     assert spine.path_difference(anchors[("Q", "D")], anchors[("Q", "SCD")]) < limit
@@ -828,7 +830,7 @@ def test_one_output_or_one_entry_decides_the_merge(cfg, odd, side, merge):
     """Every table of both paths agrees except one: Q_N's (the other output) entry (1, 0) of
     cell_fall at the second point, or Q's entry (0, 1) of rise_transition, or Q's whole
     first point; that one item, just past or just within the limit, decides."""
-    from zavsat import spine
+    from zavsat import library as spine
     limit = cfg.limits.heldout_worst_rel
     f = 1 + limit * side
     anchors, outs, paths = _two_paths(1.0, False)
@@ -843,14 +845,14 @@ def test_one_output_or_one_entry_decides_the_merge(cfg, odd, side, merge):
 
 
 def test_a_single_data_path_has_nothing_to_merge(cfg):
-    from zavsat import spine
+    from zavsat import library as spine
     anchors, outs, paths = _two_paths(1.0, False)
     assert spine.paths_merge(anchors, outs, paths[:1], cfg.limits.heldout_worst_rel) is False
 
 
 @pytest.mark.parametrize("limit", [0.0, -0.05, float("nan"), float("inf"), "five", None])
 def test_paths_merge_refuses_a_limit_that_is_not_a_positive_number(limit):
-    from zavsat import spine
+    from zavsat import library as spine
     anchors, outs, paths = _two_paths(1.0, False)
     with pytest.raises(ValueError, match="paths_merge: the limit"):
         spine.paths_merge(anchors, outs, paths, limit)
@@ -858,7 +860,7 @@ def test_paths_merge_refuses_a_limit_that_is_not_a_positive_number(limit):
 
 @pytest.mark.parametrize("garble", ["no SCD tables", "a point gone", "an entry not run", "no output"])
 def test_paths_merge_refuses_anchors_it_cannot_compare(cfg, garble):
-    from zavsat import spine
+    from zavsat import library as spine
     anchors, outs, paths = _two_paths(1.0, False)
     if garble == "no SCD tables":
         del anchors[("Q_N", "SCD")]
@@ -876,7 +878,7 @@ def test_paths_merge_refuses_anchors_it_cannot_compare(cfg, garble):
 @pytest.mark.parametrize("zero_on", ["D", "SCD"])
 def test_paths_whose_difference_is_not_finite_stay_apart(cfg, zero_on):
     """A zero delay on one path only: an infinite difference, never a merge."""
-    from zavsat import spine
+    from zavsat import library as spine
     anchors, outs, paths = _two_paths(1.0, False)
     anchors[("Q", zero_on)][Point(0.75, -40.0)].cell_rise[0, 0] = 0.0
     assert not np.isfinite(spine.worst_path_difference(anchors, outs, paths))
@@ -890,7 +892,7 @@ def test_pin_charge_integrates_the_current_until_the_crossing(edge):
     """A source current that grows linearly in time, i = a + b (t - t0), into a pin whose
     voltage ramps through the threshold: the capacitance is the charge up to the crossing
     over the step, a (t1 - t0) + b (t1 - t0)^2 / 2, computed here in plain arithmetic."""
-    from zavsat import reference
+    from zavsat.reference import checks as reference
     t = np.linspace(0.0, 10e-9, 1001) + 3.3e-12      # samples off the events' times
     vdd, lv = 1.2, 0.6
     t0 = 1.05e-9

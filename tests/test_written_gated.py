@@ -7,7 +7,7 @@ from types import SimpleNamespace
 
 import pytest
 
-from zavsat import pipeline
+from zavsat import mainjob as pipeline
 from zavsat.gates import Gate
 
 
@@ -34,7 +34,7 @@ def test_ci_writes_no_arc_without_its_held_out_gates(cfg, run, full):
     held-out gates, on every (VDD, T) of the specification's grid at heldout_sweep.ci_entries;
     every arc of a sequential cell in the written Liberty file is one of them; no
     'held-out gates of' gate fails the verdict."""
-    from zavsat.liberty import read_liberty
+    from zavsat.liberty.reader import read_liberty
     built = {fa.label: fa for fa in run.arcs}
     assert set(built) <= set(cfg.heldout_ci_arcs)
     n_grid = len(cfg.heldout.vdd_v) * len(cfg.heldout.temperature_c)

@@ -19,7 +19,7 @@ def _cpu_children() -> float:
 def bench_spine(cfg: Config, kit: Kit) -> dict:
     import os
 
-    from . import spine
+    from . import library as spine
     with tempfile.TemporaryDirectory() as cache, tempfile.TemporaryDirectory() as out:
         os.environ["ZAVSAT_CACHE"] = cache
         figures = {}
@@ -42,11 +42,13 @@ def bench_steps(cfg: Config, kit: Kit, old_step_ps: float = 1.0) -> dict:
     import dataclasses
     import os
 
-    from . import arcs, heldout, reference
+    from .characterise import arcs
+    from .calculator import heldout
+    from .reference import checks as reference
     from .tables import Point
     from .cells import cell_info
-    from .libheader import read_header
-    from .runner import STATS
+    from .liberty.header import read_header
+    from .sim.runner import STATS
     header = read_header(kit.liberty(cfg.shipped_liberty))
     info = cell_info(cfg.spine_flop)
     anchors = [Point(v, t) for v, t in cfg.anchor_corners]
@@ -77,9 +79,9 @@ def bench_steps(cfg: Config, kit: Kit, old_step_ps: float = 1.0) -> dict:
 def distributed_sample(cfg: Config, kit: Kit):
     """The fixed sample of the distributed benchmark and test: the flop's CK->Q tables
     at its first two anchors."""
-    from . import arcs
+    from .characterise import arcs
     from .cells import cell_info
-    from .libheader import read_header
+    from .liberty.header import read_header
     from .tables import Point
     header = read_header(kit.liberty(cfg.shipped_liberty))
     pts = [Point(v, t) for v, t in cfg.anchor_corners[:2]]
@@ -93,7 +95,7 @@ def bench_distributed(cfg: Config, kit: Kit, workers: int = 2) -> dict:
 
     from distributed import LocalCluster
 
-    from .runner import SCHEDULER, STATS, close_distributed
+    from .sim.runner import SCHEDULER, STATS, close_distributed
     figures = {}
     saved = os.environ.get("ZAVSAT_CACHE"), os.environ.get("ZAVSAT_JOBS")
     try:
@@ -141,7 +143,7 @@ def sample_tables(cfg: Config, kit: Kit, header, kind: str, cell: str, related: 
                   stored_state: bool) -> list:
     """The tables of one arc of STORED_STATE_SAMPLE (a combinational cell's every arc) at each
     point, run with stored-state edges or with the full stimulus: [ArcTable, ...] in a fixed order."""
-    from . import arcs
+    from .characterise import arcs
     from .cells import cell_info
     info = cell_info(cell)
     if kind == "flop":
@@ -161,9 +163,9 @@ def bench_stored_state(cfg: Config, kit: Kit) -> dict:
     that ran the full stimulus again (stored_state.FALLBACKS), their CPU in the stored figure."""
     import os
 
-    from . import stored_state as ss
-    from .libheader import read_header
-    from .runner import STATS
+    from .sim import stored_state as ss
+    from .liberty.header import read_header
+    from .sim.runner import STATS
     header = read_header(kit.liberty(cfg.shipped_liberty))
     points = sample_corners(cfg)
     figures: dict = {}

@@ -9,10 +9,10 @@ import sys
 from pathlib import Path
 
 from .config import ConfigError, load_config
-from .calculator import CalculatorError
+from .calculator.scaling import CalculatorError
 from .devices.spec import SpecError
 from .kit import KitError, resolve_kit
-from .liberty import compare_files
+from .liberty.reader import compare_files
 
 ROOT = Path(__file__).resolve().parents[2]
 SAMPLES = ROOT / "samples"
@@ -65,7 +65,7 @@ def _out_dir(path) -> Path:
 def cmd_run(a) -> int:
     import time
     t0 = time.monotonic()
-    from .pipeline import run_all
+    from .mainjob import run_all
     cfg = load_config(a.config)
     cfg.corner(a.corner or cfg.spine_corner)        # an unknown corner before anything runs
     kit = resolve_kit(a.kit or cfg.kit_name)
@@ -73,8 +73,8 @@ def cmd_run(a) -> int:
                   command=" ".join(["zavsat", *a.argv]))
     import resource
 
-    from .pipeline import summary_lines
-    from .runner import STATS
+    from .mainjob import summary_lines
+    from .sim.runner import STATS
     rc = 0 if res.ok else 1
     r = resource.getrusage(resource.RUSAGE_CHILDREN)
     _say(rc, *summary_lines(res), f"ngspice runs: {STATS['runs']} ({STATS['cached']} replayed from the cache), "
@@ -144,7 +144,7 @@ def cmd_devices(a) -> int:
 
     from . import devices
     from .devices import report as devreport
-    from .runner import STATS
+    from .sim.runner import STATS
     cfg = load_config(a.config)
     kit = resolve_kit(a.kit or cfg.kit_name)
     out = _out_dir(a.out)
@@ -174,7 +174,8 @@ def _calculators(cfg, kit, cell: str, model_dir: Path, arc: str | None = None) -
     """The saved calculators of a cell's arcs (its first arc first), or of the one named by
     arc ("related->pin"), rebuilt (from the simulation cache) when missing. A saved calculator
     built from another netlist than the one asked for is refused."""
-    from . import calculator, spine
+    from .calculator import scaling as calculator
+    from . import library as spine
     from .cells import cell_info
     cell_info(cell)                     # an unknown cell is an error before anything is built
     first = Path(model_dir) / spine.calculator_file(cell)
@@ -225,9 +226,9 @@ def cmd_liberty(a) -> int:
     """A Liberty file at any accepted (VDD, T): an ad-hoc corner named from V and T."""
     from .tables import Point
     from .cells import cell_info
-    from .libheader import read_header
-    from .liberty import LibraryContent, write_liberty
-    from . import spine
+    from .liberty.header import read_header
+    from .liberty.writer import LibraryContent, write_liberty
+    from . import library as spine
     cfg = load_config(a.config)
     corner = spine.adhoc_corner(cfg, a.vdd, a.temp)
     kit = resolve_kit(a.kit or cfg.kit_name)
@@ -254,9 +255,10 @@ def cmd_inversion(a) -> int:
     """The temperature-inversion supplies of every arc of a cell, calculator against a direct sweep."""
     import json
 
-    from . import inversion, reference
+    from .calculator import inversion
+    from .reference import checks as reference
     from .cells import cell_info
-    from .libheader import read_header
+    from .liberty.header import read_header
     cfg = load_config(a.config)
     kit = resolve_kit(a.kit or cfg.kit_name)
     info = cell_info(a.cell)
@@ -286,7 +288,7 @@ def cmd_inversion(a) -> int:
 
 def cmd_cache(a) -> int:
     """verify: check every entry's checksums; clean: remove damaged, incomplete and failed runs."""
-    from .runner import cache_root, clean_cache, verify_cache
+    from .sim.runner import cache_root, clean_cache, verify_cache
     root = Path(a.cache) if a.cache else cache_root()
     if a.action == "verify":
         good, bad = verify_cache(root)
@@ -320,15 +322,15 @@ ENVIRONMENT = """environment:
   ZAVSAT_SHARED   the shared folder with the kit spec tables (default ../shared)"""
 
 def _user_errors():
-    from .constraints import ConstraintError
+    from .characterise.constraints import ConstraintError
     from .devices.model import GeometryError
-    from .libheader import LibertyError
-    from .measure import MeasureError
-    from .path import PathError
-    from .runner import CacheError, CacheWriteError, SimulationError
+    from .liberty.header import LibertyError
+    from .sim.measure import MeasureError
+    from .signoff.path import PathError
+    from .sim.runner import CacheError, CacheWriteError, SimulationError
     from .saved import SavedModelError
-    from .sta import StaError
-    from .yosys import YosysError
+    from .signoff.sta import StaError
+    from .signoff.yosys import YosysError
     return (ConfigError, KitError, SpecError, CalculatorError, SimulationError, CacheError, CacheWriteError,
             LibertyError, MeasureError, GeometryError, StaError, YosysError, PathError, ConstraintError,
             SavedModelError)
@@ -435,7 +437,7 @@ def main(argv=None) -> int:
         sp.epilog, sp.formatter_class = ap.epilog, argparse.RawDescriptionHelpFormatter
     a = ap.parse_args(argv)
     a.argv = list(sys.argv[1:] if argv is None else argv)
-    from .runner import PROGRESS, SCHEDULER, stop_now
+    from .sim.runner import PROGRESS, SCHEDULER, stop_now
     if argv is None:
         # the command line: Ctrl-C ends every run at once (a caller of main() keeps its own)
         signal.signal(signal.SIGINT, stop_now)

@@ -138,7 +138,7 @@ class HvDevices:
 
 @dataclass(frozen=True)
 class AnchorPlacement:
-    """Where each entry's middle anchors go (anchors.py): within middle_range_v, on a
+    """Where each entry's middle anchors go (characterise/anchors.py): within middle_range_v, on a
     middle_step_v grid, at least middle_clearance_v from every held-out supply."""
     middle_range_v: tuple[float, float]
     middle_step_v: float

@@ -23,7 +23,7 @@ def spine_report(res, extra_gates=(), extra_lines=(), head=()) -> str:
               "against the independent deck (its own stimulus and measurement). Worst and RMS relative error "
               "per arc class and temperature (150 C: extrapolated):", "",
               "| class | T (C) | points | worst | RMS | worst at |", "|---|---|---|---|---|---|"]
-    from .heldout import summary
+    from .calculator.heldout import summary
     for r in summary(res.cfg, res.heldout):
         lines.append(f"| {r['class']} | {r['temperature_c']}{' (extrapolated)' if r['extrapolated'] == 1 else ''} | "
                      f"{r['points']} | {100 * r['worst_rel']:+.2f} % | {100 * r['rms_rel']:.2f} % | {r['worst_at']} |")
@@ -40,17 +40,6 @@ def write_report(path: Path, text: str) -> Path:
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(text)
-    return path
-
-
-def save_figure(fig, path: Path) -> Path:
-    """Lay out, write and close a matplotlib figure."""
-    import matplotlib.pyplot as plt
-    fig.tight_layout()
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    fig.savefig(path)
-    plt.close(fig)
     return path
 
 

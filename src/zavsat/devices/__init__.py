@@ -1,7 +1,9 @@
 """Stage 1, the devices: sweeps (sweep.py), extraction (extraction.py), temperature
 coefficients (tempco.py), the drive model continuous in T and geometry (model.py), the
 kit-spec comparison (spec.py), playback in ngspice (playback.py) and the Id(VGS, VDS)
-surfaces of the cells' own transistors (surface.py)."""
+surfaces of the cells' own transistors (surface.py). Reads the kit's device models and the
+configuration's sweeps; writes the extraction CSV and devices.json (the saved models the
+calculator draws on)."""
 from __future__ import annotations
 
 import csv
@@ -10,7 +12,7 @@ from pathlib import Path
 
 from ..config import Config
 from ..kit import Kit
-from ..runner import map_local
+from ..sim.runner import map_local
 from . import currents, extraction, model, physics, playback, spec, surface, sweep, tempco
 from .extraction import DevicePoint
 from .model import DeviceModel

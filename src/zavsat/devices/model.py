@@ -157,7 +157,7 @@ def build_model(points: list[DevicePoint], fit_range_c: tuple[float, float], ref
             if not pts:
                 raise ValueError(f"{use[0].device}: no points at {w:g} x {l:g} um: the geometry grid has a hole")
             jobs.append((pts, w, l, fit_range_c))
-    from ..runner import map_local
+    from ..sim.runner import map_local
     fits = dict(zip([(w, l) for _, w, l, _ in jobs], map_local(_joint_fit, jobs)))
     p0 = use[0]
     temps = tuple(sorted({p.temperature_c for p in use}))

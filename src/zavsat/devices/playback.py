@@ -16,7 +16,7 @@ import numpy as np
 
 from ..config import Config
 from ..kit import Kit
-from ..runner import render_deck, run_many
+from ..sim.runner import render_deck, run_many
 from . import physics
 from .model import DeviceModel
 from .sweep import _fname

@@ -13,7 +13,7 @@ import numpy as np
 from .. import gates
 from ..config import Config
 from ..kit import Kit
-from ..runner import render_deck, run_many
+from ..sim.runner import render_deck, run_many
 from . import physics
 from .extraction import DevicePoint
 

@@ -10,7 +10,7 @@ import numpy as np
 
 from ..config import Config
 from ..kit import Kit
-from ..runner import render_deck, run_many
+from ..sim.runner import render_deck, run_many
 
 _INST = re.compile(r"^[XM]\S*\s+\S+\s+\S+\s+\S+\s+\S+\s+(sg13_lv_[np]mos)\s+(.*)$", re.I)
 _KV = re.compile(r"(\w+)\s*=\s*([^\s]+)")

@@ -1,6 +1,6 @@
 """Device sweeps in ngspice: one session per device, W x L and temperature, holding
 its Id-Vg curves (|VDS| = the threshold bias, the spec's swing bias and every supply)
-and Na et al.'s IH and IL over the supply. Results are cached by deck (runner.py)."""
+and Na et al.'s IH and IL over the supply. Results are cached by deck (sim/runner.py)."""
 from __future__ import annotations
 
 from dataclasses import dataclass
@@ -9,7 +9,7 @@ import numpy as np
 
 from ..config import Config
 from ..kit import Kit
-from ..runner import RunResult, render_deck, run_many
+from ..sim.runner import RunResult, render_deck, run_many
 
 
 @dataclass(frozen=True)

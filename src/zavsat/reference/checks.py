@@ -1,11 +1,11 @@
 """The independent reference: simulations that the Liberty entries, the anchors and the
 calculator's predictions are compared with.
 
-It shares no code with the direct characterisation (arcs.py) beyond the runner that
+It shares no code with the direct characterisation (characterise/arcs.py) beyond the runner that
 executes ngspice and the kit's netlist: its own decks (PWL stimuli, waveforms written
 out), its own instance lines from the port order it reads off the netlist's .subckt
 line, its own ramps built from the shipped header's thresholds, its own measurement
-(measure.py, numpy on the waveforms), and its own reading of Liberty function strings.
+(sim/measure.py, numpy on the waveforms), and its own reading of Liberty function strings.
 What it reports about a cell's logic (timing sense, functions, the flop's next state,
 clear and Q_N) it finds by simulation, never from cells.toml's strings."""
 from __future__ import annotations
@@ -15,13 +15,13 @@ import re
 
 import numpy as np
 
-from . import measure
-from .cells import CellInfo
-from .config import Config
-from .kit import Kit
-from .libheader import Header
-from .runner import render_deck, run_many
-from .tables import ArcTable, Point
+from ..sim import measure
+from ..cells import CellInfo
+from ..config import Config
+from ..kit import Kit
+from ..liberty.header import Header
+from ..sim.runner import render_deck, run_many
+from ..tables import ArcTable, Point
 
 # Stimulus times sit off the simulator's step grid (ngspice 45 stops with "timestep too
 # small" when a breakpoint or the stop time lands on a multiple of the maximum step),

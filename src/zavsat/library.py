@@ -8,15 +8,18 @@ from pathlib import Path
 
 import numpy as np
 
-from . import anchors as placing
-from . import arcs, calculator, devices, gates, heldout, reference
-from .arcs import CellData
+from .characterise import anchors as placing
+from .characterise import arcs
+from .calculator import scaling as calculator, heldout
+from . import devices, gates
+from .reference import checks as reference
+from .characterise.arcs import CellData
 from .tables import ArcTable, Point
 from .cells import cell_info
 from .config import Config, Corner
 from .kit import Kit
-from .libheader import Header, read_header
-from .liberty import LibraryContent, write_liberty
+from .liberty.header import Header, read_header
+from .liberty.writer import LibraryContent, write_liberty
 
 
 @dataclass
@@ -398,7 +401,7 @@ def run_spine(cfg: Config, kit: Kit, out_dir: Path, corner_name: str | None = No
     out_dir.mkdir(parents=True, exist_ok=True)
     header = read_header(kit.liberty(cfg.shipped_liberty))
 
-    from .runner import StageCost
+    from .sim.runner import StageCost
     cost = StageCost()
     # stage 1: devices
     dev = devices.extract_devices(cfg, kit, kit_spec)
@@ -499,7 +502,7 @@ def sequential_cell_data(cfg: Config, kit: Kit, header: Header, info, tables: li
     capacitances and, for a clock gate, its enables' setup and hold, run directly there."""
     cd = CellData(info, tables, *arcs.run_pin_caps(cfg, kit, header, info, p))
     if info.kind == "clock_gate":
-        from .constraints import clock_gate_constraints
+        from .characterise.constraints import clock_gate_constraints
         cd.constraints = clock_gate_constraints(cfg, kit, header, info, p)
     return cd
 

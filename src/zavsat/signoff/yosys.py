@@ -9,8 +9,8 @@ from dataclasses import dataclass
 from importlib import resources
 from pathlib import Path
 
-from .liberty import read_liberty
-from .runner import render
+from ..liberty.reader import read_liberty
+from ..sim.runner import render
 
 # ABC's own note on a purely combinational network, not a warning about the library,
 # and read_slang's summary line when it found nothing to warn of.

@@ -22,7 +22,7 @@ from dataclasses import dataclass, field
 from importlib import resources
 from pathlib import Path
 
-from .kit import Kit
+from ..kit import Kit
 
 CACHE_VERSION = 2
 FAILED_KEPT = 20                      # failed/ keeps the newest run folders only
@@ -86,7 +86,7 @@ class _StrictTemplate(string.Template):
 
 
 def template_text(name: str) -> str:
-    return resources.files("zavsat").joinpath(f"decks/{name}").read_text()
+    return resources.files("zavsat.sim").joinpath(f"decks/{name}").read_text()
 
 
 def render(template: str, values: dict) -> str:

@@ -9,13 +9,13 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from .cells import CellInfo, DataPath, data_paths, sensitizing, timing_sense
-from .config import Config, ConfigError
-from .kit import Kit
-from .libheader import Header, LibertyError
-from . import stored_state as ss
-from .runner import render_deck, run_many
-from .tables import ArcTable, Point
+from ..cells import CellInfo, DataPath, data_paths, sensitizing, timing_sense
+from ..config import Config, ConfigError
+from ..kit import Kit
+from ..liberty.header import Header, LibertyError
+from ..sim import stored_state as ss
+from ..sim.runner import render_deck, run_many
+from ..tables import ArcTable, Point
 
 
 # Stimulus times are shifted off the simulator's step grid: ngspice 45 stops with

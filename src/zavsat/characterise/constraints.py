@@ -10,7 +10,7 @@ edge is the test pulse's rising crossing. The pin's crossing sits s before that 
 (setup) or h after it (hold). CLK is low from the start of the run, and the test pulse
 is high for period/2 between its crossings.
 
-Criteria (reference_constraints.py implements the same definitions on its own):
+Criteria (reference/constraints.py implements the same definitions on its own):
 
 - nominal delay: GCLK's rising delay from a CLK edge (delay threshold to delay
   threshold) with the pin risen long before that edge: the same clock pulse with the
@@ -43,12 +43,12 @@ import math
 from dataclasses import dataclass
 
 from .arcs import GRID_OFFSET_NS, STOP_PAD_NS, instance_line, ramp_ns
-from .cells import CellInfo
-from .config import Config
-from .kit import Kit
-from .libheader import Header
-from .runner import render_deck, run_many
-from .tables import Point
+from ..cells import CellInfo
+from ..config import Config
+from ..kit import Kit
+from ..liberty.header import Header
+from ..sim.runner import render_deck, run_many
+from ..tables import Point
 
 PUSHOUT_LIMIT = 1.10        # a whole pulse's delay: at most this times the nominal delay
 GLITCH_FRAC = 0.10          # a quiet GCLK: its peak stays below this fraction of VDD

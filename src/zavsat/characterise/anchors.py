@@ -21,9 +21,9 @@ from dataclasses import dataclass
 import numpy as np
 from scipy.optimize import lsq_linear
 
-from . import calculator
-from .config import Config
-from .tables import ArcTable, Point
+from ..calculator import scaling as calculator
+from ..config import Config
+from ..tables import ArcTable, Point
 
 SCAN_STEP_V = 0.005                 # the first fit's scan for its crossing
 
@@ -95,7 +95,7 @@ def first_fit(currents, drive, points: list[Point], values, t_mid_c: float) -> n
 def predicted_crossing(currents, drive, coef: np.ndarray, t_mid_c: float, r: Rule) -> float | None:
     """The lowest supply of the accepted range where the first fit's delay(T1) - delay(T2)
     changes sign, None where it does not."""
-    from .inversion import first_root
+    from ..calculator.inversion import first_root
     t1, t2 = r.pair_c
 
     def g(v):

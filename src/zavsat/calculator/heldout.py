@@ -9,9 +9,9 @@ from pathlib import Path
 
 import numpy as np
 
-from . import gates
-from .tables import ArcTable, Point
-from .config import Config
+from .. import gates
+from ..tables import ArcTable, Point
+from ..config import Config
 
 
 ARC_CLASSES = ("flop CK->Q", "flop CK->Q_N", "latch enable->Q", "latch D->Q", "clock gate CLK->GCLK")
@@ -199,7 +199,7 @@ def class_histograms(path: Path, classes: dict[str, list[tuple[str, dict]]], tit
     for ax in axs[-1]:
         ax.set_xlabel("calculator vs direct (%)", fontsize=8)
     fig.suptitle(title, fontsize=9)
-    from .report import save_figure
+    from ..figures import save_figure
     return save_figure(fig, path)
 
 

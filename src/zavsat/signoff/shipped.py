@@ -12,13 +12,14 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from . import arcs, gates
-from .tables import ArcTable, Point
-from .cells import cell_info
-from .config import Config
-from .kit import Kit
-from .libheader import read_header
-from .liberty import Group, read_liberty, table_values
+from ..characterise import arcs
+from .. import gates
+from ..tables import ArcTable, Point
+from ..cells import cell_info
+from ..config import Config
+from ..kit import Kit
+from ..liberty.header import read_header
+from ..liberty.reader import Group, read_liberty, table_values
 
 KINDS = ArcTable.KINDS
 
@@ -54,7 +55,7 @@ def shipped_values(cfg: Config, lib: Group, cell: str, pin: str, related: str, w
     """The shipped tables of one arc, (kind, slew, load) in ns, at our grid's slews and loads,
     which are shipped index values: exactly on the grid, never interpolated; a slew or load
     that is not a shipped index is a KeyError naming the indices."""
-    from .liberty import time_scale_ns
+    from ..liberty.reader import time_scale_ns
     t = shipped_group(lib, cell, pin, related, when)
     scale = time_scale_ns(lib)
     out = []

@@ -3,7 +3,7 @@ from __future__ import annotations
 
 from pathlib import Path
 
-from .config import Config
+from ..config import Config
 
 
 def sdc_text(cfg: Config, reset_port: str, data_ports=("d", "b")) -> str:

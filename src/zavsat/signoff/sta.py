@@ -35,9 +35,9 @@ def sta_executable() -> str:
 
 
 def tcl_script(name: str) -> Path:
-    p = Path(str(resources.files("zavsat").joinpath(f"tcl/{name}")))
+    p = Path(str(resources.files("zavsat.signoff").joinpath(f"tcl/{name}")))
     if not p.is_file():
-        raise StaError(f"no Tcl script {name!r} in zavsat/tcl")
+        raise StaError(f"no Tcl script {name!r} in zavsat/signoff/tcl")
     return p
 
 
@@ -84,7 +84,7 @@ def tail(text: str, n: int = 30) -> str:
 
 
 def run_sta(script: str, variables: dict, workdir: Path) -> str:
-    """Run zavsat/tcl/<script> in workdir with the given Tcl variables; return stdout.
+    """Run zavsat/signoff/tcl/<script> in workdir with the given Tcl variables; return stdout.
 
     Raises StaError when sta exits non-zero or prints any Warning or Error line.
     The output is also kept in workdir/<script stem>.log.
@@ -121,7 +121,7 @@ def design_vars(liberties: Sequence[Path] | Path, verilog=None, top=None, spef=N
     if verilog is not None and not top:
         raise StaError("a Verilog netlist needs its top module name")
     res = lambda f: "" if f is None else str(Path(f).resolve())  # noqa: E731
-    from .config import load_config
+    from ..config import load_config
     d = load_config().derates    # the spec's timing derates, applied after the SDC
     return {"liberties": [res(f) for f in libs], "verilog": res(verilog), "top": top or "",
             "spef": res(spef), "sdc": res(sdc), "sdf": res(sdf),

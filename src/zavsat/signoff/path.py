@@ -19,10 +19,10 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import gates
-from .config import Config, Corner
-from .kit import Kit
-from .runner import SimulationError, run_many
+from .. import gates
+from ..config import Config, Corner
+from ..kit import Kit
+from ..sim.runner import SimulationError, run_many
 from . import sta
 
 SUPPLY_TOL_V = 1e-3
@@ -343,7 +343,7 @@ def path_gate(results, rel: float, name: str) -> gates.Gate:
     return gates.Gate(g.name, g.measured, g.limit, g.ok, detail + ")")
 
 
-CASE_DIR = Path(__file__).resolve().parents[2] / "tests" / "cases" / "path"
+CASE_DIR = Path(__file__).resolve().parents[3] / "tests" / "cases" / "path"
 
 
 def run_path(cfg: Config, kit: Kit, liberties, corner: Corner, workdir: Path, *,

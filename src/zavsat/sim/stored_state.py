@@ -21,7 +21,7 @@ from __future__ import annotations
 
 import re
 
-from .kit import Kit
+from ..kit import Kit
 
 LEAD_NS = 0.05             # the state is read this long before a measured edge's ramp starts
 STOP_FRAC = 0.1            # an edge run ends when the output is within this fraction of its end rail
@@ -160,7 +160,7 @@ def edge_gates(full, stored, name: str) -> tuple:
     zero delay are refused (ValueError naming the gate), never passed."""
     import numpy as np
 
-    from .gates import Gate, _limit, _pairs, worst_rel
+    from ..gates import Gate, _limit, _pairs, worst_rel
     full, stored = list(full), list(stored)
     if len(full) != len(stored):
         raise ValueError(f"{name}: {len(stored)} stored-state tables against {len(full)} full-stimulus ones")

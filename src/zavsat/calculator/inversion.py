@@ -7,7 +7,7 @@ Two supplies per entry, each from the calculator and from a direct sweep:
 Each is the lowest supply of the accepted range where the sign changes; "none in the
 range" is an answer too, and both sides must give it.
 
-The direct sweep runs the independent reference (reference.py) on the spec's held-out supplies at
+The direct sweep runs the independent reference (reference/checks.py) on the spec's held-out supplies at
 each temperature it needs, then narrows the first bracket on VDD to
 inversion.supply_tolerance_v by secant steps safeguarded by bisection (all brackets of a
 round run in parallel).
@@ -31,10 +31,10 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import brentq
 
-from . import gates
-from .tables import Point
-from .calculator import ArcCalculator
-from .config import Config
+from .. import gates
+from ..tables import Point
+from .scaling import ArcCalculator
+from ..config import Config
 
 EDGES = {"rise": "cell_rise", "fall": "cell_fall"}
 SCAN_STEP_V = 0.005                 # the calculator's scan before its root is refined
@@ -465,7 +465,7 @@ def plot_locus(path: Path, cfg: Config, inv: Inversion) -> Path:
     axs[0].legend(fontsize=6)
     fig.suptitle(f"{inv.cell}: V_inv(T) line calculator, o direct; V_cross at mid-pair: x calculator, "
                  "square direct", fontsize=8)
-    from .report import save_figure
+    from ..figures import save_figure
     return save_figure(fig, path)
 
 

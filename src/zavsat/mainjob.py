@@ -6,7 +6,10 @@ from pathlib import Path
 
 import numpy as np
 
-from . import entries, gates, inversion, shipped, spine, yosys
+from .liberty import entries
+from . import gates, library as spine
+from .calculator import inversion
+from .signoff import shipped, yosys
 from .config import Config
 from .kit import Kit
 from .report import short_report, spine_report, write_report
@@ -72,8 +75,8 @@ def summary_lines(res: "RunAll", limit: int = 20) -> list[str]:
         out.append(f"  ... and {len(failed) - len(shown)} more (the report's verdict)")
     left = res.facts.get("left_out", [])
     out.append("left out (its model missed an accuracy gate): " + (", ".join(lo.arc for lo in left) or "nothing"))
-    from .heldout import class_summary
-    from .spine import held_out_classes
+    from .calculator.heldout import class_summary
+    from .library import held_out_classes
     for r in class_summary(res.spine.cfg, held_out_classes(res.spine.arcs)):
         if r["temperature_c"] == "all" and r["kind"] in ("cell_rise", "cell_fall"):
             out.append(f"held-out {r['arc_class']} {r['kind']}: worst {100 * r['worst_rel']:+.2f} % "
@@ -138,8 +141,9 @@ def run_all(cfg: Config, kit: Kit, out_dir: Path, corner_name: str | None = None
       (cfg.inversion_ci_locus); the others get V_cross alone.
     An arc or cell whose model misses an accuracy gate is left out of the Liberty file,
     named in the report and in summary.json; every gate of what is written is the verdict's."""
-    from . import path as pathmod
-    from . import reference, sta
+    from .signoff import path as pathmod
+    from .reference import checks as reference
+    from .signoff import sta
     from .devices import report as devreport
     from .devices.playback import in_sample_gate, unseen_gates
 
@@ -201,7 +205,7 @@ def run_all(cfg: Config, kit: Kit, out_dir: Path, corner_name: str | None = None
         arc_lines.append(f"| {fa.label} | {100 * fa.calc.anchor_residual_rel:.1f} % | {n_run} | "
                          + (" | ".join(f"{'PASS' if g else 'FAIL'} {g.measured:.3f}" for g in fa.gates) if fa.gates
                             else "not in this job's sample (heldout_sweep.ci_arcs) | | |") + " |")
-    from .heldout import summary
+    from .calculator.heldout import summary
     arc_lines += ["", "Held-out worst and RMS relative error per arc and class, over every (VDD, T) of the grid "
                   "and every entry run:", "", "| arc | class | points | worst | RMS | worst at |",
                   "|---|---|---|---|---|---|"]
@@ -214,8 +218,8 @@ def run_all(cfg: Config, kit: Kit, out_dir: Path, corner_name: str | None = None
     arc_lines += ["", "Held-out worst and RMS relative error per arc class and kind, pooled over the arcs of the class "
                   "that ran held-out points (`heldout_summary.csv` adds each temperature):", "",
                   "| arc class | kind | arcs | points | worst | RMS | worst at |", "|---|---|---|---|---|---|---|"]
-    from .heldout import class_summary
-    from .spine import held_out_classes
+    from .calculator.heldout import class_summary
+    from .library import held_out_classes
     classes = held_out_classes(res.arcs)
     for r in class_summary(cfg, classes):
         if r["temperature_c"] == "all":
@@ -305,7 +309,7 @@ def run_all(cfg: Config, kit: Kit, out_dir: Path, corner_name: str | None = None
                            + [f"![{p.stem}]({p.name})" for p in pngs], head)
     failed = [g for g in verdict if not g]
     if failed:
-        from .liberty import mark_failed
+        from .liberty.writer import mark_failed
         mark_failed(res.liberty, failed)
         details += "\n## VERDICT: FAIL\n\n" + "\n".join(f"- {g.line()}" for g in failed) + "\n"
     spine.write_verdict(res, failed)
@@ -332,7 +336,7 @@ def dcalc_every_arc(cfg: Config, res, workdir: Path) -> tuple[gates.Gate, list]:
     """OpenSTA's report_dcalc on every arc of every written cell against the calculator's
     own number at the same slew and load (a flop arc's calculator; a directly
     characterised cell's table), read the way a table-lookup delay calculator reads it."""
-    from . import sta
+    from .signoff import sta
     verilog, sdc, arcs = sta.dcalc_netlist(res.cells, workdir, DCALC_SLEWS_NS, DCALC_LOADS_PF)
     got = sta.cells_dcalc([res.liberty], verilog, "zavsat_cells", sdc, arcs, workdir)
     return every_arc_gate(cfg, res, got), got
@@ -343,7 +347,7 @@ def every_arc_gate(cfg: Config, res, got) -> gates.Gate:
     edge against the calculator of its arc (res.arcs, but those with a `when`) at the
     corner's VDD and temperature, or else its written table (res.cells); every arc of
     every written cell must be reported on both output edges."""
-    from .calculator import bilinear
+    from .calculator.scaling import bilinear
     calcs = {(fa.info.name, fa.related, fa.out): fa for fa in res.arcs if not fa.predicted.when}
     tables = {(cd.info.name, a.related_pin, a.pin): a for cd in res.cells for a in cd.arcs}
     c = res.corner
@@ -368,7 +372,7 @@ def path_dcalc_gate(cfg: Config, dc, cells) -> gates.Gate:
     against the written tables of its cells (cells: CellData), read bilinearly at the
     slew and load OpenSTA used; each arc on the path must be reported on both output
     edges."""
-    from .calculator import bilinear
+    from .calculator.scaling import bilinear
     calcs = {cd.info.name: cd for cd in cells}
 
     def ref_of(arc):
@@ -460,8 +464,8 @@ def gating_gate(cell: str, found) -> gates.Gate:
 
 def anchor_lines(cfg: Config, arcs) -> list[str]:
     """Each arc's anchors by entry: the outer supplies are every entry's; the middle supply
-    is the entry's own (anchors.py)."""
-    from .anchors import rule
+    is the entry's own (characterise/anchors.py)."""
+    from .characterise.anchors import rule
     r = rule(cfg)
     t = arcs[0].calc.template
     ij = [(i, j) for i in range(len(t.slews_ns)) for j in range(len(t.loads_pf))]

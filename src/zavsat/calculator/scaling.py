@@ -52,9 +52,9 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import lsq_linear
 
-from .tables import ArcTable, Point
-from .devices.currents import CellCurrents
-from .devices.surface import TransistorSize
+from ..tables import ArcTable, Point
+from ..devices.currents import CellCurrents
+from ..devices.surface import TransistorSize
 
 TERMS = ("scale", "drive_n", "drive_p", "threshold_n", "threshold_p", "curvature", "ramp")
 BASE_TERMS = 6                      # the drive form's constants; the ramp's k (ns per ns of slew) is the last
@@ -88,7 +88,7 @@ class Drive:
 
 def output_drive(kit, cell: str, pin: str, currents: CellCurrents) -> Drive:
     """The rule: the nMOS and the pMOS whose drain (or source) is the output pin."""
-    from .devices.surface import _INST, _KV, _num
+    from ..devices.surface import _INST, _KV, _num
     found = {}
     for line in kit.cell_subckt(cell).splitlines()[1:]:
         parts = line.split()
@@ -269,7 +269,7 @@ def drive_sensitivities(currents: CellCurrents, size: TransistorSize, vdd_v: flo
     transistor's own geometry."""
     from dataclasses import replace
 
-    from .devices import physics
+    from ..devices import physics
     m = currents.model(size)
     w, l = currents.model_width(size), size.l_um
     lo, p, hi = (m.params(temperature_c + s, w, l) for s in (-step_k, 0.0, step_k))
@@ -389,7 +389,7 @@ def save(path: Path, calc: ArcCalculator, *, kit=None, cfg=None) -> Path:
     stage's Ieff tables and the device models; with the provenance it was built from (the
     commit, and given kit and cfg the kit, the cell's netlist and the configuration's
     sha256) and a checksum of the whole (saved.write): load refuses a file edited since."""
-    from . import devices, saved
+    from .. import devices, saved
     t = calc.template
     tabs = {}
     for name, size in (("n", calc.drive.n), ("p", calc.drive.p)):
@@ -415,8 +415,8 @@ def load(path: Path) -> ArcCalculator:
     """The calculator saved at path. A file that cannot be read, is not JSON, has no
     checksum or does not match it (edited or damaged since it was written), or does not
     hold a whole calculator, is a CalculatorError naming the file."""
-    from . import devices, saved
-    from .devices.currents import IeffTable
+    from .. import devices, saved
+    from ..devices.currents import IeffTable
     try:
         d = saved.read(path, SAVED_KIND, "saved calculator", "remove it to have it rebuilt, or give another "
                        "--model-dir")

@@ -1,6 +1,6 @@
 """Stage 10: every Liberty entry type written (delays, transitions, pin capacitances,
 timing_sense, functions, the ff group) against the independent reference
-(reference.py), read back from the written file with its own units. Senses, functions
+(reference/checks.py), read back from the written file with its own units. Senses, functions
 and the ff group are compared with what the reference simulates, never with the
 strings the writer printed them from.
 
@@ -16,15 +16,16 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from . import gates, reference
-from .arcs import level_arcs
-from .cells import CellInfo, data_paths, load_cells
-from .config import Config, Corner
-from .constraints import TIMING_TYPES as CONSTRAINT_TYPES
-from .kit import Kit
-from .libheader import read_header
-from .liberty import Group, read_liberty, table_values, time_scale_ns
-from .tables import ArcTable, Point
+from .. import gates
+from ..reference import checks as reference
+from ..characterise.arcs import level_arcs
+from ..cells import CellInfo, data_paths, load_cells
+from ..config import Config, Corner
+from ..characterise.constraints import TIMING_TYPES as CONSTRAINT_TYPES
+from ..kit import Kit
+from .header import read_header
+from .reader import Group, read_liberty, table_values, time_scale_ns
+from ..tables import ArcTable, Point
 
 _CAP_SCALE_PF = {"ff": 1e-3, "pf": 1.0, "nf": 1e3}
 
@@ -465,9 +466,9 @@ def pin_cap_gates(cell: str, written: dict, caps: dict, cs: float, rel: float) -
 
 def constraint_gates(cfg: Config, kit: Kit, header, info, cg, p: Point, ts: float) -> list[gates.Gate]:
     """Each written setup and hold value of a cell's input pins against the reference's own
-    simulation (reference_constraints.py): the pin's change a margin later than the written
+    simulation (reference/constraints.py): the pin's change a margin later than the written
     value must pass and a margin earlier fail. A gate per pin, timing type and edge."""
-    from . import reference_constraints
+    from ..reference import constraints as reference_constraints
     reqs, names = [], []
     for pin in info.inputs:
         for t in [t for g in cg.find("pin", pin) for t in g.find("timing")]:

@@ -1,12 +1,12 @@
 """The independent check of the clock gate's setup and hold constraints.
 
-It shares no code with constraints.py or arcs.py: its own deck (PWL stimuli, one clock
+It shares no code with characterise/constraints.py or characterise/arcs.py: its own deck (PWL stimuli, one clock
 pulse, waveforms written out), the independent reference's instance line (from the port
-order on the netlist's .subckt line), ramps and thresholds (reference.py, from the shipped
-header), and its own measurement in numpy (measure.py). A written value v is right when the pin's change at
+order on the netlist's .subckt line), ramps and thresholds (checks.py, from the shipped
+header), and its own measurement in numpy (sim/measure.py). A written value v is right when the pin's change at
 v + margin passes and at v - margin fails, margin = max(5 % of |v|, 2 ps).
 
-The definitions (the same as constraints.py's, implemented here on their own):
+The definitions (the same as characterise/constraints.py's, implemented here on their own):
 
 - times are where a waveform crosses the header's delay threshold; the clock edge is
   CLK's rising crossing, and the pin's change sits v before it (setup) or v after it
@@ -23,14 +23,14 @@ from __future__ import annotations
 
 import numpy as np
 
-from . import measure
-from .cells import CellInfo
-from .config import Config
-from .kit import Kit
-from .libheader import Header
-from .reference import OFF_GRID_NS, STOP_AFTER_NS, dut, full_ramp_ns, thresholds
-from .runner import render_deck, run_many
-from .tables import Point
+from ..sim import measure
+from ..cells import CellInfo
+from ..config import Config
+from ..kit import Kit
+from ..liberty.header import Header
+from .checks import OFF_GRID_NS, STOP_AFTER_NS, dut, full_ramp_ns, thresholds
+from ..sim.runner import render_deck, run_many
+from ..tables import Point
 
 
 DELAY_RATIO_MAX = 1.10        # a whole pulse: at most this times the nominal delay

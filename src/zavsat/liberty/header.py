@@ -1,5 +1,5 @@
 """The shipped Liberty file is read for its header only (thresholds, derate, units) and,
-in the shipped-corner comparison, for its reference tables (shipped.py)."""
+in the shipped-corner comparison, for its reference tables (signoff/shipped.py)."""
 from __future__ import annotations
 
 import re
