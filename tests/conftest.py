@@ -164,4 +164,4 @@ def full(cfg, kit, tmp_path_factory):
 
 @pytest.fixture(scope="session")
 def run(full):
-    return full.spine
+    return full.library

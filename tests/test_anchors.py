@@ -244,19 +244,19 @@ def test_ramp_feature_is_zero_below_both_thresholds_and_grows_above():
 # ------------------------------------------------------------------ a scan flop's two paths
 
 def test_path_difference_reads_the_entries_run_and_refuses_tables_that_differ():
-    from zavsat import library as spine
+    from zavsat import library
     pts = [Point(0.75, -40.0), Point(1.2, 55.0)]
 
     def tabs(scale, skip=None):
         return _tables(pts, lambda kind, i, j, p: None if (i, j) == skip and p == pts[1] else 0.3 * scale ** (i + j))
     a = tabs(1.0, (1, 1))
     b = tabs(1.02, (1, 1))           # entry (1, 1) at the second point not run in either
-    assert spine.path_difference(a, b) == pytest.approx(1.02 ** 2 - 1)
-    assert spine.path_difference(b, a) == pytest.approx(1 - 1 / 1.02 ** 2)
+    assert library.path_difference(a, b) == pytest.approx(1.02 ** 2 - 1)
+    assert library.path_difference(b, a) == pytest.approx(1 - 1 / 1.02 ** 2)
     with pytest.raises(ValueError, match="do not hold the same entries"):
-        spine.path_difference(a, tabs(1.02, (0, 1)))
+        library.path_difference(a, tabs(1.02, (0, 1)))
     with pytest.raises(ValueError, match="not at the same points"):
-        spine.path_difference(a, {pts[0]: b[pts[0]]})
+        library.path_difference(a, {pts[0]: b[pts[0]]})
     with pytest.raises(ValueError, match="no entry was run"):
         none = _tables(pts, lambda kind, i, j, p: None)
-        spine.path_difference(none, none)
+        library.path_difference(none, none)

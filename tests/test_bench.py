@@ -1,19 +1,19 @@
-"""The spine's benchmark figures (bench.py) on a stand-in spine (no simulator): the ngspice
+"""The library build's benchmark figures (bench.py) on a stand-in build (no simulator): the ngspice
 runs counted from the fresh cache's manifests, and the CPU seconds per run, which a fresh
 run with no ngspice run at all divides by one."""
 import pytest
 
-from zavsat import bench, library as spine
+from zavsat import bench, library
 
 pytestmark = pytest.mark.unit
 
 
 @pytest.mark.parametrize("n_runs, cpu_s_per_run", [(0, 6.0), (1, 6.0), (3, 2.0)])
-def test_bench_spine_counts_the_runs_and_divides_the_cpu_by_them(monkeypatch, tmp_path, cfg, n_runs, cpu_s_per_run):
-    monkeypatch.setenv("ZAVSAT_CACHE", str(tmp_path / "unused"))      # bench_spine sets its own; restored after
+def test_bench_library_counts_the_runs_and_divides_the_cpu_by_them(monkeypatch, tmp_path, cfg, n_runs, cpu_s_per_run):
+    monkeypatch.setenv("ZAVSAT_CACHE", str(tmp_path / "unused"))      # bench_library sets its own; restored after
     calls = []
 
-    def run_spine(c, kit, out):
+    def build_library(c, kit, out):
         import os
         from pathlib import Path
         calls.append(Path(out).name)
@@ -22,10 +22,10 @@ def test_bench_spine_counts_the_runs_and_divides_the_cpu_by_them(monkeypatch, tm
                 entry = Path(os.environ["ZAVSAT_CACHE"]) / f"{k:02d}" / f"entry{k}"
                 entry.mkdir(parents=True)
                 (entry / "manifest.json").write_text("{}")
-    monkeypatch.setattr(spine, "run_spine", run_spine)
+    monkeypatch.setattr(library, "build_library", build_library)
     cpu = iter([10.0, 16.0, 16.0, 16.5])      # children's CPU s before and after each run
     monkeypatch.setattr(bench, "_cpu_children", lambda: next(cpu))
-    figures = bench.bench_spine(cfg, None)
+    figures = bench.bench_library(cfg, None)
     assert calls == ["fresh", "replay"]
     assert figures["ngspice_runs"] == n_runs
     assert figures["fresh_cpu_s"] == pytest.approx(6.0) and figures["replay_cpu_s"] == pytest.approx(0.5)

@@ -114,11 +114,11 @@ def test_both_edges_draw_on_both_devices(run):
 
 def test_predict_runs_no_ngspice_and_prints_json(cfg, run, capsys):
     before = STATS["runs"]
-    assert cli.main(["predict", "--cell", cfg.spine_flop, "--vdd", "1.08", "--temp", "150", "--json",
+    assert cli.main(["predict", "--cell", cfg.lead_flop, "--vdd", "1.08", "--temp", "150", "--json",
                      "--model-dir", str(run.out_dir)]) == 0
     assert STATS["runs"] == before
     d = json.loads(capsys.readouterr().out)
-    assert d["extrapolated"] is True and d["cell"] == cfg.spine_flop
+    assert d["extrapolated"] is True and d["cell"] == cfg.lead_flop
     arc = d["arcs"][0]
     assert (arc["pin"], arc["related_pin"], arc["timing_type"]) == ("Q", "CLK", "rising_edge")
     want = run.calc.predict(1.08, 150.0)
@@ -131,15 +131,15 @@ def test_predict_runs_no_ngspice_and_prints_json(cfg, run, capsys):
     (["--vdd", "1.0", "--temp", "300"], "outside the accepted range"),
 ])
 def test_predict_refuses_out_of_range(cfg, run, capsys, args, says):
-    assert cli.main(["predict", "--cell", cfg.spine_flop, *args, "--model-dir", str(run.out_dir)]) == 2
+    assert cli.main(["predict", "--cell", cfg.lead_flop, *args, "--model-dir", str(run.out_dir)]) == 2
     err = capsys.readouterr().err
     assert says in err and len(err.strip().splitlines()) == 1
 
 
 @pytest.mark.unit
 def test_predict_names_a_damaged_model(cfg, tmp_path, capsys):
-    (tmp_path / f"calculator_{cfg.spine_flop}.json").write_text("{ not json")
-    assert cli.main(["predict", "--cell", cfg.spine_flop, "--vdd", "1.0", "--temp", "25",
+    (tmp_path / f"calculator_{cfg.lead_flop}.json").write_text("{ not json")
+    assert cli.main(["predict", "--cell", cfg.lead_flop, "--vdd", "1.0", "--temp", "25",
                      "--model-dir", str(tmp_path)]) == 2
     assert "damaged" in capsys.readouterr().err
 
@@ -156,22 +156,22 @@ def test_liberty_at_an_adhoc_point_reads_in_opensta(cfg, run, tmp_path, capsys):
 
 def test_liberty_at_an_extrapolated_point_is_flagged(cfg, run, tmp_path, capsys):
     out = tmp_path / "hot.lib"
-    assert cli.main(["liberty", "--vdd", "1.08", "--temp", "150", "--out", str(out), "--cell", cfg.spine_flop,
+    assert cli.main(["liberty", "--vdd", "1.08", "--temp", "150", "--out", str(out), "--cell", cfg.lead_flop,
                      "--model-dir", str(run.out_dir)]) == 0
-    assert [g.name for g in read_liberty(out).find("cell")] == [cfg.spine_flop]
+    assert [g.name for g in read_liberty(out).find("cell")] == [cfg.lead_flop]
     assert "EXTRAPOLATED" in capsys.readouterr().out and "EXTRAPOLATED" in out.read_text()
 
 
 def _ramp_share_pairs(cfg, kit, run, corner):
     """(arc, kind, calculator's slew share, direct slew share) at one corner, at the slow
-    slew into the small load, on the spine's flop and the clock gate: the calculator's
+    slew into the small load, on the lead flop and the clock gate: the calculator's
     table against the independent deck run there at both slews."""
-    from zavsat import library as spine
+    from zavsat import library
     from zavsat.tables import slew_share
     j = cfg.inversion_ci_entries[0][1]
     out = []
     for fa in [run.arcs[0], next(fa for fa in run.arcs if fa.info.kind == "clock_gate")]:
-        direct = spine.check_arc(cfg, kit, run.header, fa, [corner], [(i, j) for i in range(len(cfg.input_slew_ns))])
+        direct = library.check_arc(cfg, kit, run.header, fa, [corner], [(i, j) for i in range(len(cfg.input_slew_ns))])
         pred = fa.calc.predict(corner.vdd_v, corner.temperature_c)
         for kind in ArcTable.KINDS:
             c = slew_share(pred.slews_ns, pred.table(kind)[:, j:j + 1])[0]

@@ -232,7 +232,7 @@ def test_decks_render_and_keep_off_the_step_grid(cfg, kit, header, info):
 
 # ------------------------------------------------------------------ ngspice, one point
 
-POINT = Point(0.9, -40.0)      # the spine's use corner: the main job's runs are replayed from the cache
+POINT = Point(0.9, -40.0)      # the default use corner: the main job's runs are replayed from the cache
 
 
 @pytest.fixture(scope="module")

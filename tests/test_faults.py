@@ -19,7 +19,7 @@ from zavsat.liberty.writer import LibraryContent
 from zavsat.tables import ArcTable
 
 FLOP = "sg13g2_dfrbp_1"
-SPINE = f"{FLOP} CLK->Q"
+LEAD_ARC = f"{FLOP} CLK->Q"
 KINDS = ArcTable.KINDS
 
 # every file of tests/faults/ that plants a bug, and the tests below that run it
@@ -73,10 +73,10 @@ def _entries_of_written(cfg, kit, run, copy, cells, out):
 WRITER = [
     # patch, the cells written (None: the main job's library), gates that must fail by value,
     # the prefix every failing gate must have (None: the fault reaches every table)
-    ("swap_rise_fall", None, [f"{SPINE} {k}" for k in KINDS], f"{SPINE} "),
-    ("time_unit_x1000", None, [f"{SPINE} {k}" for k in KINDS], None),
+    ("swap_rise_fall", None, [f"{LEAD_ARC} {k}" for k in KINDS], f"{LEAD_ARC} "),
+    ("time_unit_x1000", None, [f"{LEAD_ARC} {k}" for k in KINDS], None),
     ("wrong_sense_nand2_1", None, ["sg13g2_nand2_1 A->Y timing_sense"], "sg13g2_nand2_1 "),
-    ("wrong_sense_dfrbp_1", None, [f"{SPINE} timing_sense"], f"{SPINE} "),
+    ("wrong_sense_dfrbp_1", None, [f"{LEAD_ARC} timing_sense"], f"{LEAD_ARC} "),
     ("swap_rise_fall_latch", ["sg13g2_dlhq_1"], ["sg13g2_dlhq_1 GATE->Q cell_rise"], "sg13g2_dlhq_1 GATE->Q "),
     ("wrong_timing_type", ["sg13g2_dlhq_1"], ["sg13g2_dlhq_1 GATE->Q timing_type"], "sg13g2_dlhq_1 "),
     ("wrong_timing_type", ["sg13g2_dllrq_1"], ["sg13g2_dllrq_1 GATE_N->Q timing_type"], "sg13g2_dllrq_1 "),
@@ -161,9 +161,9 @@ def ck_q_gates(cfg, full, copy, model_dir: Path, tmp_path: Path) -> list[gates.G
     model_dir, evaluated in a process of its own by the code of copy (the project's own
     source when None)."""
     import numpy as np
-    fa = full.spine.arcs[0]
-    assert fa.label == SPINE
-    study = full.facts["studies"][SPINE]
+    fa = full.library.arcs[0]
+    assert fa.label == LEAD_ARC
+    study = full.facts["studies"][LEAD_ARC]
     rows = [r for r in study.rows if r.target.name == "cross"]
     pts = list(fa.heldout)
     lo, hi = cfg.supply_range_v
@@ -180,9 +180,9 @@ def ck_q_gates(cfg, full, copy, model_dir: Path, tmp_path: Path) -> list[gates.G
     for p, pred in zip(pts, got["predicted"]):
         t = fa.heldout[p][0]
         pairs[p] = (replace(t, **{k: np.array(pred[k]) for k in KINDS}), fa.heldout[p][1])
-    out = heldout.class_gates(cfg, pairs, SPINE, (FLOP, "CLK", "Q"), heldout.entries_run(fa.heldout))
+    out = heldout.class_gates(cfg, pairs, LEAD_ARC, (FLOP, "CLK", "Q"), heldout.entries_run(fa.heldout))
     out.append(inversion.inversion_gate(cfg, [replace(r, calc_v=v) for r, v in zip(rows, got["supplies"])],
-                                        f"V_cross {SPINE}"))
+                                        f"V_cross {LEAD_ARC}"))
     return out
 
 
@@ -207,7 +207,7 @@ def _caught(fault, gs) -> list[gates.Gate]:
 def test_the_stimulus_bug_fails_the_heldout_gate(cfg, full, copies, tmp_path):
     copy = copies("ramp_slew_over_1")
     gs = ck_q_gates(cfg, full, copy, _build(copy, tmp_path), tmp_path)
-    assert any(g.name.startswith(f"heldout {SPINE}") for g in _caught("ramp_slew_over_1", gs))
+    assert any(g.name.startswith(f"heldout {LEAD_ARC}") for g in _caught("ramp_slew_over_1", gs))
 
 
 def test_the_slave_inverter_length_doubled_fails_the_heldout_gate(cfg, kit, full, tmp_path):
@@ -220,17 +220,17 @@ def test_the_slave_inverter_length_doubled_fails_the_heldout_gate(cfg, kit, full
     assert r.stdout.split() == ["XN16", "XP16"]            # the slave output inverter
     assert sum("l=260n" in line for line in netlist.read_text().splitlines()) == 2
     gs = ck_q_gates(cfg, full, None, _build(None, tmp_path, "--netlist", str(netlist)), tmp_path)
-    assert any(g.name.startswith(f"heldout {SPINE}") for g in _caught("slave_inverter_length", gs))
+    assert any(g.name.startswith(f"heldout {LEAD_ARC}") for g in _caught("slave_inverter_length", gs))
 
 
 def test_the_vt_tempco_read_back_flipped_fails_v_cross(cfg, full, copies, tmp_path):
     copy = copies("vt_tempco_sign_read")
     r = faultlib.run_zavsat(copy, "inversion", "--cell", FLOP, "--arc", "CLK->Q", "--entries", "ci", "--json",
-                            "--model-dir", str(full.spine.out_dir), "--out", str(tmp_path))
+                            "--model-dir", str(full.library.out_dir), "--out", str(tmp_path))
     assert r.returncode in (0, 1), r.stderr[-3000:]                  # 1: a gate failed; 2 would be an error
     (d,) = json.loads(r.stdout.split("\n", 1)[1])
     gs = [gates.Gate(g["name"], g["measured_v"], g["limit_v"], g["ok"]) for g in d["gates"]]
-    assert any(g.name.startswith(f"inversion V_cross {SPINE}") for g in _caught("vt_tempco_sign_read", gs))
+    assert any(g.name.startswith(f"inversion V_cross {LEAD_ARC}") for g in _caught("vt_tempco_sign_read", gs))
 
 
 @pytest.fixture(scope="module")

@@ -6,7 +6,7 @@ import re
 
 import pytest
 
-from zavsat import cli, library as spine
+from zavsat import cli, library
 from zavsat.cells import cell_info, data_paths
 from zavsat.liberty.writer import cell_area_um2
 from zavsat.liberty.reader import read_liberty
@@ -70,11 +70,11 @@ def test_scan_paths_are_merged_only_within_the_tolerance(cfg, kit, run):
     pts = [Point(v, t) for v, t in cfg.anchor_corners]
     tabs = {(o, p.name): direct.run_flop_tables(cfg, kit, run.header, info, pts, o, p)
             for o in info.timed_outputs for p in (d, scd)}          # replayed from the cache
-    diff = spine.worst_path_difference(tabs, info.timed_outputs, [d, scd])
+    diff = library.worst_path_difference(tabs, info.timed_outputs, [d, scd])
     print(f"sdfbbp_1 D path vs SCD path: worst difference {100 * diff:.2f} %")
     arcs = [fa for fa in run.arcs if fa.info.name == info.name]
     whens = {fa.predicted.when for fa in arcs}
-    if spine.paths_merge(tabs, info.timed_outputs, [d, scd], cfg.limits.heldout_worst_rel):
+    if library.paths_merge(tabs, info.timed_outputs, [d, scd], cfg.limits.heldout_worst_rel):
         assert whens == {""} and len(arcs) == 2
     else:
         assert whens == {d.when, scd.when} and len(arcs) == 4
@@ -89,7 +89,7 @@ def test_the_scd_paths_own_runs_agree_with_the_written_table(cfg, kit, run):
     info = cell_info("sg13g2_sdfbbp_1")
     arcs = [fa for fa in run.arcs if fa.info.name == info.name and fa.out == "Q"]
     assert arcs, "sg13g2_sdfbbp_1 CLK->Q has no calculator in the run"
-    merged = [fa for fa in arcs if spine.merged_paths(fa)]
+    merged = [fa for fa in arcs if library.merged_paths(fa)]
     if not merged:
         assert {fa.predicted.when for fa in arcs} == {p.when for p in data_paths(info)}
         print("sg13g2_sdfbbp_1 CLK->Q: the paths were kept apart; each writes its own table")
@@ -101,8 +101,8 @@ def test_the_scd_paths_own_runs_agree_with_the_written_table(cfg, kit, run):
             print(g.line())
         assert all(fa.path_gates), [g.line() for g in fa.path_gates if not g]
     assert all(not fa.path_gates for fa in run.arcs if fa.info.name != info.name)
-    corner = cfg.corner(cfg.spine_corner)
-    gs = spine.check_merged_paths(cfg, kit, run.header, merged[0], [Point(corner.vdd_v, corner.temperature_c)],
+    corner = cfg.corner(cfg.default_corner)
+    gs = library.check_merged_paths(cfg, kit, run.header, merged[0], [Point(corner.vdd_v, corner.temperature_c)],
                                   list(cfg.heldout_ci_entries[:1]))
     for g in gs:
         print(g.line())
@@ -114,7 +114,7 @@ def test_report_dcalc_on_every_arc(cfg, full):
     print(g.line())
     assert g, g.line()
     n = int(re.search(r"(\d+) arc edges", g.name).group(1))
-    arcs = sum(len(cd.arcs) for cd in full.spine.cells)
+    arcs = sum(len(cd.arcs) for cd in full.library.cells)
     assert n >= 2 * arcs          # both edges of every arc
 
 
@@ -126,8 +126,8 @@ def test_yosys_maps_a_flop_and_reads_the_scan_flop(cfg, full):
 
 def test_a_saved_calculator_of_another_netlist_is_refused(cfg, kit, run, tmp_path, capsys):
     mine = tmp_path / "mine.spice"
-    mine.write_text("* a copy\n" + kit.cell_subckt(cfg.spine_flop).replace("l=130.00n", "l=131n", 1) + "\n")
-    assert cli.main(["predict", "--cell", cfg.spine_flop, "--vdd", "1.0", "--temp", "60", "--netlist", str(mine),
+    mine.write_text("* a copy\n" + kit.cell_subckt(cfg.lead_flop).replace("l=130.00n", "l=131n", 1) + "\n")
+    assert cli.main(["predict", "--cell", cfg.lead_flop, "--vdd", "1.0", "--temp", "60", "--netlist", str(mine),
                      "--model-dir", str(run.out_dir)]) == 2
     assert "built from another netlist" in capsys.readouterr().err
 

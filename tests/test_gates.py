@@ -133,11 +133,11 @@ def test_one_point_off_among_many_fails_the_heldout_gate(cfg):
     assert all(heldout.class_gates(cfg, _pairs(bad=2), "c CLK->Q", None, [(1, 0)]))
 
 
-def test_a_missing_reference_entry_fails_the_spines_heldout_gate(cfg):
-    from zavsat import library as spine
-    assert spine.heldout_gate(cfg, _pairs())
-    assert not spine.heldout_gate(cfg, _pairs(missing=0))
-    assert not spine.heldout_gate(cfg, _pairs(bad=0))
+def test_a_missing_reference_entry_fails_the_library_heldout_gate(cfg):
+    from zavsat import library
+    assert library.heldout_gate(cfg, _pairs())
+    assert not library.heldout_gate(cfg, _pairs(missing=0))
+    assert not library.heldout_gate(cfg, _pairs(bad=0))
 
 
 # ------------------------------------------------------------------ helpers
@@ -392,7 +392,7 @@ def test_kit_spec_row_gate_both_sides(lo, hi):
         assert "kit spec VTN10x013 (VDS = 0.05 V, 10 x 0.13 um) in" in row.gate().name
 
 
-# ------------------------------------------------------------------ the held-out gates: calculator/heldout.py, library.py
+# -------------------------------------------------------------- the held-out gates: calculator/heldout.py, library.py
 
 def _points():
     from zavsat.tables import Point
@@ -472,25 +472,25 @@ def test_class_gates_fail_input_they_cannot_judge(cfg):
 
 
 @pytest.mark.parametrize("where", ENDS)
-def test_spines_heldout_gate_reads_the_worst_over_every_kind(cfg, where):
-    from zavsat import library as spine
+def test_library_heldout_gate_reads_the_worst_over_every_kind(cfg, where):
+    from zavsat import library
     small = [(1, "cell_fall", (0, 1), 0.5), (1, "rise_transition", (1, 0), -0.7)]
     worst = (0, "cell_rise", (0, 0), -1.3) if where == "first" else (2, "fall_transition", (1, 1), 1.3)
-    g = spine.heldout_gate(cfg, _tables(cfg, _ref_for(cfg, "rel"), _placed(worst, small, where)))
+    g = library.heldout_gate(cfg, _tables(cfg, _ref_for(cfg, "rel"), _placed(worst, small, where)))
     assert not g and g.measured == pytest.approx(1.3)
 
 
 @pytest.mark.parametrize("term", ["rel", "abs"])
 @pytest.mark.parametrize("side", [+1, -1])
-def test_spines_heldout_gate_one_entry_off(cfg, term, side):
-    from zavsat import library as spine
+def test_library_heldout_gate_one_entry_off(cfg, term, side):
+    from zavsat import library
     for f, ok in ((1 - EPS, True), (1 + EPS, False)):
-        g = spine.heldout_gate(cfg, _tables(cfg, _ref_for(cfg, term), [(2, "cell_fall", (0, 1), side * f)]))
+        g = library.heldout_gate(cfg, _tables(cfg, _ref_for(cfg, term), [(2, "cell_fall", (0, 1), side * f)]))
         assert bool(g) is ok
 
 
-def test_spines_heldout_gate_fails_input_it_cannot_judge(cfg):
-    from zavsat import library as spine
+def test_library_heldout_gate_fails_input_it_cannot_judge(cfg):
+    from zavsat import library
     from zavsat.tables import ArcTable
     ok = _tables(cfg, 0.3)
     p = _points()[0]
@@ -498,9 +498,9 @@ def test_spines_heldout_gate_fails_input_it_cannot_judge(cfg):
     nan[p] = (ArcTable(**{**ok[p][0].__dict__, "fall_transition": np.full((2, 2), np.inf)}), ok[p][1])
     big = dict(ok)
     big[p] = (ok[p][0], ArcTable(**{**ok[p][1].__dict__, "cell_rise": np.full((3, 2), 0.3)}))
-    assert spine.heldout_gate(cfg, ok)
+    assert library.heldout_gate(cfg, ok)
     for pairs, why in ((nan, "not finite"), (big, "(3, 2)"), ({}, "no held-out points")):
-        g = spine.heldout_gate(cfg, pairs)
+        g = library.heldout_gate(cfg, pairs)
         assert not g and g.measured == float("inf") and why in g.detail
 
 

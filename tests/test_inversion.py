@@ -192,9 +192,9 @@ def test_every_arc_is_swept_and_an_arc_that_misses_is_left_out(cfg, full):
     """CI: V_cross of every arc with a calculator, both edges, on inversion_sweep.ci_entries;
     the locus on ci_locus_arcs. An arc whose inversion gate fails is not in the Liberty file."""
     studies = full.facts["studies"]
-    assert set(studies) == {fa.label for fa in full.spine.arcs}
+    assert set(studies) == {fa.label for fa in full.library.arcs}
     gone = {lo.arc for lo in full.facts["left_out"]}
-    written = {t.label for cd in full.spine.cells for t in cd.arcs}
+    written = {t.label for cd in full.library.cells for t in cd.arcs}
     for label, st in studies.items():
         cross = [r for r in st.rows if r.target.name == "cross"]
         assert {(r.entry.i, r.entry.j) for r in cross} == set(cfg.inversion_ci_entries), label
@@ -215,17 +215,17 @@ def test_report_and_plot(full, inv):
     text, details = full.report_text, full.facts["details"].read_text()
     assert "V_cross" in text and "![inversion_locus]" in text
     assert "## Temperature inversion" in details and "V_cross" in details
-    assert (full.spine.out_dir / "inversion_locus.png").stat().st_size > 1000
-    d = json.loads((full.spine.out_dir / "inversion.json").read_text())
+    assert (full.library.out_dir / "inversion_locus.png").stat().st_size > 1000
+    d = json.loads((full.library.out_dir / "inversion.json").read_text())
     assert d["cell"] == inv.cell
 
 
 def test_inversion_command_prints_the_json(cfg, run, tmp_path, capsys):
-    rc = cli.main(["inversion", "--cell", cfg.spine_flop, "--arc", "CLK->Q", "--entries", "ci", "--json",
+    rc = cli.main(["inversion", "--cell", cfg.lead_flop, "--arc", "CLK->Q", "--entries", "ci", "--json",
                    "--model-dir", str(run.out_dir), "--out", str(tmp_path)])
     (d,) = json.loads(capsys.readouterr().out)          # one arc, replayed from the main job's sweep
     assert rc == (0 if all(g["ok"] for g in d["gates"]) else 1)
-    assert d["cell"] == cfg.spine_flop and d["extrapolated_temperatures_c"] == []
+    assert d["cell"] == cfg.lead_flop and d["extrapolated_temperatures_c"] == []
     for arc in d["arcs"]:
         assert (arc["pin"], arc["related_pin"]) == ("Q", "CLK") and arc["edge"] in ("rise", "fall")
         assert set(arc["v_inv_v"]) == {f"{t:g}" for t in cfg.inversion_ci_local_c}
@@ -244,7 +244,7 @@ def test_inversion_refuses_an_unknown_cell(capsys):
 
 
 def test_inversion_refuses_an_unknown_arc(cfg, run, capsys):
-    assert cli.main(["inversion", "--cell", cfg.spine_flop, "--arc", "D->Q", "--model-dir", str(run.out_dir)]) == 2
+    assert cli.main(["inversion", "--cell", cfg.lead_flop, "--arc", "D->Q", "--model-dir", str(run.out_dir)]) == 2
     assert "no arc 'D->Q'" in capsys.readouterr().err
 
 

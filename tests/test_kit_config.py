@@ -71,7 +71,7 @@ def test_functions_and_senses():
 def test_grid_from_shipped_index(cfg):
     from zavsat.liberty.reader import arc_group, read_liberty, table_values
     lib = read_liberty(resolve_kit().liberty(cfg.shipped_liberty))
-    i1, i2, _ = table_values(arc_group(lib, cfg.spine_flop, "Q", "CLK").one("cell_rise"))
+    i1, i2, _ = table_values(arc_group(lib, cfg.lead_flop, "Q", "CLK").one("cell_rise"))
     assert set(cfg.input_slew_ns) <= set(i1.tolist())
     assert set(cfg.load_pf) <= set(i2.tolist())
 
@@ -108,7 +108,7 @@ def test_a_wider_bound_past_its_limits_is_refused(tmp_path, rel, reason, kinds, 
 
 
 @pytest.mark.parametrize("key, value, says", [
-    ("ci_arcs", '["sg13g2_dlhq_1 GATE->Q"]', "must start with the spine"),
+    ("ci_arcs", '["sg13g2_dlhq_1 GATE->Q"]', "must start with the lead flop"),
     ("ci_arcs", '["sg13g2_dfrbp_1 CLK->Q", "sg13g2_nand2_1 A->Y"]', "cell with a calculator"),
 ])
 def test_a_ci_sample_past_its_rules_is_refused(tmp_path, key, value, says):

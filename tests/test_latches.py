@@ -156,7 +156,7 @@ def test_yosys_maps_a_latch_and_the_clock_gate(cfg, full, every_cell_lib, tmp_pa
     print(ym.cells)
     assert sum(ym.cells.get(c, 0) for c in cfg.latches) == 1
     assert sum(ym.cells.get(c, 0) for c in cfg.flops) == 3
-    written = {cd.info.name for cd in full.spine.cells}
+    written = {cd.info.name for cd in full.library.cells}
     assert sum(ym.cells.get(c, 0) for c in cfg.clock_gates) == len(set(cfg.clock_gates) & written)
     every = yosys.map_design(every_cell_lib, tmp_path / "yosys")          # the clock gate, when it is written
     print(every.cells)
@@ -164,7 +164,7 @@ def test_yosys_maps_a_latch_and_the_clock_gate(cfg, full, every_cell_lib, tmp_pa
 
 
 def test_opensta_shows_the_clock_gating_checks_of_each_written_clock_gate(cfg, full):
-    written = {cd.info.name for cd in full.spine.cells}
+    written = {cd.info.name for cd in full.library.cells}
     found = [g for g in full.gates if g.name.startswith("OpenSTA report_checks shows the clock-gating")]
     for g in found:
         print(g.line())
@@ -173,19 +173,19 @@ def test_opensta_shows_the_clock_gating_checks_of_each_written_clock_gate(cfg, f
 
 
 def test_without_setup_and_hold_opensta_finds_no_gating_check(cfg, kit, run, tmp_path):
-    cells = [c for c in run.all_cells if c.info.name in (cfg.spine_flop, GATE)]
+    cells = [c for c in run.all_cells if c.info.name in (cfg.lead_flop, GATE)]
     from dataclasses import replace
     bare = [replace(c, constraints=[]) for c in cells]
     lib = write_liberty(tmp_path / "bare.lib", LibraryContent("bare", run.corner, bare), run.header, kit)
-    assert sta.clock_gating_checks([lib], cfg.spine_flop, GATE, tmp_path / "sta") == []
+    assert sta.clock_gating_checks([lib], cfg.lead_flop, GATE, tmp_path / "sta") == []
     lib = write_liberty(tmp_path / "full.lib", LibraryContent("full", run.corner, cells), run.header, kit)
-    assert {c.path_delay for c in sta.clock_gating_checks([lib], cfg.spine_flop, GATE, tmp_path / "sta2")} \
+    assert {c.path_delay for c in sta.clock_gating_checks([lib], cfg.lead_flop, GATE, tmp_path / "sta2")} \
         == {"max", "min"}
 
 
 def test_report_dcalc_covers_every_new_arc_written(full):
     seen = {(a.cell, a.from_pin, a.to_pin) for a in full.facts.get("dcalc_cells", [])}
-    written = {(t.cell, t.related_pin, t.pin) for cd in full.spine.cells for t in cd.arcs}
+    written = {(t.cell, t.related_pin, t.pin) for cd in full.library.cells for t in cd.arcs}
     for arc in [("sg13g2_dlhq_1", "GATE", "Q"), ("sg13g2_dlhq_1", "D", "Q"), ("sg13g2_dllrq_1", "GATE_N", "Q"),
                 ("sg13g2_dllrq_1", "D", "Q"), ("sg13g2_slgcp_1", "CLK", "GCLK")]:
         assert (arc in seen) == (arc in written), arc

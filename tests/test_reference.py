@@ -82,7 +82,7 @@ def test_ports_are_read_off_the_netlist(kit):
 
 @pytest.fixture(scope="module")
 def states(cfg, kit, run):
-    return reference.flop_states(cfg, kit, cell_info(cfg.spine_flop), Point(run.corner.vdd_v, run.corner.temperature_c))
+    return reference.flop_states(cfg, kit, cell_info(cfg.lead_flop), Point(run.corner.vdd_v, run.corner.temperature_c))
 
 
 GOOD_FF = {"next_state": "D", "clocked_on": "CLK", "clear": "!RESET_B"}

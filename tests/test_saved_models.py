@@ -11,7 +11,7 @@ import numpy as np
 import pytest
 
 from zavsat.calculator import scaling as calculator
-from zavsat import cli, devices, saved, library as spine
+from zavsat import cli, devices, saved, library
 from zavsat.devices import physics, tempco
 from zavsat.devices.currents import CellCurrents, IeffTable
 from zavsat.devices.model import DeviceModel
@@ -115,7 +115,7 @@ def test_a_saved_calculator_reads_back_equal(tmp_path):
 
 
 def test_a_saved_calculator_carries_its_checksum_and_provenance(tmp_path, cfg, kit):
-    cell = cfg.spine_flop
+    cell = cfg.lead_flop
     path = calculator.save(tmp_path / "c.json", stand_in_calculator(cell, netlist_sha256=kit.netlist_digest(cell)),
                            kit=kit, cfg=cfg)
     d = json.loads(path.read_text())
@@ -241,20 +241,20 @@ def test_a_resealed_file_without_a_whole_calculator_is_refused(tmp_path):
 # ================================================================== through the command line
 
 def _model_dir(tmp_path: Path, cfg, kit) -> tuple[Path, Path, Path]:
-    """A model folder holding the spine flop's first calculator and one other of its arcs,
+    """A model folder holding the lead flop's first calculator and one other of its arcs,
     built from the kit's netlist as predict asks for it: a complete set, so that predict
     rebuilds nothing."""
-    cell = cfg.spine_flop
+    cell = cfg.lead_flop
     folder = tmp_path / "models"
-    first = calculator.save(folder / spine.calculator_file(cell),
+    first = calculator.save(folder / library.calculator_file(cell),
                             stand_in_calculator(cell, "CLK", kit.netlist_digest(cell)), kit=kit, cfg=cfg)
-    other = calculator.save(folder / spine.calculator_file(cell, "Q", "RESET_B"),
+    other = calculator.save(folder / library.calculator_file(cell, "Q", "RESET_B"),
                             stand_in_calculator(cell, "RESET_B", kit.netlist_digest(cell)), kit=kit, cfg=cfg)
     return folder, first, other
 
 
 def _predict(cfg, folder: Path) -> int:
-    return cli.main(["--quiet", "predict", "--cell", cfg.spine_flop, "--vdd", "1.2", "--temp", "25",
+    return cli.main(["--quiet", "predict", "--cell", cfg.lead_flop, "--vdd", "1.2", "--temp", "25",
                      "--model-dir", str(folder)])
 
 
@@ -300,9 +300,9 @@ def test_liberty_and_inversion_refuse_an_edited_calculator(tmp_path, cfg, kit, c
     folder, first, _ = _model_dir(tmp_path, cfg, kit)
     _edit(first, _first_index_x1p5)
     out = tmp_path / "out"
-    args = {"liberty": ["liberty", "--vdd", "1.2", "--temp", "25", "--cell", cfg.spine_flop,
+    args = {"liberty": ["liberty", "--vdd", "1.2", "--temp", "25", "--cell", cfg.lead_flop,
                         "--out", str(out / "x.lib")],
-            "inversion": ["inversion", "--cell", cfg.spine_flop, "--out", str(out)]}[command]
+            "inversion": ["inversion", "--cell", cfg.lead_flop, "--out", str(out)]}[command]
     assert cli.main(["--quiet", *args, "--model-dir", str(folder)]) == 2
     err = capsys.readouterr().err.strip()
     assert len(err.splitlines()) == 1 and str(first) in err and "does not match its checksum" in err, err

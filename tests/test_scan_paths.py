@@ -6,7 +6,7 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from zavsat import library as spine
+from zavsat import library
 from zavsat.cells import cell_info, data_paths
 from zavsat.tables import ArcTable, Point
 
@@ -36,7 +36,7 @@ def _sides(value_ns=0.3):
 
 
 def _gates(cfg, written, runs, entries=None, label=LABEL):
-    return spine.merged_path_gates(cfg, label, ARC, written, runs, entries)
+    return library.merged_path_gates(cfg, label, ARC, written, runs, entries)
 
 
 def test_equal_tables_pass_every_kind(cfg):
@@ -135,12 +135,12 @@ def _arc(cell: str, path_name: str | None, when: str = "", out: str = "Q"):
     info = cell_info(cell)
     path = None if path_name is None else next(p for p in data_paths(info) if p.name == path_name)
     calc = SimpleNamespace(predict=lambda v, t: _table(0.3 + 0.01 * v + 1e-4 * t), template=_table())
-    return spine.FlopArc(info, out, path, {}, calc, replace(_table(), pin=out, when=when))
+    return library.FlopArc(info, out, path, {}, calc, replace(_table(), pin=out, when=when))
 
 
 def test_a_merged_scan_arc_stands_for_the_scd_path():
-    assert [p.name for p in spine.merged_paths(_arc(SCAN, "D"))] == ["SCD"]
-    assert [p.name for p in spine.merged_paths(_arc(SCAN, "D", out="Q_N"))] == ["SCD"]
+    assert [p.name for p in library.merged_paths(_arc(SCAN, "D"))] == ["SCD"]
+    assert [p.name for p in library.merged_paths(_arc(SCAN, "D", out="Q_N"))] == ["SCD"]
 
 
 @pytest.mark.parametrize("cell, path, when", [
@@ -150,7 +150,7 @@ def test_a_merged_scan_arc_stands_for_the_scd_path():
     ("sg13g2_dlhq_1", None, ""),    # a latch
 ])
 def test_other_arcs_stand_for_no_other_path(cell, path, when):
-    assert spine.merged_paths(_arc(cell, path, when)) == []
+    assert library.merged_paths(_arc(cell, path, when)) == []
 
 
 def test_the_check_runs_the_scd_paths_own_reference_against_the_written_table(cfg, monkeypatch):
@@ -167,7 +167,7 @@ def test_the_check_runs_the_scd_paths_own_reference_against_the_written_table(cf
     monkeypatch.setattr(reference, "check_flop", check_flop)
     fa = _arc(SCAN, "D")
     pts, entries = POINTS[:1], [(1, 0)]
-    gs = spine.check_merged_paths(cfg, None, None, fa, pts, entries)
+    gs = library.check_merged_paths(cfg, None, None, fa, pts, entries)
     assert asked == [(SCAN, pts, "Q", "SCD", entries)]
     assert len(gs) == 4 and all(gs) and all("through SCD (the D path's table)" in g.name for g in gs)
     assert all("over 1 (VDD, T) points" in g.name for g in gs)
@@ -176,9 +176,9 @@ def test_the_check_runs_the_scd_paths_own_reference_against_the_written_table(cf
         return {p: _at(_table(0.3 + 0.01 * p.vdd_v + 1e-4 * p.temperature_c), "cell_fall", (1, 0), 0.2)
                 for p in points}
     monkeypatch.setattr(reference, "check_flop", off)
-    assert [bool(g) for g in spine.check_merged_paths(cfg, None, None, fa, pts, entries)] == [True, False, True, True]
+    assert [bool(g) for g in library.check_merged_paths(cfg, None, None, fa, pts, entries)] == [True, False, True, True]
 
     asked.clear()
     monkeypatch.setattr(reference, "check_flop", check_flop)
-    assert spine.check_merged_paths(cfg, None, None, _arc(SCAN, "D", "!SCE"), pts, entries) == []
+    assert library.check_merged_paths(cfg, None, None, _arc(SCAN, "D", "!SCE"), pts, entries) == []
     assert asked == []

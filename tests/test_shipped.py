@@ -9,7 +9,7 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from zavsat import mainjob as pipeline, library as spine
+from zavsat import mainjob as pipeline, library
 from zavsat.signoff import shipped
 from zavsat.gates import Gate
 from zavsat.liberty.reader import parse_liberty
@@ -199,8 +199,8 @@ def test_every_written_arc_is_compared_with_the_shipped_tables(cfg, full):
     found = full.facts["shipped"]
     labels = [x.label for x in found]
     assert len(labels) == len(set(labels))
-    assert {fa.label for fa in full.spine.arcs} <= set(labels)
-    written = {(t.cell, t.related_pin, t.pin, t.when) for cd in full.spine.cells for t in cd.arcs}
+    assert {fa.label for fa in full.library.arcs} <= set(labels)
+    written = {(t.cell, t.related_pin, t.pin, t.when) for cd in full.library.cells for t in cd.arcs}
     for cell in cfg.direct_cells:
         assert any(x.cell == cell for x in found), cell
     gone = {lo.arc for lo in full.facts["left_out"]}
@@ -214,9 +214,9 @@ def test_every_written_arc_is_compared_with_the_shipped_tables(cfg, full):
                 assert x.upper_gate not in full.gates
             else:
                 assert x.upper_gate and x.upper_gate in full.gates
-    seq = {fa.label for fa in full.spine.arcs}
+    seq = {fa.label for fa in full.library.arcs}
     assert {x.label for x in found if x.label in seq and x.cell in {c for c, *_ in written}} >= \
-        {fa.label for fa in full.spine.arcs if fa.label not in gone and fa.info.name in {c for c, *_ in written}}
+        {fa.label for fa in full.library.arcs if fa.label not in gone and fa.info.name in {c for c, *_ in written}}
 
 
 @pytest.mark.unit

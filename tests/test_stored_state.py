@@ -34,7 +34,7 @@ def header(kit, cfg):
 
 
 def largest_shipped_slew_ns(kit, cfg) -> float:
-    """The largest input slew of the shipped 7x7 tables (the spine flop's CLK->Q)."""
+    """The largest input slew of the shipped 7x7 tables (the lead flop's CLK->Q)."""
     lib = read_liberty(kit.liberty(cfg.shipped_liberty))
     return float(max(table_values(shipped_group(lib, FLOP, "Q", "CLK").one("cell_rise"))[0]))
 

@@ -13,7 +13,7 @@ from zavsat.liberty.header import read_header
 
 def test_step_agrees_with_a_finer_one(cfg, kit):
     header = read_header(kit.liberty(cfg.shipped_liberty))
-    info = cell_info(cfg.spine_flop)
+    info = cell_info(cfg.lead_flop)
     pts = [Point(v, t) for v, t in cfg.convergence_points]
     fine_cfg = dataclasses.replace(cfg, max_step_ps=cfg.max_step_ps / cfg.convergence_refine)
     coarse = arcs.run_flop_tables(cfg, kit, header, info, pts)

@@ -66,7 +66,7 @@ def test_every_row_names_the_command_that_prints_it():
 
 @pytest.mark.xfail(strict=True, raises=AssertionError, reason="UNMET.md: one Liberty file per use corner in one run")
 def test_every_use_corner_is_written_in_one_run(cfg, full):
-    written = {p.name for p in full.spine.out_dir.glob("zavsat_*.lib")}
+    written = {p.name for p in full.library.out_dir.glob("zavsat_*.lib")}
     assert written == {f"zavsat_{name}.lib" for name in cfg.use_corners}
 
 
@@ -83,7 +83,7 @@ def test_extracted_netlists_are_compared_with_the_shipped_tables(full):
 @pytest.mark.xfail(strict=True, raises=AssertionError, reason="UNMET.md: setup and hold of the flops and latches, scaled")
 def test_flops_and_latches_carry_setup_and_hold(cfg, full):
     from zavsat.liberty.reader import read_liberty
-    lib = read_liberty(full.spine.liberty)
+    lib = read_liberty(full.library.liberty)
     for cell in cfg.flops + cfg.latches:
         d = lib.one("cell", cell).one("pin", "D")
         assert {t.attrs.get("timing_type") for t in d.find("timing")} >= {"setup_rising", "hold_rising"} or \
@@ -92,7 +92,7 @@ def test_flops_and_latches_carry_setup_and_hold(cfg, full):
 
 @pytest.mark.xfail(strict=True, raises=AssertionError, reason="UNMET.md: the 3.3 V devices")
 def test_the_hv_devices_are_extracted(cfg, full):
-    devs = {p.device for p in full.spine.devices.points}
+    devs = {p.device for p in full.library.devices.points}
     assert {cfg.devices_hv.nmos, cfg.devices_hv.pmos} <= devs
 
 

@@ -325,8 +325,8 @@ class _Calc:
         return self.values[kind]
 
 
-def _spine_result(table_delays: dict, calc_delays: dict):
-    """A stand-in for spine.SpineResult: cells with their written tables, arcs with a
+def _library_result(table_delays: dict, calc_delays: dict):
+    """A stand-in for library.LibraryResult: cells with their written tables, arcs with a
     calculator (a flop's) for the keys of calc_delays."""
     by_cell: dict = {}
     for (c, a, y), (r, f) in table_delays.items():
@@ -343,16 +343,16 @@ def test_every_arc_gate_compares_a_flop_arc_with_its_calculator_and_others_with_
     flop = ("sg13g2_dfrbp_1", "CLK", "Q")
     tables = {**ARCS, flop: (0.4, 0.35)}
     got = sta.parse_dcalc(_report(tables))
-    res = _spine_result(tables, {flop: (0.4, 0.35)})
+    res = _library_result(tables, {flop: (0.4, 0.35)})
     g = pipeline.every_arc_gate(cfg, res, got)
     assert g and g.measured == pytest.approx(0.0, abs=1e-12)
     assert ("cell_rise", 0.9, -40.0, 0.031, 0.0043) in res.arcs[0].calc.asked
     # the calculator off by twice the limit: fails even though the written table agrees
-    res = _spine_result(tables, {flop: (0.4 * (1 + 2 * lim), 0.35)})
+    res = _library_result(tables, {flop: (0.4 * (1 + 2 * lim), 0.35)})
     g = pipeline.every_arc_gate(cfg, res, got)
     assert not g and "worst at sg13g2_dfrbp_1 CLK->Q rise" in g.detail
     # a table off by twice the limit fails too
-    res = _spine_result({**tables, ("sg13g2_inv_1", "A", "Y"): (0.15, 0.12 * (1 - 2 * lim))},
+    res = _library_result({**tables, ("sg13g2_inv_1", "A", "Y"): (0.15, 0.12 * (1 - 2 * lim))},
                         {flop: (0.4, 0.35)})
     g = pipeline.every_arc_gate(cfg, res, got)
     assert not g and "worst at sg13g2_inv_1 A->Y fall" in g.detail
@@ -364,7 +364,7 @@ def test_every_arc_gate_reads_the_table_of_an_arc_whose_calculator_has_a_when(cf
     lim = cfg.limits.dcalc_vs_calculator_rel
     flop = ("sg13g2_sdfbbp_1", "CLK", "Q")
     tables = {**ARCS, flop: (0.4, 0.35)}
-    res = _spine_result(tables, {flop: (0.4 * (1 + 2 * lim), 0.35)})
+    res = _library_result(tables, {flop: (0.4 * (1 + 2 * lim), 0.35)})
     res.arcs[0].predicted.when = "SCE"
     assert pipeline.every_arc_gate(cfg, res, sta.parse_dcalc(_report(tables)))
     assert res.arcs[0].calc.asked == []
@@ -372,19 +372,19 @@ def test_every_arc_gate_reads_the_table_of_an_arc_whose_calculator_has_a_when(cf
 
 def test_every_arc_gate_an_arc_written_but_not_reported_fails(cfg):
     tables = {**ARCS, ("sg13g2_dlhq_1", "D", "Q"): (0.3, 0.3)}
-    g = pipeline.every_arc_gate(cfg, _spine_result(tables, {}), sta.parse_dcalc(_report()))
+    g = pipeline.every_arc_gate(cfg, _library_result(tables, {}), sta.parse_dcalc(_report()))
     assert not g and "sg13g2_dlhq_1 D->Q rise" in g.detail and "sg13g2_dlhq_1 D->Q fall" in g.detail
 
 
 def test_every_arc_gate_an_arc_reported_but_not_written_fails(cfg):
     tables = {k: v for k, v in ARCS.items() if k != ("sg13g2_buf_4", "A", "X")}
-    g = pipeline.every_arc_gate(cfg, _spine_result(tables, {}), sta.parse_dcalc(_report()))
+    g = pipeline.every_arc_gate(cfg, _library_result(tables, {}), sta.parse_dcalc(_report()))
     assert not g and "sg13g2_buf_4 A->X" in g.detail
 
 
 def test_path_dcalc_gate_reads_each_arc_from_its_cells_table(cfg):
     lim = cfg.limits.dcalc_vs_calculator_rel
-    res = _spine_result(ARCS, {})
+    res = _library_result(ARCS, {})
     got = sta.parse_dcalc(_report())
     assert pipeline.path_dcalc_gate(cfg, got, res.cells)
     # one edge of one arc just past the limit, each side
@@ -394,7 +394,7 @@ def test_path_dcalc_gate_reads_each_arc_from_its_cells_table(cfg):
         g = pipeline.path_dcalc_gate(cfg, sta.parse_dcalc(_report(bad)), res.cells)
         assert not g and "worst at sg13g2_inv_1 A->Y rise" in g.detail
     # an arc on the path of a cell not written, or an edge of an arc missing
-    other = _spine_result({k: v for k, v in ARCS.items() if k[0] != "sg13g2_inv_1"}, {})
+    other = _library_result({k: v for k, v in ARCS.items() if k[0] != "sg13g2_inv_1"}, {})
     assert not pipeline.path_dcalc_gate(cfg, got, other.cells)
     assert not pipeline.path_dcalc_gate(cfg, sta.parse_dcalc(_report(drop=("sg13g2_inv_1", "A", "Y", "fall"))),
                                         res.cells)

@@ -738,22 +738,22 @@ def _anchor_set(scale_at=None, f=1.0):
 
 @pytest.mark.parametrize("position", POSITIONS)
 def test_path_difference_is_the_greatest_over_points_and_kinds(position):
-    from zavsat import library as spine
+    from zavsat import library
     at = (0, "cell_rise") if position == "first" else (1, "fall_transition")
-    assert spine.path_difference(_anchor_set(), _anchor_set(at, 1.07)) == pytest.approx(0.07)
-    assert spine.path_difference(_anchor_set(), _anchor_set(at, 0.93)) == pytest.approx(0.07)
+    assert library.path_difference(_anchor_set(), _anchor_set(at, 1.07)) == pytest.approx(0.07)
+    assert library.path_difference(_anchor_set(), _anchor_set(at, 0.93)) == pytest.approx(0.07)
 
 
 @pytest.mark.parametrize("position", POSITIONS)
 def test_worst_path_difference_over_outputs_and_paths(position):
     """Two outputs, three data paths: the one path that differs by 7 % (on the first
     output's second path or the last output's last path) sets the figure."""
-    from zavsat import library as spine
+    from zavsat import library
     outs, paths = ["Q", "Q_N"], [SimpleNamespace(name=n) for n in ("D", "SCD", "SCE")]
     odd = ("Q", "SCD") if position == "first" else ("Q_N", "SCE")
     anchors = {(o, p.name): _anchor_set((1, "cell_fall"), 1.07) if (o, p.name) == odd else _anchor_set()
                for o in outs for p in paths}
-    assert spine.worst_path_difference(anchors, outs, paths) == pytest.approx(0.07)
+    assert library.worst_path_difference(anchors, outs, paths) == pytest.approx(0.07)
 
 
 # ------------------------------------------------------------------ whether a scan flop's paths merge
@@ -798,30 +798,30 @@ def test_paths_merge_just_within_the_limit_either_way_and_in_either_order(cfg, s
     limit = cfg.limits.heldout_worst_rel
     d = limit * side
     anchors, outs, paths = _two_paths(1 + d if scd_slower else 1 / (1 + d), scd_first)
-    from zavsat import library as spine
-    assert spine.worst_path_difference(anchors, outs, paths) == pytest.approx(d, rel=1e-12)
-    assert spine.paths_merge(anchors, outs, paths, limit) is merge
+    from zavsat import library
+    assert library.worst_path_difference(anchors, outs, paths) == pytest.approx(d, rel=1e-12)
+    assert library.paths_merge(anchors, outs, paths, limit) is merge
 
 
 @pytest.mark.parametrize("scd_first", [False, True])
 def test_paths_exactly_at_the_limit_merge(scd_first):
     """0.25 ns against 0.265625 ns: a difference of exactly 1/16, with no rounding."""
-    from zavsat import library as spine
+    from zavsat import library
     anchors, outs, paths = _two_paths(1.0625, scd_first)
-    assert spine.worst_path_difference(anchors, outs, paths) == 0.0625
-    assert spine.paths_merge(anchors, outs, paths, 0.0625) is True
-    assert spine.paths_merge(anchors, outs, paths, np.nextafter(0.0625, 0.0)) is False
+    assert library.worst_path_difference(anchors, outs, paths) == 0.0625
+    assert library.paths_merge(anchors, outs, paths, 0.0625) is True
+    assert library.paths_merge(anchors, outs, paths, np.nextafter(0.0625, 0.0)) is False
 
 
 @pytest.mark.parametrize("scd_first", [False, True])
 def test_paths_that_one_direction_alone_would_merge_stay_apart(cfg, scd_first):
     """SCD = D / 1.051: relative to D the difference is 4.85 %, within 5 %; the D table as a
     prediction of the SCD path is 5.1 % off: the paths stay apart."""
-    from zavsat import library as spine
+    from zavsat import library
     limit = cfg.limits.heldout_worst_rel
     anchors, outs, paths = _two_paths(1 / (1 + 1.02 * limit), scd_first)
-    assert spine.path_difference(anchors[("Q", "D")], anchors[("Q", "SCD")]) < limit
-    assert spine.paths_merge(anchors, outs, paths, limit) is False
+    assert library.path_difference(anchors[("Q", "D")], anchors[("Q", "SCD")]) < limit
+    assert library.paths_merge(anchors, outs, paths, limit) is False
 
 
 @pytest.mark.parametrize("odd", ["output", "entry", "point"])
@@ -830,7 +830,7 @@ def test_one_output_or_one_entry_decides_the_merge(cfg, odd, side, merge):
     """Every table of both paths agrees except one: Q_N's (the other output) entry (1, 0) of
     cell_fall at the second point, or Q's entry (0, 1) of rise_transition, or Q's whole
     first point; that one item, just past or just within the limit, decides."""
-    from zavsat import library as spine
+    from zavsat import library
     limit = cfg.limits.heldout_worst_rel
     f = 1 + limit * side
     anchors, outs, paths = _two_paths(1.0, False)
@@ -841,26 +841,26 @@ def test_one_output_or_one_entry_decides_the_merge(cfg, odd, side, merge):
     else:
         anchors[("Q", "SCD")] = {p: _scaled(t, f) if n == 0 else t
                                  for n, (p, t) in enumerate(_path_tables(1.0, "Q").items())}
-    assert spine.paths_merge(anchors, outs, paths, limit) is merge
+    assert library.paths_merge(anchors, outs, paths, limit) is merge
 
 
 def test_a_single_data_path_has_nothing_to_merge(cfg):
-    from zavsat import library as spine
+    from zavsat import library
     anchors, outs, paths = _two_paths(1.0, False)
-    assert spine.paths_merge(anchors, outs, paths[:1], cfg.limits.heldout_worst_rel) is False
+    assert library.paths_merge(anchors, outs, paths[:1], cfg.limits.heldout_worst_rel) is False
 
 
 @pytest.mark.parametrize("limit", [0.0, -0.05, float("nan"), float("inf"), "five", None])
 def test_paths_merge_refuses_a_limit_that_is_not_a_positive_number(limit):
-    from zavsat import library as spine
+    from zavsat import library
     anchors, outs, paths = _two_paths(1.0, False)
     with pytest.raises(ValueError, match="paths_merge: the limit"):
-        spine.paths_merge(anchors, outs, paths, limit)
+        library.paths_merge(anchors, outs, paths, limit)
 
 
 @pytest.mark.parametrize("garble", ["no SCD tables", "a point gone", "an entry not run", "no output"])
 def test_paths_merge_refuses_anchors_it_cannot_compare(cfg, garble):
-    from zavsat import library as spine
+    from zavsat import library
     anchors, outs, paths = _two_paths(1.0, False)
     if garble == "no SCD tables":
         del anchors[("Q_N", "SCD")]
@@ -871,18 +871,18 @@ def test_paths_merge_refuses_anchors_it_cannot_compare(cfg, garble):
     else:
         outs = []
     with pytest.raises(ValueError):
-        spine.paths_merge(anchors, outs, paths, cfg.limits.heldout_worst_rel)
+        library.paths_merge(anchors, outs, paths, cfg.limits.heldout_worst_rel)
 
 
 @pytest.mark.filterwarnings("ignore:divide by zero:RuntimeWarning")
 @pytest.mark.parametrize("zero_on", ["D", "SCD"])
 def test_paths_whose_difference_is_not_finite_stay_apart(cfg, zero_on):
     """A zero delay on one path only: an infinite difference, never a merge."""
-    from zavsat import library as spine
+    from zavsat import library
     anchors, outs, paths = _two_paths(1.0, False)
     anchors[("Q", zero_on)][Point(0.75, -40.0)].cell_rise[0, 0] = 0.0
-    assert not np.isfinite(spine.worst_path_difference(anchors, outs, paths))
-    assert spine.paths_merge(anchors, outs, paths, cfg.limits.heldout_worst_rel) is False
+    assert not np.isfinite(library.worst_path_difference(anchors, outs, paths))
+    assert library.paths_merge(anchors, outs, paths, cfg.limits.heldout_worst_rel) is False
 
 
 # ------------------------------------------------------------------ the reference's pin capacitance

@@ -1,4 +1,4 @@
-"""Benchmark of the spine: ngspice runs, CPU seconds and the cache's replay ratio,
+"""Benchmark of the library build (library.build_library): ngspice runs, CPU seconds and the cache's replay ratio,
 printed as figures (never a timed test)."""
 from __future__ import annotations
 
@@ -16,16 +16,16 @@ def _cpu_children() -> float:
     return r.ru_utime + r.ru_stime
 
 
-def bench_spine(cfg: Config, kit: Kit) -> dict:
+def bench_library(cfg: Config, kit: Kit) -> dict:
     import os
 
-    from . import library as spine
+    from . import library
     with tempfile.TemporaryDirectory() as cache, tempfile.TemporaryDirectory() as out:
         os.environ["ZAVSAT_CACHE"] = cache
         figures = {}
         for label in ("fresh", "replay"):
             c0, w0 = _cpu_children(), time.perf_counter()
-            spine.run_spine(cfg, kit, Path(out) / label)
+            library.build_library(cfg, kit, Path(out) / label)
             figures[f"{label}_wall_s"] = time.perf_counter() - w0
             figures[f"{label}_cpu_s"] = _cpu_children() - c0
             if label == "fresh":
@@ -50,7 +50,7 @@ def bench_steps(cfg: Config, kit: Kit, old_step_ps: float = 1.0) -> dict:
     from .liberty.header import read_header
     from .sim.runner import STATS
     header = read_header(kit.liberty(cfg.shipped_liberty))
-    info = cell_info(cfg.spine_flop)
+    info = cell_info(cfg.lead_flop)
     anchors = [Point(v, t) for v, t in cfg.anchor_corners]
     grid = heldout.grid_points(cfg)
     figures = {}
@@ -85,7 +85,7 @@ def distributed_sample(cfg: Config, kit: Kit):
     from .tables import Point
     header = read_header(kit.liberty(cfg.shipped_liberty))
     pts = [Point(v, t) for v, t in cfg.anchor_corners[:2]]
-    return arcs.run_flop_tables(cfg, kit, header, cell_info(cfg.spine_flop), pts)
+    return arcs.run_flop_tables(cfg, kit, header, cell_info(cfg.lead_flop), pts)
 
 
 def bench_distributed(cfg: Config, kit: Kit, workers: int = 2) -> dict:

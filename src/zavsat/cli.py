@@ -67,7 +67,7 @@ def cmd_run(a) -> int:
     t0 = time.monotonic()
     from .mainjob import run_all
     cfg = load_config(a.config)
-    cfg.corner(a.corner or cfg.spine_corner)        # an unknown corner before anything runs
+    cfg.corner(a.corner or cfg.default_corner)        # an unknown corner before anything runs
     kit = resolve_kit(a.kit or cfg.kit_name)
     res = run_all(cfg, kit, _out_dir(a.out), a.corner, kit_spec=a.kit_spec,
                   command=" ".join(["zavsat", *a.argv]))
@@ -81,9 +81,9 @@ def cmd_run(a) -> int:
                                   f"ngspice CPU {STATS['cpu_s'] / 60:.1f} min, every child process's CPU "
                                   f"{(r.ru_utime + r.ru_stime) / 60:.1f} min, wall "
                                   f"{(time.monotonic() - t0) / 60:.1f} min")
-    sample = SAMPLES / res.spine.liberty.name
+    sample = SAMPLES / res.library.liberty.name
     if sample.is_file():
-        diffs = compare_files(sample, res.spine.liberty)
+        diffs = compare_files(sample, res.library.liberty)
         _say(rc, f"committed sample {sample.relative_to(ROOT)}: {'REPRODUCED' if not diffs else 'DIFFERS'}",
              *[f"  {d}" for d in diffs[:20]])
     else:
@@ -175,10 +175,10 @@ def _calculators(cfg, kit, cell: str, model_dir: Path, arc: str | None = None) -
     arc ("related->pin"), rebuilt (from the simulation cache) when missing. A saved calculator
     built from another netlist than the one asked for is refused."""
     from .calculator import scaling as calculator
-    from . import library as spine
+    from . import library
     from .cells import cell_info
     cell_info(cell)                     # an unknown cell is an error before anything is built
-    first = Path(model_dir) / spine.calculator_file(cell)
+    first = Path(model_dir) / library.calculator_file(cell)
     paths = ([first] if first.is_file() else []) + sorted(Path(model_dir).glob(f"calculator_{cell}__*.json"))
     calcs = [calculator.load(p) for p in paths]
     want = kit.netlist_digest(cell)
@@ -195,7 +195,7 @@ def _calculators(cfg, kit, cell: str, model_dir: Path, arc: str | None = None) -
         return calcs
     print(f"zavsat: no saved calculator of {cell}{' ' + arc if arc else ''} in {model_dir}; building it (the "
           "simulation cache replays known runs)", file=sys.stderr)
-    return spine.build_calculator(cfg, kit, cell, model_dir, arc=arc)
+    return library.build_calculator(cfg, kit, cell, model_dir, arc=arc)
 
 
 def cmd_predict(a) -> int:
@@ -228,9 +228,9 @@ def cmd_liberty(a) -> int:
     from .cells import cell_info
     from .liberty.header import read_header
     from .liberty.writer import LibraryContent, write_liberty
-    from . import library as spine
+    from . import library
     cfg = load_config(a.config)
-    corner = spine.adhoc_corner(cfg, a.vdd, a.temp)
+    corner = library.adhoc_corner(cfg, a.vdd, a.temp)
     kit = resolve_kit(a.kit or cfg.kit_name)
     header = read_header(kit.liberty(cfg.shipped_liberty))
     chosen = a.cell or list(cfg.calculated_cells)
@@ -242,7 +242,7 @@ def cmd_liberty(a) -> int:
     cells = []
     for cell in chosen:
         info = cell_info(cell)
-        cells.append(spine.sequential_cell_data(cfg, kit, header, info, [
+        cells.append(library.sequential_cell_data(cfg, kit, header, info, [
             c.predict(a.vdd, a.temp) for c in _calculators(cfg, kit, cell, Path(a.model_dir))], Point(a.vdd, a.temp)))
     content = LibraryContent(f"zavsat_{corner.name}", corner, cells, corner.extrapolated,
                              [f"sequential cells ({', '.join(chosen)}): scaling calculator from "
@@ -300,7 +300,7 @@ def cmd_cache(a) -> int:
 
 
 def cmd_bench(a) -> int:
-    from .bench import bench_spine, bench_steps
+    from .bench import bench_library, bench_steps
     cfg = load_config(a.config)
     kit = resolve_kit(a.kit or cfg.kit_name)
     if a.distributed:
@@ -310,7 +310,7 @@ def cmd_bench(a) -> int:
         from .bench import bench_stored_state
         figures = bench_stored_state(cfg, kit)
     else:
-        figures = bench_steps(cfg, kit, a.old_step_ps) if a.steps else bench_spine(cfg, kit)
+        figures = bench_steps(cfg, kit, a.old_step_ps) if a.steps else bench_library(cfg, kit)
     return _say(0, *[f"BENCH {k} {v:.4g}" for k, v in figures.items()])
 
 
@@ -371,9 +371,9 @@ def main(argv=None) -> int:
                     help="run ngspice on a Dask distributed scheduler (or set ZAVSAT_SCHEDULER); the cache "
                          "must sit on a file system every worker sees")
     sub = ap.add_subparsers(dest="cmd", required=True)
-    r = sub.add_parser("run", help="the spine at one use corner: devices, calculator, Liberty, readers, path")
+    r = sub.add_parser("run", help="the library at one use corner: devices, calculator, Liberty, readers, path")
     _common(r)
-    r.add_argument("--corner", default=None, help="use corner (default: the configuration's spine corner)")
+    r.add_argument("--corner", default=None, help="use corner (default: the configuration's default corner)")
     r.add_argument("--out", default="build/zavsat", help="output folder (default: build/zavsat)")
     r.add_argument("--kit-spec", type=Path, default=None, help="folder of the kit's process-spec CSV tables")
     r.set_defaults(fn=cmd_run)
@@ -421,7 +421,7 @@ def main(argv=None) -> int:
     ca.add_argument("action", choices=("verify", "clean"), help="verify or clean")
     ca.add_argument("--cache", default=None, help="the cache folder (default $ZAVSAT_CACHE or ~/.cache/zavsat/ngspice)")
     ca.set_defaults(fn=cmd_cache)
-    be = sub.add_parser("bench", help="benchmark the spine: ngspice runs, CPU seconds, cache replay ratio")
+    be = sub.add_parser("bench", help="benchmark the library build: ngspice runs, CPU seconds, cache replay ratio")
     _common(be)
     be.add_argument("--steps", action="store_true",
                     help="the anchors and the held-out grid at the old and the configured transient step")

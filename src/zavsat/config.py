@@ -177,8 +177,8 @@ class Config:
     sdc: Sdc
     derates: dict
     rc: dict
-    spine_corner: str
-    spine_flop: str
+    default_corner: str
+    lead_flop: str
     direct_cells: tuple[str, ...]
     input_slew_ns: tuple[float, ...]
     load_pf: tuple[float, ...]
@@ -230,7 +230,7 @@ class Config:
 
     @property
     def calculated_cells(self) -> tuple[str, ...]:
-        """Every sequential cell through the calculator: the flops (the spine's first), the
+        """Every sequential cell through the calculator: the flops (the lead flop first), the
         latches and the clock gates."""
         return self.flops + self.latches + self.clock_gates
 
@@ -319,7 +319,7 @@ def load_config(path: Path | None = None) -> Config:
     ds_raw = _section(raw, "device_sweep", DeviceSweep, where,
                       convert=lambda v: _floats(v) if isinstance(v, list) else float(v))
     try:
-        kit, dev, cells, spine = raw["kit"], raw["devices"], raw["cells"], raw["spine"]
+        kit, dev, cells, lib = raw["kit"], raw["devices"], raw["cells"], raw["library"]
         corners = {
             name: Corner(name, c["process"], float(c["vdd"]), float(c["temperature"]),
                          c.get("rc", "typical"), bool(c.get("extrapolated", False)))
@@ -349,7 +349,7 @@ def load_config(path: Path | None = None) -> Config:
             shipped_liberty=kit["shipped_liberty"],
             model_temperature_range_c=tuple(kit["model_temperature_range_c"]),
             supply_range_v=tuple(kit["supply_range_v"]),
-            temperature_hard_range_c=tuple(spine["temperature_hard_range_c"]),
+            temperature_hard_range_c=tuple(lib["temperature_hard_range_c"]),
             nmos=dev["nmos"], pmos=dev["pmos"], vt_vds_v=float(dev["vt_vds_v"]),
             sequential_cells=tuple(cells["sequential"]), path_gate=cells["path_gate"],
             use_corners=corners,
@@ -357,8 +357,8 @@ def load_config(path: Path | None = None) -> Config:
             sdc=Sdc(**sdc_raw),
             derates=dict(raw["derates"]),
             rc=dict(raw["rc"]),
-            spine_corner=spine["use_corner"], spine_flop=spine["flop"],
-            direct_cells=tuple(spine["direct_cells"]),
+            default_corner=lib["use_corner"], lead_flop=lib["flop"],
+            direct_cells=tuple(lib["direct_cells"]),
             input_slew_ns=tuple(float(x) for x in raw["grid"]["input_slew_ns"]),
             load_pf=tuple(float(x) for x in raw["grid"]["load_pf"]),
             device_grid=DeviceGrid(
@@ -392,8 +392,8 @@ def load_config(path: Path | None = None) -> Config:
             inversion_ci_locus_misses=tuple((str(a), float(t)) for a, t in raw["inversion_sweep"]["ci_locus_misses"]),
             inversion_ci_local_c=_floats(raw["inversion_sweep"]["ci_local_c"]),
             heldout_ci_arcs=tuple(str(k) for k in raw["heldout_sweep"]["ci_arcs"]),
-            flops=tuple(spine["flops"]), latches=tuple(spine["latches"]),
-            clock_gates=tuple(spine["clock_gates"]),
+            flops=tuple(lib["flops"]), latches=tuple(lib["latches"]),
+            clock_gates=tuple(lib["clock_gates"]),
             wider_bounds=tuple(WiderBound(w["cell"], w["related_pin"], w["pin"], tuple(w["kinds"]),
                                           float(w["heldout_worst_rel"]), str(w["reason"]))
                                for w in raw.get("wider_bounds", {}).get("class", [])),
@@ -402,8 +402,8 @@ def load_config(path: Path | None = None) -> Config:
         raise ConfigError(f"{where} lacks the key {exc}") from None
     except (TypeError, ValueError) as exc:
         raise ConfigError(f"{where} has a wrong value or an unknown key: {exc}") from None
-    if cfg.spine_corner not in cfg.use_corners:
-        raise ConfigError(f"{where}: spine.use_corner {cfg.spine_corner!r} is not a use corner")
+    if cfg.default_corner not in cfg.use_corners:
+        raise ConfigError(f"{where}: library.use_corner {cfg.default_corner!r} is not a use corner")
     for c in cfg.use_corners.values():
         try:
             cfg.check_operating_point(c.vdd_v, c.temperature_c)
@@ -436,12 +436,12 @@ def load_config(path: Path | None = None) -> Config:
         for i, j in ij:
             if not (0 <= i < n and 0 <= j < m):
                 raise ConfigError(f"{where}: {name}.ci_entries: ({i}, {j}) lies outside the {n} x {m} table ([grid])")
-    if not cfg.flops or cfg.flops[0] != cfg.spine_flop:
-        raise ConfigError(f"{where}: spine.flops must start with spine.flop {cfg.spine_flop}")
+    if not cfg.flops or cfg.flops[0] != cfg.lead_flop:
+        raise ConfigError(f"{where}: library.flops must start with library.flop {cfg.lead_flop}")
     for key, names in (("flops", cfg.flops), ("latches", cfg.latches), ("clock_gates", cfg.clock_gates)):
         unknown = [c for c in names if c not in cfg.sequential_cells]
         if unknown:
-            raise ConfigError(f"{where}: spine.{key} names {unknown[0]}, which is not in cells.sequential")
+            raise ConfigError(f"{where}: library.{key} names {unknown[0]}, which is not in cells.sequential")
     for w in cfg.wider_bounds:
         what = f"{where}: [[wider_bounds.class]] {w.cell} {w.related_pin}->{w.pin}"
         if not w.heldout_worst_rel <= 2 * cfg.limits.heldout_worst_rel:
@@ -461,8 +461,8 @@ def load_config(path: Path | None = None) -> Config:
         if arc.split(" ", 1)[0] not in cfg.calculated_cells or "->" not in arc:
             raise ConfigError(f"{where}: heldout_sweep.ci_arcs names {arc!r}: an arc \"cell related->pin\" "
                               "of a cell with a calculator")
-    if not cfg.heldout_ci_arcs or cfg.heldout_ci_arcs[0] != f"{cfg.spine_flop} CLK->Q":
-        raise ConfigError(f"{where}: heldout_sweep.ci_arcs must start with the spine's arc {cfg.spine_flop} CLK->Q")
+    if not cfg.heldout_ci_arcs or cfg.heldout_ci_arcs[0] != f"{cfg.lead_flop} CLK->Q":
+        raise ConfigError(f"{where}: heldout_sweep.ci_arcs must start with the lead flop's arc {cfg.lead_flop} CLK->Q")
     for arc in cfg.inversion_ci_locus_arcs:
         if arc.split(" ", 1)[0] not in cfg.calculated_cells or "->" not in arc:
             raise ConfigError(f"{where}: inversion_sweep.ci_locus_arcs names {arc!r}: an arc \"cell related->pin\" "

@@ -1,4 +1,4 @@
-"""The spine: device sweep -> fits -> anchors -> calculator -> Liberty at one use corner,
+"""The library at one use corner: device sweep -> fits -> anchors -> calculator -> Liberty,
 with the held-out check. Each stage's products land in one output folder."""
 from __future__ import annotations
 
@@ -84,7 +84,7 @@ class LeftOut:
 
 
 @dataclass
-class SpineResult:
+class LibraryResult:
     corner: Corner
     extrapolated: bool
     out_dir: Path
@@ -99,7 +99,7 @@ class SpineResult:
     cfg: Config | None = None
     heldout_gates: list = field(default_factory=list)    # one per arc class
     anchors: dict = field(default_factory=dict)          # Point -> the anchors' ArcTable
-    arcs: list = field(default_factory=list)             # every arc with a calculator (FlopArc), the spine's first
+    arcs: list = field(default_factory=list)             # every arc with a calculator (FlopArc), the lead flop's first
     refused: list = field(default_factory=list)          # LeftOut: the arcs whose anchor fit was refused
     all_cells: list = field(default_factory=list)        # every cell characterised (cells: those written)
     left_out: list = field(default_factory=list)         # LeftOut: arcs and cells not written
@@ -386,14 +386,14 @@ def adhoc_corner(cfg: Config, vdd_v: float, temperature_c: float) -> Corner:
                   "typical", extrapolated)
 
 
-def run_spine(cfg: Config, kit: Kit, out_dir: Path, corner_name: str | None = None,
-              kit_spec: Path | None = None, heldout_entries=None, heldout_arcs=None) -> SpineResult:
+def build_library(cfg: Config, kit: Kit, out_dir: Path, corner_name: str | None = None,
+              kit_spec: Path | None = None, heldout_entries=None, heldout_arcs=None) -> LibraryResult:
     """Devices, every arc's anchors and calculator, the cells at the use corner, and the
     held-out runs. heldout_entries, heldout_arcs: the table entries and the arcs (labels) of
-    the held-out runs; None runs every entry of every arc (the main job). The spine's arc is
+    the held-out runs; None runs every entry of every arc (the main job). The lead flop's arc is
     always run. The Liberty file is written afterwards (write_library), once every arc's
     accuracy gates are known."""
-    corner = cfg.corner(corner_name or cfg.spine_corner)
+    corner = cfg.corner(corner_name or cfg.default_corner)
     extrapolated = cfg.check_operating_point(corner.vdd_v, corner.temperature_c)
     if corner.process != cfg.process:
         raise ValueError(f"corner {corner.name} asks for process {corner.process}; this release has {cfg.process}")
@@ -424,10 +424,10 @@ def run_spine(cfg: Config, kit: Kit, out_dir: Path, corner_name: str | None = No
         if found:
             cells.append(sequential_cell_data(cfg, kit, header, found[0].info, [fa.predicted for fa in found], use))
         every += found
-    if not every or (every[0].info.name, every[0].out, every[0].related) != (cfg.spine_flop, "Q", "CLK"):
-        raise calculator.CalculatorError(f"the spine's arc {cfg.spine_flop} CLK->Q has no calculator: "
+    if not every or (every[0].info.name, every[0].out, every[0].related) != (cfg.lead_flop, "Q", "CLK"):
+        raise calculator.CalculatorError(f"the lead flop's arc {cfg.lead_flop} CLK->Q has no calculator: "
                                          + "; ".join(lo.line() for lo in refused))
-    spine_arc = every[0]
+    lead_arc = every[0]
 
     # stage 5: every other cell of the path, directly at the use corner
     comb = [arcs.run_comb_cell(cfg, kit, header, cell_info(c), use) for c in cfg.direct_cells]
@@ -441,7 +441,7 @@ def run_spine(cfg: Config, kit: Kit, out_dir: Path, corner_name: str | None = No
     if seen:
         raise calculator.CalculatorError(f"anchors {seen} lie on held-out points: the fit has seen them")
     for fa in every:
-        if heldout_arcs is not None and fa is not spine_arc and fa.label not in heldout_arcs:
+        if heldout_arcs is not None and fa is not lead_arc and fa.label not in heldout_arcs:
             continue
         checked = check_arc(cfg, kit, header, fa, hp, heldout_entries)
         fa.heldout = {p: (predicted_at(fa, p.vdd_v, p.temperature_c), checked[p]) for p in hp}
@@ -449,10 +449,10 @@ def run_spine(cfg: Config, kit: Kit, out_dir: Path, corner_name: str | None = No
                                        heldout_entries)
         fa.path_gates = check_merged_paths(cfg, kit, header, fa, hp, heldout_entries)
     cost.mark("held-out runs of the independent reference (with the scan flop's merged path)", "checks them")
-    pairs = spine_arc.heldout
-    res = SpineResult(corner, extrapolated, out_dir, None, header, dev, spine_arc.calc, spine_arc.predicted,
-                      cells + comb, pairs, heldout_gate(cfg, pairs, heldout_entries), cfg, spine_arc.gates,
-                      spine_arc.anchors, every, refused, cells + comb, cost=cost)
+    pairs = lead_arc.heldout
+    res = LibraryResult(corner, extrapolated, out_dir, None, header, dev, lead_arc.calc, lead_arc.predicted,
+                      cells + comb, pairs, heldout_gate(cfg, pairs, heldout_entries), cfg, lead_arc.gates,
+                      lead_arc.anchors, every, refused, cells + comb, cost=cost)
     classes = held_out_classes(every)
     heldout.write_csv(out_dir / "heldout_summary.csv", heldout.class_summary(cfg, classes))
     lo, hi = cfg.model_temperature_range_c
@@ -472,7 +472,7 @@ def held_out_classes(every: list[FlopArc]) -> dict[str, list[tuple[str, dict]]]:
     return out
 
 
-def write_library(cfg: Config, kit: Kit, res: SpineResult, left_out: list[LeftOut]) -> Path:
+def write_library(cfg: Config, kit: Kit, res: LibraryResult, left_out: list[LeftOut]) -> Path:
     """The use corner's Liberty file: every characterised cell and arc but those left out
     (a cell whose every delay arc is left out goes with them). Sets res.liberty, res.cells
     and res.left_out, and writes summary.json."""
@@ -513,7 +513,7 @@ def predicted_at(fa: FlopArc, vdd_v: float, temperature_c: float) -> ArcTable:
     return t
 
 
-def write_verdict(res: SpineResult, failed: list) -> Path:
+def write_verdict(res: LibraryResult, failed: list) -> Path:
     """The run's verdict and its failed gates, added to summary.json."""
     path = res.out_dir / "summary.json"
     d = json.loads(path.read_text())
@@ -523,7 +523,7 @@ def write_verdict(res: SpineResult, failed: list) -> Path:
     return path
 
 
-def write_summary(res: SpineResult) -> Path:
+def write_summary(res: LibraryResult) -> Path:
     """Machine-readable figures of the run (summary.json beside the Liberty file)."""
     d = {
         "corner": asdict(res.corner), "extrapolated": res.extrapolated, "liberty": res.liberty.name,

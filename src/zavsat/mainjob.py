@@ -1,4 +1,4 @@
-"""The main job: the spine at one use corner and every check of it, with one report."""
+"""The main job: the library at one use corner and every check of it, with one report."""
 from __future__ import annotations
 
 from dataclasses import dataclass, field
@@ -7,12 +7,12 @@ from pathlib import Path
 import numpy as np
 
 from .liberty import entries
-from . import gates, library as spine
+from . import gates, library
 from .calculator import inversion
 from .signoff import shipped, yosys
 from .config import Config
 from .kit import Kit
-from .report import short_report, spine_report, write_report
+from .report import short_report, library_report, write_report
 
 ROOT = Path(__file__).resolve().parents[2]
 PATH_CASE = ROOT / "tests" / "cases" / "path"
@@ -20,7 +20,7 @@ PATH_CASE = ROOT / "tests" / "cases" / "path"
 
 @dataclass
 class RunAll:
-    spine: spine.SpineResult
+    library: library.LibraryResult
     gates: list[gates.Gate]          # the verdict's: every gate of what was written
     report_text: str
     report: Path
@@ -49,7 +49,7 @@ def provenance(command: str) -> list[str]:
     return [f"Run: `{command}`, commit {commit}, {date}.", ""]
 
 
-def left_out_arcs(res: spine.SpineResult, studies: dict, shipped_found: list) -> list[spine.LeftOut]:
+def left_out_arcs(res: library.LibraryResult, studies: dict, shipped_found: list) -> list[library.LeftOut]:
     """The arcs and cells whose model missed an accuracy gate: an arc's held-out or
     inversion gates, a refused anchor fit, its shipped-table gates (shipped_found: one
     comparison per arc, named by its label)."""
@@ -59,7 +59,7 @@ def left_out_arcs(res: spine.SpineResult, studies: dict, shipped_found: list) ->
         if x.label not in missed:
             raise ValueError(f"shipped comparison of {x.label}: not an arc of this run")
         missed[x.label] += [g for g in (x.median_gate, x.upper_gate) if not g]
-    out += [spine.LeftOut(fa.label, missed[fa.label]) for fa in res.arcs if missed[fa.label]]
+    out += [library.LeftOut(fa.label, missed[fa.label]) for fa in res.arcs if missed[fa.label]]
     return out
 
 
@@ -68,7 +68,7 @@ def summary_lines(res: "RunAll", limit: int = 20) -> list[str]:
     held-out figure per arc class and where the report is; about `limit` lines."""
     failed = [g for g in res.gates if not g]
     out = [f"{'PASS' if not failed else 'FAIL'}: {len(res.gates) - len(failed)} of {len(res.gates)} gates of what "
-           f"was written pass ({res.spine.liberty.name})"]
+           f"was written pass ({res.library.liberty.name})"]
     shown = failed[:8]
     out += [f"  {g.line()}" for g in shown]
     if len(failed) > len(shown):
@@ -77,7 +77,7 @@ def summary_lines(res: "RunAll", limit: int = 20) -> list[str]:
     out.append("left out (its model missed an accuracy gate): " + (", ".join(lo.arc for lo in left) or "nothing"))
     from .calculator.heldout import class_summary
     from .library import held_out_classes
-    for r in class_summary(res.spine.cfg, held_out_classes(res.spine.arcs)):
+    for r in class_summary(res.library.cfg, held_out_classes(res.library.arcs)):
         if r["temperature_c"] == "all" and r["kind"] in ("cell_rise", "cell_fall"):
             out.append(f"held-out {r['arc_class']} {r['kind']}: worst {100 * r['worst_rel']:+.2f} % "
                        f"({r['points']} points)")
@@ -148,7 +148,7 @@ def run_all(cfg: Config, kit: Kit, out_dir: Path, corner_name: str | None = None
     from .devices.playback import in_sample_gate, unseen_gates
 
     out_dir = Path(out_dir)
-    res = spine.run_spine(cfg, kit, out_dir, corner_name, kit_spec, heldout_entries=heldout_entries,
+    res = library.build_library(cfg, kit, out_dir, corner_name, kit_spec, heldout_entries=heldout_entries,
                           heldout_arcs=heldout_arcs)
     pngs = devreport.plots(cfg, res.devices, out_dir)
     corner = res.corner
@@ -178,7 +178,7 @@ def run_all(cfg: Config, kit: Kit, out_dir: Path, corner_name: str | None = None
     # what the Liberty file holds: every arc and cell but those whose model missed a gate
     left = left_out_arcs(res, studies, seq)
     gone = {lo.arc for lo in left}
-    spine.write_library(cfg, kit, res, left)
+    library.write_library(cfg, kit, res, left)
     written = {cd.info.name for cd in res.cells}
     kept = [fa for fa in res.arcs if fa.label not in gone and fa.info.name in written]
 
@@ -263,7 +263,7 @@ def run_all(cfg: Config, kit: Kit, out_dir: Path, corner_name: str | None = None
     verdict.append(yosys_gate(ym.cells, kinds, res.liberty.name))
     # OpenSTA recognises a written clock gate: clock-gating checks on its enable in report_checks
     for cg in [c for c in cfg.clock_gates if c in written]:
-        found = sta.clock_gating_checks([res.liberty], cfg.spine_flop, cg, out_dir / f"sta_gating_{cg}")
+        found = sta.clock_gating_checks([res.liberty], cfg.lead_flop, cg, out_dir / f"sta_gating_{cg}")
         verdict.append(gating_gate(cg, found))
 
     # stages 6 and 8: the routed path with our Liberty and its SPEF
@@ -304,7 +304,7 @@ def run_all(cfg: Config, kit: Kit, out_dir: Path, corner_name: str | None = None
     else:
         left_lines += ["Nothing: every arc and cell characterised met its accuracy gates."]
     head = provenance(command)
-    details = spine_report(res, shown + bad, left_lines + arc_lines + inv_lines
+    details = library_report(res, shown + bad, left_lines + arc_lines + inv_lines
                            + ["", "## Readers, path and shipped corner", ""] + lines + ["", "## Device plots", ""]
                            + [f"![{p.stem}]({p.name})" for p in pngs], head)
     failed = [g for g in verdict if not g]
@@ -312,7 +312,7 @@ def run_all(cfg: Config, kit: Kit, out_dir: Path, corner_name: str | None = None
         from .liberty.writer import mark_failed
         mark_failed(res.liberty, failed)
         details += "\n## VERDICT: FAIL\n\n" + "\n".join(f"- {g.line()}" for g in failed) + "\n"
-    spine.write_verdict(res, failed)
+    library.write_verdict(res, failed)
     details_path = write_report(out_dir / f"details_{corner.name}.md", details)
     text = short_report(
         head, f"# Zavsat at {corner.name} ({corner.process}, {corner.vdd_v} V, {corner.temperature_c} C)", verdict,

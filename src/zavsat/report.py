@@ -4,10 +4,10 @@ from __future__ import annotations
 from pathlib import Path
 
 
-def spine_report(res, extra_gates=(), extra_lines=(), head=()) -> str:
+def library_report(res, extra_gates=(), extra_lines=(), head=()) -> str:
     """head: the lines under the title (the run's command, commit and date)."""
     c = res.corner
-    lines = [f"# Zavsat spine at {c.name} ({c.process}, {c.vdd_v} V, {c.temperature_c} C)", ""] + list(head)
+    lines = [f"# Zavsat library at {c.name} ({c.process}, {c.vdd_v} V, {c.temperature_c} C)", ""] + list(head)
     if res.extrapolated:
         lines += ["**EXTRAPOLATED**: the temperature lies outside the models' range.", ""]
     from .devices.report import tables
@@ -67,8 +67,8 @@ def short_report(head: list[str], title: str, verdict: list, left: list, arcs: l
     readers, path and shipped-corner gates, and where the per-entry tables are (details). At
     most REPORT_MAX_LINES lines; a longer one is refused (ValueError), so that the per-entry
     tables stay in the details file.
-    - verdict: every gate of what was written; left: spine.LeftOut;
-    - arcs: spine.FlopArc (label, gates, calc.anchor_residual_rel); studies: label -> inversion
+    - verdict: every gate of what was written; left: library.LeftOut;
+    - arcs: library.FlopArc (label, gates, calc.anchor_residual_rel); studies: label -> inversion
       study (gates: V_cross first, then the locus); compared: shipped.ShippedComparison;
     - classes: heldout.class_summary's rows ("all" temperatures are shown)."""
     failed = [g for g in verdict if not g]

@@ -38,7 +38,7 @@ def _cap_scale_pf(lib) -> float:
 # ------------------------------------------------------------------ what the file must hold
 
 DELAY_TYPES = ("combinational", "rising_edge", "falling_edge")
-FLOP_TIMING_TYPE = "rising_edge"     # a flop's CLK->output arc (arcs.run_flop_tables, spine.flop_arcs)
+FLOP_TIMING_TYPE = "rising_edge"     # a flop's CLK->output arc (arcs.run_flop_tables, library.flop_arcs)
 
 
 @dataclass(frozen=True)
@@ -120,7 +120,7 @@ class CellExpectation:
 def expected_cell(info: CellInfo, left_out=(), split_paths: bool = False) -> CellExpectation:
     """The cell's expected arcs less those the run left out (left_out: the labels of the
     run's LeftOut list, an arc's label or a whole cell's name). The cell is not written when
-    it is left out whole or when every delay arc of it is (spine.write_library)."""
+    it is left out whole or when every delay arc of it is (library.write_library)."""
     gone = set(left_out)
     every = expected_arcs(info, split_paths)
     delay = [a for a in every if a.delay]

@@ -114,7 +114,7 @@ def shipped_grid(cfg: Config, lib: Group, cell: str, pin: str, related: str, whe
 def compare_arcs(cfg: Config, kit: Kit, written: list, direct_cells: list[str] = ()) -> list[ShippedComparison]:
     """Every arc written at the shipped typical corner (cfg.shipped_corner), on the shipped
     group's own first indices (shipped_grid): written holds the calculator's arcs
-    (spine.FlopArc: info, out, path, related, label, predicted.when); direct_cells the cells
+    (library.FlopArc: info, out, path, related, label, predicted.when); direct_cells the cells
     characterised directly, every arc of each."""
     from dataclasses import replace
     c = cfg.shipped_corners[cfg.shipped_corner.name]

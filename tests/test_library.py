@@ -1,10 +1,10 @@
-"""The spine end to end at sensor_0p90V_m40C, from ngspice on the fixed sample (the
+"""The library end to end at sensor_0p90V_m40C, from ngspice on the fixed sample (the
 device sweeps, the anchors, the direct cells and the independent checks)."""
 from pathlib import Path
 
 import pytest
 
-from zavsat import mainjob as pipeline, library as spine
+from zavsat import mainjob as pipeline, library
 from zavsat.signoff import sta, yosys
 from zavsat.liberty.header import read_header
 from zavsat.liberty.reader import compare_files, read_liberty
@@ -36,9 +36,9 @@ def test_path_spice_agrees_with_opensta(full):
 
 def test_opensta_reads_sdf_spef_and_liberty(cfg, kit, full, tmp_path):
     case = pipeline.PATH_CASE
-    sdf = full.spine.out_dir / "zavsat_path.sdf"
+    sdf = full.library.out_dir / "zavsat_path.sdf"
     assert sdf.is_file()
-    sta.read_sdf_check([full.spine.liberty], case / "zavsat_path.v", "zavsat_path", case / "zavsat_path.spef",
+    sta.read_sdf_check([full.library.liberty], case / "zavsat_path.v", "zavsat_path", case / "zavsat_path.spef",
                        case / "zavsat_path.sdc", sdf, tmp_path)
 
 
@@ -85,7 +85,7 @@ def test_liberty_groups(cfg, run):
     assert float(oc.attrs["voltage"]) == run.corner.vdd_v
     assert float(oc.attrs["temperature"]) == run.corner.temperature_c
     assert lib.complex["voltage_map"] == ["VDD", str(run.corner.vdd_v), "VSS", "0"]
-    ff = lib.one("cell", cfg.spine_flop)
+    ff = lib.one("cell", cfg.lead_flop)
     assert ff.one("ff").attrs == {"next_state": "D", "clocked_on": "CLK", "clear": "!RESET_B"}
     assert {g.name for g in ff.find("pg_pin")} == {"VDD", "VSS"}
     t = ff.one("pin", "Q").one("timing")
@@ -121,7 +121,7 @@ def test_left_out_arcs_one_failing_among_passing():
     studies = {a.label: SimpleNamespace(gates=[_g(True), _g(a.label != "c3 CLK->Q")]) for a in arcs}
     shipped = [SimpleNamespace(label="c0 CLK->Q", cell="c0", median_gate=_g(True), upper_gate=_g(True)),
                SimpleNamespace(label="c1 CLK->Q", cell="c1", median_gate=_g(True), upper_gate=_g(False, "upper"))]
-    res = SimpleNamespace(arcs=arcs, refused=[spine.LeftOut("c9 CLK->Q", [_g(False, "fit")])])
+    res = SimpleNamespace(arcs=arcs, refused=[library.LeftOut("c9 CLK->Q", [_g(False, "fit")])])
     left = pipeline.left_out_arcs(res, studies, shipped)
     assert [lo.arc for lo in left] == ["c9 CLK->Q", "c1 CLK->Q", "c2 CLK->Q", "c3 CLK->Q"]
     assert [g.name for g in left[1].gates] == ["upper"]
@@ -150,10 +150,10 @@ def test_write_library_leaves_out_an_arc_a_cell_and_a_cell_without_arcs(kit, tmp
                           out_dir=tmp_path, header=read_header(kit.liberty("sg13g2_stdcell_typ_1p20V_25C.lib")),
                           liberty=None, cells=None, left_out=None, heldout_gate=_g(True), calc=None, heldout={})
     res.calc = SimpleNamespace(anchor_residual_rel=0.0)
-    left = [spine.LeftOut("sg13g2_dfrbp_1 CLK->Q_N", [_g(False)]), spine.LeftOut("sg13g2_dfrbp_2 CLK->Q", [_g(False)]),
-            spine.LeftOut("sg13g2_dlhq_1", [_g(False)])]
+    left = [library.LeftOut("sg13g2_dfrbp_1 CLK->Q_N", [_g(False)]), library.LeftOut("sg13g2_dfrbp_2 CLK->Q", [_g(False)]),
+            library.LeftOut("sg13g2_dlhq_1", [_g(False)])]
     from zavsat.config import load_config
-    path = spine.write_library(load_config(), kit, res, left)
+    path = library.write_library(load_config(), kit, res, left)
     lib = read_liberty(path)
     assert [c.name for c in lib.find("cell")] == ["sg13g2_dfrbp_1", "sg13g2_nand2_1"]
     assert [p.name for p in lib.one("cell", "sg13g2_dfrbp_1").find("pin") if p.find("timing")] == ["Q"]
@@ -173,13 +173,13 @@ def test_every_entry_against_independent_simulation(entry_gates):
 def test_yosys_maps_onto_the_written_library(cfg, run, tmp_path):
     r = yosys.map_design(run.liberty, tmp_path)
     print(r.cells)
-    assert r.cells.get(cfg.spine_flop, 0) >= 1
+    assert r.cells.get(cfg.lead_flop, 0) >= 1
     assert sum(r.cells.values()) > 1
 
 
 def test_shipped_corner_bound(cfg, full):
-    """The spine's arc at the shipped typical corner: its four kinds against the shipped tables."""
-    sc = next(x for x in full.facts["shipped"] if x.label == f"{cfg.spine_flop} CLK->Q")
+    """The lead flop's arc at the shipped typical corner: its four kinds against the shipped tables."""
+    sc = next(x for x in full.facts["shipped"] if x.label == f"{cfg.lead_flop} CLK->Q")
     print(sc.median_gate.line())
     print(sc.upper_gate.line())
     assert sc.median_gate and sc.upper_gate and len(sc.kinds) == 4
@@ -200,7 +200,7 @@ def test_sample_comparison_sees_a_changed_value(run, tmp_path):
 
 def test_summary_carries_the_verdict(full):
     import json
-    d = json.loads((full.spine.out_dir / "summary.json").read_text())
+    d = json.loads((full.library.out_dir / "summary.json").read_text())
     assert d["verdict"] == ("PASS" if full.ok else "FAIL")
     assert [g["name"] for g in d["failed_gates"]] == [g.name for g in full.gates if not g]
     assert [x["arc"] for x in d["left_out"]] == [lo.arc for lo in full.facts["left_out"]]
@@ -230,7 +230,7 @@ def test_the_report_is_short_and_points_to_its_details(full):
     for section in ("## Verdict", "## Left out of the Liberty file", "## Worst figures per arc",
                     "## Held-out per arc class", "## Devices", "## Where the rest is"):
         assert section in text, section
-    for fa in full.spine.arcs:
+    for fa in full.library.arcs:
         assert f"| {fa.label} |" in text, fa.label
     assert full.facts["details"].name in text and full.facts["details"].is_file()
     assert full.report.read_text() == text
