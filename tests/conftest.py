@@ -4,7 +4,7 @@ import subprocess
 
 import pytest
 
-from zavsat import mainjob as pipeline
+from zavsat import mainjob
 from zavsat.config import load_config
 from zavsat.kit import resolve_kit
 
@@ -156,7 +156,7 @@ def full(cfg, kit, tmp_path_factory):
     runs on CI's fixed sample (heldout_sweep: its arcs, on its entries) and the direct
     inversion sweep on inversion_sweep's (V_cross of every arc on its entries, the locus of
     its ci_locus_arcs at its ci_local_c and of its ci_locus_misses at theirs)."""
-    return pipeline.run_all(cfg, kit, tmp_path_factory.mktemp("run"), inversion_entries=cfg.inversion_ci_entries,
+    return mainjob.run_all(cfg, kit, tmp_path_factory.mktemp("run"), inversion_entries=cfg.inversion_ci_entries,
                             heldout_entries=cfg.heldout_ci_entries, heldout_arcs=cfg.heldout_ci_arcs,
                             inversion_locus=cfg.inversion_ci_locus,
                             command="pytest tests (the fixture `full` of tests/conftest.py: CI's fixed sample)")

@@ -189,8 +189,8 @@ def test_ramp_shares_at_the_fastest_corner_against_independent_runs(cfg, kit, ru
     the input slew, calculator against the independent deck, within 30 % of the direct share
     or 1 point of the value, whichever is larger. The transitions' ramp term carries nothing
     at the slowest corner, where VT_n + VT_p lies above the supply."""
-    from zavsat import mainjob as pipeline
-    slow, fast = pipeline.ramp_corners(cfg)
+    from zavsat import mainjob
+    slow, fast = mainjob.ramp_corners(cfg)
     for fa, kind, c, d in _ramp_share_pairs(cfg, kit, run, fast):
         assert abs(c - d) <= max(RAMP_SHARE_REL * abs(d), RAMP_SHARE_ABS), (fa.label, kind, c, d)
     for fa in run.arcs:
@@ -201,8 +201,8 @@ def test_ramp_shares_at_the_fastest_corner_against_independent_runs(cfg, kit, ru
 @pytest.mark.xfail(strict=True, raises=AssertionError, reason="UNMET.md: the input ramp's share of the delay at the slowest corner")
 def test_ramp_shares_at_the_slowest_corner_against_independent_runs(cfg, kit, run):
     """The same at the slowest corner (0.70 V, -40 C, below the lowest anchor supply)."""
-    from zavsat import mainjob as pipeline
-    found = _ramp_share_pairs(cfg, kit, run, pipeline.ramp_corners(cfg)[0])
+    from zavsat import mainjob
+    found = _ramp_share_pairs(cfg, kit, run, mainjob.ramp_corners(cfg)[0])
     bad = [(fa.label, kind, round(c, 4), round(d, 4)) for fa, kind, c, d in found
            if abs(c - d) > max(RAMP_SHARE_REL * abs(d), RAMP_SHARE_ABS)]
     assert not bad, bad

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from zavsat import mainjob as pipeline, library
+from zavsat import mainjob, library
 from zavsat.signoff import sta, yosys
 from zavsat.liberty.header import read_header
 from zavsat.liberty.reader import compare_files, read_liberty
@@ -35,7 +35,7 @@ def test_path_spice_agrees_with_opensta(full):
 
 
 def test_opensta_reads_sdf_spef_and_liberty(cfg, kit, full, tmp_path):
-    case = pipeline.PATH_CASE
+    case = mainjob.PATH_CASE
     sdf = full.library.out_dir / "zavsat_path.sdf"
     assert sdf.is_file()
     sta.read_sdf_check([full.library.liberty], case / "zavsat_path.v", "zavsat_path", case / "zavsat_path.spef",
@@ -122,13 +122,13 @@ def test_left_out_arcs_one_failing_among_passing():
     shipped = [SimpleNamespace(label="c0 CLK->Q", cell="c0", median_gate=_g(True), upper_gate=_g(True)),
                SimpleNamespace(label="c1 CLK->Q", cell="c1", median_gate=_g(True), upper_gate=_g(False, "upper"))]
     res = SimpleNamespace(arcs=arcs, refused=[library.LeftOut("c9 CLK->Q", [_g(False, "fit")])])
-    left = pipeline.left_out_arcs(res, studies, shipped)
+    left = mainjob.left_out_arcs(res, studies, shipped)
     assert [lo.arc for lo in left] == ["c9 CLK->Q", "c1 CLK->Q", "c2 CLK->Q", "c3 CLK->Q"]
     assert [g.name for g in left[1].gates] == ["upper"]
-    assert pipeline.left_out_arcs(SimpleNamespace(arcs=arcs[:2], refused=[]), studies, shipped[:1]) == []
+    assert mainjob.left_out_arcs(SimpleNamespace(arcs=arcs[:2], refused=[]), studies, shipped[:1]) == []
     # a merged scan arc whose other path's own runs miss the written table: that arc alone
     arcs[0].path_gates = [_g(True, "SCD rise"), _g(False, "SCD fall")]
-    left = pipeline.left_out_arcs(SimpleNamespace(arcs=arcs[:2], refused=[]), studies, shipped[:1])
+    left = mainjob.left_out_arcs(SimpleNamespace(arcs=arcs[:2], refused=[]), studies, shipped[:1])
     assert [lo.arc for lo in left] == ["c0 CLK->Q"] and [g.name for g in left[0].gates] == ["SCD fall"]
 
 
@@ -234,6 +234,6 @@ def test_the_report_is_short_and_points_to_its_details(full):
         assert f"| {fa.label} |" in text, fa.label
     assert full.facts["details"].name in text and full.facts["details"].is_file()
     assert full.report.read_text() == text
-    lines = pipeline.summary_lines(full)
+    lines = mainjob.summary_lines(full)
     assert len(lines) <= 24 and lines[-1] == f"report: {full.report}"
     assert lines[0].startswith("PASS" if full.ok else "FAIL")

@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from zavsat.calculator import heldout, inversion
-from zavsat import mainjob as pipeline
+from zavsat import mainjob
 from zavsat.cells import cell_info
 from zavsat.calculator.inversion import Entry, Target
 from zavsat.tables import ArcTable, Point, slew_share
@@ -103,7 +103,7 @@ def test_ratio_slope_is_the_calculators_derivative(a, v):
 
 
 def test_ramp_corners_are_the_grids_supply_ends_at_its_coldest(cfg):
-    slow, fast = pipeline.ramp_corners(cfg)
+    slow, fast = mainjob.ramp_corners(cfg)
     assert slow == Point(min(cfg.heldout.vdd_v), min(cfg.heldout.temperature_c))
     assert fast == Point(max(cfg.heldout.vdd_v), min(cfg.heldout.temperature_c))
     assert slow.vdd_v < fast.vdd_v
@@ -158,7 +158,7 @@ def test_the_cost_ledger_closes_each_stage_at_its_mark(monkeypatch):
     cost.mark("b", "checks them")
     (a, b) = cost.rows()
     assert a[:5] == ("a", "builds the models", 100, 10, 600.0) and b[:5] == ("b", "checks them", 30, 30, 30.0)
-    lines = pipeline.cost_lines(cost)
+    lines = mainjob.cost_lines(cost)
     assert "| a | builds the models | 100 | 10 | 10.0 |" in "\n".join(lines)
     assert any(l.startswith("- building the models: 100 runs (10 replayed), 10.0 ngspice CPU min") for l in lines)
     assert any(l.startswith("- checking them: 30 runs (30 replayed), 0.5 ngspice CPU min") for l in lines)

@@ -9,7 +9,7 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from zavsat import mainjob as pipeline, library
+from zavsat import mainjob, library
 from zavsat.signoff import shipped
 from zavsat.gates import Gate
 from zavsat.liberty.reader import parse_liberty
@@ -178,10 +178,10 @@ def test_one_arc_missing_the_shipped_tables_is_left_out_and_no_other(term, which
                              upper_gate=_g(not (k == which and term == "upper"), "upper"))
              for k, l in enumerate(labels)]
     res = SimpleNamespace(arcs=arcs, refused=[])
-    left = pipeline.left_out_arcs(res, studies, found)
+    left = mainjob.left_out_arcs(res, studies, found)
     assert [lo.arc for lo in left] == [labels[which]]
     assert [g.name for g in left[0].gates] == [term]
-    assert pipeline.left_out_arcs(res, studies, [f for k, f in enumerate(found) if k != which]) == []
+    assert mainjob.left_out_arcs(res, studies, [f for k, f in enumerate(found) if k != which]) == []
 
 
 @pytest.mark.unit
@@ -189,7 +189,7 @@ def test_a_comparison_of_an_arc_the_run_does_not_have_is_refused():
     arcs = [SimpleNamespace(label="c0 CLK->Q", gates=[], path_gates=[])]
     found = [SimpleNamespace(label="c9 CLK->Q", cell="c9", median_gate=_g(True), upper_gate=_g(True))]
     with pytest.raises(ValueError, match="c9 CLK->Q"):
-        pipeline.left_out_arcs(SimpleNamespace(arcs=arcs, refused=[]), {"c0 CLK->Q": SimpleNamespace(gates=[])}, found)
+        mainjob.left_out_arcs(SimpleNamespace(arcs=arcs, refused=[]), {"c0 CLK->Q": SimpleNamespace(gates=[])}, found)
 
 
 def test_every_written_arc_is_compared_with_the_shipped_tables(cfg, full):

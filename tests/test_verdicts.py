@@ -1,13 +1,13 @@
 """The verdicts over many items judged on OpenSTA and Liberty output, each on its pure
 judging function, with no simulator or EDA tool started:
 
-- OpenSTA's report_dcalc against the calculator (pipeline.dcalc_gate, every_arc_gate,
+- OpenSTA's report_dcalc against the calculator (mainjob.dcalc_gate, every_arc_gate,
   path_dcalc_gate) and the parsing of report_dcalc (sta.parse_dcalc);
 - the path gate, ngspice of write_path_spice against OpenSTA over the path's edges
   (path.path_gate), OpenSTA's path delays from report_checks (sta.parse_arrivals,
   path.sta_path_delays) and the clock edges of the written deck (path._rising_mid_times);
-- the check design's Yosys gate (pipeline.yosys_gate) and the clock gate's report_checks
-  gate (sta.parse_gating, pipeline.gating_gate);
+- the check design's Yosys gate (mainjob.yosys_gate) and the clock gate's report_checks
+  gate (sta.parse_gating, mainjob.gating_gate);
 - the Liberty entries: each table's worst error (entries.table_gates) and each pin
   capacitance (entries.pin_cap_gates);
 - the shipped-corner median and max ours/shipped over the shipped points
@@ -30,7 +30,7 @@ import numpy as np
 import pytest
 
 from zavsat.liberty import entries
-from zavsat import mainjob as pipeline
+from zavsat import mainjob
 from zavsat.signoff import shipped, sta
 from zavsat.signoff import path as pathmod
 from zavsat.signoff.path import PathError, PathResult
@@ -107,7 +107,7 @@ def _ref_of(refs: dict):
 
 def _dcalc_verdict(cfg, text: str, refs: dict | None = None):
     got = sta.parse_dcalc(text)
-    return pipeline.dcalc_gate(got, set(ARCS), _ref_of(ARCS if refs is None else refs),
+    return mainjob.dcalc_gate(got, set(ARCS), _ref_of(ARCS if refs is None else refs),
                                cfg.limits.dcalc_vs_calculator_rel, "dcalc")
 
 
@@ -137,7 +137,7 @@ def test_dcalc_gate_takes_the_worst_arc_edge_wherever_it_is(cfg, position):
              for i, (c, a, y) in enumerate(keys)]
     worst = arcs[3]
     got = _placed(arcs, 3, position)
-    g = pipeline.dcalc_gate(got, set(ARCS), _ref_of(ARCS), lim, "dcalc")
+    g = mainjob.dcalc_gate(got, set(ARCS), _ref_of(ARCS), lim, "dcalc")
     assert g
     assert g.measured == pytest.approx(0.8 * lim, rel=1e-9)
     assert f"worst at {worst.cell} {worst.from_pin}->{worst.to_pin} rise" in g.detail
@@ -157,7 +157,7 @@ def test_dcalc_gate_one_arc_edge_just_past_the_limit_fails(cfg, sign, position):
         x = one[k]
         one[k] = sta.DcalcArc(x.cell, x.instance, x.from_pin, x.to_pin, x.edge, x.slew_in_ns, x.load_pf,
                               x.delay_ns * (1 + sign * (lim + margin)), x.slew_out_ns)
-        g = pipeline.dcalc_gate(_placed(one, k, position), set(ARCS), _ref_of(ARCS), lim, "dcalc")
+        g = mainjob.dcalc_gate(_placed(one, k, position), set(ARCS), _ref_of(ARCS), lim, "dcalc")
         assert bool(g) is ok, (sign, margin, g.line())
         assert g.measured == pytest.approx(lim + margin, rel=1e-6)
         assert f"worst at {x.cell} {x.from_pin}->{x.to_pin} {x.edge}" in g.detail
@@ -192,7 +192,7 @@ def test_dcalc_gate_an_arc_or_edge_opensta_did_not_report_fails(cfg, drop):
 
 def test_dcalc_gate_an_arc_with_no_calculator_fails(cfg):
     refs = {k: v for k, v in ARCS.items() if k != ("sg13g2_buf_4", "A", "X")}
-    g = pipeline.dcalc_gate(sta.parse_dcalc(_report()), set(refs), _ref_of(refs),
+    g = mainjob.dcalc_gate(sta.parse_dcalc(_report()), set(refs), _ref_of(refs),
                             cfg.limits.dcalc_vs_calculator_rel, "dcalc")
     assert not g and "sg13g2_buf_4 A->X rise: no calculator of this arc" in g.detail
 
@@ -202,7 +202,7 @@ def test_dcalc_gate_a_calculator_that_cannot_read_its_table_fails(cfg):
         if arc.cell == "sg13g2_inv_1":
             raise ValueError("bilinear: a (1, 2) table on 2 x 2 indices")
         return _ref_of(ARCS)(arc)
-    g = pipeline.dcalc_gate(sta.parse_dcalc(_report()), set(ARCS), ref_of, cfg.limits.dcalc_vs_calculator_rel,
+    g = mainjob.dcalc_gate(sta.parse_dcalc(_report()), set(ARCS), ref_of, cfg.limits.dcalc_vs_calculator_rel,
                             "dcalc")
     assert not g and "sg13g2_inv_1 A->Y rise: no calculator number" in g.detail
 
@@ -217,18 +217,18 @@ def test_dcalc_gate_a_nan_fails(cfg, bad):
                                float("nan"), x.slew_out_ns)
     else:
         refs[("sg13g2_inv_1", "A", "Y")] = (float("nan"), 0.12)
-    g = pipeline.dcalc_gate(arcs, set(ARCS), _ref_of(refs), cfg.limits.dcalc_vs_calculator_rel, "dcalc")
+    g = mainjob.dcalc_gate(arcs, set(ARCS), _ref_of(refs), cfg.limits.dcalc_vs_calculator_rel, "dcalc")
     assert not g
 
 
 def test_dcalc_gate_an_empty_report_fails(cfg):
     assert sta.parse_dcalc("ZAVSAT step analysis\nZAVSAT dcalc_done\n") == []
-    g = pipeline.dcalc_gate([], set(ARCS), _ref_of(ARCS), cfg.limits.dcalc_vs_calculator_rel, "dcalc")
+    g = mainjob.dcalc_gate([], set(ARCS), _ref_of(ARCS), cfg.limits.dcalc_vs_calculator_rel, "dcalc")
     assert not g and "sg13g2_inv_1 A->Y rise" in g.detail
 
 
 def test_dcalc_gate_nothing_expected_and_nothing_reported_fails(cfg):
-    g = pipeline.dcalc_gate([], set(), _ref_of(ARCS), cfg.limits.dcalc_vs_calculator_rel, "dcalc")
+    g = mainjob.dcalc_gate([], set(), _ref_of(ARCS), cfg.limits.dcalc_vs_calculator_rel, "dcalc")
     assert not g
 
 
@@ -297,7 +297,7 @@ def test_cells_dcalc_an_unfinished_report_raises_and_an_empty_one_fails_the_gate
         sta.cells_dcalc([f["zavsat.lib"]], f["design.v"], "top", f["design.sdc"], [], tmp_path / "w")
     _fake_run_sta(monkeypatch, "ZAVSAT step analysis\nZAVSAT dcalc_done\n")
     got = sta.cells_dcalc([f["zavsat.lib"]], f["design.v"], "top", f["design.sdc"], [], tmp_path / "w")
-    assert got == [] and not pipeline.dcalc_gate(got, set(ARCS), _ref_of(ARCS), cfg.limits.dcalc_vs_calculator_rel,
+    assert got == [] and not mainjob.dcalc_gate(got, set(ARCS), _ref_of(ARCS), cfg.limits.dcalc_vs_calculator_rel,
                                                  "dcalc")
 
 
@@ -344,17 +344,17 @@ def test_every_arc_gate_compares_a_flop_arc_with_its_calculator_and_others_with_
     tables = {**ARCS, flop: (0.4, 0.35)}
     got = sta.parse_dcalc(_report(tables))
     res = _library_result(tables, {flop: (0.4, 0.35)})
-    g = pipeline.every_arc_gate(cfg, res, got)
+    g = mainjob.every_arc_gate(cfg, res, got)
     assert g and g.measured == pytest.approx(0.0, abs=1e-12)
     assert ("cell_rise", 0.9, -40.0, 0.031, 0.0043) in res.arcs[0].calc.asked
     # the calculator off by twice the limit: fails even though the written table agrees
     res = _library_result(tables, {flop: (0.4 * (1 + 2 * lim), 0.35)})
-    g = pipeline.every_arc_gate(cfg, res, got)
+    g = mainjob.every_arc_gate(cfg, res, got)
     assert not g and "worst at sg13g2_dfrbp_1 CLK->Q rise" in g.detail
     # a table off by twice the limit fails too
     res = _library_result({**tables, ("sg13g2_inv_1", "A", "Y"): (0.15, 0.12 * (1 - 2 * lim))},
                         {flop: (0.4, 0.35)})
-    g = pipeline.every_arc_gate(cfg, res, got)
+    g = mainjob.every_arc_gate(cfg, res, got)
     assert not g and "worst at sg13g2_inv_1 A->Y fall" in g.detail
 
 
@@ -366,19 +366,19 @@ def test_every_arc_gate_reads_the_table_of_an_arc_whose_calculator_has_a_when(cf
     tables = {**ARCS, flop: (0.4, 0.35)}
     res = _library_result(tables, {flop: (0.4 * (1 + 2 * lim), 0.35)})
     res.arcs[0].predicted.when = "SCE"
-    assert pipeline.every_arc_gate(cfg, res, sta.parse_dcalc(_report(tables)))
+    assert mainjob.every_arc_gate(cfg, res, sta.parse_dcalc(_report(tables)))
     assert res.arcs[0].calc.asked == []
 
 
 def test_every_arc_gate_an_arc_written_but_not_reported_fails(cfg):
     tables = {**ARCS, ("sg13g2_dlhq_1", "D", "Q"): (0.3, 0.3)}
-    g = pipeline.every_arc_gate(cfg, _library_result(tables, {}), sta.parse_dcalc(_report()))
+    g = mainjob.every_arc_gate(cfg, _library_result(tables, {}), sta.parse_dcalc(_report()))
     assert not g and "sg13g2_dlhq_1 D->Q rise" in g.detail and "sg13g2_dlhq_1 D->Q fall" in g.detail
 
 
 def test_every_arc_gate_an_arc_reported_but_not_written_fails(cfg):
     tables = {k: v for k, v in ARCS.items() if k != ("sg13g2_buf_4", "A", "X")}
-    g = pipeline.every_arc_gate(cfg, _library_result(tables, {}), sta.parse_dcalc(_report()))
+    g = mainjob.every_arc_gate(cfg, _library_result(tables, {}), sta.parse_dcalc(_report()))
     assert not g and "sg13g2_buf_4 A->X" in g.detail
 
 
@@ -386,19 +386,19 @@ def test_path_dcalc_gate_reads_each_arc_from_its_cells_table(cfg):
     lim = cfg.limits.dcalc_vs_calculator_rel
     res = _library_result(ARCS, {})
     got = sta.parse_dcalc(_report())
-    assert pipeline.path_dcalc_gate(cfg, got, res.cells)
+    assert mainjob.path_dcalc_gate(cfg, got, res.cells)
     # one edge of one arc just past the limit, each side
     for sign in SIDES:
         bad = dict(ARCS)
         bad[("sg13g2_inv_1", "A", "Y")] = (0.15 * (1 + sign * (lim + 1e-3)), 0.12)
-        g = pipeline.path_dcalc_gate(cfg, sta.parse_dcalc(_report(bad)), res.cells)
+        g = mainjob.path_dcalc_gate(cfg, sta.parse_dcalc(_report(bad)), res.cells)
         assert not g and "worst at sg13g2_inv_1 A->Y rise" in g.detail
     # an arc on the path of a cell not written, or an edge of an arc missing
     other = _library_result({k: v for k, v in ARCS.items() if k[0] != "sg13g2_inv_1"}, {})
-    assert not pipeline.path_dcalc_gate(cfg, got, other.cells)
-    assert not pipeline.path_dcalc_gate(cfg, sta.parse_dcalc(_report(drop=("sg13g2_inv_1", "A", "Y", "fall"))),
+    assert not mainjob.path_dcalc_gate(cfg, got, other.cells)
+    assert not mainjob.path_dcalc_gate(cfg, sta.parse_dcalc(_report(drop=("sg13g2_inv_1", "A", "Y", "fall"))),
                                         res.cells)
-    assert not pipeline.path_dcalc_gate(cfg, [], res.cells)
+    assert not mainjob.path_dcalc_gate(cfg, [], res.cells)
 
 
 # ------------------------------------------------------------------ the path: report_checks and ngspice
@@ -576,20 +576,20 @@ MAPPED = {"sg13g2_inv_1": 3, "sg13g2_nand2_1": 9, "sg13g2_dfrbp_1": 3, "sg13g2_d
 
 
 def test_yosys_gate_passes_with_each_kind_mapped():
-    g = pipeline.yosys_gate(MAPPED, KINDS, "zavsat_typ.lib")
+    g = mainjob.yosys_gate(MAPPED, KINDS, "zavsat_typ.lib")
     assert g and g.name.endswith("a flop, a latch (dfflibmap), the clock gate (clockgate -liberty)")
 
 
 @pytest.mark.parametrize("k", range(len(KINDS)))
 def test_yosys_gate_one_kind_not_mapped_fails(k):
     cells = {c: n for c, n in MAPPED.items() if c not in KINDS[k][1]}
-    g = pipeline.yosys_gate(cells, KINDS, "zavsat_typ.lib")
+    g = mainjob.yosys_gate(cells, KINDS, "zavsat_typ.lib")
     assert not g and f"no {KINDS[k][0]} mapped" in g.detail
 
 
 def test_yosys_gate_nothing_mapped_or_nothing_written_fails():
-    assert not pipeline.yosys_gate({}, KINDS, "zavsat_typ.lib")
-    assert not pipeline.yosys_gate(MAPPED, [], "zavsat_typ.lib")
+    assert not mainjob.yosys_gate({}, KINDS, "zavsat_typ.lib")
+    assert not mainjob.yosys_gate(MAPPED, [], "zavsat_typ.lib")
 
 
 def _gating_section(mm: str, check: str = None) -> str:
@@ -628,7 +628,7 @@ GATING_OUT = "ZAVSAT step analysis\n" + _gating_section("max") + _gating_section
 def test_gating_gate_passes_a_setup_check_on_max_and_a_hold_check_on_min():
     found = sta.parse_gating(GATING_OUT)
     assert [(c.path_delay, c.check) for c in found] == [("max", "library setup time"), ("min", "library hold time")]
-    assert pipeline.gating_gate("sg13g2_slgcp_1", found)
+    assert mainjob.gating_gate("sg13g2_slgcp_1", found)
 
 
 @pytest.mark.parametrize("text", [
@@ -642,7 +642,7 @@ def test_gating_gate_passes_a_setup_check_on_max_and_a_hold_check_on_min():
     _gating_section("max") + _gating_section("min").replace("slack (MET)", "slack gone").replace("slack", "x"),
 ], ids=["empty", "no paths", "max only", "min only", "min for max", "setup on min", "no slack"])
 def test_gating_gate_without_both_checks_fails(text):
-    assert not pipeline.gating_gate("sg13g2_slgcp_1", sta.parse_gating(text))
+    assert not mainjob.gating_gate("sg13g2_slgcp_1", sta.parse_gating(text))
 
 
 @pytest.mark.parametrize("garble, match", [

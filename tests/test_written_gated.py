@@ -7,7 +7,7 @@ from types import SimpleNamespace
 
 import pytest
 
-from zavsat import mainjob as pipeline
+from zavsat import mainjob
 from zavsat.gates import Gate
 
 
@@ -23,9 +23,9 @@ def test_an_arc_written_without_its_four_held_out_gates_fails(which, count):
     """Three arcs written, one with no held-out gate (outside the job's sample), three or five:
     that one alone fails; every arc with its four passes."""
     arcs = [SimpleNamespace(label=f"c{k} CLK->Q", gates=[_g(True)] * 4) for k in range(3)]
-    assert pipeline.ungated_arcs(arcs) == []
+    assert mainjob.ungated_arcs(arcs) == []
     arcs[which].gates = [_g(True)] * count
-    bad = pipeline.ungated_arcs(arcs)
+    bad = mainjob.ungated_arcs(arcs)
     assert len(bad) == 1 and not bad[0] and bad[0].name == f"held-out gates of c{which} CLK->Q"
 
 

@@ -387,7 +387,7 @@ def adhoc_corner(cfg: Config, vdd_v: float, temperature_c: float) -> Corner:
 
 
 def build_library(cfg: Config, kit: Kit, out_dir: Path, corner_name: str | None = None,
-              kit_spec: Path | None = None, heldout_entries=None, heldout_arcs=None) -> LibraryResult:
+                  kit_spec: Path | None = None, heldout_entries=None, heldout_arcs=None) -> LibraryResult:
     """Devices, every arc's anchors and calculator, the cells at the use corner, and the
     held-out runs. heldout_entries, heldout_arcs: the table entries and the arcs (labels) of
     the held-out runs; None runs every entry of every arc (the main job). The lead flop's arc is

@@ -149,7 +149,7 @@ def run_all(cfg: Config, kit: Kit, out_dir: Path, corner_name: str | None = None
 
     out_dir = Path(out_dir)
     res = library.build_library(cfg, kit, out_dir, corner_name, kit_spec, heldout_entries=heldout_entries,
-                          heldout_arcs=heldout_arcs)
+                                heldout_arcs=heldout_arcs)
     pngs = devreport.plots(cfg, res.devices, out_dir)
     corner = res.corner
 
@@ -305,8 +305,8 @@ def run_all(cfg: Config, kit: Kit, out_dir: Path, corner_name: str | None = None
         left_lines += ["Nothing: every arc and cell characterised met its accuracy gates."]
     head = provenance(command)
     details = library_report(res, shown + bad, left_lines + arc_lines + inv_lines
-                           + ["", "## Readers, path and shipped corner", ""] + lines + ["", "## Device plots", ""]
-                           + [f"![{p.stem}]({p.name})" for p in pngs], head)
+                             + ["", "## Readers, path and shipped corner", ""] + lines + ["", "## Device plots", ""]
+                             + [f"![{p.stem}]({p.name})" for p in pngs], head)
     failed = [g for g in verdict if not g]
     if failed:
         from .liberty.writer import mark_failed

@@ -20,7 +20,7 @@ today sg13g2_dfrbp_2's CLK->Q_N and the clock gate's CLK->GCLK, and so the clock
 ## Set-up on a fresh machine: two commands
 
 ```
-scripts/zavsat run     # the main job on the embedded default (the spine at sensor_0p90V_m40C)
+scripts/zavsat run     # the main job on the embedded default (the library at sensor_0p90V_m40C)
 bash .ci/run           # installs what it uses and passes the tests
 ```
 
@@ -53,7 +53,7 @@ replaced. `.ci/run` fails when it takes longer than the specification's
 It exits 1 when a gate of what it wrote fails. Golden files change only through
 `scripts/zavsat bless`, which copies the Liberty file to `samples/` and the report with its
 plots and held-out summary to `reports/`. `scripts/zavsat devices` prints the device extraction against the
-kit spec; `scripts/zavsat bench` prints the spine's ngspice run count, CPU seconds and the
+kit spec; `scripts/zavsat bench` prints the library build's ngspice run count, CPU seconds and the
 cache's replay ratio.
 
 Bad input (an unknown cell, kit, corner or file, a value out of range, a broken
@@ -154,7 +154,7 @@ cores (`ZAVSAT_JOBS` overrides); the device fits run in the same kind of pool.
    - `scripts/zavsat devices [--csv FILE]` runs the whole grid and prints the tables and its
      ngspice run count and CPU seconds; it writes `devices.md`, `devices.json`, `surfaces.npz`
      and four small PNGs. CI runs the whole grid too.
-2. **Calculator** (`calculator.py`): each CK->Q table entry (slew, load; cell_rise,
+2. **Calculator** (`calculator/scaling.py`): each CK->Q table entry (slew, load; cell_rise,
    cell_fall, rise_transition, fall_transition) is, in the alpha-power form,
    `ln d = a + b ln(V/Ieff_n) + c ln(V/Ieff_p) + e VT_n(T)/V + f VT_p(T)/V + g V ((T - T_mid)/100 K)^2`,
    and each transition carries one term more, the input ramp's share of the output edge:
@@ -184,7 +184,7 @@ cores (`ZAVSAT_JOBS` overrides); the device fits run in the same kind of pool.
      whose anchors the physical coefficients cannot meet within the held-out bound is refused:
      `predict` and `liberty` end with that error; the main job leaves the arc out of its Liberty
      file with the measured residual.
-   - Anchors (`anchors.py`), each table entry its own, since each entry has its own transient
+   - Anchors (`characterise/anchors.py`), each table entry its own, since each entry has its own transient
      runs; nine per entry (`heldout.max_anchor_points`), none on the held-out grid:
      1. the outer supplies of `anchors.corners`, 0.75 and 1.58 V, at -40, 55 and 150 C;
      2. a first fit of the entry's two delays (cell_rise, cell_fall) to those six anchors, in
@@ -196,11 +196,11 @@ cores (`ZAVSAT_JOBS` overrides); the device fits run in the same kind of pool.
         predicted crossings, kept within `anchors.middle_range_v` (0.85..1.50 V), on a 5 mV
         grid and at least 10 mV from every held-out supply (`anchors.middle_clearance_v`; the
         nearest such supply, the lower on a tie); 1.14 V where no edge crosses in 0.70..1.65 V.
-     The report shows each entry's middle supply ("Every sequential arc"); the spine refuses an
+     The report shows each entry's middle supply ("Every sequential arc"); the build refuses an
      anchor that lands on a held-out point.
    - Held out: the specification's whole grid `[heldout]` (9 supplies x 6 temperatures, 150 C
      flagged), every table point of every kind, run by the independent deck (`seq_ckq_check.sp`:
-     PWL stimuli, waveforms written out, measured in numpy by `measure.py`). One gate per arc
+     PWL stimuli, waveforms written out, measured in numpy by `sim/measure.py`). One gate per arc
      and kind; `heldout_summary.csv` (worst and RMS per arc class, kind and temperature) and
      `heldout_histograms.png` (a row of four per arc class: flop CK->Q, flop CK->Q_N, latch
      enable->Q, latch D->Q, clock gate CLK->GCLK, each kind pooled over the class's arcs) beside
@@ -210,7 +210,7 @@ cores (`ZAVSAT_JOBS` overrides); the device fits run in the same kind of pool.
      `heldout_sweep.ci_entries` (slew 0.0966 ns, load 0.001 pF) on every arc the calculator
      builds (`heldout_sweep.ci_arcs` names all eleven), so every arc CI writes into a Liberty
      file has its held-out gates there; an arc written without its four fails the run
-     (`pipeline.ungated_arcs`). Every entry the gate asks for must have a finite reference
+     (`mainjob.ungated_arcs`). Every entry the gate asks for must have a finite reference
      value: a missing one fails the gate.
    - `scripts/zavsat predict --cell CELL [--arc CLK->Q] --vdd V --temp T [--json]` prints the
      calculator's tables at any accepted point with the extrapolation flag, from the models
@@ -234,7 +234,7 @@ cores (`ZAVSAT_JOBS` overrides); the device fits run in the same kind of pool.
      `transient.convergence_delay_rel` (0.1 %; `tests/test_transient.py` prints the worst
      difference). `scripts/zavsat bench --steps` prints the runs and CPU seconds of the anchors
      and the held-out grid at 1 ps and at 2 ps, and their ratio.
-   - The direct decks run as stored-state edges (`stored_state.py`, `decks/*_state.sp`, chosen
+   - The direct decks run as stored-state edges (`sim/stored_state.py`, `sim/decks/*_state.sp`, chosen
      per kind of deck by `arcs.STORED_STATE`): one ngspice session per (VDD, T, input slew)
      runs the full stimulus once at a variable step (`trtol` 0.2, `chgtol` 1e-16) and the
      largest load, reads every node of the cell 50 ps before each measured edge, and then runs
@@ -252,7 +252,7 @@ cores (`ZAVSAT_JOBS` overrides); the device fits run in the same kind of pool.
      their ratio per kind of deck. The independent reference keeps the full stimulus. A
      period that cannot hold four ramps and the lead is refused (4 ns holds ramps up to
      0.975 ns, slews up to 0.585 ns).
-3. **Temperature inversion** (`inversion.py`): for each arc, edge and table entry, the
+3. **Temperature inversion** (`calculator/inversion.py`): for each arc, edge and table entry, the
    supply where the delay's temperature dependence changes sign, the lowest in the accepted
    0.70..1.65 V ("none" is an answer, and both sides must give it):
    - V_cross, where delay(-40 C) = delay(125 C) (`inversion.pair_c`), and the locus V_inv(T)
@@ -294,10 +294,10 @@ cores (`ZAVSAT_JOBS` overrides); the device fits run in the same kind of pool.
    - `scripts/zavsat inversion --cell CELL [--arc REL->PIN] [--json] [--entries all|ci]`
      prints all of it for every arc of the cell and writes
      `inversion_<cell>[__<pin>__<related pin>].json` and the locus plots; `zavsat run` adds the
-     same section for every arc, and `inversion_locus.png` (the spine's arc) to its report. A
+     same section for every arc, and `inversion_locus.png` (the lead flop's arc) to its report. A
      temperature outside -40..125 C is flagged in every output (here, in `predict`, `liberty`,
      the held-out grid's 150 C rows).
-   - The latches and the clock gate (`arcs.level_arcs`, `spine.level_arcs`) go through the same
+   - The latches and the clock gate (`arcs.level_arcs`, `library.level_arcs`) go through the same
      calculator, anchors and held-out gate, with the same output-stage rule (for dlhq_1/Q,
      dllrq_1/Q and slgcp_1/GCLK: 0.74 um nMOS, 1.12 um pMOS). A latch's enable->Q is its "CK->Q":
      D changes while the latch is closed and the enable then opens it (Q rises at the first
@@ -307,7 +307,7 @@ cores (`ZAVSAT_JOBS` overrides); the device fits run in the same kind of pool.
      specification's): the clock gate's transitions, where the clock's ramp reaches GCLK through
      a single NAND stage, meet 5 % with the ramp term (held-out worst +2.31 % rise, +2.22 % fall,
      the main job at f642fe6, 2026-12-17).
-4. **Liberty** (`liberty.py`): operating_conditions, voltage_map, pg_pin with each pin's
+4. **Liberty** (`liberty/writer.py`): operating_conditions, voltage_map, pg_pin with each pin's
    related_power_pin and related_ground_pin, the ff group (next_state, clocked_on, clear,
    preset, clear_preset_var1/2), functions (Q "IQ", Q_N "IQN"), related_pin, timing_type,
    timing_sense, thresholds, derate and units as the shipped header writes them; area and
@@ -315,7 +315,7 @@ cores (`ZAVSAT_JOBS` overrides); the device fits run in the same kind of pool.
    without its library prefix and drive strength). The path's other cells (sg13g2_nand2_1,
    the sg13g2_buf_4 clock buffers CTS inserted, and sg13g2_inv_1 for abc) are characterised
    directly at the use corner into the same file.
-   - **What is written** (`spine.write_library`, `pipeline.left_out_arcs`): the Liberty file is
+   - **What is written** (`library.write_library`, `mainjob.left_out_arcs`): the Liberty file is
      written once every arc's accuracy gates are known. An arc whose held-out gate (any class)
      or inversion gate (V_cross or the locus) fails, or whose anchor fit is refused, or whose
      shipped-table gates fail, is left out; a cell whose every delay arc is left out goes with
@@ -324,14 +324,14 @@ cores (`ZAVSAT_JOBS` overrides); the device fits run in the same kind of pool.
      The verdict is every gate of what was written (held-out and inversion of the arcs written,
      the entry checks, the readers, report_dcalc, the path, the device gates); `tests/test_unmet.py`
      checks that what CI leaves out is exactly what UNMET.md names.
-   - Every flop arc (`spine.flop_arcs`): anchors and a calculator per CK->output arc, Q and
+   - Every flop arc (`library.flop_arcs`): anchors and a calculator per CK->output arc, Q and
      Q_N each run with the other output open. The scan flop is run through D with SCE = 0
      and through SCD with SCE = 1; where the two paths' anchors differ by more than the
-     held-out tolerance (5 %), judged both ways (the larger over the smaller, `spine.paths_merge`),
+     held-out tolerance (5 %), judged both ways (the larger over the smaller, `library.paths_merge`),
      both appear as timing groups with `when`/`sdf_cond`, otherwise the D path stands for both
      (`tests/test_flops.py` prints the difference; on sdfbbp_1 the D path stands for both). A
      merged arc's table is held to the SCD path's own runs too, at every held-out point of the
-     job's sample (`spine.check_merged_paths`: four gates, in the verdict; a miss leaves the arc
+     job's sample (`library.check_merged_paths`: four gates, in the verdict; a miss leaves the arc
      out).
    - Every arc of every cell written is checked in CI against the independent reference at the
      use corner, on every table entry (the entry checks). What each cell must carry (its arcs,
@@ -355,7 +355,7 @@ cores (`ZAVSAT_JOBS` overrides); the device fits run in the same kind of pool.
      every characterised cell with the same writer and checks the clock gate's groups, entries,
      Yosys mapping and OpenSTA clock-gating checks there.
    - The clock gate's GATE and SCE carry setup_rising and hold_rising groups related to CLK
-     (`constraints.py`, deck `icg_constraint.sp`), characterised directly at the use corner by
+     (`characterise/constraints.py`, deck `icg_constraint.sp`), characterised directly at the use corner by
      bisection to 1 ps with both ramps at the table's first slew into its first load, each a
      scalar rise_constraint and fall_constraint. A whole pulse must pass when the enable is
      captured high (GCLK within 1.10 x its nominal delay and high until CLK falls), GCLK must stay
@@ -363,7 +363,7 @@ cores (`ZAVSAT_JOBS` overrides); the device fits run in the same kind of pool.
      They are what OpenSTA needs to time the clock gate's enable as a clock-gating check.
    - `report_dcalc` on every arc: a netlist instantiates every written cell, each input
      driven at an off-grid slew and each output loaded at an off-grid load
-     (`pipeline.DCALC_SLEWS_NS`, `DCALC_LOADS_PF`); every arc edge OpenSTA computes is
+     (`mainjob.DCALC_SLEWS_NS`, `DCALC_LOADS_PF`); every arc edge OpenSTA computes is
      compared with the calculator's own number (a directly characterised cell's table)
      within `dcalc_vs_calculator_rel`.
    - Yosys reads the library and maps the check design (`data/yosys/zavsat_map_check.v`, read
@@ -375,31 +375,31 @@ cores (`ZAVSAT_JOBS` overrides); the device fits run in the same kind of pool.
    - OpenSTA recognises a written clock gate: on a netlist where it gates a flop's clock and
      another flop drives its GATE, report_checks times icg/GATE as a "clock gating-check
      end-point" with the library's setup (max) and hold (min) time (`sta.clock_gating_checks`,
-     `tcl/clock_gating.tcl`); without the setup and hold groups it finds no such check (a test).
-5. **Checks**: every entry type against the independent reference (`reference.py`, `entries.py`);
+     `signoff/tcl/clock_gating.tcl`); without the setup and hold groups it finds no such check (a test).
+5. **Checks**: every entry type against the independent reference (`reference/checks.py`, `liberty/entries.py`);
    OpenSTA reads every file with no warning, report_dcalc against the calculator, the
    routed path (`tests/cases/path`, made by `flow/run_flow.sh`) through
-   write_path_spice and ngspice, SDF written and read back (`sta.py`, `path.py`,
-   `tcl/`); Yosys maps a small design onto the written library alone (`yosys.py`); every arc
+   write_path_spice and ngspice, SDF written and read back (`signoff/sta.py`,
+   `signoff/path.py`, `signoff/tcl/`); Yosys maps a small design onto the written library alone (`signoff/yosys.py`); every arc
    written, at the shipped typical corner (`shipped.corners`, one of the specification's
-   `[shipped_corners]`), plain netlist, against the shipped tables (`shipped.py`): each delay and
+   `[shipped_corners]`), plain netlist, against the shipped tables (`signoff/shipped.py`): each delay and
    transition table (Q_N, the latches' D->Q and the cells characterised directly included), one
    median gate and one plain-netlist bound per arc, on the shipped group's own first indices
    (a cell of twice the drive has its loads doubled) and the group of the same `when` (the
    unconditioned group for the scan flop's D path). An arc of the calculator that misses is left
    out; the directly characterised cells' median is in the verdict, their bound on UNMET.md.
-6. **The independent reference** (`reference.py`) imports nothing from the characterisation
+6. **The independent reference** (`reference/`) imports nothing from the characterisation
    (`tests/test_reference.py` checks its imports): only the runner that executes ngspice, the
    kit's netlist (it reads each cell's port order off the `.subckt` line itself), the shipped
    header's thresholds (it builds its own ramps from them) and its own measurement in numpy
-   (`measure.py`). What it says of a cell's logic comes from simulation: timing senses from
+   (`sim/measure.py`). What it says of a cell's logic comes from simulation: timing senses from
    the output's response to each input edge, combinational functions and side inputs from a
    simulated truth table, and the flop's ff group (next_state, clear) and its Q and Q_N
    functions from a simulated sequence of clear, capture and hold with the clock idle; a latch's
    transparent level (and so its enable->Q timing_type) and its latch group from a simulated
    sequence; the clock gate's statetable from a simulated gating sequence. Its latch deck
    (`latch_check.sp`) and transparent-arc deck (`comb_check.sp`) have their own stimulus.
-   The clock gate's setup and hold have a reference of their own (`reference_constraints.py`,
+   The clock gate's setup and hold have a reference of their own (`reference/constraints.py`,
    deck `icg_constraint_check.sp`, the same import rule, `tests/test_constraints.py`): each
    written value v must pass at v + margin and fail at v - margin (margin = max(5 % of |v|,
    2 ps)), which catches a doubled value and a setup written as the hold.
@@ -428,7 +428,7 @@ cores (`ZAVSAT_JOBS` overrides); the device fits run in the same kind of pool.
    them): they stand on UNMET.md with their measured values, and their tests there are strict
    xfails. `pytest -rA tests/test_faults.py` prints a `FAULT` line per gate with its measured
    value and limit.
-8. **Layout sign-off in CI** (`signoff.py`, `tests/test_flow.py`): CI runs `flow/run_flow.sh`
+8. **Layout sign-off in CI** (`signoff/layout.py`, `tests/test_flow.py`): CI runs `flow/run_flow.sh`
    (ORFS, KLayout DRC and LVS) into a fresh folder; a DRC violation, an LVS mismatch, or a
    routed netlist or SPEF that differs from `tests/cases/path` (apart from the SPEF's date)
    fails it.
@@ -442,7 +442,7 @@ cores (`ZAVSAT_JOBS` overrides); the device fits run in the same kind of pool.
      `tests/test_verdicts.py`);
    - every interpolation against values worked out in the test from the formula with plain arithmetic, off the grid on both axes and in
      the last interval, on tables whose corners all differ; beyond a table a value is an
-     error, or the stated extrapolation of `calculator.bilinear` (OpenSTA's) and
+     error, or the stated extrapolation of `calculator/scaling.bilinear` (OpenSTA's) and
      `CellCurrents.ieff` (the drive model's curvature in T) (`tests/test_interpolation.py`);
    - every gate just past its limit on each side and of each term, with empty, NaN and
      mismatched input, a missing report section, a dcalc arc OpenSTA did not report, and one
@@ -495,8 +495,27 @@ HOME, `ZAVSAT_JOBS=2`, the machine shared with that main job) took 2,687 s (44.8
 
 ## Layout
 
-- `src/zavsat/decks/`: SPICE deck templates (strict `$$name` substitution).
-- `src/zavsat/tcl/`: OpenSTA scripts, fed by a generated `vars.tcl`.
+One subpackage per stage of the pipeline under `src/zavsat/`, in the order the main job runs
+them:
+
+- `sim/`: deck rendering from the templates in `sim/decks/` (strict `$$name` substitution),
+  ngspice runs and their cache, waveform measurement, stored-state edges.
+- `devices/`: device sweeps, extraction, temperature coefficients, the drive model, the kit
+  spec, playback, the cells' Id(VGS, VDS) surfaces.
+- `characterise/`: direct transistor-level runs: the arcs' decks and measures, where the
+  anchors go, the clock gate's setup and hold.
+- `calculator/`: the scaling model and its fit on the anchors (`scaling.py`), the held-out
+  gate, temperature inversion.
+- `reference/`: the independent checks (flop, latch, clock gate, functions, pin capacitance;
+  the clock gate's constraints), sharing no code with `characterise/`.
+- `liberty/`: the shipped file's header, the writer, the reader, the entry checks against the
+  reference.
+- `signoff/`: OpenSTA (the scripts in `signoff/tcl/`, fed by a generated `vars.tcl`), the path
+  in ngspice, the SDC, Yosys, the shipped-corner comparison, the layout flow's DRC and LVS.
+- At the top: `config.py`, `kit.py`, `cells.py` (cell logic), `tables.py` (what the stages pass
+  on), `gates.py`, `saved.py`, `figures.py`, `report.py`, `library.py` (the library at one use
+  corner: devices -> anchors -> calculators -> Liberty, with the held-out check), `mainjob.py`
+  (the main job: the library and every check of it, with one report), `bench.py`, `cli.py`.
 - `flow/`: the routed path block through OpenROAD-flow-scripts, KLayout DRC and LVS
   (`bash flow/run_flow.sh`; report in `reports/flow.md`).
 - `tests/cases/`: inputs this project writes (the path fixture); `tests/fixtures/`:
