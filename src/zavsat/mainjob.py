@@ -140,20 +140,35 @@ def run_all(cfg: Config, kit: Kit, out_dir: Path, corner_name: str | None = None
     - inversion_locus: the arcs whose locus V_inv(T) is swept too, label -> its temperatures
       (cfg.inversion_ci_locus); the others get V_cross alone.
     An arc or cell whose model misses an accuracy gate is left out of the Liberty file,
-    named in the report and in summary.json; every gate of what is written is the verdict's."""
-    from .signoff import path as pathmod
-    from .reference import checks as reference
-    from .signoff import sta
+    named in the report and in summary.json; every gate of what is written is the verdict's.
+
+    Each stage takes what the ones before it returned: devices -> models -> anchors ->
+    calculators (library.build_library) -> temperature inversion -> the shipped corner ->
+    the Liberty file -> its entry checks -> sign-off -> the report."""
     from .devices import report as devreport
-    from .devices.playback import in_sample_gate, unseen_gates
 
     out_dir = Path(out_dir)
     res = library.build_library(cfg, kit, out_dir, corner_name, kit_spec, heldout_entries=heldout_entries,
                                 heldout_arcs=heldout_arcs)
     pngs = devreport.plots(cfg, res.devices, out_dir)
-    corner = res.corner
+    studies = invert(cfg, kit, res, inversion_entries, inversion_locus)
+    compared = compare_shipped(cfg, kit, res)
+    left = write_liberty_file(cfg, kit, res, studies, compared)
+    dev_gates = device_gates(cfg, res)
+    verdict = written_gates(cfg, res, left, studies, compared, dev_gates)
+    ent = check_entries(cfg, kit, res, left)
+    signed = sign_off(cfg, kit, res)
+    return write_reports(cfg, res, studies, compared, left, verdict + ent + signed.gates, ent, dev_gates, signed,
+                         pngs, command)
 
-    # stage 7: temperature inversion of every arc, the calculator against a direct sweep
+
+def invert(cfg: Config, kit: Kit, res: library.LibraryResult, inversion_entries, inversion_locus) -> dict:
+    """Temperature inversion of every arc, the calculator against a direct sweep of the
+    independent reference: arc label -> its study; writes inversion*.json and the lead arc's
+    locus plot."""
+    from .reference import checks as reference
+
+    out_dir = res.out_dir
     studies: dict = {}
     for fa in res.arcs:
         local_c = None if inversion_locus is None else inversion_locus.get(fa.label)
@@ -161,29 +176,53 @@ def run_all(cfg: Config, kit: Kit, out_dir: Path, corner_name: str | None = None
                                       fa.path.data if fa.predicted.when else None)
         studies[fa.label] = inversion.study(cfg, fa.calc, sim, inversion_entries,
                                             None if inversion_locus is None or local_c else ("cross",), local_c)
-    cost = res.cost
-    cost.mark("inversion: the direct sweeps of V_cross and the locus", "checks them")
+    res.cost.mark("inversion: the direct sweeps of V_cross and the locus", "checks them")
     inv = studies[res.arcs[0].label]
     inversion.write_json(out_dir / "inversion.json", inv)
     inversion.plot_locus(out_dir / "inversion_locus.png", cfg, inv)
     for fa in res.arcs[1:]:
         inversion.write_json(out_dir / f"inversion_{fa.file_name[len('calculator_'):]}", studies[fa.label])
+    return studies
 
-    # stage 9: the shipped-corner bound, every arc of every cell written: the calculator's
-    # arcs (a miss leaves the arc out) and the cells characterised directly (a miss fails)
+
+def compare_shipped(cfg: Config, kit: Kit, res: library.LibraryResult) -> list:
+    """The shipped-corner bound, every arc of every cell written: the calculator's arcs (a
+    miss leaves the arc out) and the cells characterised directly (a miss fails)."""
     compared = shipped.compare_arcs(cfg, kit, res.arcs, cfg.direct_cells)
-    seq = [x for x in compared if x.cell not in cfg.direct_cells]
-    cost.mark("the shipped typical corner, plain netlists", "checks them")
+    res.cost.mark("the shipped typical corner, plain netlists", "checks them")
+    return compared
 
-    # what the Liberty file holds: every arc and cell but those whose model missed a gate
-    left = left_out_arcs(res, studies, seq)
-    gone = {lo.arc for lo in left}
+
+def write_liberty_file(cfg: Config, kit: Kit, res: library.LibraryResult, studies: dict,
+                       compared: list) -> list[library.LeftOut]:
+    """The Liberty file holds every arc and cell but those whose model missed a gate;
+    returns those left out."""
+    left = left_out_arcs(res, studies, [x for x in compared if x.cell not in cfg.direct_cells])
     library.write_library(cfg, kit, res, left)
-    written = {cd.info.name for cd in res.cells}
-    kept = [fa for fa in res.arcs if fa.label not in gone and fa.info.name in written]
+    return left
 
-    device_gates = [r.gate() for r in res.spec_rows] + [in_sample_gate(cfg, res.devices.playback)] + \
+
+def kept_arcs(res: library.LibraryResult, left: list) -> list:
+    """The arcs with a calculator that the Liberty file holds."""
+    gone = {lo.arc for lo in left}
+    written = {cd.info.name for cd in res.cells}
+    return [fa for fa in res.arcs if fa.label not in gone and fa.info.name in written]
+
+
+def device_gates(cfg: Config, res: library.LibraryResult) -> list[gates.Gate]:
+    """The devices' gates: each kit-spec row, the in-sample playback, the unseen points."""
+    from .devices.playback import in_sample_gate, unseen_gates
+    return [r.gate() for r in res.spec_rows] + [in_sample_gate(cfg, res.devices.playback)] + \
         unseen_gates(cfg, res.devices.playback)
+
+
+def written_gates(cfg: Config, res: library.LibraryResult, left: list, studies: dict,
+                  compared: list, device_gates: list[gates.Gate]) -> list[gates.Gate]:
+    """The verdict's gates of the arcs and cells written: held-out, merged paths, inversion,
+    devices, the lead arc's held-out gate, the shipped corner."""
+    gone = {lo.arc for lo in left}
+    written = {cd.info.name for cd in res.cells}
+    kept = kept_arcs(res, left)
     verdict: list[gates.Gate] = [g for fa in kept for g in fa.gates + fa.path_gates + studies[fa.label].gates] + \
         ungated_arcs(kept) + device_gates
     if res.arcs[0] in kept:
@@ -191,7 +230,88 @@ def run_all(cfg: Config, kit: Kit, out_dir: Path, corner_name: str | None = None
     # the directly characterised cells' plain-netlist bound stands on UNMET.md ("Figures not met")
     verdict += [g for x in compared if x.cell in written and x.label not in gone
                 for g in ((x.median_gate,) if x.cell in cfg.direct_cells else (x.median_gate, x.upper_gate))]
+    return verdict
 
+
+def check_entries(cfg: Config, kit: Kit, res: library.LibraryResult, left: list) -> list[gates.Gate]:
+    """Every entry type of the written file against independent simulations; which arcs and
+    cells the file must hold: the run's, less those it left out."""
+    gone_labels = [lo.arc for lo in left]
+    ent = entries.check_entries(cfg, kit, res.liberty, res.corner, left_out=gone_labels,
+                                cells=cfg.calculated_cells + cfg.direct_cells,
+                                split_paths=entries.split_cells([fa.label for fa in res.arcs] + gone_labels))
+    res.cost.mark("entry checks: every entry type against the independent reference", "checks them")
+    return ent
+
+
+@dataclass
+class SignOff:
+    """What the readers, report_dcalc, the path, SDF and Yosys made of the written file."""
+    gates: list
+    lines: list[str]
+    dcalc: object
+    path: list
+    yosys: object
+    dcalc_cells: list
+
+
+def sign_off(cfg: Config, kit: Kit, res: library.LibraryResult) -> SignOff:
+    """OpenSTA and Yosys read the written file; clock-gating checks on a written clock gate;
+    the routed path with its SPEF: report_dcalc, write_path_spice in ngspice, SDF."""
+    from .signoff import path as pathmod
+    from .signoff import sta
+
+    out_dir, corner = res.out_dir, res.corner
+    written = {cd.info.name for cd in res.cells}
+    out: list[gates.Gate] = []
+    lines: list[str] = []
+    sta.read_liberty_check(res.liberty, out_dir / "sta_read")
+    lines.append(f"- PASS OpenSTA reads {res.liberty.name} with no error or warning")
+    ym = yosys.map_design(res.liberty, out_dir / "yosys")
+    # dfflibmap maps the check design's flop onto one of the written flops; it cannot
+    # match a scan mux's next_state, so the scan flop is read but never mapped. Each kind
+    # of sequential cell written is mapped.
+    kinds = [(what, [c for c in names if c in written]) for what, names in
+             (("a flop", cfg.flops), ("a latch (dfflibmap)", cfg.latches),
+              ("the clock gate (clockgate -liberty)", cfg.clock_gates))]
+    kinds = [(what, names) for what, names in kinds if names]
+    out.append(yosys_gate(ym.cells, kinds, res.liberty.name))
+    # OpenSTA recognises a written clock gate: clock-gating checks on its enable in report_checks
+    for cg in [c for c in cfg.clock_gates if c in written]:
+        found = sta.clock_gating_checks([res.liberty], cfg.lead_flop, cg, out_dir / f"sta_gating_{cg}")
+        out.append(gating_gate(cg, found))
+
+    # the routed path with our Liberty and its SPEF
+    v, spef, sdc = PATH_CASE / "zavsat_path.v", PATH_CASE / "zavsat_path.spef", PATH_CASE / "zavsat_path.sdc"
+    sta.read_check([res.liberty], v, "zavsat_path", spef=spef, sdc=sdc, workdir=out_dir / "sta_path_read")
+    dc = sta.path_dcalc([res.liberty], v, "zavsat_path", spef, sdc, out_dir / "sta_dcalc")
+    out.append(path_dcalc_gate(cfg, dc, res.cells))
+    # report_dcalc on every arc of every cell written, at off-grid slews and loads
+    every_arc, dc_cells = dcalc_every_arc(cfg, res, out_dir / "sta_dcalc_cells")
+    out.append(every_arc)
+    pr = pathmod.run_path(cfg, kit, [res.liberty], corner, out_dir / "path")
+    out.append(pathmod.path_gate(pr, cfg.limits.path_worst_rel,
+                                 "path ff1/CLK -> ff2/D: ngspice of write_path_spice vs OpenSTA"))
+    for p in pr:
+        lines.append(f"- path {p.edge}: OpenSTA {p.sta_ns:.4f} ns, ngspice {p.spice_ns:.4f} ns, "
+                     f"error {100 * p.rel_err:+.2f} %")
+    sdf = sta.write_sdf([res.liberty], v, "zavsat_path", spef, sdc, out_dir / "zavsat_path.sdf", out_dir / "sta_sdf")
+    sta.read_sdf_check([res.liberty], v, "zavsat_path", spef, sdc, sdf, out_dir / "sta_sdf_read")
+    lines.append(f"- PASS OpenSTA reads back {res.liberty.name}, zavsat_path.spef and {sdf.name} with no error or warning")
+    res.cost.mark("readers, report_dcalc, the write_path_spice path, SDF, Yosys", "checks them")
+    return SignOff(out, lines, dc, pr, ym, dc_cells)
+
+
+def write_reports(cfg: Config, res: library.LibraryResult, studies: dict, compared: list, left: list,
+                  verdict: list[gates.Gate], ent: list[gates.Gate], device_gates: list[gates.Gate],
+                  signed: SignOff, pngs: list, command: str) -> RunAll:
+    """The details report, the short report and the verdict in summary.json; a failed gate
+    is also marked in the Liberty file."""
+    out_dir, corner = res.out_dir, res.corner
+    gone = {lo.arc for lo in left}
+    written = {cd.info.name for cd in res.cells}
+    seq = [x for x in compared if x.cell not in cfg.direct_cells]
+    cost, inv = res.cost, studies[res.arcs[0].label]
     arc_lines = ["", "## Every sequential arc", "",
                  "Each arc through the calculator: each flop's CLK->output through each data path that differs, "
                  "each latch's enable->Q and D->Q, the clock gate's CLK->GCLK. Its calculator's "
@@ -239,51 +359,7 @@ def run_all(cfg: Config, kit: Kit, out_dir: Path, corner_name: str | None = None
         inv_lines += inversion.table_lines(studies[fa.label]) + [""]
     inv_lines += ["![inversion_locus](inversion_locus.png)"]
 
-    lines: list[str] = []
-    # stage 10: every entry type against independent simulations
-    # which arcs and cells the file must hold: the run's, less those it left out
-    gone_labels = [lo.arc for lo in left]
-    ent = entries.check_entries(cfg, kit, res.liberty, corner, left_out=gone_labels,
-                                cells=cfg.calculated_cells + cfg.direct_cells,
-                                split_paths=entries.split_cells([fa.label for fa in res.arcs] + gone_labels))
-    verdict += ent
-    cost.mark("entry checks: every entry type against the independent reference", "checks them")
-
-    # stage 6: readers
-    sta.read_liberty_check(res.liberty, out_dir / "sta_read")
-    lines.append(f"- PASS OpenSTA reads {res.liberty.name} with no error or warning")
-    ym = yosys.map_design(res.liberty, out_dir / "yosys")
-    # dfflibmap maps the check design's flop onto one of the written flops; it cannot
-    # match a scan mux's next_state, so the scan flop is read but never mapped. Each kind
-    # of sequential cell written is mapped.
-    kinds = [(what, [c for c in names if c in written]) for what, names in
-             (("a flop", cfg.flops), ("a latch (dfflibmap)", cfg.latches),
-              ("the clock gate (clockgate -liberty)", cfg.clock_gates))]
-    kinds = [(what, names) for what, names in kinds if names]
-    verdict.append(yosys_gate(ym.cells, kinds, res.liberty.name))
-    # OpenSTA recognises a written clock gate: clock-gating checks on its enable in report_checks
-    for cg in [c for c in cfg.clock_gates if c in written]:
-        found = sta.clock_gating_checks([res.liberty], cfg.lead_flop, cg, out_dir / f"sta_gating_{cg}")
-        verdict.append(gating_gate(cg, found))
-
-    # stages 6 and 8: the routed path with our Liberty and its SPEF
-    v, spef, sdc = PATH_CASE / "zavsat_path.v", PATH_CASE / "zavsat_path.spef", PATH_CASE / "zavsat_path.sdc"
-    sta.read_check([res.liberty], v, "zavsat_path", spef=spef, sdc=sdc, workdir=out_dir / "sta_path_read")
-    dc = sta.path_dcalc([res.liberty], v, "zavsat_path", spef, sdc, out_dir / "sta_dcalc")
-    verdict.append(path_dcalc_gate(cfg, dc, res.cells))
-    # report_dcalc on every arc of every cell written, at off-grid slews and loads
-    every_arc, dc_cells = dcalc_every_arc(cfg, res, out_dir / "sta_dcalc_cells")
-    verdict.append(every_arc)
-    pr = pathmod.run_path(cfg, kit, [res.liberty], corner, out_dir / "path")
-    verdict.append(pathmod.path_gate(pr, cfg.limits.path_worst_rel,
-                                     "path ff1/CLK -> ff2/D: ngspice of write_path_spice vs OpenSTA"))
-    for p in pr:
-        lines.append(f"- path {p.edge}: OpenSTA {p.sta_ns:.4f} ns, ngspice {p.spice_ns:.4f} ns, "
-                     f"error {100 * p.rel_err:+.2f} %")
-    sdf = sta.write_sdf([res.liberty], v, "zavsat_path", spef, sdc, out_dir / "zavsat_path.sdf", out_dir / "sta_sdf")
-    sta.read_sdf_check([res.liberty], v, "zavsat_path", spef, sdc, sdf, out_dir / "sta_sdf_read")
-    lines.append(f"- PASS OpenSTA reads back {res.liberty.name}, zavsat_path.spef and {sdf.name} with no error or warning")
-    cost.mark("readers, report_dcalc, the write_path_spice path, SDF, Yosys", "checks them")
+    lines = list(signed.lines)
     short_lines = list(lines)
     for x in [x for x in compared if x.cell in written and x.label not in gone]:
         unmet = x.cell in cfg.direct_cells and not x.upper_gate
@@ -322,9 +398,10 @@ def run_all(cfg: Config, kit: Kit, out_dir: Path, corner_name: str | None = None
         short_lines + cost_lines(cost),
         details_path.name, ["heldout_histograms", "inversion_locus"] + [p.stem for p in pngs], res.extrapolated)
     rep = write_report(out_dir / f"report_{corner.name}.md", text)
-    return RunAll(res, verdict, text, rep, {"details": details_path, "dcalc": dc, "path": pr, "shipped": compared, "yosys": ym,
+    return RunAll(res, verdict, text, rep, {"details": details_path, "dcalc": signed.dcalc, "path": signed.path,
+                                            "shipped": compared, "yosys": signed.yosys,
                                             "entries": ent, "inversion": inv, "inversions": list(studies.values()),
-                                            "studies": studies, "dcalc_cells": dc_cells,
+                                            "studies": studies, "dcalc_cells": signed.dcalc_cells,
                                             "left_out": left})
 
 
