@@ -53,7 +53,7 @@ def run_zavsat(copy: Path, *args: str, timeout_s: int = 3600) -> subprocess.Comp
 
 
 WRITE = """import pickle
-from zavsat.liberty import write_liberty
+from zavsat.liberty.writer import write_liberty
 content, header, kit = pickle.load(open(sys.argv[1], "rb"))
 write_liberty(sys.argv[2], content, header, kit)
 """

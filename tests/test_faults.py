@@ -141,7 +141,7 @@ def test_wrong_sense_on_nand2_moves_the_arrival(cfg, kit, run, copies, tmp_path)
 # ------------------------------------------------------------------ faults of the models and the stimulus
 
 FIGURES = """import json
-from zavsat import calculator, inversion
+from zavsat.calculator import inversion, scaling as calculator
 calc = calculator.load(sys.argv[1])
 req = json.load(open(sys.argv[2]))
 out = {"predicted": [], "supplies": []}

@@ -12,6 +12,7 @@ from .calculator import inversion
 from .signoff import shipped, yosys
 from .config import Config
 from .kit import Kit
+from .frames import markdown
 from .report import short_report, library_report, write_report
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -325,26 +326,17 @@ def write_reports(cfg: Config, res: library.LibraryResult, studies: dict, compar
         arc_lines.append(f"| {fa.label} | {100 * fa.calc.anchor_residual_rel:.1f} % | {n_run} | "
                          + (" | ".join(f"{'PASS' if g else 'FAIL'} {g.measured:.3f}" for g in fa.gates) if fa.gates
                             else "not in this job's sample (heldout_sweep.ci_arcs) | | |") + " |")
-    from .calculator.heldout import summary
+    from .calculator.heldout import arc_table, class_table, summary
     arc_lines += ["", "Held-out worst and RMS relative error per arc and class, over every (VDD, T) of the grid "
-                  "and every entry run:", "", "| arc | class | points | worst | RMS | worst at |",
-                  "|---|---|---|---|---|---|"]
-    for fa in [fa for fa in res.arcs if fa.heldout]:
-        for r in summary(cfg, fa.heldout):
-            if r["temperature_c"] == "all":
-                arc_lines.append(f"| {fa.label} | {r['class']} | {r['points']} | {100 * r['worst_rel']:+.2f} % | "
-                                 f"{100 * r['rms_rel']:.2f} % | {r['worst_at']} |")
+                  "and every entry run:", ""]
+    arc_lines += markdown(arc_table([(fa.label, summary(cfg, fa.heldout)) for fa in res.arcs if fa.heldout]))
     arc_lines += anchor_lines(cfg, res.arcs) + ramp_lines(cfg, res.arcs) + decomposition_lines(cfg, res.arcs, studies)
     arc_lines += ["", "Held-out worst and RMS relative error per arc class and kind, pooled over the arcs of the class "
-                  "that ran held-out points (`heldout_summary.csv` adds each temperature):", "",
-                  "| arc class | kind | arcs | points | worst | RMS | worst at |", "|---|---|---|---|---|---|---|"]
+                  "that ran held-out points (`heldout_summary.csv` adds each temperature):", ""]
     from .calculator.heldout import class_summary
     from .library import held_out_classes
     classes = held_out_classes(res.arcs)
-    for r in class_summary(cfg, classes):
-        if r["temperature_c"] == "all":
-            arc_lines.append(f"| {r['arc_class']} | {r['kind']} | {r['arcs']} | {r['points']} | "
-                             f"{100 * r['worst_rel']:+.2f} % | {100 * r['rms_rel']:.2f} % | {r['worst_at']} |")
+    arc_lines += markdown(class_table(class_summary(cfg, classes)))
     absent = [c for c, a in classes.items() if not a]
     if absent:
         arc_lines += ["", f"No held-out runs in this job's sample (heldout_sweep.ci_arcs) for: {', '.join(absent)}."]

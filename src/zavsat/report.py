@@ -3,6 +3,9 @@ from __future__ import annotations
 
 from pathlib import Path
 
+from .calculator.heldout import class_table
+from .frames import markdown
+
 
 def library_report(res, extra_gates=(), extra_lines=(), head=()) -> str:
     """head: the lines under the title (the run's command, commit and date)."""
@@ -107,11 +110,8 @@ def short_report(head: list[str], title: str, verdict: list, left: list, arcs: l
                  f"{_mv(locus)} | {sh[0]} | {sh[1]} |")
     L += ["", "## Held-out per arc class", "",
           "Worst and RMS relative error over every (VDD, T) of the grid and every entry run, pooled over the "
-          "class's arcs (per temperature: heldout_summary.csv):", "",
-          "| arc class | kind | arcs | points | worst | RMS | worst at |", "|---|---|---|---|---|---|---|"]
-    for r in [r for r in classes if r["temperature_c"] == "all"]:
-        L.append(f"| {r['arc_class']} | {r['kind']} | {r['arcs']} | {r['points']} | {100 * r['worst_rel']:+.2f} % | "
-                 f"{100 * r['rms_rel']:.2f} % | {r['worst_at']} |")
+          "class's arcs (per temperature: heldout_summary.csv):", ""]
+    L += markdown(class_table(classes))
     L += ["", "## Devices", ""] + list(device_lines)
     L += ["", "## Readers, path, report_dcalc, merged scan paths, the shipped corner and the run's cost", ""]
     L += [f"- {g.line()}" for g in other_gates] + list(other_lines)

@@ -4,12 +4,12 @@ histograms per arc class (ARC_CLASSES, each with its four kinds) and their summa
 arc class, kind and temperature."""
 from __future__ import annotations
 
-import csv
 from pathlib import Path
 
 import numpy as np
+import pandas as pd
 
-from .. import gates
+from .. import frames, gates
 from ..tables import ArcTable, Point
 from ..config import Config
 
@@ -204,12 +204,25 @@ def class_histograms(path: Path, classes: dict[str, list[tuple[str, dict]]], tit
 
 
 def write_csv(path: Path, rows: list[dict]) -> Path:
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    with open(path, "w", newline="") as f:
-        w = csv.DictWriter(f, fieldnames=list(rows[0]))
-        w.writeheader()
-        for r in rows:
-            w.writerow({k: (f"{v:.6g}" if isinstance(v, float) else v) for k, v in r.items()})
-    return path
+    """The summary's rows (summary, class_summary) as a CSV table, one column per key."""
+    if not rows:
+        raise ValueError(f"{path}: no summary rows to write")
+    return frames.write_csv(path, frames.table(rows))
+
+
+def class_table(rows: list[dict]) -> pd.DataFrame:
+    """class_summary's rows over every temperature, as the reports show them."""
+    sel = [r for r in rows if r["temperature_c"] == "all"]
+    return frames.table([[r["arc_class"], r["kind"], r["arcs"], r["points"], f"{100 * r['worst_rel']:+.2f} %",
+                          f"{100 * r['rms_rel']:.2f} %", r["worst_at"]] for r in sel],
+                        ["arc class", "kind", "arcs", "points", "worst", "RMS", "worst at"])
+
+
+def arc_table(arcs: list[tuple[str, list[dict]]]) -> pd.DataFrame:
+    """summary's rows over every temperature of each arc (label, its rows), as the details
+    report shows them."""
+    return frames.table([[label, r["class"], r["points"], f"{100 * r['worst_rel']:+.2f} %",
+                          f"{100 * r['rms_rel']:.2f} %", r["worst_at"]]
+                         for label, rows in arcs for r in rows if r["temperature_c"] == "all"],
+                        ["arc", "class", "points", "worst", "RMS", "worst at"])
 

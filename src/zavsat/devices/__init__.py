@@ -6,10 +6,10 @@ configuration's sweeps; writes the extraction CSV and devices.json (the saved mo
 calculator draws on)."""
 from __future__ import annotations
 
-import csv
 from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
+from .. import frames
 from ..config import Config
 from ..kit import Kit
 from ..sim.runner import map_local
@@ -106,19 +106,13 @@ def write_csv(path: Path, cfg: Config, points: list[DevicePoint]) -> Path:
     supplies = cfg.device_grid.supplies_v
     cols = list(CSV_COLUMNS) + [f"ieff_ua_per_um_{v:.2f}" for v in supplies]
     lo, hi = cfg.model_temperature_range_c
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    with open(path, "w", newline="") as f:
-        w = csv.writer(f)
-        w.writerow(cols)
-        for p in sorted(points, key=lambda p: (p.device, p.w_um, p.l_um, p.temperature_c)):
-            row = [p.device, p.w_um, p.l_um, p.temperature_c, int(not lo <= p.temperature_c <= hi),
-                   p.vt_v, 1e3 * p.ss_v_per_dec, 1e3 * p.ss_spec_v_per_dec, p.gm_over_id_max_per_v,
-                   1e6 * p.idsat_a_per_um, p.ioff_log10_a_per_um, 1e3 * p.dibl_v_per_v, p.fit_mu_cm2,
-                   p.fit_vsat_cm_s, p.fit_ec_v_per_um, p.fit_vt_v, p.fit_theta_per_v, p.fit_eta, p.fit_n,
-                   p.fit_rms_rel, p.fit_worst_ieff_rel] + [1e6 * p.ieff_at(v) for v in supplies]
-            w.writerow([f"{x:.6g}" if isinstance(x, float) else x for x in row])
-    return path
+    rows = [[p.device, p.w_um, p.l_um, p.temperature_c, int(not lo <= p.temperature_c <= hi),
+             p.vt_v, 1e3 * p.ss_v_per_dec, 1e3 * p.ss_spec_v_per_dec, p.gm_over_id_max_per_v,
+             1e6 * p.idsat_a_per_um, p.ioff_log10_a_per_um, 1e3 * p.dibl_v_per_v, p.fit_mu_cm2,
+             p.fit_vsat_cm_s, p.fit_ec_v_per_um, p.fit_vt_v, p.fit_theta_per_v, p.fit_eta, p.fit_n,
+             p.fit_rms_rel, p.fit_worst_ieff_rel] + [1e6 * p.ieff_at(v) for v in supplies]
+            for p in sorted(points, key=lambda p: (p.device, p.w_um, p.l_um, p.temperature_c))]
+    return frames.write_csv(path, frames.table(rows, cols))
 
 
 def _model_dict(m: DeviceModel) -> dict:

@@ -513,9 +513,11 @@ them:
 - `signoff/`: OpenSTA (the scripts in `signoff/tcl/`, fed by a generated `vars.tcl`), the path
   in ngspice, the SDC, Yosys, the shipped-corner comparison, the layout flow's DRC and LVS.
 - At the top: `config.py`, `kit.py`, `cells.py` (cell logic), `tables.py` (what the stages pass
-  on), `gates.py`, `saved.py`, `figures.py`, `report.py`, `library.py` (the library at one use
-  corner: devices -> anchors -> calculators -> Liberty, with the held-out check), `mainjob.py`
-  (the main job: the library and every check of it, with one report), `bench.py`, `cli.py`.
+  on), `gates.py`, `saved.py`, `frames.py` (tables as pandas DataFrames, to CSV and Markdown),
+  `figures.py`, `report.py`, `library.py` (the library at one use corner: devices -> anchors ->
+  calculators -> Liberty, with the held-out check) and `mainjob.py` (the main job as its list of
+  stages: `build_library`, `invert`, `compare_shipped`, `write_liberty_file`, `written_gates`,
+  `check_entries`, `sign_off`, `write_reports`), `bench.py`, `cli.py`.
 - `flow/`: the routed path block through OpenROAD-flow-scripts, KLayout DRC and LVS
   (`bash flow/run_flow.sh`; report in `reports/flow.md`).
 - `tests/cases/`: inputs this project writes (the path fixture); `tests/fixtures/`:
