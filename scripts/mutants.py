@@ -187,7 +187,7 @@ TEXTUAL = [
     ("src/zavsat/sim/measure.py", "crossings",
      "(level - v[k]) / (v[k + 1] - v[k])", "(v[k + 1] - level) / (v[k + 1] - v[k])"),
     # the reference's pin capacitance and clock-gate peak: the waveform they interpolate reversed
-    ("src/zavsat/reference/checks.py", "pin_charge_pf", "measure.value_at(t, i, tt)", "measure.value_at(t, i[::-1], tt)"),
+    ("src/zavsat/reference/pin_caps.py", "pin_charge_pf", "measure.value_at(t, i, tt)", "measure.value_at(t, i[::-1], tt)"),
     ("src/zavsat/reference/constraints.py", "gclk_peak", "measure.value_at(t, gclk, [t_r, t_f])",
      "measure.value_at(t, gclk[::-1], [t_r, t_f])"),
 ]

@@ -64,10 +64,10 @@ def _imports(module) -> dict[str, set]:
 @pytest.mark.unit
 def test_the_reference_shares_no_code_with_the_characterisation():
     found = _imports(ref)
-    # the independent reference's own modules: reference/checks.py's port order, ramps and thresholds
+    # the independent reference's own modules: reference/stimulus.py's port order, ramps and thresholds
     assert set(found) <= {"sim.measure", "cells", "config", "kit", "liberty.header", "sim.runner", "tables",
-                          "reference.checks"}, found
-    assert found.get("reference.checks", set()) <= {"OFF_GRID_NS", "STOP_AFTER_NS", "dut", "full_ramp_ns",
+                          "reference.stimulus"}, found
+    assert found.get("reference.stimulus", set()) <= {"OFF_GRID_NS", "STOP_AFTER_NS", "dut", "full_ramp_ns",
                                                     "thresholds"}
     assert found.get("sim.runner", set()) <= {"render_deck", "run_many"}
     assert found.get("cells", set()) <= {"CellInfo"}

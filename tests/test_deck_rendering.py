@@ -10,7 +10,7 @@ import numpy as np
 import pytest
 
 from zavsat.sim import measure
-from zavsat.reference import checks as reference
+from zavsat.reference import flops, latches
 from zavsat.devices import physics
 from zavsat.devices.model import DeviceModel
 from zavsat.devices.playback import playback_deck, playback_params, worst_idsat
@@ -278,7 +278,7 @@ def test_the_first_edge_of_a_late_record_crosses_at_its_first_sample():
 @pytest.mark.parametrize("where, response", CASES)
 def test_edge_sense_of_a_flop_output(t0_s, where, response):
     t, ck, q = _record(t0_s, where, response)
-    assert reference._edge_sense(t, ck, q, LV_V) == _sense(response)
+    assert flops._edge_sense(t, ck, q, LV_V) == _sense(response)
 
 
 @pytest.mark.parametrize("t0_s", STARTS_S)
@@ -290,7 +290,7 @@ def test_which_clock_edge_makes_the_output_rise(t0_s, where, response):
     # the output stands high just before the second edge when the first made it rise, or
     # when it started high and the first edge left it there
     high_before_second = response[0] == "rise" or (response[0] is None and response[1] == "fall")
-    assert reference.rises_on_first_edge(t, q, t1, t2, LV_V) is high_before_second
+    assert flops.rises_on_first_edge(t, q, t1, t2, LV_V) is high_before_second
 
 
 def test_which_clock_edge_reads_the_first_sample_when_none_lies_before():
@@ -299,9 +299,9 @@ def test_which_clock_edge_reads_the_first_sample_when_none_lies_before():
     t, _, q = _record(2.5e-6, "middle", ("rise", None))
     assert q[0] < LV_V < q[-1]
     for t2 in (t[0], t[0] - DT_S):
-        assert reference.rises_on_first_edge(t, q, t2 - 2 * DT_S, t2, LV_V) is False
+        assert flops.rises_on_first_edge(t, q, t2 - 2 * DT_S, t2, LV_V) is False
     t, _, q = _record(2.5e-6, "middle", ("fall", None))
-    assert reference.rises_on_first_edge(t, q, t[0] - 2 * DT_S, t[0], LV_V) is True
+    assert flops.rises_on_first_edge(t, q, t[0] - 2 * DT_S, t[0], LV_V) is True
 
 
 @pytest.mark.parametrize("opening", ["rise", "fall"])
@@ -312,7 +312,7 @@ def test_opening_sense_of_a_latch_output(t0_s, where, response, opening):
     ones (transparent low); the output answers each opening."""
     t, x, q = _record(t0_s, where, response)
     en = x if opening == "rise" else VDD_V - x
-    assert reference._opening_sense(t, en, q, LV_V, opening) == _sense(response)
+    assert latches._opening_sense(t, en, q, LV_V, opening) == _sense(response)
 
 
 def test_the_cases_hold_each_kind_of_response_at_each_place():

@@ -4,7 +4,7 @@ simulation, the clock gate's setup and hold, the readers, the shipped corner and
 temperature inversion of every new arc."""
 import pytest
 
-from zavsat.reference import checks as reference
+from zavsat.reference import clock_gate, latches
 from zavsat.signoff import sta
 from zavsat.cells import cell_info
 from zavsat.liberty.writer import LibraryContent, write_liberty
@@ -42,11 +42,11 @@ HIGH = _states([(1, 0, 0), (1, 1, 1), (1, 0, 0), (0, 0, 0), (0, 1, 0), (1, 1, 1)
 def test_the_transparent_level_is_read_off_the_samples():
     info = cell_info("sg13g2_dlhq_1")
     st = [{"GATE": s["E"], "D": s["D"], "Q": s["Q"]} for s in HIGH]
-    assert reference.transparent_level(info, st) == 1
+    assert latches.transparent_level(info, st) == 1
     low = [{"GATE": 1 - s["GATE"], "D": s["D"], "Q": s["Q"]} for s in st]
-    assert reference.transparent_level(info, low) == 0
+    assert latches.transparent_level(info, low) == 0
     with pytest.raises(ValueError, match="not a latch"):           # a Q that never follows D
-        reference.transparent_level(info, [{**s, "Q": 0} for s in st])
+        latches.transparent_level(info, [{**s, "Q": 0} for s in st])
 
 
 @pytest.mark.parametrize("group, fn, ok", [
@@ -58,7 +58,7 @@ def test_the_transparent_level_is_read_off_the_samples():
 ])
 @pytest.mark.unit
 def test_latch_group_against_samples(group, fn, ok):
-    assert (reference.latch_group_matches(("IQ", "IQN"), group, fn, HIGH) == []) == ok
+    assert (latches.latch_group_matches(("IQ", "IQN"), group, fn, HIGH) == []) == ok
 
 
 # samples of latch_posedge_precontrol: (CLK, GATE, SCE, GCLK) in time order
@@ -77,7 +77,7 @@ ROWS = "L L L : - : L, L L H : - : H, L H L : - : H, L H H : - : H, H - - : - : 
 @pytest.mark.unit
 def test_statetable_against_samples(rows, fn, ok):
     st = [{"CLK": c, "GATE": g, "SCE": s, "GCLK": y} for c, g, s, y in ICG]
-    bad = reference.statetable_matches({"inputs": "CLK GATE SCE", "table": rows}, "int_GATE", {"GCLK": fn}, st)
+    bad = clock_gate.statetable_matches({"inputs": "CLK GATE SCE", "table": rows}, "int_GATE", {"GCLK": fn}, st)
     assert (bad == []) == ok, bad
 
 

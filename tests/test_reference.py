@@ -2,12 +2,15 @@
 logic by simulation, and the faults planted on the characterisation side fail by value
 against it."""
 import ast
+import importlib
 import importlib.util
 import inspect
+import pkgutil
 
 import pytest
 
-from zavsat.reference import checks as reference
+import zavsat.reference
+from zavsat.reference import combinational, flops, logic, stimulus
 from zavsat.cells import cell_info
 from zavsat.tables import Point
 
@@ -43,10 +46,15 @@ def _imports(module) -> dict[str, set]:
 
 @pytest.mark.unit
 def test_reference_imports_nothing_from_the_characterisation():
-    found = _imports(reference)
-    assert set(found) <= ALLOWED, set(found) - ALLOWED
-    assert found.get("cells", set()) <= {"CellInfo"}          # pin roles only, no function logic
-    assert found.get("sim.runner", set()) <= {"render_deck", "run_many"}
+    """Every module of the reference: the allowed modules, and the reference's own."""
+    names = [m.name for m in pkgutil.iter_modules(zavsat.reference.__path__)]
+    assert {"flops", "latches", "clock_gate", "combinational", "pin_caps", "constraints"} <= set(names), names
+    own = {f"reference.{n}" for n in names}
+    for name in names:
+        found = _imports(importlib.import_module(f"zavsat.reference.{name}"))
+        assert set(found) <= ALLOWED | own, (name, set(found) - ALLOWED - own)
+        assert found.get("cells", set()) <= {"CellInfo"}, name          # pin roles only, no function logic
+        assert found.get("sim.runner", set()) <= {"render_deck", "run_many"}, name
 
 
 @pytest.mark.parametrize("fn, vals, want", [
@@ -56,33 +64,33 @@ def test_reference_imports_nothing_from_the_characterisation():
 ])
 @pytest.mark.unit
 def test_function_strings(fn, vals, want):
-    assert reference.evaluate(fn, vals) == want
+    assert logic.evaluate(fn, vals) == want
 
 
 @pytest.mark.unit
 def test_function_naming_an_unknown_pin_is_an_error():
     with pytest.raises(ValueError, match="not a pin"):
-        reference.evaluate("A&C", {"A": 1})
+        logic.evaluate("A&C", {"A": 1})
 
 
 @pytest.mark.unit
 def test_sensitizing_side_from_a_truth_table():
     nand = {(0, 0): 1, (0, 1): 1, (1, 0): 1, (1, 1): 0}
-    assert reference.sensitizing_side(("A", "B"), nand, "A") == {"B": 1}
+    assert combinational.sensitizing_side(("A", "B"), nand, "A") == {"B": 1}
     with pytest.raises(ValueError):
-        reference.sensitizing_side(("A", "B"), {(0, 0): 1, (0, 1): 1, (1, 0): 0, (1, 1): 0}, "B")
+        combinational.sensitizing_side(("A", "B"), {(0, 0): 1, (0, 1): 1, (1, 0): 0, (1, 1): 0}, "B")
 
 
 @pytest.mark.unit
 def test_ports_are_read_off_the_netlist(kit):
-    assert reference.ports(kit, "sg13g2_dfrbp_1") == ["Q", "Q_N", "CLK", "D", "RESET_B", "VDD", "VSS"]
+    assert stimulus.ports(kit, "sg13g2_dfrbp_1") == ["Q", "Q_N", "CLK", "D", "RESET_B", "VDD", "VSS"]
 
 
 # ------------------------------------------------------------------ on the fixed sample
 
 @pytest.fixture(scope="module")
 def states(cfg, kit, run):
-    return reference.flop_states(cfg, kit, cell_info(cfg.lead_flop), Point(run.corner.vdd_v, run.corner.temperature_c))
+    return flops.flop_states(cfg, kit, cell_info(cfg.lead_flop), Point(run.corner.vdd_v, run.corner.temperature_c))
 
 
 GOOD_FF = {"next_state": "D", "clocked_on": "CLK", "clear": "!RESET_B"}
@@ -92,7 +100,7 @@ GOOD_FN = {"Q": "IQ", "Q_N": "IQN"}
 def test_the_flop_clears_captures_and_holds(states):
     assert [s["Q"] for s in states] == [0, 0, 1, 1, 0, 0, 1, 0]
     assert all(s["Q_N"] == 1 - s["Q"] for s in states)
-    assert reference.ff_group_matches(("IQ", "IQN"), GOOD_FF, GOOD_FN, states) == []
+    assert flops.ff_group_matches(("IQ", "IQN"), GOOD_FF, GOOD_FN, states) == []
 
 
 @pytest.mark.parametrize("ff, fn", [
@@ -103,7 +111,7 @@ def test_the_flop_clears_captures_and_holds(states):
     (GOOD_FF, {"Q": "IQ", "Q_N": "IQ"}),                           # Q_N's function wrong
 ])
 def test_a_wrong_ff_group_or_function_fails_by_simulation(states, ff, fn):
-    assert reference.ff_group_matches(("IQ", "IQN"), ff, fn, states)
+    assert flops.ff_group_matches(("IQ", "IQN"), ff, fn, states)
 
 
 def test_flop_sense_is_simulated(cfg, run):

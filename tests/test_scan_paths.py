@@ -157,14 +157,14 @@ def test_the_check_runs_the_scd_paths_own_reference_against_the_written_table(cf
     """check_merged_paths asks the reference for the SCD path at the points and entries given
     and holds each kind of the runs to the arc's calculator there; an arc that stands for no
     other path runs nothing."""
-    from zavsat.reference import checks as reference
+    from zavsat.reference import flops
     asked = []
 
     def check_flop(cfg_, kit, header, info, points, out, path, entries):
         asked.append((info.name, list(points), out, path, entries))
         return {p: _table(0.3 + 0.01 * p.vdd_v + 1e-4 * p.temperature_c) for p in points}
 
-    monkeypatch.setattr(reference, "check_flop", check_flop)
+    monkeypatch.setattr(flops, "check_flop", check_flop)
     fa = _arc(SCAN, "D")
     pts, entries = POINTS[:1], [(1, 0)]
     gs = library.check_merged_paths(cfg, None, None, fa, pts, entries)
@@ -175,10 +175,10 @@ def test_the_check_runs_the_scd_paths_own_reference_against_the_written_table(cf
     def off(cfg_, kit, header, info, points, out, path, entries):
         return {p: _at(_table(0.3 + 0.01 * p.vdd_v + 1e-4 * p.temperature_c), "cell_fall", (1, 0), 0.2)
                 for p in points}
-    monkeypatch.setattr(reference, "check_flop", off)
+    monkeypatch.setattr(flops, "check_flop", off)
     assert [bool(g) for g in library.check_merged_paths(cfg, None, None, fa, pts, entries)] == [True, False, True, True]
 
     asked.clear()
-    monkeypatch.setattr(reference, "check_flop", check_flop)
+    monkeypatch.setattr(flops, "check_flop", check_flop)
     assert library.check_merged_paths(cfg, None, None, _arc(SCAN, "D", "!SCE"), pts, entries) == []
     assert asked == []

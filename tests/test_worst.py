@@ -892,7 +892,7 @@ def test_pin_charge_integrates_the_current_until_the_crossing(edge):
     """A source current that grows linearly in time, i = a + b (t - t0), into a pin whose
     voltage ramps through the threshold: the capacitance is the charge up to the crossing
     over the step, a (t1 - t0) + b (t1 - t0)^2 / 2, computed here in plain arithmetic."""
-    from zavsat.reference import checks as reference
+    from zavsat.reference import pin_caps
     t = np.linspace(0.0, 10e-9, 1001) + 3.3e-12      # samples off the events' times
     vdd, lv = 1.2, 0.6
     t0 = 1.05e-9
@@ -903,5 +903,5 @@ def test_pin_charge_integrates_the_current_until_the_crossing(edge):
     step = lv if edge == "rise" else -(vdd - lv)
     dt = 3e-9 - t0
     want_pf = (a * dt + b * dt ** 2 / 2) / step * 1e12
-    got = reference.pin_charge_pf(t, vin, i, t0, lv, edge, step)
+    got = pin_caps.pin_charge_pf(t, vin, i, t0, lv, edge, step)
     assert got == pytest.approx(want_pf, rel=1e-4)

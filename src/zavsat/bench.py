@@ -44,7 +44,7 @@ def bench_steps(cfg: Config, kit: Kit, old_step_ps: float = 1.0) -> dict:
 
     from .characterise import arcs
     from .calculator import heldout
-    from .reference import checks as reference
+    from .reference import flops
     from .tables import Point
     from .cells import cell_info
     from .liberty.header import read_header
@@ -62,7 +62,7 @@ def bench_steps(cfg: Config, kit: Kit, old_step_ps: float = 1.0) -> dict:
                 os.environ["ZAVSAT_CACHE"] = cache
                 r0, c0, w0 = STATS["runs"], _cpu_children(), time.perf_counter()
                 arcs.run_flop_tables(c, kit, header, info, anchors)
-                reference.check_flop(c, kit, header, info, grid)
+                flops.check_flop(c, kit, header, info, grid)
                 figures[f"{label}_step_ps"] = step
                 figures[f"{label}_ngspice_runs"] = STATS["runs"] - r0
                 figures[f"{label}_cpu_s"] = _cpu_children() - c0

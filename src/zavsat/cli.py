@@ -256,7 +256,7 @@ def cmd_inversion(a) -> int:
     import json
 
     from .calculator import inversion
-    from .reference import checks as reference
+    from .reference import simulator
     from .cells import cell_info
     from .liberty.header import read_header
     cfg = load_config(a.config)
@@ -274,7 +274,7 @@ def cmd_inversion(a) -> int:
     studies, lines = [], []
     for n, calc in enumerate(calcs):
         t = calc.template
-        inv = inversion.study(cfg, calc, reference.arc_simulator(cfg, kit, header, info, t.related_pin, t.pin), subset,
+        inv = inversion.study(cfg, calc, simulator.arc_simulator(cfg, kit, header, info, t.related_pin, t.pin), subset,
                               local_c=None if a.entries == "all" else cfg.inversion_ci_local_c)
         first = n == 0 and a.arc is None
         tag = a.cell if first else f"{a.cell}__{t.pin}__{t.related_pin}"

@@ -12,7 +12,7 @@ from .characterise import anchors as placing
 from .characterise import arcs
 from .calculator import scaling as calculator, heldout
 from . import devices, gates
-from .reference import checks as reference
+from .reference import flops, latches
 from .characterise.arcs import CellData
 from .tables import ArcTable, Point
 from .cells import cell_info
@@ -248,9 +248,9 @@ def cell_arcs(cfg: Config, kit: Kit, header: Header, cell: str, currents, refuse
 def check_arc(cfg: Config, kit: Kit, header: Header, fa: FlopArc, points: list[Point], entries=None) -> dict:
     """The independent reference's tables of one arc at each point."""
     if fa.info.kind == "flop":
-        return reference.check_flop(cfg, kit, header, fa.info, points, fa.out,
+        return flops.check_flop(cfg, kit, header, fa.info, points, fa.out,
                                     fa.path.data if fa.predicted.when else None, entries)
-    return reference.check_level(cfg, kit, header, fa.info, points, fa.related, fa.out, entries)
+    return latches.check_level(cfg, kit, header, fa.info, points, fa.related, fa.out, entries)
 
 
 def merged_paths(fa: FlopArc) -> list:
@@ -286,12 +286,12 @@ def merged_path_gates(cfg: Config, label: str, arc: tuple[str, str, str], writte
 def check_merged_paths(cfg: Config, kit: Kit, header: Header, fa: FlopArc, points: list[Point],
                        entries=None) -> list[gates.Gate]:
     """The held-out gates of every data path that fa's written table stands for
-    (merged_paths): each path's own reference runs (reference.check_flop through that path)
+    (merged_paths): each path's own reference runs (flops.check_flop through that path)
     at points on entries, against fa's table there. None for an arc that stands for no
     other path."""
     found = []
     for p in merged_paths(fa):
-        runs = reference.check_flop(cfg, kit, header, fa.info, points, fa.out, p.data, entries)
+        runs = flops.check_flop(cfg, kit, header, fa.info, points, fa.out, p.data, entries)
         written = {q: predicted_at(fa, q.vdd_v, q.temperature_c) for q in points}
         found += merged_path_gates(cfg, f"{fa.label} through {p.name} (the {fa.path.name} path's table)",
                                    (fa.info.name, fa.related, fa.out), written, runs, entries)

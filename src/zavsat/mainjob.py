@@ -167,13 +167,13 @@ def invert(cfg: Config, kit: Kit, res: library.LibraryResult, inversion_entries,
     """Temperature inversion of every arc, the calculator against a direct sweep of the
     independent reference: arc label -> its study; writes inversion*.json and the lead arc's
     locus plot."""
-    from .reference import checks as reference
+    from .reference import simulator
 
     out_dir = res.out_dir
     studies: dict = {}
     for fa in res.arcs:
         local_c = None if inversion_locus is None else inversion_locus.get(fa.label)
-        sim = reference.arc_simulator(cfg, kit, res.header, fa.info, fa.related, fa.out,
+        sim = simulator.arc_simulator(cfg, kit, res.header, fa.info, fa.related, fa.out,
                                       fa.path.data if fa.predicted.when else None)
         studies[fa.label] = inversion.study(cfg, fa.calc, sim, inversion_entries,
                                             None if inversion_locus is None or local_c else ("cross",), local_c)

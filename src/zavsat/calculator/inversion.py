@@ -7,7 +7,7 @@ Two supplies per entry, each from the calculator and from a direct sweep:
 Each is the lowest supply of the accepted range where the sign changes; "none in the
 range" is an answer too, and both sides must give it.
 
-The direct sweep runs the independent reference (reference/checks.py) on the spec's held-out supplies at
+The direct sweep runs the independent reference (reference/simulator.py) on the spec's held-out supplies at
 each temperature it needs, then narrows the first bracket on VDD to
 inversion.supply_tolerance_v by secant steps safeguarded by bisection (all brackets of a
 round run in parallel).

@@ -1,6 +1,6 @@
 """Stage 10: every Liberty entry type written (delays, transitions, pin capacitances,
 timing_sense, functions, the ff group) against the independent reference
-(reference/checks.py), read back from the written file with its own units. Senses, functions
+(reference/), read back from the written file with its own units. Senses, functions
 and the ff group are compared with what the reference simulates, never with the
 strings the writer printed them from.
 
@@ -17,7 +17,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from .. import gates
-from ..reference import checks as reference
+from ..reference import clock_gate, combinational, flops, latches, logic, pin_caps
 from ..characterise.arcs import level_arcs
 from ..cells import CellInfo, data_paths, load_cells
 from ..config import Config, Corner
@@ -321,16 +321,16 @@ def check_entries(cfg: Config, kit: Kit, liberty, corner: Corner, left_out=(), c
         delay = {a: t for a, t in matched.items() if a.delay}
         functions = _functions(cg, info, exp.function_attr)
         if info.kind == "flop":
-            refs = {a: (t, reference.check_flop(cfg, kit, header, info, [p], a.pin, a.data)[p])
+            refs = {a: (t, flops.check_flop(cfg, kit, header, info, [p], a.pin, a.data)[p])
                     for a, t in delay.items()}
 
-            states = reference.flop_states(cfg, kit, info, p)
+            states = flops.flop_states(cfg, kit, info, p)
 
             def match(ff, fns):
-                return reference.ff_group_matches(tuple(x.strip() for x in ff.name.split(",")), ff.attrs, fns, states)
+                return flops.ff_group_matches(tuple(x.strip() for x in ff.name.split(",")), ff.attrs, fns, states)
             out.append(_state_gate(f"{cg.name} ff group and functions", info, cg, "ff", functions, match))
         elif info.kind in ("latch", "clock_gate"):
-            refs = {a: (t, reference.check_level(cfg, kit, header, info, [p], a.related, a.pin)[p])
+            refs = {a: (t, latches.check_level(cfg, kit, header, info, [p], a.related, a.pin)[p])
                     for a, t in delay.items()}
             for a, (t, ref) in refs.items():
                 written_type = t.attrs.get("timing_type", "combinational")
@@ -338,32 +338,32 @@ def check_entries(cfg: Config, kit: Kit, liberty, corner: Corner, left_out=(), c
                 out.append(_gate(f"{a.label} timing_type against simulation", ok,
                                  f"(written {written_type}, simulated {ref.timing_type})"))
             if info.kind == "latch":
-                states = reference.latch_states(cfg, kit, info, p)
+                states = latches.latch_states(cfg, kit, info, p)
 
                 def match(lt, fns):
-                    return reference.latch_group_matches(tuple(x.strip() for x in lt.name.split(",")), lt.attrs,
+                    return latches.latch_group_matches(tuple(x.strip() for x in lt.name.split(",")), lt.attrs,
                                                          fns, states)
                 out.append(_state_gate(f"{cg.name} latch group and functions", info, cg, "latch", functions,
                                        match))
             else:
-                states = reference.clock_gate_states(cfg, kit, info, p)
+                states = clock_gate.clock_gate_states(cfg, kit, info, p)
 
                 def match(st, fns):
                     names = [x.strip() for x in st.name.split(",")]
                     if len(names) != 2:
                         raise ValueError(f"statetable ({st.name}) names {len(names)} lists, not inputs and node")
-                    return reference.statetable_matches({"inputs": names[0], "table": st.attrs.get("table", "")},
+                    return clock_gate.statetable_matches({"inputs": names[0], "table": st.attrs.get("table", "")},
                                                         names[1], fns, states)
                 out.append(_state_gate(f"{cg.name} statetable and state_function", info, cg, "statetable",
                                        functions, match))
         else:
-            truth = reference.truth_table(cfg, kit, info, p)
-            sims = {(t.related_pin, t.pin): t for t in reference.check_comb(cfg, kit, header, info, p, truth)}
+            truth = combinational.truth_table(cfg, kit, info, p)
+            sims = {(t.related_pin, t.pin): t for t in combinational.check_comb(cfg, kit, header, info, p, truth)}
             refs = {a: (t, sims[(a.related, a.pin)]) for a, t in delay.items()}
             for pin in info.outputs:
                 fn = functions[pin]
                 try:
-                    ok = fn is not None and reference.function_matches(fn, info.inputs, truth[pin])
+                    ok = fn is not None and logic.function_matches(fn, info.inputs, truth[pin])
                 except ValueError as exc:
                     ok, fn = False, f"{fn} (cannot be read: {exc})"
                 out.append(_gate(f"{cg.name} {pin} function", ok,
@@ -387,7 +387,7 @@ def check_entries(cfg: Config, kit: Kit, liberty, corner: Corner, left_out=(), c
                 out += table_gates(name, written, ts, cs, ref.slews_ns, ref.loads_pf, ref.table(kind),
                                    cfg.heldout_rel(cg.name, a.related, a.pin, kind), lim.heldout_worst_abs_ns)
         out += constraint_gates(cfg, kit, header, info, cg, p, ts)
-        caps = reference.check_pin_caps(cfg, kit, header, info, p)
+        caps = pin_caps.check_pin_caps(cfg, kit, header, info, p)
         pins = {pin: [g.attrs for g in cg.find("pin", pin)] for pin in caps}
         out += pin_cap_gates(cg.name, {pin: a[0] if len(a) == 1 else None for pin, a in pins.items()}, caps, cs,
                              cfg.pin_cap_rel)

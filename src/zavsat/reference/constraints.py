@@ -2,7 +2,7 @@
 
 It shares no code with characterise/constraints.py or characterise/arcs.py: its own deck (PWL stimuli, one clock
 pulse, waveforms written out), the independent reference's instance line (from the port
-order on the netlist's .subckt line), ramps and thresholds (checks.py, from the shipped
+order on the netlist's .subckt line), ramps and thresholds (stimulus.py, from the shipped
 header), and its own measurement in numpy (sim/measure.py). A written value v is right when the pin's change at
 v + margin passes and at v - margin fails, margin = max(5 % of |v|, 2 ps).
 
@@ -28,7 +28,7 @@ from ..cells import CellInfo
 from ..config import Config
 from ..kit import Kit
 from ..liberty.header import Header
-from .checks import OFF_GRID_NS, STOP_AFTER_NS, dut, full_ramp_ns, thresholds
+from .stimulus import OFF_GRID_NS, STOP_AFTER_NS, dut, full_ramp_ns, thresholds
 from ..sim.runner import render_deck, run_many
 from ..tables import Point
 

@@ -376,7 +376,7 @@ cores (`ZAVSAT_JOBS` overrides); the device fits run in the same kind of pool.
      another flop drives its GATE, report_checks times icg/GATE as a "clock gating-check
      end-point" with the library's setup (max) and hold (min) time (`sta.clock_gating_checks`,
      `signoff/tcl/clock_gating.tcl`); without the setup and hold groups it finds no such check (a test).
-5. **Checks**: every entry type against the independent reference (`reference/checks.py`, `liberty/entries.py`);
+5. **Checks**: every entry type against the independent reference (`reference/`, `liberty/entries.py`);
    OpenSTA reads every file with no warning, report_dcalc against the calculator, the
    routed path (`tests/cases/path`, made by `flow/run_flow.sh`) through
    write_path_spice and ngspice, SDF written and read back (`signoff/sta.py`,
