@@ -506,8 +506,9 @@ them:
   anchors go, the clock gate's setup and hold.
 - `calculator/`: the scaling model and its fit on the anchors (`scaling.py`), the held-out
   gate, temperature inversion.
-- `reference/`: the independent checks (flop, latch, clock gate, functions, pin capacitance;
-  the clock gate's constraints), sharing no code with `characterise/`.
+- `reference/`: the independent checks, one module per kind of cell (flops, latches, clock_gate,
+  combinational, pin_caps, the clock gate's constraints) on its own stimuli and function-string
+  reading, sharing no code with `characterise/`.
 - `liberty/`: the shipped file's header, the writer, the reader, the entry checks against the
   reference.
 - `signoff/`: OpenSTA (the scripts in `signoff/tcl/`, fed by a generated `vars.tcl`), the path
