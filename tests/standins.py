@@ -6,7 +6,7 @@ from __future__ import annotations
 import re
 from pathlib import Path
 
-from zavsat.liberty.header import Header
+from zavsat.libheader import Header
 
 # A shipped header's attributes as the Liberty writer copies them (units, thresholds, derate)
 HEADER = Header({"time_unit": '"1ns"', "voltage_unit": '"1V"', "current_unit": '"1mA"',

@@ -15,7 +15,7 @@ from zavsat.characterise import constraints
 from zavsat.sim import measure, runner
 from zavsat.reference import constraints as ref
 from zavsat.cells import cell_info
-from zavsat.liberty.header import read_header
+from zavsat.libheader import read_header
 from zavsat.tables import Point
 
 CELL = "sg13g2_slgcp_1"
@@ -65,7 +65,7 @@ def _imports(module) -> dict[str, set]:
 def test_the_reference_shares_no_code_with_the_characterisation():
     found = _imports(ref)
     # the independent reference's own modules: reference/stimulus.py's port order, ramps and thresholds
-    assert set(found) <= {"sim.measure", "cells", "config", "kit", "liberty.header", "sim.runner", "tables",
+    assert set(found) <= {"sim.measure", "cells", "config", "kit", "libheader", "sim.runner", "tables",
                           "reference.stimulus"}, found
     assert found.get("reference.stimulus", set()) <= {"OFF_GRID_NS", "STOP_AFTER_NS", "dut", "full_ramp_ns",
                                                     "thresholds"}

@@ -83,6 +83,29 @@ def test_no_import_circle():
     assert circles(graph) == []
 
 
+def packages(graph: dict[str, set[str]], top: str, stages) -> dict[str, set[str]]:
+    """The graph between the stages' subpackages (each top-level module a node of its own)."""
+    def node(m):
+        parts = m.split(".")
+        return parts[1] if len(parts) > 1 and parts[1] in stages else m
+    out: dict[str, set[str]] = {}
+    for m, outs in graph.items():
+        out.setdefault(node(m), set()).update(node(o) for o in outs if node(o) != node(m))
+    for outs in list(out.values()):
+        for o in outs:
+            out.setdefault(o, set())
+    return out
+
+
+def test_no_circle_between_the_stages():
+    graph = packages(import_graph(SRC, "zavsat"), "zavsat", STAGES)
+    assert set(STAGES) <= set(graph)
+    assert circles(graph) == []
+    # and one that loops through two subpackages is found
+    looped = {**graph, "sim": graph["sim"] | {"signoff"}}
+    assert circles(looped) != []
+
+
 def test_each_stage_is_a_subpackage_that_says_what_it_reads_and_writes():
     for stage in STAGES:
         init = SRC / "zavsat" / stage / "__init__.py"

@@ -6,7 +6,7 @@ import pytest
 
 from zavsat import mainjob, library
 from zavsat.signoff import sta, yosys
-from zavsat.liberty.header import read_header
+from zavsat.libheader import read_header
 from zavsat.liberty.reader import compare_files, read_liberty
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -138,7 +138,7 @@ def test_write_library_leaves_out_an_arc_a_cell_and_a_cell_without_arcs(kit, tmp
     from zavsat.characterise.arcs import CellData
     from zavsat.cells import cell_info
     from zavsat.config import Corner
-    from zavsat.liberty.header import read_header
+    from zavsat.libheader import read_header
 
     def cell(name, *arcs):
         info = cell_info(name)

@@ -14,7 +14,7 @@ from zavsat.reference import combinational, flops, logic, stimulus
 from zavsat.cells import cell_info
 from zavsat.tables import Point
 
-ALLOWED = {"sim.measure", "cells", "config", "kit", "liberty.header", "sim.runner", "tables"}
+ALLOWED = {"sim.measure", "cells", "config", "kit", "libheader", "sim.runner", "tables"}
 
 
 def _imports(module) -> dict[str, set]:

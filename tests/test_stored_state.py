@@ -18,7 +18,7 @@ from zavsat import bench
 from zavsat.sim import stored_state as ss
 from zavsat.cells import cell_info
 from zavsat.config import ConfigError
-from zavsat.liberty.header import read_header
+from zavsat.libheader import read_header
 from zavsat.liberty.reader import read_liberty, table_values
 from zavsat.sim.runner import RunResult
 from zavsat.signoff.shipped import shipped_group

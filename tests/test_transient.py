@@ -8,7 +8,7 @@ import numpy as np
 from zavsat.characterise import arcs
 from zavsat.tables import Point
 from zavsat.cells import cell_info
-from zavsat.liberty.header import read_header
+from zavsat.libheader import read_header
 
 
 def test_step_agrees_with_a_finer_one(cfg, kit):

@@ -47,7 +47,7 @@ def bench_steps(cfg: Config, kit: Kit, old_step_ps: float = 1.0) -> dict:
     from .reference import flops
     from .tables import Point
     from .cells import cell_info
-    from .liberty.header import read_header
+    from .libheader import read_header
     from .sim.runner import STATS
     header = read_header(kit.liberty(cfg.shipped_liberty))
     info = cell_info(cfg.lead_flop)
@@ -81,7 +81,7 @@ def distributed_sample(cfg: Config, kit: Kit):
     at its first two anchors."""
     from .characterise import arcs
     from .cells import cell_info
-    from .liberty.header import read_header
+    from .libheader import read_header
     from .tables import Point
     header = read_header(kit.liberty(cfg.shipped_liberty))
     pts = [Point(v, t) for v, t in cfg.anchor_corners[:2]]
@@ -164,7 +164,7 @@ def bench_stored_state(cfg: Config, kit: Kit) -> dict:
     import os
 
     from .sim import stored_state as ss
-    from .liberty.header import read_header
+    from .libheader import read_header
     from .sim.runner import STATS
     header = read_header(kit.liberty(cfg.shipped_liberty))
     points = sample_corners(cfg)

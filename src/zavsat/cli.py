@@ -226,7 +226,7 @@ def cmd_liberty(a) -> int:
     """A Liberty file at any accepted (VDD, T): an ad-hoc corner named from V and T."""
     from .tables import Point
     from .cells import cell_info
-    from .liberty.header import read_header
+    from .libheader import read_header
     from .liberty.writer import LibraryContent, write_liberty
     from . import library
     cfg = load_config(a.config)
@@ -258,7 +258,7 @@ def cmd_inversion(a) -> int:
     from .calculator import inversion
     from .reference import simulator
     from .cells import cell_info
-    from .liberty.header import read_header
+    from .libheader import read_header
     cfg = load_config(a.config)
     kit = resolve_kit(a.kit or cfg.kit_name)
     info = cell_info(a.cell)
@@ -324,7 +324,7 @@ ENVIRONMENT = """environment:
 def _user_errors():
     from .characterise.constraints import ConstraintError
     from .devices.model import GeometryError
-    from .liberty.header import LibertyError
+    from .libheader import LibertyError
     from .sim.measure import MeasureError
     from .signoff.path import PathError
     from .sim.runner import CacheError, CacheWriteError, SimulationError

@@ -18,7 +18,7 @@ from .tables import ArcTable, Point
 from .cells import cell_info
 from .config import Config, Corner
 from .kit import Kit
-from .liberty.header import Header, read_header
+from .libheader import Header, read_header
 from .liberty.writer import LibraryContent, write_liberty
 
 

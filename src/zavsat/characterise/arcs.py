@@ -12,7 +12,7 @@ import numpy as np
 from ..cells import CellInfo, DataPath, data_paths, sensitizing, timing_sense
 from ..config import Config, ConfigError
 from ..kit import Kit
-from ..liberty.header import Header, LibertyError
+from ..libheader import Header, LibertyError
 from ..sim import stored_state as ss
 from ..sim.runner import render_deck, run_many
 from ..tables import ArcTable, Point

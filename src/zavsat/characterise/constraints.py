@@ -46,7 +46,7 @@ from .arcs import GRID_OFFSET_NS, STOP_PAD_NS, instance_line, ramp_ns
 from ..cells import CellInfo
 from ..config import Config
 from ..kit import Kit
-from ..liberty.header import Header
+from ..libheader import Header
 from ..sim.runner import render_deck, run_many
 from ..tables import Point
 

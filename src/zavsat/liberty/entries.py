@@ -23,7 +23,7 @@ from ..cells import CellInfo, data_paths, load_cells
 from ..config import Config, Corner
 from ..characterise.constraints import TIMING_TYPES as CONSTRAINT_TYPES
 from ..kit import Kit
-from .header import read_header
+from ..libheader import read_header
 from .reader import Group, read_liberty, table_values, time_scale_ns
 from ..tables import ArcTable, Point
 

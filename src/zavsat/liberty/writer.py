@@ -12,7 +12,7 @@ from ..characterise.arcs import CellData
 from ..tables import ArcTable
 from ..config import Corner
 from ..kit import Kit, KitError
-from .header import Header
+from ..libheader import Header
 
 def cell_area_um2(kit: Kit, cell: str) -> float:
     lef = kit.stdcell_dir / "lef" / "sg13g2_stdcell.lef"

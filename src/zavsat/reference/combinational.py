@@ -11,7 +11,7 @@ from ..sim import measure
 from ..cells import CellInfo
 from ..config import Config
 from ..kit import Kit
-from ..liberty.header import Header
+from ..libheader import Header
 from ..sim.runner import render_deck, run_many
 from ..tables import ArcTable, Point
 from .stimulus import STOP_AFTER_NS, base_values, dut, full_ramp_ns, new_tables, sources, thresholds, times

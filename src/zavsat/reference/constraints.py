@@ -27,7 +27,7 @@ from ..sim import measure
 from ..cells import CellInfo
 from ..config import Config
 from ..kit import Kit
-from ..liberty.header import Header
+from ..libheader import Header
 from .stimulus import OFF_GRID_NS, STOP_AFTER_NS, dut, full_ramp_ns, thresholds
 from ..sim.runner import render_deck, run_many
 from ..tables import Point

@@ -10,7 +10,7 @@ from ..sim import measure
 from ..cells import CellInfo
 from ..config import Config
 from ..kit import Kit
-from ..liberty.header import Header
+from ..libheader import Header
 from ..sim.runner import render_deck, run_many
 from ..tables import ArcTable, Point
 from .logic import disagreements, evaluate

@@ -5,7 +5,7 @@ from __future__ import annotations
 from ..cells import CellInfo
 from ..config import Config
 from ..kit import Kit
-from ..liberty.header import Header
+from ..libheader import Header
 from .combinational import transparent_runs
 from .flops import flop_runs
 from .latches import latch_runs, transparent_side

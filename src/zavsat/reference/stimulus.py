@@ -11,7 +11,7 @@ import numpy as np
 from ..cells import CellInfo
 from ..config import Config
 from ..kit import Kit
-from ..liberty.header import Header
+from ..libheader import Header
 from ..tables import ArcTable, Point
 
 

@@ -18,7 +18,7 @@ from ..tables import ArcTable, Point
 from ..cells import cell_info
 from ..config import Config
 from ..kit import Kit
-from ..liberty.header import read_header
+from ..libheader import read_header
 from ..liberty.reader import Group, read_liberty, table_values
 
 KINDS = ArcTable.KINDS

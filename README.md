@@ -509,11 +509,11 @@ them:
 - `reference/`: the independent checks, one module per kind of cell (flops, latches, clock_gate,
   combinational, pin_caps, the clock gate's constraints) on its own stimuli and function-string
   reading, sharing no code with `characterise/`.
-- `liberty/`: the shipped file's header, the writer, the reader, the entry checks against the
-  reference.
+- `liberty/`: the writer, the reader, the entry checks against the reference.
 - `signoff/`: OpenSTA (the scripts in `signoff/tcl/`, fed by a generated `vars.tcl`), the path
   in ngspice, the SDC, Yosys, the shipped-corner comparison, the layout flow's DRC and LVS.
-- At the top: `config.py`, `kit.py`, `cells.py` (cell logic), `tables.py` (what the stages pass
+- At the top: `config.py`, `kit.py`, `libheader.py` (the shipped Liberty file's header: thresholds,
+  derate, units; read by every stage), `cells.py` (cell logic), `tables.py` (what the stages pass
   on), `gates.py`, `saved.py`, `frames.py` (tables as pandas DataFrames, to CSV and Markdown),
   `figures.py`, `report.py`, `library.py` (the library at one use corner: devices -> anchors ->
   calculators -> Liberty, with the held-out check) and `mainjob.py` (the main job as its list of
