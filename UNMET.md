@@ -51,8 +51,8 @@ more than its tolerance; the test stays in as a strict xfail until the figure is
 
 | figure | limit | measured | command that prints it |
 |---|---|---|---|
-| The plain-netlist bound of the cells characterised directly at the use corner (the path gate, the inverter, the buffer), at the shipped typical corner, 1.20 V / 25 C (`shipped.compare_arcs`; every other arc written meets it) | max ours/shipped 1.02 (`limits.shipped_plain_upper_ratio`) | sg13g2_nand2_1 A->Y 1.026 (fall_transition, slew 0.0186 ns, load 0.001 pF: 19.51 against 19.01 ps), B->Y 1.064 (fall_transition there: 19.52 against 18.34 ps; B->Y rise_transition 1.040 there too, and cell_rise 1.019 and cell_fall 1.021 at slew 0.0966 ns, load 0.001 pF); sg13g2_inv_1 0.994 and sg13g2_buf_4 0.968 meet it. Their medians, 2.6 %, 2.1 %, 5.4 % and 13.2 %, meet the 25 % of the verdict (`zavsat run` at 0859bd2 and again at d307497, with the stored-state edges: 1.0264 and 1.0644, 2026-12-17; CI's run prints the same) | `zavsat run` (the report's lines "NOT MET"); `pytest -rA tests/test_unmet.py -k plain_netlist_bound` |
-| The input ramp's share of the delay at the held-out grid's slowest corner, 0.70 V and -40 C (the report's "ramp's share", the calculator's table against the independent deck at both input slews; `tests/test_calculator.py::test_ramp_shares_at_the_slowest_corner_against_independent_runs`) | within 30 % of the direct share or 1 point of the delay (the test's tolerance: a factor of 2 fails) | about half the direct share on every arc: sg13g2_dfrbp_1 CLK->Q 2.5 % against 4.8 % (cell_rise) and 1.9 % against 4.8 % (cell_fall); sg13g2_slgcp_1 CLK->GCLK 6.7 % against 10.4 %; the other arcs 1.8 to 3.7 points low (main job at f642fe6). The supply lies below the lowest anchor, 0.75 V; each delay there is within its held-out allowance (worst -4.25 %, slgcp_1). At the fastest corner (1.65 V, -40 C) the shares agree within 3 points | `zavsat run` (report section "Every sequential arc"); `pytest -rA tests/test_calculator.py -k ramp_shares` |
+| The plain-netlist bound of the cells characterised directly at the use corner (the path gate, the inverter, the buffer), at the shipped typical corner, 1.20 V / 25 C (`signoff.shipped.compare_arcs`; every other arc written meets it) | max ours/shipped 1.02 (`limits.shipped_plain_upper_ratio`) | sg13g2_nand2_1 A->Y 1.026 (fall_transition, slew 0.0186 ns, load 0.001 pF: 19.51 against 19.01 ps), B->Y 1.064 (fall_transition there: 19.52 against 18.34 ps; B->Y rise_transition 1.040 there too, and cell_rise 1.019 and cell_fall 1.021 at slew 0.0966 ns, load 0.001 pF); sg13g2_inv_1 0.994 and sg13g2_buf_4 0.968 meet it. Their medians, 2.6 %, 2.1 %, 5.4 % and 13.2 %, meet the 25 % of the verdict (`zavsat run` at 0859bd2 and again at d307497, with the stored-state edges: 1.0264 and 1.0644, 2026-12-17; CI's run prints the same) | `zavsat run` (the report's lines "NOT MET"); `pytest -rA tests/test_unmet.py -k plain_netlist_bound` |
+| The input ramp's share of the delay at the held-out grid's slowest corner, 0.70 V and -40 C (the report's "ramp's share", the calculator's table against the independent deck at both input slews; `tests/test_calculator.py::test_ramp_shares_at_the_slowest_corner_against_independent_runs`) | within 30 % of the direct share or 1 point of the delay (the test's tolerance: a factor of 2 fails) | about half the direct share on every arc: sg13g2_dfrbp_1 CLK->Q 2.5 % against 4.8 % (cell_rise) and 1.9 % against 4.8 % (cell_fall); sg13g2_slgcp_1 CLK->GCLK 6.7 % against 10.4 %; the other arcs 1.8 to 3.7 points low (main job at f642fe6). The supply lies below the lowest anchor, 0.75 V; each delay there is within its held-out allowance (worst -4.25 %, slgcp_1). At the fastest corner (1.65 V, -40 C) the shares agree within 3 points | `zavsat run` (the run folder's details file, section "Every sequential arc"); `pytest -rA tests/test_calculator.py -k ramp_shares` |
 
 ## Left out of the written Liberty files
 
