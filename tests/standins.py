@@ -3,6 +3,9 @@ of the calculator's fit, and a small device grid for the tests that run `zavsat 
 the machine (interrupts, a shared cache, a cut kit, a full disk) to the test."""
 from __future__ import annotations
 
+import ast
+import importlib.util
+import inspect
 import re
 from pathlib import Path
 
@@ -54,3 +57,30 @@ def devices_ran(returncode: int, stdout: str) -> bool:
     if returncode == 0:
         return not fails
     return returncode == 1 and bool(fails) and all("on points the fit never saw" in f for f in fails)
+
+
+def zavsat_imports(module) -> dict[str, set]:
+    """The zavsat modules a module imports (dotted under zavsat, relative imports resolved:
+    `from ..sim import measure` is sim.measure), each with the names taken from it."""
+    found: dict[str, set] = {}
+    package = module.__package__.split(".")
+    for n in ast.walk(ast.parse(inspect.getsource(module))):
+        if isinstance(n, ast.ImportFrom):
+            if n.level:
+                base = ".".join(package[:len(package) - n.level + 1] + ([n.module] if n.module else []))
+            else:
+                base = n.module or ""
+            if not base.startswith("zavsat"):
+                continue
+            for a in n.names:
+                whole = f"{base}.{a.name}"
+                if importlib.util.find_spec(base) and importlib.util.find_spec(base).submodule_search_locations \
+                        and importlib.util.find_spec(whole) is not None:
+                    found.setdefault(whole.removeprefix("zavsat."), set())
+                else:
+                    found.setdefault(base.removeprefix("zavsat."), set()).add(a.name)
+        elif isinstance(n, ast.Import):
+            for a in n.names:
+                if a.name.startswith("zavsat"):
+                    found.setdefault(a.name.removeprefix("zavsat."), set())
+    return found

@@ -2,14 +2,13 @@
 check (reference/constraints.py): the criteria on synthetic waveforms, the bisection on a
 fake simulator, and one ngspice point where the reference must agree on every value and
 catch a doubled value and a setup written as the hold."""
-import ast
-import importlib.util
 import inspect
 import re
 from types import SimpleNamespace
 
 import numpy as np
 import pytest
+from standins import zavsat_imports
 
 from zavsat.characterise import constraints
 from zavsat.sim import measure, runner
@@ -34,36 +33,9 @@ def info():
 
 # ------------------------------------------------------------------ independence
 
-def _imports(module) -> dict[str, set]:
-    """The zavsat modules a module imports (dotted under zavsat, relative imports resolved:
-    `from ..sim import measure` is sim.measure), each with the names taken from it."""
-    found: dict[str, set] = {}
-    package = module.__package__.split(".")
-    for n in ast.walk(ast.parse(inspect.getsource(module))):
-        if isinstance(n, ast.ImportFrom):
-            if n.level:
-                base = ".".join(package[:len(package) - n.level + 1] + ([n.module] if n.module else []))
-            else:
-                base = n.module or ""
-            if not base.startswith("zavsat"):
-                continue
-            for a in n.names:
-                whole = f"{base}.{a.name}"
-                if importlib.util.find_spec(base) and importlib.util.find_spec(base).submodule_search_locations \
-                        and importlib.util.find_spec(whole) is not None:
-                    found.setdefault(whole.removeprefix("zavsat."), set())
-                else:
-                    found.setdefault(base.removeprefix("zavsat."), set()).add(a.name)
-        elif isinstance(n, ast.Import):
-            for a in n.names:
-                if a.name.startswith("zavsat"):
-                    found.setdefault(a.name.removeprefix("zavsat."), set())
-    return found
-
-
 @pytest.mark.unit
 def test_the_reference_shares_no_code_with_the_characterisation():
-    found = _imports(ref)
+    found = zavsat_imports(ref)
     # the independent reference's own modules: reference/stimulus.py's port order, ramps and thresholds
     assert set(found) <= {"sim.measure", "cells", "config", "kit", "libheader", "sim.runner", "tables",
                           "reference.stimulus"}, found

@@ -1,13 +1,11 @@
 """The independent reference: it shares no code with the characterisation, it reads
 logic by simulation, and the faults planted on the characterisation side fail by value
 against it."""
-import ast
 import importlib
-import importlib.util
-import inspect
 import pkgutil
 
 import pytest
+from standins import zavsat_imports
 
 import zavsat.reference
 from zavsat.reference import combinational, flops, logic, stimulus
@@ -17,33 +15,6 @@ from zavsat.tables import Point
 ALLOWED = {"sim.measure", "cells", "config", "kit", "libheader", "sim.runner", "tables"}
 
 
-def _imports(module) -> dict[str, set]:
-    """The zavsat modules a module imports (dotted under zavsat, relative imports resolved:
-    `from ..sim import measure` is sim.measure), each with the names taken from it."""
-    found: dict[str, set] = {}
-    package = module.__package__.split(".")
-    for n in ast.walk(ast.parse(inspect.getsource(module))):
-        if isinstance(n, ast.ImportFrom):
-            if n.level:
-                base = ".".join(package[:len(package) - n.level + 1] + ([n.module] if n.module else []))
-            else:
-                base = n.module or ""
-            if not base.startswith("zavsat"):
-                continue
-            for a in n.names:
-                whole = f"{base}.{a.name}"
-                if importlib.util.find_spec(base) and importlib.util.find_spec(base).submodule_search_locations \
-                        and importlib.util.find_spec(whole) is not None:
-                    found.setdefault(whole.removeprefix("zavsat."), set())
-                else:
-                    found.setdefault(base.removeprefix("zavsat."), set()).add(a.name)
-        elif isinstance(n, ast.Import):
-            for a in n.names:
-                if a.name.startswith("zavsat"):
-                    found.setdefault(a.name.removeprefix("zavsat."), set())
-    return found
-
-
 @pytest.mark.unit
 def test_reference_imports_nothing_from_the_characterisation():
     """Every module of the reference: the allowed modules, and the reference's own."""
@@ -51,7 +22,7 @@ def test_reference_imports_nothing_from_the_characterisation():
     assert {"flops", "latches", "clock_gate", "combinational", "pin_caps", "constraints"} <= set(names), names
     own = {f"reference.{n}" for n in names}
     for name in names:
-        found = _imports(importlib.import_module(f"zavsat.reference.{name}"))
+        found = zavsat_imports(importlib.import_module(f"zavsat.reference.{name}"))
         assert set(found) <= ALLOWED | own, (name, set(found) - ALLOWED - own)
         assert found.get("cells", set()) <= {"CellInfo"}, name          # pin roles only, no function logic
         assert found.get("sim.runner", set()) <= {"render_deck", "run_many"}, name
