@@ -30,3 +30,16 @@ def test_bench_library_counts_the_runs_and_divides_the_cpu_by_them(monkeypatch, 
     assert figures["ngspice_runs"] == n_runs
     assert figures["fresh_cpu_s"] == pytest.approx(6.0) and figures["replay_cpu_s"] == pytest.approx(0.5)
     assert figures["cpu_s_per_run"] == pytest.approx(cpu_s_per_run)
+
+
+@pytest.mark.unit
+def test_bench_prints_and_writes_its_figures_as_one_table(monkeypatch, tmp_path, capsys):
+    """`zavsat bench --csv FILE`: the figures in their order, as BENCH lines and as a CSV of
+    (figure, value) written through the same DataFrame."""
+    from zavsat import bench, cli
+    monkeypatch.setattr(bench, "bench_library", lambda cfg, kit: {"runs": 12.0, "cpu_s_per_run": 2.5, "replayed": 0.25})
+    out = tmp_path / "bench.csv"
+    assert cli.main(["bench", "--csv", str(out)]) == 0
+    printed = capsys.readouterr().out.splitlines()
+    assert printed[:3] == ["BENCH runs 12", "BENCH cpu_s_per_run 2.5", "BENCH replayed 0.25"]
+    assert out.read_text().splitlines() == ["figure,value", "runs,12", "cpu_s_per_run,2.5", "replayed,0.25"]

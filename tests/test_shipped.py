@@ -197,6 +197,10 @@ def test_every_written_arc_is_compared_with_the_shipped_tables(cfg, full):
     included) and per arc of each cell characterised directly; each written one passes both
     gates (a miss would have left the arc out)."""
     found = full.facts["shipped"]
+    import csv
+    with open(full.library.out_dir / "shipped_typical.csv", newline="") as f:
+        rows = list(csv.DictReader(f))
+    assert len(rows) == sum(x.ours.size for x in found) and {r["arc"] for r in rows} == {x.label for x in found}
     labels = [x.label for x in found]
     assert len(labels) == len(set(labels))
     assert {fa.label for fa in full.library.arcs} <= set(labels)
@@ -241,3 +245,25 @@ def test_a_shipped_group_whose_kinds_lie_on_different_grids_is_refused(cfg):
     with pytest.raises(KeyError, match="different grids"):
         shipped.shipped_grid(cfg, lib, "c", "Q", "CLK")
 
+
+
+@pytest.mark.unit
+def test_the_comparison_frame_holds_every_point_in_order(cfg):
+    """One row per arc, kind, slew and load, in that order, with ours, the shipped value,
+    their ratio and our relative error: the table written as shipped_typical.csv."""
+    t = _ours(cfg, 0.2)
+    lib = _shipped_lib(cfg, {("Q", "CLK", ""): _tabs(t, 1 / 0.95)})
+    a = shipped.compare_table(cfg, lib, t, "c CLK->Q", "")
+    t2 = _ours(cfg, 0.3, pin="Q_N")
+    lib2 = _shipped_lib(cfg, {("Q_N", "CLK", ""): _tabs(t2, 1 / 0.9)})
+    b = shipped.compare_table(cfg, lib2, t2, "c CLK->Q_N", "")
+    f = shipped.comparison_frame([a, b])
+    n, m = len(cfg.input_slew_ns), len(cfg.load_pf)
+    assert len(f) == 2 * 4 * n * m
+    assert list(f["arc"][:4 * n * m]) == ["c CLK->Q"] * (4 * n * m)
+    first, last = f.iloc[0], f.iloc[-1]
+    assert (first["kind"], first["slew_ns"], first["load_pf"]) == ("cell_rise", cfg.input_slew_ns[0], cfg.load_pf[0])
+    assert (last["arc"], last["kind"], last["slew_ns"], last["load_pf"]) == \
+        ("c CLK->Q_N", "fall_transition", cfg.input_slew_ns[-1], cfg.load_pf[-1])
+    assert first["ours_ns"] == pytest.approx(t.cell_rise[0, 0]) and first["ours_over_shipped"] == pytest.approx(0.95)
+    assert last["rel_error"] == pytest.approx(-0.1) and last["shipped_ns"] == pytest.approx(t2.fall_transition[-1, -1] / 0.9)

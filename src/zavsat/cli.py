@@ -311,7 +311,12 @@ def cmd_bench(a) -> int:
         figures = bench_stored_state(cfg, kit)
     else:
         figures = bench_steps(cfg, kit, a.old_step_ps) if a.steps else bench_library(cfg, kit)
-    return _say(0, *[f"BENCH {k} {v:.4g}" for k, v in figures.items()])
+    from . import frames
+    table = frames.table([{"figure": k, "value": float(v)} for k, v in figures.items()])
+    lines = [f"BENCH {f} {v:.4g}" for f, v in table.itertuples(index=False)]
+    if a.csv:
+        lines.append(f"wrote {frames.write_csv(Path(a.csv), table)}")
+    return _say(0, *lines)
 
 
 ENVIRONMENT = """environment:
@@ -432,6 +437,7 @@ def main(argv=None) -> int:
                     help="CPU seconds per table point of a fixed sample (one arc of each kind of direct deck at the "
                          "held-out grid's slowest and fastest corners) with the full stimulus and with stored-state "
                          "edges, and their ratio per kind")
+    be.add_argument("--csv", default=None, help="also write the figures to this CSV file (figure, value)")
     be.set_defaults(fn=cmd_bench)
     for sp in sub.choices.values():
         sp.epilog, sp.formatter_class = ap.epilog, argparse.RawDescriptionHelpFormatter

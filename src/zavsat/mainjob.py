@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from .liberty import entries
-from . import gates, library
+from . import frames, gates, library
 from .calculator import inversion
 from .signoff import shipped, yosys
 from .config import Config
@@ -190,6 +190,7 @@ def compare_shipped(cfg: Config, kit: Kit, res: library.LibraryResult) -> list:
     """The shipped-corner bound, every arc of every cell written: the calculator's arcs (a
     miss leaves the arc out) and the cells characterised directly (a miss fails)."""
     compared = shipped.compare_arcs(cfg, kit, res.arcs, cfg.direct_cells)
+    frames.write_csv(res.out_dir / "shipped_typical.csv", shipped.comparison_frame(compared))
     res.cost.mark("the shipped typical corner, plain netlists", "checks them")
     return compared
 

@@ -34,6 +34,8 @@ class ShippedComparison:
     median_gate: gates.Gate
     upper_gate: gates.Gate
     arcs: tuple[str, ...] = ()      # "related->pin kind" of each row of ours and shipped
+    slews_ns: tuple[float, ...] = ()  # the points compared (shipped_grid: the shipped group's own indices)
+    loads_pf: tuple[float, ...] = ()
 
 
 def shipped_group(lib: Group, cell: str, pin: str, related: str, when: str = "") -> Group:
@@ -88,9 +90,11 @@ def compare_table(cfg: Config, lib: Group, ours: ArcTable, label: str, when: str
         why = f"(cannot be judged: {exc.args[0] if exc.args else exc})"
         return ShippedComparison(label, ours.cell, KINDS, mine, ref,
                                  gates.Gate(m.name, float("nan"), m.limit, False, why),
-                                 gates.Gate(u.name, float("nan"), u.limit, False, why), names)
+                                 gates.Gate(u.name, float("nan"), u.limit, False, why), names,
+                                 tuple(cfg.input_slew_ns), tuple(cfg.load_pf))
     m, u = shipped_gates(cfg, label, names, mine, ref)
-    return ShippedComparison(label, ours.cell, KINDS, mine, ref, m, u, names)
+    return ShippedComparison(label, ours.cell, KINDS, mine, ref, m, u, names, tuple(cfg.input_slew_ns),
+                             tuple(cfg.load_pf))
 
 
 def shipped_grid(cfg: Config, lib: Group, cell: str, pin: str, related: str, when: str = ""
@@ -188,3 +192,21 @@ def shipped_gates(cfg: Config, label: str, names: tuple[str, ...], mine, ref) ->
             out.append(g)
     median_gate, upper_gate = out
     return median_gate, upper_gate
+
+
+def comparison_frame(found: list[ShippedComparison]):
+    """Every point of every comparison as a table (frames.table): the arc, the kind, the slew
+    and load (ns, pF) it was compared at, ours and the shipped value (ns), their ratio and
+    our relative error, in the order of the comparisons, their kinds, slews and loads."""
+    from .. import frames
+    rows = []
+    for x in found:
+        for k, kind in enumerate(x.kinds):
+            for i in range(x.ours.shape[1]):
+                for j in range(x.ours.shape[2]):
+                    ours, ref = float(x.ours[k, i, j]), float(x.shipped[k, i, j])
+                    rows.append({"arc": x.label, "kind": kind, "slew_ns": float(x.slews_ns[i]),
+                                 "load_pf": float(x.loads_pf[j]), "ours_ns": ours, "shipped_ns": ref,
+                                 "ours_over_shipped": ours / ref, "rel_error": ours / ref - 1.0})
+    return frames.table(rows, ["arc", "kind", "slew_ns", "load_pf", "ours_ns", "shipped_ns", "ours_over_shipped",
+                               "rel_error"])

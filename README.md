@@ -54,7 +54,7 @@ It exits 1 when a gate of what it wrote fails. Golden files change only through
 `scripts/zavsat bless`, which copies the Liberty file to `samples/` and the report with its
 plots and held-out summary to `reports/`. `scripts/zavsat devices` prints the device extraction against the
 kit spec; `scripts/zavsat bench` prints the library build's ngspice run count, CPU seconds and the
-cache's replay ratio.
+cache's replay ratio (`--csv FILE` writes the same figures as a table).
 
 Bad input (an unknown cell, kit, corner or file, a value out of range, a broken
 configuration, a failed run, a damaged cache entry) ends with one line on stderr naming
@@ -388,6 +388,8 @@ cores (`ZAVSAT_JOBS` overrides); the device fits run in the same kind of pool.
    (a cell of twice the drive has its loads doubled) and the group of the same `when` (the
    unconditioned group for the scan flop's D path). An arc of the calculator that misses is left
    out; the directly characterised cells' median is in the verdict, their bound on UNMET.md.
+   Every point compared is in `shipped_typical.csv` beside the Liberty file (arc, kind, slew,
+   load, ours, shipped, their ratio).
 6. **The independent reference** (`reference/`) imports nothing from the characterisation
    (`tests/test_reference.py` checks its imports): only the runner that executes ngspice, the
    kit's netlist (it reads each cell's port order off the `.subckt` line itself), the shipped
