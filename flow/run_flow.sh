@@ -173,7 +173,7 @@ lib_rev() { sed -nE 's/.*revision : "\$Revision: ([^ ]+) \$".*/\1/p' "$1" | head
   echo "# tests/cases/path: source"
   echo
   echo "Produced by \`flow/run_flow.sh\` (OpenROAD-flow-scripts, platform ihp-sg13g2;"
-  echo "DRC and LVS with the kit's KLayout decks). Do not edit by hand: rerun"
+  echo "DRC and LVS with the kit's KLayout decks). They change only by a rerun of"
   echo "\`bash flow/run_flow.sh\` with \$FLOW_HOME, \$PDK_ROOT and \$PYTHON_EXE set."
   echo
   echo "| file | from |"

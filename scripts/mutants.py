@@ -90,12 +90,11 @@ FUNCTIONS = [
     ("zavsat.characterise.constraints", "bisect_constraints"),
     ("zavsat.characterise.constraints", "halvings"),
     ("zavsat.mainjob", "dcalc_every_arc"),
-    ("zavsat.signoff.shipped", "shipped_values"),    # a shipped table entry: the nearest index, by argmin
     ("zavsat.signoff.path", "compare_path"),
     ("zavsat.liberty.entries", "check_entries"),
     ("zavsat.devices.extraction", "extract_point"),
     ("zavsat.devices.tempco", "coefficient"),
-    ("zavsat.liberty.reader", "lookup"),             # the table entry: the nearest index, by argmin
+    ("zavsat.liberty.reader", "table_at"),           # the table entry: the nearest index, by argmin
     # the judging functions factored out of the stages that run a tool
     ("zavsat.calculator.heldout", "worst_of"),
     ("zavsat.devices.playback", "worst_figures"),
@@ -179,7 +178,7 @@ TEXTUAL = [
     ("src/zavsat/calculator/scaling.py", "ramp_feature_dvt", "return float(-0.5 * (1.0 + np.tanh(over / (2 * RAMP_NPHI_V))) / vdd_v)",
      "return float(-0.5 * (1.0 - np.tanh(over / (2 * RAMP_NPHI_V))) / vdd_v)"),
     # a shipped table entry: its two indices swapped
-    ("src/zavsat/liberty/reader.py", "lookup", "return float(v[i, j])", "return float(v[j, i])"),
+    ("src/zavsat/liberty/reader.py", "table_at", "return float(v[i, j])", "return float(v[j, i])"),
     # a waveform between samples (the independent checks' np.interp): the samples reversed
     ("src/zavsat/sim/measure.py", "value_at", "np.interp(at, t, np.asarray(v, float))",
      "np.interp(at, t, np.asarray(v, float)[::-1])"),

@@ -43,3 +43,22 @@ def test_bench_prints_and_writes_its_figures_as_one_table(monkeypatch, tmp_path,
     printed = capsys.readouterr().out.splitlines()
     assert printed[:3] == ["BENCH runs 12", "BENCH cpu_s_per_run 2.5", "BENCH replayed 0.25"]
     assert out.read_text().splitlines() == ["figure,value", "runs,12", "cpu_s_per_run,2.5", "replayed,0.25"]
+
+
+@pytest.mark.unit
+@pytest.mark.parametrize("before", [None, "/somewhere/else"])
+def test_a_bench_gives_the_cache_back_as_it_found_it(monkeypatch, before):
+    """Each bench runs in a fresh cache of its own and gives ZAVSAT_CACHE back afterwards, set
+    or unset as before, also when the block raises."""
+    import os
+    if before is None:
+        monkeypatch.delenv("ZAVSAT_CACHE", raising=False)
+    else:
+        monkeypatch.setenv("ZAVSAT_CACHE", before)
+    with bench._fresh_cache() as cache:
+        assert os.environ["ZAVSAT_CACHE"] == cache and os.path.isdir(cache) and not os.listdir(cache)
+    assert os.environ.get("ZAVSAT_CACHE") == before
+    with pytest.raises(RuntimeError):
+        with bench._fresh_cache():
+            raise RuntimeError("a failed run")
+    assert os.environ.get("ZAVSAT_CACHE") == before

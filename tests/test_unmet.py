@@ -96,6 +96,18 @@ def test_the_hv_devices_are_extracted(cfg, full):
     assert {cfg.devices_hv.nmos, cfg.devices_hv.pmos} <= devs
 
 
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="UNMET.md: the inversion's threshold and mobility terms against an independent simulation")
+def test_the_inversion_terms_are_checked_by_an_independent_decomposition(full):
+    assert any(g.name.startswith("inversion terms") for g in full.gates)
+
+
+@pytest.mark.unit
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason="UNMET.md: tables on the shipped 7x7 index")
+def test_the_tables_are_seven_by_seven(cfg):
+    assert (len(cfg.input_slew_ns), len(cfg.load_pf)) == (7, 7)
+
+
 @pytest.mark.unit
 @pytest.mark.xfail(strict=True, raises=AssertionError, reason="UNMET.md: the calculator at a second process corner")
 @pytest.mark.parametrize("name", ["sensor_ss_0p90V_m40C", "automotive_ff_1p32V_125C"])

@@ -2,6 +2,8 @@
 printed as figures (never a timed test)."""
 from __future__ import annotations
 
+import contextlib
+import os
 import resource
 import tempfile
 import time
@@ -16,12 +18,32 @@ def _cpu_children() -> float:
     return r.ru_utime + r.ru_stime
 
 
-def bench_library(cfg: Config, kit: Kit) -> dict:
-    import os
+@contextlib.contextmanager
+def _environ(**values: str):
+    """The environment variables set to values for the block, each given back its value
+    before it (or unset again) afterwards, whatever the block raised."""
+    saved = {k: os.environ.get(k) for k in values}
+    os.environ.update(values)
+    try:
+        yield
+    finally:
+        for k, v in saved.items():
+            if v is None:
+                os.environ.pop(k, None)
+            else:
+                os.environ[k] = v
 
+
+@contextlib.contextmanager
+def _fresh_cache():
+    """An empty simulation cache (a temporary folder as ZAVSAT_CACHE) for the block."""
+    with tempfile.TemporaryDirectory() as cache, _environ(ZAVSAT_CACHE=cache):
+        yield cache
+
+
+def bench_library(cfg: Config, kit: Kit) -> dict:
     from . import library
-    with tempfile.TemporaryDirectory() as cache, tempfile.TemporaryDirectory() as out:
-        os.environ["ZAVSAT_CACHE"] = cache
+    with _fresh_cache() as cache, tempfile.TemporaryDirectory() as out:
         figures = {}
         for label in ("fresh", "replay"):
             c0, w0 = _cpu_children(), time.perf_counter()
@@ -40,7 +62,6 @@ def bench_steps(cfg: Config, kit: Kit, old_step_ps: float = 1.0) -> dict:
     and the independent deck) at the old and the configured maximum step, each in a fresh
     cache, and their ratio."""
     import dataclasses
-    import os
 
     from .characterise import arcs
     from .calculator import heldout
@@ -54,24 +75,16 @@ def bench_steps(cfg: Config, kit: Kit, old_step_ps: float = 1.0) -> dict:
     anchors = [Point(v, t) for v, t in cfg.anchor_corners]
     grid = heldout.grid_points(cfg)
     figures = {}
-    saved = os.environ.get("ZAVSAT_CACHE")
-    try:
-        for label, step in (("old", old_step_ps), ("new", cfg.max_step_ps)):
-            c = dataclasses.replace(cfg, max_step_ps=step)
-            with tempfile.TemporaryDirectory() as cache:
-                os.environ["ZAVSAT_CACHE"] = cache
-                r0, c0, w0 = STATS["runs"], _cpu_children(), time.perf_counter()
-                arcs.run_flop_tables(c, kit, header, info, anchors)
-                flops.check_flop(c, kit, header, info, grid)
-                figures[f"{label}_step_ps"] = step
-                figures[f"{label}_ngspice_runs"] = STATS["runs"] - r0
-                figures[f"{label}_cpu_s"] = _cpu_children() - c0
-                figures[f"{label}_wall_s"] = time.perf_counter() - w0
-    finally:
-        if saved is None:
-            os.environ.pop("ZAVSAT_CACHE", None)
-        else:
-            os.environ["ZAVSAT_CACHE"] = saved
+    for label, step in (("old", old_step_ps), ("new", cfg.max_step_ps)):
+        c = dataclasses.replace(cfg, max_step_ps=step)
+        with _fresh_cache():
+            r0, c0, w0 = STATS["runs"], _cpu_children(), time.perf_counter()
+            arcs.run_flop_tables(c, kit, header, info, anchors)
+            flops.check_flop(c, kit, header, info, grid)
+            figures[f"{label}_step_ps"] = step
+            figures[f"{label}_ngspice_runs"] = STATS["runs"] - r0
+            figures[f"{label}_cpu_s"] = _cpu_children() - c0
+            figures[f"{label}_wall_s"] = time.perf_counter() - w0
     figures["new_over_old_cpu"] = figures["new_cpu_s"] / figures["old_cpu_s"]
     return figures
 
@@ -91,20 +104,15 @@ def distributed_sample(cfg: Config, kit: Kit):
 def bench_distributed(cfg: Config, kit: Kit, workers: int = 2) -> dict:
     """Runs, ngspice CPU seconds and wall time of the same sample on the local pool and on
     a Dask LocalCluster of `workers` single-threaded worker processes, each in a fresh cache."""
-    import os
-
     from distributed import LocalCluster
 
     from .sim.runner import SCHEDULER, STATS, close_distributed
     figures = {}
-    saved = os.environ.get("ZAVSAT_CACHE"), os.environ.get("ZAVSAT_JOBS")
     try:
-        os.environ["ZAVSAT_JOBS"] = str(workers)
-        with LocalCluster(n_workers=workers, threads_per_worker=1, processes=True,
-                          dashboard_address=None) as cluster:
+        with _environ(ZAVSAT_JOBS=str(workers)), LocalCluster(n_workers=workers, threads_per_worker=1,
+                                                            processes=True, dashboard_address=None) as cluster:
             for label, address in (("local_pool", None), ("local_cluster", cluster.scheduler_address)):
-                with tempfile.TemporaryDirectory() as cache:
-                    os.environ["ZAVSAT_CACHE"] = cache
+                with _fresh_cache():
                     SCHEDULER["address"] = address
                     r0, c0, w0 = STATS["runs"], STATS["cpu_s"], time.perf_counter()
                     distributed_sample(cfg, kit)
@@ -114,11 +122,6 @@ def bench_distributed(cfg: Config, kit: Kit, workers: int = 2) -> dict:
             close_distributed()
     finally:
         SCHEDULER["address"] = None
-        for k, v in zip(("ZAVSAT_CACHE", "ZAVSAT_JOBS"), saved):
-            if v is None:
-                os.environ.pop(k, None)
-            else:
-                os.environ[k] = v
     figures["cluster_over_pool_wall"] = figures["local_cluster_wall_s"] / figures["local_pool_wall_s"]
     return figures
 
@@ -161,8 +164,6 @@ def bench_stored_state(cfg: Config, kit: Kit) -> dict:
     configured grid, with the full stimulus and with stored-state edges, each in a fresh cache,
     and their ratio, per kind of deck and over the whole sample; and the stored-state sessions
     that ran the full stimulus again (stored_state.FALLBACKS), their CPU in the stored figure."""
-    import os
-
     from .sim import stored_state as ss
     from .libheader import read_header
     from .sim.runner import STATS
@@ -170,30 +171,22 @@ def bench_stored_state(cfg: Config, kit: Kit) -> dict:
     points = sample_corners(cfg)
     figures: dict = {}
     total = {"full": 0.0, "stored": 0.0, "points": 0}
-    saved = os.environ.get("ZAVSAT_CACHE")
-    try:
-        for kind, cell, related, out in STORED_STATE_SAMPLE:
-            for label, stored in (("full", False), ("stored", True)):
-                with tempfile.TemporaryDirectory() as cache:
-                    os.environ["ZAVSAT_CACHE"] = cache
-                    c0, r0, f0 = STATS["cpu_s"], STATS["cached"], ss.FALLBACKS["sessions"]
-                    tabs = sample_tables(cfg, kit, header, kind, cell, related, out, points, stored)
-                    if STATS["cached"] != r0:
-                        raise RuntimeError(f"bench {kind}: a run was replayed from a fresh cache")
-                    cpu = STATS["cpu_s"] - c0
-                    if stored:
-                        figures[f"{kind}_fallback_sessions"] = ss.FALLBACKS["sessions"] - f0
-                n = sum(t.cell_rise.size for t in tabs)
-                figures[f"{kind}_{label}_cpu_s_per_point"] = cpu / n
-                total[label] += cpu
-            total["points"] += n
-            figures[f"{kind}_full_over_stored"] = (figures[f"{kind}_full_cpu_s_per_point"]
-                                                   / figures[f"{kind}_stored_cpu_s_per_point"])
-    finally:
-        if saved is None:
-            os.environ.pop("ZAVSAT_CACHE", None)
-        else:
-            os.environ["ZAVSAT_CACHE"] = saved
+    for kind, cell, related, out in STORED_STATE_SAMPLE:
+        for label, stored in (("full", False), ("stored", True)):
+            with _fresh_cache():
+                c0, r0, f0 = STATS["cpu_s"], STATS["cached"], ss.FALLBACKS["sessions"]
+                tabs = sample_tables(cfg, kit, header, kind, cell, related, out, points, stored)
+                if STATS["cached"] != r0:
+                    raise RuntimeError(f"bench {kind}: a run was replayed from a fresh cache")
+                cpu = STATS["cpu_s"] - c0
+                if stored:
+                    figures[f"{kind}_fallback_sessions"] = ss.FALLBACKS["sessions"] - f0
+            n = sum(t.cell_rise.size for t in tabs)
+            figures[f"{kind}_{label}_cpu_s_per_point"] = cpu / n
+            total[label] += cpu
+        total["points"] += n
+        figures[f"{kind}_full_over_stored"] = (figures[f"{kind}_full_cpu_s_per_point"]
+                                               / figures[f"{kind}_stored_cpu_s_per_point"])
     figures["all_full_cpu_s_per_point"] = total["full"] / total["points"]
     figures["all_stored_cpu_s_per_point"] = total["stored"] / total["points"]
     figures["all_full_over_stored"] = total["full"] / total["stored"]

@@ -64,13 +64,16 @@ def left_out_arcs(res: library.LibraryResult, studies: dict, shipped_found: list
     return out
 
 
-def summary_lines(res: "RunAll", limit: int = 20) -> list[str]:
-    """What `zavsat run` prints: the verdict, the failed gates, what was left out, the worst
-    held-out figure per arc class and where the report is; about `limit` lines."""
+FAILED_SHOWN = 8      # failed gates `zavsat run` prints; the report's verdict holds them all
+
+
+def summary_lines(res: "RunAll") -> list[str]:
+    """What `zavsat run` prints, about 20 lines: the verdict, the first FAILED_SHOWN failed
+    gates, what was left out, the worst held-out delay per arc class and where the report is."""
     failed = [g for g in res.gates if not g]
     out = [f"{'PASS' if not failed else 'FAIL'}: {len(res.gates) - len(failed)} of {len(res.gates)} gates of what "
            f"was written pass ({res.library.liberty.name})"]
-    shown = failed[:8]
+    shown = failed[:FAILED_SHOWN]
     out += [f"  {g.line()}" for g in shown]
     if len(failed) > len(shown):
         out.append(f"  ... and {len(failed) - len(shown)} more (the report's verdict)")
@@ -83,7 +86,7 @@ def summary_lines(res: "RunAll", limit: int = 20) -> list[str]:
             out.append(f"held-out {r['arc_class']} {r['kind']}: worst {100 * r['worst_rel']:+.2f} % "
                        f"({r['points']} points)")
     out.append(f"report: {res.report}")
-    return out[:limit + 4]
+    return out
 
 
 def cost_lines(cost) -> list[str]:
@@ -101,15 +104,16 @@ def cost_lines(cost) -> list[str]:
     return out
 
 
-def device_summary_lines(cfg: Config, res) -> list[str]:
-    """The devices in a few lines: the kit-spec rows inside their range, the playback gates,
-    the points the model is not offered at (with their miss)."""
-    from .devices.playback import in_sample_gate, unoffered_points, unseen_gates
+def device_summary_lines(res, playback_gates: list) -> list[str]:
+    """The devices in a few lines: the kit-spec rows inside their range, the playback gates
+    (in sample and on unseen points, as the verdict holds them), the points the model is not
+    offered at (with their miss)."""
+    from .devices.playback import unoffered_points
     rows = res.spec_rows
     bad = [r for r in rows if not r.inside]
     out = [f"- kit spec: {len(rows) - len(bad)} of {len(rows)} rows inside their range"]
     out += [f"- {r.gate().line()}" for r in bad]
-    out += [f"- {g.line()}" for g in [in_sample_gate(cfg, res.devices.playback)] + unseen_gates(cfg, res.devices.playback)]
+    out += [f"- {g.line()}" for g in playback_gates]
     for p in unoffered_points(res.devices.playback):
         out.append(f"- not offered (UNMET.md): {p.device} {p.w_um:g} x {p.l_um:g} um, {p.temperature_c:g} C "
                    f"({p.held_out}): Ieff off {100 * p.worst_ieff_rel:.1f} %")
@@ -211,11 +215,15 @@ def kept_arcs(res: library.LibraryResult, left: list) -> list:
     return [fa for fa in res.arcs if fa.label not in gone and fa.info.name in written]
 
 
-def device_gates(cfg: Config, res: library.LibraryResult) -> list[gates.Gate]:
-    """The devices' gates: each kit-spec row, the in-sample playback, the unseen points."""
+def playback_gates(cfg: Config, res: library.LibraryResult) -> list[gates.Gate]:
+    """The device model played back: in sample, and on the points the fit never saw."""
     from .devices.playback import in_sample_gate, unseen_gates
-    return [r.gate() for r in res.spec_rows] + [in_sample_gate(cfg, res.devices.playback)] + \
-        unseen_gates(cfg, res.devices.playback)
+    return [in_sample_gate(cfg, res.devices.playback)] + unseen_gates(cfg, res.devices.playback)
+
+
+def device_gates(cfg: Config, res: library.LibraryResult) -> list[gates.Gate]:
+    """The devices' gates: each kit-spec row, then the playback's (playback_gates)."""
+    return [r.gate() for r in res.spec_rows] + playback_gates(cfg, res)
 
 
 def written_gates(cfg: Config, res: library.LibraryResult, left: list, studies: dict,
@@ -386,7 +394,7 @@ def write_reports(cfg: Config, res: library.LibraryResult, studies: dict, compar
     text = short_report(
         head, f"# Zavsat at {corner.name} ({corner.process}, {corner.vdd_v} V, {corner.temperature_c} C)", verdict,
         left, res.arcs, studies, compared, class_summary(cfg, classes),
-        device_summary_lines(cfg, res),
+        device_summary_lines(res, device_gates[len(res.spec_rows):]),    # device_gates: the rows, then the playback's
         [g for g in shown if g not in device_gates and not any(g is x.median_gate or g is x.upper_gate for x in seq)],
         short_lines + cost_lines(cost),
         details_path.name, ["heldout_histograms", "inversion_locus"] + [p.stem for p in pngs], res.extrapolated)

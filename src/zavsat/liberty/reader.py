@@ -104,16 +104,23 @@ def arc_group(lib: Group, cell: str, pin: str, related: str) -> Group:
 
 
 def lookup(lib: Group, cell: str, pin: str, related: str, kind: str, slew_ns: float, load_pf: float) -> float:
-    """A table entry at (slew, load), exactly on the grid: no interpolation. Its one user
-    (shipped.compare_shipped) asks at our own grid's slews and loads, which are shipped
-    index values; any other (slew, load), between or beyond the indices, is a KeyError
-    naming the indices (never the nearest entry)."""
-    i1, i2, v = table_values(arc_group(lib, cell, pin, related).one(kind))
+    """A table entry of the first delay group of related->pin at (slew, load), exactly on
+    the grid (table_at)."""
+    return table_at(arc_group(lib, cell, pin, related).one(kind), slew_ns, load_pf,
+                    f"{cell} {related}->{pin} {kind}")
+
+
+def table_at(table: Group, slew_ns: float, load_pf: float, what: str) -> float:
+    """A table group's entry at (slew, load), exactly on its grid: no interpolation. Its users
+    (shipped.shipped_values) ask at index values of the shipped tables; any other (slew, load),
+    between or beyond the indices, is a KeyError naming what and the indices (never the
+    nearest entry)."""
+    i1, i2, v = table_values(table)
     # the nearest index on each axis, accepted only when it is the point asked (rtol 1e-6)
     i = int(np.argmin(np.abs(i1 - slew_ns)))
     j = int(np.argmin(np.abs(i2 - load_pf)))
     if not (np.isclose(i1[i], slew_ns, rtol=1e-6) and np.isclose(i2[j], load_pf, rtol=1e-6)):
-        raise KeyError(f"{cell} {related}->{pin} {kind}: ({slew_ns}, {load_pf}) is not a table point "
+        raise KeyError(f"{what}: ({slew_ns}, {load_pf}) is not a table point "
                        f"(index_1 {', '.join(f'{x:g}' for x in i1)}; index_2 {', '.join(f'{x:g}' for x in i2)})")
     return float(v[i, j])
 

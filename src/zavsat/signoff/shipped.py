@@ -57,24 +57,11 @@ def shipped_values(cfg: Config, lib: Group, cell: str, pin: str, related: str, w
     """The shipped tables of one arc, (kind, slew, load) in ns, at our grid's slews and loads,
     which are shipped index values: exactly on the grid, never interpolated; a slew or load
     that is not a shipped index is a KeyError naming the indices."""
-    from ..liberty.reader import time_scale_ns
+    from ..liberty.reader import table_at, time_scale_ns
     t = shipped_group(lib, cell, pin, related, when)
     scale = time_scale_ns(lib)
-    out = []
-    for kind in KINDS:
-        i1, i2, v = table_values(t.one(kind))
-        rows = []
-        for s in cfg.input_slew_ns:
-            row = []
-            for c in cfg.load_pf:
-                i, j = int(np.argmin(np.abs(i1 - s))), int(np.argmin(np.abs(i2 - c)))
-                if not (np.isclose(i1[i], s, rtol=1e-6) and np.isclose(i2[j], c, rtol=1e-6)):
-                    raise KeyError(f"{cell} {related}->{pin} {kind}: ({s}, {c}) is not a table point (index_1 "
-                                   f"{', '.join(f'{x:g}' for x in i1)}; index_2 {', '.join(f'{x:g}' for x in i2)})")
-                row.append(float(v[i, j]) * scale)
-            rows.append(row)
-        out.append(rows)
-    return np.array(out)
+    return np.array([[[table_at(t.one(kind), s, c, f"{cell} {related}->{pin} {kind}") * scale for c in cfg.load_pf]
+                      for s in cfg.input_slew_ns] for kind in KINDS])
 
 
 def compare_table(cfg: Config, lib: Group, ours: ArcTable, label: str, when: str) -> ShippedComparison:
@@ -105,7 +92,7 @@ def shipped_grid(cfg: Config, lib: Group, cell: str, pin: str, related: str, whe
     0.001 and 0.0468 pF), and ours are simulated there. Kinds of the group on different
     indices are refused (KeyError)."""
     t = shipped_group(lib, cell, pin, related, when)
-    idx = {(tuple(table_values(t.one(k))[0]), tuple(table_values(t.one(k))[1])) for k in KINDS}
+    idx = {tuple(tuple(x) for x in table_values(t.one(k))[:2]) for k in KINDS}
     if len(idx) != 1:
         raise KeyError(f"{cell} {related}->{pin}: the shipped kinds lie on {len(idx)} different grids")
     i1, i2 = idx.pop()

@@ -463,9 +463,10 @@ section of the specification it does not compare). What is not met or not built 
 
 ## Figures
 
-The report of the main job, `reports/report_sensor_0p90V_m40C.md`, carries every figure of a
-run with its limit, under the command, commit and date that made it (`scripts/zavsat run`;
-`scripts/zavsat bless` copies it there). Figures of CI's fixed sample are printed by
+The report of the main job, `reports/report_sensor_0p90V_m40C.md`, carries the verdict, each
+arc's worst figures and every other gate with its limit, under the command, commit and date that
+made it (`scripts/zavsat run`; `scripts/zavsat bless` copies it there); the per-entry figures stay
+in the run folder's `details_<corner>.md`. Figures of CI's fixed sample are printed by
 `bash .ci/run` (each gate's line, and the `FAULT` lines of the planted faults).
 
 ## What the main job costs

@@ -21,12 +21,14 @@ command that prints it. No release while it has a row.
 | row of the mission | what it needs | command that will print it |
 |---|---|---|
 | One Liberty file per named use corner, with report_dcalc, the write_path_spice path and SDF at each, in one run (item 2; acceptance: "compare the path delay against OpenSTA at each written corner") | the main job and CI write `sensor_0p90V_m40C` only; `automotive_1p08V_125C` and `automotive_1p08V_150C` only by a run of their own (`--corner`), which was not run at this commit | `zavsat run` (today: `zavsat run --corner automotive_1p08V_125C`) |
-| The shipped corners other than typical 1.2 V / 25 C, plain netlists (acceptance: "at the shipped corners, compare against the shipped sg13g2 tables using the plain-netlist bound") | typ 1.5 V / 25 C, slow 1.08 and 1.35 V / 125 C (mos_ss), fast 1.32 and 1.65 V / -40 C (mos_ff), `[shipped_corners]` of the specification | `zavsat run` (report section "Readers, path and shipped corner") |
+| The shipped corners other than typical 1.2 V / 25 C, plain netlists (acceptance: "at the shipped corners, compare against the shipped sg13g2 tables using the plain-netlist bound") | typ 1.5 V / 25 C, slow 1.08 and 1.35 V / 125 C (mos_ss), fast 1.32 and 1.65 V / -40 C (mos_ff), `[shipped_corners]` of the specification | `zavsat run` (the report's section on the readers, path and shipped corner; `shipped_typical.csv`) |
 | Netlists extracted from the cells' layout against the shipped tables (CI clause: median within 10 %) | extraction, LVS of the extracted netlist, characterisation from it | `zavsat run` |
 | Setup and hold scaling for the flops and latches (item 4) | today only the clock gate's GATE and SCE carry setup and hold, characterised directly at the use corner | `zavsat run` (the flops' and latches' setup and hold groups) |
 | The 3.3 V devices (item 4): sg13_hv_nmos and sg13_hv_pmos over `[devices_hv]` | sweeps, extraction, fits and temperature coefficients with cornerMOShv.lib, against the kit's hvnmos/hvpmos spec tables | `zavsat devices` |
 | The device model between its fitted lengths (the issue's playback on points the fit never saw: a held-out length) | the threshold's roll-off and DIBL as functions of L from the extraction across lengths; today the model is offered at the fitted lengths 0.13, 0.26, 1 and 10 um only (between them a GeometryError naming them), and its validation fit, without 0.26 um, is not offered at 0.26 um. Played back there with the interpolation in 1/L it would need: Ieff off 10.3 % (sg13_lv_nmos) and 13.8 % (sg13_lv_pmos) at 10 x 0.26 um, 27 C; 7.3 % and 10.8 % at 0.74 x 0.26 um, 85 C (limit 5 %, `limits.heldout_worst_rel`; measured by `zavsat run` at 0859bd2, 2026-12-17, and by `zavsat devices` on the same code). The calculator's cells all sit at L = 0.13 um, a fitted length | `zavsat devices` (playback table, rows "not offered"); `pytest -rA tests/test_unmet.py -k fitted_lengths` |
 | IDSAT from the device model (gate and drain at the supply; the issue names it among the quantities the model states) | the drive model is fitted to IH and IL (Ieff), and its only VDS dependence beyond velocity saturation is DIBL; it is offered for Ieff only (`DeviceModel.ieff`). Played back, IDSAT misses by up to 9.2 % (sg13_lv_nmos, 150 C) and 14.9 % (sg13_lv_pmos, 0.74 x 0.13 um, 85 C) on points the fit never saw, and by 6.8 % and 14.8 % where it was fitted (limit 5 %; `zavsat devices` at b669f1c, 2026-12-17) | `zavsat devices` (playback table, column IDSAT); `pytest -rA tests/test_unmet.py -k states_idsat` |
+| The threshold and mobility terms of each inversion supply against an independent simulation (item 3, "with the threshold and mobility terms that cause it"; acceptance: "each reported figure ... is compared with an independent simulation") | the report's temperature decomposition comes from the calculator alone; a transistor-level decomposition (each device type's threshold and mobility moved alone in a copy of the kit's model, `delvto` and `factuo`) gated by `limits.inversion_threshold_term_log_ratio`, `inversion_mobility_term_log_ratio` and `inversion_remainder_abs_pct_per_k` at V_cross of every written arc; the configuration carries the three limits, nothing computes the reference's terms yet | `zavsat run` (a gate "inversion terms ..." in the verdict); `pytest -rA tests/test_unmet.py -k inversion_terms` |
+| Tables on the shipped 7x7 index (acceptance: "compare against the shipped sg13g2 tables"; item 2: the calculator "over input slew and load") | this release's tables are 2x2 (`grid.input_slew_ns` 0.0186, 0.0966 ns x `grid.load_pf` 0.001, 0.0234 pF), so the shipped comparison covers 4 of each table's 49 points; the 7x7 index needs a transient period that grows with the slew and the load (the 4 ns period refuses slews above 0.585 ns, and the full flop deck fails at 0.3 pF) | `zavsat run`; `pytest -rA tests/test_unmet.py -k seven_by_seven` |
 | A second process corner from cornerMOSlv (item 4): the calculator at mos_ss and mos_ff, `[process_use_corners]` | device fits and surfaces at each process, the calculator there, held-out on the specification's grid, one Liberty file per process use corner | `zavsat run --corner sensor_ss_0p90V_m40C` (today refused: "needs the calculator at process mos_ss") |
 
 ## Faults no gate of their arc catches

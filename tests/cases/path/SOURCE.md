@@ -1,7 +1,7 @@
 # tests/cases/path: source
 
 Produced by `flow/run_flow.sh` (OpenROAD-flow-scripts, platform ihp-sg13g2;
-DRC and LVS with the kit's KLayout decks). Do not edit by hand: rerun
+DRC and LVS with the kit's KLayout decks). They change only by a rerun of
 `bash flow/run_flow.sh` with $FLOW_HOME, $PDK_ROOT and $PYTHON_EXE set.
 
 | file | from |
